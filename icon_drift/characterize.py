@@ -1,0 +1,202 @@
+import multiprocessing
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .spice import SpiceError
+from .testbench import Bench, Point
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+TIMING = TABLES[:4]
+
+# a family's maximum step starts at this fraction of each point's time scale
+FIRST_FRACTION = 1 / 16
+HALVINGS = 5
+ARC_ERROR_PCT = 5.0
+ARC_ERROR_PS = 2.0
+
+
+class FamilyError(RuntimeError):
+    pass
+
+
+def bound(value):
+    """5 % or 2 ps, whichever is larger, in seconds."""
+    return max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_PS * 1e-12)
+
+
+def tables_of(results):
+    return {
+        "cell_rise": results["rise"]["delay"],
+        "cell_fall": results["fall"]["delay"],
+        "rise_transition": results["rise"]["transition"],
+        "fall_transition": results["fall"]["transition"],
+        "rise_power": results["rise"]["energy"],
+        "fall_power": results["fall"]["energy"],
+        "rise_charge": results["rise"]["charge"],
+        "fall_charge": results["fall"]["charge"],
+    }
+
+
+@dataclass
+class Family:
+    """Every run that enters one fit: one arc and side state at one anchor."""
+
+    name: str
+    sense: str
+    runs: list
+    hardest: tuple
+    fraction: float = 0.0
+    counts: dict = field(default_factory=dict)
+
+
+_bench = None
+
+
+def _start_worker(cells, build, counter):
+    global _bench
+    with counter.get_lock():
+        number = counter.value
+        counter.value += 1
+    folder = Path(build) / "runs" / f"worker-{number}"
+    _bench = Bench(cells, folder, build).open()
+
+
+def _run_chunk(task):
+    fraction, sense, runs = task
+    out = []
+    for key, point, shift in runs:
+        try:
+            out.append((key, tables_of(_bench.pulse(point, shift, fraction, sense))))
+        except SpiceError as error:
+            return ("error", f"{error} at shift {shift.label()}")
+    return ("ok", out)
+
+
+def _run_leakage(task):
+    cell, runs = task
+    out = []
+    for key, assignment, shift in runs:
+        try:
+            out.append((key, _bench.leakage(cell, dict(assignment), shift)))
+        except SpiceError as error:
+            return ("error", f"{error} at shift {shift.label()}")
+    return ("ok", out)
+
+
+def workers():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+class Engine:
+    """A pool of worker sessions, each with its own run folder and deck."""
+
+    def __init__(self, cells, build, processes=None):
+        self.processes = processes or workers()
+        context = multiprocessing.get_context("spawn")
+        counter = context.Value("i", 0)
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.pool = context.Pool(self.processes, _start_worker, (list(cells), str(build), counter))
+        self.runs = 0
+
+    def close(self):
+        self.pool.close()
+        self.pool.join()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.pool.terminate()
+        self.pool.join()
+
+    def _chunks(self, runs, size=None):
+        size = size or max(1, min(24, len(runs) // (2 * self.processes) + 1))
+        return [runs[i:i + size] for i in range(0, len(runs), size)]
+
+    def pulses(self, sense, runs, fraction):
+        """Results of every run, or the first error message."""
+        tasks = [(fraction, sense, chunk) for chunk in self._chunks(runs)]
+        results = {}
+        for status, payload in self.pool.imap_unordered(_run_chunk, tasks):
+            if status == "error":
+                return None, payload
+            results.update(payload)
+        self.runs += len(runs)
+        return results, None
+
+    def converge(self, family):
+        """The family's step fraction: halved until halving it again moves every
+        delay and transition at the family's corner points by less than a fiftieth
+        of the bound."""
+        runs = list(family.hardest)
+        fraction = FIRST_FRACTION
+        previous, error = self.pulses(family.sense, runs, fraction)
+        count = len(runs)
+        for _ in range(HALVINGS):
+            if error:
+                raise FamilyError(f"{family.name}: convergence run failed: {error}")
+            finer, error = self.pulses(family.sense, runs, fraction / 2)
+            count += len(runs)
+            if error:
+                raise FamilyError(f"{family.name}: convergence run failed: {error}")
+            moved = max(abs(finer[key][name] - previous[key][name]) / bound(finer[key][name])
+                        for key, _, _ in runs for name in TIMING)
+            if moved < 1 / 50:
+                family.counts["convergence"] = count
+                family.moved = moved
+                return fraction
+            fraction /= 2
+            previous = finer
+        raise FamilyError(f"{family.name}: the step did not converge after {HALVINGS} halvings "
+                          f"(last move {moved * 50:.2f} fiftieths of the bound)")
+
+    def family(self, family):
+        """Run a family at its converged step; a failure reruns it once at half the step."""
+        family.fraction = self.converge(family)
+        results, error = self.pulses(family.sense, family.runs, family.fraction)
+        family.counts["runs"] = len(family.runs)
+        if error is None:
+            return results
+        family.fraction /= 2
+        family.counts["retry"] = len(family.runs)
+        family.first_error = error
+        results, second = self.pulses(family.sense, family.runs, family.fraction)
+        if second is not None:
+            raise FamilyError(f"{family.name}: failed at the step and again at half of it: {second}")
+        return results
+
+    def leakage(self, cell, runs):
+        tasks = [(cell, chunk) for chunk in self._chunks(runs)]
+        results = {}
+        for status, payload in self.pool.imap_unordered(_run_leakage, tasks):
+            if status == "error":
+                raise FamilyError(f"{cell} leakage: {payload}")
+            results.update(payload)
+        self.runs += len(runs)
+        return results
+
+
+def hardest(points, shift):
+    """The four corners of a family's grid, at one shift, as runs keyed by point.
+
+    The smallest slew and load is where the 2 ps floor of the bound is tightest;
+    the other corners hold the sharpest edge for a slow input and the slowest edges."""
+    slews = sorted({point.slew for point in points})
+    loads = sorted({point.load for point in points})
+    corners = {(slews[i], loads[j]) for i in (0, -1) for j in (0, -1)}
+    chosen = [point for point in points if (point.slew, point.load) in corners]
+    return [(("corner", point), point, shift) for point in chosen]
+
+
+def grid_points(cell, pin, state, slews, loads):
+    return [Point(cell, pin, state, float(slew), float(load)) for slew in slews for load in loads]
+
+
+def table_array(results, keys, name, shape):
+    return np.array([results[key][name] for key in keys]).reshape(shape)

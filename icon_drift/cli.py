@@ -1,0 +1,171 @@
+import argparse
+import shlex
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import kit, units
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
+SURROGATE = ROOT / "models" / "surrogate.npz"
+SAMPLE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
+DEFAULT_CORNER = "drift_a"
+
+
+class UsageError(RuntimeError):
+    pass
+
+
+def corners(limits=LIMITS):
+    """The locked corners' shifts, by name."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"cannot read the locked limits {limits}: {error}") from None
+    found = {}
+    for corner in data.get("corner", []):
+        found[corner["name"]] = units.from_corner(corner.get("params", {}))
+    if not found:
+        raise UsageError(f"{limits} defines no corner")
+    return found
+
+
+def command_line(argv):
+    return "icon-drift " + " ".join(shlex.quote(arg) for arg in argv)
+
+
+def _engine(cells, processes):
+    from .characterize import Engine
+    return Engine(cells, ROOT / "build", processes)
+
+
+def refine_grid(args, argv):
+    from . import arcs, grids, kitlib
+    for cell in args.cells:
+        name = kit.full_name(cell)
+        kit_cell = kitlib.read_cell(name)
+        started = time.time()
+        with _engine([name], args.processes) as engine:
+            slews, loads, history = grids.refine(
+                engine, name, arcs.cell_arcs(kit_cell),
+                [s * 1e-9 for s in kit_cell.slews], [l * 1e-12 for l in kit_cell.loads])
+            path = grids.save(name, slews, loads, history, command_line(argv), engine.runs)
+        print(f"{name}: {len(slews)} slews by {len(loads)} loads, {engine.runs} runs, "
+              f"{time.time() - started:.0f} s; written to {path.relative_to(ROOT)}")
+    return 0
+
+
+def train(args, argv):
+    from . import train as training
+    cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
+    anchors = [[0.0, 0.0, 0.0]]
+    started = time.time()
+    with _engine(cells, args.processes) as engine:
+        store = training.train(engine, cells, anchors, args.sub_step, command_line(argv),
+                               log=lambda line: print(line, flush=True))
+    store.meta["seconds"] = round(time.time() - started, 1)
+    store.save(args.output)
+    print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
+          f"surrogate written to {args.output}")
+    return 0
+
+
+def _store(path):
+    from .surrogate import Store
+    return Store.load(path)
+
+
+def liberty(args, argv):
+    from . import library
+    if args.shift:
+        shift = units.parse_shift(args.shift)
+    else:
+        shift = corners()[DEFAULT_CORNER]
+    store = _store(args.surrogate)
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_library(store, shift, output, source=str(args.surrogate))
+    print(f"{library.library_name(shift)} written to {output}")
+    return 0
+
+
+def corner_libraries(args, argv):
+    """A Liberty per locked corner, and the drift netlists that sign-off simulates."""
+    from . import library, netlists
+    store = _store(args.surrogate)
+    found = corners()
+    cells = sorted(store.meta["cells"])
+    output = Path(args.output)
+    for name, shift in found.items():
+        path = output / f"{name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_library(store, shift, path, source=str(args.surrogate))
+        print(f"{name}: {library.library_name(shift)} written to {path}")
+    if args.netlists:
+        written = netlists.write_signoff_netlists(cells, list(found), Path(args.netlists))
+        print(f"{len(written)} drift netlists written under {args.netlists}")
+    return 0
+
+
+def check_kit(args, argv):
+    from . import kitcheck
+    return kitcheck.main_check_kit(args.rest)
+
+
+def check_shift(args, argv):
+    from . import kitcheck
+    return kitcheck.main_check_shift(args.rest)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="icon-drift", description="sky130 hd timing for a drifted die")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    grid = commands.add_parser("refine-grid", help="grow a cell's index grid until midpoints interpolate")
+    grid.add_argument("cells", nargs="+")
+    grid.add_argument("--processes", type=int)
+    grid.set_defaults(run=refine_grid)
+
+    fit = commands.add_parser("train", help="simulate the design shifts and fit the surrogate")
+    fit.add_argument("--cells", nargs="*")
+    fit.add_argument("--sub-step", type=int, default=1)
+    fit.add_argument("--processes", type=int)
+    fit.add_argument("-o", "--output", default=str(SURROGATE))
+    fit.set_defaults(run=train)
+
+    lib = commands.add_parser("liberty", help="a Liberty for one shift, from the surrogate")
+    lib.add_argument("--shift", help="dvthp=..mV,dvthn=..mV,dl=..nm (default: the drift_a corner)")
+    lib.add_argument("--surrogate", default=str(SURROGATE))
+    lib.add_argument("-o", "--output", default=str(ROOT / "build" / "icon_drift_drift_a.lib"))
+    lib.set_defaults(run=liberty)
+
+    corner = commands.add_parser("corners", help="a Liberty for every locked corner, and the netlists")
+    corner.add_argument("--surrogate", default=str(SURROGATE))
+    corner.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
+    corner.add_argument("--netlists", help="folder for the {corner}/{cell}.sp drift netlists")
+    corner.set_defaults(run=corner_libraries)
+
+    for name, function, text in (("check-kit", check_kit, "the kit check bench"),
+                                 ("check-shift", check_shift, "the corner shift bench")):
+        bench = commands.add_parser(name, help=text)
+        bench.add_argument("rest", nargs=argparse.REMAINDER)
+        bench.set_defaults(run=function)
+    return top
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args, argv)
+    except Exception as error:
+        if type(error).__module__.startswith("icon_drift") or isinstance(error, (UsageError, units.ShiftError)):
+            print(f"icon-drift: {error}", file=sys.stderr)
+            return 2
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,503 @@
+import argparse
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, units
+from .devices import DRIFT_SUFFIX
+from .spice import Session, SpiceError
+
+ZERO_SHIFT_LIMIT = 1e-6
+THRESHOLD_SHIFTS_MV = (65.0, -65.0, 20.0, -20.0)
+LENGTH_SHIFTS_NM = tuple(range(-12, 13, 2))
+LENGTH_EDGE_NM = 12.0
+
+WIDTH_UM = {"n": 0.65, "p": 1.0}
+HD_LENGTH_UM = 0.15
+# inside the 0.15 to 0.18 um bin even at the dL domain edges, so a kit device can be drawn at L + dL
+INNER_LENGTH_UM = 0.165
+
+SATURATION_V = 1.8
+LINEAR_DRAIN_V = 0.05
+CURRENT_PER_SQUARE = 100e-9
+BISECTION_TOLERANCE_V = 1e-6
+
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+SHIFT_ENVIRONMENT = {"drift_dvthp": "SIGNOFF_DRIFT_DVTHP", "drift_dvthn": "SIGNOFF_DRIFT_DVTHN",
+                     "drift_dl": "SIGNOFF_DRIFT_DL"}
+POLARITY_NAME = {"n": "nMOS", "p": "pMOS"}
+
+
+class KitCheckError(RuntimeError):
+    pass
+
+
+def _finite(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise KitCheckError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise KitCheckError(f"{what} is not a finite number: {value!r}")
+    return number
+
+
+def delvto_error(cases):
+    """Worst |measured move - requested shift| over (requested, measured) pairs, in their unit."""
+    cases = list(cases)
+    if not cases:
+        raise KitCheckError("no threshold cases to judge")
+    worst = 0.0
+    for requested, measured in cases:
+        requested = _finite(requested, "requested shift")
+        measured = _finite(measured, "measured move")
+        worst = max(worst, abs(measured - requested))
+    return worst
+
+
+def relative_difference(drift, reference):
+    drift = _finite(drift, "drift device current")
+    reference = _finite(reference, "kit device current")
+    if reference == 0.0:
+        raise KitCheckError("kit device current is zero, so no relative difference exists")
+    return abs(drift - reference) / abs(reference)
+
+
+def xl_error(pairs):
+    """Worst relative difference in % over (drift current, kit current) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise KitCheckError("no length cases to judge")
+    return 100.0 * max(relative_difference(drift, reference) for drift, reference in pairs)
+
+
+def zero_shift_error(pairs):
+    """Worst relative difference over (drift current, kit current) pairs at zero shift."""
+    pairs = list(pairs)
+    if not pairs:
+        raise KitCheckError("no zero-shift cases to judge")
+    return max(relative_difference(drift, reference) for drift, reference in pairs)
+
+
+def check_zero_shift(pairs):
+    error = zero_shift_error(pairs)
+    if error > ZERO_SHIFT_LIMIT:
+        raise KitCheckError(f"at zero shift a drift device differs from its kit device by {error:.3g} "
+                            f"relative, over the {ZERO_SHIFT_LIMIT:g} allowed")
+    return error
+
+
+def pmos_sign_ok(cases):
+    """A positive dVthp raises the pMOS threshold magnitude and a negative one lowers it.
+
+    cases are (requested dVthp, measured move of |vth|) pairs and must hold a positive request."""
+    cases = [(_finite(r, "requested shift"), _finite(m, "measured move")) for r, m in cases]
+    if not any(requested > 0 for requested, _ in cases):
+        raise KitCheckError("no positive dVthp among the pMOS cases, so the sign cannot be judged")
+    return all(measured * requested > 0 for requested, measured in cases if requested != 0)
+
+
+def constant_current_gates(measure, targets, top, tolerance=BISECTION_TOLERANCE_V):
+    """Gate voltage magnitude at which each device's current magnitude meets its target.
+
+    measure({device: gate volts}) returns {device: current magnitude}. All devices are bisected
+    together between 0 V and top, so one simulation serves every device at each step."""
+    if not targets:
+        raise KitCheckError("no devices to bisect")
+    low = {name: 0.0 for name in targets}
+    high = {name: float(top) for name in targets}
+    for end, below in ((low, True), (high, False)):
+        currents = measure(dict(end))
+        for name, target in targets.items():
+            current = _finite(currents[name], f"{name} current at {end[name]:g} V")
+            if (current < target) != below:
+                side = "above" if below else "below"
+                raise KitCheckError(f"{name}: {current:.4g} A at {end[name]:g} V is already {side} "
+                                    f"the target {target:.4g} A, so the threshold lies outside 0 to {top:g} V")
+    while max(high[name] - low[name] for name in targets) > tolerance:
+        middle = {name: 0.5 * (low[name] + high[name]) for name in targets}
+        currents = measure(dict(middle))
+        for name, target in targets.items():
+            current = _finite(currents[name], f"{name} current at {middle[name]:g} V")
+            if current < target:
+                low[name] = middle[name]
+            else:
+                high[name] = middle[name]
+    return {name: 0.5 * (low[name] + high[name]) for name in targets}
+
+
+@dataclass(frozen=True)
+class Setting:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    temperature: str
+
+
+def read_environment(environ):
+    """The run's files and corner as sign-off hands them to a bench."""
+    values = {}
+    for name in ENVIRONMENT:
+        value = environ.get(name, "").strip()
+        if not value:
+            raise KitCheckError(f"{name} is not set, and sign-off sets it for every bench run")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise KitCheckError(f"{name} names no file: {values[name]}")
+    _finite(values["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    return Setting(Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]),
+                   Path(values["SIGNOFF_DIR"]), values["SIGNOFF_CORNER"], values["SIGNOFF_TEMP"])
+
+
+def requested_shift(environ):
+    """The corner's shift from SIGNOFF_DRIFT_*, in volts and metres, checked against the domain."""
+    params = {}
+    for parameter, name in SHIFT_ENVIRONMENT.items():
+        text = environ.get(name)
+        if text is None or not text.strip():
+            raise KitCheckError(f"{name} is not set, and every corner must define all three shifts")
+        params[parameter] = _finite(text.strip(), name)
+    try:
+        return units.from_corner(params)
+    except units.ShiftError as error:
+        raise KitCheckError(f"the corner's shift is refused: {error}") from None
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    drift: bool
+    length: float
+    drain: float
+    gate: float
+
+    @property
+    def subcircuit(self):
+        base = kit.NFET if self.polarity == "n" else kit.PFET
+        return base + DRIFT_SUFFIX if self.drift else base
+
+    @property
+    def width(self):
+        return WIDTH_UM[self.polarity]
+
+    def vector(self, quantity):
+        inner = kit.NFET if self.polarity == "n" else kit.PFET
+        return f"@m.x{self.name}.m{inner}[{quantity}]"
+
+    @property
+    def current(self):
+        return f"i(vd_{self.name})"
+
+    def lines(self):
+        sign = 1.0 if self.polarity == "n" else -1.0
+        return [
+            f"vd_{self.name} d_{self.name} 0 {sign * self.drain + 0.0:g}",
+            f"vg_{self.name} g_{self.name} 0 {sign * self.gate + 0.0:g}",
+            f"x{self.name} d_{self.name} g_{self.name} 0 0 {self.subcircuit} "
+            f"w={self.width:g} l={self.length:.6g}",
+        ]
+
+
+def _deck(title, setting, devices, quantities=("vth",)):
+    lines = [f"* {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+    for device in devices:
+        lines.extend(device.lines())
+    saved = [device.current for device in devices]
+    saved += [device.vector(quantity) for device in devices for quantity in quantities]
+    lines.append(".save " + " ".join(saved))
+    lines.append(".end")
+    return lines
+
+
+def _magnitudes(session, names):
+    return {name: abs(_finite(session.value(name), name)) for name in names}
+
+
+def _threshold_devices():
+    # The gate sits at 0 V because a channel current drops across the kit's source and drain
+    # resistances and moves the internal bias, so at Vgs = Vds = 1.8 V a 20 mV delvto moves vth by 19.8 mV.
+    return {f"vth_{p}_{kind}": Device(f"vth_{p}_{kind}", p, kind == "drift", HD_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
+            for p in "np" for kind in ("drift", "kit")}
+
+
+def _kit_devices():
+    devices = _threshold_devices()
+    for p in "np":
+        for kind in ("drift", "kit"):
+            name = f"cc_{p}_{kind}"
+            devices[name] = Device(name, p, kind == "drift", HD_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
+            name = f"on_{p}_{kind}"
+            devices[name] = Device(name, p, kind == "drift", HD_LENGTH_UM, SATURATION_V, SATURATION_V)
+            name = f"inner_{p}_{kind}"
+            devices[name] = Device(name, p, kind == "drift", INNER_LENGTH_UM, SATURATION_V, SATURATION_V)
+        for sign, label in ((-1, "short"), (1, "long")):
+            name = f"{label}_{p}_kit"
+            length = INNER_LENGTH_UM + sign * units.length(LENGTH_EDGE_NM, "nm", "um")
+            devices[name] = Device(name, p, False, length, SATURATION_V, SATURATION_V)
+    return devices
+
+
+def _shift_params(dvthp_mv=0.0, dvthn_mv=0.0, dl_nm=0.0):
+    return units.from_reported((dvthp_mv, dvthn_mv, dl_nm)).spice()
+
+
+def run_kit_check(setting):
+    """Every run of the kit check; returns the raw measurements and the figures."""
+    devices = _kit_devices()
+    deck = _deck("kit check of the drift devices", setting, devices.values())
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    (setting.folder / "kit_deck.spice").write_text("\n".join(deck) + "\n")
+    session = Session(setting.folder)
+    session.load(deck)
+
+    def operate(params):
+        session.alter(params)
+        session.op()
+
+    def currents(names):
+        return {name: _finite(session.value(devices[name].current), devices[name].current) for name in names}
+
+    operate(_shift_params())
+    zero = currents([name for name in devices if name.startswith(("on_", "inner_"))])
+    measured = {"zero_shift": zero, "delvto": [], "constant_current": [], "length": []}
+    zero_pairs = [(zero[f"{size}_{p}_drift"], zero[f"{size}_{p}_kit"]) for size in ("on", "inner") for p in "np"]
+    check_zero_shift(zero_pairs)
+
+    targets = {name: CURRENT_PER_SQUARE * devices[name].width / devices[name].length
+               for name in devices if name.startswith("cc_")}
+
+    # Gates move by ngspice's alter on their sources, as an alterparam and reset costs 0.2 s in this deck.
+    def measure(volts):
+        for name, value in volts.items():
+            sign = 1.0 if devices[name].polarity == "n" else -1.0
+            problems = session.command(f"alter vg_{name} dc = {sign * value!r}")
+            if problems:
+                raise KitCheckError(f"gate of {name} not set: {' '.join(problems)}")
+        session.op()
+        return {name: abs(value) for name, value in currents(volts).items()}
+
+    for shift_mv in THRESHOLD_SHIFTS_MV:
+        params = _shift_params(shift_mv, shift_mv, 0.0)
+        operate(params)
+        vth = _magnitudes(session, [devices[f"vth_{p}_{kind}"].vector("vth") for p in "np"
+                                    for kind in ("drift", "kit")])
+        for p in "np":
+            drift, reference = (vth[devices[f"vth_{p}_{kind}"].vector("vth")] for kind in ("drift", "kit"))
+            measured["delvto"].append({"device": p, "requested_mv": shift_mv, "vth_drift_v": drift,
+                                       "vth_kit_v": reference, "move_mv": 1e3 * (drift - reference)})
+        found = constant_current_gates(measure, targets, SATURATION_V)
+        for p in "np":
+            drift, reference = found[f"cc_{p}_drift"], found[f"cc_{p}_kit"]
+            measured["constant_current"].append({"device": p, "requested_mv": shift_mv, "vcc_drift_v": drift,
+                                                 "vcc_kit_v": reference, "move_mv": 1e3 * (drift - reference)})
+
+    for dl_nm in LENGTH_SHIFTS_NM:
+        operate(_shift_params(0.0, 0.0, dl_nm))
+        names = ["on_n_drift", "on_p_drift"]
+        if abs(dl_nm) == LENGTH_EDGE_NM:
+            label = "long" if dl_nm > 0 else "short"
+            names += [f"{kind}_{p}_{who}" for p in "np" for kind, who in (("inner", "drift"), (label, "kit"))]
+        row = {"dl_nm": dl_nm}
+        row.update({f"{name}_a": value for name, value in currents(names).items()})
+        measured["length"].append(row)
+
+    return measured, kit_figures(measured)
+
+
+def kit_figures(measured):
+    """Figures and verdicts of the kit check from its raw measurements."""
+    cases = [(case["requested_mv"], case["move_mv"]) for case in measured["delvto"]]
+    pmos = [(case["requested_mv"], case["move_mv"]) for case in measured["delvto"] if case["device"] == "p"]
+    if not pmos_sign_ok(pmos):
+        raise KitCheckError("a positive dVthp did not raise the pMOS threshold magnitude: "
+                            + ", ".join(f"{r:+g} mV moved {m:+.4f} mV" for r, m in pmos))
+    pairs = []
+    for row in measured["length"]:
+        if abs(row["dl_nm"]) == LENGTH_EDGE_NM:
+            label = "long" if row["dl_nm"] > 0 else "short"
+            pairs += [(row[f"inner_{p}_drift_a"], row[f"{label}_{p}_kit_a"]) for p in "np"]
+    if len(pairs) != 4:
+        raise KitCheckError(f"expected four length cases, found {len(pairs)}")
+    return {"delvto_error_mv": delvto_error(cases), "xl_error_pct": xl_error(pairs)}
+
+
+def kit_report(setting, measured, figures):
+    zero = measured["zero_shift"]
+    lines = [
+        f"Kit check of the drift devices, made by icon-drift check-kit at sign-off corner {setting.corner}, "
+        f"{setting.temperature} C.",
+        f"Header {setting.header}, netlist {setting.netlist}, deck kit_deck.spice in the run folder.",
+        "Each drift device sits beside the kit device of the same drawn size in one deck, each on its own",
+        "drain source. Shifts were set with alterparam, so the header's corner values play no part.",
+        "",
+        f"Zero shift, drain current at |Vgs| and |Vds| of {SATURATION_V:g} V (limit {ZERO_SHIFT_LIMIT:g} relative)",
+        "  device  L um    drift uA    kit uA      relative",
+    ]
+    for size, length in (("on", HD_LENGTH_UM), ("inner", INNER_LENGTH_UM)):
+        for p in "np":
+            drift, reference = zero[f"{size}_{p}_drift"], zero[f"{size}_{p}_kit"]
+            lines.append(f"  {POLARITY_NAME[p]}    {length:.3f}  {1e6 * abs(drift):10.4f}  {1e6 * abs(reference):10.4f}"
+                         f"  {relative_difference(drift, reference):.2e}")
+    lines += [
+        "",
+        f"Operating-point vth at Vgs 0 V and |Vds| {1e3 * LINEAR_DRAIN_V:g} mV, L {HD_LENGTH_UM:g} um",
+        "  device  requested mV  vth drift V  vth kit V    move mV    error mV",
+    ]
+    for case in measured["delvto"]:
+        lines.append(f"  {POLARITY_NAME[case['device']]}    {case['requested_mv']:+8.1f}"
+                     f"      {case['vth_drift_v']:.6f}     {case['vth_kit_v']:.6f}   {case['move_mv']:+9.4f}"
+                     f"   {case['move_mv'] - case['requested_mv']:+.2e}")
+    lines += [
+        "",
+        f"Threshold by constant current, 100 nA x W/L at |Vds| {1e3 * LINEAR_DRAIN_V:g} mV, by bisection "
+        f"to {1e6 * BISECTION_TOLERANCE_V:g} uV (no limit)",
+        "  device  requested mV  vcc drift V  vcc kit V    move mV    ratio",
+    ]
+    ratios = {"n": [], "p": []}
+    for case in measured["constant_current"]:
+        ratio = case["move_mv"] / case["requested_mv"]
+        ratios[case["device"]].append(ratio)
+        lines.append(f"  {POLARITY_NAME[case['device']]}    {case['requested_mv']:+8.1f}"
+                     f"      {case['vcc_drift_v']:.6f}     {case['vcc_kit_v']:.6f}   {case['move_mv']:+9.4f}"
+                     f"   {ratio:.4f}")
+    for p in "np":
+        lines.append(f"  mean ratio {POLARITY_NAME[p]} {sum(ratios[p]) / len(ratios[p]):.4f}")
+    lines += [
+        "",
+        f"Length in xl against drawn length, drift device drawn at {INNER_LENGTH_UM:g} um, "
+        f"|Vgs| and |Vds| {SATURATION_V:g} V",
+        "  device  dL nm   kit L um   drift uA    kit uA      difference %",
+    ]
+    for row in measured["length"]:
+        if abs(row["dl_nm"]) != LENGTH_EDGE_NM:
+            continue
+        label = "long" if row["dl_nm"] > 0 else "short"
+        length = INNER_LENGTH_UM + units.length(row["dl_nm"], "nm", "um")
+        for p in "np":
+            drift, reference = row[f"inner_{p}_drift_a"], row[f"{label}_{p}_kit_a"]
+            lines.append(f"  {POLARITY_NAME[p]}    {row['dl_nm']:+5g}   {length:.3f}     {1e6 * abs(drift):9.4f}"
+                         f"  {1e6 * abs(reference):9.4f}   {100 * (abs(drift) / abs(reference) - 1):+.4f}")
+    lines += [
+        "",
+        f"Saturation current of the hd-size drift devices against dL, |Vgs| and |Vds| {SATURATION_V:g} V (no limit)",
+        "  dL nm   pMOS uA    nMOS uA",
+    ]
+    for row in measured["length"]:
+        lines.append(f"  {row['dl_nm']:+5g}  {1e6 * abs(row['on_p_drift_a']):9.4f}"
+                     f"  {1e6 * abs(row['on_n_drift_a']):9.4f}")
+    lines += [
+        "",
+        "Figures",
+        f"  worst delvto error {figures['delvto_error_mv']:.3e} mV over {len(measured['delvto'])} cases",
+        f"  worst xl difference {figures['xl_error_pct']:.4f} %",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def shift_devices(dl_um):
+    devices = {}
+    for p in "np":
+        devices[f"shift_{p}_drift"] = Device(f"shift_{p}_drift", p, True, INNER_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
+        devices[f"shift_{p}_kit"] = Device(f"shift_{p}_kit", p, False, INNER_LENGTH_UM + dl_um, LINEAR_DRAIN_V, 0.0)
+        devices[f"drawn_{p}_kit"] = Device(f"drawn_{p}_kit", p, False, INNER_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
+    return devices
+
+
+def shift_cases(shift, readings):
+    """(requested, measured) threshold moves in mV of the nMOS and the pMOS.
+
+    readings hold vth and delvto of each device. The kit wrapper gives the pMOS a delvto that
+    depends on the drawn length. The drift device takes it at its own drawn length and the
+    reference at L + dL, so that difference, read from the two kit devices, is taken out."""
+    requested = {"n": shift.dvthn_mv, "p": shift.dvthp_mv}
+    cases = []
+    for p in "np":
+        sign = 1.0 if p == "n" else -1.0
+        move = abs(readings[f"shift_{p}_drift"]["vth"]) - abs(readings[f"shift_{p}_kit"]["vth"])
+        kit_term = sign * (readings[f"drawn_{p}_kit"]["delvto"] - readings[f"shift_{p}_kit"]["delvto"])
+        cases.append((requested[p], 1e3 * (move - kit_term)))
+    return cases
+
+
+def run_shift_check(setting, shift):
+    devices = shift_devices(shift.dl_um)
+    deck = _deck("threshold shift of the drift devices at this corner", setting, devices.values(),
+                 quantities=("vth", "delvto"))
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    (setting.folder / "shift_deck.spice").write_text("\n".join(deck) + "\n")
+    session = Session(setting.folder)
+    session.load(deck)
+    session.op()
+    readings = {name: {quantity: _finite(session.value(device.vector(quantity)), device.vector(quantity))
+                       for quantity in ("vth", "delvto")}
+                for name, device in devices.items()}
+    cases = shift_cases(shift, readings)
+    return readings, cases, delvto_error(cases)
+
+
+def shift_report(setting, shift, readings, cases, error):
+    lines = [
+        f"Corner shift bench, made by icon-drift check-shift at sign-off corner {setting.corner}, "
+        f"{setting.temperature} C.",
+        f"Header {setting.header}, netlist {setting.netlist}, deck shift_deck.spice in the run folder.",
+        f"Requested {shift.label()} as dVthp, dVthn and dL, read from SIGNOFF_DRIFT_*. "
+        "The header's values were not altered.",
+        f"Drift devices drawn at L {INNER_LENGTH_UM:g} um, kit references at L {INNER_LENGTH_UM + shift.dl_um:.6g} um,",
+        f"operating point at Vgs 0 V and |Vds| {1e3 * LINEAR_DRAIN_V:g} mV.",
+        "",
+        "  device  vth drift V  vth kit V    kit delvto at L and at L + dL, mV   requested mV  move mV    error mV",
+    ]
+    for p, (requested, move) in zip("np", cases):
+        drift, reference, drawn = (readings[f"{kind}_{p}_{who}"] for kind, who in
+                                   (("shift", "drift"), ("shift", "kit"), ("drawn", "kit")))
+        lines.append(f"  {POLARITY_NAME[p]}    {abs(drift['vth']):.6f}     {abs(reference['vth']):.6f}"
+                     f"     {1e3 * drawn['delvto']:+8.4f} {1e3 * reference['delvto']:+8.4f}"
+                     f"                    {requested:+8.3f}   {move:+9.4f}   {move - requested:+.2e}")
+    lines += ["", f"Worst error {error:.3e} mV"]
+    return "\n".join(lines) + "\n"
+
+
+def _report(setting, name, text):
+    sys.stderr.write(text)
+    (setting.folder / name).write_text(text)
+
+
+def main_check_kit(argv=None):
+    parser = argparse.ArgumentParser(prog="icon-drift check-kit",
+                                     description="Kit check of the drift devices, run as a sign-off bench.")
+    parser.parse_args(argv)
+    try:
+        setting = read_environment(os.environ)
+        measured, figures = run_kit_check(setting)
+        (setting.folder / "kit_measurements.json").write_text(json.dumps(measured, indent=1) + "\n")
+        _report(setting, "kit_report.txt", kit_report(setting, measured, figures))
+    except (KitCheckError, SpiceError, kit.KitError, units.ShiftError, OSError) as error:
+        print(f"check-kit failed: {error}", file=sys.stderr)
+        return 1
+    print(f"delvto_error_mv = {figures['delvto_error_mv']:.6g}")
+    print(f"xl_error_pct = {figures['xl_error_pct']:.6g}")
+    return 0
+
+
+def main_check_shift(argv=None):
+    parser = argparse.ArgumentParser(prog="icon-drift check-shift",
+                                     description="Threshold shift of the drift devices at one sign-off corner.")
+    parser.parse_args(argv)
+    try:
+        setting = read_environment(os.environ)
+        shift = requested_shift(os.environ)
+        readings, cases, error = run_shift_check(setting, shift)
+        (setting.folder / "shift_measurements.json").write_text(
+            json.dumps({"readings": readings, "cases": cases}, indent=1) + "\n")
+        _report(setting, "shift_report.txt", shift_report(setting, shift, readings, cases, error))
+    except (KitCheckError, SpiceError, kit.KitError, units.ShiftError, OSError) as error:
+        print(f"check-shift failed: {error}", file=sys.stderr)
+        return 1
+    print(f"error_mv = {error:.6g}")
+    return 0

@@ -1,0 +1,187 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import devices, kit, measure, netlists
+from .spice import MeasureError, Session, SpiceError
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+VDD = 1.8
+THRESHOLDS = {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+START = 0.05e-9
+
+# settling allowance after the input ramp: a fixed part and six time constants
+# of a drive resistance above the weakest hd pull-up seen here
+SETTLE_FIXED = 0.4e-9
+SETTLE_OHMS = 72e3
+
+# time scale of a point's output edge, of which a family's maximum step is a
+# fixed fraction; a slow input with a small load still gives a sharp output
+# edge, so the ramp enters only by a twentieth
+SCALE_OHMS = 10e3
+SCALE_SELF_LOAD = 2e-15
+SCALE_RAMP_SHARE = 1 / 20
+
+
+@dataclass(frozen=True)
+class Point:
+    """One transient: a pulse on `pin` of `cell` with the side inputs at `state`."""
+
+    cell: str
+    pin: str
+    state: tuple
+    slew: float
+    load: float
+
+    def describe(self):
+        side = " ".join(f"{name}={value}" for name, value in self.state) or "none"
+        return (f"{self.cell} {self.pin} (side {side}) at {self.slew * 1e9:.4g} ns, "
+                f"{self.load * 1e15:.4g} fF")
+
+
+def window(point):
+    ramp = point.slew / 0.6
+    return ramp + SETTLE_FIXED + SETTLE_OHMS * (point.load + 5e-15)
+
+
+def time_scale(point):
+    return SCALE_RAMP_SHARE * point.slew / 0.6 + SCALE_OHMS * (point.load + SCALE_SELF_LOAD)
+
+
+def node(cell, pin):
+    return f"{cell.replace(kit.CELL_PREFIX, '')}_{pin}".lower()
+
+
+class Bench:
+    """A worker's session: every cell of the job, each with its own sources."""
+
+    def __init__(self, cells, folder, build):
+        self.cells = [kit.full_name(cell) for cell in cells]
+        self.folder = Path(folder)
+        self.build = Path(build)
+        self.pins = {}
+        self.session = None
+
+    def deck(self):
+        spice_text = kit.cell_spice().read_text()
+        device_path = self.folder / "drift_devices.sp"
+        cell_path = self.folder / "drift_cells.sp"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        device_path.write_text(devices.drift_devices())
+        cell_path.write_text("".join(netlists.drift_subckt(cell, spice_text=spice_text)
+                                     for cell in self.cells))
+
+        lines = []
+        for cell in self.cells:
+            port_list = netlists.ports(netlists.kit_subckt(cell, spice_text))
+            inputs = [p for p in port_list if p not in ("VGND", "VNB", "VPB", "VPWR") and p not in ("X", "Y")]
+            outputs = [p for p in port_list if p in ("X", "Y")]
+            if len(outputs) != 1:
+                raise SpiceError(f"{cell}: expected one output, found {outputs}")
+            self.pins[cell] = (inputs, outputs[0])
+            supply = node(cell, "vpwr")
+            lines.append(f"V{supply} {supply} 0 {{vdd}}")
+            for pin in inputs:
+                a0, a1 = f"a0_{node(cell, pin)}", f"a1_{node(cell, pin)}"
+                lines.append(f".param {a0}=0 {a1}=0")
+                lines.append(f"V{node(cell, pin)} {node(cell, pin)} 0 PWL(0 {{{a0}*vdd}} {{t1}} {{{a0}*vdd}} "
+                             f"{{t1+ramp}} {{{a1}*vdd}} {{t2}} {{{a1}*vdd}} {{t2+ramp}} {{{a0}*vdd}})")
+            nodes = [node(cell, p) if p not in ("VGND", "VNB", "VPB", "VPWR") else
+                     ("0" if p in ("VGND", "VNB") else supply) for p in port_list]
+            out = node(cell, outputs[0])
+            nodes[port_list.index(outputs[0])] = out
+            lines.append(f"X{node(cell, 'dut')} {' '.join(nodes)} {cell}")
+            lines.append(f"C{out} {out} 0 {{cload}}")
+        template = (DECKS / "characterize.sp").read_text()
+        return (template.replace("{models}", "\n".join(kit.section("tt")))
+                .replace("{devices}", str(device_path.resolve()))
+                .replace("{cell_netlists}", str(cell_path.resolve()))
+                .replace("{stimulus}", "\n".join(lines)))
+
+    def open(self):
+        if self.session is None:
+            self.session = Session(self.folder)
+            self.session.load(self.deck().splitlines())
+        return self
+
+    def _levels(self, point, active):
+        inputs, _ = self.pins[point.cell]
+        state = dict(point.state)
+        values = {}
+        for cell, (cell_inputs, _) in self.pins.items():
+            for pin in cell_inputs:
+                a0 = a1 = 0
+                if cell == point.cell:
+                    if pin == point.pin:
+                        a0, a1 = 0, (1 if active else 0)
+                    else:
+                        a0 = a1 = state[pin]
+                values[f"a0_{node(cell, pin)}"] = a0
+                values[f"a1_{node(cell, pin)}"] = a1
+        return values
+
+    def pulse(self, point, shift, fraction, sense):
+        """Both output edges of one arc point: delay, transition, energy, input charge.
+
+        The maximum step is `fraction` of the point's time scale."""
+        self.open()
+        inputs, output = self.pins[point.cell]
+        span = window(point)
+        t1 = START
+        t2 = t1 + span
+        stop = t2 + span
+        parameters = dict(shift.spice())
+        parameters.update(self._levels(point, True))
+        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": t2, "vdd": VDD})
+        self.session.alter(parameters)
+        step = fraction * time_scale(point)
+        self.session.tran(step, stop, step)
+
+        time = self.session.vector("time")
+        out = self.session.vector(f"v({node(point.cell, output)})")
+        current = self.session.vector(f"i(v{node(point.cell, 'vpwr')})")
+        pin_current = self.session.vector(f"i(v{node(point.cell, point.pin)})")
+        ramp = point.slew / 0.6
+        first = -1 if sense == "negative_unate" else 1
+        start_level = VDD if first < 0 else 0.0
+        where = point.describe()
+
+        measure.settled(time, out, t1, start_level, VDD, f"{where}: output before the first edge")
+        results = {}
+        for index, (begin, end, direction) in enumerate(((t1, t2, first), (t2, stop, -first))):
+            input_middle = begin + 0.5 * ramp
+            try:
+                t_out, transition = measure.edge(time, out, begin, direction, VDD, THRESHOLDS)
+            except MeasureError as error:
+                raise MeasureError(f"{where}: {error}") from None
+            final = VDD if direction > 0 else 0.0
+            measure.settled(time, out, end, final, VDD, f"{where}: output after edge {index + 1}")
+            supply_power = -current * VDD
+            leakage = supply_power[np.searchsorted(time, end) - 1]
+            total = measure.energy(time, supply_power, begin, end)
+            internal = total - leakage * (end - begin) - (point.load * VDD ** 2 if direction > 0 else 0.0)
+            charge = -measure.energy(time, pin_current, begin, end)
+            edge_name = "rise" if direction > 0 else "fall"
+            results[edge_name] = {
+                "delay": measure.finite(t_out - input_middle, f"{where} {edge_name} delay"),
+                "transition": measure.finite(transition, f"{where} {edge_name} transition"),
+                "energy": measure.finite(internal, f"{where} {edge_name} energy"),
+                "charge": measure.finite(abs(charge), f"{where} {edge_name} input charge"),
+            }
+        return results
+
+    def leakage(self, cell, assignment, shift):
+        """Supply power in one static input state, in watts."""
+        self.open()
+        parameters = dict(shift.spice())
+        for other, (cell_inputs, _) in self.pins.items():
+            for pin in cell_inputs:
+                level = assignment[pin] if other == cell else 0
+                parameters[f"a0_{node(other, pin)}"] = level
+                parameters[f"a1_{node(other, pin)}"] = level
+        parameters["vdd"] = VDD
+        self.session.alter(parameters)
+        self.session.op()
+        power = -self.session.value(f"i(v{node(cell, 'vpwr')})") * VDD
+        return measure.finite(power, f"{cell} leakage")

@@ -1,0 +1,304 @@
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from icon_drift import devices, kit, kitcheck
+from icon_drift.kitcheck import KitCheckError
+
+ROOT = Path(__file__).resolve().parents[1]
+DELVTO_LIMIT_MV = 0.5
+XL_LIMIT_PCT = 0.5
+SHIFT_LIMIT_MV = 0.5
+CORNER = {"SIGNOFF_DRIFT_DVTHP": "0.045", "SIGNOFF_DRIFT_DVTHN": "-0.035", "SIGNOFF_DRIFT_DL": "7e-09"}
+
+
+def test_delvto_error_just_past_the_limit_either_way():
+    assert kitcheck.delvto_error([(20.0, 20.501)]) > DELVTO_LIMIT_MV
+    assert kitcheck.delvto_error([(-65.0, -65.501)]) > DELVTO_LIMIT_MV
+    assert kitcheck.delvto_error([(20.0, 20.499)]) < DELVTO_LIMIT_MV
+    assert kitcheck.delvto_error([(-65.0, -64.501)]) < DELVTO_LIMIT_MV
+
+
+def test_delvto_error_finds_the_worst_in_either_order():
+    cases = [(20.0, 20.1), (-65.0, -65.6)]
+    assert kitcheck.delvto_error(cases) == pytest.approx(0.6)
+    assert kitcheck.delvto_error(cases[::-1]) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("cases", [[], [(20.0, math.nan)], [(20.0, "20.1 mV")], [(None, 20.0)]])
+def test_delvto_error_refuses_missing_or_garbled_cases(cases):
+    with pytest.raises(KitCheckError):
+        kitcheck.delvto_error(cases)
+
+
+def test_xl_error_just_past_the_limit_either_way():
+    assert kitcheck.xl_error([(100.501e-6, 100e-6)]) > XL_LIMIT_PCT
+    assert kitcheck.xl_error([(99.499e-6, 100e-6)]) > XL_LIMIT_PCT
+    assert kitcheck.xl_error([(100.499e-6, 100e-6)]) < XL_LIMIT_PCT
+    assert kitcheck.xl_error([(-120.61e-6, -120e-6)]) > XL_LIMIT_PCT
+
+
+def test_xl_error_finds_the_worst_in_either_order():
+    pairs = [(100.1e-6, 100e-6), (119.0e-6, 120e-6)]
+    assert kitcheck.xl_error(pairs) == pytest.approx(100 / 120)
+    assert kitcheck.xl_error(pairs[::-1]) == pytest.approx(100 / 120)
+
+
+@pytest.mark.parametrize("pairs", [[], [(1e-4, 0.0)], [(math.inf, 1e-4)], [("x", 1e-4)]])
+def test_xl_error_refuses_missing_or_garbled_pairs(pairs):
+    with pytest.raises(KitCheckError):
+        kitcheck.xl_error(pairs)
+
+
+def test_zero_shift_just_past_its_limit():
+    with pytest.raises(KitCheckError, match="zero shift"):
+        kitcheck.check_zero_shift([(1.0000011e-4, 1e-4)])
+    with pytest.raises(KitCheckError, match="zero shift"):
+        kitcheck.check_zero_shift([(0.9999989e-4, 1e-4)])
+    assert kitcheck.check_zero_shift([(1.0000009e-4, 1e-4)]) < kitcheck.ZERO_SHIFT_LIMIT
+
+
+def test_zero_shift_finds_the_worst_in_either_order():
+    pairs = [(1e-4, 1e-4), (1.000002e-4, 1e-4)]
+    for order in (pairs, pairs[::-1]):
+        with pytest.raises(KitCheckError):
+            kitcheck.check_zero_shift(order)
+        assert kitcheck.zero_shift_error(order) == pytest.approx(2e-6)
+
+
+def test_pmos_sign():
+    assert kitcheck.pmos_sign_ok([(20.0, 19.9), (-20.0, -19.9)])
+    assert not kitcheck.pmos_sign_ok([(20.0, -19.9)])
+    assert not kitcheck.pmos_sign_ok([(20.0, 19.9), (-65.0, 64.0)])
+    assert not kitcheck.pmos_sign_ok([(-65.0, 64.0), (20.0, 19.9)])
+    with pytest.raises(KitCheckError):
+        kitcheck.pmos_sign_ok([(-20.0, -19.9)])
+    with pytest.raises(KitCheckError):
+        kitcheck.pmos_sign_ok([(20.0, math.nan)])
+
+
+def _measured(pmos_sign=1.0, xl_current=100e-6):
+    delvto = []
+    for shift in kitcheck.THRESHOLD_SHIFTS_MV:
+        delvto.append({"device": "n", "requested_mv": shift, "move_mv": shift})
+        delvto.append({"device": "p", "requested_mv": shift, "move_mv": pmos_sign * shift})
+    length = []
+    for dl in (-12, 12):
+        label = "long" if dl > 0 else "short"
+        row = {"dl_nm": dl}
+        for p in "np":
+            row[f"inner_{p}_drift_a"] = xl_current
+            row[f"{label}_{p}_kit_a"] = 100e-6
+        length.append(row)
+    return {"delvto": delvto, "length": length}
+
+
+def test_kit_figures_from_measurements():
+    figures = kitcheck.kit_figures(_measured(xl_current=100.3e-6))
+    assert figures["delvto_error_mv"] == 0.0
+    assert figures["xl_error_pct"] == pytest.approx(0.3)
+
+
+def test_kit_figures_refuse_a_flipped_pmos():
+    with pytest.raises(KitCheckError, match="pMOS"):
+        kitcheck.kit_figures(_measured(pmos_sign=-1.0))
+
+
+def test_kit_figures_refuse_a_missing_length_case():
+    measured = _measured()
+    measured["length"].pop()
+    with pytest.raises(KitCheckError, match="length cases"):
+        kitcheck.kit_figures(measured)
+
+
+def test_constant_current_gates_by_bisection():
+    thermal = 0.02585
+    thresholds = {"a": 0.62, "b": 0.91}
+    calls = []
+
+    def measure(gates):
+        calls.append(gates)
+        return {name: 1e-7 * math.exp((gates[name] - thresholds[name]) / (1.3 * thermal)) for name in gates}
+
+    found = kitcheck.constant_current_gates(measure, {"a": 1e-7, "b": 1e-7}, 1.8)
+    for name, volts in found.items():
+        assert volts == pytest.approx(thresholds[name], abs=kitcheck.BISECTION_TOLERANCE_V)
+    assert len(calls) < 30
+
+
+def test_constant_current_gates_refuse_a_threshold_outside_the_range():
+    with pytest.raises(KitCheckError, match="outside"):
+        kitcheck.constant_current_gates(lambda gates: {"a": 1e-3}, {"a": 1e-7}, 1.8)
+    with pytest.raises(KitCheckError, match="outside"):
+        kitcheck.constant_current_gates(lambda gates: {"a": 1e-12}, {"a": 1e-7}, 1.8)
+    with pytest.raises(KitCheckError):
+        kitcheck.constant_current_gates(lambda gates: {"a": math.nan}, {"a": 1e-7}, 1.8)
+
+
+def _readings(pmos_vth_drift):
+    return {
+        "shift_n_drift": {"vth": 0.802, "delvto": 0.05},
+        "shift_n_kit": {"vth": 0.752, "delvto": 0.0},
+        "drawn_n_kit": {"vth": 0.752, "delvto": 0.0},
+        "shift_p_drift": {"vth": pmos_vth_drift, "delvto": 0.0273},
+        "shift_p_kit": {"vth": 0.8407, "delvto": -0.0134},
+        "drawn_p_kit": {"vth": 0.8330, "delvto": -0.0127},
+    }
+
+
+def test_shift_cases_take_out_the_kits_own_length_term():
+    shift = kitcheck.units.from_reported((-40.0, 50.0, -8.0))
+    cases = kitcheck.shift_cases(shift, _readings(0.8000))
+    assert kitcheck.delvto_error(cases) == pytest.approx(0.0, abs=1e-9)
+    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80051))) > SHIFT_LIMIT_MV
+    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.79949))) > SHIFT_LIMIT_MV
+    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80049))) < SHIFT_LIMIT_MV
+
+
+def test_requested_shift_from_the_environment():
+    shift = kitcheck.requested_shift(CORNER)
+    assert (shift.dvthp_mv, shift.dvthn_mv, shift.dl_nm) == pytest.approx((45.0, -35.0, 7.0))
+
+
+@pytest.mark.parametrize("name", sorted(CORNER))
+def test_requested_shift_refuses_a_missing_variable(name):
+    environ = {key: value for key, value in CORNER.items() if key != name}
+    with pytest.raises(KitCheckError, match=name):
+        kitcheck.requested_shift(environ)
+
+
+@pytest.mark.parametrize("value", ["45mV", "abc", "nan", "", "0.07"])
+def test_requested_shift_refuses_a_garbled_variable(value):
+    with pytest.raises(KitCheckError):
+        kitcheck.requested_shift(CORNER | {"SIGNOFF_DRIFT_DVTHP": value})
+
+
+def _setting_environment(folder):
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25"}
+
+
+@pytest.mark.parametrize("name", kitcheck.ENVIRONMENT)
+def test_read_environment_refuses_a_missing_variable(tmp_path, name):
+    environ = _setting_environment(tmp_path)
+    del environ[name]
+    with pytest.raises(KitCheckError, match=name):
+        kitcheck.read_environment(environ)
+
+
+def test_read_environment_refuses_a_missing_file_or_garbled_temperature(tmp_path):
+    environ = _setting_environment(tmp_path)
+    with pytest.raises(KitCheckError, match="SIGNOFF_NETLIST"):
+        kitcheck.read_environment(environ | {"SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
+    with pytest.raises(KitCheckError, match="SIGNOFF_TEMP"):
+        kitcheck.read_environment(environ | {"SIGNOFF_TEMP": "warm"})
+    assert kitcheck.read_environment(environ).corner == "tt"
+
+
+@pytest.mark.parametrize("main", [kitcheck.main_check_kit, kitcheck.main_check_shift])
+def test_a_failed_bench_prints_no_figure(tmp_path, monkeypatch, capsys, main):
+    for name, value in _setting_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    for name in CORNER:
+        monkeypatch.delenv(name, raising=False)
+    assert main([]) != 0
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "SIGNOFF_HEADER" in err
+
+
+def _bench_files(folder, shift):
+    dvthp, dvthn, dl = shift
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        "* test corner",
+        f'.lib "{kit.model_library()}" tt',
+        ".temp 25",
+        ".param vdd=1.8",
+        f".param drift_dvthp={dvthp} drift_dvthn={dvthn} drift_dl={dl}",
+    ]) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(devices.drift_devices() + "\n".join([
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y",
+        "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8_drift w=0.65 l=0.15",
+        "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt_drift w=1 l=0.15",
+        ".ends",
+    ]) + "\n")
+    environ = os.environ | {
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
+        "SIGNOFF_CORNER": folder.name, "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.8",
+        "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
+    }
+    environ |= dict(zip(("SIGNOFF_DRIFT_DVTHP", "SIGNOFF_DRIFT_DVTHN", "SIGNOFF_DRIFT_DL"), map(str, shift)))
+    return environ
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    """Both benches end to end, each in its own process (one ngspice session each), run side by side."""
+    base = tmp_path_factory.mktemp("benches")
+    started = {}
+    for bench, entry, shift in (("kit", "main_check_kit", (0.0, 0.0, 0.0)),
+                                ("shift", "main_check_shift", (0.045, -0.035, 7e-9))):
+        environ = _bench_files(base / bench, shift)
+        command = [sys.executable, "-c", f"import sys; from icon_drift.kitcheck import {entry}; sys.exit({entry}([]))"]
+        started[bench] = (subprocess.Popen(command, cwd=ROOT, env=environ, text=True,
+                                           stdout=subprocess.PIPE, stderr=subprocess.PIPE), base / bench / "run")
+    done = {}
+    for bench, (process, folder) in started.items():
+        out, err = process.communicate(timeout=300)
+        done[bench] = (process.returncode, out, err, folder)
+    return done
+
+
+def _figures(out):
+    figures = {}
+    for line in out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_kit_bench_end_to_end(benches):
+    code, out, err, folder = benches["kit"]
+    assert code == 0, err
+    figures = _figures(out)
+    assert sorted(figures) == ["delvto_error_mv", "xl_error_pct"]
+    assert figures["delvto_error_mv"] < DELVTO_LIMIT_MV
+    assert figures["xl_error_pct"] < XL_LIMIT_PCT
+    report = (folder / "kit_report.txt").read_text()
+    assert report in err
+    for section in ("Zero shift", "Operating-point vth", "constant current", "xl against drawn length",
+                    "Saturation current"):
+        assert section in report
+    measured = json.loads((folder / "kit_measurements.json").read_text())
+    assert len(measured["delvto"]) == len(measured["constant_current"]) == 8
+    assert [row["dl_nm"] for row in measured["length"]] == list(range(-12, 13, 2))
+
+
+def test_kit_bench_hand_check_nmos_at_plus_20_mv(benches):
+    folder = benches["kit"][3]
+    measured = json.loads((folder / "kit_measurements.json").read_text())
+    case = next(case for case in measured["delvto"] if case["device"] == "n" and case["requested_mv"] == 20.0)
+    move_mv = 1e3 * (case["vth_drift_v"] - case["vth_kit_v"])
+    assert abs(move_mv - 20.0) < DELVTO_LIMIT_MV
+
+
+def test_shift_bench_end_to_end(benches):
+    code, out, err, folder = benches["shift"]
+    assert code == 0, err
+    figures = _figures(out)
+    assert list(figures) == ["error_mv"]
+    assert figures["error_mv"] < SHIFT_LIMIT_MV
+    assert (folder / "shift_report.txt").read_text() in err
+    assert ".include" in (folder / "shift_deck.spice").read_text()
