@@ -1,41 +1,46 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-ICON := $(BIN)/icon-drift
+ICON := $(BIN)/python -m icon_drift
 SURROGATE := models/surrogate.npz
 SAMPLE := build/sample
 CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
 
-.PHONY: liberty test sample corners signoff library grids clean
+.PHONY: liberty test sample corners signoff library grids benchmark clean
 
-liberty: $(ICON)
+liberty: $(BIN)/icon-drift
 	$(ICON) liberty -o build/icon_drift_drift_a.lib
 
-test: $(ICON)
+test: $(BIN)/icon-drift
 	$(BIN)/python -m pytest -q
 
-$(ICON): pyproject.toml
+$(BIN)/icon-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test,plot]'
 	touch $@
 
-sample: $(ICON)
+sample: $(BIN)/icon-drift
 	$(ICON) train --cells $(CELLS) -o $(SAMPLE)/surrogate.npz
 	$(ICON) corners --surrogate $(SAMPLE)/surrogate.npz -o $(SAMPLE)/lib
 
-corners: $(ICON)
+corners: $(BIN)/icon-drift
 	$(ICON) corners --surrogate $(SURROGATE) -o build/lib --netlists build
 
 signoff: corners sample
 	signoff run signoff/icon_drift.toml
 
-grids: $(ICON)
+grids: $(BIN)/icon-drift
 	$(ICON) refine-grid $(CELLS)
 
-library: $(ICON)
-	$(ICON) train --cells $(CELLS) -o $(SURROGATE)
+library: $(BIN)/icon-drift
+	$(ICON) library --cells $(CELLS) -o $(SURROGATE)
 	$(ICON) corners --surrogate $(SURROGATE) -o models/samples
+	$(ICON) corners --surrogate $(SURROGATE) --reference-only -o models/samples/anchor0
 
 clean:
 	rm -rf build
+
+benchmark: $(BIN)/icon-drift
+	/usr/bin/time -f "liberty from the committed surrogate: %e s wall, %U s user, %M KiB" \
+	  taskset -c 0 $(ICON) liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o build/benchmark.lib

@@ -3,8 +3,7 @@
 .param vdd=1.8 slew=0.1n cload=1f t1=0.1n t2=5n
 .param ramp={slew/0.6}
 {models}
-.include "{devices}"
-.include "{cell_netlists}"
+{netlists}
 .temp 25
 {stimulus}
 .end

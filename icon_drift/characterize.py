@@ -3,10 +3,9 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 
 from .spice import SpiceError
-from .testbench import Bench, Point
+from .testbench import Bench
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 TIMING = TABLES[:4]
@@ -50,18 +49,20 @@ class Family:
     hardest: tuple
     fraction: float = 0.0
     counts: dict = field(default_factory=dict)
+    moved: float = 0.0
+    first_error: str = ""
 
 
 _bench = None
 
 
-def _start_worker(cells, build, counter):
+def _start_worker(cells, build, counter, models, netlist_files):
     global _bench
     with counter.get_lock():
         number = counter.value
         counter.value += 1
     folder = Path(build) / "runs" / f"worker-{number}"
-    _bench = Bench(cells, folder, build).open()
+    _bench = Bench(cells, folder, build, models, netlist_files).open()
 
 
 def _run_chunk(task):
@@ -71,7 +72,7 @@ def _run_chunk(task):
         try:
             out.append((key, tables_of(_bench.pulse(point, shift, fraction, sense))))
         except SpiceError as error:
-            return ("error", f"{error} at shift {shift.label()}")
+            return ("error", f"{error} ({sense}) at shift {shift.label()}")
     return ("ok", out)
 
 
@@ -96,12 +97,13 @@ def workers():
 class Engine:
     """A pool of worker sessions, each with its own run folder and deck."""
 
-    def __init__(self, cells, build, processes=None):
+    def __init__(self, cells, build, processes=None, models=None, netlist_files=None):
         self.processes = processes or workers()
         context = multiprocessing.get_context("spawn")
         counter = context.Value("i", 0)
         os.environ["OMP_NUM_THREADS"] = "1"
-        self.pool = context.Pool(self.processes, _start_worker, (list(cells), str(build), counter))
+        self.pool = context.Pool(self.processes, _start_worker,
+                                 (list(cells), str(build), counter, models, netlist_files))
         self.runs = 0
 
     def close(self):
@@ -192,11 +194,3 @@ def hardest(points, shift):
     corners = {(slews[i], loads[j]) for i in (0, -1) for j in (0, -1)}
     chosen = [point for point in points if (point.slew, point.load) in corners]
     return [(("corner", point), point, shift) for point in chosen]
-
-
-def grid_points(cell, pin, state, slews, loads):
-    return [Point(cell, pin, state, float(slew), float(load)) for slew in slews for load in loads]
-
-
-def table_array(results, keys, name, shape):
-    return np.array([results[key][name] for key in keys]).reshape(shape)

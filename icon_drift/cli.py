@@ -95,6 +95,9 @@ def corner_libraries(args, argv):
     """A Liberty per locked corner, and the drift netlists that sign-off simulates."""
     from . import library, netlists
     store = _store(args.surrogate)
+    if args.reference_only:
+        store.meta["anchors_mv_mv_nm"] = store.meta["anchors_mv_mv_nm"][:1]
+        store.meta.pop("reach", None)
     found = corners()
     cells = sorted(store.meta["cells"])
     output = Path(args.output)
@@ -106,6 +109,34 @@ def corner_libraries(args, argv):
     if args.netlists:
         written = netlists.write_signoff_netlists(cells, list(found), Path(args.netlists))
         print(f"{len(written)} drift netlists written under {args.netlists}")
+    return 0
+
+
+def study(args, argv):
+    from . import study as study_module
+    return study_module.main_study(args.rest)
+
+
+def build_library(args, argv):
+    """The reference anchor, then anchors at the worst-missed check shifts."""
+    from . import anchors, train as training
+    cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
+    started = time.time()
+    log = lambda line: print(line, flush=True)
+    with _engine(cells, args.processes) as engine:
+        store = training.new_store(command_line(argv), args.sub_step)
+        training.add_anchor(engine, store, cells, [0.0, 0.0, 0.0], log)
+        anchors.build(engine, store, cells, log, args.anchors)
+        store.meta["total_runs"] = engine.runs
+    store.meta["seconds"] = round(time.time() - started, 1)
+    store.save(args.output)
+    print(f"{len(cells)} cells, {len(store.meta['anchors_mv_mv_nm'])} anchors, {store.meta['total_runs']} runs, "
+          f"{store.meta['seconds']} s; surrogate written to {args.output}")
+    for cell, misses in store.meta["reach"].items():
+        for anchor, miss in zip(store.meta["anchors_mv_mv_nm"], misses):
+            if miss:
+                print(f"{cell} from anchor {anchor}: reaches {miss['distance']} half-widths; the check at "
+                      f"{miss['check_shift']} missed by {miss['worst_ratio']} of the bound in {miss['table']}")
     return 0
 
 
@@ -145,10 +176,21 @@ def parser():
     corner.add_argument("--surrogate", default=str(SURROGATE))
     corner.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
     corner.add_argument("--netlists", help="folder for the {corner}/{cell}.sp drift netlists")
+    corner.add_argument("--reference-only", action="store_true",
+                        help="predict from the reference anchor alone, as the CI sample is trained")
     corner.set_defaults(run=corner_libraries)
 
+    whole = commands.add_parser("library", help="train the reference anchor and add anchors at check shifts")
+    whole.add_argument("--cells", nargs="*")
+    whole.add_argument("--sub-step", type=int, default=1)
+    whole.add_argument("--anchors", type=int, default=9)
+    whole.add_argument("--processes", type=int)
+    whole.add_argument("-o", "--output", default=str(SURROGATE))
+    whole.set_defaults(run=build_library)
+
     for name, function, text in (("check-kit", check_kit, "the kit check bench"),
-                                 ("check-shift", check_shift, "the corner shift bench")):
+                                 ("check-shift", check_shift, "the corner shift bench"),
+                                 ("study", study, "the accuracy study bench at a sign-off corner")):
         bench = commands.add_parser(name, help=text)
         bench.add_argument("rest", nargs=argparse.REMAINDER)
         bench.set_defaults(run=function)

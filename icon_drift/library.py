@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kitlib, liberty, surrogate, units
+from . import anchors, kitlib, liberty, surrogate, units
 from .characterize import TABLES
 from .train import key
 
@@ -88,10 +88,20 @@ def cell_model(store, cell, shift):
                              pg_pins=pg_pins, arcs=arcs, leakage=leakage)
 
 
-def write_library(store, shift, path, cells=None, source="the committed surrogate"):
+def write_library(store, shift, path, cells=None, source="the committed surrogate", log=print):
     units.check_domain(shift)
     header = kitlib.read_header().check()
-    names = cells or sorted(store.meta["cells"])
+    names = []
+    for cell in cells or sorted(store.meta["cells"]):
+        miss = anchors.covered(store, cell, shift.reported())
+        if miss is None:
+            names.append(cell)
+        else:
+            log(f"left out: {cell}, a check at {miss['check_shift']} as near its anchor missed by "
+                f"{miss['worst_ratio']} of the bound in {miss['table']}")
+    if not names:
+        raise PredictionError(f"every cell misses a check nearer its anchor than {shift.label()}, "
+                              f"so none is written")
     models = [cell_model(store, cell, shift) for cell in names]
     comment = (f"Written by icon-drift liberty from {source} ({store.meta.get('generator', 'unknown')}). "
                f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm. "

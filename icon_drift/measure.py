@@ -48,7 +48,8 @@ def settled(time, wave, at, level, vdd, what):
 
 def energy(time, power, start, stop):
     """Trapezoidal integral of power between start and stop, both inside the run."""
-    if start < time[0] or stop > time[-1] or stop <= start:
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise MeasureError(f"energy window {start:.4g} to {stop:.4g} s lies outside the run")
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))

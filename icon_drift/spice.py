@@ -135,7 +135,7 @@ class Session:
 
     def tran(self, step, stop, max_step):
         self.command("destroy all")
-        self.command(f"tran {step:.6e} {stop:.6e} 0 {max_step:.6e}")
+        self.command(f"tran {step:.12e} {stop:.12e} 0 {max_step:.12e}")
         if self.errors:
             raise SpiceError("transient failed: " + " ".join(self.errors[-3:]))
 

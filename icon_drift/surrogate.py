@@ -12,8 +12,10 @@ STEPS = np.array([20.0, 20.0, 4.0])
 HALF_WIDTH = np.array([units.DOMAIN[name] for name in units.NAMES])
 TERMS = 10
 
-# sensitivity columns: kP, kN, kL, then H11 H22 H33 H12 H13 H23
+# sensitivity columns: kP, kN, kL, then H11 H22 H33 H12 H13 H23; the
+# coefficient index of each sensitivity column, shared by every user of the matrix
 COLUMNS = ("kP", "kN", "kL")
+SENSITIVITY_COLUMNS = [1, 2, 3]
 
 
 class SurrogateError(RuntimeError):
@@ -103,7 +105,7 @@ def predict(coefficients, anchor, shift):
     y(s) = y(a) + k(m) . (s - a), m = (a + s) / 2, k(m) = k(a) + H (m - a)."""
     c = np.asarray(coefficients, dtype=float)
     d = normalise(shift) - normalise(anchor)
-    k = c[1:4]
+    k = c[SENSITIVITY_COLUMNS]
     h = hessian(c)
     half = d / 2
     k_mid = k + np.einsum("ij...,j->i...", h, half)

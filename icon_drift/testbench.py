@@ -56,24 +56,37 @@ def node(cell, pin):
 class Bench:
     """A worker's session: every cell of the job, each with its own sources."""
 
-    def __init__(self, cells, folder, build):
+    def __init__(self, cells, folder, build, models=None, netlist_files=None):
+        """models and netlist_files replace the kit's tt section and the generated
+        drift netlists, as a sign-off bench must use the files it is handed."""
         self.cells = [kit.full_name(cell) for cell in cells]
         self.folder = Path(folder)
         self.build = Path(build)
+        self.models = models
+        self.netlist_files = netlist_files
         self.pins = {}
         self.session = None
+        self.current = None
 
-    def deck(self):
+    def deck(self, only=None):
+        """The deck for the cells, or for one of them: an idle cell still costs
+        its devices' evaluation in every run, so a worker loads one at a time."""
         spice_text = kit.cell_spice().read_text()
-        device_path = self.folder / "drift_devices.sp"
-        cell_path = self.folder / "drift_cells.sp"
         self.folder.mkdir(parents=True, exist_ok=True)
-        device_path.write_text(devices.drift_devices())
-        cell_path.write_text("".join(netlists.drift_subckt(cell, spice_text=spice_text)
-                                     for cell in self.cells))
+        files = self.netlist_files
+        if files is None:
+            device_path = self.folder / "drift_devices.sp"
+            cell_path = self.folder / "drift_cells.sp"
+            device_path.write_text(devices.drift_devices())
+            cell_path.write_text("".join(netlists.drift_subckt(cell, spice_text=spice_text)
+                                         for cell in self.cells))
+            files = [device_path, cell_path]
 
         lines = []
         for cell in self.cells:
+            if only is not None and cell != only:
+                self.pins.setdefault(cell, None)
+                continue
             port_list = netlists.ports(netlists.kit_subckt(cell, spice_text))
             inputs = [p for p in port_list if p not in ("VGND", "VNB", "VPB", "VPWR") and p not in ("X", "Y")]
             outputs = [p for p in port_list if p in ("X", "Y")]
@@ -94,22 +107,34 @@ class Bench:
             lines.append(f"X{node(cell, 'dut')} {' '.join(nodes)} {cell}")
             lines.append(f"C{out} {out} 0 {{cload}}")
         template = (DECKS / "characterize.sp").read_text()
-        return (template.replace("{models}", "\n".join(kit.section("tt")))
-                .replace("{devices}", str(device_path.resolve()))
-                .replace("{cell_netlists}", str(cell_path.resolve()))
+        models = self.models if self.models is not None else kit.section("tt")
+        includes = [f'.include "{Path(path).resolve()}"' for path in files]
+        return (template.replace("{models}", "\n".join(models))
+                .replace("{netlists}", "\n".join(includes))
                 .replace("{stimulus}", "\n".join(lines)))
 
     def open(self):
         if self.session is None:
             self.session = Session(self.folder)
-            self.session.load(self.deck().splitlines())
+            self.use(self.cells[0])
         return self
 
+    def use(self, cell):
+        """Load the deck of one cell, in place of the one loaded before."""
+        if cell not in self.cells:
+            raise SpiceError(f"{cell} is not among this bench's cells {self.cells}")
+        if self.current != cell:
+            if self.current is not None:
+                self.session.command("remcirc")
+            self.current = None
+            self.session.load(self.deck(only=cell).splitlines())
+            self.current = cell
+
     def _levels(self, point, active):
-        inputs, _ = self.pins[point.cell]
         state = dict(point.state)
         values = {}
-        for cell, (cell_inputs, _) in self.pins.items():
+        for cell in (point.cell,):
+            cell_inputs, _ = self.pins[cell]
             for pin in cell_inputs:
                 a0 = a1 = 0
                 if cell == point.cell:
@@ -126,6 +151,7 @@ class Bench:
 
         The maximum step is `fraction` of the point's time scale."""
         self.open()
+        self.use(point.cell)
         inputs, output = self.pins[point.cell]
         span = window(point)
         t1 = START
@@ -174,12 +200,12 @@ class Bench:
     def leakage(self, cell, assignment, shift):
         """Supply power in one static input state, in watts."""
         self.open()
+        self.use(cell)
         parameters = dict(shift.spice())
-        for other, (cell_inputs, _) in self.pins.items():
-            for pin in cell_inputs:
-                level = assignment[pin] if other == cell else 0
-                parameters[f"a0_{node(other, pin)}"] = level
-                parameters[f"a1_{node(other, pin)}"] = level
+        cell_inputs, _ = self.pins[cell]
+        for pin in cell_inputs:
+            parameters[f"a0_{node(cell, pin)}"] = assignment[pin]
+            parameters[f"a1_{node(cell, pin)}"] = assignment[pin]
         parameters["vdd"] = VDD
         self.session.alter(parameters)
         self.session.op()

@@ -1,12 +1,11 @@
 import re
 import subprocess
 
-import numpy as np
 import pytest
 
 from icon_drift import kit, netlists
 from icon_drift.spice import MeasureError
-from icon_drift.testbench import Bench, Point
+from icon_drift.testbench import Point
 from icon_drift.units import Shift
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -37,11 +36,6 @@ def test_zero_shift_drift_cell_equals_kit_cell(tmp_path, slew, cload):
         kit_delay, drift_delay = found[f"kit_{edge}"], found[f"drift_{edge}"]
         assert kit_delay > 0
         assert abs(drift_delay - kit_delay) <= 1e-6 * abs(kit_delay)
-
-
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    return Bench([NAND3], tmp_path_factory.mktemp("worker-0"), tmp_path_factory.mktemp("build")).open()
 
 
 def test_a_point_that_never_switches_fails_naming_cell_and_point(bench):

@@ -1,0 +1,229 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs as arcs_module
+from . import characterize, kitlib, libfile, liberty, netlists, units
+from .characterize import Engine, Family, FamilyError
+from .kitcheck import KitCheckError, read_environment, requested_shift
+from .spice import SpiceError
+from .surrogate import Store, SurrogateError
+from .testbench import Point
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+          "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
+BINS = (-10, -5, -2.5, -1, 0, 1, 2.5, 5, 10)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def ratio(table, simulated):
+    """Error over 5 % or 2 ps, whichever is larger, point by point; both in seconds."""
+    bound = np.maximum(characterize.ARC_ERROR_PCT / 100 * np.abs(simulated), characterize.ARC_ERROR_PS * 1e-12)
+    return np.abs(table - simulated) / bound
+
+
+def slowest(states):
+    """Point by point, each table of the side state whose delay is slowest.
+
+    `states` is a list of dicts of table name to array, one per side state."""
+    picked = {}
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        choice = np.argmax(np.stack([state[delay] for state in states]), axis=0)
+        for name in (delay, transition):
+            stack = np.stack([state[name] for state in states])
+            picked[name] = np.take_along_axis(stack, choice[None], axis=0)[0]
+    return picked
+
+
+def histogram(errors_pct, bins=BINS):
+    """Counts of relative errors in percent, with open bins below and above."""
+    edges = [-np.inf] + list(bins) + [np.inf]
+    counts, _ = np.histogram(np.clip(errors_pct, -1e9, 1e9), bins=edges)
+    labels = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        if low == -np.inf:
+            labels.append(f"below {high:g} %")
+        elif high == np.inf:
+            labels.append(f"above {low:g} %")
+        else:
+            labels.append(f"{low:g} to {high:g} %")
+    return list(zip(labels, counts.tolist()))
+
+
+def text_histogram(name, errors_pct):
+    rows = histogram(errors_pct)
+    widest = max(count for _, count in rows) or 1
+    lines = [f"{name}: {len(errors_pct)} points, relative error of the Liberty against ngspice"]
+    for label, count in rows:
+        lines.append(f"  {label:>16} {count:6d} {'#' * round(40 * count / widest)}")
+    return lines
+
+
+def cell_names(path):
+    text = Path(path).read_text()
+    names = re.findall(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', text, re.M)
+    if not names:
+        raise StudyError(f"{path} holds no cell")
+    return names
+
+
+def netlist_files(signoff_netlist, cells, corner, folder):
+    """The netlist sign-off handed over, and only the cell subcircuits of the others."""
+    handed = Path(signoff_netlist).read_text()
+    files = [Path(signoff_netlist)]
+    for cell in cells:
+        if re.search(rf"^\.subckt {re.escape(cell)} ", handed, re.M):
+            continue
+        source = ROOT / "build" / corner / f"{cell}.sp"
+        if not source.is_file():
+            raise StudyError(f"no drift netlist {source} for {cell}")
+        extra = Path(folder) / f"{cell}.sp"
+        extra.write_text(netlists.kit_subckt(cell, source.read_text()) + "\n")
+        files.append(extra)
+    return files
+
+
+def header_models(header_path):
+    """The header's model lines; the shift and supply are set by the engine itself."""
+    kept = []
+    for line in Path(header_path).read_text().splitlines():
+        if re.match(r"\s*\.param\s+(drift_dvthp|drift_dvthn|drift_dl|vdd)\s*=", line, re.I):
+            continue
+        kept.append(line)
+    return kept
+
+
+def simulate(engine, cell, shift, slews, loads):
+    """Every point of the cell's arcs at the shift, the slowest side state per point."""
+    kit_cell = kitlib.read_cell(cell)
+    shape = (len(slews), len(loads))
+    found = {}
+    runs = {}
+    for arc in arcs_module.cell_arcs(kit_cell):
+        states = []
+        count = 0
+        for index, state in enumerate(arc.states):
+            points = [Point(cell, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
+            family = Family(f"{cell} {arc.pin} {arc.sense} state {index} at {shift.label()}", arc.sense,
+                            [(p, p, shift) for p in points], characterize.hardest(points, shift))
+            results = engine.family(family)
+            count += sum(family.counts.values())
+            states.append({name: np.array([results[p][name] for p in points]).reshape(shape)
+                           for name in TABLES})
+        found[arc.key] = slowest(states)
+        runs[arc.key] = count
+    return found, runs
+
+
+def surrogate_runs(store, cell, arc_key):
+    pin, sense = arc_key.split("/")
+    total = 0
+    for name, counts in store.meta.get("runs", {}).items():
+        if name.startswith(f"{cell} {pin} {sense} "):
+            total += sum(v for k, v in counts.items() if k in ("runs", "convergence", "retry"))
+    for name, counts in store.meta.get("check_runs", {}).items():
+        if name.startswith(f"{cell} {pin} {sense} "):
+            total += counts
+    return total
+
+
+def write_png(path, name, errors_pct):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3))
+    axes.hist(np.clip(errors_pct, -15, 15), bins=60, range=(-15, 15), color="#4a6fa5")
+    axes.set_xlabel("Liberty against ngspice (%), clipped at 15 %")
+    axes.set_ylabel("table points")
+    axes.set_title(name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def run(setting, shift, liberty_path, store, processes=None):
+    cells = cell_names(liberty_path)
+    folder = Path(setting.folder)
+    files = netlist_files(setting.netlist, cells, setting.corner, folder)
+    models = header_models(setting.header)
+    lines = [f"Accuracy study at corner {setting.corner}, shift {shift.label()}",
+             f"Liberty read: {liberty_path}",
+             "Every point of every delay and slew table simulated directly at the shift with the corner's "
+             "netlists and compared with the Liberty, which holds the slowest side state per point."]
+    errors = {name: [] for name in TABLES}
+    misses = []
+    worst = 0.0
+    cost = []
+    with Engine(cells, folder, processes, models, files) as engine:
+        for cell in cells:
+            tables = liberty.read_tables(liberty_path, cell)
+            grid = next(iter(next(iter(tables.values())).values()))
+            slews = np.array(grid.index_1) * 1e-9
+            loads = np.array(grid.index_2) * 1e-12
+            simulated, runs = simulate(engine, cell, shift, slews, loads)
+            if set(simulated) != set(tables):
+                raise StudyError(f"{cell}: arcs in the Liberty {sorted(tables)} differ from the kit's "
+                                 f"{sorted(simulated)}")
+            for arc_key, found in simulated.items():
+                arc_worst = 0.0
+                for name in TABLES:
+                    table = np.array(tables[arc_key][name].values) * 1e-9
+                    ratios = ratio(table, found[name])
+                    relative = 100 * (table - found[name]) / np.abs(found[name])
+                    errors[name].extend(relative.ravel().tolist())
+                    peak = float(np.max(ratios))
+                    arc_worst = max(arc_worst, peak)
+                    if peak > 1.0:
+                        i, j = np.unravel_index(np.argmax(ratios), ratios.shape)
+                        misses.append(f"{cell} {arc_key} {name}: {int(np.sum(ratios > 1))} points miss, worst "
+                                      f"{peak:.3f} of the bound at {slews[i] * 1e9:.4g} ns and "
+                                      f"{loads[j] * 1e15:.4g} fF (Liberty {table[i, j] * 1e12:.2f} ps, "
+                                      f"ngspice {found[name][i, j] * 1e12:.2f} ps)")
+                worst = max(worst, arc_worst)
+                direct_runs = len(slews) * len(loads)
+                cost.append(f"{cell} {arc_key}: worst {arc_worst:.3f} of the bound; surrogate runs "
+                            f"{surrogate_runs(store, cell, arc_key)}, direct characterisation "
+                            f"{direct_runs} runs per side state, this study {runs[arc_key]}")
+    for name in TABLES:
+        lines += text_histogram(name, np.array(errors[name]))
+        write_png(folder / f"study_{setting.corner}_{name}.png", f"{name} at {setting.corner}",
+                  np.array(errors[name]))
+    lines.append("Tables that miss 5 % or 2 ps, whichever is larger:")
+    lines += [f"  {miss}" for miss in misses] or ["  none"]
+    lines.append("Runs per arc (all four tables of an arc come from the same runs):")
+    lines += [f"  {line}" for line in cost]
+    return worst, lines
+
+
+def main_study(argv=None):
+    parser = argparse.ArgumentParser(prog="icon-drift study")
+    parser.add_argument("--liberty", help="default: build/lib/$SIGNOFF_CORNER.lib")
+    parser.add_argument("--surrogate", default=str(ROOT / "models" / "surrogate.npz"))
+    parser.add_argument("--processes", type=int)
+    args = parser.parse_args(argv)
+    try:
+        setting = read_environment(os.environ)
+        shift = requested_shift(os.environ)
+        liberty_path = Path(args.liberty or ROOT / "build" / "lib" / f"{setting.corner}.lib")
+        if not liberty_path.is_file():
+            raise StudyError(f"no Liberty at {liberty_path}")
+        store = Store.load(args.surrogate)
+        worst, lines = run(setting, shift, liberty_path, store, args.processes)
+    except (StudyError, KitCheckError, SpiceError, FamilyError, SurrogateError, libfile.LibertyError,
+            units.ShiftError, OSError) as error:
+        print(f"study failed: {error}", file=sys.stderr)
+        return 1
+    report = Path(setting.folder) / "study_report.txt"
+    report.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines), file=sys.stderr)
+    print(f"worst_ratio = {worst:.6g}")
+    return 0

@@ -1,0 +1,99 @@
+import pytest
+
+from icon_drift import characterize
+from icon_drift.characterize import Engine, Family, FamilyError, bound
+
+
+class Recorder(Engine):
+    """An engine whose runs come from a function of (key, fraction), with no ngspice."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.calls = []
+        self.runs = 0
+
+    def pulses(self, sense, runs, fraction):
+        self.calls.append((fraction, len(runs)))
+        results = {}
+        for key, point, shift in runs:
+            value = self.answer(key, fraction)
+            if value is None:
+                return None, f"run {key} failed at fraction {fraction}"
+            results[key] = {name: value for name in characterize.TABLES}
+        return results, None
+
+
+def family(runs=4):
+    return Family("nand3_1 A", "negative_unate", [(k, None, None) for k in range(runs)],
+                  [(("corner", 0), None, None)])
+
+
+def test_bound_is_five_percent_or_two_ps():
+    assert bound(40e-12) == pytest.approx(2e-12)
+    assert bound(41e-12) == pytest.approx(2.05e-12)
+    assert bound(39e-12) == pytest.approx(2e-12)
+    assert bound(-100e-12) == pytest.approx(5e-12)
+
+
+def test_converge_stops_once_halving_moves_less_than_a_fiftieth():
+    # a quadratic error in the step: halving 1/32 moves 73 fs, halving 1/64 moves 18 fs
+    def answer(key, fraction):
+        return 20e-12 + 100e-12 * fraction ** 2
+
+    engine = Recorder(answer)
+    assert engine.converge(family()) == pytest.approx(1 / 64)
+
+
+def test_converge_just_past_a_fiftieth_halves_again():
+    # 2 ps bound at 20 ps: a fiftieth is 40 fs; 41 fs is too much, 39 fs is not
+    moves = {1 / 16: 41e-15, 1 / 32: 39e-15}
+
+    def answer(key, fraction):
+        return 20e-12 + sum(move for step, move in moves.items() if fraction >= step)
+
+    assert Recorder(answer).converge(family()) == pytest.approx(1 / 32)
+
+
+def test_converge_gives_up_after_its_halvings():
+    engine = Recorder(lambda key, fraction: 20e-12 + fraction * 1e-9)
+    with pytest.raises(FamilyError, match="did not converge"):
+        engine.converge(family())
+
+
+def test_a_failed_run_reruns_the_whole_family_at_half_the_step():
+    first = {}
+
+    def answer(key, fraction):
+        if key == 2 and fraction == first.setdefault("fraction", None):
+            return None
+        return 30e-12
+
+    engine = Recorder(lambda key, fraction: 30e-12)
+    converged = engine.converge(family())
+    first["fraction"] = converged
+    engine = Recorder(answer)
+    chosen = family()
+    results = engine.family(chosen)
+    assert set(results) == {0, 1, 2, 3}
+    assert chosen.fraction == pytest.approx(converged / 2)
+    assert chosen.counts["retry"] == 4
+    assert engine.calls[-1] == (converged / 2, 4)
+
+
+def test_a_family_that_fails_twice_raises():
+    def answer(key, fraction):
+        if isinstance(key, tuple):
+            return 30e-12
+        return None
+
+    with pytest.raises(FamilyError, match="again at half"):
+        Recorder(answer).family(family())
+
+
+def test_hardest_picks_the_four_grid_corners_in_any_order():
+    from icon_drift.testbench import Point
+    points = [Point("c", "A", (), s, l) for s in (3e-9, 1e-9, 2e-9) for l in (5e-15, 1e-15, 9e-15)]
+    corners = {(run[1].slew, run[1].load) for run in characterize.hardest(points, None)}
+    assert corners == {(1e-9, 1e-15), (1e-9, 9e-15), (3e-9, 1e-15), (3e-9, 9e-15)}
+    reversed_corners = {(run[1].slew, run[1].load) for run in characterize.hardest(points[::-1], None)}
+    assert reversed_corners == corners

@@ -1,0 +1,38 @@
+# icon-drift
+
+icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), fitted from ngspice runs of the kit's own device models around an anchor die. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
+
+## Use
+
+On a fresh machine these two commands do all the set-up they need.
+
+| Command | What it does |
+|---|---|
+| `make liberty` | writes `build/icon_drift_drift_a.lib`, the Liberty of the drift_a die of the specification, from the committed surrogate `models/surrogate.npz`, without simulation |
+| `make test` | runs the short tests |
+
+A Liberty for any other die in the domain comes from the same surrogate:
+
+    .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
+
+Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused.
+
+| Other target | What it does |
+|---|---|
+| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` |
+| `make library` | trains the committed surrogate and writes the Liberty samples in `models/samples/` |
+| `make sample` | retrains the CI sample from scratch into `build/sample/` |
+| `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
+| `make signoff` | all of the above for sign-off, then `signoff run signoff/icon_drift.toml` |
+
+## Tools it needs
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with NumPy | the package `icon_drift` |
+| ngspice 45 and libngspice | every simulation, through ctypes |
+| the sky130A kit under `$PDK_ROOT` | device models, cell netlists, the tt Liberty's header, grids and functions |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/icon_drift.toml` is the project's sign-off. It simulates the written Liberty again with ngspice and runs the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
