@@ -115,6 +115,106 @@ Second reading of the plan
      - ``tests/test_study.py``, ``tests/test_characterize.py`` (the bound).
    * - S3
      - medium
-     - The held-out shifts move the two thresholds in opposite directions only, so dies whose thresholds move together were never measured.
+     - The specification's drift corners move the two thresholds in opposite directions only, so dies whose thresholds move together were never measured.
      - The check list holds all eight domain corners and the points between anchors. A check that becomes an anchor is replaced by a new one nearby.
      - ``icon_drift/anchors.py``, ``tests/test_anchors.py``, the check record in ``results.rst``.
+
+Project runs and review of the departures
+-----------------------------------------
+
+Rows P come from the project's own runs. Rows R come from one review of the departures in ``method.rst`` (time step, model loading, full-grid fit, check list, shift bench), made by a reviewer who saw only the requirements and the plan, with short ngspice trials of its own. Rows A come from a second such review of the anchor limit and the reach rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - One maximum step in seconds per family: 1 ps, which the 2 ps floor needs at the smallest slew and load, made a 146 fF run take 4 s and 54,000 time points, while a step loose enough for the large loads moved a slow-input inv_1 transition by 10 %.
+     - The step is a family fraction of each point's time scale, converged at the four corners of the family's grid.
+     - ``tests/test_characterize.py``, the fractions recorded in the surrogate file.
+   * - P2
+     - high
+     - With one anchor, inv_1 A cell_fall at slow inputs and small loads missed the bound at 20 points at each drift corner (worst 1.80 times at drift_a), and the lattice corners by 5.4 to 8.1 times.
+     - Anchors at the lattice checks, up to nine, and the reach rule.
+     - The study bench, the check record in ``results.rst``.
+   * - P3
+     - medium
+     - A ``.lib`` statement on the combined library takes about 13 s to load in ngspice 45.
+     - The engine includes the tt section's files directly (under 1 s), as sign-off's own header does.
+     - ``tests/test_engine.py`` (zero-shift drift cell equals the kit cell to 1e-6).
+   * - P4
+     - medium
+     - A shift bench that draws the drift device and the kit reference at the same length fails at every drift corner, because dL alone moves the threshold by up to 19 mV.
+     - Drift devices at 0.165 um against kit devices at 0.165 um plus dL, with the kit pMOS wrapper's own length term taken out.
+     - Bench ``shift``, ``tests/test_kitcheck.py``.
+   * - R1
+     - high
+     - Four anchors cannot cover the eight corner checks, so a rule that leaves out any cell with a miss drops both cells from every library, tt included.
+     - Nine anchors. A cell is left out only of the Liberty of a shift that lies as far from its anchor as a check that missed.
+     - ``tests/test_anchors.py`` (reach, covered), the check record in ``results.rst``.
+   * - R2
+     - high
+     - The check half a design step from a new anchor lies among its design shifts and always passes, and a check half way between two anchors is judged from one of them only, so a corner anchor served (65, 65, -4) at 2.1 times the bound unseen.
+     - The check list is the domain's 26 lattice points (corners, edge midpoints, face centres), a check that becomes an anchor is replaced by the point half way back, and a tied check is judged from every equally near anchor.
+     - ``tests/test_anchors.py`` (lattice, ties), ``tests/test_shift_sets.py``.
+   * - R3
+     - medium
+     - The step test looks at single runs, but the fit magnifies step error about 30 times at a domain corner 1.7 half-widths from its anchor: the nand3_1 C family passed at 1/32, yet halving its design runs moved the prediction at (-65, -65, -12) by 0.64 ps.
+     - Nine anchors bring every lattice point within one half-width of an anchor. Judging convergence on the fitted prediction at the farthest served shift is not built.
+     - Listed in ``signoff/pending`` as ``method:step_noise_at_reach``.
+   * - R4
+     - medium
+     - Each further deck loaded into one libngspice session loads about 0.06 s slower than the last, so 300 cell switches would cost about 45 minutes.
+     - The engine replaces its pool of workers when a job needs another cell, and the build runs cells as its outer loop.
+     - ``tests/test_characterize.py`` (the pool is replaced on a change of cell and kept otherwise).
+   * - R5
+     - medium
+     - A shift bench whose reference length followed ``drift_dl`` would hide a planted default.
+     - The bench writes the reference length as a number taken from the corner's environment.
+     - ``tests/test_kitcheck.py`` (a planted ``.param drift_dl=0`` reads above 0.5 mV).
+   * - R6
+     - low
+     - The full-grid fit costs about 3.5 times the plan's training budget.
+     - Kept, because the sub-grid interpolation of inv_1 sensitivities near a zero delay missed by up to 10 times the bound in a trial. The CI minutes are measured.
+     - ``.ci/run`` stage minutes, recorded in ``results.rst``.
+   * - R7
+     - none
+     - The direct tt includes, the shift bench's pMOS correction (0.52 mV at +7 nm) and the bin of the 0.165 um devices hold.
+     - None needed.
+     - Bench ``shift``, bench ``kit``.
+   * - A1
+     - high
+     - A reach that is one distance in every direction: no check tested the reference anchor along dL alone, so a die at (0, 0, +8 nm) was written although inv_1 A cell_fall at 1.5 ns and 0.5 fF missed there by 1.17 times the bound and nand3_1 C by 1.52.
+     - The lattice checks include the face centres. The writer scales the ratio of the check nearest in direction by the cube of the distance and leaves the cell out where that passes 1.
+     - ``tests/test_anchors.py`` (direction, cube, both orders), ``tests/test_review_cases.py`` (the die at (0, 0, +8 nm) is left out or meets the bound).
+   * - A2
+     - medium
+     - The same one-distance reach would leave out a die with one threshold moved, such as (+60, 0, 0), where both cells meet the bound.
+     - The direction rule judges such a die by the face-centre check on its own axis.
+     - ``tests/test_anchors.py``.
+   * - A3
+     - medium
+     - A check half way between two anchors is exactly as near both, so list order chose its owner.
+     - A tied check is judged from every equally near anchor. The prediction and the writer take the first, by one rule.
+     - ``tests/test_anchors.py`` (ties).
+   * - A4
+     - medium
+     - The check half a design step from a new anchor lies inside its design and passes by construction. The design review's O1 case now lies 0.20 half-widths from the corner anchor (-65, +65, -12) and is no longer a hard case.
+     - The half-step check is gone. The die at (0, 0, +8 nm), the hardest point found for the anchor set, is kept as a case beside O1.
+     - ``tests/test_review_cases.py``.
+   * - A5
+     - high
+     - The drift corners of the specification lie near corner anchors, so the study cannot see a miss at a sparse die. The whole build is about 93,000 runs, 45 minutes on 8 cores, and never runs in CI.
+     - The build's loop, ties and reach run on a cubic stand-in in the tests. Probe dies where anchors are sparsest, run in CI, are not built.
+     - ``tests/test_anchors.py``. Listed in ``signoff/pending`` as ``method:probe_dies``.
+   * - A6
+     - medium
+     - Tables whose final checks still miss are named by the writer but were not listed with their measured error, and the cap of nine anchors departs from the plan's four.
+     - The misses of the final checks are listed in ``signoff/pending`` with their ratios. The cap is recorded here and in ``method.rst`` with its measured reason.
+     - ``signoff/pending``, the check record in ``results.rst``.

@@ -29,14 +29,14 @@ Drift devices and netlists
 Simulation engine
 -----------------
 
-``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/worker-N`` and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second where a ``.lib`` statement takes about 13 s. A worker loads one cell at a time, because an idle cell's devices are still evaluated in every run and made inv_1 runs 2.5 times slower beside nand3_1. Shift, slew, load and stimulus change through ``alterparam`` and ``reset``.
+``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/worker-N`` and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second where a ``.lib`` statement takes about 13 s. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run and made inv_1 runs 2.5 times slower beside nand3_1. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. Shift, slew, load and stimulus change through ``alterparam`` and ``reset``.
 
 One transient gives both output edges of an arc. The input is a linear ramp whose full swing takes slew / 0.6, as the kit's driver waveform says, rising and then falling. Delay is measured at 50 % of the supply and transition between 20 % and 80 %, from crossings interpolated between time points. The output must sit within 1 % of its rail before each edge and at the end of each half. Internal energy is the supply energy over each half, less the leakage at its end and, on a rising output, the load's CV². Input charge over the swing gives the pin capacitance. A failed measure raises an error naming the cell, pin, side state, slew, load, sense and shift, and no value ever stands in for it.
 
 Time step
 ~~~~~~~~~
 
-A family is every run that enters one fit or one comparison, which here is one arc and side state at one anchor, or at one check or held-out shift. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
+A family is every run that enters one fit or one comparison, which here is one arc and side state at one anchor, or at one check shift or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load (about 1 ps) made a 146 fF run take 4 s and 54,000 time points. A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 
@@ -62,11 +62,13 @@ which is exact for a response quadratic in the shift. Offsets are normalised to 
 Anchors and check shifts
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``icon-drift library`` trains the reference anchor (0, 0, 0), then simulates every point of every delay and slew table at each check shift and compares the prediction from the nearest anchor (in half-widths). The check list starts with the domain's eight corners, which include the two where both thresholds move the same way. Where any check point misses half the bound, an anchor is added at the check shift with the worst miss. That check then leaves the list, and two new ones join it, half a design step inwards from the new anchor and half way back to the reference anchor, so an anchor never passes its own check by construction. The build stops when every check meets half the bound, or at nine anchors.
+``icon-drift library`` trains the reference anchor (0, 0, 0), then simulates every point of every delay and slew table at each check shift and compares the prediction from the nearest anchor (in half-widths). The check list starts with the 26 points of the domain's lattice: its eight corners, which include the two where both thresholds move the same way, its twelve edge midpoints and its six face centres. These are the points farthest from an anchor at the centre or at a corner. Where any check point misses half the bound, an anchor is added at the check shift with the worst miss. That check then leaves the list and the point half way back to the reference anchor joins it, so an anchor never passes its own check by construction. The build stops when every check meets half the bound, or at nine anchors.
 
 The plan stopped at four anchors. With four, inv_1 A cell_fall still missed the bound by 5 to 7 times at the five corners that had no anchor, where a slow input gives a delay near zero that moves with the switching threshold, and a quadratic from an anchor up to 1.7 half-widths away did not follow it to 2 ps. Nine anchors put one at every corner.
 
-A check belongs to the anchor that predicts it. For each cell and anchor the build records the distance from the anchor of the nearest check that missed the full bound, the anchor's reach. A Liberty for a shift holds a cell only where the shift lies nearer its anchor than that reach. Elsewhere the cell is left out and the writer names it with the check that ruled it out. No check shift lies within 5 mV and 1 nm of a held-out shift, which the tests assert.
+A check belongs to the anchor that predicts it, and a check as near two anchors or more belongs to each of them, judged by each one's own prediction. The surrogate file keeps, for every check and each of its anchors, the worst ratio of each cell. A Liberty for a shift holds a cell only where the model reaches that shift. The writer takes the check of the shift's anchor that lies nearest in direction from the anchor, and scales its ratio by the cube of the shift's distance over the check's, since the error of a quadratic model grows with the cube of the distance. Where the scaled ratio passes 1 the cell is left out, and the writer names it with the check that ruled it out. A surrogate trained without checks, as the CI sample is, writes every cell, and its Liberty serves only the comparison with the committed reference anchor.
+
+No design or check shift lies within 5 mV and 1 nm of a drift corner of the specification, which the tests assert. The build never simulates those corners. They were compared during development, in the one-anchor trial of design review row P2, so they are kept apart from the build's runs but not from the design of the method.
 
 The committed surrogate ``models/surrogate.npz`` holds the grids, anchors, coefficients, run counts and the command that made it. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice.
 

@@ -62,7 +62,7 @@ def _start_worker(cells, build, counter, models, netlist_files):
         number = counter.value
         counter.value += 1
     folder = Path(build) / "runs" / f"worker-{number}"
-    _bench = Bench(cells, folder, build, models, netlist_files).open()
+    _bench = Bench(cells, folder, models, netlist_files).open()
 
 
 def _run_chunk(task):
@@ -95,27 +95,52 @@ def workers():
 
 
 class Engine:
-    """A pool of worker sessions, each with its own run folder and deck."""
+    """A pool of worker sessions, each with its own run folder and deck.
+
+    The pool serves one cell at a time and is replaced when a job needs another,
+    because a libngspice session that loads a second deck grows slower with every
+    load."""
 
     def __init__(self, cells, build, processes=None, models=None, netlist_files=None):
         self.processes = processes or workers()
-        context = multiprocessing.get_context("spawn")
-        counter = context.Value("i", 0)
-        os.environ["OMP_NUM_THREADS"] = "1"
-        self.pool = context.Pool(self.processes, _start_worker,
-                                 (list(cells), str(build), counter, models, netlist_files))
+        self.cells = list(cells)
+        self.build = str(build)
+        self.models = models
+        self.netlist_files = netlist_files
+        self.context = multiprocessing.get_context("spawn")
+        self.counter = self.context.Value("i", 0)
+        self.cell = None
+        self._pool = None
+        self.pools = 0
         self.runs = 0
+        os.environ["OMP_NUM_THREADS"] = "1"
+
+    def pool(self, cell):
+        if cell not in self.cells:
+            raise FamilyError(f"{cell} is not among the engine's cells {self.cells}")
+        if cell != self.cell:
+            self._stop()
+            self._pool = self.context.Pool(self.processes, _start_worker,
+                                           ([cell], self.build, self.counter, self.models, self.netlist_files))
+            self.cell = cell
+            self.pools += 1
+        return self._pool
+
+    def _stop(self):
+        if self._pool is not None:
+            self._pool.terminate()
+            self._pool.join()
+        self._pool = None
+        self.cell = None
 
     def close(self):
-        self.pool.close()
-        self.pool.join()
+        self._stop()
 
     def __enter__(self):
         return self
 
     def __exit__(self, *exc):
-        self.pool.terminate()
-        self.pool.join()
+        self._stop()
 
     def _chunks(self, runs, size=None):
         size = size or max(1, min(24, len(runs) // (2 * self.processes) + 1))
@@ -124,8 +149,11 @@ class Engine:
     def pulses(self, sense, runs, fraction):
         """Results of every run, or the first error message."""
         tasks = [(fraction, sense, chunk) for chunk in self._chunks(runs)]
+        cells = {point.cell for _, point, _ in runs}
+        if len(cells) != 1:
+            raise FamilyError(f"a batch of runs must hold one cell, not {sorted(cells)}")
         results = {}
-        for status, payload in self.pool.imap_unordered(_run_chunk, tasks):
+        for status, payload in self.pool(cells.pop()).imap_unordered(_run_chunk, tasks):
             if status == "error":
                 return None, payload
             results.update(payload)
@@ -176,7 +204,7 @@ class Engine:
     def leakage(self, cell, runs):
         tasks = [(cell, chunk) for chunk in self._chunks(runs)]
         results = {}
-        for status, payload in self.pool.imap_unordered(_run_leakage, tasks):
+        for status, payload in self.pool(cell).imap_unordered(_run_leakage, tasks):
             if status == "error":
                 raise FamilyError(f"{cell} leakage: {payload}")
             results.update(payload)

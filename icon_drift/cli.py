@@ -97,7 +97,7 @@ def corner_libraries(args, argv):
     store = _store(args.surrogate)
     if args.reference_only:
         store.meta["anchors_mv_mv_nm"] = store.meta["anchors_mv_mv_nm"][:1]
-        store.meta.pop("reach", None)
+        store.meta.pop("ownership", None)
     found = corners()
     cells = sorted(store.meta["cells"])
     output = Path(args.output)
@@ -132,11 +132,13 @@ def build_library(args, argv):
     store.save(args.output)
     print(f"{len(cells)} cells, {len(store.meta['anchors_mv_mv_nm'])} anchors, {store.meta['total_runs']} runs, "
           f"{store.meta['seconds']} s; surrogate written to {args.output}")
-    for cell, misses in store.meta["reach"].items():
-        for anchor, miss in zip(store.meta["anchors_mv_mv_nm"], misses):
-            if miss:
-                print(f"{cell} from anchor {anchor}: reaches {miss['distance']} half-widths; the check at "
-                      f"{miss['check_shift']} missed by {miss['worst_ratio']} of the bound in {miss['table']}")
+    for check in store.meta["ownership"]:
+        for index, cells in check["anchors"].items():
+            for cell, found in cells.items():
+                if found["ratio"] > 1.0:
+                    anchor = store.meta["anchors_mv_mv_nm"][int(index)]
+                    print(f"miss: {cell} {found['table']} at check {check['shift']} from anchor {anchor}: "
+                          f"{found['ratio']} of the bound")
     return 0
 
 

@@ -243,26 +243,19 @@ def _library_text(header, library_name, cells, comment):
 
     waveform = header.driver_waveform
     template = waveform.template
-    out.open(f'lu_table_template ("{template.name}")')
-    out.attribute("variable_1", template.variables[0])
-    out.attribute("variable_2", template.variables[1])
-    out.line(f'index_1 ("{_row(template.index_1)}");')
-    out.line(f'index_2 ("{_row(template.index_2)}");')
-    out.close()
+    def template_group(kind, name, variables, grid):
+        out.open(f'{kind} ("{name}")')
+        out.attribute("variable_1", variables[0])
+        out.attribute("variable_2", variables[1])
+        out.line(f'index_1 ("{_row(grid[0])}");')
+        out.line(f'index_2 ("{_row(grid[1])}");')
+        out.close()
+
+    template_group("lu_table_template", template.name, template.variables, (template.index_1, template.index_2))
     for grid, name in delay_templates.items():
-        out.open(f'lu_table_template ("{name}")')
-        out.attribute("variable_1", "input_net_transition")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f'index_1 ("{_row(grid[0])}");')
-        out.line(f'index_2 ("{_row(grid[1])}");')
-        out.close()
+        template_group("lu_table_template", name, ("input_net_transition", "total_output_net_capacitance"), grid)
     for grid, name in power_templates.items():
-        out.open(f'power_lut_template ("{name}")')
-        out.attribute("variable_1", "input_transition_time")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f'index_1 ("{_row(grid[0])}");')
-        out.line(f'index_2 ("{_row(grid[1])}");')
-        out.close()
+        template_group("power_lut_template", name, ("input_transition_time", "total_output_net_capacitance"), grid)
     out.open(f'normalized_driver_waveform ("{template.name}")')
     out.attribute("driver_waveform_name", _quoted(waveform.name, "driver_waveform_name"))
     out.line(f'index_1 ("{_row(waveform.index_1)}");')

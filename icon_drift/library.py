@@ -97,13 +97,13 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
         if miss is None:
             names.append(cell)
         else:
-            log(f"left out: {cell}, a check at {miss['check_shift']} as near its anchor missed by "
-                f"{miss['worst_ratio']} of the bound in {miss['table']}")
+            log(f"left out: {cell}, the check at {miss['check_shift']} gave {miss['worst_ratio']} of the bound "
+                f"in {miss['table']}, {miss['estimate']} when scaled out to {shift.label()}")
     if not names:
-        raise PredictionError(f"every cell misses a check nearer its anchor than {shift.label()}, "
-                              f"so none is written")
+        raise PredictionError(f"no cell's model reaches {shift.label()}, so none is written")
     models = [cell_model(store, cell, shift) for cell in names]
-    comment = (f"Written by icon-drift liberty from {source} ({store.meta.get('generator', 'unknown')}). "
+    judged = "" if "ownership" in store.meta else " No check shift was run for this surrogate."
+    comment = (f"Written by icon-drift liberty from {source} ({store.meta.get('generator', 'unknown')}).{judged} "
                f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm. "
                f"Predicted by the per-point sensitivity model, not simulated at this shift.")
     return liberty.write(Path(path), header, library_name(shift), models, comment)

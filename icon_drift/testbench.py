@@ -56,12 +56,11 @@ def node(cell, pin):
 class Bench:
     """A worker's session: every cell of the job, each with its own sources."""
 
-    def __init__(self, cells, folder, build, models=None, netlist_files=None):
+    def __init__(self, cells, folder, models=None, netlist_files=None):
         """models and netlist_files replace the kit's tt section and the generated
         drift netlists, as a sign-off bench must use the files it is handed."""
         self.cells = [kit.full_name(cell) for cell in cells]
         self.folder = Path(folder)
-        self.build = Path(build)
         self.models = models
         self.netlist_files = netlist_files
         self.pins = {}

@@ -5,11 +5,6 @@ from icon_drift import anchors, surrogate
 from icon_drift.anchors import CheckError
 
 
-def test_nearby_moves_half_a_step_inwards():
-    assert anchors.nearby([65, -65, 12]).tolist() == [55, -55, 10]
-    assert anchors.nearby([-65, 65, -12]).tolist() == [-55, 55, -10]
-
-
 def test_between_is_the_midpoint():
     assert anchors.between([0, 0, 0], [65, -65, 12]).tolist() == [32.5, -32.5, 6]
 
@@ -18,6 +13,20 @@ def test_the_corners_are_the_eight_domain_corners():
     corners = {tuple(c) for c in anchors.CORNERS}
     assert len(corners) == 8
     assert (65.0, 65.0, 12.0) in corners and (-65.0, -65.0, -12.0) in corners
+
+
+def test_the_lattice_holds_corners_edges_and_faces_but_not_the_centre():
+    lattice = {tuple(point) for point in anchors.LATTICE}
+    assert len(lattice) == 26
+    assert (0.0, 0.0, 0.0) not in lattice
+    assert (65.0, 65.0, 0.0) in lattice and (0.0, 0.0, -12.0) in lattice
+
+
+def test_ties_give_every_equally_near_anchor():
+    anchor_list = [[0.0, 0.0, 0.0], [65.0, 65.0, 12.0], [65.0, -65.0, 12.0]]
+    assert anchors.tied(anchor_list, [32.5, 32.5, 6.0]) == [0, 1]
+    assert anchors.tied(anchor_list, [65.0, 0.0, 12.0]) == [1, 2]
+    assert anchors.tied(anchor_list, [10.0, 0.0, 0.0]) == [0]
 
 
 @pytest.mark.parametrize("checks", [[[0, 0]], [[66, 0, 0]], [[0, 0, 12.5]], [[np.nan, 0, 0]], [], "garbled",
@@ -62,8 +71,9 @@ def test_build_adds_the_worst_check_as_an_anchor_and_replaces_it(monkeypatch):
         store.meta["anchors_mv_mv_nm"].append(list(map(float, anchor)))
         store.arrays[f"{cell}/A/negative_unate/0/cell_fall/{index}"] = design.fit(values)
 
-    def direct(engine, store, shift):
-        return {(cell, "A", "negative_unate", 0, "cell_fall"): np.array([[truth(shift.reported())]])}, {}
+    def direct(engine, store, shifts):
+        return {tuple(np.round(shift, 6)): ({(cell, "A", "negative_unate", 0, "cell_fall"): np.array([[truth(shift)]])},
+                                            {}) for shift in shifts}
 
     monkeypatch.setattr(anchors, "add_anchor", add_anchor)
     monkeypatch.setattr(anchors, "direct", direct)
@@ -73,42 +83,65 @@ def test_build_adds_the_worst_check_as_an_anchor_and_replaces_it(monkeypatch):
     first = store.meta["checks"][0]["checks"]
     assert max(first, key=lambda c: c["worst_ratio"])["shift"] == added
     assert added not in store.meta["check_shifts"]
-    assert anchors.nearby(added).tolist() in store.meta["check_shifts"]
     assert anchors.between([0, 0, 0], added).tolist() in store.meta["check_shifts"]
 
 
-def scores_for(entries):
-    """Scores as the build keeps them: (worst, shift, table, ratios per table)."""
-    return [(ratio, tuple(shift), None, {("c", "A", "negative_unate", 0, "cell_fall"): np.array([[ratio]])})
+def scores_for(entries, anchor_list=None):
+    """Scores as the build keeps them: (worst, shift, table, ratios per table of each tied anchor)."""
+    anchor_list = anchor_list or ANCHORS
+    return [(ratio, tuple(shift), None,
+             {index: {("c", "A", "negative_unate", 0, "cell_fall"): np.array([[ratio]])}
+              for index in anchors.tied(anchor_list, shift)})
             for shift, ratio in entries]
 
 
 ANCHORS = [[0.0, 0.0, 0.0], [65.0, -65.0, 12.0]]
 
 
-@pytest.mark.parametrize("entries", [
-    [((32.5, 0.0, 0.0), 1.2), ((52.0, 0.0, 0.0), 1.01)],
-    [((52.0, 0.0, 0.0), 1.01), ((32.5, 0.0, 0.0), 1.2)]])
-def test_reach_is_the_nearest_missed_check_in_either_order(entries):
-    found = anchors.reach(scores_for(entries), ANCHORS)
-    assert found["c"][0]["distance"] == pytest.approx(0.5)
-    assert found["c"][1] is None
+def store_with(entries, anchor_list=None):
+    anchor_list = anchor_list or ANCHORS
+    return surrogate.Store({"anchors_mv_mv_nm": anchor_list,
+                            "ownership": anchors.ownership(scores_for(entries, anchor_list))}, {})
 
 
-def test_a_check_just_past_the_bound_limits_the_reach():
-    assert anchors.reach(scores_for([((32.5, 0.0, 0.0), 1.0)]), ANCHORS)["c"][0] is None
-    assert anchors.reach(scores_for([((32.5, 0.0, 0.0), 1.001)]), ANCHORS)["c"][0] is not None
+def test_ownership_keeps_each_tied_anchor_and_the_worst_table_per_cell():
+    scores = [(1.5, (32.5, -32.5, 6.0), None, {
+        0: {("c", "A", "negative_unate", 0, "cell_fall"): np.array([[0.2, 1.5]]),
+            ("c", "A", "negative_unate", 0, "cell_rise"): np.array([[0.9]])},
+        1: {("c", "A", "negative_unate", 0, "cell_fall"): np.array([[0.05]])}})]
+    owned = anchors.ownership(scores)[0]
+    assert owned["anchors"]["0"]["c"] == {"ratio": 1.5, "table": "A negative_unate state 0 cell_fall"}
+    assert owned["anchors"]["1"]["c"]["ratio"] == 0.05
 
 
-def test_a_check_belongs_to_the_anchor_that_predicts_it():
-    found = anchors.reach(scores_for([((55.0, -55.0, 10.0), 3.0)]), ANCHORS)
-    assert found["c"][0] is None and found["c"][1]["check_shift"] == [55.0, -55.0, 10.0]
+def test_a_miss_in_the_same_direction_rules_out_a_shift_by_the_cube_of_distance():
+    # a check at 1.0 half-widths along dL that missed by 4 gives 4 * (2/3)^3 = 1.19 at 8 nm
+    store = store_with([((0.0, 0.0, 12.0), 4.0), ((65.0, 0.0, 0.0), 0.05)])
+    assert anchors.covered(store, "c", [0.0, 0.0, 8.0])["estimate"] == pytest.approx(4 * (2 / 3) ** 3, rel=1e-3)
+    assert anchors.covered(store, "c", [0.0, 0.0, 7.0]) is None
+    assert anchors.covered(store, "c", [60.0, 0.0, 0.0]) is None
 
 
-def test_covered_inside_the_reach_and_not_at_or_past_it():
-    store = surrogate.Store({"anchors_mv_mv_nm": ANCHORS,
-                             "reach": anchors.reach(scores_for([((32.5, 0.0, 0.0), 1.2)]), ANCHORS)}, {})
-    assert anchors.covered(store, "c", [32.0, 0.0, 0.0]) is None
-    assert anchors.covered(store, "c", [32.5, 0.0, 0.0])["worst_ratio"] == 1.2
-    assert anchors.covered(store, "c", [0.0, 40.0, 0.0]) is not None
-    assert anchors.covered(store, "other", [60.0, 0.0, 0.0]) is None
+def test_the_nearest_direction_is_found_in_either_order():
+    entries = [((0.0, 0.0, 12.0), 4.0), ((65.0, 0.0, 0.0), 0.05)]
+    for order in (entries, entries[::-1]):
+        store = store_with(order)
+        assert anchors.covered(store, "c", [5.0, 0.0, 9.0])["check_shift"] == [0.0, 0.0, 12.0]
+        assert anchors.covered(store, "c", [62.0, 0.0, 1.0]) is None
+
+
+def test_a_passing_check_still_limits_a_shift_beyond_it():
+    store = store_with([((32.5, 0.0, 0.0), 0.9)])
+    assert anchors.covered(store, "c", [32.5, 0.0, 0.0]) is None
+    assert anchors.covered(store, "c", [34.0, 0.0, 0.0]) is not None
+
+
+def test_the_anchor_itself_is_always_covered_and_a_cell_without_checks_is_not():
+    store = store_with([((32.5, 0.0, 0.0), 9.0)])
+    assert anchors.covered(store, "c", [0.0, 0.0, 0.0]) is None
+    assert anchors.covered(store, "other", [1.0, 0.0, 0.0])["table"] == "no check of this anchor"
+
+
+def test_a_surrogate_trained_without_checks_is_not_judged():
+    store = surrogate.Store({"anchors_mv_mv_nm": ANCHORS}, {})
+    assert anchors.covered(store, "c", [60.0, 60.0, 12.0]) is None

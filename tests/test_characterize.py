@@ -97,3 +97,42 @@ def test_hardest_picks_the_four_grid_corners_in_any_order():
     assert corners == {(1e-9, 1e-15), (1e-9, 9e-15), (3e-9, 1e-15), (3e-9, 9e-15)}
     reversed_corners = {(run[1].slew, run[1].load) for run in characterize.hardest(points[::-1], None)}
     assert reversed_corners == corners
+
+
+class Pools:
+    """A stand-in for the spawn context that counts the pools it makes."""
+
+    def __init__(self):
+        self.made = []
+
+    def Pool(self, processes, initializer, arguments):
+        pool = FakePool(arguments[0])
+        self.made.append(pool)
+        return pool
+
+
+class FakePool:
+    def __init__(self, cells):
+        self.cells = cells
+        self.stopped = False
+
+    def terminate(self):
+        self.stopped = True
+
+    def join(self):
+        pass
+
+
+def test_the_pool_is_replaced_when_the_cell_changes_and_kept_otherwise():
+    engine = Engine.__new__(Engine)
+    engine.cells = ["inv", "nand"]
+    engine.processes, engine.build, engine.models, engine.netlist_files = 2, "build", None, None
+    engine.context, engine.counter = Pools(), None
+    engine.cell, engine._pool, engine.pools = None, None, 0
+    first = engine.pool("inv")
+    assert engine.pool("inv") is first
+    second = engine.pool("nand")
+    assert first.stopped and not second.stopped and second.cells == ["nand"]
+    assert engine.pools == 2
+    with pytest.raises(FamilyError):
+        engine.pool("nokit")

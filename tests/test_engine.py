@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from icon_drift import kit, netlists
+from icon_drift import devices, kit, netlists
 from icon_drift.spice import MeasureError
 from icon_drift.testbench import Point
 from icon_drift.units import Shift
@@ -21,17 +21,21 @@ def batch(deck, folder):
     return {name: float(value) for name, value in found.items()}
 
 
-@pytest.mark.parametrize("slew, cload", [(0.01e-9, 0.5e-15), (0.28e-9, 8.6e-15), (1.5e-9, 146e-15)])
-def test_zero_shift_drift_cell_equals_kit_cell(tmp_path, slew, cload):
-    drift = tmp_path / "drift.sp"
-    from icon_drift import devices
+def kit_and_drift(folder, slew, cload):
+    """The kit's nand3_1 beside the same cell on drift devices, in one batch deck."""
+    drift = folder / "drift.sp"
     drift.write_text(devices.drift_devices() + netlists.drift_subckt(NAND3, rename="nand3_1_drift"))
     deck = ((CASES / "zero_shift.sp").read_text()
             .replace("{models}", "\n".join(kit.section("tt")))
             .replace("{cells}", str(kit.cell_spice()))
             .replace("{drift}", str(drift))
             .replace("{slew}", repr(slew)).replace("{cload}", repr(cload)))
-    found = batch(deck, tmp_path)
+    return batch(deck, folder)
+
+
+@pytest.mark.parametrize("slew, cload", [(0.01e-9, 0.5e-15), (0.28e-9, 8.6e-15), (1.5e-9, 146e-15)])
+def test_zero_shift_drift_cell_equals_kit_cell(tmp_path, slew, cload):
+    found = kit_and_drift(tmp_path, slew, cload)
     for edge in ("fall", "rise"):
         kit_delay, drift_delay = found[f"kit_{edge}"], found[f"drift_{edge}"]
         assert kit_delay > 0
@@ -52,14 +56,6 @@ def test_pulse_matches_an_independent_batch_run(bench, tmp_path):
     slew, cload = 0.28e-9, 8.6e-15
     result = bench.pulse(Point(NAND3, "A", (("B", 1), ("C", 1)), slew, cload), Shift(), 1 / 64,
                          "negative_unate")
-    drift = tmp_path / "drift.sp"
-    from icon_drift import devices
-    drift.write_text(devices.drift_devices() + netlists.drift_subckt(NAND3, rename="nand3_1_drift"))
-    deck = ((CASES / "zero_shift.sp").read_text()
-            .replace("{models}", "\n".join(kit.section("tt")))
-            .replace("{cells}", str(kit.cell_spice()))
-            .replace("{drift}", str(drift))
-            .replace("{slew}", repr(slew)).replace("{cload}", repr(cload)))
-    found = batch(deck, tmp_path)
+    found = kit_and_drift(tmp_path, slew, cload)
     assert result["fall"]["delay"] == pytest.approx(found["drift_fall"], abs=0.2e-12)
     assert result["rise"]["delay"] == pytest.approx(found["drift_rise"], abs=0.2e-12)

@@ -216,7 +216,7 @@ def test_a_failed_bench_prints_no_figure(tmp_path, monkeypatch, capsys, main):
     assert "SIGNOFF_HEADER" in err
 
 
-def _bench_files(folder, shift):
+def _bench_files(folder, shift, planted=""):
     dvthp, dvthn, dl = shift
     folder.mkdir(parents=True)
     header = folder / "header.spice"
@@ -228,7 +228,7 @@ def _bench_files(folder, shift):
         f".param drift_dvthp={dvthp} drift_dvthn={dvthn} drift_dl={dl}",
     ]) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text(devices.drift_devices() + "\n".join([
+    netlist.write_text(planted + devices.drift_devices() + "\n".join([
         ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y",
         "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8_drift w=0.65 l=0.15",
         "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt_drift w=1 l=0.15",
@@ -248,9 +248,12 @@ def benches(tmp_path_factory):
     """Both benches end to end, each in its own process (one ngspice session each), run side by side."""
     base = tmp_path_factory.mktemp("benches")
     started = {}
-    for bench, entry, shift in (("kit", "main_check_kit", (0.0, 0.0, 0.0)),
-                                ("shift", "main_check_shift", (0.045, -0.035, 7e-9))):
-        environ = _bench_files(base / bench, shift)
+    # the third run plants the design review's C1 fault: a default in the netlist
+    for bench, entry, shift, planted in (("kit", "main_check_kit", (0.0, 0.0, 0.0), ""),
+                                         ("shift", "main_check_shift", (0.045, -0.035, 7e-9), ""),
+                                         ("planted", "main_check_shift", (0.045, -0.035, 7e-9),
+                                          ".param drift_dl=0\n")):
+        environ = _bench_files(base / bench, shift, planted)
         command = [sys.executable, "-c", f"import sys; from icon_drift.kitcheck import {entry}; sys.exit({entry}([]))"]
         started[bench] = (subprocess.Popen(command, cwd=ROOT, env=environ, text=True,
                                            stdout=subprocess.PIPE, stderr=subprocess.PIPE), base / bench / "run")
@@ -302,3 +305,9 @@ def test_shift_bench_end_to_end(benches):
     assert figures["error_mv"] < SHIFT_LIMIT_MV
     assert (folder / "shift_report.txt").read_text() in err
     assert ".include" in (folder / "shift_deck.spice").read_text()
+
+
+def test_shift_bench_catches_a_default_planted_in_the_netlist(benches):
+    code, out, err, folder = benches["planted"]
+    assert code == 0, err
+    assert _figures(out)["error_mv"] > 0.5

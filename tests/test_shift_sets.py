@@ -6,7 +6,7 @@ import numpy as np
 from icon_drift import anchors, surrogate, units
 from icon_drift.cli import LIMITS, SURROGATE
 
-# a held-out shift may not lie within 5 mV on both thresholds and 1 nm on the length
+# a drift corner of the specification may not lie within 5 mV on both thresholds and 1 nm on the length
 SEPARATION = np.array([5.0, 5.0, 1.0])
 
 
@@ -21,10 +21,10 @@ def too_close(shift, held):
 
 
 def every_possible_check():
-    """The corners, and the two checks each corner would bring as an anchor."""
-    found = list(anchors.CORNERS)
-    for corner in anchors.CORNERS:
-        found += [anchors.nearby(corner), anchors.between([0, 0, 0], corner)]
+    """The lattice, and the check each lattice point would bring as an anchor."""
+    found = list(anchors.LATTICE)
+    for point in anchors.LATTICE:
+        found.append(anchors.between([0, 0, 0], point))
     return found
 
 

@@ -15,15 +15,16 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused.
+Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming it, where a check shift as far from the same anchor showed that its model misses.
 
 | Other target | What it does |
 |---|---|
 | `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` |
-| `make library` | trains the committed surrogate and writes the Liberty samples in `models/samples/` |
+| `make library` | trains the reference anchor, adds anchors where the check shifts miss, and writes the committed surrogate and the Liberty samples in `models/samples/` |
 | `make sample` | retrains the CI sample from scratch into `build/sample/` |
 | `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
-| `make signoff` | all of the above for sign-off, then `signoff run signoff/icon_drift.toml` |
+| `make signoff` | the corner libraries and the CI sample, then `signoff run signoff/icon_drift.toml` |
+| `make benchmark` | times a Liberty written from the committed surrogate on one core |
 
 ## Tools it needs
 
