@@ -116,7 +116,7 @@ Second reading of the plan
    * - S3
      - medium
      - The specification's drift corners move the two thresholds in opposite directions only, so dies whose thresholds move together were never measured.
-     - The check list holds all eight domain corners and the points between anchors. A check that becomes an anchor is replaced by a new one nearby.
+     - The check list holds the domain's 26 lattice points, all eight corners among them, and a check that becomes an anchor is replaced by the point half way back to the reference anchor. Checks cost 29,152 runs in the committed build, beside 74,080 for the nine anchors.
      - ``icon_drift/anchors.py``, ``tests/test_anchors.py``, the check record in ``results.rst``.
 
 Project runs and review of the departures
@@ -156,7 +156,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
    * - R1
      - high
      - Four anchors cannot cover the eight corner checks, so a rule that leaves out any cell with a miss drops both cells from every library, tt included.
-     - Nine anchors. A cell is left out only of the Liberty of a shift that lies as far from its anchor as a check that missed.
+     - Nine anchors. A cell is left out only of the Liberty of a shift that the model does not reach, judged from the check nearest in direction (rows A1 and A2).
      - ``tests/test_anchors.py`` (reach, covered), the check record in ``results.rst``.
    * - R2
      - high
@@ -205,8 +205,8 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - ``tests/test_anchors.py`` (ties).
    * - A4
      - medium
-     - The check half a design step from a new anchor lies inside its design and passes by construction. The design review's O1 case now lies 0.20 half-widths from the corner anchor (-65, +65, -12) and is no longer a hard case.
-     - The half-step check is gone. The die at (0, 0, +8 nm), the hardest point found for the anchor set, is kept as a case beside O1.
+     - The check half a design step from a new anchor lies inside its design and passes by construction. With a corner anchor at (-65, +65, -12), as in the reviewed build, the design review's O1 case would lie 0.20 half-widths from it and would no longer be a hard case.
+     - The half-step check is gone. The committed build has no anchor there, and the O1 case lies 1.32 half-widths from its nearest anchor (0, 0, -12), where it meets the bound (118.72 ps predicted, 118.79 ps simulated). The die at (0, 0, +8 nm) is kept as a second case beside O1.
      - ``tests/test_review_cases.py``.
    * - A5
      - high

@@ -49,3 +49,123 @@ nand3_1      7 by 7      12 by 14     1899    0.40 of the bound, A cell_fall
 ===========  ==========  ===========  ======  ===================================
 
 On the kit's grid the worst midpoint missed by 3.29 times the bound for inv_1 and 1.68 times for nand3_1, both A cell_fall at a slow input and a small load, where the delay passes through zero.
+
+Surrogate
+---------
+
+Run: ``make library``, which ran ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/surrogate.npz`` in 2,114 s and 103,232 ngspice runs. The command and every count below are stored in ``models/surrogate.npz``.
+
+Each anchor costs 3,040 runs for the inv_1 arc and 1,680 for each nand3_1 arc (ten design shifts on the full refined grid), plus 12 to 16 convergence runs per family and 80 operating points for leakage. The step fraction converged at 1/32 of the time scale in 29 families and at 1/64 in 7. No family needed a retry. The condition number of the ten-by-ten design matrix is 141.8 at the reference anchor and 132.7 to 141.8 at the others.
+
+The reference anchor alone missed every one of the 26 lattice checks by more than half the bound, the worst by 8.18 times the bound (inv_1 A cell_fall at (0, -65, +12)). Anchors were added in this order, each at the check with the worst miss at the time:
+
+======  ===================  ==========================================
+Added   Anchor (mV, mV, nm)  Worst check before it, times the bound
+======  ===================  ==========================================
+1       (0, -65, +12)        8.18
+2       (+65, 0, +12)        7.67
+3       (-65, -65, -12)      7.60
+4       (-65, 0, +12)        7.58
+5       (0, 0, +12)          7.47
+6       (+65, -65, -12)      7.16
+7       (0, 0, -12)          6.75
+8       (0, -32.5, +6)       0.99
+======  ===================  ==========================================
+
+Every miss before the last anchor was inv_1 A cell_fall at a slow input and a small load. After nine anchors every check meets the bound. The worst is 0.978 at (-32.5, 0, +6), again inv_1 A cell_fall, so the build stopped at the cap of nine with checks still above half the bound. No cell is left out at the specification's corners. The check runs were 10,828 for inv_1 and about 6,100 for each nand3_1 arc.
+
+Two single points are kept as test cases (``tests/test_review_cases.py``), simulated at 1.5 ns and 0.5 fF against the committed surrogate:
+
+=============================  ================  ===========  ==========  ==========
+Case                           Nearest anchor    Distance     Simulated   Predicted
+=============================  ================  ===========  ==========  ==========
+nand3_1 C at (-60, +60, -10)   (0, 0, -12)       1.32         118.79 ps   118.72 ps
+nand3_1 C at (0, 0, +8)        (0, 0, +12)       0.33         20.16 ps    20.16 ps
+inv_1 A at (0, 0, +8)          (0, 0, +12)       0.33         -70.98 ps   -70.99 ps
+=============================  ================  ===========  ==========  ==========
+
+Distances are in half-widths of the domain. The first is the case of design review row O1, the others that of row A1.
+
+A one-anchor trial of the same method, before anchors were added (the CI sample of the time, with ``signoff sim signoff/icon_drift.toml study --corner drift_a``), missed at drift_a by 1.80 times the bound in inv_1 A cell_fall (20 points) and by up to 1.33 times in nand3_1 cell_fall (7 points).
+
+Accuracy study
+--------------
+
+Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, every point of every delay and slew table of both cells at each corner, 808 points per table type.
+
+==========  ==================  ===========================================
+Corner      Worst, of the bound  Worst arc
+==========  ==================  ===========================================
+tt          0.0001              at the reference anchor itself
+drift_a     0.139               inv_1 A
+drift_b     0.297               nand3_1 A
+==========  ==================  ===========================================
+
+No table point misses at any corner. The relative errors at drift_a and drift_b, as the study's text histograms count them (808 points per table type at each corner):
+
+==============  ================  ================  ================  ================
+Bin             cell_rise a, b    cell_fall a, b    rise_trans. a, b  fall_trans. a, b
+==============  ================  ================  ================  ================
+below -10 %     0, 0              0, 0              0, 0              0, 0
+-10 to -5 %     0, 0              0, 0              0, 0              0, 0
+-5 to -2.5 %    0, 0              1, 1              0, 0              0, 0
+-2.5 to -1 %    0, 0              4, 1              0, 0              0, 1
+-1 to 0 %       670, 527          294, 488          532, 569          300, 539
+0 to 1 %        138, 281          509, 318          276, 239          508, 266
+1 to 2.5 %      0, 0              0, 0              0, 0              0, 0
+2.5 to 5 %      0, 0              0, 0              0, 0              0, 2
+5 to 10 %       0, 0              0, 0              0, 0              0, 0
+above 10 %      0, 0              0, 0              0, 0              0, 0
+==============  ================  ================  ================  ================
+
+At drift_b, 1,614 of the 1,616 delay points and 1,613 of the 1,616 slew points lie within 1 % of ngspice. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
+
+Runs spent on each arc of the committed surrogate, from the same run's report:
+
+============  ===============  ====================================
+Arc           Surrogate runs   Direct characterisation at one die
+============  ===============  ====================================
+inv_1 A       38,316           304
+nand3_1 A     21,328           168
+nand3_1 B     21,336           168
+nand3_1 C     21,352           168
+============  ===============  ====================================
+
+The surrogate's runs are its nine anchors and the checks, and the leakage operating points make up the rest of the 103,232. The 102,332 runs of these arcs equal about 127 direct characterisations of both cells, and a new die costs none.
+
+Sign-off
+--------
+
+Run: ``signoff run signoff/icon_drift.toml``. It ended SIGNOFF OPEN with only the rows of parts not yet built open.
+
+==================  =========================================================
+Check               Result
+==================  =========================================================
+liberty             30 of 30 items pass at tt, drift_a and drift_b
+logic               6 of 6
+arcs                135 of 135 items pass: delay and slew at a grid point and
+                    between points, capacitance, leakage and energy
+reference           median error against the kit's tt tables 8.72 %
+                    (limit 25 %, plain netlists)
+rebuilt             3 of 3: the CI sample retrained from scratch equals the
+                    committed reference anchor's Liberty
+kit_delvto          1e-9 mV
+kit_xl              0.170 %
+corner_shift        4e-10 mV worst, at drift_a
+unseen_tables       0.297 worst, at drift_b
+fault swap_kp_kn    caught by unseen_tables at 62.0 times the bound (drift_b)
+==================  =========================================================
+
+The arcs check of the same run samples each delay and slew table at a grid point and between points. Its worst error over the bound (5 % or 2 ps, whichever is larger), beside the runs that the surrogate spent on the cell:
+
+=========  ===========  ======  ========  ========  ===============
+Cell       Delay and    tt      drift_a   drift_b   Surrogate runs
+           slew items
+=========  ===========  ======  ========  ========  ===============
+inv_1      8 a corner   0.153   0.107     0.113     38,316
+nand3_1    24 a corner  0.352   0.193     0.270     64,016
+=========  ===========  ======  ========  ========  ===============
+
+The worst at tt lies between grid points, where the error is the bilinear interpolation of the refined grid, since the prediction at the reference die is the reference anchor's own run.
+
+A Liberty for a new die from the committed surrogate took 0.72 s on one core (``make benchmark``), against the budget of 10 s.
