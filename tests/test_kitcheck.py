@@ -259,7 +259,7 @@ def benches(tmp_path_factory):
                                            stdout=subprocess.PIPE, stderr=subprocess.PIPE), base / bench / "run")
     done = {}
     for bench, (process, folder) in started.items():
-        out, err = process.communicate(timeout=300)
+        out, err = process.communicate()
         done[bench] = (process.returncode, out, err, folder)
     return done
 

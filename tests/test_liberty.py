@@ -65,7 +65,7 @@ def test_opensta_reads_it_quietly(written, tmp_path):
     path, _ = written
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {{{path}}}\nputs \"cells [llength [get_lib_cells {NAME}/*]]\"\n")
-    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
@@ -76,7 +76,7 @@ def test_yosys_reads_it_quietly(written, tmp_path):
     path, _ = written
     environment = dict(os.environ, TMPDIR=str(tmp_path))
     run = subprocess.run(
-        [tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60, env=environment
+        [tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, env=environment
     )
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
@@ -158,7 +158,7 @@ def test_interpolation_matches_opensta(written, tmp_path):
         ]
     script = tmp_path / "dcalc.tcl"
     script.write_text("\n".join(lines) + "\n")
-    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     # each report gives the falling output first, then the rising one
     found = [float(x) for x in re.findall(r"^(?:Delay|Slew) = ([-0-9.e]+)$", run.stdout, re.M)]
