@@ -4,6 +4,7 @@ BIN := $(VENV)/bin
 ICON := $(BIN)/python -m icon_drift
 SURROGATE := models/surrogate.npz
 SAMPLE := build/sample
+CORE ?= 0
 CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
 
 .PHONY: liberty test sample corners signoff library grids benchmark clean
@@ -43,4 +44,4 @@ clean:
 
 benchmark: $(BIN)/icon-drift
 	/usr/bin/time -f "liberty from the committed surrogate: %e s wall, %U s user, %M KiB" \
-	  taskset -c 0 $(ICON) liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o build/benchmark.lib
+	  taskset -c $(CORE) $(ICON) liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o build/benchmark.lib

@@ -74,6 +74,19 @@ Added   Anchor (mV, mV, nm)  Worst check before it, times the bound
 
 Every miss before the last anchor was inv_1 A cell_fall at a slow input and a small load. After nine anchors every check meets the bound. The worst is 0.978 at (-32.5, 0, +6), again inv_1 A cell_fall, so the build stopped at the cap of nine with checks still above half the bound. No cell is left out at the specification's corners. The check runs were 10,828 for inv_1 and about 6,100 for each nand3_1 arc.
 
+The dies whose two thresholds move the same way, which the specification's corners do not include, are covered by the lattice checks at (±65, ±65, dL). Worst ratio to the bound over both cells, from the same build:
+
+=====================  ==================  ==================
+Check                  Reference anchor    Nine anchors
+=====================  ==================  ==================
+(+65, +65, +12)        7.27                0.29
+(+65, +65, 0)          0.51                0.51
+(+65, +65, -12)        5.44                0.57
+(-65, -65, +12)        7.90                0.30
+(-65, -65, 0)          1.25                0.63
+(-65, -65, -12)        7.60                an anchor
+=====================  ==================  ==================
+
 Two single points are kept as test cases (``tests/test_review_cases.py``), simulated at 1.5 ns and 0.5 fF against the committed surrogate:
 
 =============================  ================  ===========  ==========  ==========
@@ -168,4 +181,4 @@ nand3_1    24 a corner  0.352   0.193     0.270     64,016
 
 The worst at tt lies between grid points, where the error is the bilinear interpolation of the refined grid, since the prediction at the reference die is the reference anchor's own run.
 
-A Liberty for a new die from the committed surrogate took 0.72 s on one core (``make benchmark``), against the budget of 10 s.
+A Liberty for a new die from the committed surrogate took 0.58 s and 0.68 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=6``, while CI used cores 0 and 1), against the budget of 10 s.
