@@ -182,3 +182,21 @@ nand3_1    24 a corner  0.352   0.193     0.270     64,016
 The worst at tt lies between grid points, where the error is the bilinear interpolation of the refined grid, since the prediction at the reference die is the reference anchor's own run.
 
 A Liberty for a new die from the committed surrogate took 0.58 s and 0.68 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=6``, while CI used cores 0 and 1), against the budget of 10 s.
+
+Continuous integration
+----------------------
+
+Run: ``.ci/run`` in a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on the 8-core machine. It ended with SIGNOFF OPEN and exit status 0.
+
+===========  =========  =====================================================
+Stage        Minutes    What it does
+===========  =========  =====================================================
+install      0.6        Debian packages where missing, the virtual environment
+tests        0.7        ``make test``, 446 tests
+sample       7.6        the reference anchor of inv_1 and nand3_1 from scratch
+corners      0.0        the corner libraries from the committed surrogate
+signoff      6.0        ``signoff run signoff/icon_drift.toml``, fault included
+Total        14.9       against the budget of 45 minutes
+===========  =========  =====================================================
+
+A machine with only two cores of its own was not tried.
