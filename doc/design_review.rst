@@ -206,7 +206,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
    * - A4
      - medium
      - The check half a design step from a new anchor lies inside its design and passes by construction. With a corner anchor at (-65, +65, -12), which the earlier anchor rule placed, the design review's O1 case would lie 0.20 half-widths from it and would no longer be a hard case.
-     - The half-step check is gone. The committed build has no anchor there, and the O1 case lies 1.32 half-widths from its nearest anchor (0, 0, -12), where it meets the bound (118.72 ps predicted, 118.79 ps simulated). The die at (0, 0, +8 nm) is kept as a second case beside O1.
+     - The half-step check is gone. The committed build has no anchor there, and the O1 case lies 1.32 half-widths from its nearest anchor (0, 0, -12), where it meets the bound (118.72 ps predicted, 118.79 ps simulated). The die at (0, 0, +8 nm) is kept as a second case beside O1, although the committed build's anchor at (0, 0, +12) took it as a design shift.
      - ``tests/test_review_cases.py``.
    * - A5
      - high
