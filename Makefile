@@ -7,7 +7,7 @@ SAMPLE := build/sample
 CORE ?= 0
 CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
 
-.PHONY: liberty test sample corners signoff library grids benchmark clean
+.PHONY: liberty test sample corners probes signoff library grids benchmark clean
 
 liberty: $(BIN)/icon-drift
 	$(ICON) liberty -o build/icon_drift_drift_a.lib
@@ -27,6 +27,9 @@ sample: $(BIN)/icon-drift
 
 corners: $(BIN)/icon-drift
 	$(ICON) corners --surrogate $(SURROGATE) -o build/lib --netlists build
+
+probes: $(BIN)/icon-drift
+	$(ICON) probe
 
 signoff: corners sample
 	signoff run signoff/icon_drift.toml

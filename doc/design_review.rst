@@ -211,8 +211,8 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
    * - A5
      - high
      - The drift corners of the specification lie near corner anchors, so the study cannot see a miss at a sparse die. The whole build is about 93,000 runs, 45 minutes on 8 cores, and never runs in CI.
-     - The build's loop, ties and reach run on a cubic stand-in in the tests. Probe dies where anchors are sparsest, run in CI, are not built.
-     - ``tests/test_anchors.py``. Listed in ``signoff/pending`` as ``method:probe_dies``.
+     - The build's loop, ties and reach run on a cubic stand-in in the tests. Two probe dies where the committed anchors are sparsest, (+65, +65, -6) and (-65, +65, -6), 1.5 half-widths from the nearest anchor, are compared over every table point in CI and fail it past the bound.
+     - ``icon-drift probe`` in ``.ci/run``, ``tests/test_probe.py``.
    * - A6
      - medium
      - Tables whose final checks still miss are named by the writer but were not listed with their measured error, and the cap of nine anchors departs from the plan's four.

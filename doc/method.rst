@@ -70,6 +70,8 @@ A check belongs to the anchor that predicts it, and a check as near two anchors 
 
 No design or check shift lies within 5 mV and 1 nm of a drift corner of the specification, which the tests assert. The build never simulates those corners. They were compared during development, in the one-anchor trial of design review row P2, so they are kept apart from the build's runs but not from the design of the method.
 
+Two probe dies, (+65, +65, -6) and (-65, +65, -6), lie 1.5 half-widths from the nearest anchor of the committed build, the farthest of any die on a 5 mV and 1 nm grid that keeps apart from the design and check shifts. ``icon-drift probe`` simulates every point of every delay and slew table of each written cell there and fails past the bound. CI runs it, because the specification's corners lie nearer to anchors and would not show a miss where anchors are sparse.
+
 The committed surrogate ``models/surrogate.npz`` holds the grids, anchors, coefficients, run counts and the command that made it. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice.
 
 Liberty

@@ -87,6 +87,15 @@ Check                  Reference anchor    Nine anchors
 (-65, -65, -12)        7.60                an anchor
 =====================  ==================  ==================
 
+The probe dies, where the anchors are sparsest (``icon-drift probe``, every point of every delay and slew table of both cells):
+
+====================  ==================  ===============================
+Die                   Worst, of the bound  Worst arc
+====================  ==================  ===============================
+(+65, +65, -6)        0.597               inv_1 A
+(-65, +65, -6)        0.802               inv_1 A
+====================  ==================  ===============================
+
 Two single points are kept as test cases (``tests/test_review_cases.py``), simulated at 1.5 ns and 0.5 fF against the committed surrogate:
 
 =============================  ================  ===========  ==========  ==========
@@ -97,7 +106,7 @@ nand3_1 C at (0, 0, +8)        (0, 0, +12)       0.33         20.16 ps    20.16 
 inv_1 A at (0, 0, +8)          (0, 0, +12)       0.33         -70.98 ps   -70.99 ps
 =============================  ================  ===========  ==========  ==========
 
-Distances are in half-widths of the domain. The first is the case of design review row O1, the others that of row A1. The anchor added at (0, 0, +12) took (0, 0, +8) as one of its own design shifts, so the A1 case is no longer a hard one for this build, and the probe dies that would replace it are not built.
+Distances are in half-widths of the domain. The first is the case of design review row O1, the others that of row A1. The anchor added at (0, 0, +12) took (0, 0, +8) as one of its own design shifts, so the A1 case is no longer a hard one for this build, and the probe dies above take its place.
 
 A one-anchor trial of the same method, before anchors were added (the CI sample of the time, with ``signoff sim signoff/icon_drift.toml study --corner drift_a``), missed at drift_a by 1.80 times the bound in inv_1 A cell_fall (20 points) and by up to 1.33 times in nand3_1 cell_fall (7 points).
 

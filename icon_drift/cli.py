@@ -142,6 +142,11 @@ def build_library(args, argv):
     return 0
 
 
+def probe(args, argv):
+    from . import probe as probe_module
+    return probe_module.main(args.rest)
+
+
 def check_kit(args, argv):
     from . import kitcheck
     return kitcheck.main_check_kit(args.rest)
@@ -192,7 +197,8 @@ def parser():
 
     for name, function, text in (("check-kit", check_kit, "the kit check bench"),
                                  ("check-shift", check_shift, "the corner shift bench"),
-                                 ("study", study, "the accuracy study bench at a sign-off corner")):
+                                 ("study", study, "the accuracy study bench at a sign-off corner"),
+                                 ("probe", probe, "compare the surrogate with ngspice at the probe dies")):
         bench = commands.add_parser(name, help=text)
         bench.add_argument("rest", nargs=argparse.REMAINDER)
         bench.set_defaults(run=function)

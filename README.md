@@ -23,6 +23,7 @@ Each term needs its unit (mV or V for a threshold, nm or um for the length). The
 | `make library` | trains the reference anchor, adds anchors where the check shifts miss, and writes the committed surrogate and the Liberty samples in `models/samples/` |
 | `make sample` | retrains the CI sample from scratch into `build/sample/` |
 | `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
+| `make probes` | compares the surrogate with ngspice over every table point at two dies where anchors are sparsest |
 | `make signoff` | the corner libraries and the CI sample, then `signoff run signoff/icon_drift.toml` |
 | `make benchmark` | times a Liberty written from the committed surrogate on one core |
 
