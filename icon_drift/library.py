@@ -29,10 +29,10 @@ def predict_cell(store, cell, shift):
     meta = store.meta["cells"].get(cell)
     if meta is None:
         raise PredictionError(f"surrogate holds no cell {cell}")
-    anchors = store.meta["anchors_mv_mv_nm"]
+    anchor_list = store.meta["anchors_mv_mv_nm"]
     target = shift.reported()
-    index = surrogate.nearest_anchor(anchors, target)
-    anchor = anchors[index]
+    index = surrogate.nearest_anchor(anchor_list, target)
+    anchor = anchor_list[index]
 
     def value(*parts):
         return surrogate.predict(_array(store, key(*parts, index)), anchor, target)
