@@ -201,11 +201,12 @@ Run: ``.ci/run`` in a fresh clone with an empty HOME, held to two cores with ``t
 Stage        Minutes    What it does
 ===========  =========  =====================================================
 install      0.6        Debian packages where missing, the virtual environment
-tests        0.7        ``make test``, 446 tests
-sample       7.6        the reference anchor of inv_1 and nand3_1 from scratch
+tests        0.7        ``make test``, 452 tests
+sample       8.6        the reference anchor of inv_1 and nand3_1 from scratch
 corners      0.0        the corner libraries from the committed surrogate
-signoff      6.0        ``signoff run signoff/icon_drift.toml``, fault included
-Total        14.9       against the budget of 45 minutes
+probes       2.0        ``make probes``, worst 0.802 of the bound
+signoff      5.2        ``signoff run signoff/icon_drift.toml``, fault included
+Total        17.1       against the budget of 45 minutes
 ===========  =========  =====================================================
 
 A machine with only two cores of its own was not tried.
