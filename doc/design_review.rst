@@ -22,7 +22,7 @@ Review of the first plan
      - ``tests/test_review_cases.py`` (the case at (-60, +60, -10)), ``tests/test_surrogate.py`` (exact for a quadratic, a linear-only model misses), the study bench at drift_a and drift_b, the check record in ``results.rst``.
    * - O2
      - high
-     - Ring recovery with a 20 ps step: the STD period is a whole number of steps and the recovery converges 29 mV away.
+     - With a 20 ps step the STD period is a whole number of steps, so ring recovery converges 29 mV away.
      - Step as a fraction of the predicted period, mean period over interpolated crossings, quantised periods rejected.
      - Not built yet (rings).
    * - O3, B3
@@ -165,7 +165,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - ``tests/test_anchors.py`` (lattice, ties), ``tests/test_shift_sets.py``.
    * - R3
      - medium
-     - The step test looks at single runs, but the fit magnifies step error about 30 times at a domain corner 1.7 half-widths from its anchor: the nand3_1 C family passed at 1/32, yet halving its design runs moved the prediction at (-65, -65, -12) by 0.64 ps.
+     - The step test looks at single runs, but the fit magnifies step error about 30 times at a domain corner 1.7 half-widths from its anchor. The nand3_1 C family passed at 1/32, yet halving its design runs moved the prediction at (-65, -65, -12) by 0.64 ps.
      - Nine anchors bring every lattice point within one half-width of an anchor. Judging convergence on the fitted prediction at the farthest served shift is not built.
      - Listed in ``signoff/pending`` as ``method:step_noise_at_reach``.
    * - R4
@@ -190,7 +190,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - Bench ``shift``, bench ``kit``.
    * - A1
      - high
-     - A reach that is one distance in every direction: no check tested the reference anchor along dL alone, so a die at (0, 0, +8 nm) was written although inv_1 A cell_fall at 1.5 ns and 0.5 fF missed there by 1.17 times the bound and nand3_1 C by 1.52.
+     - With a reach that is one distance in every direction, no check tested the reference anchor along dL alone, so a die at (0, 0, +8 nm) was written although inv_1 A cell_fall at 1.5 ns and 0.5 fF missed there by 1.17 times the bound and nand3_1 C by 1.52.
      - The lattice checks include the face centres. The writer scales the ratio of the check nearest in direction by the cube of the distance and leaves the cell out where that passes 1.
      - ``tests/test_anchors.py`` (direction, cube, both orders), ``tests/test_review_cases.py`` (the die at (0, 0, +8 nm) is left out or meets the bound).
    * - A2

@@ -38,7 +38,7 @@ Time step
 
 A family is every run that enters one fit or one comparison, which here is one arc and side state at one anchor, or at one check shift or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
 
-The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load (about 1 ps) made a 146 fF run take 4 s and 54,000 time points. A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
+The plan gave each family one maximum step in seconds. In a trial, a step small enough for the 2 ps floor at the smallest slew and load (about 1 ps) made a 146 fF run take 4 s and 54,000 time points. A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 
 Grids
 -----
@@ -57,12 +57,12 @@ For each table point the model is the first paper's linear sensitivity model wit
 
   y(s) = y(a) + k(m)·(s − a),  m = (a + s)/2,  k(m) = k(a) + H·(m − a),
 
-which is exact for a response quadratic in the shift. Offsets are normalised to the domain's half-widths. At each anchor ten design shifts are simulated: the anchor, plus and minus one step on each axis (20 mV, 20 mV, 4 nm) and one diagonal step in each plane of two axes. Where the anchor lies within a step of an edge both axial runs of that axis point inwards, at one and two steps. The ten-by-ten design matrix is inverted once per anchor and applied to every point. The fit uses the full refined grid. Pin capacitance and leakage use the same design, leakage in its logarithm.
+which is exact for a response quadratic in the shift. Offsets are normalised to the domain's half-widths. At each anchor ten design shifts are simulated. They are the anchor, plus and minus one step on each axis (20 mV, 20 mV, 4 nm), and one diagonal step in each plane of two axes. Where the anchor lies within a step of an edge both axial runs of that axis point inwards, at one and two steps. The ten-by-ten design matrix is inverted once per anchor and applied to every point. The fit uses the full refined grid. Pin capacitance and leakage use the same design, leakage in its logarithm.
 
 Anchors and check shifts
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``icon-drift library`` trains the reference anchor (0, 0, 0), then simulates every point of every delay and slew table at each check shift and compares the prediction from the nearest anchor (in half-widths). The check list starts with the 26 points of the domain's lattice: its eight corners, which include the two where both thresholds move the same way, its twelve edge midpoints and its six face centres. These are the points farthest from an anchor at the centre or at a corner. Where any check point misses half the bound, an anchor is added at the check shift with the worst miss. That check then leaves the list and the point half way back to the reference anchor joins it, so an anchor never passes its own check by construction. The build stops when every check meets half the bound, or at nine anchors.
+``icon-drift library`` trains the reference anchor (0, 0, 0), then simulates every point of every delay and slew table at each check shift and compares the prediction from the nearest anchor (in half-widths). The check list starts with the 26 points of the domain's lattice. They are its eight corners, which include the dies where both thresholds move the same way, its twelve edge midpoints and its six face centres. These are the points farthest from an anchor at the centre or at a corner. Where any check point misses half the bound, an anchor is added at the check shift with the worst miss. That check then leaves the list and the point half way back to the reference anchor joins it, so an anchor never passes its own check by construction. The build stops when every check meets half the bound, or at nine anchors.
 
 The plan stopped at four anchors. With four, inv_1 A cell_fall still missed the bound by 5 to 7 times at the five corners that had no anchor, where a slow input gives a delay near zero that moves with the switching threshold, and a quadratic from an anchor up to 1.7 half-widths away did not follow it to 2 ps. Nine anchors put one at every corner.
 

@@ -165,7 +165,7 @@ Check               Result
 ==================  =========================================================
 liberty             30 of 30 items pass at tt, drift_a and drift_b
 logic               6 of 6
-arcs                135 of 135 items pass: delay and slew at a grid point and
+arcs                135 of 135 items pass, delay and slew at a grid point and
                     between points, capacitance, leakage and energy
 reference           median error against the kit's tt tables 8.72 %
                     (limit 25 %, plain netlists)
