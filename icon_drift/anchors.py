@@ -10,9 +10,9 @@ from .train import add_anchor, key
 MAX_ANCHORS = 9
 TRIGGER = 0.5
 
-# the domain's corners, edge midpoints and face centres, the points farthest
-# from an anchor at the centre or at a corner; a check that becomes an anchor
-# is replaced by the point half way back to the reference anchor
+# the domain's corners, edge midpoints and face centres are the points farthest
+# from an anchor at the centre or at a corner, and a check that becomes an
+# anchor is replaced by the point half way back to the reference anchor
 LATTICE = [np.array(point) * surrogate.HALF_WIDTH
            for point in itertools.product((-1.0, 0.0, 1.0), repeat=3) if any(point)]
 CORNERS = [point for point in LATTICE if np.all(point != 0)]
@@ -82,19 +82,19 @@ def tied(anchor_list, shift):
 
 def ratios(store, simulated, shift, index):
     """|predicted - simulated| over 5 % or 2 ps, whichever is larger, per table, from one anchor."""
-    anchors = store.meta["anchors_mv_mv_nm"]
+    anchor_list = store.meta["anchors_mv_mv_nm"]
     target = shift.reported()
     out = {}
     for (cell, pin, sense, state, table), values in simulated.items():
         predicted = surrogate.predict(store.arrays[key(cell, pin, sense, state, table, index)],
-                                      anchors[index], target)
+                                      anchor_list[index], target)
         bound = np.maximum(characterize.ARC_ERROR_PCT / 100 * np.abs(values), characterize.ARC_ERROR_PS * 1e-12)
         out[(cell, pin, sense, state, table)] = np.abs(predicted - values) / bound
     return out
 
 
 def worst(table_ratios):
-    """The largest ratio and the table that holds it; ties keep the first in sorted order."""
+    """The largest ratio and the table that holds it. A tie keeps the first in sorted order."""
     best = (0.0, None)
     for where in sorted(table_ratios):
         value = float(np.max(table_ratios[where]))

@@ -187,7 +187,7 @@ class Engine:
                           f"(last move {moved * 50:.2f} fiftieths of the bound)")
 
     def family(self, family):
-        """Run a family at its converged step; a failure reruns it once at half the step."""
+        """Run a family at its converged step. A failure reruns it once at half the step."""
         family.fraction = self.converge(family)
         results, error = self.pulses(family.sense, family.runs, family.fraction)
         family.counts["runs"] = len(family.runs)

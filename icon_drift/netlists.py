@@ -27,7 +27,7 @@ def ports(subckt_text):
 
 
 def drift_subckt(cell, rename=None, spice_text=None):
-    """The cell on drift devices; the kit's name unless rename is given."""
+    """The cell on drift devices, under the kit's name unless rename is given."""
     text = kit_subckt(cell, spice_text)
     found = set(match.group(1) for match in _DEVICE.finditer(text))
     others = [line.split()[-3] for line in text.splitlines()[1:-1]
@@ -54,7 +54,7 @@ def signoff_netlist(cell, device_text, spice_text=None):
 
 
 def write_signoff_netlists(cells, corners, build):
-    """build/{corner}/{cell}.sp for every corner; the shift comes from the corner."""
+    """build/{corner}/{cell}.sp for every corner, whose own parameters give the shift."""
     device_text = devices.drift_devices()
     spice_text = kit.cell_spice().read_text()
     written = []

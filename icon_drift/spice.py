@@ -42,7 +42,7 @@ def library_path():
 
 
 class Session:
-    """One libngspice session in this process; a process holds at most one."""
+    """The libngspice session of this process, which holds at most one."""
 
     _taken = False
 
@@ -105,7 +105,7 @@ class Session:
         return list(self.errors)
 
     def load(self, lines):
-        """Load a deck given as lines; the models are read once here."""
+        """Load a deck given as lines, reading the models once."""
         lines = list(lines)
         if not lines[-1].strip().lower().startswith(".end"):
             lines.append(".end")

@@ -25,7 +25,7 @@ class StudyError(RuntimeError):
 
 
 def ratio(table, simulated):
-    """Error over 5 % or 2 ps, whichever is larger, point by point; both in seconds."""
+    """Error over 5 % or 2 ps, whichever is larger, point by point, both in seconds."""
     bound = np.maximum(characterize.ARC_ERROR_PCT / 100 * np.abs(simulated), characterize.ARC_ERROR_PS * 1e-12)
     return np.abs(table - simulated) / bound
 
@@ -92,7 +92,7 @@ def netlist_files(signoff_netlist, cells, corner, folder):
 
 
 def header_models(header_path):
-    """The header's model lines; the shift and supply are set by the engine itself."""
+    """The header's model lines. The engine sets the shift and supply itself."""
     kept = []
     for line in Path(header_path).read_text().splitlines():
         if re.match(r"\s*\.param\s+(drift_dvthp|drift_dvthn|drift_dl|vdd)\s*=", line, re.I):

@@ -12,8 +12,8 @@ STEPS = np.array([20.0, 20.0, 4.0])
 HALF_WIDTH = np.array([units.DOMAIN[name] for name in units.NAMES])
 TERMS = 10
 
-# sensitivity columns: kP, kN, kL, then H11 H22 H33 H12 H13 H23; the
-# coefficient index of each sensitivity column, shared by every user of the matrix
+# coefficient order is y(a), kP, kN, kL, then H11 H22 H33 H12 H13 H23, and this
+# list gives each sensitivity column's index to every user of the matrix
 COLUMNS = ("kP", "kN", "kL")
 SENSITIVITY_COLUMNS = [1, 2, 3]
 
@@ -79,7 +79,7 @@ class Design:
         self._inverse = np.linalg.inv(self.matrix)
 
     def fit(self, values):
-        """Coefficients (y(a), k, H) from the ten runs; values shaped (10, ...)."""
+        """Coefficients (y(a), k, H) from the ten runs, values shaped (10, ...)."""
         try:
             values = np.asarray(values, dtype=float)
         except (TypeError, ValueError) as error:

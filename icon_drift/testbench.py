@@ -17,8 +17,8 @@ SETTLE_FIXED = 0.4e-9
 SETTLE_OHMS = 72e3
 
 # time scale of a point's output edge, of which a family's maximum step is a
-# fixed fraction; a slow input with a small load still gives a sharp output
-# edge, so the ramp enters only by a twentieth
+# fixed fraction. A slow input with a small load still gives a sharp output
+# edge, so the ramp enters only by a twentieth.
 SCALE_OHMS = 10e3
 SCALE_SELF_LOAD = 2e-15
 SCALE_RAMP_SHARE = 1 / 20

@@ -67,7 +67,7 @@ class Shift:
         return "(" + ", ".join(parts) + ")"
 
     def tag(self):
-        """p045_nm035_l007 style, for library names; tenths, where given, follow a d."""
+        """p045_nm035_l007 style, for library names. Tenths, where given, follow a d."""
         def part(letter, value):
             sign = "m" if value < 0 else ""
             tenths = round(abs(value) * 10)
@@ -92,7 +92,7 @@ def check_domain(shift):
 
 
 def parse_shift(text):
-    """'dvthp=45mV,dvthn=-35mV,dl=7nm'; every term needs its unit, all three are required."""
+    """Read 'dvthp=45mV,dvthn=-35mV,dl=7nm'. Every term needs its unit and all three are required."""
     if not isinstance(text, str) or not text.strip():
         raise ShiftError("empty shift; give dvthp=..mV,dvthn=..mV,dl=..nm")
     values = {}

@@ -45,7 +45,7 @@ def test_converge_stops_once_halving_moves_less_than_a_fiftieth():
 
 
 def test_converge_just_past_a_fiftieth_halves_again():
-    # 2 ps bound at 20 ps: a fiftieth is 40 fs; 41 fs is too much, 39 fs is not
+    # a fiftieth of the 2 ps bound at 20 ps is 40 fs, so 41 fs is too much and 39 fs is not
     moves = {1 / 16: 41e-15, 1 / 32: 39e-15}
 
     def answer(key, fraction):

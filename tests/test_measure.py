@@ -10,7 +10,7 @@ NS = 1e-9
 VDD = 1.8
 THRESHOLDS = {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 
-# rises, falls and rises again; times in ns
+# rises, falls and rises again, times in ns
 PULSES_T = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
 PULSES_V = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.8])
 

@@ -16,7 +16,7 @@ POINTS = [
     ("fall_transition", "transition", "fall", (8, 2)),
 ]
 
-# central differences at half the design step (10 mV, 10 mV, 2 nm); kL bends
+# central differences at half the design step (10 mV, 10 mV, 2 nm), where kL bends
 # over the domain, so its tolerance is wider, still far from a factor of 2
 STEP = (10.0, 10.0, 2.0)
 TOLERANCE = (0.05, 0.05, 0.20)
