@@ -86,7 +86,7 @@ def liberty(args, argv):
     store = _store(args.surrogate)
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_library(store, shift, output, source=str(args.surrogate))
+    library.write_library(store, shift, output, source=str(args.surrogate), command=command_line(argv))
     print(f"{library.library_name(shift)} written to {output}")
     return 0
 
@@ -104,7 +104,7 @@ def corner_libraries(args, argv):
     for name, shift in found.items():
         path = output / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        library.write_library(store, shift, path, source=str(args.surrogate))
+        library.write_library(store, shift, path, source=str(args.surrogate), command=command_line(argv))
         print(f"{name}: {library.library_name(shift)} written to {path}")
     if args.netlists:
         written = netlists.write_signoff_netlists(cells, list(found), Path(args.netlists))

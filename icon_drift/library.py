@@ -88,7 +88,8 @@ def cell_model(store, cell, shift):
                              pg_pins=pg_pins, arcs=arcs, leakage=leakage)
 
 
-def write_library(store, shift, path, cells=None, source="the committed surrogate", log=print):
+def write_library(store, shift, path, cells=None, source="the committed surrogate", log=print,
+                  command="icon-drift liberty"):
     units.check_domain(shift)
     header = kitlib.read_header().check()
     names = []
@@ -103,7 +104,8 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
         raise PredictionError(f"no cell's model reaches {shift.label()}, so none is written")
     models = [cell_model(store, cell, shift) for cell in names]
     judged = "" if "ownership" in store.meta else " No check shift was run for this surrogate."
-    comment = (f"Written by icon-drift liberty from {source} ({store.meta.get('generator', 'unknown')}).{judged} "
+    comment = (f"Written by {command} from {source}, which {store.meta.get('generator', 'an unknown command')} "
+               f"made.{judged} "
                f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm. "
                f"Predicted by the per-point sensitivity model, not simulated at this shift.")
     return liberty.write(Path(path), header, library_name(shift), models, comment)
