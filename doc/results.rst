@@ -195,18 +195,18 @@ A Liberty for a new die from the committed surrogate took 0.58 s and 0.68 s in t
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on the 8-core machine. It ended with SIGNOFF OPEN and exit status 0.
+Run: ``.ci/run`` in a fresh clone with an empty HOME, held to two cores with ``taskset -c 4,5`` on the 8-core machine, while no other job used those cores. It ended with SIGNOFF OPEN and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
 install      0.6        Debian packages where missing, the virtual environment
 tests        0.7        ``make test``, 452 tests
-sample       8.6        the reference anchor of inv_1 and nand3_1 from scratch
+sample       8.9        the reference anchor of inv_1 and nand3_1 from scratch
 corners      0.0        the corner libraries from the committed surrogate
-probes       2.0        ``make probes``, worst 0.802 of the bound
-signoff      5.2        ``signoff run signoff/icon_drift.toml``, fault included
-Total        17.1       against the budget of 45 minutes
+probes       2.3        ``make probes``, worst 0.802 of the bound
+signoff      6.3        ``signoff run signoff/icon_drift.toml``, fault included
+Total        18.8       against the budget of 45 minutes
 ===========  =========  =====================================================
 
 A machine with only two cores of its own was not tried.
