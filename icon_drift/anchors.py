@@ -3,8 +3,7 @@ import itertools
 import numpy as np
 
 from . import characterize, surrogate, units
-from .characterize import Family, TIMING
-from .testbench import Point
+from .characterize import TIMING
 from .train import add_anchor, key
 
 MAX_ANCHORS = 9
@@ -50,10 +49,7 @@ def families(store, cell, shift):
     for arc in meta["arcs"]:
         for state_index, state in enumerate(arc["states"]):
             state = tuple(tuple(pair) for pair in state)
-            points = [Point(cell, arc["pin"], state, float(s), float(l)) for s in slews for l in loads]
-            name = f"{cell} {arc['pin']} {arc['sense']} state {state_index} at {shift.label()}"
-            family = Family(name, arc["sense"], [(p, p, shift) for p in points],
-                            characterize.hardest(points, shift))
+            family = characterize.comparison(cell, arc["pin"], arc["sense"], state, state_index, shift, slews, loads)
             yield (cell, arc["pin"], arc["sense"], state_index), family, (len(slews), len(loads))
 
 

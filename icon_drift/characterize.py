@@ -3,9 +3,8 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-
 from .spice import SpiceError
-from .testbench import Bench
+from .testbench import Bench, Point
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 TIMING = TABLES[:4]
@@ -49,8 +48,6 @@ class Family:
     hardest: tuple
     fraction: float = 0.0
     counts: dict = field(default_factory=dict)
-    moved: float = 0.0
-    first_error: str = ""
 
 
 _bench = None
@@ -179,7 +176,6 @@ class Engine:
                         for key, _, _ in runs for name in TIMING)
             if moved < 1 / 50:
                 family.counts["convergence"] = count
-                family.moved = moved
                 return fraction
             fraction /= 2
             previous = finer
@@ -195,7 +191,6 @@ class Engine:
             return results
         family.fraction /= 2
         family.counts["retry"] = len(family.runs)
-        family.first_error = error
         results, second = self.pulses(family.sense, family.runs, family.fraction)
         if second is not None:
             raise FamilyError(f"{family.name}: failed at the step and again at half of it: {second}")
@@ -222,3 +217,10 @@ def hardest(points, shift):
     corners = {(slews[i], loads[j]) for i in (0, -1) for j in (0, -1)}
     chosen = [point for point in points if (point.slew, point.load) in corners]
     return [(("corner", point), point, shift) for point in chosen]
+
+
+def comparison(cell, pin, sense, state, state_index, shift, slews, loads):
+    """One arc and side state simulated over the whole grid at one shift, as a family."""
+    points = [Point(cell, pin, state, float(s), float(l)) for s in slews for l in loads]
+    name = f"{cell} {pin} {sense} state {state_index} at {shift.label()}"
+    return Family(name, sense, [(p, p, shift) for p in points], hardest(points, shift))

@@ -126,7 +126,7 @@ def build_library(args, argv):
     with _engine(cells, args.processes) as engine:
         store = training.new_store(command_line(argv), args.sub_step)
         training.add_anchor(engine, store, cells, [0.0, 0.0, 0.0], log)
-        anchors.build(engine, store, cells, log, args.anchors)
+        anchors.build(engine, store, cells, log, args.anchors or anchors.MAX_ANCHORS)
         store.meta["total_runs"] = engine.runs
     store.meta["seconds"] = round(time.time() - started, 1)
     store.save(args.output)
@@ -190,7 +190,7 @@ def parser():
     whole = commands.add_parser("library", help="train the reference anchor and add anchors at check shifts")
     whole.add_argument("--cells", nargs="*")
     whole.add_argument("--sub-step", type=int, default=1)
-    whole.add_argument("--anchors", type=int, default=9)
+    whole.add_argument("--anchors", type=int, help="the most anchors (default: anchors.MAX_ANCHORS)")
     whole.add_argument("--processes", type=int)
     whole.add_argument("-o", "--output", default=str(SURROGATE))
     whole.set_defaults(run=build_library)

@@ -8,11 +8,10 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import characterize, kitlib, libfile, liberty, netlists, units
-from .characterize import Engine, Family, FamilyError
+from .characterize import Engine, FamilyError
 from .kitcheck import KitCheckError, read_environment, requested_shift
 from .spice import SpiceError
 from .surrogate import Store, SurrogateError
-from .testbench import Point
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
@@ -111,11 +110,10 @@ def simulate(engine, cell, shift, slews, loads):
         states = []
         count = 0
         for index, state in enumerate(arc.states):
-            points = [Point(cell, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
-            family = Family(f"{cell} {arc.pin} {arc.sense} state {index} at {shift.label()}", arc.sense,
-                            [(p, p, shift) for p in points], characterize.hardest(points, shift))
+            family = characterize.comparison(cell, arc.pin, arc.sense, state, index, shift, slews, loads)
             results = engine.family(family)
             count += sum(family.counts.values())
+            points = [run[0] for run in family.runs]
             states.append({name: np.array([results[p][name] for p in points]).reshape(shape)
                            for name in TABLES})
         found[arc.key] = slowest(states)

@@ -54,7 +54,7 @@ def node(cell, pin):
 
 
 class Bench:
-    """A worker's session: every cell of the job, each with its own sources."""
+    """A worker's session that holds the deck of one cell of the job at a time."""
 
     def __init__(self, cells, folder, models=None, netlist_files=None):
         """models and netlist_files replace the kit's tt section and the generated
@@ -84,7 +84,6 @@ class Bench:
         lines = []
         for cell in self.cells:
             if only is not None and cell != only:
-                self.pins.setdefault(cell, None)
                 continue
             port_list = netlists.ports(netlists.kit_subckt(cell, spice_text))
             inputs = [p for p in port_list if p not in ("VGND", "VNB", "VPB", "VPWR") and p not in ("X", "Y")]
@@ -129,20 +128,15 @@ class Bench:
             self.session.load(self.deck(only=cell).splitlines())
             self.current = cell
 
-    def _levels(self, point, active):
+    def _levels(self, point):
+        """Source levels: the pin pulses, the side inputs hold their state."""
         state = dict(point.state)
+        inputs, _ = self.pins[point.cell]
         values = {}
-        for cell in (point.cell,):
-            cell_inputs, _ = self.pins[cell]
-            for pin in cell_inputs:
-                a0 = a1 = 0
-                if cell == point.cell:
-                    if pin == point.pin:
-                        a0, a1 = 0, (1 if active else 0)
-                    else:
-                        a0 = a1 = state[pin]
-                values[f"a0_{node(cell, pin)}"] = a0
-                values[f"a1_{node(cell, pin)}"] = a1
+        for pin in inputs:
+            a0, a1 = (0, 1) if pin == point.pin else (state[pin], state[pin])
+            values[f"a0_{node(point.cell, pin)}"] = a0
+            values[f"a1_{node(point.cell, pin)}"] = a1
         return values
 
     def pulse(self, point, shift, fraction, sense):
@@ -157,7 +151,7 @@ class Bench:
         t2 = t1 + span
         stop = t2 + span
         parameters = dict(shift.spice())
-        parameters.update(self._levels(point, True))
+        parameters.update(self._levels(point))
         parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": t2, "vdd": VDD})
         self.session.alter(parameters)
         step = fraction * time_scale(point)
