@@ -7,7 +7,7 @@ SAMPLE := build/sample
 CORE ?= 0
 CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
 
-.PHONY: liberty test sample corners probes signoff library grids benchmark clean
+.PHONY: liberty test sample corners probes signoff library design grids benchmark clean
 
 liberty: $(BIN)/icon-drift
 	$(ICON) liberty -o build/icon_drift_drift_a.lib
@@ -22,7 +22,7 @@ $(BIN)/icon-drift: pyproject.toml
 	touch $@
 
 sample: $(BIN)/icon-drift
-	$(ICON) train --cells $(CELLS) -o $(SAMPLE)/surrogate.npz
+	$(ICON) train --cells $(CELLS) --fit-set $(SURROGATE) --grid kit -o $(SAMPLE)/surrogate.npz
 	$(ICON) corners --surrogate $(SAMPLE)/surrogate.npz -o $(SAMPLE)/lib
 
 corners: $(BIN)/icon-drift
@@ -37,10 +37,13 @@ signoff: corners sample
 grids: $(BIN)/icon-drift
 	$(ICON) refine-grid $(CELLS)
 
+design: $(BIN)/icon-drift
+	$(ICON) design -o models/design.txt
+
 library: $(BIN)/icon-drift
 	$(ICON) library --cells $(CELLS) -o $(SURROGATE)
 	$(ICON) corners --surrogate $(SURROGATE) -o models/samples
-	$(ICON) corners --surrogate $(SURROGATE) --reference-only -o models/samples/anchor0
+	$(ICON) corners --surrogate $(SURROGATE) --kit-points -o models/samples/kit_points
 
 clean:
 	rm -rf build

@@ -135,7 +135,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - Covered by
    * - P1
      - high
-     - One maximum step in seconds per family: 1 ps, which the 2 ps floor needs at the smallest slew and load, made a 146 fF run take 4 s and 54,000 time points, while a step loose enough for the large loads moved a slow-input inv_1 transition by 10 %.
+     - One maximum step in seconds per family: 1 ps, which the 2 ps floor needs at the smallest slew and load, multiplied the time points of a 146 fF run many times over (Results, section Time step), while a step loose enough for the large loads moved a slow-input inv_1 transition by 10 %.
      - The step is a family fraction of each point's time scale, converged at the four corners of the family's grid.
      - ``tests/test_characterize.py``, the fractions recorded in the surrogate file.
    * - P2
@@ -151,7 +151,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
    * - P4
      - medium
      - A shift bench that draws the drift device and the kit reference at the same length fails at every drift corner, because dL alone moves the threshold by up to 19 mV.
-     - Drift devices at 0.165 um against kit devices at 0.165 um plus dL, with the kit pMOS wrapper's own length term taken out.
+     - Drift devices at 0.165 um against kit devices at 0.165 um plus dL, with each kit wrapper's own length term taken out, nMOS and pMOS alike.
      - Bench ``shift``, ``tests/test_kitcheck.py``.
    * - R1
      - high
@@ -160,13 +160,13 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - ``tests/test_anchors.py`` (reach, covered), the check record in ``results.rst``.
    * - R2
      - high
-     - The check half a design step from a new anchor lies among its design shifts and always passes, and a check half way between two anchors is judged from one of them only, so a corner anchor served (65, 65, -4) at 2.1 times the bound unseen.
+     - The check half a design step from a new anchor lies among its design shifts and always passes, and a check half way between two anchors is judged from one of them only, so a die such as (65, 65, -4), served by a corner anchor of that rule, was written unchecked. That build's ratio there was not kept.
      - The check list is the domain's 26 lattice points (corners, edge midpoints, face centres), a check that becomes an anchor is replaced by the point half way back, and a tied check is judged from every equally near anchor.
      - ``tests/test_anchors.py`` (lattice, ties), ``tests/test_shift_sets.py``.
    * - R3
      - medium
-     - The step test looks at single runs, but the fit magnifies step error about 30 times at a domain corner 1.7 half-widths from its anchor. The nand3_1 C family passed at 1/32, yet halving its design runs moved the prediction at (-65, -65, -12) by 0.64 ps.
-     - Nine anchors bring every lattice point within one half-width of an anchor. Judging convergence on the fitted prediction at the farthest served shift is not built.
+     - The step test looks at single runs, but the fit magnifies step error at a die far from its anchor, such as a domain corner 1.7 half-widths away. A trial on the design runs of a nand3_1 C family showed this but kept no record, so no figure is given.
+     - Nine anchors bring every lattice point within 1.41 half-widths of an anchor, the farthest being (±65, +65, 0) and (±65, +65, -12). Judging convergence on the fitted prediction at the farthest served shift is not built.
      - Listed in ``signoff/pending`` as ``method:step_noise_at_reach``.
    * - R4
      - medium
@@ -190,7 +190,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - Bench ``shift``, bench ``kit``.
    * - A1
      - high
-     - With a reach that is one distance in every direction, no check tested the reference anchor along dL alone, so a die at (0, 0, +8 nm) was written although inv_1 A cell_fall at 1.5 ns and 0.5 fF missed there by 1.17 times the bound and nand3_1 C by 1.52.
+     - With a reach that is one distance in every direction, no check tested the reference anchor along dL alone, so a die at (0, 0, +8 nm) was written although inv_1 A cell_fall and nand3_1 C at 1.5 ns and 0.5 fF missed the bound there, in a build whose ratios were not kept.
      - The lattice checks include the face centres. The writer scales the ratio of the check nearest in direction by the cube of the distance and leaves the cell out where that passes 1.
      - ``tests/test_anchors.py`` (direction, cube, both orders), ``tests/test_review_cases.py`` (the die at (0, 0, +8 nm) is left out or meets the bound).
    * - A2
@@ -210,7 +210,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - ``tests/test_review_cases.py``.
    * - A5
      - high
-     - The drift corners of the specification lie near corner anchors, so the study cannot see a miss at a sparse die. The whole build is about 93,000 runs, 45 minutes on 8 cores, and never runs in CI.
+     - The drift corners of the specification lie nearer to anchors than the sparsest dies do, so the study cannot see a miss at a sparse die. The whole build, whose runs and time are given in Results, section Surrogate, never runs in CI.
      - The build's loop, ties and reach run on a cubic stand-in in the tests. Two probe dies where the committed anchors are sparsest, (+65, +65, -6) and (-65, +65, -6), 1.5 half-widths from the nearest anchor, are compared over every table point in CI and fail it past the bound.
      - ``icon-drift probe`` in ``.ci/run``, ``tests/test_probe.py``.
    * - A6

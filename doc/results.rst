@@ -36,6 +36,34 @@ dL nm    pMOS uA     nMOS uA
 
 The pMOS current peaks near dL = -3 nm and falls on both sides. The nMOS current falls steadily with dL.
 
+Time step
+---------
+
+Run: ``taskset -c 7 python step_trial.py`` from the top folder of commit 0bc6002 in the project's virtual environment, on one core of the 8-core machine while other ngspice jobs used the rest. The script runs one nand3_1 A transient with B and C high at the largest load of its grid and zero shift through the engine's testbench:
+
+.. code-block:: python
+
+   import time
+   from icon_drift import testbench as t, units
+   b = t.Bench(["sky130_fd_sc_hd__nand3_1"], "build/step-trial").open()
+   for slew in (0.01e-9, 1.5e-9):
+       p = t.Point("sky130_fd_sc_hd__nand3_1", "A", (("B", 1), ("C", 1)), slew, 146.494e-15)
+       for f in (1e-12 / t.time_scale(p), 1 / 32):
+           s = time.perf_counter(); r = b.pulse(p, units.from_reported([0, 0, 0]), f, "negative_unate")
+           print(f"{slew * 1e9:g} ns  step {f * t.time_scale(p) * 1e12:.1f} ps  {time.perf_counter() - s:.2f} s  "
+                 f"{len(b.session.vector('time'))} points  fall {r['fall']['delay'] * 1e12:.3f} ps  rise {r['rise']['delay'] * 1e12:.3f} ps")
+
+=======  ==========  ===========  =======  ============  ============
+Slew     Max step    Time points  Seconds  Fall delay    Rise delay
+=======  ==========  ===========  =======  ============  ============
+0.01 ns  1.0 ps      22,720       1.51     1130.655 ps   1099.895 ps
+0.01 ns  46.4 ps     513          0.07     1130.249 ps   1099.462 ps
+1.5 ns   1.0 ps      27,686       1.80     1631.840 ps   1796.744 ps
+1.5 ns   50.3 ps     571          0.11     1631.768 ps   1796.686 ps
+=======  ==========  ===========  =======  ============  ============
+
+The second row of each slew is 1/32 of the point's time scale, the fraction at which the nand3_1 families converged at the reference anchor. The seconds depend on the load of the machine, the time points do not.
+
 Refined grids
 -------------
 
@@ -57,7 +85,7 @@ Run: ``make library``, which ran ``icon-drift library --cells sky130_fd_sc_hd__i
 
 Each anchor costs 3,040 runs for the inv_1 arc and 1,680 for each nand3_1 arc (ten design shifts on the full refined grid), plus 12 to 16 convergence runs per family and 80 operating points for leakage. The step fraction converged at 1/32 of the time scale in 29 families and at 1/64 in 7. No family needed a retry. The condition number of the ten-by-ten design matrix is 141.8 at the reference anchor and 132.7 to 141.8 at the others.
 
-The reference anchor alone missed every one of the 26 lattice checks by more than half the bound, the worst by 8.18 times the bound (inv_1 A cell_fall at (0, -65, +12)). Anchors were added in this order, each at the check with the worst miss at the time:
+The reference anchor alone missed half the bound at 21 of the 26 lattice checks, the worst by 8.18 times the bound (inv_1 A cell_fall at (0, -65, +12)). The other five, the face centres (±65, 0, 0) and (0, ±65, 0) and the edge midpoint (-65, +65, 0), gave 0.226 to 0.423. Anchors were added in this order, each at the check with the worst miss at the time:
 
 ======  ===================  ==========================================
 Added   Anchor (mV, mV, nm)  Worst check before it, times the bound
@@ -89,12 +117,12 @@ Check                  Reference anchor    Nine anchors
 
 The probe dies, where the anchors are sparsest (``icon-drift probe``, every point of every delay and slew table of both cells):
 
-====================  ==================  ===============================
+====================  ===================  ===============================
 Die                   Worst, of the bound  Worst arc
-====================  ==================  ===============================
-(+65, +65, -6)        0.597               inv_1 A
-(-65, +65, -6)        0.802               inv_1 A
-====================  ==================  ===============================
+====================  ===================  ===============================
+(+65, +65, -6)        0.597                inv_1 A
+(-65, +65, -6)        0.802                inv_1 A
+====================  ===================  ===============================
 
 Two single points are kept as test cases (``tests/test_review_cases.py``), simulated at 1.5 ns and 0.5 fF against the committed surrogate:
 
@@ -115,13 +143,13 @@ Accuracy study
 
 Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, every point of every delay and slew table of both cells at each corner, 808 points per table type.
 
-==========  ==================  ===========================================
+==========  ===================  ===========================================
 Corner      Worst, of the bound  Worst arc
-==========  ==================  ===========================================
-tt          0.0001              at the reference anchor itself
-drift_a     0.139               inv_1 A
-drift_b     0.297               nand3_1 A
-==========  ==================  ===========================================
+==========  ===================  ===========================================
+tt          0.0001               at the reference anchor itself
+drift_a     0.139                inv_1 A
+drift_b     0.297                nand3_1 A
+==========  ===================  ===========================================
 
 No table point misses at any corner. The relative errors at drift_a and drift_b, as the study's text histograms count them (808 points per table type at each corner):
 

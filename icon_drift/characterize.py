@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .spice import SpiceError
-from .testbench import Bench, Point
+from .testbench import TEMPERATURE, VDD, Bench, Point, conditions
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 TIMING = TABLES[:4]
@@ -40,7 +40,7 @@ def tables_of(results):
 
 @dataclass
 class Family:
-    """Every run that enters one fit: one arc and side state at one anchor."""
+    """Every run that enters one fit or one comparison, at one step fraction."""
 
     name: str
     sense: str
@@ -53,13 +53,13 @@ class Family:
 _bench = None
 
 
-def _start_worker(cells, build, counter, models, netlist_files):
+def _start_worker(cells, build, counter, models, netlist_files, temperature, supply):
     global _bench
     with counter.get_lock():
         number = counter.value
         counter.value += 1
     folder = Path(build) / "runs" / f"worker-{number}"
-    _bench = Bench(cells, folder, models, netlist_files).open()
+    _bench = Bench(cells, folder, models, netlist_files, temperature=temperature, supply=supply).open()
 
 
 def _run_chunk(task):
@@ -98,12 +98,16 @@ class Engine:
     because a libngspice session that loads a second deck grows slower with every
     load."""
 
-    def __init__(self, cells, build, processes=None, models=None, netlist_files=None):
+    def __init__(self, cells, build, processes=None, models=None, netlist_files=None, *,
+                 temperature=TEMPERATURE, supply=VDD):
         self.processes = processes or workers()
         self.cells = list(cells)
         self.build = str(build)
         self.models = models
         self.netlist_files = netlist_files
+
+        # checked here, since a pool whose worker start-up raises starts workers without end
+        self.temperature, self.supply = conditions(temperature, supply)
         self.context = multiprocessing.get_context("spawn")
         self.counter = self.context.Value("i", 0)
         self.cell = None
@@ -118,7 +122,8 @@ class Engine:
         if cell != self.cell:
             self._stop()
             self._pool = self.context.Pool(self.processes, _start_worker,
-                                           ([cell], self.build, self.counter, self.models, self.netlist_files))
+                                           ([cell], self.build, self.counter, self.models, self.netlist_files,
+                                            self.temperature, self.supply))
             self.cell = cell
             self.pools += 1
         return self._pool

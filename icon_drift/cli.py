@@ -10,6 +10,7 @@ from . import kit, units
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
 SURROGATE = ROOT / "models" / "surrogate.npz"
+DESIGN = ROOT / "models" / "design.txt"
 SAMPLE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
 DEFAULT_CORNER = "drift_a"
 
@@ -57,14 +58,24 @@ def refine_grid(args, argv):
     return 0
 
 
+def choose_design(args, argv):
+    from . import design
+    shifts, value = design.choose()
+    path = design.write(args.output, shifts, command_line(argv), value)
+    print(f"{len(shifts)} fit shifts, log determinant {value:.4f}; written to {path}")
+    return 0
+
+
 def train(args, argv):
-    from . import train as training
+    """The CI sample: the committed fit shifts and step fractions at the kit's index points."""
+    from . import design, train as training
     cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
-    anchors = [[0.0, 0.0, 0.0]]
+    committed = _store(args.fit_set)
+    shifts = training.from_file(committed.meta["design_mv_mv_um"])
     started = time.time()
     with _engine(cells, args.processes) as engine:
-        store = training.train(engine, cells, anchors, args.sub_step, command_line(argv),
-                               log=lambda line: print(line, flush=True))
+        store = training.train(engine, cells, shifts, command_line(argv), checks=False,
+                               committed=committed.meta, grid=args.grid, log=lambda line: print(line, flush=True))
     store.meta["seconds"] = round(time.time() - started, 1)
     store.save(args.output)
     print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
@@ -95,9 +106,8 @@ def corner_libraries(args, argv):
     """A Liberty per locked corner, and the drift netlists that sign-off simulates."""
     from . import library, netlists
     store = _store(args.surrogate)
-    if args.reference_only:
-        store.meta["anchors_mv_mv_nm"] = store.meta["anchors_mv_mv_nm"][:1]
-        store.meta.pop("ownership", None)
+    if args.kit_points:
+        store = library.kit_points(store)
     found = corners()
     cells = sorted(store.meta["cells"])
     output = Path(args.output)
@@ -118,27 +128,21 @@ def study(args, argv):
 
 
 def build_library(args, argv):
-    """The reference anchor, then anchors at the worst-missed check shifts."""
-    from . import anchors, train as training
+    """The fit design and its checks over every point of every table of each cell."""
+    from . import design, train as training
     cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
+    shifts = design.read(args.design)
     started = time.time()
-    log = lambda line: print(line, flush=True)
     with _engine(cells, args.processes) as engine:
-        store = training.new_store(command_line(argv), args.sub_step)
-        training.add_anchor(engine, store, cells, [0.0, 0.0, 0.0], log)
-        anchors.build(engine, store, cells, log, args.anchors or anchors.MAX_ANCHORS)
-        store.meta["total_runs"] = engine.runs
+        store = training.train(engine, cells, shifts, command_line(argv), checks=True,
+                               log=lambda line: print(line, flush=True))
     store.meta["seconds"] = round(time.time() - started, 1)
     store.save(args.output)
-    print(f"{len(cells)} cells, {len(store.meta['anchors_mv_mv_nm'])} anchors, {store.meta['total_runs']} runs, "
-          f"{store.meta['seconds']} s; surrogate written to {args.output}")
-    for check in store.meta["ownership"]:
-        for index, cells in check["anchors"].items():
-            for cell, found in cells.items():
-                if found["ratio"] > 1.0:
-                    anchor = store.meta["anchors_mv_mv_nm"][int(index)]
-                    print(f"miss: {cell} {found['table']} at check {check['shift']} from anchor {anchor}: "
-                          f"{found['ratio']} of the bound")
+    print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
+          f"surrogate written to {args.output}")
+    for cell, meta in store.meta["cells"].items():
+        for miss in meta["misses"]:
+            print(f"miss: {miss['family']} {miss['table']} at check {miss['shift']}: {miss['ratio']} of the bound")
     return 0
 
 
@@ -166,11 +170,16 @@ def parser():
     grid.add_argument("--processes", type=int)
     grid.set_defaults(run=refine_grid)
 
-    fit = commands.add_parser("train", help="simulate the design shifts and fit the surrogate")
+    chosen = commands.add_parser("design", help="choose the fit shifts by D-optimality")
+    chosen.add_argument("-o", "--output", default=str(DESIGN))
+    chosen.set_defaults(run=choose_design)
+
+    fit = commands.add_parser("train", help="retrain on a surrogate's own fit shifts and steps, without checks")
     fit.add_argument("--cells", nargs="*")
-    fit.add_argument("--sub-step", type=int, default=1)
+    fit.add_argument("--fit-set", default=str(SURROGATE), help="the surrogate whose fit shifts and steps to take")
+    fit.add_argument("--grid", choices=("kit", "refined"), default="kit")
     fit.add_argument("--processes", type=int)
-    fit.add_argument("-o", "--output", default=str(SURROGATE))
+    fit.add_argument("-o", "--output", required=True)
     fit.set_defaults(run=train)
 
     lib = commands.add_parser("liberty", help="a Liberty for one shift, from the surrogate")
@@ -183,33 +192,40 @@ def parser():
     corner.add_argument("--surrogate", default=str(SURROGATE))
     corner.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
     corner.add_argument("--netlists", help="folder for the {corner}/{cell}.sp drift netlists")
-    corner.add_argument("--reference-only", action="store_true",
-                        help="predict from the reference anchor alone, as the CI sample is trained")
+    corner.add_argument("--kit-points", action="store_true",
+                        help="only the kit's index points of each table, as the CI sample is trained")
     corner.set_defaults(run=corner_libraries)
 
-    whole = commands.add_parser("library", help="train the reference anchor and add anchors at check shifts")
+    whole = commands.add_parser("library", help="fit the design and run the check shifts")
     whole.add_argument("--cells", nargs="*")
-    whole.add_argument("--sub-step", type=int, default=1)
-    whole.add_argument("--anchors", type=int, help="the most anchors (default: anchors.MAX_ANCHORS)")
+    whole.add_argument("--design", default=str(DESIGN))
     whole.add_argument("--processes", type=int)
     whole.add_argument("-o", "--output", default=str(SURROGATE))
     whole.set_defaults(run=build_library)
 
-    for name, function, text in (("check-kit", check_kit, "the kit check bench"),
-                                 ("check-shift", check_shift, "the corner shift bench"),
-                                 ("study", study, "the accuracy study bench at a sign-off corner"),
-                                 ("probe", probe, "compare the surrogate with ngspice at the probe dies")):
-        bench = commands.add_parser(name, help=text)
-        bench.add_argument("rest", nargs=argparse.REMAINDER)
-        bench.set_defaults(run=function)
+    for name, (_, text) in BENCHES.items():
+        commands.add_parser(name, help=text, add_help=False)
     return top
+
+
+BENCHES = {
+    "check-kit": (check_kit, "the kit check bench"),
+    "check-shift": (check_shift, "the corner shift bench"),
+    "study": (study, "the accuracy study bench at a sign-off corner"),
+    "probe": (probe, "compare the surrogate with ngspice at the probe dies"),
+}
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    args = parser().parse_args(argv)
+    if argv and argv[0] in BENCHES:
+        # a bench reads its own options, so they pass through untouched
+        run, args = BENCHES[argv[0]][0], argparse.Namespace(rest=argv[1:])
+    else:
+        args = parser().parse_args(argv)
+        run = args.run
     try:
-        return args.run(args, argv)
+        return run(args, argv)
     except Exception as error:
         if type(error).__module__.startswith("icon_drift") or isinstance(error, (UsageError, units.ShiftError)):
             print(f"icon-drift: {error}", file=sys.stderr)

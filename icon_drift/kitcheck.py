@@ -25,7 +25,7 @@ LINEAR_DRAIN_V = 0.05
 CURRENT_PER_SQUARE = 100e-9
 BISECTION_TOLERANCE_V = 1e-6
 
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 SHIFT_ENVIRONMENT = {"drift_dvthp": "SIGNOFF_DRIFT_DVTHP", "drift_dvthn": "SIGNOFF_DRIFT_DVTHN",
                      "drift_dl": "SIGNOFF_DRIFT_DL"}
 POLARITY_NAME = {"n": "nMOS", "p": "pMOS"}
@@ -136,10 +136,11 @@ class Setting:
     folder: Path
     corner: str
     temperature: str
+    supply: str
 
 
 def read_environment(environ):
-    """The run's files and corner as sign-off hands them to a bench."""
+    """The run's files, corner, temperature and supply as sign-off hands them to a bench."""
     values = {}
     for name in ENVIRONMENT:
         value = environ.get(name, "").strip()
@@ -150,8 +151,11 @@ def read_environment(environ):
         if not Path(values[name]).is_file():
             raise KitCheckError(f"{name} names no file: {values[name]}")
     _finite(values["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    if _finite(values["SIGNOFF_VDD"], "SIGNOFF_VDD") <= 0:
+        raise KitCheckError(f"SIGNOFF_VDD must be a positive supply, not {values['SIGNOFF_VDD']!r}")
     return Setting(Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]),
-                   Path(values["SIGNOFF_DIR"]), values["SIGNOFF_CORNER"], values["SIGNOFF_TEMP"])
+                   Path(values["SIGNOFF_DIR"]), values["SIGNOFF_CORNER"], values["SIGNOFF_TEMP"],
+                   values["SIGNOFF_VDD"])
 
 
 def requested_shift(environ):

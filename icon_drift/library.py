@@ -2,7 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import anchors, kitlib, liberty, surrogate, units
+import copy
+
+from . import field, kitlib, liberty, surrogate, units
 from .characterize import TABLES
 from .train import key
 
@@ -29,13 +31,10 @@ def predict_cell(store, cell, shift):
     meta = store.meta["cells"].get(cell)
     if meta is None:
         raise PredictionError(f"surrogate holds no cell {cell}")
-    anchor_list = store.meta["anchors_mv_mv_nm"]
     target = shift.reported()
-    index = surrogate.nearest_anchor(anchor_list, target)
-    anchor = anchor_list[index]
 
     def value(*parts):
-        return surrogate.predict(_array(store, key(*parts, index)), anchor, target)
+        return field.predict(_array(store, key(*parts)), target)
 
     slews = np.array(meta["index_1_ns"])
     loads = np.array(meta["index_2_pf"])
@@ -49,8 +48,39 @@ def predict_cell(store, cell, shift):
                          for edge in ("rise", "fall")} for pin in meta["inputs"]}
     leakage = [(when, float(np.exp(value(cell, "leakage", state))))
                for state, when in enumerate(meta["leakage_whens"])]
-    return {"slews": slews, "loads": loads, "arcs": arcs, "capacitance": capacitance,
-            "leakage": leakage, "anchor": index}
+    return {"slews": slews, "loads": loads, "arcs": arcs, "capacitance": capacitance, "leakage": leakage}
+
+
+def kit_points(store):
+    """A copy of the surrogate cut down to each cell's kit index points.
+
+    Each point's field is fitted on its own, so the cut holds the very
+    coefficients that a surrogate trained on those points alone would."""
+    cut = surrogate.Store(copy.deepcopy(store.meta), {})
+    for cell, meta in cut.meta["cells"].items():
+        kit_cell = kitlib.read_cell(cell)
+        rows = _positions(meta["index_1_ns"], kit_cell.slews, cell, "slew")
+        columns = _positions(meta["index_2_pf"], kit_cell.loads, cell, "load")
+        meta["index_1_ns"] = [meta["index_1_ns"][i] for i in rows]
+        meta["index_2_pf"] = [meta["index_2_pf"][j] for j in columns]
+        for name, array in store.arrays.items():
+            if not name.startswith(cell + "/"):
+                continue
+            if array.ndim == 3:
+                array = array[:, rows][:, :, columns]
+            cut.arrays[name] = array
+    return cut
+
+
+def _positions(grid, wanted, cell, axis):
+    grid = np.asarray(grid, float)
+    found = []
+    for value in wanted:
+        hits = np.nonzero(np.isclose(grid, value, rtol=1e-9, atol=0))[0]
+        if len(hits) != 1:
+            raise PredictionError(f"{cell}: the surrogate's {axis} grid lacks the kit's point {value:g}")
+        found.append(int(hits[0]))
+    return found
 
 
 def slowest(per_state):
@@ -94,18 +124,20 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
     header = kitlib.read_header().check()
     names = []
     for cell in cells or sorted(store.meta["cells"]):
-        miss = anchors.covered(store, cell, shift.reported())
-        if miss is None:
+        misses = store.meta["cells"][cell].get("misses", [])
+        if not misses:
             names.append(cell)
-        else:
-            log(f"left out: {cell}, the check at {miss['check_shift']} gave {miss['worst_ratio']} of the bound "
-                f"in {miss['table']}, {miss['estimate']} when scaled out to {shift.label()}")
+            continue
+        for miss in misses:
+            log(f"left out: {cell}, {miss['family']} {miss['table']} missed the check at {miss['shift']} "
+                f"by {miss['ratio']} of the bound")
     if not names:
-        raise PredictionError(f"no cell's model reaches {shift.label()}, so none is written")
+        raise PredictionError(f"every cell's model missed a check, so no Liberty is written for {shift.label()}")
     models = [cell_model(store, cell, shift) for cell in names]
-    judged = "" if "ownership" in store.meta else " No check shift was run for this surrogate."
+    fitted = ("fitted on the fit shifts and time steps of " + store.meta["fit_source"] + ", without check shifts"
+              if store.meta.get("fit_source") else "fitted with its check shifts")
     comment = (f"Written by {command} from {source}, which {store.meta.get('generator', 'an unknown command')} "
-               f"made.{judged} "
+               f"made, {fitted}. "
                f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm. "
-               f"Predicted by the per-point sensitivity model, not simulated at this shift.")
+               f"Predicted by the per-point sensitivity field, not simulated at this shift.")
     return liberty.write(Path(path), header, library_name(shift), models, comment)

@@ -2,6 +2,11 @@ import ctypes
 import ctypes.util
 import math
 import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +44,35 @@ def library_path():
     if not found:
         raise SpiceError("libngspice not found; install ngspice's shared library")
     return found
+
+
+def version_in(lines):
+    """The version from ngspice's banner line '** ngspice-45 : ...'."""
+    for line in lines:
+        found = re.search(r"\*\* ngspice-([0-9][^\s:]*)", line)
+        if found:
+            return found[1]
+    raise SpiceError("no ngspice version line in: " + " | ".join(list(lines)[:6]))
+
+
+def mapped_library(maps="/proc/self/maps"):
+    """The libngspice file that the loader mapped into this process."""
+    for line in Path(maps).read_text().splitlines():
+        fields = line.split(None, 5)
+        if len(fields) == 6 and Path(fields[5]).name.startswith("libngspice"):
+            return fields[5]
+    raise SpiceError("no libngspice is mapped into this process")
+
+
+def program_version(program="ngspice"):
+    """The version of the ngspice program on PATH, which sign-off runs."""
+    found = shutil.which(program)
+    if found is None:
+        raise SpiceError(f"{program} is not on PATH")
+    run = subprocess.run([found, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if run.returncode != 0:
+        raise SpiceError(f"{found} --version failed: {run.stderr.strip()[-300:]}")
+    return found, version_in(run.stdout.splitlines())
 
 
 class Session:
@@ -156,3 +190,35 @@ class Session:
 
     def value(self, name):
         return float(self.vector(name)[0])
+
+    def version(self):
+        self.output.clear()
+        self.command("version -s")
+        return version_in(self.output)
+
+
+def main(argv=None):
+    """Load libngspice as the engine does, print its version and file, and fail
+    where it differs from the ngspice program that sign-off runs."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python -m icon_drift.spice", file=sys.stderr)
+        return 2
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            library = Session(folder).version()
+            path = mapped_library()
+        program, version = program_version()
+    except (SpiceError, OSError) as error:
+        print(f"libngspice check failed: {error}", file=sys.stderr)
+        return 1
+    print(f"libngspice {library} loaded from {path}, looked up as {library_path()}")
+    print(f"ngspice {version} at {program}")
+    if library != version:
+        print(f"libngspice {library} differs from the ngspice {version} that sign-off runs", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -100,13 +100,34 @@ def header_models(header_path):
     return kept
 
 
+def arc_grid(cell, arc_key, tables):
+    """The index grid that the arc's delay and slew tables share, in seconds and farads."""
+    grids = {(tuple(tables[name].index_1), tuple(tables[name].index_2)) for name in TABLES}
+    if len(grids) != 1:
+        raise StudyError(f"{cell} {arc_key}: the delay and slew tables do not share one index grid")
+    index_1, index_2 = grids.pop()
+    return np.array(index_1) * 1e-9, np.array(index_2) * 1e-12
+
+
 def simulate(engine, cell, shift, slews, loads):
-    """Every point of the cell's arcs at the shift, the slowest side state per point."""
-    kit_cell = kitlib.read_cell(cell)
-    shape = (len(slews), len(loads))
+    """Every point of the cell's arcs on one grid at the shift, the slowest side state per point."""
+    keys = [arc.key for arc in arcs_module.cell_arcs(kitlib.read_cell(cell))]
+    return simulate_grids(engine, cell, shift, {key: (slews, loads) for key in keys})
+
+
+def simulate_grids(engine, cell, shift, grids):
+    """Every point of the cell's arcs at the shift, each arc on its own grid, the slowest side state per point.
+
+    grids holds (slews, loads) by arc key and must name exactly the kit's arcs."""
+    kit_arcs = arcs_module.cell_arcs(kitlib.read_cell(cell))
+    if {arc.key for arc in kit_arcs} != set(grids):
+        raise StudyError(f"{cell}: arcs in the Liberty {sorted(grids)} differ from the kit's "
+                         f"{sorted(arc.key for arc in kit_arcs)}")
     found = {}
     runs = {}
-    for arc in arcs_module.cell_arcs(kit_cell):
+    for arc in kit_arcs:
+        slews, loads = grids[arc.key]
+        shape = (len(slews), len(loads))
         states = []
         count = 0
         for index, state in enumerate(arc.states):
@@ -148,12 +169,10 @@ def write_png(path, name, errors_pct):
     pyplot.close(figure)
 
 
-def run(setting, shift, liberty_path, store, processes=None):
-    cells = cell_names(liberty_path)
-    folder = Path(setting.folder)
-    files = netlist_files(setting.netlist, cells, setting.corner, folder)
-    models = header_models(setting.header)
-    lines = [f"Accuracy study at corner {setting.corner}, shift {shift.label()}",
+def compare(engine, setting, shift, liberty_path, cells, store):
+    """The worst ratio over every delay and slew point of the cells, and the report's lines."""
+    lines = [f"Accuracy study at corner {setting.corner}, shift {shift.label()}, "
+             f"{engine.temperature:g} C and {engine.supply:g} V",
              f"Liberty read: {liberty_path}",
              "Every point of every delay and slew table simulated directly at the shift with the corner's "
              "netlists and compared with the Liberty, which holds the slowest side state per point."]
@@ -161,45 +180,58 @@ def run(setting, shift, liberty_path, store, processes=None):
     misses = []
     worst = 0.0
     cost = []
-    with Engine(cells, folder, processes, models, files) as engine:
-        for cell in cells:
-            tables = liberty.read_tables(liberty_path, cell)
-            grid = next(iter(next(iter(tables.values())).values()))
-            slews = np.array(grid.index_1) * 1e-9
-            loads = np.array(grid.index_2) * 1e-12
-            simulated, runs = simulate(engine, cell, shift, slews, loads)
-            if set(simulated) != set(tables):
-                raise StudyError(f"{cell}: arcs in the Liberty {sorted(tables)} differ from the kit's "
-                                 f"{sorted(simulated)}")
-            for arc_key, found in simulated.items():
-                arc_worst = 0.0
-                for name in TABLES:
-                    table = np.array(tables[arc_key][name].values) * 1e-9
-                    ratios = ratio(table, found[name])
-                    relative = 100 * (table - found[name]) / np.abs(found[name])
-                    errors[name].extend(relative.ravel().tolist())
-                    peak = float(np.max(ratios))
-                    arc_worst = max(arc_worst, peak)
-                    if peak > 1.0:
-                        i, j = np.unravel_index(np.argmax(ratios), ratios.shape)
-                        misses.append(f"{cell} {arc_key} {name}: {int(np.sum(ratios > 1))} points miss, worst "
-                                      f"{peak:.3f} of the bound at {slews[i] * 1e9:.4g} ns and "
-                                      f"{loads[j] * 1e15:.4g} fF (Liberty {table[i, j] * 1e12:.2f} ps, "
-                                      f"ngspice {found[name][i, j] * 1e12:.2f} ps)")
-                worst = max(worst, arc_worst)
-                direct_runs = len(slews) * len(loads)
-                cost.append(f"{cell} {arc_key}: worst {arc_worst:.3f} of the bound; surrogate runs "
-                            f"{surrogate_runs(store, cell, arc_key)}, direct characterisation "
-                            f"{direct_runs} runs per side state, this study {runs[arc_key]}")
+    judged = []
+    for cell in cells:
+        tables = liberty.read_tables(liberty_path, cell)
+        grids = {arc_key: arc_grid(cell, arc_key, arc_tables) for arc_key, arc_tables in tables.items()}
+        simulated, runs = simulate_grids(engine, cell, shift, grids)
+        points = 0
+        for arc_key, found in simulated.items():
+            slews, loads = grids[arc_key]
+            arc_worst = 0.0
+            for name in TABLES:
+                table = np.array(tables[arc_key][name].values) * 1e-9
+                ratios = ratio(table, found[name])
+                relative = 100 * (table - found[name]) / np.abs(found[name])
+                errors[name].extend(relative.ravel().tolist())
+                points += ratios.size
+                peak = float(np.max(ratios))
+                arc_worst = max(arc_worst, peak)
+                if peak > 1.0:
+                    i, j = np.unravel_index(np.argmax(ratios), ratios.shape)
+                    misses.append(f"{cell} {arc_key} {name}: {int(np.sum(ratios > 1))} points miss, worst "
+                                  f"{peak:.3f} of the bound at {slews[i] * 1e9:.4g} ns and "
+                                  f"{loads[j] * 1e15:.4g} fF (Liberty {table[i, j] * 1e12:.2f} ps, "
+                                  f"ngspice {found[name][i, j] * 1e12:.2f} ps)")
+            worst = max(worst, arc_worst)
+            direct_runs = len(slews) * len(loads)
+            cost.append(f"{cell} {arc_key}: worst {arc_worst:.3f} of the bound; surrogate runs "
+                        f"{surrogate_runs(store, cell, arc_key)}, direct characterisation "
+                        f"{direct_runs} runs per side state, this study {runs[arc_key]}")
+        if points == 0:
+            raise StudyError(f"{cell}: the study judged no table point")
+        judged.append(cell)
+    if not judged:
+        raise StudyError(f"no cell was judged at corner {setting.corner}")
     for name in TABLES:
         lines += text_histogram(name, np.array(errors[name]))
-        write_png(folder / f"study_{setting.corner}_{name}.png", f"{name} at {setting.corner}",
+        write_png(Path(setting.folder) / f"study_{setting.corner}_{name}.png", f"{name} at {setting.corner}",
                   np.array(errors[name]))
     lines.append("Tables that miss 5 % or 2 ps, whichever is larger:")
     lines += [f"  {miss}" for miss in misses] or ["  none"]
     lines.append("Runs per arc (all four tables of an arc come from the same runs):")
     lines += [f"  {line}" for line in cost]
     return worst, lines
+
+
+def run(setting, shift, liberty_path, store, processes=None):
+    cells = cell_names(liberty_path)
+    folder = Path(setting.folder)
+    files = netlist_files(setting.netlist, cells, setting.corner, folder)
+    models = header_models(setting.header)
+    with Engine(cells, folder, processes, models, files,
+                temperature=setting.temperature, supply=setting.supply) as engine:
+        return compare(engine, setting, shift, liberty_path, cells, store)
 
 
 def main_study(argv=None):

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,7 +8,10 @@ from . import devices, kit, measure, netlists
 from .spice import MeasureError, Session, SpiceError
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# the reference die's conditions, at which training runs
 VDD = 1.8
+TEMPERATURE = 25.0
 THRESHOLDS = {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 START = 0.05e-9
 
@@ -53,12 +57,29 @@ def node(cell, pin):
     return f"{cell.replace(kit.CELL_PREFIX, '')}_{pin}".lower()
 
 
+def conditions(temperature, supply):
+    """Temperature in C and supply in V of a bench, as finite numbers and a positive supply."""
+    found = []
+    for what, value in (("temperature", temperature), ("supply", supply)):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise SpiceError(f"the bench's {what} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise SpiceError(f"the bench's {what} is not a finite number: {value!r}")
+        found.append(number)
+    if found[1] <= 0:
+        raise SpiceError(f"the bench's supply must be positive, not {supply!r}")
+    return tuple(found)
+
+
 class Bench:
     """A worker's session that holds the deck of one cell of the job at a time."""
 
-    def __init__(self, cells, folder, models=None, netlist_files=None):
+    def __init__(self, cells, folder, models=None, netlist_files=None, *, temperature=TEMPERATURE, supply=VDD):
         """models and netlist_files replace the kit's tt section and the generated
         drift netlists, as a sign-off bench must use the files it is handed."""
+        self.temperature, self.supply = conditions(temperature, supply)
         self.cells = [kit.full_name(cell) for cell in cells]
         self.folder = Path(folder)
         self.models = models
@@ -107,7 +128,9 @@ class Bench:
         template = (DECKS / "characterize.sp").read_text()
         models = self.models if self.models is not None else kit.section("tt")
         includes = [f'.include "{Path(path).resolve()}"' for path in files]
-        return (template.replace("{models}", "\n".join(models))
+        return (template.replace("{temperature}", repr(self.temperature))
+                .replace("{supply}", repr(self.supply))
+                .replace("{models}", "\n".join(models))
                 .replace("{netlists}", "\n".join(includes))
                 .replace("{stimulus}", "\n".join(lines)))
 
@@ -152,7 +175,7 @@ class Bench:
         stop = t2 + span
         parameters = dict(shift.spice())
         parameters.update(self._levels(point))
-        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": t2, "vdd": VDD})
+        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": t2, "vdd": self.supply})
         self.session.alter(parameters)
         step = fraction * time_scale(point)
         self.session.tran(step, stop, step)
@@ -163,23 +186,24 @@ class Bench:
         pin_current = self.session.vector(f"i(v{node(point.cell, point.pin)})")
         ramp = point.slew / 0.6
         first = -1 if sense == "negative_unate" else 1
-        start_level = VDD if first < 0 else 0.0
+        supply = self.supply
+        start_level = supply if first < 0 else 0.0
         where = point.describe()
 
-        measure.settled(time, out, t1, start_level, VDD, f"{where}: output before the first edge")
+        measure.settled(time, out, t1, start_level, supply, f"{where}: output before the first edge")
         results = {}
         for index, (begin, end, direction) in enumerate(((t1, t2, first), (t2, stop, -first))):
             input_middle = begin + 0.5 * ramp
             try:
-                t_out, transition = measure.edge(time, out, begin, direction, VDD, THRESHOLDS)
+                t_out, transition = measure.edge(time, out, begin, direction, supply, THRESHOLDS)
             except MeasureError as error:
                 raise MeasureError(f"{where}: {error}") from None
-            final = VDD if direction > 0 else 0.0
-            measure.settled(time, out, end, final, VDD, f"{where}: output after edge {index + 1}")
-            supply_power = -current * VDD
+            final = supply if direction > 0 else 0.0
+            measure.settled(time, out, end, final, supply, f"{where}: output after edge {index + 1}")
+            supply_power = -current * supply
             leakage = supply_power[np.searchsorted(time, end) - 1]
             total = measure.energy(time, supply_power, begin, end)
-            internal = total - leakage * (end - begin) - (point.load * VDD ** 2 if direction > 0 else 0.0)
+            internal = total - leakage * (end - begin) - (point.load * supply ** 2 if direction > 0 else 0.0)
             charge = -measure.energy(time, pin_current, begin, end)
             edge_name = "rise" if direction > 0 else "fall"
             results[edge_name] = {
@@ -199,8 +223,8 @@ class Bench:
         for pin in cell_inputs:
             parameters[f"a0_{node(cell, pin)}"] = assignment[pin]
             parameters[f"a1_{node(cell, pin)}"] = assignment[pin]
-        parameters["vdd"] = VDD
+        parameters["vdd"] = self.supply
         self.session.alter(parameters)
         self.session.op()
-        power = -self.session.value(f"i(v{node(cell, 'vpwr')})") * VDD
+        power = -self.session.value(f"i(v{node(cell, 'vpwr')})") * self.supply
         return measure.finite(power, f"{cell} leakage")

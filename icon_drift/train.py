@@ -3,145 +3,265 @@ import time
 import numpy as np
 
 from . import arcs as arcs_module
-from . import characterize, grids, kit, kitlib, surrogate, units
-from .characterize import Family, TABLES
+from . import characterize, design, field, grids, kit, kitlib, surrogate, units
+from .characterize import TABLES, TIMING, Family, FamilyError
 from .testbench import VDD, Point
 
-# timing sensitivities are interpolated from the sub-grid as a share of the
-# anchor's value plus this floor, so that a delay passing through zero stays smooth
-FLOOR = 10e-12
 CAPACITANCE_SLEW = 0.05e-9
 
 
-def sub_indices(count, step):
-    """Every step-th index, always with the last."""
-    picked = list(range(0, count, step))
-    if picked[-1] != count - 1:
-        picked.append(count - 1)
-    return picked
+class RunFailed(RuntimeError):
+    pass
 
 
 def key(*parts):
     return "/".join(str(part) for part in parts)
 
 
-def spread(sub_coefficients, anchor_values, rows, columns, shape, table):
-    """Full-grid coefficients from the sub-grid fit and the anchor's full grid."""
-    def to_full(values):
-        return surrogate.interpolate_indices(values, rows, columns, np.arange(shape[0]), np.arange(shape[1]))
-
-    full = np.empty((surrogate.TERMS,) + shape)
-    full[0] = anchor_values
-    if table.endswith("power"):
-        full[1:] = to_full(sub_coefficients[1:])
-    else:
-        scale = np.abs(sub_coefficients[0]) + FLOOR
-        full[1:] = to_full(sub_coefficients[1:] / scale) * (np.abs(anchor_values) + FLOOR)
-    return full
+def family_name(cell, pin, sense, state_index):
+    return f"{cell} {pin} {sense} state {state_index}"
 
 
-def capacitance_point(slews, loads, rows, columns):
-    row = min(rows, key=lambda i: abs(slews[i] - CAPACITANCE_SLEW))
-    return float(slews[row]), float(loads[columns[0]])
+def to_file(shifts):
+    """(mV, mV, nm) rows as the surrogate file holds them, dL in micrometres."""
+    return [[float(p), float(n), units.length(l, "nm", "um")] for p, n, l in np.asarray(shifts, float)]
 
 
-def new_store(command, sub_step):
-    return surrogate.Store({"generator": command, "vdd": VDD, "sub_step": sub_step,
-                            "anchors_mv_mv_nm": [], "cells": {}, "designs": [], "runs": {}}, {})
+def from_file(rows):
+    """Fit shifts read back from the surrogate file, in (mV, mV, nm)."""
+    return np.array([[p, n, units.length(l, "um", "nm")] for p, n, l in rows], dtype=float)
 
 
-def train(engine, cells, anchors, sub_step, command, log=print):
-    """Fit every table point, pin capacitance and leakage state at each anchor."""
-    store = new_store(command, sub_step)
-    for anchor in anchors:
-        add_anchor(engine, store, cells, anchor, log)
+def kit_grid(kit_cell, slews, loads):
+    """The kit's own index points, each of which the refined grid must hold."""
+    kit_slews = np.array(kit_cell.slews) * 1e-9
+    kit_loads = np.array(kit_cell.loads) * 1e-12
+    for name, inner, outer in (("slew", kit_slews, slews), ("load", kit_loads, loads)):
+        for value in inner:
+            if not np.any(np.isclose(outer, value, rtol=1e-9, atol=0)):
+                raise FamilyError(f"{kit_cell.name}: the refined grid lacks the kit's {name} {value:g}")
+    return kit_slews, kit_loads
+
+
+def capacitance_point(kit_cell):
+    """The kit grid's slew nearest 50 ps and its smallest load, which every grid of the cell holds."""
+    slews = np.array(kit_cell.slews) * 1e-9
+    return float(slews[np.argmin(np.abs(slews - CAPACITANCE_SLEW))]), float(min(kit_cell.loads)) * 1e-12
+
+
+def ratios(coefficients, simulated, shift):
+    """|predicted - simulated| over 5 % or 2 ps, whichever is larger, for each timing table."""
+    out = {}
+    for table in TIMING:
+        predicted = field.predict(coefficients[table], shift)
+        values = simulated[table]
+        bound = np.maximum(characterize.ARC_ERROR_PCT / 100 * np.abs(values), characterize.ARC_ERROR_PS * 1e-12)
+        out[table] = np.abs(predicted - values) / bound
+    return out
+
+
+def worst_table(table_ratios):
+    """The largest ratio, its table and grid index. A tie keeps the first table in TIMING order."""
+    best = (-1.0, None, None)
+    for table in TIMING:
+        value = float(np.max(table_ratios[table]))
+        if value > best[0]:
+            best = (value, table, np.unravel_index(int(np.argmax(table_ratios[table])), table_ratios[table].shape))
+    return best
+
+
+class FitFamily:
+    """The fit runs of one arc and side state: the reference die, the fit shifts and the checks.
+
+    Every run of the family, checks included, uses one step fraction, because a
+    check that joins the fit must be a run at the fit's own step."""
+
+    def __init__(self, engine, name, sense, points, shape, capacitance=None):
+        self.engine = engine
+        self.name = name
+        self.sense = sense
+        self.points = points
+        self.shape = shape
+        self.capacitance = capacitance
+        self.counts = {}
+
+    def simulate(self, shifts, fraction):
+        """Every point at each shift, as tables keyed by the shift's rounded (mV, mV, nm)."""
+        runs = [((design.key_of(shift), point), point, units.from_reported(shift))
+                for shift in shifts for point in self.points]
+        results, error = self.engine.pulses(self.sense, runs, fraction)
+        if error is not None:
+            raise RunFailed(error)
+        found = {}
+        for shift in shifts:
+            label = design.key_of(shift)
+            tables = {table: np.array([results[(label, point)][table] for point in self.points]).reshape(self.shape)
+                      for table in TABLES}
+            if self.capacitance is not None:
+                at = results[(label, self.capacitance)]
+                tables["rise_charge"], tables["fall_charge"] = at["rise_charge"], at["fall_charge"]
+            found[label] = tables
+        return found
+
+    def fit(self, simulated, fit_shifts):
+        solver = field.Fit(fit_shifts)
+        reference = simulated[design.key_of((0.0, 0.0, 0.0))]
+        coefficients = {}
+        for table in TABLES:
+            values = np.stack([simulated[design.key_of(shift)][table] for shift in fit_shifts])
+            coefficients[table] = solver.fit(reference[table], values)
+        return coefficients, solver
+
+    def attempt(self, fit_shifts, fraction, checks):
+        fit_shifts = [np.asarray(shift, float) for shift in fit_shifts]
+        simulated = self.simulate([np.zeros(3)] + fit_shifts, fraction)
+        self.counts["runs"] = len(simulated) * len(self.points)
+        coefficients, solver = self.fit(simulated, fit_shifts)
+        record = {"fit_shifts": fit_shifts, "fraction": fraction, "condition": solver.condition,
+                  "additions": [], "checks": []}
+        if not checks:
+            return simulated, coefficients, record
+
+        current = [np.asarray(check, float) for check in design.FIRST_CHECKS]
+        taken = list(current)
+        judged = {}
+        while True:
+            fresh = [check for check in current if design.key_of(check) not in simulated]
+            if fresh:
+                simulated.update(self.simulate(fresh, fraction))
+                self.counts["runs"] += len(fresh) * len(self.points)
+            judged = {design.key_of(check): worst_table(ratios(coefficients, simulated[design.key_of(check)], check))
+                      for check in current}
+            worst = design.worst_check({label: value[0] for label, value in judged.items()})
+            if judged[worst][0] <= design.TRIGGER or len(record["additions"]) >= design.ADDITIONS:
+                break
+            joining = np.array(worst, float)
+            record["additions"].append({"shift": joining, "ratio": judged[worst][0], "table": judged[worst][1]})
+            fit_shifts.append(joining)
+            current = [check for check in current if design.key_of(check) != worst]
+            replacement = design.replacement([np.zeros(3)] + fit_shifts, taken + fit_shifts)
+            current.append(replacement)
+            taken.append(replacement)
+            coefficients, solver = self.fit(simulated, fit_shifts)
+        record.update(fit_shifts=fit_shifts, condition=solver.condition)
+        record["checks"] = [{"shift": list(label), "ratio": value[0], "table": value[1],
+                             "index": [int(i) for i in value[2]]} for label, value in sorted(judged.items())]
+        return simulated, coefficients, record
+
+    def run(self, fit_shifts, fraction, checks):
+        """The family at its step. A failed run reruns the whole family once at half the step."""
+        try:
+            return self.attempt(fit_shifts, fraction, checks)
+        except RunFailed as error:
+            first = error
+        self.counts["retry"] = self.counts.get("runs", 0)
+        try:
+            return self.attempt(fit_shifts, fraction / 2, checks)
+        except RunFailed as error:
+            raise FamilyError(f"{self.name}: failed at the step ({first}) and again at half of it: {error}") from None
+
+
+def new_store(command, design_shifts, source=None):
+    return surrogate.Store({"generator": command, "vdd": VDD, "terms": field.NAMES,
+                            "design_mv_mv_um": to_file(design_shifts), "fit_source": source,
+                            "cells": {}, "runs": {}}, {})
+
+
+def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, grid="refined", log=print):
+    """Fit every table point, pin capacitance and leakage state of a cell.
+
+    With `committed`, a surrogate's meta, each family takes that surrogate's fit
+    shifts and step fraction and no check is run, which is how CI retrains its sample."""
+    name = kit.full_name(cell)
+    kit_cell = kitlib.read_cell(name)
+    arc_list = arcs_module.cell_arcs(kit_cell)
+    slews, loads = grids.load(name)
+    if grid == "kit":
+        slews, loads = kit_grid(kit_cell, slews, loads)
+    shape = (len(slews), len(loads))
+    cap_slew, cap_load = capacitance_point(kit_cell)
+    cell_meta = {
+        "index_1_ns": (slews * 1e9).tolist(), "index_2_pf": (loads * 1e12).tolist(),
+        "inputs": list(kit_cell.inputs), "output": kit_cell.outputs[0].name,
+        "function": kit_cell.outputs[0].function,
+        "area": kit_cell.area, "footprint": kit_cell.footprint,
+        "pg_pins": [[p.name, p.pg_type, p.voltage_name] for p in kit_cell.pg_pins],
+        "arcs": [{"pin": a.pin, "sense": a.sense, "states": [list(map(list, s)) for s in a.states]}
+                 for a in arc_list],
+        "capacitance_point": [cap_slew * 1e9, cap_load * 1e12],
+        "families": {}, "misses": [],
+    }
+    store.meta["cells"][name] = cell_meta
+    arrays = store.arrays
+    charges = {}
+    for arc in arc_list:
+        for state_index, state in enumerate(arc.states):
+            label = family_name(name, arc.pin, arc.sense, state_index)
+            started = time.time()
+            points = [Point(name, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
+            capacitance = Point(name, arc.pin, state, cap_slew, cap_load) if arc.pin not in charges else None
+            family = FitFamily(engine, label, arc.sense, points, shape, capacitance)
+            if committed is not None:
+                stored = committed["cells"][name]["families"][label]
+                fit_shifts = list(from_file(stored["fit_shifts_mv_mv_um"]))
+                fraction = stored["fraction"]
+            else:
+                fit_shifts = list(np.asarray(design_shifts, float))
+                converging = Family(label, arc.sense, [], characterize.hardest(points, units.Shift()))
+                fraction = engine.converge(converging)
+                family.counts["convergence"] = converging.counts["convergence"]
+            simulated, coefficients, record = family.run(fit_shifts, fraction, checks and committed is None)
+            for table in TABLES:
+                arrays[key(name, arc.pin, arc.sense, state_index, table)] = coefficients[table]
+            if capacitance is not None:
+                solver = field.Fit(record["fit_shifts"])
+                reference = simulated[design.key_of((0.0, 0.0, 0.0))]
+                # the input's own edge, which a negative-unate output answers with the other
+                edges = ({"rise": "fall_charge", "fall": "rise_charge"} if arc.sense == "negative_unate"
+                         else {"rise": "rise_charge", "fall": "fall_charge"})
+                for edge, charge in edges.items():
+                    values = np.array([simulated[design.key_of(s)][charge] for s in record["fit_shifts"]]) / VDD
+                    arrays[key(name, "capacitance", arc.pin, edge)] = solver.fit(reference[charge] / VDD, values)
+                charges[arc.pin] = label
+            cell_meta["families"][label] = {
+                "fit_shifts_mv_mv_um": to_file(record["fit_shifts"]),
+                "fraction": record["fraction"],
+                "condition": round(record["condition"], 4),
+                "additions": [{"shift": list(map(float, a["shift"])), "ratio": round(a["ratio"], 4),
+                               "table": a["table"]} for a in record["additions"]],
+                "checks": [{**c, "ratio": round(c["ratio"], 4)} for c in record["checks"]],
+                "runs_per_point": family.counts["runs"] // len(points),
+            }
+            for check in record["checks"]:
+                if check["ratio"] > 1.0:
+                    cell_meta["misses"].append({"family": label, **check})
+            counts = dict(family.counts)
+            counts["fraction"] = record["fraction"]
+            counts["seconds"] = round(time.time() - started, 1)
+            store.meta["runs"][label] = counts
+            worst = max((c["ratio"] for c in record["checks"]), default=None)
+            log(f"{label}: {counts}, {len(record['additions'])} additions"
+                + (f", worst check {worst:.3f} of the bound" if worst is not None else ""))
+
+    states = arcs_module.leakage_states(kit_cell)
+    cell_meta["leakage_whens"] = [when for when, _ in states]
+    leakage_shifts = [np.zeros(3)] + list(np.asarray(design_shifts, float))
+    leak_runs = [((index, k), dict(assignment), units.from_reported(shift))
+                 for index, (_, assignment) in enumerate(states) for k, shift in enumerate(leakage_shifts)]
+    powers = engine.leakage(name, leak_runs)
+    store.meta["runs"][f"{name} leakage"] = {"runs": len(leak_runs)}
+    solver = field.Fit(leakage_shifts[1:])
+    for index, (when, _) in enumerate(states):
+        values = np.array([powers[(index, k)] for k in range(len(leakage_shifts))])
+        if np.any(values <= 0):
+            raise FamilyError(f"{name} leakage in state {when} is not positive: {values}")
+        arrays[key(name, "leakage", index)] = solver.fit(np.log(values[0]), np.log(values[1:]))
+    return cell_meta
+
+
+def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print):
+    store = new_store(command, design_shifts, source=None if committed is None else committed.get("generator"))
+    for cell in cells:
+        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log)
     store.meta["total_runs"] = engine.runs
     return store
-
-
-def add_anchor(engine, store, cells, anchor, log=print):
-    """Simulate an anchor's ten design shifts and fit its coefficients into the store."""
-    meta, arrays = store.meta, store.arrays
-    sub_step = meta["sub_step"]
-    anchor_index = len(meta["anchors_mv_mv_nm"])
-    meta["anchors_mv_mv_nm"].append(list(map(float, anchor)))
-    design = surrogate.Design(anchor)
-    meta["designs"].append({"anchor": list(map(float, anchor)),
-                            "shifts": design.shifts.tolist(),
-                            "condition": design.condition})
-    shifts = [units.from_reported(s) for s in design.shifts]
-    for cell in cells:
-        name = kit.full_name(cell)
-        kit_cell = kitlib.read_cell(name)
-        arc_list = arcs_module.cell_arcs(kit_cell)
-        slews, loads = grids.load(name)
-        rows = sub_indices(len(slews), sub_step)
-        columns = sub_indices(len(loads), sub_step)
-        shape = (len(slews), len(loads))
-        cell_meta = meta["cells"].setdefault(name, {
-            "index_1_ns": (slews * 1e9).tolist(), "index_2_pf": (loads * 1e12).tolist(),
-            "sub_rows": rows, "sub_columns": columns,
-            "inputs": list(kit_cell.inputs), "output": kit_cell.outputs[0].name,
-            "function": kit_cell.outputs[0].function,
-            "area": kit_cell.area, "footprint": kit_cell.footprint,
-            "pg_pins": [[p.name, p.pg_type, p.voltage_name] for p in kit_cell.pg_pins],
-            "arcs": [{"pin": a.pin, "sense": a.sense, "states": [list(map(list, s)) for s in a.states]}
-                     for a in arc_list],
-            "leakage_whens": [], "capacitance_point": None,
-        })
-        cap_slew, cap_load = capacitance_point(slews, loads, rows, columns)
-        cell_meta["capacitance_point"] = [cap_slew * 1e9, cap_load * 1e12]
-        charges = {}
-        for arc in arc_list:
-            for state_index, state in enumerate(arc.states):
-                family_name = f"{name} {arc.pin} {arc.sense} state {state_index} anchor {anchor_index}"
-                started = time.time()
-                full = [Point(name, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
-                runs = [((0, p), p, shifts[0]) for p in full]
-                sub = [Point(name, arc.pin, state, float(slews[i]), float(loads[j]))
-                       for i in rows for j in columns]
-                for shift_index in range(1, surrogate.TERMS):
-                    runs += [((shift_index, p), p, shifts[shift_index]) for p in sub]
-                family = Family(family_name, arc.sense, runs, characterize.hardest(full, shifts[0]))
-                results = engine.family(family)
-
-                anchor_tables = {t: np.array([results[(0, p)][t] for p in full]).reshape(shape)
-                                 for t in TABLES}
-                for table in TABLES:
-                    values = np.array([[results[(k, p)][table] for p in sub]
-                                       for k in range(surrogate.TERMS)])
-                    values = values.reshape((surrogate.TERMS, len(rows), len(columns)))
-                    coefficients = design.fit(values)
-                    arrays[key(name, arc.pin, arc.sense, state_index, table, anchor_index)] = spread(
-                        coefficients, anchor_tables[table], rows, columns, shape, table)
-                if arc.pin not in charges:
-                    point = Point(name, arc.pin, state, cap_slew, cap_load)
-                    rise_edge, fall_edge = (("fall_charge", "rise_charge")
-                                            if arc.sense == "negative_unate" else
-                                            ("rise_charge", "fall_charge"))
-                    charges[arc.pin] = {
-                        "rise": [results[(k, point)][rise_edge] for k in range(surrogate.TERMS)],
-                        "fall": [results[(k, point)][fall_edge] for k in range(surrogate.TERMS)],
-                    }
-                counts = dict(family.counts)
-                counts["seconds"] = round(time.time() - started, 1)
-                counts["fraction"] = family.fraction
-                meta["runs"][family_name] = counts
-                log(f"{family_name}: {counts}")
-        for pin, edges in charges.items():
-            for edge, values in edges.items():
-                capacitance = np.array(values) / VDD
-                arrays[key(name, "capacitance", pin, edge, anchor_index)] = design.fit(capacitance)
-
-        states = arcs_module.leakage_states(kit_cell)
-        cell_meta["leakage_whens"] = [when for when, _ in states]
-        leak_runs = [((index, k), dict(assignment), shifts[k])
-                     for index, (_, assignment) in enumerate(states) for k in range(surrogate.TERMS)]
-        powers = engine.leakage(name, leak_runs)
-        meta["runs"][f"{name} leakage anchor {anchor_index}"] = {"runs": len(leak_runs)}
-        for index, (when, _) in enumerate(states):
-            values = np.array([powers[(index, k)] for k in range(surrogate.TERMS)])
-            if np.any(values <= 0):
-                raise characterize.FamilyError(f"{name} leakage in state {when} is not positive: {values}")
-            arrays[key(name, "leakage", index, anchor_index)] = design.fit(np.log(values))
-    return anchor_index

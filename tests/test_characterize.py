@@ -2,6 +2,7 @@ import pytest
 
 from icon_drift import characterize
 from icon_drift.characterize import Engine, Family, FamilyError, bound
+from icon_drift.spice import SpiceError
 
 
 class Recorder(Engine):
@@ -105,15 +106,19 @@ class Pools:
     def __init__(self):
         self.made = []
 
+    def Value(self, kind, value):
+        return None
+
     def Pool(self, processes, initializer, arguments):
-        pool = FakePool(arguments[0])
+        pool = FakePool(arguments[0], arguments)
         self.made.append(pool)
         return pool
 
 
 class FakePool:
-    def __init__(self, cells):
+    def __init__(self, cells, arguments):
         self.cells = cells
+        self.arguments = arguments
         self.stopped = False
 
     def terminate(self):
@@ -127,6 +132,7 @@ def test_the_pool_is_replaced_when_the_cell_changes_and_kept_otherwise():
     engine = Engine.__new__(Engine)
     engine.cells = ["inv", "nand"]
     engine.processes, engine.build, engine.models, engine.netlist_files = 2, "build", None, None
+    engine.temperature, engine.supply = 25.0, 1.8
     engine.context, engine.counter = Pools(), None
     engine.cell, engine._pool, engine.pools = None, None, 0
     first = engine.pool("inv")
@@ -136,3 +142,21 @@ def test_the_pool_is_replaced_when_the_cell_changes_and_kept_otherwise():
     assert engine.pools == 2
     with pytest.raises(FamilyError):
         engine.pool("nokit")
+
+
+def test_the_workers_start_at_the_engine_temperature_and_supply(monkeypatch):
+    monkeypatch.setattr(characterize.multiprocessing, "get_context", lambda method: Pools())
+    engine = Engine(["inv"], "build", 2, temperature=-40, supply="1.95")
+    pool = engine.pool("inv")
+    assert pool.arguments[-2:] == (-40.0, 1.95)
+    default = Engine(["inv"], "build", 2)
+    assert default.pool("inv").arguments[-2:] == (25.0, 1.8)
+
+
+@pytest.mark.parametrize("conditions", [{"temperature": "hot"}, {"temperature": float("nan")},
+                                        {"supply": 0.0}, {"supply": -1.8}, {"supply": "1.8 V"},
+                                        {"supply": float("inf")}])
+def test_an_engine_refuses_a_garbled_temperature_or_supply(monkeypatch, conditions):
+    monkeypatch.setattr(characterize.multiprocessing, "get_context", lambda method: Pools())
+    with pytest.raises(SpiceError):
+        Engine(["inv"], "build", 2, **conditions)

@@ -183,7 +183,7 @@ def _setting_environment(folder):
     header.write_text("* header\n")
     netlist.write_text("* netlist\n")
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
-            "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25"}
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.8"}
 
 
 @pytest.mark.parametrize("name", kitcheck.ENVIRONMENT)
@@ -201,6 +201,18 @@ def test_read_environment_refuses_a_missing_file_or_garbled_temperature(tmp_path
     with pytest.raises(KitCheckError, match="SIGNOFF_TEMP"):
         kitcheck.read_environment(environ | {"SIGNOFF_TEMP": "warm"})
     assert kitcheck.read_environment(environ).corner == "tt"
+
+
+@pytest.mark.parametrize("value", ["1.8V", "nan", "0", "-1.8"])
+def test_read_environment_refuses_a_garbled_supply(tmp_path, value):
+    with pytest.raises(KitCheckError, match="SIGNOFF_VDD"):
+        kitcheck.read_environment(_setting_environment(tmp_path) | {"SIGNOFF_VDD": value})
+
+
+def test_read_environment_keeps_the_corner_temperature_and_supply(tmp_path):
+    setting = kitcheck.read_environment(_setting_environment(tmp_path) | {"SIGNOFF_TEMP": "125",
+                                                                          "SIGNOFF_VDD": "1.62"})
+    assert (setting.temperature, setting.supply) == ("125", "1.62")
 
 
 @pytest.mark.parametrize("main", [kitcheck.main_check_kit, kitcheck.main_check_shift])

@@ -136,6 +136,15 @@ def test_interpolation_off_the_grid(written):
     # middle of the last interval in both axes
     middle = 0.25 * (y[6, 4] + y[7, 4] + y[7, 5] + y[6, 5])
     assert interpolate(table, 1.25, 0.065) == pytest.approx(middle, rel=1e-12)
+    # last interval at unequal fractions: u = (1.1 - 1.0) / 0.5 = 0.2, v = (0.079 - 0.03) / 0.07 = 0.7,
+    # where swapped or mirrored weights move the value, since the four corners all differ
+    corners = [y[6, 4], y[7, 4], y[7, 5], y[6, 5]]
+    assert len(set(corners)) == 4
+    last = 0.8 * 0.3 * y[6, 4] + 0.2 * 0.3 * y[7, 4] + 0.2 * 0.7 * y[7, 5] + 0.8 * 0.7 * y[6, 5]
+    assert interpolate(table, 1.1, 0.079) == pytest.approx(last, rel=1e-12)
+    for u, v in ((0.7, 0.2), (0.8, 0.3), (0.2, 0.3)):
+        moved = (1 - u) * (1 - v) * y[6, 4] + u * (1 - v) * y[7, 4] + u * v * y[7, 5] + (1 - u) * v * y[6, 5]
+        assert abs(moved - last) > 1e-6 * abs(last)
     # slew below the grid, load in the last interval: u = -0.5, v = 0.5
     mixed = 0.75 * y[0, 4] - 0.25 * y[1, 4] - 0.25 * y[1, 5] + 0.75 * y[0, 5]
     assert interpolate(table, 0.005, 0.065) == pytest.approx(mixed, rel=1e-12)
@@ -148,7 +157,7 @@ def test_interpolation_matches_opensta(written, tmp_path):
         "module top (a, b, c, y);\n  input a, b, c;\n  output y;\n"
         "  sky130_fd_sc_hd__nand3_1 gate (.A(a), .B(b), .C(c), .Y(y));\nendmodule\n"
     )
-    points = [(0.005, 0.0002), (2.0, 0.12), (1.25, 0.065), (0.3, 0.02)]
+    points = [(0.005, 0.0002), (2.0, 0.12), (1.25, 0.065), (1.1, 0.079), (0.3, 0.02)]
     lines = [f"read_liberty {{{path}}}", f"read_verilog {{{netlist}}}", "link_design top"]
     for slew, load in points:
         lines += [

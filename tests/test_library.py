@@ -3,10 +3,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from icon_drift import cli, library, liberty, spice, surrogate, units
+from icon_drift import cli, kitlib, library, liberty, spice, surrogate, units
 from icon_drift.cli import SURROGATE
 
 SHIFT = "dvthp=45mV,dvthn=-35mV,dl=7nm"
+NAND3 = "sky130_fd_sc_hd__nand3_1"
 
 
 @pytest.fixture
@@ -77,9 +78,50 @@ def test_written_library_is_read_by_opensta_without_warning(tmp_path):
     assert "Warning" not in done.stdout + done.stderr and "Error" not in done.stdout + done.stderr
 
 
-def test_prediction_at_the_anchor_is_the_anchor_run():
+def test_prediction_at_the_reference_die_is_its_own_run():
     store = surrogate.Store.load(SURROGATE)
-    predicted = library.predict_cell(store, "sky130_fd_sc_hd__nand3_1", units.Shift())
+    predicted = library.predict_cell(store, NAND3, units.Shift())
     pin, sense, tables = predicted["arcs"][0]
-    anchor = store.arrays["/".join(["sky130_fd_sc_hd__nand3_1", pin, sense, "0", "cell_fall", "0"])][0]
-    assert np.array_equal(tables["cell_fall"], anchor)
+    reference = store.arrays["/".join([NAND3, pin, sense, "0", "cell_fall"])][0]
+    assert np.array_equal(tables["cell_fall"], reference)
+
+
+def test_the_kit_points_cut_holds_the_same_coefficients():
+    store = surrogate.Store.load(SURROGATE)
+    cut = library.kit_points(store)
+    kit_cell = kitlib.read_cell(NAND3)
+    meta = store.meta["cells"][NAND3]
+    assert cut.meta["cells"][NAND3]["index_1_ns"] == pytest.approx(kit_cell.slews, rel=1e-9)
+    assert cut.meta["cells"][NAND3]["index_2_pf"] == pytest.approx(kit_cell.loads, rel=1e-9)
+    name = f"{NAND3}/A/negative_unate/0/cell_rise"
+    i = meta["index_1_ns"].index(cut.meta["cells"][NAND3]["index_1_ns"][5])
+    j = meta["index_2_pf"].index(cut.meta["cells"][NAND3]["index_2_pf"][2])
+    assert np.array_equal(cut.arrays[name][:, 5, 2], store.arrays[name][:, i, j])
+    assert cut.arrays[name].shape == (store.arrays[name].shape[0], 7, 7)
+
+
+def test_a_kit_point_missing_from_the_grid_fails():
+    store = surrogate.Store.load(SURROGATE)
+    store.meta["cells"][NAND3]["index_1_ns"] = store.meta["cells"][NAND3]["index_1_ns"][1:]
+    with pytest.raises(library.PredictionError, match="lacks the kit's point"):
+        library.kit_points(store)
+
+
+def test_a_cell_whose_check_missed_is_left_out_and_named(tmp_path):
+    store = surrogate.Store.load(SURROGATE)
+    store.meta["cells"][NAND3]["misses"] = [{"family": f"{NAND3} A negative_unate state 0", "table": "cell_fall",
+                                             "shift": [48.75, -48.75, 9.0], "ratio": 1.2}]
+    lines = []
+    path = library.write_library(store, units.parse_shift(SHIFT), tmp_path / "die.lib", log=lines.append)
+    assert "cell (\"sky130_fd_sc_hd__inv_1\")" in path.read_text()
+    assert f"cell (\"{NAND3}\")" not in path.read_text()
+    assert any(NAND3 in line and "1.2 of the bound" in line for line in lines)
+
+
+def test_a_library_whose_every_cell_missed_is_not_written(tmp_path):
+    store = surrogate.Store.load(SURROGATE)
+    for meta in store.meta["cells"].values():
+        meta["misses"] = [{"family": "x", "table": "cell_fall", "shift": [0, 0, 9.0], "ratio": 1.5}]
+    with pytest.raises(library.PredictionError):
+        library.write_library(store, units.parse_shift(SHIFT), tmp_path / "die.lib", log=lambda line: None)
+    assert not (tmp_path / "die.lib").exists()

@@ -1,32 +1,78 @@
 import numpy as np
 import pytest
 
-from icon_drift import probe, surrogate
+from icon_drift import design, probe, surrogate
 from icon_drift.cli import SURROGATE
+from icon_drift.probe import ProbeError
+from icon_drift.train import from_file
 
 from test_shift_sets import held_out, too_close
 
 
-def test_probe_dies_lie_apart_from_every_design_check_and_corner_shift():
-    meta = surrogate.Store.load(SURROGATE).meta
-    shifts = [s for design in meta["designs"] for s in design["shifts"]]
-    shifts += [check["shift"] for record in meta["checks"] for check in record["checks"]]
-    shifts += held_out()
-    for die in probe.PROBES:
-        for shift in shifts:
+def lattices():
+    return [np.zeros(3)] + list(design.CANDIDATES) + list(design.OFFSETS)
+
+
+def corner_dies():
+    return [die for die in probe.PROBES if abs(die[0]) == 65.0 and abs(die[1]) == 65.0]
+
+
+def test_the_corner_dies_lie_apart_from_both_lattices_and_the_held_out_shifts():
+    # no fit or check shift, added or replaced, can then come near one
+    for die in corner_dies():
+        for shift in lattices() + held_out():
             assert not too_close(die, np.asarray(shift)), (die, shift)
 
 
-def test_a_left_out_cell_is_not_judged(monkeypatch):
-    monkeypatch.setattr(probe.anchors, "covered", lambda store, cell, shift: {"table": "x"})
-    store = surrogate.Store({"cells": {"c": {}}, "anchors_mv_mv_nm": [[0, 0, 0]]}, {})
+def test_no_probe_die_is_a_fit_or_check_shift_of_the_committed_surrogate():
+    # (0, -65, +6) is a point of the candidate lattice, which the committed design left out
+    meta = surrogate.Store.load(SURROGATE).meta
+    seen = []
+    for cell in meta["cells"].values():
+        for family in cell["families"].values():
+            seen += list(from_file(family["fit_shifts_mv_mv_um"])) + [check["shift"] for check in family["checks"]]
+    assert seen
+    for die in probe.PROBES:
+        for shift in seen:
+            assert not too_close(die, np.asarray(shift)), (die, shift)
+
+
+def test_three_probe_dies_lie_at_domain_corners_of_the_thresholds():
+    corners = corner_dies()
+    assert len(corners) == 3
+    assert {(die[0] > 0, die[1] > 0) for die in corners} == {(True, True), (False, True), (True, False)}
+
+
+def test_the_review_dies_of_the_first_build_are_probes():
+    assert [0.0, -65.0, 6.0] in probe.PROBES and [0.0, -40.0, 9.0] in probe.PROBES
+
+
+def test_a_left_out_cell_is_not_judged():
+    store = surrogate.Store({"cells": {"c": {"misses": [{"ratio": 1.2}]}}}, {})
     lines = []
-    assert probe.judge(None, store, probe.units.Shift(65.0, 65.0, -0.006), lines.append) == 0.0
+    assert probe.judge(None, store, probe.units.Shift(65.0, 65.0, -0.0105), lines.append) == (0.0, 0)
     assert "left out" in lines[0]
 
 
+def test_the_worst_die_is_found_in_either_order():
+    first = {"a": (0.3, 100), "b": (0.9, 100)}
+    second = {"b": (0.9, 100), "a": (0.3, 100)}
+    assert probe.worst_of(first) == probe.worst_of(second) == (0.9, "b")
+
+
+def test_a_tie_between_dies_gives_one_answer_in_either_order():
+    assert probe.worst_of({"a": (0.5, 1), "b": (0.5, 1)}) == probe.worst_of({"b": (0.5, 1), "a": (0.5, 1)})
+
+
+def test_a_die_that_judged_no_point_fails():
+    with pytest.raises(ProbeError, match="no table point"):
+        probe.worst_of({"a": (0.2, 100), "b": (0.0, 0)})
+    with pytest.raises(ProbeError):
+        probe.worst_of({})
+
+
 class Idle:
-    def __init__(self, *args):
+    def __init__(self, *args, **kwargs):
         pass
 
     def __enter__(self):
@@ -39,10 +85,22 @@ class Idle:
 @pytest.mark.parametrize("worst, code", [(1.0, 0), (1.0001, 1), (0.2, 0)])
 def test_the_probe_fails_just_past_the_bound(monkeypatch, worst, code):
     monkeypatch.setattr(probe, "Engine", Idle)
-    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log: worst)
+    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log: (worst, 808))
     assert probe.main([]) == code
+
+
+def test_the_probe_fails_where_every_cell_was_left_out(monkeypatch, capsys):
+    monkeypatch.setattr(probe, "Engine", Idle)
+    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log: (0.0, 0))
+    assert probe.main([]) == 1
+    assert "no table point was judged" in capsys.readouterr().err
 
 
 def test_a_missing_surrogate_fails(tmp_path, capsys):
     assert probe.main(["--surrogate", str(tmp_path / "none.npz")]) == 1
     assert "probe failed" in capsys.readouterr().err
+
+
+def test_a_die_outside_the_domain_fails(capsys):
+    assert probe.main(["--die", "dvthp=70mV,dvthn=0mV,dl=0nm"]) == 1
+    assert "outside the domain" in capsys.readouterr().err

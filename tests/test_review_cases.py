@@ -54,20 +54,23 @@ def test_the_study_error_at_one_point_holds_at_half_the_step(bench, store, tmp_p
     assert abs(errors[0] - errors[1]) < 1 / 50
 
 
+# dies where the first build's reach rule wrote both cells though no check lay in
+# that direction, kept as cases of the field at the grid's slowest input and smallest load
+REVIEW_DIES = [(0.0, -65.0, 6.0), (0.0, -40.0, 9.0)]
+
+
+@pytest.mark.parametrize("die", REVIEW_DIES, ids=str)
 @pytest.mark.parametrize("cell, pin, side", [(NAND3, "C", (("A", 1), ("B", 1))),
                                              ("sky130_fd_sc_hd__inv_1", "A", ())])
-def test_a_sparse_die_is_left_out_or_accurate(bench, store, cell, pin, side):
-    """Design review A1: (0, 0, +8 nm) lies far from every check on its own axis."""
-    from icon_drift import anchors
-    shift = units.from_reported([0.0, 0.0, 8.0])
-    if anchors.covered(store, cell, shift.reported()) is not None:
-        return
-    point = Point(cell, pin, side, 1.5e-9, 0.5e-15)
+def test_a_review_die_is_written_and_accurate(bench, store, tmp_path, die, cell, pin, side):
+    shift = units.from_reported(die)
+    path = library.write_library(store, shift, tmp_path / "die.lib", log=lambda line: None)
+    table = liberty.read_tables(path, cell)[f"{pin}/negative_unate"]["cell_fall"]
+    i = int(np.argmin(np.abs(np.array(table.index_1) - 1.5)))
+    j = int(np.argmin(np.abs(np.array(table.index_2) - 0.0005)))
+    point = Point(cell, pin, side, table.index_1[i] * 1e-9, table.index_2[j] * 1e-12)
     simulated = bench.pulse(point, shift, fraction_of(store, cell, pin), "negative_unate")["fall"]["delay"]
-    meta = store.meta["cells"][cell]
-    i = int(np.argmin(np.abs(np.array(meta["index_1_ns"]) - 1.5)))
-    j = int(np.argmin(np.abs(np.array(meta["index_2_pf"]) - 0.0005)))
-    tables = {found_pin: found for found_pin, sense, found in library.predict_cell(store, cell, shift)["arcs"]}
-    value = tables[pin]["cell_fall"][i, j]
+    value = table.values[i, j] * 1e-9
     assert abs(value - simulated) <= bound(simulated), (
-        f"{cell} written at (0, 0, +8 nm): predicted {value * 1e12:.2f} ps, simulated {simulated * 1e12:.2f} ps")
+        f"{cell} at {shift.label()}: written {value * 1e12:.2f} ps, simulated {simulated * 1e12:.2f} ps, "
+        f"{abs(value - simulated) / bound(simulated):.2f} of the bound")
