@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures described in ``method.rst``. Each row names the test or run that covers it, or says that the part is not built yet.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, and the fifth from the review of the plan's change to one sensitivity field per table point. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -18,8 +18,8 @@ Review of the first plan
    * - O1, B2
      - high
      - One first-order anchor misses nand3_1 C to Y cell_fall at 1.5 ns and 0.5 fF at five of six domain corners. Cross terms between the thresholds and a pMOS current that turns over near dL = -3 nm make kL change sign.
-     - Second-order model per point with sensitivities rebuilt at the path midpoint, from a ten-shift design solved per point. Checks compare every table point. Anchors are added at the worst-missed check shift.
-     - ``tests/test_review_cases.py`` (the case at (-60, +60, -10)), ``tests/test_surrogate.py`` (exact for a quadratic, a linear-only model misses), the study bench at drift_a and drift_b, the check record in ``results.rst``.
+     - The first build used a second-order model per point at nine anchors. It is replaced by one 21-term sensitivity field per point over the whole domain, with the sensitivities rebuilt at the three Gauss points of the path. Checks compare every table point.
+     - ``tests/test_review_cases.py`` (the case at (-60, +60, -10)), ``tests/test_field.py`` (the path sum equals the sum of the terms, a single midpoint misses a cubic), the study bench at drift_a and drift_b, the probe dies.
    * - O2
      - high
      - With a 20 ps step the STD period is a whole number of steps, so ring recovery converges 29 mV away.
@@ -38,12 +38,12 @@ Review of the first plan
    * - L2
      - high
      - Design steps at an edge anchor and estimator steps reach outside the domain.
-     - Design steps point inwards at an edge, at one and two steps. The estimator part is not built yet.
-     - ``tests/test_surrogate.py`` (no design shift leaves the domain at 125 anchors including every corner and edge).
+     - Every fit and check shift is a point of the candidate or offset lattice, both inside the domain. The estimator part is not built yet.
+     - ``tests/test_design.py`` (the committed design and the offset lattice lie inside the domain).
    * - B1
      - high
      - CI over 60 minutes on 2 cores with rings, mismatch samples and fault replays.
-     - CI retrains only the reference anchor of inv_1 and nand3_1. Further anchors and cells are built by ``make library`` and committed.
+     - CI retrains only its sample, inv_1 and nand3_1 at the kit's 7 by 7 index points on the committed fit shifts. The whole refined grid, the checks and further cells are built by ``make library`` and committed.
      - ``.ci/run`` prints the minutes of each stage. The recorded run is in ``results.rst``.
    * - L3
      - medium
@@ -116,8 +116,8 @@ Second reading of the plan
    * - S3
      - medium
      - The specification's drift corners move the two thresholds in opposite directions only, so dies whose thresholds move together were never measured.
-     - The check list holds the domain's 26 lattice points, all eight corners among them, and a check that becomes an anchor is replaced by the point half way back to the reference anchor. Checks cost 29,152 runs in the committed build, beside 74,080 for the nine anchors.
-     - ``icon_drift/anchors.py``, ``tests/test_anchors.py``, the check record in ``results.rst``.
+     - The fit design holds all eight domain corners. The first checks are the eight outer octant points of the offset lattice and its four threshold corners at -3 nm, and three probe dies sit at threshold corners of the domain, one of them with both thresholds slow.
+     - ``tests/test_design.py``, ``tests/test_probe.py``, the check and probe records in ``results.rst``.
 
 Project runs and review of the departures
 -----------------------------------------
@@ -166,8 +166,8 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
    * - R3
      - medium
      - The step test looks at single runs, but the fit magnifies step error at a die far from its anchor, such as a domain corner 1.7 half-widths away. A trial on the design runs of a nand3_1 C family showed this but kept no record, so no figure is given.
-     - Nine anchors bring every lattice point within 1.41 half-widths of an anchor, the farthest being (±65, +65, 0) and (±65, +65, -12). Judging convergence on the fitted prediction at the farthest served shift is not built.
-     - Listed in ``signoff/pending`` as ``method:step_noise_at_reach``.
+     - The first build's nine anchors left lattice points up to 1.41 half-widths from an anchor, the farthest being (±65, +65, 0) and (±65, +65, -12). The field is fitted by least squares over 30 shifts and its noise gain over both lattices is 0.976 (``models/design.txt``), so an independent error of one run is not magnified. A step error common to many runs is still judged only on single runs.
+     - Listed in ``signoff/pending`` as ``method:step_noise_in_the_fit``.
    * - R4
      - medium
      - Each further deck loaded into one libngspice session loads about 0.06 s slower than the last, so 300 cell switches would cost about 45 minutes.
@@ -218,3 +218,118 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - Tables whose final checks still miss are named by the writer but were not listed with their measured error, and the cap of nine anchors departs from the plan's four.
      - The misses of the final checks are listed in ``signoff/pending`` with their ratios. The cap is recorded here and in ``method.rst`` with its measured reason.
      - ``signoff/pending``, the check record in ``results.rst``.
+
+Review of the first landing
+---------------------------
+
+The landed build was cloned and its CI run with an empty HOME, and the code, tests and documents were read against the project's rules. Each row names the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The guard that keeps accuracy rows off ``signoff/pending`` matched a row's item against fixed patterns, so ``icon_drift:spec``, ``icon_drift:spec:*``, ``icon_drift:spec:unseen*`` and ``*:spec:kit_*`` passed it although the sign-off command reads each as holding an accuracy row.
+     - Each row is expanded by the command's own key rules (NAME is the configuration's name or the file's stem, only ``*`` is special, a row without ITEM covers the whole check) and every accuracy row it covers is judged. ``arcs`` and ``reference`` are never pending.
+     - ``tests/test_pending.py`` (the four rows fail, a wide 'not built:' row fails once a covered bench exists, a project-own key passes, the project's own list passes).
+   * - V2
+     - high
+     - A probe die where the reach rule left every cell out scored 0.0 and passed, and so would a study at a corner where no cell was judged.
+     - A probe die, a study cell or a study corner that judged no table point fails with a message.
+     - ``tests/test_probe.py`` (every cell left out fails), ``tests/test_study.py`` (no point, no cell).
+   * - V3
+     - medium
+     - The test of the die at (0, 0, +8 nm) returned without asserting when the reach rule left the cell out.
+     - The reach rule is retired. The review dies now write a Liberty and read the cell's table from it, so a cell left out fails the test.
+     - ``tests/test_review_cases.py``.
+   * - V4
+     - high
+     - The reach rule took the best-aligned check of the nearest anchor however poorly aligned, so both cells were written at (0, -65, +6) and (0, -40, +9) with no check in that direction.
+     - The anchors and the reach rule are retired. Both dies are cases of the field, at one point each in the tests and over every table point in the probe bench.
+     - ``tests/test_review_cases.py``, ``icon-drift probe`` in CI, the comparison in Results, section Sensitivity field.
+   * - V5
+     - medium
+     - The documents gave four figures that the stored records contradict (corner anchors, reach of nine anchors, misses of the reference anchor, runs and minutes of the build).
+     - Each is corrected from the records stored in the first build's surrogate.
+     - Results, section The first build, and rows R3 and A5.
+   * - V6
+     - low
+     - Six figures named no run.
+     - Four whose runs were not kept are removed, one cites the stored check record, and the time-step figure is replaced by a new run shown with its script.
+     - Results, section Time step.
+   * - V7
+     - medium
+     - The method page disagreed with the code on the unit of dL in the surrogate file, on when grid refinement stops, on which Liberty Yosys reads in the tests and on the length term of the shift bench, and a reference-only Liberty carried a false comment.
+     - The surrogate file now holds fit shifts with dL in micrometres, as the plan says. The method page says what the code does. Yosys reads a Liberty written from the committed surrogate. The reference-only files are gone.
+     - ``tests/test_yosys_reads.py``, ``tests/test_train.py`` (dL in micrometres in the file).
+   * - V8
+     - high
+     - The study simulated at 25 C and 1.8 V whatever the corner's temperature and supply.
+     - The testbench and the engine take the temperature and supply, the deck template takes the temperature from a placeholder, and the study reads both from the corner's environment and fails when either is missing.
+     - ``tests/test_study.py``, ``tests/test_engine.py``, ``tests/test_characterize.py`` (a 125 C, 1.62 V corner reaches the deck, runs differ from the reference die's).
+   * - V9
+     - medium
+     - ``.ci/run`` looked libngspice up with ``ldconfig``, which a plain PATH lacks, could then load Debian's 44.2 beside ngspice 45, and fell back to a fixed kit path.
+     - ``.ci/run`` looks the library up as the engine does, prints the version the engine loaded and fails when it differs from ``ngspice``. It installs python3-venv where a venv cannot be made, checks for Python 3.11 or later and fails where PDK_ROOT is unset.
+     - ``tests/test_engine.py`` (another version, a garbled banner, the machine's own ngspice).
+   * - V10
+     - medium
+     - The study took the first table's grid for every arc of a cell, and three failure paths had no test.
+     - Each arc is simulated on its own grid, its four tables must share it, and arcs that differ from the kit fail before any run.
+     - ``tests/test_study.py``.
+   * - V11
+     - low
+     - The interpolation tests reached the last interval only at its centre, where swapped weights give the same value.
+     - A point at unequal fractions in both axes of the last interval, on the table whose corners all differ.
+     - ``tests/test_liberty.py``.
+   * - V12
+     - low
+     - The pending row of the length unit fault said the slip needs the ring recovery to catch it, though unit tests already fail on it.
+     - The row says that the fault entry waits for the ring bench, whose value the specification's catch needs.
+     - ``signoff/pending``.
+
+Review of the sensitivity-field change
+--------------------------------------
+
+These rows come from the review of the plan's change to one sensitivity field per table point. The project built the fixes as the plan gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - A CI sample written on the kit's 7 by 7 grid would go to sign-off, where linear interpolation on that grid misses midpoints by up to 8.3 %.
+     - The 7 by 7 sample serves only the ``rebuilt`` comparison. Sign-off judges the Liberty of every released cell written from the committed surrogate on the refined grid.
+     - ``signoff/icon_drift.toml``, ``.ci/run``, ``rebuilt`` at the sample's points.
+   * - F2
+     - high
+     - A missed check replaced by the point half way to its nearest fit shift walks the checks onto fit shifts.
+     - Checks and their replacements come from the fixed offset lattice, each replacement the point farthest from every fit shift. The probe dies sit at threshold corners of the domain.
+     - ``tests/test_shift_sets.py`` (no held-out shift near either lattice), ``tests/test_design.py`` (the replacement pick and the check pick at a tie, both orders), ``tests/test_probe.py``.
+   * - F3
+     - medium
+     - A dL slip in the one conversion function rescales the fit shifts and the request alike, which a polynomial fit cannot see, and a kP/kN swap in the shift order is invisible because the terms are symmetric.
+     - The swap is planted in the sensitivity vector of the Gauss path sum. The length slip will be planted where a request or a corner's parameters are read, with the ring bench.
+     - Fault ``swap_kp_kn`` fails ``spec:unseen_tables`` on a value. The length fault is listed in ``signoff/pending``.
+   * - F4
+     - medium
+     - CI choosing its own additions and time steps from the sample's points would make every coefficient differ from the committed ones.
+     - The surrogate file stores each family's fit shifts, additions included, and its step fraction, and CI takes both from it.
+     - ``tests/test_train.py`` (the sample takes the committed fit set and fractions), ``rebuilt``.
+   * - F5
+     - low
+     - The reference die, 30 fit shifts, 12 checks and 8 additions make 51 runs per point, above 48.
+     - At most five additions, so at most 48 runs per point and side state.
+     - ``tests/test_train.py`` (the count), the runs per point in Results, section Sensitivity field.

@@ -36,7 +36,7 @@ One transient gives both output edges of an arc. The input is a linear ramp whos
 Time step
 ~~~~~~~~~
 
-A family is every run that enters one fit or one comparison, which here is one arc and side state at one anchor, or at one check shift or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
+A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load, about 1 ps, gives a run at the largest load 44 to 48 times the time points of a step that is a share of its own time scale, with delays that agree to half a picosecond (Results, section Time step). A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 
@@ -53,26 +53,41 @@ Arcs
 Surrogate
 ---------
 
-For each table point the model is the first paper's linear sensitivity model with sensitivities rebuilt at the midpoint of the path from the anchor,
+Each point of each table of each arc and side state carries one sensitivity field over the whole domain, as the first paper's linear model with its sensitivities taken wherever they are needed. In the normalised shift x = (dVthp / 65 mV, dVthn / 65 mV, dL / 12 nm) the field is a sum of 21 terms, every product of the three coordinates up to third order and the fourth power of the length coordinate,
 
-  y(s) = y(a) + k(m)·(s − a),  m = (a + s)/2,  k(m) = k(a) + H·(m − a),
+  y(x) = Σ c_j φ_j(x).
 
-which is exact for a response quadratic in the shift. Offsets are normalised to the domain's half-widths. At each anchor ten design shifts are simulated. They are the anchor, plus and minus one step on each axis (20 mV, 20 mV, 4 nm), and one diagonal step in each plane of two axes. Where the anchor lies within a step of an edge both axial runs of that axis point inwards, at one and two steps. The ten-by-ten design matrix is inverted once per anchor and applied to every point. The fit uses the full refined grid. Pin capacitance and leakage use the same design, leakage in its logarithm.
+Its gradient is the paper's sensitivity vector k(x) = (kP, kN, kL). ``icon_drift/field.py`` predicts a die along the straight path from the reference die, with the sensitivity vector rebuilt at the three Gauss points of the path,
 
-Anchors and check shifts
-~~~~~~~~~~~~~~~~~~~~~~~~
+  y(x) = y(0) + Σ w_i k(t_i x)·x,  t = 0.5 ∓ 0.5 √(3/5), 0.5,  w = 5/18, 5/18, 8/18,
 
-``icon-drift library`` trains the reference anchor (0, 0, 0), then simulates every point of every delay and slew table at each check shift and compares the prediction from the nearest anchor (in half-widths). The check list starts with the 26 points of the domain's lattice. They are its eight corners, which include the dies where both thresholds move the same way, its twelve edge midpoints and its six face centres. These are the points farthest from an anchor at the centre or at a corner. Where any check point misses half the bound, an anchor is added at the check shift with the worst miss. That check then leaves the list and the point half way back to the reference anchor joins it, so an anchor never passes its own check by construction. The build stops when every check meets half the bound, or at nine anchors.
+which equals the sum of the terms exactly, since the field is of fourth order at most. The constant term is the reference die's own run, so the field is fitted to the changes from it and reproduces it exactly. The other 20 terms are fitted by least squares over the fit shifts. The matrix of terms is the same for every point of a family, so it is factored once (QR) and applied to every point, and each point's coefficients depend only on that point's own runs. Delay, transition and internal energy use the field directly, pin capacitance uses it at one grid point per pin, and leakage uses it in its logarithm.
 
-The plan stopped at four anchors. The check record that ``make library`` stored in the committed surrogate shows inv_1 A cell_fall at four anchors still missing the bound by 5.4 to 7.2 times at four corners, each 1.73 half-widths from its nearest anchor. There a slow input gives a delay near zero that moves with the switching threshold, and a quadratic from that far does not follow it to 2 ps. Two of the nine committed anchors are corners, (-65, -65, -12) and (+65, -65, -12).
+Fit design
+~~~~~~~~~~
 
-A check belongs to the anchor that predicts it, and a check as near two anchors or more belongs to each of them, judged by each one's own prediction. The surrogate file keeps, for every check and each of its anchors, the worst ratio of each cell. A Liberty for a shift holds a cell only where the model reaches that shift. The writer takes the check of the shift's anchor that lies nearest in direction from the anchor, and scales its ratio by the cube of the shift's distance over the check's, since the error of a quadratic model grows with the cube of the distance. Where the scaled ratio passes 1 the cell is left out, and the writer names it with the check that ruled it out. A surrogate trained without checks, as the CI sample is, writes every cell, and its Liberty serves only the comparison with the committed reference anchor.
+The 30 fit shifts are chosen by D-optimality for the 20 fitted terms from the candidate lattice, five levels on each axis (-65, -32.5, 0, +32.5, +65 mV and -12, -6, 0, +6, +12 nm) less the reference die. ``icon-drift design`` runs a Fedorov exchange from 40 random starts with a fixed seed and writes ``models/design.txt`` with the command, the log determinant, the condition number of the matrix of terms and its noise gain. The noise gain is the largest factor by which the fit carries an independent error of one run into a prediction at any point of the candidate and offset lattices. A design that cannot separate every term is refused with the names of the terms it confuses. A lattice with three levels on each axis cannot tell x from x³ or x² from x⁴, for example.
 
-No design or check shift lies within 5 mV and 1 nm of a drift corner of the specification, which the tests assert. The build never simulates those corners. They were compared during development, in the one-anchor trial of design review row P2, so they are kept apart from the build's runs but not from the design of the method.
+Checks and additions
+~~~~~~~~~~~~~~~~~~~~
 
-Two probe dies, (+65, +65, -6) and (-65, +65, -6), lie 1.5 half-widths from the nearest anchor of the committed build, the farthest of any die on a 5 mV and 1 nm grid that keeps apart from the design and check shifts. ``icon-drift probe`` simulates every point of every delay and slew table of each written cell there and fails past the bound. CI runs it, because the specification's corners lie nearer to anchors and would not show a miss where anchors are sparse.
+``icon-drift library`` simulates every point of every table of each arc and side state at the reference die and the 30 fit shifts, fits the field, and then simulates every point at twelve check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, none of them a candidate point). The first twelve are the eight outer octant points (±48.75, ±48.75, ±9) and the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over. Each check is judged over every point of the four delay and slew tables against 5 % or 2 ps, whichever is larger. While the worst check misses half the bound, it joins the fit set, the field is fitted again, and the point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order, so neither depends on the order of the list. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
 
-The committed surrogate ``models/surrogate.npz`` holds the grids, anchors, coefficients, run counts and the command that made it. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice.
+Every run of a family, its checks included, uses one step fraction, because a check that joins the fit must be a run at the fit's own step. The fraction is converged at the four grid corners of the reference die before the fit runs. A family therefore costs at most 1 + 30 + 12 + 5 = 48 runs per table point and side state. The plan makes each check a family of its own, and this is the one departure from it in the surrogate.
+
+The surrogate file stores, for every family, its fit shifts with dL in micrometres, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
+
+Shift sets
+~~~~~~~~~~
+
+Fit shifts, check shifts and the held-out shifts are kept apart. The held-out shifts are the specification's drift corners, and the tests assert that neither lies within 5 mV on both thresholds and 1 nm on the length of any point of the candidate or offset lattice, so no fit or check shift, added or replaced, can come near one. The build never simulates them.
+
+``icon-drift probe`` simulates every point of every delay and slew table of each written cell at five dies and fails past the bound. Three sit at threshold corners of the domain between the length levels of both lattices, (+65, +65, -10.5), (-65, +65, -4.5) and (+65, -65, -10.5). The other two, (0, -65, +6) and (0, -40, +9), are the dies at which the first build's reach rule wrote cells that no check had judged. The first is a candidate point that the committed design left out. CI runs the probe on every landing.
+
+CI sample
+~~~~~~~~~
+
+CI retrains inv_1 and nand3_1 at the kit's 7 by 7 index points, which every refined grid holds, with ``icon-drift train --fit-set models/surrogate.npz``. Each family takes the committed fit shifts, additions included, and the committed step fraction, and runs no check. Since every point is fitted on its own, the sample's coefficients equal the committed ones at those points, and the ``rebuilt`` check compares the sample's Liberty with ``models/samples/kit_points``, which ``make library`` writes from the committed surrogate cut down to the same points. That comparison is the only use of the 7 by 7 files, because the kit's grid is too coarse for interpolation between its points. Sign-off judges the refined-grid Liberty written from the committed surrogate.
 
 Liberty
 -------
@@ -97,4 +112,4 @@ study    study.worst_ratio               every point of every delay and slew tab
 
 The shift bench draws the drift devices at 0.165 um and the kit reference at 0.165 um plus dL, because dL alone moves the threshold by up to 19 mV. It removes each kit wrapper's own length-dependent delvto, nMOS and pMOS alike, read from a third kit device of the same type drawn at 0.165 um. At zero shift it reads the plain threshold difference.
 
-The study writes its report, a text histogram of the relative error per table type and a PNG of each histogram into the bench's run folder. It judges the Liberty written from the committed surrogate, so every released cell passes through the gate on every landing. CI also retrains the reference anchor from scratch and the ``rebuilt`` check compares its Liberty with the committed one written from the same anchor.
+The study writes its report, a text histogram of the relative error per table type and a PNG of each histogram into the bench's run folder. It judges the Liberty written from the committed surrogate, so every released cell passes through the gate on every landing.

@@ -78,12 +78,51 @@ nand3_1      7 by 7      12 by 14     1899    0.40 of the bound, A cell_fall
 
 On the kit's grid the worst midpoint missed by 3.29 times the bound for inv_1 and 1.68 times for nand3_1, both A cell_fall at a slow input and a small load, where the delay passes through zero.
 
-Surrogate
----------
+Sensitivity field
+-----------------
 
-Run: ``make library``, which ran ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/surrogate.npz`` in 2,114 s and 103,232 ngspice runs. The command and every count below are stored in ``models/surrogate.npz``.
+Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 6 -o models/surrogate.npz``, the first step of ``make library`` with six workers, on the design that ``icon-drift design -o models/design.txt`` chose. It took 35,406 ngspice runs and 710.5 s. The command and every count below are stored in ``models/surrogate.npz``.
 
-Each anchor costs 3,040 runs for the inv_1 arc and 1,680 for each nand3_1 arc (ten design shifts on the full refined grid), plus 12 to 16 convergence runs per family and 80 operating points for leakage. The step fraction converged at 1/32 of the time scale in 29 families and at 1/64 in 7. No family needed a retry. The condition number of the ten-by-ten design matrix is 141.8 at the reference anchor and 132.7 to 141.8 at the others.
+The design's 30 fit shifts hold all eight domain corners. Its matrix of terms has a condition number of 25.5 and a noise gain of 0.976 over both lattices (``models/design.txt``). Every family converged at a step fraction of 1/32 in 12 runs and none needed a retry. Leakage took 62 operating points for inv_1 and 248 for nand3_1.
+
+=============  ==============  =========  ========================================  =====================
+Arc            Runs per point  Additions  Worst check, of the bound                 Condition of the fit
+=============  ==============  =========  ========================================  =====================
+inv_1 A        44              1          0.441 at (+48.75, +48.75, +9), cell_fall  23.7
+nand3_1 A      43              0          0.475 at (-48.75, -48.75, +9), cell_fall  25.5
+nand3_1 B      43              0          0.338 at (-48.75, -48.75, +9), cell_fall  25.5
+nand3_1 C      43              0          0.359 at (-48.75, -48.75, +9), cell_fall  25.5
+=============  ==============  =========  ========================================  =====================
+
+The inv_1 check at (-48.75, -48.75, +9) missed half the bound by 0.583 in cell_fall and joined the fit, and (-48.75, -16.25, -3) took its place as a check. Every table meets half the bound at its final checks, so no cell is left out.
+
+The field against the first build's nine anchors, as the worst ratio over every point of the four delay and slew tables of each arc. The field's figures at the drift corners come from the study of the sign-off run below, those at the three corner probe dies and the two review dies from ``icon-drift probe``, and those at the first build's probe dies from ``icon-drift probe --processes 3`` with one ``--die`` for each of them and for the drift corners, which gave the same figures at the drift corners as the study. The nine-anchor figures come from the first build's own code and surrogate (commit 0bc6002) with its probe bench given the same dies. The first build's checks were the 26 lattice points and are shown per cell.
+
+=======================  ===============  ===============  ===============  ===============
+Die or set               inv_1 A          nand3_1 A        nand3_1 B        nand3_1 C
+                         field, anchors   field, anchors   field, anchors   field, anchors
+=======================  ===============  ===============  ===============  ===============
+Runs per point           44, 126          43, 127          43, 127          43, 127
+Final checks             0.441, 0.978     0.475, 0.800 for the cell
+drift_a (+45, -35, +7)   0.099, 0.139     0.122, 0.094     0.046, 0.089     0.068, 0.074
+drift_b (-40, +50, -8)   0.241, 0.125     0.121, 0.297     0.090, 0.076     0.100, 0.076
+(+65, +65, -10.5)        0.248, 0.670     0.133, 0.476     0.074, 0.309     0.095, 0.179
+(-65, +65, -4.5)         0.247, 0.314     0.079, 0.352     0.057, 0.279     0.055, 0.517
+(+65, -65, -10.5)        0.365, 0.070     0.239, 0.064     0.129, 0.063     0.182, 0.166
+(0, -65, +6)             0.108, 0.009     0.043, 0.007     0.061, 0.015     0.034, 0.012
+(0, -40, +9)             0.307, 0.048     0.403, 0.035     0.239, 0.029     0.230, 0.028
+(+65, +65, -6)           0.078, 0.597     0.061, 0.320     0.060, 0.282     0.056, 0.235
+(-65, +65, -6)           0.079, 0.802     0.029, 0.505     0.031, 0.351     0.033, 0.413
+=======================  ===============  ===============  ===============  ===============
+
+The field's worst over these dies is 0.403 at (0, -40, +9), where the nine anchors gave 0.048 with an anchor at (0, -32.5, +6) close by. The nine anchors' worst is 0.802 at (-65, +65, -6), where the field gives 0.079. At these dies the field stays within 0.41 of the bound on a third of the runs. The plan's trial gave 0.38 of the bound at eight test dies of its own, so the project's runs bear out its figure to within a few hundredths, with one die here above it.
+
+Two single points are kept as test cases of the field at 1.5 ns and 0.5 fF (``tests/test_review_cases.py``): the design review's O1 case, nand3_1 C cell_fall at (-60, +60, -10), and inv_1 A and nand3_1 C cell_fall at the two review dies.
+
+The first build
+---------------
+
+The first build predicted from nine local anchors, each a second-order model from ten design shifts, and wrote a cell at a shift only where a reach rule judged that its model reached. It is retired, and these figures are kept as its record. Its run was ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/surrogate.npz`` at commit 0bc6002, 103,232 ngspice runs in 2,114 s, and its records are stored in that commit's surrogate.
 
 The reference anchor alone missed half the bound at 21 of the 26 lattice checks, the worst by 8.18 times the bound (inv_1 A cell_fall at (0, -65, +12)). The other five, the face centres (±65, 0, 0) and (0, ±65, 0) and the edge midpoint (-65, +65, 0), gave 0.226 to 0.423. Anchors were added in this order, each at the check with the worst miss at the time:
 
@@ -100,93 +139,29 @@ Added   Anchor (mV, mV, nm)  Worst check before it, times the bound
 8       (0, -32.5, +6)       0.99
 ======  ===================  ==========================================
 
-Every miss before the last anchor was inv_1 A cell_fall at a slow input and a small load. After nine anchors every check meets the bound. The worst is 0.978 at (-32.5, 0, +6), again inv_1 A cell_fall, so the build stopped at the cap of nine with checks still above half the bound. No cell is left out at the specification's corners. The check runs were 10,828 for inv_1 and about 6,100 for each nand3_1 arc.
-
-The dies whose two thresholds move the same way, which the specification's corners do not include, are covered by the lattice checks at (±65, ±65, dL). Worst ratio to the bound over both cells, from the same build:
-
-=====================  ==================  ==================
-Check                  Reference anchor    Nine anchors
-=====================  ==================  ==================
-(+65, +65, +12)        7.27                0.29
-(+65, +65, 0)          0.51                0.51
-(+65, +65, -12)        5.44                0.57
-(-65, -65, +12)        7.90                0.30
-(-65, -65, 0)          1.25                0.63
-(-65, -65, -12)        7.60                an anchor
-=====================  ==================  ==================
-
-The probe dies, where the anchors are sparsest (``icon-drift probe``, every point of every delay and slew table of both cells):
-
-====================  ===================  ===============================
-Die                   Worst, of the bound  Worst arc
-====================  ===================  ===============================
-(+65, +65, -6)        0.597                inv_1 A
-(-65, +65, -6)        0.802                inv_1 A
-====================  ===================  ===============================
-
-Two single points are kept as test cases (``tests/test_review_cases.py``), simulated at 1.5 ns and 0.5 fF against the committed surrogate:
-
-=============================  ================  ===========  ==========  ==========
-Case                           Nearest anchor    Distance     Simulated   Predicted
-=============================  ================  ===========  ==========  ==========
-nand3_1 C at (-60, +60, -10)   (0, 0, -12)       1.32         118.79 ps   118.72 ps
-nand3_1 C at (0, 0, +8)        (0, 0, +12)       0.33         20.16 ps    20.16 ps
-inv_1 A at (0, 0, +8)          (0, 0, +12)       0.33         -70.98 ps   -70.99 ps
-=============================  ================  ===========  ==========  ==========
-
-Distances are in half-widths of the domain. The first is the case of design review row O1, the others that of row A1. The anchor added at (0, 0, +12) took (0, 0, +8) as one of its own design shifts, so the A1 case is no longer a hard one for this build, and the probe dies above take its place.
-
-A one-anchor trial of the same method, before anchors were added (the CI sample of the time, with ``signoff sim signoff/icon_drift.toml study --corner drift_a``), missed at drift_a by 1.80 times the bound in inv_1 A cell_fall (20 points) and by up to 1.33 times in nand3_1 cell_fall (7 points).
+After nine anchors the worst check was 0.978 at (-32.5, 0, +6), inv_1 A cell_fall, with 11 of the 26 checks between half the bound and the bound. At the dies of the table above the reach rule left no cell out, and its own scaled estimate was below the measured worst for 15 of the 18 pairs of cell and die, so it did not bound the error.
 
 Accuracy study
 --------------
 
-Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, every point of every delay and slew table of both cells at each corner, 808 points per table type.
+Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, every point of every delay and slew table of both cells at each corner, 808 points per table type, judged on the Liberty written from the committed surrogate.
 
 ==========  ===================  ===========================================
 Corner      Worst, of the bound  Worst arc
 ==========  ===================  ===========================================
-tt          0.0001               at the reference anchor itself
-drift_a     0.139                inv_1 A
-drift_b     0.297                nand3_1 A
+tt          0.0001               at the reference die itself
+drift_a     0.122                nand3_1 A
+drift_b     0.241                inv_1 A
 ==========  ===================  ===========================================
 
-No table point misses at any corner. The relative errors at drift_a and drift_b, as the study's text histograms count them (808 points per table type at each corner):
+No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-==============  ================  ================  ================  ================
-Bin             cell_rise a, b    cell_fall a, b    rise_trans. a, b  fall_trans. a, b
-==============  ================  ================  ================  ================
-below -10 %     0, 0              0, 0              0, 0              0, 0
--10 to -5 %     0, 0              0, 0              0, 0              0, 0
--5 to -2.5 %    0, 0              1, 1              0, 0              0, 0
--2.5 to -1 %    0, 0              4, 1              0, 0              0, 1
--1 to 0 %       670, 527          294, 488          532, 569          300, 539
-0 to 1 %        138, 281          509, 318          276, 239          508, 266
-1 to 2.5 %      0, 0              0, 0              0, 0              0, 0
-2.5 to 5 %      0, 0              0, 0              0, 0              0, 2
-5 to 10 %       0, 0              0, 0              0, 0              0, 0
-above 10 %      0, 0              0, 0              0, 0              0, 0
-==============  ================  ================  ================  ================
-
-At drift_b, 1,614 of the 1,616 delay points and 1,613 of the 1,616 slew points lie within 1 % of ngspice. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
-
-Runs spent on each arc of the committed surrogate, from the same run's report:
-
-============  ===============  ====================================
-Arc           Surrogate runs   Direct characterisation at one die
-============  ===============  ====================================
-inv_1 A       38,316           304
-nand3_1 A     21,328           168
-nand3_1 B     21,336           168
-nand3_1 C     21,352           168
-============  ===============  ====================================
-
-The surrogate's runs are its nine anchors and the checks, and the leakage operating points make up the rest of the 103,232. The 102,332 runs of these arcs equal about 127 direct characterisations of both cells, and a new die costs none.
+A direct characterisation of one die takes 304 runs for inv_1 A and 168 for each nand3_1 arc. The field spent 13,388 and 7,236 runs on them, convergence included, which is 44 and 43 direct characterisations, and a new die costs none.
 
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml``. It ended SIGNOFF OPEN with only the rows of parts not yet built open.
+Run: ``signoff run signoff/icon_drift.toml`` on the committed surrogate and a CI sample retrained on it. It ended SIGNOFF OPEN with only the rows of parts not yet built open.
 
 ==================  =========================================================
 Check               Result
@@ -197,28 +172,16 @@ arcs                135 of 135 items pass, delay and slew at a grid point and
                     between points, capacitance, leakage and energy
 reference           median error against the kit's tt tables 8.72 %
                     (limit 25 %, plain netlists)
-rebuilt             3 of 3: the CI sample retrained from scratch equals the
-                    committed reference anchor's Liberty
+rebuilt             3 of 3, the CI sample equals the committed surrogate's
+                    Liberty at the kit's index points
 kit_delvto          1e-9 mV
 kit_xl              0.170 %
 corner_shift        4e-10 mV worst, at drift_a
-unseen_tables       0.297 worst, at drift_b
-fault swap_kp_kn    caught by unseen_tables at 62.0 times the bound (drift_b)
+unseen_tables       0.241 worst, at drift_b
+fault swap_kp_kn    caught by unseen_tables at 62.5 times the bound (drift_b)
 ==================  =========================================================
 
-The arcs check of the same run samples each delay and slew table at a grid point and between points. Its worst error over the bound (5 % or 2 ps, whichever is larger), beside the runs that the surrogate spent on the cell:
-
-=========  ===========  ======  ========  ========  ===============
-Cell       Delay and    tt      drift_a   drift_b   Surrogate runs
-           slew items
-=========  ===========  ======  ========  ========  ===============
-inv_1      8 a corner   0.153   0.107     0.113     38,316
-nand3_1    24 a corner  0.352   0.193     0.270     64,016
-=========  ===========  ======  ========  ========  ===============
-
-The worst at tt lies between grid points, where the error is the bilinear interpolation of the refined grid, since the prediction at the reference die is the reference anchor's own run.
-
-A Liberty for a new die from the committed surrogate took 0.58 s and 0.68 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=6``, while CI used cores 0 and 1), against the budget of 10 s.
+A Liberty for a new die from the committed surrogate took 0.64 s and 0.50 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=6``, while no other job ran), against the budget of 10 s.
 
 Continuous integration
 ----------------------
