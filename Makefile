@@ -6,6 +6,8 @@ SURROGATE := models/surrogate.npz
 SAMPLE := build/sample
 CORE ?= 0
 CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
+LIBRARY_CELLS := $(CELLS) sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 \
+  sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1
 
 .PHONY: liberty test sample corners probes signoff library design grids benchmark clean
 
@@ -29,21 +31,23 @@ corners: $(BIN)/icon-drift
 	$(ICON) corners --surrogate $(SURROGATE) -o build/lib --netlists build
 
 probes: $(BIN)/icon-drift
-	$(ICON) probe
+	$(ICON) probe --cells $(CELLS)
 
 signoff: corners sample
 	signoff run signoff/icon_drift.toml
 
 grids: $(BIN)/icon-drift
-	$(ICON) refine-grid $(CELLS)
+	$(ICON) refine-grid $(LIBRARY_CELLS)
 
 design: $(BIN)/icon-drift
 	$(ICON) design -o models/design.txt
 
 library: $(BIN)/icon-drift
-	$(ICON) library --cells $(CELLS) -o $(SURROGATE)
+	$(ICON) library --cells $(LIBRARY_CELLS) -o $(SURROGATE)
 	$(ICON) corners --surrogate $(SURROGATE) -o models/samples
-	$(ICON) corners --surrogate $(SURROGATE) --kit-points -o models/samples/kit_points
+	$(ICON) corners --surrogate $(SURROGATE) --kit-points --cells $(CELLS) -o models/samples/kit_points
+	$(ICON) probe --corner drift_a --corner drift_b --report models/reports/study.txt
+	$(ICON) probe --report models/reports/probes.txt
 
 clean:
 	rm -rf build
@@ -51,3 +55,9 @@ clean:
 benchmark: $(BIN)/icon-drift
 	/usr/bin/time -f "liberty from the committed surrogate: %e s wall, %U s user, %M KiB" \
 	  taskset -c $(CORE) $(ICON) liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o build/benchmark.lib
+
+# the timed path design mapped with the tt Liberty alone
+.PHONY: mapped
+mapped: corners
+	mkdir -p build/synth
+	TMPDIR=/tmp TERM=xterm LIBERTY=build/lib/tt.lib MAPPED=build/synth/sum_select yosys -q -c synth/map.tcl

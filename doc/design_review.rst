@@ -135,7 +135,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - Covered by
    * - P1
      - high
-     - One maximum step in seconds per family: 1 ps, which the 2 ps floor needs at the smallest slew and load, multiplied the time points of a 146 fF run many times over (Results, section Time step), while a step loose enough for the large loads moved a slow-input inv_1 transition by 10 %.
+     - One maximum step in seconds per family: 1 ps, which the 2 ps floor needs at the smallest slew and load, multiplied the time points of a 146 fF run many times over (Results, section Time step), while a step loose enough for the large loads moved a slow-input inv_1 transition by more than the bound in a trial whose figures were not kept.
      - The step is a family fraction of each point's time scale, converged at the four corners of the family's grid.
      - ``tests/test_characterize.py``, the fractions recorded in the surrogate file.
    * - P2
@@ -145,7 +145,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - The study bench, the check record in ``results.rst``.
    * - P3
      - medium
-     - A ``.lib`` statement on the combined library takes about 13 s to load in ngspice 45.
+     - A ``.lib`` statement on the combined library loads many times slower in ngspice 45 than the same files included directly, in a trial whose timing was not kept.
      - The engine includes the tt section's files directly (under 1 s), as sign-off's own header does.
      - ``tests/test_engine.py`` (zero-shift drift cell equals the kit cell to 1e-6).
    * - P4
@@ -170,7 +170,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - Listed in ``signoff/pending`` as ``method:step_noise_in_the_fit``.
    * - R4
      - medium
-     - Each further deck loaded into one libngspice session loads about 0.06 s slower than the last, so 300 cell switches would cost about 45 minutes.
+     - Each further deck loaded into one libngspice session loads slower than the last, so hundreds of cell switches in one session would cost a large share of a build. The trial's timings were not kept.
      - The engine replaces its pool of workers when a job needs another cell, and the build runs cells as its outer loop.
      - ``tests/test_characterize.py`` (the pool is replaced on a change of cell and kept otherwise).
    * - R5
@@ -180,8 +180,8 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - ``tests/test_kitcheck.py`` (a planted ``.param drift_dl=0`` reads above 0.5 mV).
    * - R6
      - low
-     - The full-grid fit costs about 3.5 times the plan's training budget.
-     - Kept, because the sub-grid interpolation of inv_1 sensitivities near a zero delay missed by up to 10 times the bound in a trial. The CI minutes are measured.
+     - The full-grid fit costs several times the plan's training budget.
+     - Kept, because the sub-grid interpolation of inv_1 sensitivities near a zero delay missed the bound in a trial whose figures were not kept. The field now fits every point of the refined grid, and its cost is counted in Results, section Sensitivity field.
      - ``.ci/run`` stage minutes, recorded in ``results.rst``.
    * - R7
      - none

@@ -29,7 +29,7 @@ Drift devices and netlists
 Simulation engine
 -----------------
 
-``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/worker-N`` and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second where a ``.lib`` statement takes about 13 s. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. Shift, slew, load and stimulus change through ``alterparam`` and ``reset``.
+``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/PID-worker-N``, named by the job's process id so that two jobs never share one, and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. Shift, slew, load and stimulus change through ``alterparam`` and ``reset``.
 
 One transient gives both output edges of an arc. The input is a linear ramp whose full swing takes slew / 0.6, as the kit's driver waveform says, rising and then falling. Delay is measured at 50 % of the supply and transition between 20 % and 80 %, from crossings interpolated between time points. The output must sit within 1 % of its rail before each edge and at the end of each half. Internal energy is the supply energy over each half, less the leakage at its end and, on a rising output, the load's CV². Input charge over the swing gives the pin capacitance. A failed measure raises an error naming the cell, pin, side state, slew, load, sense and shift, and no value ever stands in for it.
 
@@ -113,3 +113,18 @@ study    study.worst_ratio               every point of every delay and slew tab
 The shift bench draws the drift devices at 0.165 um and the kit reference at 0.165 um plus dL, because dL alone moves the threshold by up to 19 mV. It removes each kit wrapper's own length-dependent delvto, nMOS and pMOS alike, read from a third kit device of the same type drawn at 0.165 um. At zero shift it reads the plain threshold difference.
 
 The study writes its report, a text histogram of the relative error per table type and a PNG of each histogram into the bench's run folder. It judges the Liberty written from the committed surrogate, so every released cell passes through the gate on every landing.
+
+Timed paths
+-----------
+
+The paths bench (``icon-drift paths``) checks that OpenSTA, reading a written Liberty, times whole paths of a mapped design as a transistor-level run of the same paths does. It runs at each sign-off corner on that corner's Liberty, drift netlists and shift.
+
+The design in ``synth/sum_select.v`` is a 4-bit adder with carry in and carry out whose sum passes through a 2:1 multiplexer that selects the sum or the first operand. ``synth/map.tcl`` maps it in Yosys with the corner's Liberty as the only source of cells (``read_liberty -lib`` and ``abc -liberty``) and writes the netlist as Verilog for OpenSTA and as JSON for the bench. Its ABC script (``synth/abc.script``) is Yosys's default script for a Liberty with ABC's ``map`` in place of ``&nf``, because ``&nf`` crashed on the kit's tt Liberty cut down to the seven cells of the plan. ABC refuses a library of fewer than three cell functions, so the library of inv_1 and nand3_1 alone cannot be mapped, and the bench fails there.
+
+``sta/paths.tcl`` reads the Liberty and the netlist, drives every input through a 0.1 ns transition (20 to 80 %), loads every output with 5 fF, times them against a virtual clock and reports the 12 worst paths with the fanout, load, slew, delay and arrival of every pin. The bench reads the transition and the load back from the report.
+
+A path is simulated only under a vector of the other primary inputs that sensitises it. The bench evaluates every such vector with the functions of the Liberty's cells, with the path's start low and high, and keeps those under which every net of the path toggles with the edge that OpenSTA gave it while every side input of a cell on the path keeps its value. Vectors whose side inputs lie outside the start's fanout cone come first, since those cannot glitch. A path that no vector sensitises, such as one whose start also drives a side input of a cell on it, is named in the report and not simulated. The first three paths that a vector sensitises are simulated. OpenSTA then times each of them once more for a rising and a falling start, with the edge of every pin fixed as the vector gives it, and the request for the worst report's own edge must arrive at the same time.
+
+The transistor-level run holds the whole mapped netlist, every cell from the corner's drift netlist, so each net of the path carries its real fanout gates, and each output carries the 5 fF of the OpenSTA run. The start is a linear ramp whose full swing takes the transition over 0.6, rising and then falling, and the other inputs are held at the vector. Every net of the path must cross half the supply once in each half of the run and settle within 1 % of its rail. The maximum time step is 1 ps. The path delay runs from the start's 50 % point to the endpoint's. The figure ``paths.worst_error_pct`` is the largest difference between OpenSTA's arrival and the simulated delay, relative to the simulated one, over both edges of the three paths. The report in the run folder gives every path, vector and stage.
+
+The Liberty holds the slowest side state of each arc point by point, so where a vector holds a cell on the path in a faster state, OpenSTA's stage is slower than the simulated one. A missing tool or file, a report section that is absent, a line of the report that the bench cannot read, a warning from Yosys or OpenSTA and a failed measure each end the bench with an error and no figure.

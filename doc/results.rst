@@ -186,18 +186,19 @@ A Liberty for a new die from the committed surrogate took 0.64 s and 0.50 s in t
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone with an empty HOME, held to two cores with ``taskset -c 4,5`` on the 8-core machine, while no other job used those cores. It ended with SIGNOFF OPEN and exit status 0.
+Run: ``.ci/run`` in a fresh clone of commit 63917ae (the sensitivity field on inv_1 and nand3_1) with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while other jobs used the other six. It ended with SIGNOFF OPEN and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
-install      0.6        Debian packages where missing, the virtual environment
-tests        0.7        ``make test``, 452 tests
-sample       8.9        the reference anchor of inv_1 and nand3_1 from scratch
+install      0.8        Debian packages where missing, the virtual environment
+tests        0.8        ``make test``, 453 tests
+sample       6.5        inv_1 and nand3_1 at the kit's index points on the
+                        committed fit shifts and step fractions
 corners      0.0        the corner libraries from the committed surrogate
-probes       2.3        ``make probes``, worst 0.802 of the bound
-signoff      6.3        ``signoff run signoff/icon_drift.toml``, fault included
-Total        18.8       against the budget of 45 minutes
+probes       5.8        ``make probes``, five dies, worst 0.403 of the bound
+signoff      6.4        ``signoff run signoff/icon_drift.toml``, fault included
+Total        20.3       against the budget of 45 minutes
 ===========  =========  =====================================================
 
 A machine with only two cores of its own was not tried.

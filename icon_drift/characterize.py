@@ -58,7 +58,8 @@ def _start_worker(cells, build, counter, models, netlist_files, temperature, sup
     with counter.get_lock():
         number = counter.value
         counter.value += 1
-    folder = Path(build) / "runs" / f"worker-{number}"
+    # the engine's process id keeps two jobs that share a build folder out of each other's decks
+    folder = Path(build) / "runs" / f"{os.getppid()}-worker-{number}"
     _bench = Bench(cells, folder, models, netlist_files, temperature=temperature, supply=supply).open()
 
 

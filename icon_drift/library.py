@@ -141,3 +141,31 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
                f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm. "
                f"Predicted by the per-point sensitivity field, not simulated at this shift.")
     return liberty.write(Path(path), header, library_name(shift), models, comment)
+
+
+def merge(stores, names, command):
+    """One surrogate from parts that share the fit design and terms and hold different cells."""
+    if not stores:
+        raise PredictionError("no surrogate to merge")
+    first = stores[0].meta
+    merged = surrogate.Store({"generator": command, "vdd": first["vdd"], "terms": first["terms"],
+                              "design_mv_mv_um": first["design_mv_mv_um"], "fit_source": None,
+                              "cells": {}, "runs": {}, "parts": []}, {})
+    for store, name in zip(stores, names):
+        meta = store.meta
+        for field_name in ("terms", "design_mv_mv_um", "vdd"):
+            if meta.get(field_name) != first.get(field_name):
+                raise PredictionError(f"{name} differs from {names[0]} in its {field_name}")
+        if meta.get("fit_source"):
+            raise PredictionError(f"{name} was retrained without checks from {meta['fit_source']}, "
+                                  "so it is no part of a library")
+        shared = set(meta["cells"]) & set(merged.meta["cells"])
+        if shared:
+            raise PredictionError(f"{name} holds {', '.join(sorted(shared))} again")
+        merged.meta["cells"].update(meta["cells"])
+        merged.meta["runs"].update(meta["runs"])
+        merged.meta["parts"].append({"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
+                                     "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")})
+        merged.arrays.update(store.arrays)
+    merged.meta["total_runs"] = sum(part["total_runs"] or 0 for part in merged.meta["parts"])
+    return merged

@@ -7,7 +7,8 @@ import numpy as np
 from . import kit, library, units
 from .characterize import Engine, FamilyError
 from .spice import SpiceError
-from .study import TABLES, ratio, simulate
+from .cli import UsageError, corners
+from .study import TABLES, ratio, simulate, text_histogram
 from .surrogate import Store, SurrogateError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,11 +23,13 @@ class ProbeError(RuntimeError):
     pass
 
 
-def judge(engine, store, shift, log):
-    """Worst ratio over every written cell's delay and slew tables at one die, and the points judged."""
+def judge(engine, store, shift, log, cells=None, errors=None):
+    """Worst ratio over every written cell's delay and slew tables at one die, and the points judged.
+
+    `errors`, where given, collects the relative errors in percent per table type."""
     worst = 0.0
     judged = 0
-    for cell in sorted(store.meta["cells"]):
+    for cell in cells or sorted(store.meta["cells"]):
         if store.meta["cells"][cell].get("misses"):
             log(f"{shift.label()}: {cell} is left out of every Liberty, so it is not judged")
             continue
@@ -35,10 +38,17 @@ def judge(engine, store, shift, log):
         simulated, runs = simulate(engine, cell, shift, slews, loads)
         for pin, sense, tables in predicted["arcs"]:
             found = simulated[f"{pin}/{sense}"]
-            peak = max(float(np.max(ratio(tables[name], found[name]))) for name in TABLES)
-            judged += sum(found[name].size for name in TABLES)
+            peaks = {name: float(np.max(ratio(tables[name], found[name]))) for name in TABLES}
+            peak = max(peaks.values())
+            name = max(TABLES, key=lambda table: peaks[table])
+            judged += sum(found[table].size for table in TABLES)
             worst = max(worst, peak)
-            log(f"{shift.label()}: {cell} {pin}/{sense} worst {peak:.3f} of the bound in {runs[f'{pin}/{sense}']} runs")
+            if errors is not None:
+                for table in TABLES:
+                    errors.setdefault(table, []).extend(
+                        (100 * (tables[table] - found[table]) / np.abs(found[table])).ravel().tolist())
+            log(f"{shift.label()}: {cell} {pin}/{sense} worst {peak:.3f} of the bound in {name}, "
+                f"{runs[f'{pin}/{sense}']} runs" + (", a miss" if peak > 1.0 else ""))
     return worst, judged
 
 
@@ -57,23 +67,47 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="icon-drift probe")
     parser.add_argument("--surrogate", default=str(ROOT / "models" / "surrogate.npz"))
     parser.add_argument("--die", action="append", help="dvthp=..mV,dvthn=..mV,dl=..nm (default: the probe dies)")
+    parser.add_argument("--corner", action="append", help="a corner of the locked limits, in place of the dies")
+    parser.add_argument("--cells", nargs="+", help="judge only these cells (default: every cell of the surrogate)")
+    parser.add_argument("--report", help="write the per-arc lines and histograms to this file")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
-    log = lambda line: print(line, flush=True)
+    lines = []
+
+    def log(line):
+        lines.append(line)
+        print(line, flush=True)
     try:
         store = Store.load(args.surrogate)
-        if args.die:
-            shifts = [units.parse_shift(text) for text in args.die]
-        else:
+        shifts = [units.parse_shift(text) for text in args.die or []]
+        if args.corner:
+            found = corners()
+            for name in args.corner:
+                if name not in found:
+                    raise ProbeError(f"no corner {name} in the locked limits, which have {', '.join(found)}")
+                shifts.append(found[name])
+        if not shifts:
             shifts = [units.check_domain(units.from_reported(probe)) for probe in PROBES]
+        cells = [kit.full_name(cell) for cell in args.cells] if args.cells else sorted(store.meta["cells"])
+        unknown = [cell for cell in cells if cell not in store.meta["cells"]]
+        if unknown:
+            raise ProbeError(f"the surrogate holds no cell {', '.join(unknown)}")
         results = {}
-        with Engine(sorted(store.meta["cells"]), ROOT / "build", args.processes) as engine:
+        errors = {}
+        with Engine(cells, ROOT / "build", args.processes) as engine:
             for shift in shifts:
-                results[shift.label()] = judge(engine, store, shift, log)
+                results[shift.label()] = judge(engine, store, shift, log, cells, errors)
         worst, label = worst_of(results)
-    except (ProbeError, SurrogateError, SpiceError, FamilyError, units.ShiftError, kit.KitError,
+    except (ProbeError, UsageError, SurrogateError, SpiceError, FamilyError, units.ShiftError, kit.KitError,
             library.PredictionError, OSError) as error:
         print(f"probe failed: {error}", file=sys.stderr)
         return 1
-    print(f"probe dies: worst {worst:.4f} of the bound, at {label}")
+    log(f"probe dies: worst {worst:.4f} of the bound, at {label}")
+    if args.report:
+        for table in TABLES:
+            lines += text_histogram(table, np.array(errors[table]))
+        report = Path(args.report)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(f"Written by icon-drift probe {' '.join(argv or [])} from {args.surrogate}.\n"
+                          + "\n".join(lines) + "\n")
     return 0 if worst <= 1.0 else 1

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import characterize, kitlib, libfile, liberty, netlists, units
+from . import characterize, kit, kitlib, libfile, liberty, netlists, units
 from .characterize import Engine, FamilyError
 from .kitcheck import KitCheckError, read_environment, requested_shift
 from .spice import SpiceError
@@ -224,8 +224,20 @@ def compare(engine, setting, shift, liberty_path, cells, store):
     return worst, lines
 
 
-def run(setting, shift, liberty_path, store, processes=None):
+def chosen_cells(liberty_path, wanted=None):
+    """The Liberty's cells, or those of them named. A named cell the Liberty lacks fails."""
     cells = cell_names(liberty_path)
+    if not wanted:
+        return cells
+    wanted = [kit.full_name(cell) for cell in wanted]
+    missing = [cell for cell in wanted if cell not in cells]
+    if missing:
+        raise StudyError(f"{liberty_path} lacks the cells {', '.join(missing)}")
+    return wanted
+
+
+def run(setting, shift, liberty_path, store, processes=None, wanted=None):
+    cells = chosen_cells(liberty_path, wanted)
     folder = Path(setting.folder)
     files = netlist_files(setting.netlist, cells, setting.corner, folder)
     models = header_models(setting.header)
@@ -238,6 +250,7 @@ def main_study(argv=None):
     parser = argparse.ArgumentParser(prog="icon-drift study")
     parser.add_argument("--liberty", help="default: build/lib/$SIGNOFF_CORNER.lib")
     parser.add_argument("--surrogate", default=str(ROOT / "models" / "surrogate.npz"))
+    parser.add_argument("--cells", nargs="+", help="judge only these cells of the Liberty")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
     try:
@@ -247,8 +260,8 @@ def main_study(argv=None):
         if not liberty_path.is_file():
             raise StudyError(f"no Liberty at {liberty_path}")
         store = Store.load(args.surrogate)
-        worst, lines = run(setting, shift, liberty_path, store, args.processes)
-    except (StudyError, KitCheckError, SpiceError, FamilyError, SurrogateError, libfile.LibertyError,
+        worst, lines = run(setting, shift, liberty_path, store, args.processes, args.cells)
+    except (StudyError, KitCheckError, kit.KitError, SpiceError, FamilyError, SurrogateError, libfile.LibertyError,
             units.ShiftError, OSError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         return 1

@@ -125,3 +125,35 @@ def test_a_library_whose_every_cell_missed_is_not_written(tmp_path):
     with pytest.raises(library.PredictionError):
         library.write_library(store, units.parse_shift(SHIFT), tmp_path / "die.lib", log=lambda line: None)
     assert not (tmp_path / "die.lib").exists()
+
+
+def part(cells, generator="icon-drift library", design=None):
+    meta = {"generator": generator, "vdd": 1.8, "terms": ["1", "dVthp"], "fit_source": None,
+            "design_mv_mv_um": design or [[65.0, 0.0, 0.0]], "total_runs": 10 * len(cells), "seconds": 1.0,
+            "runs": {f"{cell} A": {"runs": 10} for cell in cells},
+            "cells": {cell: {"families": {}} for cell in cells}}
+    return surrogate.Store(meta, {f"{cell}/x": np.arange(3.0) for cell in cells})
+
+
+def test_parts_merge_into_one_surrogate_in_either_order():
+    for order in ((part(["a"]), part(["b", "c"])), (part(["b", "c"]), part(["a"]))):
+        merged = library.merge(list(order), ["one", "two"], "icon-drift merge one two")
+        assert sorted(merged.meta["cells"]) == ["a", "b", "c"]
+        assert sorted(merged.arrays) == ["a/x", "b/x", "c/x"]
+        assert merged.meta["total_runs"] == 30 and len(merged.meta["parts"]) == 2
+
+
+@pytest.mark.parametrize("second, message", [
+    (part(["a"]), "holds a again"),
+    (part(["b"], design=[[0.0, 65.0, 0.0]]), "design_mv_mv_um"),
+])
+def test_parts_that_do_not_fit_together_fail(second, message):
+    with pytest.raises(library.PredictionError, match=message):
+        library.merge([part(["a"]), second], ["one", "two"], "icon-drift merge")
+
+
+def test_a_sample_retrained_without_checks_is_no_part():
+    sample = part(["b"])
+    sample.meta["fit_source"] = "icon-drift library"
+    with pytest.raises(library.PredictionError, match="without checks"):
+        library.merge([part(["a"]), sample], ["one", "two"], "icon-drift merge")

@@ -85,13 +85,13 @@ class Idle:
 @pytest.mark.parametrize("worst, code", [(1.0, 0), (1.0001, 1), (0.2, 0)])
 def test_the_probe_fails_just_past_the_bound(monkeypatch, worst, code):
     monkeypatch.setattr(probe, "Engine", Idle)
-    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log: (worst, 808))
+    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log, *rest: (worst, 808))
     assert probe.main([]) == code
 
 
 def test_the_probe_fails_where_every_cell_was_left_out(monkeypatch, capsys):
     monkeypatch.setattr(probe, "Engine", Idle)
-    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log: (0.0, 0))
+    monkeypatch.setattr(probe, "judge", lambda engine, store, shift, log, *rest: (0.0, 0))
     assert probe.main([]) == 1
     assert "no table point was judged" in capsys.readouterr().err
 
@@ -104,3 +104,28 @@ def test_a_missing_surrogate_fails(tmp_path, capsys):
 def test_a_die_outside_the_domain_fails(capsys):
     assert probe.main(["--die", "dvthp=70mV,dvthn=0mV,dl=0nm"]) == 1
     assert "outside the domain" in capsys.readouterr().err
+
+
+def test_an_unknown_corner_fails(capsys):
+    assert probe.main(["--corner", "nokit"]) == 1
+    assert "no corner nokit" in capsys.readouterr().err
+
+
+def test_a_cell_the_surrogate_lacks_fails(capsys):
+    assert probe.main(["--cells", "sky130_fd_sc_hd__nokit_1"]) == 1
+    assert "holds no cell" in capsys.readouterr().err
+
+
+def test_the_report_holds_the_histograms(monkeypatch, tmp_path):
+    monkeypatch.setattr(probe, "Engine", Idle)
+
+    def judged(engine, store, shift, log, cells, errors):
+        for table in probe.TABLES:
+            errors.setdefault(table, []).extend([0.5, -1.5])
+        log("one arc")
+        return 0.4, 808
+    monkeypatch.setattr(probe, "judge", judged)
+    report = tmp_path / "study.txt"
+    assert probe.main(["--corner", "drift_a", "--report", str(report)]) == 0
+    text = report.read_text()
+    assert "cell_fall: 2 points" in text and "one arc" in text and "worst 0.4000" in text

@@ -271,3 +271,13 @@ def test_one_grid_for_every_arc_of_a_cell(tmp_path):
     for arc, (found_slews, found_loads) in engine.grids.items():
         assert found_slews == pytest.approx(slews.tolist()) and found_loads == pytest.approx(loads.tolist())
         assert simulated[arc]["cell_fall"].shape == (2, 3) and runs[arc] == 6
+
+
+def test_the_study_judges_only_the_named_cells(tmp_path):
+    path = tmp_path / "two.lib"
+    path.write_text('library ("x") {\n  cell ("sky130_fd_sc_hd__inv_1") {\n  }\n'
+                    '  cell ("sky130_fd_sc_hd__nand3_1") {\n  }\n}\n')
+    assert study.chosen_cells(path) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"]
+    assert study.chosen_cells(path, ["nand3_1"]) == ["sky130_fd_sc_hd__nand3_1"]
+    with pytest.raises(StudyError, match="lacks the cells sky130_fd_sc_hd__nokit_1"):
+        study.chosen_cells(path, ["nokit_1"])
