@@ -12,6 +12,8 @@ LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
 SURROGATE = ROOT / "models" / "surrogate.npz"
 DESIGN = ROOT / "models" / "design.txt"
 SAMPLE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
+LIBRARY_CELLS = SAMPLE_CELLS + ("sky130_fd_sc_hd__nor2_4", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__o22ai_1",
+                                "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__xor2_1")
 DEFAULT_CORNER = "drift_a"
 
 
@@ -110,11 +112,18 @@ def corner_libraries(args, argv):
         store = library.kit_points(store)
     found = corners()
     cells = sorted(store.meta["cells"])
+    if args.cells:
+        wanted = [kit.full_name(cell) for cell in args.cells]
+        unknown = [cell for cell in wanted if cell not in cells]
+        if unknown:
+            raise UsageError(f"the surrogate holds no cell {', '.join(unknown)}")
+        cells = sorted(wanted)
     output = Path(args.output)
     for name, shift in found.items():
         path = output / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        library.write_library(store, shift, path, source=str(args.surrogate), command=command_line(argv))
+        library.write_library(store, shift, path, cells=cells, source=str(args.surrogate),
+                              command=command_line(argv))
         print(f"{name}: {library.library_name(shift)} written to {path}")
     if args.netlists:
         written = netlists.write_signoff_netlists(cells, list(found), Path(args.netlists))
@@ -130,7 +139,7 @@ def study(args, argv):
 def build_library(args, argv):
     """The fit design and its checks over every point of every table of each cell."""
     from . import design, train as training
-    cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
+    cells = [kit.full_name(cell) for cell in (args.cells or LIBRARY_CELLS)]
     shifts = design.read(args.design)
     started = time.time()
     with _engine(cells, args.processes) as engine:
@@ -143,6 +152,58 @@ def build_library(args, argv):
     for cell, meta in store.meta["cells"].items():
         for miss in meta["misses"]:
             print(f"miss: {miss['family']} {miss['table']} at check {miss['shift']}: {miss['ratio']} of the bound")
+    return 0
+
+
+def mis_train(args, argv):
+    """Every multiple-input switching sweep of the cells, fitted on the design with its checks."""
+    from . import design, mis
+    cells = [kit.full_name(cell) for cell in (args.cells or mis.CELLS)]
+    shifts = design.read(args.design)
+    started = time.time()
+    with mis.SkewEngine(cells, ROOT / "build", args.processes) as engine:
+        store = mis.train_cells(engine, cells, shifts, command_line(argv), log=lambda line: print(line, flush=True))
+    store.meta["seconds"] = round(time.time() - started, 1)
+    store.save(args.output)
+    print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
+          f"MIS surrogate written to {args.output}")
+    for cell, meta in store.meta["cells"].items():
+        for miss in meta["misses"]:
+            print(f"miss: {miss['family']} at check {miss['shift']}, skew {miss['skew_ps']:g} ps: "
+                  f"{miss['ratio']} of the bound")
+    return 0
+
+
+def mis_sidecars(args, argv):
+    """An MIS sidecar beside the Liberty of every locked corner, or for one shift."""
+    from . import library, mis
+    store = _store(args.surrogate)
+    cells = [kit.full_name(cell) for cell in args.cells] if args.cells else None
+    if args.shift:
+        shift = units.parse_shift(args.shift)
+        shifts = {library.library_name(shift): shift}
+    else:
+        shifts = corners()
+    output = Path(args.output)
+    for name, shift in shifts.items():
+        path = mis.write_sidecar(output / f"{name}.mis", store, shift, library.library_name(shift),
+                                 command_line(argv), str(args.surrogate), cells)
+        print(f"{name}: MIS sidecar for {shift.label()} written to {path}")
+    return 0
+
+
+def mis_playback(args, argv):
+    from . import mis
+    return mis.main_playback(args.rest)
+
+
+def merge_parts(args, argv):
+    from . import library
+    stores = [_store(path) for path in args.parts]
+    merged = library.merge(stores, args.parts, command_line(argv))
+    merged.save(args.output)
+    print(f"{len(merged.meta['cells'])} cells from {len(stores)} parts, {merged.meta['total_runs']} runs; "
+          f"surrogate written to {args.output}")
     return 0
 
 
@@ -192,6 +253,7 @@ def parser():
     corner.add_argument("--surrogate", default=str(SURROGATE))
     corner.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
     corner.add_argument("--netlists", help="folder for the {corner}/{cell}.sp drift netlists")
+    corner.add_argument("--cells", nargs="+", help="only these cells (default: every cell of the surrogate)")
     corner.add_argument("--kit-points", action="store_true",
                         help="only the kit's index points of each table, as the CI sample is trained")
     corner.set_defaults(run=corner_libraries)
@@ -203,6 +265,25 @@ def parser():
     whole.add_argument("-o", "--output", default=str(SURROGATE))
     whole.set_defaults(run=build_library)
 
+    skews = commands.add_parser("mis-train", help="fit the multiple-input switching sweeps on the design")
+    skews.add_argument("--cells", nargs="*", help="default: nand3_1, nor2_4, a21oi_2 and o22ai_1")
+    skews.add_argument("--design", default=str(DESIGN))
+    skews.add_argument("--processes", type=int)
+    skews.add_argument("-o", "--output", default=str(ROOT / "models" / "mis.npz"))
+    skews.set_defaults(run=mis_train)
+
+    sidecar = commands.add_parser("mis", help="an MIS sidecar beside each corner's Liberty, from the MIS surrogate")
+    sidecar.add_argument("--surrogate", default=str(ROOT / "models" / "mis.npz"))
+    sidecar.add_argument("--shift", help="dvthp=..mV,dvthn=..mV,dl=..nm in place of the locked corners")
+    sidecar.add_argument("--cells", nargs="+", help="only these cells (default: every cell of the MIS surrogate)")
+    sidecar.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
+    sidecar.set_defaults(run=mis_sidecars)
+
+    joined = commands.add_parser("merge", help="one surrogate from parts trained on different cells")
+    joined.add_argument("parts", nargs="+")
+    joined.add_argument("-o", "--output", required=True)
+    joined.set_defaults(run=merge_parts)
+
     for name, (_, text) in BENCHES.items():
         commands.add_parser(name, help=text, add_help=False)
     return top
@@ -213,6 +294,9 @@ BENCHES = {
     "check-shift": (check_shift, "the corner shift bench"),
     "study": (study, "the accuracy study bench at a sign-off corner"),
     "probe": (probe, "compare the surrogate with ngspice at the probe dies"),
+    "paths": (lambda args, argv: __import__("icon_drift.paths", fromlist=["main"]).main(args.rest),
+              "the timed path bench at a sign-off corner"),
+    "mis-playback": (mis_playback, "the MIS playback bench at a sign-off corner"),
 }
 
 

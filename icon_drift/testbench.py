@@ -44,6 +44,44 @@ class Point:
                 f"{self.load * 1e15:.4g} fF")
 
 
+@dataclass(frozen=True)
+class Switch:
+    """One transient in which `first` and `second` take the same `edge` and the output
+    takes `output_edge`. The skew is t50(second) - t50(first). The delay runs from the
+    `reference` input, the earlier or the later of the two."""
+
+    cell: str
+    first: str
+    second: str
+    state: tuple
+    edge: str
+    output_edge: str
+    reference: str
+    skew: float
+    slew: float
+    load: float
+
+    def describe(self):
+        side = " ".join(f"{name}={value}" for name, value in self.state) or "none"
+        return (f"{self.cell} {self.first} and {self.second} {self.edge} (side {side}) at skew "
+                f"{self.skew * 1e12:+.4g} ps, {self.slew * 1e9:.4g} ns, {self.load * 1e15:.4g} fF")
+
+
+def lateness(skew):
+    """How far the first and the second input lag t1, so that t50(second) - t50(first) = skew."""
+    return max(0.0, -skew), max(0.0, skew)
+
+
+def reference_time(start, ramp, skew, reference):
+    """The 50 % point of the earlier or the later input. At zero skew both are the same."""
+    arrivals = sorted(start + late + 0.5 * ramp for late in lateness(skew))
+    if reference == "earlier":
+        return arrivals[0]
+    if reference == "later":
+        return arrivals[1]
+    raise SpiceError(f"the reference input is the earlier or the later, not {reference!r}")
+
+
 def window(point):
     ramp = point.slew / 0.6
     return ramp + SETTLE_FIXED + SETTLE_OHMS * (point.load + 5e-15)
@@ -55,6 +93,11 @@ def time_scale(point):
 
 def node(cell, pin):
     return f"{cell.replace(kit.CELL_PREFIX, '')}_{pin}".lower()
+
+
+def delay_name(cell, pin):
+    """The parameter that holds an input's edges back from t1 and t2."""
+    return f"late_{node(cell, pin)}"
 
 
 def conditions(temperature, supply):
@@ -115,10 +158,11 @@ class Bench:
             supply = node(cell, "vpwr")
             lines.append(f"V{supply} {supply} 0 {{vdd}}")
             for pin in inputs:
-                a0, a1 = f"a0_{node(cell, pin)}", f"a1_{node(cell, pin)}"
-                lines.append(f".param {a0}=0 {a1}=0")
-                lines.append(f"V{node(cell, pin)} {node(cell, pin)} 0 PWL(0 {{{a0}*vdd}} {{t1}} {{{a0}*vdd}} "
-                             f"{{t1+ramp}} {{{a1}*vdd}} {{t2}} {{{a1}*vdd}} {{t2+ramp}} {{{a0}*vdd}})")
+                a0, a1, late = f"a0_{node(cell, pin)}", f"a1_{node(cell, pin)}", delay_name(cell, pin)
+                lines.append(f".param {a0}=0 {a1}=0 {late}=0")
+                lines.append(f"V{node(cell, pin)} {node(cell, pin)} 0 PWL(0 {{{a0}*vdd}} {{t1+{late}}} {{{a0}*vdd}} "
+                             f"{{t1+{late}+ramp}} {{{a1}*vdd}} {{t2+{late}}} {{{a1}*vdd}} {{t2+{late}+ramp}} "
+                             f"{{{a0}*vdd}})")
             nodes = [node(cell, p) if p not in ("VGND", "VNB", "VPB", "VPWR") else
                      ("0" if p in ("VGND", "VNB") else supply) for p in port_list]
             out = node(cell, outputs[0])
@@ -160,6 +204,7 @@ class Bench:
             a0, a1 = (0, 1) if pin == point.pin else (state[pin], state[pin])
             values[f"a0_{node(point.cell, pin)}"] = a0
             values[f"a1_{node(point.cell, pin)}"] = a1
+            values[delay_name(point.cell, pin)] = 0.0
         return values
 
     def pulse(self, point, shift, fraction, sense):
@@ -213,6 +258,53 @@ class Bench:
                 "charge": measure.finite(abs(charge), f"{where} {edge_name} input charge"),
             }
         return results
+
+    def switch(self, point, shift, fraction):
+        """Delay and output transition of one multiple-input switching run.
+
+        The maximum step is `fraction` of the point's time scale, as for a pulse."""
+        self.open()
+        self.use(point.cell)
+        inputs, output = self.pins[point.cell]
+        where = point.describe()
+        if point.edge not in ("rise", "fall") or point.output_edge not in ("rise", "fall"):
+            raise SpiceError(f"{where}: edges are rise or fall, not {point.edge} and {point.output_edge}")
+        state = dict(point.state)
+        sides = [pin for pin in inputs if pin not in (point.first, point.second)]
+        if sorted(state) != sorted(sides) or point.first not in inputs or point.second not in inputs:
+            raise SpiceError(f"{where}: the pins and side state do not cover the inputs {inputs}")
+
+        ramp = point.slew / 0.6
+        t1 = START
+        stop = t1 + abs(point.skew) + window(point)
+        before, after = (0, 1) if point.edge == "rise" else (1, 0)
+        held = dict(zip((point.first, point.second), lateness(point.skew)))
+        reference = reference_time(t1, ramp, point.skew, point.reference)
+        parameters = dict(shift.spice())
+        for pin in inputs:
+            a0, a1 = (before, after) if pin in held else (state[pin], state[pin])
+            parameters[f"a0_{node(point.cell, pin)}"] = a0
+            parameters[f"a1_{node(point.cell, pin)}"] = a1
+            parameters[delay_name(point.cell, pin)] = held.get(pin, 0.0)
+        # the return edges lie past the stop time, so the run holds one switching event
+        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": stop + ramp,
+                           "vdd": self.supply})
+        self.session.alter(parameters)
+        step = fraction * time_scale(point)
+        self.session.tran(step, stop, step)
+
+        time = self.session.vector("time")
+        out = self.session.vector(f"v({node(point.cell, output)})")
+        supply = self.supply
+        direction = 1 if point.output_edge == "rise" else -1
+        measure.settled(time, out, t1, 0.0 if direction > 0 else supply, supply, f"{where}: output before the edge")
+        try:
+            t_out, transition = measure.edge(time, out, t1, direction, supply, THRESHOLDS)
+        except MeasureError as error:
+            raise MeasureError(f"{where}: {error}") from None
+        measure.settled(time, out, stop, supply if direction > 0 else 0.0, supply, f"{where}: output after the edge")
+        return {"delay": measure.finite(t_out - reference, f"{where} delay"),
+                "transition": measure.finite(transition, f"{where} transition")}
 
     def leakage(self, cell, assignment, shift):
         """Supply power in one static input state, in watts."""

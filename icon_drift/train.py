@@ -49,10 +49,10 @@ def capacitance_point(kit_cell):
     return float(slews[np.argmin(np.abs(slews - CAPACITANCE_SLEW))]), float(min(kit_cell.loads)) * 1e-12
 
 
-def ratios(coefficients, simulated, shift):
+def ratios(coefficients, simulated, shift, timing=TIMING):
     """|predicted - simulated| over 5 % or 2 ps, whichever is larger, for each timing table."""
     out = {}
-    for table in TIMING:
+    for table in timing:
         predicted = field.predict(coefficients[table], shift)
         values = simulated[table]
         bound = np.maximum(characterize.ARC_ERROR_PCT / 100 * np.abs(values), characterize.ARC_ERROR_PS * 1e-12)
@@ -60,10 +60,10 @@ def ratios(coefficients, simulated, shift):
     return out
 
 
-def worst_table(table_ratios):
-    """The largest ratio, its table and grid index. A tie keeps the first table in TIMING order."""
+def worst_table(table_ratios, timing=TIMING):
+    """The largest ratio, its table and grid index. A tie keeps the first table in `timing` order."""
     best = (-1.0, None, None)
-    for table in TIMING:
+    for table in timing:
         value = float(np.max(table_ratios[table]))
         if value > best[0]:
             best = (value, table, np.unravel_index(int(np.argmax(table_ratios[table])), table_ratios[table].shape))
@@ -74,7 +74,12 @@ class FitFamily:
     """The fit runs of one arc and side state: the reference die, the fit shifts and the checks.
 
     Every run of the family, checks included, uses one step fraction, because a
-    check that joins the fit must be a run at the fit's own step."""
+    check that joins the fit must be a run at the fit's own step. A family of
+    other runs names its own tables, the timing ones among them judged at the
+    checks, and its own `simulate`."""
+
+    tables = TABLES
+    timing = TIMING
 
     def __init__(self, engine, name, sense, points, shape, capacitance=None):
         self.engine = engine
@@ -107,7 +112,7 @@ class FitFamily:
         solver = field.Fit(fit_shifts)
         reference = simulated[design.key_of((0.0, 0.0, 0.0))]
         coefficients = {}
-        for table in TABLES:
+        for table in self.tables:
             values = np.stack([simulated[design.key_of(shift)][table] for shift in fit_shifts])
             coefficients[table] = solver.fit(reference[table], values)
         return coefficients, solver
@@ -130,7 +135,8 @@ class FitFamily:
             if fresh:
                 simulated.update(self.simulate(fresh, fraction))
                 self.counts["runs"] += len(fresh) * len(self.points)
-            judged = {design.key_of(check): worst_table(ratios(coefficients, simulated[design.key_of(check)], check))
+            judged = {design.key_of(check): worst_table(ratios(coefficients, simulated[design.key_of(check)], check,
+                                                                self.timing), self.timing)
                       for check in current}
             worst = design.worst_check({label: value[0] for label, value in judged.items()})
             if judged[worst][0] <= design.TRIGGER or len(record["additions"]) >= design.ADDITIONS:

@@ -157,3 +157,15 @@ def test_a_sample_retrained_without_checks_is_no_part():
     sample.meta["fit_source"] = "icon-drift library"
     with pytest.raises(library.PredictionError, match="without checks"):
         library.merge([part(["a"]), sample], ["one", "two"], "icon-drift merge")
+
+
+def test_corner_libraries_of_named_cells_only(tmp_path, no_simulation):
+    assert cli.main(["corners", "--cells", "inv_1", "-o", str(tmp_path)]) == 0
+    text = (tmp_path / "drift_b.lib").read_text()
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in text and f'cell ("{NAND3}")' not in text
+
+
+def test_corner_libraries_of_a_cell_the_surrogate_lacks_fail(tmp_path, capsys):
+    assert cli.main(["corners", "--cells", "nokit_1", "-o", str(tmp_path)]) == 2
+    assert "holds no cell sky130_fd_sc_hd__nokit_1" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())

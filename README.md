@@ -1,6 +1,6 @@
 # icon-drift
 
-icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), fitted from ngspice runs of the kit's own device models around an anchor die. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
+icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), taken as one sensitivity field over the whole shift domain and fitted from a few dozen ngspice runs of the kit's own device models per table point. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
 
 ## Use
 
@@ -15,17 +15,20 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming it, where a check shift as far from the same anchor showed that its model misses.
+Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts missed the bound.
 
 | Other target | What it does |
 |---|---|
 | `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` |
-| `make library` | trains the reference anchor, adds anchors where the check shifts miss, and writes the committed surrogate and the Liberty samples in `models/samples/` |
-| `make sample` | retrains the CI sample from scratch into `build/sample/` |
+| `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` |
+| `make library` | fits every cell on the design with its check shifts, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy reports in `models/reports/` |
+| `make sample` | retrains the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed fit shifts into `build/sample/` |
 | `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
-| `make probes` | compares the surrogate with ngspice over every table point at two dies where anchors are sparsest |
+| `make probes` | compares the surrogate with ngspice over every table point of the CI sample's cells at five probe dies |
 | `make signoff` | the corner libraries and the CI sample, then `signoff run signoff/icon_drift.toml` |
 | `make benchmark` | times a Liberty written from the committed surrogate on one core |
+
+`icon-drift merge` joins surrogates trained on different cells with the same design into one file.
 
 ## Tools it needs
 
