@@ -29,6 +29,7 @@ sample: $(BIN)/icon-drift
 
 corners: $(BIN)/icon-drift
 	$(ICON) corners --surrogate $(SURROGATE) -o build/lib --netlists build
+	$(ICON) mis --surrogate models/mis.npz -o build/lib
 
 probes: $(BIN)/icon-drift
 	$(ICON) probe --cells $(CELLS)
@@ -61,3 +62,13 @@ benchmark: $(BIN)/icon-drift
 mapped: corners
 	mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm LIBERTY=build/lib/tt.lib MAPPED=build/synth/sum_select yosys -q -c synth/map.tcl
+
+# the MIS sweeps of the four cells, their sidecars at the locked corners and their playback, run by make library
+MIS_CELLS := sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1
+.PHONY: mis
+library: mis
+mis: $(BIN)/icon-drift
+	$(ICON) mis-train --cells $(MIS_CELLS) -o models/mis.npz
+	$(ICON) mis --surrogate models/mis.npz -o models/samples
+	$(ICON) mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples \
+	  --report models/samples/mis_playback.txt

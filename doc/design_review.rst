@@ -333,3 +333,48 @@ These rows come from the review of the plan's change to one sensitivity field pe
      - The reference die, 30 fit shifts, 12 checks and 8 additions make 51 runs per point, above 48.
      - At most five additions, so at most 48 runs per point and side state.
      - ``tests/test_train.py`` (the count), the runs per point in Results, section Sensitivity field.
+
+Further cells and multiple-input switching
+------------------------------------------
+
+Rows M come from building the multiple-input switching sweeps, and rows W from training the further cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - medium
+     - a21oi_2 and o22ai_1 have no single controlling value, and a21oi_2 A1 with B1 and A2 low is no case of two inputs switching the output together.
+     - The reference rule is read pair by pair from the function. Where either input alone switches the output the delay runs from the earlier input, where neither does from the later. Pairs where only one input reaches the output are left out.
+     - ``tests/test_mis.py`` (the pairs and the rule, both orders).
+   * - M2
+     - medium
+     - o22ai_1 A1 and B1 falling rises from 73.0 ps at zero skew to 128.5 ps at +170 ps, so a grid sized to the input ramp stops before the delay settles, and nand3_1 A and C falling bends sharply at zero.
+     - Steps of 10 ps out to ±40 ps, widening to ±300 ps.
+     - ``tests/test_mis.py`` (the grid), Results, section Multiple-input switching.
+   * - M3
+     - medium
+     - A sign flip on a sweep that is nearly symmetric in skew is invisible, 0.46 of the bound on nand3_1 B and C rising.
+     - The fault's catch rests on nand3_1 A and C falling, 4.71 of the bound at tt.
+     - Fault ``nand3_skew_sign`` fails ``spec:mis_playback`` on a value.
+   * - W1
+     - high
+     - A run of nor2_4, xor2_1 or mux2i_1 costs several times an inv_1 run, so a build of every further cell in one command did not finish within a working session, and a build stopped part way keeps nothing.
+     - Cells are trained in parts with the same design and joined by ``icon-drift merge``, which refuses parts with another design or terms, a cell held twice, or a sample retrained without checks. The committed surrogate records its parts.
+     - ``tests/test_library.py`` (merge in both orders and its refusals).
+   * - W2
+     - medium
+     - Two jobs started from one build folder shared the run folders ``build/runs/worker-N``, so a worker of one job could load the other's deck.
+     - Each run folder is named by its job's process id.
+     - Found by reasoning while starting the part builds. No test runs two jobs at once.
+   * - W3
+     - high
+     - ABC's ``map`` cannot map the path bench's design with the present library of inv_1, nand3_1 and mux2i_1, which has no two-input NAND or NOR, and its default mapper ``&nf`` crashed on a small library.
+     - The bench waits outside the sign-off configuration with the specification's row timed_paths pending, and the two mapping tests are marked as expected failures until nor2_4 is fitted.
+     - ``signoff/pending`` (timed_paths and tests:paths_mapping), ``tests/test_paths.py``.

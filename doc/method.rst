@@ -48,7 +48,22 @@ Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die e
 Arcs
 ----
 
-``icon_drift/arcs.py`` derives the arcs from each cell's function in the kit's tt Liberty. For every input it finds the side-input states under which that input toggles the output, and groups them by sense. A non-unate input gets one positive-unate and one negative-unate arc. Every state is simulated and the Liberty holds the slowest state point by point, with the transition and energy of that state.
+``icon_drift/arcs.py`` derives the arcs from each cell's function in the kit's tt Liberty. For every input it finds the side-input states under which that input toggles the output, and groups them by sense. A non-unate input gets one positive-unate and one negative-unate arc. Every state is simulated and the Liberty holds the slowest state point by point, with the transition and energy of that state. Each side state is a family of its own, fitted and checked on its own, so its runs are counted per state.
+
+=========  ================================  =========================================  ========
+Cell       Function                          Arcs, with their side states               Families
+=========  ================================  =========================================  ========
+inv_1      Y = !A                            A negative                                 1
+nand3_1    Y = !(A & B & C)                  A, B, C negative                           3
+nor2_4     Y = !(A | B)                      A, B negative                              2
+a21oi_2    Y = !((A1 & A2) | B1)             A1, A2 negative, B1 negative in 3 states   5
+o22ai_1    Y = !((A1 | A2) & (B1 | B2))      each input negative in 3 states            12
+mux2i_1    Y = !(S ? A1 : A0)                A0, A1 negative in 2 states each, S        6
+                                             positive and negative
+xor2_1     X = A ^ B                         A, B positive and negative                 4
+=========  ================================  =========================================  ========
+
+inv_1 is not one of the six cells of the specification. It is characterised because Yosys's mapper needs an inverter.
 
 Surrogate
 ---------
@@ -119,7 +134,7 @@ Timed paths
 
 The paths bench (``icon-drift paths``) checks that OpenSTA, reading a written Liberty, times whole paths of a mapped design as a transistor-level run of the same paths does. It runs at each sign-off corner on that corner's Liberty, drift netlists and shift.
 
-The design in ``synth/sum_select.v`` is a 4-bit adder with carry in and carry out whose sum passes through a 2:1 multiplexer that selects the sum or the first operand. ``synth/map.tcl`` maps it in Yosys with the corner's Liberty as the only source of cells (``read_liberty -lib`` and ``abc -liberty``) and writes the netlist as Verilog for OpenSTA and as JSON for the bench. Its ABC script (``synth/abc.script``) is Yosys's default script for a Liberty with ABC's ``map`` in place of ``&nf``, because ``&nf`` crashed on the kit's tt Liberty cut down to the seven cells of the plan. ABC refuses a library of fewer than three cell functions, so the library of inv_1 and nand3_1 alone cannot be mapped, and the bench fails there.
+The design in ``synth/sum_select.v`` is a 4-bit adder with carry in and carry out whose sum passes through a 2:1 multiplexer that selects the sum or the first operand. ``synth/map.tcl`` maps it in Yosys with the corner's Liberty as the only source of cells (``read_liberty -lib`` and ``abc -liberty``) and writes the netlist as Verilog for OpenSTA and as JSON for the bench. Its ABC script (``synth/abc.script``) is Yosys's default script for a Liberty with ABC's ``map`` in place of ``&nf``, because ``&nf`` ended in a segmentation fault on the kit's tt Liberty cut down to the seven cells of the plan. ABC refuses a library of fewer than three cell functions, and ``map`` needs cells that make up a two-input AND or NAND. The present library of inv_1, nand3_1 and mux2i_1 has neither, so the design cannot be mapped yet. The bench is therefore not in the sign-off configuration, it has not run at any corner, and the specification's row timed_paths stands in ``signoff/pending`` until nor2_4 is fitted. Its parsing, sensitisation and measurement are covered by the short tests in ``tests/test_paths.py``.
 
 ``sta/paths.tcl`` reads the Liberty and the netlist, drives every input through a 0.1 ns transition (20 to 80 %), loads every output with 5 fF, times them against a virtual clock and reports the 12 worst paths with the fanout, load, slew, delay and arrival of every pin. The bench reads the transition and the load back from the report.
 
@@ -128,3 +143,40 @@ A path is simulated only under a vector of the other primary inputs that sensiti
 The transistor-level run holds the whole mapped netlist, every cell from the corner's drift netlist, so each net of the path carries its real fanout gates, and each output carries the 5 fF of the OpenSTA run. The start is a linear ramp whose full swing takes the transition over 0.6, rising and then falling, and the other inputs are held at the vector. Every net of the path must cross half the supply once in each half of the run and settle within 1 % of its rail. The maximum time step is 1 ps. The path delay runs from the start's 50 % point to the endpoint's. The figure ``paths.worst_error_pct`` is the largest difference between OpenSTA's arrival and the simulated delay, relative to the simulated one, over both edges of the three paths. The report in the run folder gives every path, vector and stage.
 
 The Liberty holds the slowest side state of each arc point by point, so where a vector holds a cell on the path in a faster state, OpenSTA's stage is slower than the simulated one. A missing tool or file, a report section that is absent, a line of the report that the bench cannot read, a warning from Yosys or OpenSTA and a failed measure each end the bench with an error and no figure.
+
+Multiple-input switching
+------------------------
+
+``icon_drift/mis.py`` finds, from each cell's function in the kit's tt Liberty, every pair of inputs, edge and side state under which the two inputs switch the output together. Both inputs take the same edge, rising or falling, and the other inputs hold the side state. Where either input alone switches the output, the output follows the first arrival, a transition towards the controlling value, and the delay runs from the earlier input. Where neither alone does, the output follows the last arrival, a transition away from the controlling value, and the delay runs from the later input. The rule is read from the function pair by pair, so it also holds for a21oi_2 and o22ai_1, whose inputs have no single controlling value for the cell. A pair in which only one of the two inputs reaches the output under a side state, such as a21oi_2 A1 and B1 with A2 low, is no case of multiple-input switching and has no sweep. As for the arcs, every side state that sensitises a pair is a sweep of its own.
+
+===========  ======  ===================================================================
+Cell         Sweeps  Pairs
+===========  ======  ===================================================================
+nand3_1      6       A-B, A-C, B-C, the third input high, each rising and falling
+nor2_4       2       A-B, rising and falling
+a21oi_2      6       A1-A2 with B1 low, A1-B1 with A2 high, A2-B1 with A1 high
+o22ai_1      20      A1-A2 and B1-B2 under three side states each, the four pairs across
+                     the two OR groups with both other inputs low
+===========  ======  ===================================================================
+
+The skew is t50(second) - t50(first), the two inputs in the cell's pin order, so a positive skew means the second input arrives later and both edge orders lie on one axis. The testbench holds each input's edges back by a parameter of its own, which is zero in every table run. A table run therefore evaluates the same times as before, and a one-off comparison of 27 pulses of inv_1 and nand3_1 (three slews and loads at three shifts each) before and after the change gave bit-identical results. A switching run holds one event: both inputs ramp once, the return edges lie past the stop time, and the stop time is the skew plus the table runs' window. The output must sit within 1 % of its rail before the event and at the stop time.
+
+Each cell is swept at the third slew and the third load of its kit index grid, which every refined grid holds, so the table holds the single-input delay at the same point. The slew is 0.0531 ns for all four cells and the loads are 3.32 fF (nand3_1), 3.98 fF (nor2_4), 3.18 fF (a21oi_2) and 2.64 fF (o22ai_1).
+
+The skew grid is fixed for every sweep, 23 points from -300 ps to +300 ps: 0, ±10, ±20, ±30, ±40, ±60, ±80, ±100, ±130, ±170, ±230 and ±300 ps. Within about one input ramp of zero (the full swing takes 89 ps at this slew) both inputs move together, the delay changes fastest, by up to 0.70 ps per ps of skew between neighbouring points of the committed table, and it bends sharply at zero, where the reference input changes sides. There the grid steps by 10 ps. Past that it widens to 20, 30, 40, 60 and 70 ps, since a delay settles to its single-input value once the skew exceeds that delay as well as the ramp. The grid reaches 300 ps so that the slowest sweeps, o22ai_1 A1-B1 and A1-B2 falling with about 128 ps of single-input delay, end on their flat part. In the committed table no delay moves by more than 0.28 ps between ±230 and ±300 ps. The grid is symmetric, so the skew-sign fault maps each entry onto another entry of the same sweep.
+
+Each sweep is a family of the Surrogate section's kind. Every skew point carries its own 21-term sensitivity field, fitted on the reference die and the 30 fit shifts of the committed design. The twelve first checks, the additions and their replacements follow the same rule as the tables, judged over the delays of the sweep, so a sweep costs at most 48 runs per skew point. The step fraction is converged over every skew point of the sweep at the reference die. ``icon-drift mis-train`` writes the fields, each family's fit shifts, additions, checks, step fraction and run counts to ``models/mis.npz``, apart from the table surrogate, and CI reads that file without retraining it.
+
+Sidecar
+~~~~~~~
+
+``icon-drift mis --surrogate models/mis.npz -o build/lib`` predicts every sweep at each locked corner and writes ``build/lib/CORNER.mis`` beside that corner's Liberty, with no simulation. With ``--shift`` it writes one sidecar for any shift in the domain. The sidecar is plain text. Its header gives the format, the command that wrote it and the one that made the MIS surrogate, the library name of the shift, the shift in mV, mV and nm, the supply and temperature, the delay and slew thresholds (50 %, 20 % and 80 % of the supply), the skew definition, both reference rules in words, the skew grid, and one line per cell with its slew in ns and load in pF. One row per entry follows with the cell, the two inputs, the side state, the inputs' edge, the output's edge, the reference input, the skew in ps and the delay in ps. The last line counts the rows.
+
+The reader accounts for every line. A header line out of place, a rule worded otherwise, a shift outside the domain, a row that is not nine readable columns, a delay that is not a finite number, a skew given twice or missing from a sweep, a row after the end line, a missing end line or a count that differs from the rows each fail with the file and line. A family whose final checks missed the bound is left out of the sidecar and named, and the playback then fails on the missing sweep.
+
+Playback
+~~~~~~~~
+
+The bench ``mis`` (``icon-drift mis-playback``) simulates every entry of the corner's sidecar with the netlists and models that sign-off hands over, at the corner's shift, temperature and supply, in the characterisation testbench. It fails before any simulation if the sidecar is for another shift, supply, temperature or set of thresholds, or if a cell lacks a sweep that its function gives or holds one that it does not. Each sweep is a comparison family whose step is converged at the corner. The figure ``mis.worst_ratio`` is the largest error over every entry, divided by 5 % or 2 ps, whichever is larger, and the report in the run folder lists every entry that misses by cell, pair, side state, edge and skew, with the sidecar's and ngspice's delay. CI plays back nand3_1. ``make library`` plays back all four cells at tt, drift_a and drift_b with ``--corner``, which uses the engine's own deck at the corner's shift from the locked limits.
+
+The fault ``nand3_skew_sign`` flips the sign of nand3_1's skew column where the sidecar is written, so each entry holds the delay of the other edge order. Its build rewrites the sidecars from the committed MIS surrogate. The nMOS stack of nand3_1 (A at the output, C at ground) makes its sweeps asymmetric in skew, and the playback must fail on a value (Results, section Multiple-input switching).

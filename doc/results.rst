@@ -67,16 +67,20 @@ The second row of each slew is 1/32 of the point's time scale, the fraction at w
 Refined grids
 -------------
 
-Run: ``icon-drift refine-grid`` for each cell, recorded with its command in ``models/grids/``.
+Run: ``icon-drift refine-grid`` for each cell, recorded with its command in ``models/grids/``. The worst midpoint is that of the last round, in which no midpoint missed half the bound.
 
-===========  ==========  ===========  ======  ===================================
-Cell         Kit grid    Refined      Runs    Worst midpoint after refinement
-===========  ==========  ===========  ======  ===================================
-inv_1        7 by 7      16 by 19     1159    0.33 of the bound, A cell_fall
-nand3_1      7 by 7      12 by 14     1899    0.40 of the bound, A cell_fall
-===========  ==========  ===========  ======  ===================================
+===========  ==========  ===========  ======  =====================================  ====================
+Cell         Kit grid    Refined      Runs    Worst midpoint after refinement        On the kit's grid
+===========  ==========  ===========  ======  =====================================  ====================
+inv_1        7 by 7      16 by 19     1159    0.33 of the bound, A cell_fall         3.29, A cell_fall
+nand3_1      7 by 7      12 by 14     1899    0.40 of the bound, A cell_fall         1.68, A cell_fall
+nor2_4       7 by 7      16 by 22     2710    0.39 of the bound, B rise_transition   3.02, B cell_fall
+a21oi_2      7 by 7      14 by 20     5357    0.48 of the bound, B1 rise_transition  2.67, B1 cell_fall
+mux2i_1      7 by 7      13 by 16     4738    0.39 of the bound, A0 fall_transition  1.82, A1 cell_fall
+xor2_1       7 by 7      11 by 13     2172    0.41 of the bound, B cell_fall         1.32, B cell_fall
+===========  ==========  ===========  ======  =====================================  ====================
 
-On the kit's grid the worst midpoint missed by 3.29 times the bound for inv_1 and 1.68 times for nand3_1, both A cell_fall at a slow input and a small load, where the delay passes through zero.
+On the kit's grid the worst midpoint of every cell misses the bound at a slow input and a small load, where the delay passes through zero.
 
 Sensitivity field
 -----------------
@@ -96,14 +100,14 @@ nand3_1 C      43              0          0.359 at (-48.75, -48.75, +9), cell_fa
 
 The inv_1 check at (-48.75, -48.75, +9) missed half the bound by 0.583 in cell_fall and joined the fit, and (-48.75, -16.25, -3) took its place as a check. Every table meets half the bound at its final checks, so no cell is left out.
 
-The field against the first build's nine anchors, as the worst ratio over every point of the four delay and slew tables of each arc. The field's figures at the drift corners come from the study of the sign-off run below, those at the three corner probe dies and the two review dies from ``icon-drift probe``, and those at the first build's probe dies from ``icon-drift probe --processes 3`` with one ``--die`` for each of them and for the drift corners, which gave the same figures at the drift corners as the study. The nine-anchor figures come from the first build's own code and surrogate (commit 0bc6002) with its probe bench given the same dies. The first build's checks were the 26 lattice points and are shown per cell.
+The field against the first build's nine anchors, as the worst ratio over every point of the four delay and slew tables of each arc. The field's figures at the drift corners come from the study of the sign-off run below, those at the three corner probe dies and the two review dies from ``icon-drift probe``, and those at the first build's probe dies from ``icon-drift probe --processes 3`` with one ``--die`` for each of them and for the drift corners, which gave the same figures at the drift corners as the study. The nine-anchor figures come from the first build's own code and surrogate (commit 0bc6002) with its probe bench given the same dies. The first build's checks were the 26 lattice points, and it kept their worst ratio per cell, so its nand3_1 figure is the cell's.
 
 =======================  ===============  ===============  ===============  ===============
 Die or set               inv_1 A          nand3_1 A        nand3_1 B        nand3_1 C
                          field, anchors   field, anchors   field, anchors   field, anchors
 =======================  ===============  ===============  ===============  ===============
 Runs per point           44, 126          43, 127          43, 127          43, 127
-Final checks             0.441, 0.978     0.475, 0.800 for the cell
+Final checks             0.441, 0.978     0.475, 0.800     0.338, 0.800     0.359, 0.800
 drift_a (+45, -35, +7)   0.099, 0.139     0.122, 0.094     0.046, 0.089     0.068, 0.074
 drift_b (-40, +50, -8)   0.241, 0.125     0.121, 0.297     0.090, 0.076     0.100, 0.076
 (+65, +65, -10.5)        0.248, 0.670     0.133, 0.476     0.074, 0.309     0.095, 0.179
@@ -118,6 +122,40 @@ drift_b (-40, +50, -8)   0.241, 0.125     0.121, 0.297     0.090, 0.076     0.10
 The field's worst over these dies is 0.403 at (0, -40, +9), where the nine anchors gave 0.048 with an anchor at (0, -32.5, +6) close by. The nine anchors' worst is 0.802 at (-65, +65, -6), where the field gives 0.079. At these dies the field stays within 0.41 of the bound on a third of the runs. The plan's trial gave 0.38 of the bound at eight test dies of its own, so the project's runs bear out its figure to within a few hundredths, with one die here above it.
 
 Two single points are kept as test cases of the field at 1.5 ns and 0.5 fF (``tests/test_review_cases.py``): the design review's O1 case, nand3_1 C cell_fall at (-60, +60, -10), and inv_1 A and nand3_1 C cell_fall at the two review dies.
+
+mux2i_1
+~~~~~~~
+
+Run: ``icon-drift library --cells sky130_fd_sc_hd__mux2i_1 --processes 5 -o build/part_mux2i.npz`` in a clone of commit 9f0000a, 54,832 ngspice runs in 4,829.6 s while other builds shared the machine. ``icon-drift merge build/parts/inv_1_nand3_1.npz build/parts/mux2i_1.npz -o models/surrogate.npz`` then joined it with the inv_1 and nand3_1 part above into the committed surrogate, which records both parts.
+
+===================  ==============  =========  ======================================  ========
+Family               Runs per point  Additions  Worst final check, of the bound         Fraction
+===================  ==============  =========  ======================================  ========
+A0 state 0           44              1          0.396 at (+48.75, -48.75, +9)           1/32
+A0 state 1           44              1          0.402 at (+48.75, +48.75, +9)           1/64
+A1 state 0           44              1          0.396 at (+48.75, -48.75, +9)           1/32
+A1 state 1           44              1          0.402 at (+48.75, +48.75, +9)           1/64
+S negative_unate     43              0          0.348 at (-48.75, -48.75, +9)           1/32
+S positive_unate     43              0          0.306 at (-48.75, -48.75, +9)           1/128
+===================  ==============  =========  ======================================  ========
+
+Each addition was the check at (-48.75, -48.75, +9), which A0 and A1 cell_fall missed by 0.52 to 0.54 of the bound. Every final check is cell_fall, or cell_rise for S positive_unate. The worst over every point of the four delay and slew tables, from ``icon-drift probe --corner drift_a --corner drift_b --processes 6 --report models/reports/study.txt`` (all three cells) and ``icon-drift probe --cells sky130_fd_sc_hd__mux2i_1 --processes 6 --report models/reports/probes_mux2i_1.txt``:
+
+=======================  ======  ======  ==================  ==================
+Die                      A0      A1      S positive_unate    S negative_unate
+=======================  ======  ======  ==================  ==================
+drift_a (+45, -35, +7)   0.090   0.090   0.088               0.096
+drift_b (-40, +50, -8)   0.097   0.097   0.050               0.050
+(+65, +65, -10.5)        0.092   0.092   0.048               0.075
+(-65, +65, -4.5)         0.060   0.060   0.053               0.042
+(+65, -65, -10.5)        0.312   0.311   0.187               0.214
+(0, -65, +6)             0.131   0.132   0.018               0.058
+(0, -40, +9)             0.294   0.294   0.254               0.292
+=======================  ======  ======  ==================  ==================
+
+The sign-off checks liberty, logic, arcs, reference and rebuilt pass with mux2i_1 in the library (``signoff run signoff/icon_drift.toml --only liberty,logic,arcs,reference,rebuilt``, 252 of 252 arcs items). The study bench of the sign-off run judges the CI sample's cells only, and ``make library`` writes the study of every cell to ``models/reports/study.txt``.
+
+nor2_4, a21oi_2, o22ai_1 and xor2_1 are not in the library yet. The refined grids of all but o22ai_1 are committed. The fits of nor2_4 and xor2_1 were started in this build and stopped unfinished, since each run of these cells costs several times an inv_1 run, and those of a21oi_2 and o22ai_1 were not started. They stand in ``signoff/pending``.
 
 The first build
 ---------------
@@ -202,3 +240,57 @@ Total        20.3       against the budget of 45 minutes
 ===========  =========  =====================================================
 
 A machine with only two cores of its own was not tried.
+
+Multiple-input switching
+------------------------
+
+Run: ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 --processes 2 -o models/mis.npz``, the first step of ``make mis`` with two workers, on the committed design. It took 35,236 ngspice runs and 2,707 s. The command and every count below are stored in ``models/mis.npz``.
+
+Every sweep took 43 runs per skew point (the reference die, 30 fit shifts and 12 checks) and none needed an addition or a retry. The step fraction converged at 1/16 in 46 runs for every sweep but a21oi_2 A1-B1 rising and nor2_4 A-B rising, which converged at 1/32 in 69.
+
+===========  ======  ===========  =======  =======================================================
+Cell         Sweeps  Runs         Seconds  Worst check, of the bound
+===========  ======  ===========  =======  =======================================================
+nand3_1      6       6,210        338      0.040, B-C falling at (+48.75, +48.75, -9), skew +80 ps
+nor2_4       2       2,093        254      0.039, A-B rising at (-48.75, -48.75, +9), skew +80 ps
+a21oi_2      6       6,233        627      0.044, A1-A2 falling at (-48.75, -48.75, -9), skew -130 ps
+o22ai_1      20      20,700       1,487    0.094, A1-B1 falling at (-48.75, +48.75, -3), skew +100 ps
+===========  ======  ===========  =======  =======================================================
+
+Playback
+~~~~~~~~
+
+Run: ``icon-drift mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples --report models/samples/mis_playback.txt --processes 2``, the last step of ``make mis``, on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o models/samples`` wrote. Every one of the 782 entries of the four cells was simulated at each corner, in 7,199 runs and 9.6 minutes. No entry misses. The worst ratio per cell and corner:
+
+===========  ======  =======  =======
+Cell         tt      drift_a  drift_b
+===========  ======  =======  =======
+nand3_1      0.000   0.014    0.030
+nor2_4       0.000   0.016    0.023
+a21oi_2      0.000   0.024    0.024
+o22ai_1      0.000   0.057    0.069
+===========  ======  =======  =======
+
+At tt the sidecar holds the reference die's own runs, and the playback there simulates the same deck. The worst entry is o22ai_1 A1-B1 falling at +100 ps at drift_b. The report in ``models/samples/mis_playback.txt`` gives every sweep with its step and runs.
+
+The sign-off bench plays back nand3_1 alone with the netlists and models that sign-off hands over. Run: ``signoff sim signoff/icon_drift.toml mis --corner CORNER`` for each corner, on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o build/lib`` wrote, held to two cores with ``taskset``. It gave ``mis.worst_ratio`` 1.9e-5 at tt, 0.0144 at drift_a and 0.0299 at drift_b, each within the row's limit of 1.
+
+Skew-sign fault
+~~~~~~~~~~~~~~~
+
+Run: ``signoff run signoff/icon_drift.toml --only faults -j 2``. The fault ``nand3_skew_sign`` was caught by ``spec:mis_playback`` at every corner, worst 5.14 times the bound at drift_a and 4.46 at drift_b, and ``swap_kp_kn`` was still caught by ``spec:unseen_tables``.
+
+The flip puts at each skew the delay of the opposite skew, so it is caught where a sweep's delays at +s and -s differ by more than the bound. The committed table at the reference die shows which nand3_1 sweeps do so. The last column is the worst error of the flipped sweep over the bound, which the fault's playback at tt gave to the last digit.
+
+==================  ==================  ==================  ==========================
+nand3_1 sweep       Delay at -300 ps    Delay at +300 ps    Flipped, of the bound
+==================  ==================  ==================  ==========================
+A-C falling         78.10 ps            63.21 ps            4.71 at +130 ps
+A-B falling         71.64 ps            63.21 ps            2.90 at +80 ps
+B-C falling         78.10 ps            71.64 ps            2.43 at +80 ps
+A-C rising          57.52 ps            62.97 ps            1.90 at -300 ps
+A-B rising          57.52 ps            62.66 ps            1.79 at -300 ps
+B-C rising          63.72 ps            64.94 ps            0.46 at -60 ps
+==================  ==================  ==================  ==========================
+
+A-C falling is the most asymmetric pair. A skew of -300 ps means that C falls first, and the output then rises through C's pMOS while A and B hold the two inner nodes of the nMOS stack on the output, so they charge with it and the delay is 78.10 ps. With A first the output node charges alone, in 63.21 ps. B-C rising is the one sweep that the flip leaves within the bound, because B and C are the two lower devices of the stack and their single-input delays differ by only 1.2 ps.

@@ -212,6 +212,11 @@ def probe(args, argv):
     return probe_module.main(args.rest)
 
 
+def timed_paths(args, argv):
+    from . import paths
+    return paths.main(args.rest)
+
+
 def check_kit(args, argv):
     from . import kitcheck
     return kitcheck.main_check_kit(args.rest)
@@ -294,8 +299,7 @@ BENCHES = {
     "check-shift": (check_shift, "the corner shift bench"),
     "study": (study, "the accuracy study bench at a sign-off corner"),
     "probe": (probe, "compare the surrogate with ngspice at the probe dies"),
-    "paths": (lambda args, argv: __import__("icon_drift.paths", fromlist=["main"]).main(args.rest),
-              "the timed path bench at a sign-off corner"),
+    "paths": (timed_paths, "the timed path bench at a sign-off corner"),
     "mis-playback": (mis_playback, "the MIS playback bench at a sign-off corner"),
 }
 

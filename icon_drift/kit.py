@@ -11,7 +11,10 @@ class KitError(RuntimeError):
 
 
 def root():
-    base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    folder = os.environ.get("PDK_ROOT", "").strip()
+    if not folder:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds the sky130A kit")
+    base = Path(folder) / "sky130A"
     if not (base / "libs.tech").is_dir():
         raise KitError(f"no sky130A kit under {base}; set PDK_ROOT")
     return base

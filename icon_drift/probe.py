@@ -108,6 +108,8 @@ def main(argv=None):
             lines += text_histogram(table, np.array(errors[table]))
         report = Path(args.report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(f"Written by icon-drift probe {' '.join(argv or [])} from {args.surrogate}.\n"
+        source = Path(args.surrogate).resolve()
+        source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+        report.write_text(f"Written by icon-drift probe {' '.join(argv or [])} from {source}.\n"
                           + "\n".join(lines) + "\n")
     return 0 if worst <= 1.0 else 1

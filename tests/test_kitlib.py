@@ -140,3 +140,17 @@ def test_garbled_cell_fails_with_its_line(tmp_path):
     line = header.count("\n") + 1 + text[: text.index('function : "')].count("\n")
     with pytest.raises(LibertyError, match=rf"line {line}: unterminated string"):
         kitlib.read_cell("nand3_1", path)
+
+
+def test_no_kit_without_pdk_root(monkeypatch):
+    from icon_drift import kit
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.root()
+
+
+def test_no_kit_under_a_folder_without_sky130a(monkeypatch, tmp_path):
+    from icon_drift import kit
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no sky130A kit"):
+        kit.root()
