@@ -294,3 +294,20 @@ B-C rising          63.72 ps            64.94 ps            0.46 at -60 ps
 ==================  ==================  ==================  ==========================
 
 A-C falling is the most asymmetric pair. A skew of -300 ps means that C falls first, and the output then rises through C's pMOS while A and B hold the two inner nodes of the nMOS stack on the output, so they charge with it and the delay is 78.10 ps. With A first the output node charges alone, in 63.21 ps. B-C rising is the one sweep that the flip leaves within the bound, because B and C are the two lower devices of the stack and their single-input delays differ by only 1.2 ps.
+
+Timed paths
+-----------
+
+Run: ``signoff sim signoff/icon_drift.toml paths --corner CORNER`` for tt, drift_a and drift_b, while the sign-off configuration held a ``paths`` bench entry that runs ``.venv/bin/python -m icon_drift paths`` with cell nand3_1, on the Liberty that ``make corners`` wrote into ``build/lib`` from a surrogate of inv_1, nand3_1 and mux2i_1. No run gave a figure. At every corner ABC's ``map`` stopped with "Could not match both phases of AIG node 10", because none of the three cells makes up a two-input AND or NAND, so the row timed_paths stays in the pending list. The kit's tt Liberty cut down to the seven cells of the plan, nor2_4 among them, maps with the same script into 46 cells of all seven kinds.
+
+The same runs were repeated on the netlist ``tests/cases/nand_select.v`` with ``icon-drift paths --netlist tests/cases/nand_select.v``, given the header, netlist, corner and shift that sign-off had set for the bench in each run above, and the same Liberty. The netlist holds nine cells of inv_1 and nand3_1, an XOR of four nand3_1 that feeds a 2:1 multiplexer, with an enable input on every third nand3_1 pin. These figures come from a test netlist and not from the design in ``synth/``, so they gate nothing.
+
+=======  ===============  ======================================================
+Corner   Worst error      Edge
+=======  ===============  ======================================================
+tt       +2.17 %          b falling, through u_ab, u_xa, u_x, u_m1 and u_y
+drift_a  +1.50 %          b falling, through u_ab, u_xa, u_x, u_m1 and u_y
+drift_b  +2.98 %          b falling, through u_ab, u_xa, u_x, u_m1 and u_y
+=======  ===============  ======================================================
+
+At each corner two paths of five cells were simulated, each with both edges of its start, and OpenSTA's delay was the longer on all twelve edges, by 0.13 % to 2.98 % on paths of 323 to 369 ps. Four of OpenSTA's worst paths at each corner had no sensitising vector. Two start at the enable input, which also drives a side input of each cell on the path, and two pass the XOR through the nand3_1 whose other input is the start itself.

@@ -270,7 +270,8 @@ class TimedPath:
         return " ".join(f"{point.edge} {point.pin}" for point in self.points)
 
     def label(self):
-        return f"{self.start.pin} {self.start.edge} to {self.end.pin} {self.end.edge}"
+        through = ", ".join(into.pin for into, _ in self.stages())
+        return f"{self.start.pin} {self.start.edge} to {self.end.pin} {self.end.edge} through {through}"
 
 
 @dataclass(frozen=True)
@@ -608,7 +609,7 @@ class Edge:
         return 100.0 * (self.sta - self.simulated) / self.simulated
 
     def label(self):
-        return f"{self.path.start.pin} {self.start_edge} to {self.path.end.pin}"
+        return self.path.label()
 
 
 def simulate(session, design, ports, sensitised, timed, shift, setting, models, files, ramp, load):
@@ -736,15 +737,13 @@ def run(setting, shift, liberty_path, netlist=None, count=SIMULATED):
              f"Design {design.top}: {len(design.instances)} cells of {len(used)} kinds, inputs driven by "
              f"{report.input_transition * 1e12:g} ps ramps, outputs loaded by {report.output_load * 1e15:g} fF"]
     for path in skipped:
-        lines.append(f"No vector sensitises {path.label()} ({len(path.stages())} cells), "
-                     f"so it is not simulated")
+        lines.append(f"No vector sensitises {path.label()}, so it is not simulated")
     edges = []
     session = Session(folder / "ngspice")
     for sensitised, pair in zip(chosen, timed):
         vector = " ".join(f"{name}={value}" for name, value in sensitised.vector.items())
         sides = "outside the start's fanout cone" if sensitised.outside_cone else "static, inside its cone"
-        lines.append(f"Path {sensitised.path.label()}, {len(sensitised.path.stages())} cells, "
-                     f"side inputs {sides}: {vector}")
+        lines.append(f"Path {sensitised.path.label()}, side inputs {sides}: {vector}")
         for edge in simulate(session, design, ports, sensitised, pair, shift, setting, models, files, ramp,
                              report.output_load):
             lines.append(f"  start {edge.start_edge}: OpenSTA {edge.sta * 1e12:.1f} ps, ngspice "
