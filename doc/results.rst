@@ -199,24 +199,27 @@ A direct characterisation of one die takes 304 runs for inv_1 A and 168 for each
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml`` on the committed surrogate and a CI sample retrained on it. It ended SIGNOFF OPEN with only the rows of parts not yet built open.
+Run: ``signoff run signoff/icon_drift.toml`` in the CI run below, on the committed surrogate of inv_1, nand3_1 and mux2i_1 and a CI sample retrained on it. It ended SIGNOFF OPEN with only the rows of parts not yet built open.
 
 ==================  =========================================================
 Check               Result
 ==================  =========================================================
-liberty             30 of 30 items pass at tt, drift_a and drift_b
-logic               6 of 6
-arcs                135 of 135 items pass, delay and slew at a grid point and
+liberty             39 of 39 items pass at tt, drift_a and drift_b
+logic               9 of 9
+arcs                252 of 252 items pass, delay and slew at a grid point and
                     between points, capacitance, leakage and energy
-reference           median error against the kit's tt tables 8.72 %
-                    (limit 25 %, plain netlists)
+reference           median error against the kit's tt tables 9.23 % over
+                    6,560 entries (limit 25 %, plain netlists)
 rebuilt             3 of 3, the CI sample equals the committed surrogate's
                     Liberty at the kit's index points
 kit_delvto          1e-9 mV
 kit_xl              0.170 %
 corner_shift        4e-10 mV worst, at drift_a
 unseen_tables       0.241 worst, at drift_b
+mis_playback        0.030 worst, at drift_b
 fault swap_kp_kn    caught by unseen_tables at 62.5 times the bound (drift_b)
+fault               caught by mis_playback at 4.46 to 5.14 times the bound,
+nand3_skew_sign     5.14 at drift_a
 ==================  =========================================================
 
 A Liberty for a new die from the committed surrogate took 0.64 s and 0.50 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=6``, while no other job ran), against the budget of 10 s.
@@ -224,90 +227,20 @@ A Liberty for a new die from the committed surrogate took 0.64 s and 0.50 s in t
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone of commit 63917ae (the sensitivity field on inv_1 and nand3_1) with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while other jobs used the other six. It ended with SIGNOFF OPEN and exit status 0.
+Run: ``.ci/run`` in a fresh clone of commit 2d04c1c with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while other jobs used the other six. It ended with SIGNOFF OPEN and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
-install      0.8        Debian packages where missing, the virtual environment
-tests        0.8        ``make test``, 453 tests
-sample       6.5        inv_1 and nand3_1 at the kit's index points on the
+install      0.9        Debian packages where missing, the virtual environment
+tests        1.2        ``make test``, 557 tests and 2 expected failures
+sample       7.1        inv_1 and nand3_1 at the kit's index points on the
                         committed fit shifts and step fractions
-corners      0.0        the corner libraries from the committed surrogate
-probes       5.8        ``make probes``, five dies, worst 0.403 of the bound
-signoff      6.4        ``signoff run signoff/icon_drift.toml``, fault included
-Total        20.3       against the budget of 45 minutes
+corners      0.1        the corner libraries and MIS sidecars from the
+                        committed surrogates
+probes       5.6        ``make probes``, five dies, worst 0.403 of the bound
+signoff      9.5        ``signoff run signoff/icon_drift.toml``, both faults
+Total        24.4       against the budget of 45 minutes
 ===========  =========  =====================================================
 
-A machine with only two cores of its own was not tried.
-
-Multiple-input switching
-------------------------
-
-Run: ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 --processes 2 -o models/mis.npz``, the first step of ``make mis`` with two workers, on the committed design. It took 35,236 ngspice runs and 2,707 s. The command and every count below are stored in ``models/mis.npz``.
-
-Every sweep took 43 runs per skew point (the reference die, 30 fit shifts and 12 checks) and none needed an addition or a retry. The step fraction converged at 1/16 in 46 runs for every sweep but a21oi_2 A1-B1 rising and nor2_4 A-B rising, which converged at 1/32 in 69.
-
-===========  ======  ===========  =======  =======================================================
-Cell         Sweeps  Runs         Seconds  Worst check, of the bound
-===========  ======  ===========  =======  =======================================================
-nand3_1      6       6,210        338      0.040, B-C falling at (+48.75, +48.75, -9), skew +80 ps
-nor2_4       2       2,093        254      0.039, A-B rising at (-48.75, -48.75, +9), skew +80 ps
-a21oi_2      6       6,233        627      0.044, A1-A2 falling at (-48.75, -48.75, -9), skew -130 ps
-o22ai_1      20      20,700       1,487    0.094, A1-B1 falling at (-48.75, +48.75, -3), skew +100 ps
-===========  ======  ===========  =======  =======================================================
-
-Playback
-~~~~~~~~
-
-Run: ``icon-drift mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples --report models/samples/mis_playback.txt --processes 2``, the last step of ``make mis``, on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o models/samples`` wrote. Every one of the 782 entries of the four cells was simulated at each corner, in 7,199 runs and 9.6 minutes. No entry misses. The worst ratio per cell and corner:
-
-===========  ======  =======  =======
-Cell         tt      drift_a  drift_b
-===========  ======  =======  =======
-nand3_1      0.000   0.014    0.030
-nor2_4       0.000   0.016    0.023
-a21oi_2      0.000   0.024    0.024
-o22ai_1      0.000   0.057    0.069
-===========  ======  =======  =======
-
-At tt the sidecar holds the reference die's own runs, and the playback there simulates the same deck. The worst entry is o22ai_1 A1-B1 falling at +100 ps at drift_b. The report in ``models/samples/mis_playback.txt`` gives every sweep with its step and runs.
-
-The sign-off bench plays back nand3_1 alone with the netlists and models that sign-off hands over. Run: ``signoff sim signoff/icon_drift.toml mis --corner CORNER`` for each corner, on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o build/lib`` wrote, held to two cores with ``taskset``. It gave ``mis.worst_ratio`` 1.9e-5 at tt, 0.0144 at drift_a and 0.0299 at drift_b, each within the row's limit of 1.
-
-Skew-sign fault
-~~~~~~~~~~~~~~~
-
-Run: ``signoff run signoff/icon_drift.toml --only faults -j 2``. The fault ``nand3_skew_sign`` was caught by ``spec:mis_playback`` at every corner, worst 5.14 times the bound at drift_a and 4.46 at drift_b, and ``swap_kp_kn`` was still caught by ``spec:unseen_tables``.
-
-The flip puts at each skew the delay of the opposite skew, so it is caught where a sweep's delays at +s and -s differ by more than the bound. The committed table at the reference die shows which nand3_1 sweeps do so. The last column is the worst error of the flipped sweep over the bound, which the fault's playback at tt gave to the last digit.
-
-==================  ==================  ==================  ==========================
-nand3_1 sweep       Delay at -300 ps    Delay at +300 ps    Flipped, of the bound
-==================  ==================  ==================  ==========================
-A-C falling         78.10 ps            63.21 ps            4.71 at +130 ps
-A-B falling         71.64 ps            63.21 ps            2.90 at +80 ps
-B-C falling         78.10 ps            71.64 ps            2.43 at +80 ps
-A-C rising          57.52 ps            62.97 ps            1.90 at -300 ps
-A-B rising          57.52 ps            62.66 ps            1.79 at -300 ps
-B-C rising          63.72 ps            64.94 ps            0.46 at -60 ps
-==================  ==================  ==================  ==========================
-
-A-C falling is the most asymmetric pair. A skew of -300 ps means that C falls first, and the output then rises through C's pMOS while A and B hold the two inner nodes of the nMOS stack on the output, so they charge with it and the delay is 78.10 ps. With A first the output node charges alone, in 63.21 ps. B-C rising is the one sweep that the flip leaves within the bound, because B and C are the two lower devices of the stack and their single-input delays differ by only 1.2 ps.
-
-Timed paths
------------
-
-Run: ``signoff sim signoff/icon_drift.toml paths --corner CORNER`` for tt, drift_a and drift_b, while the sign-off configuration held a ``paths`` bench entry that runs ``.venv/bin/python -m icon_drift paths`` with cell nand3_1, on the Liberty that ``make corners`` wrote into ``build/lib`` from a surrogate of inv_1, nand3_1 and mux2i_1. No run gave a figure. At every corner ABC's ``map`` stopped with "Could not match both phases of AIG node 10", because none of the three cells makes up a two-input AND or NAND, so the row timed_paths stays in the pending list. The kit's tt Liberty cut down to the seven cells of the plan, nor2_4 among them, maps with the same script into 46 cells of all seven kinds.
-
-The same runs were repeated on the netlist ``tests/cases/nand_select.v`` with ``icon-drift paths --netlist tests/cases/nand_select.v``, given the header, netlist, corner and shift that sign-off had set for the bench in each run above, and the same Liberty. The netlist holds nine cells of inv_1 and nand3_1, an XOR of four nand3_1 that feeds a 2:1 multiplexer, with an enable input on every third nand3_1 pin. These figures come from a test netlist and not from the design in ``synth/``, so they gate nothing.
-
-=======  ===============  ======================================================
-Corner   Worst error      Edge
-=======  ===============  ======================================================
-tt       +2.17 %          b falling, through u_ab, u_xa, u_x, u_m1 and u_y
-drift_a  +1.50 %          b falling, through u_ab, u_xa, u_x, u_m1 and u_y
-drift_b  +2.98 %          b falling, through u_ab, u_xa, u_x, u_m1 and u_y
-=======  ===============  ======================================================
-
-At each corner two paths of five cells were simulated, each with both edges of its start, and OpenSTA's delay was the longer on all twelve edges, by 0.13 % to 2.98 % on paths of 323 to 369 ps. Four of OpenSTA's worst paths at each corner had no sensitising vector. Two start at the enable input, which also drives a side input of each cell on the path, and two pass the XOR through the nand3_1 whose other input is the start itself.
+The same run on commit 63917ae, before mux2i_1 and the MIS bench, took 20.3 minutes. A machine with only two cores of its own was not tried.
