@@ -70,7 +70,7 @@ def choose_design(args, argv):
 
 def train(args, argv):
     """The CI sample: the committed fit shifts and step fractions at the kit's index points."""
-    from . import design, train as training
+    from . import train as training
     cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
     committed = _store(args.fit_set)
     shifts = training.from_file(committed.meta["design_mv_mv_um"])
@@ -78,10 +78,7 @@ def train(args, argv):
     with _engine(cells, args.processes) as engine:
         store = training.train(engine, cells, shifts, command_line(argv), checks=False,
                                committed=committed.meta, grid=args.grid, log=lambda line: print(line, flush=True))
-    store.meta["seconds"] = round(time.time() - started, 1)
-    store.save(args.output)
-    print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
-          f"surrogate written to {args.output}")
+    _finish(store, started, args.output, "surrogate")
     return 0
 
 
@@ -145,14 +142,18 @@ def build_library(args, argv):
     with _engine(cells, args.processes) as engine:
         store = training.train(engine, cells, shifts, command_line(argv), checks=True,
                                log=lambda line: print(line, flush=True))
-    store.meta["seconds"] = round(time.time() - started, 1)
-    store.save(args.output)
-    print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
-          f"surrogate written to {args.output}")
+    _finish(store, started, args.output, "surrogate")
     for cell, meta in store.meta["cells"].items():
         for miss in meta["misses"]:
             print(f"miss: {miss['family']} {miss['table']} at check {miss['shift']}: {miss['ratio']} of the bound")
     return 0
+
+
+def _finish(store, started, output, what):
+    store.meta["seconds"] = round(time.time() - started, 1)
+    store.save(output)
+    print(f"{len(store.meta['cells'])} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
+          f"{what} written to {output}")
 
 
 def mis_train(args, argv):
@@ -163,10 +164,7 @@ def mis_train(args, argv):
     started = time.time()
     with mis.SkewEngine(cells, ROOT / "build", args.processes) as engine:
         store = mis.train_cells(engine, cells, shifts, command_line(argv), log=lambda line: print(line, flush=True))
-    store.meta["seconds"] = round(time.time() - started, 1)
-    store.save(args.output)
-    print(f"{len(cells)} cells, {store.meta['total_runs']} runs, {store.meta['seconds']} s; "
-          f"MIS surrogate written to {args.output}")
+    _finish(store, started, args.output, "MIS surrogate")
     for cell, meta in store.meta["cells"].items():
         for miss in meta["misses"]:
             print(f"miss: {miss['family']} at check {miss['shift']}, skew {miss['skew_ps']:g} ps: "

@@ -149,7 +149,7 @@ def read(path=DESIGN):
     for number, line in enumerate(lines[len(keys):], len(keys) + 1):
         if ended is not None:
             raise DesignError(f"{path}:{number}: a line after the end: {line!r}")
-        match = re.fullmatch(rf"end (\d+)", line.strip())
+        match = re.fullmatch(r"end (\d+)", line.strip())
         if match:
             ended = int(match.group(1))
             continue
@@ -193,5 +193,5 @@ def replacement(fit_shifts, taken, offsets=OFFSETS):
 
     def reach(point):
         return min(distance(point, shift) for shift in fit_shifts)
-    best = max(free, key=lambda point: (round(reach(point), 9),))
+    best = max(free, key=lambda point: round(reach(point), 9))
     return np.array(best)
