@@ -376,5 +376,10 @@ Rows M come from building the multiple-input switching sweeps, and rows W from t
    * - W3
      - high
      - ABC's ``map`` cannot map the path bench's design with the present library of inv_1, nand3_1 and mux2i_1, which has no two-input NAND or NOR, and its default mapper ``&nf`` crashed on a small library.
-     - The bench waits outside the sign-off configuration with the specification's row timed_paths pending, and the two mapping tests are marked as expected failures until nor2_4 is fitted.
-     - ``signoff/pending`` (timed_paths and tests:paths_mapping), ``tests/test_paths.py``.
+     - The bench waited outside the sign-off configuration, with the row timed_paths pending and the two mapping tests marked as expected failures, until nor2_4 was fitted. With nor2_4 in the library the design maps and the bench is a sign-off bench.
+     - The two mapping tests in ``tests/test_paths.py``, the bench ``paths`` at every corner.
+   * - W4
+     - medium
+     - On the design mapped with the drift_b Liberty, no vector sensitised any of OpenSTA's 12 worst paths, because the carry paths of the adder pass cells whose side inputs their own start also drives. The bench ended without a figure.
+     - OpenSTA reports the 40 worst paths, and the bench simulates the first three that a vector sensitises.
+     - The bench ``paths`` at drift_b.

@@ -134,9 +134,9 @@ Timed paths
 
 The paths bench (``icon-drift paths``) checks that OpenSTA, reading a written Liberty, times whole paths of a mapped design as a transistor-level run of the same paths does. It runs at each sign-off corner on that corner's Liberty, drift netlists and shift.
 
-The design in ``synth/sum_select.v`` is a 4-bit adder with carry in and carry out whose sum passes through a 2:1 multiplexer that selects the sum or the first operand. ``synth/map.tcl`` maps it in Yosys with the corner's Liberty as the only source of cells (``read_liberty -lib`` and ``abc -liberty``) and writes the netlist as Verilog for OpenSTA and as JSON for the bench. Its ABC script (``synth/abc.script``) is Yosys's default script for a Liberty with ABC's ``map`` in place of ``&nf``, because ``&nf`` ended in a segmentation fault on the kit's tt Liberty cut down to the seven cells of the plan. ABC refuses a library of fewer than three cell functions, and ``map`` needs cells that make up a two-input AND or NAND. The present library of inv_1, nand3_1 and mux2i_1 has neither, so the design cannot be mapped yet. The bench is therefore not in the sign-off configuration, it has given no figure at any corner (Results, section Timed paths), and the specification's row timed_paths stands in ``signoff/pending`` until nor2_4 is fitted. Its parsing, sensitisation and measurement are covered by the short tests in ``tests/test_paths.py``.
+The design in ``synth/sum_select.v`` is a 4-bit adder with carry in and carry out whose sum passes through a 2:1 multiplexer that selects the sum or the first operand. ``synth/map.tcl`` maps it in Yosys with the corner's Liberty as the only source of cells (``read_liberty -lib`` and ``abc -liberty``) and writes the netlist as Verilog for OpenSTA and as JSON for the bench. Its ABC script (``synth/abc.script``) is Yosys's default script for a Liberty with ABC's ``map`` in place of ``&nf``, because ``&nf`` ended in a segmentation fault on the kit's tt Liberty cut down to the seven cells of the plan. ABC refuses a library of fewer than three cell functions, and ``map`` needs cells that make up a two-input AND or NAND. The library could be mapped once nor2_4 joined inv_1, nand3_1 and mux2i_1, and the bench runs in the sign-off configuration since then. Each corner maps the design with its own Liberty, so the netlists of the three corners can differ. Its parsing, sensitisation and measurement are covered by the short tests in ``tests/test_paths.py``.
 
-``sta/paths.tcl`` reads the Liberty and the netlist, drives every input through a 0.1 ns transition (20 to 80 %), loads every output with 5 fF, times them against a virtual clock and reports the 12 worst paths with the fanout, load, slew, delay and arrival of every pin. The bench reads the transition and the load back from the report.
+``sta/paths.tcl`` reads the Liberty and the netlist, drives every input through a 0.1 ns transition (20 to 80 %), loads every output with 5 fF, times them against a virtual clock and reports the 40 worst paths with the fanout, load, slew, delay and arrival of every pin. The bench reads the transition and the load back from the report.
 
 A path is simulated only under a vector of the other primary inputs that sensitises it. The bench evaluates every such vector with the functions of the Liberty's cells, with the path's start low and high, and keeps those under which every net of the path toggles with the edge that OpenSTA gave it while every side input of a cell on the path keeps its value. Vectors whose side inputs lie outside the start's fanout cone come first, since those cannot glitch. A path that no vector sensitises, such as one whose start also drives a side input of a cell on it, is named in the report and not simulated. The first three paths that a vector sensitises are simulated. OpenSTA then times each of them once more for a rising and a falling start, with the edge of every pin fixed as the vector gives it, and the request for the worst report's own edge must arrive at the same time.
 

@@ -155,7 +155,19 @@ drift_b (-40, +50, -8)   0.097   0.097   0.050               0.050
 
 The sign-off checks liberty, logic, arcs, reference and rebuilt pass with mux2i_1 in the library (``signoff run signoff/icon_drift.toml --only liberty,logic,arcs,reference,rebuilt``, 252 of 252 arcs items). The study bench of the sign-off run judges the CI sample's cells only, and ``make library`` writes the study of every cell to ``models/reports/study.txt``.
 
-nor2_4, a21oi_2, o22ai_1 and xor2_1 are not in the library yet. The refined grids of all but o22ai_1 are committed. The fits of nor2_4 and xor2_1 were started in this build and stopped unfinished, since each run of these cells costs several times an inv_1 run, and those of a21oi_2 and o22ai_1 were not started. They stand in ``signoff/pending``.
+nor2_4
+~~~~~~
+
+Run: ``icon-drift library --cells sky130_fd_sc_hd__nor2_4 --processes 8 -o build/part_nor2_4.npz`` in a clone of commit b10fe2b, 31,144 ngspice runs in 2,761.7 s. ``icon-drift merge models/surrogate.npz build/parts/nor2_4.npz -o models/surrogate.npz`` added it to the committed surrogate, whose record of parts now lists the three builds.
+
+==========  ==============  =========  ======================================  ========
+Family      Runs per point  Additions  Worst final check, of the bound         Fraction
+==========  ==============  =========  ======================================  ========
+A           44              1          0.495 at (+48.75, +48.75, +9)           1/128
+B           44              1          0.484 at (+48.75, +48.75, +9)           1/256
+==========  ==============  =========  ======================================  ========
+
+a21oi_2, o22ai_1 and xor2_1 are not in the library yet and stand in ``signoff/pending``.
 
 The first build
 ---------------

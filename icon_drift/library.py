@@ -164,8 +164,10 @@ def merge(stores, names, command):
             raise PredictionError(f"{name} holds {', '.join(sorted(shared))} again")
         merged.meta["cells"].update(meta["cells"])
         merged.meta["runs"].update(meta["runs"])
-        merged.meta["parts"].append({"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
-                                     "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")})
+        # a merged file brings its own parts, so that each build keeps its command and run count
+        merged.meta["parts"] += meta.get("parts") or [
+            {"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
+             "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")}]
         merged.arrays.update(store.arrays)
     merged.meta["total_runs"] = sum(part["total_runs"] or 0 for part in merged.meta["parts"])
     return merged

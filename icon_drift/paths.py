@@ -21,7 +21,7 @@ STA_SCRIPT = ROOT / "sta" / "paths.tcl"
 DECK = ROOT / "decks" / "paths.sp"
 
 # OpenSTA's worst paths to look through, and how many of those that a vector sensitises are simulated
-CANDIDATES = 12
+CANDIDATES = 40
 SIMULATED = 3
 # 2 ** 16 vectors of the other primary inputs are still cheap to evaluate
 MOST_ENUMERATED = 16

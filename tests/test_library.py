@@ -143,6 +143,13 @@ def test_parts_merge_into_one_surrogate_in_either_order():
         assert merged.meta["total_runs"] == 30 and len(merged.meta["parts"]) == 2
 
 
+def test_a_merged_file_brings_its_parts():
+    first = library.merge([part(["a"]), part(["b"])], ["one", "two"], "icon-drift merge one two")
+    merged = library.merge([first, part(["c"])], ["merged", "three"], "icon-drift merge merged three")
+    assert [entry["cells"] for entry in merged.meta["parts"]] == [["a"], ["b"], ["c"]]
+    assert merged.meta["total_runs"] == 30
+
+
 @pytest.mark.parametrize("second, message", [
     (part(["a"]), "holds a again"),
     (part(["b"], design=[[0.0, 65.0, 0.0]]), "design_mv_mv_um"),

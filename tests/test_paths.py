@@ -57,13 +57,6 @@ def case(written, tmp_path_factory):
     return folder, verilog, paths.read_design(json_path), paths.library_logic(written)
 
 
-# ABC's map needs cells that make up a two-input AND or NAND, which the library of
-# inv_1, nand3_1 and mux2i_1 lacks until nor2_4 is fitted (signoff/pending, timed_paths)
-UNMAPPABLE = pytest.mark.xfail(strict=True, raises=paths.PathsError,
-                               reason="the written library has no two-input NAND or NOR cell yet")
-
-
-@UNMAPPABLE
 def test_the_design_maps_to_library_cells_without_a_warning(written, tmp_path):
     verilog, json_path = paths.map_design(tmp_path, written)
     # ABC's own remarks in the full log start with "ABC:", and Yosys's warnings start the line
@@ -75,7 +68,7 @@ def test_the_design_maps_to_library_cells_without_a_warning(written, tmp_path):
     assert used and used <= library and instantiated == used
 
 
-@pytest.mark.parametrize("mapped", [pytest.param("synth", marks=UNMAPPABLE), "case"])
+@pytest.mark.parametrize("mapped", ["synth", "case"])
 def test_opensta_reads_the_liberty_and_netlist_without_a_warning(mapped, written, tmp_path):
     verilog, json_path = paths.map_design(tmp_path, written, CASE if mapped == "case" else None)
     report = paths.run_sta(tmp_path, written, verilog, paths.read_design(json_path).top)
