@@ -78,6 +78,7 @@ nor2_4       7 by 7      16 by 22     2710    0.39 of the bound, B rise_transiti
 a21oi_2      7 by 7      14 by 20     5357    0.48 of the bound, B1 rise_transition  2.67, B1 cell_fall
 mux2i_1      7 by 7      13 by 16     4738    0.39 of the bound, A0 fall_transition  1.82, A1 cell_fall
 xor2_1       7 by 7      11 by 13     2172    0.41 of the bound, B cell_fall         1.32, B cell_fall
+o22ai_1      7 by 7      13 by 18     10644   0.45 of the bound, B2 rise_transition  2.21, B2 cell_fall
 ===========  ==========  ===========  ======  =====================================  ====================
 
 On the kit's grid the worst midpoint of every cell misses the bound at a slow input and a small load, where the delay passes through zero.
@@ -167,7 +168,23 @@ A           44              1          0.495 at (+48.75, +48.75, +9)           1
 B           44              1          0.484 at (+48.75, +48.75, +9)           1/256
 ==========  ==============  =========  ======================================  ========
 
-a21oi_2, o22ai_1 and xor2_1 are not in the library yet and stand in ``signoff/pending``.
+xor2_1
+~~~~~~
+
+Run: ``icon-drift library --cells sky130_fd_sc_hd__xor2_1 --processes 8 -o build/part_xor2_1.npz`` in the same clone, 24,935 ngspice runs in 1,356.6 s, merged into the committed surrogate as nor2_4 was.
+
+==================  ==============  =========  ======================================  ========
+Family              Runs per point  Additions  Worst final check, of the bound         Fraction
+==================  ==============  =========  ======================================  ========
+A negative_unate    43              0          0.343 at (-48.75, -48.75, +9)           1/32
+A positive_unate    43              0          0.364 at (+48.75, -48.75, +9)           1/256
+B negative_unate    44              1          0.384 at (+48.75, -48.75, +9)           1/32
+B positive_unate    43              0          0.497 at (-48.75, -48.75, +9)           1/256
+==================  ==============  =========  ======================================  ========
+
+The addition of B negative_unate was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.52 of the bound.
+
+a21oi_2 and o22ai_1 are not in the library yet and stand in ``signoff/pending``. The refined grid of o22ai_1 came from ``icon-drift refine-grid sky130_fd_sc_hd__o22ai_1 --processes 8`` in the same clone.
 
 The first build
 ---------------
