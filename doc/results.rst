@@ -184,7 +184,24 @@ B positive_unate    43              0          0.497 at (-48.75, -48.75, +9)    
 
 The addition of B negative_unate was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.52 of the bound.
 
-a21oi_2 and o22ai_1 are not in the library yet and stand in ``signoff/pending``. The refined grid of o22ai_1 came from ``icon-drift refine-grid sky130_fd_sc_hd__o22ai_1 --processes 8`` in the same clone.
+a21oi_2
+~~~~~~~
+
+Run: ``icon-drift library --cells sky130_fd_sc_hd__a21oi_2 --processes 8 -o build/part_a21oi_2.npz`` in the same clone, 61,660 ngspice runs in 3,484.6 s, merged into the committed surrogate as nor2_4 was. B1 has three sensitising side states, A1 and A2 low, A1 low and A2 high, and A1 high and A2 low, each a family of its own.
+
+==================  ==============  =========  ======================================  ========
+Family              Runs per point  Additions  Worst final check, of the bound         Fraction
+==================  ==============  =========  ======================================  ========
+A1                  44              1          0.388 at (+48.75, -48.75, +9)           1/64
+A2                  43              0          0.346 at (-48.75, -48.75, +9)           1/64
+B1 state 0          44              1          0.471 at (+48.75, +48.75, +9)           1/128
+B1 state 1          44              1          0.487 at (+48.75, +48.75, +9)           1/128
+B1 state 2          44              1          0.466 at (+48.75, +48.75, +9)           1/128
+==================  ==============  =========  ======================================  ========
+
+Each addition was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.53 to 0.58 of the bound.
+
+o22ai_1 is not in the library yet and stands in ``signoff/pending``. The refined grid of o22ai_1 came from ``icon-drift refine-grid sky130_fd_sc_hd__o22ai_1 --processes 8`` in the same clone.
 
 The first build
 ---------------
