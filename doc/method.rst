@@ -36,7 +36,7 @@ One transient gives both output edges of an arc. The input is a linear ramp whos
 Time step
 ~~~~~~~~~
 
-A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
+A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved, at most six times, until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load, about 1 ps, gives a run at the largest load 44 to 48 times the time points of a step that is a share of its own time scale, with delays that agree to half a picosecond (Results, section Time step). A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 

@@ -11,7 +11,8 @@ TIMING = TABLES[:4]
 
 # a family's maximum step starts at this fraction of each point's time scale
 FIRST_FRACTION = 1 / 16
-HALVINGS = 5
+# nor2_4 at drift_a still moved 1.09 fiftieths of the bound between 1/256 and 1/512
+HALVINGS = 6
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_PS = 2.0
 

@@ -55,6 +55,12 @@ def test_converge_just_past_a_fiftieth_halves_again():
     assert Recorder(answer).converge(family()) == pytest.approx(1 / 32)
 
 
+def test_converge_takes_the_last_halving():
+    # halving 1/256 moves 92 fs and halving 1/512 moves 23 fs, against 40 fs
+    engine = Recorder(lambda key, fraction: 20e-12 + 8e-9 * fraction ** 2)
+    assert engine.converge(family()) == pytest.approx(1 / 512)
+
+
 def test_converge_gives_up_after_its_halvings():
     engine = Recorder(lambda key, fraction: 20e-12 + fraction * 1e-9)
     with pytest.raises(FamilyError, match="did not converge"):
