@@ -240,6 +240,16 @@ drift_b     0.241                inv_1 A
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
+The cells fitted after the CI sample are studied by ``make library`` and, for this build, by ``icon-drift probe --cells sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xor2_1 --corner drift_a --corner drift_b --processes 2 --report models/reports/study_nor2_4_a21oi_2_xor2_1.txt``, every point of every delay and slew table at both drift corners. mux2i_1 is in ``models/reports/study.txt`` with the CI sample.
+
+==========  ===========================  ===========================
+Cell        drift_a, of the bound         drift_b, of the bound
+==========  ===========================  ===========================
+nor2_4      0.133, B rise_transition      0.257, B cell_fall
+a21oi_2     0.110, B1 cell_fall           0.268, B1 cell_fall
+xor2_1      0.158, B cell_rise            0.088, B cell_rise
+==========  ===========================  ===========================
+
 A direct characterisation of one die takes 304 runs for inv_1 A and 168 for each nand3_1 arc. The field spent 13,388 and 7,236 runs on them, convergence included, which is 44 and 43 direct characterisations, and a new die costs none.
 
 Sign-off
