@@ -201,7 +201,31 @@ B1 state 2          44              1          0.466 at (+48.75, +48.75, +9)    
 
 Each addition was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.53 to 0.58 of the bound.
 
-o22ai_1 is not in the library yet and stands in ``signoff/pending``. The refined grid of o22ai_1 came from ``icon-drift refine-grid sky130_fd_sc_hd__o22ai_1 --processes 8`` in the same clone.
+o22ai_1
+~~~~~~~
+
+Run: ``icon-drift library --cells sky130_fd_sc_hd__o22ai_1 --processes 6 -o build/part_o22ai_1.npz`` in the same clone, held to six cores with ``taskset -c 0-5`` and with the step allowed six halvings as in commit cb6ced2, 122,554 ngspice runs in 3,040.7 s, merged into the committed surrogate as nor2_4 was. Each input has three sensitising side states, the other input of its OR group low and the other group at 01, 10 or 11, each a family of its own. Every family converged at 1/32.
+
+==================  ==============  =========  ======================================
+Family              Runs per point  Additions  Worst final check, of the bound
+==================  ==============  =========  ======================================
+A1 state 0          43              0          0.364 at (-48.75, -48.75, +9)
+A1 state 1          43              0          0.308 at (+48.75, -48.75, +9)
+A1 state 2          43              0          0.397 at (-48.75, -48.75, +9)
+A2 state 0          43              0          0.374 at (-48.75, -48.75, +9)
+A2 state 1          43              0          0.372 at (-48.75, -48.75, +9)
+A2 state 2          43              0          0.397 at (-48.75, -48.75, +9)
+B1 state 0          44              1          0.388 at (+48.75, -48.75, +9)
+B1 state 1          43              0          0.497 at (+48.75, -48.75, +9)
+B1 state 2          44              1          0.414 at (+48.75, -48.75, +9)
+B2 state 0          44              1          0.429 at (+48.75, +48.75, +9)
+B2 state 1          44              1          0.399 at (+48.75, -48.75, +9)
+B2 state 2          44              1          0.458 at (+48.75, +48.75, +9)
+==================  ==============  =========  ======================================
+
+Each addition was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.52 to 0.55 of the bound.
+
+The committed surrogate now holds all seven cells from five builds, 330,531 ngspice runs in all. The refined grid of o22ai_1 came from ``icon-drift refine-grid sky130_fd_sc_hd__o22ai_1 --processes 8`` in the same clone.
 
 The first build
 ---------------
@@ -240,7 +264,7 @@ drift_b     0.241                inv_1 A
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-The cells fitted after the CI sample are studied by ``make library`` and, for this build, by ``icon-drift probe --cells sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xor2_1 --corner drift_a --corner drift_b --processes 2 --report models/reports/study_nor2_4_a21oi_2_xor2_1.txt``, every point of every delay and slew table at both drift corners. mux2i_1 is in ``models/reports/study.txt`` with the CI sample.
+The cells fitted after the CI sample are studied by ``make library`` and, for this build, by ``icon-drift probe --cells sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xor2_1 --corner drift_a --corner drift_b --processes 2 --report models/reports/study_nor2_4_a21oi_2_xor2_1.txt`` and the same command for o22ai_1 alone with five processes into ``models/reports/study_o22ai_1.txt``, every point of every delay and slew table at both drift corners. mux2i_1 is in ``models/reports/study.txt`` with the CI sample.
 
 ==========  ===========================  ===========================
 Cell        drift_a, of the bound         drift_b, of the bound
@@ -248,9 +272,25 @@ Cell        drift_a, of the bound         drift_b, of the bound
 nor2_4      0.133, B rise_transition      0.257, B cell_fall
 a21oi_2     0.110, B1 cell_fall           0.268, B1 cell_fall
 xor2_1      0.158, B cell_rise            0.088, B cell_rise
+o22ai_1     0.180, B1 cell_fall           0.078, B2 rise_transition
 ==========  ===========================  ===========================
 
 A direct characterisation of one die takes 304 runs for inv_1 A and 168 for each nand3_1 arc. The field spent 13,388 and 7,236 runs on them, convergence included, which is 44 and 43 direct characterisations, and a new die costs none.
+
+Timed paths
+-----------
+
+Run: ``signoff sim signoff/icon_drift.toml paths --corner CORNER`` for each corner, on the Liberty of all seven cells written from the committed surrogate by ``make corners``. Each corner maps ``synth/sum_select.v`` with its own Liberty. At drift_b the netlist holds 42 cells of all seven kinds.
+
+=======  =========================================
+Corner   Worst path error, OpenSTA against ngspice
+=======  =========================================
+tt       6.54 %
+drift_a  6.79 %
+drift_b  7.28 %
+=======  =========================================
+
+OpenSTA is slower than the transistor-level run on every path. Much of it is the input capacitance of a fanout gate whose output is held by its other input. The pin capacitance is taken while the cell's output switches, so it carries the Miller charge of the gate to drain overlap, which a gate whose output stays put does not draw. In a separate run at drift_b, an inv_1 driving a nor2_4 B input, whose A input held its output low, and an xor2_1 B input was 106.3 ps slow to rise against 131.5 ps with the 11.2 fF that the Liberty gives the two pins, and 130.6 ps with the nor2_4 output free to switch.
 
 Sign-off
 --------
