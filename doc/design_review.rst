@@ -366,8 +366,8 @@ Rows M come from building the multiple-input switching sweeps, and rows W from t
    * - W1
      - high
      - A run of nor2_4, xor2_1 or mux2i_1 costs several times an inv_1 run, so a build of every further cell in one command did not finish within a working session, and a build stopped part way keeps nothing.
-     - Cells are trained in parts with the same design and joined by ``icon-drift merge``, which refuses parts with another design or terms, a cell held twice, or a sample retrained without checks. The committed surrogate records its parts.
-     - ``tests/test_library.py`` (merge in both orders and its refusals).
+     - Cells are trained in parts with the same design and joined by ``icon-drift merge``, which refuses parts with another design or terms, a cell held twice, or a sample retrained without checks. The committed surrogate records its parts, and a merged file passes its own parts on, so the five builds of the seven cells each keep their command and run count.
+     - ``tests/test_library.py`` (merge in both orders, its refusals, a merged file's parts).
    * - W2
      - medium
      - Two jobs started from one build folder shared the run folders ``build/runs/worker-N``, so a worker of one job could load the other's deck.
@@ -383,3 +383,8 @@ Rows M come from building the multiple-input switching sweeps, and rows W from t
      - On the design mapped with the drift_b Liberty, no vector sensitised any of OpenSTA's 12 worst paths, because the carry paths of the adder pass cells whose side inputs their own start also drives. The bench ended without a figure.
      - OpenSTA reports the 40 worst paths, and the bench simulates the first three that a vector sensitises.
      - The bench ``paths`` at drift_b.
+   * - W5
+     - medium
+     - The accuracy study of nor2_4 at drift_a stopped with an error, since its A family still moved by 1.09 fiftieths of the bound between 1/256 and 1/512 of the time scale, the finest step that five halvings reach.
+     - The step may halve six times. A family that converged within five halvings keeps its step, so no committed fit changes. The o22ai_1 build ran with six.
+     - ``tests/test_characterize.py`` (a family that converges only at the sixth halving), the study of nor2_4 at both drift corners.
