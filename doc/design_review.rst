@@ -375,7 +375,7 @@ Rows M come from building the multiple-input switching sweeps, and rows W from t
      - Found by reasoning while starting the part builds. No test runs two jobs at once.
    * - W3
      - high
-     - ABC's ``map`` cannot map the path bench's design with the present library of inv_1, nand3_1 and mux2i_1, which has no two-input NAND or NOR, and its default mapper ``&nf`` crashed on a small library.
+     - ABC's ``map`` could not map the path bench's design with the library of that time, inv_1, nand3_1 and mux2i_1, which has no two-input NAND or NOR, and its default mapper ``&nf`` crashed on a small library.
      - The bench waited outside the sign-off configuration, with the row timed_paths pending and the two mapping tests marked as expected failures, until nor2_4 was fitted. With nor2_4 in the library the design maps and the bench is a sign-off bench.
      - The two mapping tests in ``tests/test_paths.py``, the bench ``paths`` at every corner.
    * - W4

@@ -295,17 +295,18 @@ OpenSTA is slower than the transistor-level run on every path. Much of it is the
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml`` in the CI run below, on the committed surrogate of inv_1, nand3_1 and mux2i_1 and a CI sample retrained on it. It ended SIGNOFF OPEN with only the rows of parts not yet built open.
+Run: ``make signoff`` on commit da6e984 with ``taskset -c 0-5``, which writes the corner libraries of all seven cells from the committed surrogate, retrains the CI sample and runs ``signoff run signoff/icon_drift.toml``. It ended SIGNOFF OPEN, with only the three ring rows open, whose bench is not built.
 
 ==================  =========================================================
 Check               Result
 ==================  =========================================================
-liberty             39 of 39 items pass at tt, drift_a and drift_b
-logic               9 of 9
-arcs                252 of 252 items pass, delay and slew at a grid point and
+liberty             75 of 75 items pass at tt, drift_a and drift_b
+logic               21 of 21, seven cells at three corners
+arcs                654 of 654 items pass, delay and slew at a grid point and
                     between points, capacitance, leakage and energy
-reference           median error against the kit's tt tables 9.23 % over
-                    6,560 entries (limit 25 %, plain netlists)
+reference           median error against the kit's tt tables 9.53 % over
+                    18,768 entries (limit 25 %, plain netlists), nor2_4
+                    furthest at 12.7 %
 rebuilt             3 of 3, the CI sample equals the committed surrogate's
                     Liberty at the kit's index points
 kit_delvto          1e-9 mV
@@ -313,30 +314,31 @@ kit_xl              0.170 %
 corner_shift        4e-10 mV worst, at drift_a
 unseen_tables       0.241 worst, at drift_b
 mis_playback        0.030 worst, at drift_b
+timed_paths         passes at all three corners (section Timed paths)
 fault swap_kp_kn    caught by unseen_tables at 62.5 times the bound (drift_b)
 fault               caught by mis_playback at 4.46 to 5.14 times the bound,
 nand3_skew_sign     5.14 at drift_a
 ==================  =========================================================
 
-A Liberty for a new die from the committed surrogate took 0.64 s and 0.50 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=6``, while no other job ran), against the budget of 10 s.
+A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4``, while the CI run below held cores 6 and 7), against the budget of 10 s.
 
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone of commit 2d04c1c with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while other jobs used the other six. It ended with SIGNOFF OPEN and exit status 0.
+Run: ``.ci/run`` in a fresh clone of commit da6e984 with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while other jobs used the other six. It ended with SIGNOFF OPEN and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
-install      0.9        Debian packages where missing, the virtual environment
-tests        1.2        ``make test``, 557 tests and 2 expected failures
-sample       7.1        inv_1 and nand3_1 at the kit's index points on the
+install      0.6        Debian packages where missing, the virtual environment
+tests        0.9        ``make test``, 561 tests
+sample       5.7        inv_1 and nand3_1 at the kit's index points on the
                         committed fit shifts and step fractions
-corners      0.1        the corner libraries and MIS sidecars from the
-                        committed surrogates
-probes       5.6        ``make probes``, five dies, worst 0.403 of the bound
-signoff      9.5        ``signoff run signoff/icon_drift.toml``, both faults
-Total        24.4       against the budget of 45 minutes
+corners      0.0        the corner libraries of all seven cells and the MIS
+                        sidecars from the committed surrogates
+probes       3.9        ``make probes``, five dies, worst 0.403 of the bound
+signoff      6.6        ``signoff run signoff/icon_drift.toml``, both faults
+Total        17.7       against the budget of 45 minutes
 ===========  =========  =====================================================
 
-The same run on commit 63917ae, before mux2i_1 and the MIS bench, took 20.3 minutes. A machine with only two cores of its own was not tried.
+The same run took 24.4 minutes on commit 2d04c1c, with three cells and no paths bench. A machine with only two cores of its own was not tried.
