@@ -290,7 +290,7 @@ drift_a  6.79 %
 drift_b  7.28 %
 =======  =========================================
 
-OpenSTA is slower than the transistor-level run on every path. Much of it is the input capacitance of a fanout gate whose output is held by its other input. The pin capacitance is taken while the cell's output switches, so it carries the Miller charge of the gate to drain overlap, which a gate whose output stays put does not draw. In a separate run at drift_b, an inv_1 driving a nor2_4 B input, whose A input held its output low, and an xor2_1 B input was 106.3 ps slow to rise against 131.5 ps with the 11.2 fF that the Liberty gives the two pins, and 130.6 ps with the nor2_4 output free to switch.
+OpenSTA is slower than the transistor-level run on every path. Much of it is the input capacitance of a fanout gate whose output is held by its other input. The pin capacitance is taken while the cell's output switches, so it carries the Miller charge of the gate to drain overlap, which a gate whose output stays put does not draw. In a one-off ngspice deck at drift_b on the drift netlists of the sign-off run, which the project does not keep, an inv_1 driving a nor2_4 B input, whose A input held its output low, and an xor2_1 B input was 106.3 ps slow to rise against 131.5 ps with the 11.2 fF that the Liberty gives the two pins, and 130.6 ps with the nor2_4 output free to switch.
 
 Sign-off
 --------
