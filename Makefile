@@ -72,3 +72,9 @@ mis: $(BIN)/icon-drift
 	$(ICON) mis --surrogate models/mis.npz -o models/samples
 	$(ICON) mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples \
 	  --report models/samples/mis_playback.txt
+
+# the ring experiment: frequencies, domain corners, sensitivities, recoveries, the +1 % case and mismatch samples
+.PHONY: rings
+library: rings
+rings: $(BIN)/icon-drift
+	$(ICON) rings-report --report models/reports/rings.txt

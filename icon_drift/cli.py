@@ -205,6 +205,19 @@ def merge_parts(args, argv):
     return 0
 
 
+def ring_bench(args, argv):
+    from . import rings
+    return rings.main_bench(args.rest)
+
+
+def ring_report(args, argv):
+    from . import rings
+    path = rings.library_report(args.report, args.processes, command_line(argv),
+                                log=lambda line: print(line, flush=True))
+    print(f"ring report written to {path}")
+    return 0
+
+
 def probe(args, argv):
     from . import probe as probe_module
     return probe_module.main(args.rest)
@@ -287,6 +300,11 @@ def parser():
     joined.add_argument("-o", "--output", required=True)
     joined.set_defaults(run=merge_parts)
 
+    ring = commands.add_parser("rings-report", help="the ring experiment of make library, as a report")
+    ring.add_argument("--report", default=str(ROOT / "models" / "reports" / "rings.txt"))
+    ring.add_argument("--processes", type=int, help="rings simulating at once (default: one per ring)")
+    ring.set_defaults(run=ring_report)
+
     for name, (_, text) in BENCHES.items():
         commands.add_parser(name, help=text, add_help=False)
     return top
@@ -299,6 +317,7 @@ BENCHES = {
     "probe": (probe, "compare the surrogate with ngspice at the probe dies"),
     "paths": (timed_paths, "the timed path bench at a sign-off corner"),
     "mis-playback": (mis_playback, "the MIS playback bench at a sign-off corner"),
+    "rings": (ring_bench, "the ring recovery bench at a sign-off corner"),
 }
 
 

@@ -1,0 +1,494 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from icon_drift import devices, kit, liberty, rings, units
+from icon_drift.libfile import LibertyFile
+from icon_drift.rings import Family, Ring, RingError, Run
+from icon_drift.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+TT_LIBERTY = ROOT / "build" / "lib" / "tt.lib"
+INV = "sky130_fd_sc_hd__inv_1"
+
+# made-up sensitivities near the measured ones, per mV, per mV and per nm, with a bend in dVthp on PPASS_I
+SLOPES = np.array([[-0.9e-3, -0.7e-3, -6.9e-3],
+                   [-10e-3, -1e-3, -52e-3],
+                   [-0.6e-3, -6.4e-3, -6.5e-3]])
+BASE = np.array([994e6, 69.6e6, 315.6e6])
+BEND = -2e-5
+
+
+def made_up(points):
+    points = np.atleast_2d(np.asarray(points, dtype=float))
+    bend = np.zeros((len(points), 3))
+    bend[:, 1] = BEND * points[:, 0] ** 2
+    return BASE * np.exp(points @ SLOPES.T + bend)
+
+
+def chip_at(position):
+    return made_up([position])[0]
+
+
+def sine_waves(period, step, count=3, length=None, supply=1.8):
+    """Node waveforms of a ring sampled on a uniform grid."""
+    length = length or 8 * period
+    time = np.arange(0.0, length, step)
+    waves = [0.5 * supply * (1 + np.sin(2 * np.pi * time / period - 2 * np.pi * k / count)) for k in range(count)]
+    return time, waves
+
+
+def test_the_deck_template_opens_with_a_title_line():
+    assert rings.DECK.read_text().startswith("* ")
+
+
+def test_the_deck_uses_the_inverter_sizes_of_the_kit_and_the_drift_devices():
+    sizes = rings.inverter_sizes()
+    assert sizes == {"nfet": "w=650000u l=150000u", "pfet": "w=1e+06u l=150000u"}
+    lines = rings.deck(Ring("PPASS_I"), ["* models"], [Path("/nowhere/devices.sp")], sizes=sizes)
+    text = "\n".join(lines)
+    assert lines[0].startswith("* ")
+    assert "{" not in text.replace("{vdd}", "")
+    assert text.count(f"{kit.PFET}{devices.DRIFT_SUFFIX} w=1e+06u l=150000u") == 4
+    assert len([line for line in lines if line.startswith("xstage")]) == rings.STAGES
+    assert all(f"ring_ppass_i" in line for line in lines if line.startswith("xstage"))
+
+
+def test_the_start_leaves_one_pair_of_equal_neighbours():
+    ic = next(line for line in rings.ring_lines(Ring("STD"), 1.8) if line.startswith(".ic"))
+    levels = [float(term.split("=")[1]) for term in ic.split()[1:]]
+    equal = [k for k in range(len(levels)) if levels[k] == levels[(k + 1) % len(levels)]]
+    assert len(levels) == rings.STAGES and equal == [rings.STAGES - 1]
+
+
+@pytest.mark.parametrize("stages", [18, 1])
+def test_an_even_or_tiny_ring_is_refused(stages):
+    with pytest.raises(RingError, match="odd count"):
+        rings.ring_lines(Ring("STD", stages), 1.8)
+
+
+def test_a_period_is_measured_between_interpolated_crossings():
+    period, step = 1e-9, 1.3e-12
+    time, waves = sine_waves(period, step)
+    found, spread = rings.ring_period(time, waves, 1.8, step, "STD at test")
+    assert found == pytest.approx(period, rel=1e-6)
+    assert spread < 1e-5
+
+
+@pytest.mark.parametrize("offset, rejected", [(0.0, True), (0.5e-6, True), (2e-6, False)])
+def test_a_period_that_is_a_whole_number_of_steps_is_rejected(offset, rejected):
+    step = 20e-12
+    period = (57 + offset) * step
+    time, waves = sine_waves(period, step)
+    if rejected:
+        with pytest.raises(RingError, match="whole number of steps"):
+            rings.ring_period(time, waves, 1.8, step, "STD at test")
+    else:
+        assert rings.ring_period(time, waves, 1.8, step, "STD at test")[0] / step == pytest.approx(57 + offset,
+                                                                                                abs=1e-7)
+
+
+def test_a_ring_that_does_not_oscillate_fails_naming_ring_and_shift():
+    time = np.linspace(0, 1e-8, 1000)
+    waves = [np.full_like(time, 1.8), np.zeros_like(time)]
+    with pytest.raises(RingError, match=r"PPASS_I at \(\+45 mV.*does not oscillate"):
+        rings.ring_period(time, waves, 1.8, 1e-11, "PPASS_I at (+45 mV, -35 mV, +7 nm)")
+
+
+def test_too_few_crossings_fail():
+    period, step = 1e-9, 1.3e-12
+    needed = rings.SETTLE_PERIODS + rings.COUNTED_PERIODS + 1
+    time, waves = sine_waves(period, step, length=(needed - 0.7) * period)
+    with pytest.raises(RingError, match="too few crossings"):
+        rings.ring_period(time, waves, 1.8, step, "STD at test")
+    time, waves = sine_waves(period, step, length=(needed + 0.3) * period)
+    assert rings.ring_period(time, waves, 1.8, step, "STD at test")[0] == pytest.approx(period, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "none", "time"])
+def test_a_garbled_run_fails(garble):
+    period, step = 1e-9, 1.3e-12
+    time, waves = sine_waves(period, step)
+    if garble == "nan":
+        waves[1][len(time) // 2] = np.nan
+    elif garble == "short":
+        waves[2] = waves[2][:-5]
+    elif garble == "none":
+        waves = []
+    else:
+        time = time[::-1]
+    with pytest.raises(RingError):
+        rings.ring_period(time, waves, 1.8, step, "STD at test")
+
+
+class MissingVector:
+    def alter(self, parameters):
+        pass
+
+    def tran(self, step, stop, max_step):
+        pass
+
+    def vector(self, name):
+        if name == "v(n7)":
+            raise SpiceError(f"no vector {name} in plot tran1")
+        time, waves = sine_waves(1e-9, 1.3e-12, count=1)
+        return time if name == "time" else waves[0]
+
+
+def test_a_missing_vector_fails():
+    run = Run(Ring("STD"), "STD at test", (), 1.3e-12, 6e-9, 1.8)
+    with pytest.raises(SpiceError, match="n7"):
+        rings._measure(MissingVector(), run)
+
+
+def test_a_chip_is_passed_to_the_deck_as_sign_off_gives_it():
+    parameters = {"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}
+    die = rings.chip_die(parameters, "chip")
+    assert dict(die.parameters) == parameters
+    assert die.position == pytest.approx((45.0, -35.0, 7.0))
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_DRIFT_DL", ""), ("SIGNOFF_DRIFT_DVTHP", "45mV"),
+                                         ("SIGNOFF_DRIFT_DVTHN", "nan")])
+def test_garbled_corner_parameters_fail(name, value):
+    environ = {"SIGNOFF_DRIFT_DVTHP": "0.045", "SIGNOFF_DRIFT_DVTHN": "-0.035", "SIGNOFF_DRIFT_DL": "7e-9"}
+    assert rings.corner_parameters(environ) == {"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}
+    with pytest.raises(RingError, match=name):
+        rings.corner_parameters(environ | {name: value})
+
+
+def test_the_drift_wrappers_are_found_through_the_file_that_includes_them(tmp_path):
+    netlist = tmp_path / "inv_1.sp"
+    netlist.write_text(devices.drift_devices())
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* the cells of bench rings\n.include "{netlist}"\n')
+    assert rings.check_netlist(cells) == cells
+
+
+def test_a_netlist_without_both_drift_wrappers_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(f".subckt {kit.NFET}{devices.DRIFT_SUFFIX} d g s b\n.ends\n")
+    with pytest.raises(RingError, match="pfet"):
+        rings.check_netlist(netlist)
+
+
+def test_the_difference_steps_turn_inwards_at_the_domain_edge():
+    inside = rings.difference_points(np.array([0.0, 0.0, 0.0]))
+    edge = rings.difference_points(np.array([65.0, -65.0, 12.0]))
+    assert [p[a] for a, p in enumerate(inside)] == list(rings.DIFFERENCE_STEPS)
+    assert [p[a] for a, p in enumerate(edge)] == [65.0 - rings.DIFFERENCE_STEPS[0], -65.0 + rings.DIFFERENCE_STEPS[1],
+                                                 12.0 - rings.DIFFERENCE_STEPS[2]]
+    for points in (inside, edge):
+        assert all(np.all(np.abs(p) <= rings.DOMAIN) for p in points)
+
+
+def test_the_condition_number_by_equation_5_against_a_hand_calculation():
+    matrix = np.array([[2.0, 1.0, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 4.0]])
+    # inverse [[0.5, -0.5, 0], [0, 1, 0], [0, 0, 0.25]]: row sums 3, 1, 4 and 1, 1, 0.25
+    assert rings.condition_number(matrix) == pytest.approx(4.0 * 1.0)
+
+
+def test_the_papers_table_i_gives_39_9_by_equation_5():
+    paper = np.array([rings.PAPER_TABLE_I[kind] for kind in rings.RINGS])
+    assert round(rings.condition_number(paper), 1) == 39.9
+
+
+def test_equation_8_and_the_stage_count_by_hand():
+    slopes = np.diag([-0.01, -0.005, -0.05])
+    sigma = rings.estimation_sigma(slopes, [0.02, 0.01, 0.005])
+    assert sigma == pytest.approx([2.0, 2.0, 0.1])
+    assert rings.stages_for(4.0) == pytest.approx(4 * rings.STAGES)
+    assert rings.stages_for(2.0) == pytest.approx(rings.STAGES)
+
+
+@pytest.mark.parametrize("values, expected", [([1e-3, -2e-3], 2e-3), ([-2e-3, 1e-3], 2e-3),
+                                              ([3e-3, -2e-3], 3e-3), ([-2e-3, 3e-3], 3e-3)])
+def test_the_worst_mismatch_is_the_largest_magnitude_in_either_order(values, expected):
+    assert rings.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1e-3, np.nan]])
+def test_no_mismatch_or_a_non_finite_one_fails(values):
+    with pytest.raises(RingError):
+        rings.worst(values)
+
+
+def test_a_chip_inside_the_domain_is_recovered():
+    truth = np.array([45.0, -35.0, 7.0])
+    recovery = rings.recover(chip_at(truth), made_up)
+    assert recovery.reason == "mismatch below target"
+    assert recovery.estimate == pytest.approx(truth, abs=0.01)
+    assert rings.worst(recovery.iterations[-1].mismatch) < rings.MISMATCH_TARGET
+
+
+def test_a_chip_at_the_domain_edge_whose_first_estimate_leaves_the_domain_ends_clamped():
+    truth = np.array([65.0, 0.0, 0.0])
+    slopes, _, _ = rings.sensitivity(made_up, np.zeros(3), made_up([np.zeros(3)])[0])
+    first = np.linalg.solve(slopes, np.log(chip_at(truth)) - np.log(made_up([np.zeros(3)])[0]))
+    assert first[0] > 65.0
+    recovery = rings.recover(chip_at(truth), made_up)
+    assert recovery.iterations[1].clamped
+    assert np.all(np.abs(recovery.estimate) <= rings.DOMAIN)
+    assert recovery.estimate == pytest.approx(truth, abs=0.01)
+
+
+def test_a_step_inside_the_domain_is_taken_whole():
+    step, clamped = rings.step_within(np.eye(3), np.array([10.0, -5.0, 1.0]), np.zeros(3))
+    assert step == pytest.approx([10.0, -5.0, 1.0]) and not clamped
+
+
+def test_a_step_that_leaves_the_domain_is_shortened_along_its_direction():
+    step, clamped = rings.step_within(np.eye(3), np.array([130.0, -30.0, 2.0]), np.zeros(3))
+    assert clamped and step == pytest.approx([65.0, -15.0, 1.0])
+
+
+@pytest.mark.parametrize("position, residual", [((32.5, 0.0, 0.0), (130.0, 0.0, 24.0)),
+                                                ((32.5, 0.0, 0.0), (65.0, 0.0, 48.0)),
+                                                ((-32.5, 0.0, 0.0), (-130.0, 0.0, -24.0))])
+def test_the_nearest_edge_shortens_the_step_whichever_axis_it_is(position, residual):
+    # dVthp has 32.5 mV of room and dL 12 nm, and in each case one of them takes a quarter of the step
+    step, clamped = rings.step_within(np.eye(3), np.array(residual), np.array(position))
+    assert clamped and step == pytest.approx(0.25 * np.array(residual))
+
+
+def test_a_coordinate_held_at_the_edge_leaves_the_others_solved_without_it():
+    slopes = np.array([[1.0, 0.5, 0.0], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0]])
+    step, clamped = rings.step_within(slopes, np.array([5.0, 2.0, 1.0]), np.array([65.0, 0.0, 0.0]))
+    assert clamped and step[0] == 0.0
+    assert step[1:] == pytest.approx(np.linalg.lstsq(slopes[:, 1:], [5.0, 2.0, 1.0], rcond=None)[0])
+
+
+def swapped(original):
+    def sensitivity(model, position, frequencies):
+        slopes, points, found = original(model, position, frequencies)
+        return slopes[:, [1, 0, 2]], points, found
+    return sensitivity
+
+
+def test_swapped_kp_and_kn_columns_give_an_estimate_that_misses(monkeypatch):
+    monkeypatch.setattr(rings, "sensitivity", swapped(rings.sensitivity))
+    truth = np.array([45.0, -35.0, 7.0])
+    recovery = rings.recover(chip_at(truth), made_up)
+    assert np.all(np.isfinite(recovery.estimate)) and np.all(np.abs(recovery.estimate) <= rings.DOMAIN)
+    assert np.max(np.abs(recovery.estimate[:2] - truth[:2])) > 10.0
+
+
+def test_a_growing_mismatch_keeps_the_estimate_before_it(monkeypatch):
+    original = rings.solve_step
+    monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: 3.0 * original(slopes, residual))
+    recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
+    assert recovery.reason.startswith("mismatch grew")
+    grown = recovery.iterations[-1]
+    assert rings.worst(grown.mismatch) > rings.worst(recovery.iterations[-2].mismatch)
+    assert np.array_equal(recovery.estimate, recovery.iterations[-2].estimate)
+
+
+def test_the_iteration_stops_after_ten_steps(monkeypatch):
+    original = rings.solve_step
+    monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: 0.2 * original(slopes, residual))
+    recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
+    assert recovery.reason == f"{rings.ITERATIONS} iterations"
+    assert len(recovery.iterations) == rings.ITERATIONS + 1
+
+
+@pytest.mark.parametrize("factor, steps", [(0.99, 0), (1.01, 1)])
+def test_the_mismatch_target_stops_the_iteration(factor, steps):
+    def linear(points):
+        return BASE * np.exp(np.atleast_2d(points) @ SLOPES.T)
+    chip = BASE * np.array([1.0, 1 - factor * rings.MISMATCH_TARGET, 1.0])
+    recovery = rings.recover(chip, linear)
+    assert recovery.reason == "mismatch below target"
+    assert len(recovery.iterations) == 1 + steps
+
+
+def test_a_singular_matrix_still_ends_with_an_estimate():
+    def flat(points):
+        found = made_up(points)
+        found[:, 2] = BASE[2]
+        return found
+    recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), flat)
+    assert np.all(np.isfinite(recovery.estimate))
+
+
+def test_no_step_from_a_non_finite_matrix():
+    assert rings.solve_step(np.full((3, 3), np.nan), np.ones(3)) is None
+
+
+class StepEngine:
+    """Frequencies whose step error is c h^2 + d h^3, h in periods, by ring."""
+
+    supply = 1.8
+
+    def __init__(self, errors):
+        self.errors = errors
+        self.runs = []
+
+    def run(self, runs):
+        self.runs += runs
+        out = []
+        for run in runs:
+            c, d = self.errors[run.ring.kind]
+            h = run.step / run.ring.nominal_period()
+            out.append({"period": run.ring.nominal_period() / (1 + c * h ** 2 + d * h ** 3)})
+        return out
+
+
+def test_a_frequency_is_extrapolated_from_the_step_and_twice_the_step():
+    family = Family(StepEngine({"STD": (400.0, 0.0), "PPASS_I": (0.0, 0.0), "NPASS_I": (900.0, 0.0)}))
+    for ring in family.rings:
+        family.steps[ring] = ring.nominal_period() / 800
+    found = family.frequencies_at([rings.model_die(np.zeros(3))])[0]
+    assert found == pytest.approx([1 / ring.nominal_period() for ring in family.rings], rel=1e-12)
+
+
+def cubic_for(move):
+    """The h^3 coefficient at which halving the first step moves the extrapolated frequency by `move`."""
+    share = move / (7 / 8 + move)
+    return share / (4 / 3 * rings.FIRST_FRACTION ** 3)
+
+
+@pytest.mark.parametrize("d, halvings", [(cubic_for(0.99 * rings.STEP_MOVE), 0), (cubic_for(1.01 * rings.STEP_MOVE), 1),
+                                         (2e4, 2)])
+def test_the_step_is_halved_until_halving_it_moves_the_frequency_by_less_than_2e_6(d, halvings):
+    family = Family(StepEngine({kind: (400.0, d) for kind in rings.RINGS}))
+    family.converge(rings.model_die(np.zeros(3)))
+    for ring in family.rings:
+        assert family.halvings[ring] == halvings
+        assert family.steps[ring] == pytest.approx(rings.FIRST_FRACTION * ring.nominal_period() / 2 ** halvings)
+    assert all(abs(move) < rings.STEP_MOVE for _, _, _, move in family.moves[-3:])
+
+
+def test_a_step_that_never_converges_fails():
+    family = Family(StepEngine({kind: (400.0, 1e7) for kind in rings.RINGS}))
+    with pytest.raises(RingError, match="halvings"):
+        family.converge(rings.model_die(np.zeros(3)))
+
+
+def test_a_period_is_predicted_from_the_nearest_die_and_the_slopes():
+    family = Family(StepEngine({}))
+    ring = family.rings[1]
+    assert family.predicted(ring, (0.0, 0.0, 0.0)) == ring.nominal_period()
+    family.known[ring] = [((0.0, 0.0, 0.0), 70e6), ((40.0, 0.0, 0.0), 47e6)]
+    family.slopes = SLOPES
+    for order in (family.known[ring], family.known[ring][::-1]):
+        family.known[ring] = order
+        assert family.predicted(ring, (45.0, 0.0, 0.0)) == pytest.approx(1 / (47e6 * math.exp(-10e-3 * 5)))
+
+
+def _inverter_tables():
+    if not TT_LIBERTY.is_file():
+        pytest.fail(f"no {TT_LIBERTY}; write it with .venv/bin/python -m icon_drift corners --surrogate "
+                    "models/surrogate.npz -o build/lib")
+    tables = liberty.read_tables(TT_LIBERTY, INV)["A/negative_unate"]
+    load = LibertyFile(TT_LIBERTY).cell(INV).get("pin", "A").number("capacitance")
+    return tables, load
+
+
+def test_the_std_period_by_hand_from_the_inverters_table_delay(tmp_path):
+    tables, load = _inverter_tables()
+    # each stage drives one inv_1 input; its rise follows the previous stage's fall and the other way round
+    fall_slew = tables["fall_transition"].index_1[0]
+    for _ in range(100):
+        rise_slew = liberty.interpolate(tables["rise_transition"], fall_slew, load)
+        fall_slew = liberty.interpolate(tables["fall_transition"], rise_slew, load)
+    rise = liberty.interpolate(tables["cell_rise"], fall_slew, load)
+    fall = liberty.interpolate(tables["cell_fall"], rise_slew, load)
+    by_hand = rings.STAGES * (rise + fall) * 1e-9
+
+    (tmp_path / "devices.sp").write_text(devices.drift_devices())
+    ring = Ring("STD")
+    with rings.RingEngine(tmp_path, kit.section("tt"), [tmp_path / "devices.sp"], processes=1) as engine:
+        step = rings.FIRST_FRACTION * ring.nominal_period()
+        stop = (rings.SETTLE_PERIODS + rings.COUNTED_PERIODS + 1 + rings.SPARE_PERIODS) * ring.nominal_period()
+        parameters = tuple(sorted(units.Shift().spice().items()))
+        simulated = engine.run([Run(ring, "STD at tt", parameters, step, stop, 1.8)])[0]["period"]
+    assert abs(by_hand / simulated - 1) < 0.05, (by_hand, simulated)
+
+
+def _bench(environment):
+    return subprocess.run([sys.executable, "-m", "icon_drift", "rings"], capture_output=True, text=True,
+                          cwd=ROOT, env=environment)
+
+
+def test_the_bench_without_its_environment_fails():
+    done = _bench({"PATH": os.environ.get("PATH", "/usr/bin:/bin")})
+    assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
+    assert "error" not in done.stdout
+
+
+def test_the_bench_without_the_corner_shift_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path / "run"),
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.8"}
+    done = _bench(environment)
+    assert done.returncode != 0 and "SIGNOFF_DRIFT" in done.stderr
+    assert "error" not in done.stdout
+
+
+class MadeUpEngine:
+    """An engine whose periods come from the made-up frequencies, with a seed-dependent
+    offset after each reload, so the report's plumbing runs without ngspice."""
+
+    supply = 1.8
+
+    def __init__(self, folder, models, netlist_files, temperature=25.0, supply=1.8, processes=None):
+        self.runs, self.cpu, self.offset, self.memo, self.ring_cpu = 0, 0.0, {}, {}, {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+    def reload(self, ring, models):
+        seed = int(models[-1].split("=")[1])
+        self.offset[ring] = 0.01 * math.sin(seed * (1 + RINGS_INDEX[ring.kind]))
+
+    def run(self, runs):
+        out = []
+        for run in runs:
+            parameters = dict(run.parameters)
+            position = [1e3 * parameters["drift_dvthp"], 1e3 * parameters["drift_dvthn"], 1e9 * parameters["drift_dl"]]
+            frequency = made_up([position])[0][RINGS_INDEX[run.ring.kind]] * rings.STAGES / run.ring.stages
+            out.append({"period": 1 / (frequency * (1 + self.offset.get(run.ring, 0.0)))})
+            self.memo[(run.ring, run.parameters, run.step)] = out[-1]
+            self.runs += 1
+        return out
+
+
+RINGS_INDEX = {kind: index for index, kind in enumerate(rings.RINGS)}
+
+
+def test_the_report_holds_every_part(tmp_path, monkeypatch):
+    monkeypatch.setattr(rings, "RingEngine", MadeUpEngine)
+    monkeypatch.setattr(rings, "corner_offsets", lambda folder: (
+        np.array([60.7, 44.9, 11.0]), {"dvthp_mv": 60.7, "dvthn_mv": 44.9, "dl_nm": 11.0, "dl_nm_n": 11.0,
+                                       "dl_nm_p": 11.0, "vth_p_mv": 70.0, "vth_n_mv": 50.0}, {}))
+    path = rings.library_report(tmp_path / "rings.txt", log=lambda line: None)
+    text = path.read_text()
+    for part in ("Corner offsets", "Frequencies at the reference die", "Single runs", "Sensitivity matrix", "Condition number",
+                 "eight corners", "Recovery at drift_a", "1 % high", "negative dL", "17 stages",
+                 "mismatch samples", "Equation (8)", "Runs and ngspice CPU"):
+        assert part in text, part
+    assert "the paper's Table I for the same three rings 39.9" in text
+    assert text.count("stopped:") == 7
+
+
+def test_a_chip_at_the_reference_die_needs_no_sensitivities():
+    engine = StepEngine({kind: (400.0, 0.0) for kind in rings.RINGS})
+    family = Family(engine)
+    chip = rings.chip_die({"drift_dvthp": 0.0, "drift_dvthn": 0.0, "drift_dl": 0.0}, "the chip of corner tt")
+    measured = rings.prepare(family, chip, log=lambda line: None)
+    assert family.slopes is None
+    assert measured == pytest.approx([1 / ring.nominal_period() for ring in family.rings], rel=1e-12)
+    moved = rings.prepare(Family(StepEngine({kind: (400.0, 0.0) for kind in rings.RINGS})),
+                          rings.chip_die({"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}, "drift_a"),
+                          log=lambda line: None)
+    assert np.all(np.isfinite(moved))
