@@ -36,6 +36,8 @@ Sensitivities
 
 The sensitivity matrix S holds d(ln f)/dX of each ring (rows) for dVthp and dVthn in mV and dL in nm (columns). It comes from forward differences of 1 mV, 1 mV and 0.25 nm, each turned inwards where it would leave the domain. Its normalised form is the paper's Table I form, k = (df/f0) / (dX/dX0), from the same runs.
 
+The recovery builds S from single runs at twice the family's step, the coarse runs of the extrapolation, not from extrapolated frequencies. The step error of a single run changes little over 1 mV or 0.25 nm, so a forward difference of two runs at the same step cancels most of it, and the coarse run at the estimate itself is already made for its extrapolated frequency. S only steers the iteration, while every mismatch is judged on extrapolated frequencies, so an error in S can slow the recovery but cannot move where it ends. The report of ``make library`` prints both forms of S at the reference die.
+
 The corner offsets dX0 are measured by the project. The kit's own devices at the hd sizes are loaded with the ss section and with the tt section of the combined library, and an operating point at a drain of 50 mV and a gate at 0 V gives each device's delvto, vth and effective length. dVthp0 and dVthn0 are the moves of delvto, as the project's shifts are delvto shifts, and dL0 is the move of the effective length, which the ss section changes through ``sw_polycd`` in both devices' ``lint``.
 
 The condition number is that of k by equation (5) of the paper, the infinity norm of the matrix times that of its inverse.
@@ -43,7 +45,9 @@ The condition number is that of k by equation (5) of the paper, the infinity nor
 Recovery
 --------
 
-Recovery follows Section II-C of the paper on ln f. From the reference die the estimator solves S v = d(ln f), moves the model to the estimate, simulates the three rings there, rebuilds S there and repeats. Each step is clamped to the domain. A coordinate that sits on the domain's edge and that the step would take further out is held there, and the other two are solved again without it by least squares. What remains of the step is shortened along its direction to the domain's edge. The iteration stops when the largest relative frequency mismatch falls below 1e-5, when the mismatch grows (the estimate before it is kept), or after ten iterations. It always ends with an estimate. A matrix that cannot be solved exactly is solved by least squares, and one that gives no finite step ends the iteration with the estimate it has.
+Recovery follows Section II-C of the paper on ln f. From the reference die the estimator solves S v = d(ln f), moves the model to the estimate, simulates the three rings there, rebuilds S there and repeats. Each step is clamped to the domain. A coordinate that sits on the domain's edge and that the step would take further out is held there, and the other two are solved again without it by least squares. What remains of the step is shortened along its direction to the domain's edge. A step that grows the mismatch is halved, at most six times, until the mismatch no longer grows. The iteration stops when the largest relative frequency mismatch falls below 1e-5, when the mismatch grows at all seven step lengths (the estimate before it is kept), or after ten iterations. It always ends with an estimate. A matrix that cannot be solved exactly is solved by least squares, and one that gives no finite step ends the iteration with the estimate it has.
+
+The halving departs from the plan, whose rule stops at the first step that grows the mismatch. That rule alone leaves drift_b at the domain's edge, where a full Newton step out of the valley described under Results overshoots.
 
 Sign-off bench
 --------------
@@ -72,7 +76,7 @@ Patch                             Change                                        
 Results
 -------
 
-Run: ``icon-drift rings-report --processes 2 --report models/reports/rings.txt``, on the 8-core machine while eight other ngspice jobs kept it busy, 1,672 s wall and 2,653 s of CPU. Every figure in this section up to the sign-off bench comes from that report, where the iterations and samples behind them are listed.
+Run: ``icon-drift rings-report --processes 2 --report models/reports/rings.txt``, on the 8-core machine while eight other ngspice jobs kept it busy, 1,672 s wall and 2,653 s of CPU. Every figure in this section up to the sign-off bench comes from that report, where the iterations and samples behind them are listed, except the accuracy of S. The report was made before the recovery halved its steps and took S from single runs, and has not been run again since. Its recoveries below are therefore those of the plan's rule, and the bench runs further down are those of the present code.
 
 Corner offsets
 ~~~~~~~~~~~~~~
@@ -113,6 +117,19 @@ NPASS_I   -5.882e-4, -6.382e-3, -6.488e-3  -0.0357, -0.2858, -0.0713        -0.0
 
 By equation (5) the condition number of k is 72.67. The paper's Table I gives 39.9 for the same three rings by the same equation (``tests/test_rings.py`` holds this figure), and its Table II gives 26. PPASS_I is three times as sensitive to dVthp as in the paper, and nine times as sensitive to dL over the kit's length offset, which is what worsens the condition.
 
+The recovery steers by S from single runs. Its accuracy was measured against S from extrapolated frequencies at the same difference points, at three dies. The norm in the last two columns is the share of a residual that a Newton step leaves behind through the error of S alone.
+
+======================  =====================  =====================  ====================  ====================
+Die (mV, mV, nm)        Largest entry error,   Largest entry error,   Left behind,          Left behind,
+                        twice the step         the step               twice the step        the step
+======================  =====================  =====================  ====================  ====================
+(0, 0, 0)               1.4e-3                 3.6e-4                 0.026                 0.0064
+(+45, -35, +7)          4.7e-3                 1.2e-3                 0.015                 0.0037
+(-40, +50, -8)          2.1e-3                 5.2e-4                 0.013                 0.0033
+======================  =====================  =====================  ====================  ====================
+
+Run: a one-off script on the engine of ``icon_drift/rings.py``, at one process with the kit's tt section and the drift devices, which converged a family with the drift_a chip and at each die took the runs at the step and at twice the step that the extrapolated differences had made (87 runs, 348 s of CPU). The entry error is the largest of the nine |S_single / S - 1|, and the share left behind is the infinity norm of S_single^-1 S - I. Twice the step leaves at most 2.6 % of a residual, so the coarse runs serve, at half the cost of runs at the step.
+
 Domain corners
 ~~~~~~~~~~~~~~
 
@@ -146,7 +163,7 @@ drift_b, frequencies +1 %      9            (-65.0000, +46.5572, -5.0324)    (-2
 drift_a, 17-stage chip         1            (0, 0, 0)                        (-45, +35, -7)                   mismatch grew, the estimate before it kept
 =============================  ===========  ===============================  ===============================  ==========================================
 
-drift_a is recovered within the bound. drift_b misses it. The first step from the reference die would take dVthp below -65 mV, so it is clamped, and at the domain's edge the iteration follows a narrow valley in which PPASS_I trades dVthp against dL and only the STD ring's small mismatch tells them apart. Its third step leaves the valley and the mismatch grows from 7.9e-3 to 9.5e-2, so the estimate at (-65, +47.7, -4.9) is kept.
+drift_a is recovered within the bound. drift_b misses it under the plan's rule. The first step from the reference die would take dVthp below -65 mV, so it is clamped, and at the domain's edge the iteration follows a narrow valley in which PPASS_I trades dVthp against dL and only the STD ring's small mismatch tells them apart. Its third step leaves the valley and the mismatch grows from 7.9e-3 to 9.5e-2, so the plan's rule keeps the estimate at (-65, +47.7, -4.9). With the step halved until the mismatch falls, the bench recovers drift_b (see Bench runs).
 
 The chip at (+20, +20, -6) shows a limit of the three rings on this kit rather than of the estimator. The estimator ends at (-8.67, +15.94, -1.60) with a mismatch of 7.8e-7, a different die whose three frequencies agree with the chip's. The STD frequency is not monotonic in dL, because the hd pMOS current turns over near dL = -3 nm, and two dies on either side of the turn can give the same three frequencies. A die with negative dL can therefore not be told from its twin by these rings, however the estimator runs.
 
@@ -168,34 +185,49 @@ The estimation sigmas follow from equation (8) with z = S^-1 at the reference di
 Bench runs
 ~~~~~~~~~~
 
-Run: ``.venv/bin/python -m icon_drift rings --processes 2`` from the project's root with a hand-made environment, which set every ``SIGNOFF_*`` variable that sign-off sets, with a header copied from a sign-off run of the shift bench and given the corner's own parameters, and a netlist file that includes ``build/{corner}/sky130_fd_sc_hd__inv_1.sp``. Other jobs used part of the machine during the drift corners.
+Run: ``taskset -c 0-5 .venv/bin/python -m icon_drift rings --processes 1`` from the project's root with a hand-made environment, which set every ``SIGNOFF_*`` variable that sign-off sets, with a header copied from a sign-off run of the shift bench and given the corner's own parameters, and a netlist file that includes ``build/{corner}/sky130_fd_sc_hd__inv_1.sp``. One process ran at a time, as the machine's own sign-off was still running.
 
 =========  =========================================  ======  ========  ========  ===============================
 Corner     Printed errors (mV, mV, nm)                Runs    CPU s     Wall s    CPU in runs by ring (s)
 =========  =========================================  ======  ========  ========  ===============================
-tt         0, 0, 0                                    12      58.7      41        STD 5.9, PPASS_I 33.7, NPASS_I 17.0
-drift_a    2.0e-5, 1.1e-5, 3.0e-6                     117     507.8     366       STD 43.9, PPASS_I 360.0, NPASS_I 102.0
-drift_b    25.0, 2.33, 3.07                           97      342.5     216       STD 33.5, PPASS_I 206.1, NPASS_I 101.0
+tt         0, 0, 0                                    12      45.6      47        STD 4.0, PPASS_I 26.1, NPASS_I 14.0
+drift_a    1.7e-5, 2.6e-7, 1.7e-6                     81      346.1     347       STD 31.1, PPASS_I 242.4, NPASS_I 70.8
+drift_b    2.6e-3, 2.5e-4, 3.4e-4                     160     456.0     458       STD 50.4, PPASS_I 242.9, NPASS_I 161.0
 =========  =========================================  ======  ========  ========  ===============================
 
-At drift_b the check at the chip halved the PPASS_I step to 2.245 ps, since that ring runs twice as fast there as at the reference die. PPASS_I takes most of the CPU at every corner, because its step serves both the reference die and the chip and its period is long. At drift_a its chip period is 32 ns, which the reference die's step of 4.49 ps cuts into 7200 steps.
+drift_a ends after four iterations as before. drift_b takes seven, and five of the twelve estimates it simulates are steps that grew the mismatch and were halved. The check at the chip halved the PPASS_I step of drift_b to 2.245 ps, since that ring runs twice as fast there as at the reference die.
+
+The bench report lists every run with its CPU time. At drift_a the runs fall into three groups.
+
+===============================  ===========================  ===========================
+Runs                             S from runs at the step      S from runs at twice it
+===============================  ===========================  ===========================
+reference die and chip           21 runs, 113.8 s             21 runs, 119.3 s
+difference points of S           36 runs, 210.7 s             36 runs, 113.5 s
+estimates                        24 runs, 126.0 s             24 runs, 111.5 s
+===============================  ===========================  ===========================
+
+The first column is a run of the same command with S from single runs at the family's step, which spent 452.5 s in all. The bench of the first pass, with S from extrapolated frequencies, spent 507.8 s at two processes on a loaded machine. PPASS_I takes most of the CPU at every corner, because its step serves both the reference die and the chip and its period is long. At drift_a its chip period is 32 ns, which the reference die's step of 4.49 ps cuts into 7200 steps. Of the 119.3 s at the reference die and the chip, the runs at half the step that check it take 62 s, 38 s of them at the chip, and the coarser runs from which the halving starts at the reference die take 5.3 s.
 
 Fault runs
 ~~~~~~~~~~
 
 Run: each patch applied with ``git apply`` to a copy of the working tree in ``/tmp``, then the bench as above in that copy.
 
-=============================  ========  ===========================================  ==========================
-Patch                          Corner    Printed errors (mV, mV, nm)                  Row failed on a value
-=============================  ========  ===========================================  ==========================
-dl_micrometre_as_nanometre     drift_a   2.0e-5, 1.1e-5, 6.993                        ring_dl
-dl_micrometre_as_nanometre     drift_b   25.0, 2.33, 4.924                            ring_dl (and the others)
-swap_kp_kn                     drift_a   77.44, 74.11, 1.721                          ring_dvthp and the others
-=============================  ========  ===========================================  ==========================
+=============================  ========  ===========================================  ======  ========  ==========================
+Patch                          Corner    Printed errors (mV, mV, nm)                  Runs    CPU s     Row failed on a value
+=============================  ========  ===========================================  ======  ========  ==========================
+dl_micrometre_as_nanometre     drift_a   1.7e-5, 2.6e-7, 6.993                        81      348.3     ring_dl
+dl_micrometre_as_nanometre     drift_b   2.6e-3, 2.5e-4, 7.992                        160     507.2     ring_dl
+swap_kp_kn                     drift_a   77.46, 73.89, 1.758                          87      320.8     ring_dvthp and the others
+swap_kp_kn                     drift_b   40.00, 50.00, 8.000                          76      350.0     ring_dvthp and the others
+=============================  ========  ===========================================  ======  ========  ==========================
 
-The length fault leaves the simulated chip as it was and moves only the truth, whose dL becomes 0.007 nm at drift_a, so the recovered 7 nm misses it by 6.993 nm. With the swap the first estimate lands at (-32.4, +39.1, +8.7), the next step grows the mismatch and the estimate is kept. At drift_b the recovery misses without any fault, so a catch there shows nothing about the fault.
+The length fault leaves the simulated chip as it was and moves only the truth, whose dL becomes 0.007 nm at drift_a and -0.008 nm at drift_b, so the recovered shift misses it by nearly the whole corner length. Its runs are those of the bench without the fault, and the 11 % more CPU at drift_b than in the table above is the machine's variation between two runs of the same work. With the swap at drift_a the first estimate lands at (-32.5, +38.9, +8.8), and the next step grows the mismatch at all seven of its lengths, so that estimate is kept. At drift_b every length of the first step grows the mismatch, so the estimate stays at the reference die and misses by the whole shift.
 
 Open points
 -----------
 
-drift_b fails ``spec:ring_dvthp`` and ``spec:ring_dl`` on the product as built, as the valley at the domain's edge defeats the estimator there. The chip at (+20, +20, -6) shows that a die with negative dL can share its three frequencies with another die, which limits any estimator in that part of the domain. Sign-off itself has not yet run the bench or the ring faults, which ran here with a hand-made environment. The three corners took 909 s of CPU and 623 s of wall time at two processes, most of it at drift_a, and drift_b would take more if its recovery ran its course.
+The report of ``make library`` has not been run with the present code, so its recoveries and its +1 % cases above are those of the plan's rule. The chip at (+20, +20, -6) shows that a die with negative dL can share its three frequencies with another die, which limits any estimator in that part of the domain. Sign-off itself has not yet run the bench or the ring faults, which ran here with a hand-made environment.
+
+A sign-off run of the bench at tt, drift_a and drift_b costs 848 s of CPU by the table above. If each of the two fault entries reruns all three corners, the ring runs of CI cost about 2,500 s of CPU, against a budget of about 25 minutes (1,500 s) of CPU for all of them. The step checks that remain cost 62 s at drift_a, of which starting the halving at a step already known at the reference die would save only the 5.3 s of coarser runs, as the runs at half the step still have to be made. Halving has no bound on cost beyond its count, so a recovery may simulate up to seventy estimates.

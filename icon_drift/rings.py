@@ -40,6 +40,7 @@ QUANTUM_STEPS = 1e-6
 
 MISMATCH_TARGET = 1e-5
 ITERATIONS = 10
+STEP_HALVINGS = 6
 DIFFERENCE_STEPS = np.array([1.0, 1.0, 0.25])
 DOMAIN = np.array([units.DOMAIN[name] for name in units.NAMES])
 
@@ -221,6 +222,7 @@ class RingEngine:
         self.runs = 0
         self.cpu = 0.0
         self.ring_cpu = {}
+        self.history = []
         os.environ["OMP_NUM_THREADS"] = "1"
 
     def __enter__(self):
@@ -311,6 +313,7 @@ class RingEngine:
                 self.runs += 1
                 self.cpu += payload["cpu"]
                 self.ring_cpu[ring] = self.ring_cpu.get(ring, 0.0) + payload["cpu"]
+                self.history.append((run, payload))
                 self.memo[(run.ring, run.parameters, run.step)] = payload
                 results[index] = payload
         return results
@@ -390,6 +393,14 @@ class Family:
     def model(self, points):
         return self.frequencies_at([model_die(point) for point in points])
 
+    def single(self, points):
+        """Each ring's frequency at each point from one run at twice the family's step, without
+        the extrapolation. That run is the coarse one the extrapolation makes, so a point already
+        measured costs nothing."""
+        runs = [self._runs(model_die(point), ring, 2 * self.steps[ring]) for point in points for ring in self.rings]
+        periods = np.array([result["period"] for result in self.engine.run(runs)])
+        return (1 / periods).reshape(len(points), len(self.rings))
+
     def converge(self, die):
         """Each ring's step, halved from a fixed fraction of its predicted period until halving it
         once more moves the frequency by less than STEP_MOVE."""
@@ -426,11 +437,16 @@ def difference_points(position, steps=DIFFERENCE_STEPS):
     return points
 
 
-def sensitivity(model, position, frequencies):
+def sensitivity(model, position, frequencies=None):
     """d(ln f)/dX of each ring (rows) for dVthp, dVthn in mV and dL in nm (columns),
-    with the frequencies at the difference points."""
+    with the frequencies at the difference points. Without frequencies at the position
+    the model gives them too."""
     points = difference_points(position)
-    found = np.asarray(model(points), dtype=float)
+    if frequencies is None:
+        found = np.asarray(model([position] + points), dtype=float)
+        frequencies, found = found[0], found[1:]
+    else:
+        found = np.asarray(model(points), dtype=float)
     slopes = np.empty((len(frequencies), 3))
     for axis, point in enumerate(points):
         step = point[axis] - position[axis]
@@ -516,6 +532,8 @@ class Iteration:
     frequencies: np.ndarray
     mismatch: np.ndarray
     clamped: bool = False
+    halvings: int = 0
+    kept: bool = True
 
 
 @dataclass
@@ -526,10 +544,13 @@ class Recovery:
     reason: str
 
 
-def recover(chip, model, start=(0.0, 0.0, 0.0)):
+def recover(chip, model, start=(0.0, 0.0, 0.0), slopes_model=None):
     """Section II-C of the first paper on ln f. From the start, solve S v = d(ln f), move to
     the estimate with the step clamped to the domain, simulate there, rebuild S there, and
-    repeat. Always ends with an estimate; a matrix that gives no step ends the iteration."""
+    repeat. A step that grows the mismatch is halved, at most STEP_HALVINGS times, before the
+    iteration stops with the estimate before it. S comes from slopes_model where one is given,
+    the frequencies that are judged always from model. Always ends with an estimate; a matrix
+    that gives no step ends the iteration."""
     chip = np.asarray(chip, dtype=float)
     position = clamp(np.asarray(start, dtype=float))
     frequencies = np.asarray(model([position]), dtype=float)[0]
@@ -540,20 +561,27 @@ def recover(chip, model, start=(0.0, 0.0, 0.0)):
         if worst(kept.mismatch) < MISMATCH_TARGET:
             reason = "mismatch below target"
             break
-        slopes, _, _ = sensitivity(model, kept.estimate, kept.frequencies)
+        if slopes_model is None:
+            slopes, _, _ = sensitivity(model, kept.estimate, kept.frequencies)
+        else:
+            slopes, _, _ = sensitivity(slopes_model, kept.estimate)
         residual = np.log(chip) - np.log(kept.frequencies)
         found = step_within(slopes, residual, kept.estimate)
         if found is None:
             reason = "the sensitivity matrix gives no step"
             break
         step, clamped = found
-        position = clamp(kept.estimate + step)
-        frequencies = np.asarray(model([position]), dtype=float)[0]
-        latest = Iteration(position, frequencies, mismatch(frequencies, chip), clamped)
-        history.append(latest)
-        if worst(latest.mismatch) > worst(kept.mismatch):
-            reason = "mismatch grew, the estimate before it is kept"
+        for halvings in range(STEP_HALVINGS + 1):
+            position = clamp(kept.estimate + step / 2 ** halvings)
+            frequencies = np.asarray(model([position]), dtype=float)[0]
+            latest = Iteration(position, frequencies, mismatch(frequencies, chip), clamped, halvings, False)
+            history.append(latest)
+            if worst(latest.mismatch) <= worst(kept.mismatch):
+                break
+        else:
+            reason = f"mismatch grew at every one of {STEP_HALVINGS + 1} step lengths, the estimate before it is kept"
             break
+        latest.kept = True
         kept = latest
     else:
         if worst(kept.mismatch) < MISMATCH_TARGET:
@@ -582,7 +610,7 @@ def prepare(family, chip, log=print):
         frequencies = family.frequencies_at([reference])[0]
         # S serves to predict the chip's periods, which a chip at the reference die does without
         if chip.parameters != reference.parameters:
-            family.slopes, _, _ = sensitivity(family.model, np.zeros(3), frequencies)
+            family.slopes, _, _ = sensitivity(family.single, np.zeros(3))
         measured = family.frequencies_at([chip])[0]
         finer = family.frequencies_at([chip], scale=0.5)[0]
         failed = []
@@ -612,7 +640,9 @@ def iteration_lines(recovery, rings):
              f"  {'chip':10}{'':30}  {_megahertz(recovery.chip)}"]
     for number, item in enumerate(recovery.iterations):
         shift = "".join(f"{value:+10.4f}" for value in item.estimate)
-        lines.append(f"  {number:<10}{shift}  {_megahertz(item.frequencies)}" + ("  clamped" if item.clamped else ""))
+        notes = (["clamped"] if item.clamped else []) + ([f"halved {item.halvings}x"] if item.halvings else []) \
+            + ([] if item.kept else ["not kept"])
+        lines.append(f"  {number:<10}{shift}  {_megahertz(item.frequencies)}  {', '.join(notes)}".rstrip())
         lines.append(f"  {'':10}{'mismatch':>30}  " + "  ".join(f"{value:+14.3e}" for value in item.mismatch))
     lines.append(f"  stopped: {recovery.reason}")
     return lines
@@ -677,8 +707,8 @@ def _signoff_bench(args):
         family = Family(engine)
         measured = prepare(family, chip, log=lambda line: print(line, file=sys.stderr))
         reference = family.frequencies_at([model_die(np.zeros(3))])[0]
-        recovery = recover(measured, family.model)
-        runs, cpu = engine.runs, engine.cpu
+        recovery = recover(measured, family.model, slopes_model=family.single)
+        runs, cpu, history = engine.runs, engine.cpu, list(engine.history)
         by_ring = ", ".join(f"{ring.name} {seconds:.1f} s" for ring, seconds in engine.ring_cpu.items())
     errors = np.abs(recovery.estimate - truth.reported())
     lines = [
@@ -692,6 +722,9 @@ def _signoff_bench(args):
         "",
         "Steps",
     ] + step_lines(family, reference) + ["", "Iterations"] + iteration_lines(recovery, family.rings) + [
+        "", "Runs in their order: ring, die, step ps, time points, CPU s"] + [
+        f"  {run.ring.name:<10}{run.where:>60}{1e12 * run.step:10.4f}{result['points']:9d}{result['cpu']:9.2f}"
+        for run, result in history] + [
         "",
         "Recovered " + ", ".join(f"{v:+.4f}" for v in recovery.estimate) + " (mV, mV, nm), truth "
         + ", ".join(f"{v:+.4f}" for v in truth.reported()),
@@ -835,6 +868,7 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
             frequencies = family.frequencies_at([reference])[0]
             slopes, points, difference = sensitivity(family.model, np.zeros(3), frequencies)
             family.slopes = slopes
+            single_slopes, _, _ = sensitivity(family.single, np.zeros(3))
             k = normalised(points, difference, np.zeros(3), frequencies, offsets)
         lines += ["Frequencies at the reference die (tt)"]
         lines += [f"  {ring.name:<10}{frequency / 1e6:14.6f} MHz  period {1e9 / frequency:.6f} ns"
@@ -856,6 +890,11 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
         lines += ["Sensitivity matrix S = d(ln f)/dX at the reference die, per mV, per mV and per nm",
                   f"  forward differences of {_shift_text(DIFFERENCE_STEPS)} (mV, mV, nm)"]
         lines += [f"  {ring.name:<10}" + "".join(f"{value:+14.6e}" for value in row) for ring, row in zip(family.rings, slopes)]
+        lines += ["", "S from single runs at twice the family's step, as the recovery steers by it, and its relative "
+                  "departure from S above"]
+        lines += [f"  {ring.name:<10}" + "".join(f"{value:+14.6e}" for value in row)
+                  + "   " + "".join(f"{value:+10.2e}" for value in row / theirs - 1)
+                  for ring, row, theirs in zip(family.rings, single_slopes, slopes)]
         lines += ["", "Normalised k = (df/f0) / (dX/dX0), beside the first paper's Table I",
                   f"  {'':10}{'kP':>10}{'kN':>10}{'kL':>10}    paper{'kP':>9}{'kN':>9}{'kL':>9}"]
         lines += [f"  {ring.name:<10}" + "".join(f"{value:+10.4f}" for value in row) + "         "
@@ -881,12 +920,13 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
                     measured = prepare(families[name], chip_die(found[name].spice(), f"the chip of corner {name}"), log)
                 else:
                     measured = families[name].frequencies_at([chip_die(found[name].spice(), "the chip of corner tt")])[0]
-                recovery = recover(measured, families[name].model)
+                recovery = recover(measured, families[name].model, slopes_model=families[name].single)
             lines += _recovery_lines(f"Recovery at {name}, chip at {found[name].label()}", recovery, truth, family.rings)
             if name != "tt":
                 lines += [f"  steps of this family"] + step_lines(families[name], frequencies)[1:len(RINGS) + 1] + [""]
                 with Part(engine, f"+1 % case at {name}", costs):
-                    shifted = recover(measured * 1.01, families[name].model)
+                    shifted = recover(measured * 1.01, families[name].model,
+                                      slopes_model=families[name].single)
                 lines += _recovery_lines(f"Recovery at {name} with every chip frequency 1 % high (first paper, "
                                          "Section IV-C), reported without a bound", shifted, truth, family.rings)
 
@@ -894,7 +934,7 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
             turnover = Family(engine)
             shift = units.from_reported(TURNOVER_DIE)
             measured = prepare(turnover, chip_die(shift.spice(), f"the chip at {shift.label()}"), log)
-            recovery = recover(measured, turnover.model)
+            recovery = recover(measured, turnover.model, slopes_model=turnover.single)
         lines += _recovery_lines(f"Recovery of a chip at {shift.label()}, where the hd pMOS current has turned over in dL",
                                  recovery, np.array(TURNOVER_DIE), family.rings)
 
@@ -908,7 +948,7 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
                                       for position, value in model_family.known[twin]]
             others.slopes = model_family.slopes
             measured = others.frequencies_at([chip])[0]
-            recovery = recover(measured, model_family.model)
+            recovery = recover(measured, model_family.model, slopes_model=model_family.single)
         lines += _recovery_lines(f"Recovery at drift_a of a chip whose rings have {OTHER_STAGES} stages, with the "
                                  f"{STAGES}-stage model (the chip in its own ngspice processes at the model's steps)",
                                  recovery, found["drift_a"].reported(), model_family.rings)

@@ -278,14 +278,41 @@ def test_swapped_kp_and_kn_columns_give_an_estimate_that_misses(monkeypatch):
     assert np.max(np.abs(recovery.estimate[:2] - truth[:2])) > 10.0
 
 
-def test_a_growing_mismatch_keeps_the_estimate_before_it(monkeypatch):
+def test_a_mismatch_that_grows_at_every_step_length_keeps_the_estimate_before_it(monkeypatch):
     original = rings.solve_step
-    monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: 3.0 * original(slopes, residual))
+    monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: -original(slopes, residual))
     recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
     assert recovery.reason.startswith("mismatch grew")
-    grown = recovery.iterations[-1]
-    assert rings.worst(grown.mismatch) > rings.worst(recovery.iterations[-2].mismatch)
-    assert np.array_equal(recovery.estimate, recovery.iterations[-2].estimate)
+    tried = recovery.iterations[1:]
+    assert [item.halvings for item in tried] == list(range(rings.STEP_HALVINGS + 1))
+    assert not any(item.kept for item in tried)
+    assert np.array_equal(recovery.estimate, recovery.iterations[0].estimate)
+
+
+def saturating(points):
+    # ln f follows tanh of the shift, so Newton from the flat part overshoots
+    points = np.atleast_2d(np.asarray(points, dtype=float))
+    width = np.array([20.0, 20.0, 4.0])
+    return BASE * np.exp((width * np.tanh(points / width)) @ SLOPES.T)
+
+
+def test_a_step_that_overshoots_is_halved_until_the_mismatch_falls():
+    start = np.array([30.0, 0.0, 0.0])
+    recovery = rings.recover(saturating([np.zeros(3)])[0], saturating, start=start)
+    full = recovery.iterations[1]
+    assert full.halvings == 0 and not full.kept
+    assert rings.worst(full.mismatch) > rings.worst(recovery.iterations[0].mismatch)
+    assert recovery.iterations[2].halvings == 1 and recovery.iterations[2].kept
+    assert recovery.reason == "mismatch below target"
+    assert recovery.estimate == pytest.approx(np.zeros(3), abs=0.01)
+
+
+def test_halving_stops_at_the_first_step_length_that_lowers_the_mismatch(monkeypatch):
+    original = rings.solve_step
+    monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: 2.5 * original(slopes, residual))
+    recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
+    assert recovery.reason == "mismatch below target"
+    assert {item.halvings for item in recovery.iterations if item.kept} <= {0, 1}
 
 
 def test_the_iteration_stops_after_ten_steps(monkeypatch):
