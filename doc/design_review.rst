@@ -23,13 +23,13 @@ Review of the first plan
    * - O2
      - high
      - With a 20 ps step the STD period is a whole number of steps, so ring recovery converges 29 mV away.
-     - Step as a fraction of the predicted period, mean period over interpolated crossings, quantised periods rejected.
-     - Not built yet (rings).
+     - Step as a fraction of the predicted period, mean period over interpolated crossings, quantised periods rejected. The frequency is extrapolated from runs at the step and at twice it, and the step is halved until that moves the frequency by less than 2e-6 at the reference die and at the chip.
+     - ``tests/test_rings.py`` (a quantised period fails, the step check), bench ``rings`` at every corner.
    * - O3, B3
      - high
      - With kP and kN swapped the ring estimate leaves the domain and ends in an error, which sign-off does not count as a catch.
      - Clamped steps, stop when the mismatch grows, always an estimate. The swap is also caught by the study.
-     - Fault ``swap_kp_kn`` fails ``spec:unseen_tables`` on a value. The ring part is not built yet.
+     - Fault ``swap_kp_kn`` fails ``spec:unseen_tables`` on a value, and fault ``swap_kp_kn_rings`` fails ``spec:ring_dvthp`` on a value. ``tests/test_rings.py`` (swapped columns give an estimate that misses).
    * - L1
      - high
      - A constant-current threshold moves only 92 % of a pMOS delvto, so a 0.5 mV limit on it fails on the kit itself.
@@ -38,8 +38,8 @@ Review of the first plan
    * - L2
      - high
      - Design steps at an edge anchor and estimator steps reach outside the domain.
-     - Every fit and check shift is a point of the candidate or offset lattice, both inside the domain. The estimator part is not built yet.
-     - ``tests/test_design.py`` (the committed design and the offset lattice lie inside the domain).
+     - Every fit and check shift is a point of the candidate or offset lattice, both inside the domain. Each estimator step is clamped to the domain.
+     - ``tests/test_design.py`` (the committed design and the offset lattice lie inside the domain), ``tests/test_rings.py`` (a chip at the domain's edge ends clamped, with a value).
    * - B1
      - high
      - CI over 60 minutes on 2 cores with rings, mismatch samples and fault replays.
@@ -49,7 +49,7 @@ Review of the first plan
      - medium
      - With dL read 1000 times too small the length term vanishes, which the sampled arcs check rarely sees.
      - One conversion function in ``units``. Drift corners keep abs(dL) of at least 5 nm.
-     - ``tests/test_units.py`` (a factor of 1000 fails). The fault and its ring catch are not built yet.
+     - ``tests/test_units.py`` (a factor of 1000 fails). Fault ``dl_micrometre_as_nanometre`` fails ``spec:ring_dl`` on a value.
    * - L4
      - medium
      - A retry at a quarter step moves a ring frequency by 0.86 % and a nand3 delay by 0.34 ps, which corrupts a finite difference.
@@ -64,7 +64,7 @@ Review of the first plan
      - medium
      - The PPASS_I period sets the cost of every ring run and nearly doubles at +60 mV.
      - Stop time from the predicted period.
-     - Not built yet (rings).
+     - ``tests/test_rings.py`` (the period predicted from the nearest die), the domain corners in ``models/reports/rings.txt``.
    * - C1
      - medium
      - A ``.param`` default inside the included netlist overrode the corner's parameter.
