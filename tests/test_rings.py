@@ -7,13 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from icon_drift import devices, kit, liberty, rings, units
+from icon_drift import devices, kit, liberty, library, rings, surrogate, units
 from icon_drift.libfile import LibertyFile
 from icon_drift.rings import Family, Ring, RingError, Run
 from icon_drift.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-TT_LIBERTY = ROOT / "build" / "lib" / "tt.lib"
+SURROGATE = ROOT / "models" / "surrogate.npz"
 INV = "sky130_fd_sc_hd__inv_1"
 
 # made-up sensitivities near the measured ones, per mV, per mV and per nm, with a bend in dVthp on PPASS_I
@@ -407,17 +407,16 @@ def test_a_period_is_predicted_from_the_nearest_die_and_the_slopes():
         assert family.predicted(ring, (45.0, 0.0, 0.0)) == pytest.approx(1 / (47e6 * math.exp(-10e-3 * 5)))
 
 
-def _inverter_tables():
-    if not TT_LIBERTY.is_file():
-        pytest.fail(f"no {TT_LIBERTY}; write it with .venv/bin/python -m icon_drift corners --surrogate "
-                    "models/surrogate.npz -o build/lib")
-    tables = liberty.read_tables(TT_LIBERTY, INV)["A/negative_unate"]
-    load = LibertyFile(TT_LIBERTY).cell(INV).get("pin", "A").number("capacitance")
+def _inverter_tables(folder):
+    path = library.write_library(surrogate.Store.load(SURROGATE), units.Shift(), folder / "tt.lib", cells=[INV],
+                                 log=lambda line: None)
+    tables = liberty.read_tables(path, INV)["A/negative_unate"]
+    load = LibertyFile(path).cell(INV).get("pin", "A").number("capacitance")
     return tables, load
 
 
 def test_the_std_period_by_hand_from_the_inverters_table_delay(tmp_path):
-    tables, load = _inverter_tables()
+    tables, load = _inverter_tables(tmp_path)
     # each stage drives one inv_1 input; its rise follows the previous stage's fall and the other way round
     fall_slew = tables["fall_transition"].index_1[0]
     for _ in range(100):
