@@ -55,6 +55,8 @@ FIRST_SEED = 1
 OTHER_STAGES = 17
 # a die of negative dL, where the pMOS current turns over, for the report's second recovery
 TURNOVER_DIE = (20.0, 20.0, -6.0)
+SMOOTHNESS_DIES = 9
+SMOOTHNESS_STEPS = np.array([0.1, 0.1, 0.025])
 
 
 class RingError(RuntimeError):
@@ -425,6 +427,43 @@ class Family:
             pending = still
 
 
+def roughness(offsets, values):
+    """RMS residual of ln f from a quadratic in the offset, for each column of values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or len(offsets) != len(values) or len(offsets) < 4:
+        raise RingError(f"roughness needs at least four dies with a value for each, not {values.shape}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise RingError(f"roughness needs finite positive frequencies: {values}")
+    found = []
+    for column in np.log(values).T:
+        fitted = np.polyval(np.polyfit(offsets, column, 2), offsets)
+        found.append(float(np.sqrt(np.mean((column - fitted) ** 2))))
+    return np.array(found)
+
+
+def smoothness(family, steps=SMOOTHNESS_STEPS, count=SMOOTHNESS_DIES):
+    """How smooth ln f is in the shift at the family's step, along each axis through the reference
+    die: the roughness of single runs at the step, at twice it, and of their extrapolation, each
+    an array of axes by rings."""
+    offsets = np.arange(count) - count // 2
+    found = {"step": [], "twice the step": [], "extrapolated": []}
+    for axis, delta in enumerate(steps):
+        dies = []
+        for offset in offsets:
+            point = np.zeros(3)
+            point[axis] = offset * delta
+            dies.append(model_die(point))
+        runs = [family._runs(die, ring, scale * family.steps[ring])
+                for die in dies for ring in family.rings for scale in (1, 2)]
+        periods = np.array([result["period"] for result in family.engine.run(runs)], dtype=float)
+        periods = periods.reshape(len(dies), len(family.rings), 2)
+        fine, coarse = 1 / periods[:, :, 0], 1 / periods[:, :, 1]
+        found["step"].append(roughness(offsets * delta, fine))
+        found["twice the step"].append(roughness(offsets * delta, coarse))
+        found["extrapolated"].append(roughness(offsets * delta, (4 * fine - coarse) / 3))
+    return {name: np.array(rows) for name, rows in found.items()}
+
+
 def difference_points(position, steps=DIFFERENCE_STEPS):
     """One forward step along each axis, turned inwards where it would leave the domain."""
     position = np.asarray(position, dtype=float)
@@ -534,6 +573,7 @@ class Iteration:
     clamped: bool = False
     halvings: int = 0
     kept: bool = True
+    determinant: float = None
 
 
 @dataclass
@@ -544,13 +584,21 @@ class Recovery:
     reason: str
 
 
+def correction_size(slopes, residual):
+    """The Newton correction S^-1 d(ln f) as a length in shares of the domain, or infinity where
+    none can be solved."""
+    step = solve_step(slopes, residual)
+    return math.inf if step is None else float(np.linalg.norm(step / DOMAIN))
+
+
 def recover(chip, model, start=(0.0, 0.0, 0.0), slopes_model=None):
     """Section II-C of the first paper on ln f. From the start, solve S v = d(ln f), move to
     the estimate with the step clamped to the domain, simulate there, rebuild S there, and
-    repeat. A step that grows the mismatch is halved, at most STEP_HALVINGS times, before the
-    iteration stops with the estimate before it. S comes from slopes_model where one is given,
-    the frequencies that are judged always from model. Always ends with an estimate; a matrix
-    that gives no step ends the iteration."""
+    repeat. A step whose estimate leaves a larger correction S^-1 d(ln f), with the S of the
+    step, is halved, at most STEP_HALVINGS times, before the iteration stops with the estimate
+    before it. S comes from slopes_model where one is given, the frequencies that are judged
+    always from model. Always ends with an estimate; a matrix that gives no step ends the
+    iteration."""
     chip = np.asarray(chip, dtype=float)
     position = clamp(np.asarray(start, dtype=float))
     frequencies = np.asarray(model([position]), dtype=float)[0]
@@ -565,21 +613,32 @@ def recover(chip, model, start=(0.0, 0.0, 0.0), slopes_model=None):
             slopes, _, _ = sensitivity(model, kept.estimate, kept.frequencies)
         else:
             slopes, _, _ = sensitivity(slopes_model, kept.estimate)
+        kept.determinant = float(np.linalg.det(slopes)) if np.all(np.isfinite(slopes)) else math.nan
         residual = np.log(chip) - np.log(kept.frequencies)
         found = step_within(slopes, residual, kept.estimate)
         if found is None:
             reason = "the sensitivity matrix gives no step"
             break
         step, clamped = found
+        if not np.any(step):
+            reason = "every coordinate is held at the domain's edge, so no step is left"
+            break
+
+        # the plain mismatch is no measure of progress here, since PPASS_I's dL term outweighs
+        # a long way along the valley where PPASS_I trades dVthp against dL
+        current = correction_size(slopes, residual)
         for halvings in range(STEP_HALVINGS + 1):
             position = clamp(kept.estimate + step / 2 ** halvings)
             frequencies = np.asarray(model([position]), dtype=float)[0]
             latest = Iteration(position, frequencies, mismatch(frequencies, chip), clamped, halvings, False)
             history.append(latest)
-            if worst(latest.mismatch) <= worst(kept.mismatch):
+            if worst(latest.mismatch) < MISMATCH_TARGET:
+                break
+            if correction_size(slopes, np.log(chip) - np.log(frequencies)) <= current:
                 break
         else:
-            reason = f"mismatch grew at every one of {STEP_HALVINGS + 1} step lengths, the estimate before it is kept"
+            reason = (f"the correction grew at every one of {STEP_HALVINGS + 1} step lengths, "
+                      "the estimate before it is kept")
             break
         latest.kept = True
         kept = latest
@@ -641,7 +700,7 @@ def iteration_lines(recovery, rings):
     for number, item in enumerate(recovery.iterations):
         shift = "".join(f"{value:+10.4f}" for value in item.estimate)
         notes = (["clamped"] if item.clamped else []) + ([f"halved {item.halvings}x"] if item.halvings else []) \
-            + ([] if item.kept else ["not kept"])
+            + ([] if item.kept else ["not kept"]) + ([] if item.determinant is None else [f"det S {item.determinant:+.3e}"])
         lines.append(f"  {number:<10}{shift}  {_megahertz(item.frequencies)}  {', '.join(notes)}".rstrip())
         lines.append(f"  {'':10}{'mismatch':>30}  " + "  ".join(f"{value:+14.3e}" for value in item.mismatch))
     lines.append(f"  stopped: {recovery.reason}")
@@ -693,14 +752,21 @@ def corner_parameters(environ):
     return found
 
 
+def corner_truth(parameters):
+    """The corner's shift in mV, mV and nm from its parameters in volts and metres. The factors
+    are written out here rather than taken from units, so that a slip in units moves the emulated
+    chip and not the yardstick it is judged by."""
+    return np.array([parameters["drift_dvthp"] * 1e3, parameters["drift_dvthn"] * 1e3, parameters["drift_dl"] * 1e9])
+
+
 def _signoff_bench(args):
     setting = read_environment(os.environ)
-    truth = requested_shift(os.environ)
-    parameters = corner_parameters(os.environ)
+    shift = requested_shift(os.environ)
+    truth = corner_truth(corner_parameters(os.environ))
     folder = Path(setting.folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = study.header_models(setting.header)
-    chip = chip_die(parameters, f"the chip of corner {setting.corner}")
+    chip = chip_die(shift.spice(), f"the chip of corner {setting.corner}")
     started = time.time()
     with RingEngine(folder / "rings", models, [check_netlist(setting.netlist)], setting.temperature,
                     setting.supply, args.processes) as engine:
@@ -710,13 +776,14 @@ def _signoff_bench(args):
         recovery = recover(measured, family.model, slopes_model=family.single)
         runs, cpu, history = engine.runs, engine.cpu, list(engine.history)
         by_ring = ", ".join(f"{ring.name} {seconds:.1f} s" for ring, seconds in engine.ring_cpu.items())
-    errors = np.abs(recovery.estimate - truth.reported())
+    errors = np.abs(recovery.estimate - truth)
     lines = [
         f"Ring recovery at sign-off corner {setting.corner}, {setting.temperature} C and {setting.supply} V, "
         "made by icon-drift rings.",
         f"Header {setting.header}, netlist {setting.netlist}, ring decks in {folder / 'rings'}.",
-        "The chip is simulated at " + ", ".join(f"{name} = {value!r}" for name, value in parameters.items())
-        + " as sign-off gives them. The truth is read through units.from_corner as " + truth.label() + ".",
+        f"The chip is simulated at {shift.label()}, the corner's parameters read through units.from_corner. "
+        "The truth is " + ", ".join(f"{value:+.4f}" for value in truth) + " (mV, mV, nm), the parameters as sign-off "
+        "gives them scaled by fixed factors.",
         f"A frequency at step h is (4 f(h) - f(2h)) / 3, each f the mean over {COUNTED_PERIODS} periods after "
         f"{SETTLE_PERIODS} settling period of every node's rising and falling crossings.",
         "",
@@ -727,7 +794,7 @@ def _signoff_bench(args):
         for run, result in history] + [
         "",
         "Recovered " + ", ".join(f"{v:+.4f}" for v in recovery.estimate) + " (mV, mV, nm), truth "
-        + ", ".join(f"{v:+.4f}" for v in truth.reported()),
+        + ", ".join(f"{v:+.4f}" for v in truth),
         f"Errors {errors[0]:.4f} mV, {errors[1]:.4f} mV, {errors[2]:.4f} nm",
         f"{runs} ring runs, {cpu:.1f} s of ngspice CPU ({by_ring} in runs, the rest loading decks), "
         f"{time.time() - started:.0f} s wall",
@@ -903,6 +970,16 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
                   f"  this k {condition_number(k):.2f}",
                   f"  the paper's Table I for the same three rings {condition_number(paper):.1f}",
                   f"  the paper's Table II for the same set {PAPER_TABLE_II_CONDITION}", ""]
+
+        with Part(engine, "smoothness in the shift", costs):
+            smooth = smoothness(family)
+        lines += [f"Smoothness of ln f in the shift at the reference die's steps: {SMOOTHNESS_DIES} dies "
+                  f"{_shift_text(SMOOTHNESS_STEPS)} (mV, mV, nm) apart along each axis, the RMS residual from a "
+                  "quadratic", f"  {'axis':<8}{'frequency':<18}" + "".join(f"{ring.name:>12}" for ring in family.rings)]
+        for axis, name in enumerate(("dVthp", "dVthn", "dL")):
+            for kind, values in smooth.items():
+                lines.append(f"  {name:<8}{kind:<18}" + "".join(f"{value:12.2e}" for value in values[axis]))
+        lines.append("")
 
         with Part(engine, "the domain corners", costs):
             corner_frequencies = family.frequencies_at([model_die(point) for point in domain_corners()])

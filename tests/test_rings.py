@@ -146,11 +146,18 @@ def test_a_missing_vector_fails():
         rings._measure(MissingVector(), run)
 
 
-def test_a_chip_is_passed_to_the_deck_as_sign_off_gives_it():
+def test_the_chip_of_a_corner_reaches_the_deck_through_units():
     parameters = {"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}
-    die = rings.chip_die(parameters, "chip")
-    assert dict(die.parameters) == parameters
+    die = rings.chip_die(units.from_corner(parameters).spice(), "chip")
+    assert dict(die.parameters) == pytest.approx(parameters, rel=1e-12)
     assert die.position == pytest.approx((45.0, -35.0, 7.0))
+
+
+def test_the_truth_is_read_apart_from_units(monkeypatch):
+    parameters = {"drift_dvthp": -0.040, "drift_dvthn": 0.050, "drift_dl": -8e-9}
+    assert rings.corner_truth(parameters) == pytest.approx([-40.0, 50.0, -8.0])
+    monkeypatch.setattr(units, "length", lambda value, unit, target: 1e-3 * value)
+    assert rings.corner_truth(parameters) == pytest.approx([-40.0, 50.0, -8.0])
 
 
 @pytest.mark.parametrize("name, value", [("SIGNOFF_DRIFT_DL", ""), ("SIGNOFF_DRIFT_DVTHP", "45mV"),
@@ -278,15 +285,50 @@ def test_swapped_kp_and_kn_columns_give_an_estimate_that_misses(monkeypatch):
     assert np.max(np.abs(recovery.estimate[:2] - truth[:2])) > 10.0
 
 
-def test_a_mismatch_that_grows_at_every_step_length_keeps_the_estimate_before_it(monkeypatch):
+def test_a_correction_that_grows_at_every_step_length_keeps_the_estimate_before_it(monkeypatch):
     original = rings.solve_step
     monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: -original(slopes, residual))
     recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
-    assert recovery.reason.startswith("mismatch grew")
+    assert recovery.reason.startswith("the correction grew")
     tried = recovery.iterations[1:]
     assert [item.halvings for item in tried] == list(range(rings.STEP_HALVINGS + 1))
     assert not any(item.kept for item in tried)
     assert np.array_equal(recovery.estimate, recovery.iterations[0].estimate)
+
+
+def test_a_step_along_the_valley_is_judged_by_its_correction_not_by_the_largest_mismatch():
+    # PPASS_I's dL slope outweighs 25 mV of dVthp here, and S steers with that slope 10 % off
+    truth = np.array([-40.0, 50.0, -8.0])
+    steering = SLOPES.copy()
+    steering[1, 2] *= 1.1
+
+    def chip_relative(slopes):
+        return lambda points: BASE * np.exp((np.atleast_2d(points) - truth) @ slopes.T)
+
+    start = truth + np.array([-25.0, 0.0, 4.6])
+    recovery = rings.recover(BASE, chip_relative(SLOPES), start=start, slopes_model=chip_relative(steering))
+    first = recovery.iterations[1]
+    assert first.kept and first.halvings == 0
+    assert rings.worst(first.mismatch) > rings.worst(recovery.iterations[0].mismatch)
+    assert recovery.reason == "mismatch below target"
+    assert recovery.estimate == pytest.approx(truth, abs=0.01)
+
+
+def test_a_step_held_on_every_axis_ends_the_iteration_at_the_vertex():
+    vertex = rings.DOMAIN.copy()
+    recovery = rings.recover(chip_at(np.array([80.0, 80.0, 15.0])), made_up, start=vertex)
+    assert recovery.reason.startswith("every coordinate is held")
+    assert len(recovery.iterations) == 1
+    assert np.array_equal(recovery.estimate, vertex)
+
+
+def test_each_kept_estimate_carries_the_determinant_of_its_matrix():
+    recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
+    first = recovery.iterations[0]
+    slopes, _, _ = rings.sensitivity(made_up, first.estimate, first.frequencies)
+    assert first.determinant == pytest.approx(np.linalg.det(slopes))
+    assert recovery.iterations[-1].determinant is None
+    assert "det S" in "\n".join(rings.iteration_lines(recovery, rings.Family(None).rings))
 
 
 def saturating(points):
@@ -296,7 +338,7 @@ def saturating(points):
     return BASE * np.exp((width * np.tanh(points / width)) @ SLOPES.T)
 
 
-def test_a_step_that_overshoots_is_halved_until_the_mismatch_falls():
+def test_a_step_that_overshoots_is_halved_until_the_correction_shrinks():
     start = np.array([30.0, 0.0, 0.0])
     recovery = rings.recover(saturating([np.zeros(3)])[0], saturating, start=start)
     full = recovery.iterations[1]
@@ -307,7 +349,7 @@ def test_a_step_that_overshoots_is_halved_until_the_mismatch_falls():
     assert recovery.estimate == pytest.approx(np.zeros(3), abs=0.01)
 
 
-def test_halving_stops_at_the_first_step_length_that_lowers_the_mismatch(monkeypatch):
+def test_halving_stops_at_the_first_step_length_that_shortens_the_correction(monkeypatch):
     original = rings.solve_step
     monkeypatch.setattr(rings, "solve_step", lambda slopes, residual: 2.5 * original(slopes, residual))
     recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
@@ -363,6 +405,58 @@ class StepEngine:
             h = run.step / run.ring.nominal_period()
             out.append({"period": run.ring.nominal_period() / (1 + c * h ** 2 + d * h ** 3)})
         return out
+
+
+class RoughEngine:
+    """Frequencies smooth in the shift, with a jitter of +-1e-5 alternating from die to die on the
+    runs at twice the step only."""
+
+    supply = 1.8
+
+    def __init__(self, family_steps):
+        self.family_steps = family_steps
+
+    def run(self, runs):
+        out = []
+        for run in runs:
+            values = dict(run.parameters)
+            millivolts = 1e3 * values["drift_dvthp"], 1e3 * values["drift_dvthn"]
+            nanometres = 1e9 * values["drift_dl"]
+            frequency = 1 / run.ring.nominal_period() * math.exp(
+                -0.01 * millivolts[0] - 0.002 * millivolts[1] - 0.05 * nanometres + 1e-4 * millivolts[0] ** 2)
+            if run.step > 1.5 * self.family_steps[run.ring.kind]:
+                parity = round(millivolts[0] / 0.1 + millivolts[1] / 0.1 + nanometres / 0.025) % 2
+                frequency *= 1 + (1e-5 if parity else -1e-5)
+            out.append({"period": 1 / frequency})
+        return out
+
+
+def test_roughness_of_an_exact_quadratic_is_nil():
+    offsets = np.arange(9) - 4.0
+    values = np.exp(np.column_stack([0.3 + 0.01 * offsets - 0.002 * offsets ** 2, -0.5 * offsets]))
+    assert rings.roughness(offsets, values) == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("offsets, values", [(np.arange(3.0), np.ones((3, 1))),
+                                             (np.arange(5.0), np.ones((4, 1))),
+                                             (np.arange(5.0), np.array([[1.0], [1.0], [np.nan], [1.0], [1.0]])),
+                                             (np.arange(5.0), np.array([[1.0], [1.0], [0.0], [1.0], [1.0]]))])
+def test_roughness_of_too_few_or_garbled_values_fails(offsets, values):
+    with pytest.raises(RingError, match="roughness"):
+        rings.roughness(offsets, values)
+
+
+def test_the_extrapolation_carries_a_third_of_the_coarse_runs_roughness():
+    steps = {kind: Ring(kind).nominal_period() / 800 for kind in rings.RINGS}
+    family = Family(RoughEngine(steps))
+    for ring in family.rings:
+        family.steps[ring] = steps[ring.kind]
+    found = rings.smoothness(family)
+    assert found["step"].shape == (3, 3)
+    assert np.all(found["step"] < 1e-12)
+    assert np.all(found["twice the step"] > 5e-6)
+    # (4 f - f (1 + e)) / 3 = f (1 - e / 3)
+    assert found["extrapolated"] == pytest.approx(found["twice the step"] / 3, rel=1e-3)
 
 
 def test_a_frequency_is_extrapolated_from_the_step_and_twice_the_step():
