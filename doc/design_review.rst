@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, and the fifth from the review of the plan's change to one sensitivity field per table point. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, and the last from a review of the ring experiment's departures from the plan. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -388,3 +388,63 @@ Rows M come from building the multiple-input switching sweeps, and rows W from t
      - The accuracy study of nor2_4 at drift_a stopped with an error, since its A family still moved by 1.09 fiftieths of the bound between 1/256 and 1/512 of the time scale, the finest step that five halvings reach.
      - The step may halve six times. A family that converged within five halvings keeps its step, so no committed fit changes. The o22ai_1 build ran with six.
      - ``tests/test_characterize.py`` (a family that converges only at the sixth halving), the study of nor2_4 at both drift corners.
+
+Ring oscillators
+----------------
+
+Rows K come from one review of the project's change to the plan's ring section: the extrapolated frequency, S from the extrapolation's coarse runs, halving a step that makes things worse, the clamping rule and the bench's truth. The reviewer saw only the requirements and the plan with the change, and ran short ngspice trials on 19-stage rings of its own, built from the kit's devices without junction areas or wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - medium
+     - The extrapolation (4 f(h) - f(2h)) / 3 carries the coarse run's roughness in the shift. In the review's trial rings at 800 and 400 steps per period, the extrapolated PPASS_I ln f scattered about a quadratic over dies 0.1 mV apart by 8.3e-6 rms, against 1.1e-7 for a single run at 800.
+     - The extrapolation stays, since the step criterion of 2e-6 asks for it and a single run meets it only near 13,000 steps per period. The report of ``make library`` measures the roughness at the family's own steps along each axis, for single runs and for the extrapolation.
+     - ``tests/test_rings.py`` (the extrapolation carries a third of the coarse run's roughness, exact quadratic, garbled input), Results, section Ring oscillators.
+   * - K2
+     - medium
+     - Judging a step by the largest frequency mismatch rejected estimates close to drift_b, such as (-39.2, +50.5, -8.48) at a mismatch of 2.2e-2, in favour of (-58.6, +48.4, -5.83) at 6.9e-3, because PPASS_I's dL term outweighs a long way along the valley. The trial needed seven of its ten iterations.
+     - A step is judged by the natural monotonicity test of damped Newton methods. The correction S^-1 d(ln f) at the new estimate, with the S of the step and in shares of the domain, must be no longer than at the estimate before it. A new estimate below the mismatch target is always taken.
+     - ``tests/test_rings.py`` (a step along the valley is taken though its largest mismatch grew), bench ``rings`` at drift_b.
+   * - K3
+     - medium
+     - det S changes sign between the reference die and drift_b (-1.1e-7 and +2.3e-7 per mV, mV and nm in the trial), so the map from shift to frequencies folds inside the domain and two dies can share three frequencies.
+     - det S of every kept estimate is printed in the bench's and the library's reports. The estimator does not restart from other dies. The twin of the chip at (+20, +20, -6) is reported as a limit of these three rings on the kit.
+     - ``tests/test_rings.py`` (each kept estimate carries the determinant of its matrix), Results, section Ring oscillators.
+   * - K4
+     - low
+     - S from the coarse runs cannot move a converged estimate, but it steers an iteration that stops early.
+     - No change. The report prints S from extrapolated frequencies beside S from the coarse runs.
+     - Results, section Ring oscillators.
+   * - K5
+     - low
+     - With kP and kN swapped, the trial accepted the first step at drift_a, because PPASS_I's dL term absorbed part of the wrong move, and then stopped 77.4 mV off. The plan expects the error to double at each step.
+     - Results say what the fault does at each corner. spec:ring_dvthn is not a second expected failure, since each [[fault]] entry runs the bench at three corners.
+     - Fault ``swap_kp_kn_rings``, ``tests/test_rings.py`` (swapped columns give an estimate that misses).
+   * - K6
+     - medium
+     - A stop time of 4.5 reference periods holds only 2.0 PPASS_I periods of the drift_a chip.
+     - Every run's stop time, the chip's too, comes from the period predicted at its own die, from the nearest die already measured and S at the reference die, which is known before the chip runs. A run short of crossings fails the bench with the ring and the die named, and is not run again.
+     - ``tests/test_rings.py`` (the prediction from the nearest die, too few crossings fail).
+   * - K7
+     - medium
+     - The bench read the truth through ``units.from_corner`` and simulated the chip apart from it, so the length fault broke the yardstick and not the recovery.
+     - The chip's shift is read through ``units.from_corner``, the path a corner takes, and the truth is the corner's parameters times fixed factors in the bench.
+     - ``tests/test_rings.py`` (the truth is read apart from units, the chip reaches the deck through units), fault ``dl_micrometre_as_nanometre``.
+   * - K8
+     - medium
+     - The bench and the two ring faults each run three corners, about 2,500 s of CPU, within a CI limit of 45 minutes on 2 cores.
+     - The CI time is measured on two cores and recorded. A [[fault]] entry cannot name its corners, so both ring faults run all three.
+     - Results, section Continuous integration.
+   * - K9
+     - low
+     - A step held on every axis at a vertex of the domain is zero, does not change the mismatch, and repeats until ten iterations.
+     - Such a step ends the iteration with the estimate it has.
+     - ``tests/test_rings.py`` (a step held on every axis ends the iteration).

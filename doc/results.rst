@@ -292,6 +292,148 @@ drift_b  7.28 %
 
 OpenSTA is slower than the transistor-level run on every path. Much of it is the input capacitance of a fanout gate whose output is held by its other input. The pin capacitance is taken while the cell's output switches, so it carries the Miller charge of the gate to drain overlap, which a gate whose output stays put does not draw. In a one-off ngspice deck at drift_b on the drift netlists of the sign-off run, which the project does not keep, an inv_1 driving a nor2_4 B input, whose A input held its output low, and an xor2_1 B input was 106.3 ps slow to rise against 131.5 ps with the 11.2 fF that the Liberty gives the two pins, and 130.6 ps with the nor2_4 output free to switch.
 
+Ring oscillators
+----------------
+
+Run: ``make rings`` (``icon-drift rings-report --report models/reports/rings.txt``) on commit 4f1fcff, on the 8-core machine held to six cores while three sign-off simulations of the ring bench and a CI run shared it. It took 2,049 s of wall time and 3,090 s of ngspice CPU by the report's own count. Every figure in this section up to Bench runs comes from that report, which lists the iterations and samples behind them, except where a paragraph names another run. The experiment and its methods are described in ``rings.rst``.
+
+Corner offsets
+~~~~~~~~~~~~~~
+
+==========  ==================  ==========================
+Offset      Used as dX0         Operating-point vth moves
+==========  ==================  ==========================
+dVthp0      60.745 mV (delvto)  70.003 mV
+dVthn0      44.929 mV (delvto)  22.500 mV
+dL0         11.000 nm           the same on both devices
+==========  ==================  ==========================
+
+Frequencies at the reference die
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+========  ==============  ===========  ==========  =================  ==================================
+Ring      Frequency       Period       Step        Steps per period   Move when the step is halved
+========  ==============  ===========  ==========  =================  ==================================
+STD       993.928 MHz     1.00611 ns   1.2578 ps   800                +1.24e-6
+PPASS_I   69.594 MHz      14.3690 ns   4.4899 ps   3200               +1.72e-6, after two halvings
+NPASS_I   315.604 MHz     3.16853 ns   1.9803 ps   1600               +1.11e-7, after one halving
+========  ==============  ===========  ==========  =================  ==================================
+
+The plan quotes about 960, 73 and 320 MHz. Single runs show why a frequency is extrapolated. The STD frequency moves by 4.65e-4 from 400 to 800 steps per period and by 1.17e-4 from 800 to 1600, a factor of four for each halving, so a single run would reach 2e-6 only at about 13,000 steps per period. PPASS_I moves by 3.69e-3, 1.03e-3, 2.52e-4 and 6.18e-5 for each halving from 400 to 6400 steps per period, a factor of four only from 800 steps on, so its extrapolation needs 3200 steps per period. Its period is long because the pass device lets the pMOS gate down only slowly, while its fast edges need as fine a step as those of the STD ring.
+
+A hand calculation gives the STD period as 19 times the sum of the inv_1 rise and fall delays at the stage's own slews (27.6 ps rising, 12.9 ps falling) and a load of one inv_1 input (2.056 fF), read from a tt Liberty of inv_1 written from the committed surrogate. It comes to 1.0103 ns, and a single run at 800 steps per period gives 1.0063 ns, 0.4 % shorter (``tests/test_rings.py``).
+
+Smoothness in the shift
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The recovery needs a frequency that is smooth in the shift more than one that is exact in the step, since the chip and the model share their steps. Along each axis through the reference die, nine dies 0.1 mV or 0.025 nm apart give the RMS residual of ln f from a quadratic.
+
+=======  ===================  ==========  ==========  ==========
+Axis     Frequency            STD         PPASS_I     NPASS_I
+=======  ===================  ==========  ==========  ==========
+dVthp    run at the step      9.1e-8      1.3e-8      3.6e-8
+dVthp    run at twice it      2.4e-7      5.0e-8      1.9e-7
+dVthp    extrapolated         1.4e-7      1.3e-8      4.9e-8
+dVthn    run at the step      3.8e-8      9.4e-9      5.0e-8
+dVthn    run at twice it      2.1e-7      3.5e-8      1.3e-6
+dVthn    extrapolated         5.7e-8      1.9e-8      3.9e-7
+dL       run at the step      6.3e-8      2.3e-8      4.2e-8
+dL       run at twice it      4.6e-7      6.4e-8      5.1e-7
+dL       extrapolated         2.1e-7      5.2e-8      1.3e-7
+=======  ===================  ==========  ==========  ==========
+
+The extrapolation carries part of the coarse run's roughness, as the design review's row K1 expects, but at the family's own steps it stays below 4e-7, 25 times under the mismatch target of 1e-5.
+
+Sensitivities and condition number
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+========  ===============================  ===============================  ========================
+Ring      S per mV, per mV, per nm         k here                           k in the paper's Table I
+========  ===============================  ===============================  ========================
+STD       -9.028e-4, -7.109e-4, -6.869e-3  -0.0548, -0.0319, -0.0755        -0.038, -0.035, -0.026
+PPASS_I   -9.918e-3, -9.860e-4, -5.209e-2  -0.5995, -0.0443, -0.5692        -0.18, -0.033, -0.063
+NPASS_I   -5.882e-4, -6.382e-3, -6.488e-3  -0.0357, -0.2858, -0.0713        -0.028, -0.2, -0.034
+========  ===============================  ===============================  ========================
+
+By equation (5) the condition number of k is 72.67. The paper's Table I gives 39.9 for the same three rings by the same equation (``tests/test_rings.py`` holds this figure), and its Table II gives 26. PPASS_I is three times as sensitive to dVthp as in the paper, and nine times as sensitive to dL over the kit's length offset, which is what worsens the condition.
+
+The recovery steers by S from the coarse runs at twice the step. At the reference die its entries depart from those of S above by at most 1.44e-3 (NPASS_I in dVthp). A one-off script on the engine of ``icon_drift/rings.py``, which the project does not keep, measured the same at the drift corners' dies, at one process with the drift_a family's steps (87 runs, 348 s of CPU). The share of a residual that a Newton step leaves behind through the error of S alone, the infinity norm of S_coarse^-1 S - I, was 0.026 at the reference die, 0.015 at drift_a and 0.013 at drift_b, with entries at most 4.7e-3 off.
+
+Domain corners
+~~~~~~~~~~~~~~
+
+Every ring oscillates at the eight corners of the domain, at the reference die's steps.
+
+==========  ==========  =======  ============  ============  ============
+dVthp mV    dVthn mV    dL nm    STD MHz       PPASS_I MHz   NPASS_I MHz
+==========  ==========  =======  ============  ============  ============
+-65         -65         -12      1132.254      241.967       511.935
+-65         -65         +12      1010.144      85.736        427.075
+-65         +65         -12      1035.034      208.910       227.337
+-65         +65         +12      919.970       75.560        187.807
++65         -65         -12      1027.073      97.950        477.124
++65         -65         +12      887.105       20.027        393.578
++65         +65         -12      940.270       84.970        209.998
++65         +65         +12      811.832       17.704        172.734
+==========  ==========  =======  ============  ============  ============
+
+Recoveries
+~~~~~~~~~~
+
+A step is one estimate taken, and the estimates count every one simulated, the halved ones included.
+
+=============================  =====  =========  ===============================  ===============================  =========================================
+Chip                           Steps  Estimates  Recovered (mV, mV, nm)           Error (mV, mV, nm)               Stopped
+=============================  =====  =========  ===============================  ===============================  =========================================
+tt (0, 0, 0)                   0      0          (0, 0, 0)                        (0, 0, 0)                        mismatch below target
+drift_a (+45, -35, +7)         4      4          (+45.0000, -35.0000, +7.0000)    below 1e-4 in each               mismatch below target
+drift_b (-40, +50, -8)         5      6          (-40.0056, +49.9995, -7.9993)    (-0.0056, -0.0005, +0.0007)      mismatch below target
+drift_a, frequencies +1 %      3      3          (+55.0544, -34.7039, +4.3114)    (+10.0544, +0.2961, -2.6886)     mismatch below target
+drift_b, frequencies +1 %      4      11         (-65.0000, +46.5573, -5.0323)    (-25.0000, -3.4427, +2.9677)     the correction grew at every length
+(+20, +20, -6)                 3      3          (-8.6672, +15.9387, -1.6004)     (-28.6672, -4.0613, +4.3996)     mismatch below target
+drift_a, 17-stage chip         3      20         (+27.6123, -3.5470, -3.8561)     (-17.3877, +31.4530, -10.8561)   the correction grew at every length
+=============================  =====  =========  ===============================  ===============================  =========================================
+
+At drift_b the first step from the reference die would take dVthp below -65 mV, so it is clamped. The second ends on the edge at (-65, +47.67, -4.93), in the valley where PPASS_I trades dVthp against dL, and det S changes sign between these two estimates, from -6.8e-8 to +3.2e-8. The full third step overshoots to dL = -12 nm and fails the test, and its half at (-39.36, +50.52, -8.47) is taken, although its largest mismatch of 2.3e-2 is three times that of the estimate before it. Under the plan's rule, which stops at the first step that grows the mismatch, the first ring report, made before the rule changed and committed in 853d43d, ended drift_b at (-65, +47.7, -4.9).
+
+The +1 % case of Section IV-C moves the drift_a estimate by 10 mV in dVthp and 2.7 nm in dL, where the paper found its estimates close to the target. At drift_b the frequencies 1 % high match no die inside the domain, and the estimate stays on the edge at dVthp = -65 mV.
+
+The chip at (+20, +20, -6) shows a limit of the three rings on this kit rather than of the estimator. The estimator ends at (-8.67, +15.94, -1.60) with a mismatch of 1.0e-6, a different die whose three frequencies agree with the chip's. The STD frequency is not monotonic in dL, because the hd pMOS current turns over near dL = -3 nm, and two dies on either side of the turn can give the same three frequencies. A die with negative dL can therefore not be told from its twin by these rings, however the estimator runs.
+
+The 17-stage chip runs about 12 % faster in every ring than the 19-stage chip at the same die, close to 19/17. Its frequencies match no die of the 19-stage model, and the estimate ends 31 mV off in dVthn.
+
+Mismatch and stage count
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+========  ===================  =============  ================================
+Ring      Mean of 30 samples   Sigma / mean   Estimation sigma at 19 stages
+========  ===================  =============  ================================
+STD       991.508 MHz          0.840 %        26.663 mV in dVthp
+PPASS_I   69.120 MHz           2.288 %        5.776 mV in dVthn
+NPASS_I   308.464 MHz          2.765 %        5.038 nm in dL
+========  ===================  =============  ================================
+
+The estimation sigmas follow from equation (8) with z = S^-1 at the reference die and all three ring sigmas, so each belongs to a parameter, not to the ring in its row. For an estimation sigma of 2 mV the rings need 3377 stages for dVthp and 158 for dVthn, against the paper's 171 (Section V-E). The ring sigmas lie below the within-die variation that the paper measured (1.42, 2.84 and 3.78 %, its Table III). The stage count is larger because these rings separate dVthp from dL poorly. The dVthp row of z = S^-1 weighs the STD ring by 2898 mV per unit of ln f, so the STD sigma alone gives 24 mV.
+
+Bench runs
+~~~~~~~~~~
+
+Run: ``signoff sim signoff/icon_drift.toml rings`` on commit 4f1fcff with ``taskset -c 0-5``, and the same in two copies of the tree with one fault patch applied in each, all three at once beside the report above.
+
+=============================  ========  ===========================================  ======  ========
+Tree                           Corner    Printed errors (mV, mV, nm)                  Runs    CPU s
+=============================  ========  ===========================================  ======  ========
+as committed                   tt        0, 0, 0                                      12      59.3
+as committed                   drift_a   1.7e-5, 2.6e-7, 1.7e-6                       81      403.6
+as committed                   drift_b   5.6e-3, 5.4e-4, 7.5e-4                       106     391.2
+dl_micrometre_as_nanometre     drift_a   5.4e-4, 1.4e-4, 6.993                        66      276.5
+dl_micrometre_as_nanometre     drift_b   1.6e-4, 4.8e-6, 7.992                        100     435.9
+swap_kp_kn                     drift_a   45, 35, 7                                    72      310.6
+swap_kp_kn                     drift_b   40, 50, 8                                    76      395.1
+=============================  ========  ===========================================  ======  ========
+
+The CPU is that of the ngspice runs, from the bench's own report. Both faults give 0, 0, 0 at tt, whose shift is nil. The length fault puts the chip at a dL of 0.007 nm at drift_a and -0.008 nm at drift_b, which the rings recover, so the recovered dL misses the corner's by nearly the whole of it. With the swap, the first step at either drift corner fails the test at every length, and the estimate stays at the reference die. PPASS_I takes most of the CPU at every corner, because its step serves both the reference die and the chip and its period is long. At drift_b the check at the chip halves the PPASS_I step to 2.245 ps, since that ring runs twice as fast there.
+
 Sign-off
 --------
 

@@ -1,6 +1,6 @@
 # icon-drift
 
-icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), taken as one sensitivity field over the whole shift domain and fitted from a few dozen ngspice runs of the kit's own device models per table point. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
+icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), taken as one sensitivity field over the whole shift domain and fitted from a few dozen ngspice runs of the kit's own device models per table point. The paper's emulated chip, whose STD, PPASS_I and NPASS_I ring oscillators give back the shift of a die from their frequencies, is ported to the kit and described in `doc/rings.rst`. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
 
 ## Use
 
@@ -24,6 +24,7 @@ Each term needs its unit (mV or V for a threshold, nm or um for the length). The
 | `make library` | fits every cell on the design with its check shifts, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy reports in `models/reports/` |
 | `make sample` | retrains the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed fit shifts into `build/sample/` |
 | `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
+| `make rings` | the ring oscillator experiment of `doc/rings.rst`, written to `models/reports/rings.txt` (part of `make library`) |
 | `make probes` | compares the surrogate with ngspice over every table point of the CI sample's cells at five probe dies |
 | `make signoff` | the corner libraries and the CI sample, then `signoff run signoff/icon_drift.toml` |
 | `make benchmark` | times a Liberty written from the committed surrogate on one core |
