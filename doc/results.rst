@@ -396,7 +396,7 @@ drift_a, 17-stage chip         3      20         (+27.6123, -3.5470, -3.8561)   
 
 At drift_b the first step from the reference die would take dVthp below -65 mV, so it is clamped. The second ends on the edge at (-65, +47.67, -4.93), in the valley where PPASS_I trades dVthp against dL, and det S changes sign between these two estimates, from -6.8e-8 to +3.2e-8. The full third step overshoots to dL = -12 nm and fails the test, and its half at (-39.36, +50.52, -8.47) is taken, although its largest mismatch of 2.3e-2 is three times that of the estimate before it. Under the plan's rule, which stops at the first step that grows the mismatch, the first ring report, made before the rule changed and committed in 853d43d, ended drift_b at (-65, +47.7, -4.9).
 
-The +1 % case of Section IV-C moves the drift_a estimate by 10 mV in dVthp and 2.7 nm in dL, where the paper found its estimates close to the target. At drift_b the frequencies 1 % high match no die inside the domain, and the estimate stays on the edge at dVthp = -65 mV.
+The +1 % case of Section IV-C moves the drift_a estimate by 10 mV in dVthp and 2.7 nm in dL, where the paper found its estimates close to the target. At drift_b the correction for the frequencies 1 % high keeps pointing past dVthp = -65 mV, and the estimate stays on that edge.
 
 The chip at (+20, +20, -6) shows a limit of the three rings on this kit rather than of the estimator. The estimator ends at (-8.67, +15.94, -1.60) with a mismatch of 1.0e-6, a different die whose three frequencies agree with the chip's. The STD frequency is not monotonic in dL, because the hd pMOS current turns over near dL = -3 nm, and two dies on either side of the turn can give the same three frequencies. A die with negative dL can therefore not be told from its twin by these rings, however the estimator runs.
 
@@ -437,50 +437,58 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Sign-off
 --------
 
-Run: ``make signoff`` on commit da6e984 with ``taskset -c 0-5``, which writes the corner libraries of all seven cells from the committed surrogate, retrains the CI sample and runs ``signoff run signoff/icon_drift.toml``. It ended SIGNOFF OPEN, with only the three ring rows open, whose bench is not built.
+Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 00bfb4c, which judged the corner libraries of all seven cells written from the committed surrogate and the CI sample retrained in the same run. It ended SIGNOFF PASS. signoff/pending still holds four rows of the project's own, none of them a sign-off check.
 
-==================  =========================================================
-Check               Result
-==================  =========================================================
-liberty             75 of 75 items pass at tt, drift_a and drift_b
-logic               21 of 21, seven cells at three corners
-arcs                654 of 654 items pass, delay and slew at a grid point and
-                    between points, capacitance, leakage and energy
-reference           median error against the kit's tt tables 9.53 % over
-                    18,768 entries (limit 25 %, plain netlists), nor2_4
-                    furthest at 12.7 %
-rebuilt             3 of 3, the CI sample equals the committed surrogate's
-                    Liberty at the kit's index points
-kit_delvto          1e-9 mV
-kit_xl              0.170 %
-corner_shift        4e-10 mV worst, at drift_a
-unseen_tables       0.241 worst, at drift_b
-mis_playback        0.030 worst, at drift_b
-timed_paths         passes at all three corners (section Timed paths)
-fault swap_kp_kn    caught by unseen_tables at 62.5 times the bound (drift_b)
-fault               caught by mis_playback at 4.46 to 5.14 times the bound,
-nand3_skew_sign     5.14 at drift_a
-==================  =========================================================
+==========================  =========================================================
+Check                       Result
+==========================  =========================================================
+liberty                     75 of 75 items pass at tt, drift_a and drift_b
+logic                       21 of 21, seven cells at three corners
+arcs                        654 of 654 items pass, delay and slew at a grid point and
+                            between points, capacitance, leakage and energy
+reference                   median error against the kit's tt tables 9.53 % over
+                            18,768 entries (limit 25 %, plain netlists), nor2_4
+                            furthest at 12.7 %
+rebuilt                     3 of 3, the CI sample equals the committed surrogate's
+                            Liberty at the kit's index points
+kit_delvto                  1e-9 mV
+kit_xl                      0.170 %
+corner_shift                4e-10 mV worst, at drift_a
+unseen_tables               0.241 worst, at drift_b
+mis_playback                0.030 worst, at drift_b
+timed_paths                 passes at all three corners (section Timed paths)
+ring_dvthp                  5.6e-3 mV worst, at drift_b (limit 3 mV)
+ring_dvthn                  5.4e-4 mV worst, at drift_b (limit 3 mV)
+ring_dl                     7.5e-4 nm worst, at drift_b (limit 1 nm)
+fault swap_kp_kn            caught by unseen_tables at 62.5 times the bound (drift_b)
+fault swap_kp_kn_rings      caught by ring_dvthp, 45 mV at drift_a
+fault                       caught by ring_dl, 6.99 nm at drift_a and 7.99 nm at
+dl_micrometre_as_nanometre  drift_b
+fault nand3_skew_sign       caught by mis_playback at 4.46 to 5.14 times the bound,
+                            5.14 at drift_a
+==========================  =========================================================
 
-A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4``, while the CI run below held cores 6 and 7), against the budget of 10 s.
+The ring rows print the same errors as the bench runs in section Ring oscillators, which ran the same commit's ring code. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
 
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone of commit da6e984 with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while other jobs used the other six. It ended with SIGNOFF OPEN and exit status 0.
+Run: ``.ci/run`` in a fresh clone of commit 00bfb4c with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while its other cores were mostly idle. It ended with SIGNOFF PASS and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
-install      0.6        Debian packages where missing, the virtual environment
-tests        0.9        ``make test``, 561 tests
-sample       5.7        inv_1 and nand3_1 at the kit's index points on the
+install      0.3        Debian packages where missing, the virtual environment
+tests        0.7        ``make test``, 631 tests
+sample       4.2        inv_1 and nand3_1 at the kit's index points on the
                         committed fit shifts and step fractions
 corners      0.0        the corner libraries of all seven cells and the MIS
                         sidecars from the committed surrogates
-probes       3.9        ``make probes``, five dies, worst 0.403 of the bound
-signoff      6.6        ``signoff run signoff/icon_drift.toml``, both faults
-Total        17.7       against the budget of 45 minutes
+probes       3.0        ``make probes``, five dies, worst 0.403 of the bound
+signoff      23.8       ``signoff run signoff/icon_drift.toml``, four faults
+                        in 14.2 minutes, the two ring faults side by side
+                        for 12.8 of them
+Total        32.2       against the budget of 45 minutes
 ===========  =========  =====================================================
 
-The same run took 24.4 minutes on commit 2d04c1c, with three cells and no paths bench. A machine with only two cores of its own was not tried.
+The ring bench and its two faults raised the sign-off stage from 6.6 minutes on commit da6e984, before the ring bench was merged. With the plan's stop rule and S from extrapolated frequencies, commit 811ea60 took 39.1 minutes in the same way while other jobs used the other six cores. A machine with only two cores of its own was not tried.
