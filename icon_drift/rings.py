@@ -231,18 +231,19 @@ class RingEngine:
         return self
 
     def __exit__(self, *exc):
-        self.close()
+        self.close(abort=exc[0] is not None)
 
-    def close(self):
+    def close(self, abort=False):
+        # after a failure a worker may still be inside a run, so it is stopped rather than asked
         for process, connection in self.workers.values():
-            try:
-                connection.send(("stop",))
-            except (OSError, ValueError):
-                pass
-            process.join(timeout=10)
-            if process.is_alive():
+            if not abort:
+                try:
+                    connection.send(("stop",))
+                except (OSError, ValueError):
+                    abort = True
+            if abort:
                 process.terminate()
-                process.join()
+            process.join()
         self.workers.clear()
 
     def deck(self, ring, models=None):
@@ -310,7 +311,7 @@ class RingEngine:
                 status, payload = self._receive(ring, connection)
                 if status != "ok":
                     # the other rings' answers are still on their way, so no run may follow on this engine
-                    self.close()
+                    self.close(abort=True)
                     raise RingError(payload)
                 self.runs += 1
                 self.cpu += payload["cpu"]
