@@ -25,7 +25,7 @@ Frequency
 
 A run ends at its stop time, 4.5 predicted periods. Every node of the ring gives its rising and its falling crossings of half the supply, interpolated linearly between time points. After one settling period each of these 38 streams gives the mean period over the next two periods, and the run's period is the mean over the streams. A node that never crosses fails the run as a ring that does not oscillate, a node with fewer crossings than the count needs fails it as too few crossings, and a waveform that is missing, short or not finite fails it too. Each failure names the ring and the shift. A period within 1e-6 steps of a whole number of steps fails as a run locked to its time grid, the failure of the design review's O2.
 
-A ring's frequency at step h is the extrapolation (4 f(h) - f(2h)) / 3 from two runs at h and 2h. The trapezoidal error of a single run is the square of the step times a constant that changes slowly over the domain, so the extrapolation leaves an error that halving the step moves by less than 2e-6 at 800 to 3200 steps per period. A single run would need about 13,000 steps per period for the same (see Results).
+A ring's frequency at step h is the extrapolation (4 f(h) - f(2h)) / 3 from two runs at h and 2h. The trapezoidal error of a single run is the square of the step times a constant that changes slowly over the domain, so the extrapolation leaves an error that halving the step moves by less than 2e-6 at 800 to 3200 steps per period. A single run would need about 13,000 steps per period for the same (``results.rst``, section Ring oscillators).
 
 A family is one recovery with its emulated chip. Each ring of the family has one maximum step, the same for the chip and for every model run in the same libngspice session. It starts at 1/800 of the ring's predicted period at the reference die and is halved, at most four times, until halving it once more moves the frequency at the reference die by less than 2e-6. The same check then runs at the chip, and a ring that fails it there has its step halved and its runs repeated. Stop times follow from the predicted period at each die, which comes from the nearest die already measured and the sensitivities at the reference die. Before the first run the prediction is the ring's stage delay at tt, kept in the code, times twice its stage count.
 
@@ -47,7 +47,7 @@ Recovery
 
 Recovery follows Section II-C of the paper on ln f. From the reference die the estimator solves S v = d(ln f), moves the model to the estimate, simulates the three rings there, rebuilds S there and repeats. Each step is clamped to the domain. A coordinate that sits on the domain's edge and that the step would take further out is held there, and the other two are solved again without it by least squares. What remains of the step is shortened along its direction to the domain's edge. A step held on every axis ends the iteration.
 
-A step is judged by the natural monotonicity test of damped Newton methods. At the new estimate the correction S^-1 d(ln f) is solved again with the S of the step, and its length in shares of the domain must not exceed that of the step itself. A step that fails the test is halved, at most six times. An estimate whose mismatch is below the target is always taken. The iteration stops when the largest relative frequency mismatch falls below 1e-5, when all seven step lengths fail the test (the estimate before it is kept), or after ten iterations. It always ends with an estimate. A matrix that cannot be solved exactly is solved by least squares, and one that gives no finite step ends the iteration with the estimate it has. The report of each recovery prints det S at every estimate where S was built.
+A step is judged by the natural monotonicity test of damped Newton methods. At the new estimate the correction S^-1 d(ln f) is solved again with the S of the step, and its length in shares of the domain must not exceed that of the correction at the estimate before it. A step that fails the test is halved, at most six times. An estimate whose mismatch is below the target is always taken. The iteration stops when the largest relative frequency mismatch falls below 1e-5, when all seven step lengths fail the test (the estimate before it is kept), or after ten iterations. It always ends with an estimate. A matrix that cannot be solved exactly is solved by least squares, and one that gives no finite step ends the iteration with the estimate it has. The report of each recovery prints det S at every estimate where S was built.
 
 The test and the halving depart from the plan, whose rule stops at the first step that grows the mismatch. Near drift_b the three rings leave a narrow valley in which PPASS_I trades dVthp against dL, and PPASS_I's large dL term makes the largest mismatch grow on steps that bring the estimate much closer to the chip. With the plan's rule alone drift_b ends on the domain's edge at (-65, +47.7, -4.9). The design review's row K2 gives the case.
 
