@@ -661,6 +661,35 @@ def estimation_sigma(slopes, sigmas):
     return np.sqrt(np.sum((inverse * np.asarray(sigmas, dtype=float)[None, :]) ** 2, axis=1))
 
 
+def device_thresholds(session, seeds, sizes=None):
+    """delvto of the kit's own hd-size nMOS and pMOS in section tt_mm at each seed, as dVthp and
+    dVthn in mV (a pMOS delvto below zero raises its threshold), an array of seeds by the two."""
+    device_lines, _ = _offset_lines(sizes or inverter_sizes())
+    found = []
+    for seed in seeds:
+        if session.loaded:
+            session.command("remcirc")
+        session.load([f"* kit devices at the hd inverter's sizes, section tt_mm, seed {seed}"] + kit.section("tt_mm")
+                     + [f".option seed={seed}"] + device_lines + [".end"])
+        session.op()
+        pmos, nmos = session.value(f"@m.xp.m{kit.PFET}[delvto]"), session.value(f"@m.xn.m{kit.NFET}[delvto]")
+        if not (math.isfinite(pmos) and math.isfinite(nmos)):
+            raise RingError(f"delvto at seed {seed} is not a finite number")
+        found.append((-1e3 * pmos, 1e3 * nmos))
+    return np.array(found)
+
+
+def ring_sigma_from_devices(slopes, device_sigmas, stages=STAGES):
+    """The relative frequency sigma of an inverter ring whose every device draws its own threshold:
+    each device carries 1/stages of the ring's sensitivity to a shift of all its kind, so the
+    sigma falls as one over the square root of the stage count."""
+    slopes, device_sigmas = np.asarray(slopes, dtype=float), np.asarray(device_sigmas, dtype=float)
+    if slopes.shape != (2,) or device_sigmas.shape != (2,) or not np.all(np.isfinite(slopes)) \
+            or not np.all(np.isfinite(device_sigmas)) or np.any(device_sigmas < 0) or stages < 1:
+        raise RingError(f"a ring sigma needs two finite slopes and two device sigmas, not {slopes} and {device_sigmas}")
+    return float(np.sqrt(np.sum((slopes * device_sigmas) ** 2) / stages))
+
+
 def prepare(family, chip, log=print):
     """The chip's frequencies, with the family's steps converged at the reference die and checked
     at the chip. A ring that fails the check at the chip has its step halved and its runs repeated."""
@@ -830,16 +859,15 @@ def _offset_lines(sizes):
     return lines + [".save " + " ".join(vectors)], vectors
 
 
-def corner_offsets(folder, sizes=None):
+def corner_offsets(session, sizes=None):
     """dX0: the kit's ss section against its tt section, by operating point of the kit's own devices
     at the hd sizes, drain at 50 mV and gate at 0 V. The thresholds are delvto moves, as the
     project's shifts are, and the length is the move of BSIM4's effective length."""
     sizes = sizes or inverter_sizes()
     device_lines, vectors = _offset_lines(sizes)
-    session = Session(folder)
     readings = {}
     for section in ("tt", "ss"):
-        if section != "tt":
+        if session.loaded:
             session.command("remcirc")
         session.load([f"* kit devices at the hd inverter's sizes, section {section}"] + kit.section(section)
                      + device_lines + [".end"])
@@ -909,7 +937,9 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
     device_file = folder / "drift_devices.sp"
     device_file.write_text(devices.drift_devices())
     models = kit.section("tt")
-    offsets, offset_detail, _ = corner_offsets(folder / "offsets")
+    # one libngspice session serves this process's own runs, the offsets and the device thresholds
+    session = Session(folder / "offsets")
+    offsets, offset_detail, _ = corner_offsets(session)
     costs = []
     lines = [
         f"Ring oscillator experiment, written by {command}.",
@@ -1041,6 +1071,10 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
                 log(f"mismatch sample with seed {seed}: {_megahertz(samples[-1][1])} MHz")
         values = np.array([row for _, row in samples])
         sigmas = np.std(values, axis=0, ddof=1) / np.mean(values, axis=0)
+        with Part(engine, f"device thresholds at the same {MISMATCH_SAMPLES} seeds", costs):
+            thresholds = device_thresholds(session, [seed for seed, _ in samples])
+        device_sigmas = np.std(thresholds, axis=0, ddof=1)
+        predicted = ring_sigma_from_devices(slopes[0, :2], device_sigmas)
         estimation = estimation_sigma(slopes, sigmas)
         needed = [stages_for(estimation[index]) for index in range(2)]
         lines += [f"Within-die sigma from {MISMATCH_SAMPLES} mismatch samples at the reference die: section tt_mm of the "
@@ -1049,6 +1083,11 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
         lines += [f"  {seed:6d}" + "".join(f"{value / 1e6:16.6f}" for value in row) for seed, row in samples]
         lines += [f"  {'mean':>6}" + "".join(f"{value / 1e6:16.6f}" for value in np.mean(values, axis=0)),
                   f"  {'sigma %':>6}" + "".join(f"{100 * value:16.4f}" for value in sigmas), "",
+                  f"Sigma of delvto of the kit's own hd-size devices at the same seeds: {device_sigmas[0]:.3f} mV (pMOS), "
+                  f"{device_sigmas[1]:.3f} mV (nMOS), mean {np.mean(thresholds[:, 0]):+.3f} and "
+                  f"{np.mean(thresholds[:, 1]):+.3f} mV",
+                  f"  STD sigma from them and S, each device drawing its own threshold: {100 * predicted:.4f} %, "
+                  f"against {100 * sigmas[0]:.4f} % from the ring samples (ratio {sigmas[0] / predicted:.3f})", "",
                   f"Equation (8) with z = S^-1 at the reference die: estimation sigma {estimation[0]:.3f} mV (dVthp), "
                   f"{estimation[1]:.3f} mV (dVthn), {estimation[2]:.3f} nm (dL) at {STAGES} stages",
                   f"  stages for {ESTIMATION_SIGMA_MV:g} mV, with the random sigma falling as 1/sqrt(stages): "

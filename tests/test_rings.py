@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -322,6 +323,15 @@ def test_a_step_held_on_every_axis_ends_the_iteration_at_the_vertex():
     assert np.array_equal(recovery.estimate, vertex)
 
 
+def test_a_step_held_on_two_axes_still_moves_along_the_third():
+    vertex = rings.DOMAIN.copy()
+    recovery = rings.recover(chip_at(np.array([40.0, 80.0, 15.0])), made_up, start=vertex)
+    assert not recovery.reason.startswith("every coordinate is held")
+    moved = recovery.iterations[1]
+    assert moved.clamped and moved.estimate[0] < vertex[0]
+    assert moved.estimate[1:] == pytest.approx(vertex[1:])
+
+
 def test_each_kept_estimate_carries_the_determinant_of_its_matrix():
     recovery = rings.recover(chip_at(np.array([20.0, -10.0, 3.0])), made_up)
     first = recovery.iterations[0]
@@ -586,16 +596,47 @@ class MadeUpEngine:
 RINGS_INDEX = {kind: index for index, kind in enumerate(rings.RINGS)}
 
 
+def test_the_ring_sigma_from_device_sigmas_by_hand():
+    # sqrt((9e-4 * 20)^2 + (7e-4 * 40)^2) / sqrt(19)
+    assert rings.ring_sigma_from_devices([-9e-4, -7e-4], [20.0, 40.0]) == pytest.approx(0.0076366, rel=1e-4)
+    assert rings.ring_sigma_from_devices([-9e-4, -7e-4], [20.0, 40.0], stages=1) == pytest.approx(0.033287, rel=1e-4)
+
+
+@pytest.mark.parametrize("slopes, sigmas", [([np.nan, -7e-4], [20.0, 40.0]), ([-9e-4, -7e-4], [-20.0, 40.0]),
+                                            ([-9e-4, -7e-4, -1e-3], [20.0, 40.0]), ([-9e-4, -7e-4], [20.0])])
+def test_a_ring_sigma_from_garbled_inputs_fails(slopes, sigmas):
+    with pytest.raises(RingError, match="ring sigma"):
+        rings.ring_sigma_from_devices(slopes, sigmas)
+
+
+def test_device_thresholds_repeat_with_their_seed_and_differ_between_seeds(tmp_path):
+    # a process holds one libngspice session, and the test process may hold one already
+    script = ("import json, sys\n"
+              "from icon_drift import rings\n"
+              "from icon_drift.spice import Session\n"
+              "found = rings.device_thresholds(Session(sys.argv[1]), [1, 2, 1])\n"
+              "print(json.dumps(found.tolist()))\n")
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr[-2000:]
+    found = np.array(json.loads(done.stdout.splitlines()[-1]))
+    assert found.shape == (3, 2) and np.all(np.isfinite(found))
+    assert found[0] == pytest.approx(found[2], abs=1e-9)
+    assert np.all(np.abs(found[0] - found[1]) > 1e-3)
+
+
 def test_the_report_holds_every_part(tmp_path, monkeypatch):
     monkeypatch.setattr(rings, "RingEngine", MadeUpEngine)
-    monkeypatch.setattr(rings, "corner_offsets", lambda folder: (
+    monkeypatch.setattr(rings, "device_thresholds", lambda session, seeds: np.array(
+        [[20.0 * math.sin(seed), 40.0 * math.cos(seed)] for seed in seeds]))
+    monkeypatch.setattr(rings, "Session", lambda folder: None)
+    monkeypatch.setattr(rings, "corner_offsets", lambda session: (
         np.array([60.7, 44.9, 11.0]), {"dvthp_mv": 60.7, "dvthn_mv": 44.9, "dl_nm": 11.0, "dl_nm_n": 11.0,
                                        "dl_nm_p": 11.0, "vth_p_mv": 70.0, "vth_n_mv": 50.0}, {}))
     path = rings.library_report(tmp_path / "rings.txt", log=lambda line: None)
     text = path.read_text()
     for part in ("Corner offsets", "Frequencies at the reference die", "Single runs", "Sensitivity matrix", "Condition number",
                  "eight corners", "Recovery at drift_a", "1 % high", "negative dL", "17 stages",
-                 "mismatch samples", "Equation (8)", "Runs and ngspice CPU"):
+                 "mismatch samples", "STD sigma from them and S", "Equation (8)", "Runs and ngspice CPU"):
         assert part in text, part
     assert "the paper's Table I for the same three rings 39.9" in text
     assert text.count("stopped:") == 7
