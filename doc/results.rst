@@ -295,7 +295,7 @@ OpenSTA is slower than the transistor-level run on every path. Much of it is the
 Ring oscillators
 ----------------
 
-Run: ``make rings`` (``icon-drift rings-report --report models/reports/rings.txt``) on commit 4f1fcff, on the 8-core machine held to six cores while three sign-off simulations of the ring bench and a CI run shared it. It took 2,049 s of wall time and 3,090 s of ngspice CPU by the report's own count. Every figure in this section up to Bench runs comes from that report, which lists the iterations and samples behind them, except where a paragraph names another run. The experiment and its methods are described in ``rings.rst``.
+Run: ``make rings`` (``icon-drift rings-report --report models/reports/rings.txt``) on commit 316728f, with ``taskset -c 0-5`` while a CI run held the other two cores. It took 1,775 s of wall time and 2,955 s of ngspice CPU by the report's own count. The same command on commit 4f1fcff, which lacked only the device thresholds, gave the same figures. Every figure in this section up to Bench runs comes from that report, which lists the iterations and samples behind them, except where a paragraph names another run. The experiment and its methods are described in ``rings.rst``.
 
 Corner offsets
 ~~~~~~~~~~~~~~
@@ -413,12 +413,14 @@ PPASS_I   69.120 MHz           2.288 %        5.776 mV in dVthn
 NPASS_I   308.464 MHz          2.765 %        5.038 nm in dL
 ========  ===================  =============  ================================
 
+An operating point of the kit's own hd-size devices at the same 30 seeds gives a delvto sigma of 12.200 mV on the pMOS and 38.517 mV on the nMOS. With each of the STD ring's devices drawing its own threshold, these and S predict an STD sigma of 0.677 %, against 0.840 % from the ring samples, a ratio of 1.24. Thirty samples leave each sigma about 13 % uncertain, and the rest is what the linear model leaves out. Were the thresholds drawn once for the whole ring, the STD sigma would be 4.4 times larger.
+
 The estimation sigmas follow from equation (8) with z = S^-1 at the reference die and all three ring sigmas, so each belongs to a parameter, not to the ring in its row. For an estimation sigma of 2 mV the rings need 3377 stages for dVthp and 158 for dVthn, against the paper's 171 (Section V-E). The ring sigmas lie below the within-die variation that the paper measured (1.42, 2.84 and 3.78 %, its Table III). The stage count is larger because these rings separate dVthp from dL poorly. The dVthp row of z = S^-1 weighs the STD ring by 2898 mV per unit of ln f, so the STD sigma alone gives 24 mV.
 
 Bench runs
 ~~~~~~~~~~
 
-Run: ``signoff sim signoff/icon_drift.toml rings`` on commit 4f1fcff with ``taskset -c 0-5``, and the same in two copies of the tree with one fault patch applied in each, all three at once beside the report above.
+Run: ``signoff sim signoff/icon_drift.toml rings`` on commit 4f1fcff with ``taskset -c 0-5``, and the same in two copies of the tree with one fault patch applied in each, all three at once beside the report run of commit 4f1fcff.
 
 =============================  ========  ===========================================  ======  ========
 Tree                           Corner    Printed errors (mV, mV, nm)                  Runs    CPU s
@@ -437,7 +439,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 00bfb4c, which judged the corner libraries of all seven cells written from the committed surrogate and the CI sample retrained in the same run. It ended SIGNOFF PASS. signoff/pending still holds four rows of the project's own, none of them a sign-off check.
+Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 316728f, which judged the corner libraries of all seven cells written from the committed surrogate and the CI sample retrained in the same run. It ended SIGNOFF PASS. signoff/pending still holds four rows of the project's own, none of them a sign-off check.
 
 ==========================  =========================================================
 Check                       Result
@@ -468,27 +470,26 @@ fault nand3_skew_sign       caught by mis_playback at 4.46 to 5.14 times the bou
                             5.14 at drift_a
 ==========================  =========================================================
 
-The ring rows print the same errors as the bench runs in section Ring oscillators, which ran the same commit's ring code. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
+The ring rows print the same errors as the bench runs in section Ring oscillators, and CI on commit 00bfb4c gave every figure of this table again. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
 
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone of commit 00bfb4c with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while its other cores were mostly idle. It ended with SIGNOFF PASS and exit status 0.
+Run: ``.ci/run`` in a fresh clone of commit 316728f with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while ``make rings`` kept the other six busy. It ended with SIGNOFF PASS and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
-install      0.3        Debian packages where missing, the virtual environment
-tests        0.7        ``make test``, 631 tests
-sample       4.2        inv_1 and nand3_1 at the kit's index points on the
+install      0.6        Debian packages where missing, the virtual environment
+tests        1.0        ``make test``, 638 tests
+sample       4.5        inv_1 and nand3_1 at the kit's index points on the
                         committed fit shifts and step fractions
 corners      0.0        the corner libraries of all seven cells and the MIS
                         sidecars from the committed surrogates
-probes       3.0        ``make probes``, five dies, worst 0.403 of the bound
-signoff      23.8       ``signoff run signoff/icon_drift.toml``, four faults
-                        in 14.2 minutes, the two ring faults side by side
-                        for 12.8 of them
-Total        32.2       against the budget of 45 minutes
+probes       3.5        ``make probes``, five dies, worst 0.403 of the bound
+signoff      24.9       ``signoff run signoff/icon_drift.toml``, four faults
+                        in 14.8 minutes, the two ring faults in 13.4 of them
+Total        34.4       against the budget of 45 minutes
 ===========  =========  =====================================================
 
-The ring bench and its two faults raised the sign-off stage from 6.6 minutes on commit da6e984, before the ring bench was merged. With the plan's stop rule and S from extrapolated frequencies, commit 811ea60 took 39.1 minutes in the same way while other jobs used the other six cores. A machine with only two cores of its own was not tried.
+The same run on commit 00bfb4c, with the other six cores mostly idle, took 32.2 minutes. The ring bench and its two faults raised the sign-off stage from 6.6 minutes on commit da6e984, before the ring bench was merged. With the plan's stop rule and S from extrapolated frequencies, commit 811ea60 took 39.1 minutes while other jobs used the other six cores. A machine with only two cores of its own was not tried.

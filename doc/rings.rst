@@ -59,7 +59,7 @@ Sign-off bench
 Library report
 --------------
 
-``make rings``, which ``make library`` runs, calls ``icon-drift rings-report --report models/reports/rings.txt``. It measures dX0, the frequencies and steps at the reference die, S and k there beside the paper's Table I, the condition numbers, the smoothness of ln f in the shift along each axis (nine dies 0.1 mV or 0.025 nm apart, for single runs at the step and at twice it and for the extrapolation, as the RMS residual from a quadratic), oscillation at the eight corners of the domain, recovery at tt, drift_a and drift_b, the +1 % frequency error of Section IV-C at both drift corners, recovery of a die at (+20, +20, -6), a chip whose rings have 17 stages recovered with the 19-stage model, and 30 mismatch samples at the reference die. The mismatch samples load the combined library's section ``tt_mm``, which sets ``MC_MM_SWITCH=1`` and so turns on the ``AGAUSS`` term of every device's threshold, with ``.option seed=N`` for sample N. The within-die sigma of each ring gives the stage count of equation (8) for an estimation sigma of 2 mV, with the random sigma falling as one over the square root of the stage count.
+``make rings``, which ``make library`` runs, calls ``icon-drift rings-report --report models/reports/rings.txt``. It measures dX0, the frequencies and steps at the reference die, S and k there beside the paper's Table I, the condition numbers, the smoothness of ln f in the shift along each axis (nine dies 0.1 mV or 0.025 nm apart, for single runs at the step and at twice it and for the extrapolation, as the RMS residual from a quadratic), oscillation at the eight corners of the domain, recovery at tt, drift_a and drift_b, the +1 % frequency error of Section IV-C at both drift corners, recovery of a die at (+20, +20, -6), a chip whose rings have 17 stages recovered with the 19-stage model, and 30 mismatch samples at the reference die. The mismatch samples load the combined library's section ``tt_mm``, which sets ``MC_MM_SWITCH=1`` and so turns on the ``AGAUSS`` term of every device's threshold, with ``.option seed=N`` for sample N. The within-die sigma of each ring gives the stage count of equation (8) for an estimation sigma of 2 mV, with the random sigma falling as one over the square root of the stage count. As a second estimate of the STD sigma, an operating point of the kit's own hd-size devices in the same section at the same seeds gives the sigma of each device's delvto. Each of the ring's devices carries one nineteenth of S's sensitivity to a shift of all devices of its kind, so the two device sigmas and S predict the STD sigma as the root of the summed squares of slope times sigma, divided by the square root of 19.
 
 Faults
 ------
