@@ -158,14 +158,20 @@ def read_environment(environ):
                    values["SIGNOFF_VDD"])
 
 
-def requested_shift(environ):
-    """The corner's shift from SIGNOFF_DRIFT_*, in volts and metres, checked against the domain."""
+def corner_parameters(environ):
+    """SIGNOFF_DRIFT_* as sign-off gives them, in volts and metres."""
     params = {}
     for parameter, name in SHIFT_ENVIRONMENT.items():
         text = environ.get(name)
         if text is None or not text.strip():
             raise KitCheckError(f"{name} is not set, and every corner must define all three shifts")
         params[parameter] = _finite(text.strip(), name)
+    return params
+
+
+def requested_shift(environ):
+    """The corner's shift from SIGNOFF_DRIFT_*, in volts and metres, checked against the domain."""
+    params = corner_parameters(environ)
     try:
         return units.from_corner(params)
     except units.ShiftError as error:

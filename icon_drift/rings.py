@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import devices, kit, netlists, study, units
-from .kitcheck import SHIFT_ENVIRONMENT, KitCheckError, read_environment, requested_shift
+from .kitcheck import KitCheckError, corner_parameters, read_environment
 from .spice import Session, SpiceError
 from .testbench import TEMPERATURE, VDD, conditions
 
@@ -383,8 +383,8 @@ class Family:
                 step = self.steps[ring] * scale
                 runs += [self._runs(die, ring, step), self._runs(die, ring, 2 * step)]
         periods = [result["period"] for result in self.engine.run(runs)]
-        found = np.array([(4 / fine - 1 / coarse) / 3 for fine, coarse in zip(periods[0::2], periods[1::2])])
-        found = found.reshape(len(dies), len(rings))
+        periods = np.array(periods, dtype=float)
+        found = extrapolated(1 / periods[0::2], 1 / periods[1::2]).reshape(len(dies), len(rings))
         if not np.all(np.isfinite(found)) or np.any(found <= 0):
             raise RingError(f"a ring frequency is not a finite positive number: {found}")
         if scale == 1.0:
@@ -412,20 +412,34 @@ class Family:
             self.halvings.setdefault(ring, 0)
         pending = list(self.rings)
         while pending:
-            current = self.frequencies_at([die], rings=pending)[0]
-            finer = self.frequencies_at([die], scale=0.5, rings=pending)[0]
-            still = []
-            for ring, value, half in zip(pending, current, finer):
-                move = half / value - 1
-                self.moves.append((ring.name, die.label, self.steps[ring], move))
-                if abs(move) >= STEP_MOVE:
-                    if self.halvings[ring] >= HALVINGS:
-                        raise RingError(f"{ring.name} at {die.label}: halving the step still moves the frequency "
-                                        f"by {move:+.2e} after {HALVINGS} halvings")
-                    self.steps[ring] /= 2
-                    self.halvings[ring] += 1
-                    still.append(ring)
-            pending = still
+            _, pending = self.unsettled(die, pending)
+            for ring in pending:
+                self.halve(ring, die)
+
+    def unsettled(self, die, rings):
+        """The rings' frequencies at the die, and those rings whose frequency moves by STEP_MOVE or more
+        when their step is halved."""
+        current = self.frequencies_at([die], rings=rings)[0]
+        finer = self.frequencies_at([die], scale=0.5, rings=rings)[0]
+        found = []
+        for ring, value, half in zip(rings, current, finer):
+            move = half / value - 1
+            self.moves.append((ring.name, die.label, self.steps[ring], move))
+            if abs(move) >= STEP_MOVE:
+                found.append(ring)
+        return current, found
+
+    def halve(self, ring, die):
+        if self.halvings[ring] >= HALVINGS:
+            raise RingError(f"{ring.name} at {die.label}: halving the step still moves the frequency "
+                            f"by {STEP_MOVE:g} or more after {HALVINGS} halvings")
+        self.steps[ring] /= 2
+        self.halvings[ring] += 1
+
+
+def extrapolated(fine, coarse):
+    """(4 f(h) - f(2h)) / 3 from the frequencies of runs at h and 2h."""
+    return (4 * np.asarray(fine, dtype=float) - np.asarray(coarse, dtype=float)) / 3
 
 
 def roughness(offsets, values):
@@ -461,7 +475,7 @@ def smoothness(family, steps=SMOOTHNESS_STEPS, count=SMOOTHNESS_DIES):
         fine, coarse = 1 / periods[:, :, 0], 1 / periods[:, :, 1]
         found["step"].append(roughness(offsets * delta, fine))
         found["twice the step"].append(roughness(offsets * delta, coarse))
-        found["extrapolated"].append(roughness(offsets * delta, (4 * fine - coarse) / 3))
+        found["extrapolated"].append(roughness(offsets * delta, extrapolated(fine, coarse)))
     return {name: np.array(rows) for name, rows in found.items()}
 
 
@@ -696,26 +710,16 @@ def prepare(family, chip, log=print):
     reference = model_die(np.zeros(3))
     family.converge(reference)
     while True:
-        frequencies = family.frequencies_at([reference])[0]
+        # the reference die at the present steps, from which the chip's periods are predicted
+        family.frequencies_at([reference])
         # S serves to predict the chip's periods, which a chip at the reference die does without
         if chip.parameters != reference.parameters:
             family.slopes, _, _ = sensitivity(family.single, np.zeros(3))
-        measured = family.frequencies_at([chip])[0]
-        finer = family.frequencies_at([chip], scale=0.5)[0]
-        failed = []
-        for ring, value, half in zip(family.rings, measured, finer):
-            move = half / value - 1
-            family.moves.append((ring.name, chip.label, family.steps[ring], move))
-            if abs(move) >= STEP_MOVE:
-                failed.append(ring)
+        measured, failed = family.unsettled(chip, family.rings)
         if not failed:
             return measured
         for ring in failed:
-            if family.halvings[ring] >= HALVINGS:
-                raise RingError(f"{ring.name} at {chip.label}: halving the step still moves the frequency "
-                                f"by more than {STEP_MOVE:g} after {HALVINGS} halvings")
-            family.steps[ring] /= 2
-            family.halvings[ring] += 1
+            family.halve(ring, chip)
             log(f"{ring.name}: the check at {chip.label} failed, its step is halved to {family.steps[ring]:.4g} s")
 
 
@@ -767,21 +771,6 @@ def check_netlist(path):
     return path
 
 
-def corner_parameters(environ):
-    """SIGNOFF_DRIFT_* as sign-off gives them, in volts and metres."""
-    found = {}
-    for parameter, name in SHIFT_ENVIRONMENT.items():
-        text = environ.get(name, "").strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise RingError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise RingError(f"{name} is not a finite number: {text!r}")
-        found[parameter] = value
-    return found
-
-
 def corner_truth(parameters):
     """The corner's shift in mV, mV and nm from its parameters in volts and metres. The factors
     are written out here rather than taken from units, so that a slip in units moves the emulated
@@ -791,8 +780,9 @@ def corner_truth(parameters):
 
 def _signoff_bench(args):
     setting = read_environment(os.environ)
-    shift = requested_shift(os.environ)
-    truth = corner_truth(corner_parameters(os.environ))
+    parameters = corner_parameters(os.environ)
+    shift = units.from_corner(parameters)
+    truth = corner_truth(parameters)
     folder = Path(setting.folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = study.header_models(setting.header)

@@ -323,3 +323,12 @@ def test_shift_bench_catches_a_default_planted_in_the_netlist(benches):
     code, out, err, folder = benches["planted"]
     assert code == 0, err
     assert _figures(out)["error_mv"] > 0.5
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_DRIFT_DL", ""), ("SIGNOFF_DRIFT_DVTHP", "45mV"),
+                                         ("SIGNOFF_DRIFT_DVTHN", "nan")])
+def test_corner_parameters_come_as_sign_off_gives_them_and_garbled_ones_fail(name, value):
+    environ = {"SIGNOFF_DRIFT_DVTHP": "0.045", "SIGNOFF_DRIFT_DVTHN": "-0.035", "SIGNOFF_DRIFT_DL": "7e-9"}
+    assert kitcheck.corner_parameters(environ) == {"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}
+    with pytest.raises(kitcheck.KitCheckError, match=name):
+        kitcheck.corner_parameters(environ | {name: value})

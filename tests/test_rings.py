@@ -161,15 +161,6 @@ def test_the_truth_is_read_apart_from_units(monkeypatch):
     assert rings.corner_truth(parameters) == pytest.approx([-40.0, 50.0, -8.0])
 
 
-@pytest.mark.parametrize("name, value", [("SIGNOFF_DRIFT_DL", ""), ("SIGNOFF_DRIFT_DVTHP", "45mV"),
-                                         ("SIGNOFF_DRIFT_DVTHN", "nan")])
-def test_garbled_corner_parameters_fail(name, value):
-    environ = {"SIGNOFF_DRIFT_DVTHP": "0.045", "SIGNOFF_DRIFT_DVTHN": "-0.035", "SIGNOFF_DRIFT_DL": "7e-9"}
-    assert rings.corner_parameters(environ) == {"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}
-    with pytest.raises(RingError, match=name):
-        rings.corner_parameters(environ | {name: value})
-
-
 def test_the_drift_wrappers_are_found_through_the_file_that_includes_them(tmp_path):
     netlist = tmp_path / "inv_1.sp"
     netlist.write_text(devices.drift_devices())
@@ -653,3 +644,29 @@ def test_a_chip_at_the_reference_die_needs_no_sensitivities():
                           rings.chip_die({"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}, "drift_a"),
                           log=lambda line: None)
     assert np.all(np.isfinite(moved))
+
+
+class ChipStepEngine(StepEngine):
+    """Step errors as StepEngine's, with PPASS_I's h-cubed term larger away from the reference die."""
+
+    def run(self, runs):
+        out = []
+        for run in runs:
+            shifted = any(value != 0.0 for _, value in run.parameters)
+            d = 2000.0 if shifted and run.ring.kind == "PPASS_I" else 0.0
+            h = run.step / run.ring.nominal_period()
+            out.append({"period": run.ring.nominal_period() / (1 + 400.0 * h ** 2 + d * h ** 3)})
+        self.runs += runs
+        return out
+
+
+def test_a_ring_that_fails_the_step_check_at_the_chip_has_its_step_halved():
+    family = Family(ChipStepEngine({}))
+    lines = []
+    chip = rings.chip_die({"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}, "drift_a")
+    rings.prepare(family, chip, log=lines.append)
+    halved = {ring.kind: family.halvings[ring] for ring in family.rings}
+    assert halved == {"STD": 0, "PPASS_I": 1, "NPASS_I": 0}
+    assert len(lines) == 1 and lines[0].startswith("PPASS_I: the check at drift_a failed")
+    ppass = family.rings[1]
+    assert family.steps[ppass] == pytest.approx(rings.FIRST_FRACTION * ppass.nominal_period() / 2)
