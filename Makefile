@@ -9,13 +9,17 @@ CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
 LIBRARY_CELLS := $(CELLS) sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 \
   sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1
 
-.PHONY: liberty test sample corners probes signoff library design grids benchmark clean
+.PHONY: liberty test misses sample energy corners probes signoff library design grids benchmark clean
 
 liberty: $(BIN)/icon-drift
 	$(ICON) liberty -o build/icon_drift_drift_a.lib
 
 test: $(BIN)/icon-drift
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -m "not listed_miss"
+
+# the listed misses of signoff/pending, each a strict expected failure
+misses: $(BIN)/icon-drift
+	$(BIN)/python -m pytest -q -rx -m listed_miss
 
 $(BIN)/icon-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +30,9 @@ $(BIN)/icon-drift: pyproject.toml
 sample: $(BIN)/icon-drift
 	$(ICON) train --cells $(CELLS) --fit-set $(SURROGATE) --grid kit -o $(SAMPLE)/surrogate.npz
 	$(ICON) corners --surrogate $(SAMPLE)/surrogate.npz -o $(SAMPLE)/lib
+
+energy: $(BIN)/icon-drift
+	$(ICON) energy-check --surrogate $(SAMPLE)/surrogate.npz
 
 corners: $(BIN)/icon-drift
 	$(ICON) corners --surrogate $(SURROGATE) -o build/lib --netlists build
@@ -45,6 +52,7 @@ design: $(BIN)/icon-drift
 
 library: $(BIN)/icon-drift
 	$(ICON) library --cells $(LIBRARY_CELLS) -o $(SURROGATE)
+	$(ICON) second-simulation --report models/reports/second_simulation.txt
 	$(ICON) corners --surrogate $(SURROGATE) -o models/samples
 	$(ICON) corners --surrogate $(SURROGATE) --kit-points --cells $(CELLS) -o models/samples/kit_points
 	$(ICON) probe --corner drift_a --corner drift_b --report models/reports/study.txt

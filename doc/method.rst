@@ -31,12 +31,14 @@ Simulation engine
 
 ``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/PID-worker-N``, named by the job's process id so that two jobs never share one, and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. Shift, slew, load and stimulus change through ``alterparam`` and ``reset``.
 
-One transient gives both output edges of an arc. The input is a linear ramp whose full swing takes slew / 0.6, as the kit's driver waveform says, rising and then falling. Delay is measured at 50 % of the supply and transition between 20 % and 80 %, from crossings interpolated between time points. The output must sit within 1 % of its rail before each edge and at the end of each half. Internal energy is the supply energy over each half, less the leakage at its end and, on a rising output, the load's CV². Input charge over the swing gives the pin capacitance. A failed measure raises an error naming the cell, pin, side state, slew, load, sense and shift, and no value ever stands in for it.
+A run gives both output edges of an arc at one table point and one shift, in two transients. Each starts from the DC operating point of its input vector, as the sign-off decks do: the pin rises in one and falls in the other, and its return edge lies past the stop time. The first build ran both edges in one transient, and the second edge then found the internal nodes of a series stack where the first had left them. At xor2_1 B to X rising with A high, tt, 87.8 ps and 1.157 fF, that gave 89.29 ps against 92.22 ps from the DC state, 0.63 of the bound at the reference die itself, which the build's own study on the same testbench could not see. The input is a linear ramp whose full swing takes slew / 0.6, as the kit's driver waveform says. Delay is measured at 50 % of the supply and transition between 20 % and 80 %, from crossings interpolated between time points. The output must sit within 1 % of its rail before the edge and at the stop time. Internal energy is the supply energy from the start of the input edge to the stop time, less the leakage at the stop time over that window and, on a rising output, the load's CV². Input charge over the swing gives the pin capacitance. A failed measure raises an error naming the cell, pin, side state, slew, load, input edge and shift, and no value ever stands in for it.
+
+Runs use Gear integration with the truncation and charge tolerances of the sign-off decks (reltol 1e-3, chgtol 1e-16, trtol 0.15). With the trapezoidal rule the supply current rings after a 10 ps input edge into a large load, and nor2_4 A rising into 251.8 fF gave 330.4 fJ of internal energy at the step that had converged its delay, against 33.3 fJ at finer steps. Gear at its default trtol of 7 let the delay of the same point wander by 0.4 ps a halving between 1/256 and 1/2048 of its time scale, so the step test never converged there (Results, section Time step).
 
 Time step
 ~~~~~~~~~
 
-A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved, at most six times, until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger). A failed run reruns its whole family once at half the fraction.
+A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved, at most six times, until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger) and every internal energy by less than half of the project's energy bound (5 % or 1 fJ, whichever is larger). Energy gets half its bound and not a fiftieth, because Gear's own wander at nor2_4 A into 251.8 fF is 0.04 to 0.34 fJ a halving from 1/32 to 1/1024 of the time scale, about 1e-4 of the load's CV². A failed run reruns its whole family once at half the fraction.
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load, about 1 ps, gives a run at the largest load 44 to 48 times the time points of a step that is a share of its own time scale, with delays that agree to half a picosecond (Results, section Time step). A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 

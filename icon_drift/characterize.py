@@ -8,6 +8,7 @@ from .testbench import TEMPERATURE, VDD, Bench, Point, conditions
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 TIMING = TABLES[:4]
+ENERGY = TABLES[4:]
 
 # a family's maximum step starts at this fraction of each point's time scale
 FIRST_FRACTION = 1 / 16
@@ -15,6 +16,14 @@ FIRST_FRACTION = 1 / 16
 HALVINGS = 6
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_PS = 2.0
+
+# the project's own energy bound, and the share of it that a halving may move.
+# Gear wanders 0.04 to 0.34 fJ per halving on nor2_4 A into 251.8 fF, so a
+# fiftieth of the bound, as for timing, never converges there.
+ENERGY_ERROR_PCT = 5.0
+ENERGY_ERROR_FJ = 1.0
+ENERGY_SHARE = 1 / 2
+TIMING_SHARE = 1 / 50
 
 
 class FamilyError(RuntimeError):
@@ -24,6 +33,27 @@ class FamilyError(RuntimeError):
 def bound(value):
     """5 % or 2 ps, whichever is larger, in seconds."""
     return max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_PS * 1e-12)
+
+
+def energy_bound(value):
+    """5 % or 1 fJ, whichever is larger, in joules."""
+    return max(ENERGY_ERROR_PCT / 100 * abs(value), ENERGY_ERROR_FJ * 1e-15)
+
+
+def step_moves(coarse, fine, keys):
+    """The largest move between two steps over the runs `keys`, as a share of the
+    share of the bound that a halving may take: below 1 the step has converged.
+
+    Timing may move a fiftieth of 5 % or 2 ps, energy half of 5 % or 1 fJ."""
+    worst = 0.0
+    for key in keys:
+        for name in TIMING:
+            moved = abs(fine[key][name] - coarse[key][name]) / bound(fine[key][name]) / TIMING_SHARE
+            worst = max(worst, moved)
+        for name in ENERGY:
+            moved = abs(fine[key][name] - coarse[key][name]) / energy_bound(fine[key][name]) / ENERGY_SHARE
+            worst = max(worst, moved)
+    return worst
 
 
 def tables_of(results):
@@ -167,7 +197,7 @@ class Engine:
     def converge(self, family):
         """The family's step fraction: halved until halving it again moves every
         delay and transition at the family's corner points by less than a fiftieth
-        of the bound."""
+        of the bound, and every energy by less than half of its own bound."""
         runs = list(family.hardest)
         fraction = FIRST_FRACTION
         previous, error = self.pulses(family.sense, runs, fraction)
@@ -179,15 +209,14 @@ class Engine:
             count += len(runs)
             if error:
                 raise FamilyError(f"{family.name}: convergence run failed: {error}")
-            moved = max(abs(finer[key][name] - previous[key][name]) / bound(finer[key][name])
-                        for key, _, _ in runs for name in TIMING)
-            if moved < 1 / 50:
+            moved = step_moves(previous, finer, [key for key, _, _ in runs])
+            if moved < 1:
                 family.counts["convergence"] = count
                 return fraction
             fraction /= 2
             previous = finer
         raise FamilyError(f"{family.name}: the step did not converge after {HALVINGS} halvings "
-                          f"(last move {moved * 50:.2f} fiftieths of the bound)")
+                          f"(last move {moved:.2f} of what a halving may move)")
 
     def family(self, family):
         """Run a family at its converged step. A failure reruns it once at half the step."""

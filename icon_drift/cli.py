@@ -2,37 +2,17 @@ import argparse
 import shlex
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import kit, units
+from .limits import ROOT, UsageError, corners
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
 SURROGATE = ROOT / "models" / "surrogate.npz"
 DESIGN = ROOT / "models" / "design.txt"
 SAMPLE_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
 LIBRARY_CELLS = SAMPLE_CELLS + ("sky130_fd_sc_hd__nor2_4", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__o22ai_1",
                                 "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__xor2_1")
 DEFAULT_CORNER = "drift_a"
-
-
-class UsageError(RuntimeError):
-    pass
-
-
-def corners(limits=LIMITS):
-    """The locked corners' shifts, by name."""
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise UsageError(f"cannot read the locked limits {limits}: {error}") from None
-    found = {}
-    for corner in data.get("corner", []):
-        found[corner["name"]] = units.from_corner(corner.get("params", {}))
-    if not found:
-        raise UsageError(f"{limits} defines no corner")
-    return found
 
 
 def command_line(argv):
@@ -198,7 +178,7 @@ def mis_playback(args, argv):
 def merge_parts(args, argv):
     from . import library
     stores = [_store(path) for path in args.parts]
-    merged = library.merge(stores, args.parts, command_line(argv))
+    merged = library.merge(stores, args.parts, command_line(argv), replace=args.replace)
     merged.save(args.output)
     print(f"{len(merged.meta['cells'])} cells from {len(stores)} parts, {merged.meta['total_runs']} runs; "
           f"surrogate written to {args.output}")
@@ -226,6 +206,16 @@ def probe(args, argv):
 def timed_paths(args, argv):
     from . import paths
     return paths.main(args.rest)
+
+
+def second_simulation(args, argv):
+    from . import second
+    return second.main(args.rest)
+
+
+def energy_check(args, argv):
+    from . import energycheck
+    return energycheck.main(args.rest)
 
 
 def check_kit(args, argv):
@@ -298,6 +288,8 @@ def parser():
     joined = commands.add_parser("merge", help="one surrogate from parts trained on different cells")
     joined.add_argument("parts", nargs="+")
     joined.add_argument("-o", "--output", required=True)
+    joined.add_argument("--replace", action="store_true",
+                        help="take a cell from the first part that holds it and drop it from later parts")
     joined.set_defaults(run=merge_parts)
 
     ring = commands.add_parser("rings-report", help="the ring experiment of make library, as a report")
@@ -318,6 +310,8 @@ BENCHES = {
     "paths": (timed_paths, "the timed path bench at a sign-off corner"),
     "mis-playback": (mis_playback, "the MIS playback bench at a sign-off corner"),
     "rings": (ring_bench, "the ring recovery bench at a sign-off corner"),
+    "second-simulation": (second_simulation, "the bench against an independent single-edge deck, a point a cell"),
+    "energy-check": (energy_check, "every energy point against runs at a quarter of the step"),
 }
 
 

@@ -143,8 +143,30 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
     return liberty.write(Path(path), header, library_name(shift), models, comment)
 
 
-def merge(stores, names, command):
-    """One surrogate from parts that share the fit design and terms and hold different cells."""
+def without(store, cells, name):
+    """A copy of a surrogate without some cells, which must make up whole builds of it,
+    since a build's run count covers all of its cells."""
+    dropped = set(cells) & set(store.meta["cells"])
+    meta = copy.deepcopy(store.meta)
+    parts = meta.get("parts") or [{"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
+                                   "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")}]
+    for part in parts:
+        taken = dropped & set(part["cells"])
+        if taken and taken != set(part["cells"]):
+            raise PredictionError(f"{name}: {', '.join(sorted(taken))} is only part of the build "
+                                  f"{part['generator']!r}, which also made {', '.join(sorted(set(part['cells']) - taken))}")
+    meta["parts"] = [part for part in parts if not dropped & set(part["cells"])]
+    meta["total_runs"] = sum(part["total_runs"] or 0 for part in meta["parts"])
+    meta["cells"] = {cell: value for cell, value in meta["cells"].items() if cell not in dropped}
+    meta["runs"] = {label: value for label, value in meta["runs"].items() if label.split()[0] not in dropped}
+    arrays = {key: value for key, value in store.arrays.items() if key.split("/")[0] not in dropped}
+    return surrogate.Store(meta, arrays)
+
+
+def merge(stores, names, command, replace=False):
+    """One surrogate from parts that share the fit design and terms and hold different cells.
+
+    With `replace`, a cell that an earlier part holds is dropped from the later ones."""
     if not stores:
         raise PredictionError("no surrogate to merge")
     first = stores[0].meta
@@ -160,6 +182,10 @@ def merge(stores, names, command):
             raise PredictionError(f"{name} was retrained without checks from {meta['fit_source']}, "
                                   "so it is no part of a library")
         shared = set(meta["cells"]) & set(merged.meta["cells"])
+        if shared and replace:
+            store = without(store, shared, name)
+            meta = store.meta
+            shared = set()
         if shared:
             raise PredictionError(f"{name} holds {', '.join(sorted(shared))} again")
         merged.meta["cells"].update(meta["cells"])

@@ -14,6 +14,7 @@ from . import arcs as arcs_module
 from . import characterize, design, field, kit, kitlib, libfile, study, train, units
 from .characterize import Engine, FamilyError
 from .kitcheck import KitCheckError, read_environment, requested_shift
+from .limits import corners
 from .spice import SpiceError
 from .surrogate import Store, SurrogateError
 from .testbench import TEMPERATURE, THRESHOLDS, VDD, Switch
@@ -579,7 +580,6 @@ def _signoff_playback(args):
 
 
 def _corner_playback(args):
-    from .cli import corners
     found = corners()
     unknown = [name for name in args.corner if name not in found]
     if unknown:

@@ -6,8 +6,8 @@ import numpy as np
 
 from . import kit, library, units
 from .characterize import Engine, FamilyError
+from .limits import UsageError, corners
 from .spice import SpiceError
-from .cli import UsageError, corners
 from .study import TABLES, ratio, simulate, text_histogram
 from .surrogate import Store, SurrogateError
 

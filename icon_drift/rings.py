@@ -14,6 +14,7 @@ import numpy as np
 
 from . import devices, kit, netlists, study, units
 from .kitcheck import KitCheckError, corner_parameters, read_environment
+from .limits import corners
 from .spice import Session, SpiceError
 from .testbench import TEMPERATURE, VDD, conditions
 
@@ -918,15 +919,28 @@ def _recovery_lines(title, recovery, truth, rings):
         f"error ({_shift_text(errors)}) mV, mV, nm", ""]
 
 
-def library_report(output, processes=None, command="icon-drift rings-report", log=print):
-    """Every ring figure of make library, written to output."""
-    from .cli import corners
-    found = corners()
-    folder = ROOT / "build" / "rings"
+def kit_engine(folder, processes=None):
+    """A ring engine on section tt of the combined library, with the drift devices written into folder."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     device_file = folder / "drift_devices.sp"
     device_file.write_text(devices.drift_devices())
-    models = kit.section("tt")
+    return RingEngine(folder, kit.section("tt"), [device_file], processes=processes)
+
+
+def recover_shift(engine, shift, log=print):
+    """A chip at the shift recovered in a new family on the engine, its steps converged at the reference die
+    and checked at the chip."""
+    family = Family(engine)
+    measured = prepare(family, chip_die(shift.spice(), f"the chip at {shift.label()}"), log)
+    return recover(measured, family.model, slopes_model=family.single)
+
+
+def library_report(output, processes=None, command="icon-drift rings-report", log=print):
+    """Every ring figure of make library, written to output."""
+    found = corners()
+    folder = ROOT / "build" / "rings"
+    folder.mkdir(parents=True, exist_ok=True)
     # one libngspice session serves this process's own runs, the offsets and the device thresholds
     session = Session(folder / "offsets")
     offsets, offset_detail, _ = corner_offsets(session)
@@ -946,7 +960,7 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
         f"pMOS {offset_detail['dl_nm_p']:.4f} nm)",
         "",
     ]
-    with RingEngine(folder, models, [device_file], processes=processes) as engine:
+    with kit_engine(folder, processes) as engine:
         reference = model_die(np.zeros(3))
         families = {}
         with Part(engine, "reference die and its sensitivities", costs):
@@ -1029,10 +1043,8 @@ def library_report(output, processes=None, command="icon-drift rings-report", lo
                                          "Section IV-C), reported without a bound", shifted, truth, family.rings)
 
         with Part(engine, "recovery at a die of negative dL", costs):
-            turnover = Family(engine)
             shift = units.from_reported(TURNOVER_DIE)
-            measured = prepare(turnover, chip_die(shift.spice(), f"the chip at {shift.label()}"), log)
-            recovery = recover(measured, turnover.model, slopes_model=turnover.single)
+            recovery = recover_shift(engine, shift, log)
         lines += _recovery_lines(f"Recovery of a chip at {shift.label()}, where the hd pMOS current has turned over in dL",
                                  recovery, np.array(TURNOVER_DIE), family.rings)
 

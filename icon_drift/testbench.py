@@ -195,13 +195,13 @@ class Bench:
             self.session.load(self.deck(only=cell).splitlines())
             self.current = cell
 
-    def _levels(self, point):
-        """Source levels: the pin pulses, the side inputs hold their state."""
+    def _levels(self, point, rising=True):
+        """Source levels: the pin takes its edge, the side inputs hold their state."""
         state = dict(point.state)
         inputs, _ = self.pins[point.cell]
         values = {}
         for pin in inputs:
-            a0, a1 = (0, 1) if pin == point.pin else (state[pin], state[pin])
+            a0, a1 = ((0, 1) if rising else (1, 0)) if pin == point.pin else (state[pin], state[pin])
             values[f"a0_{node(point.cell, pin)}"] = a0
             values[f"a1_{node(point.cell, pin)}"] = a1
             values[delay_name(point.cell, pin)] = 0.0
@@ -210,17 +210,30 @@ class Bench:
     def pulse(self, point, shift, fraction, sense):
         """Both output edges of one arc point: delay, transition, energy, input charge.
 
-        The maximum step is `fraction` of the point's time scale."""
+        Each edge is its own transient from the DC operating point of its input
+        vector, as the sign-off decks run it. The maximum step is `fraction` of the
+        point's time scale."""
         self.open()
         self.use(point.cell)
+        results = {}
+        for rising in (True, False):
+            direction = (1 if rising else -1) * (-1 if sense == "negative_unate" else 1)
+            edge_name = "rise" if direction > 0 else "fall"
+            results[edge_name] = self.edge(point, shift, fraction, rising, direction)
+        return results
+
+    def edge(self, point, shift, fraction, rising, direction):
+        """One input edge from the DC state, and the output edge in `direction` that answers it."""
         inputs, output = self.pins[point.cell]
         span = window(point)
         t1 = START
-        t2 = t1 + span
-        stop = t2 + span
+        stop = t1 + span
+        ramp = point.slew / 0.6
         parameters = dict(shift.spice())
-        parameters.update(self._levels(point))
-        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": t2, "vdd": self.supply})
+        parameters.update(self._levels(point, rising))
+        # the return edge lies past the stop time, so the run holds one input edge
+        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": stop + ramp,
+                           "vdd": self.supply})
         self.session.alter(parameters)
         step = fraction * time_scale(point)
         self.session.tran(step, stop, step)
@@ -229,35 +242,27 @@ class Bench:
         out = self.session.vector(f"v({node(point.cell, output)})")
         current = self.session.vector(f"i(v{node(point.cell, 'vpwr')})")
         pin_current = self.session.vector(f"i(v{node(point.cell, point.pin)})")
-        ramp = point.slew / 0.6
-        first = -1 if sense == "negative_unate" else 1
         supply = self.supply
-        start_level = supply if first < 0 else 0.0
-        where = point.describe()
+        edge_name = "rise" if direction > 0 else "fall"
+        where = f"{point.describe()}, input {'rising' if rising else 'falling'}"
 
-        measure.settled(time, out, t1, start_level, supply, f"{where}: output before the first edge")
-        results = {}
-        for index, (begin, end, direction) in enumerate(((t1, t2, first), (t2, stop, -first))):
-            input_middle = begin + 0.5 * ramp
-            try:
-                t_out, transition = measure.edge(time, out, begin, direction, supply, THRESHOLDS)
-            except MeasureError as error:
-                raise MeasureError(f"{where}: {error}") from None
-            final = supply if direction > 0 else 0.0
-            measure.settled(time, out, end, final, supply, f"{where}: output after edge {index + 1}")
-            supply_power = -current * supply
-            leakage = supply_power[np.searchsorted(time, end) - 1]
-            total = measure.energy(time, supply_power, begin, end)
-            internal = total - leakage * (end - begin) - (point.load * supply ** 2 if direction > 0 else 0.0)
-            charge = -measure.energy(time, pin_current, begin, end)
-            edge_name = "rise" if direction > 0 else "fall"
-            results[edge_name] = {
-                "delay": measure.finite(t_out - input_middle, f"{where} {edge_name} delay"),
-                "transition": measure.finite(transition, f"{where} {edge_name} transition"),
-                "energy": measure.finite(internal, f"{where} {edge_name} energy"),
-                "charge": measure.finite(abs(charge), f"{where} {edge_name} input charge"),
-            }
-        return results
+        measure.settled(time, out, t1, 0.0 if direction > 0 else supply, supply, f"{where}: output before the edge")
+        try:
+            t_out, transition = measure.edge(time, out, t1, direction, supply, THRESHOLDS)
+        except MeasureError as error:
+            raise MeasureError(f"{where}: {error}") from None
+        measure.settled(time, out, stop, supply if direction > 0 else 0.0, supply, f"{where}: output after the edge")
+        supply_power = -current * supply
+        leakage = supply_power[-1]
+        total = measure.energy(time, supply_power, t1, stop)
+        internal = total - leakage * (stop - t1) - (point.load * supply ** 2 if direction > 0 else 0.0)
+        charge = -measure.energy(time, pin_current, t1, stop)
+        return {
+            "delay": measure.finite(t_out - (t1 + 0.5 * ramp), f"{where} {edge_name} delay"),
+            "transition": measure.finite(transition, f"{where} {edge_name} transition"),
+            "energy": measure.finite(internal, f"{where} {edge_name} energy"),
+            "charge": measure.finite(abs(charge), f"{where} {edge_name} input charge"),
+        }
 
     def switch(self, point, shift, fraction):
         """Delay and output transition of one multiple-input switching run.

@@ -61,6 +61,56 @@ def test_converge_takes_the_last_halving():
     assert engine.converge(family()) == pytest.approx(1 / 512)
 
 
+class Energies(Recorder):
+    """Timing that has converged at every step, and energy from a function of (key, fraction)."""
+
+    def pulses(self, sense, runs, fraction):
+        self.calls.append((fraction, len(runs)))
+        results = {}
+        for key, point, shift in runs:
+            results[key] = {name: 50e-12 for name in characterize.TIMING}
+            results[key].update({name: self.answer(key, fraction) for name in characterize.ENERGY})
+        return results, None
+
+
+def test_energy_bound_is_five_percent_or_one_femtojoule():
+    assert characterize.energy_bound(20e-15) == pytest.approx(1e-15)
+    assert characterize.energy_bound(21e-15) == pytest.approx(1.05e-15)
+    assert characterize.energy_bound(-100e-15) == pytest.approx(5e-15)
+
+
+@pytest.mark.parametrize("energy", [100e-15, 10e-15, -100e-15])
+def test_converge_halves_while_energy_moves_just_past_half_its_bound(energy):
+    # half of 5 % or 1 fJ of the finer run may move at a halving, so 1.02 of it halves again and 0.98 stops
+    last = 0.98 * characterize.energy_bound(energy) / 2
+    moves = {1 / 16: 1.02 * characterize.energy_bound(energy + last) / 2, 1 / 32: last}
+
+    def answer(key, fraction):
+        return energy + sum(move for step, move in moves.items() if fraction >= step)
+
+    assert Energies(answer).converge(family()) == pytest.approx(1 / 32)
+
+
+def test_a_step_move_takes_the_larger_of_timing_and_energy_in_either_order():
+    fine = {0: {name: 100e-12 for name in characterize.TIMING}}
+    fine[0].update({name: 100e-15 for name in characterize.ENERGY})
+    timing_moved = {0: dict(fine[0], cell_rise=100e-12 + 0.2e-12)}
+    energy_moved = {0: dict(fine[0], fall_power=100e-15 + 1e-15)}
+    # a fiftieth of 5 ps is 0.1 ps, half of 5 fJ is 2.5 fJ
+    assert characterize.step_moves(timing_moved, fine, [0]) == pytest.approx(2.0, rel=1e-3)
+    assert characterize.step_moves(energy_moved, fine, [0]) == pytest.approx(0.4, rel=1e-3)
+    both = {0: dict(timing_moved[0], fall_power=100e-15 + 1e-15)}
+    assert characterize.step_moves(both, fine, [0]) == pytest.approx(2.0, rel=1e-3)
+    assert characterize.step_moves(fine, both, [0]) == pytest.approx(
+        characterize.step_moves(both, fine, [0]), rel=1e-2)
+
+
+def test_a_step_move_fails_on_a_missing_table():
+    fine = {0: {name: 1e-12 for name in characterize.TIMING}}
+    with pytest.raises(KeyError):
+        characterize.step_moves(fine, fine, [0])
+
+
 def test_converge_gives_up_after_its_halvings():
     engine = Recorder(lambda key, fraction: 20e-12 + fraction * 1e-9)
     with pytest.raises(FamilyError, match="did not converge"):

@@ -153,3 +153,23 @@ def test_the_library_check_fails_on_another_ngspice_version(tmp_path):
 def test_the_library_check_fails_on_a_garbled_ngspice_banner(tmp_path):
     run = library_check(tmp_path, "no banner here")
     assert run.returncode == 1 and "libngspice check failed" in run.stderr
+
+
+NOR2 = "sky130_fd_sc_hd__nor2_4"
+
+
+def test_the_nor2_4_step_converges_on_energy_as_at_a_sixteenth_of_it(tmp_path):
+    # A rising with B low into 251.8 fF, where the trapezoidal rule gave 330.4 fJ against 33.3 fJ
+    point = Point(NOR2, "A", (("B", 0),), 0.01e-9, 0.25178e-12)
+    family = characterize.Family("nor2_4 A at its largest load", "negative_unate", [],
+                                 [("point", point, Shift())])
+    with Engine([NOR2], tmp_path, 1) as engine:
+        fraction = engine.converge(family)
+        results, error = engine.pulses("negative_unate", [("point", point, Shift())], fraction)
+        assert error is None, error
+        fine, error = engine.pulses("negative_unate", [("point", point, Shift())], fraction / 16)
+        assert error is None, error
+    for table in characterize.ENERGY:
+        found, reference = results["point"][table], fine["point"][table]
+        assert abs(found - reference) <= characterize.energy_bound(reference), (table, found, reference)
+    assert abs(fine["point"]["fall_power"]) < 100e-15

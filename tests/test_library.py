@@ -159,6 +159,25 @@ def test_parts_that_do_not_fit_together_fail(second, message):
         library.merge([part(["a"]), second], ["one", "two"], "icon-drift merge")
 
 
+def test_a_rebuilt_part_replaces_its_cells_in_the_library():
+    library_file = library.merge([part(["a", "b"]), part(["c"])], ["ab", "c"], "icon-drift merge ab c")
+    rebuilt = part(["a", "b"], generator="icon-drift library --cells a b")
+    rebuilt.arrays = {name: array + 1 for name, array in rebuilt.arrays.items()}
+    merged = library.merge([rebuilt, library_file], ["new", "old"], "icon-drift merge --replace", replace=True)
+    assert sorted(merged.meta["cells"]) == ["a", "b", "c"]
+    assert merged.arrays["a/x"].tolist() == [1.0, 2.0, 3.0] and merged.arrays["c/x"].tolist() == [0.0, 1.0, 2.0]
+    assert [entry["generator"] for entry in merged.meta["parts"]] == ["icon-drift library --cells a b",
+                                                                       "icon-drift library"]
+    assert [entry["cells"] for entry in merged.meta["parts"]] == [["a", "b"], ["c"]]
+    assert merged.meta["total_runs"] == 30 and sorted(merged.meta["runs"]) == ["a A", "b A", "c A"]
+
+
+def test_a_part_of_one_build_cannot_replace_the_rest_of_it():
+    library_file = library.merge([part(["a", "b"]), part(["c"])], ["ab", "c"], "icon-drift merge ab c")
+    with pytest.raises(library.PredictionError, match="only part of the build"):
+        library.merge([part(["a"]), library_file], ["new", "old"], "icon-drift merge --replace", replace=True)
+
+
 def test_a_sample_retrained_without_checks_is_no_part():
     sample = part(["b"])
     sample.meta["fit_source"] = "icon-drift library"

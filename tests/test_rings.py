@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from icon_drift.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 SURROGATE = ROOT / "models" / "surrogate.npz"
+LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
 INV = "sky130_fd_sc_hd__inv_1"
 
 # made-up sensitivities near the measured ones, per mV, per mV and per nm, with a bend in dVthp on PPASS_I
@@ -529,6 +531,29 @@ def test_the_std_period_by_hand_from_the_inverters_table_delay(tmp_path):
         parameters = tuple(sorted(units.Shift().spice().items()))
         simulated = engine.run([Run(ring, "STD at tt", parameters, step, stop, 1.8)])[0]["period"]
     assert abs(by_hand / simulated - 1) < 0.05, (by_hand, simulated)
+
+
+def ring_bounds():
+    """The specification's bounds on a recovered shift, in mV, mV and nm."""
+    bounds = {spec["name"]: spec["max"] for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    return np.array([bounds["ring_dvthp"], bounds["ring_dvthn"], bounds["ring_dl"]], dtype=float)
+
+
+# only the bound may fail, so that a crash or a failed run still fails the test
+@pytest.mark.listed_miss
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the chip at (+20, +20, -6) recovers at (-8.67, +15.94, -1.60), 28.7 mV off in dVthp, "
+                          "since the STD frequency is not monotonic in dL and a second die gives the same three "
+                          "frequencies")
+def test_a_chip_past_the_pmos_turnover_is_recovered_within_the_specification(tmp_path):
+    bounds = ring_bounds()
+    truth = np.array(rings.TURNOVER_DIE)
+    with rings.kit_engine(tmp_path, processes=3) as engine:
+        recovery = rings.recover_shift(engine, units.from_reported(rings.TURNOVER_DIE))
+    error = recovery.estimate - truth
+    print("recovered (" + ", ".join(f"{value:+.4f}" for value in recovery.estimate) + "), error ("
+          + ", ".join(f"{value:+.4f}" for value in error) + f") mV, mV, nm, {recovery.reason}")
+    assert np.all(np.abs(error) <= bounds), (recovery.estimate, error)
 
 
 def _bench(environment):

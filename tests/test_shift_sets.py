@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from icon_drift import design, surrogate, train, units
-from icon_drift.cli import LIMITS, SURROGATE
+from icon_drift.cli import SURROGATE
+from icon_drift.limits import LIMITS
 
 # a fit or check shift may not lie within 5 mV on both thresholds and 1 nm on the length of a held-out shift
 SEPARATION = np.array([5.0, 5.0, 1.0])

@@ -1,0 +1,25 @@
+import tomllib
+from pathlib import Path
+
+from . import units
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
+
+
+class UsageError(RuntimeError):
+    pass
+
+
+def corners(limits=LIMITS):
+    """The locked corners' shifts, by name."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"cannot read the locked limits {limits}: {error}") from None
+    found = {}
+    for corner in data.get("corner", []):
+        found[corner["name"]] = units.from_corner(corner.get("params", {}))
+    if not found:
+        raise UsageError(f"{limits} defines no corner")
+    return found
