@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, and the last from a review of the ring experiment's departures from the plan. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the seventh from a review of the ring experiment's departures from the plan, and the last from the review of the second landing. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -448,3 +448,63 @@ Rows K come from one review of the project's change to the plan's ring section: 
      - A step held on every axis at a vertex of the domain is zero, does not change the mismatch, and repeats until ten iterations.
      - Such a step ends the iteration with the estimate it has.
      - ``tests/test_rings.py`` (a step held on every axis ends the iteration).
+
+Review of the second landing
+----------------------------
+
+Rows X come from the review of the landing on commit d3dd193. A clean clone ran ``.ci/run`` and the sign-off arcs check was run on Liberty written from the committed surrogate at eight dies inside the domain that the project had never simulated. Rows X1 and X2 are measurement faults that the project's own study could not see, because it compared the surrogate with the testbench that trained it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - The testbench measured the second edge of an arc 0.99 ns after the first, when the internal nodes of a series stack still held what the first edge left. xor2_1 B to X rising with A high, tt, 87.8 ps and 1.157 fF, took 89.29 ps after B rose against 92.22 ps from the DC state, and the committed tt Liberty gave 89.3 ps where sign-off measured 92.2 ps, 0.63 of the bound at the reference die itself. nor2_4 A rising and a21oi_2 A2 rising were 2.8 % and 2.6 % off at tt.
+     - Every edge is a transient of its own from the DC operating point of its input vector, as the sign-off decks run it. A run is still one table point at one shift with both edges, in two transients. The bench is compared with an independent single-edge deck (``decks/single_edge.sp``, run by the ngspice program in batch mode) at one point of every cell, within 0.1 %, by ``icon-drift second-simulation``, which ``make library`` runs.
+     - ``tests/test_second.py`` (the bench against the deck at the xor2_1 point within 0.1 %, the deck's 92.2 ps there, a difference just past the limit, both orders of the worst, a failed, missing or garbled measure and a missing ngspice), ``models/reports/second_simulation.txt``.
+   * - X2
+     - high
+     - The step test covered delay and transition only, and the trapezoidal rule rang in the supply current after a 10 ps edge into a large load. nor2_4 A rising with B low at 10 ps and 251.8 fF gave 330.4 fJ of internal energy at the family's step of 1/128 of the time scale against 33.3 fJ at 1/512 and 1/2048, and sign-off's energy check failed on such values at three of the eight dies.
+     - Gear integration, and energy in the step test with the project's bound of 5 % or 1 fJ, whichever is larger, where a halving may move energy by half of that bound.
+     - ``tests/test_characterize.py`` (energy just past half its bound halves again, at the 5 % part and the 1 fJ floor, both orders of the larger move), ``tests/test_engine.py`` (the nor2_4 point converges and its energy is within the bound of a run at a sixteenth of its step).
+   * - X3
+     - medium
+     - Gear at ngspice's default truncation tolerance (trtol 7) let the delay of that nor2_4 point wander by 0.4 ps a halving between 1/256 and 1/2048 of its time scale (cell_fall 216.50, 216.90, 217.31, 217.47 ps), more than a fiftieth of the bound, so its step test never converged. A smaller reltol did not remove the wander.
+     - The testbench takes the sign-off decks' tolerances (reltol 1e-3, chgtol 1e-16, trtol 0.15), under which the same point gives 217.51 ps at every step from 1/16 to 1/2048 and converges at 1/32.
+     - ``tests/test_engine.py`` (the nor2_4 point), the deck template ``decks/characterize.sp``.
+   * - X4
+     - medium
+     - The project had no energy check of its own, so energy was judged only by sign-off's factor of 1.35 at sampled points.
+     - ``icon-drift energy-check`` compares every energy point of a surrogate's families at each specification corner with ngspice at a quarter of the family's step, within 5 % or 1 fJ. CI runs it on the CI sample (``make energy``).
+     - ``tests/test_energycheck.py`` (a point just past the bound at the 5 % part and at the 1 fJ floor, the quarter step, both orders of each worst pick, a missing or garbled surrogate, a family without a step), the CI stage ``energy``.
+   * - X5
+     - medium
+     - The chip at (+20, +20, -6) is recovered at (-8.67, +15.94, -1.60), 28.7 mV off in dVthp against the specification's 3 mV, because the STD frequency is not monotonic in dL and a second die gives the same three frequencies. It was found by probing and stood only in the results.
+     - A test case that runs the recovery with ngspice as the ring report does, marked as a strict expected failure, and a row in ``signoff/pending`` with its measured error. It runs for minutes, so ``make misses`` runs it in CI apart from the short tests. It is not a gate of the sign-off configuration.
+     - ``tests/test_rings.py`` (the recovery of the chip at (+20, +20, -6)), the CI stage ``misses``.
+   * - X6
+     - medium
+     - nor2_4, a21oi_2, o22ai_1 and xor2_1 were judged only at the two drift corners, and the probe report covered inv_1, nand3_1 and mux2i_1.
+     - ``icon-drift probe`` over every cell at the five probe dies, on the repaired bench.
+     - ``models/reports/probes.txt``, ``probes_a21oi_2_mux2i_1.txt`` and ``probes_o22ai_1.txt``, Results, section Probe dies.
+   * - X7
+     - low
+     - ``mis.py``, ``probe.py`` and ``rings.py`` imported ``corners`` and ``UsageError`` from ``cli.py``, which imports them back.
+     - Both live in ``icon_drift/limits.py``, below every module that uses them.
+     - The test suite imports every module.
+   * - X8
+     - low
+     - CI's stage times on two cores were last recorded before these changes.
+     - The stage times of ``.ci/run`` on a fresh clone held to two cores are recorded after them.
+     - Results, section Continuous integration.
+   * - X9
+     - low
+     - The ss and ff base corners' locked specification was missing from ``signoff/``, so the lock check failed.
+     - ``signoff/icon_drift_ssff.limits.toml`` is copied unchanged from the lock. Nothing runs it yet, and the row ``phase2:ss_ff_shifts`` stays until its configuration is built.
+     - ``signoff lock``, which sign-off runs first.

@@ -42,6 +42,13 @@ A family is every run that enters one fit or one comparison, which here is one a
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load, about 1 ps, gives a run at the largest load 44 to 48 times the time points of a step that is a share of its own time scale, with delays that agree to half a picosecond (Results, section Time step). A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 
+Second simulation and energy check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``icon-drift second-simulation`` compares the bench with a deck written apart from it. For every cell it takes the first arc in its first side state at the middle slew and load of the refined grid, at the step fraction that the surrogate records for that family. The deck template ``decks/single_edge.sp`` holds the same models, drift devices and integration options, a PWL source with plain numbers for the pin, DC sources for the side inputs and ngspice's own ``.meas`` statements. The ngspice program runs it in batch mode, once per input edge. Delay and transition of both output edges must agree with the bench within 0.1 %. A measure that fails, is missing or is no finite number, a missing program or a non-zero exit fails the comparison. ``make library`` runs it and writes ``models/reports/second_simulation.txt``.
+
+``icon-drift energy-check`` holds the internal energy to the project's own bound of 5 % or 1 fJ, whichever is larger, since the sign-off command judges energy only within a factor of 1.35 at sampled points. Every energy point of every family of a surrogate is predicted at each specification corner and simulated at a quarter of the family's recorded step fraction. CI runs it on the CI sample (``make energy``) and fails past the bound.
+
 Grids
 -----
 

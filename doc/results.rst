@@ -64,6 +64,49 @@ Slew     Max step    Time points  Seconds  Fall delay    Rise delay
 
 The second row of each slew is 1/32 of the point's time scale, the fraction at which the nand3_1 families converged at the reference anchor. The seconds depend on the load of the machine, the time points do not.
 
+Integration and the step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``python build/logs/step_options.py OPTIONS`` on commit fe47446, once for each of three option lines, in the project's virtual environment while other ngspice jobs shared the machine. The script is kept in this section rather than in the project. It replaces the option line of the deck template in a copy and runs nor2_4 A with B low at 10 ps and 251.8 fF, each edge from its DC state, at eight step fractions:
+
+.. code-block:: python
+
+   import sys
+   from pathlib import Path
+   from icon_drift import characterize, testbench as t, units
+   options = sys.argv[1]
+   folder = Path("build/step-options") / options.replace(" ", "_")
+   folder.mkdir(parents=True, exist_ok=True)
+   template = (t.DECKS / "characterize.sp").read_text()
+   line = next(l for l in template.splitlines() if l.startswith(".option"))
+   (folder / "characterize.sp").write_text(template.replace(line, ".option " + options))
+   t.DECKS = folder
+   cell = "sky130_fd_sc_hd__nor2_4"
+   b = t.Bench([cell], folder / "run").open()
+   p = t.Point(cell, "A", (("B", 0),), 0.01e-9, 251.78e-15)
+   for k in range(4, 12):
+       r = characterize.tables_of(b.pulse(p, units.Shift(), 1 / 2 ** k, "negative_unate"))
+       print(f"{options}: 1/{2 ** k}  cell_fall {r['cell_fall'] * 1e12:.3f} ps  fall_transition "
+             f"{r['fall_transition'] * 1e12:.3f} ps  rise_power {r['rise_power'] * 1e15:.3f} fJ  "
+             f"fall_power {r['fall_power'] * 1e15:.3f} fJ", flush=True)
+
+=========  ======================  ======================  =================================
+Fraction   method=trap             method=gear             method=gear reltol=1e-3
+                                                           chgtol=1e-16 trtol=0.15
+           cell_fall, rise_power   cell_fall, fall_power   cell_fall, rise_power
+=========  ======================  ======================  =================================
+1/16       220.136 ps, 1438.9 fJ   219.774 ps, -0.998 fJ   217.515 ps, 32.336 fJ
+1/32       217.538 ps, 1570.4 fJ   216.981 ps, -0.844 fJ   217.515 ps, 33.427 fJ
+1/64       217.115 ps, -1046.0 fJ  216.613 ps, -0.766 fJ   217.516 ps, 33.518 fJ
+1/128      217.042 ps, 438.2 fJ    216.503 ps, -0.726 fJ   217.514 ps, 33.536 fJ
+1/256      217.067 ps, 5.5 fJ      216.500 ps, -1.065 fJ   217.512 ps, 33.538 fJ
+1/512      217.332 ps, 33.6 fJ     216.898 ps, -0.934 fJ   217.508 ps, 33.537 fJ
+1/1024     217.463 ps, 33.6 fJ     217.311 ps, -0.815 fJ   217.505 ps, 33.534 fJ
+1/2048     217.507 ps, 33.5 fJ     217.468 ps, -0.776 fJ   217.505 ps, 33.534 fJ
+=========  ======================  ======================  =================================
+
+With the trapezoidal rule the rising edge's energy rings between -1046 and +1570 fJ until 1/512. Gear at the default tolerances holds energy within 0.34 fJ a halving, but its cell_fall drifts by 0.4 ps a halving from 1/256 on, more than a fiftieth of the 10.9 ps bound, so the step test fails after six halvings. With the sign-off decks' tolerances cell_fall stays within 0.011 ps of 217.505 ps at every fraction, and the family converges at 1/32.
+
 Refined grids
 -------------
 
@@ -86,20 +129,22 @@ On the kit's grid the worst midpoint of every cell misses the bound at a slow in
 Sensitivity field
 -----------------
 
-Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 6 -o models/surrogate.npz``, the first step of ``make library`` with six workers, on the design that ``icon-drift design -o models/design.txt`` chose. It took 35,406 ngspice runs and 710.5 s. The command and every count below are stored in ``models/surrogate.npz``.
+Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 5 -o build/parts/inv_1_nand3_1.npz`` on commit fe47446, the first step of ``make library`` with five workers, on the design that ``icon-drift design -o models/design.txt`` chose, and ``icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz``, which put the part in place of the two cells' earlier part. The build ran every edge from its DC state with Gear integration, took 35,410 ngspice runs (70,820 transients) and 1,910.7 s while a probe bench and two test runs shared the machine. The command and every count below are stored in ``models/surrogate.npz``.
 
-The design's 30 fit shifts hold all eight domain corners. Its matrix of terms has a condition number of 25.5 and a noise gain of 0.976 over both lattices (``models/design.txt``). Every family converged at a step fraction of 1/32 in 12 runs and none needed a retry. Leakage took 62 operating points for inv_1 and 248 for nand3_1.
+The design's 30 fit shifts hold all eight domain corners. Its matrix of terms has a condition number of 25.5 and a noise gain of 0.976 over both lattices (``models/design.txt``). The inv_1 family converged at a step fraction of 1/64 in 16 runs and the nand3_1 families at 1/32 in 12, and none needed a retry. Leakage took 62 operating points for inv_1 and 248 for nand3_1.
 
 =============  ==============  =========  ========================================  =====================
-Arc            Runs per point  Additions  Worst check, of the bound                 Condition of the fit
+Arc            Runs per point  Additions  Worst final check, of the bound           Condition of the fit
 =============  ==============  =========  ========================================  =====================
 inv_1 A        44              1          0.441 at (+48.75, +48.75, +9), cell_fall  23.7
-nand3_1 A      43              0          0.475 at (-48.75, -48.75, +9), cell_fall  25.5
-nand3_1 B      43              0          0.338 at (-48.75, -48.75, +9), cell_fall  25.5
-nand3_1 C      43              0          0.359 at (-48.75, -48.75, +9), cell_fall  25.5
+nand3_1 A      43              0          0.474 at (-48.75, -48.75, +9), cell_fall  25.5
+nand3_1 B      43              0          0.341 at (-48.75, -48.75, +9), cell_fall  25.5
+nand3_1 C      43              0          0.350 at (-48.75, -48.75, +9), cell_fall  25.5
 =============  ==============  =========  ========================================  =====================
 
-The inv_1 check at (-48.75, -48.75, +9) missed half the bound by 0.583 in cell_fall and joined the fit, and (-48.75, -16.25, -3) took its place as a check. Every table meets half the bound at its final checks, so no cell is left out.
+The inv_1 check at (-48.75, -48.75, +9) missed half the bound by 0.584 in cell_fall and joined the fit. Every table meets half the bound at its final checks, so no cell is left out.
+
+The table below comes from the field's first build of the two cells on commit d3dd193, which ran both edges in one transient with the trapezoidal rule, and is kept as the comparison of the field with the first build's nine anchors.
 
 The field against the first build's nine anchors, as the worst ratio over every point of the four delay and slew tables of each arc. The field's figures at the drift corners come from the study of the sign-off run below, those at the three corner probe dies and the two review dies from ``icon-drift probe``, and those at the first build's probe dies from ``icon-drift probe --processes 3`` with one ``--die`` for each of them and for the drift corners, which gave the same figures at the drift corners as the study. The nine-anchor figures come from the first build's own code and surrogate (commit 0bc6002) with its probe bench given the same dies. The first build's checks were the 26 lattice points, and it kept their worst ratio per cell, so its nand3_1 figure is the cell's.
 
@@ -276,6 +321,48 @@ o22ai_1     0.180, B1 cell_fall           0.078, B2 rise_transition
 ==========  ===========================  ===========================
 
 A direct characterisation of one die takes 304 runs for inv_1 A and 168 for each nand3_1 arc. The field spent 13,388 and 7,236 runs on them, convergence included, which is 44 and 43 direct characterisations, and a new die costs none.
+
+Probe dies
+----------
+
+Run: ``icon-drift probe --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__xor2_1 --report models/reports/probes.txt --processes 2``, the same command for a21oi_2 and mux2i_1 with three processes into ``models/reports/probes_a21oi_2_mux2i_1.txt`` and for o22ai_1 with four into ``models/reports/probes_o22ai_1.txt``, on commit fe47446 with the merged surrogate of section Sensitivity field. Each simulates every point of every delay and slew table of its cells at the five probe dies on the repaired bench, each edge from its DC state with Gear integration. The table gives the worst ratio per cell and die, and the arc and table where the cell's worst lies.
+
+=========  =================  =================  =================  ============  ============  ================================
+Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst arc
+=========  =================  =================  =================  ============  ============  ================================
+inv_1      0.247              0.253              0.363              0.115         0.301         A cell_fall
+nand3_1    0.135              0.077              0.240              0.065         0.404         A cell_fall
+nor2_4     0.894              0.981              0.758              1.072         1.099         A rise_transition
+a21oi_2    1.211              1.314              1.059              1.370         1.457         A1 rise_transition
+o22ai_1    1.252              1.233              1.251              1.409         1.441         B2 rise_transition
+mux2i_1    0.393              0.429              0.315              0.412         0.451         S negative_unate rise_transition
+xor2_1     1.050              1.135              0.908              1.168         1.270         B negative_unate rise_transition
+=========  =================  =================  =================  ============  ============  ================================
+
+inv_1 and nand3_1, rebuilt on the repaired bench, stay within 0.404 of the bound. The five other cells were fitted on the bench that ran the rising output of a negative-unate arc as the second edge of the transient, and nor2_4, a21oi_2, o22ai_1 and xor2_1 miss in exactly that table at every die where they miss, up to 1.457 of the bound. They stay in the library as ``signoff/pending`` lists them, until the table-basis build refits them.
+
+Multiple-input switching
+------------------------
+
+The change to Gear integration moved the MIS runs. ``icon-drift mis-playback --corner tt --folder models/samples`` on commit fe47446, on the sidecar that the trapezoidal runs of commit d3dd193 had written, gave a worst of 0.0369 of the bound at tt (a21oi_2 A2 and B1 rising with A1 high, skew -300 ps), more than a fiftieth of it. The MIS surrogate was therefore retrained by ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 --processes 3 -o build/parts/mis.npz`` on commit fe47446 and copied to ``models/mis.npz``. It took 35,190 runs and 2,186.5 s while the probe benches shared the machine. No sweep needed an addition, and the worst final check is 0.110 of the bound.
+
+Run: ``icon-drift mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples --report models/samples/mis_playback.txt --processes 3`` on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o models/samples`` wrote from the retrained surrogate. Every one of the 782 entries at each corner is simulated.
+
+=========  ==============  ==============  ============================================
+Cell       drift_a         drift_b         Worst sweep
+=========  ==============  ==============  ============================================
+nand3_1    0.017           0.033           A and C falling with B high
+nor2_4     0.017           0.024           A and B falling
+a21oi_2    0.019           0.022           A1 and A2 falling with B1 low
+o22ai_1    0.054           0.079           A1 and B1 falling with A2 and B2 low
+=========  ==============  ==============  ============================================
+
+At tt the sidecar holds the reference runs themselves and the playback gives 0.0000.
+
+Second simulation and energy
+----------------------------
+
+Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on commit fe47446 with the merged surrogate. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
 
 Timed paths
 -----------

@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   /*
-    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz build/parts/mux2i_1.npz -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -108,9 +108,9 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002113076;
-      rise_capacitance : 0.002113124;
-      fall_capacitance : 0.002113027;
+      capacitance : 0.002113057;
+      rise_capacitance : 0.002113437;
+      fall_capacitance : 0.002112677;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01884018, 0.026681, 0.0461134, 0.09538716, 0.2246835, 0.5702088, 1.492114", \
-            "0.0248254, 0.03229074, 0.05155596, 0.1012153, 0.2310588, 0.5750008, 1.497789", \
-            "0.03858075, 0.04686306, 0.06561282, 0.1151627, 0.2455337, 0.5905454, 1.508021", \
-            "0.06189899, 0.07536342, 0.09962634, 0.1487718, 0.2791185, 0.6250535, 1.544184", \
-            "0.1023898, 0.1242448, 0.1633658, 0.2278962, 0.3578374, 0.7039148, 1.625475", \
-            "0.1767995, 0.2108206, 0.2735898, 0.3775075, 0.5417131, 0.8866617, 1.808741", \
-            "0.3242078, 0.3743231, 0.470461, 0.6363424, 0.8999354, 1.311313, 2.231437");
+          values ("0.01883886, 0.02668091, 0.04612365, 0.09553459, 0.2253187, 0.5707476, 1.492656", \
+            "0.02482331, 0.03228739, 0.05155425, 0.1012495, 0.2314139, 0.5770541, 1.499058", \
+            "0.0385818, 0.046862, 0.06561008, 0.1151619, 0.2456585, 0.5916503, 1.513846", \
+            "0.0618998, 0.07536543, 0.09962474, 0.1487636, 0.2791363, 0.6254884, 1.548019", \
+            "0.1024028, 0.1242564, 0.1633764, 0.2279043, 0.3578332, 0.7040214, 1.626861", \
+            "0.1767892, 0.21082, 0.2735963, 0.3775243, 0.5417129, 0.8866763, 1.809155", \
+            "0.3241933, 0.3743258, 0.4704595, 0.6363516, 0.8999743, 1.311313, 2.231418");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01007507, 0.01303931, 0.02030865, 0.03893445, 0.08827718, 0.2206193, 0.5735125", \
-            "0.01333723, 0.01733655, 0.02490251, 0.04369824, 0.09309448, 0.2250559, 0.5779392", \
-            "0.01654844, 0.02290167, 0.03443347, 0.05465057, 0.104252, 0.2359283, 0.5882669", \
-            "0.01761181, 0.02775789, 0.04617693, 0.07695713, 0.1298053, 0.2617739, 0.6131266", \
-            "0.009982779, 0.02629918, 0.05584219, 0.104921, 0.1835428, 0.3209959, 0.6729453", \
-            "-0.02308297, 0.002985309, 0.05033351, 0.1290131, 0.253911, 0.450751, 0.8096825", \
-            "-0.1216558, -0.08097347, -0.006077741, 0.1196453, 0.3195675, 0.6310428, 1.119594");
+          values ("0.01007124, 0.01303768, 0.02031462, 0.03903862, 0.08862127, 0.2208548, 0.5738969", \
+            "0.01333782, 0.0173362, 0.02490123, 0.0437068, 0.09335066, 0.2256121, 0.5786662", \
+            "0.01654864, 0.02290229, 0.0344417, 0.05464214, 0.1042893, 0.2365913, 0.5896507", \
+            "0.01761481, 0.02776104, 0.04618218, 0.07696738, 0.1298051, 0.2619541, 0.6150014", \
+            "0.009987506, 0.02630483, 0.05584616, 0.1049253, 0.183575, 0.3209686, 0.6735811", \
+            "-0.02307749, 0.002991301, 0.05034258, 0.1290196, 0.2539335, 0.4508071, 0.8096051", \
+            "-0.1216484, -0.08096273, -0.006067486, 0.1196499, 0.3195728, 0.6310666, 1.119734");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01227218, 0.0218466, 0.04739202, 0.115584, 0.2976202, 0.7837526, 2.081607", \
-            "0.0122656, 0.02184934, 0.04739525, 0.1155832, 0.2976161, 0.7837889, 2.081732", \
-            "0.01728921, 0.02410564, 0.04738436, 0.1155856, 0.2976541, 0.7837244, 2.081829", \
-            "0.02825004, 0.0370861, 0.05509444, 0.1158922, 0.2976308, 0.7838091, 2.08195", \
-            "0.04718657, 0.06089254, 0.08538797, 0.1338433, 0.2980222, 0.7837653, 2.081857", \
-            "0.07792893, 0.1005789, 0.140155, 0.2044453, 0.3348881, 0.7836504, 2.081918", \
-            "0.1301925, 0.1648385, 0.2295957, 0.3343186, 0.4971717, 0.8532295, 2.081471");
+          values ("0.01226606, 0.02184204, 0.04738751, 0.115571, 0.2976148, 0.7837157, 2.081807", \
+            "0.01225658, 0.02184468, 0.04738714, 0.1155723, 0.2976177, 0.7837216, 2.081789", \
+            "0.01728047, 0.02408719, 0.04737144, 0.1155732, 0.2976176, 0.7837113, 2.081772", \
+            "0.02824012, 0.03707379, 0.05508016, 0.115868, 0.2976169, 0.7837319, 2.081782", \
+            "0.04716535, 0.0608665, 0.0853698, 0.1338122, 0.2979674, 0.7837232, 2.081789", \
+            "0.07791619, 0.1005583, 0.1401463, 0.20441, 0.3348307, 0.7835551, 2.081773", \
+            "0.1301809, 0.1647974, 0.2295965, 0.3342898, 0.4971131, 0.8531246, 2.081229");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004438066, 0.007790667, 0.01691345, 0.0412642, 0.1063057, 0.2799388, 0.7436941", \
-            "0.006854967, 0.00946613, 0.01723007, 0.04127523, 0.1062426, 0.2797801, 0.7436928", \
-            "0.01142603, 0.01538873, 0.02299718, 0.04273322, 0.1062494, 0.2798989, 0.7435938", \
-            "0.01997879, 0.02606902, 0.0371994, 0.05703817, 0.1095621, 0.2799723, 0.7437041", \
-            "0.03541466, 0.04519705, 0.06237752, 0.09145757, 0.1415836, 0.2852109, 0.743315", \
-            "0.063563, 0.07931076, 0.1067808, 0.1516424, 0.2251681, 0.3534086, 0.7501658", \
-            "0.115964, 0.1410568, 0.1853944, 0.256996, 0.3701759, 0.5539313, 0.8879106");
+          values ("0.004424487, 0.007777198, 0.01689543, 0.04122371, 0.1062025, 0.2797037, 0.7430489", \
+            "0.006838344, 0.009446202, 0.01721415, 0.0412352, 0.1062029, 0.2797419, 0.7430012", \
+            "0.01141056, 0.01537788, 0.022996, 0.04266834, 0.1062231, 0.2797012, 0.7430195", \
+            "0.01997003, 0.02605782, 0.03717072, 0.05700204, 0.1094489, 0.2797221, 0.7430409", \
+            "0.03540756, 0.04518491, 0.06236831, 0.09141694, 0.1415583, 0.2850616, 0.7430991", \
+            "0.06355496, 0.07930523, 0.1067683, 0.1516238, 0.2250795, 0.3529973, 0.749888", \
+            "0.1159626, 0.14106, 0.1853802, 0.2569828, 0.3700982, 0.5537382, 0.8874176");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.0047962, 0.005018169, 0.005292886, 0.005535368, 0.006297855, 0.00850515, 0.01733821", \
-            "0.004657698, 0.004805587, 0.005051884, 0.005347377, 0.005200183, 0.004844199, 0.003105096", \
-            "0.004590655, 0.004673169, 0.004837458, 0.005085239, 0.005221897, 0.005167668, 0.004800768", \
-            "0.004608629, 0.004638414, 0.004716522, 0.004875685, 0.005076006, 0.005240052, 0.005934357", \
-            "0.004775993, 0.004755858, 0.004748652, 0.004803415, 0.004979303, 0.005274794, 0.005576034", \
-            "0.005315558, 0.005219127, 0.005091888, 0.004991045, 0.004917968, 0.005002071, 0.005203185", \
-            "0.006815933, 0.006582638, 0.006212678, 0.005853228, 0.005444122, 0.005231374, 0.005221184");
+          values ("0.004793217, 0.005014488, 0.005287251, 0.00548913, 0.005589871, 0.005630629, 0.005641547", \
+            "0.004655713, 0.004803283, 0.005048252, 0.005321248, 0.005505918, 0.00559352, 0.005624705", \
+            "0.004589521, 0.00467223, 0.00483424, 0.00508916, 0.005353176, 0.005519332, 0.005591471", \
+            "0.004608665, 0.004638344, 0.004716335, 0.004879078, 0.005133241, 0.00538307, 0.005527746", \
+            "0.004777295, 0.004756646, 0.004749245, 0.004793862, 0.004938057, 0.005179274, 0.005402197", \
+            "0.005313969, 0.005216419, 0.005094498, 0.004979593, 0.004934752, 0.005023015, 0.005214036", \
+            "0.006827448, 0.006568646, 0.006224682, 0.00583845, 0.005461379, 0.005202274, 0.005148427");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.001840801, -0.001654167, -0.001528867, -0.001392518, -0.0006331844, 0.003810931, 0.01144759", \
-            "-0.002061588, -0.001863549, -0.001628137, -0.001461293, -0.001740161, -0.002234577, -0.005294598", \
-            "-0.002235619, -0.002085871, -0.001835622, -0.001599224, -0.001590014, -0.001744631, -0.002423211", \
-            "-0.002290917, -0.002220926, -0.002045788, -0.001788094, -0.001627501, -0.001296122, -0.001261841", \
-            "-0.002156863, -0.002161743, -0.002122337, -0.001951322, -0.001677796, -0.00159752, -0.001389946", \
-            "-0.001604135, -0.001706975, -0.001835758, -0.001906379, -0.001787879, -0.001589124, -0.001500347", \
-            "-4.602856e-06, -0.0002575441, -0.0006447757, -0.001112648, -0.00142159, -0.00155385, -0.00145715");
+          values ("-0.001842957, -0.001656516, -0.001495743, -0.001415561, -0.001384503, -0.00137277, -0.001367987", \
+            "-0.002063146, -0.001866064, -0.001631946, -0.001477716, -0.001408916, -0.00138224, -0.001371708", \
+            "-0.002237047, -0.002087933, -0.001836848, -0.00159808, -0.001462066, -0.001402897, -0.001379192", \
+            "-0.002291285, -0.002220453, -0.002048593, -0.001783748, -0.001562668, -0.001446639, -0.001396675", \
+            "-0.00215632, -0.002163335, -0.002121361, -0.001961314, -0.001715245, -0.001525054, -0.001430047", \
+            "-0.001602935, -0.001708294, -0.001833391, -0.001898685, -0.001810166, -0.001621978, -0.001477859", \
+            "-1.444349e-05, -0.0002679183, -0.0006564153, -0.001100413, -0.001438727, -0.001535676, -0.001473212");
         }
       }
     }
@@ -249,25 +249,25 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002113071;
-      rise_capacitance : 0.002113067;
-      fall_capacitance : 0.002113075;
+      capacitance : 0.002113188;
+      rise_capacitance : 0.002113379;
+      fall_capacitance : 0.002112998;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.002068507;
-      rise_capacitance : 0.002080412;
-      fall_capacitance : 0.002056603;
+      capacitance : 0.002068855;
+      rise_capacitance : 0.002080942;
+      fall_capacitance : 0.002056768;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002063574;
-      rise_capacitance : 0.002076535;
-      fall_capacitance : 0.002050612;
+      capacitance : 0.002063895;
+      rise_capacitance : 0.00207708;
+      fall_capacitance : 0.00205071;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02431409, 0.0318623, 0.04970691, 0.09314321, 0.2030016, 0.4858997, 1.214693", \
-            "0.02981043, 0.03719356, 0.0552292, 0.09920723, 0.2095504, 0.4918044, 1.220687", \
-            "0.04406876, 0.05108942, 0.06880873, 0.1130856, 0.2241049, 0.5069879, 1.233153", \
-            "0.07029503, 0.08129478, 0.1022712, 0.146096, 0.2575322, 0.5413236, 1.268888", \
-            "0.1155272, 0.1332975, 0.1668829, 0.2242305, 0.3356472, 0.6199332, 1.348956", \
-            "0.1961502, 0.2243091, 0.2784075, 0.3707078, 0.5177365, 0.80213, 1.531811", \
-            "0.3494331, 0.3920628, 0.4760796, 0.6238251, 0.8605726, 1.225378, 1.953893");
+          values ("0.02430308, 0.031858, 0.04972343, 0.09323961, 0.2034509, 0.4864185, 1.215186", \
+            "0.02980361, 0.03718031, 0.05521095, 0.09921675, 0.2098029, 0.4929612, 1.221847", \
+            "0.04406818, 0.05108445, 0.06879141, 0.1130481, 0.224171, 0.5077062, 1.236769", \
+            "0.07029294, 0.08129215, 0.1022696, 0.1460737, 0.2575136, 0.5415793, 1.270957", \
+            "0.1155247, 0.1332956, 0.1668789, 0.2242218, 0.3356203, 0.6199723, 1.349842", \
+            "0.1961482, 0.2243065, 0.2784005, 0.3707053, 0.5177234, 0.8020592, 1.532022", \
+            "0.3494307, 0.3920467, 0.4760665, 0.6238203, 0.8605506, 1.225322, 1.953774");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02137888, 0.02770435, 0.04310071, 0.08156668, 0.1798291, 0.4332204, 1.086308", \
-            "0.02457678, 0.03095987, 0.04662637, 0.0854184, 0.1839129, 0.4369069, 1.090262", \
-            "0.03194395, 0.03954428, 0.05539672, 0.09448553, 0.1933612, 0.4465957, 1.099537", \
-            "0.03954193, 0.0509946, 0.07379127, 0.1160412, 0.2151305, 0.4688443, 1.120922", \
-            "0.04159843, 0.05925113, 0.09415535, 0.1569103, 0.266109, 0.5197999, 1.172678", \
-            "0.02298443, 0.05004612, 0.1037938, 0.200177, 0.362339, 0.6384453, 1.2908", \
-            "-0.05224118, -0.01165699, 0.0696187, 0.2171807, 0.4659418, 0.8711267, 1.565122");
+          values ("0.02137646, 0.02770376, 0.04311224, 0.08164997, 0.1801572, 0.4336482, 1.086754", \
+            "0.02457319, 0.03095426, 0.04661677, 0.08543802, 0.1841128, 0.4376807, 1.090809", \
+            "0.03194271, 0.03954287, 0.05538818, 0.09446631, 0.1934159, 0.4471105, 1.100322", \
+            "0.03954054, 0.05099131, 0.07378664, 0.116028, 0.215101, 0.4689981, 1.12228", \
+            "0.04159567, 0.05924756, 0.09414973, 0.156901, 0.2660778, 0.5197375, 1.173084", \
+            "0.02298047, 0.05004217, 0.103792, 0.2001642, 0.3623123, 0.6383477, 1.290665", \
+            "-0.0522426, -0.01166138, 0.06961134, 0.217176, 0.4659193, 0.8710648, 1.564859");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01809715, 0.02712542, 0.05039018, 0.1103562, 0.2648532, 0.6630475, 1.689204", \
-            "0.0180975, 0.02712667, 0.05039304, 0.1103573, 0.2648567, 0.662997, 1.6892", \
-            "0.02095636, 0.0282731, 0.05036301, 0.1103486, 0.2648407, 0.6630346, 1.689162", \
-            "0.03385047, 0.0409002, 0.0570312, 0.1106799, 0.2648607, 0.6630349, 1.689136", \
-            "0.05645205, 0.0670506, 0.08761091, 0.1294016, 0.266027, 0.663027, 1.689197", \
-            "0.0942263, 0.1117392, 0.1445104, 0.2004452, 0.3088837, 0.6647428, 1.68913", \
-            "0.1572312, 0.184952, 0.2388663, 0.3297548, 0.473365, 0.755345, 1.690132");
+          values ("0.01809974, 0.02712831, 0.05040343, 0.1103539, 0.2648861, 0.6630958, 1.689272", \
+            "0.01810454, 0.02713183, 0.05040501, 0.1103529, 0.2648767, 0.6630865, 1.6894", \
+            "0.02096653, 0.02828976, 0.05037288, 0.1103554, 0.2648835, 0.6631297, 1.689427", \
+            "0.03386789, 0.04092093, 0.05704936, 0.1106997, 0.2648906, 0.6631243, 1.689398", \
+            "0.05646981, 0.06706789, 0.08764683, 0.1294408, 0.2660674, 0.6630887, 1.689338", \
+            "0.09423541, 0.111761, 0.1445442, 0.2005195, 0.3089824, 0.6648615, 1.689414", \
+            "0.157264, 0.1849784, 0.2388953, 0.3298443, 0.4735047, 0.7555411, 1.690408");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01864847, 0.02652607, 0.04665057, 0.09830638, 0.2312707, 0.5738606, 1.456799", \
-            "0.01848273, 0.02631034, 0.04662794, 0.09829426, 0.23127, 0.5738497, 1.4568", \
-            "0.02365266, 0.02974374, 0.04739529, 0.09828951, 0.2312712, 0.5738444, 1.456696", \
-            "0.03297815, 0.0416885, 0.06040446, 0.1027541, 0.2312575, 0.573839, 1.456758", \
-            "0.05310121, 0.06495443, 0.08871105, 0.13542, 0.2432502, 0.5738341, 1.456846", \
-            "0.08826747, 0.1064981, 0.1415122, 0.204306, 0.3204889, 0.599042, 1.456929", \
-            "0.1494829, 0.1773875, 0.2314696, 0.3261666, 0.4855405, 0.7746951, 1.503441");
+          values ("0.01865148, 0.02654099, 0.04667163, 0.0983179, 0.2313195, 0.5739683, 1.457071", \
+            "0.01848258, 0.02632251, 0.04664893, 0.09832921, 0.2313158, 0.573955, 1.457206", \
+            "0.02366882, 0.02975254, 0.04741412, 0.09831242, 0.2313285, 0.5739953, 1.457207", \
+            "0.03299346, 0.04170661, 0.06043327, 0.1027842, 0.2313133, 0.5740113, 1.457163", \
+            "0.05311224, 0.06497225, 0.08874743, 0.135499, 0.2433232, 0.5740648, 1.457066", \
+            "0.08828336, 0.1065123, 0.1415421, 0.2043437, 0.3206443, 0.5993756, 1.457179", \
+            "0.1494982, 0.177418, 0.231502, 0.3262089, 0.485736, 0.7750504, 1.504092");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03503984, 0.0419741, 0.05914785, 0.1022069, 0.2120048, 0.4948628, 1.22366", \
-            "0.04037396, 0.04742687, 0.06487577, 0.1083186, 0.2183793, 0.5005728, 1.229384", \
-            "0.05422479, 0.06121213, 0.07870848, 0.122479, 0.2330674, 0.5156761, 1.241728", \
-            "0.08599048, 0.09438583, 0.112291, 0.1558953, 0.266832, 0.5502147, 1.277521", \
-            "0.1416636, 0.1550244, 0.1828776, 0.2348581, 0.3454263, 0.629182, 1.357851", \
-            "0.2386008, 0.260015, 0.3049065, 0.3881669, 0.5284762, 0.8118702, 1.541067", \
-            "0.4152276, 0.4483006, 0.5189622, 0.652667, 0.8781902, 1.23586, 1.963613");
+          values ("0.03503034, 0.04196891, 0.05916552, 0.1023264, 0.2124144, 0.4953856, 1.224205", \
+            "0.04036605, 0.047411, 0.06485897, 0.1083468, 0.2186739, 0.5017641, 1.230653", \
+            "0.05422133, 0.0612044, 0.07869047, 0.1224592, 0.2331479, 0.5164877, 1.245492", \
+            "0.08598825, 0.09438659, 0.1122849, 0.1558741, 0.2668359, 0.5505145, 1.279753", \
+            "0.1416602, 0.1550203, 0.1828707, 0.2348435, 0.3454011, 0.62926, 1.358759", \
+            "0.2385898, 0.2600053, 0.3049008, 0.3881468, 0.528464, 0.8118251, 1.541257", \
+            "0.4152223, 0.4483005, 0.5189611, 0.6526551, 0.8781664, 1.235819, 1.963534");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02825112, 0.03443941, 0.04967725, 0.08806164, 0.1862904, 0.4396559, 1.09275", \
-            "0.03158038, 0.03790184, 0.05338296, 0.09203953, 0.1904741, 0.443974, 1.096821", \
-            "0.03816868, 0.04534638, 0.06123099, 0.1001866, 0.1989947, 0.4525709, 1.106946", \
-            "0.04720469, 0.05679001, 0.07688334, 0.1187242, 0.2180101, 0.4718828, 1.124639", \
-            "0.05267629, 0.06776542, 0.09802692, 0.1538649, 0.2614578, 0.5161985, 1.169757", \
-            "0.03829053, 0.06266095, 0.1110405, 0.1974688, 0.3440243, 0.6172694, 1.272412", \
-            "-0.03258759, 0.005854223, 0.08239143, 0.2191827, 0.4458451, 0.8152884, 1.506614");
+          values ("0.02825246, 0.03444047, 0.04968734, 0.08812472, 0.1865904, 0.4400587, 1.093163", \
+            "0.0315823, 0.03790766, 0.05339001, 0.09204449, 0.1906317, 0.4441574, 1.097304", \
+            "0.0381694, 0.04534835, 0.06123927, 0.1002171, 0.1990405, 0.4526921, 1.105881", \
+            "0.04720235, 0.05678746, 0.0768857, 0.1187482, 0.2181407, 0.472089, 1.12541", \
+            "0.05267916, 0.06776206, 0.09801988, 0.1538679, 0.2615276, 0.5165595, 1.170267", \
+            "0.03829188, 0.06266105, 0.1110303, 0.1974546, 0.3440248, 0.6174403, 1.273336", \
+            "-0.03259889, 0.005846678, 0.08237725, 0.2191678, 0.4457958, 0.8152923, 1.506991");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02601016, 0.03511273, 0.05849724, 0.1186176, 0.2733549, 0.6717695, 1.698105", \
-            "0.02600613, 0.03511297, 0.05849881, 0.1186175, 0.2733489, 0.6717373, 1.698138", \
-            "0.02656604, 0.03517443, 0.05849264, 0.1186311, 0.2733468, 0.6717419, 1.698162", \
-            "0.03727966, 0.04381898, 0.06255364, 0.1186681, 0.2733537, 0.6717569, 1.698116", \
-            "0.06103239, 0.07078338, 0.09066191, 0.1344185, 0.2740701, 0.6717659, 1.69814", \
-            "0.1021119, 0.1178911, 0.1487095, 0.2035246, 0.3140584, 0.6731175, 1.698076", \
-            "0.1685766, 0.1947053, 0.2460223, 0.334205, 0.4765161, 0.7609975, 1.699086");
+          values ("0.02601393, 0.03511818, 0.05850909, 0.1186404, 0.2733604, 0.6718772, 1.69834", \
+            "0.02601605, 0.03512169, 0.05850867, 0.1186522, 0.2733887, 0.6718603, 1.698448", \
+            "0.02657657, 0.03518495, 0.05850417, 0.1186489, 0.2733907, 0.671891, 1.698322", \
+            "0.03729521, 0.04383732, 0.06258046, 0.1186856, 0.2733765, 0.6718546, 1.698335", \
+            "0.0610603, 0.07081607, 0.09069537, 0.1344624, 0.2741407, 0.6718494, 1.698542", \
+            "0.1021465, 0.1179105, 0.148757, 0.2036015, 0.31416, 0.6733003, 1.698263", \
+            "0.1686213, 0.1947462, 0.2460589, 0.3342762, 0.47668, 0.7611912, 1.699262");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01878705, 0.02658766, 0.04665716, 0.09829829, 0.2312706, 0.5738578, 1.456804", \
-            "0.01887858, 0.02662105, 0.04665941, 0.09830392, 0.231264, 0.5738813, 1.456766", \
-            "0.02198267, 0.02871807, 0.04737962, 0.09830366, 0.2312684, 0.5738961, 1.45679", \
-            "0.03100179, 0.03831881, 0.05588324, 0.1014826, 0.2312835, 0.5738204, 1.456821", \
-            "0.05035562, 0.05939163, 0.07944915, 0.1240544, 0.2393323, 0.5738836, 1.45687", \
-            "0.08731765, 0.09996708, 0.1269436, 0.1808135, 0.2938038, 0.5907391, 1.456835", \
-            "0.1547984, 0.1730066, 0.2124097, 0.2882578, 0.4279853, 0.7142937, 1.487987");
+          values ("0.01878625, 0.02659007, 0.04667184, 0.09832172, 0.2313026, 0.5740183, 1.457118", \
+            "0.01888013, 0.02662698, 0.04667565, 0.098322, 0.2313197, 0.5740142, 1.457067", \
+            "0.02199135, 0.02872746, 0.04740122, 0.09832799, 0.2313116, 0.5740502, 1.457126", \
+            "0.03101852, 0.03833497, 0.05591311, 0.1015195, 0.2313246, 0.5739917, 1.457032", \
+            "0.0503714, 0.05941284, 0.07949022, 0.1241013, 0.239489, 0.5740468, 1.457086", \
+            "0.087324, 0.09998724, 0.1269885, 0.1809068, 0.2939174, 0.591005, 1.457143", \
+            "0.1548403, 0.1730368, 0.2124478, 0.2883485, 0.4281576, 0.7146997, 1.488762");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.04158516, 0.04870401, 0.06624026, 0.1097954, 0.2201407, 0.5033727, 1.232424", \
-            "0.04730616, 0.05450858, 0.07218819, 0.1159482, 0.2263445, 0.5088555, 1.23788", \
-            "0.06142446, 0.06865825, 0.08644661, 0.130421, 0.241168, 0.5239297, 1.250028", \
-            "0.09536163, 0.1028128, 0.1202993, 0.1643031, 0.2752832, 0.5586242, 1.285959", \
-            "0.1583859, 0.1699535, 0.1949436, 0.2437077, 0.3543758, 0.6379839, 1.366455", \
-            "0.2675407, 0.2859041, 0.3257709, 0.403026, 0.5381736, 0.8211875, 1.550037", \
-            "0.4626354, 0.4911617, 0.5540389, 0.6779016, 0.894419, 1.245794, 1.97313");
+          values ("0.04157316, 0.04869791, 0.0662571, 0.1099274, 0.2205114, 0.5038484, 1.232924", \
+            "0.04729597, 0.05448968, 0.07217001, 0.1159811, 0.2266631, 0.5100453, 1.239146", \
+            "0.06141751, 0.06864941, 0.08642618, 0.1304128, 0.2412762, 0.5247684, 1.253897", \
+            "0.09536685, 0.1028201, 0.1202964, 0.1642846, 0.2753051, 0.558964, 1.288192", \
+            "0.1583898, 0.1699604, 0.1949416, 0.2437027, 0.3543508, 0.6380446, 1.3674", \
+            "0.267555, 0.2859023, 0.3257695, 0.4030065, 0.5381621, 0.8211431, 1.550258", \
+            "0.4626586, 0.4911613, 0.5540442, 0.6778985, 0.8944014, 1.245768, 1.973011");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03124873, 0.03743679, 0.052672, 0.09104468, 0.1892332, 0.4426569, 1.095759", \
-            "0.03443732, 0.04076772, 0.05626183, 0.09494365, 0.193569, 0.4469109, 1.099943", \
-            "0.04051226, 0.04721079, 0.06292342, 0.1018817, 0.2007451, 0.4545939, 1.110632", \
-            "0.04880966, 0.05684402, 0.07498213, 0.1158124, 0.2149858, 0.468991, 1.122706", \
-            "0.05501252, 0.06700282, 0.09175074, 0.1411154, 0.2466233, 0.5010338, 1.154595", \
-            "0.04209084, 0.06194431, 0.1018086, 0.1741409, 0.3045478, 0.5743591, 1.228793", \
-            "-0.03125947, 0.002169259, 0.06839265, 0.1856307, 0.3791976, 0.7122031, 1.398624");
+          values ("0.03125288, 0.03744403, 0.05268905, 0.09112649, 0.1895901, 0.4430596, 1.09617", \
+            "0.03444241, 0.04076899, 0.05625843, 0.09492086, 0.1935082, 0.4470432, 1.100164", \
+            "0.04051816, 0.04721924, 0.06293318, 0.1018971, 0.2007224, 0.4543638, 1.10755", \
+            "0.0488115, 0.05684742, 0.07499264, 0.1158445, 0.215081, 0.4689798, 1.122272", \
+            "0.05501062, 0.06700149, 0.09175056, 0.1411381, 0.2467443, 0.5013723, 1.154978", \
+            "0.04209237, 0.06194411, 0.1018044, 0.1741337, 0.3045907, 0.5746525, 1.229663", \
+            "-0.03122911, 0.002179769, 0.06837754, 0.1856073, 0.3791651, 0.7122839, 1.399245");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03359334, 0.04279857, 0.0662485, 0.1264063, 0.2812376, 0.6798525, 1.706476", \
-            "0.0335911, 0.04279768, 0.06624997, 0.1264112, 0.2812183, 0.6798583, 1.706531", \
-            "0.03338447, 0.04265928, 0.06625368, 0.1264119, 0.2812117, 0.6798674, 1.706484", \
-            "0.04075776, 0.04812178, 0.06858612, 0.1263335, 0.2812178, 0.6798109, 1.706465", \
-            "0.06528524, 0.07449077, 0.09374322, 0.1394757, 0.2816952, 0.6798102, 1.706552", \
-            "0.1086408, 0.1231595, 0.1524541, 0.2063243, 0.3189086, 0.6808078, 1.706522", \
-            "0.1795713, 0.2036628, 0.2521602, 0.3378957, 0.4791793, 0.7661088, 1.707257");
+          values ("0.03360059, 0.04280456, 0.06626591, 0.126433, 0.2812761, 0.6799778, 1.706786", \
+            "0.03360501, 0.04280976, 0.06626122, 0.1264265, 0.281295, 0.6799508, 1.706785", \
+            "0.03339967, 0.04266928, 0.0662677, 0.126444, 0.2812893, 0.6799157, 1.706535", \
+            "0.04077702, 0.04814242, 0.0686162, 0.1263632, 0.2812728, 0.6799791, 1.706686", \
+            "0.065318, 0.07452403, 0.09380349, 0.1395246, 0.2817274, 0.679987, 1.706803", \
+            "0.1086876, 0.1232056, 0.1525112, 0.2063874, 0.3189774, 0.6809925, 1.706741", \
+            "0.1796566, 0.2037065, 0.252191, 0.3379831, 0.4793359, 0.7663676, 1.707421");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01878842, 0.02658684, 0.04666162, 0.09828934, 0.2312569, 0.5738824, 1.456747", \
-            "0.01882614, 0.02659897, 0.04666397, 0.09830679, 0.2312602, 0.5738711, 1.456723", \
-            "0.02043889, 0.02764844, 0.04696746, 0.09830746, 0.2312822, 0.5739051, 1.456814", \
-            "0.02680445, 0.03398012, 0.05236861, 0.1004587, 0.2312633, 0.5737951, 1.456811", \
-            "0.04307983, 0.05075987, 0.06939609, 0.1157269, 0.2376549, 0.5738027, 1.456639", \
-            "0.07752155, 0.08750242, 0.1099143, 0.1588738, 0.275821, 0.5885139, 1.456902", \
-            "0.1470032, 0.1601599, 0.1903804, 0.2524944, 0.3791301, 0.6770102, 1.485918");
+          values ("0.01878875, 0.02658868, 0.04667839, 0.09832685, 0.2313138, 0.5739867, 1.456988", \
+            "0.01883084, 0.02660372, 0.04666895, 0.09831812, 0.2312962, 0.5739584, 1.457042", \
+            "0.02044556, 0.02765574, 0.0469787, 0.09832902, 0.2313269, 0.5740574, 1.457055", \
+            "0.02681852, 0.03399327, 0.05238952, 0.1004979, 0.2313034, 0.574042, 1.45712", \
+            "0.04309784, 0.05078355, 0.0694199, 0.1157871, 0.237752, 0.5740338, 1.457063", \
+            "0.07754461, 0.08753199, 0.1099735, 0.1589616, 0.2759911, 0.5886796, 1.457112", \
+            "0.1470339, 0.1602052, 0.1904289, 0.2526323, 0.3793188, 0.6774668, 1.486656");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005680362, 0.005920102, 0.006193725, 0.00636028, 0.00705377, 0.00432382, 0.01504453", \
-            "0.005437146, 0.005647229, 0.005970669, 0.006263258, 0.006200463, 0.007264474, 0.004776899", \
-            "0.005243248, 0.005377794, 0.005650341, 0.006032003, 0.00621884, 0.006840607, 0.006093007", \
-            "0.00516917, 0.005227683, 0.005377196, 0.005689663, 0.006135668, 0.006229621, 0.006801382", \
-            "0.005268736, 0.005269608, 0.005301578, 0.005432212, 0.005831607, 0.00620507, 0.006527125", \
-            "0.005713886, 0.005651501, 0.00556427, 0.005499695, 0.005589851, 0.005817167, 0.006260591", \
-            "0.007016581, 0.006863874, 0.006597103, 0.006247817, 0.005950057, 0.005826699, 0.006041607");
+          values ("0.005677085, 0.005916143, 0.006189103, 0.006377751, 0.006472011, 0.00650907, 0.006514741", \
+            "0.0054349, 0.005643213, 0.005964899, 0.006266882, 0.006444658, 0.00652514, 0.00654908", \
+            "0.00524199, 0.005375963, 0.005646296, 0.006017878, 0.006317469, 0.006478054, 0.006541543", \
+            "0.00516904, 0.005226621, 0.005374419, 0.005678046, 0.006066678, 0.006351088, 0.006490116", \
+            "0.005268597, 0.005269368, 0.005301829, 0.005431557, 0.005737071, 0.006111292, 0.006366048", \
+            "0.005712409, 0.00564972, 0.005567023, 0.005508674, 0.005563202, 0.005821924, 0.00614529", \
+            "0.007028805, 0.006851443, 0.006583579, 0.006262779, 0.005967495, 0.005824606, 0.005940195");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.000547451, -0.0004231962, -0.0002989787, -0.0005505511, -6.166733e-05, 0.002120773, 0.008697134", \
-            "-0.0007792829, -0.000633629, -0.0004543263, -0.0003291589, -0.0004881761, -0.001056717, -0.003304554", \
-            "-0.0009969168, -0.0008688297, -0.0006539002, -0.0004335185, -0.000403638, -0.0005663732, -0.00103324", \
-            "-0.001109236, -0.001038915, -0.0008805311, -0.0006404719, -0.0004707927, -0.0004315999, -8.73199e-05", \
-            "-0.001048074, -0.001036539, -0.0009828178, -0.0008323382, -0.0006075422, -0.0003210529, -6.786426e-05", \
-            "-0.0006334324, -0.0006898333, -0.0007664214, -0.0008029915, -0.0007241309, -0.000540443, -0.0003199246", \
-            "0.0006939066, 0.0004997722, 0.0002422712, -9.137386e-05, -0.0003615041, -0.0004376825, -0.0003912622");
+          values ("-0.0005543586, -0.0004371763, -0.0003206707, -0.0002501689, -0.0002182322, -0.000204769, -0.0001993648", \
+            "-0.0007824526, -0.0006358089, -0.0004528728, -0.000315235, -0.0002455687, -0.0002163017, -0.0002043294", \
+            "-0.0009979661, -0.0008704223, -0.0006588046, -0.0004416751, -0.0003051496, -0.0002405052, -0.0002143092", \
+            "-0.001110388, -0.001039045, -0.000881235, -0.0006390317, -0.0004189894, -0.0002928272, -0.0002349217", \
+            "-0.001047699, -0.00103635, -0.0009818288, -0.0008294719, -0.0005895653, -0.000389199, -0.0002785638", \
+            "-0.0006327795, -0.0006913668, -0.0007642683, -0.000796091, -0.0007044334, -0.0005097622, -0.0003460303", \
+            "0.000683978, 0.0005098955, 0.0002309166, -0.0001044966, -0.0003754531, -0.0004545276, -0.0003711419");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.00845249, 0.008516822, 0.008597999, 0.008654467, 0.009295905, 0.006586657, 0.01724609", \
-            "0.008187092, 0.008280495, 0.008423568, 0.008562708, 0.008423149, 0.00946605, 0.006998514", \
-            "0.007920043, 0.008003468, 0.008164762, 0.008389327, 0.008463383, 0.009032315, 0.008261782", \
-            "0.007766787, 0.007812476, 0.007921467, 0.008135215, 0.008451721, 0.008462389, 0.009001053", \
-            "0.007789747, 0.007799216, 0.007834024, 0.007937984, 0.008249671, 0.008514491, 0.008767725", \
-            "0.008130135, 0.008100267, 0.008050253, 0.008010778, 0.008086748, 0.008234211, 0.008576358", \
-            "0.009228006, 0.00916025, 0.008991604, 0.008719961, 0.008466665, 0.008333517, 0.008467408");
+          values ("0.008448622, 0.008512118, 0.008593282, 0.008662182, 0.008711464, 0.008753883, 0.008776564", \
+            "0.00818486, 0.008276366, 0.008416996, 0.008560322, 0.008662591, 0.008730293, 0.008765111", \
+            "0.00791911, 0.008001735, 0.0081601, 0.008374128, 0.008560222, 0.008682099, 0.008742346", \
+            "0.007766704, 0.007811509, 0.007918379, 0.008124747, 0.008384196, 0.008586327, 0.008698479", \
+            "0.007789647, 0.007799054, 0.007833967, 0.00793739, 0.00815662, 0.008422384, 0.008609044", \
+            "0.008129104, 0.008098936, 0.008052734, 0.008018865, 0.008059185, 0.008239123, 0.008461053", \
+            "0.009239842, 0.009148205, 0.008978699, 0.008734709, 0.008484302, 0.008329823, 0.008365328");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004566914, -0.0003449924, -0.0003369279, -0.0004885607, 8.538555e-05, 0.002768782, 0.01039381", \
-            "-0.0006536175, -0.0005590688, -0.0004724581, -0.0004112682, -0.0006273636, -0.001228572, -0.003581306", \
-            "-0.0008593104, -0.0007426928, -0.0005618769, -0.0003843212, -0.000379808, -0.000556611, -0.001038667", \
-            "-0.001015445, -0.0009341008, -0.0007779713, -0.0005644951, -0.0004307185, -0.0004173441, -7.561662e-05", \
-            "-0.001078617, -0.001032486, -0.0009386406, -0.0007692183, -0.000558166, -0.000291184, -8.105035e-05", \
-            "-0.0009275651, -0.0009286832, -0.0009203813, -0.0008578696, -0.0007192336, -0.0005212364, -0.0002998263", \
-            "-3.009673e-05, -0.0001641901, -0.000310923, -0.000476937, -0.0005645469, -0.0005141369, -0.0004126925");
+          values ("-0.0004551418, -0.0003701195, -0.0002874447, -0.0002371571, -0.0002132304, -0.0002030976, -0.0001984138", \
+            "-0.0006501755, -0.000531964, -0.0003908728, -0.0002876868, -0.0002350298, -0.0002115674, -0.0002024496", \
+            "-0.000861212, -0.0007446115, -0.0005652777, -0.0003906231, -0.0002826821, -0.0002319514, -0.0002105892", \
+            "-0.001016435, -0.000934217, -0.0007785971, -0.0005638543, -0.0003796443, -0.0002751728, -0.0002280723", \
+            "-0.001077637, -0.001033082, -0.0009386326, -0.0007658871, -0.0005401747, -0.0003612653, -0.0002662614", \
+            "-0.0009271167, -0.0009310629, -0.0009171438, -0.0008516975, -0.0006987712, -0.0004925958, -0.0003357777", \
+            "-4.034003e-05, -0.0001540142, -0.0003224918, -0.0004905429, -0.0005785703, -0.0005310575, -0.0003989966");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01065937, 0.01067901, 0.01071026, 0.01073756, 0.01139952, 0.008728748, 0.01942603", \
-            "0.01048737, 0.01052513, 0.010586, 0.01065522, 0.01048805, 0.01154953, 0.009118751", \
-            "0.01029408, 0.01033894, 0.01042454, 0.01055057, 0.01055786, 0.01110951, 0.01034026", \
-            "0.01015477, 0.01018724, 0.01026157, 0.01039971, 0.01062222, 0.01057683, 0.01110563", \
-            "0.01015165, 0.01016381, 0.01019785, 0.01028133, 0.0105269, 0.01070614, 0.01091131", \
-            "0.01043584, 0.01042008, 0.01039115, 0.0103742, 0.01044969, 0.01053606, 0.01079503", \
-            "0.01144181, 0.01140389, 0.01128061, 0.01106212, 0.01085323, 0.01072671, 0.01079619");
+          values ("0.01065516, 0.0106748, 0.01070603, 0.01074938, 0.01080783, 0.01087398, 0.01094303", \
+            "0.01048494, 0.01052044, 0.01057917, 0.01065489, 0.01073521, 0.0108132, 0.01088692", \
+            "0.01029289, 0.0103367, 0.01041966, 0.01053786, 0.01066051, 0.01076435, 0.01085073", \
+            "0.01015651, 0.01018872, 0.01026005, 0.0103903, 0.01055658, 0.01070504, 0.01081301", \
+            "0.01015336, 0.01016514, 0.01019859, 0.01028343, 0.01043501, 0.01061454, 0.01075914", \
+            "0.01043633, 0.01041983, 0.01039477, 0.01038324, 0.0104223, 0.01054181, 0.01068214", \
+            "0.01145549, 0.01139233, 0.01126884, 0.01107801, 0.01087099, 0.01072201, 0.01069266");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.000465822, -0.0003695701, -0.0002777073, -0.0001014459, -0.0002014817, 0.002707536, 0.007763292", \
-            "-0.0006515301, -0.0005273565, -0.0003441806, -0.0003539042, -0.0006291078, -0.0006227513, -0.002505642", \
-            "-0.0008598892, -0.0007436974, -0.0005635414, -0.0003838522, -0.0003780561, -0.0005497713, -0.001040414", \
-            "-0.001017811, -0.0009386303, -0.0007759907, -0.0005681582, -0.0004284949, -0.0004273014, -7.493132e-05", \
-            "-0.001106297, -0.001054717, -0.0009532475, -0.0007768228, -0.0005636108, -0.0002918783, -9.15033e-05", \
-            "-0.001032478, -0.001020806, -0.0009849236, -0.0009020428, -0.0007398973, -0.0005375797, -0.0003040432", \
-            "-0.0003495073, -0.000443851, -0.0005300699, -0.0006254048, -0.0006503236, -0.0005574845, -0.0004338617");
+          values ("-0.0004555801, -0.0003715604, -0.0002886244, -0.0002372875, -0.0002132227, -0.0002029318, -0.0001994494", \
+            "-0.0006512808, -0.0005333518, -0.0003932082, -0.000289133, -0.0002354519, -0.0002120337, -0.0002024972", \
+            "-0.0008604707, -0.0007450377, -0.0005657253, -0.000391336, -0.0002829618, -0.0002318384, -0.0002100537", \
+            "-0.00102071, -0.0009370477, -0.0007806553, -0.0005642276, -0.0003797216, -0.0002756458, -0.0002278406", \
+            "-0.00110451, -0.001055094, -0.0009534268, -0.0007745578, -0.0005441707, -0.0003634983, -0.0002670394", \
+            "-0.001032447, -0.001020806, -0.0009843059, -0.0008954297, -0.0007226238, -0.00050336, -0.0003397579", \
+            "-0.0003596025, -0.0004334804, -0.0005413042, -0.0006399352, -0.0006659353, -0.0005743534, -0.0004157893");
         }
       }
     }

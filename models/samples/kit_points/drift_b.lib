@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   /*
-    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz build/parts/mux2i_1.npz -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -108,9 +108,9 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00198503;
-      rise_capacitance : 0.001985062;
-      fall_capacitance : 0.001984999;
+      capacitance : 0.001984944;
+      rise_capacitance : 0.001985308;
+      fall_capacitance : 0.00198458;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01634999, 0.02310151, 0.03993326, 0.08291647, 0.1960202, 0.4984679, 1.305537", \
-            "0.02162491, 0.02803067, 0.04473926, 0.08801559, 0.20155, 0.502966, 1.310415", \
-            "0.0313526, 0.04011454, 0.05692643, 0.1000874, 0.2140107, 0.5159357, 1.321883", \
-            "0.04542071, 0.05916173, 0.08408857, 0.1290378, 0.2428406, 0.5455103, 1.350909", \
-            "0.06562265, 0.08725438, 0.1267582, 0.1928118, 0.3104457, 0.61295, 1.419634", \
-            "0.09650002, 0.1284854, 0.1896797, 0.2941442, 0.4620658, 0.769591, 1.576101", \
-            "0.149318, 0.1938343, 0.2830249, 0.4441699, 0.7092499, 1.128796, 1.937886");
+          values ("0.01634778, 0.02309884, 0.03993716, 0.0830226, 0.1965564, 0.4989644, 1.306163", \
+            "0.02162233, 0.02802868, 0.04473655, 0.08803765, 0.2018262, 0.5043668, 1.31163", \
+            "0.03135352, 0.04011576, 0.05692294, 0.1000832, 0.2141074, 0.5168762, 1.324253", \
+            "0.04542147, 0.05916251, 0.08408696, 0.1290282, 0.2428583, 0.5458387, 1.353392", \
+            "0.06563189, 0.0872617, 0.126768, 0.1928212, 0.3104266, 0.6130305, 1.42072", \
+            "0.09648949, 0.1284866, 0.1896814, 0.2941618, 0.4620774, 0.7695717, 1.576433", \
+            "0.1492986, 0.1938275, 0.2830264, 0.4441795, 0.70929, 1.128828, 1.937875");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01043009, 0.01360751, 0.0214055, 0.04134931, 0.09399626, 0.2355591, 0.6125539", \
-            "0.01440505, 0.01839963, 0.02633405, 0.04644871, 0.0992552, 0.2402662, 0.6174437", \
-            "0.01962509, 0.02588567, 0.03733662, 0.05822669, 0.1112587, 0.2518275, 0.6287603", \
-            "0.02582897, 0.03567971, 0.05369051, 0.08408449, 0.1388092, 0.2798434, 0.6556275", \
-            "0.03099316, 0.04658554, 0.07502688, 0.1228319, 0.2003933, 0.3436307, 0.7197271", \
-            "0.02903601, 0.05356687, 0.09847434, 0.173964, 0.2955562, 0.4896816, 0.867039", \
-            "0.005138108, 0.04252881, 0.1124512, 0.2313426, 0.4231705, 0.7267353, 1.208964");
+          values ("0.0104274, 0.01360255, 0.02141208, 0.04145218, 0.09445508, 0.2357688, 0.6130402", \
+            "0.01440463, 0.01840209, 0.02632792, 0.0464588, 0.09953706, 0.2408822, 0.6181793", \
+            "0.01962796, 0.02588656, 0.03733871, 0.05822479, 0.1112969, 0.2526808, 0.6299805", \
+            "0.02583159, 0.03568237, 0.05369199, 0.08410004, 0.1387939, 0.2799806, 0.6572388", \
+            "0.03099613, 0.04659104, 0.07503258, 0.122843, 0.2003883, 0.3436251, 0.7202152", \
+            "0.02903639, 0.05356951, 0.09847707, 0.1739729, 0.2955913, 0.489701, 0.8670261", \
+            "0.00514786, 0.04253424, 0.112464, 0.2313572, 0.4231903, 0.7267899, 1.2091");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01091438, 0.01940581, 0.04204986, 0.1024889, 0.2638795, 0.6947427, 1.845127", \
-            "0.01177564, 0.0194069, 0.04205067, 0.1024836, 0.263838, 0.6947875, 1.845136", \
-            "0.01879783, 0.02445789, 0.04317577, 0.102483, 0.2638473, 0.694774, 1.845241", \
-            "0.0303182, 0.03933308, 0.05627724, 0.1055364, 0.2638667, 0.6947385, 1.845471", \
-            "0.05048332, 0.06489462, 0.09034479, 0.1350945, 0.2693597, 0.6947523, 1.845358", \
-            "0.08418216, 0.1069628, 0.1485258, 0.215639, 0.3323028, 0.7024216, 1.845421", \
-            "0.1482146, 0.1793662, 0.2433984, 0.3532867, 0.5232023, 0.8309978, 1.852442");
+          values ("0.01091, 0.0193981, 0.04204281, 0.1024789, 0.2638402, 0.6947012, 1.84526", \
+            "0.01176598, 0.01939781, 0.04204384, 0.1024746, 0.263836, 0.6947186, 1.845256", \
+            "0.01879199, 0.02445349, 0.0431599, 0.1024775, 0.2638313, 0.6947052, 1.845286", \
+            "0.03029976, 0.03931773, 0.0562669, 0.1055026, 0.2638383, 0.6947151, 1.845244", \
+            "0.05045996, 0.06487593, 0.09032959, 0.1350727, 0.2693115, 0.6947165, 1.845247", \
+            "0.08416403, 0.1069426, 0.1485123, 0.2156193, 0.3322178, 0.702273, 1.84526", \
+            "0.1481728, 0.1793385, 0.2434088, 0.3532757, 0.5231747, 0.8308194, 1.852232");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004679577, 0.008362448, 0.01823893, 0.04465152, 0.1151378, 0.3033405, 0.8060536", \
-            "0.007052884, 0.009746203, 0.01842757, 0.04461993, 0.1152056, 0.3036661, 0.8060259", \
-            "0.01182202, 0.0157973, 0.02338697, 0.04555134, 0.1152412, 0.3034813, 0.8062235", \
-            "0.02058045, 0.02669569, 0.03788574, 0.05786372, 0.117295, 0.3033699, 0.8059634", \
-            "0.03661247, 0.04616892, 0.06335284, 0.09271403, 0.1444737, 0.3066959, 0.8067072", \
-            "0.06733282, 0.08196564, 0.1085037, 0.1533231, 0.2276148, 0.3627996, 0.8096279", \
-            "0.1292882, 0.1506168, 0.1911811, 0.2602434, 0.3735176, 0.5596216, 0.9212008");
+          values ("0.004657219, 0.008345614, 0.01822861, 0.04463227, 0.1151146, 0.3033557, 0.8060411", \
+            "0.007039814, 0.009708183, 0.01838734, 0.0446277, 0.1151284, 0.3033339, 0.806002", \
+            "0.01181347, 0.01578304, 0.02336171, 0.04551924, 0.1151063, 0.3033715, 0.8060811", \
+            "0.02057283, 0.02668608, 0.0378709, 0.05783253, 0.1170979, 0.3033503, 0.8060329", \
+            "0.03660592, 0.04615964, 0.06333847, 0.09266532, 0.1442883, 0.3062657, 0.8060383", \
+            "0.06732644, 0.0819618, 0.1084892, 0.1532908, 0.2276157, 0.3626502, 0.8085665", \
+            "0.1292555, 0.1505979, 0.1911607, 0.2602112, 0.3734557, 0.5595123, 0.9201559");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004657666, 0.00485218, 0.005082148, 0.005287705, 0.00598592, 0.007808014, 0.0153215", \
-            "0.004537261, 0.004666679, 0.004881991, 0.005133363, 0.0049339, 0.004622737, 0.003202356", \
-            "0.004491713, 0.00455765, 0.004698189, 0.004909265, 0.004999473, 0.004917935, 0.004539579", \
-            "0.004547871, 0.004560834, 0.004612018, 0.004739233, 0.004900234, 0.005024345, 0.00562791", \
-            "0.004813621, 0.004766402, 0.004720077, 0.004727422, 0.004853857, 0.005090872, 0.005331374", \
-            "0.005641357, 0.005478847, 0.005268645, 0.00507564, 0.004907893, 0.004906865, 0.005039153", \
-            "0.007916019, 0.00754265, 0.006972939, 0.006397915, 0.005774614, 0.005348943, 0.005181402");
+          values ("0.004654611, 0.004848527, 0.005075272, 0.00523466, 0.00530959, 0.005339155, 0.005346258", \
+            "0.004535725, 0.004664781, 0.004878501, 0.005103631, 0.005246798, 0.005311924, 0.005334108", \
+            "0.004490509, 0.004556382, 0.004695101, 0.00491508, 0.005130008, 0.00525694, 0.00530965", \
+            "0.004547943, 0.004560448, 0.004612251, 0.004743362, 0.00495778, 0.005155506, 0.005262688", \
+            "0.004814591, 0.00476698, 0.004720953, 0.004717931, 0.004814372, 0.005004439, 0.005173587", \
+            "0.005639541, 0.005475794, 0.005271603, 0.005063644, 0.004921616, 0.004926509, 0.005052399", \
+            "0.007926902, 0.007529047, 0.006984373, 0.00638375, 0.005789141, 0.005323167, 0.005114871");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.001744664, -0.001549418, -0.001372795, -0.001185181, -0.0004228255, 0.002842981, 0.01021061", \
-            "-0.001977561, -0.001778635, -0.001527233, -0.001331335, -0.00157064, -0.001935481, -0.004253312", \
-            "-0.002147003, -0.002008695, -0.001760969, -0.001506015, -0.001473371, -0.001538634, -0.002016058", \
-            "-0.002187822, -0.002128176, -0.001971197, -0.001709322, -0.001517803, -0.001178196, -0.001098732", \
-            "-0.001995621, -0.002031672, -0.00202116, -0.001871015, -0.001598202, -0.001461784, -0.001249247", \
-            "-0.001205298, -0.001404794, -0.001641452, -0.001780835, -0.001698913, -0.001500654, -0.001380817", \
-            "0.001109645, 0.0006533816, -3.58271e-05, -0.0007847085, -0.0012463, -0.001433392, -0.001351091");
+          values ("-0.001747536, -0.00155184, -0.001372968, -0.001278224, -0.001239475, -0.001224838, -0.001219143", \
+            "-0.001979467, -0.0017815, -0.001531236, -0.001354431, -0.001270391, -0.00123617, -0.001223526", \
+            "-0.002147971, -0.002009043, -0.001758663, -0.001496056, -0.001335529, -0.001262514, -0.001233448", \
+            "-0.002188185, -0.002128918, -0.001972272, -0.00170554, -0.001457465, -0.001316437, -0.00125474", \
+            "-0.001995023, -0.002033114, -0.002019753, -0.001882885, -0.00163245, -0.001414005, -0.001296742", \
+            "-0.001204021, -0.001406777, -0.001638419, -0.001772554, -0.001720731, -0.001528555, -0.001359755", \
+            "0.00110004, 0.0006431951, -4.650516e-05, -0.0007734573, -0.001260305, -0.001419642, -0.001361567");
         }
       }
     }
@@ -249,25 +249,25 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00198503;
-      rise_capacitance : 0.001985007;
-      fall_capacitance : 0.001985053;
+      capacitance : 0.001985286;
+      rise_capacitance : 0.001985438;
+      fall_capacitance : 0.001985133;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.001934704;
-      rise_capacitance : 0.001947106;
-      fall_capacitance : 0.001922301;
+      capacitance : 0.001935122;
+      rise_capacitance : 0.001947905;
+      fall_capacitance : 0.001922339;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.001929072;
-      rise_capacitance : 0.001942432;
-      fall_capacitance : 0.001915713;
+      capacitance : 0.001929531;
+      rise_capacitance : 0.00194313;
+      fall_capacitance : 0.001915931;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02092328, 0.02736049, 0.04274887, 0.08061641, 0.1767491, 0.424437, 1.062547", \
-            "0.02582644, 0.03213431, 0.04766235, 0.08589614, 0.1823648, 0.4295014, 1.067632", \
-            "0.03701853, 0.04427715, 0.05955592, 0.09796807, 0.1948818, 0.4424298, 1.078619", \
-            "0.05395205, 0.06520058, 0.08676546, 0.1265662, 0.2236433, 0.4718199, 1.108701", \
-            "0.07844913, 0.09622166, 0.1302438, 0.1889532, 0.290912, 0.5391497, 1.177175", \
-            "0.1139092, 0.1409433, 0.1941061, 0.2870155, 0.437326, 0.6955659, 1.33338", \
-            "0.168423, 0.2076412, 0.2868636, 0.4309028, 0.6687732, 1.041728, 1.695222");
+          values ("0.0209146, 0.02735493, 0.04275864, 0.08068828, 0.1770918, 0.4248084, 1.062958", \
+            "0.02582263, 0.03212522, 0.04765029, 0.08589917, 0.1825461, 0.4304259, 1.068583", \
+            "0.03701821, 0.04427725, 0.05954956, 0.09794657, 0.194937, 0.4430186, 1.08131", \
+            "0.05395179, 0.06520011, 0.08676161, 0.126555, 0.2236488, 0.4720172, 1.110483", \
+            "0.07844981, 0.09622066, 0.1302427, 0.1889445, 0.2909088, 0.5392034, 1.177857", \
+            "0.1139085, 0.1409398, 0.1941035, 0.2870101, 0.437297, 0.6955624, 1.333621", \
+            "0.1684264, 0.2076283, 0.2868564, 0.4308983, 0.6687587, 1.04169, 1.695177");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02320757, 0.0302665, 0.04742575, 0.09021531, 0.1993491, 0.4807464, 1.206075", \
-            "0.02660001, 0.03372512, 0.05118459, 0.09435667, 0.2038344, 0.4846335, 1.210554", \
-            "0.03566886, 0.04342313, 0.06070175, 0.1041909, 0.2141046, 0.4954419, 1.220825", \
-            "0.04847474, 0.05998008, 0.08303897, 0.1277493, 0.2378772, 0.5197625, 1.244333", \
-            "0.06327582, 0.08075768, 0.1155615, 0.1787569, 0.2937383, 0.5755734, 1.300784", \
-            "0.07588824, 0.1021522, 0.1547918, 0.2504071, 0.4134667, 0.7056955, 1.4302", \
-            "0.07599313, 0.114551, 0.1925671, 0.3362584, 0.5826704, 0.9902063, 1.731277");
+          values ("0.02320626, 0.03026947, 0.04743868, 0.09029262, 0.1997224, 0.4812554, 1.206582", \
+            "0.02659355, 0.03371696, 0.05117267, 0.09437707, 0.2040245, 0.4856495, 1.210995", \
+            "0.03566662, 0.04342081, 0.06069198, 0.1041721, 0.214154, 0.4959833, 1.221422", \
+            "0.04847282, 0.05997798, 0.08303427, 0.1277384, 0.2378383, 0.5199129, 1.245516", \
+            "0.0632755, 0.080755, 0.1155583, 0.1787475, 0.2937092, 0.5754785, 1.301141", \
+            "0.07589099, 0.1021509, 0.1547894, 0.2503967, 0.4134443, 0.7056143, 1.430102", \
+            "0.07599736, 0.1145525, 0.1925634, 0.3362492, 0.5826428, 0.9901469, 1.730999");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01607656, 0.02408581, 0.04471159, 0.09784563, 0.2348202, 0.5877965, 1.49717", \
-            "0.01612666, 0.02408372, 0.04471234, 0.09785081, 0.2348324, 0.5877955, 1.497431", \
-            "0.02200771, 0.02755859, 0.04532738, 0.09786003, 0.2348187, 0.5877359, 1.4973", \
-            "0.03607889, 0.04319308, 0.05761829, 0.1009935, 0.2348098, 0.5876907, 1.497216", \
-            "0.0604359, 0.07152309, 0.09273106, 0.1315083, 0.2424739, 0.5877491, 1.497444", \
-            "0.101325, 0.119237, 0.1535885, 0.2118226, 0.3117106, 0.602549, 1.497338", \
-            "0.1747597, 0.2009224, 0.254725, 0.3496329, 0.4994342, 0.752953, 1.521797");
+          values ("0.01608316, 0.02409175, 0.04471438, 0.0978705, 0.2348317, 0.5877913, 1.497626", \
+            "0.01612782, 0.02409196, 0.04471805, 0.09787802, 0.2348552, 0.5878778, 1.497596", \
+            "0.02201517, 0.02755751, 0.04533262, 0.09787249, 0.2348243, 0.5878163, 1.497641", \
+            "0.0360885, 0.04321335, 0.05762972, 0.1010273, 0.2348446, 0.5878714, 1.497484", \
+            "0.06044657, 0.07153944, 0.09276065, 0.1315852, 0.2425628, 0.5878206, 1.49751", \
+            "0.1013408, 0.1192579, 0.1536153, 0.2118877, 0.3117828, 0.6026891, 1.497582", \
+            "0.1747842, 0.20094, 0.2547565, 0.3496549, 0.4995384, 0.7531496, 1.522213");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01965826, 0.02829857, 0.05041946, 0.1072457, 0.253578, 0.6306429, 1.602519", \
-            "0.01937027, 0.02818174, 0.05040983, 0.1072513, 0.2535827, 0.6306151, 1.602492", \
-            "0.02372742, 0.03056888, 0.05064674, 0.1072476, 0.253602, 0.6306103, 1.60231", \
-            "0.03402143, 0.04288465, 0.06151212, 0.1097865, 0.2535858, 0.6306812, 1.602394", \
-            "0.05459957, 0.06661423, 0.09082131, 0.1386906, 0.2607177, 0.6306953, 1.602447", \
-            "0.09131108, 0.1091733, 0.1443258, 0.208371, 0.3281127, 0.6450876, 1.60242", \
-            "0.1596926, 0.185488, 0.2373163, 0.3316382, 0.4944367, 0.7939892, 1.626662");
+          values ("0.0196634, 0.02831266, 0.05042977, 0.1072776, 0.2536482, 0.6307971, 1.602843", \
+            "0.01937338, 0.02818823, 0.0504273, 0.1072689, 0.2536436, 0.6308084, 1.602636", \
+            "0.02374189, 0.03058025, 0.05066389, 0.1072775, 0.2536712, 0.6308407, 1.602772", \
+            "0.03403783, 0.04290802, 0.06152284, 0.1098323, 0.2536617, 0.6307931, 1.602725", \
+            "0.05460673, 0.06662963, 0.09085296, 0.1387511, 0.2607904, 0.6307753, 1.60282", \
+            "0.09132228, 0.1091876, 0.1443441, 0.2084251, 0.3282547, 0.6452769, 1.602846", \
+            "0.1597394, 0.1855146, 0.2373499, 0.331699, 0.4946148, 0.7943566, 1.627076");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02892455, 0.03498663, 0.05001323, 0.0877195, 0.1838774, 0.4315529, 1.06969", \
-            "0.03367795, 0.03982571, 0.05504318, 0.09301956, 0.1893828, 0.4364356, 1.074577", \
-            "0.04581717, 0.05186373, 0.06708068, 0.1052601, 0.2019817, 0.4494548, 1.085442", \
-            "0.06827764, 0.07715673, 0.09574004, 0.1340966, 0.2309586, 0.4789476, 1.115753", \
-            "0.1018602, 0.1158122, 0.1447796, 0.1986806, 0.2985199, 0.5465019, 1.184339", \
-            "0.1504979, 0.1721853, 0.2177925, 0.3028841, 0.4472135, 0.7032459, 1.340803", \
-            "0.2227711, 0.2549646, 0.3240308, 0.4567412, 0.6849225, 1.051431, 1.70292");
+          values ("0.02891555, 0.0349832, 0.0500256, 0.08781438, 0.1842398, 0.4320453, 1.070222", \
+            "0.03367017, 0.0398151, 0.05502973, 0.09303713, 0.1896127, 0.4374875, 1.075731", \
+            "0.04581541, 0.0518591, 0.06706945, 0.1052521, 0.2020576, 0.4500775, 1.088359", \
+            "0.06827396, 0.07715552, 0.09573983, 0.1340846, 0.2309822, 0.479187, 1.117618", \
+            "0.1018582, 0.1158097, 0.1447771, 0.1986709, 0.2985164, 0.5465852, 1.185088", \
+            "0.1504998, 0.1721777, 0.2177873, 0.3028784, 0.4471988, 0.7032297, 1.341069", \
+            "0.2227687, 0.2549706, 0.3240304, 0.4567302, 0.6849086, 1.051413, 1.702896");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03011253, 0.03701349, 0.05399139, 0.09667747, 0.2057947, 0.4871916, 1.212501", \
-            "0.03395584, 0.04098029, 0.05822124, 0.1012173, 0.2105747, 0.4918287, 1.217097", \
-            "0.04278252, 0.05021314, 0.06760974, 0.1109344, 0.2207525, 0.5024434, 1.227875", \
-            "0.05742242, 0.06732785, 0.08836601, 0.1332662, 0.2435857, 0.5255994, 1.250631", \
-            "0.07649659, 0.09191766, 0.1228854, 0.1806319, 0.2959863, 0.578891, 1.304807", \
-            "0.09441382, 0.119023, 0.1679572, 0.2558228, 0.4067347, 0.7007616, 1.428254", \
-            "0.1004641, 0.1386975, 0.2149892, 0.3522381, 0.5818848, 0.962322, 1.710621");
+          values ("0.0301166, 0.03702015, 0.05399869, 0.09672561, 0.2061041, 0.4876068, 1.212909", \
+            "0.03395799, 0.04098269, 0.05822992, 0.1012269, 0.2107656, 0.4923443, 1.217662", \
+            "0.04278452, 0.0502201, 0.06761607, 0.1109579, 0.220783, 0.5025313, 1.227948", \
+            "0.05741994, 0.06732601, 0.08837066, 0.1332913, 0.2436999, 0.5257784, 1.251351", \
+            "0.07649349, 0.09191527, 0.1228789, 0.1806374, 0.2960523, 0.5792165, 1.305219", \
+            "0.09440509, 0.1190163, 0.1679475, 0.2558126, 0.4067404, 0.700937, 1.429054", \
+            "0.1004587, 0.1386843, 0.2149706, 0.3522112, 0.5818487, 0.9623263, 1.710963");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02181795, 0.02986429, 0.05055585, 0.1038233, 0.240941, 0.5939956, 1.503699", \
-            "0.0218237, 0.02986511, 0.05055665, 0.1038225, 0.2409399, 0.5939905, 1.503736", \
-            "0.02446676, 0.03137343, 0.0506636, 0.1038069, 0.240934, 0.5940725, 1.503659", \
-            "0.0380417, 0.04513979, 0.0601964, 0.1060422, 0.2409333, 0.5940735, 1.503798", \
-            "0.06304771, 0.07354473, 0.09435558, 0.1336896, 0.2476339, 0.5940681, 1.50387", \
-            "0.105224, 0.1224787, 0.1557992, 0.2134582, 0.31401, 0.6080152, 1.50381", \
-            "0.1753519, 0.2029844, 0.2575229, 0.3517672, 0.5010787, 0.7556075, 1.527727");
+          values ("0.02183335, 0.02987422, 0.05056988, 0.1038267, 0.2409664, 0.5941281, 1.504168", \
+            "0.02182765, 0.02987488, 0.05056629, 0.1038349, 0.2409753, 0.5941553, 1.50401", \
+            "0.02447213, 0.03139034, 0.05068048, 0.1038404, 0.2409704, 0.5941252, 1.504078", \
+            "0.0380632, 0.04515774, 0.06020897, 0.106063, 0.2409652, 0.594148, 1.504039", \
+            "0.06306428, 0.07356405, 0.09439726, 0.1337342, 0.247698, 0.5941659, 1.504104", \
+            "0.1052424, 0.1225062, 0.1558331, 0.213525, 0.3141137, 0.6080543, 1.503957", \
+            "0.1753946, 0.203042, 0.2575543, 0.3518305, 0.5011904, 0.7559463, 1.527919");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01974192, 0.02832808, 0.0504218, 0.1072488, 0.2535819, 0.6306695, 1.602468", \
-            "0.01978723, 0.02833937, 0.05042082, 0.1072466, 0.2535883, 0.6306987, 1.60244", \
-            "0.02200673, 0.02971228, 0.05062817, 0.1072523, 0.2535799, 0.6306862, 1.602485", \
-            "0.03076023, 0.03860534, 0.05723498, 0.1090111, 0.2535874, 0.6306595, 1.602466", \
-            "0.04955119, 0.0591364, 0.08030088, 0.1279504, 0.2582287, 0.6307065, 1.602393", \
-            "0.08587772, 0.09909375, 0.1272208, 0.1834316, 0.3038751, 0.6398276, 1.602211", \
-            "0.1551886, 0.1732189, 0.2129622, 0.2905616, 0.4353574, 0.7409925, 1.617819");
+          values ("0.01974895, 0.02833567, 0.0504346, 0.1072819, 0.2536252, 0.6307749, 1.602675", \
+            "0.01978544, 0.0283448, 0.05043314, 0.1072716, 0.2536563, 0.6307553, 1.602742", \
+            "0.02201743, 0.02971664, 0.05063892, 0.1072713, 0.2536294, 0.6307729, 1.602773", \
+            "0.03076871, 0.0386185, 0.05725447, 0.1090346, 0.2536405, 0.6308349, 1.602666", \
+            "0.04956813, 0.05915458, 0.08033225, 0.1280037, 0.2582972, 0.6308091, 1.602724", \
+            "0.08589485, 0.0991177, 0.1272595, 0.1834979, 0.3040045, 0.6400277, 1.602644", \
+            "0.155226, 0.1732652, 0.2130058, 0.2906113, 0.4355338, 0.7414422, 1.618266");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03358017, 0.03987932, 0.05530544, 0.09349418, 0.1900968, 0.4381389, 1.076562", \
-            "0.03856545, 0.04492693, 0.06045569, 0.09880741, 0.1955305, 0.442858, 1.0812", \
-            "0.05082701, 0.05716394, 0.07274993, 0.1112359, 0.2082147, 0.455914, 1.091928", \
-            "0.07697202, 0.08495505, 0.1020184, 0.1403568, 0.2374091, 0.485511, 1.122489", \
-            "0.1170924, 0.1294024, 0.1557393, 0.2066721, 0.3052809, 0.5533018, 1.19116", \
-            "0.1759764, 0.1950975, 0.2363864, 0.3162255, 0.4559721, 0.710353, 1.347846", \
-            "0.2628515, 0.2914873, 0.3543944, 0.4790584, 0.6994781, 1.060446, 1.710263");
+          values ("0.03356957, 0.03987503, 0.05531966, 0.09361472, 0.1905155, 0.4386992, 1.077179", \
+            "0.03855814, 0.04491219, 0.06044667, 0.09883357, 0.1957911, 0.4440066, 1.082499", \
+            "0.05082359, 0.05715969, 0.07273574, 0.111235, 0.2083006, 0.4565836, 1.095132", \
+            "0.07697746, 0.08495708, 0.1020198, 0.1403471, 0.2374386, 0.4857843, 1.124367", \
+            "0.1170974, 0.1294067, 0.1557504, 0.2066694, 0.3052776, 0.5533795, 1.191876", \
+            "0.1759897, 0.1950991, 0.2363947, 0.3162366, 0.455938, 0.7103626, 1.348092", \
+            "0.2628604, 0.2914783, 0.354399, 0.4790576, 0.6994729, 1.060421, 1.710272");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03299788, 0.03989626, 0.05686382, 0.0995544, 0.208582, 0.4900339, 1.215337", \
-            "0.03677751, 0.04380769, 0.06106087, 0.104081, 0.2136104, 0.4949017, 1.219956", \
-            "0.04493088, 0.05204513, 0.06941153, 0.1127429, 0.2226487, 0.5048987, 1.231086", \
-            "0.05873851, 0.06724667, 0.08666752, 0.1309787, 0.2412019, 0.5232239, 1.250193", \
-            "0.07848837, 0.09089766, 0.1166189, 0.1689756, 0.2830873, 0.5657021, 1.291701", \
-            "0.09775494, 0.118067, 0.1588197, 0.2331478, 0.370642, 0.6628499, 1.389708", \
-            "0.1009912, 0.1347078, 0.2013966, 0.3199549, 0.517727, 0.8685166, 1.614594");
+          values ("0.03300607, 0.03990706, 0.0568868, 0.0996158, 0.2089938, 0.4904941, 1.215796", \
+            "0.036782, 0.04381175, 0.06106321, 0.1040659, 0.2136116, 0.4951833, 1.220526", \
+            "0.04493502, 0.05205282, 0.06941817, 0.1127503, 0.2225821, 0.504315, 1.229723", \
+            "0.05873917, 0.06725162, 0.08667897, 0.1310147, 0.2412866, 0.5233239, 1.24891", \
+            "0.0784859, 0.0908928, 0.1166213, 0.1689989, 0.2832061, 0.5660203, 1.291946", \
+            "0.09775152, 0.1180578, 0.1588092, 0.2331452, 0.3706884, 0.6631512, 1.390505", \
+            "0.1009749, 0.1346853, 0.2013745, 0.3199299, 0.5177134, 0.8686034, 1.615243");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0275671, 0.03563318, 0.05630217, 0.1094875, 0.24664, 0.5999012, 1.509899", \
-            "0.0275361, 0.03562626, 0.05629912, 0.1094921, 0.2466332, 0.5999211, 1.509609", \
-            "0.02857618, 0.03605578, 0.05624279, 0.1094883, 0.2466355, 0.5998688, 1.509662", \
-            "0.04091803, 0.0474309, 0.06350273, 0.1109844, 0.2466338, 0.5998418, 1.509982", \
-            "0.06613316, 0.07607456, 0.09634169, 0.1360542, 0.2524357, 0.5998749, 1.509839", \
-            "0.1099289, 0.1260855, 0.1580887, 0.2149876, 0.3161825, 0.613012, 1.509776", \
-            "0.1814489, 0.2079118, 0.2608165, 0.3536172, 0.5023646, 0.7581812, 1.533063");
+          values ("0.02757559, 0.03564695, 0.0563069, 0.1095183, 0.246665, 0.5999557, 1.510117", \
+            "0.02754533, 0.035635, 0.05631543, 0.1095045, 0.2466548, 0.5999351, 1.509919", \
+            "0.02858449, 0.03607046, 0.05624765, 0.1094983, 0.2466538, 0.6000161, 1.510047", \
+            "0.04094071, 0.04745062, 0.06352838, 0.1110331, 0.2466806, 0.5999688, 1.509987", \
+            "0.06616841, 0.07611397, 0.09636683, 0.136115, 0.252523, 0.5999733, 1.510055", \
+            "0.1099618, 0.1261065, 0.158118, 0.2150492, 0.3162782, 0.6130768, 1.510078", \
+            "0.1815068, 0.2079345, 0.2608328, 0.3536385, 0.5025109, 0.7584348, 1.53331");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01974401, 0.02833172, 0.05042379, 0.1072554, 0.2535762, 0.6306942, 1.602374", \
-            "0.01977016, 0.02833431, 0.05042566, 0.1072469, 0.2535771, 0.6306877, 1.602435", \
-            "0.02088757, 0.02898473, 0.05050059, 0.107253, 0.2535952, 0.6306896, 1.602521", \
-            "0.02674817, 0.03468639, 0.05466715, 0.1084901, 0.2535978, 0.6306865, 1.602427", \
-            "0.04194395, 0.05037338, 0.07073774, 0.1213977, 0.2574768, 0.6307558, 1.602421", \
-            "0.07504893, 0.08582946, 0.1097723, 0.162295, 0.2898821, 0.6394797, 1.602216", \
-            "0.1445232, 0.1581108, 0.1895071, 0.2542209, 0.3884397, 0.7133543, 1.618888");
+          values ("0.01975084, 0.02833671, 0.05042818, 0.1072764, 0.2536267, 0.6308662, 1.60285", \
+            "0.01976447, 0.02834265, 0.0504338, 0.1072715, 0.253643, 0.6307832, 1.602773", \
+            "0.02089406, 0.02898492, 0.05051045, 0.1072743, 0.2536506, 0.6307595, 1.602817", \
+            "0.0267587, 0.03469443, 0.05469527, 0.1085035, 0.2536747, 0.6307704, 1.602679", \
+            "0.04196143, 0.05039841, 0.07077892, 0.1214642, 0.2575764, 0.6308083, 1.602701", \
+            "0.07506426, 0.08585832, 0.1098064, 0.1623633, 0.2900596, 0.6396134, 1.602836", \
+            "0.1445751, 0.158151, 0.1895592, 0.2543092, 0.3886195, 0.7136077, 1.61946");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005497293, 0.005693384, 0.005908031, 0.006029674, 0.006678554, 0.004277536, 0.01341695", \
-            "0.005296653, 0.005474834, 0.005739152, 0.005962773, 0.005871414, 0.006833846, 0.00471174", \
-            "0.005136141, 0.005251958, 0.005483616, 0.005795427, 0.005910859, 0.006449599, 0.005776093", \
-            "0.0050985, 0.005142559, 0.005264884, 0.005526581, 0.005891645, 0.005927006, 0.006444496", \
-            "0.005280954, 0.005261724, 0.005260865, 0.005347404, 0.005694319, 0.005954856, 0.006202093", \
-            "0.005964654, 0.005858252, 0.005704965, 0.005559018, 0.00555804, 0.005687004, 0.006015942", \
-            "0.007918473, 0.007675013, 0.007258637, 0.006725521, 0.006232933, 0.005924317, 0.005962173");
+          values ("0.005494096, 0.005689413, 0.00590217, 0.006045713, 0.006114897, 0.006139959, 0.006138297", \
+            "0.005294535, 0.005471043, 0.005733015, 0.005966215, 0.0061008, 0.006158361, 0.00617081", \
+            "0.00513549, 0.005250136, 0.005479663, 0.005779567, 0.006010263, 0.006127592, 0.00616844", \
+            "0.005098375, 0.005141566, 0.005262736, 0.005516349, 0.005825297, 0.006037733, 0.006133304", \
+            "0.005280723, 0.005261449, 0.005261184, 0.005346841, 0.005583554, 0.005871041, 0.006047935", \
+            "0.005963134, 0.005856197, 0.005708288, 0.005568433, 0.005536177, 0.005694872, 0.005915251", \
+            "0.007930449, 0.00766298, 0.007245949, 0.006739606, 0.006248228, 0.005921545, 0.005876019");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004652815, -0.0002849471, -0.0001400646, -0.000252753, 0.0003356503, 0.001577825, 0.006359703", \
-            "-0.0006956619, -0.0005463201, -0.0003518013, -0.0002101158, -0.0004052342, -0.0008242443, -0.0023198", \
-            "-0.0009145004, -0.000793002, -0.0005794467, -0.0003355122, -0.0002808518, -0.0003761909, -0.0006626546", \
-            "-0.001015566, -0.0009526172, -0.0008045449, -0.0005642326, -0.0003643297, -0.0002755688, -2.632221e-05", \
-            "-0.0009320573, -0.0009307718, -0.0008914613, -0.0007582329, -0.0005315598, -0.0002263219, -1.969818e-05", \
-            "-0.000399283, -0.0005008776, -0.0006253829, -0.0006965981, -0.0006407961, -0.0004521493, -0.0002122589", \
-            "0.001424191, 0.001084663, 0.0006268427, 0.0001318583, -0.000220925, -0.0003456873, -0.0002918016");
+          values ("-0.0004538304, -0.0003273663, -0.0001962539, -0.0001119231, -7.274624e-05, -5.68344e-05, -5.057665e-05", \
+            "-0.000700027, -0.0005500391, -0.0003514763, -0.0001925521, -0.000107916, -7.079917e-05, -5.579652e-05", \
+            "-0.000916022, -0.0007949439, -0.0005804664, -0.0003427687, -0.00018144, -0.000102744, -6.820702e-05", \
+            "-0.001017307, -0.0009535485, -0.0008079803, -0.0005625914, -0.0003185418, -0.0001676251, -9.537731e-05", \
+            "-0.0009318434, -0.0009303957, -0.0008899077, -0.0007546382, -0.0005127247, -0.0002832345, -0.000150562", \
+            "-0.0003980946, -0.0005029292, -0.0006223456, -0.0006885862, -0.0006240701, -0.0004269285, -0.0002362457", \
+            "0.00141434, 0.001094685, 0.0006158843, 0.000119846, -0.000233267, -0.0003578167, -0.0002770468");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.007866093, 0.007919232, 0.007984683, 0.008024848, 0.008620202, 0.00624146, 0.01520496", \
-            "0.007650615, 0.007730336, 0.00784862, 0.007957625, 0.007809033, 0.008735672, 0.006662326", \
-            "0.007429758, 0.007503068, 0.007641603, 0.007827751, 0.007863671, 0.008367017, 0.007666436", \
-            "0.007320966, 0.007357843, 0.007449226, 0.007629429, 0.007894248, 0.00787247, 0.008371971", \
-            "0.007424548, 0.007420515, 0.007430945, 0.007501656, 0.007775604, 0.00795653, 0.008159776", \
-            "0.007980824, 0.007923514, 0.007823351, 0.007712952, 0.007705921, 0.007772978, 0.008028334", \
-            "0.009666819, 0.009544356, 0.009270469, 0.008840032, 0.008399118, 0.008086073, 0.008060149");
+          values ("0.007862776, 0.007915478, 0.007979261, 0.008033245, 0.008073295, 0.008103502, 0.008120989", \
+            "0.007648816, 0.007726182, 0.007842319, 0.007955519, 0.00803577, 0.008085648, 0.008112587", \
+            "0.007428588, 0.007500981, 0.007637809, 0.007813843, 0.007959743, 0.00805054, 0.008095398", \
+            "0.00732096, 0.007357601, 0.007446172, 0.007619681, 0.0078291, 0.007983578, 0.008064874", \
+            "0.007424462, 0.007420288, 0.007431308, 0.00749902, 0.007668803, 0.007871352, 0.008006051", \
+            "0.007979698, 0.007921935, 0.007826142, 0.007721369, 0.007683614, 0.007780062, 0.007926895", \
+            "0.009678423, 0.009532468, 0.009257861, 0.008853976, 0.008414219, 0.008082091, 0.007971669");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003403182, -0.0001847685, -8.360027e-05, -0.0002736278, 0.000183164, 0.002405854, 0.008854183", \
-            "-0.0005528187, -0.0003928329, -0.0001595129, -0.0002426723, -0.0004924968, -0.0007602005, -0.002670245", \
-            "-0.0007610442, -0.0006486492, -0.0004713474, -0.0002714081, -0.0002490967, -0.0003538734, -0.0006657767", \
-            "-0.0009048483, -0.0008313875, -0.0006862925, -0.00047462, -0.000313468, -0.0002724971, -1.010792e-05", \
-            "-0.0009550892, -0.0009158649, -0.0008338242, -0.000676364, -0.0004641647, -0.0001975204, -2.614845e-05", \
-            "-0.0007378399, -0.0007671736, -0.0007856067, -0.0007463126, -0.0006193069, -0.0004200218, -0.000202975", \
-            "0.0005332428, 0.0002861411, -1.317713e-05, -0.00029697, -0.0004357895, -0.0004187643, -0.0003076052");
+          values ("-0.0003446049, -0.0002522867, -0.0001567445, -9.551467e-05, -6.645877e-05, -5.415387e-05, -4.933312e-05", \
+            "-0.0005542519, -0.0004322739, -0.0002785923, -0.0001586775, -9.411361e-05, -6.535852e-05, -5.407255e-05", \
+            "-0.0007628771, -0.000651855, -0.00047078, -0.0002805113, -0.0001529942, -9.062085e-05, -6.339504e-05", \
+            "-0.0009060617, -0.0008308277, -0.0006866572, -0.0004707965, -0.0002671058, -0.0001437347, -8.599551e-05", \
+            "-0.0009557642, -0.0009165731, -0.0008319291, -0.00067352, -0.0004463755, -0.0002467578, -0.0001332101", \
+            "-0.0007381166, -0.0007696455, -0.000782889, -0.0007382603, -0.0006040588, -0.0003957784, -0.0002173905", \
+            "0.0005233481, 0.0002967124, -2.457521e-05, -0.000309233, -0.0004497001, -0.0004315906, -0.0002977041");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.009765468, 0.009782346, 0.009809643, 0.009827859, 0.01042868, 0.00807962, 0.01707793", \
-            "0.009621315, 0.00965452, 0.009707065, 0.0097644, 0.009597881, 0.01052288, 0.008475158", \
-            "0.00945886, 0.009499022, 0.00957419, 0.009683447, 0.00967332, 0.01016869, 0.009455611", \
-            "0.009358577, 0.009385014, 0.009446959, 0.009564962, 0.009758996, 0.009701947, 0.01020343", \
-            "0.009430706, 0.009432018, 0.009445349, 0.009501617, 0.009722961, 0.009842319, 0.01001819", \
-            "0.009918546, 0.009881428, 0.009809806, 0.009727557, 0.009724088, 0.009743499, 0.009941061", \
-            "0.01149508, 0.01141129, 0.01119688, 0.01083275, 0.01043811, 0.01013227, 0.01005702");
+          values ("0.009760999, 0.009778876, 0.009804923, 0.009842692, 0.009894629, 0.00995454, 0.01000912", \
+            "0.009619079, 0.009649964, 0.009701057, 0.009765448, 0.00983414, 0.009902218, 0.009961583", \
+            "0.009457747, 0.009496931, 0.009569804, 0.009670998, 0.009773739, 0.009862403, 0.009930498", \
+            "0.009359794, 0.00938528, 0.009446068, 0.009556114, 0.009696858, 0.009817554, 0.00990404", \
+            "0.009432742, 0.009433988, 0.00944753, 0.009501066, 0.009616497, 0.009759057, 0.009867671", \
+            "0.009918941, 0.00988078, 0.009814072, 0.009736894, 0.009701002, 0.009751678, 0.009837896", \
+            "0.01150762, 0.01139941, 0.01118522, 0.010847, 0.01045441, 0.01012827, 0.009967732");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003361002, -0.0002606158, -6.732702e-05, -0.0001481882, 5.473274e-05, 0.002210415, 0.007180912", \
-            "-0.0005538604, -0.0004792372, -0.0002622188, -8.213433e-05, -0.000608773, -0.0003119097, -0.001126989", \
-            "-0.000761568, -0.0006490037, -0.0004706511, -0.0002702344, -0.0002518091, -0.0003513389, -0.0006643827", \
-            "-0.0009085525, -0.0008358356, -0.00069354, -0.0004745775, -0.000321572, -0.0002689466, -1.125378e-05", \
-            "-0.0009869979, -0.0009414537, -0.0008517663, -0.0006877461, -0.0004687586, -0.0001952727, -2.494959e-05", \
-            "-0.0008631973, -0.0008665733, -0.0008589381, -0.0007922781, -0.0006464851, -0.0004298649, -0.0002058491", \
-            "0.0001942797, 1.2219e-06, -0.0002279716, -0.0004450985, -0.0005251414, -0.0004606092, -0.0003236282");
+          values ("-0.00034514, -0.0002519148, -0.0001573566, -9.653926e-05, -6.676328e-05, -5.457078e-05, -4.866258e-05", \
+            "-0.0005550325, -0.0004341629, -0.0002797685, -0.0001589287, -9.413695e-05, -6.524388e-05, -5.357468e-05", \
+            "-0.0007632289, -0.0006519774, -0.0004715421, -0.0002807887, -0.000152996, -9.005047e-05, -6.366686e-05", \
+            "-0.0009112437, -0.0008347846, -0.000688636, -0.0004724115, -0.0002680338, -0.0001442128, -8.621345e-05", \
+            "-0.0009865096, -0.0009408674, -0.0008487307, -0.0006833922, -0.0004513874, -0.0002492104, -0.0001337489", \
+            "-0.000861265, -0.0008700216, -0.0008562358, -0.0007849766, -0.0006292202, -0.0004069162, -0.000222015", \
+            "0.0001844503, 1.145893e-05, -0.0002385089, -0.0004567889, -0.0005380757, -0.0004743327, -0.0003147787");
         }
       }
     }

@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
   /*
-    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz build/parts/mux2i_1.npz -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp +0 mV, dVthn +0 mV, dL +0 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp +0 mV, dVthn +0 mV, dL +0 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -108,9 +108,9 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002056404;
-      rise_capacitance : 0.00205649;
-      fall_capacitance : 0.002056318;
+      capacitance : 0.002056355;
+      rise_capacitance : 0.002056807;
+      fall_capacitance : 0.002055902;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01722604, 0.02426653, 0.04176926, 0.08628983, 0.2032463, 0.5159832, 1.350392", \
-            "0.02295808, 0.02965384, 0.04701923, 0.09187859, 0.2093319, 0.5206733, 1.355786", \
-            "0.03495813, 0.04336785, 0.06038798, 0.105144, 0.2230394, 0.5352062, 1.367328", \
-            "0.05410022, 0.06749399, 0.09163469, 0.1369583, 0.2548162, 0.5678491, 1.39992", \
-            "0.08542089, 0.1069604, 0.1457438, 0.2098869, 0.3291827, 0.6422536, 1.476263", \
-            "0.1401602, 0.1730225, 0.2345158, 0.3373746, 0.5004495, 0.8146965, 1.649066", \
-            "0.244838, 0.292206, 0.3845454, 0.5468135, 0.8076988, 1.214479, 2.047686");
+          values ("0.01722269, 0.02426338, 0.04177662, 0.08642163, 0.2038566, 0.5165132, 1.351023", \
+            "0.02295772, 0.02965405, 0.04701843, 0.09190728, 0.2096466, 0.522476, 1.357061", \
+            "0.03495926, 0.04336865, 0.06038672, 0.1051409, 0.2231626, 0.536275, 1.370988", \
+            "0.05410251, 0.06749401, 0.09163433, 0.13695, 0.2548315, 0.5682265, 1.403202", \
+            "0.08543134, 0.1069696, 0.1457562, 0.2098912, 0.3291659, 0.6423382, 1.477535", \
+            "0.1401532, 0.1730208, 0.2345215, 0.3373937, 0.5004541, 0.8147025, 1.649419", \
+            "0.244821, 0.2922059, 0.3845437, 0.5468233, 0.8077445, 1.214496, 2.04764");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01026646, 0.01333544, 0.02085295, 0.04008235, 0.09093964, 0.2275159, 0.5914901", \
-            "0.01387201, 0.01786907, 0.02560335, 0.04501445, 0.09597523, 0.2320935, 0.5961341", \
-            "0.0180307, 0.02434369, 0.03585295, 0.05636444, 0.1075505, 0.2433283, 0.6069236", \
-            "0.02149282, 0.03151272, 0.04977086, 0.08041049, 0.1340687, 0.2701988, 0.6327816", \
-            "0.01977993, 0.03578734, 0.06487, 0.1134457, 0.1916308, 0.3316643, 0.6947562", \
-            "0.001124828, 0.02647371, 0.07275739, 0.1501222, 0.2737333, 0.4694188, 0.8366877", \
-            "-0.06285797, -0.02369726, 0.0488866, 0.1716365, 0.3682356, 0.6765426, 1.162618");
+          values ("0.01026549, 0.01333326, 0.02085872, 0.04018694, 0.09134097, 0.2277452, 0.5919062", \
+            "0.01387262, 0.01786971, 0.02560243, 0.04502136, 0.09624674, 0.232672, 0.5968275", \
+            "0.01803168, 0.02434711, 0.03585657, 0.05635844, 0.1075918, 0.2440651, 0.6082377", \
+            "0.02149534, 0.03151574, 0.04977096, 0.08041335, 0.1340667, 0.2703784, 0.6345275", \
+            "0.01978437, 0.03578998, 0.06487603, 0.1134476, 0.191658, 0.3316589, 0.6952445", \
+            "0.001122777, 0.02647899, 0.07276482, 0.1501325, 0.2737258, 0.4695005, 0.8365955", \
+            "-0.06285508, -0.02368985, 0.04889847, 0.1716404, 0.3682554, 0.6765937, 1.162724");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01129598, 0.02007266, 0.04348558, 0.1059648, 0.2727519, 0.7181637, 1.907439", \
-            "0.01162275, 0.02007519, 0.04348081, 0.1059611, 0.2727875, 0.7181809, 1.907675", \
-            "0.01791148, 0.02364717, 0.04390648, 0.105956, 0.2727807, 0.7182157, 1.907714", \
-            "0.02873685, 0.03748622, 0.0542955, 0.1074552, 0.2727415, 0.7182133, 1.907607", \
-            "0.04791679, 0.06176156, 0.08624945, 0.1311667, 0.2752472, 0.7182604, 1.907773", \
-            "0.07902617, 0.1016893, 0.1417529, 0.2061907, 0.325206, 0.7208693, 1.907819", \
-            "0.1340375, 0.167292, 0.2316395, 0.3376851, 0.5009226, 0.8201121, 1.908734");
+          values ("0.01129173, 0.02006445, 0.04347458, 0.1059509, 0.2727594, 0.7181671, 1.907561", \
+            "0.01161607, 0.02006661, 0.04347387, 0.1059505, 0.2727581, 0.7181657, 1.907563", \
+            "0.01790727, 0.0236341, 0.04388603, 0.1059513, 0.2727506, 0.7181781, 1.907599", \
+            "0.02871585, 0.03747067, 0.05428482, 0.1074131, 0.2727563, 0.7181529, 1.907592", \
+            "0.04789128, 0.06173282, 0.08623216, 0.1311285, 0.2752062, 0.7181814, 1.907541", \
+            "0.07901457, 0.1016659, 0.1417433, 0.2061942, 0.3251022, 0.7206602, 1.907539", \
+            "0.1340128, 0.1672486, 0.2316445, 0.3376614, 0.500866, 0.8200342, 1.908491");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004498399, 0.008025641, 0.01743972, 0.04265223, 0.1098272, 0.2894526, 0.7687724", \
-            "0.006910008, 0.009542732, 0.01769991, 0.0426343, 0.1098802, 0.2895232, 0.7688543", \
-            "0.01152694, 0.01550603, 0.02306034, 0.04379868, 0.1099342, 0.2895447, 0.7692071", \
-            "0.02010076, 0.02619279, 0.03730874, 0.05711062, 0.1124707, 0.2893537, 0.7688496", \
-            "0.03555508, 0.04526874, 0.06245829, 0.09156842, 0.1421931, 0.2938635, 0.769278", \
-            "0.06408298, 0.07945336, 0.1066442, 0.1515249, 0.2253491, 0.3558095, 0.7745678", \
-            "0.1185997, 0.1423864, 0.185445, 0.2563507, 0.3696292, 0.5541717, 0.8981426");
+          values ("0.004503106, 0.008007272, 0.01743059, 0.04259946, 0.1098189, 0.289336, 0.7686467", \
+            "0.006890803, 0.009511916, 0.01766673, 0.04260904, 0.1098291, 0.2893211, 0.7686556", \
+            "0.01152173, 0.01548007, 0.02303052, 0.04375286, 0.1098157, 0.2893373, 0.7685673", \
+            "0.02009558, 0.02618708, 0.03730378, 0.05708289, 0.1123895, 0.2892741, 0.7685935", \
+            "0.03554494, 0.04525672, 0.06244051, 0.09155578, 0.142064, 0.293324, 0.7686797", \
+            "0.06407239, 0.07944882, 0.106644, 0.1515111, 0.2252415, 0.3555181, 0.7731416", \
+            "0.1185853, 0.1423818, 0.1854352, 0.2563218, 0.3695854, 0.553955, 0.8976184");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004737487, 0.004946486, 0.005201481, 0.005426631, 0.006153887, 0.008191991, 0.01639988", \
-            "0.004607191, 0.004745936, 0.004978131, 0.005254419, 0.005084042, 0.004752209, 0.003164672", \
-            "0.004550034, 0.004624416, 0.004777323, 0.005008678, 0.005125741, 0.005053806, 0.004711685", \
-            "0.004586653, 0.004607948, 0.00467284, 0.004816692, 0.004999513, 0.005145928, 0.005809051", \
-            "0.004797691, 0.00476585, 0.004740842, 0.004772442, 0.004925661, 0.005195876, 0.005472848", \
-            "0.005459097, 0.005338457, 0.005177541, 0.005035846, 0.004918684, 0.004962708, 0.005133702", \
-            "0.007276556, 0.006994611, 0.006552854, 0.006107126, 0.005603374, 0.005293051, 0.005209402");
+          values ("0.004734336, 0.004942646, 0.005195346, 0.005378754, 0.005468325, 0.005504413, 0.005514115", \
+            "0.004605278, 0.004743885, 0.004974938, 0.00522682, 0.005392928, 0.005471097, 0.005499051", \
+            "0.004548824, 0.004623091, 0.004773881, 0.00501322, 0.005256504, 0.005405684, 0.005469074", \
+            "0.00458659, 0.004607623, 0.004672858, 0.004820742, 0.00505665, 0.005283728, 0.005412738", \
+            "0.004798766, 0.004766721, 0.004741495, 0.004763563, 0.00488548, 0.005102704, 0.0053014", \
+            "0.005457532, 0.005335599, 0.005180282, 0.005023866, 0.004933986, 0.004983087, 0.00514257", \
+            "0.007287714, 0.006980815, 0.006564676, 0.006092555, 0.005619263, 0.005264748, 0.005137801");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.00180448, -0.00160982, -0.001447233, -0.001299716, -0.0005244847, 0.003345629, 0.01106512", \
-            "-0.002032209, -0.001832309, -0.001587692, -0.001403948, -0.001667127, -0.002094684, -0.004842016", \
-            "-0.002203833, -0.002059733, -0.001798911, -0.001554847, -0.001545922, -0.001649235, -0.002237999", \
-            "-0.002247686, -0.002184101, -0.002018304, -0.001758872, -0.001575962, -0.001244128, -0.001184237", \
-            "-0.002087673, -0.00210415, -0.002078781, -0.001919433, -0.001648027, -0.001534317, -0.001327773", \
-            "-0.001440621, -0.00157644, -0.001743482, -0.00184444, -0.001747252, -0.001546002, -0.001444895", \
-            "0.0004407534, 0.0001139236, -0.0003781566, -0.000944504, -0.001319613, -0.001486899, -0.001404515");
+          values ("-0.001807678, -0.001613595, -0.001441563, -0.001353183, -0.001318682, -0.001305162, -0.001299365", \
+            "-0.002033871, -0.001835563, -0.001590475, -0.001423345, -0.00134642, -0.001315413, -0.001303178", \
+            "-0.002204467, -0.002060013, -0.001807948, -0.001555437, -0.001405297, -0.001338725, -0.001312295", \
+            "-0.002248832, -0.00218424, -0.002021008, -0.001753545, -0.001517347, -0.001388037, -0.001332449", \
+            "-0.002087317, -0.002105907, -0.002077526, -0.001930115, -0.001680972, -0.001476255, -0.001369045", \
+            "-0.001439385, -0.001578134, -0.001740852, -0.001836214, -0.001768734, -0.001579848, -0.001423824", \
+            "0.000430784, 0.0001034751, -0.0003895474, -0.0009327611, -0.001335779, -0.001470916, -0.001416482");
         }
       }
     }
@@ -249,25 +249,25 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002056378;
-      rise_capacitance : 0.002056365;
-      fall_capacitance : 0.002056392;
+      capacitance : 0.002056521;
+      rise_capacitance : 0.002056631;
+      fall_capacitance : 0.002056412;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.002009494;
-      rise_capacitance : 0.002021581;
-      fall_capacitance : 0.001997406;
+      capacitance : 0.002010119;
+      rise_capacitance : 0.002022484;
+      fall_capacitance : 0.001997754;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002004292;
-      rise_capacitance : 0.002017418;
-      fall_capacitance : 0.001991167;
+      capacitance : 0.002004753;
+      rise_capacitance : 0.002018359;
+      fall_capacitance : 0.001991146;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02208367, 0.02883302, 0.04487835, 0.08412781, 0.1835294, 0.4396407, 1.099462", \
-            "0.02740366, 0.03401244, 0.05022083, 0.08991068, 0.1897298, 0.4452022, 1.105062", \
-            "0.04045422, 0.04729505, 0.06321033, 0.1031409, 0.2035176, 0.4595371, 1.116936", \
-            "0.06244875, 0.07338487, 0.09426979, 0.1344898, 0.235168, 0.491959, 1.150472", \
-            "0.09831166, 0.1158845, 0.1492126, 0.2062173, 0.3090612, 0.5661702, 1.226039", \
-            "0.1585387, 0.1859689, 0.2391365, 0.3305549, 0.4766498, 0.7382136, 1.39845", \
-            "0.2673386, 0.3081485, 0.3893838, 0.5341485, 0.7684609, 1.130858, 1.796686");
+          values ("0.02207205, 0.02882932, 0.04489249, 0.08421357, 0.1839509, 0.4401156, 1.099944", \
+            "0.02739792, 0.03400257, 0.05020136, 0.08991649, 0.189957, 0.4462925, 1.106182", \
+            "0.04045387, 0.04729457, 0.06320229, 0.1031117, 0.2035814, 0.4601783, 1.120218", \
+            "0.06244601, 0.07338384, 0.09426852, 0.1344702, 0.2351572, 0.4921806, 1.152481", \
+            "0.09831053, 0.1158827, 0.149209, 0.2062078, 0.3090564, 0.5662051, 1.226796", \
+            "0.158535, 0.1859643, 0.2391348, 0.3305459, 0.4766249, 0.7381761, 1.398659", \
+            "0.2673392, 0.3081358, 0.3893666, 0.5341359, 0.7684438, 1.13081, 1.796591");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02206978, 0.02867349, 0.04472957, 0.08478792, 0.1870327, 0.45068, 1.130249", \
-            "0.02537174, 0.03203756, 0.04837664, 0.08879044, 0.1913161, 0.4544813, 1.134443", \
-            "0.03354702, 0.04117689, 0.05751744, 0.0982385, 0.2011731, 0.464704, 1.144182", \
-            "0.04353832, 0.05496543, 0.07777953, 0.120779, 0.2239294, 0.4879845, 1.166656", \
-            "0.05146339, 0.06897486, 0.1036994, 0.1664004, 0.2773, 0.5413261, 1.220716", \
-            "0.04725529, 0.0738592, 0.1269305, 0.2226212, 0.3845491, 0.6655868, 1.344394", \
-            "0.006959884, 0.04644301, 0.125905, 0.2712387, 0.518084, 0.9227389, 1.631768");
+          values ("0.022067, 0.02867618, 0.04474141, 0.08486904, 0.1873842, 0.4511395, 1.130697", \
+            "0.02536791, 0.03202948, 0.04836241, 0.08880962, 0.1915129, 0.4553654, 1.134973", \
+            "0.03354417, 0.04117423, 0.05750694, 0.09821542, 0.2012302, 0.465238, 1.144923", \
+            "0.04353556, 0.05496321, 0.07777464, 0.1207634, 0.2238961, 0.4881267, 1.167929", \
+            "0.05146279, 0.06897202, 0.1036946, 0.1663857, 0.2772696, 0.5412109, 1.221108", \
+            "0.04725482, 0.073858, 0.1269238, 0.2226148, 0.3845253, 0.6654875, 1.344219", \
+            "0.006967153, 0.04643998, 0.1259015, 0.2712393, 0.5180712, 0.9226621, 1.631496");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01664139, 0.02491697, 0.04623882, 0.1011959, 0.2427581, 0.6076481, 1.548195", \
-            "0.0166357, 0.02491907, 0.04623896, 0.1011936, 0.2427755, 0.6076619, 1.548063", \
-            "0.02093679, 0.02714395, 0.04635235, 0.1011976, 0.2427765, 0.6077167, 1.548148", \
-            "0.03429897, 0.04128333, 0.05586777, 0.1027317, 0.2427561, 0.6077181, 1.54816", \
-            "0.0573602, 0.06801464, 0.08850402, 0.1272904, 0.246838, 0.6077157, 1.547928", \
-            "0.09562576, 0.1132313, 0.1463487, 0.202386, 0.3027327, 0.6150279, 1.548174", \
-            "0.1609345, 0.1879826, 0.2417284, 0.3335658, 0.4775397, 0.7353254, 1.558502");
+          values ("0.01664192, 0.02492319, 0.04624753, 0.1011889, 0.2428239, 0.6077581, 1.548244", \
+            "0.01664169, 0.02492196, 0.04625471, 0.1011944, 0.2428034, 0.6077331, 1.548285", \
+            "0.02094578, 0.02714946, 0.04635723, 0.1012078, 0.2428271, 0.6077928, 1.548378", \
+            "0.03431047, 0.04130385, 0.05588461, 0.102741, 0.242828, 0.607772, 1.5482", \
+            "0.0573691, 0.06803614, 0.0885372, 0.1273311, 0.2468843, 0.6077716, 1.54838", \
+            "0.09563907, 0.1132539, 0.1463856, 0.2024466, 0.3028352, 0.6151091, 1.548397", \
+            "0.1609661, 0.1880185, 0.2417662, 0.3336356, 0.4776952, 0.7356687, 1.558717");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01892821, 0.02707104, 0.0478996, 0.1013731, 0.2390414, 0.5937711, 1.507805", \
-            "0.01870077, 0.02690984, 0.04788581, 0.1013582, 0.2390447, 0.5937499, 1.507843", \
-            "0.02355772, 0.02987886, 0.04839497, 0.1013661, 0.2390355, 0.5937465, 1.507795", \
-            "0.03322279, 0.04196226, 0.06050156, 0.1049436, 0.2390202, 0.5937855, 1.507722", \
-            "0.05333953, 0.06522977, 0.08910824, 0.13621, 0.2488163, 0.5937896, 1.507782", \
-            "0.08853223, 0.1066401, 0.1416818, 0.2048372, 0.3221573, 0.6139819, 1.507966", \
-            "0.1510632, 0.1781668, 0.2314415, 0.3260398, 0.4864927, 0.778413, 1.544085");
+          values ("0.01893506, 0.02708666, 0.04791025, 0.1013979, 0.2390912, 0.5938936, 1.50817", \
+            "0.0187066, 0.02691993, 0.04790332, 0.1013894, 0.239104, 0.59391, 1.508265", \
+            "0.02356654, 0.02989106, 0.0484169, 0.1013931, 0.2390956, 0.5939156, 1.508275", \
+            "0.0332285, 0.04198318, 0.06052628, 0.1049767, 0.2391115, 0.5938692, 1.508309", \
+            "0.05335493, 0.06524836, 0.08914092, 0.1363005, 0.2488956, 0.5938287, 1.508295", \
+            "0.08855012, 0.106654, 0.1417162, 0.2048882, 0.3222711, 0.6142339, 1.508065", \
+            "0.151094, 0.1781935, 0.2314631, 0.3260954, 0.4866323, 0.7788302, 1.544831");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03114008, 0.03742146, 0.05297282, 0.09196285, 0.1913582, 0.4474352, 1.107255", \
-            "0.0363111, 0.04269155, 0.05846912, 0.09777761, 0.1974099, 0.4527999, 1.112646", \
-            "0.04954217, 0.05584815, 0.07165679, 0.1112274, 0.2113026, 0.4671491, 1.124372", \
-            "0.07733751, 0.0857997, 0.1034771, 0.1428922, 0.2432203, 0.4997037, 1.158068", \
-            "0.1230292, 0.1364578, 0.1643761, 0.2162737, 0.3174899, 0.5742127, 1.233802", \
-            "0.1981857, 0.2194783, 0.2641738, 0.3471087, 0.4868415, 0.7466624, 1.406506", \
-            "0.3278496, 0.3602121, 0.4295064, 0.5614281, 0.7852517, 1.140785, 1.805132");
+          values ("0.03112903, 0.03741448, 0.0529862, 0.09206813, 0.191754, 0.4479564, 1.107802", \
+            "0.03630269, 0.04267545, 0.05845248, 0.09780029, 0.1976773, 0.4539632, 1.113893", \
+            "0.04953732, 0.0558432, 0.07164142, 0.111215, 0.2113814, 0.4678734, 1.127881", \
+            "0.07734149, 0.08579202, 0.1034739, 0.142876, 0.2432325, 0.4999846, 1.160154", \
+            "0.1230285, 0.136462, 0.1643672, 0.216274, 0.317484, 0.5742957, 1.234622", \
+            "0.1981662, 0.2194742, 0.2641671, 0.3471074, 0.4868246, 0.7466348, 1.40672", \
+            "0.3278443, 0.3602049, 0.4294934, 0.5614222, 0.7852354, 1.140754, 1.804998");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02891645, 0.03537568, 0.05126213, 0.09122896, 0.1934445, 0.4570848, 1.13664", \
-            "0.03247608, 0.03906196, 0.05520361, 0.09546249, 0.1978916, 0.4615606, 1.14093", \
-            "0.04002916, 0.04731759, 0.06371309, 0.1042845, 0.2071449, 0.4710225, 1.15136", \
-            "0.05150846, 0.0611817, 0.08157346, 0.1244503, 0.2278023, 0.4919862, 1.171267", \
-            "0.06294556, 0.07810127, 0.1085192, 0.1648946, 0.2750947, 0.540178, 1.220332", \
-            "0.0628325, 0.08719918, 0.1355873, 0.2222179, 0.3699111, 0.6501928, 1.331872", \
-            "0.02653561, 0.06461485, 0.1405697, 0.2768136, 0.5036238, 0.8759078, 1.586814");
+          values ("0.02891985, 0.03537914, 0.05126955, 0.09128792, 0.1937522, 0.4574996, 1.137053", \
+            "0.03247857, 0.03906506, 0.05520911, 0.09546737, 0.1980779, 0.461885, 1.141474", \
+            "0.04002996, 0.04732071, 0.0637182, 0.1043122, 0.2071766, 0.4711302, 1.1508", \
+            "0.0515058, 0.06117881, 0.081576, 0.1244742, 0.2279257, 0.4922001, 1.171981", \
+            "0.06294527, 0.07809779, 0.1085126, 0.1648976, 0.2751602, 0.5405274, 1.220744", \
+            "0.06283324, 0.08719619, 0.1355795, 0.2222048, 0.3699139, 0.6503759, 1.332768", \
+            "0.02653437, 0.06460266, 0.1405546, 0.2767947, 0.5035882, 0.8758972, 1.587167");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02328937, 0.03161981, 0.05303043, 0.1081172, 0.2498813, 0.6150233, 1.555643", \
-            "0.02329184, 0.03161345, 0.05303109, 0.1081162, 0.2498926, 0.6150032, 1.555663", \
-            "0.02477288, 0.03226712, 0.0530335, 0.1081085, 0.249899, 0.614948, 1.555696", \
-            "0.03704124, 0.0436449, 0.05971813, 0.1089822, 0.2498872, 0.6149757, 1.555565", \
-            "0.06104799, 0.07094677, 0.09086008, 0.1306667, 0.2531537, 0.6150064, 1.555606", \
-            "0.1019518, 0.1181827, 0.1496521, 0.2047593, 0.3062744, 0.621598, 1.55565", \
-            "0.1681971, 0.1948185, 0.2471665, 0.3370126, 0.4800293, 0.7394845, 1.565398");
+          values ("0.02329238, 0.03162169, 0.05303436, 0.1081371, 0.2499287, 0.6150195, 1.555863", \
+            "0.02329558, 0.03162913, 0.05304259, 0.1081239, 0.2499362, 0.6150711, 1.555926", \
+            "0.02478736, 0.03227892, 0.05304287, 0.1081207, 0.2499095, 0.6150501, 1.555862", \
+            "0.0370685, 0.04366379, 0.05974171, 0.1090145, 0.2499053, 0.6150909, 1.555932", \
+            "0.06106368, 0.0709722, 0.09090699, 0.1307239, 0.2532509, 0.6151116, 1.555825", \
+            "0.1019916, 0.1182156, 0.1496889, 0.2048304, 0.306385, 0.6217899, 1.555692", \
+            "0.1682448, 0.1948688, 0.2472208, 0.3370619, 0.4801874, 0.7395882, 1.565887");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01904514, 0.02712091, 0.04790088, 0.1013738, 0.2390457, 0.5936805, 1.507898", \
-            "0.01910862, 0.0271463, 0.04790776, 0.101358, 0.2390473, 0.5937284, 1.507929", \
-            "0.02182065, 0.0289155, 0.0483982, 0.1013761, 0.2390009, 0.5937223, 1.507699", \
-            "0.03069981, 0.03819827, 0.05603176, 0.1039202, 0.2390486, 0.5937584, 1.507736", \
-            "0.0497017, 0.05892704, 0.07936324, 0.1250083, 0.245608, 0.5937909, 1.507775", \
-            "0.08606405, 0.09895032, 0.1263315, 0.1809412, 0.2963669, 0.6071112, 1.507772", \
-            "0.1532012, 0.1714117, 0.211057, 0.2875072, 0.4288385, 0.7215544, 1.532112");
+          values ("0.01904244, 0.02712358, 0.04791683, 0.1013846, 0.2390979, 0.5938256, 1.50803", \
+            "0.01910862, 0.02714632, 0.04791944, 0.1013832, 0.2390802, 0.5939146, 1.50831", \
+            "0.0218289, 0.02892848, 0.04840442, 0.101379, 0.2390869, 0.593886, 1.508287", \
+            "0.0307124, 0.03821489, 0.05607489, 0.1039611, 0.2390934, 0.593927, 1.508126", \
+            "0.04971793, 0.05894456, 0.07939097, 0.1250769, 0.2456854, 0.5939371, 1.508276", \
+            "0.08608528, 0.0989646, 0.1263732, 0.1810315, 0.296523, 0.6074776, 1.50828", \
+            "0.1532512, 0.1714528, 0.2110935, 0.2876263, 0.4290129, 0.7218643, 1.53273");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03650627, 0.04299959, 0.05893399, 0.09841389, 0.1983159, 0.4547659, 1.114818", \
-            "0.04197699, 0.04854195, 0.06460034, 0.1042614, 0.2042419, 0.4599407, 1.119979", \
-            "0.0553913, 0.06197563, 0.07811922, 0.1179567, 0.2182433, 0.4742714, 1.131537", \
-            "0.08625219, 0.09380685, 0.1101949, 0.1499868, 0.2504403, 0.5069716, 1.16544", \
-            "0.1388991, 0.1506183, 0.1757964, 0.2245023, 0.3251081, 0.5817796, 1.241263", \
-            "0.2254042, 0.2438575, 0.2838415, 0.3611255, 0.4959529, 0.7546174, 1.414261", \
-            "0.3717502, 0.4000476, 0.4623173, 0.5851831, 0.8005474, 1.150132, 1.813316");
+          values ("0.03649478, 0.04299363, 0.058951, 0.09854244, 0.1987131, 0.4552757, 1.115379", \
+            "0.04196774, 0.04852477, 0.06458562, 0.1042907, 0.2045391, 0.4611397, 1.121302", \
+            "0.05538847, 0.06196767, 0.07810263, 0.1179532, 0.2183397, 0.4750267, 1.135204", \
+            "0.08625693, 0.09380459, 0.1101973, 0.1499738, 0.2504673, 0.5072861, 1.167512", \
+            "0.1389047, 0.1506283, 0.175787, 0.224513, 0.3250948, 0.5818606, 1.242122", \
+            "0.2253949, 0.2438603, 0.2838494, 0.3611359, 0.4959479, 0.7546136, 1.414503", \
+            "0.3717668, 0.4000436, 0.4623172, 0.5851727, 0.8005272, 1.150098, 1.813206");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03186849, 0.03832408, 0.0542076, 0.09417057, 0.1963205, 0.4600092, 1.139561", \
-            "0.0353101, 0.04190432, 0.05805477, 0.09832678, 0.2009964, 0.4645165, 1.143922", \
-            "0.04228988, 0.04913073, 0.06544356, 0.1060219, 0.2089338, 0.4732008, 1.154833", \
-            "0.0529644, 0.06114927, 0.07973161, 0.1217825, 0.2250281, 0.4892977, 1.169964", \
-            "0.06505367, 0.07715454, 0.1021757, 0.1525323, 0.2610323, 0.5257938, 1.205992", \
-            "0.06623277, 0.08617622, 0.1262091, 0.199007, 0.3316829, 0.6092834, 1.290306", \
-            "0.02676827, 0.06013867, 0.1261923, 0.2433625, 0.4376643, 0.7763161, 1.483639");
+          values ("0.03187295, 0.03833227, 0.0542238, 0.09424066, 0.1967101, 0.4604462, 1.140002", \
+            "0.03531473, 0.04190362, 0.05805581, 0.09832107, 0.2009297, 0.464746, 1.14434", \
+            "0.04229582, 0.04913935, 0.0654515, 0.1060293, 0.2089035, 0.4728557, 1.152474", \
+            "0.05296579, 0.06115397, 0.07974339, 0.1218187, 0.225114, 0.489344, 1.169122", \
+            "0.06505074, 0.07715178, 0.102175, 0.1525534, 0.2611501, 0.5261222, 1.206227", \
+            "0.06622863, 0.0861688, 0.1262013, 0.1989968, 0.3317254, 0.6095865, 1.291109", \
+            "0.02675399, 0.06013554, 0.1261755, 0.2433342, 0.4376339, 0.7764012, 1.484275");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02980997, 0.03819316, 0.05962141, 0.1146634, 0.2565033, 0.6217156, 1.562512", \
-            "0.02980278, 0.03819469, 0.05962141, 0.1146612, 0.2565089, 0.6217402, 1.562678", \
-            "0.03004532, 0.03813936, 0.059594, 0.1146773, 0.2565121, 0.6217951, 1.562646", \
-            "0.04029316, 0.04654503, 0.06418884, 0.1151055, 0.2565103, 0.6217823, 1.562401", \
-            "0.06471853, 0.07407267, 0.09342966, 0.134197, 0.2591412, 0.6217812, 1.562662", \
-            "0.1077223, 0.1227327, 0.152729, 0.2069526, 0.3095671, 0.6277857, 1.562522", \
-            "0.1773476, 0.2022472, 0.2521751, 0.3398912, 0.4820578, 0.7430592, 1.571943");
+          values ("0.02981916, 0.03820149, 0.05963083, 0.1146966, 0.2565219, 0.62181, 1.562702", \
+            "0.02981294, 0.03820318, 0.0596249, 0.1146865, 0.2565267, 0.621886, 1.562891", \
+            "0.03005797, 0.03815142, 0.05961143, 0.114696, 0.256551, 0.6218912, 1.562874", \
+            "0.04031712, 0.04655913, 0.06423111, 0.1151286, 0.2565606, 0.6218261, 1.5629", \
+            "0.06476184, 0.07412328, 0.09347001, 0.1342341, 0.2592059, 0.621882, 1.562913", \
+            "0.1077582, 0.1227764, 0.1527775, 0.2070163, 0.3097086, 0.6279281, 1.562827", \
+            "0.1774262, 0.2022869, 0.252203, 0.3399308, 0.4822095, 0.7433458, 1.572097");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0190414, 0.02711852, 0.04790018, 0.1013715, 0.2390148, 0.593723, 1.507966", \
-            "0.01907821, 0.02712837, 0.04789875, 0.1013592, 0.239016, 0.5937659, 1.507948", \
-            "0.02047138, 0.02800809, 0.04809267, 0.101358, 0.2390364, 0.5937536, 1.507774", \
-            "0.02657743, 0.0340323, 0.05296776, 0.1031279, 0.2390048, 0.5937811, 1.507705", \
-            "0.0423038, 0.05025495, 0.06948715, 0.1173863, 0.2443404, 0.5937673, 1.507875", \
-            "0.07593734, 0.08622426, 0.1091845, 0.159338, 0.280072, 0.6057092, 1.507894", \
-            "0.1445914, 0.1579552, 0.1886494, 0.2517108, 0.3808097, 0.6881089, 1.531678");
+          values ("0.01904892, 0.02712705, 0.04791255, 0.1013813, 0.2390708, 0.5938703, 1.508271", \
+            "0.01907987, 0.02713614, 0.04791436, 0.1013792, 0.2391032, 0.5938107, 1.508209", \
+            "0.02047195, 0.02801353, 0.04809851, 0.1013998, 0.2391041, 0.5938377, 1.508227", \
+            "0.02659355, 0.0340492, 0.05299355, 0.1031611, 0.2390932, 0.5938969, 1.508227", \
+            "0.0423236, 0.05027831, 0.06953825, 0.1174385, 0.244415, 0.5938866, 1.508314", \
+            "0.07595911, 0.0862518, 0.1092304, 0.1593867, 0.2802015, 0.6060143, 1.508093", \
+            "0.1446307, 0.1580083, 0.1887285, 0.2518039, 0.3809724, 0.6886814, 1.532201");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005602741, 0.005822731, 0.006070407, 0.006218022, 0.006883138, 0.004311941, 0.01430221", \
-            "0.005377903, 0.00557331, 0.005870591, 0.006133258, 0.006058291, 0.007072176, 0.004756295", \
-            "0.005198945, 0.005324411, 0.005578271, 0.005929233, 0.006085391, 0.006672734, 0.005964007", \
-            "0.005142625, 0.005193877, 0.005330024, 0.005618979, 0.006029241, 0.006097203, 0.00665458", \
-            "0.005280814, 0.005272654, 0.005289089, 0.005398809, 0.005773258, 0.006097371, 0.006387837", \
-            "0.005830832, 0.005751356, 0.005636422, 0.00553482, 0.00558123, 0.005763353, 0.006156869", \
-            "0.007408373, 0.007223225, 0.006900776, 0.006476994, 0.006092479, 0.005881855, 0.006014831");
+          values ("0.005598801, 0.005818631, 0.006065465, 0.006233609, 0.006317047, 0.006348998, 0.006350882", \
+            "0.005376205, 0.005569246, 0.005864252, 0.006135963, 0.006295396, 0.006365617, 0.006383977", \
+            "0.005197856, 0.005322432, 0.005574086, 0.005914338, 0.006183309, 0.006324656, 0.006379208", \
+            "0.005142527, 0.005192853, 0.005327034, 0.005607791, 0.005961755, 0.006213689, 0.006333485", \
+            "0.005280637, 0.005272418, 0.005289452, 0.005397123, 0.005670794, 0.006005238, 0.00622559", \
+            "0.005829269, 0.005749412, 0.005639489, 0.005544155, 0.005556772, 0.005767903, 0.006042734", \
+            "0.007420542, 0.007210941, 0.006887577, 0.006491565, 0.006108909, 0.005878688, 0.005915371");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0005171585, -0.0003541421, -0.0001096497, -0.000400888, 0.0001617129, 0.001803841, 0.007571324", \
-            "-0.0007496069, -0.0006012192, -0.000410641, -0.0002750885, -0.0004545738, -0.000951707, -0.002848491", \
-            "-0.0009679523, -0.0008428274, -0.0006284144, -0.0003917406, -0.0003495368, -0.0004771064, -0.0008592351", \
-            "-0.001071273, -0.001005319, -0.0008547469, -0.0006106884, -0.0004228741, -0.0003556279, -6.781255e-05", \
-            "-0.0009946999, -0.000988317, -0.0009435748, -0.0008031321, -0.0005757871, -0.0002849608, -4.851497e-05", \
-            "-0.0005229328, -0.0005953018, -0.0006923823, -0.0007488898, -0.0006857288, -0.0005044314, -0.0002706781", \
-            "0.00100895, 0.0007657414, 0.0004402123, 4.359381e-05, -0.0002730671, -0.0003845853, -0.0003393814");
+          values ("-0.000514747, -0.0003907513, -0.0002657818, -0.0001873421, -0.0001521655, -0.0001364464, -0.0001312762", \
+            "-0.000753209, -0.0006041066, -0.0004107961, -0.0002611295, -0.0001836473, -0.0001492576, -0.0001362802", \
+            "-0.0009688194, -0.0008449747, -0.0006306076, -0.0004008328, -0.0002504004, -0.0001776668, -0.0001469455", \
+            "-0.001073076, -0.001006465, -0.0008553128, -0.0006101896, -0.0003774615, -0.0002367731, -0.0001714855", \
+            "-0.0009942284, -0.0009881677, -0.0009424204, -0.0008005145, -0.0005593884, -0.0003432671, -0.0002204559", \
+            "-0.0005219471, -0.0005970623, -0.0006895426, -0.0007412649, -0.000667316, -0.0004728307, -0.0002965635", \
+            "0.0009990474, 0.0007758648, 0.0004290272, 3.077658e-05, -0.0002864384, -0.0003987829, -0.0003229187");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.008193897, 0.00825372, 0.008328513, 0.008379205, 0.008994991, 0.0064441, 0.01631378", \
-            "0.007950001, 0.008037709, 0.00817039, 0.00829711, 0.008153728, 0.009140536, 0.006858139", \
-            "0.007703685, 0.007782612, 0.007934056, 0.008142253, 0.008200443, 0.008741136, 0.008007909", \
-            "0.007571904, 0.007613315, 0.007714001, 0.007912702, 0.008206838, 0.008202591, 0.008734343", \
-            "0.00763344, 0.007636662, 0.007659929, 0.007747997, 0.00804245, 0.008270563, 0.008503212", \
-            "0.008072167, 0.00803077, 0.007958979, 0.00788724, 0.007924043, 0.008033971, 0.008338407", \
-            "0.009429621, 0.009340073, 0.009128936, 0.008790674, 0.008453904, 0.008236075, 0.008295876");
+          values ("0.008190601, 0.008249328, 0.00832361, 0.008385652, 0.008431472, 0.008465508, 0.008487426", \
+            "0.007947681, 0.008033492, 0.008163361, 0.008293966, 0.008387566, 0.008445692, 0.008475765", \
+            "0.007702962, 0.007780671, 0.007929176, 0.008127736, 0.008296171, 0.008401751, 0.008456789", \
+            "0.007571948, 0.007612849, 0.00771099, 0.007902761, 0.008139532, 0.008319158, 0.008417985", \
+            "0.007633342, 0.007636396, 0.007660483, 0.007746297, 0.007942381, 0.008179244, 0.008340253", \
+            "0.008071104, 0.008029325, 0.007961541, 0.007895612, 0.007898975, 0.008038056, 0.008223333", \
+            "0.009441374, 0.009328206, 0.009116228, 0.008805113, 0.008470268, 0.008231288, 0.008193248");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004075985, -0.0003004385, -8.762095e-05, -0.0004218285, 0.0001267828, 0.002650921, 0.0098526", \
-            "-0.0006187493, -0.0005220808, -0.0003616487, -0.0004516545, -0.0003445998, -0.001114498, -0.00338926", \
-            "-0.0008225643, -0.0007085359, -0.0005235501, -0.0003370382, -0.0003212493, -0.0004616544, -0.0008638562", \
-            "-0.0009702251, -0.0008955829, -0.0007427718, -0.0005254209, -0.0003788654, -0.0003511658, -5.430396e-05", \
-            "-0.001024853, -0.0009852988, -0.000893966, -0.0007320336, -0.0005217998, -0.0002498404, -6.316877e-05", \
-            "-0.0008361707, -0.0008471967, -0.0008512052, -0.0008052023, -0.0006741385, -0.0004797862, -0.000254752", \
-            "0.0002340013, 6.06197e-05, -0.000142108, -0.000360772, -0.0004826567, -0.0004602103, -0.0003600908");
+          values ("-0.0004096076, -0.0003193754, -0.000229579, -0.0001734019, -0.0001468723, -0.0001348418, -0.0001302812", \
+            "-0.0006130574, -0.0004921192, -0.0003435482, -0.0002298811, -0.0001708948, -0.0001448221, -0.0001347535", \
+            "-0.0008244173, -0.0007100858, -0.000527985, -0.0003435974, -0.0002249631, -0.0001675034, -0.0001432498", \
+            "-0.0009734747, -0.0008947673, -0.0007447165, -0.0005276141, -0.0003309254, -0.0002166808, -0.0001635222", \
+            "-0.001024873, -0.0009837238, -0.0008947677, -0.0007297673, -0.0005023682, -0.0003119806, -0.0002057483", \
+            "-0.0008352289, -0.0008502766, -0.0008493882, -0.0007975896, -0.0006570789, -0.0004500278, -0.0002829094", \
+            "0.0002238863, 7.088295e-05, -0.0001528766, -0.0003723728, -0.0004964865, -0.0004745463, -0.0003476183");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0102658, 0.01028453, 0.01031418, 0.01033775, 0.01096904, 0.008454644, 0.01836119", \
-            "0.01010573, 0.01014179, 0.01019942, 0.01026403, 0.01009615, 0.01109377, 0.008843644", \
-            "0.009925998, 0.009968994, 0.01005035, 0.01016942, 0.01016976, 0.01069537, 0.009956602", \
-            "0.009805178, 0.009834831, 0.009903471, 0.01003288, 0.01024309, 0.01019175, 0.01072008", \
-            "0.009838356, 0.009846099, 0.009870551, 0.009940251, 0.01017492, 0.01032773, 0.01052096", \
-            "0.01021725, 0.01019206, 0.01014402, 0.01009721, 0.01013561, 0.01018975, 0.01042203", \
-            "0.01147757, 0.01142098, 0.01126041, 0.01097998, 0.01068852, 0.01047655, 0.01047962");
+          values ("0.01026132, 0.01027989, 0.01030983, 0.0103509, 0.01040654, 0.01046914, 0.01052878", \
+            "0.01010329, 0.01013689, 0.01019259, 0.01026359, 0.01033874, 0.01041269, 0.01047783", \
+            "0.009924571, 0.009967032, 0.01004582, 0.01015687, 0.01027027, 0.01036707, 0.01044372", \
+            "0.009807247, 0.009836056, 0.009903079, 0.01002304, 0.01017909, 0.0103143, 0.01040983", \
+            "0.009840257, 0.009847369, 0.009871481, 0.009941284, 0.0100757, 0.010237, 0.01036268", \
+            "0.01021759, 0.0101917, 0.01014828, 0.01010714, 0.01011032, 0.01019466, 0.0103074", \
+            "0.01149083, 0.01140936, 0.01124866, 0.0109951, 0.01070508, 0.01047196, 0.01037548");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003981597, -0.0002960771, -0.0001951636, -5.174793e-05, -9.619781e-05, 0.00245697, 0.009236632", \
-            "-0.0006136536, -0.0004470912, -0.0004484532, -5.446428e-06, -0.0007800201, -0.0002670725, -0.001778641", \
-            "-0.0008233942, -0.0007088408, -0.0005263399, -0.0003374185, -0.0003216165, -0.0004565983, -0.0008641713", \
-            "-0.0009782395, -0.0009017644, -0.0007390758, -0.0005291628, -0.0003792297, -0.0003616933, -5.368076e-05", \
-            "-0.00105334, -0.001007964, -0.0009095274, -0.0007448616, -0.0005257512, -0.0002620042, -7.235673e-05", \
-            "-0.0009539304, -0.0009464226, -0.0009255225, -0.000851473, -0.0006989728, -0.0004872128, -0.000267547", \
-            "-0.0001020203, -0.0002298103, -0.0003653967, -0.0005141397, -0.0005717245, -0.0005031769, -0.0003755353");
+          values ("-0.0004091699, -0.0003202264, -0.0002303572, -0.0001726687, -0.0001462859, -0.0001353168, -0.0001298659", \
+            "-0.000614304, -0.0004929209, -0.0003441457, -0.0002316159, -0.0001717344, -0.0001455475, -0.0001348517", \
+            "-0.0008253618, -0.0007102036, -0.000529422, -0.0003438045, -0.0002256127, -0.0001671963, -0.0001429576", \
+            "-0.0009784782, -0.0008983611, -0.0007464405, -0.000528871, -0.0003315065, -0.0002167022, -0.000163476", \
+            "-0.00105517, -0.001007901, -0.0009117903, -0.0007402043, -0.0005067185, -0.0003134444, -0.0002067682", \
+            "-0.0009508287, -0.0009474535, -0.0009219896, -0.0008445629, -0.0006824983, -0.0004617472, -0.0002872246", \
+            "-0.0001121036, -0.0002195835, -0.0003775799, -0.0005258205, -0.0005868398, -0.0005182631, -0.0003656804");
         }
       }
     }

@@ -21,8 +21,10 @@ Each term needs its unit (mV or V for a threshold, nm or um for the length). The
 |---|---|
 | `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` |
 | `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` |
-| `make library` | fits every cell on the design with its check shifts, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy reports in `models/reports/` |
+| `make library` | fits every cell on the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy reports in `models/reports/` |
 | `make sample` | retrains the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed fit shifts into `build/sample/` |
+| `make energy` | the project's own energy check: every energy point of the CI sample at each specification corner against ngspice at a quarter of the family's step, within 5 % or 1 fJ |
+| `make misses` | the listed misses of `signoff/pending`, each a strict expected failure that runs minutes of ngspice |
 | `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
 | `make rings` | the ring oscillator experiment of `doc/rings.rst`, written to `models/reports/rings.txt` (part of `make library`) |
 | `make probes` | compares the surrogate with ngspice over every table point of the CI sample's cells at five probe dies |
