@@ -199,6 +199,8 @@ drift_b (-40, +50, -8)   0.097   0.097   0.050               0.050
 (0, -40, +9)             0.294   0.294   0.254               0.292
 =======================  ======  ======  ==================  ==================
 
+These figures compare the field with the bench that trained it, which ran both edges in one transient. Section Probe dies gives mux2i_1 at the same five dies on the repaired bench.
+
 The sign-off checks liberty, logic, arcs, reference and rebuilt pass with mux2i_1 in the library (``signoff run signoff/icon_drift.toml --only liberty,logic,arcs,reference,rebuilt``, 252 of 252 arcs items). The study bench of the sign-off run judges the CI sample's cells only, and ``make library`` writes the study of every cell to ``models/reports/study.txt``.
 
 nor2_4
@@ -309,7 +311,17 @@ drift_b     0.241                inv_1 A
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-The cells fitted after the CI sample are studied by ``make library`` and, for this build, by ``icon-drift probe --cells sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xor2_1 --corner drift_a --corner drift_b --processes 2 --report models/reports/study_nor2_4_a21oi_2_xor2_1.txt`` and the same command for o22ai_1 alone with five processes into ``models/reports/study_o22ai_1.txt``, every point of every delay and slew table at both drift corners. mux2i_1 is in ``models/reports/study.txt`` with the CI sample.
+Run: ``icon-drift probe --corner drift_a --corner drift_b --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__mux2i_1 --report models/reports/study.txt --processes 5`` on commit cd4148b, every point of the three cells' delay and slew tables at both drift corners on the repaired bench.
+
+=========  ==========================================  ==========================================
+Cell       drift_a, of the bound                       drift_b, of the bound
+=========  ==========================================  ==========================================
+inv_1      0.091, A cell_fall                          0.236, A cell_fall
+nand3_1    0.122, A cell_fall                          0.119, A cell_fall
+mux2i_1    0.451, S negative_unate rise_transition     0.370, S negative_unate rise_transition
+=========  ==========================================  ==========================================
+
+The cells fitted after the CI sample are studied by ``make library`` and, for this build, by ``icon-drift probe --cells sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xor2_1 --corner drift_a --corner drift_b --processes 2 --report models/reports/study_nor2_4_a21oi_2_xor2_1.txt`` and the same command for o22ai_1 alone with five processes into ``models/reports/study_o22ai_1.txt``, every point of every delay and slew table at both drift corners, on the bench that trained them, which ran both edges in one transient. Section Probe dies gives the five cells on the repaired bench.
 
 ==========  ===========================  ===========================
 Cell        drift_a, of the bound         drift_b, of the bound
