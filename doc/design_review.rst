@@ -508,3 +508,9 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
      - The ss and ff base corners' locked specification was missing from ``signoff/``, so the lock check failed.
      - ``signoff/icon_drift_ssff.limits.toml`` is copied unchanged from the lock. Nothing runs it yet, and the row ``phase2:ss_ff_shifts`` stays until its configuration is built.
      - ``signoff lock``, which sign-off runs first.
+   * - X10
+     - high
+     - The committed inv_1 and nand3_1 part, the CI sample built from its fit shifts and steps, its kit-point Liberty and the MIS surrogate all came from the two-edge bench with the trapezoidal rule. The tt sidecar's entries moved by up to 0.0369 of the bound when played back on the repaired bench (a21oi_2 A2 and B1 rising, skew -300 ps), more than a fiftieth.
+     - inv_1 and nand3_1 are rebuilt and merged in place of their part (``icon-drift merge --replace``, which refuses to drop part of one build), the kit-point samples rewritten and the MIS surrogate retrained. The other five cells stay in the library until the table-basis build refits them and stand in ``signoff/pending`` as one row with their measured error at the probe dies.
+     - ``tests/test_library.py`` (a rebuilt part replaces its cells, part of one build cannot), the sign-off check rebuilt, ``models/samples/mis_playback.txt``, Results, sections Sensitivity field, Probe dies and Multiple-input switching.
+
