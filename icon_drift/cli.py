@@ -121,7 +121,7 @@ def build_library(args, argv):
     started = time.time()
     with _engine(cells, args.processes) as engine:
         store = training.train(engine, cells, shifts, command_line(argv), checks=True,
-                               log=lambda line: print(line, flush=True))
+                               log=lambda line: print(line, flush=True), sampled=args.sampled)
     _finish(store, started, args.output, "surrogate")
     for cell, meta in store.meta["cells"].items():
         for miss in meta["misses"]:
@@ -268,6 +268,8 @@ def parser():
     whole.add_argument("--cells", nargs="*")
     whole.add_argument("--design", default=str(DESIGN))
     whole.add_argument("--processes", type=int)
+    whole.add_argument("--sampled", type=int, help="sampled points per family (default: %(default)s)",
+                       default=None)
     whole.add_argument("-o", "--output", default=str(SURROGATE))
     whole.set_defaults(run=build_library)
 

@@ -3,11 +3,14 @@ import time
 import numpy as np
 
 from . import arcs as arcs_module
-from . import characterize, design, field, grids, kit, kitlib, surrogate, units
+from . import basis, characterize, design, field, grids, kit, kitlib, surrogate, units
 from .characterize import TABLES, TIMING, Family, FamilyError
 from .testbench import VDD, Point
 
 CAPACITANCE_SLEW = 0.05e-9
+
+# sampled points per family at the fit shifts that are not basis shifts
+SAMPLED = 16
 
 
 class RunFailed(RuntimeError):
@@ -41,6 +44,19 @@ def kit_grid(kit_cell, slews, loads):
             if not np.any(np.isclose(outer, value, rtol=1e-9, atol=0)):
                 raise FamilyError(f"{kit_cell.name}: the refined grid lacks the kit's {name} {value:g}")
     return kit_slews, kit_loads
+
+
+def kit_numbers(kit_cell, slews, loads):
+    """Point numbers of the kit's index points at even positions, 16 of its 49, on a grid that holds them."""
+    found = []
+    for slew in np.array(kit_cell.slews[::2]) * 1e-9:
+        for load in np.array(kit_cell.loads[::2]) * 1e-12:
+            rows = np.nonzero(np.isclose(slews, slew, rtol=1e-9, atol=0))[0]
+            columns = np.nonzero(np.isclose(loads, load, rtol=1e-9, atol=0))[0]
+            if len(rows) != 1 or len(columns) != 1:
+                raise FamilyError(f"{kit_cell.name}: the grid lacks the kit's point {slew:g} s, {load:g} F")
+            found.append(int(rows[0]) * len(loads) + int(columns[0]))
+    return found
 
 
 def capacitance_point(kit_cell):
@@ -173,11 +189,13 @@ def new_store(command, design_shifts, source=None):
                             "cells": {}, "runs": {}}, {})
 
 
-def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, grid="refined", log=print):
+def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, grid="refined", log=print,
+               sampled=None):
     """Fit every table point, pin capacitance and leakage state of a cell.
 
     With `committed`, a surrogate's meta, each family takes that surrogate's fit
-    shifts and step fraction and no check is run, which is how CI retrains its sample."""
+    shifts, basis shifts and step fraction and no check is run, which is how CI retrains its sample."""
+    sampled = sampled or SAMPLED
     name = kit.full_name(cell)
     kit_cell = kitlib.read_cell(name)
     arc_list = arcs_module.cell_arcs(kit_cell)
@@ -200,43 +218,58 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
     store.meta["cells"][name] = cell_meta
     arrays = store.arrays
     charges = {}
+    watched = kit_numbers(kit_cell, slews, loads)
     for arc in arc_list:
         for state_index, state in enumerate(arc.states):
             label = family_name(name, arc.pin, arc.sense, state_index)
             started = time.time()
             points = [Point(name, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
-            capacitance = Point(name, arc.pin, state, cap_slew, cap_load) if arc.pin not in charges else None
-            family = FitFamily(engine, label, arc.sense, points, shape, capacitance)
+            capacitance = None
+            if arc.pin not in charges:
+                capacitance = points.index(Point(name, arc.pin, state, cap_slew, cap_load))
+            family = basis.BasisFamily(engine, label, arc.sense, points, shape, sampled, kit_points=watched,
+                                       first=[] if capacitance is None else [capacitance])
             if committed is not None:
                 stored = committed["cells"][name]["families"][label]
                 fit_shifts = list(from_file(stored["fit_shifts_mv_mv_um"]))
+                basis_shifts = list(from_file(stored["basis_shifts_mv_mv_um"]))
                 fraction = stored["fraction"]
             else:
                 fit_shifts = list(np.asarray(design_shifts, float))
+                basis_shifts = list(basis.CORNERS)
                 converging = Family(label, arc.sense, [], characterize.hardest(points, units.Shift()))
                 fraction = engine.converge(converging)
                 family.counts["convergence"] = converging.counts["convergence"]
-            simulated, coefficients, record = family.run(fit_shifts, fraction, checks and committed is None)
+            fresh = committed is None
+            layout, vectors, fields, record = family.run(fit_shifts, basis_shifts, fraction, checks and fresh, fresh)
+            spread = basis.point_fields(layout, vectors, fields)
             for table in TABLES:
-                arrays[key(name, arc.pin, arc.sense, state_index, table)] = coefficients[table]
+                arrays[key(name, arc.pin, arc.sense, state_index, table)] = spread[table]
             if capacitance is not None:
                 solver = field.Fit(record["fit_shifts"])
-                reference = simulated[design.key_of((0.0, 0.0, 0.0))]
+                reference = family.found[(design.key_of(np.zeros(3)), capacitance)]
                 # the input's own edge, which a negative-unate output answers with the other
                 edges = ({"rise": "fall_charge", "fall": "rise_charge"} if arc.sense == "negative_unate"
                          else {"rise": "rise_charge", "fall": "fall_charge"})
                 for edge, charge in edges.items():
-                    values = np.array([simulated[design.key_of(s)][charge] for s in record["fit_shifts"]]) / VDD
+                    values = np.array([family.found[(design.key_of(s), capacitance)][charge]
+                                       for s in record["fit_shifts"]]) / VDD
                     arrays[key(name, "capacitance", arc.pin, edge)] = solver.fit(reference[charge] / VDD, values)
                 charges[arc.pin] = label
             cell_meta["families"][label] = {
                 "fit_shifts_mv_mv_um": to_file(record["fit_shifts"]),
+                "basis_shifts_mv_mv_um": to_file(record["basis_shifts"]),
+                "sampled": [int(number) for number in record["sampled"]],
+                "basis_size": record["size"],
+                "left_out": record["left_out"],
+                "grown": [{"shift": list(map(float, g["shift"])), "ratio": round(g["ratio"], 4)}
+                          for g in record["grown"]],
                 "fraction": record["fraction"],
                 "condition": round(record["condition"], 4),
                 "additions": [{"shift": list(map(float, a["shift"])), "ratio": round(a["ratio"], 4),
                                "table": a["table"]} for a in record["additions"]],
                 "checks": [{**c, "ratio": round(c["ratio"], 4)} for c in record["checks"]],
-                "runs_per_point": family.counts["runs"] // len(points),
+                "runs_per_point": round(family.counts["runs"] / len(points), 3),
             }
             for check in record["checks"]:
                 if check["ratio"] > 1.0:
@@ -246,7 +279,8 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             counts["seconds"] = round(time.time() - started, 1)
             store.meta["runs"][label] = counts
             worst = max((c["ratio"] for c in record["checks"]), default=None)
-            log(f"{label}: {counts}, {len(record['additions'])} additions"
+            log(f"{label}: {counts}, {len(record['basis_shifts'])} basis shifts, basis of {record['size']}, "
+                f"{len(record['additions'])} additions, {family.counts['runs'] / len(points):.2f} runs a point"
                 + (f", worst check {worst:.3f} of the bound" if worst is not None else ""))
 
     states = arcs_module.leakage_states(kit_cell)
@@ -265,9 +299,10 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
     return cell_meta
 
 
-def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print):
+def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print,
+          sampled=None):
     store = new_store(command, design_shifts, source=None if committed is None else committed.get("generator"))
     for cell in cells:
-        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log)
+        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log, sampled)
     store.meta["total_runs"] = engine.runs
     return store
