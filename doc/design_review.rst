@@ -514,3 +514,97 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
      - inv_1 and nand3_1 are rebuilt and merged in place of their part (``icon-drift merge --replace``, which refuses to drop part of one build), the kit-point samples rewritten and the MIS surrogate retrained. The other five cells stay in the library until the table-basis build refits them and stand in ``signoff/pending`` as one row with their measured error at the probe dies.
      - ``tests/test_library.py`` (a rebuilt part replaces its cells, part of one build cannot), the sign-off check rebuilt, ``models/samples/mis_playback.txt``, Results, sections Sensitivity field, Probe dies and Multiple-input switching.
 
+Review of the table basis
+-------------------------
+
+Rows T come from the review of the plan's change to a basis of table shapes, and rows Y from one fresh review of the requirement and the plan, which ran ngspice trials of its own on nand3_1, inv_1 and a21oi_2 with a design of its own. The branch builds the plan as written. Where a Y row proposes a change, the change is not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - Relative changes run into the hundreds where a delay passes near zero (nor2_4 B cell_fall -0.40 ps at 0.651 ns and 0.955 fF), the greedy choice picks those points first, and run noise of a fiftieth of the 2 ps floor took nor2_4 B to 1.08 of the bound in the plan's trial.
+     - Changes are scaled by max(abs(y0), 40 ps) for delay and slew and by the table's largest magnitude at the reference die for energy.
+     - ``tests/test_basis.py`` (the scales, noise at a fiftieth of the floor near a delay through zero). The probe dies over every point are not run on this branch beyond inv_1 and nand3_1.
+   * - T2
+     - medium
+     - The checks cannot see the basis's error at points that are neither sampled nor checked (a21oi_2 B1 state 0, 0.163 at its checked points and 0.360 at 1.5 ns and 14.1 fF).
+     - Each basis shift is left out in turn and its grid predicted from its sampled points, and a family whose worst left-out point misses a quarter of the bound gains a basis shift, at most three times.
+     - ``tests/test_basis.py`` (a basis missing one shape fails the left-out test, a left-out corner grows the basis). Row Y1 finds that the test fails for every family.
+   * - T3
+     - medium
+     - The budget did not add up with checks on every kit point and two transients a point.
+     - A run is one point at one shift with both edges. Checks take the sampled points and 16 of the 49 kit points.
+     - The run count per family in the build's log. Row Y2 finds that the additions the plan allows overrun the budget.
+   * - T4
+     - high
+     - Energy in the step test at a fiftieth of a 1 fJ floor never converges at nor2_4 A into 251.8 fF.
+     - A halving may move energy by half of 5 % or 1 fJ.
+     - Built on main: ``tests/test_engine.py`` (the nor2_4 point).
+   * - T5
+     - medium
+     - The ss and ff corners sit at each base's reference die, so the held-out test fails as written.
+     - Held-out shifts of a base are the corners whose shift differs from its reference die.
+     - Not built yet, it belongs to the base corners.
+   * - Y1
+     - high
+     - The left-out test fails at every corner of every family the review ran, 0.44 to 1.21 of the bound for nand3_1 A and 0.48 to 2.59 for inv_1 A at m = 8 and p = 12, because the 21 terms at the eight corners fall on eight orthogonal functions and leaving one out asks for an extrapolation. Three added lattice shifts left nand3_1 A at 1.21 and moved its probe worst from 0.297 to 0.305. The branch's own build added three basis shifts to every family of inv_1, nand3_1 and xor2_1.
+     - Not chosen yet. The review proposes one interior shift per family over the whole grid in place of the corner test, or leaving out interior basis shifts only, and a stated rule for a family that still fails.
+     - Not built yet.
+   * - Y2
+     - high
+     - With all five check additions and three left-out additions the library needs 19.63 runs per point at p = 12 against 16, nand3_1 20.57 and xor2_1 21.20 against 20. p moved the nand3_1 A probe worst only from 0.284 to 0.300 between 8 and 16.
+     - Not chosen yet. The review proposes a run ledger with both limits as hard caps on additions, and p = 8 unless the probes say otherwise.
+     - Not built yet. The branch's build measured 14.2 runs per point for inv_1, 16.0 for nand3_1 and 16.6 to 18.2 for xor2_1 at p = 16.
+   * - Y3
+     - high
+     - Energy rows scaled by the table's largest magnitude weigh like delay rows in the shared least squares, so energy noise of 0.3 fJ, inside the step test's own tolerance, took the nand3_1 A delay and slew worst at six dies from 0.287 to 1.31 of the bound.
+     - Not chosen yet. The review proposes a basis and coefficients of their own for energy from the same runs.
+     - Not built yet.
+   * - Y4
+     - medium
+     - A CI sample that takes its own left-out and check decisions on 7 by 7 ended a21oi_2 with 15 basis shifts against 8 and missed the rebuilt comparison by 1.69 of its tolerance. Replaying the committed decisions gave 0.03 to 0.26.
+     - CI replays the committed basis shifts, additions and step and runs no check or left-out test. The branch's ``train_cell`` does so.
+     - Not built yet as a test.
+   * - Y5
+     - medium
+     - Pin capacitance and leakage are scalars with no grid to share, and a family's fit shifts differ after additions.
+     - Capacitance takes the fit shifts of the family that measures it, leakage the 30 design shifts, both outside the basis.
+     - Not built yet as a test.
+   * - Y6
+     - medium
+     - The farthest lattice point from the basis shifts is degenerate, the reference die itself or a tie of 24 points.
+     - The branch counts the reference die among the taken shifts and breaks a tie by sorted order. Retired with Y1 if the corner test goes.
+     - Not built yet as a test.
+   * - Y7
+     - low
+     - The singular value threshold of 1e-6 never truncates, the smallest kept ratio being 0.0056 to 0.0066 at m = 8.
+     - Not chosen yet.
+     - Not built yet.
+   * - Y8
+     - low
+     - The plan does not say whether the sampled points are chosen again after an addition. Keeping them gave a probe worst of 0.124 against 0.107 re-chosen, and re-choosing brings in 4 to 7 new points.
+     - The branch chooses them again. Not settled.
+     - Not built yet.
+   * - Y9
+     - low
+     - Close side states must be maxed after prediction. A synthetic close pair fitted as one family gave 0.57 against 0.48 as separate families.
+     - Each side state is its own family and the Liberty takes the slowest state at the requested die, as on main.
+     - ``tests/test_library.py`` on main (the slowest state per point).
+   * - Y10
+     - low
+     - The kP and kN swap shows at 57.45 of the bound on nand3_1 A cell_fall at drift_a in the basis form, as in the per-point form, because the path sum is linear. A writer that used the direct sum of terms would disarm the fault.
+     - The spread fields go through the Gauss path sum as before.
+     - ``tests/test_basis.py`` (the spread fields through the path sum). The fault entry is not run on this branch.
+   * - Y11
+     - low
+     - Tables through zero at tt, such as a21oi_2 B1 cell_fall at -2.54 ps, gave 0.32 of the bound with the 40 ps floor.
+     - None beyond T1.
+     - The T1 test.
