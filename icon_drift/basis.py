@@ -257,11 +257,14 @@ class BasisFamily:
         fit_shifts = [np.asarray(shift, float) for shift in fit_shifts]
         basis_shifts = [np.asarray(shift, float) for shift in basis_shifts]
         self.simulate([zero] + basis_shifts, everything, fraction)
-        layout = Layout(self.grid(zero))
+        # energy gets a basis and coefficients of its own from the same runs, so that its
+        # noise, within its own step test, never steers the delay and slew fit
+        layout = Layout(self.grid(zero), TIMING)
+        energy = Layout(self.grid(zero), ENERGY)
         record = {"fraction": fraction, "left_out": [], "additions": [], "checks": [], "grown": []}
 
-        def columns():
-            return np.stack([layout.changes(self.grid(shift)) for shift in basis_shifts], axis=1)
+        def columns(which=layout):
+            return np.stack([which.changes(self.grid(shift)) for shift in basis_shifts], axis=1)
 
         # cross-validation of the basis, each basis shift left out in turn
         while True:
@@ -283,21 +286,23 @@ class BasisFamily:
             basis_keys = {design.key_of(shift) for shift in basis_shifts}
             others = [shift for shift in fit_shifts if design.key_of(shift) not in basis_keys]
             self.simulate(others, sampled, fraction)
-            amounts = []
-            for shift in fit_shifts:
-                if design.key_of(shift) in basis_keys:
-                    amounts.append(vectors.T @ layout.changes(self.grid(shift)))
-                else:
-                    rows, values = self.at(layout, shift, sampled)
-                    amounts.append(coefficients(vectors, rows, values))
             solver = field.Fit(fit_shifts)
-            fields = solver.fit(np.zeros(vectors.shape[1]), np.array(amounts))
-            return vectors, sampled, fields, solver
+            groups = []
+            for which, shapes in ((layout, vectors), (energy, basis_vectors(columns(energy)))):
+                amounts = []
+                for shift in fit_shifts:
+                    if design.key_of(shift) in basis_keys:
+                        amounts.append(shapes.T @ which.changes(self.grid(shift)))
+                    else:
+                        rows, values = self.at(which, shift, sampled)
+                        amounts.append(coefficients(shapes, rows, values))
+                groups.append((which, shapes, solver.fit(np.zeros(shapes.shape[1]), np.array(amounts))))
+            return groups, sampled, solver
 
         for shift in basis_shifts:
             if design.key_of(shift) not in {design.key_of(fit) for fit in fit_shifts}:
                 raise BasisError(f"{self.name}: basis shift {design.key_of(shift)} is no fit shift")
-        vectors, sampled, fields, solver = solve()
+        groups, sampled, solver = solve()
 
         if checks:
             current = [np.asarray(check, float) for check in design.FIRST_CHECKS]
@@ -307,6 +312,7 @@ class BasisFamily:
                 self.simulate(current, watched, fraction)
                 judged = {}
                 for check in current:
+                    _, vectors, fields = groups[0]
                     rows, values = self.at(layout, check, watched)
                     predicted = vectors[rows] @ field.predict(fields, check)
                     ratios = layout.ratios_at(rows, predicted, values)
@@ -324,12 +330,12 @@ class BasisFamily:
                 replacement = design.replacement([zero] + fit_shifts, taken + fit_shifts)
                 current.append(replacement)
                 taken.append(replacement)
-                vectors, sampled, fields, solver = solve()
+                groups, sampled, solver = solve()
             record["checks"] = [{"shift": list(label), "ratio": value[0], "table": value[1][0],
                                  "index": list(value[1][1])} for label, value in sorted(judged.items())]
         record.update(fit_shifts=fit_shifts, basis_shifts=basis_shifts, sampled=sampled,
-                      size=int(vectors.shape[1]), condition=solver.condition)
-        return layout, vectors, fields, record
+                      size=[int(shapes.shape[1]) for _, shapes, _ in groups], condition=solver.condition)
+        return groups, record
 
     def run(self, fit_shifts, basis_shifts, fraction, checks, grow=True):
         """The family at its step. A failed run reruns the whole family once at half the step."""

@@ -241,8 +241,10 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                 fraction = engine.converge(converging)
                 family.counts["convergence"] = converging.counts["convergence"]
             fresh = committed is None
-            layout, vectors, fields, record = family.run(fit_shifts, basis_shifts, fraction, checks and fresh, fresh)
-            spread = basis.point_fields(layout, vectors, fields)
+            groups, record = family.run(fit_shifts, basis_shifts, fraction, checks and fresh, fresh)
+            spread = {}
+            for layout, vectors, fields in groups:
+                spread.update(basis.point_fields(layout, vectors, fields))
             for table in TABLES:
                 arrays[key(name, arc.pin, arc.sense, state_index, table)] = spread[table]
             if capacitance is not None:
@@ -279,7 +281,7 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             counts["seconds"] = round(time.time() - started, 1)
             store.meta["runs"][label] = counts
             worst = max((c["ratio"] for c in record["checks"]), default=None)
-            log(f"{label}: {counts}, {len(record['basis_shifts'])} basis shifts, basis of {record['size']}, "
+            log(f"{label}: {counts}, {len(record['basis_shifts'])} basis shifts, bases of {record['size']}, "
                 f"{len(record['additions'])} additions, {family.counts['runs'] / len(points):.2f} runs a point"
                 + (f", worst check {worst:.3f} of the bound" if worst is not None else ""))
 

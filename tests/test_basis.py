@@ -211,13 +211,18 @@ def response_family(engine, count=8):
 def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
     engine = Response()
     family = response_family(engine)
-    layout, vectors, fields, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
+    groups, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
     assert record["additions"] == [] and record["grown"] == []
     assert max(check["ratio"] for check in record["checks"]) < 1e-6
-    spread = basis.point_fields(layout, vectors, fields)
+    spread = {}
+    for layout, vectors, fields in groups:
+        spread.update(basis.point_fields(layout, vectors, fields))
+    assert sorted(spread) == sorted(TABLES)
     shift = np.array([37.0, -21.0, 5.0])
     truth = np.array([engine.truth(n, shift)["cell_fall"] for n in range(30)]).reshape(engine.shape)
     assert field.predict(spread["cell_fall"], shift) == pytest.approx(truth, rel=1e-6)
+    energy = np.array([engine.truth(n, shift)["fall_power"] for n in range(30)]).reshape(engine.shape)
+    assert field.predict(spread["fall_power"], shift) == pytest.approx(energy, rel=1e-6)
     # 30 points at the reference die and eight corners, 8 sampled at 22 fit shifts, 12 checks on 10 or 11 points
     assert family.counts["runs"] < 30 * 9 + 8 * 22 + 12 * 11 + 1
 
@@ -229,7 +234,7 @@ def test_a_check_just_past_half_the_bound_becomes_a_basis_shift(share, joins):
     family = response_family(engine)
     base = engine.truth(0, np.array(check))["cell_rise"]
     engine.bump = (check, 0, share * max(0.05 * base, 2e-12) / base)
-    _, _, _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
+    _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
     added = [design.key_of(addition["shift"]) for addition in record["additions"]]
     assert (check in added) is joins
     if joins:
@@ -240,6 +245,31 @@ def test_a_left_out_corner_that_the_others_cannot_predict_grows_the_basis():
     corner = design.key_of(basis.CORNERS[3])
     engine = Response(bump=(corner, 4, 0.3))
     family = response_family(engine)
-    _, _, _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
+    _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
     assert len(record["grown"]) >= 1
     assert record["grown"][0]["ratio"] > basis.LEFT_OUT_TRIGGER
+
+
+class NoisyEnergy(Response):
+    """The same response with noise of 0.3 fJ on every energy, drawn per run with a fixed seed."""
+
+    def truth(self, number, shift):
+        found = super().truth(number, shift)
+        rng = np.random.default_rng([number, *[int(round(v * 1000)) + 100000 for v in shift]])
+        for name in ("rise_power", "fall_power"):
+            found[name] += 0.3e-15 * rng.normal()
+        return found
+
+
+def test_energy_noise_does_not_reach_the_delay_and_slew_fit():
+    shift = np.array([37.0, -21.0, 5.0])
+    predicted = []
+    for engine in (Response(), NoisyEnergy()):
+        groups, _ = response_family(engine).attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
+        spread = {}
+        for layout, vectors, fields in groups:
+            spread.update(basis.point_fields(layout, vectors, fields))
+        predicted.append({name: field.predict(spread[name], shift) for name in TABLES[:4]})
+    for name in TABLES[:4]:
+        bound = np.maximum(0.05 * np.abs(predicted[0][name]), 2e-12)
+        assert np.max(np.abs(predicted[1][name] - predicted[0][name]) / bound) < 0.05
