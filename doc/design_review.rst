@@ -566,8 +566,8 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Y3
      - high
      - Energy rows scaled by the table's largest magnitude weigh like delay rows in the shared least squares, so energy noise of 0.3 fJ, inside the step test's own tolerance, took the nand3_1 A delay and slew worst at six dies from 0.287 to 1.31 of the bound.
-     - Not chosen yet. The review proposes a basis and coefficients of their own for energy from the same runs.
-     - Not built yet.
+     - Energy gets a basis and coefficients of its own from the same runs and sampled points, and only the delay and slew basis chooses the points and judges the checks.
+     - ``tests/test_basis.py`` (energy noise of 0.3 fJ leaves the delay and slew fit within 0.05 of the bound). The branch's build of inv_1 and nand3_1 at p = 16 (``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 8``, 13,214 runs) gave 0.416 of the bound at the five probe dies, against 0.473 with energy stacked (12,738 runs) and 0.404 for the per-point field on main.
    * - Y4
      - medium
      - A CI sample that takes its own left-out and check decisions on 7 by 7 ended a21oi_2 with 15 basis shifts against 8 and missed the rebuilt comparison by 1.69 of its tolerance. Replaying the committed decisions gave 0.03 to 0.26.
