@@ -8,9 +8,12 @@ from .characterize import ENERGY, TABLES, TIMING
 SCALE_FLOOR = 40e-12
 SINGULAR = 1e-6
 
-# cross-validation adds a basis shift where a left-out grid misses a quarter of the bound
-LEFT_OUT_TRIGGER = 0.25
-LEFT_OUT_ADDITIONS = 3
+# a held-out grid that misses a quarter of the bound joins the basis, at most three times
+HELD_OUT_TRIGGER = 0.25
+HELD_OUT_ADDITIONS = 3
+
+# a family's hard cap on runs per table point, basis, fit, check runs and additions together
+BUDGET = 16
 
 # keeps the determinant finite while fewer points than basis vectors are chosen
 RIDGE = 1e-9
@@ -157,22 +160,25 @@ def coefficients(basis, rows, values):
     return solution
 
 
+def held_out(layout, columns, changes, count, first=()):
+    """A grid that is not in the basis, predicted from its sampled points on the basis of
+    the columns. The worst ratio over every point and its row."""
+    vectors = basis_vectors(columns)
+    rows = layout.rows(sample(vectors, count, layout.width, first))
+    predicted = vectors @ coefficients(vectors, rows, np.asarray(changes)[rows])
+    ratios = layout.ratios(predicted, changes)
+    worst = int(np.argmax(ratios))
+    return float(ratios[worst]), worst
+
+
 def left_out(layout, columns, count, first=()):
-    """Each basis shift left out in turn: the basis of the others, its own sampled points,
-    and the left-out grid predicted from them. The worst ratio and its row, per shift."""
+    """Each basis shift left out in turn, predicted from its sampled points on the basis of
+    the others. The worst ratio and its row, per shift."""
     columns = np.asarray(columns, dtype=float)
     if columns.shape[1] < 2:
         raise BasisError("cross-validation needs two basis shifts at least")
-    found = []
-    for index in range(columns.shape[1]):
-        rest = np.delete(columns, index, axis=1)
-        basis = basis_vectors(rest)
-        rows = layout.rows(sample(basis, count, layout.width, first))
-        predicted = basis @ coefficients(basis, rows, columns[rows, index])
-        ratios = layout.ratios(predicted, columns[:, index])
-        worst = int(np.argmax(ratios))
-        found.append((float(ratios[worst]), worst))
-    return found
+    return [held_out(layout, np.delete(columns, index, axis=1), columns[:, index], count, first)
+            for index in range(columns.shape[1])]
 
 
 def point_fields(layout, basis, fields):
@@ -194,13 +200,13 @@ class RunFailed(RuntimeError):
     pass
 
 
-def farthest(lattice, taken):
-    """The lattice point farthest from every shift taken, in half-widths. A tie goes to the
+def farthest(candidates, taken):
+    """The candidate farthest from every shift taken, in half-widths. A tie goes to the
     smallest point in sorted order."""
     keys = {design.key_of(shift) for shift in taken}
-    free = sorted(design.key_of(point) for point in lattice if design.key_of(point) not in keys)
+    free = sorted(design.key_of(point) for point in candidates if design.key_of(point) not in keys)
     if not free:
-        raise BasisError("every lattice point is already a basis shift")
+        raise BasisError("every candidate is already taken")
 
     def reach(point):
         return min(design.distance(point, shift) for shift in taken)
@@ -209,10 +215,10 @@ def farthest(lattice, taken):
 
 class BasisFamily:
     """The runs of one arc and side state on the table basis: the whole grid at the
-    reference die and the basis shifts, the sampled points at the other fit shifts,
-    and the checks on the sampled points and 16 of the kit's index points."""
+    reference die, the basis shifts and the held-out shifts, the sampled points at the other
+    fit shifts, and the checks on the sampled points and 16 of the kit's index points."""
 
-    def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=()):
+    def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=(), budget=BUDGET):
         self.engine = engine
         self.name = name
         self.sense = sense
@@ -221,6 +227,7 @@ class BasisFamily:
         self.count = min(count, len(self.points))
         self.kit_points = sorted(set(kit_points))
         self.first = list(first)
+        self.budget = budget
         self.found = {}
         self.counts = {"runs": 0}
 
@@ -239,6 +246,10 @@ class BasisFamily:
         self.found.update(results)
         self.counts["runs"] += len(runs)
 
+    def affordable(self, extra):
+        """Whether `extra` more runs keep the family within its cap per table point."""
+        return self.counts["runs"] + extra <= self.budget * len(self.points)
+
     def grid(self, shift):
         label = design.key_of(shift)
         return {table: np.array([self.found[(label, number)][table] for number in range(len(self.points))])
@@ -251,47 +262,65 @@ class BasisFamily:
         rows = layout.rows(numbers)
         return rows, (values.reshape(-1) - layout.reference[rows]) / layout.scale[rows]
 
-    def attempt(self, fit_shifts, basis_shifts, fraction, checks, grow=True):
+    def attempt(self, fit_shifts, basis_shifts, fraction, checks, grow=True, whole=()):
+        """The family's runs and fit. With `grow` the held-out test and the checks may add basis
+        shifts, and without it the stored basis shifts and held-out grids are replayed as they are."""
         zero = np.zeros(3)
         everything = range(len(self.points))
         fit_shifts = [np.asarray(shift, float) for shift in fit_shifts]
         basis_shifts = [np.asarray(shift, float) for shift in basis_shifts]
-        self.simulate([zero] + basis_shifts, everything, fraction)
+        whole = [np.asarray(shift, float) for shift in whole]
+        keys = {design.key_of(shift) for shift in fit_shifts}
+        for shift in basis_shifts + whole:
+            if design.key_of(shift) not in keys:
+                raise BasisError(f"{self.name}: shift {design.key_of(shift)} of the whole grid is no fit shift")
+        self.simulate([zero] + basis_shifts + whole, everything, fraction)
         # energy gets a basis and coefficients of its own from the same runs, so that its
         # noise, within its own step test, never steers the delay and slew fit
         layout = Layout(self.grid(zero), TIMING)
         energy = Layout(self.grid(zero), ENERGY)
-        record = {"fraction": fraction, "left_out": [], "additions": [], "checks": [], "grown": []}
+        record = {"fraction": fraction, "held_out": [], "additions": [], "checks": [], "stopped": None}
 
         def columns(which=layout):
             return np.stack([which.changes(self.grid(shift)) for shift in basis_shifts], axis=1)
 
-        # cross-validation of the basis, each basis shift left out in turn
-        while True:
-            found = left_out(layout, columns(), self.count, self.first)
-            worst = max(ratio for ratio, _ in found)
-            record["left_out"] = [round(ratio, 4) for ratio, _ in found]
-            if not grow or worst <= LEFT_OUT_TRIGGER or len(record["grown"]) >= LEFT_OUT_ADDITIONS:
+        def others():
+            taken = {design.key_of(shift) for shift in basis_shifts + whole}
+            return [shift for shift in fit_shifts if design.key_of(shift) not in taken]
+
+        record["left_out"] = [round(ratio, 4) for ratio, _ in left_out(layout, columns(), self.count, self.first)]
+
+        # the basis judged at every point of a design shift that is not in it
+        while grow and len([h for h in record["held_out"] if h["joined"]]) < HELD_OUT_ADDITIONS:
+            if not others():
                 break
-            joining = farthest(design.CANDIDATES, [zero] + basis_shifts)
-            record["grown"].append({"shift": joining, "ratio": worst})
-            basis_shifts.append(joining)
-            if design.key_of(joining) not in {design.key_of(shift) for shift in fit_shifts}:
-                fit_shifts.append(joining)
+            joining = farthest(others(), [zero] + basis_shifts)
+            if not self.affordable(len(self.points)):
+                record["stopped"] = "budget before a held-out grid"
+                break
             self.simulate([joining], everything, fraction)
+            ratio, row = held_out(layout, columns(), layout.changes(self.grid(joining)), self.count, self.first)
+            table, index = layout.describe(row)
+            joined = ratio > HELD_OUT_TRIGGER
+            record["held_out"].append({"shift": joining, "ratio": ratio, "table": table, "index": list(index),
+                                       "joined": joined})
+            if joined:
+                basis_shifts.append(joining)
+            else:
+                whole.append(joining)
+                break
 
         def solve():
             vectors = basis_vectors(columns())
             sampled = sample(vectors, self.count, layout.width, self.first)
-            basis_keys = {design.key_of(shift) for shift in basis_shifts}
-            others = [shift for shift in fit_shifts if design.key_of(shift) not in basis_keys]
-            self.simulate(others, sampled, fraction)
+            whole_keys = {design.key_of(shift) for shift in basis_shifts + whole}
+            self.simulate(others(), sampled, fraction)
             solver = field.Fit(fit_shifts)
             groups = []
             for which, shapes in ((layout, vectors), (energy, basis_vectors(columns(energy)))):
                 amounts = []
                 for shift in fit_shifts:
-                    if design.key_of(shift) in basis_keys:
+                    if design.key_of(shift) in whole_keys:
                         amounts.append(shapes.T @ which.changes(self.grid(shift)))
                     else:
                         rows, values = self.at(which, shift, sampled)
@@ -299,9 +328,6 @@ class BasisFamily:
                 groups.append((which, shapes, solver.fit(np.zeros(shapes.shape[1]), np.array(amounts))))
             return groups, sampled, solver
 
-        for shift in basis_shifts:
-            if design.key_of(shift) not in {design.key_of(fit) for fit in fit_shifts}:
-                raise BasisError(f"{self.name}: basis shift {design.key_of(shift)} is no fit shift")
         groups, sampled, solver = solve()
 
         if checks:
@@ -321,6 +347,12 @@ class BasisFamily:
                 worst = design.worst_check({label: value[0] for label, value in judged.items()})
                 if judged[worst][0] <= design.TRIGGER or len(record["additions"]) >= design.ADDITIONS:
                     break
+                # the whole grid, a new check on the watched points and the sampled points chosen
+                # again at every other fit shift, counted at most
+                cost = len(self.points) + len(watched) + self.count + self.count * len(others())
+                if not self.affordable(cost):
+                    record["stopped"] = "budget before an addition"
+                    break
                 joining = np.array(worst, float)
                 record["additions"].append({"shift": joining, "ratio": judged[worst][0], "table": judged[worst][1][0]})
                 self.simulate([joining], everything, fraction)
@@ -333,20 +365,20 @@ class BasisFamily:
                 groups, sampled, solver = solve()
             record["checks"] = [{"shift": list(label), "ratio": value[0], "table": value[1][0],
                                  "index": list(value[1][1])} for label, value in sorted(judged.items())]
-        record.update(fit_shifts=fit_shifts, basis_shifts=basis_shifts, sampled=sampled,
+        record.update(fit_shifts=fit_shifts, basis_shifts=basis_shifts, whole=whole, sampled=sampled,
                       size=[int(shapes.shape[1]) for _, shapes, _ in groups], condition=solver.condition)
         return groups, record
 
-    def run(self, fit_shifts, basis_shifts, fraction, checks, grow=True):
+    def run(self, fit_shifts, basis_shifts, fraction, checks, grow=True, whole=()):
         """The family at its step. A failed run reruns the whole family once at half the step."""
         try:
-            return self.attempt(fit_shifts, basis_shifts, fraction, checks, grow)
+            return self.attempt(fit_shifts, basis_shifts, fraction, checks, grow, whole)
         except RunFailed as error:
             first = error
         self.counts["retry"] = self.counts["runs"]
         self.found = {}
         try:
-            return self.attempt(fit_shifts, basis_shifts, fraction / 2, checks, grow)
+            return self.attempt(fit_shifts, basis_shifts, fraction / 2, checks, grow, whole)
         except RunFailed as error:
             raise characterize.FamilyError(f"{self.name}: failed at the step ({first}) and again at half of it: "
                                            f"{error}") from None

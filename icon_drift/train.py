@@ -10,7 +10,7 @@ from .testbench import VDD, Point
 CAPACITANCE_SLEW = 0.05e-9
 
 # sampled points per family at the fit shifts that are not basis shifts
-SAMPLED = 16
+SAMPLED = 12
 
 
 class RunFailed(RuntimeError):
@@ -57,6 +57,21 @@ def kit_numbers(kit_cell, slews, loads):
                 raise FamilyError(f"{kit_cell.name}: the grid lacks the kit's point {slew:g} s, {load:g} F")
             found.append(int(rows[0]) * len(loads) + int(columns[0]))
     return found
+
+
+def stored_family(committed, cell, label):
+    """A family's fit shifts, basis shifts, held-out grids and step fraction from a surrogate's meta."""
+    try:
+        stored = committed["cells"][cell]["families"][label]
+        found = [list(from_file(stored[name])) for name in
+                 ("fit_shifts_mv_mv_um", "basis_shifts_mv_mv_um", "whole_shifts_mv_mv_um")]
+        fraction = float(stored["fraction"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise FamilyError(f"{label}: the committed surrogate holds no stored basis for it ({error!r})") from None
+    if not found[1] or not 0 < fraction <= 1:
+        raise FamilyError(f"{label}: the committed surrogate's stored basis is garbled: "
+                          f"{len(found[1])} basis shifts at step fraction {fraction}")
+    return (*found, fraction)
 
 
 def capacitance_point(kit_cell):
@@ -230,18 +245,16 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             family = basis.BasisFamily(engine, label, arc.sense, points, shape, sampled, kit_points=watched,
                                        first=[] if capacitance is None else [capacitance])
             if committed is not None:
-                stored = committed["cells"][name]["families"][label]
-                fit_shifts = list(from_file(stored["fit_shifts_mv_mv_um"]))
-                basis_shifts = list(from_file(stored["basis_shifts_mv_mv_um"]))
-                fraction = stored["fraction"]
+                fit_shifts, basis_shifts, whole, fraction = stored_family(committed, name, label)
             else:
                 fit_shifts = list(np.asarray(design_shifts, float))
                 basis_shifts = list(basis.CORNERS)
+                whole = []
                 converging = Family(label, arc.sense, [], characterize.hardest(points, units.Shift()))
                 fraction = engine.converge(converging)
                 family.counts["convergence"] = converging.counts["convergence"]
             fresh = committed is None
-            groups, record = family.run(fit_shifts, basis_shifts, fraction, checks and fresh, fresh)
+            groups, record = family.run(fit_shifts, basis_shifts, fraction, checks and fresh, fresh, whole)
             spread = {}
             for layout, vectors, fields in groups:
                 spread.update(basis.point_fields(layout, vectors, fields))
@@ -263,9 +276,11 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                 "basis_shifts_mv_mv_um": to_file(record["basis_shifts"]),
                 "sampled": [int(number) for number in record["sampled"]],
                 "basis_size": record["size"],
+                "whole_shifts_mv_mv_um": to_file(record["whole"]),
                 "left_out": record["left_out"],
-                "grown": [{"shift": list(map(float, g["shift"])), "ratio": round(g["ratio"], 4)}
-                          for g in record["grown"]],
+                "held_out": [{**h, "shift": list(map(float, h["shift"])), "ratio": round(h["ratio"], 4)}
+                             for h in record["held_out"]],
+                "stopped": record["stopped"],
                 "fraction": record["fraction"],
                 "condition": round(record["condition"], 4),
                 "additions": [{"shift": list(map(float, a["shift"])), "ratio": round(a["ratio"], 4),
@@ -281,7 +296,9 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             counts["seconds"] = round(time.time() - started, 1)
             store.meta["runs"][label] = counts
             worst = max((c["ratio"] for c in record["checks"]), default=None)
+            held = ", ".join(f"{h['ratio']:.3f}" for h in record["held_out"]) or "none"
             log(f"{label}: {counts}, {len(record['basis_shifts'])} basis shifts, bases of {record['size']}, "
+                f"held out {held}, "
                 f"{len(record['additions'])} additions, {family.counts['runs'] / len(points):.2f} runs a point"
                 + (f", worst check {worst:.3f} of the bound" if worst is not None else ""))
 

@@ -128,7 +128,7 @@ def test_a_basis_missing_one_shape_fails_the_left_out_test():
     amounts[-1] = (0.0, 0.0, 0.1)
     lonely = np.stack([layout.changes(shifted(reference(), [first, second, third], a)) for a in amounts], axis=1)
     found = basis.left_out(layout, lonely, 4)
-    assert found[-1][0] > basis.LEFT_OUT_TRIGGER
+    assert found[-1][0] > basis.HELD_OUT_TRIGGER
     assert max(ratio for ratio, _ in found[:-1]) < found[-1][0]
 
 
@@ -204,15 +204,16 @@ class Response:
 
 def response_family(engine, count=8):
     points = list(range(int(np.prod(engine.shape))))
+    # a grid of 30 points pays far more per point than the library's cap, so the cap here is loose
     return basis.BasisFamily(engine, "made-up family", "negative_unate", points, engine.shape, count,
-                             kit_points=[0, 7, 14])
+                             kit_points=[0, 7, 14], budget=100)
 
 
 def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
     engine = Response()
     family = response_family(engine)
     groups, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
-    assert record["additions"] == [] and record["grown"] == []
+    assert record["additions"] == [] and [h["joined"] for h in record["held_out"]] == [False]
     assert max(check["ratio"] for check in record["checks"]) < 1e-6
     spread = {}
     for layout, vectors, fields in groups:
@@ -223,8 +224,9 @@ def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
     assert field.predict(spread["cell_fall"], shift) == pytest.approx(truth, rel=1e-6)
     energy = np.array([engine.truth(n, shift)["fall_power"] for n in range(30)]).reshape(engine.shape)
     assert field.predict(spread["fall_power"], shift) == pytest.approx(energy, rel=1e-6)
-    # 30 points at the reference die and eight corners, 8 sampled at 22 fit shifts, 12 checks on 10 or 11 points
-    assert family.counts["runs"] < 30 * 9 + 8 * 22 + 12 * 11 + 1
+    # 30 points at the reference die, eight corners and one held-out shift, 8 sampled at 21 fit shifts,
+    # 12 checks on 10 or 11 points
+    assert family.counts["runs"] <= 30 * 10 + 8 * 21 + 12 * 11
 
 
 @pytest.mark.parametrize("share, joins", [(0.51, True), (0.49, False)])
@@ -241,13 +243,93 @@ def test_a_check_just_past_half_the_bound_becomes_a_basis_shift(share, joins):
         assert design.key_of(record["basis_shifts"][-1]) == check
 
 
-def test_a_left_out_corner_that_the_others_cannot_predict_grows_the_basis():
-    corner = design.key_of(basis.CORNERS[3])
-    engine = Response(bump=(corner, 4, 0.3))
-    family = response_family(engine)
+def first_held_out():
+    return design.key_of(basis.farthest(
+        [s for s in design.read() if design.key_of(s) not in {design.key_of(c) for c in basis.CORNERS}],
+        [np.zeros(3)] + list(basis.CORNERS)))
+
+
+def unsampled_point(engine, count=8):
+    family = response_family(engine, count)
     _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
-    assert len(record["grown"]) >= 1
-    assert record["grown"][0]["ratio"] > basis.LEFT_OUT_TRIGGER
+    return next(n for n in range(30) if n not in record["sampled"] and n not in family.first)
+
+
+@pytest.mark.parametrize("share, joins", [(0.26, True), (0.24, False)])
+def test_a_held_out_grid_just_past_a_quarter_of_the_bound_joins_the_basis(share, joins):
+    shift = first_held_out()
+    number = unsampled_point(Response())
+    engine = Response()
+    delay = engine.truth(number, np.array(shift))["cell_rise"]
+    engine.bump = (shift, number, 1e-3)
+    slope = (engine.truth(number, np.array(shift))["cell_rise"] - delay) / 1e-3
+    # a change at one point that no basis shift sees, a share of the bound at the changed delay
+    error = share * 0.05 * delay / (1 - share * 0.05)
+    assert 0.05 * (delay + error) > 2e-12
+    engine.bump = (shift, number, error / slope)
+    _, record = response_family(engine).attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
+    first = record["held_out"][0]
+    assert design.key_of(first["shift"]) == shift
+    assert first["ratio"] == pytest.approx(share, rel=1e-3)
+    assert first["joined"] is joins
+    assert (shift in {design.key_of(s) for s in record["basis_shifts"]}) is joins
+    if joins:
+        assert len(record["held_out"]) == 2 and not record["held_out"][1]["joined"]
+
+
+def test_no_more_than_three_held_out_grids_join():
+    plain = {design.key_of(c) for c in [np.zeros(3)] + list(basis.CORNERS)}
+
+    class Scattered(Response):
+        def truth(self, point, shift):
+            found = super().truth(point, shift)
+            if design.key_of(shift) not in plain:
+                # every other grid gets a pattern of its own that no basis shift carries
+                seed = [int(round(value * 100)) + 100000 for value in shift]
+                found["cell_rise"] *= 1 + 0.2 * np.random.default_rng(seed).normal(size=30)[point]
+            return found
+    _, record = response_family(Scattered()).attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
+    assert [h["joined"] for h in record["held_out"]] == [True] * basis.HELD_OUT_ADDITIONS
+    assert len(record["basis_shifts"]) == 8 + basis.HELD_OUT_ADDITIONS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_farthest_candidate_does_not_depend_on_their_order(order):
+    candidates = [(0.0, 0.0, 6.0), (65.0, 0.0, 0.0), (30.0, 0.0, 0.0)][::order]
+    assert design.key_of(basis.farthest(candidates, [np.zeros(3), (-65.0, 0.0, 0.0)])) == (65.0, 0.0, 0.0)
+
+
+def test_an_addition_that_would_pass_the_budget_is_not_made():
+    check = design.key_of(design.FIRST_CHECKS[0])
+    engine = Response(bump=(check, 0, 0.3))
+    family = response_family(engine)
+    family.budget = 22
+    _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
+    assert record["additions"] == []
+    assert record["stopped"] == "budget before an addition"
+    assert family.counts["runs"] <= 22 * 30
+    rich = response_family(Response(bump=(check, 0, 0.3)))
+    _, record = rich.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
+    assert [design.key_of(a["shift"]) for a in record["additions"]][:1] == [check]
+
+
+def test_a_replay_takes_the_stored_shifts_and_adds_nothing():
+    check = design.key_of(design.FIRST_CHECKS[0])
+    engine = Response(bump=(check, 0, 0.3))
+    held = first_held_out()
+    family = response_family(engine)
+    _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False, grow=False,
+                               whole=[np.array(held)])
+    assert record["held_out"] == [] and record["additions"] == [] and record["checks"] == []
+    assert len(record["basis_shifts"]) == 8
+    assert all((held, n) in family.found for n in range(30))
+
+
+def test_a_whole_grid_that_is_no_fit_shift_fails():
+    family = response_family(Response())
+    with pytest.raises(BasisError, match="no fit shift"):
+        family.attempt(list(design.read())[:-1], list(basis.CORNERS), 1 / 32, False, grow=False,
+                       whole=[np.array(design.read()[-1])])
 
 
 class NoisyEnergy(Response):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from icon_drift import characterize, design, field, surrogate, train
+from icon_drift import basis, characterize, design, field, surrogate, train
 from icon_drift.characterize import FamilyError
 from icon_drift.testbench import Point
 
@@ -233,11 +233,16 @@ class CellStandIn(StandIn):
         return {key: 1e-9 * (1 + 0.1 * field.normalise(shift.reported())[0]) for key, _, shift in runs}
 
 
+WHOLE = (32.5, 32.5, 12.0)
+
+
 def committed_meta(fraction):
     # the length column of the surrogate file is in micrometres
     rows = [[p, n, l / 1000] for p, n, l in design.read().tolist()] + [[48.75, 48.75, 0.009]]
+    corners = [[p, n, l / 1000] for p, n, l in basis.CORNERS.tolist()] + [[48.75, 48.75, 0.009]]
     return {"generator": "icon-drift library", "cells": {CELL: {"families": {LABEL: {
-        "fit_shifts_mv_mv_um": rows, "fraction": fraction}}}}}
+        "fit_shifts_mv_mv_um": rows, "basis_shifts_mv_mv_um": corners,
+        "whole_shifts_mv_mv_um": [[32.5, 32.5, 0.012]], "fraction": fraction}}}}}
 
 
 def test_train_cell_with_a_committed_fit_set_takes_its_shifts_and_step_and_runs_no_check():
@@ -257,8 +262,11 @@ def test_train_cell_with_a_committed_fit_set_takes_its_shifts_and_step_and_runs_
     assert np.allclose(stored["fit_shifts_mv_mv_um"], committed["cells"][CELL]["families"][LABEL]
                        ["fit_shifts_mv_mv_um"], rtol=1e-12, atol=0)
     assert stored["fraction"] == 0.0125
-    assert stored["checks"] == [] and stored["additions"] == []
-    assert stored["runs_per_point"] == 1 + 31
+    assert stored["checks"] == [] and stored["additions"] == [] and stored["held_out"] == []
+    assert np.allclose(stored["basis_shifts_mv_mv_um"], committed["cells"][CELL]["families"][LABEL]
+                       ["basis_shifts_mv_mv_um"], rtol=1e-12, atol=0)
+    # the reference die, nine basis shifts and one held-out grid whole, and 12 sampled points at the 21 others
+    assert stored["runs_per_point"] == round(11 + 21 * 12 / 49, 3)
     assert meta["misses"] == []
     assert store.arrays[train.key(CELL, "A", "negative_unate", 0, "cell_rise")].shape == (field.TERMS, 7, 7)
 
@@ -269,8 +277,28 @@ def test_train_cell_without_a_committed_fit_set_converges_and_runs_the_checks():
     meta = train.train_cell(engine, store, "inv_1", design.read(), grid="kit", log=lambda line: None)
     assert engine.converged == [LABEL]
     assert {design.key_of(point) for point in design.FIRST_CHECKS} <= engine.shifts()
-    assert len(meta["families"][LABEL]["checks"]) == 12
-    assert meta["families"][LABEL]["runs_per_point"] == 1 + 30 + 12
+    stored = meta["families"][LABEL]
+    assert len(stored["checks"]) == 12
+    assert stored["held_out"][0]["joined"] is False
+
+
+@pytest.mark.parametrize("damage", ["missing", "rows", "fraction", "empty"])
+def test_a_missing_or_garbled_stored_basis_fails(damage):
+    committed = committed_meta(0.0125)
+    family = committed["cells"][CELL]["families"][LABEL]
+    if damage == "missing":
+        del family["basis_shifts_mv_mv_um"]
+    elif damage == "rows":
+        family["whole_shifts_mv_mv_um"] = [[32.5, 32.5]]
+    elif damage == "fraction":
+        family["fraction"] = 0.0
+    else:
+        family["basis_shifts_mv_mv_um"] = []
+    engine = CellStandIn(smooth)
+    with pytest.raises(FamilyError, match="stored basis"):
+        train.train_cell(engine, train.new_store("test", design.read()), "inv_1", design.read(),
+                         committed=committed, grid="kit", log=lambda line: None)
+    assert engine.calls == []
 
 
 def test_the_surrogate_file_holds_the_length_in_micrometres():
