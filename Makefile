@@ -54,9 +54,11 @@ library: $(BIN)/icon-drift
 	$(ICON) library --cells $(LIBRARY_CELLS) -o $(SURROGATE)
 	$(ICON) second-simulation --report models/reports/second_simulation.txt
 	$(ICON) corners --surrogate $(SURROGATE) -o models/samples
-	$(ICON) corners --surrogate $(SURROGATE) --kit-points --cells $(CELLS) -o models/samples/kit_points
+	$(ICON) train --cells $(CELLS) --fit-set $(SURROGATE) --grid kit -o $(SAMPLE)/surrogate.npz
+	$(ICON) corners --surrogate $(SAMPLE)/surrogate.npz -o models/samples/kit_points
 	$(ICON) probe --corner drift_a --corner drift_b --report models/reports/study.txt
 	$(ICON) probe --report models/reports/probes.txt
+	$(ICON) step-noise --report models/reports/step_noise.txt
 
 clean:
 	rm -rf build

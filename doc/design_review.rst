@@ -517,7 +517,7 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
 Review of the table basis
 -------------------------
 
-Rows T come from the review of the plan's change to a basis of table shapes, and rows Y from one fresh review of the requirement and the plan, which ran ngspice trials of its own on nand3_1, inv_1 and a21oi_2 with a design of its own. The branch builds the plan as written. Where a Y row proposes a change, the change is not made yet.
+Rows T come from the review of the plan's change to a basis of table shapes, and rows Y from one fresh review of the requirement and the plan, which ran ngspice trials of its own on nand3_1, inv_1 and a21oi_2 with a design of its own. Rows Y1, Y2, Y4, Y5, Y6 and Y8 changed the build from the plan as written. The figures of the seven-cell build are in the results page, section Table basis.
 
 .. list-table::
    :header-rows: 1
@@ -532,17 +532,17 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - high
      - Relative changes run into the hundreds where a delay passes near zero (nor2_4 B cell_fall -0.40 ps at 0.651 ns and 0.955 fF), the greedy choice picks those points first, and run noise of a fiftieth of the 2 ps floor took nor2_4 B to 1.08 of the bound in the plan's trial.
      - Changes are scaled by max(abs(y0), 40 ps) for delay and slew and by the table's largest magnitude at the reference die for energy.
-     - ``tests/test_basis.py`` (the scales, noise at a fiftieth of the floor near a delay through zero). The probe dies over every point are not run on this branch beyond inv_1 and nand3_1.
+     - ``tests/test_basis.py`` (the scales, noise at a fiftieth of the floor near a delay through zero) and the probe dies over every delay and slew point of all seven cells.
    * - T2
      - medium
      - The checks cannot see the basis's error at points that are neither sampled nor checked (a21oi_2 B1 state 0, 0.163 at its checked points and 0.360 at 1.5 ns and 14.1 fF).
-     - Each basis shift is left out in turn and its grid predicted from its sampled points, and a family whose worst left-out point misses a quarter of the bound gains a basis shift, at most three times.
-     - ``tests/test_basis.py`` (a basis missing one shape fails the left-out test, a left-out corner grows the basis). Row Y1 finds that the test fails for every family.
+     - A held-out design shift over the whole grid, predicted from its sampled points, joins the basis where it misses a quarter of the bound, at most three times (row Y1).
+     - ``tests/test_basis.py`` (a held-out grid at 0.26 of the bound joins and one at 0.24 does not, no more than three join). Each family's held-out figures are stored in the surrogate.
    * - T3
      - medium
      - The budget did not add up with checks on every kit point and two transients a point.
      - A run is one point at one shift with both edges. Checks take the sampled points and 16 of the 49 kit points.
-     - The run count per family in the build's log. Row Y2 finds that the additions the plan allows overrun the budget.
+     - The run and transient counts of the seven-cell build in the results page.
    * - T4
      - high
      - Energy in the step test at a fiftieth of a 1 fJ floor never converges at nor2_4 A into 251.8 fF.
@@ -556,13 +556,13 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Y1
      - high
      - The left-out test fails at every corner of every family the review ran, 0.44 to 1.21 of the bound for nand3_1 A and 0.48 to 2.59 for inv_1 A at m = 8 and p = 12, because the 21 terms at the eight corners fall on eight orthogonal functions and leaving one out asks for an extrapolation. Three added lattice shifts left nand3_1 A at 1.21 and moved its probe worst from 0.297 to 0.305. The branch's own build added three basis shifts to every family of inv_1, nand3_1 and xor2_1.
-     - Not chosen yet. The review proposes one interior shift per family over the whole grid in place of the corner test, or leaving out interior basis shifts only, and a stated rule for a family that still fails.
-     - Not built yet.
+     - Each corner left out in turn is kept as a recorded figure only. The basis is judged at every point by a held-out design shift, the one farthest from the reference die and the basis shifts, whose whole grid is simulated and predicted from its sampled points. A miss of a quarter of the bound makes it a basis shift and holds out the next, at most three times. A held-out grid that passes stays a fit shift.
+     - ``tests/test_basis.py`` (just past and just within a quarter of the bound, three joins at most), and the held-out figures of every family of the seven-cell build.
    * - Y2
      - high
      - With all five check additions and three left-out additions the library needs 19.63 runs per point at p = 12 against 16, nand3_1 20.57 and xor2_1 21.20 against 20. p moved the nand3_1 A probe worst only from 0.284 to 0.300 between 8 and 16.
-     - Not chosen yet. The review proposes a run ledger with both limits as hard caps on additions, and p = 8 unless the probes say otherwise.
-     - Not built yet. The branch's build measured 14.2 runs per point for inv_1, 16.0 for nand3_1 and 16.6 to 18.2 for xor2_1 at p = 16.
+     - A family spends at most 16 runs per table point. A held-out grid or an addition that could pass that, counted at its most, is not made and the surrogate records it. Twelve sampled points per family.
+     - ``tests/test_basis.py`` (an addition that would pass the cap is not made, and the same family without the cap makes it), and the runs per point of the seven-cell build.
    * - Y3
      - high
      - Energy rows scaled by the table's largest magnitude weigh like delay rows in the shared least squares, so energy noise of 0.3 fJ, inside the step test's own tolerance, took the nand3_1 A delay and slew worst at six dies from 0.287 to 1.31 of the bound.
@@ -572,27 +572,27 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - medium
      - A CI sample that takes its own left-out and check decisions on 7 by 7 ended a21oi_2 with 15 basis shifts against 8 and missed the rebuilt comparison by 1.69 of its tolerance. Replaying the committed decisions gave 0.03 to 0.26.
      - CI replays the committed basis shifts, additions and step and runs no check or left-out test. The branch's ``train_cell`` does so.
-     - Not built yet as a test.
+     - ``tests/test_train.py`` (the replay takes the stored fit shifts, basis shifts, held-out grids and step and runs no check, and a missing or garbled stored basis fails), ``tests/test_basis.py`` (a replay adds nothing), and the ``rebuilt`` check of sign-off against the committed kit-point sample built by the same command.
    * - Y5
      - medium
      - Pin capacitance and leakage are scalars with no grid to share, and a family's fit shifts differ after additions.
      - Capacitance takes the fit shifts of the family that measures it, leakage the 30 design shifts, both outside the basis.
-     - Not built yet as a test.
+     - ``tests/test_basis.py`` (the capacitance point stays sampled at every fit shift through an addition).
    * - Y6
      - medium
      - The farthest lattice point from the basis shifts is degenerate, the reference die itself or a tie of 24 points.
-     - The branch counts the reference die among the taken shifts and breaks a tie by sorted order. Retired with Y1 if the corner test goes.
-     - Not built yet as a test.
+     - The reference die counts among the taken shifts, the candidates are the design shifts outside the basis, and a tie goes to the smallest shift in sorted order.
+     - ``tests/test_basis.py`` (the farthest candidate in both orders).
    * - Y7
      - low
      - The singular value threshold of 1e-6 never truncates, the smallest kept ratio being 0.0056 to 0.0066 at m = 8.
-     - Not chosen yet.
-     - Not built yet.
+     - Kept. Every basis shift's direction stays in the basis, and the held-out test and the checks judge the span.
+     - The basis sizes of the seven-cell build, stored per family.
    * - Y8
      - low
      - The plan does not say whether the sampled points are chosen again after an addition. Keeping them gave a probe worst of 0.124 against 0.107 re-chosen, and re-choosing brings in 4 to 7 new points.
-     - The branch chooses them again. Not settled.
-     - Not built yet.
+     - The sampled points are chosen again after an addition, and the cap counts a fresh set of them at every other fit shift.
+     - ``tests/test_basis.py`` (the capacitance point stays sampled through an addition).
    * - Y9
      - low
      - Close side states must be maxed after prediction. A synthetic close pair fitted as one family gave 0.57 against 0.48 as separate families.
@@ -602,7 +602,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - low
      - The kP and kN swap shows at 57.45 of the bound on nand3_1 A cell_fall at drift_a in the basis form, as in the per-point form, because the path sum is linear. A writer that used the direct sum of terms would disarm the fault.
      - The spread fields go through the Gauss path sum as before.
-     - ``tests/test_basis.py`` (the spread fields through the path sum). The fault entry is not run on this branch.
+     - ``tests/test_basis.py`` (the spread fields through the path sum) and the ``swap_kp_kn`` fault entry of sign-off on the surrogate built on the table basis.
    * - Y11
      - low
      - Tables through zero at tt, such as a21oi_2 B1 cell_fall at -2.54 ps, gave 0.32 of the bound with the 40 ps floor.

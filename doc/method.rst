@@ -42,6 +42,8 @@ A family is every run that enters one fit or one comparison, which here is one a
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load, about 1 ps, gives a run at the largest load 44 to 48 times the time points of a step that is a share of its own time scale, with delays that agree to half a picosecond (Results, section Time step). A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 
+The step test judges single runs at the reference die, and a step error common to many runs of a family would reach the fit unseen. ``icon-drift step-noise`` therefore refits the first family of each cell on its stored shifts at half its step fraction and compares the two predictions at every point of the five probe dies, against the bound for delay and transition and against 5 % or 1 fJ for energy. ``make library`` writes ``models/reports/step_noise.txt``.
+
 Second simulation and energy check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -85,21 +87,34 @@ Its gradient is the paper's sensitivity vector k(x) = (kP, kN, kL). ``icon_drift
 
   y(x) = y(0) + Σ w_i k(t_i x)·x,  t = 0.5 ∓ 0.5 √(3/5), 0.5,  w = 5/18, 5/18, 8/18,
 
-which equals the sum of the terms exactly, since the field is of fourth order at most. The constant term is the reference die's own run, so the field is fitted to the changes from it and reproduces it exactly. The other 20 terms are fitted by least squares over the fit shifts. The matrix of terms is the same for every point of a family, so it is factored once (QR) and applied to every point, and each point's coefficients depend only on that point's own runs. Delay, transition and internal energy use the field directly, pin capacitance uses it at one grid point per pin, and leakage uses it in its logarithm.
+which equals the sum of the terms exactly, since the field is of fourth order at most. The constant term is the reference die's own run, so the field is fitted to the changes from it and reproduces it exactly. The other 20 terms are fitted by least squares over the fit shifts, with the matrix of terms factored once (QR) per family. Delay, transition and internal energy carry the field through the table basis below, pin capacitance uses it at one grid point per pin, and leakage uses it in its logarithm.
 
 Fit design
 ~~~~~~~~~~
 
-The 30 fit shifts are chosen by D-optimality for the 20 fitted terms from the candidate lattice, five levels on each axis (-65, -32.5, 0, +32.5, +65 mV and -12, -6, 0, +6, +12 nm) less the reference die. ``icon-drift design`` runs a Fedorov exchange from 40 random starts with a fixed seed and writes ``models/design.txt`` with the command, the log determinant, the condition number of the matrix of terms and its noise gain. The noise gain is the largest factor by which the fit carries an independent error of one run into a prediction at any point of the candidate and offset lattices. A design that cannot separate every term is refused with the names of the terms it confuses. A lattice with three levels on each axis cannot tell x from x³ or x² from x⁴, for example.
+The 30 fit shifts are chosen by D-optimality for the 20 fitted terms from the candidate lattice, five levels on each axis (-65, -32.5, 0, +32.5, +65 mV and -12, -6, 0, +6, +12 nm) less the reference die. ``icon-drift design`` runs a Fedorov exchange from 40 random starts with a fixed seed and writes ``models/design.txt`` with the command, the log determinant, the condition number of the matrix of terms and its noise gain. The noise gain is the largest factor by which the fit carries an independent error of one run into a prediction at any point of the candidate and offset lattices. A design that cannot separate every term is refused with the names of the terms it confuses. A lattice with three levels on each axis cannot tell x from x³ or x² from x⁴, for example. The design holds all eight domain corners.
+
+Table basis
+~~~~~~~~~~~
+
+Over a family's grid the changes from the reference die lie close to a few table shapes, so ``icon_drift/basis.py`` simulates the whole grid at a few shifts only and a few sampled points at the others. A run is one table point at one shift, both output edges, and takes two transients.
+
+The whole grid is simulated at the reference die, at the eight domain corners, which are the first basis shifts, and at one held-out shift. Each basis shift's changes are scaled point by point, by max(|y0|, 40 ps) for delay and transition and by the table's largest magnitude at the reference die for energy, and stacked over the family's four delay and transition tables. The left singular vectors of that matrix above 1e-6 of its largest singular value form the basis. A change relative to the delay itself would run into the hundreds where a delay passes near zero (nor2_4 B cell_fall is -0.40 ps at 0.651 ns and 0.955 fF), and 5 % of 40 ps is the bound's own 2 ps floor. Energy gets a basis of its own from the same runs, so that its noise, within its own step test, never steers the delay and transition fit.
+
+Twelve sampled points per family are chosen greedily for the determinant of U_P' U_P, each point bringing its four rows, and a tie goes to the lowest point number. The family that measures its pin's capacitance takes that point first. At each of the 21 other design shifts only the sampled points are simulated, and the basis coefficients come from least squares on their rows. At a shift simulated over the whole grid they are the projection of its changes. Each coefficient then gets the 21-term field over the fit shifts, and the surrogate stores the fields spread back to every point, y_p(0) + q_p Σ U_pk a_k, in the form the per-point fields had. The Liberty writer and the Gauss path sum read them unchanged.
+
+The held-out shift judges the basis at every point of the grid. It is the design shift farthest from the reference die and the basis shifts, and its whole grid is predicted from its sampled points alone. Where the worst delay or transition point misses a quarter of the bound, the held-out shift joins the basis and the next farthest design shift is held out, at most three times. A held-out shift that passes stays a fit shift with its whole grid. The plan leaves each basis shift out in turn instead. With the eight corners alone that asks for an extrapolation, and it failed at every family of the review's trials (Design review, row Y1). The surrogate still records each corner's left-out figure.
 
 Checks and additions
 ~~~~~~~~~~~~~~~~~~~~
 
-``icon-drift library`` simulates every point of every table of each arc and side state at the reference die and the 30 fit shifts, fits the field, and then simulates every point at twelve check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, none of them a candidate point). The first twelve are the eight outer octant points (±48.75, ±48.75, ±9) and the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over. Each check is judged over every point of the four delay and slew tables against 5 % or 2 ps, whichever is larger. While the worst check misses half the bound, it joins the fit set, the field is fitted again, and the point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order, so neither depends on the order of the list. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
+After the fit the build simulates the sampled points and the kit's index points at even positions (16 of 49) at twelve check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, none of them a candidate point). The first twelve are the eight outer octant points (±48.75, ±48.75, ±9) and the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over. While the worst check misses half the bound at any of its points, it becomes a basis shift. Its whole grid is simulated, the basis is rebuilt, the sampled points are chosen again and simulated at every fit shift that lacks them, and the field is fitted again. The point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
 
-Every run of a family, its checks included, uses one step fraction, because a check that joins the fit must be a run at the fit's own step. The fraction is converged at the four grid corners of the reference die before the fit runs. A family therefore costs at most 1 + 30 + 12 + 5 = 48 runs per table point and side state. The plan makes each check a family of its own, and this is the one departure from it in the surrogate.
+A family spends at most 16 runs per table point, basis, fit and check runs and additions together. A held-out grid or an addition that could take it past that is not made, and the surrogate records why the family stopped. An addition is counted at its most for this, its whole grid, a new check at the watched points and a fresh set of sampled points at every other fit shift. The 7 by 7 grid of the CI sample costs more than 16 runs a point before any addition, so there the cap only stops additions. The step test that converges the family's step fraction at the four grid corners of the reference die is counted apart.
 
-The surrogate file stores, for every family, its fit shifts with dL in micrometres, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
+Every run of a family uses one step fraction, because a check that becomes a basis shift must be a run at the fit's own step. The surrogate file stores, for every family, its fit shifts with dL in micrometres, the basis shifts, the held-out grids that stayed out of the basis, the sampled points, the held-out and left-out figures, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
+
+Pin capacitance has no grid to share. It is fitted by the 21-term field at its one point over the fit shifts of the family that measures it, a point that every such family samples. Leakage takes the 30 design shifts at every leakage state. Both lie outside the basis.
 
 Shift sets
 ~~~~~~~~~~
@@ -111,7 +126,7 @@ Fit shifts, check shifts and the held-out shifts are kept apart. The held-out sh
 CI sample
 ~~~~~~~~~
 
-CI retrains inv_1 and nand3_1 at the kit's 7 by 7 index points, which every refined grid holds, with ``icon-drift train --fit-set models/surrogate.npz``. Each family takes the committed fit shifts, additions included, and the committed step fraction, and runs no check. Since every point is fitted on its own, the sample's coefficients equal the committed ones at those points, and the ``rebuilt`` check compares the sample's Liberty with ``models/samples/kit_points``, which ``make library`` writes from the committed surrogate cut down to the same points. That comparison is the only use of the 7 by 7 files, because the kit's grid is too coarse for interpolation between its points. Sign-off judges the refined-grid Liberty written from the committed surrogate.
+CI rebuilds inv_1 and nand3_1 from scratch at the kit's 7 by 7 index points, which every refined grid holds, with ``icon-drift train --fit-set models/surrogate.npz --grid kit``. Each family replays the committed decisions, its fit shifts, basis shifts with their additions, held-out grids and step fraction, and runs no held-out test and no check. The basis is built from the 7 by 7 runs and the sampled points are chosen on that grid as the build chooses them. A family whose stored basis is missing or garbled fails by name. The ``rebuilt`` check compares the sample's Liberty with ``models/samples/kit_points``, which ``make library`` builds by the same command at commit time. That comparison is the only use of the 7 by 7 files, because the kit's grid is too coarse for interpolation between its points. Sign-off judges the refined-grid Liberty written from the committed surrogate.
 
 Liberty
 -------
@@ -174,7 +189,7 @@ Each cell is swept at the third slew and the third load of its kit index grid, w
 
 The skew grid is fixed for every sweep, 23 points from -300 ps to +300 ps: 0, ±10, ±20, ±30, ±40, ±60, ±80, ±100, ±130, ±170, ±230 and ±300 ps. Within about one input ramp of zero (the full swing takes 89 ps at this slew) both inputs move together, the delay changes fastest, by up to 0.70 ps per ps of skew between neighbouring points of the committed table, and it bends sharply at zero, where the reference input changes sides. There the grid steps by 10 ps. Past that it widens to 20, 30, 40, 60 and 70 ps, since a delay settles to its single-input value once the skew exceeds that delay as well as the ramp. The grid reaches 300 ps so that the slowest sweeps, o22ai_1 A1-B1 and A1-B2 falling with about 128 ps of single-input delay, end on their flat part. In the committed table no delay moves by more than 0.28 ps between ±230 and ±300 ps. The grid is symmetric, so the skew-sign fault maps each entry onto another entry of the same sweep.
 
-Each sweep is a family of the Surrogate section's kind. Every skew point carries its own 21-term sensitivity field, fitted on the reference die and the 30 fit shifts of the committed design. The twelve first checks, the additions and their replacements follow the same rule as the tables, judged over the delays of the sweep, so a sweep costs at most 48 runs per skew point. The step fraction is converged over every skew point of the sweep at the reference die. ``icon-drift mis-train`` writes the fields, each family's fit shifts, additions, checks, step fraction and run counts to ``models/mis.npz``, apart from the table surrogate, and CI reads that file without retraining it.
+Each sweep is a family fitted point by point, as the tables were before the table basis. Every skew point carries its own 21-term sensitivity field, fitted on the reference die and the 30 fit shifts of the committed design. The MIS surrogate is not refitted on a basis, because keeping it costs no run and a refit would cost a new sweep of every family. Each check runs every skew point and is judged over the delays of the sweep, and a check that misses half the bound joins the fit shifts and is replaced as the tables' checks are, so a sweep costs at most 48 runs per skew point. The step fraction is converged over every skew point of the sweep at the reference die. ``icon-drift mis-train`` writes the fields, each family's fit shifts, additions, checks, step fraction and run counts to ``models/mis.npz``, apart from the table surrogate, and CI reads that file without retraining it.
 
 Sidecar
 ~~~~~~~

@@ -8,9 +8,9 @@ from .characterize import ENERGY, TABLES, TIMING
 SCALE_FLOOR = 40e-12
 SINGULAR = 1e-6
 
-# a held-out grid that misses a quarter of the bound joins the basis, at most three times
-HELD_OUT_TRIGGER = 0.25
-HELD_OUT_ADDITIONS = 3
+# a validation grid that misses a quarter of the bound joins the basis, at most three times
+VALIDATION_TRIGGER = 0.25
+VALIDATION_ADDITIONS = 3
 
 # a family's hard cap on runs per table point, basis, fit, check runs and additions together
 BUDGET = 16
@@ -160,7 +160,7 @@ def coefficients(basis, rows, values):
     return solution
 
 
-def held_out(layout, columns, changes, count, first=()):
+def validate(layout, columns, changes, count, first=()):
     """A grid that is not in the basis, predicted from its sampled points on the basis of
     the columns. The worst ratio over every point and its row."""
     vectors = basis_vectors(columns)
@@ -177,7 +177,7 @@ def left_out(layout, columns, count, first=()):
     columns = np.asarray(columns, dtype=float)
     if columns.shape[1] < 2:
         raise BasisError("cross-validation needs two basis shifts at least")
-    return [held_out(layout, np.delete(columns, index, axis=1), columns[:, index], count, first)
+    return [validate(layout, np.delete(columns, index, axis=1), columns[:, index], count, first)
             for index in range(columns.shape[1])]
 
 
@@ -215,7 +215,7 @@ def farthest(candidates, taken):
 
 class BasisFamily:
     """The runs of one arc and side state on the table basis: the whole grid at the
-    reference die, the basis shifts and the held-out shifts, the sampled points at the other
+    reference die, the basis shifts and the validation shifts, the sampled points at the other
     fit shifts, and the checks on the sampled points and 16 of the kit's index points."""
 
     def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=(), budget=BUDGET):
@@ -263,8 +263,8 @@ class BasisFamily:
         return rows, (values.reshape(-1) - layout.reference[rows]) / layout.scale[rows]
 
     def attempt(self, fit_shifts, basis_shifts, fraction, checks, grow=True, whole=()):
-        """The family's runs and fit. With `grow` the held-out test and the checks may add basis
-        shifts, and without it the stored basis shifts and held-out grids are replayed as they are."""
+        """The family's runs and fit. With `grow` the validation test and the checks may add basis
+        shifts, and without it the stored basis shifts and validation grids are replayed as they are."""
         zero = np.zeros(3)
         everything = range(len(self.points))
         fit_shifts = [np.asarray(shift, float) for shift in fit_shifts]
@@ -279,7 +279,7 @@ class BasisFamily:
         # noise, within its own step test, never steers the delay and slew fit
         layout = Layout(self.grid(zero), TIMING)
         energy = Layout(self.grid(zero), ENERGY)
-        record = {"fraction": fraction, "held_out": [], "additions": [], "checks": [], "stopped": None}
+        record = {"fraction": fraction, "validation": [], "additions": [], "checks": [], "stopped": None}
 
         def columns(which=layout):
             return np.stack([which.changes(self.grid(shift)) for shift in basis_shifts], axis=1)
@@ -291,18 +291,18 @@ class BasisFamily:
         record["left_out"] = [round(ratio, 4) for ratio, _ in left_out(layout, columns(), self.count, self.first)]
 
         # the basis judged at every point of a design shift that is not in it
-        while grow and len([h for h in record["held_out"] if h["joined"]]) < HELD_OUT_ADDITIONS:
+        while grow and sum(entry["joined"] for entry in record["validation"]) < VALIDATION_ADDITIONS:
             if not others():
                 break
             joining = farthest(others(), [zero] + basis_shifts)
             if not self.affordable(len(self.points)):
-                record["stopped"] = "budget before a held-out grid"
+                record["stopped"] = "budget before a validation grid"
                 break
             self.simulate([joining], everything, fraction)
-            ratio, row = held_out(layout, columns(), layout.changes(self.grid(joining)), self.count, self.first)
+            ratio, row = validate(layout, columns(), layout.changes(self.grid(joining)), self.count, self.first)
             table, index = layout.describe(row)
-            joined = ratio > HELD_OUT_TRIGGER
-            record["held_out"].append({"shift": joining, "ratio": ratio, "table": table, "index": list(index),
+            joined = ratio > VALIDATION_TRIGGER
+            record["validation"].append({"shift": joining, "ratio": ratio, "table": table, "index": list(index),
                                        "joined": joined})
             if joined:
                 basis_shifts.append(joining)

@@ -85,8 +85,6 @@ def corner_libraries(args, argv):
     """A Liberty per locked corner, and the drift netlists that sign-off simulates."""
     from . import library, netlists
     store = _store(args.surrogate)
-    if args.kit_points:
-        store = library.kit_points(store)
     found = corners()
     cells = sorted(store.meta["cells"])
     if args.cells:
@@ -218,6 +216,11 @@ def energy_check(args, argv):
     return energycheck.main(args.rest)
 
 
+def step_noise(args, argv):
+    from . import stepnoise
+    return stepnoise.main(args.rest)
+
+
 def check_kit(args, argv):
     from . import kitcheck
     return kitcheck.main_check_kit(args.rest)
@@ -260,8 +263,6 @@ def parser():
     corner.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
     corner.add_argument("--netlists", help="folder for the {corner}/{cell}.sp drift netlists")
     corner.add_argument("--cells", nargs="+", help="only these cells (default: every cell of the surrogate)")
-    corner.add_argument("--kit-points", action="store_true",
-                        help="only the kit's index points of each table, as the CI sample is trained")
     corner.set_defaults(run=corner_libraries)
 
     whole = commands.add_parser("library", help="fit the design and run the check shifts")
@@ -314,6 +315,7 @@ BENCHES = {
     "rings": (ring_bench, "the ring recovery bench at a sign-off corner"),
     "second-simulation": (second_simulation, "the bench against an independent single-edge deck, a point a cell"),
     "energy-check": (energy_check, "every energy point against runs at a quarter of the step"),
+    "step-noise": (step_noise, "one family of each cell refitted at half the step, compared at the probe dies"),
 }
 
 

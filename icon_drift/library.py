@@ -51,38 +51,6 @@ def predict_cell(store, cell, shift):
     return {"slews": slews, "loads": loads, "arcs": arcs, "capacitance": capacitance, "leakage": leakage}
 
 
-def kit_points(store):
-    """A copy of the surrogate cut down to each cell's kit index points.
-
-    Each point's field is fitted on its own, so the cut holds the very
-    coefficients that a surrogate trained on those points alone would."""
-    cut = surrogate.Store(copy.deepcopy(store.meta), {})
-    for cell, meta in cut.meta["cells"].items():
-        kit_cell = kitlib.read_cell(cell)
-        rows = _positions(meta["index_1_ns"], kit_cell.slews, cell, "slew")
-        columns = _positions(meta["index_2_pf"], kit_cell.loads, cell, "load")
-        meta["index_1_ns"] = [meta["index_1_ns"][i] for i in rows]
-        meta["index_2_pf"] = [meta["index_2_pf"][j] for j in columns]
-        for name, array in store.arrays.items():
-            if not name.startswith(cell + "/"):
-                continue
-            if array.ndim == 3:
-                array = array[:, rows][:, :, columns]
-            cut.arrays[name] = array
-    return cut
-
-
-def _positions(grid, wanted, cell, axis):
-    grid = np.asarray(grid, float)
-    found = []
-    for value in wanted:
-        hits = np.nonzero(np.isclose(grid, value, rtol=1e-9, atol=0))[0]
-        if len(hits) != 1:
-            raise PredictionError(f"{cell}: the surrogate's {axis} grid lacks the kit's point {value:g}")
-        found.append(int(hits[0]))
-    return found
-
-
 def slowest(per_state):
     """Point by point, the tables of the side state with the slowest delay."""
     tables = {}

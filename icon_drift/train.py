@@ -60,7 +60,7 @@ def kit_numbers(kit_cell, slews, loads):
 
 
 def stored_family(committed, cell, label):
-    """A family's fit shifts, basis shifts, held-out grids and step fraction from a surrogate's meta."""
+    """A family's fit shifts, basis shifts, validation grids and step fraction from a surrogate's meta."""
     try:
         stored = committed["cells"][cell]["families"][label]
         found = [list(from_file(stored[name])) for name in
@@ -198,6 +198,23 @@ class FitFamily:
             raise FamilyError(f"{self.name}: failed at the step ({first}) and again at half of it: {error}") from None
 
 
+def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capacitance, sampled=None):
+    """One arc and side state over the grid, and the point number of its capacitance run where it measures
+    the pin's capacitance, which the sampled points then take first."""
+    name = kit_cell.name
+    state = arc.states[state_index]
+    points = [Point(name, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
+    capacitance = None
+    if measures_capacitance:
+        cap_slew, cap_load = capacitance_point(kit_cell)
+        capacitance = points.index(Point(name, arc.pin, state, cap_slew, cap_load))
+    family = basis.BasisFamily(engine, family_name(name, arc.pin, arc.sense, state_index), arc.sense, points,
+                               (len(slews), len(loads)), sampled or SAMPLED,
+                               kit_points=kit_numbers(kit_cell, slews, loads),
+                               first=[] if capacitance is None else [capacitance])
+    return family, capacitance
+
+
 def new_store(command, design_shifts, source=None):
     return surrogate.Store({"generator": command, "vdd": VDD, "terms": field.NAMES,
                             "design_mv_mv_um": to_file(design_shifts), "fit_source": source,
@@ -217,7 +234,6 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
     slews, loads = grids.load(name)
     if grid == "kit":
         slews, loads = kit_grid(kit_cell, slews, loads)
-    shape = (len(slews), len(loads))
     cap_slew, cap_load = capacitance_point(kit_cell)
     cell_meta = {
         "index_1_ns": (slews * 1e9).tolist(), "index_2_pf": (loads * 1e12).tolist(),
@@ -233,17 +249,13 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
     store.meta["cells"][name] = cell_meta
     arrays = store.arrays
     charges = {}
-    watched = kit_numbers(kit_cell, slews, loads)
     for arc in arc_list:
         for state_index, state in enumerate(arc.states):
             label = family_name(name, arc.pin, arc.sense, state_index)
             started = time.time()
-            points = [Point(name, arc.pin, state, float(s), float(l)) for s in slews for l in loads]
-            capacitance = None
-            if arc.pin not in charges:
-                capacitance = points.index(Point(name, arc.pin, state, cap_slew, cap_load))
-            family = basis.BasisFamily(engine, label, arc.sense, points, shape, sampled, kit_points=watched,
-                                       first=[] if capacitance is None else [capacitance])
+            family, capacitance = basis_family(engine, kit_cell, arc, state_index, slews, loads,
+                                               arc.pin not in charges, sampled)
+            points = family.points
             if committed is not None:
                 fit_shifts, basis_shifts, whole, fraction = stored_family(committed, name, label)
             else:
@@ -278,8 +290,8 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                 "basis_size": record["size"],
                 "whole_shifts_mv_mv_um": to_file(record["whole"]),
                 "left_out": record["left_out"],
-                "held_out": [{**h, "shift": list(map(float, h["shift"])), "ratio": round(h["ratio"], 4)}
-                             for h in record["held_out"]],
+                "validation": [{**entry, "shift": list(map(float, entry["shift"])), "ratio": round(entry["ratio"], 4)}
+                             for entry in record["validation"]],
                 "stopped": record["stopped"],
                 "fraction": record["fraction"],
                 "condition": round(record["condition"], 4),
@@ -296,9 +308,9 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             counts["seconds"] = round(time.time() - started, 1)
             store.meta["runs"][label] = counts
             worst = max((c["ratio"] for c in record["checks"]), default=None)
-            held = ", ".join(f"{h['ratio']:.3f}" for h in record["held_out"]) or "none"
+            validation = ", ".join(f"{entry['ratio']:.3f}" for entry in record["validation"]) or "none"
             log(f"{label}: {counts}, {len(record['basis_shifts'])} basis shifts, bases of {record['size']}, "
-                f"held out {held}, "
+                f"validation {validation}, "
                 f"{len(record['additions'])} additions, {family.counts['runs'] / len(points):.2f} runs a point"
                 + (f", worst check {worst:.3f} of the bound" if worst is not None else ""))
 

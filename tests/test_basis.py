@@ -128,7 +128,7 @@ def test_a_basis_missing_one_shape_fails_the_left_out_test():
     amounts[-1] = (0.0, 0.0, 0.1)
     lonely = np.stack([layout.changes(shifted(reference(), [first, second, third], a)) for a in amounts], axis=1)
     found = basis.left_out(layout, lonely, 4)
-    assert found[-1][0] > basis.HELD_OUT_TRIGGER
+    assert found[-1][0] > basis.VALIDATION_TRIGGER
     assert max(ratio for ratio, _ in found[:-1]) < found[-1][0]
 
 
@@ -213,7 +213,7 @@ def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
     engine = Response()
     family = response_family(engine)
     groups, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
-    assert record["additions"] == [] and [h["joined"] for h in record["held_out"]] == [False]
+    assert record["additions"] == [] and [h["joined"] for h in record["validation"]] == [False]
     assert max(check["ratio"] for check in record["checks"]) < 1e-6
     spread = {}
     for layout, vectors, fields in groups:
@@ -224,7 +224,7 @@ def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
     assert field.predict(spread["cell_fall"], shift) == pytest.approx(truth, rel=1e-6)
     energy = np.array([engine.truth(n, shift)["fall_power"] for n in range(30)]).reshape(engine.shape)
     assert field.predict(spread["fall_power"], shift) == pytest.approx(energy, rel=1e-6)
-    # 30 points at the reference die, eight corners and one held-out shift, 8 sampled at 21 fit shifts,
+    # 30 points at the reference die, eight corners and one validation shift, 8 sampled at 21 fit shifts,
     # 12 checks on 10 or 11 points
     assert family.counts["runs"] <= 30 * 10 + 8 * 21 + 12 * 11
 
@@ -243,7 +243,7 @@ def test_a_check_just_past_half_the_bound_becomes_a_basis_shift(share, joins):
         assert design.key_of(record["basis_shifts"][-1]) == check
 
 
-def first_held_out():
+def first_validation():
     return design.key_of(basis.farthest(
         [s for s in design.read() if design.key_of(s) not in {design.key_of(c) for c in basis.CORNERS}],
         [np.zeros(3)] + list(basis.CORNERS)))
@@ -256,8 +256,8 @@ def unsampled_point(engine, count=8):
 
 
 @pytest.mark.parametrize("share, joins", [(0.26, True), (0.24, False)])
-def test_a_held_out_grid_just_past_a_quarter_of_the_bound_joins_the_basis(share, joins):
-    shift = first_held_out()
+def test_a_validation_grid_just_past_a_quarter_of_the_bound_joins_the_basis(share, joins):
+    shift = first_validation()
     number = unsampled_point(Response())
     engine = Response()
     delay = engine.truth(number, np.array(shift))["cell_rise"]
@@ -268,16 +268,16 @@ def test_a_held_out_grid_just_past_a_quarter_of_the_bound_joins_the_basis(share,
     assert 0.05 * (delay + error) > 2e-12
     engine.bump = (shift, number, error / slope)
     _, record = response_family(engine).attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
-    first = record["held_out"][0]
+    first = record["validation"][0]
     assert design.key_of(first["shift"]) == shift
     assert first["ratio"] == pytest.approx(share, rel=1e-3)
     assert first["joined"] is joins
     assert (shift in {design.key_of(s) for s in record["basis_shifts"]}) is joins
     if joins:
-        assert len(record["held_out"]) == 2 and not record["held_out"][1]["joined"]
+        assert len(record["validation"]) == 2 and not record["validation"][1]["joined"]
 
 
-def test_no_more_than_three_held_out_grids_join():
+def test_no_more_than_three_validation_grids_join():
     plain = {design.key_of(c) for c in [np.zeros(3)] + list(basis.CORNERS)}
 
     class Scattered(Response):
@@ -289,8 +289,8 @@ def test_no_more_than_three_held_out_grids_join():
                 found["cell_rise"] *= 1 + 0.2 * np.random.default_rng(seed).normal(size=30)[point]
             return found
     _, record = response_family(Scattered()).attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False)
-    assert [h["joined"] for h in record["held_out"]] == [True] * basis.HELD_OUT_ADDITIONS
-    assert len(record["basis_shifts"]) == 8 + basis.HELD_OUT_ADDITIONS
+    assert [h["joined"] for h in record["validation"]] == [True] * basis.VALIDATION_ADDITIONS
+    assert len(record["basis_shifts"]) == 8 + basis.VALIDATION_ADDITIONS
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -316,13 +316,13 @@ def test_an_addition_that_would_pass_the_budget_is_not_made():
 def test_a_replay_takes_the_stored_shifts_and_adds_nothing():
     check = design.key_of(design.FIRST_CHECKS[0])
     engine = Response(bump=(check, 0, 0.3))
-    held = first_held_out()
+    validation = first_validation()
     family = response_family(engine)
     _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, False, grow=False,
-                               whole=[np.array(held)])
-    assert record["held_out"] == [] and record["additions"] == [] and record["checks"] == []
+                               whole=[np.array(validation)])
+    assert record["validation"] == [] and record["additions"] == [] and record["checks"] == []
     assert len(record["basis_shifts"]) == 8
-    assert all((held, n) in family.found for n in range(30))
+    assert all((validation, n) in family.found for n in range(30))
 
 
 def test_a_whole_grid_that_is_no_fit_shift_fails():
@@ -355,3 +355,15 @@ def test_energy_noise_does_not_reach_the_delay_and_slew_fit():
     for name in TABLES[:4]:
         bound = np.maximum(0.05 * np.abs(predicted[0][name]), 2e-12)
         assert np.max(np.abs(predicted[1][name] - predicted[0][name]) / bound) < 0.05
+
+
+def test_the_capacitance_point_stays_sampled_through_an_addition():
+    check = design.key_of(design.FIRST_CHECKS[0])
+    engine = Response(bump=(check, 0, 0.3))
+    points = list(range(30))
+    family = basis.BasisFamily(engine, "made-up family", "negative_unate", points, engine.shape, 8,
+                               kit_points=[0, 7, 14], first=[29], budget=100)
+    _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
+    assert record["additions"]
+    assert 29 in record["sampled"]
+    assert all((design.key_of(shift), 29) in family.found for shift in record["fit_shifts"])

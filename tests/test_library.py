@@ -86,27 +86,6 @@ def test_prediction_at_the_reference_die_is_its_own_run():
     assert np.array_equal(tables["cell_fall"], reference)
 
 
-def test_the_kit_points_cut_holds_the_same_coefficients():
-    store = surrogate.Store.load(SURROGATE)
-    cut = library.kit_points(store)
-    kit_cell = kitlib.read_cell(NAND3)
-    meta = store.meta["cells"][NAND3]
-    assert cut.meta["cells"][NAND3]["index_1_ns"] == pytest.approx(kit_cell.slews, rel=1e-9)
-    assert cut.meta["cells"][NAND3]["index_2_pf"] == pytest.approx(kit_cell.loads, rel=1e-9)
-    name = f"{NAND3}/A/negative_unate/0/cell_rise"
-    i = meta["index_1_ns"].index(cut.meta["cells"][NAND3]["index_1_ns"][5])
-    j = meta["index_2_pf"].index(cut.meta["cells"][NAND3]["index_2_pf"][2])
-    assert np.array_equal(cut.arrays[name][:, 5, 2], store.arrays[name][:, i, j])
-    assert cut.arrays[name].shape == (store.arrays[name].shape[0], 7, 7)
-
-
-def test_a_kit_point_missing_from_the_grid_fails():
-    store = surrogate.Store.load(SURROGATE)
-    store.meta["cells"][NAND3]["index_1_ns"] = store.meta["cells"][NAND3]["index_1_ns"][1:]
-    with pytest.raises(library.PredictionError, match="lacks the kit's point"):
-        library.kit_points(store)
-
-
 def test_a_cell_whose_check_missed_is_left_out_and_named(tmp_path):
     store = surrogate.Store.load(SURROGATE)
     store.meta["cells"][NAND3]["misses"] = [{"family": f"{NAND3} A negative_unate state 0", "table": "cell_fall",

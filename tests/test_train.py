@@ -262,10 +262,10 @@ def test_train_cell_with_a_committed_fit_set_takes_its_shifts_and_step_and_runs_
     assert np.allclose(stored["fit_shifts_mv_mv_um"], committed["cells"][CELL]["families"][LABEL]
                        ["fit_shifts_mv_mv_um"], rtol=1e-12, atol=0)
     assert stored["fraction"] == 0.0125
-    assert stored["checks"] == [] and stored["additions"] == [] and stored["held_out"] == []
+    assert stored["checks"] == [] and stored["additions"] == [] and stored["validation"] == []
     assert np.allclose(stored["basis_shifts_mv_mv_um"], committed["cells"][CELL]["families"][LABEL]
                        ["basis_shifts_mv_mv_um"], rtol=1e-12, atol=0)
-    # the reference die, nine basis shifts and one held-out grid whole, and 12 sampled points at the 21 others
+    # the reference die, nine basis shifts and one validation grid whole, and 12 sampled points at the 21 others
     assert stored["runs_per_point"] == round(11 + 21 * 12 / 49, 3)
     assert meta["misses"] == []
     assert store.arrays[train.key(CELL, "A", "negative_unate", 0, "cell_rise")].shape == (field.TERMS, 7, 7)
@@ -279,7 +279,7 @@ def test_train_cell_without_a_committed_fit_set_converges_and_runs_the_checks():
     assert {design.key_of(point) for point in design.FIRST_CHECKS} <= engine.shifts()
     stored = meta["families"][LABEL]
     assert len(stored["checks"]) == 12
-    assert stored["held_out"][0]["joined"] is False
+    assert stored["validation"][0]["joined"] is False
 
 
 @pytest.mark.parametrize("damage", ["missing", "rows", "fraction", "empty"])
