@@ -536,8 +536,8 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - T2
      - medium
      - The checks cannot see the basis's error at points that are neither sampled nor checked (a21oi_2 B1 state 0, 0.163 at its checked points and 0.360 at 1.5 ns and 14.1 fF).
-     - A held-out design shift over the whole grid, predicted from its sampled points, joins the basis where it misses a quarter of the bound, at most three times (row Y1).
-     - ``tests/test_basis.py`` (a held-out grid at 0.26 of the bound joins and one at 0.24 does not, no more than three join). Each family's held-out figures are stored in the surrogate.
+     - A validation shift, a design shift simulated over the whole grid and predicted from its sampled points, joins the basis where it misses a quarter of the bound, at most three times (row Y1).
+     - ``tests/test_basis.py`` (a validation grid at 0.26 of the bound joins and one at 0.24 does not, no more than three join). Each family's validation figures are stored in the surrogate.
    * - T3
      - medium
      - The budget did not add up with checks on every kit point and two transients a point.
@@ -556,12 +556,12 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Y1
      - high
      - The left-out test fails at every corner of every family the review ran, 0.44 to 1.21 of the bound for nand3_1 A and 0.48 to 2.59 for inv_1 A at m = 8 and p = 12, because the 21 terms at the eight corners fall on eight orthogonal functions and leaving one out asks for an extrapolation. Three added lattice shifts left nand3_1 A at 1.21 and moved its probe worst from 0.297 to 0.305. The branch's own build added three basis shifts to every family of inv_1, nand3_1 and xor2_1.
-     - Each corner left out in turn is kept as a recorded figure only. The basis is judged at every point by a held-out design shift, the one farthest from the reference die and the basis shifts, whose whole grid is simulated and predicted from its sampled points. A miss of a quarter of the bound makes it a basis shift and holds out the next, at most three times. A held-out grid that passes stays a fit shift.
-     - ``tests/test_basis.py`` (just past and just within a quarter of the bound, three joins at most), and the held-out figures of every family of the seven-cell build.
+     - Each corner left out in turn is kept as a recorded figure only. The basis is judged at every point by a validation shift, the design shift farthest from the reference die and the basis shifts, whose whole grid is simulated and predicted from its sampled points. A miss of a quarter of the bound makes it a basis shift and the next farthest design shift is tried, at most three times. A validation grid that passes stays a fit shift.
+     - ``tests/test_basis.py`` (just past and just within a quarter of the bound, three joins at most), and the validation figures of every family of the seven-cell build.
    * - Y2
      - high
      - With all five check additions and three left-out additions the library needs 19.63 runs per point at p = 12 against 16, nand3_1 20.57 and xor2_1 21.20 against 20. p moved the nand3_1 A probe worst only from 0.284 to 0.300 between 8 and 16.
-     - A family spends at most 16 runs per table point. A held-out grid or an addition that could pass that, counted at its most, is not made and the surrogate records it. Twelve sampled points per family.
+     - A family spends at most 16 runs per table point. A validation grid or an addition that could pass that, counted at its most, is not made and the surrogate records it. Twelve sampled points per family.
      - ``tests/test_basis.py`` (an addition that would pass the cap is not made, and the same family without the cap makes it), and the runs per point of the seven-cell build.
    * - Y3
      - high
@@ -572,7 +572,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - medium
      - A CI sample that takes its own left-out and check decisions on 7 by 7 ended a21oi_2 with 15 basis shifts against 8 and missed the rebuilt comparison by 1.69 of its tolerance. Replaying the committed decisions gave 0.03 to 0.26.
      - CI replays the committed basis shifts, additions and step and runs no check or left-out test. The branch's ``train_cell`` does so.
-     - ``tests/test_train.py`` (the replay takes the stored fit shifts, basis shifts, held-out grids and step and runs no check, and a missing or garbled stored basis fails), ``tests/test_basis.py`` (a replay adds nothing), and the ``rebuilt`` check of sign-off against the committed kit-point sample built by the same command.
+     - ``tests/test_train.py`` (the replay takes the stored fit shifts, basis shifts, validation grids and step and runs no check, and a missing or garbled stored basis fails), ``tests/test_basis.py`` (a replay adds nothing), and the ``rebuilt`` check of sign-off against the committed kit-point sample built by the same command.
    * - Y5
      - medium
      - Pin capacitance and leakage are scalars with no grid to share, and a family's fit shifts differ after additions.
@@ -586,7 +586,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Y7
      - low
      - The singular value threshold of 1e-6 never truncates, the smallest kept ratio being 0.0056 to 0.0066 at m = 8.
-     - Kept. Every basis shift's direction stays in the basis, and the held-out test and the checks judge the span.
+     - Kept. Every basis shift's direction stays in the basis, and the validation test and the checks judge the span.
      - The basis sizes of the seven-cell build, stored per family.
    * - Y8
      - low

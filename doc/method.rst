@@ -99,20 +99,20 @@ Table basis
 
 Over a family's grid the changes from the reference die lie close to a few table shapes, so ``icon_drift/basis.py`` simulates the whole grid at a few shifts only and a few sampled points at the others. A run is one table point at one shift, both output edges, and takes two transients.
 
-The whole grid is simulated at the reference die, at the eight domain corners, which are the first basis shifts, and at one held-out shift. Each basis shift's changes are scaled point by point, by max(|y0|, 40 ps) for delay and transition and by the table's largest magnitude at the reference die for energy, and stacked over the family's four delay and transition tables. The left singular vectors of that matrix above 1e-6 of its largest singular value form the basis. A change relative to the delay itself would run into the hundreds where a delay passes near zero (nor2_4 B cell_fall is -0.40 ps at 0.651 ns and 0.955 fF), and 5 % of 40 ps is the bound's own 2 ps floor. Energy gets a basis of its own from the same runs, so that its noise, within its own step test, never steers the delay and transition fit.
+The whole grid is simulated at the reference die, at the eight domain corners, which are the first basis shifts, and at one validation shift. Each basis shift's changes are scaled point by point, by max(|y0|, 40 ps) for delay and transition and by the table's largest magnitude at the reference die for energy, and stacked over the family's four delay and transition tables. The left singular vectors of that matrix above 1e-6 of its largest singular value form the basis. A change relative to the delay itself would run into the hundreds where a delay passes near zero (nor2_4 B cell_fall is -0.40 ps at 0.651 ns and 0.955 fF), and 5 % of 40 ps is the bound's own 2 ps floor. Energy gets a basis of its own from the same runs, so that its noise, within its own step test, never steers the delay and transition fit.
 
 Twelve sampled points per family are chosen greedily for the determinant of U_P' U_P, each point bringing its four rows, and a tie goes to the lowest point number. The family that measures its pin's capacitance takes that point first. At each of the 21 other design shifts only the sampled points are simulated, and the basis coefficients come from least squares on their rows. At a shift simulated over the whole grid they are the projection of its changes. Each coefficient then gets the 21-term field over the fit shifts, and the surrogate stores the fields spread back to every point, y_p(0) + q_p Σ U_pk a_k, in the form the per-point fields had. The Liberty writer and the Gauss path sum read them unchanged.
 
-The held-out shift judges the basis at every point of the grid. It is the design shift farthest from the reference die and the basis shifts, and its whole grid is predicted from its sampled points alone. Where the worst delay or transition point misses a quarter of the bound, the held-out shift joins the basis and the next farthest design shift is held out, at most three times. A held-out shift that passes stays a fit shift with its whole grid. The plan leaves each basis shift out in turn instead. With the eight corners alone that asks for an extrapolation, and it failed at every family of the review's trials (Design review, row Y1). The surrogate still records each corner's left-out figure.
+The validation shift judges the basis at every point of the grid. It is the design shift farthest from the reference die and the basis shifts, and its whole grid is predicted from its sampled points alone. Where the worst delay or transition point misses a quarter of the bound, the validation shift joins the basis and the next farthest design shift takes its place, at most three times. A validation shift that passes stays a fit shift with its whole grid. The plan leaves each basis shift out in turn instead. With the eight corners alone that asks for an extrapolation, and it failed at every family of the review's trials (Design review, row Y1). The surrogate still records each corner's left-out figure.
 
 Checks and additions
 ~~~~~~~~~~~~~~~~~~~~
 
 After the fit the build simulates the sampled points and the kit's index points at even positions (16 of 49) at twelve check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, none of them a candidate point). The first twelve are the eight outer octant points (±48.75, ±48.75, ±9) and the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over. While the worst check misses half the bound at any of its points, it becomes a basis shift. Its whole grid is simulated, the basis is rebuilt, the sampled points are chosen again and simulated at every fit shift that lacks them, and the field is fitted again. The point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
 
-A family spends at most 16 runs per table point, basis, fit and check runs and additions together. A held-out grid or an addition that could take it past that is not made, and the surrogate records why the family stopped. An addition is counted at its most for this, its whole grid, a new check at the watched points and a fresh set of sampled points at every other fit shift. The 7 by 7 grid of the CI sample costs more than 16 runs a point before any addition, so there the cap only stops additions. The step test that converges the family's step fraction at the four grid corners of the reference die is counted apart.
+A family spends at most 16 runs per table point, basis, fit and check runs and additions together. A validation grid or an addition that could take it past that is not made, and the surrogate records why the family stopped. An addition is counted at its most for this, its whole grid, a new check at the watched points and a fresh set of sampled points at every other fit shift. The 7 by 7 grid of the CI sample costs more than 16 runs a point before any addition, so there the cap only stops additions. The step test that converges the family's step fraction at the four grid corners of the reference die is counted apart.
 
-Every run of a family uses one step fraction, because a check that becomes a basis shift must be a run at the fit's own step. The surrogate file stores, for every family, its fit shifts with dL in micrometres, the basis shifts, the held-out grids that stayed out of the basis, the sampled points, the held-out and left-out figures, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
+Every run of a family uses one step fraction, because a check that becomes a basis shift must be a run at the fit's own step. The surrogate file stores, for every family, its fit shifts with dL in micrometres, the basis shifts, the validation grids that stayed out of the basis, the sampled points, the validation and left-out figures, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
 
 Pin capacitance has no grid to share. It is fitted by the 21-term field at its one point over the fit shifts of the family that measures it, a point that every such family samples. Leakage takes the 30 design shifts at every leakage state. Both lie outside the basis.
 
@@ -126,7 +126,7 @@ Fit shifts, check shifts and the held-out shifts are kept apart. The held-out sh
 CI sample
 ~~~~~~~~~
 
-CI rebuilds inv_1 and nand3_1 from scratch at the kit's 7 by 7 index points, which every refined grid holds, with ``icon-drift train --fit-set models/surrogate.npz --grid kit``. Each family replays the committed decisions, its fit shifts, basis shifts with their additions, held-out grids and step fraction, and runs no held-out test and no check. The basis is built from the 7 by 7 runs and the sampled points are chosen on that grid as the build chooses them. A family whose stored basis is missing or garbled fails by name. The ``rebuilt`` check compares the sample's Liberty with ``models/samples/kit_points``, which ``make library`` builds by the same command at commit time. That comparison is the only use of the 7 by 7 files, because the kit's grid is too coarse for interpolation between its points. Sign-off judges the refined-grid Liberty written from the committed surrogate.
+CI rebuilds inv_1 and nand3_1 from scratch at the kit's 7 by 7 index points, which every refined grid holds, with ``icon-drift train --fit-set models/surrogate.npz --grid kit``. Each family replays the committed decisions, its fit shifts, basis shifts with their additions, validation grids and step fraction, and runs no validation test and no check. The basis is built from the 7 by 7 runs and the sampled points are chosen on that grid as the build chooses them. A family whose stored basis is missing or garbled fails by name. The ``rebuilt`` check compares the sample's Liberty with ``models/samples/kit_points``, which ``make library`` builds by the same command at commit time. That comparison is the only use of the 7 by 7 files, because the kit's grid is too coarse for interpolation between its points. Sign-off judges the refined-grid Liberty written from the committed surrogate.
 
 Liberty
 -------
