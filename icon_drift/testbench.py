@@ -100,6 +100,18 @@ def delay_name(cell, pin):
     return f"late_{node(cell, pin)}"
 
 
+def output_edge(time, out, start, stop, direction, supply, where):
+    """The one output edge of a run from its DC state: settled at the start and at the
+    stop, its 50 % time and its transition."""
+    measure.settled(time, out, start, 0.0 if direction > 0 else supply, supply, f"{where}: output before the edge")
+    try:
+        found = measure.edge(time, out, start, direction, supply, THRESHOLDS)
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}") from None
+    measure.settled(time, out, stop, supply if direction > 0 else 0.0, supply, f"{where}: output after the edge")
+    return found
+
+
 def conditions(temperature, supply):
     """Temperature in C and supply in V of a bench, as finite numbers and a positive supply."""
     found = []
@@ -246,12 +258,7 @@ class Bench:
         edge_name = "rise" if direction > 0 else "fall"
         where = f"{point.describe()}, input {'rising' if rising else 'falling'}"
 
-        measure.settled(time, out, t1, 0.0 if direction > 0 else supply, supply, f"{where}: output before the edge")
-        try:
-            t_out, transition = measure.edge(time, out, t1, direction, supply, THRESHOLDS)
-        except MeasureError as error:
-            raise MeasureError(f"{where}: {error}") from None
-        measure.settled(time, out, stop, supply if direction > 0 else 0.0, supply, f"{where}: output after the edge")
+        t_out, transition = output_edge(time, out, t1, stop, direction, supply, where)
         supply_power = -current * supply
         leakage = supply_power[-1]
         total = measure.energy(time, supply_power, t1, stop)
@@ -302,12 +309,7 @@ class Bench:
         out = self.session.vector(f"v({node(point.cell, output)})")
         supply = self.supply
         direction = 1 if point.output_edge == "rise" else -1
-        measure.settled(time, out, t1, 0.0 if direction > 0 else supply, supply, f"{where}: output before the edge")
-        try:
-            t_out, transition = measure.edge(time, out, t1, direction, supply, THRESHOLDS)
-        except MeasureError as error:
-            raise MeasureError(f"{where}: {error}") from None
-        measure.settled(time, out, stop, supply if direction > 0 else 0.0, supply, f"{where}: output after the edge")
+        t_out, transition = output_edge(time, out, t1, stop, direction, supply, where)
         return {"delay": measure.finite(t_out - reference, f"{where} delay"),
                 "transition": measure.finite(transition, f"{where} transition")}
 
