@@ -299,14 +299,14 @@ After nine anchors the worst check was 0.978 at (-32.5, 0, +6), inv_1 A cell_fal
 Accuracy study
 --------------
 
-Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, every point of every delay and slew table of both cells at each corner, 808 points per table type, judged on the Liberty written from the committed surrogate.
+Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, in the CI run on commit 8b695de (section Continuous integration), every point of every delay and slew table of both cells at each corner, 808 points per table type, judged on the Liberty written from the committed surrogate.
 
 ==========  ===================  ===========================================
 Corner      Worst, of the bound  Worst arc
 ==========  ===================  ===========================================
-tt          0.0001               at the reference die itself
+tt          0.00006              at the reference die itself
 drift_a     0.122                nand3_1 A
-drift_b     0.241                inv_1 A
+drift_b     0.236                inv_1 A
 ==========  ===================  ===========================================
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
@@ -375,6 +375,8 @@ Second simulation and energy
 ----------------------------
 
 Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on commit fe47446 with the merged surrogate. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
+
+Run: ``make energy`` in the CI run on commit 8b695de, every energy point of the CI sample at tt, drift_a and drift_b against ngspice at a quarter of each family's step. The worst is 0.068 of the project's energy bound, nand3_1 C rise_power at 1.5 ns and 146.5 fF at drift_b (9.968 fJ against 10.036 fJ).
 
 Timed paths
 -----------
@@ -538,7 +540,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 316728f, which judged the corner libraries of all seven cells written from the committed surrogate and the CI sample retrained in the same run. It ended SIGNOFF PASS. signoff/pending still holds four rows of the project's own, none of them a sign-off check.
+Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 8b695de, which judged the corner libraries of all seven cells written from the committed surrogate and the CI sample retrained in the same run. It ended SIGNOFF PASS. signoff/pending holds six rows of the project's own, none of them a sign-off check.
 
 ==========================  =========================================================
 Check                       Result
@@ -547,48 +549,54 @@ liberty                     75 of 75 items pass at tt, drift_a and drift_b
 logic                       21 of 21, seven cells at three corners
 arcs                        654 of 654 items pass, delay and slew at a grid point and
                             between points, capacitance, leakage and energy
-reference                   median error against the kit's tt tables 9.53 % over
-                            18,768 entries (limit 25 %, plain netlists), nor2_4
-                            furthest at 12.7 %
-rebuilt                     3 of 3, the CI sample equals the committed surrogate's
-                            Liberty at the kit's index points
+reference                   median error against the kit's tt tables 9.53 %
+                            (limit 25 %, plain netlists)
+rebuilt                     3 of 3, the CI sample equals the committed kit-point
+                            Liberty
 kit_delvto                  1e-9 mV
 kit_xl                      0.170 %
 corner_shift                4e-10 mV worst, at drift_a
-unseen_tables               0.241 worst, at drift_b
-mis_playback                0.030 worst, at drift_b
-timed_paths                 passes at all three corners (section Timed paths)
+unseen_tables               0.236 worst, at drift_b
+mis_playback                0.033 worst, at drift_b
+timed_paths                 7.28 % worst, at drift_b
 ring_dvthp                  5.6e-3 mV worst, at drift_b (limit 3 mV)
 ring_dvthn                  5.4e-4 mV worst, at drift_b (limit 3 mV)
 ring_dl                     7.5e-4 nm worst, at drift_b (limit 1 nm)
 fault swap_kp_kn            caught by unseen_tables at 62.5 times the bound (drift_b)
 fault swap_kp_kn_rings      caught by ring_dvthp, 45 mV at drift_a
-fault                       caught by ring_dl, 6.99 nm at drift_a and 7.99 nm at
-dl_micrometre_as_nanometre  drift_b
+fault                       caught by ring_dl, 7.99 nm at drift_b
+dl_micrometre_as_nanometre
 fault nand3_skew_sign       caught by mis_playback at 4.46 to 5.14 times the bound,
                             5.14 at drift_a
 ==========================  =========================================================
 
-The ring rows print the same errors as the bench runs in section Ring oscillators, and CI on commit 00bfb4c gave every figure of this table again. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
+The arcs check passes every item, although the five cells fitted on the two-edge bench miss at other points. At tt its grid points of those cells differ from its own ngspice runs by up to 0.629 of the bound (xor2_1 B negative_unate cell_rise at 87.8 ps and 1.157 fF, 89.30 ps against 92.20 ps), with nor2_4 A cell_rise 0.564 and a21oi_2 A2 cell_rise 0.512, read from the run's ``report.json``. inv_1 and nand3_1 give at most 0.146 there.
+
+The ring rows print the same errors as the bench runs in section Ring oscillators. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
 
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone of commit 316728f with ``env -i PATH=/usr/local/bin:/usr/bin:/bin`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while ``make rings`` kept the other six busy. It ended with SIGNOFF PASS and exit status 0.
+Run: ``.ci/run`` in a fresh clone of commit 8b695de with ``env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while a table-basis build kept five of the other cores busy. It ended with SIGNOFF PASS.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
 install      0.6        Debian packages where missing, the virtual environment
-tests        1.0        ``make test``, 638 tests
-sample       4.5        inv_1 and nand3_1 at the kit's index points on the
+tests        1.2        ``make test``, 698 tests
+misses       2.0        ``make misses``, the ring twin as a strict expected
+                        failure
+sample       9.1        inv_1 and nand3_1 at the kit's index points on the
                         committed fit shifts and step fractions
-corners      0.0        the corner libraries of all seven cells and the MIS
+energy       2.2        ``make energy``, worst 0.068 of the energy bound
+                        (nand3_1 C rise_power at drift_b)
+corners      0.1        the corner libraries of all seven cells and the MIS
                         sidecars from the committed surrogates
-probes       3.5        ``make probes``, five dies, worst 0.403 of the bound
-signoff      24.9       ``signoff run signoff/icon_drift.toml``, four faults
-                        in 14.8 minutes, the two ring faults in 13.4 of them
-Total        34.4       against the budget of 45 minutes
+probes       6.5        ``make probes``, five dies, worst 0.404 of the bound
+signoff      30.5       ``signoff run signoff/icon_drift.toml``, four faults
+                        in 17.4 minutes
+Total        52.2       against the plan's budget of 45 minutes and the
+                        specification's 60
 ===========  =========  =====================================================
 
-The same run on commit 00bfb4c, with the other six cores mostly idle, took 32.2 minutes. The ring bench and its two faults raised the sign-off stage from 6.6 minutes on commit da6e984, before the ring bench was merged. With the plan's stop rule and S from extrapolated frequencies, commit 811ea60 took 39.1 minutes while other jobs used the other six cores. A machine with only two cores of its own was not tried.
+The run misses the plan's budget of 45 minutes. Each edge from its DC state takes a transient of its own with Gear at the sign-off decks' tolerances, so the sample stage grew from 4.5 minutes on commit 316728f to 9.1, the probes from 3.5 to 6.5 and sign-off from 24.9 to 30.5. A machine with only two cores of its own was not tried.
