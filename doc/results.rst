@@ -577,7 +577,7 @@ The ring rows print the same errors as the bench runs in section Ring oscillator
 Continuous integration
 ----------------------
 
-Run: ``.ci/run`` in a fresh clone of commit 8b695de with ``env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true`` and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while a table-basis build kept five of the other cores busy. It ended with SIGNOFF PASS.
+Run: ``.ci/run`` in a fresh clone of commit 8b695de with ``env -i PATH=/usr/local/bin:/usr/bin:/bin CI=true`` with PDK_ROOT passed on and an empty HOME, held to two cores with ``taskset -c 6,7`` on the 8-core machine while a table-basis build kept five of the other cores busy. It ended with SIGNOFF PASS.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
