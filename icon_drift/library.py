@@ -143,13 +143,18 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
     return liberty.write(Path(path), header, library_name(shift), models, comment)
 
 
+def parts_of(meta, name):
+    """The builds a surrogate file was made from, itself where it was built in one."""
+    return meta.get("parts") or [{"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
+                                  "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")}]
+
+
 def without(store, cells, name):
     """A copy of a surrogate without some cells, which must make up whole builds of it,
     since a build's run count covers all of its cells."""
     dropped = set(cells) & set(store.meta["cells"])
     meta = copy.deepcopy(store.meta)
-    parts = meta.get("parts") or [{"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
-                                   "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")}]
+    parts = parts_of(meta, name)
     for part in parts:
         taken = dropped & set(part["cells"])
         if taken and taken != set(part["cells"]):
@@ -191,9 +196,7 @@ def merge(stores, names, command, replace=False):
         merged.meta["cells"].update(meta["cells"])
         merged.meta["runs"].update(meta["runs"])
         # a merged file brings its own parts, so that each build keeps its command and run count
-        merged.meta["parts"] += meta.get("parts") or [
-            {"file": name, "generator": meta["generator"], "cells": sorted(meta["cells"]),
-             "total_runs": meta.get("total_runs"), "seconds": meta.get("seconds")}]
+        merged.meta["parts"] += parts_of(meta, name)
         merged.arrays.update(store.arrays)
     merged.meta["total_runs"] = sum(part["total_runs"] or 0 for part in merged.meta["parts"])
     return merged
