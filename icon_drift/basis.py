@@ -12,8 +12,10 @@ SINGULAR = 1e-6
 VALIDATION_TRIGGER = 0.25
 VALIDATION_ADDITIONS = 3
 
-# a family's hard cap on runs per table point, basis, fit, check runs and additions together
-BUDGET = 16
+# hard caps on runs per table point over the library and over any cell, basis, fit,
+# check runs and additions together
+LIBRARY_BUDGET = 16
+CELL_BUDGET = 20
 
 # keeps the determinant finite while fewer points than basis vectors are chosen
 RIDGE = 1e-9
@@ -200,6 +202,27 @@ class RunFailed(RuntimeError):
     pass
 
 
+class Ledger:
+    """The runs and table points of the families built so far, which set each new family's
+    allowance so that the library and every cell stay within their caps per table point."""
+
+    def __init__(self):
+        self.runs = 0
+        self.points = 0
+        self.cells = {}
+
+    def allowance(self, cell, points):
+        cell_runs, cell_points = self.cells.get(cell, (0, 0))
+        return min(LIBRARY_BUDGET * (self.points + points) - self.runs,
+                   CELL_BUDGET * (cell_points + points) - cell_runs)
+
+    def book(self, cell, runs, points):
+        self.runs += runs
+        self.points += points
+        cell_runs, cell_points = self.cells.get(cell, (0, 0))
+        self.cells[cell] = (cell_runs + runs, cell_points + points)
+
+
 def farthest(candidates, taken):
     """The candidate farthest from every shift taken, in half-widths. A tie goes to the
     smallest point in sorted order."""
@@ -218,7 +241,7 @@ class BasisFamily:
     reference die, the basis shifts and the validation shifts, the sampled points at the other
     fit shifts, and the checks on the sampled points and 16 of the kit's index points."""
 
-    def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=(), budget=BUDGET):
+    def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=(), allowance=None):
         self.engine = engine
         self.name = name
         self.sense = sense
@@ -227,7 +250,7 @@ class BasisFamily:
         self.count = min(count, len(self.points))
         self.kit_points = sorted(set(kit_points))
         self.first = list(first)
-        self.budget = budget
+        self.allowance = LIBRARY_BUDGET * len(self.points) if allowance is None else allowance
         self.found = {}
         self.counts = {"runs": 0}
 
@@ -247,8 +270,8 @@ class BasisFamily:
         self.counts["runs"] += len(runs)
 
     def affordable(self, extra):
-        """Whether `extra` more runs keep the family within its cap per table point."""
-        return self.counts["runs"] + extra <= self.budget * len(self.points)
+        """Whether `extra` more runs keep the family within its allowance of runs."""
+        return self.counts["runs"] + extra <= self.allowance
 
     def grid(self, shift):
         label = design.key_of(shift)

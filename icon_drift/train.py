@@ -198,7 +198,8 @@ class FitFamily:
             raise FamilyError(f"{self.name}: failed at the step ({first}) and again at half of it: {error}") from None
 
 
-def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capacitance, sampled=None):
+def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capacitance, sampled=None,
+                 allowance=None):
     """One arc and side state over the grid, and the point number of its capacitance run where it measures
     the pin's capacitance, which the sampled points then take first."""
     name = kit_cell.name
@@ -211,7 +212,7 @@ def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capa
     family = basis.BasisFamily(engine, family_name(name, arc.pin, arc.sense, state_index), arc.sense, points,
                                (len(slews), len(loads)), sampled or SAMPLED,
                                kit_points=kit_numbers(kit_cell, slews, loads),
-                               first=[] if capacitance is None else [capacitance])
+                               first=[] if capacitance is None else [capacitance], allowance=allowance)
     return family, capacitance
 
 
@@ -222,12 +223,13 @@ def new_store(command, design_shifts, source=None):
 
 
 def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, grid="refined", log=print,
-               sampled=None):
+               sampled=None, ledger=None):
     """Fit every table point, pin capacitance and leakage state of a cell.
 
     With `committed`, a surrogate's meta, each family takes that surrogate's fit
     shifts, basis shifts and step fraction and no check is run, which is how CI retrains its sample."""
     sampled = sampled or SAMPLED
+    ledger = ledger or basis.Ledger()
     name = kit.full_name(cell)
     kit_cell = kitlib.read_cell(name)
     arc_list = arcs_module.cell_arcs(kit_cell)
@@ -253,8 +255,9 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
         for state_index, state in enumerate(arc.states):
             label = family_name(name, arc.pin, arc.sense, state_index)
             started = time.time()
+            allowance = ledger.allowance(name, len(slews) * len(loads))
             family, capacitance = basis_family(engine, kit_cell, arc, state_index, slews, loads,
-                                               arc.pin not in charges, sampled)
+                                               arc.pin not in charges, sampled, allowance)
             points = family.points
             if committed is not None:
                 fit_shifts, basis_shifts, whole, fraction = stored_family(committed, name, label)
@@ -299,7 +302,9 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                                "table": a["table"]} for a in record["additions"]],
                 "checks": [{**c, "ratio": round(c["ratio"], 4)} for c in record["checks"]],
                 "runs_per_point": round(family.counts["runs"] / len(points), 3),
+                "allowance_per_point": round(allowance / len(points), 3),
             }
+            ledger.book(name, family.counts["runs"], len(points))
             for check in record["checks"]:
                 if check["ratio"] > 1.0:
                     cell_meta["misses"].append({"family": label, **check})
@@ -333,7 +338,8 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
 def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print,
           sampled=None):
     store = new_store(command, design_shifts, source=None if committed is None else committed.get("generator"))
+    ledger = basis.Ledger()
     for cell in cells:
-        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log, sampled)
+        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log, sampled, ledger)
     store.meta["total_runs"] = engine.runs
     return store

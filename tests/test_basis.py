@@ -206,7 +206,7 @@ def response_family(engine, count=8):
     points = list(range(int(np.prod(engine.shape))))
     # a grid of 30 points pays far more per point than the library's cap, so the cap here is loose
     return basis.BasisFamily(engine, "made-up family", "negative_unate", points, engine.shape, count,
-                             kit_points=[0, 7, 14], budget=100)
+                             kit_points=[0, 7, 14], allowance=3000)
 
 
 def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
@@ -299,11 +299,11 @@ def test_the_farthest_candidate_does_not_depend_on_their_order(order):
     assert design.key_of(basis.farthest(candidates, [np.zeros(3), (-65.0, 0.0, 0.0)])) == (65.0, 0.0, 0.0)
 
 
-def test_an_addition_that_would_pass_the_budget_is_not_made():
+def test_an_addition_that_would_pass_the_allowance_is_not_made():
     check = design.key_of(design.FIRST_CHECKS[0])
     engine = Response(bump=(check, 0, 0.3))
     family = response_family(engine)
-    family.budget = 22
+    family.allowance = 22 * 30
     _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
     assert record["additions"] == []
     assert record["stopped"] == "budget before an addition"
@@ -362,8 +362,31 @@ def test_the_capacitance_point_stays_sampled_through_an_addition():
     engine = Response(bump=(check, 0, 0.3))
     points = list(range(30))
     family = basis.BasisFamily(engine, "made-up family", "negative_unate", points, engine.shape, 8,
-                               kit_points=[0, 7, 14], first=[29], budget=100)
+                               kit_points=[0, 7, 14], first=[29], allowance=3000)
     _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
     assert record["additions"]
     assert 29 in record["sampled"]
     assert all((design.key_of(shift), 29) in family.found for shift in record["fit_shifts"])
+
+
+def test_the_ledger_lends_a_family_what_earlier_ones_saved_up_to_the_cell_cap():
+    ledger = basis.Ledger()
+    assert ledger.allowance("inv_1", 100) == 1600
+    ledger.book("inv_1", 1200, 100)
+    # 400 runs saved by inv_1, but a cell may spend no more than 20 runs a point
+    assert ledger.allowance("xor2_1", 100) == 2000
+    ledger.book("xor2_1", 1900, 100)
+    assert ledger.allowance("xor2_1", 100) == 1700
+    ledger.book("xor2_1", 1700, 100)
+    assert ledger.runs == 4800 and ledger.points == 300
+    assert ledger.allowance("nor2_4", 100) == 1600
+    ledger.book("nor2_4", 1601, 100)
+    assert ledger.allowance("nor2_4", 100) == 1599
+
+
+def test_a_family_past_the_library_cap_is_lent_nothing():
+    ledger = basis.Ledger()
+    ledger.book("inv_1", 2000, 100)
+    assert ledger.allowance("nand3_1", 100) == 1200
+    ledger.book("nand3_1", 2400, 100)
+    assert ledger.allowance("xor2_1", 50) == -400
