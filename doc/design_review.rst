@@ -181,7 +181,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
    * - R6
      - low
      - The full-grid fit costs several times the plan's training budget.
-     - Kept, because the sub-grid interpolation of inv_1 sensitivities near a zero delay missed the bound in a trial whose figures were not kept. The field now fits every point of the refined grid, and its cost is counted in Results, section Sensitivity field.
+     - Kept, because the sub-grid interpolation of inv_1 sensitivities near a zero delay missed the bound in a trial whose figures were not kept. The field now fits every point of the refined grid, and its cost is counted in Results, section The per-point field.
      - ``.ci/run`` stage minutes, recorded in ``results.rst``.
    * - R7
      - none
@@ -252,7 +252,7 @@ The landed build was cloned and its CI run with an empty HOME, and the code, tes
      - high
      - The reach rule took the best-aligned check of the nearest anchor however poorly aligned, so both cells were written at (0, -65, +6) and (0, -40, +9) with no check in that direction.
      - The anchors and the reach rule are retired. Both dies are cases of the field, at one point each in the tests and over every table point in the probe bench.
-     - ``tests/test_review_cases.py``, ``icon-drift probe`` in CI, the comparison in Results, section Sensitivity field.
+     - ``tests/test_review_cases.py``, ``icon-drift probe`` in CI, the comparison in Results, section The per-point field.
    * - V5
      - medium
      - The documents gave four figures that the stored records contradict (corner anchors, reach of nine anchors, misses of the reference anchor, runs and minutes of the build).
@@ -332,7 +332,7 @@ These rows come from the review of the plan's change to one sensitivity field pe
      - low
      - The reference die, 30 fit shifts, 12 checks and 8 additions make 51 runs per point, above 48.
      - At most five additions, so at most 48 runs per point and side state.
-     - ``tests/test_train.py`` (the count), the runs per point in Results, section Sensitivity field.
+     - ``tests/test_train.py`` (the count), the runs per point in Results, section The per-point field.
 
 Further cells and multiple-input switching
 ------------------------------------------
@@ -512,7 +512,7 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
      - high
      - The committed inv_1 and nand3_1 part, the CI sample built from its fit shifts and steps, its kit-point Liberty and the MIS surrogate all came from the two-edge bench with the trapezoidal rule. The tt sidecar's entries moved by up to 0.0369 of the bound when played back on the repaired bench (a21oi_2 A2 and B1 rising, skew -300 ps), more than a fiftieth.
      - inv_1 and nand3_1 are rebuilt and merged in place of their part (``icon-drift merge --replace``, which refuses to drop part of one build), the kit-point samples rewritten and the MIS surrogate retrained. The other five cells stay in the library until the table-basis build refits them and stand in ``signoff/pending`` as one row with their measured error at the probe dies.
-     - ``tests/test_library.py`` (a rebuilt part replaces its cells, part of one build cannot), the sign-off check rebuilt, ``models/samples/mis_playback.txt``, Results, sections Sensitivity field, Probe dies and Multiple-input switching.
+     - ``tests/test_library.py`` (a rebuilt part replaces its cells, part of one build cannot), the sign-off check rebuilt, ``models/samples/mis_playback.txt``, Results, sections The per-point field, Probe dies and Multiple-input switching.
 
 Review of the table basis
 -------------------------
@@ -561,8 +561,8 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Y2
      - high
      - With all five check additions and three left-out additions the library needs 19.63 runs per point at p = 12 against 16, nand3_1 20.57 and xor2_1 21.20 against 20. p moved the nand3_1 A probe worst only from 0.284 to 0.300 between 8 and 16.
-     - A family spends at most 16 runs per table point. A validation grid or an addition that could pass that, counted at its most, is not made and the surrogate records it. Twelve sampled points per family.
-     - ``tests/test_basis.py`` (an addition that would pass the cap is not made, and the same family without the cap makes it), and the runs per point of the seven-cell build.
+     - A run ledger over the build gives each family the allowance that keeps the library within 16 runs per table point and its cell within 20. A validation grid or an addition that could pass it, counted at its most, is not made and the surrogate records it. Twelve sampled points per family.
+     - ``tests/test_basis.py`` (an addition that would pass the allowance is not made and the same family with room makes it, the ledger lends savings up to the cell's cap and nothing past the library's), and the runs per point of the seven-cell build.
    * - Y3
      - high
      - Energy rows scaled by the table's largest magnitude weigh like delay rows in the shared least squares, so energy noise of 0.3 fJ, inside the step test's own tolerance, took the nand3_1 A delay and slew worst at six dies from 0.287 to 1.31 of the bound.

@@ -110,7 +110,7 @@ Checks and additions
 
 After the fit the build simulates the sampled points and the kit's index points at even positions (16 of 49) at twelve check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, none of them a candidate point). The first twelve are the eight outer octant points (±48.75, ±48.75, ±9) and the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over. While the worst check misses half the bound at any of its points, it becomes a basis shift. Its whole grid is simulated, the basis is rebuilt, the sampled points are chosen again and simulated at every fit shift that lacks them, and the field is fitted again. The point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
 
-A family spends at most 16 runs per table point, basis, fit and check runs and additions together. A validation grid or an addition that could take it past that is not made, and the surrogate records why the family stopped. An addition is counted at its most for this, its whole grid, a new check at the watched points and a fresh set of sampled points at every other fit shift. The 7 by 7 grid of the CI sample costs more than 16 runs a point before any addition, so there the cap only stops additions. The step test that converges the family's step fraction at the four grid corners of the reference die is counted apart.
+A run ledger keeps the build within its budget, at most 16 runs per table point over the library and 20 in any cell, basis, fit and check runs and additions together. Families are built one after the other, and each gets as its allowance what keeps the library's count and its cell's count within those caps once its own points are counted, so a family may spend what the families before it saved. A validation grid or an addition that could take the family past its allowance is not made, and the surrogate records why the family stopped. An addition is counted at its most for this, its whole grid, a new check at the watched points and a fresh set of sampled points at every other fit shift. The 7 by 7 grid of the CI sample costs more than 16 runs a point before any addition, which the replay never makes. The step test that converges the family's step fraction at the four grid corners of the reference die is counted apart.
 
 Every run of a family uses one step fraction, because a check that becomes a basis shift must be a run at the fit's own step. The surrogate file stores, for every family, its fit shifts with dL in micrometres, the basis shifts, the validation grids that stayed out of the basis, the sampled points, the validation and left-out figures, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
 

@@ -126,27 +126,17 @@ o22ai_1      7 by 7      13 by 18     10644   0.45 of the bound, B2 rise_transit
 
 On the kit's grid the worst midpoint of every cell misses the bound at a slow input and a small load, where the delay passes through zero.
 
-Sensitivity field
------------------
+Table basis
+-----------
 
-Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 5 -o build/parts/inv_1_nand3_1.npz`` on commit fe47446, the first step of ``make library`` with five workers, on the design that ``icon-drift design -o models/design.txt`` chose, and ``icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz``, which put the part in place of the two cells' earlier part. The build ran every edge from its DC state with Gear integration, took 35,410 ngspice runs (70,820 transients) and 1,910.7 s while a probe bench and two test runs shared the machine. The command and every count below are stored in ``models/surrogate.npz``.
+@TABLE_BASIS@
 
-The design's 30 fit shifts hold all eight domain corners. Its matrix of terms has a condition number of 25.5 and a noise gain of 0.976 over both lattices (``models/design.txt``). The inv_1 family converged at a step fraction of 1/64 in 16 runs and the nand3_1 families at 1/32 in 12, and none needed a retry. Leakage took 62 operating points for inv_1 and 248 for nand3_1.
+The per-point field
+-------------------
 
-=============  ==============  =========  ========================================  =====================
-Arc            Runs per point  Additions  Worst final check, of the bound           Condition of the fit
-=============  ==============  =========  ========================================  =====================
-inv_1 A        44              1          0.441 at (+48.75, +48.75, +9), cell_fall  23.7
-nand3_1 A      43              0          0.474 at (-48.75, -48.75, +9), cell_fall  25.5
-nand3_1 B      43              0          0.341 at (-48.75, -48.75, +9), cell_fall  25.5
-nand3_1 C      43              0          0.350 at (-48.75, -48.75, +9), cell_fall  25.5
-=============  ==============  =========  ========================================  =====================
+Before the table basis every point of every table carried a field fitted from its own runs at the reference die, the 30 design shifts and the checks, 43 or 44 runs per table point and side state. inv_1 and nand3_1 were built that way on the repaired bench (``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 5`` on commit fe47446, 35,410 runs and 1,910.7 s while a probe bench and two test runs shared the machine), and the five other cells on the bench that ran both edges of an arc in one transient with the trapezoidal rule, 295,125 runs in five builds, one per cell. The figures below are kept as the comparison with the table basis and with the first build.
 
-The inv_1 check at (-48.75, -48.75, +9) missed half the bound by 0.584 in cell_fall and joined the fit. Every table meets half the bound at its final checks, so no cell is left out.
-
-The table below comes from the field's first build of the two cells on commit d3dd193, which ran both edges in one transient with the trapezoidal rule, and is kept as the comparison of the field with the first build's nine anchors.
-
-The field against the first build's nine anchors, as the worst ratio over every point of the four delay and slew tables of each arc. The field's figures at the drift corners come from the study of the sign-off run below, those at the three corner probe dies and the two review dies from ``icon-drift probe``, and those at the first build's probe dies from ``icon-drift probe --processes 3`` with one ``--die`` for each of them and for the drift corners, which gave the same figures at the drift corners as the study. The nine-anchor figures come from the first build's own code and surrogate (commit 0bc6002) with its probe bench given the same dies. The first build's checks were the 26 lattice points, and it kept their worst ratio per cell, so its nand3_1 figure is the cell's.
+The field against the first build's nine anchors, as the worst ratio over every point of the four delay and slew tables of each arc, is from the field's build of the two cells on commit d3dd193, on the two-edge bench. The field's figures at the drift corners come from the study of the sign-off run of that commit, those at the three corner probe dies and the two review dies from ``icon-drift probe``, and those at the first build's probe dies from ``icon-drift probe --processes 3`` with one ``--die`` for each of them. The nine-anchor figures come from the first build's own code and surrogate (commit 0bc6002) with its probe bench given the same dies. The first build's checks were the 26 lattice points, and it kept their worst ratio per cell, so its nand3_1 figure is the cell's.
 
 =======================  ===============  ===============  ===============  ===============
 Die or set               inv_1 A          nand3_1 A        nand3_1 B        nand3_1 C
@@ -165,114 +155,9 @@ drift_b (-40, +50, -8)   0.241, 0.125     0.121, 0.297     0.090, 0.076     0.10
 (-65, +65, -6)           0.079, 0.802     0.029, 0.505     0.031, 0.351     0.033, 0.413
 =======================  ===============  ===============  ===============  ===============
 
-The field's worst over these dies is 0.403 at (0, -40, +9), where the nine anchors gave 0.048 with an anchor at (0, -32.5, +6) close by. The nine anchors' worst is 0.802 at (-65, +65, -6), where the field gives 0.079. At these dies the field stays within 0.41 of the bound on a third of the runs. The plan's trial gave 0.38 of the bound at eight test dies of its own, so the project's runs bear out its figure to within a few hundredths, with one die here above it.
+The field's worst over these dies is 0.403 at (0, -40, +9), where the nine anchors gave 0.048 with an anchor at (0, -32.5, +6) close by. The nine anchors' worst is 0.802 at (-65, +65, -6), where the field gives 0.079. The plan's trial gave 0.38 of the bound at eight test dies of its own, so the project's runs bore out its figure to within a few hundredths, with one die above it.
 
 Two single points are kept as test cases of the field at 1.5 ns and 0.5 fF (``tests/test_review_cases.py``): the design review's O1 case, nand3_1 C cell_fall at (-60, +60, -10), and inv_1 A and nand3_1 C cell_fall at the two review dies.
-
-mux2i_1
-~~~~~~~
-
-Run: ``icon-drift library --cells sky130_fd_sc_hd__mux2i_1 --processes 5 -o build/part_mux2i.npz`` in a clone of commit 9f0000a, 54,832 ngspice runs in 4,829.6 s while other builds shared the machine. ``icon-drift merge build/parts/inv_1_nand3_1.npz build/parts/mux2i_1.npz -o models/surrogate.npz`` then joined it with the inv_1 and nand3_1 part above into the committed surrogate, which records both parts.
-
-===================  ==============  =========  ======================================  ========
-Family               Runs per point  Additions  Worst final check, of the bound         Fraction
-===================  ==============  =========  ======================================  ========
-A0 state 0           44              1          0.396 at (+48.75, -48.75, +9)           1/32
-A0 state 1           44              1          0.402 at (+48.75, +48.75, +9)           1/64
-A1 state 0           44              1          0.396 at (+48.75, -48.75, +9)           1/32
-A1 state 1           44              1          0.402 at (+48.75, +48.75, +9)           1/64
-S negative_unate     43              0          0.348 at (-48.75, -48.75, +9)           1/32
-S positive_unate     43              0          0.306 at (-48.75, -48.75, +9)           1/128
-===================  ==============  =========  ======================================  ========
-
-Each addition was the check at (-48.75, -48.75, +9), which A0 and A1 cell_fall missed by 0.52 to 0.54 of the bound. Every final check is cell_fall, or cell_rise for S positive_unate. The worst over every point of the four delay and slew tables, from ``icon-drift probe --corner drift_a --corner drift_b --processes 6 --report models/reports/study.txt`` (all three cells) and ``icon-drift probe --cells sky130_fd_sc_hd__mux2i_1 --processes 6 --report models/reports/probes_mux2i_1.txt``:
-
-=======================  ======  ======  ==================  ==================
-Die                      A0      A1      S positive_unate    S negative_unate
-=======================  ======  ======  ==================  ==================
-drift_a (+45, -35, +7)   0.090   0.090   0.088               0.096
-drift_b (-40, +50, -8)   0.097   0.097   0.050               0.050
-(+65, +65, -10.5)        0.092   0.092   0.048               0.075
-(-65, +65, -4.5)         0.060   0.060   0.053               0.042
-(+65, -65, -10.5)        0.312   0.311   0.187               0.214
-(0, -65, +6)             0.131   0.132   0.018               0.058
-(0, -40, +9)             0.294   0.294   0.254               0.292
-=======================  ======  ======  ==================  ==================
-
-These figures compare the field with the bench that trained it, which ran both edges in one transient. Section Probe dies gives mux2i_1 at the same five dies on the repaired bench.
-
-The sign-off checks liberty, logic, arcs, reference and rebuilt pass with mux2i_1 in the library (``signoff run signoff/icon_drift.toml --only liberty,logic,arcs,reference,rebuilt``, 252 of 252 arcs items). The study bench of the sign-off run judges the CI sample's cells only, and ``make library`` writes the study of every cell to ``models/reports/study.txt``.
-
-nor2_4
-~~~~~~
-
-Run: ``icon-drift library --cells sky130_fd_sc_hd__nor2_4 --processes 8 -o build/part_nor2_4.npz`` in a clone of commit b10fe2b, 31,144 ngspice runs in 2,761.7 s. ``icon-drift merge models/surrogate.npz build/parts/nor2_4.npz -o models/surrogate.npz`` added it to the committed surrogate, whose record of parts now lists the three builds.
-
-==========  ==============  =========  ======================================  ========
-Family      Runs per point  Additions  Worst final check, of the bound         Fraction
-==========  ==============  =========  ======================================  ========
-A           44              1          0.495 at (+48.75, +48.75, +9)           1/128
-B           44              1          0.484 at (+48.75, +48.75, +9)           1/256
-==========  ==============  =========  ======================================  ========
-
-xor2_1
-~~~~~~
-
-Run: ``icon-drift library --cells sky130_fd_sc_hd__xor2_1 --processes 8 -o build/part_xor2_1.npz`` in the same clone, 24,935 ngspice runs in 1,356.6 s, merged into the committed surrogate as nor2_4 was.
-
-==================  ==============  =========  ======================================  ========
-Family              Runs per point  Additions  Worst final check, of the bound         Fraction
-==================  ==============  =========  ======================================  ========
-A negative_unate    43              0          0.343 at (-48.75, -48.75, +9)           1/32
-A positive_unate    43              0          0.364 at (+48.75, -48.75, +9)           1/256
-B negative_unate    44              1          0.384 at (+48.75, -48.75, +9)           1/32
-B positive_unate    43              0          0.497 at (-48.75, -48.75, +9)           1/256
-==================  ==============  =========  ======================================  ========
-
-The addition of B negative_unate was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.52 of the bound.
-
-a21oi_2
-~~~~~~~
-
-Run: ``icon-drift library --cells sky130_fd_sc_hd__a21oi_2 --processes 8 -o build/part_a21oi_2.npz`` in the same clone, 61,660 ngspice runs in 3,484.6 s, merged into the committed surrogate as nor2_4 was. B1 has three sensitising side states, A1 and A2 low, A1 low and A2 high, and A1 high and A2 low, each a family of its own.
-
-==================  ==============  =========  ======================================  ========
-Family              Runs per point  Additions  Worst final check, of the bound         Fraction
-==================  ==============  =========  ======================================  ========
-A1                  44              1          0.388 at (+48.75, -48.75, +9)           1/64
-A2                  43              0          0.346 at (-48.75, -48.75, +9)           1/64
-B1 state 0          44              1          0.471 at (+48.75, +48.75, +9)           1/128
-B1 state 1          44              1          0.487 at (+48.75, +48.75, +9)           1/128
-B1 state 2          44              1          0.466 at (+48.75, +48.75, +9)           1/128
-==================  ==============  =========  ======================================  ========
-
-Each addition was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.53 to 0.58 of the bound.
-
-o22ai_1
-~~~~~~~
-
-Run: ``icon-drift library --cells sky130_fd_sc_hd__o22ai_1 --processes 6 -o build/part_o22ai_1.npz`` in the same clone, held to six cores with ``taskset -c 0-5`` and with the step allowed six halvings as in commit cb6ced2, 122,554 ngspice runs in 3,040.7 s, merged into the committed surrogate as nor2_4 was. Each input has three sensitising side states, the other input of its OR group low and the other group at 01, 10 or 11, each a family of its own. Every family converged at 1/32.
-
-==================  ==============  =========  ======================================
-Family              Runs per point  Additions  Worst final check, of the bound
-==================  ==============  =========  ======================================
-A1 state 0          43              0          0.364 at (-48.75, -48.75, +9)
-A1 state 1          43              0          0.308 at (+48.75, -48.75, +9)
-A1 state 2          43              0          0.397 at (-48.75, -48.75, +9)
-A2 state 0          43              0          0.374 at (-48.75, -48.75, +9)
-A2 state 1          43              0          0.372 at (-48.75, -48.75, +9)
-A2 state 2          43              0          0.397 at (-48.75, -48.75, +9)
-B1 state 0          44              1          0.388 at (+48.75, -48.75, +9)
-B1 state 1          43              0          0.497 at (+48.75, -48.75, +9)
-B1 state 2          44              1          0.414 at (+48.75, -48.75, +9)
-B2 state 0          44              1          0.429 at (+48.75, +48.75, +9)
-B2 state 1          44              1          0.399 at (+48.75, -48.75, +9)
-B2 state 2          44              1          0.458 at (+48.75, +48.75, +9)
-==================  ==============  =========  ======================================
-
-Each addition was the check at (-48.75, -48.75, +9), whose cell_fall missed by 0.52 to 0.55 of the bound.
-
-The committed surrogate now holds all seven cells from five builds, 330,531 ngspice runs in all. The refined grid of o22ai_1 came from ``icon-drift refine-grid sky130_fd_sc_hd__o22ai_1 --processes 8`` in the same clone.
 
 The first build
 ---------------

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import characterize, field, kit, units
 from .characterize import ENERGY, Engine, FamilyError, energy_bound
-from .limits import UsageError, corners
+from .limits import Transcript, UsageError, corners
 from .spice import SpiceError
 from .surrogate import Store, SurrogateError
 from .train import family_name, key
@@ -248,11 +248,7 @@ def main(argv=None):
     parser.add_argument("--processes", type=int)
     parser.add_argument("--report", help="write the printed lines to this file")
     args = parser.parse_args(argv)
-    lines = []
-
-    def log(line):
-        lines.append(line)
-        print(line, flush=True)
+    log = Transcript()
     try:
         if args.processes is not None and args.processes < 1:
             raise EnergyCheckError(f"--processes must be at least 1, not {args.processes}")
@@ -266,7 +262,7 @@ def main(argv=None):
         log(f"energy check: worst {worst.ratio:.4f} of the bound at {worst.corner} in {worst.family} "
             f"{worst.where()}")
         if args.report:
-            write_report(args.report, argv, args.surrogate, lines)
+            write_report(args.report, argv, args.surrogate, log.lines)
     except (EnergyCheckError, UsageError, SurrogateError, SpiceError, FamilyError, units.ShiftError, kit.KitError,
             OSError) as error:
         print(f"energy check failed: {error}", file=sys.stderr)

@@ -23,3 +23,14 @@ def corners(limits=LIMITS):
     if not found:
         raise UsageError(f"{limits} defines no corner")
     return found
+
+
+class Transcript:
+    """Lines printed as they come and kept for a bench's report."""
+
+    def __init__(self):
+        self.lines = []
+
+    def __call__(self, line):
+        self.lines.append(line)
+        print(line, flush=True)

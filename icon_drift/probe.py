@@ -6,7 +6,7 @@ import numpy as np
 
 from . import kit, library, units
 from .characterize import Engine, FamilyError
-from .limits import UsageError, corners
+from .limits import Transcript, UsageError, corners
 from .spice import SpiceError
 from .study import TABLES, ratio, simulate, text_histogram
 from .surrogate import Store, SurrogateError
@@ -72,11 +72,7 @@ def main(argv=None):
     parser.add_argument("--report", help="write the per-arc lines and histograms to this file")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
-    lines = []
-
-    def log(line):
-        lines.append(line)
-        print(line, flush=True)
+    log = Transcript()
     try:
         store = Store.load(args.surrogate)
         shifts = [units.parse_shift(text) for text in args.die or []]
@@ -105,11 +101,11 @@ def main(argv=None):
     log(f"probe dies: worst {worst:.4f} of the bound, at {label}")
     if args.report:
         for table in TABLES:
-            lines += text_histogram(table, np.array(errors[table]))
+            log.lines += text_histogram(table, np.array(errors[table]))
         report = Path(args.report)
         report.parent.mkdir(parents=True, exist_ok=True)
         source = Path(args.surrogate).resolve()
         source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
         report.write_text(f"Written by icon-drift probe {' '.join(argv or [])} from {source}.\n"
-                          + "\n".join(lines) + "\n")
+                          + "\n".join(log.lines) + "\n")
     return 0 if worst <= 1.0 else 1

@@ -8,7 +8,7 @@ import numpy as np
 from . import arcs as arcs_module
 from . import basis, characterize, field, kit, kitlib, train, units
 from .characterize import ENERGY, TIMING, Engine, FamilyError
-from .limits import ROOT
+from .limits import ROOT, Transcript
 from .probe import PROBES
 from .spice import SpiceError
 from .surrogate import Store, SurrogateError
@@ -73,11 +73,7 @@ def main(argv=None):
     parser.add_argument("--report", help="write the lines to this file")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
-    lines = []
-
-    def log(line):
-        lines.append(line)
-        print(line, flush=True)
+    log = Transcript()
     dies = [np.array(die, float) for die in PROBES]
     try:
         store = Store.load(args.surrogate)
@@ -111,5 +107,5 @@ def main(argv=None):
     if args.report:
         report = Path(args.report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(f"Written by icon-drift step-noise {' '.join(argv or [])}.\n" + "\n".join(lines) + "\n")
+        report.write_text(f"Written by icon-drift step-noise {' '.join(argv or [])}.\n" + "\n".join(log.lines) + "\n")
     return 0

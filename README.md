@@ -1,6 +1,6 @@
 # icon-drift
 
-icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), taken as one sensitivity field over the whole shift domain and fitted from a few dozen ngspice runs of the kit's own device models per table point. The paper's emulated chip, whose STD, PPASS_I and NPASS_I ring oscillators give back the shift of a die from their frequencies, is ported to the kit and described in `doc/rings.rst`. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
+icon-drift predicts the timing of sky130_fd_sc_hd cells on a die whose pMOS threshold, nMOS threshold and gate length have moved by known amounts, and writes it as Liberty that OpenSTA and Yosys read. Each point of each delay, slew and energy table carries the linear sensitivity model of "Variation-Sensitive Monitor Circuits for Estimation of Global Process Parameter Variation" (Section II-B), taken as one sensitivity field over the whole shift domain. The fields of a table share a small basis of table shapes, so a table point costs at most 16 ngspice runs of the kit's own device models over the library. The paper's emulated chip, whose STD, PPASS_I and NPASS_I ring oscillators give back the shift of a die from their frequencies, is ported to the kit and described in `doc/rings.rst`. The method and its limits are in `doc/method.rst`, the measured figures in `doc/results.rst`.
 
 ## Use
 
@@ -21,8 +21,8 @@ Each term needs its unit (mV or V for a threshold, nm or um for the length). The
 |---|---|
 | `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` |
 | `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` |
-| `make library` | fits every cell on the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy reports in `models/reports/` |
-| `make sample` | retrains the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed fit shifts into `build/sample/` |
+| `make library` | fits every cell on the table basis and the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
+| `make sample` | rebuilds the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed basis shifts, fit shifts and steps into `build/sample/` |
 | `make energy` | the project's own energy check: every energy point of the CI sample at each specification corner against ngspice at a quarter of the family's step, within 5 % or 1 fJ |
 | `make misses` | the listed misses of `signoff/pending`, each a strict expected failure that runs minutes of ngspice |
 | `make corners` | writes a Liberty per specification corner and the drift netlists that sign-off simulates |
