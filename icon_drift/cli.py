@@ -244,9 +244,10 @@ def parser():
     chosen.add_argument("-o", "--output", default=str(DESIGN))
     chosen.set_defaults(run=choose_design)
 
-    fit = commands.add_parser("train", help="retrain on a surrogate's own fit shifts and steps, without checks")
+    fit = commands.add_parser("train", help="rebuild on a surrogate's stored basis, fit shifts and steps, without checks")
     fit.add_argument("--cells", nargs="*")
-    fit.add_argument("--fit-set", default=str(SURROGATE), help="the surrogate whose fit shifts and steps to take")
+    fit.add_argument("--fit-set", default=str(SURROGATE),
+                     help="the surrogate whose stored basis, fit shifts and steps to take")
     fit.add_argument("--grid", choices=("kit", "refined"), default="kit")
     fit.add_argument("--processes", type=int)
     fit.add_argument("-o", "--output", required=True)
