@@ -167,7 +167,7 @@ Rows P come from the project's own runs. Rows R come from one review of the depa
      - medium
      - The step test looks at single runs, but the fit magnifies step error at a die far from its anchor, such as a domain corner 1.7 half-widths away. A trial on the design runs of a nand3_1 C family showed this but kept no record, so no figure is given.
      - The first build's nine anchors left lattice points up to 1.41 half-widths from an anchor, the farthest being (±65, +65, 0) and (±65, +65, -12). The field is fitted by least squares over 30 shifts and its noise gain over both lattices is 0.976 (``models/design.txt``), so an independent error of one run is not magnified. A step error common to many runs is still judged only on single runs.
-     - Listed in ``signoff/pending`` as ``method:step_noise_in_the_fit``.
+     - ``icon-drift step-noise`` refits one family of each cell at half its step and measures the move of the prediction at the probe dies (``tests/test_stepnoise.py``, Results, section Step noise). The pending row ``method:step_noise_in_the_fit`` is replaced by that figure.
    * - R4
      - medium
      - Each further deck loaded into one libngspice session loads slower than the last, so hundreds of cell switches in one session would cost a large share of a build. The trial's timings were not kept.
@@ -492,7 +492,7 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
      - medium
      - nor2_4, a21oi_2, o22ai_1 and xor2_1 were judged only at the two drift corners, and the probe report covered inv_1, nand3_1 and mux2i_1.
      - ``icon-drift probe`` over every cell at the five probe dies, on the repaired bench.
-     - ``models/reports/probes.txt``, ``probes_a21oi_2_mux2i_1.txt`` and ``probes_o22ai_1.txt``, Results, section Probe dies.
+     - ``models/reports/probes.txt``, which covers every cell in one run since the table basis, Results, section Probe dies.
    * - X7
      - low
      - ``mis.py``, ``probe.py`` and ``rings.py`` imported ``corners`` and ``UsageError`` from ``cli.py``, which imports them back.
@@ -550,7 +550,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - Built on main: ``tests/test_engine.py`` (the nor2_4 point).
    * - T5
      - medium
-     - The ss and ff corners sit at each base's reference die, so the held-out test fails as written.
+     - The ss and ff corners sit at each base's reference die, so the test that keeps fit and check shifts away from the held-out shifts fails as written.
      - Held-out shifts of a base are the corners whose shift differs from its reference die.
      - Not built yet, it belongs to the base corners.
    * - Y1

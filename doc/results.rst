@@ -129,7 +129,36 @@ On the kit's grid the worst midpoint of every cell misses the bound at a slow in
 Table basis
 -----------
 
-@TABLE_BASIS@
+Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz``, the first step of ``make library``, on commit 2a66dd1 with eight workers on the 8-core machine and nothing else running. All seven cells were built in this one run, on the repaired bench, in 5,170.2 s. The command and every count below are stored in ``models/surrogate.npz``.
+
+A run is one table point at one shift with both output edges, two transients. The seconds are each family's own, and their sum falls short of the build's by the leakage runs. The runs per point count every basis, validation, fit and check run and every addition, over the table points of every family of the cell.
+
+=======  ========  ========  =======  ==============  =========  =================================  =======
+Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check, of the bound    Seconds
+=======  ========  ========  =======  ==============  =========  =================================  =======
+inv_1    1         16 by 19  4,013    13.20           1          0.426, A cell_fall                 65
+nand3_1  3         12 by 14  6,672    13.24           0          0.478, A cell_fall                 139
+nor2_4   2         16 by 22  9,440    13.41           2          0.493, B cell_fall                 1,380
+a21oi_2  5         14 by 20  18,825   13.45           5          0.498, B1 state 0 cell_fall        1,007
+o22ai_1  12        13 by 18  36,353   12.95           5          0.490, B1 state 1 cell_fall        1,281
+mux2i_1  6         13 by 16  16,842   13.50           4          0.403, A1 state 1 cell_fall        919
+xor2_1   4         11 by 13  8,151    14.25           1          0.485, B positive_unate cell_rise  363
+Library  33                  100,296  13.30           18         0.498                              5,154
+=======  ========  ========  =======  ==============  =========  =================================  =======
+
+The library took 13.30 runs per table point and side state against the budget of 16, and xor2_1, the smallest grid, 14.25 against 20 in any cell. The most any family spent is 15.76, xor2_1 B negative_unate, whose one addition the ledger allowed because the library and the cell had runs to spare, where a cap of 16 on each family would have refused it. No family was stopped by its allowance. The 100,296 runs are 200,592 transients. The step tests took 508 runs more and leakage 1,550 operating points, counted apart. The per-point field spent 43 or 44 runs per table point, so the table basis takes 3.3 times fewer runs. A direct characterisation of every family at one die takes 7,540 runs, so the build cost 13.3 such dies.
+
+The first validation shift of each family, predicted over its whole grid from its twelve sampled points on the basis of the eight corners, gave 0.069 to 0.388 of the bound. Two missed a quarter of it and joined the basis, nor2_4 B at 0.368 and a21oi_2 B1 state 1 at 0.388, and the next validation shift of each gave 0.068 and 0.062. Every other family's basis held at its first, the worst at 0.240 (a21oi_2 B1 state 2). Leaving each corner out in turn, as the plan first had it, gave 0.418 to 1.279 for the worst corner of every family, above a quarter of the bound in all 33, which is row Y1 of the design review measured on the build.
+
+Eighteen additions came from a check that missed half the bound, all of them in cell_fall, by 0.508 to 0.589, and a21oi_2 B1 state 1 made two. Every final check meets half the bound, so no cell is left out. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
+
+Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The build was not repeated at other counts.
+
+
+Step noise
+----------
+
+@STEP_NOISE@
 
 The per-point field
 -------------------
@@ -196,28 +225,7 @@ drift_b     0.236                inv_1 A
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-Run: ``icon-drift probe --corner drift_a --corner drift_b --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__mux2i_1 --report models/reports/study.txt --processes 5`` on commit cd4148b, every point of the three cells' delay and slew tables at both drift corners on the repaired bench.
-
-=========  ==========================================  ==========================================
-Cell       drift_a, of the bound                       drift_b, of the bound
-=========  ==========================================  ==========================================
-inv_1      0.091, A cell_fall                          0.236, A cell_fall
-nand3_1    0.122, A cell_fall                          0.119, A cell_fall
-mux2i_1    0.451, S negative_unate rise_transition     0.370, S negative_unate rise_transition
-=========  ==========================================  ==========================================
-
-The cells fitted after the CI sample are studied by ``make library`` and, for this build, by ``icon-drift probe --cells sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__xor2_1 --corner drift_a --corner drift_b --processes 2 --report models/reports/study_nor2_4_a21oi_2_xor2_1.txt`` and the same command for o22ai_1 alone with five processes into ``models/reports/study_o22ai_1.txt``, every point of every delay and slew table at both drift corners, on the bench that trained them, which ran both edges in one transient. Section Probe dies gives the five cells on the repaired bench.
-
-==========  ===========================  ===========================
-Cell        drift_a, of the bound         drift_b, of the bound
-==========  ===========================  ===========================
-nor2_4      0.133, B rise_transition      0.257, B cell_fall
-a21oi_2     0.110, B1 cell_fall           0.268, B1 cell_fall
-xor2_1      0.158, B cell_rise            0.088, B cell_rise
-o22ai_1     0.180, B1 cell_fall           0.078, B2 rise_transition
-==========  ===========================  ===========================
-
-A direct characterisation of one die takes 304 runs for inv_1 A and 168 for each nand3_1 arc. The field spent 13,388 and 7,236 runs on them, convergence included, which is 44 and 43 direct characterisations, and a new die costs none.
+The drift-corner study of every cell, which ``make library`` writes to ``models/reports/study.txt``, was not run on the table-basis build, and the reports of the per-point field's studies were removed with it. At the drift corners the sign-off run judges inv_1 and nand3_1 point by point as above, and every cell at sampled points (section Sign-off).
 
 Probe dies
 ----------
@@ -241,7 +249,7 @@ inv_1 and nand3_1, rebuilt on the repaired bench, stay within 0.404 of the bound
 Multiple-input switching
 ------------------------
 
-The change to Gear integration moved the MIS runs. ``icon-drift mis-playback --corner tt --folder models/samples`` on commit fe47446, on the sidecar that the trapezoidal runs of commit d3dd193 had written, gave a worst of 0.0369 of the bound at tt (a21oi_2 A2 and B1 rising with A1 high, skew -300 ps), more than a fiftieth of it. The MIS surrogate was therefore retrained by ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 --processes 3 -o build/parts/mis.npz`` on commit fe47446 and copied to ``models/mis.npz``. It took 35,190 runs and 2,186.5 s while the probe benches shared the machine. No sweep needed an addition, and the worst final check is 0.110 of the bound.
+The change to Gear integration moved the MIS runs. ``icon-drift mis-playback --corner tt --folder models/samples`` on commit fe47446, on the sidecar that the trapezoidal runs of commit d3dd193 had written, gave a worst of 0.0369 of the bound at tt (a21oi_2 A2 and B1 rising with A1 high, skew -300 ps), more than a fiftieth of it. The MIS surrogate was therefore retrained by ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 --processes 3 -o build/parts/mis.npz`` on commit fe47446 and copied to ``models/mis.npz``. It took 35,190 runs and 2,186.5 s while the probe benches shared the machine. No sweep needed an addition, and the worst final check is 0.110 of the bound. The table basis left this surrogate as it was, since keeping it costs no run and its runs do not depend on the table surrogate.
 
 Run: ``icon-drift mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples --report models/samples/mis_playback.txt --processes 3`` on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o models/samples`` wrote from the retrained surrogate. Every one of the 782 entries at each corner is simulated.
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import basis, characterize, field, kit, kitlib, train, units
+from . import basis, characterize, field, grids, kit, kitlib, train, units
 from .characterize import ENERGY, TIMING, Engine, FamilyError
 from .limits import ROOT, Transcript
 from .probe import PROBES
@@ -55,8 +55,11 @@ def refit(engine, store, cell, arc, state_index, measures_capacitance, scale=0.5
     measured its pin's capacitance takes that point first among its sampled points, as in the build."""
     meta = store.meta["cells"][cell]
     kit_cell = kitlib.read_cell(cell)
-    slews = np.array(meta["index_1_ns"]) * 1e-9
-    loads = np.array(meta["index_2_pf"]) * 1e-12
+    slews, loads = grids.load(cell)
+    if (np.shape(slews) != np.shape(meta["index_1_ns"]) or np.shape(loads) != np.shape(meta["index_2_pf"])
+            or not np.allclose(slews * 1e9, meta["index_1_ns"], rtol=1e-9, atol=0)
+            or not np.allclose(loads * 1e12, meta["index_2_pf"], rtol=1e-9, atol=0)):
+        raise StepNoiseError(f"{cell}: the committed grid is not the surrogate's grid")
     family, _ = train.basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capacitance)
     fit_shifts, basis_shifts, whole, fraction = train.stored_family(store.meta, cell, family.name)
     groups, record = family.run(fit_shifts, basis_shifts, fraction * scale, False, False, whole)

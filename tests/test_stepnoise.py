@@ -64,3 +64,13 @@ def test_missing_or_garbled_fields_fail(damage):
 def test_no_die_fails():
     with pytest.raises(StepNoiseError, match="no die"):
         stepnoise.moves(tables(), tables(), [], ["cell_rise"])
+
+
+def test_a_surrogate_on_another_grid_fails_before_any_run():
+    from icon_drift import arcs, grids, kitlib, surrogate
+    cell = "sky130_fd_sc_hd__inv_1"
+    slews, loads = grids.load(cell)
+    meta = {"cells": {cell: {"index_1_ns": (slews[1:] * 1e9).tolist(), "index_2_pf": (loads * 1e12).tolist()}}}
+    arc = arcs.cell_arcs(kitlib.read_cell(cell))[0]
+    with pytest.raises(StepNoiseError, match="not the surrogate's grid"):
+        stepnoise.refit(None, surrogate.Store(meta, {}), cell, arc, 0, True)

@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   /*
-    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz --processes 1 made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01883886, 0.02668091, 0.04612365, 0.09553459, 0.2253187, 0.5707476, 1.492656", \
-            "0.02482331, 0.03228739, 0.05155425, 0.1012495, 0.2314139, 0.5770541, 1.499058", \
-            "0.0385818, 0.046862, 0.06561008, 0.1151619, 0.2456585, 0.5916503, 1.513846", \
-            "0.0618998, 0.07536543, 0.09962474, 0.1487636, 0.2791363, 0.6254884, 1.548019", \
-            "0.1024028, 0.1242564, 0.1633764, 0.2279043, 0.3578332, 0.7040214, 1.626861", \
-            "0.1767892, 0.21082, 0.2735963, 0.3775243, 0.5417129, 0.8866763, 1.809155", \
-            "0.3241933, 0.3743258, 0.4704595, 0.6363516, 0.8999743, 1.311313, 2.231418");
+          values ("0.01883156, 0.026676, 0.04612623, 0.09554666, 0.2253612, 0.5708785, 1.492989", \
+            "0.02482314, 0.03228847, 0.05155874, 0.1012678, 0.2314592, 0.5771826, 1.499402", \
+            "0.03854634, 0.04684202, 0.06562725, 0.11519, 0.245722, 0.5917906, 1.514208", \
+            "0.06189618, 0.07533686, 0.09950633, 0.1488225, 0.2792292, 0.6256617, 1.548395", \
+            "0.1024224, 0.1242755, 0.1633455, 0.227714, 0.3579877, 0.7042685, 1.627305", \
+            "0.1767832, 0.2108283, 0.2736357, 0.3774615, 0.5414512, 0.8870729, 1.809772", \
+            "0.3242328, 0.3743056, 0.4704479, 0.636436, 0.8997911, 1.311965, 2.232398");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01007124, 0.01303768, 0.02031462, 0.03903862, 0.08862127, 0.2208548, 0.5738969", \
-            "0.01333782, 0.0173362, 0.02490123, 0.0437068, 0.09335066, 0.2256121, 0.5786662", \
-            "0.01654864, 0.02290229, 0.0344417, 0.05464214, 0.1042893, 0.2365913, 0.5896507", \
-            "0.01761481, 0.02776104, 0.04618218, 0.07696738, 0.1298051, 0.2619541, 0.6150014", \
-            "0.009987506, 0.02630483, 0.05584616, 0.1049253, 0.183575, 0.3209686, 0.6735811", \
-            "-0.02307749, 0.002991301, 0.05034258, 0.1290196, 0.2539335, 0.4508071, 0.8096051", \
-            "-0.1216484, -0.08096273, -0.006067486, 0.1196499, 0.3195728, 0.6310666, 1.119734");
+          values ("0.01006623, 0.01303259, 0.02031195, 0.03904498, 0.08865482, 0.220971, 0.5741963", \
+            "0.01332436, 0.01731351, 0.0249023, 0.04371449, 0.09339124, 0.2257191, 0.5789745", \
+            "0.01654051, 0.02289451, 0.03443261, 0.05466016, 0.1043327, 0.236697, 0.5899864", \
+            "0.0176228, 0.02777342, 0.0461946, 0.07697027, 0.129866, 0.2620734, 0.6153128", \
+            "0.009988051, 0.02632576, 0.05589563, 0.1049762, 0.183604, 0.3211388, 0.6739", \
+            "-0.02308721, 0.002979551, 0.05038349, 0.1291487, 0.2540771, 0.4508735, 0.8100458", \
+            "-0.1215927, -0.08096627, -0.006104019, 0.1197527, 0.3198989, 0.6314297, 1.119971");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01226606, 0.02184204, 0.04738751, 0.115571, 0.2976148, 0.7837157, 2.081807", \
-            "0.01225658, 0.02184468, 0.04738714, 0.1155723, 0.2976177, 0.7837216, 2.081789", \
-            "0.01728047, 0.02408719, 0.04737144, 0.1155732, 0.2976176, 0.7837113, 2.081772", \
-            "0.02824012, 0.03707379, 0.05508016, 0.115868, 0.2976169, 0.7837319, 2.081782", \
-            "0.04716535, 0.0608665, 0.0853698, 0.1338122, 0.2979674, 0.7837232, 2.081789", \
-            "0.07791619, 0.1005583, 0.1401463, 0.20441, 0.3348307, 0.7835551, 2.081773", \
-            "0.1301809, 0.1647974, 0.2295965, 0.3342898, 0.4971131, 0.8531246, 2.081229");
+          values ("0.01225104, 0.0218264, 0.04736207, 0.1155336, 0.2975308, 0.7835411, 2.081324", \
+            "0.0123396, 0.02182462, 0.04736282, 0.115531, 0.2975434, 0.7835468, 2.081317", \
+            "0.01727727, 0.02411414, 0.0474629, 0.1155374, 0.2975247, 0.7835291, 2.081248", \
+            "0.02820303, 0.03700686, 0.05512448, 0.1159805, 0.2975229, 0.7835314, 2.081239", \
+            "0.04718741, 0.06084479, 0.08525134, 0.1339169, 0.2982261, 0.7835419, 2.081303", \
+            "0.0779282, 0.100605, 0.1401492, 0.2041474, 0.3350931, 0.7839475, 2.081258", \
+            "0.130275, 0.164804, 0.2296788, 0.3342949, 0.4964467, 0.8538119, 2.080958");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004424487, 0.007777198, 0.01689543, 0.04122371, 0.1062025, 0.2797037, 0.7430489", \
-            "0.006838344, 0.009446202, 0.01721415, 0.0412352, 0.1062029, 0.2797419, 0.7430012", \
-            "0.01141056, 0.01537788, 0.022996, 0.04266834, 0.1062231, 0.2797012, 0.7430195", \
-            "0.01997003, 0.02605782, 0.03717072, 0.05700204, 0.1094489, 0.2797221, 0.7430409", \
-            "0.03540756, 0.04518491, 0.06236831, 0.09141694, 0.1415583, 0.2850616, 0.7430991", \
-            "0.06355496, 0.07930523, 0.1067683, 0.1516238, 0.2250795, 0.3529973, 0.749888", \
-            "0.1159626, 0.14106, 0.1853802, 0.2569828, 0.3700982, 0.5537382, 0.8874176");
+          values ("0.004430463, 0.007774019, 0.01688384, 0.04120539, 0.1061442, 0.2795851, 0.7427473", \
+            "0.006836292, 0.009455236, 0.01722162, 0.04120321, 0.1061621, 0.2796011, 0.7426475", \
+            "0.01140396, 0.01536686, 0.02298771, 0.04266199, 0.1061429, 0.2795513, 0.7425629", \
+            "0.01997047, 0.02604352, 0.03713951, 0.05696553, 0.109445, 0.2795544, 0.7427837", \
+            "0.03540452, 0.04518609, 0.06234624, 0.09134318, 0.1414806, 0.285073, 0.7426841", \
+            "0.06351084, 0.07926155, 0.1067558, 0.1515682, 0.2249021, 0.3528288, 0.7497084", \
+            "0.1159922, 0.1409604, 0.1852322, 0.2569402, 0.3699508, 0.5533205, 0.8869668");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004793217, 0.005014488, 0.005287251, 0.00548913, 0.005589871, 0.005630629, 0.005641547", \
-            "0.004655713, 0.004803283, 0.005048252, 0.005321248, 0.005505918, 0.00559352, 0.005624705", \
-            "0.004589521, 0.00467223, 0.00483424, 0.00508916, 0.005353176, 0.005519332, 0.005591471", \
-            "0.004608665, 0.004638344, 0.004716335, 0.004879078, 0.005133241, 0.00538307, 0.005527746", \
-            "0.004777295, 0.004756646, 0.004749245, 0.004793862, 0.004938057, 0.005179274, 0.005402197", \
-            "0.005313969, 0.005216419, 0.005094498, 0.004979593, 0.004934752, 0.005023015, 0.005214036", \
-            "0.006827448, 0.006568646, 0.006224682, 0.00583845, 0.005461379, 0.005202274, 0.005148427");
+          values ("0.00479186, 0.005013062, 0.005286159, 0.005488603, 0.005589572, 0.005630981, 0.005641304", \
+            "0.004654317, 0.004802025, 0.005046669, 0.005320229, 0.005505435, 0.005593474, 0.00562381", \
+            "0.0045885, 0.004670707, 0.004832246, 0.005087005, 0.005351611, 0.005519168, 0.005589957", \
+            "0.004607815, 0.004637263, 0.004714695, 0.004876915, 0.005131035, 0.00538194, 0.005526106", \
+            "0.004775961, 0.004755509, 0.004747831, 0.004791475, 0.004935038, 0.005176501, 0.005398477", \
+            "0.005313478, 0.005215782, 0.005093649, 0.004977485, 0.004930893, 0.005018241, 0.005209824", \
+            "0.006828075, 0.006568907, 0.006224735, 0.00583785, 0.005457721, 0.005195526, 0.005140289");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.001842957, -0.001656516, -0.001495743, -0.001415561, -0.001384503, -0.00137277, -0.001367987", \
-            "-0.002063146, -0.001866064, -0.001631946, -0.001477716, -0.001408916, -0.00138224, -0.001371708", \
-            "-0.002237047, -0.002087933, -0.001836848, -0.00159808, -0.001462066, -0.001402897, -0.001379192", \
-            "-0.002291285, -0.002220453, -0.002048593, -0.001783748, -0.001562668, -0.001446639, -0.001396675", \
-            "-0.00215632, -0.002163335, -0.002121361, -0.001961314, -0.001715245, -0.001525054, -0.001430047", \
-            "-0.001602935, -0.001708294, -0.001833391, -0.001898685, -0.001810166, -0.001621978, -0.001477859", \
-            "-1.444349e-05, -0.0002679183, -0.0006564153, -0.001100413, -0.001438727, -0.001535676, -0.001473212");
+          values ("-0.001845328, -0.001657381, -0.001495594, -0.00141578, -0.001384896, -0.001373084, -0.001367748", \
+            "-0.002065143, -0.001867725, -0.001632921, -0.001478556, -0.001409129, -0.001381759, -0.001371366", \
+            "-0.002237263, -0.002088962, -0.001838046, -0.001599114, -0.001462097, -0.001402384, -0.001378914", \
+            "-0.002291001, -0.002220533, -0.002049114, -0.001784548, -0.001563297, -0.001446457, -0.001396823", \
+            "-0.002156404, -0.002163195, -0.002121392, -0.001961971, -0.001716349, -0.001525513, -0.00142995", \
+            "-0.001603031, -0.001708417, -0.001833306, -0.001898427, -0.001810985, -0.001623289, -0.001478504", \
+            "-1.448164e-05, -0.0002678356, -0.0006564947, -0.001100462, -0.001438184, -0.001536557, -0.001474642");
         }
       }
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02430308, 0.031858, 0.04972343, 0.09323961, 0.2034509, 0.4864185, 1.215186", \
-            "0.02980361, 0.03718031, 0.05521095, 0.09921675, 0.2098029, 0.4929612, 1.221847", \
-            "0.04406818, 0.05108445, 0.06879141, 0.1130481, 0.224171, 0.5077062, 1.236769", \
-            "0.07029294, 0.08129215, 0.1022696, 0.1460737, 0.2575136, 0.5415793, 1.270957", \
-            "0.1155247, 0.1332956, 0.1668789, 0.2242218, 0.3356203, 0.6199723, 1.349842", \
-            "0.1961482, 0.2243065, 0.2784005, 0.3707053, 0.5177234, 0.8020592, 1.532022", \
-            "0.3494307, 0.3920467, 0.4760665, 0.6238203, 0.8605506, 1.225322, 1.953774");
+          values ("0.02429565, 0.03185451, 0.04972683, 0.09325559, 0.2034749, 0.4864528, 1.215274", \
+            "0.02979638, 0.03717446, 0.055209, 0.09922525, 0.2098222, 0.493002, 1.221923", \
+            "0.04394689, 0.05109235, 0.06879445, 0.1130525, 0.2241927, 0.5077343, 1.236823", \
+            "0.07023812, 0.08121415, 0.1021126, 0.1460928, 0.2575377, 0.5416218, 1.271024", \
+            "0.115508, 0.1332441, 0.1667565, 0.2239735, 0.335675, 0.6200356, 1.349903", \
+            "0.1961608, 0.2243052, 0.2783405, 0.3704539, 0.517154, 0.8022087, 1.532197", \
+            "0.3495538, 0.3921067, 0.4760678, 0.6236944, 0.859979, 1.224064, 1.954128");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02137646, 0.02770376, 0.04311224, 0.08164997, 0.1801572, 0.4336482, 1.086754", \
-            "0.02457319, 0.03095426, 0.04661677, 0.08543802, 0.1841128, 0.4376807, 1.090809", \
-            "0.03194271, 0.03954287, 0.05538818, 0.09446631, 0.1934159, 0.4471105, 1.100322", \
-            "0.03954054, 0.05099131, 0.07378664, 0.116028, 0.215101, 0.4689981, 1.12228", \
-            "0.04159567, 0.05924756, 0.09414973, 0.156901, 0.2660778, 0.5197375, 1.173084", \
-            "0.02298047, 0.05004217, 0.103792, 0.2001642, 0.3623123, 0.6383477, 1.290665", \
-            "-0.0522426, -0.01166138, 0.06961134, 0.217176, 0.4659193, 0.8710648, 1.564859");
+          values ("0.0213864, 0.02772154, 0.04313493, 0.08169176, 0.1802517, 0.4338681, 1.087311", \
+            "0.02459172, 0.03097385, 0.04664385, 0.08548507, 0.1842122, 0.4379063, 1.091379", \
+            "0.031923, 0.03950169, 0.05542458, 0.09452017, 0.1935181, 0.4473515, 1.100896", \
+            "0.03953755, 0.05098271, 0.07375779, 0.1161065, 0.215228, 0.469257, 1.122894", \
+            "0.04163001, 0.05927868, 0.09416065, 0.1568619, 0.2662521, 0.5200262, 1.173731", \
+            "0.02299789, 0.05008504, 0.1038596, 0.2002044, 0.3622377, 0.6387691, 1.291422", \
+            "-0.05224694, -0.0116831, 0.06963326, 0.2173143, 0.4660278, 0.8708735, 1.565869");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01809974, 0.02712831, 0.05040343, 0.1103539, 0.2648861, 0.6630958, 1.689272", \
-            "0.01810454, 0.02713183, 0.05040501, 0.1103529, 0.2648767, 0.6630865, 1.6894", \
-            "0.02096653, 0.02828976, 0.05037288, 0.1103554, 0.2648835, 0.6631297, 1.689427", \
-            "0.03386789, 0.04092093, 0.05704936, 0.1106997, 0.2648906, 0.6631243, 1.689398", \
-            "0.05646981, 0.06706789, 0.08764683, 0.1294408, 0.2660674, 0.6630887, 1.689338", \
-            "0.09423541, 0.111761, 0.1445442, 0.2005195, 0.3089824, 0.6648615, 1.689414", \
-            "0.157264, 0.1849784, 0.2388953, 0.3298443, 0.4735047, 0.7555411, 1.690408");
+          values ("0.01809224, 0.02712687, 0.05039451, 0.1103506, 0.2649106, 0.6631531, 1.689528", \
+            "0.01808684, 0.02712629, 0.05040521, 0.1103516, 0.2649015, 0.6631043, 1.689565", \
+            "0.02101149, 0.02833745, 0.05039319, 0.1103607, 0.2649194, 0.6631875, 1.689599", \
+            "0.03382782, 0.04076139, 0.0571426, 0.1108498, 0.2649036, 0.6631891, 1.68947", \
+            "0.05645683, 0.06702211, 0.08755722, 0.1296339, 0.2664084, 0.6631378, 1.689555", \
+            "0.09426514, 0.1117807, 0.1444922, 0.2003222, 0.3094235, 0.665712, 1.689507", \
+            "0.1572881, 0.1849887, 0.2389736, 0.3297448, 0.4730161, 0.7566067, 1.692322");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01865148, 0.02654099, 0.04667163, 0.0983179, 0.2313195, 0.5739683, 1.457071", \
-            "0.01848258, 0.02632251, 0.04664893, 0.09832921, 0.2313158, 0.573955, 1.457206", \
-            "0.02366882, 0.02975254, 0.04741412, 0.09831242, 0.2313285, 0.5739953, 1.457207", \
-            "0.03299346, 0.04170661, 0.06043327, 0.1027842, 0.2313133, 0.5740113, 1.457163", \
-            "0.05311224, 0.06497225, 0.08874743, 0.135499, 0.2433232, 0.5740648, 1.457066", \
-            "0.08828336, 0.1065123, 0.1415421, 0.2043437, 0.3206443, 0.5993756, 1.457179", \
-            "0.1494982, 0.177418, 0.231502, 0.3262089, 0.485736, 0.7750504, 1.504092");
+          values ("0.01863628, 0.02651921, 0.04664758, 0.09829827, 0.2312731, 0.5739366, 1.456912", \
+            "0.01851219, 0.02632798, 0.04662425, 0.09829466, 0.2312826, 0.5739465, 1.456968", \
+            "0.02362086, 0.02977236, 0.04744179, 0.09828172, 0.2312866, 0.5739335, 1.45692", \
+            "0.03295575, 0.04167954, 0.06031786, 0.1028313, 0.231299, 0.5738682, 1.45701", \
+            "0.05307801, 0.06490499, 0.08866189, 0.1354333, 0.243466, 0.5738804, 1.45695", \
+            "0.08825515, 0.106479, 0.1414519, 0.2041589, 0.3204603, 0.5996567, 1.456894", \
+            "0.1494257, 0.1773007, 0.2314178, 0.3260426, 0.4852246, 0.7744885, 1.504831");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03503034, 0.04196891, 0.05916552, 0.1023264, 0.2124144, 0.4953856, 1.224205", \
-            "0.04036605, 0.047411, 0.06485897, 0.1083468, 0.2186739, 0.5017641, 1.230653", \
-            "0.05422133, 0.0612044, 0.07869047, 0.1224592, 0.2331479, 0.5164877, 1.245492", \
-            "0.08598825, 0.09438659, 0.1122849, 0.1558741, 0.2668359, 0.5505145, 1.279753", \
-            "0.1416602, 0.1550203, 0.1828707, 0.2348435, 0.3454011, 0.62926, 1.358759", \
-            "0.2385898, 0.2600053, 0.3049008, 0.3881468, 0.528464, 0.8118251, 1.541257", \
-            "0.4152223, 0.4483005, 0.5189611, 0.6526551, 0.8781664, 1.235819, 1.963534");
+          values ("0.03503382, 0.04196735, 0.05915666, 0.1022931, 0.2123236, 0.4951421, 1.223553", \
+            "0.04036919, 0.04740964, 0.06484912, 0.1083172, 0.2185842, 0.5015071, 1.230005", \
+            "0.05423457, 0.06121109, 0.07868796, 0.1224355, 0.233075, 0.5162577, 1.244851", \
+            "0.0859048, 0.09427671, 0.1123265, 0.1558698, 0.2667747, 0.5503109, 1.279121", \
+            "0.1415903, 0.154928, 0.1827135, 0.234607, 0.3453932, 0.6290942, 1.358184", \
+            "0.2385799, 0.2599687, 0.3047953, 0.3878729, 0.5278715, 0.8117913, 1.540842", \
+            "0.4153138, 0.4483613, 0.5189607, 0.6525036, 0.8775884, 1.234656, 1.963315");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02825246, 0.03444047, 0.04968734, 0.08812472, 0.1865904, 0.4400587, 1.093163", \
-            "0.0315823, 0.03790766, 0.05339001, 0.09204449, 0.1906317, 0.4441574, 1.097304", \
-            "0.0381694, 0.04534835, 0.06123927, 0.1002171, 0.1990405, 0.4526921, 1.105881", \
-            "0.04720235, 0.05678746, 0.0768857, 0.1187482, 0.2181407, 0.472089, 1.12541", \
-            "0.05267916, 0.06776206, 0.09801988, 0.1538679, 0.2615276, 0.5165595, 1.170267", \
-            "0.03829188, 0.06266105, 0.1110303, 0.1974546, 0.3440248, 0.6174403, 1.273336", \
-            "-0.03259889, 0.005846678, 0.08237725, 0.2191678, 0.4457958, 0.8152923, 1.506991");
+          values ("0.02825104, 0.03444059, 0.04968849, 0.08813631, 0.1866277, 0.4401675, 1.093445", \
+            "0.03158669, 0.03791225, 0.0533969, 0.09206008, 0.1906736, 0.4442638, 1.097573", \
+            "0.03816538, 0.04534071, 0.06125559, 0.1002437, 0.1990903, 0.4528132, 1.106181", \
+            "0.04719234, 0.05677298, 0.07688002, 0.1187791, 0.2181998, 0.4722176, 1.125695", \
+            "0.05269923, 0.06775704, 0.09797944, 0.1538248, 0.2615901, 0.5167038, 1.170591", \
+            "0.03835055, 0.06269495, 0.111006, 0.1973371, 0.343892, 0.6175888, 1.273683", \
+            "-0.03258623, 0.005791732, 0.08229056, 0.2190112, 0.4454893, 0.8149696, 1.507355");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02601393, 0.03511818, 0.05850909, 0.1186404, 0.2733604, 0.6718772, 1.69834", \
-            "0.02601605, 0.03512169, 0.05850867, 0.1186522, 0.2733887, 0.6718603, 1.698448", \
-            "0.02657657, 0.03518495, 0.05850417, 0.1186489, 0.2733907, 0.671891, 1.698322", \
-            "0.03729521, 0.04383732, 0.06258046, 0.1186856, 0.2733765, 0.6718546, 1.698335", \
-            "0.0610603, 0.07081607, 0.09069537, 0.1344624, 0.2741407, 0.6718494, 1.698542", \
-            "0.1021465, 0.1179105, 0.148757, 0.2036015, 0.31416, 0.6733003, 1.698263", \
-            "0.1686213, 0.1947462, 0.2460589, 0.3342762, 0.47668, 0.7611912, 1.699262");
+          values ("0.02603741, 0.03514319, 0.05852543, 0.1186501, 0.2733476, 0.6716713, 1.697928", \
+            "0.02603867, 0.03514825, 0.058531, 0.1186433, 0.2733556, 0.6716805, 1.697947", \
+            "0.02666866, 0.03532718, 0.05850697, 0.1186418, 0.2733332, 0.6716802, 1.697846", \
+            "0.03715899, 0.04397298, 0.06271527, 0.1188639, 0.2733234, 0.6716921, 1.697932", \
+            "0.06103227, 0.07075893, 0.0906079, 0.1346714, 0.2744437, 0.6717213, 1.697912", \
+            "0.1021778, 0.1179154, 0.1486655, 0.2033873, 0.3145627, 0.6738473, 1.697863", \
+            "0.168646, 0.1948002, 0.2461023, 0.3341497, 0.4761787, 0.7620586, 1.700532");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01878625, 0.02659007, 0.04667184, 0.09832172, 0.2313026, 0.5740183, 1.457118", \
-            "0.01888013, 0.02662698, 0.04667565, 0.098322, 0.2313197, 0.5740142, 1.457067", \
-            "0.02199135, 0.02872746, 0.04740122, 0.09832799, 0.2313116, 0.5740502, 1.457126", \
-            "0.03101852, 0.03833497, 0.05591311, 0.1015195, 0.2313246, 0.5739917, 1.457032", \
-            "0.0503714, 0.05941284, 0.07949022, 0.1241013, 0.239489, 0.5740468, 1.457086", \
-            "0.087324, 0.09998724, 0.1269885, 0.1809068, 0.2939174, 0.591005, 1.457143", \
-            "0.1548403, 0.1730368, 0.2124478, 0.2883485, 0.4281576, 0.7146997, 1.488762");
+          values ("0.01877885, 0.02657824, 0.04666074, 0.09829773, 0.2312884, 0.5739153, 1.456871", \
+            "0.01887655, 0.02661336, 0.04666525, 0.09829592, 0.2312903, 0.5739404, 1.45701", \
+            "0.02200542, 0.02872899, 0.04740509, 0.09830513, 0.2312876, 0.5739467, 1.457029", \
+            "0.03100157, 0.03832635, 0.05587276, 0.1015497, 0.2312805, 0.5739682, 1.456887", \
+            "0.05031901, 0.05935777, 0.07943725, 0.1241085, 0.239516, 0.5739922, 1.456932", \
+            "0.08727809, 0.0999293, 0.1269045, 0.1807777, 0.293896, 0.5911012, 1.457024", \
+            "0.1547499, 0.1729641, 0.2124147, 0.288218, 0.4279282, 0.7146119, 1.488976");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.04157316, 0.04869791, 0.0662571, 0.1099274, 0.2205114, 0.5038484, 1.232924", \
-            "0.04729597, 0.05448968, 0.07217001, 0.1159811, 0.2266631, 0.5100453, 1.239146", \
-            "0.06141751, 0.06864941, 0.08642618, 0.1304128, 0.2412762, 0.5247684, 1.253897", \
-            "0.09536685, 0.1028201, 0.1202964, 0.1642846, 0.2753051, 0.558964, 1.288192", \
-            "0.1583898, 0.1699604, 0.1949416, 0.2437027, 0.3543508, 0.6380446, 1.3674", \
-            "0.267555, 0.2859023, 0.3257695, 0.4030065, 0.5381621, 0.8211431, 1.550258", \
-            "0.4626586, 0.4911613, 0.5540442, 0.6778985, 0.8944014, 1.245768, 1.973011");
+          values ("0.04155131, 0.04866772, 0.06621044, 0.1098389, 0.2203237, 0.5033959, 1.231807", \
+            "0.04727882, 0.05446269, 0.07212731, 0.1158946, 0.2264749, 0.5095958, 1.238036", \
+            "0.06141188, 0.06863672, 0.08639244, 0.130338, 0.2410971, 0.5243308, 1.252822", \
+            "0.09526264, 0.1027073, 0.1203134, 0.1642361, 0.2751566, 0.5585614, 1.287151", \
+            "0.1582889, 0.1698396, 0.1947643, 0.2436795, 0.3542603, 0.6377056, 1.366397", \
+            "0.2675198, 0.2858488, 0.3256375, 0.4027321, 0.5377144, 0.8209325, 1.549405", \
+            "0.462811, 0.4913048, 0.5541163, 0.6777612, 0.8938347, 1.24487, 1.972441");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03125288, 0.03744403, 0.05268905, 0.09112649, 0.1895901, 0.4430596, 1.09617", \
-            "0.03444241, 0.04076899, 0.05625843, 0.09492086, 0.1935082, 0.4470432, 1.100164", \
-            "0.04051816, 0.04721924, 0.06293318, 0.1018971, 0.2007224, 0.4543638, 1.10755", \
-            "0.0488115, 0.05684742, 0.07499264, 0.1158445, 0.215081, 0.4689798, 1.122272", \
-            "0.05501062, 0.06700149, 0.09175056, 0.1411381, 0.2467443, 0.5013723, 1.154978", \
-            "0.04209237, 0.06194411, 0.1018044, 0.1741337, 0.3045907, 0.5746525, 1.229663", \
-            "-0.03122911, 0.002179769, 0.06837754, 0.1856073, 0.3791651, 0.7122839, 1.399245");
+          values ("0.03124889, 0.03744052, 0.0526907, 0.09114213, 0.1896444, 0.4432072, 1.096549", \
+            "0.03444195, 0.0407689, 0.0562653, 0.09493609, 0.1935625, 0.4471879, 1.100555", \
+            "0.04051167, 0.04720987, 0.06294937, 0.1019246, 0.2007846, 0.4545293, 1.107925", \
+            "0.04880498, 0.05685139, 0.07501034, 0.1158928, 0.2151709, 0.4691667, 1.122706", \
+            "0.05499615, 0.06697435, 0.09172889, 0.1411628, 0.2468194, 0.5015897, 1.155436", \
+            "0.04213415, 0.06194585, 0.1017453, 0.1740418, 0.3046201, 0.5748838, 1.23018", \
+            "-0.03120971, 0.002153929, 0.0682612, 0.1853948, 0.3789064, 0.7123355, 1.399885");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03360059, 0.04280456, 0.06626591, 0.126433, 0.2812761, 0.6799778, 1.706786", \
-            "0.03360501, 0.04280976, 0.06626122, 0.1264265, 0.281295, 0.6799508, 1.706785", \
-            "0.03339967, 0.04266928, 0.0662677, 0.126444, 0.2812893, 0.6799157, 1.706535", \
-            "0.04077702, 0.04814242, 0.0686162, 0.1263632, 0.2812728, 0.6799791, 1.706686", \
-            "0.065318, 0.07452403, 0.09380349, 0.1395246, 0.2817274, 0.679987, 1.706803", \
-            "0.1086876, 0.1232056, 0.1525112, 0.2063874, 0.3189774, 0.6809925, 1.706741", \
-            "0.1796566, 0.2037065, 0.252191, 0.3379831, 0.4793359, 0.7663676, 1.707421");
+          values ("0.03364172, 0.04284477, 0.0663042, 0.1264699, 0.2812965, 0.6799264, 1.70666", \
+            "0.03364346, 0.04284685, 0.06630323, 0.1264652, 0.2812873, 0.6799868, 1.706786", \
+            "0.03356253, 0.04272789, 0.06630001, 0.1264755, 0.2813118, 0.6799895, 1.706731", \
+            "0.04101433, 0.04829382, 0.06877225, 0.1264981, 0.2813169, 0.6799474, 1.706785", \
+            "0.06530754, 0.07450802, 0.09366469, 0.1397572, 0.2820204, 0.6800083, 1.706724", \
+            "0.1087032, 0.1232054, 0.1524638, 0.206249, 0.3194515, 0.6816587, 1.706756", \
+            "0.1797325, 0.2037996, 0.2522467, 0.3378839, 0.4790026, 0.7673959, 1.708658");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01878875, 0.02658868, 0.04667839, 0.09832685, 0.2313138, 0.5739867, 1.456988", \
-            "0.01883084, 0.02660372, 0.04666895, 0.09831812, 0.2312962, 0.5739584, 1.457042", \
-            "0.02044556, 0.02765574, 0.0469787, 0.09832902, 0.2313269, 0.5740574, 1.457055", \
-            "0.02681852, 0.03399327, 0.05238952, 0.1004979, 0.2313034, 0.574042, 1.45712", \
-            "0.04309784, 0.05078355, 0.0694199, 0.1157871, 0.237752, 0.5740338, 1.457063", \
-            "0.07754461, 0.08753199, 0.1099735, 0.1589616, 0.2759911, 0.5886796, 1.457112", \
-            "0.1470339, 0.1602052, 0.1904289, 0.2526323, 0.3793188, 0.6774668, 1.486656");
+          values ("0.01877357, 0.02657265, 0.04664761, 0.09828269, 0.2312445, 0.5738679, 1.456843", \
+            "0.01881423, 0.02658778, 0.04664762, 0.09828331, 0.2312726, 0.573795, 1.456709", \
+            "0.02044786, 0.02765098, 0.04697091, 0.09829809, 0.2312546, 0.5738038, 1.456747", \
+            "0.02682784, 0.03400201, 0.05236052, 0.1004868, 0.2312778, 0.5738443, 1.456706", \
+            "0.04306523, 0.05075223, 0.06943272, 0.1157898, 0.2377291, 0.5739494, 1.45677", \
+            "0.07747886, 0.0874591, 0.1098797, 0.1589179, 0.2760141, 0.5887169, 1.456779", \
+            "0.146938, 0.1601205, 0.1903625, 0.2524984, 0.3792239, 0.6775993, 1.48657");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005677085, 0.005916143, 0.006189103, 0.006377751, 0.006472011, 0.00650907, 0.006514741", \
-            "0.0054349, 0.005643213, 0.005964899, 0.006266882, 0.006444658, 0.00652514, 0.00654908", \
-            "0.00524199, 0.005375963, 0.005646296, 0.006017878, 0.006317469, 0.006478054, 0.006541543", \
-            "0.00516904, 0.005226621, 0.005374419, 0.005678046, 0.006066678, 0.006351088, 0.006490116", \
-            "0.005268597, 0.005269368, 0.005301829, 0.005431557, 0.005737071, 0.006111292, 0.006366048", \
-            "0.005712409, 0.00564972, 0.005567023, 0.005508674, 0.005563202, 0.005821924, 0.00614529", \
-            "0.007028805, 0.006851443, 0.006583579, 0.006262779, 0.005967495, 0.005824606, 0.005940195");
+          values ("0.005675455, 0.005915579, 0.006189914, 0.006378906, 0.006473576, 0.006510869, 0.006515494", \
+            "0.005432647, 0.005640743, 0.005963418, 0.006266206, 0.006445702, 0.006526697, 0.006550033", \
+            "0.005239253, 0.005372578, 0.005642886, 0.006015443, 0.006317195, 0.006478249, 0.006542465", \
+            "0.005166372, 0.005223785, 0.005370844, 0.005674204, 0.006064734, 0.006349959, 0.006489256", \
+            "0.005266569, 0.005267796, 0.005300205, 0.00542842, 0.005732502, 0.006108542, 0.006363213", \
+            "0.005712575, 0.005650477, 0.005568231, 0.00550894, 0.005561288, 0.005817346, 0.006140209", \
+            "0.007026714, 0.006853307, 0.006589067, 0.006269587, 0.005972287, 0.005823975, 0.00593522");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0005543586, -0.0004371763, -0.0003206707, -0.0002501689, -0.0002182322, -0.000204769, -0.0001993648", \
-            "-0.0007824526, -0.0006358089, -0.0004528728, -0.000315235, -0.0002455687, -0.0002163017, -0.0002043294", \
-            "-0.0009979661, -0.0008704223, -0.0006588046, -0.0004416751, -0.0003051496, -0.0002405052, -0.0002143092", \
-            "-0.001110388, -0.001039045, -0.000881235, -0.0006390317, -0.0004189894, -0.0002928272, -0.0002349217", \
-            "-0.001047699, -0.00103635, -0.0009818288, -0.0008294719, -0.0005895653, -0.000389199, -0.0002785638", \
-            "-0.0006327795, -0.0006913668, -0.0007642683, -0.000796091, -0.0007044334, -0.0005097622, -0.0003460303", \
-            "0.000683978, 0.0005098955, 0.0002309166, -0.0001044966, -0.0003754531, -0.0004545276, -0.0003711419");
+          values ("-0.0005569149, -0.000437173, -0.0003206125, -0.0002494862, -0.000218204, -0.0002041277, -0.0001998451", \
+            "-0.0007841466, -0.0006375596, -0.0004532531, -0.0003161047, -0.0002459967, -0.0002157996, -0.0002042206", \
+            "-0.0009983996, -0.0008715793, -0.000659792, -0.0004426367, -0.0003056333, -0.0002405734, -0.0002134219", \
+            "-0.001109933, -0.001038688, -0.0008817901, -0.0006390075, -0.0004209123, -0.0002934469, -0.00023512", \
+            "-0.001047348, -0.001035855, -0.0009815262, -0.0008296472, -0.0005906825, -0.0003890682, -0.0002784979", \
+            "-0.0006324046, -0.0006914676, -0.0007642339, -0.0007960947, -0.0007047758, -0.0005102298, -0.0003467856", \
+            "0.0006835766, 0.0005104143, 0.0002304481, -0.0001057979, -0.0003766443, -0.000456189, -0.0003722874");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.008448622, 0.008512118, 0.008593282, 0.008662182, 0.008711464, 0.008753883, 0.008776564", \
-            "0.00818486, 0.008276366, 0.008416996, 0.008560322, 0.008662591, 0.008730293, 0.008765111", \
-            "0.00791911, 0.008001735, 0.0081601, 0.008374128, 0.008560222, 0.008682099, 0.008742346", \
-            "0.007766704, 0.007811509, 0.007918379, 0.008124747, 0.008384196, 0.008586327, 0.008698479", \
-            "0.007789647, 0.007799054, 0.007833967, 0.00793739, 0.00815662, 0.008422384, 0.008609044", \
-            "0.008129104, 0.008098936, 0.008052734, 0.008018865, 0.008059185, 0.008239123, 0.008461053", \
-            "0.009239842, 0.009148205, 0.008978699, 0.008734709, 0.008484302, 0.008329823, 0.008365328");
+          values ("0.008448025, 0.008511337, 0.008592497, 0.008661004, 0.008710935, 0.008750206, 0.008773595", \
+            "0.008183968, 0.008275302, 0.008415983, 0.008559156, 0.008661704, 0.008727962, 0.008760913", \
+            "0.007919249, 0.008001111, 0.008158937, 0.008373618, 0.008559088, 0.008679236, 0.008739231", \
+            "0.007767163, 0.007811981, 0.007918304, 0.008124265, 0.008382991, 0.008585117, 0.008695424", \
+            "0.007790733, 0.007800059, 0.007835018, 0.007938011, 0.008156359, 0.008421866, 0.008605513", \
+            "0.008130744, 0.008100764, 0.008054789, 0.008020866, 0.008061338, 0.008238832, 0.008459024", \
+            "0.00923934, 0.009148865, 0.008980987, 0.008738678, 0.00848877, 0.008334026, 0.008364518");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004551418, -0.0003701195, -0.0002874447, -0.0002371571, -0.0002132304, -0.0002030976, -0.0001984138", \
-            "-0.0006501755, -0.000531964, -0.0003908728, -0.0002876868, -0.0002350298, -0.0002115674, -0.0002024496", \
-            "-0.000861212, -0.0007446115, -0.0005652777, -0.0003906231, -0.0002826821, -0.0002319514, -0.0002105892", \
-            "-0.001016435, -0.000934217, -0.0007785971, -0.0005638543, -0.0003796443, -0.0002751728, -0.0002280723", \
-            "-0.001077637, -0.001033082, -0.0009386326, -0.0007658871, -0.0005401747, -0.0003612653, -0.0002662614", \
-            "-0.0009271167, -0.0009310629, -0.0009171438, -0.0008516975, -0.0006987712, -0.0004925958, -0.0003357777", \
-            "-4.034003e-05, -0.0001540142, -0.0003224918, -0.0004905429, -0.0005785703, -0.0005310575, -0.0003989966");
+          values ("-0.0004557311, -0.0003699719, -0.000287473, -0.0002371513, -0.0002130837, -0.0002027032, -0.0001986422", \
+            "-0.0006503943, -0.0005319767, -0.0003912036, -0.0002873448, -0.0002346458, -0.0002115424, -0.0002025634", \
+            "-0.000860691, -0.0007444685, -0.0005650456, -0.0003910774, -0.0002825537, -0.0002316851, -0.0002099129", \
+            "-0.001016364, -0.0009340922, -0.0007792236, -0.0005640354, -0.0003789628, -0.0002751727, -0.0002281224", \
+            "-0.001077608, -0.001033361, -0.0009385837, -0.0007661341, -0.0005403852, -0.0003620995, -0.0002654787", \
+            "-0.0009269546, -0.0009317943, -0.0009185106, -0.000853701, -0.0007002766, -0.000493093, -0.000335797", \
+            "-4.080866e-05, -0.0001534958, -0.0003223825, -0.0004940337, -0.0005839713, -0.0005354822, -0.0004012863");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01065516, 0.0106748, 0.01070603, 0.01074938, 0.01080783, 0.01087398, 0.01094303", \
-            "0.01048494, 0.01052044, 0.01057917, 0.01065489, 0.01073521, 0.0108132, 0.01088692", \
-            "0.01029289, 0.0103367, 0.01041966, 0.01053786, 0.01066051, 0.01076435, 0.01085073", \
-            "0.01015651, 0.01018872, 0.01026005, 0.0103903, 0.01055658, 0.01070504, 0.01081301", \
-            "0.01015336, 0.01016514, 0.01019859, 0.01028343, 0.01043501, 0.01061454, 0.01075914", \
-            "0.01043633, 0.01041983, 0.01039477, 0.01038324, 0.0104223, 0.01054181, 0.01068214", \
-            "0.01145549, 0.01139233, 0.01126884, 0.01107801, 0.01087099, 0.01072201, 0.01069266");
+          values ("0.01065478, 0.0106744, 0.01070597, 0.0107494, 0.01080762, 0.01087352, 0.01094052", \
+            "0.01048532, 0.01052044, 0.01057917, 0.01065477, 0.01073454, 0.01081286, 0.01088532", \
+            "0.01029361, 0.01033743, 0.01041995, 0.01053773, 0.01065951, 0.01076338, 0.01084884", \
+            "0.0101584, 0.01019031, 0.01026132, 0.01039041, 0.01055786, 0.01070386, 0.01081278", \
+            "0.01015533, 0.01016741, 0.01020021, 0.01028497, 0.01043558, 0.01061372, 0.01075722", \
+            "0.01043844, 0.01042202, 0.01039742, 0.01038564, 0.01042477, 0.0105416, 0.0106799", \
+            "0.01145432, 0.0113918, 0.01126967, 0.01108048, 0.01087445, 0.01072627, 0.0106929");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004555801, -0.0003715604, -0.0002886244, -0.0002372875, -0.0002132227, -0.0002029318, -0.0001994494", \
-            "-0.0006512808, -0.0005333518, -0.0003932082, -0.000289133, -0.0002354519, -0.0002120337, -0.0002024972", \
-            "-0.0008604707, -0.0007450377, -0.0005657253, -0.000391336, -0.0002829618, -0.0002318384, -0.0002100537", \
-            "-0.00102071, -0.0009370477, -0.0007806553, -0.0005642276, -0.0003797216, -0.0002756458, -0.0002278406", \
-            "-0.00110451, -0.001055094, -0.0009534268, -0.0007745578, -0.0005441707, -0.0003634983, -0.0002670394", \
-            "-0.001032447, -0.001020806, -0.0009843059, -0.0008954297, -0.0007226238, -0.00050336, -0.0003397579", \
-            "-0.0003596025, -0.0004334804, -0.0005413042, -0.0006399352, -0.0006659353, -0.0005743534, -0.0004157893");
+          values ("-0.0004550922, -0.0003713499, -0.0002886223, -0.00023652, -0.000213238, -0.000203507, -0.0001986435", \
+            "-0.0006506714, -0.0005326888, -0.0003920453, -0.0002891266, -0.0002358509, -0.0002124366, -0.0002030468", \
+            "-0.0008609722, -0.0007442962, -0.0005659067, -0.0003914623, -0.0002839657, -0.0002316587, -0.0002105927", \
+            "-0.001019553, -0.0009358371, -0.0007795424, -0.0005648975, -0.0003800229, -0.0002758411, -0.000228427", \
+            "-0.001104138, -0.001053821, -0.0009527197, -0.0007743474, -0.0005437973, -0.0003637215, -0.0002668137", \
+            "-0.001032441, -0.00102078, -0.0009844755, -0.0008951686, -0.0007223883, -0.0005032836, -0.0003401023", \
+            "-0.0003597135, -0.0004332545, -0.0005414578, -0.000641066, -0.0006669798, -0.0005744463, -0.0004168969");
         }
       }
     }

@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   /*
-    Written by icon-drift corners --surrogate models/surrogate.npz --kit-points --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 -o models/samples/kit_points from models/surrogate.npz, which icon-drift merge build/parts/inv_1_nand3_1.npz models/surrogate.npz --replace -o models/surrogate.npz made, fitted with its check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz --processes 1 made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01634778, 0.02309884, 0.03993716, 0.0830226, 0.1965564, 0.4989644, 1.306163", \
-            "0.02162233, 0.02802868, 0.04473655, 0.08803765, 0.2018262, 0.5043668, 1.31163", \
-            "0.03135352, 0.04011576, 0.05692294, 0.1000832, 0.2141074, 0.5168762, 1.324253", \
-            "0.04542147, 0.05916251, 0.08408696, 0.1290282, 0.2428583, 0.5458387, 1.353392", \
-            "0.06563189, 0.0872617, 0.126768, 0.1928212, 0.3104266, 0.6130305, 1.42072", \
-            "0.09648949, 0.1284866, 0.1896814, 0.2941618, 0.4620774, 0.7695717, 1.576433", \
-            "0.1492986, 0.1938275, 0.2830264, 0.4441795, 0.70929, 1.128828, 1.937875");
+          values ("0.01633546, 0.02308372, 0.03992478, 0.08301646, 0.1965731, 0.4990371, 1.306378", \
+            "0.02159928, 0.02800042, 0.04470658, 0.0880138, 0.2018224, 0.5044219, 1.311822", \
+            "0.03136416, 0.04016896, 0.05685865, 0.1000163, 0.2140581, 0.5168787, 1.324391", \
+            "0.04541897, 0.05915834, 0.08417055, 0.128882, 0.2427074, 0.5457357, 1.353441", \
+            "0.06568212, 0.08727328, 0.1267497, 0.1929765, 0.3100882, 0.6127044, 1.420503", \
+            "0.09646441, 0.1284915, 0.1896697, 0.2941137, 0.4623802, 0.7687966, 1.575696", \
+            "0.149373, 0.1937227, 0.2829456, 0.4440979, 0.7092136, 1.128383, 1.93608");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.0104274, 0.01360255, 0.02141208, 0.04145218, 0.09445508, 0.2357688, 0.6130402", \
-            "0.01440463, 0.01840209, 0.02632792, 0.0464588, 0.09953706, 0.2408822, 0.6181793", \
-            "0.01962796, 0.02588656, 0.03733871, 0.05822479, 0.1112969, 0.2526808, 0.6299805", \
-            "0.02583159, 0.03568237, 0.05369199, 0.08410004, 0.1387939, 0.2799806, 0.6572388", \
-            "0.03099613, 0.04659104, 0.07503258, 0.122843, 0.2003883, 0.3436251, 0.7202152", \
-            "0.02903639, 0.05356951, 0.09847707, 0.1739729, 0.2955913, 0.489701, 0.8670261", \
-            "0.00514786, 0.04253424, 0.112464, 0.2313572, 0.4231903, 0.7267899, 1.2091");
+          values ("0.01046177, 0.01364333, 0.02145924, 0.04151599, 0.0945543, 0.2359615, 0.6134619", \
+            "0.01443015, 0.01842234, 0.02637563, 0.04651945, 0.09963706, 0.2410662, 0.6185846", \
+            "0.01965864, 0.02591866, 0.03737729, 0.05829125, 0.1113983, 0.2528873, 0.6304157", \
+            "0.02589904, 0.03574462, 0.05375099, 0.0841662, 0.1389149, 0.2801802, 0.657688", \
+            "0.03105451, 0.04668041, 0.07514887, 0.1229593, 0.2005107, 0.3438798, 0.7207023", \
+            "0.02904586, 0.05357475, 0.09858912, 0.1742014, 0.2958339, 0.4899646, 0.8675942", \
+            "0.00532502, 0.04250359, 0.112363, 0.2315553, 0.4236932, 0.7273342, 1.209738");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01091, 0.0193981, 0.04204281, 0.1024789, 0.2638402, 0.6947012, 1.84526", \
-            "0.01176598, 0.01939781, 0.04204384, 0.1024746, 0.263836, 0.6947186, 1.845256", \
-            "0.01879199, 0.02445349, 0.0431599, 0.1024775, 0.2638313, 0.6947052, 1.845286", \
-            "0.03029976, 0.03931773, 0.0562669, 0.1055026, 0.2638383, 0.6947151, 1.845244", \
-            "0.05045996, 0.06487593, 0.09032959, 0.1350727, 0.2693115, 0.6947165, 1.845247", \
-            "0.08416403, 0.1069426, 0.1485123, 0.2156193, 0.3322178, 0.702273, 1.84526", \
-            "0.1481728, 0.1793385, 0.2434088, 0.3532757, 0.5231747, 0.8308194, 1.852232");
+          values ("0.01092195, 0.01941438, 0.04206375, 0.1025173, 0.2639082, 0.6948763, 1.845728", \
+            "0.01166124, 0.01941976, 0.04206302, 0.1025158, 0.2639165, 0.6948799, 1.845707", \
+            "0.01893216, 0.02441327, 0.04303183, 0.1025175, 0.263905, 0.6948808, 1.845733", \
+            "0.03024139, 0.03932858, 0.05616862, 0.1053381, 0.2639039, 0.694864, 1.845713", \
+            "0.05044918, 0.0647725, 0.09031122, 0.1348563, 0.2689007, 0.6948959, 1.845707", \
+            "0.08427768, 0.1070004, 0.1483401, 0.2156113, 0.3316644, 0.7013374, 1.845698", \
+            "0.1480686, 0.1793685, 0.2434759, 0.35289, 0.5233254, 0.8294782, 1.851448");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004657219, 0.008345614, 0.01822861, 0.04463227, 0.1151146, 0.3033557, 0.8060411", \
-            "0.007039814, 0.009708183, 0.01838734, 0.0446277, 0.1151284, 0.3033339, 0.806002", \
-            "0.01181347, 0.01578304, 0.02336171, 0.04551924, 0.1151063, 0.3033715, 0.8060811", \
-            "0.02057283, 0.02668608, 0.0378709, 0.05783253, 0.1170979, 0.3033503, 0.8060329", \
-            "0.03660592, 0.04615964, 0.06333847, 0.09266532, 0.1442883, 0.3062657, 0.8060383", \
-            "0.06732644, 0.0819618, 0.1084892, 0.1532908, 0.2276157, 0.3626502, 0.8085665", \
-            "0.1292555, 0.1505979, 0.1911607, 0.2602112, 0.3734557, 0.5595123, 0.9201559");
+          values ("0.004669024, 0.008328125, 0.01819065, 0.04453696, 0.1148866, 0.3027914, 0.8044611", \
+            "0.007010566, 0.009700852, 0.01837391, 0.04454251, 0.1148977, 0.3027689, 0.8044337", \
+            "0.01176357, 0.01573353, 0.02330763, 0.04544642, 0.1148945, 0.3027478, 0.8043737", \
+            "0.02052164, 0.02659526, 0.03775089, 0.05772912, 0.1168678, 0.302747, 0.8044672", \
+            "0.03661068, 0.04612489, 0.06317826, 0.09239545, 0.1439754, 0.3056585, 0.804477", \
+            "0.06732025, 0.081959, 0.1084476, 0.1529484, 0.2270103, 0.3618771, 0.8071494", \
+            "0.1292296, 0.1504725, 0.1910855, 0.2601114, 0.372614, 0.5580631, 0.9179895");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004654611, 0.004848527, 0.005075272, 0.00523466, 0.00530959, 0.005339155, 0.005346258", \
-            "0.004535725, 0.004664781, 0.004878501, 0.005103631, 0.005246798, 0.005311924, 0.005334108", \
-            "0.004490509, 0.004556382, 0.004695101, 0.00491508, 0.005130008, 0.00525694, 0.00530965", \
-            "0.004547943, 0.004560448, 0.004612251, 0.004743362, 0.00495778, 0.005155506, 0.005262688", \
-            "0.004814591, 0.00476698, 0.004720953, 0.004717931, 0.004814372, 0.005004439, 0.005173587", \
-            "0.005639541, 0.005475794, 0.005271603, 0.005063644, 0.004921616, 0.004926509, 0.005052399", \
-            "0.007926902, 0.007529047, 0.006984373, 0.00638375, 0.005789141, 0.005323167, 0.005114871");
+          values ("0.004651912, 0.004848064, 0.005077095, 0.005235448, 0.005310458, 0.005340097, 0.005346771", \
+            "0.004532235, 0.004662337, 0.004878079, 0.005106354, 0.005248856, 0.005313388, 0.005334067", \
+            "0.004488571, 0.004553991, 0.004693491, 0.004915849, 0.005131835, 0.005258835, 0.005310474", \
+            "0.004547698, 0.004559468, 0.004610028, 0.004742447, 0.004958983, 0.005160568, 0.005266055", \
+            "0.004813902, 0.004766305, 0.00471928, 0.004715373, 0.004813069, 0.005007055, 0.005181549", \
+            "0.005637599, 0.005474718, 0.005271119, 0.005061297, 0.004917978, 0.00492518, 0.005056633", \
+            "0.007928103, 0.007527136, 0.006983754, 0.006384523, 0.005785808, 0.005317677, 0.005114645");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.001747536, -0.00155184, -0.001372968, -0.001278224, -0.001239475, -0.001224838, -0.001219143", \
-            "-0.001979467, -0.0017815, -0.001531236, -0.001354431, -0.001270391, -0.00123617, -0.001223526", \
-            "-0.002147971, -0.002009043, -0.001758663, -0.001496056, -0.001335529, -0.001262514, -0.001233448", \
-            "-0.002188185, -0.002128918, -0.001972272, -0.00170554, -0.001457465, -0.001316437, -0.00125474", \
-            "-0.001995023, -0.002033114, -0.002019753, -0.001882885, -0.00163245, -0.001414005, -0.001296742", \
-            "-0.001204021, -0.001406777, -0.001638419, -0.001772554, -0.001720731, -0.001528555, -0.001359755", \
-            "0.00110004, 0.0006431951, -4.650516e-05, -0.0007734573, -0.001260305, -0.001419642, -0.001361567");
+          values ("-0.001746188, -0.001551958, -0.001375129, -0.001278597, -0.001239471, -0.001225281, -0.001219211", \
+            "-0.001979727, -0.001781892, -0.001534099, -0.0013564, -0.001270318, -0.001237275, -0.001223025", \
+            "-0.002147178, -0.002009721, -0.001761089, -0.001498808, -0.001337144, -0.001262712, -0.001232553", \
+            "-0.002187511, -0.002128697, -0.001973677, -0.001709314, -0.001459795, -0.001318387, -0.001256325", \
+            "-0.001994878, -0.002033094, -0.002021024, -0.001885572, -0.001637237, -0.001416832, -0.001299756", \
+            "-0.001205055, -0.0014069, -0.00163855, -0.001776259, -0.001727461, -0.001535923, -0.001363616", \
+            "0.001100224, 0.0006432624, -4.616751e-05, -0.0007737017, -0.001269707, -0.001433125, -0.001372962");
         }
       }
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0209146, 0.02735493, 0.04275864, 0.08068828, 0.1770918, 0.4248084, 1.062958", \
-            "0.02582263, 0.03212522, 0.04765029, 0.08589917, 0.1825461, 0.4304259, 1.068583", \
-            "0.03701821, 0.04427725, 0.05954956, 0.09794657, 0.194937, 0.4430186, 1.08131", \
-            "0.05395179, 0.06520011, 0.08676161, 0.126555, 0.2236488, 0.4720172, 1.110483", \
-            "0.07844981, 0.09622066, 0.1302427, 0.1889445, 0.2909088, 0.5392034, 1.177857", \
-            "0.1139085, 0.1409398, 0.1941035, 0.2870101, 0.437297, 0.6955624, 1.333621", \
-            "0.1684264, 0.2076283, 0.2868564, 0.4308983, 0.6687587, 1.04169, 1.695177");
+          values ("0.02091044, 0.02734955, 0.04274652, 0.08065065, 0.1769899, 0.4245374, 1.062203", \
+            "0.02581159, 0.03210854, 0.04762053, 0.08585, 0.1824331, 0.430118, 1.067824", \
+            "0.03716191, 0.04424366, 0.05949903, 0.09786909, 0.1947887, 0.4426864, 1.08052", \
+            "0.05401039, 0.06527947, 0.08695754, 0.1264185, 0.2234378, 0.4716315, 1.109657", \
+            "0.07854384, 0.09629599, 0.1303305, 0.1892167, 0.2905806, 0.5386643, 1.176828", \
+            "0.1139076, 0.141008, 0.1942101, 0.2871329, 0.437875, 0.6947371, 1.332309", \
+            "0.1682259, 0.20739, 0.2868066, 0.4310428, 0.6689879, 1.04301, 1.693179");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02320626, 0.03026947, 0.04743868, 0.09029262, 0.1997224, 0.4812554, 1.206582", \
-            "0.02659355, 0.03371696, 0.05117267, 0.09437707, 0.2040245, 0.4856495, 1.210995", \
-            "0.03566662, 0.04342081, 0.06069198, 0.1041721, 0.214154, 0.4959833, 1.221422", \
-            "0.04847282, 0.05997798, 0.08303427, 0.1277384, 0.2378383, 0.5199129, 1.245516", \
-            "0.0632755, 0.080755, 0.1155583, 0.1787475, 0.2937092, 0.5754785, 1.301141", \
-            "0.07589099, 0.1021509, 0.1547894, 0.2503967, 0.4134443, 0.7056143, 1.430102", \
-            "0.07599736, 0.1145525, 0.1925634, 0.3362492, 0.5826428, 0.9901469, 1.730999");
+          values ("0.02327024, 0.03033511, 0.04750056, 0.09031245, 0.1996128, 0.4807868, 1.205201", \
+            "0.0266382, 0.03376268, 0.05121482, 0.09438415, 0.2039036, 0.4851888, 1.209649", \
+            "0.03565555, 0.04338563, 0.06071547, 0.1041611, 0.2140334, 0.4955029, 1.220062", \
+            "0.04845973, 0.05993973, 0.0829622, 0.1277159, 0.2377044, 0.5194259, 1.244119", \
+            "0.06332388, 0.08075598, 0.1154655, 0.1785493, 0.2935678, 0.5749689, 1.299787", \
+            "0.07589798, 0.1021548, 0.1547499, 0.2501564, 0.4129324, 0.7051387, 1.428669", \
+            "0.07607464, 0.1144688, 0.1923991, 0.3360725, 0.5820048, 0.9888808, 1.729636");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01608316, 0.02409175, 0.04471438, 0.0978705, 0.2348317, 0.5877913, 1.497626", \
-            "0.01612782, 0.02409196, 0.04471805, 0.09787802, 0.2348552, 0.5878778, 1.497596", \
-            "0.02201517, 0.02755751, 0.04533262, 0.09787249, 0.2348243, 0.5878163, 1.497641", \
-            "0.0360885, 0.04321335, 0.05762972, 0.1010273, 0.2348446, 0.5878714, 1.497484", \
-            "0.06044657, 0.07153944, 0.09276065, 0.1315852, 0.2425628, 0.5878206, 1.49751", \
-            "0.1013408, 0.1192579, 0.1536153, 0.2118877, 0.3117828, 0.6026891, 1.497582", \
-            "0.1747842, 0.20094, 0.2547565, 0.3496549, 0.4995384, 0.7531496, 1.522213");
+          values ("0.01610906, 0.02411969, 0.04474975, 0.09790911, 0.2349305, 0.5879669, 1.497844", \
+            "0.01616371, 0.02411742, 0.04475865, 0.09791011, 0.2349094, 0.5879542, 1.497983", \
+            "0.02195697, 0.02748914, 0.04522138, 0.0979166, 0.2349305, 0.5880283, 1.497931", \
+            "0.03607871, 0.04336527, 0.05750718, 0.1008157, 0.2349294, 0.5880044, 1.497867", \
+            "0.06039767, 0.07146357, 0.09279357, 0.1313231, 0.2421023, 0.5879907, 1.497953", \
+            "0.101432, 0.1193328, 0.1535392, 0.2119454, 0.3112491, 0.6016637, 1.498044", \
+            "0.1745131, 0.2009065, 0.2549489, 0.3495854, 0.4997886, 0.7519438, 1.519541");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0196634, 0.02831266, 0.05042977, 0.1072776, 0.2536482, 0.6307971, 1.602843", \
-            "0.01937338, 0.02818823, 0.0504273, 0.1072689, 0.2536436, 0.6308084, 1.602636", \
-            "0.02374189, 0.03058025, 0.05066389, 0.1072775, 0.2536712, 0.6308407, 1.602772", \
-            "0.03403783, 0.04290802, 0.06152284, 0.1098323, 0.2536617, 0.6307931, 1.602725", \
-            "0.05460673, 0.06662963, 0.09085296, 0.1387511, 0.2607904, 0.6307753, 1.60282", \
-            "0.09132228, 0.1091876, 0.1443441, 0.2084251, 0.3282547, 0.6452769, 1.602846", \
-            "0.1597394, 0.1855146, 0.2373499, 0.331699, 0.4946148, 0.7943566, 1.627076");
+          values ("0.01967446, 0.02831297, 0.05041121, 0.1071868, 0.2533777, 0.6300486, 1.600794", \
+            "0.01944414, 0.02819754, 0.05040684, 0.1071867, 0.2533868, 0.6300643, 1.60091", \
+            "0.02364506, 0.03061358, 0.05069825, 0.1071835, 0.2533671, 0.630092, 1.600804", \
+            "0.0339366, 0.04283938, 0.06146192, 0.1098092, 0.2533937, 0.6300296, 1.600851", \
+            "0.05452127, 0.06646655, 0.09065222, 0.1386108, 0.2606837, 0.6300339, 1.60084", \
+            "0.09136993, 0.1092253, 0.1441675, 0.2079858, 0.3279512, 0.644847, 1.600739", \
+            "0.1596054, 0.1854656, 0.2374321, 0.3314273, 0.4935686, 0.7938616, 1.62611");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02891555, 0.0349832, 0.0500256, 0.08781438, 0.1842398, 0.4320453, 1.070222", \
-            "0.03367017, 0.0398151, 0.05502973, 0.09303713, 0.1896127, 0.4374875, 1.075731", \
-            "0.04581541, 0.0518591, 0.06706945, 0.1052521, 0.2020576, 0.4500775, 1.088359", \
-            "0.06827396, 0.07715552, 0.09573983, 0.1340846, 0.2309822, 0.479187, 1.117618", \
-            "0.1018582, 0.1158097, 0.1447771, 0.1986709, 0.2985164, 0.5465852, 1.185088", \
-            "0.1504998, 0.1721777, 0.2177873, 0.3028784, 0.4471988, 0.7032297, 1.341069", \
-            "0.2227687, 0.2549706, 0.3240304, 0.4567302, 0.6849086, 1.051413, 1.702896");
+          values ("0.02893123, 0.03499878, 0.0500373, 0.08781333, 0.184193, 0.4318908, 1.069783", \
+            "0.03368003, 0.03982168, 0.0550321, 0.09302458, 0.1895591, 0.4373261, 1.075283", \
+            "0.0457978, 0.05184749, 0.06705282, 0.10522, 0.2019763, 0.4498997, 1.087931", \
+            "0.06844913, 0.07734639, 0.09576275, 0.1340078, 0.230854, 0.4789453, 1.117102", \
+            "0.1020391, 0.1159901, 0.1449889, 0.1990276, 0.2982915, 0.5462334, 1.184391", \
+            "0.1506361, 0.1723224, 0.2179301, 0.3031304, 0.4478751, 0.7026427, 1.340155", \
+            "0.2224919, 0.2547147, 0.3238935, 0.4567633, 0.6852737, 1.052791, 1.701401");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0301166, 0.03702015, 0.05399869, 0.09672561, 0.2061041, 0.4876068, 1.212909", \
-            "0.03395799, 0.04098269, 0.05822992, 0.1012269, 0.2107656, 0.4923443, 1.217662", \
-            "0.04278452, 0.0502201, 0.06761607, 0.1109579, 0.220783, 0.5025313, 1.227948", \
-            "0.05741994, 0.06732601, 0.08837066, 0.1332913, 0.2436999, 0.5257784, 1.251351", \
-            "0.07649349, 0.09191527, 0.1228789, 0.1806374, 0.2960523, 0.5792165, 1.305219", \
-            "0.09440509, 0.1190163, 0.1679475, 0.2558126, 0.4067404, 0.700937, 1.429054", \
-            "0.1004587, 0.1386843, 0.2149706, 0.3522112, 0.5818487, 0.9623263, 1.710963");
+          values ("0.03019218, 0.03709095, 0.05405286, 0.09672179, 0.2059317, 0.4870088, 1.211202", \
+            "0.03402611, 0.04104863, 0.05828262, 0.1012256, 0.2106007, 0.4917538, 1.215983", \
+            "0.0428315, 0.05028413, 0.06764882, 0.1109402, 0.220609, 0.5019215, 1.226244", \
+            "0.05743506, 0.06732576, 0.08835384, 0.1332204, 0.243484, 0.5251526, 1.249617", \
+            "0.07652826, 0.09189963, 0.1227864, 0.1804657, 0.2957216, 0.5784869, 1.303411", \
+            "0.09443696, 0.1190101, 0.1678426, 0.2554987, 0.4062098, 0.6999747, 1.427041", \
+            "0.1004806, 0.1386393, 0.21483, 0.3518716, 0.5810021, 0.960932, 1.708384");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02183335, 0.02987422, 0.05056988, 0.1038267, 0.2409664, 0.5941281, 1.504168", \
-            "0.02182765, 0.02987488, 0.05056629, 0.1038349, 0.2409753, 0.5941553, 1.50401", \
-            "0.02447213, 0.03139034, 0.05068048, 0.1038404, 0.2409704, 0.5941252, 1.504078", \
-            "0.0380632, 0.04515774, 0.06020897, 0.106063, 0.2409652, 0.594148, 1.504039", \
-            "0.06306428, 0.07356405, 0.09439726, 0.1337342, 0.247698, 0.5941659, 1.504104", \
-            "0.1052424, 0.1225062, 0.1558331, 0.213525, 0.3141137, 0.6080543, 1.503957", \
-            "0.1753946, 0.203042, 0.2575543, 0.3518305, 0.5011904, 0.7559463, 1.527919");
+          values ("0.02184665, 0.02988651, 0.05058049, 0.10386, 0.2409845, 0.5941033, 1.504122", \
+            "0.02184665, 0.02989441, 0.0505884, 0.1038487, 0.2409949, 0.5941882, 1.504188", \
+            "0.02437544, 0.03124209, 0.0507046, 0.1038493, 0.2409812, 0.5941665, 1.50415", \
+            "0.03821433, 0.04512493, 0.06004878, 0.1058095, 0.2409796, 0.5941628, 1.504166", \
+            "0.06307196, 0.07360371, 0.09453329, 0.1334425, 0.2472217, 0.5941823, 1.504144", \
+            "0.1053301, 0.1225421, 0.1558382, 0.2137114, 0.3135527, 0.6069388, 1.504013", \
+            "0.1753125, 0.2030183, 0.2576052, 0.3518235, 0.5017054, 0.7545433, 1.525411");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01974895, 0.02833567, 0.0504346, 0.1072819, 0.2536252, 0.6307749, 1.602675", \
-            "0.01978544, 0.0283448, 0.05043314, 0.1072716, 0.2536563, 0.6307553, 1.602742", \
-            "0.02201743, 0.02971664, 0.05063892, 0.1072713, 0.2536294, 0.6307729, 1.602773", \
-            "0.03076871, 0.0386185, 0.05725447, 0.1090346, 0.2536405, 0.6308349, 1.602666", \
-            "0.04956813, 0.05915458, 0.08033225, 0.1280037, 0.2582972, 0.6308091, 1.602724", \
-            "0.08589485, 0.0991177, 0.1272595, 0.1834979, 0.3040045, 0.6400277, 1.602644", \
-            "0.155226, 0.1732652, 0.2130058, 0.2906113, 0.4355338, 0.7414422, 1.618266");
+          values ("0.01976572, 0.02834821, 0.05042845, 0.107215, 0.2534507, 0.6302251, 1.601111", \
+            "0.01980317, 0.02836062, 0.05043013, 0.1072097, 0.2534409, 0.6302948, 1.601357", \
+            "0.02202118, 0.02972224, 0.05064325, 0.1072114, 0.2534388, 0.6302446, 1.601264", \
+            "0.03074188, 0.03860546, 0.0572504, 0.1089817, 0.253454, 0.6302798, 1.601244", \
+            "0.04950534, 0.05905931, 0.08023388, 0.1279144, 0.2580923, 0.6302559, 1.601307", \
+            "0.08592479, 0.09910004, 0.1271321, 0.183286, 0.3037663, 0.6395144, 1.601282", \
+            "0.1551507, 0.1732006, 0.2129583, 0.2904237, 0.4350371, 0.7410573, 1.616914");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03356957, 0.03987503, 0.05531966, 0.09361472, 0.1905155, 0.4386992, 1.077179", \
-            "0.03855814, 0.04491219, 0.06044667, 0.09883357, 0.1957911, 0.4440066, 1.082499", \
-            "0.05082359, 0.05715969, 0.07273574, 0.111235, 0.2083006, 0.4565836, 1.095132", \
-            "0.07697746, 0.08495708, 0.1020198, 0.1403471, 0.2374386, 0.4857843, 1.124367", \
-            "0.1170974, 0.1294067, 0.1557504, 0.2066694, 0.3052776, 0.5533795, 1.191876", \
-            "0.1759897, 0.1950991, 0.2363947, 0.3162366, 0.455938, 0.7103626, 1.348092", \
-            "0.2628604, 0.2914783, 0.354399, 0.4790576, 0.6994729, 1.060421, 1.710272");
+          values ("0.03360378, 0.03991207, 0.05536395, 0.09366748, 0.1905662, 0.4387338, 1.07715", \
+            "0.03857551, 0.04493509, 0.06047514, 0.09887149, 0.1958329, 0.4440293, 1.08251", \
+            "0.0508061, 0.05714823, 0.07273591, 0.1112426, 0.2083082, 0.4565668, 1.095037", \
+            "0.07716388, 0.08517148, 0.101944, 0.1402871, 0.2373751, 0.4857018, 1.124203", \
+            "0.1172648, 0.129578, 0.1559465, 0.2068116, 0.3050628, 0.5531536, 1.191584", \
+            "0.1761281, 0.1952035, 0.2364654, 0.3163781, 0.4564178, 0.7097904, 1.347443", \
+            "0.2626684, 0.2912577, 0.3541758, 0.4788127, 0.6994479, 1.061235, 1.708814");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03300607, 0.03990706, 0.0568868, 0.0996158, 0.2089938, 0.4904941, 1.215796", \
-            "0.036782, 0.04381175, 0.06106321, 0.1040659, 0.2136116, 0.4951833, 1.220526", \
-            "0.04493502, 0.05205282, 0.06941817, 0.1127503, 0.2225821, 0.504315, 1.229723", \
-            "0.05873917, 0.06725162, 0.08667897, 0.1310147, 0.2412866, 0.5233239, 1.24891", \
-            "0.0784859, 0.0908928, 0.1166213, 0.1689989, 0.2832061, 0.5660203, 1.291946", \
-            "0.09775152, 0.1180578, 0.1588092, 0.2331452, 0.3706884, 0.6631512, 1.390505", \
-            "0.1009749, 0.1346853, 0.2013745, 0.3199299, 0.5177134, 0.8686034, 1.615243");
+          values ("0.03310203, 0.03999991, 0.05695982, 0.09962236, 0.2088204, 0.4898479, 1.213942", \
+            "0.03687141, 0.0438969, 0.06113489, 0.1040777, 0.2134374, 0.4945544, 1.218687", \
+            "0.04501542, 0.05213917, 0.06947808, 0.1127512, 0.2224087, 0.5036824, 1.227866", \
+            "0.05879454, 0.06729103, 0.08669491, 0.1309672, 0.2410694, 0.5226521, 1.247015", \
+            "0.07852373, 0.09088775, 0.1165419, 0.1688291, 0.2828801, 0.5652245, 1.289935", \
+            "0.09782118, 0.1180621, 0.1586819, 0.2327964, 0.3700695, 0.6620722, 1.388203", \
+            "0.1010056, 0.1346362, 0.2011719, 0.3194412, 0.5166819, 0.8669182, 1.612291");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02757559, 0.03564695, 0.0563069, 0.1095183, 0.246665, 0.5999557, 1.510117", \
-            "0.02754533, 0.035635, 0.05631543, 0.1095045, 0.2466548, 0.5999351, 1.509919", \
-            "0.02858449, 0.03607046, 0.05624765, 0.1094983, 0.2466538, 0.6000161, 1.510047", \
-            "0.04094071, 0.04745062, 0.06352838, 0.1110331, 0.2466806, 0.5999688, 1.509987", \
-            "0.06616841, 0.07611397, 0.09636683, 0.136115, 0.252523, 0.5999733, 1.510055", \
-            "0.1099618, 0.1261065, 0.158118, 0.2150492, 0.3162782, 0.6130768, 1.510078", \
-            "0.1815068, 0.2079345, 0.2608328, 0.3536385, 0.5025109, 0.7584348, 1.53331");
+          values ("0.02760231, 0.03566648, 0.05632793, 0.1095075, 0.246615, 0.599789, 1.509568", \
+            "0.02758051, 0.03566432, 0.05632317, 0.1095106, 0.2466067, 0.5998318, 1.509659", \
+            "0.02845642, 0.03598241, 0.05628199, 0.1095122, 0.2466297, 0.5998476, 1.509707", \
+            "0.0410329, 0.04729333, 0.06336424, 0.1107953, 0.2466258, 0.5998065, 1.509712", \
+            "0.06622527, 0.0762006, 0.09659989, 0.1358042, 0.2519971, 0.5998369, 1.509709", \
+            "0.110007, 0.1261166, 0.158116, 0.2152771, 0.3157211, 0.6119336, 1.509677", \
+            "0.1815705, 0.207931, 0.2607433, 0.3534962, 0.5029532, 0.7571483, 1.530267");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01975084, 0.02833671, 0.05042818, 0.1072764, 0.2536267, 0.6308662, 1.60285", \
-            "0.01976447, 0.02834265, 0.0504338, 0.1072715, 0.253643, 0.6307832, 1.602773", \
-            "0.02089406, 0.02898492, 0.05051045, 0.1072743, 0.2536506, 0.6307595, 1.602817", \
-            "0.0267587, 0.03469443, 0.05469527, 0.1085035, 0.2536747, 0.6307704, 1.602679", \
-            "0.04196143, 0.05039841, 0.07077892, 0.1214642, 0.2575764, 0.6308083, 1.602701", \
-            "0.07506426, 0.08585832, 0.1098064, 0.1623633, 0.2900596, 0.6396134, 1.602836", \
-            "0.1445751, 0.158151, 0.1895592, 0.2543092, 0.3886195, 0.7136077, 1.61946");
+          values ("0.01977483, 0.02835487, 0.05043023, 0.1072154, 0.2534427, 0.630247, 1.601332", \
+            "0.01979452, 0.02835872, 0.05043198, 0.1072125, 0.2534627, 0.6302197, 1.601294", \
+            "0.02089998, 0.02899908, 0.05049554, 0.1072263, 0.2534694, 0.6302153, 1.601301", \
+            "0.02674487, 0.03468668, 0.05469156, 0.1084592, 0.2534563, 0.6302831, 1.601304", \
+            "0.04190351, 0.05032344, 0.07069083, 0.1213671, 0.2573804, 0.6302273, 1.60134", \
+            "0.07510026, 0.08583758, 0.1097093, 0.1621387, 0.2898209, 0.6390037, 1.601192", \
+            "0.1444984, 0.1581174, 0.1895039, 0.2541164, 0.3881607, 0.7131982, 1.617994");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005494096, 0.005689413, 0.00590217, 0.006045713, 0.006114897, 0.006139959, 0.006138297", \
-            "0.005294535, 0.005471043, 0.005733015, 0.005966215, 0.0061008, 0.006158361, 0.00617081", \
-            "0.00513549, 0.005250136, 0.005479663, 0.005779567, 0.006010263, 0.006127592, 0.00616844", \
-            "0.005098375, 0.005141566, 0.005262736, 0.005516349, 0.005825297, 0.006037733, 0.006133304", \
-            "0.005280723, 0.005261449, 0.005261184, 0.005346841, 0.005583554, 0.005871041, 0.006047935", \
-            "0.005963134, 0.005856197, 0.005708288, 0.005568433, 0.005536177, 0.005694872, 0.005915251", \
-            "0.007930449, 0.00766298, 0.007245949, 0.006739606, 0.006248228, 0.005921545, 0.005876019");
+          values ("0.005488836, 0.005685705, 0.005902338, 0.006046204, 0.00611649, 0.006143522, 0.006141789", \
+            "0.00528945, 0.005466194, 0.005730891, 0.005966905, 0.006103005, 0.006161073, 0.006173384", \
+            "0.005130479, 0.005244236, 0.005473804, 0.005778701, 0.006011197, 0.006129533, 0.006171772", \
+            "0.005094939, 0.005136586, 0.005256159, 0.005509616, 0.005824695, 0.006040461, 0.006137121", \
+            "0.005279166, 0.005259295, 0.005256927, 0.00533879, 0.005577829, 0.005869609, 0.006055667", \
+            "0.005962703, 0.005856838, 0.005708881, 0.005565436, 0.005527245, 0.005689257, 0.005919564", \
+            "0.007928203, 0.007663302, 0.007251397, 0.00674644, 0.00624807, 0.005912956, 0.005873287");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004538304, -0.0003273663, -0.0001962539, -0.0001119231, -7.274624e-05, -5.68344e-05, -5.057665e-05", \
-            "-0.000700027, -0.0005500391, -0.0003514763, -0.0001925521, -0.000107916, -7.079917e-05, -5.579652e-05", \
-            "-0.000916022, -0.0007949439, -0.0005804664, -0.0003427687, -0.00018144, -0.000102744, -6.820702e-05", \
-            "-0.001017307, -0.0009535485, -0.0008079803, -0.0005625914, -0.0003185418, -0.0001676251, -9.537731e-05", \
-            "-0.0009318434, -0.0009303957, -0.0008899077, -0.0007546382, -0.0005127247, -0.0002832345, -0.000150562", \
-            "-0.0003980946, -0.0005029292, -0.0006223456, -0.0006885862, -0.0006240701, -0.0004269285, -0.0002362457", \
-            "0.00141434, 0.001094685, 0.0006158843, 0.000119846, -0.000233267, -0.0003578167, -0.0002770468");
+          values ("-0.0004553542, -0.000328152, -0.0001966195, -0.0001115946, -7.259192e-05, -5.407261e-05, -4.75702e-05", \
+            "-0.0007011075, -0.0005516196, -0.0003534429, -0.0001926088, -0.0001065357, -6.920725e-05, -5.391996e-05", \
+            "-0.0009162092, -0.0007962798, -0.0005837904, -0.0003447737, -0.0001817548, -0.0001004539, -6.599378e-05", \
+            "-0.001016816, -0.0009539223, -0.0008095607, -0.0005658621, -0.00032121, -0.0001674554, -9.338016e-05", \
+            "-0.0009310471, -0.0009301816, -0.0008910064, -0.0007581454, -0.0005169602, -0.0002869721, -0.0001501903", \
+            "-0.0003981407, -0.0005029764, -0.000623382, -0.0006915444, -0.0006287237, -0.0004321274, -0.000238941", \
+            "0.001414037, 0.001095116, 0.0006155625, 0.0001168221, -0.0002400912, -0.0003664836, -0.00028438");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.007862776, 0.007915478, 0.007979261, 0.008033245, 0.008073295, 0.008103502, 0.008120989", \
-            "0.007648816, 0.007726182, 0.007842319, 0.007955519, 0.00803577, 0.008085648, 0.008112587", \
-            "0.007428588, 0.007500981, 0.007637809, 0.007813843, 0.007959743, 0.00805054, 0.008095398", \
-            "0.00732096, 0.007357601, 0.007446172, 0.007619681, 0.0078291, 0.007983578, 0.008064874", \
-            "0.007424462, 0.007420288, 0.007431308, 0.00749902, 0.007668803, 0.007871352, 0.008006051", \
-            "0.007979698, 0.007921935, 0.007826142, 0.007721369, 0.007683614, 0.007780062, 0.007926895", \
-            "0.009678423, 0.009532468, 0.009257861, 0.008853976, 0.008414219, 0.008082091, 0.007971669");
+          values ("0.007861127, 0.007913126, 0.007977406, 0.008030927, 0.008070984, 0.008100424, 0.008120035", \
+            "0.007647389, 0.007725145, 0.007840058, 0.007953546, 0.008034301, 0.008083604, 0.008110874", \
+            "0.007428117, 0.00750034, 0.007636367, 0.007812434, 0.007958109, 0.00804706, 0.00809518", \
+            "0.007320908, 0.007357284, 0.007446283, 0.007619406, 0.007827505, 0.007979797, 0.00806348", \
+            "0.007425466, 0.007421497, 0.007432948, 0.007499661, 0.007668532, 0.007869748, 0.008002665", \
+            "0.00798154, 0.007924743, 0.007830129, 0.007726139, 0.007686818, 0.007781167, 0.007925114", \
+            "0.009675221, 0.009532252, 0.009262441, 0.008863979, 0.008426515, 0.008090795, 0.007975379");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003446049, -0.0002522867, -0.0001567445, -9.551467e-05, -6.645877e-05, -5.415387e-05, -4.933312e-05", \
-            "-0.0005542519, -0.0004322739, -0.0002785923, -0.0001586775, -9.411361e-05, -6.535852e-05, -5.407255e-05", \
-            "-0.0007628771, -0.000651855, -0.00047078, -0.0002805113, -0.0001529942, -9.062085e-05, -6.339504e-05", \
-            "-0.0009060617, -0.0008308277, -0.0006866572, -0.0004707965, -0.0002671058, -0.0001437347, -8.599551e-05", \
-            "-0.0009557642, -0.0009165731, -0.0008319291, -0.00067352, -0.0004463755, -0.0002467578, -0.0001332101", \
-            "-0.0007381166, -0.0007696455, -0.000782889, -0.0007382603, -0.0006040588, -0.0003957784, -0.0002173905", \
-            "0.0005233481, 0.0002967124, -2.457521e-05, -0.000309233, -0.0004497001, -0.0004315906, -0.0002977041");
+          values ("-0.0003438886, -0.0002515325, -0.000156536, -9.592165e-05, -6.748504e-05, -5.443294e-05, -4.941174e-05", \
+            "-0.0005529665, -0.0004315272, -0.0002784052, -0.0001579834, -9.380543e-05, -6.561159e-05, -5.438925e-05", \
+            "-0.0007627493, -0.0006514086, -0.0004696901, -0.0002788185, -0.0001528189, -9.019692e-05, -6.387812e-05", \
+            "-0.0009063431, -0.0008310299, -0.0006864028, -0.0004702858, -0.0002661711, -0.0001436232, -8.56952e-05", \
+            "-0.0009557483, -0.0009169743, -0.0008322643, -0.0006734698, -0.0004458665, -0.000246326, -0.0001326837", \
+            "-0.0007381162, -0.000769971, -0.0007841819, -0.0007399462, -0.0006048846, -0.0003951331, -0.0002173465", \
+            "0.0005228115, 0.000297453, -2.470789e-05, -0.000312434, -0.0004538196, -0.0004331219, -0.0002971168");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.009760999, 0.009778876, 0.009804923, 0.009842692, 0.009894629, 0.00995454, 0.01000912", \
-            "0.009619079, 0.009649964, 0.009701057, 0.009765448, 0.00983414, 0.009902218, 0.009961583", \
-            "0.009457747, 0.009496931, 0.009569804, 0.009670998, 0.009773739, 0.009862403, 0.009930498", \
-            "0.009359794, 0.00938528, 0.009446068, 0.009556114, 0.009696858, 0.009817554, 0.00990404", \
-            "0.009432742, 0.009433988, 0.00944753, 0.009501066, 0.009616497, 0.009759057, 0.009867671", \
-            "0.009918941, 0.00988078, 0.009814072, 0.009736894, 0.009701002, 0.009751678, 0.009837896", \
-            "0.01150762, 0.01139941, 0.01118522, 0.010847, 0.01045441, 0.01012827, 0.009967732");
+          values ("0.009759204, 0.009776478, 0.009803689, 0.009841467, 0.009893548, 0.009952907, 0.01000652", \
+            "0.009617564, 0.009648574, 0.009699127, 0.009763539, 0.009832531, 0.009901491, 0.009959891", \
+            "0.009455907, 0.009496034, 0.009568786, 0.009670019, 0.009772577, 0.009860963, 0.009928749", \
+            "0.009360257, 0.009385079, 0.00944609, 0.009554561, 0.009695225, 0.009817062, 0.009899123", \
+            "0.009434278, 0.009435539, 0.00944897, 0.009501598, 0.009615907, 0.009757032, 0.009863211", \
+            "0.009922313, 0.009884696, 0.009818559, 0.009741846, 0.009703351, 0.009751563, 0.009835586", \
+            "0.01150373, 0.01139833, 0.01118927, 0.01085665, 0.01046587, 0.01013659, 0.009970592");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.00034514, -0.0002519148, -0.0001573566, -9.653926e-05, -6.676328e-05, -5.457078e-05, -4.866258e-05", \
-            "-0.0005550325, -0.0004341629, -0.0002797685, -0.0001589287, -9.413695e-05, -6.524388e-05, -5.357468e-05", \
-            "-0.0007632289, -0.0006519774, -0.0004715421, -0.0002807887, -0.000152996, -9.005047e-05, -6.366686e-05", \
-            "-0.0009112437, -0.0008347846, -0.000688636, -0.0004724115, -0.0002680338, -0.0001442128, -8.621345e-05", \
-            "-0.0009865096, -0.0009408674, -0.0008487307, -0.0006833922, -0.0004513874, -0.0002492104, -0.0001337489", \
-            "-0.000861265, -0.0008700216, -0.0008562358, -0.0007849766, -0.0006292202, -0.0004069162, -0.000222015", \
-            "0.0001844503, 1.145893e-05, -0.0002385089, -0.0004567889, -0.0005380757, -0.0004743327, -0.0003147787");
+          values ("-0.0003446675, -0.000251926, -0.0001575431, -9.586971e-05, -6.6893e-05, -5.4589e-05, -4.879682e-05", \
+            "-0.0005553054, -0.0004329038, -0.0002790722, -0.0001595833, -9.45913e-05, -6.583403e-05, -5.418349e-05", \
+            "-0.0007638067, -0.0006517124, -0.0004718546, -0.0002796929, -0.0001527382, -8.996939e-05, -6.318074e-05", \
+            "-0.0009113749, -0.0008350789, -0.0006889374, -0.0004722605, -0.0002669219, -0.0001438716, -8.599441e-05", \
+            "-0.000986018, -0.0009409525, -0.0008486717, -0.0006838273, -0.0004508736, -0.0002485812, -0.0001331808", \
+            "-0.0008610055, -0.0008702624, -0.0008567289, -0.000786278, -0.0006297923, -0.0004067691, -0.0002220241", \
+            "0.0001842043, 1.189908e-05, -0.0002387427, -0.0004582068, -0.0005409957, -0.0004760415, -0.0003155325");
         }
       }
     }
