@@ -230,21 +230,21 @@ The drift-corner study of every cell, which ``make library`` writes to ``models/
 Probe dies
 ----------
 
-Run: ``icon-drift probe --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__xor2_1 --report models/reports/probes.txt --processes 2``, the same command for a21oi_2 and mux2i_1 with three processes into ``models/reports/probes_a21oi_2_mux2i_1.txt`` and for o22ai_1 with four into ``models/reports/probes_o22ai_1.txt``, on commit fe47446 with the merged surrogate of section Sensitivity field. Each simulates every point of every delay and slew table of its cells at the five probe dies on the repaired bench, each edge from its DC state with Gear integration. The table gives the worst ratio per cell and die, and the arc and table where the cell's worst lies.
+Run: ``icon-drift probe --report models/reports/probes.txt --processes 5`` on commit 3ff8ec8 with the table-basis surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, while a step-noise bench shared the machine. The table gives the worst ratio per cell and die, and the arc and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench.
 
-=========  =================  =================  =================  ============  ============  ================================
-Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst arc
-=========  =================  =================  =================  ============  ============  ================================
-inv_1      0.247              0.253              0.363              0.115         0.301         A cell_fall
-nand3_1    0.135              0.077              0.240              0.065         0.404         A cell_fall
-nor2_4     0.894              0.981              0.758              1.072         1.099         A rise_transition
-a21oi_2    1.211              1.314              1.059              1.370         1.457         A1 rise_transition
-o22ai_1    1.252              1.233              1.251              1.409         1.441         B2 rise_transition
-mux2i_1    0.393              0.429              0.315              0.412         0.451         S negative_unate rise_transition
-xor2_1     1.050              1.135              0.908              1.168         1.270         B negative_unate rise_transition
-=========  =================  =================  =================  ============  ============  ================================
+=========  =================  =================  =================  ============  ============  ===============================  =================
+Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst arc                        Per-point field
+=========  =================  =================  =================  ============  ============  ===============================  =================
+inv_1      0.273              0.279              0.326              0.118         0.310         A cell_fall                      0.363
+nand3_1    0.125              0.197              0.299              0.156         0.422         A cell_fall                      0.404
+nor2_4     0.289              0.265              0.396              0.393         0.409         B rise_transition                1.099
+a21oi_2    0.425              1.133              0.354              0.261         0.350         B1 fall_transition               1.457
+o22ai_1    0.097              0.206              0.354              0.177         0.418         B1 cell_fall                     1.441
+mux2i_1    0.091              0.265              0.310              0.156         0.306         A1 cell_fall                     0.451
+xor2_1     0.090              0.261              0.363              0.183         0.451         B positive_unate cell_rise       1.270
+=========  =================  =================  =================  ============  ============  ===============================  =================
 
-inv_1 and nand3_1, rebuilt on the repaired bench, stay within 0.404 of the bound. The five other cells were fitted on the bench that ran the rising output of a negative-unate arc as the second edge of the transient, and nor2_4, a21oi_2, o22ai_1 and xor2_1 miss in exactly that table at every die where they miss, up to 1.457 of the bound. They stay in the library as ``signoff/pending`` lists them, until the table-basis build refits them.
+Every cell but a21oi_2 stays within 0.451 of the bound at every die, against the 0.6 that the table basis was to meet. a21oi_2 misses at one point, B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.01 ps in ngspice, the surrogate puts them 0.013 ps apart in the other order, and the Liberty, which takes the transition of the slowest state, takes 69.31 ps where the slowest simulated state gives 73.48 ps. Each side state alone is within 0.294 of the bound at that die (``tests/test_probe.py``, a listed miss, and the row ``probes:a21oi_2_b1_tie`` of ``signoff/pending``). Away from that die a21oi_2's worst is 0.425.
 
 Multiple-input switching
 ------------------------
@@ -267,7 +267,7 @@ At tt the sidecar holds the reference runs themselves and the playback gives 0.0
 Second simulation and energy
 ----------------------------
 
-Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on commit fe47446 with the merged surrogate. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
+Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on the table-basis surrogate of commit 3ff8ec8, at each family's recorded step. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
 
 Run: ``make energy`` in the CI run on commit 8b695de, every energy point of the CI sample at tt, drift_a and drift_b against ngspice at a quarter of each family's step. The worst is 0.068 of the project's energy bound, nand3_1 C rise_power at 1.5 ns and 146.5 fF at drift_b (9.968 fJ against 10.036 fJ).
 

@@ -129,3 +129,44 @@ def test_the_report_holds_the_histograms(monkeypatch, tmp_path):
     assert probe.main(["--corner", "drift_a", "--report", str(report)]) == 0
     text = report.read_text()
     assert "cell_fall: 2 points" in text and "one arc" in text and "worst 0.4000" in text
+
+
+TIE_DIE = (-65.0, 65.0, -4.5)
+
+
+# only the bound may fail, so that a crash or a failed run still fails the test
+@pytest.mark.listed_miss
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the "
+                          "bound: side states A1 A2 = 01 and 10 differ in fall delay by 0.01 ps, the prediction and "
+                          "ngspice order them apart, and their transitions differ by 4.2 ps")
+def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
+    from icon_drift import arcs, characterize, field, kitlib, library, study, train, units
+    cell = "sky130_fd_sc_hd__a21oi_2"
+    store = surrogate.Store.load(SURROGATE)
+    shift = units.from_reported(TIE_DIE)
+    predicted = library.predict_cell(store, cell, shift)
+    slews, loads = predicted["slews"] * 1e-9, predicted["loads"] * 1e-12
+    table = {f"{pin}/{sense}": tables for pin, sense, tables in predicted["arcs"]}["B1/negative_unate"]
+    arc = next(arc for arc in arcs.cell_arcs(kitlib.read_cell(cell)) if arc.pin == "B1")
+    states = []
+    # the whole grid, so that each side state converges its step at the same corners as the probe bench
+    with characterize.Engine([cell], tmp_path, 4) as engine:
+        for index, state in enumerate(arc.states):
+            family = characterize.comparison(cell, arc.pin, arc.sense, state, index, shift, slews, loads)
+            results = engine.family(family)
+            points = [run[0] for run in family.runs]
+            states.append({name: np.array([results[point][name] for point in points]).reshape(len(slews), len(loads))
+                           for name in study.TABLES})
+    for index, state in enumerate(states):
+        alone = {name: field.predict(store.arrays[train.key(cell, "B1", arc.sense, index, name)], TIE_DIE)
+                 for name in study.TABLES}
+        worst = max(float(np.max(study.ratio(alone[name], state[name]))) for name in study.TABLES)
+        print(f"side state {index}: fall delay {state['cell_fall'][3, 15] * 1e12:.3f} ps simulated, "
+              f"{alone['cell_fall'][3, 15] * 1e12:.3f} ps predicted, fall transition "
+              f"{state['fall_transition'][3, 15] * 1e12:.2f} ps simulated, worst alone {worst:.3f} of the bound")
+    simulated = study.slowest(states)
+    found = study.ratio(table["fall_transition"][3, 15], simulated["fall_transition"][3, 15])
+    print(f"fall_transition written {table['fall_transition'][3, 15] * 1e12:.2f} ps, simulated "
+          f"{simulated['fall_transition'][3, 15] * 1e12:.2f} ps, {found:.3f} of the bound")
+    assert found <= 0.6
