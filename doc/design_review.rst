@@ -610,6 +610,6 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - The T1 test.
    * - Z1
      - high
-     - Found by the probe dies on the seven-cell build. a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the bound. Side states A1 A2 = 01 and 10 differ in fall delay by 0.01 ps, the surrogate and ngspice order them apart, and the Liberty takes the transition of the state it finds slowest, 4.2 ps away from the other's. Each side state alone is within 0.294 of the bound at that die.
+     - Found by the probe dies on the seven-cell build. a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the bound. Side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice and by 0.014 ps in the other order in the surrogate, and the Liberty takes the transition of the state it finds slowest, 4.2 ps away from the other's. Each side state alone is within 0.294 of the bound at that die.
      - Not built. A conditional arc per side state, with its ``when``, as the kit's Liberty writes them, would let each state be judged by its own runs.
      - ``tests/test_probe.py`` (a listed miss, ``make misses``), the row ``probes:a21oi_2_b1_tie`` of ``signoff/pending`` and ``models/reports/probes.txt``.

@@ -244,7 +244,7 @@ mux2i_1    0.091              0.265              0.310              0.156       
 xor2_1     0.090              0.261              0.363              0.183         0.451         B positive_unate cell_rise       1.270
 =========  =================  =================  =================  ============  ============  ===============================  =================
 
-Every cell but a21oi_2 stays within 0.451 of the bound at every die, against the 0.6 that the table basis was to meet. a21oi_2 misses at one point, B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.01 ps in ngspice, the surrogate puts them 0.013 ps apart in the other order, and the Liberty, which takes the transition of the slowest state, takes 69.31 ps where the slowest simulated state gives 73.48 ps. Each side state alone is within 0.294 of the bound at that die (``tests/test_probe.py``, a listed miss, and the row ``probes:a21oi_2_b1_tie`` of ``signoff/pending``). Away from that die a21oi_2's worst is 0.425.
+Every cell but a21oi_2 stays within 0.451 of the bound at every die, against the 0.6 that the table basis was to meet. a21oi_2 misses at one point, B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, the surrogate puts them 0.014 ps apart in the other order, and the Liberty, which takes the transition of the slowest state, takes 69.31 ps where the slowest simulated state gives 73.48 ps. Each side state alone is within 0.294 of the bound at that die. These figures are printed by the listed miss of ``tests/test_probe.py``, run with ``pytest -s -m listed_miss tests/test_probe.py`` on the same surrogate, and the miss stands in ``signoff/pending`` as ``probes:a21oi_2_b1_tie``. Away from that die a21oi_2's worst is 0.425.
 
 Multiple-input switching
 ------------------------

@@ -138,7 +138,7 @@ TIE_DIE = (-65.0, 65.0, -4.5)
 @pytest.mark.listed_miss
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the "
-                          "bound: side states A1 A2 = 01 and 10 differ in fall delay by 0.01 ps, the prediction and "
+                          "bound: side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps, the prediction and "
                           "ngspice order them apart, and their transitions differ by 4.2 ps")
 def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
     from icon_drift import arcs, characterize, field, kitlib, library, study, train, units
