@@ -158,7 +158,22 @@ Twelve sampled points per family were taken from the review's trials, in which g
 Step noise
 ----------
 
-@STEP_NOISE@
+Run: ``icon-drift step-noise --cells sky130_fd_sc_hd__nor2_4 --processes 3 --report models/reports/step_noise_nor2_4.txt`` and ``icon-drift step-noise --cells sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__xor2_1 --processes 5 --report models/reports/step_noise.txt`` on the surrogate of commit 3ff8ec8, while the probe bench shared the machine. ``make library`` runs the bench once over every cell, and it was split here only to spread the cores. The first family of each cell is refitted on its stored shifts at half its step, and the table gives how far that moves the prediction over every point at the five probe dies.
+
+=========  ======================  =============  ======  ======================  ============================
+Cell       Family                  Steps          Runs    Delay and slew move,    Energy move, of 5 % or 1 fJ
+                                                          of the bound
+=========  ======================  =============  ======  ======================  ============================
+inv_1      A                       1/64, 1/128    3,596   0.026                   0.031
+nand3_1    A                       1/32, 1/64     1,932   0.023                   0.050
+nor2_4     A                       1/256, 1/512   4,124   0.019                   0.023
+a21oi_2    A1                      1/64, 1/128    3,332   0.029                   0.036
+o22ai_1    A1 state 0              1/32, 1/64     2,592   0.034                   0.023
+mux2i_1    A0 state 0              1/64, 1/128    2,540   0.026                   0.370
+xor2_1     A positive_unate        1/128, 1/256   1,682   0.014                   0.008
+=========  ======================  =============  ======  ======================  ============================
+
+A step error common to every run of a family moves the fitted prediction by at most 0.034 of the bound, o22ai_1 A1 fall_transition at (+65, -65, -10.5), close to the fiftieth that the step test allows a single run, so the fit does not magnify it. Energy moves most in mux2i_1 A0 rise_power at the smallest slew at (-65, +65, -4.5), 0.37 of its bound. These figures replace the pending row on step noise in the fit.
 
 The per-point field
 -------------------
