@@ -6,6 +6,7 @@ from icon_drift.cli import SURROGATE
 from icon_drift.probe import ProbeError
 from icon_drift.train import from_file
 
+from misses import listed_miss
 from test_shift_sets import held_out, too_close
 
 
@@ -134,12 +135,9 @@ def test_the_report_holds_the_histograms(monkeypatch, tmp_path):
 TIE_DIE = (-65.0, 65.0, -4.5)
 
 
-# only the bound may fail, so that a crash or a failed run still fails the test
-@pytest.mark.listed_miss
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the "
-                          "bound: side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps, the prediction and "
-                          "ngspice order them apart, and their transitions differ by 4.2 ps")
+@listed_miss("a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the "
+             "bound: side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps, the prediction and "
+             "ngspice order them apart, and their transitions differ by 4.2 ps")
 def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
     from icon_drift import arcs, characterize, field, kitlib, library, study, train, units
     cell = "sky130_fd_sc_hd__a21oi_2"

@@ -14,6 +14,8 @@ from icon_drift.libfile import LibertyFile
 from icon_drift.rings import Family, Ring, RingError, Run
 from icon_drift.spice import SpiceError
 
+from misses import listed_miss
+
 ROOT = Path(__file__).resolve().parent.parent
 SURROGATE = ROOT / "models" / "surrogate.npz"
 LIMITS = ROOT / "signoff" / "icon_drift.limits.toml"
@@ -539,12 +541,9 @@ def ring_bounds():
     return np.array([bounds["ring_dvthp"], bounds["ring_dvthn"], bounds["ring_dl"]], dtype=float)
 
 
-# only the bound may fail, so that a crash or a failed run still fails the test
-@pytest.mark.listed_miss
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the chip at (+20, +20, -6) recovers at (-8.67, +15.94, -1.60), 28.7 mV off in dVthp, "
-                          "since the STD frequency is not monotonic in dL and a second die gives the same three "
-                          "frequencies")
+@listed_miss("the chip at (+20, +20, -6) recovers at (-8.67, +15.94, -1.60), 28.7 mV off in dVthp, "
+             "since the STD frequency is not monotonic in dL and a second die gives the same three "
+             "frequencies")
 def test_a_chip_past_the_pmos_turnover_is_recovered_within_the_specification(tmp_path):
     bounds = ring_bounds()
     truth = np.array(rings.TURNOVER_DIE)
