@@ -158,7 +158,7 @@ Twelve sampled points per family were taken from the review's trials, in which g
 Step noise
 ----------
 
-Run: ``icon-drift step-noise --cells sky130_fd_sc_hd__nor2_4 --processes 3 --report models/reports/step_noise_nor2_4.txt`` and ``icon-drift step-noise --cells sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__xor2_1 --processes 5 --report models/reports/step_noise.txt`` on the surrogate of commit 3ff8ec8, while the probe bench shared the machine. ``make library`` runs the bench once over every cell, and it was split here only to spread the cores. The first family of each cell is refitted on its stored shifts at half its step, and the table gives how far that moves the prediction over every point at the five probe dies.
+Run: ``icon-drift step-noise --cells sky130_fd_sc_hd__nor2_4 --processes 3 --report models/reports/step_noise_nor2_4.txt`` and ``icon-drift step-noise --cells sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__xor2_1 --processes 5 --report models/reports/step_noise.txt`` on the surrogate of commit 1d1cd60, while the probe bench shared the machine. ``make library`` runs the bench once over every cell, and it was split here only to spread the cores. The first family of each cell is refitted on its stored shifts at half its step, and the table gives how far that moves the prediction over every point at the five probe dies.
 
 =========  ======================  =============  ======  ======================  ============================
 Cell       Family                  Steps          Runs    Delay and slew move,    Energy move, of 5 % or 1 fJ
@@ -245,7 +245,7 @@ The drift-corner study of every cell, which ``make library`` writes to ``models/
 Probe dies
 ----------
 
-Run: ``icon-drift probe --report models/reports/probes.txt --processes 5`` on commit 3ff8ec8 with the table-basis surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, while a step-noise bench shared the machine. The table gives the worst ratio per cell and die, and the arc and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench.
+Run: ``icon-drift probe --report models/reports/probes.txt --processes 5`` on commit 1d1cd60 with the table-basis surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, while a step-noise bench shared the machine. The table gives the worst ratio per cell and die, and the arc and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench.
 
 =========  =================  =================  =================  ============  ============  ===============================  =================
 Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst arc                        Per-point field
@@ -282,7 +282,7 @@ At tt the sidecar holds the reference runs themselves and the playback gives 0.0
 Second simulation and energy
 ----------------------------
 
-Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on the table-basis surrogate of commit 3ff8ec8, at each family's recorded step. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
+Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on the table-basis surrogate of commit 1d1cd60, at each family's recorded step. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
 
 Run: ``make energy`` in the CI run on commit 8b695de, every energy point of the CI sample at tt, drift_a and drift_b against ngspice at a quarter of each family's step. The worst is 0.068 of the project's energy bound, nand3_1 C rise_power at 1.5 ns and 146.5 fF at drift_b (9.968 fJ against 10.036 fJ).
 
