@@ -555,7 +555,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - Not built yet, it belongs to the base corners.
    * - Y1
      - high
-     - The left-out test fails at every corner of every family the review ran, 0.44 to 1.21 of the bound for nand3_1 A and 0.48 to 2.59 for inv_1 A at m = 8 and p = 12, because the 21 terms at the eight corners fall on eight orthogonal functions and leaving one out asks for an extrapolation. Three added lattice shifts left nand3_1 A at 1.21 and moved its probe worst from 0.297 to 0.305. The branch's own build added three basis shifts to every family of inv_1, nand3_1 and xor2_1.
+     - The left-out test fails at every corner of every family the review ran, 0.44 to 1.21 of the bound for nand3_1 A and 0.48 to 2.59 for inv_1 A at m = 8 and p = 12, because the 21 terms at the eight corners fall on eight orthogonal functions and leaving one out asks for an extrapolation. Three added lattice shifts left nand3_1 A at 1.21 and moved its probe worst from 0.297 to 0.305. The first table-basis build, which grew on the left-out test, added three basis shifts to every family of inv_1, nand3_1 and xor2_1.
      - Each corner left out in turn is kept as a recorded figure only. The basis is judged at every point by a validation shift, the design shift farthest from the reference die and the basis shifts, whose whole grid is simulated and predicted from its sampled points. A miss of a quarter of the bound makes it a basis shift and the next farthest design shift is tried, at most three times. A validation grid that passes stays a fit shift.
      - ``tests/test_basis.py`` (just past and just within a quarter of the bound, three joins at most), and the validation figures of every family of the seven-cell build.
    * - Y2
@@ -567,11 +567,11 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - high
      - Energy rows scaled by the table's largest magnitude weigh like delay rows in the shared least squares, so energy noise of 0.3 fJ, inside the step test's own tolerance, took the nand3_1 A delay and slew worst at six dies from 0.287 to 1.31 of the bound.
      - Energy gets a basis and coefficients of its own from the same runs and sampled points, and only the delay and slew basis chooses the points and judges the checks.
-     - ``tests/test_basis.py`` (energy noise of 0.3 fJ leaves the delay and slew fit within 0.05 of the bound). The branch's build of inv_1 and nand3_1 at p = 16 (``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 8``, 13,214 runs) gave 0.416 of the bound at the five probe dies, against 0.473 with energy stacked (12,738 runs) and 0.404 for the per-point field on main.
+     - ``tests/test_basis.py`` (energy noise of 0.3 fJ leaves the delay and slew fit within 0.05 of the bound). The first table-basis build of inv_1 and nand3_1, with the left-out test, at p = 16 (``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --processes 8``, 13,214 runs) gave 0.416 of the bound at the five probe dies, against 0.473 with energy stacked (12,738 runs) and 0.404 for the per-point field.
    * - Y4
      - medium
      - A CI sample that takes its own left-out and check decisions on 7 by 7 ended a21oi_2 with 15 basis shifts against 8 and missed the rebuilt comparison by 1.69 of its tolerance. Replaying the committed decisions gave 0.03 to 0.26.
-     - CI replays the committed basis shifts, additions and step and runs no check or left-out test. The branch's ``train_cell`` does so.
+     - CI replays the committed basis shifts, additions, validation grids and step and runs no check or validation test, as ``train_cell`` does with a surrogate's meta.
      - ``tests/test_train.py`` (the replay takes the stored fit shifts, basis shifts, validation grids and step and runs no check, and a missing or garbled stored basis fails), ``tests/test_basis.py`` (a replay adds nothing), and the ``rebuilt`` check of sign-off against the committed kit-point sample built by the same command.
    * - Y5
      - medium
