@@ -13,6 +13,7 @@ from .probe import PROBES
 from .spice import SpiceError
 from .surrogate import Store, SurrogateError
 
+
 class StepNoiseError(RuntimeError):
     pass
 
