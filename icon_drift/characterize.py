@@ -3,6 +3,8 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from .spice import SpiceError
 from .testbench import TEMPERATURE, VDD, Bench, Point, conditions
 
@@ -31,13 +33,13 @@ class FamilyError(RuntimeError):
 
 
 def bound(value):
-    """5 % or 2 ps, whichever is larger, in seconds."""
-    return max(ARC_ERROR_PCT / 100 * abs(value), ARC_ERROR_PS * 1e-12)
+    """5 % or 2 ps, whichever is larger, in seconds, for a value or an array of them."""
+    return np.maximum(ARC_ERROR_PCT / 100 * np.abs(value), ARC_ERROR_PS * 1e-12)
 
 
 def energy_bound(value):
-    """5 % or 1 fJ, whichever is larger, in joules."""
-    return max(ENERGY_ERROR_PCT / 100 * abs(value), ENERGY_ERROR_FJ * 1e-15)
+    """5 % or 1 fJ, whichever is larger, in joules, for a value or an array of them."""
+    return np.maximum(ENERGY_ERROR_PCT / 100 * np.abs(value), ENERGY_ERROR_FJ * 1e-15)
 
 
 def step_moves(coarse, fine, keys):

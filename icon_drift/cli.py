@@ -244,7 +244,8 @@ def parser():
     chosen.add_argument("-o", "--output", default=str(DESIGN))
     chosen.set_defaults(run=choose_design)
 
-    fit = commands.add_parser("train", help="rebuild on a surrogate's stored basis, fit shifts and steps, without checks")
+    fit = commands.add_parser("train",
+                              help="rebuild on a surrogate's stored basis, fit shifts and steps, without checks")
     fit.add_argument("--cells", nargs="*")
     fit.add_argument("--fit-set", default=str(SURROGATE),
                      help="the surrogate whose stored basis, fit shifts and steps to take")

@@ -83,7 +83,7 @@ def ratios(predicted, simulated):
                                f"shape {simulated.shape}")
     if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(simulated))):
         raise EnergyCheckError("a predicted or simulated energy is not a finite number")
-    bounds = np.array([energy_bound(value) for value in simulated.ravel()]).reshape(simulated.shape)
+    bounds = energy_bound(simulated)
     return np.abs(predicted - simulated) / bounds
 
 

@@ -20,9 +20,7 @@ class StepNoiseError(RuntimeError):
 
 def bound(table, values):
     """The bound at each point: 5 % or 2 ps for delay and slew, 5 % or 1 fJ for energy."""
-    if table in ENERGY:
-        return np.maximum(characterize.ENERGY_ERROR_PCT / 100 * np.abs(values), characterize.ENERGY_ERROR_FJ * 1e-15)
-    return np.maximum(characterize.ARC_ERROR_PCT / 100 * np.abs(values), characterize.ARC_ERROR_PS * 1e-12)
+    return characterize.energy_bound(values) if table in ENERGY else characterize.bound(values)
 
 
 def moves(committed, refitted, dies, tables):

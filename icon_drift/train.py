@@ -226,8 +226,8 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                sampled=None, ledger=None):
     """Fit every table point, pin capacitance and leakage state of a cell.
 
-    With `committed`, a surrogate's meta, each family takes that surrogate's fit
-    shifts, basis shifts and step fraction and no check is run, which is how CI retrains its sample."""
+    With `committed`, a surrogate's meta, each family takes that surrogate's fit shifts, basis
+    shifts, validation grids and step fraction and runs no check, which is how CI rebuilds its sample."""
     sampled = sampled or SAMPLED
     ledger = ledger or basis.Ledger()
     name = kit.full_name(cell)

@@ -390,3 +390,11 @@ def test_a_family_past_the_library_cap_is_lent_nothing():
     assert ledger.allowance("nand3_1", 100) == 1200
     ledger.book("nand3_1", 2400, 100)
     assert ledger.allowance("xor2_1", 50) == -400
+
+
+@pytest.mark.parametrize("extra, room", [(100, True), (101, False)])
+def test_a_family_may_spend_its_allowance_to_the_last_run(extra, room):
+    family = response_family(Response())
+    family.allowance = 1000
+    family.counts["runs"] = 900
+    assert family.affordable(extra) is room
