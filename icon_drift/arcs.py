@@ -145,6 +145,31 @@ class Arc:
     def key(self):
         return f"{self.pin}/{self.sense}"
 
+    def groups(self):
+        """(key, when, state index) of each timing group that the arc writes.
+
+        An arc with one side state writes one group with no `when`. Where several states sensitise
+        the arc, each state gets its own group, since a single table that held the slowest state
+        would take the other state's slew wherever two delays tie."""
+        if len(self.states) == 1:
+            return [(self.key, None, 0)]
+        return [(f"{self.key}/{condition(state)}", condition(state), index)
+                for index, state in enumerate(self.states)]
+
+
+def condition(state):
+    """The Liberty `when` of a side state, such as '!A1&A2'."""
+    if not state:
+        raise FunctionError("a side state without inputs has no condition")
+    return "&".join(name if value else f"!{name}" for name, value in state)
+
+
+def sdf_condition(state):
+    """The same condition as SDF writes it, such as 'A1 == 1'b0 && A2 == 1'b1'."""
+    if not state:
+        raise FunctionError("a side state without inputs has no condition")
+    return " && ".join(f"{name} == 1'b{value}" for name, value in state)
+
 
 def _function(kit_cell, output):
     function = Function(output.function)
@@ -178,6 +203,5 @@ def leakage_states(kit_cell):
     states = []
     for values in itertools.product((0, 1), repeat=len(kit_cell.inputs)):
         assignment = tuple(zip(kit_cell.inputs, values))
-        when = "&".join(name if value else f"!{name}" for name, value in assignment)
-        states.append((when, assignment))
+        states.append((condition(assignment), assignment))
     return states

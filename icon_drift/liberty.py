@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from icon_drift.arcs import NEGATIVE, POSITIVE
+from icon_drift.arcs import NEGATIVE, POSITIVE, Function, FunctionError
 from icon_drift.kitlib import PgPin, numbers
 from icon_drift.libfile import LibertyError, LibertyFile
 
@@ -58,10 +58,12 @@ class ArcModel:
     fall_transition: Table
     rise_power: Table
     fall_power: Table
+    when: str = None
+    sdf_cond: str = None
 
     @property
     def key(self):
-        return f"{self.pin}/{self.sense}"
+        return f"{self.pin}/{self.sense}" + (f"/{self.when}" if self.when else "")
 
 
 @dataclass
@@ -177,6 +179,15 @@ def _check_cell(cell):
             raise LibertyError(f"{label} arc {arc.key}: {arc.pin} is not an input pin")
         if arc.sense not in (POSITIVE, NEGATIVE):
             raise LibertyError(f"{label} arc {arc.key}: sense {arc.sense} is not written")
+        if (arc.when is None) != (arc.sdf_cond is None):
+            raise LibertyError(f"{label} arc {arc.key}: a when needs its sdf_cond and the other way round")
+        if arc.when is not None:
+            try:
+                named = Function(arc.when).variables
+            except FunctionError as problem:
+                raise LibertyError(f"{label} arc {arc.key}: {problem}") from None
+            if arc.pin in named or not set(named) <= names:
+                raise LibertyError(f"{label} arc {arc.key}: when {arc.when!r} must name side inputs only")
         grids = set()
         for kind in TIMING_TABLES + POWER_TABLES:
             table = getattr(arc, kind)
@@ -306,6 +317,9 @@ def _cell_text(out, cell, inputs, output, delay_templates, power_templates):
         out.attribute("related_pin", _quoted(arc.pin, "related_pin"))
         out.attribute("timing_sense", arc.sense)
         out.attribute("timing_type", "combinational")
+        if arc.when:
+            out.attribute("when", _quoted(arc.when, "when"))
+            out.attribute("sdf_cond", _quoted(arc.sdf_cond, "sdf_cond"))
         template = delay_templates[arc.cell_rise.grid]
         for kind in TIMING_TABLES:
             out.table(kind, template, getattr(arc, kind))
@@ -314,6 +328,8 @@ def _cell_text(out, cell, inputs, output, delay_templates, power_templates):
     for arc in cell.arcs:
         out.open("internal_power ()")
         out.attribute("related_pin", _quoted(arc.pin, "related_pin"))
+        if arc.when:
+            out.attribute("when", _quoted(arc.when, "when"))
         template = power_templates[arc.rise_power.grid]
         for kind in POWER_TABLES:
             out.table(kind, template, getattr(arc, kind))
@@ -351,23 +367,25 @@ def _table(group):
 
 
 def read_tables(path, cell):
-    """Tables of a written cell by arc key, such as 'A/negative_unate', and table kind."""
+    """Tables of a written cell by arc key, such as 'A/negative_unate' or 'B1/negative_unate/!A1&A2'
+    for a group with a `when`, and table kind."""
     group = LibertyFile(path).cell(cell)
     tables = {}
     for pin in group.all("pin"):
         powers = {}
         for power in pin.all("internal_power"):
-            powers.setdefault(power.value("related_pin"), []).append(power)
+            powers.setdefault((power.value("related_pin"), power.attributes.get("when")), []).append(power)
         for timing in pin.all("timing"):
             related = timing.value("related_pin")
-            key = f"{related}/{timing.value('timing_sense')}"
+            when = timing.attributes.get("when")
+            key = f"{related}/{timing.value('timing_sense')}" + (f"/{when}" if when else "")
             if key in tables:
                 raise LibertyError(f"{timing.where()}: arc {key} is written twice")
             entry = {kind: _table(timing.get(kind)) for kind in TIMING_TABLES}
             # internal_power groups follow the timing groups of their pin in the same order
-            if not powers.get(related):
+            if not powers.get((related, when)):
                 raise LibertyError(f"{timing.where()}: arc {key} has no internal_power group")
-            power = powers[related].pop(0)
+            power = powers[(related, when)].pop(0)
             entry.update({kind: _table(power.get(kind)) for kind in POWER_TABLES})
             tables[key] = entry
     if not tables:

@@ -1,9 +1,10 @@
+import copy
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-import copy
-
+from . import arcs as arcs_module
 from . import field, kitlib, liberty, surrogate, units
 from .characterize import TABLES
 from .train import key
@@ -26,6 +27,27 @@ def _array(store, name):
         raise PredictionError(f"surrogate has no entry {name}") from None
 
 
+@dataclass
+class Group:
+    """One timing group of a cell: an arc, or one side state of an arc that several sensitise."""
+    key: str
+    pin: str
+    sense: str
+    when: str
+    sdf_cond: str
+    tables: dict
+
+
+def groups(meta):
+    """(arc, key, when, state index) of each timing group of a cell's surrogate entry."""
+    found = []
+    for arc in meta["arcs"]:
+        states = tuple(tuple((name, int(value)) for name, value in state) for state in arc["states"])
+        kit_arc = arcs_module.Arc(None, arc["pin"], meta["output"], arc["sense"], states)
+        found += [(kit_arc, key, when, index) for key, when, index in kit_arc.groups()]
+    return found
+
+
 def predict_cell(store, cell, shift):
     """Every table, capacitance and leakage state of a cell at a shift."""
     meta = store.meta["cells"].get(cell)
@@ -39,11 +61,10 @@ def predict_cell(store, cell, shift):
     slews = np.array(meta["index_1_ns"])
     loads = np.array(meta["index_2_pf"])
     arcs = []
-    for arc in meta["arcs"]:
-        per_state = [{table: value(cell, arc["pin"], arc["sense"], state, table) for table in TABLES}
-                     for state in range(len(arc["states"]))]
-        tables = slowest(per_state)
-        arcs.append((arc["pin"], arc["sense"], tables))
+    for arc, group_key, when, index in groups(meta):
+        tables = {table: value(cell, arc.pin, arc.sense, index, table) for table in TABLES}
+        sdf_cond = arcs_module.sdf_condition(arc.states[index]) if when else None
+        arcs.append(Group(group_key, arc.pin, arc.sense, when, sdf_cond, tables))
     capacitance = {pin: {edge: float(value(cell, "capacitance", pin, edge))
                          for edge in ("rise", "fall")} for pin in meta["inputs"]}
     leakage = [(when, float(np.exp(value(cell, "leakage", state))))
@@ -51,29 +72,17 @@ def predict_cell(store, cell, shift):
     return {"slews": slews, "loads": loads, "arcs": arcs, "capacitance": capacitance, "leakage": leakage}
 
 
-def slowest(per_state):
-    """Point by point, the tables of the side state with the slowest delay."""
-    tables = {}
-    for delay, transition, power in (("cell_rise", "rise_transition", "rise_power"),
-                                     ("cell_fall", "fall_transition", "fall_power")):
-        stack = np.stack([state[delay] for state in per_state])
-        pick = np.argmax(stack, axis=0)
-        for name in (delay, transition, power):
-            values = np.stack([state[name] for state in per_state])
-            tables[name] = np.take_along_axis(values, pick[None], axis=0)[0]
-    return tables
-
-
 def cell_model(store, cell, shift):
     predicted = predict_cell(store, cell, shift)
     meta = store.meta["cells"][cell]
     slews, loads = predicted["slews"], predicted["loads"]
     arcs = []
-    for pin, sense, tables in predicted["arcs"]:
+    for group in predicted["arcs"]:
         # seconds to ns, joules to pJ
-        scaled = {name: liberty.Table(slews, loads, tables[name] * (1e12 if name.endswith("power") else 1e9))
+        scaled = {name: liberty.Table(slews, loads, group.tables[name] * (1e12 if name.endswith("power") else 1e9))
                   for name in TABLES}
-        arcs.append(liberty.ArcModel(pin=pin, sense=sense, **scaled))
+        arcs.append(liberty.ArcModel(pin=group.pin, sense=group.sense, when=group.when, sdf_cond=group.sdf_cond,
+                                     **scaled))
     pins = [liberty.PinModel(name=pin, direction="input",
                              rise_capacitance=predicted["capacitance"][pin]["rise"] * 1e12,
                              fall_capacitance=predicted["capacitance"][pin]["fall"] * 1e12)

@@ -36,8 +36,8 @@ def judge(engine, store, shift, log, cells=None, errors=None):
         predicted = library.predict_cell(store, cell, shift)
         slews, loads = predicted["slews"] * 1e-9, predicted["loads"] * 1e-12
         simulated, runs = simulate(engine, cell, shift, slews, loads)
-        for pin, sense, tables in predicted["arcs"]:
-            found = simulated[f"{pin}/{sense}"]
+        for group in predicted["arcs"]:
+            tables, found = group.tables, simulated[group.key]
             peaks = {name: float(np.max(ratio(tables[name], found[name]))) for name in TABLES}
             peak = max(peaks.values())
             name = max(TABLES, key=lambda table: peaks[table])
@@ -47,8 +47,8 @@ def judge(engine, store, shift, log, cells=None, errors=None):
                 for table in TABLES:
                     errors.setdefault(table, []).extend(
                         (100 * (tables[table] - found[table]) / np.abs(found[table])).ravel().tolist())
-            log(f"{shift.label()}: {cell} {pin}/{sense} worst {peak:.3f} of the bound in {name}, "
-                f"{runs[f'{pin}/{sense}']} runs" + (", a miss" if peak > 1.0 else ""))
+            log(f"{shift.label()}: {cell} {group.key} worst {peak:.3f} of the bound in {name}, "
+                f"{runs[group.key]} runs" + (", a miss" if peak > 1.0 else ""))
     return worst, judged
 
 

@@ -29,19 +29,6 @@ def ratio(table, simulated):
     return np.abs(table - simulated) / bound
 
 
-def slowest(states):
-    """Point by point, each table of the side state whose delay is slowest.
-
-    `states` is a list of dicts of table name to array, one per side state."""
-    picked = {}
-    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-        choice = np.argmax(np.stack([state[delay] for state in states]), axis=0)
-        for name in (delay, transition):
-            stack = np.stack([state[name] for state in states])
-            picked[name] = np.take_along_axis(stack, choice[None], axis=0)[0]
-    return picked
-
-
 def histogram(errors_pct, bins=BINS):
     """Counts of relative errors in percent, with open bins below and above."""
     edges = [-np.inf] + list(bins) + [np.inf]
@@ -109,49 +96,52 @@ def arc_grid(cell, arc_key, tables):
     return np.array(index_1) * 1e-9, np.array(index_2) * 1e-12
 
 
+def group_keys(cell):
+    """The key of every timing group that the cell's arcs write."""
+    return [key for arc in arcs_module.cell_arcs(kitlib.read_cell(cell)) for key, _, _ in arc.groups()]
+
+
 def simulate(engine, cell, shift, slews, loads):
-    """Every point of the cell's arcs on one grid at the shift, the slowest side state per point."""
-    keys = [arc.key for arc in arcs_module.cell_arcs(kitlib.read_cell(cell))]
-    return simulate_grids(engine, cell, shift, {key: (slews, loads) for key in keys})
+    """Every point of each of the cell's timing groups on one grid at the shift."""
+    return simulate_grids(engine, cell, shift, {key: (slews, loads) for key in group_keys(cell)})
 
 
 def simulate_grids(engine, cell, shift, grids):
-    """Every point of the cell's arcs at the shift, each arc on its own grid, the slowest side state per point.
+    """Every point of each of the cell's timing groups at the shift, each on its own grid.
 
-    grids holds (slews, loads) by arc key and must name exactly the kit's arcs."""
+    grids holds (slews, loads) by group key and must name exactly the groups of the kit's arcs."""
     kit_arcs = arcs_module.cell_arcs(kitlib.read_cell(cell))
-    if {arc.key for arc in kit_arcs} != set(grids):
-        raise StudyError(f"{cell}: arcs in the Liberty {sorted(grids)} differ from the kit's "
-                         f"{sorted(arc.key for arc in kit_arcs)}")
+    keys = [key for arc in kit_arcs for key, _, _ in arc.groups()]
+    if set(keys) != set(grids):
+        raise StudyError(f"{cell}: timing groups in the Liberty {sorted(grids)} differ from the kit's arcs "
+                         f"{sorted(keys)}")
     found = {}
     runs = {}
     for arc in kit_arcs:
-        slews, loads = grids[arc.key]
-        shape = (len(slews), len(loads))
-        states = []
-        count = 0
-        for index, state in enumerate(arc.states):
-            family = characterize.comparison(cell, arc.pin, arc.sense, state, index, shift, slews, loads)
+        for key, _, index in arc.groups():
+            slews, loads = grids[key]
+            family = characterize.comparison(cell, arc.pin, arc.sense, arc.states[index], index, shift,
+                                             slews, loads)
             results = engine.family(family)
-            count += sum(family.counts.values())
             points = [run[0] for run in family.runs]
-            states.append({name: np.array([results[p][name] for p in points]).reshape(shape)
-                           for name in TABLES})
-        found[arc.key] = slowest(states)
-        runs[arc.key] = count
+            found[key] = {name: np.array([results[p][name] for p in points]).reshape(len(slews), len(loads))
+                          for name in TABLES}
+            runs[key] = sum(family.counts.values())
     return found, runs
 
 
-def surrogate_runs(store, cell, arc_key):
-    pin, sense = arc_key.split("/")
-    total = 0
-    for name, counts in store.meta.get("runs", {}).items():
-        if name.startswith(f"{cell} {pin} {sense} "):
-            total += sum(v for k, v in counts.items() if k in ("runs", "convergence", "retry"))
-    for name, counts in store.meta.get("check_runs", {}).items():
-        if name.startswith(f"{cell} {pin} {sense} "):
-            total += counts
-    return total
+def surrogate_runs(store, cell, group_key):
+    """The runs that the surrogate spent on a timing group, every side state of an arc without `when`."""
+    for arc in arcs_module.cell_arcs(kitlib.read_cell(cell)):
+        for key, when, index in arc.groups():
+            if key != group_key:
+                continue
+            labels = [f"{cell} {arc.pin} {arc.sense} state {state}"
+                      for state in ([index] if when else range(len(arc.states)))]
+            runs = store.meta.get("runs", {})
+            return sum(count for label in labels for kind, count in runs.get(label, {}).items()
+                       if kind in ("runs", "convergence", "retry"))
+    raise StudyError(f"{cell} has no timing group {group_key}")
 
 
 def write_png(path, name, errors_pct):
@@ -175,7 +165,8 @@ def compare(engine, setting, shift, liberty_path, cells, store):
              f"{engine.temperature:g} C and {engine.supply:g} V",
              f"Liberty read: {liberty_path}",
              "Every point of every delay and slew table simulated directly at the shift with the corner's "
-             "netlists and compared with the Liberty, which holds the slowest side state per point."]
+             "netlists and compared with the Liberty, whose arcs that several side states sensitise "
+             "hold one timing group per state."]
     errors = {name: [] for name in TABLES}
     misses = []
     worst = 0.0

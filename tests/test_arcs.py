@@ -3,7 +3,7 @@ import itertools
 import pytest
 
 from icon_drift import kitlib
-from icon_drift.arcs import Arc, Function, FunctionError, cell_arcs, leakage_states
+from icon_drift.arcs import Arc, Function, FunctionError, cell_arcs, condition, leakage_states, sdf_condition
 from icon_drift.kitlib import KitCell, OutputPin
 
 # sensitising side states per arc key, from the plan's arcs table
@@ -124,3 +124,31 @@ def test_function_naming_no_input_fails():
     cell = KitCell("made_up", 1.0, "made_up", ("A",), (OutputPin("Y", "!(A & B)"),), (), (), (), None, ())
     with pytest.raises(FunctionError, match="names \\['B'\\]"):
         cell_arcs(cell)
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_one_timing_group_per_sensitising_state(name):
+    kit_cell = kitlib.read_cell(name)
+    for arc in cell_arcs(kit_cell):
+        groups = arc.groups()
+        if len(arc.states) == 1:
+            assert groups == [(arc.key, None, 0)]
+            continue
+        assert [index for _, _, index in groups] == list(range(len(arc.states)))
+        sides = [pin for pin in kit_cell.inputs if pin != arc.pin]
+        for key, when, index in groups:
+            condition = Function(when)
+            assert key == f"{arc.key}/{when}" and list(condition.variables) == sides
+            # each condition holds in its own state and in no other sensitising state
+            held = [condition.evaluate(dict(state)) for state in arc.states]
+            assert held == [int(k == index) for k in range(len(arc.states))], (key, held)
+
+
+def test_conditions_of_a_side_state():
+    state = (("A1", 0), ("A2", 1))
+    assert condition(state) == "!A1&A2"
+    assert sdf_condition(state) == "A1 == 1'b0 && A2 == 1'b1"
+    with pytest.raises(FunctionError):
+        condition(())
+    with pytest.raises(FunctionError):
+        sdf_condition(())

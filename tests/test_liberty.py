@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from icon_drift import kitlib, liberty
-from icon_drift.arcs import cell_arcs, leakage_states
+from icon_drift.arcs import cell_arcs, leakage_states, sdf_condition
 from icon_drift.libfile import LibertyError, LibertyFile
 from icon_drift.liberty import ArcModel, CellModel, PinModel, Table, interpolate, read_tables
 
@@ -35,9 +35,11 @@ def made_up(slews, loads, scale):
 def cell_model(name, slews, loads):
     kit_cell = kitlib.read_cell(name)
     arcs = []
-    for number, arc in enumerate(cell_arcs(kit_cell)):
+    groups = [(arc, when, index) for arc in cell_arcs(kit_cell) for _, when, index in arc.groups()]
+    for number, (arc, when, index) in enumerate(groups):
         tables = {kind: made_up(slews, loads, scale * (1 + 0.1 * number)) for kind, scale in SCALE.items()}
-        arcs.append(ArcModel(arc.pin, arc.sense, **tables))
+        sdf_cond = sdf_condition(arc.states[index]) if when else None
+        arcs.append(ArcModel(arc.pin, arc.sense, **tables, when=when, sdf_cond=sdf_cond))
     pins = [PinModel(pin, "input", 0.0020 + 0.0001 * k, 0.0019 + 0.0001 * k) for k, pin in enumerate(kit_cell.inputs)]
     output = kit_cell.outputs[0]
     pins.append(PinModel(output.name, "output", None, None, output.function))
@@ -229,3 +231,83 @@ def test_bad_tables_are_refused(slews, loads, values, problem):
 def test_closest_good_table_is_accepted():
     table = Table((0.01, 0.0100001), (0.001, 0.002), np.ones((2, 2)))
     assert table.values.shape == (2, 2)
+
+
+@pytest.fixture(scope="module")
+def conditional(tmp_path_factory):
+    a21oi = kitlib.read_cell("a21oi_2")
+    cells = [cell_model("a21oi_2", a21oi.slews, a21oi.loads)]
+    path = tmp_path_factory.mktemp("conditional") / f"{NAME}.lib"
+    liberty.write(path, kitlib.read_header(), NAME, cells, "conditional groups")
+    return path, cells
+
+
+def test_conditional_groups_read_back_with_their_own_power(conditional):
+    path, cells = conditional
+    tables = read_tables(path, "sky130_fd_sc_hd__a21oi_2")
+    assert list(tables) == ["A1/negative_unate", "A2/negative_unate", "B1/negative_unate/!A1&!A2",
+                            "B1/negative_unate/!A1&A2", "B1/negative_unate/A1&!A2"]
+    for arc in cells[0].arcs:
+        for kind in SCALE:
+            assert np.allclose(tables[arc.key][kind].values, getattr(arc, kind).values, rtol=1e-6, atol=0)
+    timing = [group for group in LibertyFile(path).cell("sky130_fd_sc_hd__a21oi_2").get("pin", "Y").all("timing")]
+    assert [group.attributes.get("sdf_cond") for group in timing][3] == "A1 == 1'b0 && A2 == 1'b1"
+    assert "when" not in timing[0].attributes
+
+
+def test_opensta_and_yosys_read_conditional_groups_quietly(conditional, tmp_path):
+    path, _ = conditional
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n")
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"warning|error", output, re.I), output
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                         env=environment)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "Imported 1 cell types" in output, output
+    assert not re.search(r"warning|error", output, re.I), output
+
+
+@pytest.mark.parametrize("when, sdf_cond, problem", [
+    ("B1&!A1", "B1 == 1'b1 && A1 == 1'b0", "side inputs only"),
+    ("!A1&C", "A1 == 1'b0 && C == 1'b1", "side inputs only"),
+    ("!A1&&A2", "A1 == 1'b0 && A2 == 1'b1", "unexpected"),
+    ("!A1&A2", None, "needs its sdf_cond"),
+    (None, "A1 == 1'b0 && A2 == 1'b1", "needs its sdf_cond"),
+])
+def test_a_bad_condition_is_refused(conditional, when, sdf_cond, problem):
+    path, cells = conditional
+    before = path.read_bytes()
+    cell = dataclasses.replace(cells[0], arcs=list(cells[0].arcs))
+    cell.arcs[3] = dataclasses.replace(cell.arcs[3], when=when, sdf_cond=sdf_cond)
+    with pytest.raises(LibertyError, match=problem):
+        liberty.write(path, kitlib.read_header(), NAME, [cell], "bad")
+    assert path.read_bytes() == before
+
+
+def test_a_condition_given_twice_is_refused(conditional):
+    path, cells = conditional
+    cell = dataclasses.replace(cells[0], arcs=list(cells[0].arcs))
+    cell.arcs[4] = dataclasses.replace(cell.arcs[4], when=cell.arcs[3].when, sdf_cond=cell.arcs[3].sdf_cond)
+    with pytest.raises(LibertyError, match="an arc is given twice"):
+        liberty.write(path, kitlib.read_header(), NAME, [cell], "bad")
+
+
+def test_conditional_groups_survive_an_sdf_round_trip(conditional, tmp_path):
+    path, _ = conditional
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (a, b, c, y);\n  input a, b, c;\n  output y;\n"
+                       "  sky130_fd_sc_hd__a21oi_2 gate (.A1(a), .A2(b), .B1(c), .Y(y));\nendmodule\n")
+    sdf = tmp_path / "top.sdf"
+    script = tmp_path / "sdf.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nread_verilog {{{netlist}}}\nlink_design top\n"
+                      f"write_sdf -no_timestamp {{{sdf}}}\nread_sdf {{{sdf}}}\n"
+                      "report_annotated_delay -report_unannotated\n")
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"warning|error", output, re.I), output
+    assert re.search(r"^cell arcs\s+5\s+5\s+0$", output, re.M), output
+    assert sdf.read_text().count("(COND A1 == 1'b0 && A2 == 1'b1") == 1
+

@@ -53,19 +53,30 @@ def test_a_missing_surrogate_fails_clearly(tmp_path, capsys):
     assert "no surrogate file" in capsys.readouterr().err
 
 
-def test_slowest_state_is_picked_point_by_point_in_either_order():
-    fast = {"cell_rise": np.array([[1.0, 5.0]]), "rise_transition": np.array([[10.0, 50.0]]),
-            "rise_power": np.array([[0.1, 0.5]]), "cell_fall": np.array([[2.0, 2.0]]),
-            "fall_transition": np.array([[20.0, 20.0]]), "fall_power": np.array([[0.2, 0.2]])}
-    slow = {"cell_rise": np.array([[3.0, 4.0]]), "rise_transition": np.array([[30.0, 40.0]]),
-            "rise_power": np.array([[0.3, 0.4]]), "cell_fall": np.array([[1.0, 3.0]]),
-            "fall_transition": np.array([[10.0, 30.0]]), "fall_power": np.array([[0.1, 0.3]])}
-    for order in ([fast, slow], [slow, fast]):
-        picked = library.slowest(order)
-        assert picked["cell_rise"].tolist() == [[3.0, 5.0]]
-        assert picked["rise_transition"].tolist() == [[30.0, 50.0]]
-        assert picked["cell_fall"].tolist() == [[2.0, 3.0]]
-        assert picked["fall_power"].tolist() == [[0.2, 0.3]]
+def test_an_arc_that_several_side_states_sensitise_writes_a_group_per_state(tmp_path, no_simulation):
+    target = tmp_path / "die.lib"
+    assert cli.main(["liberty", "--shift", SHIFT, "-o", str(target)]) == 0
+    tables = liberty.read_tables(target, "sky130_fd_sc_hd__a21oi_2")
+    assert set(tables) == {"A1/negative_unate", "A2/negative_unate", "B1/negative_unate/!A1&!A2",
+                           "B1/negative_unate/!A1&A2", "B1/negative_unate/A1&!A2"}
+    text = target.read_text()
+    assert "sdf_cond : \"A1 == 1'b0 && A2 == 1'b1\";" in text
+    # ABC skips a group whose grid differs from the first group's of its pin
+    for cell in ("sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__o22ai_1", "sky130_fd_sc_hd__mux2i_1"):
+        found = liberty.read_tables(target, cell)
+        assert len({table.grid for entry in found.values() for table in entry.values()}) == 1
+
+
+def test_each_group_holds_its_own_state(no_simulation):
+    store = surrogate.Store.load(SURROGATE)
+    cell = "sky130_fd_sc_hd__a21oi_2"
+    predicted = library.predict_cell(store, cell, units.Shift())
+    found = {group.key: group for group in predicted["arcs"]}
+    group = found["B1/negative_unate/A1&!A2"]
+    assert group.sdf_cond == "A1 == 1'b1 && A2 == 1'b0"
+    own = store.arrays["/".join([cell, "B1", "negative_unate", "2", "cell_fall"])][0]
+    assert np.array_equal(group.tables["cell_fall"], own)
+    assert not np.array_equal(found["B1/negative_unate/!A1&!A2"].tables["cell_fall"], own)
 
 
 def test_written_library_is_read_by_opensta_without_warning(tmp_path):
@@ -81,9 +92,10 @@ def test_written_library_is_read_by_opensta_without_warning(tmp_path):
 def test_prediction_at_the_reference_die_is_its_own_run():
     store = surrogate.Store.load(SURROGATE)
     predicted = library.predict_cell(store, NAND3, units.Shift())
-    pin, sense, tables = predicted["arcs"][0]
-    reference = store.arrays["/".join([NAND3, pin, sense, "0", "cell_fall"])][0]
-    assert np.array_equal(tables["cell_fall"], reference)
+    group = predicted["arcs"][0]
+    reference = store.arrays["/".join([NAND3, group.pin, group.sense, "0", "cell_fall"])][0]
+    assert group.when is None
+    assert np.array_equal(group.tables["cell_fall"], reference)
 
 
 def test_a_cell_whose_check_missed_is_left_out_and_named(tmp_path):

@@ -354,7 +354,7 @@ def table_delay(cell, pin, edge_table):
     slew, load = mis.condition(kitlib.read_cell(cell))
     i = int(np.nonzero(np.isclose(predicted["slews"], slew * 1e9, rtol=1e-9, atol=0))[0][0])
     j = int(np.nonzero(np.isclose(predicted["loads"], load * 1e12, rtol=1e-9, atol=0))[0][0])
-    tables = {found_pin: tables for found_pin, _, tables in predicted["arcs"]}
+    tables = {group.pin: group.tables for group in predicted["arcs"]}
     return tables[pin][edge_table][i, j]
 
 

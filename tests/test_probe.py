@@ -6,7 +6,6 @@ from icon_drift.cli import SURROGATE
 from icon_drift.probe import ProbeError
 from icon_drift.train import from_file
 
-from misses import listed_miss
 from test_shift_sets import held_out, too_close
 
 
@@ -135,36 +134,28 @@ def test_the_report_holds_the_histograms(monkeypatch, tmp_path):
 TIE_DIE = (-65.0, 65.0, -4.5)
 
 
-@listed_miss("a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the "
-             "bound: side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps, the prediction and "
-             "ngspice order them apart, and their transitions differ by 4.2 ps")
 def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
-    from icon_drift import arcs, characterize, field, kitlib, library, study, train, units
+    """a21oi_2 B1 at (-65, +65, -4.5), 0.0878 ns and 27.85 fF: side states A1 A2 = 01 and 10 differ in
+    fall delay by 0.10 ps and in fall transition by 4.2 ps. A table that held the slowest state took the
+    other state's transition where the prediction ordered the two the other way round (1.133 of the bound),
+    so each state has its own timing group, judged against that state."""
+    from icon_drift import arcs, characterize, kitlib, library, study, units
     cell = "sky130_fd_sc_hd__a21oi_2"
     store = surrogate.Store.load(SURROGATE)
     shift = units.from_reported(TIE_DIE)
     predicted = library.predict_cell(store, cell, shift)
-    slews, loads = predicted["slews"] * 1e-9, predicted["loads"] * 1e-12
-    table = {f"{pin}/{sense}": tables for pin, sense, tables in predicted["arcs"]}["B1/negative_unate"]
+    groups = {group.key: group for group in predicted["arcs"] if group.pin == "B1"}
     arc = next(arc for arc in arcs.cell_arcs(kitlib.read_cell(cell)) if arc.pin == "B1")
-    states = []
-    # the whole grid, so that each side state converges its step at the same corners as the probe bench
+
+    # the grid's corners set each family's step as in the probe bench, and index 1 is the point
+    rows, columns = [0, 3, -1], [0, 15, -1]
+    slews, loads = predicted["slews"][rows] * 1e-9, predicted["loads"][columns] * 1e-12
+    worst = {}
     with characterize.Engine([cell], tmp_path, 4) as engine:
-        for index, state in enumerate(arc.states):
-            family = characterize.comparison(cell, arc.pin, arc.sense, state, index, shift, slews, loads)
+        for key, when, index in arc.groups():
+            family = characterize.comparison(cell, arc.pin, arc.sense, arc.states[index], index, shift, slews, loads)
             results = engine.family(family)
-            points = [run[0] for run in family.runs]
-            states.append({name: np.array([results[point][name] for point in points]).reshape(len(slews), len(loads))
-                           for name in study.TABLES})
-    for index, state in enumerate(states):
-        alone = {name: field.predict(store.arrays[train.key(cell, "B1", arc.sense, index, name)], TIE_DIE)
-                 for name in study.TABLES}
-        worst = max(float(np.max(study.ratio(alone[name], state[name]))) for name in study.TABLES)
-        print(f"side state {index}: fall delay {state['cell_fall'][3, 15] * 1e12:.3f} ps simulated, "
-              f"{alone['cell_fall'][3, 15] * 1e12:.3f} ps predicted, fall transition "
-              f"{state['fall_transition'][3, 15] * 1e12:.2f} ps simulated, worst alone {worst:.3f} of the bound")
-    simulated = study.slowest(states)
-    found = study.ratio(table["fall_transition"][3, 15], simulated["fall_transition"][3, 15])
-    print(f"fall_transition written {table['fall_transition'][3, 15] * 1e12:.2f} ps, simulated "
-          f"{simulated['fall_transition'][3, 15] * 1e12:.2f} ps, {found:.3f} of the bound")
-    assert found <= 0.6
+            point = next(run[0] for run in family.runs if run[0].slew == slews[1] and run[0].load == loads[1])
+            worst[key] = max(float(study.ratio(groups[key].tables[name][3, 15], results[point][name]))
+                             for name in study.TABLES)
+    assert len(worst) == 3 and max(worst.values()) <= 0.6

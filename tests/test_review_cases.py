@@ -28,7 +28,7 @@ def test_design_review_o1_case(bench, store):
     meta = store.meta["cells"][NAND3]
     i = int(np.argmin(np.abs(np.array(meta["index_1_ns"]) - 1.5)))
     j = int(np.argmin(np.abs(np.array(meta["index_2_pf"]) - 0.0005)))
-    tables = {pin: found for pin, sense, found in predicted["arcs"]}
+    tables = {group.pin: group.tables for group in predicted["arcs"]}
     value = tables["C"]["cell_fall"][i, j]
     error = abs(value - simulated)
     assert error <= bound(simulated), (

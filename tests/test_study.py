@@ -18,19 +18,6 @@ def test_ratio_is_against_five_percent_or_two_ps(simulated, table, expected):
     assert study.ratio(np.array([table]), np.array([simulated]))[0] == pytest.approx(expected, abs=1e-3)
 
 
-def test_slowest_state_in_either_order():
-    fast = {"cell_rise": np.array([1.0, 4.0]), "rise_transition": np.array([10.0, 40.0]),
-            "cell_fall": np.array([5.0, 1.0]), "fall_transition": np.array([50.0, 10.0])}
-    slow = {"cell_rise": np.array([2.0, 3.0]), "rise_transition": np.array([20.0, 30.0]),
-            "cell_fall": np.array([4.0, 2.0]), "fall_transition": np.array([40.0, 20.0])}
-    for order in ([fast, slow], [slow, fast]):
-        picked = study.slowest(order)
-        assert picked["cell_rise"].tolist() == [2.0, 4.0]
-        assert picked["rise_transition"].tolist() == [20.0, 40.0]
-        assert picked["cell_fall"].tolist() == [5.0, 2.0]
-        assert picked["fall_transition"].tolist() == [50.0, 20.0]
-
-
 def test_histogram_counts_every_point_once():
     errors = np.array([-20.0, -3.0, -0.5, 0.0, 0.5, 3.0, 4.99, 5.0, 50.0])
     rows = study.histogram(errors)
