@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the seventh from a review of the ring experiment's departures from the plan, and the last from the review of the second landing. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, and the last the review of the conditional timing groups that answer Z1. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -596,8 +596,8 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Y9
      - low
      - Close side states must be maxed after prediction. A synthetic close pair fitted as one family gave 0.57 against 0.48 as separate families.
-     - Each side state is its own family and the Liberty takes the slowest state at the requested die, as on main.
-     - ``tests/test_library.py`` on main (the slowest state per point).
+     - Each side state is its own family. The Liberty took the slowest state at the requested die until Z1 gave each state its own timing group.
+     - ``tests/test_library.py`` (each group holds its own state).
    * - Y10
      - low
      - The kP and kN swap shows at 57.45 of the bound on nand3_1 A cell_fall at drift_a in the basis form, as in the per-point form, because the path sum is linear. A writer that used the direct sum of terms would disarm the fault.
@@ -611,5 +611,70 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Z1
      - high
      - Found by the probe dies on the seven-cell build. a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the bound. Side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice and by 0.014 ps in the other order in the surrogate, and the Liberty takes the transition of the state it finds slowest, 4.2 ps away from the other's. Each side state alone is within 0.294 of the bound at that die.
-     - Not built. A conditional arc per side state, with its ``when``, as the kit's Liberty writes them, would let each state be judged by its own runs.
-     - ``tests/test_probe.py`` (a listed miss, ``make misses``), the row ``probes:a21oi_2_b1_tie`` of ``signoff/pending`` and ``models/reports/probes.txt``.
+     - A timing group per side state with its ``when`` and ``sdf_cond``, each judged against its own state. The kit's Liberty writes no conditional timing group, only conditional leakage and internal power. Reviewed in rows C1 to C10.
+     - ``tests/test_probe.py`` (the three groups at that point within 0.061 of the bound) and ``models/reports/probes.txt``.
+
+Review of conditional timing groups
+-----------------------------------
+
+One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran trials of its own with OpenSTA, Yosys, ABC's source, ngspice on the kit's netlist at tt and Icarus Verilog. Its table values come from one table point at tt, 0.0878 ns and 27.85 fF, so they show the spread between side states there and not its range over the grid. At that point a21oi_2 B1 rises in 210.2, 270.1 and 289.2 ps for A1 A2 = 00, 01 and 10, and o22ai_1 A1 falls in 203.5, 212.4 and 167.5 ps for B1 B2 = 01, 10 and 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The kit writes one unconditional group for these arcs, near its slowest state. Pairing each conditional group with it brings the faster states into the reference median, up to 31 % below the kit's table at the trial point.
+     - Kept. Sign-off pairs each group with the kit's table under the group's name (``B1-Y@!A1&A2``). At tt the median is 10.61 % over 30,160 entries, 11.04 % over the 17,920 of conditional groups, against 9.47 % over 18,768 with the slowest state. The ss and ff corners of the next phase are judged the same way.
+     - ``signoff run signoff/icon_drift.toml --only liberty,arcs,reference`` on commit db61aaf, and ``build/signoff/icon_drift/models/reference.tt.csv`` of that run.
+   * - C2
+     - medium
+     - An unconditional default group beside the conditional ones would be judged against the slowest state and bring back the slew jump of Z1, and OpenSTA and ABC gain nothing from it.
+     - No default group is written.
+     - ``tests/test_arcs.py`` (one group per sensitising state, each condition true in its own state alone).
+   * - C3
+     - medium
+     - Without case analysis OpenSTA's slew at the output is the largest over the groups, whichever gave the delay. With case analysis the delay follows the state, the slew still does not.
+     - None. This is pessimistic. The paths bench sets no case analysis and counts the term in its stages.
+     - The timed_paths row of sign-off. A path through a21oi_2 B1 under case analysis against ngspice is not built.
+   * - C4
+     - high
+     - The single slowest table also served min paths, so a hold check through a21oi_2 B1 rising used 289.2 ps where A1 A2 = 00 takes 210.2 ps. With the groups a min path takes the fastest state.
+     - Fixed by Z1. The paths bench judges max paths only.
+     - A min-path bench is not built.
+   * - C5
+     - medium
+     - OpenSTA writes ``sdf_cond`` into SDF as it stands and matches it on reading. Icarus refused ``COND !A1&A2`` and read ``A1 == 1'b0 && A2 == 1'b1``.
+     - ``sdf_cond`` is written in the second form and names every side input in the kit's pin order.
+     - ``tests/test_liberty.py`` (an OpenSTA SDF round trip with every cell arc annotated). SDF in a Verilog simulator is not tried.
+   * - C6
+     - low
+     - The help does not say whether conditional groups alone satisfy the liberty check's rule that no arc is missing. OpenSTA warns on a ``when`` that names an unknown port.
+     - None.
+     - The run of C1: liberty 75 of 75 and arcs 942 of 942 items.
+   * - C7
+     - low
+     - ABC keeps the largest of each table over the groups of a related pin and skips a group whose grid differs from the first.
+     - Every group of a cell is written on the cell's grid.
+     - ``tests/test_library.py`` (one grid over the groups of a21oi_2, o22ai_1 and mux2i_1).
+   * - C8
+     - low
+     - The change named timing groups only.
+     - Each state's internal_power group carries the same ``when``. The energy check judges each side state's family.
+     - The arcs check's energy items in the run of C1, and ``make energy``.
+   * - C9
+     - low
+     - Timing groups grow from 21 to 31, and the sign-off arcs check simulates each at every corner.
+     - None.
+     - The CI run on two cores in ``results.rst``.
+   * - C10
+     - low
+     - The plan's text and the study's report name an arc without its state.
+     - The method page gives the groups, and the study, the probe dies and their reports name a group by its ``when``.
+     - ``models/reports/probes.txt`` and ``models/reports/study.txt``.

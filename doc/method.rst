@@ -59,7 +59,7 @@ Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die e
 Arcs
 ----
 
-``icon_drift/arcs.py`` derives the arcs from each cell's function in the kit's tt Liberty. For every input it finds the side-input states under which that input toggles the output, and groups them by sense. A non-unate input gets one positive-unate and one negative-unate arc. Every state is simulated and the Liberty holds the slowest state point by point, with the transition and energy of that state. Each side state is a family of its own, fitted and checked on its own, so its runs are counted per state.
+``icon_drift/arcs.py`` derives the arcs from each cell's function in the kit's tt Liberty. For every input it finds the side-input states under which that input toggles the output, and groups them by sense. A non-unate input gets one positive-unate and one negative-unate arc. Each side state is a family of its own, fitted and checked on its own, so its runs are counted per state. An arc that one state sensitises is written as one timing group without a condition, as the kit writes it. Where several states sensitise an arc, each state gets its own timing group and internal_power group, with its ``when`` (``!A1&A2``) and, in the timing group, its ``sdf_cond`` (``A1 == 1'b0 && A2 == 1'b1``), which name every side input in the kit's pin order. No unconditional group is written beside them. A single table that held the slowest state took that state's transition, so where two states tie in delay and differ in slew the written slew jumped to the other state's whenever the prediction ordered the two the other way round (design review Z1). OpenSTA takes the largest delay and slew over the groups of a pin on a max path and the smallest on a min path (design review C3), and ABC's mapper the largest, point by point (C7).
 
 =========  ================================  =========================================  ========
 Cell       Function                          Arcs, with their side states               Families
@@ -131,7 +131,7 @@ CI rebuilds inv_1 and nand3_1 from scratch at the kit's 7 by 7 index points, whi
 Liberty
 -------
 
-``icon_drift/liberty.py`` writes the header values read from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty (units, thresholds, slew derate, operating conditions, voltage map, driver waveform), each cell's area and footprint, pins with capacitance, leakage states with their ``when``, and each arc's four timing tables and internal power on the refined grid. The library name carries the shift, such as ``icon_drift_tt_025C_1v80_p045_nm035_l007``. In the tests OpenSTA and Yosys each read a two-cell library that the writer makes from synthetic tables, and a Liberty written from the committed surrogate at the drift_a shift.
+``icon_drift/liberty.py`` writes the header values read from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty (units, thresholds, slew derate, operating conditions, voltage map, driver waveform), each cell's area and footprint, pins with capacitance, leakage states with their ``when``, and each timing group's four tables and internal power on the refined grid. The library name carries the shift, such as ``icon_drift_tt_025C_1v80_p045_nm035_l007``. In the tests OpenSTA and Yosys each read a two-cell library that the writer makes from synthetic tables, and a Liberty written from the committed surrogate at the drift_a shift.
 
 Sign-off
 --------
@@ -166,7 +166,7 @@ A path is simulated only under a vector of the other primary inputs that sensiti
 
 The transistor-level run holds the whole mapped netlist, every cell from the corner's drift netlist, so each net of the path carries its real fanout gates, and each output carries the 5 fF of the OpenSTA run. The start is a linear ramp whose full swing takes the transition over 0.6, rising and then falling, and the other inputs are held at the vector. Every net of the path must cross half the supply once in each half of the run and settle within 1 % of its rail. The maximum time step is 1 ps. The path delay runs from the start's 50 % point to the endpoint's. The figure ``paths.worst_error_pct`` is the largest difference between OpenSTA's arrival and the simulated delay, relative to the simulated one, over both edges of the three paths. The report in the run folder gives every path, vector and stage.
 
-The Liberty holds the slowest side state of each arc point by point, so where a vector holds a cell on the path in a faster state, OpenSTA's stage is slower than the simulated one. A missing tool or file, a report section that is absent, a line of the report that the bench cannot read, a warning from Yosys or OpenSTA and a failed measure each end the bench with an error and no figure.
+OpenSTA takes the slowest of the timing groups of a side-state arc and the largest slew over them, since the bench sets no case analysis, so where a vector holds a cell on the path in a faster state, OpenSTA's stage is slower than the simulated one. A missing tool or file, a report section that is absent, a line of the report that the bench cannot read, a warning from Yosys or OpenSTA and a failed measure each end the bench with an error and no figure.
 
 Multiple-input switching
 ------------------------

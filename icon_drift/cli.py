@@ -271,8 +271,7 @@ def parser():
     whole.add_argument("--cells", nargs="*")
     whole.add_argument("--design", default=str(DESIGN))
     whole.add_argument("--processes", type=int)
-    whole.add_argument("--sampled", type=int, help="sampled points per family (default: %(default)s)",
-                       default=None)
+    whole.add_argument("--sampled", type=int, help="sampled points per family in place of the build's own count")
     whole.add_argument("-o", "--output", default=str(SURROGATE))
     whole.set_defaults(run=build_library)
 

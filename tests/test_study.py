@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from icon_drift import characterize, kit, netlists, study
+from icon_drift.arcs import condition
 from icon_drift.kitcheck import Setting
 from icon_drift.liberty import Table
 from icon_drift.study import StudyError
@@ -133,6 +134,57 @@ def test_each_arc_is_simulated_on_its_own_grid(tmp_path, liberty_tables):
         assert engine.grids[arc][1] == pytest.approx([c * 1e-12 for c in loads])
     assert worst < 1e-9
     assert "  none" in lines
+
+
+A21OI = "sky130_fd_sc_hd__a21oi_2"
+A21OI_STATES = {"!A1&!A2": 1.0, "!A1&A2": 1.3, "A1&!A2": 1.7}
+
+
+class StateAnswers(Answers):
+    """Answers whose B1 results differ by side state, so that a group judged against another state misses."""
+
+    def family(self, family):
+        found = super().family(family)
+        state = next(iter(found)).state
+        scale = A21OI_STATES.get(condition(state), 1.0)
+        return {point: {name: value * scale for name, value in tables.items()} for point, tables in found.items()}
+
+
+def a21oi_tables(order):
+    slews, loads = (0.01, 0.1, 1.0), (0.001, 0.01, 0.1)
+    grid = np.array(slews)[:, None], np.array(loads)[None, :]
+    held = {f"{pin}/negative_unate": arc_tables(slews, loads) for pin in ("A1", "A2")}
+    for when, scale in zip(A21OI_STATES, order):
+        held[f"B1/negative_unate/{when}"] = {name: Table(slews, loads, made_up(*grid, (1 + 0.1 * k) * scale))
+                                             for k, name in enumerate(study.TABLES)}
+    return held
+
+
+def test_each_side_state_group_is_judged_against_its_own_state(tmp_path, liberty_tables):
+    (tmp_path / "run").mkdir()
+    liberty_tables[A21OI] = a21oi_tables(A21OI_STATES.values())
+    worst, lines = study.compare(StateAnswers(), setting(tmp_path), Shift(), "a21oi.lib", [A21OI], NoRuns())
+    assert worst < 1e-9
+    assert any("B1/negative_unate/A1&!A2: worst" in line for line in lines)
+
+
+def test_groups_of_two_states_swapped_miss(tmp_path, liberty_tables):
+    (tmp_path / "run").mkdir()
+    liberty_tables[A21OI] = a21oi_tables([1.0, 1.7, 1.3])
+    worst, lines = study.compare(StateAnswers(), setting(tmp_path), Shift(), "a21oi.lib", [A21OI], NoRuns())
+    assert worst > 1.0
+    assert any(line.startswith("  sky130_fd_sc_hd__a21oi_2 B1/negative_unate/!A1&A2 ") for line in lines)
+
+
+def test_surrogate_runs_of_a_group_count_its_own_state():
+    class Runs:
+        meta = {"runs": {f"{A21OI} B1 negative_unate state {index}": {"runs": 100 * (index + 1), "convergence": 4,
+                                                                        "fraction": 0.01}
+                         for index in range(3)}}
+    assert study.surrogate_runs(Runs(), A21OI, "B1/negative_unate/!A1&A2") == 204
+    assert study.surrogate_runs(Runs(), A21OI, "A1/negative_unate") == 0
+    with pytest.raises(StudyError, match="no timing group"):
+        study.surrogate_runs(Runs(), A21OI, "B1/negative_unate")
 
 
 def test_an_arc_whose_tables_differ_in_grid_fails(tmp_path, liberty_tables):
