@@ -245,21 +245,21 @@ The drift-corner study of every cell, which ``make library`` writes to ``models/
 Probe dies
 ----------
 
-Run: ``icon-drift probe --report models/reports/probes.txt --processes 5`` on commit 1d1cd60 with the table-basis surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, while a step-noise bench shared the machine. The table gives the worst ratio per cell and die, and the arc and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench.
+Run: ``icon-drift probe --report models/reports/probes.txt --processes 6`` on commit db61aaf with the table-basis surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, on six cores while a CI run held the other two. It took 2,885 s. Where several side states sensitise an arc, each state's timing group is judged against that state simulated. The table gives the worst ratio per cell and die, and the group and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench and was judged with the slowest state per point.
 
-=========  =================  =================  =================  ============  ============  ===============================  =================
-Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst arc                        Per-point field
-=========  =================  =================  =================  ============  ============  ===============================  =================
-inv_1      0.273              0.279              0.326              0.118         0.310         A cell_fall                      0.363
-nand3_1    0.125              0.197              0.299              0.156         0.422         A cell_fall                      0.404
-nor2_4     0.289              0.265              0.396              0.393         0.409         B rise_transition                1.099
-a21oi_2    0.425              1.133              0.354              0.261         0.350         B1 fall_transition               1.457
-o22ai_1    0.097              0.206              0.354              0.177         0.418         B1 cell_fall                     1.441
-mux2i_1    0.091              0.265              0.310              0.156         0.306         A1 cell_fall                     0.451
-xor2_1     0.090              0.261              0.363              0.183         0.451         B positive_unate cell_rise       1.270
-=========  =================  =================  =================  ============  ============  ===============================  =================
+=========  =================  =================  =================  ============  ============  =====================================  =================
+Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst group and table                  Per-point field
+=========  =================  =================  =================  ============  ============  =====================================  =================
+inv_1      0.273              0.279              0.326              0.118         0.310         A cell_fall                            0.363
+nand3_1    0.125              0.197              0.299              0.156         0.422         A cell_fall                            0.404
+nor2_4     0.289              0.265              0.396              0.393         0.409         B rise_transition                      1.099
+a21oi_2    0.285              0.294              0.354              0.338         0.350         A1 cell_fall                           1.457
+o22ai_1    0.226              0.232              0.409              0.187         0.418         B1 when A1&!A2&!B2, cell_fall          1.441
+mux2i_1    0.223              0.265              0.317              0.225         0.330         A1 when A0&S, cell_fall                0.451
+xor2_1     0.090              0.261              0.363              0.183         0.451         B positive_unate cell_rise             1.270
+=========  =================  =================  =================  ============  ============  =====================================  =================
 
-Every cell but a21oi_2 stays within 0.451 of the bound at every die, against the 0.6 that the table basis was to meet. a21oi_2 misses at one point, B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, the surrogate puts them 0.014 ps apart in the other order, and the Liberty, which takes the transition of the slowest state, takes 69.31 ps where the slowest simulated state gives 73.48 ps. Each side state alone is within 0.294 of the bound at that die. These figures are printed by the listed miss of ``tests/test_probe.py``, run with ``pytest -s -m listed_miss tests/test_probe.py`` on the same surrogate, and the miss stands in ``signoff/pending`` as ``probes:a21oi_2_b1_tie``. Away from that die a21oi_2's worst is 0.425.
+Every cell stays within 0.451 of the bound at every die, against the 0.6 that the table basis was to meet. The run before the conditional groups (commit 1d1cd60, the same surrogate) judged the slowest state per point and missed at one point, a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, the surrogate put them 0.014 ps apart in the other order, and the Liberty took 69.31 ps of transition where the slowest simulated state gives 73.48 ps (design review Z1). With a group per state, a21oi_2's worst at that die is 0.294, and the point itself is a test of ``tests/test_probe.py``, within 0.061 of the bound in each of the three groups. Judged on its own, a faster state is no longer hidden behind the slowest, so o22ai_1 and mux2i_1 show more at the first die than the merged tables did (0.097 and 0.091 then).
 
 Multiple-input switching
 ------------------------
