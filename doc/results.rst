@@ -240,7 +240,21 @@ drift_b     0.257                inv_1 A
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-The drift-corner study of every cell, which ``make library`` writes to ``models/reports/study.txt``, was not run on the table-basis build, and the reports of the per-point field's studies were removed with it. At the drift corners the sign-off run judges inv_1 and nand3_1 point by point as above, and every cell at sampled points (section Sign-off).
+The drift-corner study of every cell is ``icon-drift probe --corner drift_a --corner drift_b --report models/reports/study.txt --processes 6``, a step of ``make library``, run on commit 30b2e9f with the table-basis surrogate on six cores while a CI run held the other two. It took 1,212 s. It simulates every point of every delay and slew table of all seven cells at both drift corners in the characterisation testbench, each side-state group against its own state.
+
+=========  =======================================  =======================================
+Cell       drift_a (+45, -35, +7)                   drift_b (-40, +50, -8)
+=========  =======================================  =======================================
+inv_1      0.138, A rise_transition                 0.257, A cell_fall
+nand3_1    0.147, C cell_fall                       0.129, A rise_transition
+nor2_4     0.429, B rise_transition                 0.272, B cell_fall
+a21oi_2    0.320, B1 when A1&!A2, rise_transition   0.276, B1 when !A1&!A2, cell_fall
+o22ai_1    0.192, B1 when A1&!A2&!B2, cell_fall     0.238, B2 when A1&A2&!B1, rise_transition
+mux2i_1    0.206, A0 when A1&!S, rise_transition    0.187, A0 when A1&!S, cell_fall
+xor2_1     0.178, B positive_unate fall_transition  0.191, B positive_unate fall_transition
+=========  =======================================  =======================================
+
+No point of any cell misses. The worst of inv_1 and nand3_1 at each corner equals that of the sign-off study above, which runs the same comparisons with the netlists that sign-off hands over.
 
 Probe dies
 ----------
