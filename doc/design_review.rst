@@ -613,6 +613,11 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - Found by the probe dies on the seven-cell build. a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the bound. Side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice and by 0.014 ps in the other order in the surrogate, and the Liberty takes the transition of the state it finds slowest, 4.2 ps away from the other's. Each side state alone is within 0.294 of the bound at that die.
      - A timing group per side state with its ``when`` and ``sdf_cond``, each judged against its own state. The kit's Liberty writes no conditional timing group, only conditional leakage and internal power. Reviewed in rows C1 to C10.
      - ``tests/test_probe.py`` (the three groups at that point within 0.061 of the bound) and ``models/reports/probes.txt``.
+   * - Z2
+     - medium
+     - CI on two cores (``taskset -c 6,7`` on commit 30b2e9f, the other six cores busy) took 48.0 minutes, above the 45 that the table-basis issue allows. Every run of the testbench set its slew, load and levels by ``alterparam`` and ``reset``, and the reset, which reads the model library again, took 70 % of a small nand3_1 pulse.
+     - The shift alone goes through ``alterparam`` and ``reset``, when it moves. The sources and the load move by ``alter``. A comparison family of nand3_1 A over its 168 points at (0, -40, +9) took 9.3 s on two cores against 20.9 s.
+     - ``tests/test_engine.py`` (a run after runs at another shift, point and cell equals the first, and a bad alter fails), ``tests/test_second.py`` (the bench against an independent single-edge deck) and the two-core CI run in ``results.rst``.
 
 Review of conditional timing groups
 -----------------------------------

@@ -167,6 +167,21 @@ class Session:
         if self.errors:
             raise SpiceError("reset failed: " + " ".join(self.errors[-3:]))
 
+    def set(self, device, parameter, value):
+        """Change one parameter of one instance with alter, which needs no reset.
+
+        A list is written as ngspice's vector, as a PWL source takes its corners."""
+        values = list(value) if isinstance(value, (list, tuple)) else [value]
+        for number in values:
+            if not math.isfinite(float(number)):
+                raise SpiceError(f"{device} {parameter} is not finite: {value}")
+        text = " ".join(repr(float(number)) for number in values)
+        if isinstance(value, (list, tuple)):
+            text = f"[ {text} ]"
+        problems = self.command(f"alter @{device}[{parameter}] = {text}")
+        if problems:
+            raise SpiceError(f"alter of {device} {parameter} failed: " + " ".join(problems[-3:]))
+
     def tran(self, step, stop, max_step):
         self.command("destroy all")
         self.command(f"tran {step:.12e} {stop:.12e} 0 {max_step:.12e}")

@@ -142,6 +142,7 @@ class Bench:
         self.pins = {}
         self.session = None
         self.current = None
+        self.applied = None
 
     def deck(self, only=None):
         """The deck for the cells, or for one of them: an idle cell still costs
@@ -204,20 +205,40 @@ class Bench:
             if self.current is not None:
                 self.session.command("remcirc")
             self.current = None
+            self.applied = None
             self.session.load(self.deck(only=cell).splitlines())
             self.current = cell
 
     def _levels(self, point, rising=True):
-        """Source levels: the pin takes its edge, the side inputs hold their state."""
+        """Source levels and lateness by pin: the pin takes its edge, the side inputs hold their state."""
         state = dict(point.state)
         inputs, _ = self.pins[point.cell]
-        values = {}
+        return {pin: ((0, 1, 0.0) if rising else (1, 0, 0.0)) if pin == point.pin else (state[pin], state[pin], 0.0)
+                for pin in inputs}
+
+    def _drive(self, cell, shift, levels, slew, load, t1, t2):
+        """The shift by alterparam and reset where it moved, the sources and the load by alter.
+
+        A reset reads the model library again and costs about as much as two transients of a small
+        cell, and the shift is the only value of a run that needs one. The corners are the deck's
+        own expressions (t1 + late, then + ramp), so a run sees the times that the deck would give."""
+        drift = dict(shift.spice())
+        key = (cell, tuple(sorted(drift.items())))
+        if self.applied != key:
+            self.applied = None
+            self.session.alter({**drift, "vdd": self.supply})
+            self.applied = key
+        ramp = slew / 0.6
+        inputs, output = self.pins[cell]
+        if sorted(levels) != sorted(inputs):
+            raise SpiceError(f"{cell}: levels for {sorted(levels)}, the inputs are {sorted(inputs)}")
         for pin in inputs:
-            a0, a1 = ((0, 1) if rising else (1, 0)) if pin == point.pin else (state[pin], state[pin])
-            values[f"a0_{node(point.cell, pin)}"] = a0
-            values[f"a1_{node(point.cell, pin)}"] = a1
-            values[delay_name(point.cell, pin)] = 0.0
-        return values
+            a0, a1, late = levels[pin]
+            first, second = a0 * self.supply, a1 * self.supply
+            corners = [0.0, first, t1 + late, first, t1 + late + ramp, second, t2 + late, second,
+                       t2 + late + ramp, first]
+            self.session.set(f"v{node(cell, pin)}", "pwl", corners)
+        self.session.set(f"c{node(cell, output)}", "capacitance", load)
 
     def pulse(self, point, shift, fraction, sense):
         """Both output edges of one arc point: delay, transition, energy, input charge.
@@ -241,12 +262,8 @@ class Bench:
         t1 = START
         stop = t1 + span
         ramp = point.slew / 0.6
-        parameters = dict(shift.spice())
-        parameters.update(self._levels(point, rising))
         # the return edge lies past the stop time, so the run holds one input edge
-        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": stop + ramp,
-                           "vdd": self.supply})
-        self.session.alter(parameters)
+        self._drive(point.cell, shift, self._levels(point, rising), point.slew, point.load, t1, stop + ramp)
         step = fraction * time_scale(point)
         self.session.tran(step, stop, step)
 
@@ -292,16 +309,10 @@ class Bench:
         before, after = (0, 1) if point.edge == "rise" else (1, 0)
         held = dict(zip((point.first, point.second), lateness(point.skew)))
         reference = reference_time(t1, ramp, point.skew, point.reference)
-        parameters = dict(shift.spice())
-        for pin in inputs:
-            a0, a1 = (before, after) if pin in held else (state[pin], state[pin])
-            parameters[f"a0_{node(point.cell, pin)}"] = a0
-            parameters[f"a1_{node(point.cell, pin)}"] = a1
-            parameters[delay_name(point.cell, pin)] = held.get(pin, 0.0)
+        levels = {pin: (before, after, held[pin]) if pin in held else (state[pin], state[pin], 0.0)
+                  for pin in inputs}
         # the return edges lie past the stop time, so the run holds one switching event
-        parameters.update({"slew": point.slew, "cload": point.load, "t1": t1, "t2": stop + ramp,
-                           "vdd": self.supply})
-        self.session.alter(parameters)
+        self._drive(point.cell, shift, levels, point.slew, point.load, t1, stop + ramp)
         step = fraction * time_scale(point)
         self.session.tran(step, stop, step)
 
@@ -317,13 +328,10 @@ class Bench:
         """Supply power in one static input state, in watts."""
         self.open()
         self.use(cell)
-        parameters = dict(shift.spice())
         cell_inputs, _ = self.pins[cell]
-        for pin in cell_inputs:
-            parameters[f"a0_{node(cell, pin)}"] = assignment[pin]
-            parameters[f"a1_{node(cell, pin)}"] = assignment[pin]
-        parameters["vdd"] = self.supply
-        self.session.alter(parameters)
+        levels = {pin: (assignment[pin], assignment[pin], 0.0) for pin in cell_inputs}
+        # a static state, so the deck's own ramp and load play no part
+        self._drive(cell, shift, levels, 0.1e-9, 1e-15, START, 5e-9)
         self.session.op()
         power = -self.session.value(f"i(v{node(cell, 'vpwr')})") * self.supply
         return measure.finite(power, f"{cell} leakage")

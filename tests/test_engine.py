@@ -10,7 +10,7 @@ from icon_drift import characterize, devices, kit, netlists, spice
 from icon_drift.characterize import Engine
 from icon_drift.spice import MeasureError, SpiceError
 from icon_drift.testbench import Bench, Point
-from icon_drift.units import Shift
+from icon_drift.units import Shift, from_reported
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,6 +67,31 @@ def test_pulse_matches_an_independent_batch_run(bench, tmp_path):
 
 
 INV = "sky130_fd_sc_hd__inv_1"
+
+
+def test_a_run_does_not_depend_on_the_runs_before_it(bench):
+    # the sources and load move by alter and the shift by alterparam and reset, so a stale value would show
+    point = Point(NAND3, "A", (("B", 1), ("C", 1)), 0.05e-9, 2e-15)
+    other = Point(NAND3, "B", (("A", 1), ("C", 1)), 1.5e-9, 100e-15)
+    drift = from_reported([0.0, 65.0, 12.0])
+    first = bench.pulse(point, Shift(), 1 / 32, "negative_unate")
+    bench.pulse(other, drift, 1 / 32, "negative_unate")
+    moved = bench.pulse(point, drift, 1 / 32, "negative_unate")
+    bench.pulse(Point(INV, "A", (), 1.5e-9, 100e-15), Shift(), 1 / 32, "negative_unate")
+    again = bench.pulse(point, Shift(), 1 / 32, "negative_unate")
+    assert again == first
+    assert abs(moved["fall"]["delay"] - first["fall"]["delay"]) > 0.05 * first["fall"]["delay"]
+
+
+@pytest.mark.parametrize("device, parameter, value, problem", [
+    ("vnothere", "pwl", [0.0, 0.0, 1e-9, 1.8], "no such device"),
+    ("cnand3_1_y", "nosuch", 1e-15, "no such parameter"),
+    ("cnand3_1_y", "capacitance", float("nan"), "not finite"),
+])
+def test_a_bad_alter_is_refused(bench, device, parameter, value, problem):
+    bench.pulse(Point(NAND3, "A", (("B", 1), ("C", 1)), 0.05e-9, 2e-15), Shift(), 1 / 32, "negative_unate")
+    with pytest.raises(SpiceError, match=problem):
+        bench.session.set(device, parameter, value)
 
 
 def test_the_deck_takes_the_bench_temperature_and_supply(tmp_path):
