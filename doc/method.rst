@@ -29,7 +29,7 @@ Drift devices and netlists
 Simulation engine
 -----------------
 
-``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/PID-worker-N``, named by the job's process id so that two jobs never share one, and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. The shift changes through ``alterparam`` and ``reset``, only when it moves, and the input sources and the load through ``alter`` on the instances, which needs no reset. A reset reads the model library again and took 34 ms in a nand3_1 deck, as long as two of its fastest transients. The source corners are those of the deck's own expressions, so the runs of 15 pulses of nand3_1 and a21oi_2 at three shifts agreed with the runs through ``alterparam`` and ``reset`` within 2e-8 relative, and repeated in another order they were bit-identical.
+``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/PID-worker-N``, named by the job's process id so that two jobs never share one, and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. The shift changes through ``alterparam`` and ``reset``, only when it moves, and the input sources and the load through ``alter`` on the instances, which needs no reset. A reset reads the model library again and took 34 ms in a nand3_1 deck, as long as two of its fastest transients. The source corners are those of the deck's own expressions. In a one-off comparison on commit 7530508, 15 pulses of nand3_1 and a21oi_2 at three shifts agreed with the same pulses through ``alterparam`` and ``reset`` within 2e-8 relative, and repeated in another order they were bit-identical.
 
 A run gives both output edges of an arc at one table point and one shift, in two transients. Each starts from the DC operating point of its input vector, as the sign-off decks do: the pin rises in one and falls in the other, and its return edge lies past the stop time. The first build ran both edges in one transient, and the second edge then found the internal nodes of a series stack where the first had left them. At xor2_1 B to X rising with A high, tt, 87.8 ps and 1.157 fF, that gave 89.29 ps against 92.22 ps from the DC state, 0.63 of the bound at the reference die itself, which the build's own study on the same testbench could not see. The input is a linear ramp whose full swing takes slew / 0.6, as the kit's driver waveform says. Delay is measured at 50 % of the supply and transition between 20 % and 80 %, from crossings interpolated between time points. The output must sit within 1 % of its rail before the edge and at the stop time. Internal energy is the supply energy from the start of the input edge to the stop time, less the leakage at the stop time over that window and, on a rising output, the load's CV². Input charge over the swing gives the pin capacitance. A failed measure raises an error naming the cell, pin, side state, slew, load, input edge and shift, and no value ever stands in for it.
 
