@@ -676,7 +676,7 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
    * - C9
      - low
      - Timing groups grow from 21 to 31, and the sign-off arcs check simulates each at every corner.
-     - None.
+     - None. On two cores the arcs check took 833 s for 942 items, against 738 s for 654 before (CI runs of commits 06d60ca and da506ab), and CI stayed within 45 minutes after Z2.
      - The CI run on two cores in ``results.rst``.
    * - C10
      - low

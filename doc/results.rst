@@ -152,7 +152,18 @@ The first validation shift of each family, predicted over its whole grid from it
 
 Eighteen additions came from a check that missed half the bound, all of them in cell_fall, by 0.508 to 0.589, and a21oi_2 B1 state 1 made two. Every final check meets half the bound, so no cell is left out. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
 
-Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The build was not repeated at other counts.
+Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The count was then measured on inv_1, nand3_1 and a21oi_2, nine families, rebuilt at 8 and at 16 sampled points by ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 --sampled N --processes 6`` and judged by ``icon-drift probe`` over every point at the five probe dies (``models/reports/probes_sampled_8.txt`` and ``probes_sampled_16.txt``). The runs began on commit c17a6e5, and the testbench's move to ``alter`` (commit 7530508) came during them, which changes a run by at most 2e-8 relative. The twelve are those of the seven-cell build.
+
+=======  ==============  ===========  ====================================
+Sampled  Runs per point  Additions    Worst at the probe dies, inv_1,
+points   (three cells)                nand3_1 and a21oi_2
+=======  ==============  ===========  ====================================
+8        13.09           6            0.308, 0.423, 0.351
+12       13.37           6            0.326, 0.422, 0.354
+16       13.99           7            0.319, 0.423, 0.356
+=======  ==============  ===========  ====================================
+
+Between 8 and 16 the count moves the cost by 7 % and the worst by no more than 0.02, because the basis grids, nine or more whole grids per family, are most of the runs and the field, not the sampled rows, sets the error at the probe dies. Eight points would have saved 2 % of the runs, and the seven cells were not rebuilt for it. The basis size m is not a setting. It is eight vectors from the domain corners, one more for each validation shift that joins and each addition, as the checks decide.
 
 
 Step noise
@@ -462,7 +473,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 65dbc31, which judged the corner libraries of all seven cells written from the table-basis surrogate and the CI sample rebuilt in the same run. It ended SIGNOFF PASS. signoff/pending holds five rows of the project's own, none of them a sign-off check.
+Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 06d60ca, which judged the corner libraries of all seven cells written from the table-basis surrogate, with a timing group per side state, and the CI sample rebuilt in the same run. It ended SIGNOFF PASS. signoff/pending holds four rows of the project's own, none of them a sign-off check.
 
 ==========================  =========================================================
 Check                       Result
@@ -470,10 +481,11 @@ Check                       Result
 lock                        2 of 2, both locked limits unchanged
 liberty                     75 of 75 items pass at tt, drift_a and drift_b
 logic                       21 of 21, seven cells at three corners
-arcs                        654 of 654 items pass, delay and slew at a grid point and
+arcs                        942 of 942 items pass, delay and slew at a grid point and
                             between points, capacitance, leakage and energy
-reference                   median error against the kit's tt tables 9.47 %
-                            (limit 25 %, plain netlists)
+reference                   median error against the kit's tt tables 10.61 % over
+                            30,160 entries, nor2_4 furthest at 12.7 % (limit 25 %,
+                            plain netlists)
 rebuilt                     3 of 3, the CI sample rebuilt on the committed basis
                             equals the committed kit-point Liberty
 kit_delvto                  1e-9 mV
@@ -500,25 +512,26 @@ The ring rows print the same errors as the bench runs in section Ring oscillator
 Continuous integration
 ----------------------
 
-Run: ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of commit 65dbc31 beside the shared folder, on the 8-core machine with nothing else running. It ended with SIGNOFF PASS and exit status 0.
+Run: ``HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` in a fresh clone of commit 06d60ca beside the shared folder, held to two cores of the 8-core machine while a build kept the other six busy. It ended with SIGNOFF PASS and exit status 0.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
-install      0.6        Debian packages where missing, the virtual environment
-tests        1.0        ``make test``, 743 tests
-misses       3.9        ``make misses``, the ring twin and the a21oi_2 side-state
-                        tie as strict expected failures
-sample       1.0        inv_1 and nand3_1 rebuilt at the kit's index points on
+install      0.8        Debian packages where missing, the virtual environment
+tests        1.8        ``make test``, 770 tests
+misses       2.9        ``make misses``, the ring twin as a strict expected
+                        failure
+sample       2.8        inv_1 and nand3_1 rebuilt at the kit's index points on
                         the committed basis shifts, validation grids, fit shifts
                         and steps
-energy       0.5        ``make energy``, worst 0.066 of the energy bound
+energy       1.5        ``make energy``, worst 0.066 of the energy bound
                         (nand3_1 C rise_power at tt)
-corners      0.0        the corner libraries of all seven cells and the MIS
+corners      0.1        the corner libraries of all seven cells and the MIS
                         sidecars from the committed surrogates
-probes       2.0        ``make probes``, five dies, worst 0.422 of the bound
-signoff      12.3       ``signoff run signoff/icon_drift.toml``
-Total        21.3       against the plan's budget of 45 minutes
+probes       3.6        ``make probes``, five dies, worst 0.422 of the bound
+signoff      29.0       ``signoff run signoff/icon_drift.toml``, of which the
+                        four faults took 15.1 minutes
+Total        42.5       against the budget of 45 minutes on two cores
 ===========  =========  =====================================================
 
-The sample stage took 9.1 minutes in the two-core run on commit 8b695de, when each point carried its own field, and a minute here on eight cores. The CI run on two cores was not repeated after the table basis.
+The same CI on commit 30b2e9f, before the testbench moved its sources by ``alter``, took 48.0 minutes on the same two cores (sample 4.4, probes 6.1, sign-off 31.0), and on commit da506ab, before the conditional groups, 48.5. On eight cores with nothing else running, commit 65dbc31 took 21.3 minutes.
