@@ -611,7 +611,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
    * - Z1
      - high
      - Found by the probe dies on the seven-cell build. a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the bound. Side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice and by 0.014 ps in the other order in the surrogate, and the Liberty takes the transition of the state it finds slowest, 4.2 ps away from the other's. Each side state alone is within 0.294 of the bound at that die.
-     - A timing group per side state with its ``when`` and ``sdf_cond``, each judged against its own state. The kit's Liberty writes no conditional timing group, only conditional leakage and internal power. Reviewed in rows C1 to C10.
+     - A timing group per side state with its ``when`` and ``sdf_cond``, each judged against its own state. The kit's Liberty writes no conditional timing group, only conditional leakage and internal power. Rows C1 to C10 hold the review of the change.
      - ``tests/test_probe.py`` (the three groups at that point within 0.061 of the bound) and ``models/reports/probes.txt``.
    * - Z2
      - medium

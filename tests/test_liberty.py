@@ -63,27 +63,33 @@ def tool(name):
     return found
 
 
-def test_opensta_reads_it_quietly(written, tmp_path):
-    path, _ = written
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {{{path}}}\nputs \"cells [llength [get_lib_cells {NAME}/*]]\"\n")
-    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
+def read_quietly(command, tmp_path):
+    """What a tool printed on reading, which must hold no warning or error."""
+    run = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, TMPDIR=str(tmp_path)))
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert "cells 2" in output
+    assert not re.search(r"warning|error", output, re.I), output
+    return output
+
+
+def opensta_reads(path, tmp_path, lines=""):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n{lines}")
+    return read_quietly([tool("sta"), "-no_init", "-exit", str(script)], tmp_path)
+
+
+def yosys_reads(path, tmp_path):
+    return read_quietly([tool("yosys"), "-p", f"read_liberty -lib {path}"], tmp_path)
+
+
+def test_opensta_reads_it_quietly(written, tmp_path):
+    path, _ = written
+    assert "cells 2" in opensta_reads(path, tmp_path, f"puts \"cells [llength [get_lib_cells {NAME}/*]]\"\n")
 
 
 def test_yosys_reads_it_quietly(written, tmp_path):
     path, _ = written
-    environment = dict(os.environ, TMPDIR=str(tmp_path))
-    run = subprocess.run(
-        [tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, env=environment
-    )
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "Imported 2 cell types" in output
-    assert not re.search(r"warning|error", output, re.I), output
+    assert "Imported 2 cell types" in yosys_reads(path, tmp_path)
 
 
 def test_tables_read_back(written):
@@ -257,17 +263,8 @@ def test_conditional_groups_read_back_with_their_own_power(conditional):
 
 def test_opensta_and_yosys_read_conditional_groups_quietly(conditional, tmp_path):
     path, _ = conditional
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {{{path}}}\n")
-    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"warning|error", output, re.I), output
-    environment = dict(os.environ, TMPDIR=str(tmp_path))
-    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                         env=environment)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0 and "Imported 1 cell types" in output, output
-    assert not re.search(r"warning|error", output, re.I), output
+    opensta_reads(path, tmp_path)
+    assert "Imported 1 cell types" in yosys_reads(path, tmp_path)
 
 
 @pytest.mark.parametrize("when, sdf_cond, problem", [
@@ -301,13 +298,9 @@ def test_conditional_groups_survive_an_sdf_round_trip(conditional, tmp_path):
     netlist.write_text("module top (a, b, c, y);\n  input a, b, c;\n  output y;\n"
                        "  sky130_fd_sc_hd__a21oi_2 gate (.A1(a), .A2(b), .B1(c), .Y(y));\nendmodule\n")
     sdf = tmp_path / "top.sdf"
-    script = tmp_path / "sdf.tcl"
-    script.write_text(f"read_liberty {{{path}}}\nread_verilog {{{netlist}}}\nlink_design top\n"
-                      f"write_sdf -no_timestamp {{{sdf}}}\nread_sdf {{{sdf}}}\n"
-                      "report_annotated_delay -report_unannotated\n")
-    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0 and not re.search(r"warning|error", output, re.I), output
+    output = opensta_reads(path, tmp_path, f"read_verilog {{{netlist}}}\nlink_design top\n"
+                           f"write_sdf -no_timestamp {{{sdf}}}\nread_sdf {{{sdf}}}\n"
+                           "report_annotated_delay -report_unannotated\n")
     assert re.search(r"^cell arcs\s+5\s+5\s+0$", output, re.M), output
     assert sdf.read_text().count("(COND A1 == 1'b0 && A2 == 1'b1") == 1
 
