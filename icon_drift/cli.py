@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, units
+from . import bases, kit, units
 from .limits import ROOT, UsageError, corners
 
 SURROGATE = ROOT / "models" / "surrogate.npz"
@@ -19,22 +19,27 @@ def command_line(argv):
     return "icon-drift " + " ".join(shlex.quote(arg) for arg in argv)
 
 
-def _engine(cells, processes):
+def _engine(cells, processes, base=None):
+    """A pool at the base corner's process section, temperature and supply."""
     from .characterize import Engine
-    return Engine(cells, ROOT / "build", processes)
+    if base is None or base.default:
+        return Engine(cells, ROOT / "build", processes)
+    return Engine(cells, ROOT / "build", processes, base.models(), temperature=base.temperature,
+                  supply=base.supply)
 
 
 def refine_grid(args, argv):
     from . import arcs, grids, kitlib
+    chosen = bases.base(args.base)
     for cell in args.cells:
         name = kit.full_name(cell)
-        kit_cell = kitlib.read_cell(name)
+        kit_cell = kitlib.read_cell(name, chosen.liberty())
         started = time.time()
-        with _engine([name], args.processes) as engine:
+        with _engine([name], args.processes, chosen) as engine:
             slews, loads, history = grids.refine(
                 engine, name, arcs.cell_arcs(kit_cell),
                 [s * 1e-9 for s in kit_cell.slews], [l * 1e-12 for l in kit_cell.loads])
-            path = grids.save(name, slews, loads, history, command_line(argv), engine.runs)
+            path = grids.save(name, slews, loads, history, command_line(argv), engine.runs, chosen)
         print(f"{name}: {len(slews)} slews by {len(loads)} loads, {engine.runs} runs, "
               f"{time.time() - started:.0f} s; written to {path.relative_to(ROOT)}")
     return 0
@@ -52,12 +57,14 @@ def train(args, argv):
     """The CI sample: the committed fit shifts and step fractions at the kit's index points."""
     from . import train as training
     cells = [kit.full_name(cell) for cell in (args.cells or SAMPLE_CELLS)]
-    committed = _store(args.fit_set)
+    chosen = bases.base(args.base)
+    committed = _store(args.fit_set or chosen.surrogate)
     shifts = training.from_file(committed.meta["design_mv_mv_um"])
     started = time.time()
-    with _engine(cells, args.processes) as engine:
+    with _engine(cells, args.processes, chosen) as engine:
         store = training.train(engine, cells, shifts, command_line(argv), checks=False,
-                               committed=committed.meta, grid=args.grid, log=lambda line: print(line, flush=True))
+                               committed=committed.meta, grid=args.grid, log=lambda line: print(line, flush=True),
+                               base=chosen)
     _finish(store, started, args.output, "surrogate")
     return 0
 
@@ -67,25 +74,42 @@ def _store(path):
     return Store.load(path)
 
 
+def _base_store(chosen, path):
+    """The base corner's surrogate, which must exist and have been built at that base."""
+    from . import library
+    path = Path(path or chosen.surrogate)
+    if not path.is_file():
+        raise UsageError(f"base {chosen.name} has no surrogate at {path}; icon-drift library --base {chosen.name} "
+                         "builds it")
+    store = _store(path)
+    found = library.base_of(store)
+    if found != chosen:
+        raise UsageError(f"{path} was built at base {found.name}, not {chosen.name}")
+    return store, path
+
+
 def liberty(args, argv):
     from . import library
+    chosen = bases.base(args.base)
     if args.shift:
         shift = units.parse_shift(args.shift)
     else:
-        shift = corners()[DEFAULT_CORNER]
-    store = _store(args.surrogate)
-    output = Path(args.output)
+        shift = corners(chosen.limits)[DEFAULT_CORNER if chosen.default else f"{chosen.name}_drift"]
+    store, source = _base_store(chosen, args.surrogate)
+    corner = DEFAULT_CORNER if chosen.default else f"{chosen.name}_drift"
+    output = Path(args.output or ROOT / "build" / f"icon_drift_{corner}.lib")
     output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_library(store, shift, output, source=str(args.surrogate), command=command_line(argv))
-    print(f"{library.library_name(shift)} written to {output}")
+    library.write_library(store, shift, output, source=str(source), command=command_line(argv))
+    print(f"{library.library_name(shift, chosen)} written to {output}")
     return 0
 
 
 def corner_libraries(args, argv):
-    """A Liberty per locked corner, and the drift netlists that sign-off simulates."""
+    """A Liberty per locked corner of the base, and the drift netlists that sign-off simulates."""
     from . import library, netlists
-    store = _store(args.surrogate)
-    found = corners()
+    chosen = bases.base(args.base)
+    store, source = _base_store(chosen, args.surrogate)
+    found = corners(chosen.limits, chosen.name)
     cells = sorted(store.meta["cells"])
     if args.cells:
         wanted = [kit.full_name(cell) for cell in args.cells]
@@ -97,9 +121,8 @@ def corner_libraries(args, argv):
     for name, shift in found.items():
         path = output / f"{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        library.write_library(store, shift, path, cells=cells, source=str(args.surrogate),
-                              command=command_line(argv))
-        print(f"{name}: {library.library_name(shift)} written to {path}")
+        library.write_library(store, shift, path, cells=cells, source=str(source), command=command_line(argv))
+        print(f"{name}: {library.library_name(shift, chosen)} written to {path}")
     if args.netlists:
         written = netlists.write_signoff_netlists(cells, list(found), Path(args.netlists))
         print(f"{len(written)} drift netlists written under {args.netlists}")
@@ -115,12 +138,13 @@ def build_library(args, argv):
     """The fit design and its checks over every point of every table of each cell."""
     from . import design, train as training
     cells = [kit.full_name(cell) for cell in (args.cells or LIBRARY_CELLS)]
+    chosen = bases.base(args.base)
     shifts = design.read(args.design)
     started = time.time()
-    with _engine(cells, args.processes) as engine:
+    with _engine(cells, args.processes, chosen) as engine:
         store = training.train(engine, cells, shifts, command_line(argv), checks=True,
-                               log=lambda line: print(line, flush=True), sampled=args.sampled)
-    _finish(store, started, args.output, "surrogate")
+                               log=lambda line: print(line, flush=True), sampled=args.sampled, base=chosen)
+    _finish(store, started, args.output or chosen.surrogate, "surrogate")
     for cell, meta in store.meta["cells"].items():
         for miss in meta["misses"]:
             print(f"miss: {miss['family']} {miss['table']} at check {miss['shift']}: {miss['ratio']} of the bound")
@@ -237,6 +261,7 @@ def parser():
 
     grid = commands.add_parser("refine-grid", help="grow a cell's index grid until midpoints interpolate")
     grid.add_argument("cells", nargs="+")
+    grid.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
     grid.add_argument("--processes", type=int)
     grid.set_defaults(run=refine_grid)
 
@@ -247,21 +272,25 @@ def parser():
     fit = commands.add_parser("train",
                               help="rebuild on a surrogate's stored basis, fit shifts and steps, without checks")
     fit.add_argument("--cells", nargs="*")
-    fit.add_argument("--fit-set", default=str(SURROGATE),
-                     help="the surrogate whose stored basis, fit shifts and steps to take")
+    fit.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
+    fit.add_argument("--fit-set", help="the surrogate whose stored basis, fit shifts and steps to take "
+                                       "(default: the base corner's committed surrogate)")
     fit.add_argument("--grid", choices=("kit", "refined"), default="kit")
     fit.add_argument("--processes", type=int)
     fit.add_argument("-o", "--output", required=True)
     fit.set_defaults(run=train)
 
     lib = commands.add_parser("liberty", help="a Liberty for one shift, from the surrogate")
-    lib.add_argument("--shift", help="dvthp=..mV,dvthn=..mV,dl=..nm (default: the drift_a corner)")
-    lib.add_argument("--surrogate", default=str(SURROGATE))
-    lib.add_argument("-o", "--output", default=str(ROOT / "build" / "icon_drift_drift_a.lib"))
+    lib.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
+    lib.add_argument("--shift", help="dvthp=..mV,dvthn=..mV,dl=..nm, counted from the base corner's devices "
+                                     "(default: its drift corner, drift_a at tt)")
+    lib.add_argument("--surrogate", help="default: the base corner's committed surrogate")
+    lib.add_argument("-o", "--output", help="default: build/icon_drift_CORNER.lib")
     lib.set_defaults(run=liberty)
 
     corner = commands.add_parser("corners", help="a Liberty for every locked corner, and the netlists")
-    corner.add_argument("--surrogate", default=str(SURROGATE))
+    corner.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
+    corner.add_argument("--surrogate", help="default: the base corner's committed surrogate")
     corner.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
     corner.add_argument("--netlists", help="folder for the {corner}/{cell}.sp drift netlists")
     corner.add_argument("--cells", nargs="+", help="only these cells (default: every cell of the surrogate)")
@@ -269,10 +298,11 @@ def parser():
 
     whole = commands.add_parser("library", help="fit the design and run the check shifts")
     whole.add_argument("--cells", nargs="*")
+    whole.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
     whole.add_argument("--design", default=str(DESIGN))
     whole.add_argument("--processes", type=int)
     whole.add_argument("--sampled", type=int, help="sampled points per family in place of the build's own count")
-    whole.add_argument("-o", "--output", default=str(SURROGATE))
+    whole.add_argument("-o", "--output", help="default: the base corner's committed surrogate")
     whole.set_defaults(run=build_library)
 
     skews = commands.add_parser("mis-train", help="fit the multiple-input switching sweeps on the design")

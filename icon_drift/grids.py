@@ -9,7 +9,7 @@ from .liberty import Table, interpolate
 from .testbench import Point
 from .units import Shift
 
-ROUNDS = 3
+ROUNDS = 5
 GRIDS = Path(__file__).resolve().parent.parent / "models" / "grids"
 
 
@@ -100,16 +100,19 @@ def refine(engine, cell, arc_list, slews, loads, rounds=ROUNDS):
     raise GridError(f"{cell}: midpoints still miss half the bound after {rounds} rounds: {history[-1]}")
 
 
-def path(cell):
-    return GRIDS / f"{kit.full_name(cell)}.json"
+def path(cell, base=None):
+    """The refined grid of a cell at a base corner, models/grids/ for tt and a folder of its own for the others."""
+    folder = GRIDS if base is None or base.default else GRIDS / base.name
+    return folder / f"{kit.full_name(cell)}.json"
 
 
-def save(cell, slews, loads, history, command, runs):
-    target = path(cell)
+def save(cell, slews, loads, history, command, runs, base=None):
+    target = path(cell, base)
     target.parent.mkdir(parents=True, exist_ok=True)
     record = {
         "generator": command,
         "cell": kit.full_name(cell),
+        "base": base.name if base else "tt",
         "index_1_ns": [round(s * 1e9, 9) for s in slews],
         "index_2_pf": [round(l * 1e12, 9) for l in loads],
         "rounds": history,
@@ -119,16 +122,21 @@ def save(cell, slews, loads, history, command, runs):
     return target
 
 
-def load(cell):
-    source = path(cell)
+def load(cell, base=None):
+    source = path(cell, base)
+    name = base.name if base else "tt"
     if not source.is_file():
-        raise GridError(f"no refined grid for {kit.full_name(cell)}; run icon-drift refine-grid {cell}")
+        raise GridError(f"no refined grid for {kit.full_name(cell)} at base {name}; "
+                        f"run icon-drift refine-grid --base {name} {cell}")
     try:
         record = json.loads(source.read_text())
         slews = np.array(record["index_1_ns"], float) * 1e-9
         loads = np.array(record["index_2_pf"], float) * 1e-12
-    except (ValueError, KeyError, TypeError) as error:
+        found = record.get("base", "tt")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise GridError(f"{source} is not a grid file: {error}") from None
+    if found != name:
+        raise GridError(f"{source} holds the grid of base {found!r}, not {name}")
     if slews.ndim != 1 or loads.ndim != 1 or not (np.all(np.isfinite(slews)) and np.all(np.isfinite(loads))):
         raise GridError(f"{source}: indices must be lists of finite numbers")
     if len(slews) < 2 or len(loads) < 2 or np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):

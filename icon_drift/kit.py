@@ -38,8 +38,8 @@ def cell_spice():
     return _existing(root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
-def liberty_tt():
-    return _existing(root() / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+def liberty(conditions="tt_025C_1v80"):
+    return _existing(root() / f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib")
 
 
 def lef():

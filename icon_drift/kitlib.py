@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from icon_drift import kit
+from icon_drift.bases import BASES
 from icon_drift.libfile import LibertyError, LibertyFile
 
 THRESHOLDS = (
@@ -41,9 +42,6 @@ EXPECTED_THRESHOLDS = {
     "slew_upper_threshold_pct_rise": 80.0,
     "slew_upper_threshold_pct_fall": 80.0,
 }
-CONDITIONS = "tt_025C_1v80"
-SUPPLY = 1.8
-TEMPERATURE = 25.0
 PROCESS = 1.0
 # a linear ramp measured between 20 % and 80 % spans the full swing in slew / 0.6
 RAMP_SPAN = 0.6
@@ -90,8 +88,10 @@ class Header:
     voltage_map: tuple
     driver_waveform: DriverWaveform
 
-    def check(self):
-        """Raise LibertyError unless the header holds the values the plan relies on."""
+    def check(self, base=None):
+        """Raise LibertyError unless the header holds the values the plan relies on, at the
+        operating conditions of the base corner (tt where none is given)."""
+        base = base or BASES["tt"]
         found = []
 
         def expect(label, value, wanted):
@@ -109,13 +109,13 @@ class Header:
         for name, wanted in EXPECTED_THRESHOLDS.items():
             expect(name, self.thresholds[name], wanted)
         expect("slew_derate_from_library", self.slew_derate_from_library, 1.0)
-        expect("nom_voltage", self.nom_voltage, SUPPLY)
-        expect("nom_temperature", self.nom_temperature, TEMPERATURE)
+        expect("nom_voltage", self.nom_voltage, base.supply)
+        expect("nom_temperature", self.nom_temperature, base.temperature)
         expect("nom_process", self.nom_process, PROCESS)
         conditions = self.operating_conditions
-        expect("default_operating_conditions", self.default_operating_conditions, CONDITIONS)
-        expect(f"operating_conditions {conditions.name} voltage", conditions.voltage, SUPPLY)
-        expect(f"operating_conditions {conditions.name} temperature", conditions.temperature, TEMPERATURE)
+        expect("default_operating_conditions", self.default_operating_conditions, base.conditions)
+        expect(f"operating_conditions {conditions.name} voltage", conditions.voltage, base.supply)
+        expect(f"operating_conditions {conditions.name} temperature", conditions.temperature, base.temperature)
         expect(f"operating_conditions {conditions.name} process", conditions.process, PROCESS)
 
         waveform = self.driver_waveform
@@ -164,7 +164,7 @@ def _opened(path, stamp):
 
 
 def _file(path):
-    path = Path(path) if path is not None else kit.liberty_tt()
+    path = Path(path) if path is not None else kit.liberty()
     try:
         stamp = path.stat().st_mtime_ns
     except OSError as problem:

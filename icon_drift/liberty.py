@@ -205,12 +205,12 @@ def _check_cell(cell):
     return inputs, outputs[0]
 
 
-def _library_text(header, library_name, cells, comment):
+def _library_text(header, library_name, cells, comment, base=None):
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", library_name):
         raise LibertyError(f"library name {library_name!r} is not a Liberty name")
     if "*/" in comment:
         raise LibertyError("the comment must not contain '*/'")
-    header.check()
+    header.check(base)
     checked = [(cell, *_check_cell(cell)) for cell in cells]
     if not checked:
         raise LibertyError("no cells to write")
@@ -338,9 +338,10 @@ def _cell_text(out, cell, inputs, output, delay_templates, power_templates):
     out.close()
 
 
-def write(path, header, library_name, cells, comment):
-    """Write one Liberty file; nothing is touched unless every cell checks out."""
-    text = _library_text(header, library_name, cells, comment)
+def write(path, header, library_name, cells, comment, base=None):
+    """Write one Liberty file; nothing is touched unless every cell checks out against the header
+    of the base corner's kit Liberty."""
+    text = _library_text(header, library_name, cells, comment, base)
     path = Path(path)
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
     try:

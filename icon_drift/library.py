@@ -5,19 +5,26 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import field, kitlib, liberty, surrogate, units
+from . import bases, field, kitlib, liberty, surrogate, units
 from .characterize import TABLES
 from .train import key
-
-LIBRARY_PREFIX = "icon_drift_tt_025C_1v80"
 
 
 class PredictionError(RuntimeError):
     pass
 
 
-def library_name(shift):
-    return f"{LIBRARY_PREFIX}_{shift.tag()}"
+def library_name(shift, base=None):
+    """The kit's Liberty name stem at the base corner, and the shift."""
+    return f"{(base or bases.BASES['tt']).library_prefix}_{shift.tag()}"
+
+
+def base_of(store):
+    """The base corner a surrogate was built at, tt for a file that names none."""
+    try:
+        return bases.base(store.meta.get("base", "tt"))
+    except bases.UsageError as error:
+        raise PredictionError(f"surrogate: {error}") from None
 
 
 def _array(store, name):
@@ -98,7 +105,8 @@ def cell_model(store, cell, shift):
 def write_library(store, shift, path, cells=None, source="the committed surrogate", log=print,
                   command="icon-drift liberty"):
     units.check_domain(shift)
-    header = kitlib.read_header().check()
+    base = base_of(store)
+    header = kitlib.read_header(base.liberty()).check(base)
     names = []
     for cell in cells or sorted(store.meta["cells"]):
         misses = store.meta["cells"][cell].get("misses", [])
@@ -115,9 +123,11 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
               if store.meta.get("fit_source") else "fitted with its check shifts")
     comment = (f"Written by {command} from {source}, which {store.meta.get('generator', 'an unknown command')} "
                f"made, {fitted}. "
-               f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm. "
+               f"Shift dVthp {shift.dvthp_mv:+g} mV, dVthn {shift.dvthn_mv:+g} mV, dL {shift.dl_nm:+g} nm"
+               + ("" if base.default else f" from the devices of the kit's {base.name} section at "
+                  f"{base.temperature:g} C and {base.supply:g} V") + ". "
                f"Predicted by the per-point sensitivity field, not simulated at this shift.")
-    return liberty.write(Path(path), header, library_name(shift), models, comment)
+    return liberty.write(Path(path), header, library_name(shift, base), models, comment, base)
 
 
 def parts_of(meta, name):

@@ -11,17 +11,18 @@ class UsageError(RuntimeError):
     pass
 
 
-def corners(limits=LIMITS):
-    """The locked corners' shifts, by name."""
+def corners(limits=LIMITS, process=None):
+    """The locked corners' shifts, by name, only those of one process section where it is given."""
     try:
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise UsageError(f"cannot read the locked limits {limits}: {error}") from None
     found = {}
     for corner in data.get("corner", []):
-        found[corner["name"]] = units.from_corner(corner.get("params", {}))
+        if process is None or corner.get("process") == process:
+            found[corner["name"]] = units.from_corner(corner.get("params", {}))
     if not found:
-        raise UsageError(f"{limits} defines no corner")
+        raise UsageError(f"{limits} defines no corner" + (f" of process {process}" if process else ""))
     return found
 
 

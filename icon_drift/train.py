@@ -4,8 +4,9 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import basis, characterize, design, field, grids, kit, kitlib, surrogate, units
+from .bases import BASES
 from .characterize import TABLES, TIMING, Family, FamilyError
-from .testbench import VDD, Point
+from .testbench import Point
 
 CAPACITANCE_SLEW = 0.05e-9
 
@@ -216,24 +217,37 @@ def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capa
     return family, capacitance
 
 
-def new_store(command, design_shifts, source=None):
-    return surrogate.Store({"generator": command, "vdd": VDD, "terms": field.NAMES,
+def new_store(command, design_shifts, source=None, base=None):
+    base = base or BASES["tt"]
+    return surrogate.Store({"generator": command, "base": base.name, "vdd": base.supply,
+                            "temperature": base.temperature, "terms": field.NAMES,
                             "design_mv_mv_um": to_file(design_shifts), "fit_source": source,
                             "cells": {}, "runs": {}}, {})
 
 
+def check_base(engine, base, committed=None):
+    """The engine runs at the base's temperature and supply, and a committed file was built at that base."""
+    if (engine.temperature, engine.supply) != (base.temperature, base.supply):
+        raise FamilyError(f"the engine runs at {engine.temperature:g} C and {engine.supply:g} V, and base "
+                          f"{base.name} is at {base.temperature:g} C and {base.supply:g} V")
+    if committed is not None and committed.get("base", "tt") != base.name:
+        raise FamilyError(f"the committed surrogate was built at base {committed.get('base', 'tt')}, not {base.name}")
+
+
 def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, grid="refined", log=print,
-               sampled=None, ledger=None):
+               sampled=None, ledger=None, base=None):
     """Fit every table point, pin capacitance and leakage state of a cell.
 
     With `committed`, a surrogate's meta, each family takes that surrogate's fit shifts, basis
     shifts, validation grids and step fraction and runs no check, which is how CI rebuilds its sample."""
     sampled = sampled or SAMPLED
     ledger = ledger or basis.Ledger()
+    base = base or BASES["tt"]
+    check_base(engine, base, committed)
     name = kit.full_name(cell)
-    kit_cell = kitlib.read_cell(name)
+    kit_cell = kitlib.read_cell(name, base.liberty())
     arc_list = arcs_module.cell_arcs(kit_cell)
-    slews, loads = grids.load(name)
+    slews, loads = grids.load(name, base)
     if grid == "kit":
         slews, loads = kit_grid(kit_cell, slews, loads)
     cap_slew, cap_load = capacitance_point(kit_cell)
@@ -283,8 +297,9 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                          else {"rise": "rise_charge", "fall": "fall_charge"})
                 for edge, charge in edges.items():
                     values = np.array([family.found[(design.key_of(s), capacitance)][charge]
-                                       for s in record["fit_shifts"]]) / VDD
-                    arrays[key(name, "capacitance", arc.pin, edge)] = solver.fit(reference[charge] / VDD, values)
+                                       for s in record["fit_shifts"]]) / base.supply
+                    arrays[key(name, "capacitance", arc.pin, edge)] = solver.fit(reference[charge] / base.supply,
+                                                                              values)
                 charges[arc.pin] = label
             cell_meta["families"][label] = {
                 "fit_shifts_mv_mv_um": to_file(record["fit_shifts"]),
@@ -336,10 +351,11 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
 
 
 def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print,
-          sampled=None):
-    store = new_store(command, design_shifts, source=None if committed is None else committed.get("generator"))
+          sampled=None, base=None):
+    store = new_store(command, design_shifts, source=None if committed is None else committed.get("generator"),
+                      base=base)
     ledger = basis.Ledger()
     for cell in cells:
-        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log, sampled, ledger)
+        train_cell(engine, store, cell, design_shifts, checks, committed, grid, log, sampled, ledger, base)
     store.meta["total_runs"] = engine.runs
     return store

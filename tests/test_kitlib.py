@@ -10,7 +10,7 @@ from icon_drift.libfile import LibertyError
 
 
 def kit_text():
-    return kit.liberty_tt().read_text()
+    return kit.liberty().read_text()
 
 
 def header_text():

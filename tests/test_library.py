@@ -5,6 +5,7 @@ import pytest
 
 from icon_drift import cli, kitlib, library, liberty, spice, surrogate, units
 from icon_drift.cli import SURROGATE
+from icon_drift.libfile import LibertyFile
 
 SHIFT = "dvthp=45mV,dvthn=-35mV,dl=7nm"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
@@ -50,7 +51,37 @@ def test_a_bad_request_leaves_an_existing_file_alone(tmp_path):
 
 def test_a_missing_surrogate_fails_clearly(tmp_path, capsys):
     assert cli.main(["liberty", "--surrogate", str(tmp_path / "none.npz"), "-o", str(tmp_path / "x.lib")]) == 2
-    assert "no surrogate file" in capsys.readouterr().err
+    assert "base tt has no surrogate" in capsys.readouterr().err
+    assert not (tmp_path / "x.lib").exists()
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["--base", "ss", "--surrogate", "{tmp}/none.npz"], "base ss has no surrogate"),
+    (["--base", "sf"], "no base corner 'sf'"),
+    (["--base", "ss", "--surrogate", str(SURROGATE)], "was built at base tt, not ss"),
+    (["--base", "ff", "--shift", "dvthp=0mV,dvthn=0mV,dl=13nm", "--surrogate", str(SURROGATE)], "dl"),
+])
+def test_a_request_for_a_base_without_its_surrogate_is_refused(tmp_path, capsys, arguments, problem):
+    target = tmp_path / "x.lib"
+    arguments = [argument.replace("{tmp}", str(tmp_path)) for argument in arguments]
+    assert cli.main(["liberty", *arguments, "-o", str(target)]) == 2
+    assert problem in capsys.readouterr().err
+    assert not target.exists()
+
+
+def test_a_surrogate_of_the_ss_base_writes_the_kits_ss_header(tmp_path, no_simulation):
+    # the committed tt fields stand in for an ss build, since only the header and name are judged here
+    store = surrogate.Store.load(SURROGATE)
+    store.meta["base"] = "ss"
+    source = tmp_path / "ss.npz"
+    store.save(source)
+    target = tmp_path / "ss_drift.lib"
+    assert cli.main(["liberty", "--base", "ss", "--surrogate", str(source), "-o", str(target)]) == 0
+    header = LibertyFile(target).header()
+    assert header.name == "icon_drift_ss_100C_1v60_p040_nm025_l007d5"
+    assert header.value("default_operating_conditions") == "ss_100C_1v60"
+    assert header.number("nom_voltage") == 1.6 and header.number("nom_temperature") == 100.0
+    assert "from the devices of the kit's ss section at 100 C and 1.6 V" in target.read_text()
 
 
 def test_an_arc_that_several_side_states_sensitise_writes_a_group_per_state(tmp_path, no_simulation):

@@ -40,6 +40,8 @@ def figures_of(delay):
 class StandIn:
     """An engine whose figures come from a made-up function of the shift and the point."""
 
+    temperature, supply = 25.0, 1.8
+
     def __init__(self, delay, fails=()):
         self.delay = delay
         self.fails = list(fails)

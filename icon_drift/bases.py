@@ -1,0 +1,50 @@
+from dataclasses import dataclass
+
+from . import kit
+from .limits import ROOT, UsageError
+
+
+@dataclass(frozen=True)
+class Base:
+    """A process section of the kit's models at the operating conditions of one of its Liberty files."""
+
+    name: str
+    temperature: float
+    supply: float
+    conditions: str
+
+    @property
+    def default(self):
+        return self.name == "tt"
+
+    def liberty(self):
+        return kit.liberty(self.conditions)
+
+    def models(self):
+        return kit.section(self.name)
+
+    @property
+    def surrogate(self):
+        return ROOT / "models" / ("surrogate.npz" if self.default else f"surrogate_{self.name}.npz")
+
+    @property
+    def limits(self):
+        return ROOT / "signoff" / ("icon_drift.limits.toml" if self.default else "icon_drift_ssff.limits.toml")
+
+    @property
+    def library_prefix(self):
+        return f"icon_drift_{self.conditions}"
+
+
+BASES = {
+    "tt": Base("tt", 25.0, 1.8, "tt_025C_1v80"),
+    "ss": Base("ss", 100.0, 1.6, "ss_100C_1v60"),
+    "ff": Base("ff", -40.0, 1.95, "ff_n40C_1v95"),
+}
+
+
+def base(name):
+    try:
+        return BASES[name]
+    except KeyError:
+        raise UsageError(f"no base corner {name!r}; the base corners are {', '.join(BASES)}") from None
