@@ -152,7 +152,7 @@ The first validation shift of each family, predicted over its whole grid from it
 
 Eighteen additions came from a check that missed half the bound, all of them in cell_fall, by 0.508 to 0.589, and a21oi_2 B1 state 1 made two. Every final check meets half the bound, so no cell is left out. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
 
-Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The count was then measured on inv_1, nand3_1 and a21oi_2, nine families, rebuilt at 8 and at 16 sampled points by ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 --sampled N --processes 6`` and judged by ``icon-drift probe`` over every point at the five probe dies (``models/reports/probes_sampled_8.txt`` and ``probes_sampled_16.txt``). The runs began on commit c17a6e5, and the testbench's move to ``alter`` (commit 7530508) came during them, which changes a run by at most 2e-8 relative. The twelve are those of the seven-cell build.
+Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The count was then measured on inv_1, nand3_1 and a21oi_2, nine families, rebuilt at 8 and at 16 sampled points by ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 --sampled N --processes 6`` and judged by ``icon-drift probe`` over every point at the five probe dies (``models/reports/probes_sampled_8.txt`` and ``probes_sampled_16.txt``). The builds ran on commits c17a6e5 to 06d60ca, and the testbench's move to ``alter`` (commit 7530508) came during them, which changes a run by at most 2e-8 relative. The committed reports are the probe runs repeated on commit 71ae99d with the two surrogates copied under ``build/sweep``, and they print the same figures line for line as the first probe runs. The twelve are those of the seven-cell build.
 
 =======  ==============  ===========  ====================================
 Sampled  Runs per point  Additions    Worst at the probe dies, inv_1,
