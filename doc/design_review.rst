@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, and the last the review of the conditional timing groups that answer Z1. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, the tenth the review of the conditional timing groups that answer Z1, and the last the first runs at the ss and ff base corners. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -683,3 +683,34 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
      - The plan's text and the study's report name an arc without its state.
      - The method page gives the groups, and the study, the probe dies and their reports name a group by its ``when``.
      - ``models/reports/probes.txt`` and ``models/reports/study.txt``.
+
+Base corners
+------------
+
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. None of them is answered yet, and the ss and ff builds wait on G1 and G2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - On the ff section at -40 C the drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm) at dL = -12 nm stops BSIM4 with a negative saturation velocity, so the kit check fails at ff and ff_drift, and four of the eight basis shifts of an ff build cannot run. It runs at -11.8 nm and above, and at -12 nm on the tt and ss sections at 25 C and -40 C.
+     - Not built. Proposed: a domain for the ff base whose dL floor lies where the kit's pMOS model holds at -40 C, stated in the plan and checked by the kit check at the floor, since the shift's domain may not be widened past what the models simulate.
+     - One-off ngspice runs in results.rst and ``signoff sim signoff/icon_drift_ssff.toml kit``.
+   * - G2
+     - high
+     - At ss the pMOS shifted by xl to -12 nm carries 0.70 % more current than the kit's pMOS drawn 12 nm shorter, and at +12 nm 0.64 % less, past kit_xl's 0.5 %. At tt the figure is 0.17 %. The check drives both devices at 1.8 V at every corner, not at the ss supply of 1.6 V.
+     - Not built. Proposed: run the check at the corner's supply, and if the gap stays, find the length terms of the ss section that xl and a drawn length treat apart, before an ss build rests on xl.
+     - ``signoff sim signoff/icon_drift_ssff.toml kit``.
+   * - G3
+     - medium
+     - The kit's ss grid reaches 5 ns, where a delay at a small load passes through zero, and inv_1 and nor2_4 still missed half the bound at a midpoint after three rounds of refinement (inv_1 0.767 of the bound at 5 ns and 1.9 fF).
+     - Refinement allows five rounds. Both ended in their fourth, and every tt grid still ends within three.
+     - The grid files of ``models/grids/ss`` with their rounds.
+

@@ -54,7 +54,7 @@ Second simulation and energy check
 Grids
 -----
 
-Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die every table point and every midpoint (arithmetic, in both axes and at the centre of each cell) is simulated. Where bilinear interpolation misses a midpoint by more than half the bound, the grid gains that whole row or column, and the test repeats on the grown grid. A round in which no midpoint misses ends the refinement. After three rounds with a miss in each, ``icon-drift refine-grid`` stops with an error and writes no grid. Otherwise it writes ``models/grids/{cell}.json`` with the command that made it and every round's worst midpoint.
+Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die every table point and every midpoint (arithmetic, in both axes and at the centre of each cell) is simulated. Where bilinear interpolation misses a midpoint by more than half the bound, the grid gains that whole row or column, and the test repeats on the grown grid. A round in which no midpoint misses ends the refinement. After five rounds with a miss in each, ``icon-drift refine-grid`` stops with an error and writes no grid. Otherwise it writes ``models/grids/{cell}.json``, or ``models/grids/{base}/{cell}.json`` at the ss and ff base corners, with the command that made it and every round's worst midpoint. Every tt grid ended within three rounds. At ss, whose kit grid reaches 5 ns, inv_1 still missed after three (0.767 of the bound at 5 ns and 1.9 fF) and needed five.
 
 Arcs
 ----
@@ -167,6 +167,15 @@ A path is simulated only under a vector of the other primary inputs that sensiti
 The transistor-level run holds the whole mapped netlist, every cell from the corner's drift netlist, so each net of the path carries its real fanout gates, and each output carries the 5 fF of the OpenSTA run. The start is a linear ramp whose full swing takes the transition over 0.6, rising and then falling, and the other inputs are held at the vector. Every net of the path must cross half the supply once in each half of the run and settle within 1 % of its rail. The maximum time step is 1 ps. The path delay runs from the start's 50 % point to the endpoint's. The figure ``paths.worst_error_pct`` is the largest difference between OpenSTA's arrival and the simulated delay, relative to the simulated one, over both edges of the three paths. The report in the run folder gives every path, vector and stage.
 
 OpenSTA takes the slowest of the timing groups of a side-state arc and the largest slew over them, since the bench sets no case analysis, so where a vector holds a cell on the path in a faster state, OpenSTA's stage is slower than the simulated one. A missing tool or file, a report section that is absent, a line of the report that the bench cannot read, a warning from Yosys or OpenSTA and a failed measure each end the bench with an error and no figure.
+
+Base corners
+------------
+
+A base corner is a process section of the kit's models at the operating conditions of one of its Liberty files: tt at 25 C and 1.80 V, ss at 100 C and 1.60 V (``sky130_fd_sc_hd__ss_100C_1v60``) and ff at -40 C and 1.95 V (``sky130_fd_sc_hd__ff_n40C_1v95``). ``icon_drift/bases.py`` names each with its section, conditions, kit Liberty, committed surrogate (``models/surrogate.npz`` for tt, ``models/surrogate_ss.npz`` and ``models/surrogate_ff.npz``) and locked limits. The three shifts keep their meaning and domain, counted from the section's own devices, since the drift devices add delvto and xl to whatever the section sets.
+
+``refine-grid``, ``library``, ``train``, ``liberty`` and ``corners`` take ``--base`` (tt by default). The engine then loads the section's model files and runs at the base's temperature and supply, the grid starts from the index grid of the kit's Liberty of that corner, which differs from tt's (ss reaches 5 ns and 0.219 pF, ff 1.5 ns and 0.195 pF), and the surrogate records its base. A build refuses an engine at other conditions, and a CI rebuild refuses a committed surrogate of another base. The Liberty takes its header, operating conditions and name stem from the kit's Liberty of the corner, such as ``icon_drift_ss_100C_1v60_p040_nm025_l007d5``, and its comment names the section, temperature and supply. ``icon-drift liberty --base ss`` writes the ss_drift die unless ``--shift`` names another. A base without its surrogate, a surrogate built at another base and an unknown base are refused with an error, and nothing is written.
+
+``signoff/icon_drift_ssff.toml`` includes the locked ``signoff/icon_drift_ssff.limits.toml`` and names the corners ss, ss_drift, ff and ff_drift, the benches behind kit_delvto, kit_xl, corner_shift, unseen_tables and timed_paths, and a rebuilt CI sample at each base. What of this is built and run is in ``results.rst``, section Base corners.
 
 Multiple-input switching
 ------------------------

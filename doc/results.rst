@@ -470,6 +470,41 @@ swap_kp_kn                     drift_b   40, 50, 8                              
 
 The CPU is that of the ngspice runs, from the bench's own report. Both faults give 0, 0, 0 at tt, whose shift is nil. The length fault puts the chip at a dL of 0.007 nm at drift_a and -0.008 nm at drift_b, which the rings recover, so the recovered dL misses the corner's by nearly the whole of it. With the swap, the first step at either drift corner fails the test at every length, and the estimate stays at the reference die. PPASS_I takes most of the CPU at every corner, because its step serves both the reference die and the chip and its period is long. At drift_b the check at the chip halves the PPASS_I step to 2.245 ps, since that ring runs twice as fast there.
 
+Base corners
+------------
+
+The ss and ff base corners are built in part. The code of the bases, the sign-off configuration ``signoff/icon_drift_ssff.toml``, the refined grids of all seven cells at ss and of four at ff are committed. The ss and ff surrogates, their Liberty samples, the CI samples at the two bases, the run of the configuration in CI and the study of "tt plus a shift" are not built, and the row ``phase2:ss_ff_shifts`` of ``signoff/pending`` stays with the reason.
+
+Run: ``icon-drift refine-grid --base ss``, its command in each grid file of ``models/grids/ss``, on commit 2cf410f on eight cores shared with a review's trials. The grids start from the kit's ss_100C_1v60 index grid, 7 by 7 up to 5 ns and 0.219 pF.
+
+=========  ===========  ===========  ======  ======  ============================================
+Cell       tt grid      ss grid      Runs    Rounds  Worst midpoint in the last round
+=========  ===========  ===========  ======  ======  ============================================
+inv_1      16 by 19     21 by 25     2,025   4       0.39 of the bound, A cell_fall
+nand3_1    12 by 14     16 by 20     3,663   3       0.39 of the bound, A rise_transition
+nor2_4     16 by 22     19 by 29     4,258   4       0.49 of the bound, B cell_fall
+a21oi_2    14 by 20     20 by 27     10,419  4       0.43 of the bound, B1 rise_transition
+mux2i_1    13 by 16     15 by 20     6,890   3       0.43 of the bound, A0 fall_transition
+xor2_1     11 by 13     13 by 19     3,776   3       0.41 of the bound, B positive_unate rise_transition
+o22ai_1    13 by 18     15 by 21     14,412  3       0.47 of the bound, B1 fall_transition
+=========  ===========  ===========  ======  ======  ============================================
+
+The ss grids hold 1.35 to 1.93 times the points of the tt grids, 45,443 runs in all, and a build at ss grows with them, since its budget counts runs per point. At ff, ``icon-drift refine-grid --base ff`` refined inv_1 (17 by 19), nand3_1 (14 by 17), nor2_4 (18 by 20) and a21oi_2 (17 by 21) in three rounds each, 13,581 runs, and was stopped before o22ai_1, mux2i_1 and xor2_1.
+
+Run: ``signoff sim signoff/icon_drift_ssff.toml kit`` with the code of commit 2cf410f and the configuration of commit d7ec0a4, with the drift netlists of the four corners written beforehand, since no ss or ff Liberty exists yet. The kit check sets its own shifts with ``alterparam`` on the corner's section, temperature and supply, so ss_drift repeats ss and ff_drift repeats ff.
+
+==========  =============  =====================================================
+Corner      kit_delvto     kit_xl (limit 0.5 %)
+==========  =============  =====================================================
+tt          9.6e-10 mV     0.170 %, pMOS at dL -12 nm
+ss          3.2e-8 mV      0.701 %, pMOS at dL -12 nm, a miss
+ff          no value       no value, the operating point fails
+==========  =============  =====================================================
+
+At ss delvto moves the operating-point threshold of both devices exactly, as at tt, and the constant-current threshold moves by 1.015 and 0.905 of the requested shift for nMOS and pMOS, against 1.011 and 0.913 at tt. The length shift does not hold as well. At dL of -12 nm the pMOS drawn at 0.165 µm with xl carries 0.70 % more current than the kit's pMOS drawn at 0.153 µm, and at +12 nm 0.64 % less, where tt gives 0.17 %. The check drives both devices at 1.8 V at every corner, not at the corner's supply.
+
+At ff and -40 C the check stops at its first operating point with BSIM4's "Vsat at current temperature = -435.937 is not positive". One-off ngspice runs of a single drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm, the size of the seven cells' pull-up devices) on the ff section at -40 C fail at dL of -12 nm and run at -11.8 nm and above, and the same device at -12 nm runs on the tt and ss sections at 25 C and at -40 C. The ff base therefore cannot simulate the dL = -12 nm face of the domain, which holds four of the eight basis shifts.
+
 Sign-off
 --------
 
