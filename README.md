@@ -15,11 +15,11 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts missed the bound.
+`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner. Neither base has a surrogate yet (`doc/results.rst`, section Base corners), and such a request is refused. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts missed the bound.
 
 | Other target | What it does |
 |---|---|
-| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` |
+| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` (`icon-drift refine-grid --base ss` for a base corner) |
 | `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` |
 | `make library` | fits every cell on the table basis and the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
 | `make sample` | rebuilds the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed basis shifts, fit shifts and steps into `build/sample/` |
