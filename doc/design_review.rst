@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, the tenth the review of the conditional timing groups that answer Z1, and the last the first runs at the ss and ff base corners. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, the tenth the review of the conditional timing groups that answer Z1, the eleventh the first runs at the ss and ff base corners, and the last the review of the base corners. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -714,3 +714,67 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
      - Refinement allows five rounds. Both ended in their fourth, and every tt grid still ends within three.
      - The grid files of ``models/grids/ss`` with their rounds.
 
+Review of the base corners
+--------------------------
+
+One fresh reviewer read the plan's section Base corners with the sections it rests on, both locked limits files and ``signoff help``, and ran ngspice trials of its own with drift wrappers it wrote, on the kit's tt, ss and ff sections. Its report arrived after the project's CI run on commit e4fa176, and none of its fixes is built. At ss plus (+65, +65, +12) every cell still switches, inv_1 rising slowest at 7.95 ns of delay, and the step test converged within 1/128 of the time scale, so no family needed all six halvings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - On the ff section the pMOS pfet_01v8_hvt loses its current as dL goes negative. At -40 C and 1.95 V the 1.0/0.15 µm device carries 159.8 µA at dL 0, 104.9 µA at -7.5 nm, 59.2 µA at -10 nm and 16.2 µA at -11.5 nm, and stops BSIM4 at -12 nm (G1). ff_drift at -7.5 nm already sits where the pMOS has lost 34 %, against 0.8 % at tt.
+     - Not built. The required domain cannot be met at ff, so it goes back to the specification's owner. The reviewer proposes a dL floor for the ff base set from measured drive current, refused below it, and a kit check that sweeps dL at 0.15 µm at every base.
+     - Not built. A check-kit sweep at ff, and a test that an ff request below the floor is refused.
+   * - H2
+     - high
+     - At ss plus (+65, +65, +12) the rising outputs of o22ai_1, mux2i_1 and xor2_1 are still up to 3.2 % from the rail at the stop of the 72 kΩ window, and o22ai_1 needs 71.5 kΩ even at the ss reference die. An ss build would stop at its first such basis run.
+     - Not built. A stop constant for each base, measured at its slowest domain corner with a margin.
+     - Not built. A test per base at the slowest domain corner, the fastest slew and the largest loads.
+   * - H3
+     - high
+     - kit_xl misses at ss because the kit scales its corner threshold offset with the drawn l, which a drawn-length change moves and xl does not. The reviewer measured 0.82 % at 1.6 V and 0.70 % at 1.8 V for the pMOS at -12 nm, 0.30 to 0.35 % at ff and 0.17 % at tt (G2).
+     - Not built. The reviewer's trial evaluated delvto's l as l + dL in the drift wrappers and found xl and drawn length within 1e-13 % on all three sections. That moves the tt pMOS by about 1 mV at ±12 nm, so the tt surrogate would be rebuilt and signed off again.
+     - Not built. kit_xl at every base at the domain edges.
+   * - H4
+     - high
+     - The plan gives no run count for CI with two configurations. By the reviewer's count the two CI samples take about 12.5 minutes on two cores, 21 with every addition, and unseen_tables over every refined point adds about 7 minutes a corner, buying nothing at the reference dies of ss and ff.
+     - Not built. Count runs and seconds per stage of both configurations in CI.
+     - Not built. A CI timing line per configuration in ``results.rst``.
+   * - H5
+     - medium
+     - The plan does not say which committed sample the rebuilt CI sample of each base is compared with.
+     - ``signoff/icon_drift_ssff.toml`` names ``models/samples/kit_points_ssff`` against ``build/sample_ssff/lib``. The samples are not built.
+     - Not built. The rebuilt check of the ssff configuration.
+   * - H6
+     - medium
+     - Leakage at ff and -40 C is mostly ngspice's gmin of 1e-12 S. inv_1 with A low reads 3.83 pW against 25.6 fW with gmin 1e-18 and 17.3 fW in the kit, and nand3_1's four lowest states read alike, so the state order is lost. At tt the same state reads 3.46 pW against 0.196 pW in the kit.
+     - Not built. A gmin for the leakage operating points, the same in the sign-off options, or the floor reported per state.
+     - Not built. A test at ff that a leakage state moves with a 20 mV threshold shift.
+   * - H7
+     - medium
+     - On plain netlists the reference median is 20.8 % at ss and 13.7 % at ff (9.2 % at tt). Each cell's ss cell_fall median lies between 25.1 % and 31.1 %, and o22ai_1 at ff is 22.4 %.
+     - Not built. The build reports the median as sign-off computes it, per cell and table type, signed.
+     - Not built. The reference table of each base against sign-off's ``reference.CORNER.csv``.
+   * - H8
+     - low
+     - At |Vds| = 50 mV the threshold follows delvto within 0.07 mV on all three sections, at |Vds| = VDD it falls short by up to 0.90 mV.
+     - The kit check measures at |Vds| of 50 mV, and its report says so.
+     - ``signoff sim signoff/icon_drift_ssff.toml kit`` at ss.
+   * - H9
+     - low
+     - Grids and budget per base are not specified. The ss grid needs more refinement than tt's, and a family costs 9 + 600/N runs per point, over 20 below 55 points.
+     - Each base's grid starts from the index grid of its own kit Liberty (G3).
+     - The grid files of ``models/grids/ss`` and ``models/grids/ff``. Runs per point at ss and ff are not measured.
+   * - H10
+     - low
+     - The engine session, the zero-shift equality test and check-kit are described for tt at 25 C only.
+     - The engine takes the section, temperature and supply of the base. The equality test at ss and ff is not built.
+     - ``tests/test_bases.py``.
