@@ -91,12 +91,9 @@ def _base_store(chosen, path):
 def liberty(args, argv):
     from . import library
     chosen = bases.base(args.base)
-    if args.shift:
-        shift = units.parse_shift(args.shift)
-    else:
-        shift = corners(chosen.limits)[DEFAULT_CORNER if chosen.default else f"{chosen.name}_drift"]
-    store, source = _base_store(chosen, args.surrogate)
     corner = DEFAULT_CORNER if chosen.default else f"{chosen.name}_drift"
+    shift = units.parse_shift(args.shift) if args.shift else corners(chosen.limits)[corner]
+    store, source = _base_store(chosen, args.surrogate)
     output = Path(args.output or ROOT / "build" / f"icon_drift_{corner}.lib")
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_library(store, shift, output, source=str(source), command=command_line(argv))

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterize, kit
+from .bases import BASES
 from .characterize import Family, TIMING, bound
 from .liberty import Table, interpolate
 from .testbench import Point
@@ -102,17 +103,19 @@ def refine(engine, cell, arc_list, slews, loads, rounds=ROUNDS):
 
 def path(cell, base=None):
     """The refined grid of a cell at a base corner, models/grids/ for tt and a folder of its own for the others."""
-    folder = GRIDS if base is None or base.default else GRIDS / base.name
+    base = base or BASES["tt"]
+    folder = GRIDS if base.default else GRIDS / base.name
     return folder / f"{kit.full_name(cell)}.json"
 
 
 def save(cell, slews, loads, history, command, runs, base=None):
+    base = base or BASES["tt"]
     target = path(cell, base)
     target.parent.mkdir(parents=True, exist_ok=True)
     record = {
         "generator": command,
         "cell": kit.full_name(cell),
-        "base": base.name if base else "tt",
+        "base": base.name,
         "index_1_ns": [round(s * 1e9, 9) for s in slews],
         "index_2_pf": [round(l * 1e12, 9) for l in loads],
         "rounds": history,
@@ -123,8 +126,9 @@ def save(cell, slews, loads, history, command, runs, base=None):
 
 
 def load(cell, base=None):
+    base = base or BASES["tt"]
     source = path(cell, base)
-    name = base.name if base else "tt"
+    name = base.name
     if not source.is_file():
         raise GridError(f"no refined grid for {kit.full_name(cell)} at base {name}; "
                         f"run icon-drift refine-grid --base {name} {cell}")

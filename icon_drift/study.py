@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import characterize, kit, kitlib, libfile, liberty, netlists, units
+from . import bases, characterize, kit, kitlib, libfile, liberty, netlists, units
 from .characterize import Engine, FamilyError
 from .kitcheck import KitCheckError, read_environment, requested_shift
+from .limits import UsageError
 from .spice import SpiceError
 from .surrogate import Store, SurrogateError
 
@@ -240,7 +241,8 @@ def run(setting, shift, liberty_path, store, processes=None, wanted=None):
 def main_study(argv=None):
     parser = argparse.ArgumentParser(prog="icon-drift study")
     parser.add_argument("--liberty", help="default: build/lib/$SIGNOFF_CORNER.lib")
-    parser.add_argument("--surrogate", default=str(ROOT / "models" / "surrogate.npz"))
+    parser.add_argument("--surrogate", help="whose run counts the report gives (default: the committed surrogate "
+                                            "of the base corner of $SIGNOFF_PROCESS, tt where it is unset)")
     parser.add_argument("--cells", nargs="+", help="judge only these cells of the Liberty")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
@@ -250,10 +252,10 @@ def main_study(argv=None):
         liberty_path = Path(args.liberty or ROOT / "build" / "lib" / f"{setting.corner}.lib")
         if not liberty_path.is_file():
             raise StudyError(f"no Liberty at {liberty_path}")
-        store = Store.load(args.surrogate)
+        store = Store.load(args.surrogate or bases.base(os.environ.get("SIGNOFF_PROCESS", "tt")).surrogate)
         worst, lines = run(setting, shift, liberty_path, store, args.processes, args.cells)
     except (StudyError, KitCheckError, kit.KitError, SpiceError, FamilyError, SurrogateError, libfile.LibertyError,
-            units.ShiftError, OSError) as error:
+            units.ShiftError, UsageError, OSError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         return 1
     report = Path(setting.folder) / "study_report.txt"

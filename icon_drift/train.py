@@ -230,8 +230,9 @@ def check_base(engine, base, committed=None):
     if (engine.temperature, engine.supply) != (base.temperature, base.supply):
         raise FamilyError(f"the engine runs at {engine.temperature:g} C and {engine.supply:g} V, and base "
                           f"{base.name} is at {base.temperature:g} C and {base.supply:g} V")
-    if committed is not None and committed.get("base", "tt") != base.name:
-        raise FamilyError(f"the committed surrogate was built at base {committed.get('base', 'tt')}, not {base.name}")
+    built = None if committed is None else committed.get("base", "tt")
+    if built not in (None, base.name):
+        raise FamilyError(f"the committed surrogate was built at base {built}, not {base.name}")
 
 
 def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, grid="refined", log=print,

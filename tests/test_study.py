@@ -320,3 +320,29 @@ def test_the_study_judges_only_the_named_cells(tmp_path):
     assert study.chosen_cells(path, ["nand3_1"]) == ["sky130_fd_sc_hd__nand3_1"]
     with pytest.raises(StudyError, match="lacks the cells sky130_fd_sc_hd__nokit_1"):
         study.chosen_cells(path, ["nokit_1"])
+
+
+@pytest.mark.parametrize("process, surrogate", [(None, "surrogate.npz"), ("tt", "surrogate.npz"),
+                                                ("ss", "surrogate_ss.npz"), ("ff", "surrogate_ff.npz")])
+def test_the_run_counts_come_from_the_surrogate_of_the_corners_base(tmp_path, monkeypatch, process, surrogate):
+    bench_environment(tmp_path, monkeypatch, "nokit", "25", "1.8")
+    if process:
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    loaded = []
+    monkeypatch.setattr(study.Store, "load", classmethod(lambda cls, path: loaded.append(path) or NoRuns()))
+    lib = tmp_path / "nokit.lib"
+    lib.write_text("library (\"nokit\") {\n}\n")
+    monkeypatch.setattr(study, "run", lambda *args: (0.0, []))
+    (tmp_path / "run").mkdir()
+    assert study.main_study(["--liberty", str(lib)]) == 0
+    assert [path.name for path in loaded] == [surrogate]
+
+
+def test_a_corner_of_an_unknown_process_fails(tmp_path, monkeypatch, capsys):
+    bench_environment(tmp_path, monkeypatch, "nokit", "25", "1.8")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    lib = tmp_path / "nokit.lib"
+    lib.write_text("library (\"nokit\") {\n}\n")
+    assert study.main_study(["--liberty", str(lib)]) == 1
+    assert "no base corner 'sf'" in capsys.readouterr().err
+
