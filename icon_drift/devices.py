@@ -10,6 +10,12 @@ _DELVTO_TERM = {kit.NFET: "+drift_dvthn", kit.PFET: "-drift_dvthp"}
 
 _DELVTO = re.compile(r"^(\+\s*delvto\s*=\s*)\{(.*)\}\s*$")
 _XL = re.compile(r"\bxl\s*=\s*([-+0-9.eE]+)")
+_LENGTH = re.compile(r"(?<![\w.])l(?![\w.(])")
+
+# The kit scales its threshold offsets with the drawn length, in micrometres by its
+# `.option scale=1.0u`. The offset takes the shifted length, as a gate drawn dL shorter
+# would, so that xl and a drawn length agree on every section (design review H3).
+SHIFTED_LENGTH = "(l+drift_dl*1e6)"
 
 
 class DeviceError(RuntimeError):
@@ -35,7 +41,8 @@ def wrapper_text(model_text, device):
     for index, line in enumerate(body):
         match = _DELVTO.match(line)
         if match:
-            body[index] = f"{match.group(1)}{{{match.group(2)}{_DELVTO_TERM[device]}}}"
+            offset = _LENGTH.sub(SHIFTED_LENGTH, match.group(2))
+            body[index] = f"{match.group(1)}{{{offset}{_DELVTO_TERM[device]}}}"
             delvto_count += 1
             continue
         if _XL.search(line):

@@ -20,7 +20,6 @@ HD_LENGTH_UM = 0.15
 # inside the 0.15 to 0.18 um bin even at the dL domain edges, so a kit device can be drawn at L + dL
 INNER_LENGTH_UM = 0.165
 
-SATURATION_V = 1.8
 LINEAR_DRAIN_V = 0.05
 CURRENT_PER_SQUARE = 100e-9
 BISECTION_TOLERANCE_V = 1e-6
@@ -236,20 +235,21 @@ def _threshold_devices():
             for p in "np" for kind in ("drift", "kit")}
 
 
-def _kit_devices():
+def _kit_devices(supply):
+    # on and inner devices at the corner's supply, where G2 of the design review measured a wider xl gap
     devices = _threshold_devices()
     for p in "np":
         for kind in ("drift", "kit"):
             name = f"cc_{p}_{kind}"
             devices[name] = Device(name, p, kind == "drift", HD_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
             name = f"on_{p}_{kind}"
-            devices[name] = Device(name, p, kind == "drift", HD_LENGTH_UM, SATURATION_V, SATURATION_V)
+            devices[name] = Device(name, p, kind == "drift", HD_LENGTH_UM, supply, supply)
             name = f"inner_{p}_{kind}"
-            devices[name] = Device(name, p, kind == "drift", INNER_LENGTH_UM, SATURATION_V, SATURATION_V)
+            devices[name] = Device(name, p, kind == "drift", INNER_LENGTH_UM, supply, supply)
         for sign, label in ((-1, "short"), (1, "long")):
             name = f"{label}_{p}_kit"
             length = INNER_LENGTH_UM + sign * units.length(LENGTH_EDGE_NM, "nm", "um")
-            devices[name] = Device(name, p, False, length, SATURATION_V, SATURATION_V)
+            devices[name] = Device(name, p, False, length, supply, supply)
     return devices
 
 
@@ -259,7 +259,8 @@ def _shift_params(dvthp_mv=0.0, dvthn_mv=0.0, dl_nm=0.0):
 
 def run_kit_check(setting):
     """Every run of the kit check; returns the raw measurements and the figures."""
-    devices = _kit_devices()
+    supply = float(setting.supply)
+    devices = _kit_devices(supply)
     deck = _deck("kit check of the drift devices", setting, devices.values())
     setting.folder.mkdir(parents=True, exist_ok=True)
     (setting.folder / "kit_deck.spice").write_text("\n".join(deck) + "\n")
@@ -301,7 +302,7 @@ def run_kit_check(setting):
             drift, reference = (vth[devices[f"vth_{p}_{kind}"].vector("vth")] for kind in ("drift", "kit"))
             measured["delvto"].append({"device": p, "requested_mv": shift_mv, "vth_drift_v": drift,
                                        "vth_kit_v": reference, "move_mv": 1e3 * (drift - reference)})
-        found = constant_current_gates(measure, targets, SATURATION_V)
+        found = constant_current_gates(measure, targets, supply)
         for p in "np":
             drift, reference = found[f"cc_{p}_drift"], found[f"cc_{p}_kit"]
             measured["constant_current"].append({"device": p, "requested_mv": shift_mv, "vcc_drift_v": drift,
@@ -346,7 +347,7 @@ def kit_report(setting, measured, figures):
         "Each drift device sits beside the kit device of the same drawn size in one deck, each on its own",
         "drain source. Shifts were set with alterparam, so the header's corner values play no part.",
         "",
-        f"Zero shift, drain current at |Vgs| and |Vds| of {SATURATION_V:g} V (limit {ZERO_SHIFT_LIMIT:g} relative)",
+        f"Zero shift, drain current at |Vgs| and |Vds| of {setting.supply} V (limit {ZERO_SHIFT_LIMIT:g} relative)",
         "  device  L um    drift uA    kit uA      relative",
     ]
     for size, length in (("on", HD_LENGTH_UM), ("inner", INNER_LENGTH_UM)):
@@ -381,7 +382,7 @@ def kit_report(setting, measured, figures):
     lines += [
         "",
         f"Length in xl against drawn length, drift device drawn at {INNER_LENGTH_UM:g} um, "
-        f"|Vgs| and |Vds| {SATURATION_V:g} V",
+        f"|Vgs| and |Vds| {setting.supply} V",
         "  device  dL nm   kit L um   drift uA    kit uA      difference %",
     ]
     for row in measured["length"]:
@@ -395,7 +396,7 @@ def kit_report(setting, measured, figures):
                          f"  {1e6 * abs(reference):9.4f}   {100 * (abs(drift) / abs(reference) - 1):+.4f}")
     lines += [
         "",
-        f"Saturation current of the hd-size drift devices against dL, |Vgs| and |Vds| {SATURATION_V:g} V (no limit)",
+        f"Saturation current of the hd-size drift devices against dL, |Vgs| and |Vds| {setting.supply} V (no limit)",
         "  dL nm   pMOS uA    nMOS uA",
     ]
     for row in measured["length"]:
@@ -415,24 +416,17 @@ def shift_devices(dl_um):
     for p in "np":
         devices[f"shift_{p}_drift"] = Device(f"shift_{p}_drift", p, True, INNER_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
         devices[f"shift_{p}_kit"] = Device(f"shift_{p}_kit", p, False, INNER_LENGTH_UM + dl_um, LINEAR_DRAIN_V, 0.0)
-        devices[f"drawn_{p}_kit"] = Device(f"drawn_{p}_kit", p, False, INNER_LENGTH_UM, LINEAR_DRAIN_V, 0.0)
     return devices
 
 
 def shift_cases(shift, readings):
     """(requested, measured) threshold moves in mV of the nMOS and the pMOS.
 
-    readings hold vth and delvto of each device. The kit wrapper gives the pMOS a delvto that
-    depends on the drawn length. The drift device takes it at its own drawn length and the
-    reference at L + dL, so that difference, read from the two kit devices, is taken out."""
+    readings hold the vth of each device. The drift device drawn at L takes the kit's length
+    terms at L + dL, as the kit device drawn at L + dL does, so the whole move is the shift."""
     requested = {"n": shift.dvthn_mv, "p": shift.dvthp_mv}
-    cases = []
-    for p in "np":
-        sign = 1.0 if p == "n" else -1.0
-        move = abs(readings[f"shift_{p}_drift"]["vth"]) - abs(readings[f"shift_{p}_kit"]["vth"])
-        kit_term = sign * (readings[f"drawn_{p}_kit"]["delvto"] - readings[f"shift_{p}_kit"]["delvto"])
-        cases.append((requested[p], 1e3 * (move - kit_term)))
-    return cases
+    return [(requested[p], 1e3 * (abs(readings[f"shift_{p}_drift"]["vth"]) - abs(readings[f"shift_{p}_kit"]["vth"])))
+            for p in "np"]
 
 
 def run_shift_check(setting, shift):
@@ -461,14 +455,12 @@ def shift_report(setting, shift, readings, cases, error):
         f"Drift devices drawn at L {INNER_LENGTH_UM:g} um, kit references at L {INNER_LENGTH_UM + shift.dl_um:.6g} um,",
         f"operating point at Vgs 0 V and |Vds| {1e3 * LINEAR_DRAIN_V:g} mV.",
         "",
-        "  device  vth drift V  vth kit V    kit delvto at L and at L + dL, mV   requested mV  move mV    error mV",
+        "  device  vth drift V  vth kit V    kit delvto mV   requested mV  move mV    error mV",
     ]
     for p, (requested, move) in zip("np", cases):
-        drift, reference, drawn = (readings[f"{kind}_{p}_{who}"] for kind, who in
-                                   (("shift", "drift"), ("shift", "kit"), ("drawn", "kit")))
+        drift, reference = (readings[f"shift_{p}_{who}"] for who in ("drift", "kit"))
         lines.append(f"  {POLARITY_NAME[p]}    {abs(drift['vth']):.6f}     {abs(reference['vth']):.6f}"
-                     f"     {1e3 * drawn['delvto']:+8.4f} {1e3 * reference['delvto']:+8.4f}"
-                     f"                    {requested:+8.3f}   {move:+9.4f}   {move - requested:+.2e}")
+                     f"     {1e3 * reference['delvto']:+8.4f}       {requested:+8.3f}   {move:+9.4f}   {move - requested:+.2e}")
     lines += ["", f"Worst error {error:.3e} mV"]
     return "\n".join(lines) + "\n"
 

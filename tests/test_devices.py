@@ -133,3 +133,13 @@ def test_foreign_device():
             ".ends\n")
     with pytest.raises(NetlistError, match="nfet_01v8_lvt"):
         netlists.drift_subckt("inv_1", spice_text=text)
+
+
+@pytest.mark.parametrize("device", [kit.NFET, kit.PFET])
+def test_delvto_takes_the_shifted_length(model_text, device):
+    # design review H3
+    kit_line = next(line for line in live(kit_block(model_text, device)) if "delvto" in line)
+    line = next(line for line in live(devices.wrapper_text(model_text, device).splitlines()) if "delvto" in line)
+    assert kit_line.count("/l") + kit_line.count("*l)") + kit_line.count("(l*") > 0
+    assert not re.search(r"(?<![\w.])l(?![\w.(+])", line.replace(devices.SHIFTED_LENGTH, ""))
+    assert line.count(devices.SHIFTED_LENGTH) == len(re.findall(r"(?<![\w.])l(?![\w.(])", kit_line))

@@ -144,20 +144,18 @@ def _readings(pmos_vth_drift):
     return {
         "shift_n_drift": {"vth": 0.802, "delvto": 0.05},
         "shift_n_kit": {"vth": 0.752, "delvto": 0.0},
-        "drawn_n_kit": {"vth": 0.752, "delvto": 0.0},
-        "shift_p_drift": {"vth": pmos_vth_drift, "delvto": 0.0273},
+        "shift_p_drift": {"vth": pmos_vth_drift, "delvto": -0.0534},
         "shift_p_kit": {"vth": 0.8407, "delvto": -0.0134},
-        "drawn_p_kit": {"vth": 0.8330, "delvto": -0.0127},
     }
 
 
-def test_shift_cases_take_out_the_kits_own_length_term():
+def test_shift_cases_read_the_whole_move_as_the_shift():
     shift = kitcheck.units.from_reported((-40.0, 50.0, -8.0))
-    cases = kitcheck.shift_cases(shift, _readings(0.8000))
+    cases = kitcheck.shift_cases(shift, _readings(0.8007))
     assert kitcheck.delvto_error(cases) == pytest.approx(0.0, abs=1e-9)
-    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80051))) > SHIFT_LIMIT_MV
-    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.79949))) > SHIFT_LIMIT_MV
-    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80049))) < SHIFT_LIMIT_MV
+    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80121))) > SHIFT_LIMIT_MV
+    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80019))) > SHIFT_LIMIT_MV
+    assert kitcheck.delvto_error(kitcheck.shift_cases(shift, _readings(0.80119))) < SHIFT_LIMIT_MV
 
 
 def test_requested_shift_from_the_environment():
@@ -332,3 +330,11 @@ def test_corner_parameters_come_as_sign_off_gives_them_and_garbled_ones_fail(nam
     assert kitcheck.corner_parameters(environ) == {"drift_dvthp": 0.045, "drift_dvthn": -0.035, "drift_dl": 7e-9}
     with pytest.raises(kitcheck.KitCheckError, match=name):
         kitcheck.corner_parameters(environ | {name: value})
+
+
+@pytest.mark.parametrize("supply", [1.6, 1.95])
+def test_kit_devices_are_driven_at_the_corners_supply(supply):
+    found = kitcheck._kit_devices(supply)
+    driven = [device for name, device in found.items() if name.startswith(("on_", "inner_", "short_", "long_"))]
+    assert len(driven) == 12
+    assert {(device.drain, device.gate) for device in driven} == {(supply, supply)}
