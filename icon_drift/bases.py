@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from . import kit
 from .limits import ROOT, UsageError
+from .testbench import SETTLE_OHMS
 
 
 @dataclass(frozen=True)
@@ -12,6 +13,7 @@ class Base:
     temperature: float
     supply: float
     conditions: str
+    settle_ohms: float = SETTLE_OHMS
 
     @property
     def default(self):
@@ -38,7 +40,8 @@ class Base:
 
 BASES = {
     "tt": Base("tt", 25.0, 1.8, "tt_025C_1v80"),
-    "ss": Base("ss", 100.0, 1.6, "ss_100C_1v60"),
+    # the slowest ss die, (+65, +65, +12), needs 86.8 kOhm at the o22ai_1 A1 rise (design review H2)
+    "ss": Base("ss", 100.0, 1.6, "ss_100C_1v60", settle_ohms=108e3),
     "ff": Base("ff", -40.0, 1.95, "ff_n40C_1v95"),
 }
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .spice import SpiceError
-from .testbench import TEMPERATURE, VDD, Bench, Point, conditions
+from .testbench import SETTLE_OHMS, TEMPERATURE, VDD, Bench, Point, conditions, settle_resistance
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 TIMING = TABLES[:4]
@@ -86,14 +86,15 @@ class Family:
 _bench = None
 
 
-def _start_worker(cells, build, counter, models, netlist_files, temperature, supply):
+def _start_worker(cells, build, counter, models, netlist_files, temperature, supply, settle_ohms):
     global _bench
     with counter.get_lock():
         number = counter.value
         counter.value += 1
     # the engine's process id keeps two jobs that share a build folder out of each other's decks
     folder = Path(build) / "runs" / f"{os.getppid()}-worker-{number}"
-    _bench = Bench(cells, folder, models, netlist_files, temperature=temperature, supply=supply).open()
+    _bench = Bench(cells, folder, models, netlist_files, temperature=temperature, supply=supply,
+                   settle_ohms=settle_ohms).open()
 
 
 def _run_chunk(task):
@@ -133,8 +134,9 @@ class Engine:
     load."""
 
     def __init__(self, cells, build, processes=None, models=None, netlist_files=None, *,
-                 temperature=TEMPERATURE, supply=VDD):
+                 temperature=TEMPERATURE, supply=VDD, settle_ohms=SETTLE_OHMS):
         self.processes = processes or workers()
+        self.settle_ohms = settle_resistance(settle_ohms)
         self.cells = list(cells)
         self.build = str(build)
         self.models = models
@@ -157,7 +159,7 @@ class Engine:
             self._stop()
             self._pool = self.context.Pool(self.processes, _start_worker,
                                            ([cell], self.build, self.counter, self.models, self.netlist_files,
-                                            self.temperature, self.supply))
+                                            self.temperature, self.supply, self.settle_ohms))
             self.cell = cell
             self.pools += 1
         return self._pool

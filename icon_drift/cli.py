@@ -25,7 +25,7 @@ def _engine(cells, processes, base=None):
     if base is None or base.default:
         return Engine(cells, ROOT / "build", processes)
     return Engine(cells, ROOT / "build", processes, base.models(), temperature=base.temperature,
-                  supply=base.supply)
+                  supply=base.supply, settle_ohms=base.settle_ohms)
 
 
 def refine_grid(args, argv):

@@ -228,13 +228,13 @@ def chosen_cells(liberty_path, wanted=None):
     return wanted
 
 
-def run(setting, shift, liberty_path, store, processes=None, wanted=None):
+def run(setting, shift, liberty_path, store, processes=None, wanted=None, base=bases.BASES["tt"]):
     cells = chosen_cells(liberty_path, wanted)
     folder = Path(setting.folder)
     files = netlist_files(setting.netlist, cells, setting.corner, folder)
     models = header_models(setting.header)
     with Engine(cells, folder, processes, models, files,
-                temperature=setting.temperature, supply=setting.supply) as engine:
+                temperature=setting.temperature, supply=setting.supply, settle_ohms=base.settle_ohms) as engine:
         return compare(engine, setting, shift, liberty_path, cells, store)
 
 
@@ -252,8 +252,9 @@ def main_study(argv=None):
         liberty_path = Path(args.liberty or ROOT / "build" / "lib" / f"{setting.corner}.lib")
         if not liberty_path.is_file():
             raise StudyError(f"no Liberty at {liberty_path}")
-        store = Store.load(args.surrogate or bases.base(os.environ.get("SIGNOFF_PROCESS", "tt")).surrogate)
-        worst, lines = run(setting, shift, liberty_path, store, args.processes, args.cells)
+        chosen = bases.base(os.environ.get("SIGNOFF_PROCESS", "tt"))
+        store = Store.load(args.surrogate or chosen.surrogate)
+        worst, lines = run(setting, shift, liberty_path, store, args.processes, args.cells, chosen)
     except (StudyError, KitCheckError, kit.KitError, SpiceError, FamilyError, SurrogateError, libfile.LibertyError,
             units.ShiftError, UsageError, OSError) as error:
         print(f"study failed: {error}", file=sys.stderr)

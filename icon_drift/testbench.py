@@ -16,7 +16,8 @@ THRESHOLDS = {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 START = 0.05e-9
 
 # settling allowance after the input ramp: a fixed part and six time constants
-# of a drive resistance above the weakest hd pull-up seen here
+# of a drive resistance above the weakest hd pull-up seen here at tt; a base
+# corner sets its own resistance
 SETTLE_FIXED = 0.4e-9
 SETTLE_OHMS = 72e3
 
@@ -82,9 +83,9 @@ def reference_time(start, ramp, skew, reference):
     raise SpiceError(f"the reference input is the earlier or the later, not {reference!r}")
 
 
-def window(point):
+def window(point, settle_ohms=SETTLE_OHMS):
     ramp = point.slew / 0.6
-    return ramp + SETTLE_FIXED + SETTLE_OHMS * (point.load + 5e-15)
+    return ramp + SETTLE_FIXED + settle_ohms * (point.load + 5e-15)
 
 
 def time_scale(point):
@@ -128,13 +129,26 @@ def conditions(temperature, supply):
     return tuple(found)
 
 
+def settle_resistance(value):
+    """The settling window's drive resistance in ohms, a positive finite number."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise SpiceError(f"the bench's settling resistance is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise SpiceError(f"the bench's settling resistance must be a positive number of ohms, not {value!r}")
+    return number
+
+
 class Bench:
     """A worker's session that holds the deck of one cell of the job at a time."""
 
-    def __init__(self, cells, folder, models=None, netlist_files=None, *, temperature=TEMPERATURE, supply=VDD):
+    def __init__(self, cells, folder, models=None, netlist_files=None, *, temperature=TEMPERATURE, supply=VDD,
+                 settle_ohms=SETTLE_OHMS):
         """models and netlist_files replace the kit's tt section and the generated
         drift netlists, as a sign-off bench must use the files it is handed."""
         self.temperature, self.supply = conditions(temperature, supply)
+        self.settle_ohms = settle_resistance(settle_ohms)
         self.cells = [kit.full_name(cell) for cell in cells]
         self.folder = Path(folder)
         self.models = models
@@ -258,7 +272,7 @@ class Bench:
     def edge(self, point, shift, fraction, rising, direction):
         """One input edge from the DC state, and the output edge in `direction` that answers it."""
         inputs, output = self.pins[point.cell]
-        span = window(point)
+        span = window(point, self.settle_ohms)
         t1 = START
         stop = t1 + span
         ramp = point.slew / 0.6
@@ -305,7 +319,7 @@ class Bench:
 
         ramp = point.slew / 0.6
         t1 = START
-        stop = t1 + abs(point.skew) + window(point)
+        stop = t1 + abs(point.skew) + window(point, self.settle_ohms)
         before, after = (0, 1) if point.edge == "rise" else (1, 0)
         held = dict(zip((point.first, point.second), lateness(point.skew)))
         reference = reference_time(t1, ramp, point.skew, point.reference)

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from icon_drift import bases, grids, kitlib, limits, train
-from icon_drift.characterize import FamilyError
+from icon_drift import bases, grids, kitlib, limits, testbench, train, units
+from icon_drift.characterize import Engine, FamilyError
 from icon_drift.libfile import LibertyError
 from icon_drift.limits import UsageError
 
@@ -75,3 +75,29 @@ def test_a_new_store_records_its_base():
     meta = train.new_store("icon-drift library --base ff", [], base=bases.BASES["ff"]).meta
     assert (meta["base"], meta["vdd"], meta["temperature"]) == ("ff", 1.95, -40.0)
     assert json.loads(json.dumps(meta))["base"] == "ff"
+
+
+@pytest.fixture(scope="module")
+def slow_ss_point():
+    """The slowest rising output seen at the slowest ss die, on the fastest slew and the largest load."""
+    from icon_drift.testbench import Point
+    record = json.loads(grids.path("o22ai_1", bases.BASES["ss"]).read_text())
+    state = (("A2", 0), ("B1", 1), ("B2", 0))
+    return Point("sky130_fd_sc_hd__o22ai_1", "A1", state, record["index_1_ns"][0] * 1e-9,
+                 record["index_2_pf"][-1] * 1e-12)
+
+
+@pytest.mark.parametrize("settle_ohms, settles", [(None, True), (testbench.SETTLE_OHMS, False)])
+def test_the_ss_window_settles_the_slowest_die(tmp_path, slow_ss_point, settle_ohms, settles):
+    # design review H2: the tt window stops before the o22ai_1 output reaches its rail at ss
+    base = bases.BASES["ss"]
+    runs = [("point", slow_ss_point, units.from_reported((65.0, 65.0, 12.0)))]
+    with Engine([slow_ss_point.cell], tmp_path, 1, base.models(), temperature=base.temperature,
+                supply=base.supply, settle_ohms=settle_ohms or base.settle_ohms) as engine:
+        results, error = engine.pulses("negative_unate", runs, 1 / 16)
+    if settles:
+        assert error is None, error
+        assert results["point"]["cell_rise"] > 0
+    else:
+        assert results is None
+        assert "has not settled" in error

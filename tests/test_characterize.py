@@ -188,7 +188,7 @@ def test_the_pool_is_replaced_when_the_cell_changes_and_kept_otherwise():
     engine = Engine.__new__(Engine)
     engine.cells = ["inv", "nand"]
     engine.processes, engine.build, engine.models, engine.netlist_files = 2, "build", None, None
-    engine.temperature, engine.supply = 25.0, 1.8
+    engine.temperature, engine.supply, engine.settle_ohms = 25.0, 1.8, 72e3
     engine.context, engine.counter = Pools(), None
     engine.cell, engine._pool, engine.pools = None, None, 0
     first = engine.pool("inv")
@@ -202,11 +202,18 @@ def test_the_pool_is_replaced_when_the_cell_changes_and_kept_otherwise():
 
 def test_the_workers_start_at_the_engine_temperature_and_supply(monkeypatch):
     monkeypatch.setattr(characterize.multiprocessing, "get_context", lambda method: Pools())
-    engine = Engine(["inv"], "build", 2, temperature=-40, supply="1.95")
+    engine = Engine(["inv"], "build", 2, temperature=-40, supply="1.95", settle_ohms=108e3)
     pool = engine.pool("inv")
-    assert pool.arguments[-2:] == (-40.0, 1.95)
+    assert pool.arguments[-3:] == (-40.0, 1.95, 108e3)
     default = Engine(["inv"], "build", 2)
-    assert default.pool("inv").arguments[-2:] == (25.0, 1.8)
+    assert default.pool("inv").arguments[-3:] == (25.0, 1.8, 72e3)
+
+
+@pytest.mark.parametrize("settle_ohms", [0.0, -72e3, float("nan"), "72k", None])
+def test_an_engine_refuses_a_garbled_settling_resistance(monkeypatch, settle_ohms):
+    monkeypatch.setattr(characterize.multiprocessing, "get_context", lambda method: Pools())
+    with pytest.raises(SpiceError, match="settling resistance"):
+        Engine(["inv"], "build", 2, settle_ohms=settle_ohms)
 
 
 @pytest.mark.parametrize("conditions", [{"temperature": "hot"}, {"temperature": float("nan")},
