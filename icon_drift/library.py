@@ -162,13 +162,15 @@ def merge(stores, names, command, replace=False):
     if not stores:
         raise PredictionError("no surrogate to merge")
     first = stores[0].meta
-    merged = surrogate.Store({"generator": command, "vdd": first["vdd"], "terms": first["terms"],
+    merged = surrogate.Store({"generator": command, "base": first.get("base", "tt"), "vdd": first["vdd"],
+                              "temperature": first.get("temperature", bases.BASES["tt"].temperature), "terms": first["terms"],
                               "design_mv_mv_um": first["design_mv_mv_um"], "fit_source": None,
                               "cells": {}, "runs": {}, "parts": []}, {})
     for store, name in zip(stores, names):
         meta = store.meta
-        for field_name in ("terms", "design_mv_mv_um", "vdd"):
-            if meta.get(field_name) != first.get(field_name):
+        for field_name, missing in (("base", "tt"), ("temperature", bases.BASES["tt"].temperature), ("vdd", None),
+                                    ("terms", None), ("design_mv_mv_um", None)):
+            if meta.get(field_name, missing) != first.get(field_name, missing):
                 raise PredictionError(f"{name} differs from {names[0]} in its {field_name}")
         if meta.get("fit_source"):
             raise PredictionError(f"{name} was retrained without checks from {meta['fit_source']}, "

@@ -165,6 +165,15 @@ def test_parts_merge_into_one_surrogate_in_either_order():
         assert merged.meta["total_runs"] == 30 and len(merged.meta["parts"]) == 2
 
 
+def test_parts_of_a_base_merge_into_a_surrogate_of_that_base():
+    merged = library.merge([at_base(part(["a"]), "ss", 100.0, 1.6), at_base(part(["b"]), "ss", 100.0, 1.6)],
+                           ["one", "two"], "icon-drift merge one two")
+    assert (merged.meta["base"], merged.meta["temperature"], merged.meta["vdd"]) == ("ss", 100.0, 1.6)
+    assert library.base_of(merged).name == "ss"
+    with pytest.raises(library.PredictionError, match="base"):
+        library.merge([at_base(part(["c"]), "ss", 100.0, 1.6), part(["d"])], ["three", "four"], "icon-drift merge")
+
+
 def test_a_merged_file_brings_its_parts():
     first = library.merge([part(["a"]), part(["b"])], ["one", "two"], "icon-drift merge one two")
     merged = library.merge([first, part(["c"])], ["merged", "three"], "icon-drift merge merged three")
@@ -172,9 +181,16 @@ def test_a_merged_file_brings_its_parts():
     assert merged.meta["total_runs"] == 30
 
 
+def at_base(store, name, temperature, vdd):
+    store.meta.update({"base": name, "temperature": temperature, "vdd": vdd})
+    return store
+
+
 @pytest.mark.parametrize("second, message", [
     (part(["a"]), "holds a again"),
     (part(["b"], design=[[0.0, 65.0, 0.0]]), "design_mv_mv_um"),
+    (at_base(part(["b"]), "tt", 100.0, 1.8), "temperature"),
+    (at_base(part(["b"]), "ss", 25.0, 1.8), "base"),
 ])
 def test_parts_that_do_not_fit_together_fail(second, message):
     with pytest.raises(library.PredictionError, match=message):
