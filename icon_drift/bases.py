@@ -37,6 +37,13 @@ class Base:
     def library_prefix(self):
         return f"icon_drift_{self.conditions}"
 
+    def engine_options(self):
+        """An engine's keywords at the base's process section, temperature, supply and settling window."""
+        if self.default:
+            return {}
+        return {"models": self.models(), "temperature": self.temperature, "supply": self.supply,
+                "settle_ohms": self.settle_ohms}
+
 
 BASES = {
     "tt": Base("tt", 25.0, 1.8, "tt_025C_1v80"),

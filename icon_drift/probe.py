@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, library, units
+from . import bases, kit, library, units
 from .characterize import Engine, FamilyError
 from .limits import Transcript, UsageError, corners
 from .spice import SpiceError
@@ -65,7 +65,8 @@ def worst_of(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="icon-drift probe")
-    parser.add_argument("--surrogate", default=str(ROOT / "models" / "surrogate.npz"))
+    parser.add_argument("--base", default="tt", help="base corner of the dies (default tt)")
+    parser.add_argument("--surrogate", help="default: the committed surrogate of the base corner")
     parser.add_argument("--die", action="append", help="dvthp=..mV,dvthn=..mV,dl=..nm (default: the probe dies)")
     parser.add_argument("--corner", action="append", help="a corner of the locked limits, in place of the dies")
     parser.add_argument("--cells", nargs="+", help="judge only these cells (default: every cell of the surrogate)")
@@ -74,13 +75,19 @@ def main(argv=None):
     args = parser.parse_args(argv)
     log = Transcript()
     try:
-        store = Store.load(args.surrogate)
+        chosen = bases.base(args.base)
+        surrogate = Path(args.surrogate or chosen.surrogate)
+        store = Store.load(surrogate)
+        built = library.base_of(store)
+        if built != chosen:
+            raise ProbeError(f"{surrogate} was built at base {built.name}, and the dies are at base {chosen.name}")
         shifts = [units.parse_shift(text) for text in args.die or []]
         if args.corner:
-            found = corners()
+            found = corners(chosen.limits, chosen.name)
             for name in args.corner:
                 if name not in found:
-                    raise ProbeError(f"no corner {name} in the locked limits, which have {', '.join(found)}")
+                    raise ProbeError(f"no corner {name} of base {chosen.name} in the locked limits, which have "
+                                     f"{', '.join(found)}")
                 shifts.append(found[name])
         if not shifts:
             shifts = [units.check_domain(units.from_reported(probe)) for probe in PROBES]
@@ -90,7 +97,7 @@ def main(argv=None):
             raise ProbeError(f"the surrogate holds no cell {', '.join(unknown)}")
         results = {}
         errors = {}
-        with Engine(cells, ROOT / "build", args.processes) as engine:
+        with Engine(cells, ROOT / "build", args.processes, **chosen.engine_options()) as engine:
             for shift in shifts:
                 results[shift.label()] = judge(engine, store, shift, log, cells, errors)
         worst, label = worst_of(results)
@@ -104,7 +111,7 @@ def main(argv=None):
             log.lines += text_histogram(table, np.array(errors[table]))
         report = Path(args.report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        source = Path(args.surrogate).resolve()
+        source = surrogate.resolve()
         source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
         report.write_text(f"Written by icon-drift probe {' '.join(argv or [])} from {source}.\n"
                           + "\n".join(log.lines) + "\n")

@@ -101,3 +101,10 @@ def test_the_ss_window_settles_the_slowest_die(tmp_path, slow_ss_point, settle_o
     else:
         assert results is None
         assert "has not settled" in error
+
+
+def test_an_engine_at_a_base_takes_its_section_conditions_and_window():
+    assert bases.BASES["tt"].engine_options() == {}
+    options = bases.BASES["ss"].engine_options()
+    assert (options["temperature"], options["supply"], options["settle_ohms"]) == (100.0, 1.6, 108e3)
+    assert any("parameters_fet_ss" in line or "/ss" in line for line in options["models"])

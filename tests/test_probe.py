@@ -159,3 +159,18 @@ def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
             worst[key] = max(float(study.ratio(groups[key].tables[name][3, 15], results[point][name]))
                              for name in study.TABLES)
     assert len(worst) == 3 and max(worst.values()) <= 0.6
+
+
+def test_a_surrogate_of_another_base_fails(capsys):
+    assert probe.main(["--base", "ss", "--surrogate", str(probe.ROOT / "models" / "surrogate.npz")]) == 1
+    assert "built at base tt, and the dies are at base ss" in capsys.readouterr().err
+
+
+def test_an_unknown_base_fails(capsys):
+    assert probe.main(["--base", "nokit"]) == 1
+    assert "no base corner 'nokit'" in capsys.readouterr().err
+
+
+def test_the_corners_of_a_base_are_its_own(monkeypatch, capsys):
+    assert probe.main(["--corner", "ss_drift"]) == 1
+    assert "no corner ss_drift of base tt" in capsys.readouterr().err
