@@ -687,7 +687,7 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
 Base corners
 ------------
 
-Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. None of them is answered yet, and the ss and ff builds wait on G1 and G2.
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G2 and G3 are answered. G1 waits on the specification's owner, and the ff build waits on G1.
 
 .. list-table::
    :header-rows: 1
@@ -706,8 +706,8 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
    * - G2
      - high
      - At ss the pMOS shifted by xl to -12 nm carries 0.70 % more current than the kit's pMOS drawn 12 nm shorter, and at +12 nm 0.64 % less, past kit_xl's 0.5 %. At tt the figure is 0.17 %. The check drives both devices at 1.8 V at every corner, not at the ss supply of 1.6 V.
-     - Not built. Proposed: run the check at the corner's supply, and if the gap stays, find the length terms of the ss section that xl and a drawn length treat apart, before an ss build rests on xl.
-     - ``signoff sim signoff/icon_drift_ssff.toml kit``.
+     - The check drives its devices at the corner's supply. The length terms are those of H3, and the drift wrappers now take them at the shifted length.
+     - ``signoff sim signoff/icon_drift_ssff.toml kit`` and ``tests/test_kitcheck.py``.
    * - G3
      - medium
      - The kit's ss grid reaches 5 ns, where a delay at a small load passes through zero, and inv_1 and nor2_4 still missed half the bound at a midpoint after three rounds of refinement (inv_1 0.767 of the bound at 5 ns and 1.9 fF).
@@ -717,7 +717,7 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
 Review of the base corners
 --------------------------
 
-One fresh reviewer read the plan's section Base corners with the sections it rests on, both locked limits files and ``signoff help``, and ran ngspice trials of its own with drift wrappers it wrote, on the kit's tt, ss and ff sections. Its report arrived after the project's CI run on commit e4fa176, and none of its fixes is built. At ss plus (+65, +65, +12) every cell still switches, inv_1 rising slowest at 7.95 ns of delay, and the step test converged within 1/128 of the time scale, so no family needed all six halvings.
+One fresh reviewer read the plan's section Base corners with the sections it rests on, both locked limits files and ``signoff help``, and ran ngspice trials of its own with drift wrappers it wrote, on the kit's tt, ss and ff sections. Its report arrived after the project's CI run on commit e4fa176. H2 and H3 are built since. At ss plus (+65, +65, +12) every cell still switches, inv_1 rising slowest at 7.95 ns of delay, and the step test converged within 1/128 of the time scale, so no family needed all six halvings.
 
 .. list-table::
    :header-rows: 1
@@ -736,13 +736,13 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H2
      - high
      - At ss plus (+65, +65, +12) the rising outputs of o22ai_1, mux2i_1 and xor2_1 are still up to 3.2 % from the rail at the stop of the 72 kΩ window, and o22ai_1 needs 71.5 kΩ even at the ss reference die. An ss build would stop at its first such basis run.
-     - Not built. A stop constant for each base, measured at its slowest domain corner with a margin.
-     - Not built. A test per base at the slowest domain corner, the fastest slew and the largest loads.
+     - Each base sets its own settling resistance. At ss plus (+65, +65, +12), on the fastest slew and the largest load of each cell's ss grid, every arc and side state, the slowest output needs 86.8 kΩ (o22ai_1 A1 rising into 151.1 fF), mux2i_1 86.1 and xor2_1 85.8, the other cells at most 49.2. The ss base takes 108 kΩ, a quarter above it. tt keeps 72 kΩ. ff keeps it too and is not measured, since the ff build waits on H1.
+     - ``tests/test_bases.py`` runs the o22ai_1 point at the ss window, which settles, and at the tt window, which fails to settle.
    * - H3
      - high
      - kit_xl misses at ss because the kit scales its corner threshold offset with the drawn l, which a drawn-length change moves and xl does not. The reviewer measured 0.82 % at 1.6 V and 0.70 % at 1.8 V for the pMOS at -12 nm, 0.30 to 0.35 % at ff and 0.17 % at tt (G2).
-     - Not built. The reviewer's trial evaluated delvto's l as l + dL in the drift wrappers and found xl and drawn length within 1e-13 % on all three sections. That moves the tt pMOS by about 1 mV at ±12 nm, so the tt surrogate would be rebuilt and signed off again.
-     - Not built. kit_xl at every base at the domain edges.
+     - The drift wrappers take every l of the kit's delvto expression as l + dL, in the kit's micrometres. xl and a drawn length now agree within 7e-13 % at tt and 1.2e-12 % at ss. At tt the pMOS moves by up to 1.45 mV at ±12 nm through the kit's own length terms, and the tt surrogate's probe-die worst over inv_1 and nand3_1 rose from 0.422 to 0.557 of the bound on the new wrappers, so the tt surrogate and the MIS sidecar are rebuilt on them. The corner shift bench no longer takes out the kit's length term, which the drift device now carries as the reference does.
+     - ``signoff sim signoff/icon_drift.toml kit`` and ``signoff sim signoff/icon_drift_ssff.toml kit`` at the domain edges, ``tests/test_devices.py``.
    * - H4
      - high
      - The plan gives no run count for CI with two configurations. By the reviewer's count the two CI samples take about 12.5 minutes on two cores, 21 with every addition, and unseen_tables over every refined point adds about 7 minutes a corner, buying nothing at the reference dies of ss and ff.

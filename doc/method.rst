@@ -22,7 +22,7 @@ The thresholds are delvto shifts. The kit check measures how far the constant-cu
 Drift devices and netlists
 --------------------------
 
-``icon_drift/devices.py`` copies the kit's ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` wrappers from ``libs.tech/combined/continuous/models_fet.spice`` into renamed ``_drift`` copies. It adds ``drift_dvthn`` to the nMOS delvto expression, subtracts ``drift_dvthp`` from the pMOS one and adds ``drift_dl`` to ``xl`` in all 48 model cards of each device. The wrapper's own local ``.param`` block moves onto its ``.subckt`` line unchanged, so a drift netlist holds no ``.param`` line at all and cannot hide a corner's shift behind a default. The copies go to ``build/`` and are never committed.
+``icon_drift/devices.py`` copies the kit's ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` wrappers from ``libs.tech/combined/continuous/models_fet.spice`` into renamed ``_drift`` copies. It adds ``drift_dvthn`` to the nMOS delvto expression, subtracts ``drift_dvthp`` from the pMOS one and adds ``drift_dl`` to ``xl`` in all 48 model cards of each device. The kit's delvto expression scales the section's threshold offset and, for the pMOS, a fixed offset with the drawn length. The copies evaluate it at the shifted length l + dL, in the kit's micrometres, so that a device shifted by xl carries the same offset as a kit device drawn dL longer (design review H3). The wrapper's own local ``.param`` block moves onto its ``.subckt`` line unchanged, so a drift netlist holds no ``.param`` line at all and cannot hide a corner's shift behind a default. The copies go to ``build/`` and are never committed.
 
 ``icon_drift/netlists.py`` writes ``build/{corner}/{cell}.sp`` for sign-off. Each holds both drift devices and the kit's cell subcircuit with its transistors renamed to the drift devices.
 
@@ -149,7 +149,7 @@ study    study.worst_ratio               every point of every delay and slew tab
                                          the corner's shift against the corner's Liberty
 =======  ==============================  =========================================================
 
-The shift bench draws the drift devices at 0.165 um and the kit reference at 0.165 um plus dL, because dL alone moves the threshold by up to 19 mV. It removes each kit wrapper's own length-dependent delvto, nMOS and pMOS alike, read from a third kit device of the same type drawn at 0.165 um. At zero shift it reads the plain threshold difference.
+The kit bench drives its drain-current devices at the corner's supply, both gate and drain. The shift bench draws the drift devices at 0.165 um and the kit reference at 0.165 um plus dL, because dL alone moves the threshold by up to 19 mV. Both then carry the kit's length-dependent delvto at the same length, so the whole threshold difference is the requested shift. At zero shift it reads the plain threshold difference.
 
 The study writes its report, a text histogram of the relative error per table type and a PNG of each histogram into the bench's run folder. It judges the Liberty written from the committed surrogate, so every released cell passes through the gate on every landing.
 
@@ -173,7 +173,9 @@ Base corners
 
 A base corner is a process section of the kit's models at the operating conditions of one of its Liberty files: tt at 25 C and 1.80 V, ss at 100 C and 1.60 V (``sky130_fd_sc_hd__ss_100C_1v60``) and ff at -40 C and 1.95 V (``sky130_fd_sc_hd__ff_n40C_1v95``). ``icon_drift/bases.py`` names each with its section, conditions, kit Liberty, committed surrogate (``models/surrogate.npz`` for tt, ``models/surrogate_ss.npz`` and ``models/surrogate_ff.npz``) and locked limits. The three shifts keep their meaning and domain, counted from the section's own devices, since the drift devices add delvto and xl to whatever the section sets.
 
-``refine-grid``, ``library``, ``train``, ``liberty`` and ``corners`` take ``--base`` (tt by default). The engine then loads the section's model files and runs at the base's temperature and supply, the grid starts from the index grid of the kit's Liberty of that corner, which differs from tt's (ss reaches 5 ns and 0.219 pF, ff 1.5 ns and 0.195 pF), and the surrogate records its base. A build refuses an engine at other conditions, and a CI rebuild refuses a committed surrogate of another base. The Liberty takes its header, operating conditions and name stem from the kit's Liberty of the corner, such as ``icon_drift_ss_100C_1v60_p040_nm025_l007d5``, and its comment names the section, temperature and supply. ``icon-drift liberty --base ss`` writes the ss_drift die unless ``--shift`` names another. A base without its surrogate, a surrogate built at another base and an unknown base are refused with an error, and nothing is written.
+``refine-grid``, ``library``, ``train``, ``liberty`` and ``corners`` take ``--base`` (tt by default). The engine then loads the section's model files and runs at the base's temperature and supply with the base's settling window, the grid starts from the index grid of the kit's Liberty of that corner, which differs from tt's (ss reaches 5 ns and 0.219 pF, ff 1.5 ns and 0.195 pF), and the surrogate records its base. A build refuses an engine at other conditions, and a CI rebuild refuses a committed surrogate of another base. The Liberty takes its header, operating conditions and name stem from the kit's Liberty of the corner, such as ``icon_drift_ss_100C_1v60_p040_nm025_l007d5``, and its comment names the section, temperature and supply. ``icon-drift liberty --base ss`` writes the ss_drift die unless ``--shift`` names another. A base without its surrogate, a surrogate built at another base and an unknown base are refused with an error, and nothing is written. ``icon-drift probe --base ss`` judges the probe dies or a corner of the base with the base's surrogate and engine.
+
+A run's window ends six time constants of a settling resistance after the input ramp, and the resistance lies above the slowest output of the base's slowest die. It is 72 kΩ at tt and 108 kΩ at ss, where o22ai_1 at (+65, +65, +12) needs 86.8 kΩ (design review H2). A window too short fails the run as unsettled, never as a measurement.
 
 ``signoff/icon_drift_ssff.toml`` includes the locked ``signoff/icon_drift_ssff.limits.toml`` and names the corners ss, ss_drift, ff and ff_drift, the benches behind kit_delvto, kit_xl, corner_shift, unseen_tables and timed_paths, and a rebuilt CI sample at each base. What of this is built and run is in ``results.rst``, section Base corners.
 
