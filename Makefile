@@ -88,3 +88,9 @@ mis: $(BIN)/icon-drift
 library: rings
 rings: $(BIN)/icon-drift
 	$(ICON) rings-report --report models/reports/rings.txt
+
+# the tt surrogate at the offsets of the kit's ss and ff sections against ngspice on those sections, and the
+# shift that the rings recover from a chip on each, gated by nothing
+.PHONY: section-study
+section-study: $(BIN)/icon-drift
+	$(ICON) section-study --report models/reports/section_study.txt

@@ -217,6 +217,14 @@ def ring_report(args, argv):
     return 0
 
 
+def section_study(args, argv):
+    from . import sectionstudy
+    path = sectionstudy.run(args.sections, args.cells, args.report, args.processes, args.surrogate,
+                            command=command_line(argv), log=lambda line: print(line, flush=True))
+    print(f"section study written to {path}")
+    return 0
+
+
 def probe(args, argv):
     from . import probe as probe_module
     return probe_module.main(args.rest)
@@ -327,6 +335,15 @@ def parser():
     ring.add_argument("--report", default=str(ROOT / "models" / "reports" / "rings.txt"))
     ring.add_argument("--processes", type=int, help="rings simulating at once (default: one per ring)")
     ring.set_defaults(run=ring_report)
+
+    sections = commands.add_parser("section-study",
+                                   help="the tt surrogate at the ss and ff sections' offsets against those sections")
+    sections.add_argument("--sections", nargs="+", default=["ss", "ff"])
+    sections.add_argument("--cells", nargs="+", default=list(LIBRARY_CELLS))
+    sections.add_argument("--processes", type=int, help="runs at once (default: every core for timing, one per ring)")
+    sections.add_argument("--surrogate", default=str(SURROGATE), help="the tt surrogate (default: %(default)s)")
+    sections.add_argument("--report", default=str(ROOT / "models" / "reports" / "section_study.txt"))
+    sections.set_defaults(run=section_study)
 
     for name, (_, text) in BENCHES.items():
         commands.add_parser(name, help=text, add_help=False)

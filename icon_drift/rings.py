@@ -58,6 +58,8 @@ OTHER_STAGES = 17
 TURNOVER_DIE = (20.0, 20.0, -6.0)
 SMOOTHNESS_DIES = 9
 SMOOTHNESS_STEPS = np.array([0.1, 0.1, 0.025])
+# the sign of the length move that a corner section must show against tt
+CORNER_LENGTH_SIGN = {"ss": 1, "ff": -1}
 
 
 class RingError(RuntimeError):
@@ -850,39 +852,42 @@ def _offset_lines(sizes):
     return lines + [".save " + " ".join(vectors)], vectors
 
 
-def corner_offsets(session, sizes=None):
-    """dX0: the kit's ss section against its tt section, by operating point of the kit's own devices
-    at the hd sizes, drain at 50 mV and gate at 0 V. The thresholds are delvto moves, as the
+def corner_offsets(session, section="ss", sizes=None):
+    """dX0: the kit's ss or ff section against its tt section, by operating point of the kit's own
+    devices at the hd sizes, drain at 50 mV and gate at 0 V. The thresholds are delvto moves, as the
     project's shifts are, and the length is the move of BSIM4's effective length."""
+    if section not in CORNER_LENGTH_SIGN:
+        raise RingError(f"offsets are read for the sections {', '.join(CORNER_LENGTH_SIGN)}, not {section!r}")
     sizes = sizes or inverter_sizes()
     device_lines, vectors = _offset_lines(sizes)
     readings = {}
-    for section in ("tt", "ss"):
+    for name in ("tt", section):
         if session.loaded:
             session.command("remcirc")
-        session.load([f"* kit devices at the hd inverter's sizes, section {section}"] + kit.section(section)
+        session.load([f"* kit devices at the hd inverter's sizes, section {name}"] + kit.section(name)
                      + device_lines + [".end"])
         session.op()
         values = {}
         for vector in vectors:
             value = session.value(vector)
             if not math.isfinite(value):
-                raise RingError(f"{vector} in section {section} is not a finite number")
+                raise RingError(f"{vector} in section {name} is not a finite number")
             values[vector] = value
-        readings[section] = values
+        readings[name] = values
 
     def move(device, quantity):
         name = f"@m.x{device}.m{kit.NFET if device == 'n' else kit.PFET}[{quantity}]"
-        return readings["ss"][name] - readings["tt"][name]
+        return readings[section][name] - readings["tt"][name]
     offsets = {
         "dvthp_mv": -1e3 * move("p", "delvto"), "dvthn_mv": 1e3 * move("n", "delvto"),
         "dl_nm_n": units.length(move("n", "leff"), "m", "nm"), "dl_nm_p": units.length(move("p", "leff"), "m", "nm"),
-        "vth_p_mv": 1e3 * (abs(readings["ss"][f"@m.xp.m{kit.PFET}[vth]"]) - abs(readings["tt"][f"@m.xp.m{kit.PFET}[vth]"])),
+        "vth_p_mv": 1e3 * (abs(readings[section][f"@m.xp.m{kit.PFET}[vth]"])
+                           - abs(readings["tt"][f"@m.xp.m{kit.PFET}[vth]"])),
         "vth_n_mv": 1e3 * move("n", "vth"),
     }
-    if abs(offsets["dl_nm_n"] - offsets["dl_nm_p"]) > 1e-6 or offsets["dl_nm_n"] <= 0:
-        raise RingError(f"the ss section moves the effective length by {offsets['dl_nm_n']:.4g} nm on the nMOS and "
-                        f"{offsets['dl_nm_p']:.4g} nm on the pMOS, so no single dL0 can be read")
+    if abs(offsets["dl_nm_n"] - offsets["dl_nm_p"]) > 1e-6 or offsets["dl_nm_n"] * CORNER_LENGTH_SIGN[section] <= 0:
+        raise RingError(f"the {section} section moves the effective length by {offsets['dl_nm_n']:.4g} nm on the nMOS "
+                        f"and {offsets['dl_nm_p']:.4g} nm on the pMOS, so no single dL0 can be read")
     offsets["dl_nm"] = offsets["dl_nm_n"]
     return np.array([offsets["dvthp_mv"], offsets["dvthn_mv"], offsets["dl_nm"]]), offsets, readings
 
