@@ -20,12 +20,9 @@ def command_line(argv):
 
 
 def _engine(cells, processes, base=None):
-    """A pool at the base corner's process section, temperature and supply."""
+    """A pool at the base corner's process section, temperature, supply and settling window."""
     from .characterize import Engine
-    if base is None or base.default:
-        return Engine(cells, ROOT / "build", processes)
-    return Engine(cells, ROOT / "build", processes, base.models(), temperature=base.temperature,
-                  supply=base.supply, settle_ohms=base.settle_ohms)
+    return Engine(cells, ROOT / "build", processes, **(base or bases.BASES["tt"]).engine_options())
 
 
 def refine_grid(args, argv):
