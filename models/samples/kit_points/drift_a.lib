@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   /*
-    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz --processes 1 made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -81,14 +81,14 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.004615966;
+    cell_leakage_power : 0.004615075;
     leakage_power () {
       when : "!A";
-      value : 0.003779328;
+      value : 0.003779343;
     }
     leakage_power () {
       when : "A";
-      value : 0.005452604;
+      value : 0.005450808;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -108,9 +108,9 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002113057;
-      rise_capacitance : 0.002113437;
-      fall_capacitance : 0.002112677;
+      capacitance : 0.002113318;
+      rise_capacitance : 0.00211369;
+      fall_capacitance : 0.002112946;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01883156, 0.026676, 0.04612623, 0.09554666, 0.2253612, 0.5708785, 1.492989", \
-            "0.02482314, 0.03228847, 0.05155874, 0.1012678, 0.2314592, 0.5771826, 1.499402", \
-            "0.03854634, 0.04684202, 0.06562725, 0.11519, 0.245722, 0.5917906, 1.514208", \
-            "0.06189618, 0.07533686, 0.09950633, 0.1488225, 0.2792292, 0.6256617, 1.548395", \
-            "0.1024224, 0.1242755, 0.1633455, 0.227714, 0.3579877, 0.7042685, 1.627305", \
-            "0.1767832, 0.2108283, 0.2736357, 0.3774615, 0.5414512, 0.8870729, 1.809772", \
-            "0.3242328, 0.3743056, 0.4704479, 0.636436, 0.8997911, 1.311965, 2.232398");
+          values ("0.01881481, 0.02665013, 0.0460778, 0.09544184, 0.2251022, 0.5702106, 1.491246", \
+            "0.02480397, 0.03226137, 0.05150828, 0.1011593, 0.2312005, 0.5765172, 1.497648", \
+            "0.03851643, 0.04680971, 0.06557353, 0.1150766, 0.2454553, 0.5911176, 1.512458", \
+            "0.06183386, 0.07527191, 0.09943851, 0.1486968, 0.2789506, 0.6249744, 1.546623", \
+            "0.1022916, 0.1241371, 0.1632001, 0.2275571, 0.3576819, 0.7035529, 1.625507", \
+            "0.1765296, 0.2105471, 0.2733247, 0.3771285, 0.5410709, 0.8862853, 1.807892", \
+            "0.3237483, 0.3737633, 0.469819, 0.6357251, 0.8990216, 1.311014, 2.230359");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01006623, 0.01303259, 0.02031195, 0.03904498, 0.08865482, 0.220971, 0.5741963", \
-            "0.01332436, 0.01731351, 0.0249023, 0.04371449, 0.09339124, 0.2257191, 0.5789745", \
-            "0.01654051, 0.02289451, 0.03443261, 0.05466016, 0.1043327, 0.236697, 0.5899864", \
-            "0.0176228, 0.02777342, 0.0461946, 0.07697027, 0.129866, 0.2620734, 0.6153128", \
-            "0.009988051, 0.02632576, 0.05589563, 0.1049762, 0.183604, 0.3211388, 0.6739", \
-            "-0.02308721, 0.002979551, 0.05038349, 0.1291487, 0.2540771, 0.4508735, 0.8100458", \
-            "-0.1215927, -0.08096627, -0.006104019, 0.1197527, 0.3198989, 0.6314297, 1.119971");
+          values ("0.0100668, 0.0130331, 0.02031283, 0.03904586, 0.08865549, 0.220977, 0.5742109", \
+            "0.01332474, 0.01731385, 0.02490327, 0.04371515, 0.09339322, 0.225725, 0.5789605", \
+            "0.01654156, 0.02289531, 0.03443352, 0.05466163, 0.1043334, 0.2367008, 0.5900012", \
+            "0.01762592, 0.02777559, 0.04619626, 0.07697181, 0.1298685, 0.2620777, 0.6153268", \
+            "0.01000221, 0.02633505, 0.055901, 0.1049799, 0.1836074, 0.3211443, 0.6739105", \
+            "-0.0230294, 0.003022181, 0.05040804, 0.1291615, 0.2540854, 0.4508809, 0.8100606", \
+            "-0.1213994, -0.08080883, -0.005995891, 0.1198104, 0.3199277, 0.631449, 1.119987");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01225104, 0.0218264, 0.04736207, 0.1155336, 0.2975308, 0.7835411, 2.081324", \
-            "0.0123396, 0.02182462, 0.04736282, 0.115531, 0.2975434, 0.7835468, 2.081317", \
-            "0.01727727, 0.02411414, 0.0474629, 0.1155374, 0.2975247, 0.7835291, 2.081248", \
-            "0.02820303, 0.03700686, 0.05512448, 0.1159805, 0.2975229, 0.7835314, 2.081239", \
-            "0.04718741, 0.06084479, 0.08525134, 0.1339169, 0.2982261, 0.7835419, 2.081303", \
-            "0.0779282, 0.100605, 0.1401492, 0.2041474, 0.3350931, 0.7839475, 2.081258", \
-            "0.130275, 0.164804, 0.2296788, 0.3342949, 0.4964467, 0.8538119, 2.080958");
+          values ("0.01223938, 0.02180352, 0.04730983, 0.1154067, 0.2972014, 0.7826746, 2.078962", \
+            "0.01233043, 0.02180267, 0.04731193, 0.1154015, 0.2972161, 0.7826618, 2.078991", \
+            "0.01727498, 0.02409584, 0.04741369, 0.1154081, 0.297198, 0.7826651, 2.078928", \
+            "0.02820084, 0.03700526, 0.05509805, 0.1158517, 0.2971984, 0.7826655, 2.078993", \
+            "0.0471709, 0.06083646, 0.08524156, 0.1338383, 0.2978864, 0.7826565, 2.078951", \
+            "0.07788934, 0.1005624, 0.1401118, 0.204126, 0.3348879, 0.7830927, 2.078988", \
+            "0.1302059, 0.16471, 0.2295633, 0.3342114, 0.4963792, 0.8531727, 2.078645");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004430463, 0.007774019, 0.01688384, 0.04120539, 0.1061442, 0.2795851, 0.7427473", \
-            "0.006836292, 0.009455236, 0.01722162, 0.04120321, 0.1061621, 0.2796011, 0.7426475", \
-            "0.01140396, 0.01536686, 0.02298771, 0.04266199, 0.1061429, 0.2795513, 0.7425629", \
-            "0.01997047, 0.02604352, 0.03713951, 0.05696553, 0.109445, 0.2795544, 0.7427837", \
-            "0.03540452, 0.04518609, 0.06234624, 0.09134318, 0.1414806, 0.285073, 0.7426841", \
-            "0.06351084, 0.07926155, 0.1067558, 0.1515682, 0.2249021, 0.3528288, 0.7497084", \
-            "0.1159922, 0.1409604, 0.1852322, 0.2569402, 0.3699508, 0.5533205, 0.8869668");
+          values ("0.00443157, 0.007774757, 0.01688353, 0.04120519, 0.1061366, 0.2795952, 0.7427034", \
+            "0.006836469, 0.009456555, 0.01721698, 0.04120008, 0.1061714, 0.2796111, 0.7427982", \
+            "0.01140423, 0.01536678, 0.02298673, 0.04266407, 0.1061607, 0.2795305, 0.7425012", \
+            "0.01996923, 0.0260433, 0.03713939, 0.05696463, 0.1094474, 0.2795687, 0.7427316", \
+            "0.03539773, 0.04518035, 0.06234347, 0.09134265, 0.1414811, 0.2850789, 0.7427117", \
+            "0.06349431, 0.07924097, 0.1067374, 0.15156, 0.2249012, 0.3528325, 0.7497242", \
+            "0.115967, 0.1409213, 0.1851813, 0.2568953, 0.3699315, 0.5533174, 0.8869821");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.00479186, 0.005013062, 0.005286159, 0.005488603, 0.005589572, 0.005630981, 0.005641304", \
-            "0.004654317, 0.004802025, 0.005046669, 0.005320229, 0.005505435, 0.005593474, 0.00562381", \
-            "0.0045885, 0.004670707, 0.004832246, 0.005087005, 0.005351611, 0.005519168, 0.005589957", \
-            "0.004607815, 0.004637263, 0.004714695, 0.004876915, 0.005131035, 0.00538194, 0.005526106", \
-            "0.004775961, 0.004755509, 0.004747831, 0.004791475, 0.004935038, 0.005176501, 0.005398477", \
-            "0.005313478, 0.005215782, 0.005093649, 0.004977485, 0.004930893, 0.005018241, 0.005209824", \
-            "0.006828075, 0.006568907, 0.006224735, 0.00583785, 0.005457721, 0.005195526, 0.005140289");
+          values ("0.00479253, 0.00501394, 0.005287207, 0.005489557, 0.005590347, 0.005631732, 0.005641913", \
+            "0.004655115, 0.004802932, 0.005047587, 0.00532128, 0.005506493, 0.005594426, 0.005624494", \
+            "0.004589336, 0.00467115, 0.004833028, 0.005088077, 0.005352928, 0.00552009, 0.005590711", \
+            "0.004609022, 0.004638443, 0.004715693, 0.004878025, 0.005132204, 0.00538329, 0.005527553", \
+            "0.004778132, 0.004757478, 0.00474958, 0.0047929, 0.004936369, 0.005177889, 0.00540018", \
+            "0.005317967, 0.005220005, 0.005097343, 0.004980502, 0.004933157, 0.005020028, 0.005212219", \
+            "0.006838945, 0.006578853, 0.006233624, 0.005845375, 0.005463489, 0.005199582, 0.005143126");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.001845328, -0.001657381, -0.001495594, -0.00141578, -0.001384896, -0.001373084, -0.001367748", \
-            "-0.002065143, -0.001867725, -0.001632921, -0.001478556, -0.001409129, -0.001381759, -0.001371366", \
-            "-0.002237263, -0.002088962, -0.001838046, -0.001599114, -0.001462097, -0.001402384, -0.001378914", \
-            "-0.002291001, -0.002220533, -0.002049114, -0.001784548, -0.001563297, -0.001446457, -0.001396823", \
-            "-0.002156404, -0.002163195, -0.002121392, -0.001961971, -0.001716349, -0.001525513, -0.00142995", \
-            "-0.001603031, -0.001708417, -0.001833306, -0.001898427, -0.001810985, -0.001623289, -0.001478504", \
-            "-1.448164e-05, -0.0002678356, -0.0006564947, -0.001100462, -0.001438184, -0.001536557, -0.001474642");
+          values ("-0.001846158, -0.001657749, -0.001496371, -0.001416113, -0.001384383, -0.001373265, -0.001368367", \
+            "-0.002065961, -0.001868593, -0.001633604, -0.001478921, -0.001409419, -0.001382167, -0.001371642", \
+            "-0.002237934, -0.00208983, -0.001839104, -0.001600001, -0.001462757, -0.001402774, -0.001379233", \
+            "-0.002291316, -0.002220991, -0.002049912, -0.001785502, -0.001564167, -0.001446928, -0.001397221", \
+            "-0.002155785, -0.002162854, -0.002121432, -0.001962421, -0.001717258, -0.001526272, -0.001430571", \
+            "-0.001599849, -0.00170573, -0.001831419, -0.00189754, -0.001811014, -0.001623954, -0.001479098", \
+            "-4.547971e-06, -0.0002588139, -0.0006490491, -0.001095161, -0.001435329, -0.00153555, -0.001474673");
         }
       }
     }
@@ -198,38 +198,38 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.007707558;
+    cell_leakage_power : 0.007706879;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003425687;
+      value : 0.003425682;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003429536;
+      value : 0.003429532;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.003491501;
+      value : 0.003491506;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.003779283;
+      value : 0.003779292;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.00860032;
+      value : 0.008600314;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.008811196;
+      value : 0.008811178;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01376513;
+      value : 0.01376514;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.01635781;
+      value : 0.01635239;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -249,25 +249,25 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002113188;
-      rise_capacitance : 0.002113379;
-      fall_capacitance : 0.002112998;
+      capacitance : 0.002113444;
+      rise_capacitance : 0.002113665;
+      fall_capacitance : 0.002113223;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.002068855;
-      rise_capacitance : 0.002080942;
-      fall_capacitance : 0.002056768;
+      capacitance : 0.00206912;
+      rise_capacitance : 0.002081242;
+      fall_capacitance : 0.002056999;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002063895;
-      rise_capacitance : 0.00207708;
-      fall_capacitance : 0.00205071;
+      capacitance : 0.002064316;
+      rise_capacitance : 0.00207734;
+      fall_capacitance : 0.002051291;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02429565, 0.03185451, 0.04972683, 0.09325559, 0.2034749, 0.4864528, 1.215274", \
-            "0.02979638, 0.03717446, 0.055209, 0.09922525, 0.2098222, 0.493002, 1.221923", \
-            "0.04394689, 0.05109235, 0.06879445, 0.1130525, 0.2241927, 0.5077343, 1.236823", \
-            "0.07023812, 0.08121415, 0.1021126, 0.1460928, 0.2575377, 0.5416218, 1.271024", \
-            "0.115508, 0.1332441, 0.1667565, 0.2239735, 0.335675, 0.6200356, 1.349903", \
-            "0.1961608, 0.2243052, 0.2783405, 0.3704539, 0.517154, 0.8022087, 1.532197", \
-            "0.3495538, 0.3921067, 0.4760678, 0.6236944, 0.859979, 1.224064, 1.954128");
+          values ("0.02427272, 0.03182249, 0.0496744, 0.0931517, 0.203242, 0.4858826, 1.213836", \
+            "0.02977277, 0.03714204, 0.0551551, 0.09912009, 0.2095908, 0.4924331, 1.220497", \
+            "0.04391748, 0.05105411, 0.0687364, 0.1129445, 0.2239527, 0.5071593, 1.235391", \
+            "0.07017449, 0.08114768, 0.1020399, 0.1459688, 0.2572855, 0.541037, 1.269594", \
+            "0.1153723, 0.133104, 0.1666109, 0.2238149, 0.3353944, 0.6194201, 1.348433", \
+            "0.1958839, 0.2240119, 0.2780267, 0.3701195, 0.5167893, 0.8015294, 1.530647", \
+            "0.3490058, 0.3915181, 0.4754222, 0.6229837, 0.8592077, 1.223199, 1.952414");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.0213864, 0.02772154, 0.04313493, 0.08169176, 0.1802517, 0.4338681, 1.087311", \
-            "0.02459172, 0.03097385, 0.04664385, 0.08548507, 0.1842122, 0.4379063, 1.091379", \
-            "0.031923, 0.03950169, 0.05542458, 0.09452017, 0.1935181, 0.4473515, 1.100896", \
-            "0.03953755, 0.05098271, 0.07375779, 0.1161065, 0.215228, 0.469257, 1.122894", \
-            "0.04163001, 0.05927868, 0.09416065, 0.1568619, 0.2662521, 0.5200262, 1.173731", \
-            "0.02299789, 0.05008504, 0.1038596, 0.2002044, 0.3622377, 0.6387691, 1.291422", \
-            "-0.05224694, -0.0116831, 0.06963326, 0.2173143, 0.4660278, 0.8708735, 1.565869");
+          values ("0.02138685, 0.02772279, 0.04313606, 0.08169256, 0.1802513, 0.4338596, 1.087296", \
+            "0.02459108, 0.03097347, 0.04664399, 0.08548689, 0.1842121, 0.4379041, 1.091366", \
+            "0.03192375, 0.03950246, 0.05542423, 0.09451972, 0.1935201, 0.4473483, 1.10088", \
+            "0.03954106, 0.05098524, 0.07375954, 0.1161069, 0.2152276, 0.4692534, 1.122881", \
+            "0.04164327, 0.05928883, 0.09416764, 0.1568666, 0.2662525, 0.5200291, 1.173715", \
+            "0.02305493, 0.05013, 0.1038889, 0.2002219, 0.3622487, 0.6387693, 1.291413", \
+            "-0.05204028, -0.01150818, 0.06976051, 0.2173891, 0.4660686, 0.8708988, 1.565869");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01809224, 0.02712687, 0.05039451, 0.1103506, 0.2649106, 0.6631531, 1.689528", \
-            "0.01808684, 0.02712629, 0.05040521, 0.1103516, 0.2649015, 0.6631043, 1.689565", \
-            "0.02101149, 0.02833745, 0.05039319, 0.1103607, 0.2649194, 0.6631875, 1.689599", \
-            "0.03382782, 0.04076139, 0.0571426, 0.1108498, 0.2649036, 0.6631891, 1.68947", \
-            "0.05645683, 0.06702211, 0.08755722, 0.1296339, 0.2664084, 0.6631378, 1.689555", \
-            "0.09426514, 0.1117807, 0.1444922, 0.2003222, 0.3094235, 0.665712, 1.689507", \
-            "0.1572881, 0.1849887, 0.2389736, 0.3297448, 0.4730161, 0.7566067, 1.692322");
+          values ("0.018075, 0.02709937, 0.05033956, 0.1102277, 0.264615, 0.6623751, 1.687608", \
+            "0.01806752, 0.02709745, 0.05035038, 0.1102299, 0.2645857, 0.6623516, 1.687623", \
+            "0.02100188, 0.02831277, 0.05033543, 0.1102443, 0.264613, 0.6624366, 1.687678", \
+            "0.03382366, 0.04075772, 0.05710989, 0.1107243, 0.2646064, 0.6624217, 1.687483", \
+            "0.05644468, 0.0670135, 0.0875417, 0.1295657, 0.2661305, 0.6623975, 1.68767", \
+            "0.09422602, 0.1117405, 0.1444632, 0.2002898, 0.3092369, 0.6649225, 1.687651", \
+            "0.1572067, 0.1848956, 0.2388734, 0.3296607, 0.4729298, 0.7561128, 1.690473");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01863628, 0.02651921, 0.04664758, 0.09829827, 0.2312731, 0.5739366, 1.456912", \
-            "0.01851219, 0.02632798, 0.04662425, 0.09829466, 0.2312826, 0.5739465, 1.456968", \
-            "0.02362086, 0.02977236, 0.04744179, 0.09828172, 0.2312866, 0.5739335, 1.45692", \
-            "0.03295575, 0.04167954, 0.06031786, 0.1028313, 0.231299, 0.5738682, 1.45701", \
-            "0.05307801, 0.06490499, 0.08866189, 0.1354333, 0.243466, 0.5738804, 1.45695", \
-            "0.08825515, 0.106479, 0.1414519, 0.2041589, 0.3204603, 0.5996567, 1.456894", \
-            "0.1494257, 0.1773007, 0.2314178, 0.3260426, 0.4852246, 0.7744885, 1.504831");
+          values ("0.01863612, 0.02652039, 0.04664762, 0.09829758, 0.2312634, 0.5738711, 1.456889", \
+            "0.01851126, 0.02632786, 0.04662457, 0.09829185, 0.2312666, 0.5739451, 1.456967", \
+            "0.02362183, 0.02977153, 0.04744156, 0.09828239, 0.2312756, 0.5739398, 1.456878", \
+            "0.03295565, 0.04167835, 0.06031776, 0.1028305, 0.2312985, 0.5738656, 1.457008", \
+            "0.05307229, 0.06490148, 0.08865965, 0.1354317, 0.2434634, 0.5738643, 1.456928", \
+            "0.08823269, 0.1064578, 0.1414355, 0.2041506, 0.3204553, 0.5996465, 1.456879", \
+            "0.1493848, 0.1772456, 0.2313568, 0.325993, 0.4852026, 0.7744739, 1.504802");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03503382, 0.04196735, 0.05915666, 0.1022931, 0.2123236, 0.4951421, 1.223553", \
-            "0.04036919, 0.04740964, 0.06484912, 0.1083172, 0.2185842, 0.5015071, 1.230005", \
-            "0.05423457, 0.06121109, 0.07868796, 0.1224355, 0.233075, 0.5162577, 1.244851", \
-            "0.0859048, 0.09427671, 0.1123265, 0.1558698, 0.2667747, 0.5503109, 1.279121", \
-            "0.1415903, 0.154928, 0.1827135, 0.234607, 0.3453932, 0.6290942, 1.358184", \
-            "0.2385799, 0.2599687, 0.3047953, 0.3878729, 0.5278715, 0.8117913, 1.540842", \
-            "0.4153138, 0.4483613, 0.5189607, 0.6525036, 0.8775884, 1.234656, 1.963315");
+          values ("0.03499763, 0.04192379, 0.05909305, 0.1021802, 0.2120832, 0.4945737, 1.222135", \
+            "0.04033169, 0.04736447, 0.06478386, 0.1082016, 0.2183405, 0.5009435, 1.228581", \
+            "0.05419348, 0.06116109, 0.0786181, 0.122315, 0.232826, 0.5156799, 1.243428", \
+            "0.08583836, 0.09420722, 0.1122434, 0.1557377, 0.2665155, 0.5497187, 1.277682", \
+            "0.1414478, 0.1547829, 0.1825644, 0.2344412, 0.3451014, 0.6284749, 1.356705", \
+            "0.2382813, 0.2596621, 0.3044718, 0.3875351, 0.5275029, 0.8110979, 1.539307", \
+            "0.4147074, 0.4477328, 0.5182952, 0.6517856, 0.8768185, 1.233785, 1.96161");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02825104, 0.03444059, 0.04968849, 0.08813631, 0.1866277, 0.4401675, 1.093445", \
-            "0.03158669, 0.03791225, 0.0533969, 0.09206008, 0.1906736, 0.4442638, 1.097573", \
-            "0.03816538, 0.04534071, 0.06125559, 0.1002437, 0.1990903, 0.4528132, 1.106181", \
-            "0.04719234, 0.05677298, 0.07688002, 0.1187791, 0.2181998, 0.4722176, 1.125695", \
-            "0.05269923, 0.06775704, 0.09797944, 0.1538248, 0.2615901, 0.5167038, 1.170591", \
-            "0.03835055, 0.06269495, 0.111006, 0.1973371, 0.343892, 0.6175888, 1.273683", \
-            "-0.03258623, 0.005791732, 0.08229056, 0.2190112, 0.4454893, 0.8149696, 1.507355");
+          values ("0.02825221, 0.03444204, 0.04969054, 0.08813892, 0.1866304, 0.4401715, 1.093447", \
+            "0.03158698, 0.03791296, 0.05339817, 0.0920627, 0.1906767, 0.4442652, 1.097564", \
+            "0.03816534, 0.04534088, 0.06125628, 0.1002451, 0.1990925, 0.4528159, 1.106186", \
+            "0.04719283, 0.05677342, 0.07688091, 0.1187801, 0.218202, 0.4722212, 1.125698", \
+            "0.05270219, 0.06775925, 0.09798168, 0.1538267, 0.2615918, 0.5167064, 1.170592", \
+            "0.03837491, 0.06271387, 0.1110182, 0.1973449, 0.3438974, 0.6175928, 1.273688", \
+            "-0.03243576, 0.005916317, 0.08237521, 0.2190567, 0.4455126, 0.8149836, 1.507365");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02603741, 0.03514319, 0.05852543, 0.1186501, 0.2733476, 0.6716713, 1.697928", \
-            "0.02603867, 0.03514825, 0.058531, 0.1186433, 0.2733556, 0.6716805, 1.697947", \
-            "0.02666866, 0.03532718, 0.05850697, 0.1186418, 0.2733332, 0.6716802, 1.697846", \
-            "0.03715899, 0.04397298, 0.06271527, 0.1188639, 0.2733234, 0.6716921, 1.697932", \
-            "0.06103227, 0.07075893, 0.0906079, 0.1346714, 0.2744437, 0.6717213, 1.697912", \
-            "0.1021778, 0.1179154, 0.1486655, 0.2033873, 0.3145627, 0.6738473, 1.697863", \
-            "0.168646, 0.1948002, 0.2461023, 0.3341497, 0.4761787, 0.7620586, 1.700532");
+          values ("0.02600975, 0.03510545, 0.05846202, 0.1185136, 0.2730458, 0.6709167, 1.696071", \
+            "0.02601061, 0.03511109, 0.05846569, 0.1185099, 0.2730563, 0.6709195, 1.696098", \
+            "0.02664287, 0.03529496, 0.0584464, 0.1185123, 0.2730238, 0.6709466, 1.69598", \
+            "0.03715577, 0.04395728, 0.06266934, 0.1187394, 0.2730385, 0.6709304, 1.696134", \
+            "0.06102473, 0.07075273, 0.09059086, 0.1345915, 0.2741505, 0.6709797, 1.695971", \
+            "0.1021435, 0.1178873, 0.1486437, 0.2033488, 0.3143838, 0.6731309, 1.695954", \
+            "0.168566, 0.1947016, 0.2460187, 0.3340723, 0.4761164, 0.761526, 1.698704");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01877885, 0.02657824, 0.04666074, 0.09829773, 0.2312884, 0.5739153, 1.456871", \
-            "0.01887655, 0.02661336, 0.04666525, 0.09829592, 0.2312903, 0.5739404, 1.45701", \
-            "0.02200542, 0.02872899, 0.04740509, 0.09830513, 0.2312876, 0.5739467, 1.457029", \
-            "0.03100157, 0.03832635, 0.05587276, 0.1015497, 0.2312805, 0.5739682, 1.456887", \
-            "0.05031901, 0.05935777, 0.07943725, 0.1241085, 0.239516, 0.5739922, 1.456932", \
-            "0.08727809, 0.0999293, 0.1269045, 0.1807777, 0.293896, 0.5911012, 1.457024", \
-            "0.1547499, 0.1729641, 0.2124147, 0.288218, 0.4279282, 0.7146119, 1.488976");
+          values ("0.01877897, 0.02657851, 0.04666103, 0.09829683, 0.2312901, 0.5739113, 1.456871", \
+            "0.01887684, 0.02661411, 0.04666588, 0.09830032, 0.2312919, 0.5739505, 1.457009", \
+            "0.0220052, 0.02872839, 0.04740416, 0.09830466, 0.2312894, 0.5739499, 1.457037", \
+            "0.03100245, 0.03832708, 0.05587518, 0.1015499, 0.2312845, 0.5739757, 1.456889", \
+            "0.05032014, 0.05935861, 0.07943835, 0.1241086, 0.2395253, 0.5739896, 1.45693", \
+            "0.08727195, 0.09992265, 0.1268999, 0.180777, 0.293896, 0.5911024, 1.457025", \
+            "0.1547205, 0.17293, 0.2123781, 0.2881896, 0.4279187, 0.7146095, 1.488978");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.04155131, 0.04866772, 0.06621044, 0.1098389, 0.2203237, 0.5033959, 1.231807", \
-            "0.04727882, 0.05446269, 0.07212731, 0.1158946, 0.2264749, 0.5095958, 1.238036", \
-            "0.06141188, 0.06863672, 0.08639244, 0.130338, 0.2410971, 0.5243308, 1.252822", \
-            "0.09526264, 0.1027073, 0.1203134, 0.1642361, 0.2751566, 0.5585614, 1.287151", \
-            "0.1582889, 0.1698396, 0.1947643, 0.2436795, 0.3542603, 0.6377056, 1.366397", \
-            "0.2675198, 0.2858488, 0.3256375, 0.4027321, 0.5377144, 0.8209325, 1.549405", \
-            "0.462811, 0.4913048, 0.5541163, 0.6777612, 0.8938347, 1.24487, 1.972441");
+          values ("0.0415038, 0.04861278, 0.06613474, 0.1097136, 0.2200698, 0.5028097, 1.230375", \
+            "0.04722918, 0.05440532, 0.07205014, 0.1157673, 0.22622, 0.5090092, 1.236605", \
+            "0.06135799, 0.06857398, 0.08631086, 0.1302056, 0.2408353, 0.5237401, 1.251382", \
+            "0.09519238, 0.1026312, 0.1202188, 0.1640912, 0.2748819, 0.5579531, 1.285693", \
+            "0.1581429, 0.1696897, 0.1946095, 0.2435015, 0.3539566, 0.6370742, 1.364914", \
+            "0.2672059, 0.2855288, 0.3253082, 0.4023888, 0.5373346, 0.8202302, 1.547836", \
+            "0.4621777, 0.4906492, 0.553431, 0.677034, 0.8930551, 1.243989, 1.970717");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03124889, 0.03744052, 0.0526907, 0.09114213, 0.1896444, 0.4432072, 1.096549", \
-            "0.03444195, 0.0407689, 0.0562653, 0.09493609, 0.1935625, 0.4471879, 1.100555", \
-            "0.04051167, 0.04720987, 0.06294937, 0.1019246, 0.2007846, 0.4545293, 1.107925", \
-            "0.04880498, 0.05685139, 0.07501034, 0.1158928, 0.2151709, 0.4691667, 1.122706", \
-            "0.05499615, 0.06697435, 0.09172889, 0.1411628, 0.2468194, 0.5015897, 1.155436", \
-            "0.04213415, 0.06194585, 0.1017453, 0.1740418, 0.3046201, 0.5748838, 1.23018", \
-            "-0.03120971, 0.002153929, 0.0682612, 0.1853948, 0.3789064, 0.7123355, 1.399885");
+          values ("0.03124933, 0.03744185, 0.05269211, 0.0911417, 0.1896467, 0.4432015, 1.096544", \
+            "0.03444201, 0.04076925, 0.05626608, 0.09493741, 0.1935634, 0.4471884, 1.10055", \
+            "0.04051155, 0.04720983, 0.06294962, 0.1019255, 0.2007858, 0.4545292, 1.107921", \
+            "0.04880522, 0.05685162, 0.07501057, 0.1158934, 0.2151716, 0.4691662, 1.122699", \
+            "0.05499766, 0.06697582, 0.0917307, 0.1411646, 0.246821, 0.5015907, 1.155432", \
+            "0.0421465, 0.06195617, 0.1017535, 0.1740486, 0.3046258, 0.5748879, 1.230181", \
+            "-0.03111707, 0.002230489, 0.06831781, 0.1854298, 0.3789289, 0.7123512, 1.399895");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03364172, 0.04284477, 0.0663042, 0.1264699, 0.2812965, 0.6799264, 1.70666", \
-            "0.03364346, 0.04284685, 0.06630323, 0.1264652, 0.2812873, 0.6799868, 1.706786", \
-            "0.03356253, 0.04272789, 0.06630001, 0.1264755, 0.2813118, 0.6799895, 1.706731", \
-            "0.04101433, 0.04829382, 0.06877225, 0.1264981, 0.2813169, 0.6799474, 1.706785", \
-            "0.06530754, 0.07450802, 0.09366469, 0.1397572, 0.2820204, 0.6800083, 1.706724", \
-            "0.1087032, 0.1232054, 0.1524638, 0.206249, 0.3194515, 0.6816587, 1.706756", \
-            "0.1797325, 0.2037996, 0.2522467, 0.3378839, 0.4790026, 0.7673959, 1.708658");
+          values ("0.03360543, 0.04280032, 0.06623248, 0.1263323, 0.2809939, 0.6791988, 1.704802", \
+            "0.03360839, 0.04280137, 0.06623114, 0.1263287, 0.2809977, 0.6792471, 1.704902", \
+            "0.03352602, 0.04268221, 0.06623154, 0.1263358, 0.2809956, 0.6792511, 1.704844", \
+            "0.04100001, 0.0482684, 0.06871325, 0.1263651, 0.2810176, 0.6791768, 1.704931", \
+            "0.06529637, 0.07449998, 0.09365108, 0.1396613, 0.2817129, 0.6792576, 1.704899", \
+            "0.1086825, 0.1231871, 0.1524367, 0.2062146, 0.3192549, 0.680923, 1.704902", \
+            "0.1796464, 0.2037142, 0.2521655, 0.33782, 0.4789559, 0.7669197, 1.706839");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01877357, 0.02657265, 0.04664761, 0.09828269, 0.2312445, 0.5738679, 1.456843", \
-            "0.01881423, 0.02658778, 0.04664762, 0.09828331, 0.2312726, 0.573795, 1.456709", \
-            "0.02044786, 0.02765098, 0.04697091, 0.09829809, 0.2312546, 0.5738038, 1.456747", \
-            "0.02682784, 0.03400201, 0.05236052, 0.1004868, 0.2312778, 0.5738443, 1.456706", \
-            "0.04306523, 0.05075223, 0.06943272, 0.1157898, 0.2377291, 0.5739494, 1.45677", \
-            "0.07747886, 0.0874591, 0.1098797, 0.1589179, 0.2760141, 0.5887169, 1.456779", \
-            "0.146938, 0.1601205, 0.1903625, 0.2524984, 0.3792239, 0.6775993, 1.48657");
+          values ("0.01877402, 0.02657244, 0.04664672, 0.09828689, 0.2312369, 0.5738471, 1.456851", \
+            "0.01881399, 0.02658759, 0.04664789, 0.09828056, 0.2312716, 0.5737994, 1.4567", \
+            "0.02044771, 0.02765068, 0.04697017, 0.09829685, 0.2312521, 0.5738024, 1.456745", \
+            "0.0268279, 0.03400212, 0.0523616, 0.1004866, 0.2312775, 0.5738422, 1.456709", \
+            "0.04306605, 0.05075338, 0.06943304, 0.1157899, 0.2377272, 0.5739506, 1.456777", \
+            "0.07747739, 0.08745741, 0.1098794, 0.1589173, 0.276013, 0.5887147, 1.456768", \
+            "0.1469338, 0.1601088, 0.1903444, 0.2524829, 0.3792187, 0.6775945, 1.486554");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005675455, 0.005915579, 0.006189914, 0.006378906, 0.006473576, 0.006510869, 0.006515494", \
-            "0.005432647, 0.005640743, 0.005963418, 0.006266206, 0.006445702, 0.006526697, 0.006550033", \
-            "0.005239253, 0.005372578, 0.005642886, 0.006015443, 0.006317195, 0.006478249, 0.006542465", \
-            "0.005166372, 0.005223785, 0.005370844, 0.005674204, 0.006064734, 0.006349959, 0.006489256", \
-            "0.005266569, 0.005267796, 0.005300205, 0.00542842, 0.005732502, 0.006108542, 0.006363213", \
-            "0.005712575, 0.005650477, 0.005568231, 0.00550894, 0.005561288, 0.005817346, 0.006140209", \
-            "0.007026714, 0.006853307, 0.006589067, 0.006269587, 0.005972287, 0.005823975, 0.00593522");
+          values ("0.005676192, 0.005916381, 0.006190665, 0.006379265, 0.006473808, 0.006511311, 0.006515865", \
+            "0.00543367, 0.005641734, 0.005964596, 0.006267026, 0.006446383, 0.006527162, 0.006550513", \
+            "0.005240401, 0.005373845, 0.005644013, 0.006016909, 0.006318408, 0.006479073, 0.006543036", \
+            "0.005167776, 0.005224979, 0.005372065, 0.005675443, 0.006066161, 0.006351352, 0.006490257", \
+            "0.005268581, 0.00526972, 0.005301848, 0.005429754, 0.005734089, 0.006110463, 0.006365346", \
+            "0.005716701, 0.005654301, 0.005571562, 0.005511507, 0.005563023, 0.005819283, 0.006143246", \
+            "0.007036435, 0.006862333, 0.006597141, 0.006276211, 0.005976988, 0.005827518, 0.005938978");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0005569149, -0.000437173, -0.0003206125, -0.0002494862, -0.000218204, -0.0002041277, -0.0001998451", \
-            "-0.0007841466, -0.0006375596, -0.0004532531, -0.0003161047, -0.0002459967, -0.0002157996, -0.0002042206", \
-            "-0.0009983996, -0.0008715793, -0.000659792, -0.0004426367, -0.0003056333, -0.0002405734, -0.0002134219", \
-            "-0.001109933, -0.001038688, -0.0008817901, -0.0006390075, -0.0004209123, -0.0002934469, -0.00023512", \
-            "-0.001047348, -0.001035855, -0.0009815262, -0.0008296472, -0.0005906825, -0.0003890682, -0.0002784979", \
-            "-0.0006324046, -0.0006914676, -0.0007642339, -0.0007960947, -0.0007047758, -0.0005102298, -0.0003467856", \
-            "0.0006835766, 0.0005104143, 0.0002304481, -0.0001057979, -0.0003766443, -0.000456189, -0.0003722874");
+          values ("-0.0005577131, -0.0004380922, -0.0003215629, -0.0002501147, -0.0002187722, -0.0002044587, -0.000200129", \
+            "-0.0007852434, -0.0006385571, -0.0004544121, -0.0003168986, -0.0002463851, -0.0002163831, -0.0002046717", \
+            "-0.0009991419, -0.00087239, -0.0006609355, -0.000443742, -0.0003065035, -0.0002410179, -0.0002138214", \
+            "-0.001110462, -0.001039217, -0.0008826524, -0.0006401315, -0.000421824, -0.0002942786, -0.0002355374", \
+            "-0.001047189, -0.001035828, -0.0009817204, -0.0008302952, -0.0005917935, -0.0003906616, -0.0002792536", \
+            "-0.000630259, -0.0006895672, -0.0007628619, -0.0007954661, -0.0007050187, -0.0005113012, -0.0003477686", \
+            "0.0006914319, 0.000517558, 0.0002365344, -0.0001013161, -0.000374181, -0.0004555507, -0.0003728477");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.008448025, 0.008511337, 0.008592497, 0.008661004, 0.008710935, 0.008750206, 0.008773595", \
-            "0.008183968, 0.008275302, 0.008415983, 0.008559156, 0.008661704, 0.008727962, 0.008760913", \
-            "0.007919249, 0.008001111, 0.008158937, 0.008373618, 0.008559088, 0.008679236, 0.008739231", \
-            "0.007767163, 0.007811981, 0.007918304, 0.008124265, 0.008382991, 0.008585117, 0.008695424", \
-            "0.007790733, 0.007800059, 0.007835018, 0.007938011, 0.008156359, 0.008421866, 0.008605513", \
-            "0.008130744, 0.008100764, 0.008054789, 0.008020866, 0.008061338, 0.008238832, 0.008459024", \
-            "0.00923934, 0.009148865, 0.008980987, 0.008738678, 0.00848877, 0.008334026, 0.008364518");
+          values ("0.008448673, 0.008512204, 0.008593456, 0.008661808, 0.008711831, 0.008750854, 0.008774565", \
+            "0.008184958, 0.008276213, 0.008416807, 0.008559992, 0.00866258, 0.008728739, 0.008761949", \
+            "0.007920425, 0.008002276, 0.00815993, 0.008374449, 0.008559994, 0.008680027, 0.008740105", \
+            "0.007768455, 0.007813202, 0.007919643, 0.008125343, 0.008383867, 0.008585736, 0.008696071", \
+            "0.007792447, 0.007801734, 0.007836577, 0.007939326, 0.008157456, 0.008422421, 0.008606043", \
+            "0.008134093, 0.008103873, 0.008057498, 0.008023163, 0.008063169, 0.008239923, 0.008459189", \
+            "0.009248736, 0.00915736, 0.008987935, 0.008743988, 0.008492724, 0.008336301, 0.008365608");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004557311, -0.0003699719, -0.000287473, -0.0002371513, -0.0002130837, -0.0002027032, -0.0001986422", \
-            "-0.0006503943, -0.0005319767, -0.0003912036, -0.0002873448, -0.0002346458, -0.0002115424, -0.0002025634", \
-            "-0.000860691, -0.0007444685, -0.0005650456, -0.0003910774, -0.0002825537, -0.0002316851, -0.0002099129", \
-            "-0.001016364, -0.0009340922, -0.0007792236, -0.0005640354, -0.0003789628, -0.0002751727, -0.0002281224", \
-            "-0.001077608, -0.001033361, -0.0009385837, -0.0007661341, -0.0005403852, -0.0003620995, -0.0002654787", \
-            "-0.0009269546, -0.0009317943, -0.0009185106, -0.000853701, -0.0007002766, -0.000493093, -0.000335797", \
-            "-4.080866e-05, -0.0001534958, -0.0003223825, -0.0004940337, -0.0005839713, -0.0005354822, -0.0004012863");
+          values ("-0.0004560333, -0.0003703606, -0.0002877249, -0.0002372031, -0.0002137587, -0.0002029219, -0.0001988532", \
+            "-0.0006510658, -0.000532533, -0.000391582, -0.0002879351, -0.0002349499, -0.000211749, -0.0002025555", \
+            "-0.0008615358, -0.0007451254, -0.0005655087, -0.000391326, -0.0002827271, -0.0002318295, -0.0002101484", \
+            "-0.001017141, -0.0009349052, -0.0007798303, -0.000564447, -0.000379158, -0.0002752395, -0.0002282452", \
+            "-0.001078201, -0.001033935, -0.0009391522, -0.0007666626, -0.0005406545, -0.0003622403, -0.0002656449", \
+            "-0.0009261728, -0.00093118, -0.0009180676, -0.0008534473, -0.0007002447, -0.0004930543, -0.0003357809", \
+            "-3.492718e-05, -0.0001482212, -0.0003182307, -0.0004909193, -0.0005815873, -0.0005340141, -0.0004004585");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01065478, 0.0106744, 0.01070597, 0.0107494, 0.01080762, 0.01087352, 0.01094052", \
-            "0.01048532, 0.01052044, 0.01057917, 0.01065477, 0.01073454, 0.01081286, 0.01088532", \
-            "0.01029361, 0.01033743, 0.01041995, 0.01053773, 0.01065951, 0.01076338, 0.01084884", \
-            "0.0101584, 0.01019031, 0.01026132, 0.01039041, 0.01055786, 0.01070386, 0.01081278", \
-            "0.01015533, 0.01016741, 0.01020021, 0.01028497, 0.01043558, 0.01061372, 0.01075722", \
-            "0.01043844, 0.01042202, 0.01039742, 0.01038564, 0.01042477, 0.0105416, 0.0106799", \
-            "0.01145432, 0.0113918, 0.01126967, 0.01108048, 0.01087445, 0.01072627, 0.0106929");
+          values ("0.01065525, 0.01067486, 0.01070686, 0.01074999, 0.01080827, 0.01087412, 0.01094163", \
+            "0.01048567, 0.01052082, 0.0105797, 0.01065535, 0.01073513, 0.01081337, 0.01088612", \
+            "0.01029417, 0.01033837, 0.01042051, 0.01053826, 0.01066007, 0.01076387, 0.01084951", \
+            "0.01015897, 0.0101909, 0.01026198, 0.01039095, 0.01055834, 0.01070424, 0.01081357", \
+            "0.01015666, 0.01016872, 0.01020142, 0.01028594, 0.01043636, 0.01061412, 0.01075764", \
+            "0.01044161, 0.01042501, 0.01039999, 0.01038785, 0.01042635, 0.01054238, 0.0106802", \
+            "0.01146343, 0.0114003, 0.011277, 0.01108618, 0.01087882, 0.0107284, 0.01069398");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004550922, -0.0003713499, -0.0002886223, -0.00023652, -0.000213238, -0.000203507, -0.0001986435", \
-            "-0.0006506714, -0.0005326888, -0.0003920453, -0.0002891266, -0.0002358509, -0.0002124366, -0.0002030468", \
-            "-0.0008609722, -0.0007442962, -0.0005659067, -0.0003914623, -0.0002839657, -0.0002316587, -0.0002105927", \
-            "-0.001019553, -0.0009358371, -0.0007795424, -0.0005648975, -0.0003800229, -0.0002758411, -0.000228427", \
-            "-0.001104138, -0.001053821, -0.0009527197, -0.0007743474, -0.0005437973, -0.0003637215, -0.0002668137", \
-            "-0.001032441, -0.00102078, -0.0009844755, -0.0008951686, -0.0007223883, -0.0005032836, -0.0003401023", \
-            "-0.0003597135, -0.0004332545, -0.0005414578, -0.000641066, -0.0006669798, -0.0005744463, -0.0004168969");
+          values ("-0.0004552778, -0.000371412, -0.0002887573, -0.0002368152, -0.0002132, -0.0002035575, -0.0001987258", \
+            "-0.000651247, -0.0005330102, -0.0003922899, -0.000289189, -0.000235942, -0.000212449, -0.0002031365", \
+            "-0.0008616995, -0.0007449456, -0.0005663243, -0.0003916139, -0.0002840378, -0.000231741, -0.0002106738", \
+            "-0.001020467, -0.0009366993, -0.0007802364, -0.0005652692, -0.0003801417, -0.0002758842, -0.0002284401", \
+            "-0.001104898, -0.001054636, -0.0009535692, -0.0007750523, -0.0005441962, -0.0003637491, -0.0002669688", \
+            "-0.001032169, -0.001020676, -0.0009846635, -0.0008956162, -0.000722881, -0.0005034732, -0.0003400849", \
+            "-0.0003549829, -0.0004289251, -0.0005381299, -0.0006392655, -0.0006662399, -0.0005741512, -0.0004166268");
         }
       }
     }

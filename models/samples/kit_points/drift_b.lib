@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   /*
-    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz --processes 1 made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -81,14 +81,14 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.005066631;
+    cell_leakage_power : 0.005064869;
     leakage_power () {
       when : "!A";
-      value : 0.003344928;
+      value : 0.003344907;
     }
     leakage_power () {
       when : "A";
-      value : 0.006788334;
+      value : 0.006784831;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -108,9 +108,9 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001984944;
-      rise_capacitance : 0.001985308;
-      fall_capacitance : 0.00198458;
+      capacitance : 0.001984659;
+      rise_capacitance : 0.001985004;
+      fall_capacitance : 0.001984314;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01633546, 0.02308372, 0.03992478, 0.08301646, 0.1965731, 0.4990371, 1.306378", \
-            "0.02159928, 0.02800042, 0.04470658, 0.0880138, 0.2018224, 0.5044219, 1.311822", \
-            "0.03136416, 0.04016896, 0.05685865, 0.1000163, 0.2140581, 0.5168787, 1.324391", \
-            "0.04541897, 0.05915834, 0.08417055, 0.128882, 0.2427074, 0.5457357, 1.353441", \
-            "0.06568212, 0.08727328, 0.1267497, 0.1929765, 0.3100882, 0.6127044, 1.420503", \
-            "0.09646441, 0.1284915, 0.1896697, 0.2941137, 0.4623802, 0.7687966, 1.575696", \
-            "0.149373, 0.1937227, 0.2829456, 0.4440979, 0.7092136, 1.128383, 1.93608");
+          values ("0.01634866, 0.02310429, 0.03996359, 0.0831021, 0.1967814, 0.4995717, 1.307792", \
+            "0.02161425, 0.02802334, 0.04474703, 0.08810157, 0.2020344, 0.504961, 1.313235", \
+            "0.03139579, 0.04020215, 0.05690571, 0.1001106, 0.2142748, 0.5174209, 1.325814", \
+            "0.04548693, 0.0592284, 0.0842431, 0.1289917, 0.2429409, 0.5462956, 1.354873", \
+            "0.06582191, 0.08742315, 0.1269083, 0.193143, 0.3103592, 0.6133031, 1.42198", \
+            "0.0967329, 0.1287911, 0.1900062, 0.2944768, 0.462774, 0.769481, 1.577258", \
+            "0.1498948, 0.194301, 0.2836211, 0.444874, 0.7100544, 1.129327, 1.937836");
         }
         cell_fall ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01046177, 0.01364333, 0.02145924, 0.04151599, 0.0945543, 0.2359615, 0.6134619", \
-            "0.01443015, 0.01842234, 0.02637563, 0.04651945, 0.09963706, 0.2410662, 0.6185846", \
-            "0.01965864, 0.02591866, 0.03737729, 0.05829125, 0.1113983, 0.2528873, 0.6304157", \
-            "0.02589904, 0.03574462, 0.05375099, 0.0841662, 0.1389149, 0.2801802, 0.657688", \
-            "0.03105451, 0.04668041, 0.07514887, 0.1229593, 0.2005107, 0.3438798, 0.7207023", \
-            "0.02904586, 0.05357475, 0.09858912, 0.1742014, 0.2958339, 0.4899646, 0.8675942", \
-            "0.00532502, 0.04250359, 0.112363, 0.2315553, 0.4236932, 0.7273342, 1.209738");
+          values ("0.01046152, 0.01364293, 0.02145876, 0.0415157, 0.09455541, 0.2359676, 0.6134823", \
+            "0.01442963, 0.01842177, 0.02637559, 0.04651926, 0.09963895, 0.2410725, 0.6185919", \
+            "0.01965768, 0.0259182, 0.037377, 0.0582913, 0.1114, 0.2528942, 0.6304349", \
+            "0.02589531, 0.03574266, 0.05375049, 0.08416609, 0.1389173, 0.2801874, 0.6577031", \
+            "0.03103567, 0.0466686, 0.0751441, 0.1229586, 0.2005109, 0.343887, 0.720722", \
+            "0.02897128, 0.05351838, 0.09855748, 0.1741907, 0.2958329, 0.4899663, 0.8676156", \
+            "0.005087252, 0.04230463, 0.1122221, 0.2314828, 0.4236716, 0.7273339, 1.209743");
         }
         rise_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.01092195, 0.01941438, 0.04206375, 0.1025173, 0.2639082, 0.6948763, 1.845728", \
-            "0.01166124, 0.01941976, 0.04206302, 0.1025158, 0.2639165, 0.6948799, 1.845707", \
-            "0.01893216, 0.02441327, 0.04303183, 0.1025175, 0.263905, 0.6948808, 1.845733", \
-            "0.03024139, 0.03932858, 0.05616862, 0.1053381, 0.2639039, 0.694864, 1.845713", \
-            "0.05044918, 0.0647725, 0.09031122, 0.1348563, 0.2689007, 0.6948959, 1.845707", \
-            "0.08427768, 0.1070004, 0.1483401, 0.2156113, 0.3316644, 0.7013374, 1.845698", \
-            "0.1480686, 0.1793685, 0.2434759, 0.35289, 0.5233254, 0.8294782, 1.851448");
+          values ("0.01093186, 0.01943263, 0.04210714, 0.1026248, 0.2641969, 0.695631, 1.847694", \
+            "0.01166807, 0.01943919, 0.04210717, 0.1026222, 0.2642038, 0.6956273, 1.847689", \
+            "0.01893309, 0.02441891, 0.04307036, 0.1026258, 0.2641875, 0.6956343, 1.847699", \
+            "0.03024426, 0.03933314, 0.05618337, 0.1054308, 0.264193, 0.6956167, 1.847738", \
+            "0.0504675, 0.06478836, 0.09032167, 0.1348957, 0.269155, 0.6956456, 1.847667", \
+            "0.08432492, 0.1070546, 0.1483856, 0.2156426, 0.3318067, 0.70205, 1.847722", \
+            "0.1481194, 0.1794594, 0.2436076, 0.3530005, 0.5234017, 0.8299052, 1.853353");
         }
         fall_transition ("del_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004669024, 0.008328125, 0.01819065, 0.04453696, 0.1148866, 0.3027914, 0.8044611", \
-            "0.007010566, 0.009700852, 0.01837391, 0.04454251, 0.1148977, 0.3027689, 0.8044337", \
-            "0.01176357, 0.01573353, 0.02330763, 0.04544642, 0.1148945, 0.3027478, 0.8043737", \
-            "0.02052164, 0.02659526, 0.03775089, 0.05772912, 0.1168678, 0.302747, 0.8044672", \
-            "0.03661068, 0.04612489, 0.06317826, 0.09239545, 0.1439754, 0.3056585, 0.804477", \
-            "0.06732025, 0.081959, 0.1084476, 0.1529484, 0.2270103, 0.3618771, 0.8071494", \
-            "0.1292296, 0.1504725, 0.1910855, 0.2601114, 0.372614, 0.5580631, 0.9179895");
+          values ("0.004668507, 0.008326506, 0.01819161, 0.04453744, 0.1148763, 0.3027851, 0.8044203", \
+            "0.00701036, 0.009702299, 0.01837094, 0.04454043, 0.1148986, 0.302784, 0.8044815", \
+            "0.01176356, 0.01573282, 0.02330595, 0.04544419, 0.1148927, 0.3027473, 0.8043691", \
+            "0.0205227, 0.02659546, 0.03775001, 0.05772747, 0.1168696, 0.3027507, 0.80448", \
+            "0.03661566, 0.04612981, 0.06318023, 0.09239438, 0.1439751, 0.305662, 0.8044834", \
+            "0.06732608, 0.08197036, 0.1084619, 0.1529551, 0.2270097, 0.3618791, 0.8071682", \
+            "0.129221, 0.1504818, 0.1911152, 0.2601465, 0.3726308, 0.5580586, 0.9179966");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("0.004651912, 0.004848064, 0.005077095, 0.005235448, 0.005310458, 0.005340097, 0.005346771", \
-            "0.004532235, 0.004662337, 0.004878079, 0.005106354, 0.005248856, 0.005313388, 0.005334067", \
-            "0.004488571, 0.004553991, 0.004693491, 0.004915849, 0.005131835, 0.005258835, 0.005310474", \
-            "0.004547698, 0.004559468, 0.004610028, 0.004742447, 0.004958983, 0.005160568, 0.005266055", \
-            "0.004813902, 0.004766305, 0.00471928, 0.004715373, 0.004813069, 0.005007055, 0.005181549", \
-            "0.005637599, 0.005474718, 0.005271119, 0.005061297, 0.004917978, 0.00492518, 0.005056633", \
-            "0.007928103, 0.007527136, 0.006983754, 0.006384523, 0.005785808, 0.005317677, 0.005114645");
+          values ("0.00465052, 0.004846884, 0.005076219, 0.005234571, 0.005309476, 0.005339224, 0.005345884", \
+            "0.004530847, 0.004661539, 0.004877051, 0.005105475, 0.005248105, 0.00531271, 0.005333164", \
+            "0.004487175, 0.004552172, 0.004692088, 0.004914718, 0.005131546, 0.005258211, 0.005309564", \
+            "0.004545829, 0.004557689, 0.004608258, 0.004740894, 0.004957772, 0.005159924, 0.005265827", \
+            "0.00481048, 0.004763184, 0.004716629, 0.004713141, 0.004811404, 0.005006091, 0.005181182", \
+            "0.005629872, 0.005468045, 0.005265559, 0.005056903, 0.004914798, 0.004923115, 0.005056442", \
+            "0.007909391, 0.007510125, 0.006969771, 0.006373561, 0.005777638, 0.005312445, 0.005111641");
         }
         fall_power ("pwr_7x7_37921356") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284");
-          values ("-0.001746188, -0.001551958, -0.001375129, -0.001278597, -0.001239471, -0.001225281, -0.001219211", \
-            "-0.001979727, -0.001781892, -0.001534099, -0.0013564, -0.001270318, -0.001237275, -0.001223025", \
-            "-0.002147178, -0.002009721, -0.001761089, -0.001498808, -0.001337144, -0.001262712, -0.001232553", \
-            "-0.002187511, -0.002128697, -0.001973677, -0.001709314, -0.001459795, -0.001318387, -0.001256325", \
-            "-0.001994878, -0.002033094, -0.002021024, -0.001885572, -0.001637237, -0.001416832, -0.001299756", \
-            "-0.001205055, -0.0014069, -0.00163855, -0.001776259, -0.001727461, -0.001535923, -0.001363616", \
-            "0.001100224, 0.0006432624, -4.616751e-05, -0.0007737017, -0.001269707, -0.001433125, -0.001372962");
+          values ("-0.001745692, -0.001550624, -0.001374095, -0.001278139, -0.001238081, -0.001225038, -0.001219095", \
+            "-0.00197893, -0.001781511, -0.001533572, -0.001355855, -0.001270505, -0.001237058, -0.001222734", \
+            "-0.002146569, -0.002009082, -0.001760758, -0.001498529, -0.001336957, -0.001262506, -0.001232262", \
+            "-0.002187145, -0.00212817, -0.001973298, -0.00170899, -0.001459719, -0.001318077, -0.001255936", \
+            "-0.001996064, -0.002033782, -0.002021134, -0.001885318, -0.00163721, -0.001416875, -0.001299701", \
+            "-0.001210889, -0.001411742, -0.00164173, -0.001777747, -0.001727984, -0.001536299, -0.00136375", \
+            "0.001083394, 0.0006276321, -5.894049e-05, -0.0007821944, -0.001274076, -0.001435067, -0.0013739");
         }
       }
     }
@@ -198,38 +198,38 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.007904362;
+    cell_leakage_power : 0.007903026;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003308064;
+      value : 0.003308051;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003308584;
+      value : 0.003308579;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.003316424;
+      value : 0.003316394;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.003344859;
+      value : 0.003344841;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.008275432;
+      value : 0.008275387;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.008299031;
+      value : 0.008299016;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01301761;
+      value : 0.01301757;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.02036489;
+      value : 0.02035436;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -249,25 +249,25 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001985286;
-      rise_capacitance : 0.001985438;
-      fall_capacitance : 0.001985133;
+      capacitance : 0.00198495;
+      rise_capacitance : 0.001985119;
+      fall_capacitance : 0.001984782;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.001935122;
-      rise_capacitance : 0.001947905;
-      fall_capacitance : 0.001922339;
+      capacitance : 0.001934817;
+      rise_capacitance : 0.001947571;
+      fall_capacitance : 0.001922064;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.001929531;
-      rise_capacitance : 0.00194313;
-      fall_capacitance : 0.001915931;
+      capacitance : 0.001929164;
+      rise_capacitance : 0.001942807;
+      fall_capacitance : 0.001915521;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02091044, 0.02734955, 0.04274652, 0.08065065, 0.1769899, 0.4245374, 1.062203", \
-            "0.02581159, 0.03210854, 0.04762053, 0.08585, 0.1824331, 0.430118, 1.067824", \
-            "0.03716191, 0.04424366, 0.05949903, 0.09786909, 0.1947887, 0.4426864, 1.08052", \
-            "0.05401039, 0.06527947, 0.08695754, 0.1264185, 0.2234378, 0.4716315, 1.109657", \
-            "0.07854384, 0.09629599, 0.1303305, 0.1892167, 0.2905806, 0.5386643, 1.176828", \
-            "0.1139076, 0.141008, 0.1942101, 0.2871329, 0.437875, 0.6947371, 1.332309", \
-            "0.1682259, 0.20739, 0.2868066, 0.4310428, 0.6689879, 1.04301, 1.693179");
+          values ("0.02092838, 0.02737403, 0.04278784, 0.08073429, 0.1771769, 0.4249927, 1.063359", \
+            "0.0258317, 0.03213633, 0.04766478, 0.08593576, 0.1826226, 0.4305817, 1.068971", \
+            "0.03719617, 0.04427993, 0.05954926, 0.09796188, 0.1949822, 0.4431468, 1.081674", \
+            "0.05408272, 0.06535416, 0.08703784, 0.1265278, 0.2236513, 0.4721117, 1.11082", \
+            "0.07869438, 0.09645315, 0.1304979, 0.1893954, 0.2908355, 0.5391898, 1.178045", \
+            "0.1142066, 0.1413266, 0.1945599, 0.2875123, 0.4382824, 0.6953587, 1.333626", \
+            "0.1688253, 0.2080262, 0.2875086, 0.4318365, 0.6698623, 1.043968, 1.694714");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02327024, 0.03033511, 0.04750056, 0.09031245, 0.1996128, 0.4807868, 1.205201", \
-            "0.0266382, 0.03376268, 0.05121482, 0.09438415, 0.2039036, 0.4851888, 1.209649", \
-            "0.03565555, 0.04338563, 0.06071547, 0.1041611, 0.2140334, 0.4955029, 1.220062", \
-            "0.04845973, 0.05993973, 0.0829622, 0.1277159, 0.2377044, 0.5194259, 1.244119", \
-            "0.06332388, 0.08075598, 0.1154655, 0.1785493, 0.2935678, 0.5749689, 1.299787", \
-            "0.07589798, 0.1021548, 0.1547499, 0.2501564, 0.4129324, 0.7051387, 1.428669", \
-            "0.07607464, 0.1144688, 0.1923991, 0.3360725, 0.5820048, 0.9888808, 1.729636");
+          values ("0.02327501, 0.03034129, 0.04750954, 0.09032986, 0.1996515, 0.4808827, 1.205443", \
+            "0.02664226, 0.03376837, 0.05122411, 0.09440153, 0.2039444, 0.4852791, 1.209884", \
+            "0.03565723, 0.04338726, 0.06072483, 0.104178, 0.2140707, 0.4956014, 1.2203", \
+            "0.04845913, 0.05994089, 0.08296662, 0.1277334, 0.2377431, 0.519519, 1.244354", \
+            "0.06330848, 0.08074697, 0.1154649, 0.1785572, 0.2936049, 0.5750629, 1.300021", \
+            "0.07581922, 0.1020926, 0.1547146, 0.2501505, 0.4129506, 0.7052316, 1.428912", \
+            "0.07581083, 0.1142353, 0.1922212, 0.335978, 0.5819904, 0.9889259, 1.729869");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01610906, 0.02411969, 0.04474975, 0.09790911, 0.2349305, 0.5879669, 1.497844", \
-            "0.01616371, 0.02411742, 0.04475865, 0.09791011, 0.2349094, 0.5879542, 1.497983", \
-            "0.02195697, 0.02748914, 0.04522138, 0.0979166, 0.2349305, 0.5880283, 1.497931", \
-            "0.03607871, 0.04336527, 0.05750718, 0.1008157, 0.2349294, 0.5880044, 1.497867", \
-            "0.06039767, 0.07146357, 0.09279357, 0.1313231, 0.2421023, 0.5879907, 1.497953", \
-            "0.101432, 0.1193328, 0.1535392, 0.2119454, 0.3112491, 0.6016637, 1.498044", \
-            "0.1745131, 0.2009065, 0.2549489, 0.3495854, 0.4997886, 0.7519438, 1.519541");
+          values ("0.01612614, 0.02414503, 0.04480038, 0.09802444, 0.2352105, 0.5886494, 1.499642", \
+            "0.01617605, 0.02414332, 0.04480779, 0.09802257, 0.2351856, 0.5886323, 1.499664", \
+            "0.02195492, 0.02750338, 0.04526436, 0.09802825, 0.235201, 0.5887006, 1.499705", \
+            "0.03608091, 0.04337146, 0.05752317, 0.1009169, 0.2352081, 0.5886934, 1.499612", \
+            "0.06041367, 0.07147927, 0.09280873, 0.1313644, 0.2423288, 0.5886875, 1.499704", \
+            "0.1014753, 0.1193789, 0.153579, 0.2119889, 0.3113478, 0.6022764, 1.499757", \
+            "0.1745727, 0.2009863, 0.2550576, 0.3496814, 0.4998804, 0.752227, 1.521123");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01967446, 0.02831297, 0.05041121, 0.1071868, 0.2533777, 0.6300486, 1.600794", \
-            "0.01944414, 0.02819754, 0.05040684, 0.1071867, 0.2533868, 0.6300643, 1.60091", \
-            "0.02364506, 0.03061358, 0.05069825, 0.1071835, 0.2533671, 0.630092, 1.600804", \
-            "0.0339366, 0.04283938, 0.06146192, 0.1098092, 0.2533937, 0.6300296, 1.600851", \
-            "0.05452127, 0.06646655, 0.09065222, 0.1386108, 0.2606837, 0.6300339, 1.60084", \
-            "0.09136993, 0.1092253, 0.1441675, 0.2079858, 0.3279512, 0.644847, 1.600739", \
-            "0.1596054, 0.1854656, 0.2374321, 0.3314273, 0.4935686, 0.7938616, 1.62611");
+          values ("0.01967715, 0.02831662, 0.050415, 0.1072021, 0.2534158, 0.6301494, 1.601036", \
+            "0.01944966, 0.02820265, 0.05041356, 0.1072022, 0.2534298, 0.6301476, 1.601126", \
+            "0.02364166, 0.03061949, 0.05070748, 0.107202, 0.2534098, 0.6301985, 1.601054", \
+            "0.03393974, 0.04284453, 0.06146527, 0.1098291, 0.2534253, 0.6301499, 1.601053", \
+            "0.05453165, 0.06647688, 0.09066233, 0.1386229, 0.2607261, 0.6301336, 1.601066", \
+            "0.09138917, 0.1092525, 0.1441969, 0.2080134, 0.3279824, 0.6449567, 1.600958", \
+            "0.1596241, 0.1854981, 0.2374924, 0.3315063, 0.4936383, 0.7939492, 1.626391");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02893123, 0.03499878, 0.0500373, 0.08781333, 0.184193, 0.4318908, 1.069783", \
-            "0.03368003, 0.03982168, 0.0550321, 0.09302458, 0.1895591, 0.4373261, 1.075283", \
-            "0.0457978, 0.05184749, 0.06705282, 0.10522, 0.2019763, 0.4498997, 1.087931", \
-            "0.06844913, 0.07734639, 0.09576275, 0.1340078, 0.230854, 0.4789453, 1.117102", \
-            "0.1020391, 0.1159901, 0.1449889, 0.1990276, 0.2982915, 0.5462334, 1.184391", \
-            "0.1506361, 0.1723224, 0.2179301, 0.3031304, 0.4478751, 0.7026427, 1.340155", \
-            "0.2224919, 0.2547147, 0.3238935, 0.4567633, 0.6852737, 1.052791, 1.701401");
+          values ("0.02895895, 0.03503283, 0.0500868, 0.087902, 0.1843809, 0.4323352, 1.070901", \
+            "0.03371013, 0.03985823, 0.05508419, 0.0931167, 0.189751, 0.4377777, 1.076411", \
+            "0.04583398, 0.05188979, 0.06711139, 0.105319, 0.2021782, 0.4503608, 1.089067", \
+            "0.06852218, 0.07742052, 0.09584395, 0.1341227, 0.2310717, 0.4794235, 1.118251", \
+            "0.1021964, 0.1161514, 0.1451538, 0.1992018, 0.298549, 0.5467524, 1.185594", \
+            "0.150959, 0.1726609, 0.2182876, 0.3035032, 0.448269, 0.7032522, 1.341441", \
+            "0.2231343, 0.2553928, 0.3246215, 0.457563, 0.6861266, 1.0537, 1.702896");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03019218, 0.03709095, 0.05405286, 0.09672179, 0.2059317, 0.4870088, 1.211202", \
-            "0.03402611, 0.04104863, 0.05828262, 0.1012256, 0.2106007, 0.4917538, 1.215983", \
-            "0.0428315, 0.05028413, 0.06764882, 0.1109402, 0.220609, 0.5019215, 1.226244", \
-            "0.05743506, 0.06732576, 0.08835384, 0.1332204, 0.243484, 0.5251526, 1.249617", \
-            "0.07652826, 0.09189963, 0.1227864, 0.1804657, 0.2957216, 0.5784869, 1.303411", \
-            "0.09443696, 0.1190101, 0.1678426, 0.2554987, 0.4062098, 0.6999747, 1.427041", \
-            "0.1004806, 0.1386393, 0.21483, 0.3518716, 0.5810021, 0.960932, 1.708384");
+          values ("0.03019079, 0.03708914, 0.05404998, 0.09671874, 0.2059269, 0.4870021, 1.211192", \
+            "0.03402542, 0.04104783, 0.05828091, 0.1012232, 0.2105973, 0.4917494, 1.215979", \
+            "0.04283164, 0.05028416, 0.06764843, 0.1109389, 0.2206061, 0.5019176, 1.226235", \
+            "0.05743519, 0.06732588, 0.08835389, 0.1332199, 0.2434818, 0.5251449, 1.24961", \
+            "0.07652516, 0.09189757, 0.1227853, 0.1804653, 0.2957215, 0.578483, 1.303406", \
+            "0.09439761, 0.1189804, 0.1678254, 0.2554912, 0.4062074, 0.699973, 1.427032", \
+            "0.1002784, 0.1384664, 0.2147081, 0.3518079, 0.580978, 0.9609249, 1.70838");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02184665, 0.02988651, 0.05058049, 0.10386, 0.2409845, 0.5941033, 1.504122", \
-            "0.02184665, 0.02989441, 0.0505884, 0.1038487, 0.2409949, 0.5941882, 1.504188", \
-            "0.02437544, 0.03124209, 0.0507046, 0.1038493, 0.2409812, 0.5941665, 1.50415", \
-            "0.03821433, 0.04512493, 0.06004878, 0.1058095, 0.2409796, 0.5941628, 1.504166", \
-            "0.06307196, 0.07360371, 0.09453329, 0.1334425, 0.2472217, 0.5941823, 1.504144", \
-            "0.1053301, 0.1225421, 0.1558382, 0.2137114, 0.3135527, 0.6069388, 1.504013", \
-            "0.1753125, 0.2030183, 0.2576052, 0.3518235, 0.5017054, 0.7545433, 1.525411");
+          values ("0.02186878, 0.02991741, 0.05063402, 0.1039703, 0.2412448, 0.5947637, 1.505704", \
+            "0.02186819, 0.02992509, 0.0506396, 0.103961, 0.2412437, 0.5948099, 1.505806", \
+            "0.02438994, 0.03126543, 0.05075299, 0.1039572, 0.2412315, 0.594773, 1.50573", \
+            "0.03821406, 0.04513181, 0.06007664, 0.1058977, 0.2412201, 0.5947991, 1.505751", \
+            "0.06307923, 0.07360952, 0.09454164, 0.1334824, 0.2474369, 0.5948116, 1.505707", \
+            "0.1053726, 0.1225794, 0.1558691, 0.2137326, 0.3136563, 0.6074963, 1.505596", \
+            "0.1754074, 0.2031229, 0.2577183, 0.3519135, 0.5017624, 0.7548616, 1.526854");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01976572, 0.02834821, 0.05042845, 0.107215, 0.2534507, 0.6302251, 1.601111", \
-            "0.01980317, 0.02836062, 0.05043013, 0.1072097, 0.2534409, 0.6302948, 1.601357", \
-            "0.02202118, 0.02972224, 0.05064325, 0.1072114, 0.2534388, 0.6302446, 1.601264", \
-            "0.03074188, 0.03860546, 0.0572504, 0.1089817, 0.253454, 0.6302798, 1.601244", \
-            "0.04950534, 0.05905931, 0.08023388, 0.1279144, 0.2580923, 0.6302559, 1.601307", \
-            "0.08592479, 0.09910004, 0.1271321, 0.183286, 0.3037663, 0.6395144, 1.601282", \
-            "0.1551507, 0.1732006, 0.2129583, 0.2904237, 0.4350371, 0.7410573, 1.616914");
+          values ("0.01976508, 0.02834684, 0.05042836, 0.1072104, 0.2534526, 0.630201, 1.601138", \
+            "0.01980096, 0.02835995, 0.05042918, 0.10721, 0.2534355, 0.6302811, 1.601328", \
+            "0.02202057, 0.02972177, 0.05064174, 0.1072085, 0.2534337, 0.6302293, 1.601229", \
+            "0.03074026, 0.03860385, 0.05724832, 0.1089809, 0.2534507, 0.6302648, 1.601215", \
+            "0.04950443, 0.05905826, 0.08023189, 0.1279126, 0.2580823, 0.6302601, 1.601295", \
+            "0.08593001, 0.09910746, 0.12714, 0.1832879, 0.303763, 0.6395033, 1.601283", \
+            "0.1551588, 0.1732242, 0.2129934, 0.2904609, 0.4350523, 0.7410518, 1.616881");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         cell_rise ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03360378, 0.03991207, 0.05536395, 0.09366748, 0.1905662, 0.4387338, 1.07715", \
-            "0.03857551, 0.04493509, 0.06047514, 0.09887149, 0.1958329, 0.4440293, 1.08251", \
-            "0.0508061, 0.05714823, 0.07273591, 0.1112426, 0.2083082, 0.4565668, 1.095037", \
-            "0.07716388, 0.08517148, 0.101944, 0.1402871, 0.2373751, 0.4857018, 1.124203", \
-            "0.1172648, 0.129578, 0.1559465, 0.2068116, 0.3050628, 0.5531536, 1.191584", \
-            "0.1761281, 0.1952035, 0.2364654, 0.3163781, 0.4564178, 0.7097904, 1.347443", \
-            "0.2626684, 0.2912577, 0.3541758, 0.4788127, 0.6994479, 1.061235, 1.708814");
+          values ("0.03363783, 0.03995275, 0.05542069, 0.09376414, 0.1907651, 0.4391974, 1.078285", \
+            "0.03861295, 0.04497898, 0.06053447, 0.09897097, 0.1960344, 0.4444922, 1.08365", \
+            "0.05084996, 0.057199, 0.07280187, 0.1113491, 0.208517, 0.4570374, 1.096195", \
+            "0.07723946, 0.08524855, 0.1020293, 0.1404101, 0.2376017, 0.4861929, 1.12538", \
+            "0.1174259, 0.1297425, 0.1561166, 0.206993, 0.3053269, 0.5536793, 1.19279", \
+            "0.1764673, 0.1955518, 0.236827, 0.3167524, 0.4568209, 0.7104085, 1.348742", \
+            "0.2633469, 0.2919661, 0.3549259, 0.4796195, 0.7003097, 1.062169, 1.710316");
         }
         cell_fall ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.03310203, 0.03999991, 0.05695982, 0.09962236, 0.2088204, 0.4898479, 1.213942", \
-            "0.03687141, 0.0438969, 0.06113489, 0.1040777, 0.2134374, 0.4945544, 1.218687", \
-            "0.04501542, 0.05213917, 0.06947808, 0.1127512, 0.2224087, 0.5036824, 1.227866", \
-            "0.05879454, 0.06729103, 0.08669491, 0.1309672, 0.2410694, 0.5226521, 1.247015", \
-            "0.07852373, 0.09088775, 0.1165419, 0.1688291, 0.2828801, 0.5652245, 1.289935", \
-            "0.09782118, 0.1180621, 0.1586819, 0.2327964, 0.3700695, 0.6620722, 1.388203", \
-            "0.1010056, 0.1346362, 0.2011719, 0.3194412, 0.5166819, 0.8669182, 1.612291");
+          values ("0.03310108, 0.03999772, 0.05695769, 0.09962059, 0.2088183, 0.4898462, 1.213947", \
+            "0.03687107, 0.04389623, 0.06113391, 0.1040758, 0.2134368, 0.4945516, 1.218692", \
+            "0.04501527, 0.05213914, 0.06947766, 0.1127502, 0.222408, 0.5036817, 1.227869", \
+            "0.0587946, 0.06729118, 0.08669513, 0.1309675, 0.2410692, 0.522654, 1.247018", \
+            "0.07852213, 0.0908863, 0.1165408, 0.1688289, 0.2828804, 0.5652265, 1.28994", \
+            "0.09780198, 0.1180461, 0.1586707, 0.2327895, 0.370067, 0.662073, 1.38821", \
+            "0.1008715, 0.1345214, 0.2010871, 0.3193909, 0.5166568, 0.8669094, 1.612293");
         }
         rise_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.02760231, 0.03566648, 0.05632793, 0.1095075, 0.246615, 0.599789, 1.509568", \
-            "0.02758051, 0.03566432, 0.05632317, 0.1095106, 0.2466067, 0.5998318, 1.509659", \
-            "0.02845642, 0.03598241, 0.05628199, 0.1095122, 0.2466297, 0.5998476, 1.509707", \
-            "0.0410329, 0.04729333, 0.06336424, 0.1107953, 0.2466258, 0.5998065, 1.509712", \
-            "0.06622527, 0.0762006, 0.09659989, 0.1358042, 0.2519971, 0.5998369, 1.509709", \
-            "0.110007, 0.1261166, 0.158116, 0.2152771, 0.3157211, 0.6119336, 1.509677", \
-            "0.1815705, 0.207931, 0.2607433, 0.3534962, 0.5029532, 0.7571483, 1.530267");
+          values ("0.0276297, 0.03570318, 0.05638554, 0.1096261, 0.2468719, 0.6004146, 1.511183", \
+            "0.02760868, 0.03570062, 0.0563832, 0.1096263, 0.2468717, 0.6004901, 1.511318", \
+            "0.02847887, 0.03601003, 0.05633796, 0.1096317, 0.2468896, 0.600498, 1.511346", \
+            "0.0410419, 0.04730456, 0.06340123, 0.1108998, 0.2468807, 0.6004471, 1.511315", \
+            "0.06623334, 0.07620584, 0.09661028, 0.1358579, 0.2522315, 0.6004847, 1.511368", \
+            "0.1100408, 0.1261517, 0.1581479, 0.2153042, 0.3158372, 0.6125071, 1.511281", \
+            "0.1816762, 0.2080389, 0.2608517, 0.3535769, 0.5030091, 0.7574623, 1.531731");
         }
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01977483, 0.02835487, 0.05043023, 0.1072154, 0.2534427, 0.630247, 1.601332", \
-            "0.01979452, 0.02835872, 0.05043198, 0.1072125, 0.2534627, 0.6302197, 1.601294", \
-            "0.02089998, 0.02899908, 0.05049554, 0.1072263, 0.2534694, 0.6302153, 1.601301", \
-            "0.02674487, 0.03468668, 0.05469156, 0.1084592, 0.2534563, 0.6302831, 1.601304", \
-            "0.04190351, 0.05032344, 0.07069083, 0.1213671, 0.2573804, 0.6302273, 1.60134", \
-            "0.07510026, 0.08583758, 0.1097093, 0.1621387, 0.2898209, 0.6390037, 1.601192", \
-            "0.1444984, 0.1581174, 0.1895039, 0.2541164, 0.3881607, 0.7131982, 1.617994");
+          values ("0.01977346, 0.02835616, 0.05042886, 0.107215, 0.2534424, 0.6302114, 1.601251", \
+            "0.01979415, 0.02835824, 0.05042864, 0.1072101, 0.2534617, 0.6301949, 1.601322", \
+            "0.02090049, 0.02900005, 0.05049541, 0.107225, 0.253471, 0.6302102, 1.601295", \
+            "0.02674383, 0.03468626, 0.0546898, 0.1084585, 0.2534516, 0.6302621, 1.601296", \
+            "0.04190144, 0.05032165, 0.0706897, 0.1213673, 0.2573787, 0.6302131, 1.601331", \
+            "0.07509784, 0.08583689, 0.1097104, 0.1621394, 0.2898206, 0.6389969, 1.601171", \
+            "0.1444833, 0.1581141, 0.1895169, 0.2541341, 0.3881696, 0.7132005, 1.617971");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.005488836, 0.005685705, 0.005902338, 0.006046204, 0.00611649, 0.006143522, 0.006141789", \
-            "0.00528945, 0.005466194, 0.005730891, 0.005966905, 0.006103005, 0.006161073, 0.006173384", \
-            "0.005130479, 0.005244236, 0.005473804, 0.005778701, 0.006011197, 0.006129533, 0.006171772", \
-            "0.005094939, 0.005136586, 0.005256159, 0.005509616, 0.005824695, 0.006040461, 0.006137121", \
-            "0.005279166, 0.005259295, 0.005256927, 0.00533879, 0.005577829, 0.005869609, 0.006055667", \
-            "0.005962703, 0.005856838, 0.005708881, 0.005565436, 0.005527245, 0.005689257, 0.005919564", \
-            "0.007928203, 0.007663302, 0.007251397, 0.00674644, 0.00624807, 0.005912956, 0.005873287");
+          values ("0.005489655, 0.005686862, 0.005903174, 0.006047387, 0.006117788, 0.006144943, 0.0061435", \
+            "0.005289552, 0.005466448, 0.00573128, 0.005967881, 0.006104239, 0.006162413, 0.006175104", \
+            "0.005129694, 0.005243925, 0.005474189, 0.005779114, 0.006011745, 0.006130793, 0.006173287", \
+            "0.005093863, 0.005135989, 0.005255923, 0.005509958, 0.005824586, 0.006040533, 0.006138029", \
+            "0.005276798, 0.005257394, 0.005256032, 0.005338634, 0.005578038, 0.00586951, 0.006054704", \
+            "0.005957061, 0.005851932, 0.005705254, 0.005563801, 0.005526868, 0.005688933, 0.005917323", \
+            "0.007912322, 0.007649751, 0.007240277, 0.006738846, 0.006244727, 0.005913075, 0.00587192");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004553542, -0.000328152, -0.0001966195, -0.0001115946, -7.259192e-05, -5.407261e-05, -4.75702e-05", \
-            "-0.0007011075, -0.0005516196, -0.0003534429, -0.0001926088, -0.0001065357, -6.920725e-05, -5.391996e-05", \
-            "-0.0009162092, -0.0007962798, -0.0005837904, -0.0003447737, -0.0001817548, -0.0001004539, -6.599378e-05", \
-            "-0.001016816, -0.0009539223, -0.0008095607, -0.0005658621, -0.00032121, -0.0001674554, -9.338016e-05", \
-            "-0.0009310471, -0.0009301816, -0.0008910064, -0.0007581454, -0.0005169602, -0.0002869721, -0.0001501903", \
-            "-0.0003981407, -0.0005029764, -0.000623382, -0.0006915444, -0.0006287237, -0.0004321274, -0.000238941", \
-            "0.001414037, 0.001095116, 0.0006155625, 0.0001168221, -0.0002400912, -0.0003664836, -0.00028438");
+          values ("-0.0004533262, -0.0003273917, -0.0001957379, -0.0001119362, -7.330862e-05, -5.521717e-05, -4.880874e-05", \
+            "-0.0006993955, -0.0005500854, -0.0003519868, -0.0001921722, -0.000107238, -7.020645e-05, -5.488418e-05", \
+            "-0.0009149706, -0.0007946588, -0.0005817178, -0.0003440927, -0.0001818254, -0.0001011856, -6.695483e-05", \
+            "-0.001016096, -0.0009529249, -0.0008080374, -0.0005637118, -0.0003197184, -0.000167133, -9.408666e-05", \
+            "-0.00093171, -0.0009303391, -0.0008903671, -0.0007563211, -0.0005143933, -0.0002856657, -0.0001500255", \
+            "-0.0004017728, -0.0005060795, -0.0006251973, -0.0006915558, -0.0006270659, -0.0004296322, -0.0002376352", \
+            "0.001400885, 0.001083609, 0.0006061876, 0.0001109733, -0.0002416546, -0.0003650656, -0.0002821027");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.007861127, 0.007913126, 0.007977406, 0.008030927, 0.008070984, 0.008100424, 0.008120035", \
-            "0.007647389, 0.007725145, 0.007840058, 0.007953546, 0.008034301, 0.008083604, 0.008110874", \
-            "0.007428117, 0.00750034, 0.007636367, 0.007812434, 0.007958109, 0.00804706, 0.00809518", \
-            "0.007320908, 0.007357284, 0.007446283, 0.007619406, 0.007827505, 0.007979797, 0.00806348", \
-            "0.007425466, 0.007421497, 0.007432948, 0.007499661, 0.007668532, 0.007869748, 0.008002665", \
-            "0.00798154, 0.007924743, 0.007830129, 0.007726139, 0.007686818, 0.007781167, 0.007925114", \
-            "0.009675221, 0.009532252, 0.009262441, 0.008863979, 0.008426515, 0.008090795, 0.007975379");
+          values ("0.007860169, 0.007911949, 0.007976256, 0.008029751, 0.008069706, 0.008099455, 0.008119103", \
+            "0.007646014, 0.007723864, 0.007838928, 0.007952403, 0.008033048, 0.008082366, 0.008109504", \
+            "0.00742648, 0.00749871, 0.007634948, 0.007811269, 0.007956906, 0.008045834, 0.008093921", \
+            "0.007319034, 0.007355476, 0.007444429, 0.007617847, 0.007826265, 0.007978873, 0.008062548", \
+            "0.007422844, 0.007418945, 0.007430592, 0.007497653, 0.007666851, 0.007868768, 0.008001895", \
+            "0.007976143, 0.007919714, 0.007825718, 0.007722421, 0.007683957, 0.007779346, 0.007924696", \
+            "0.009660406, 0.009518665, 0.009251011, 0.008855001, 0.008419754, 0.00808679, 0.007973277");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003438886, -0.0002515325, -0.000156536, -9.592165e-05, -6.748504e-05, -5.443294e-05, -4.941174e-05", \
-            "-0.0005529665, -0.0004315272, -0.0002784052, -0.0001579834, -9.380543e-05, -6.561159e-05, -5.438925e-05", \
-            "-0.0007627493, -0.0006514086, -0.0004696901, -0.0002788185, -0.0001528189, -9.019692e-05, -6.387812e-05", \
-            "-0.0009063431, -0.0008310299, -0.0006864028, -0.0004702858, -0.0002661711, -0.0001436232, -8.56952e-05", \
-            "-0.0009557483, -0.0009169743, -0.0008322643, -0.0006734698, -0.0004458665, -0.000246326, -0.0001326837", \
-            "-0.0007381162, -0.000769971, -0.0007841819, -0.0007399462, -0.0006048846, -0.0003951331, -0.0002173465", \
-            "0.0005228115, 0.000297453, -2.470789e-05, -0.000312434, -0.0004538196, -0.0004331219, -0.0002971168");
+          values ("-0.0003435078, -0.0002509973, -0.0001562713, -9.579248e-05, -6.674482e-05, -5.404964e-05, -4.905563e-05", \
+            "-0.0005521544, -0.0004308308, -0.0002778871, -0.0001575295, -9.332208e-05, -6.524075e-05, -5.420291e-05", \
+            "-0.0007617668, -0.000650661, -0.0004691447, -0.0002784819, -0.0001525277, -8.991272e-05, -6.345701e-05", \
+            "-0.0009054217, -0.0008300693, -0.0006856646, -0.0004697989, -0.0002658896, -0.0001436539, -8.544355e-05", \
+            "-0.0009550669, -0.0009162871, -0.0008315824, -0.0006728465, -0.00044554, -0.0002460972, -0.0001323951", \
+            "-0.000739767, -0.0007711471, -0.000784833, -0.0007402166, -0.0006048978, -0.0003951343, -0.0002172657", \
+            "0.000512714, 0.0002885687, -3.121482e-05, -0.0003164779, -0.0004564959, -0.000434705, -0.0002979724");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         rise_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.009759204, 0.009776478, 0.009803689, 0.009841467, 0.009893548, 0.009952907, 0.01000652", \
-            "0.009617564, 0.009648574, 0.009699127, 0.009763539, 0.009832531, 0.009901491, 0.009959891", \
-            "0.009455907, 0.009496034, 0.009568786, 0.009670019, 0.009772577, 0.009860963, 0.009928749", \
-            "0.009360257, 0.009385079, 0.00944609, 0.009554561, 0.009695225, 0.009817062, 0.009899123", \
-            "0.009434278, 0.009435539, 0.00944897, 0.009501598, 0.009615907, 0.009757032, 0.009863211", \
-            "0.009922313, 0.009884696, 0.009818559, 0.009741846, 0.009703351, 0.009751563, 0.009835586", \
-            "0.01150373, 0.01139833, 0.01118927, 0.01085665, 0.01046587, 0.01013659, 0.009970592");
+          values ("0.009758349, 0.009775631, 0.009802497, 0.009840554, 0.009892594, 0.009951967, 0.01000524", \
+            "0.009616743, 0.009647734, 0.00969823, 0.009762612, 0.009831607, 0.009900602, 0.009959155", \
+            "0.009455048, 0.009494844, 0.009567823, 0.00966919, 0.00977157, 0.009860014, 0.009927787", \
+            "0.009359397, 0.009384093, 0.009445036, 0.009553521, 0.009694294, 0.009816138, 0.009898358", \
+            "0.009432097, 0.009433565, 0.00944713, 0.009500093, 0.009614685, 0.009755966, 0.009862271", \
+            "0.009917051, 0.009879794, 0.009814259, 0.009738265, 0.00970097, 0.009749916, 0.009834468", \
+            "0.01148994, 0.01138514, 0.01117719, 0.01084665, 0.01045837, 0.01013213, 0.009967888");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003446675, -0.000251926, -0.0001575431, -9.586971e-05, -6.6893e-05, -5.4589e-05, -4.879682e-05", \
-            "-0.0005553054, -0.0004329038, -0.0002790722, -0.0001595833, -9.45913e-05, -6.583403e-05, -5.418349e-05", \
-            "-0.0007638067, -0.0006517124, -0.0004718546, -0.0002796929, -0.0001527382, -8.996939e-05, -6.318074e-05", \
-            "-0.0009113749, -0.0008350789, -0.0006889374, -0.0004722605, -0.0002669219, -0.0001438716, -8.599441e-05", \
-            "-0.000986018, -0.0009409525, -0.0008486717, -0.0006838273, -0.0004508736, -0.0002485812, -0.0001331808", \
-            "-0.0008610055, -0.0008702624, -0.0008567289, -0.000786278, -0.0006297923, -0.0004067691, -0.0002220241", \
-            "0.0001842043, 1.189908e-05, -0.0002387427, -0.0004582068, -0.0005409957, -0.0004760415, -0.0003155325");
+          values ("-0.0003440895, -0.0002517944, -0.0001572268, -9.547116e-05, -6.686213e-05, -5.437043e-05, -4.859827e-05", \
+            "-0.0005544845, -0.0004321992, -0.0002787596, -0.0001593363, -9.439189e-05, -6.580975e-05, -5.40056e-05", \
+            "-0.0007628499, -0.0006508149, -0.000471092, -0.0002791588, -0.0001524042, -8.973843e-05, -6.299076e-05", \
+            "-0.0009103613, -0.0008340975, -0.0006878685, -0.0004715078, -0.0002664175, -0.0001435492, -8.577076e-05", \
+            "-0.0009852164, -0.0009400965, -0.0008477544, -0.0006829361, -0.0004501368, -0.0002481145, -0.0001328587", \
+            "-0.0008619348, -0.0008707542, -0.0008566834, -0.0007858006, -0.0006291267, -0.0004061839, -0.0002216334", \
+            "0.0001752309, 4.050395e-06, -0.0002444554, -0.0004612397, -0.0005421379, -0.0004762355, -0.0003153869");
         }
       }
     }
