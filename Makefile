@@ -94,3 +94,30 @@ rings: $(BIN)/icon-drift
 .PHONY: section-study
 section-study: $(BIN)/icon-drift
 	$(ICON) section-study --report models/reports/section_study.txt
+
+# the ss base: one build per cell, merged, then its corner libraries, CI sample and probe dies. The ff base
+# waits on the domain of design review G1.
+SS_PARTS := build/ss_parts
+SS_SAMPLE := build/sample_ssff
+.PHONY: library-ss sample-ssff corners-ssff signoff-ssff
+library-ss: $(BIN)/icon-drift
+	mkdir -p $(SS_PARTS)
+	for cell in $(LIBRARY_CELLS); do \
+	  $(ICON) library --base ss --cells $$cell -o $(SS_PARTS)/$$cell.npz || exit 1; \
+	done
+	$(ICON) merge $(foreach cell,$(LIBRARY_CELLS),$(SS_PARTS)/$(cell).npz) -o models/surrogate_ss.npz
+	$(ICON) corners --base ss -o models/samples
+	$(ICON) train --base ss --cells $(CELLS) --fit-set models/surrogate_ss.npz --grid kit -o $(SS_SAMPLE)/surrogate_ss.npz
+	$(ICON) corners --base ss --surrogate $(SS_SAMPLE)/surrogate_ss.npz -o models/samples/kit_points_ssff
+	$(ICON) probe --base ss --report models/reports/probes_ss.txt
+
+sample-ssff: $(BIN)/icon-drift
+	rm -rf $(SS_SAMPLE)
+	$(ICON) train --base ss --cells $(CELLS) --fit-set models/surrogate_ss.npz --grid kit -o $(SS_SAMPLE)/surrogate_ss.npz
+	$(ICON) corners --base ss --surrogate $(SS_SAMPLE)/surrogate_ss.npz -o $(SS_SAMPLE)/lib
+
+corners-ssff: $(BIN)/icon-drift
+	$(ICON) corners --base ss -o build/lib --netlists build
+
+signoff-ssff: corners-ssff sample-ssff
+	signoff run signoff/icon_drift_ssff.toml
