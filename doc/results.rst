@@ -129,30 +129,30 @@ On the kit's grid the worst midpoint of every cell misses the bound at a slow in
 Table basis
 -----------
 
-Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz``, the first step of ``make library``, on commit 2a66dd1 with eight workers on the 8-core machine and nothing else running. All seven cells were built in this one run, on the repaired bench, in 5,170.2 s. The command and every count below are stored in ``models/surrogate.npz``.
+Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz``, the first step of ``make library``, on commit db2a251 with eight workers on the 8-core machine while an ss build shared it at nice 10 and took about a sixth of the CPU. All seven cells were built in this one run, on the repaired bench and the drift wrappers that take the kit's delvto at the shifted length (row H3 of the design review), in 3,740.4 s. The command and every count below are stored in ``models/surrogate.npz``.
 
 A run is one table point at one shift with both output edges, two transients. The seconds are each family's own, and their sum falls short of the build's by the leakage runs. The runs per point count every basis, validation, fit and check run and every addition, over the table points of every family of the cell.
 
 =======  ========  ========  =======  ==============  =========  =================================  =======
 Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check, of the bound    Seconds
 =======  ========  ========  =======  ==============  =========  =================================  =======
-inv_1    1         16 by 19  4,013    13.20           1          0.426, A cell_fall                 65
-nand3_1  3         12 by 14  6,672    13.24           0          0.478, A cell_fall                 139
-nor2_4   2         16 by 22  9,440    13.41           2          0.493, B cell_fall                 1,380
-a21oi_2  5         14 by 20  18,825   13.45           5          0.498, B1 state 0 cell_fall        1,007
-o22ai_1  12        13 by 18  36,353   12.95           5          0.490, B1 state 1 cell_fall        1,281
-mux2i_1  6         13 by 16  16,842   13.50           4          0.403, A1 state 1 cell_fall        919
-xor2_1   4         11 by 13  8,151    14.25           1          0.485, B positive_unate cell_rise  363
-Library  33                  100,296  13.30           18         0.498                              5,154
+inv_1    1         16 by 19  3,981    13.10           1          0.425, A cell_fall                 29
+nand3_1  3         12 by 14  6,684    13.26           0          0.477, A cell_fall                 68
+nor2_4   2         16 by 22  9,440    13.41           2          0.493, B cell_fall                 1,277
+a21oi_2  5         14 by 20  18,857   13.47           5          0.496, B1 state 0 cell_fall        888
+o22ai_1  12        13 by 18  36,351   12.95           5          0.490, B1 state 1 cell_fall        770
+mux2i_1  6         13 by 16  16,811   13.47           4          0.404, A1 state 1 cell_fall        517
+xor2_1   4         11 by 13  8,075    14.12           1          0.488, B positive_unate cell_rise  175
+Library  33                  100,199  13.29           18         0.496                              3,725
 =======  ========  ========  =======  ==============  =========  =================================  =======
 
-The library took 13.30 runs per table point and side state against the budget of 16, and xor2_1, the smallest grid, 14.25 against 20 in any cell. The most any family spent is 15.76, xor2_1 B negative_unate, whose one addition the ledger allowed because the library and the cell had runs to spare, where a cap of 16 on each family would have refused it. No family was stopped by its allowance. The 100,296 runs are 200,592 transients. The step tests took 508 runs more and leakage 1,550 operating points, counted apart. The per-point field spent 43 or 44 runs per table point, so the table basis takes 3.3 times fewer runs. A direct characterisation of every family at one die takes 7,540 runs, so the build cost 13.3 such dies.
+The library took 13.29 runs per table point and side state against the budget of 16, and xor2_1, the smallest grid, 14.12 against 20 in any cell. The most any family spent is 15.44, a21oi_2 B1 state 1, with one validation shift joined and two additions, within the allowance of 40.15 per point that the ledger gave it from the runs the library and the cell had to spare. No family was stopped by its allowance. The 100,199 runs are 200,398 transients. The step tests took 508 runs more and leakage 1,550 operating points, counted apart. The per-point field spent 43 or 44 runs per table point, so the table basis takes 3.3 times fewer runs. A direct characterisation of every family at one die takes 7,540 runs, so the build cost 13.3 such dies.
 
-The first validation shift of each family, predicted over its whole grid from its twelve sampled points on the basis of the eight corners, gave 0.069 to 0.388 of the bound. Two missed a quarter of it and joined the basis, nor2_4 B at 0.368 and a21oi_2 B1 state 1 at 0.388, and the next validation shift of each gave 0.068 and 0.062. Every other family's basis held at its first, the worst at 0.240 (a21oi_2 B1 state 2). Leaving each corner out in turn, as the plan first had it, gave 0.418 to 1.279 for the worst corner of every family, above a quarter of the bound in all 33, which is row Y1 of the design review measured on the build.
+The first validation shift of each family, predicted over its whole grid from its twelve sampled points on the basis of the eight corners, gave 0.067 to 0.381 of the bound. Two missed a quarter of it and joined the basis, nor2_4 B at 0.359 and a21oi_2 B1 state 1 at 0.381, and the next validation shift of each gave 0.069 and 0.062. Every other family's basis held at its first, the worst at 0.236 (a21oi_2 B1 state 2). Leaving each corner out in turn, as the plan first had it, gave 0.415 to 1.267 for the worst corner of every family, above a quarter of the bound in all 33, which is row Y1 of the design review measured on the build.
 
-Eighteen additions came from a check that missed half the bound, all of them in cell_fall, by 0.508 to 0.589, and a21oi_2 B1 state 1 made two. Every final check meets half the bound, so no cell is left out. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
+Eighteen additions came from a check that missed half the bound, all of them in cell_fall, by 0.5085 to 0.5911, and a21oi_2 B1 state 1 made two. Every final check meets half the bound, so no cell is left out. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
 
-Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The count was then measured on inv_1, nand3_1 and a21oi_2, nine families, rebuilt at 8 and at 16 sampled points by ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 --sampled N --processes 6`` and judged by ``icon-drift probe`` over every point at the five probe dies (``models/reports/probes_sampled_8.txt`` and ``probes_sampled_16.txt``). The builds ran on commits c17a6e5 to 06d60ca, and the testbench's move to ``alter`` (commit 7530508) came during them, which changes a run by at most 2e-8 relative. The committed reports are the probe runs repeated on commit 71ae99d with the two surrogates copied under ``build/sweep``, and they print the same figures line for line as the first probe runs. The twelve are those of the seven-cell build.
+Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The count was then measured on inv_1, nand3_1 and a21oi_2, nine families, rebuilt at 8 and at 16 sampled points by ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 --sampled N --processes 6`` and judged by ``icon-drift probe`` over every point at the five probe dies (``models/reports/probes_sampled_8.txt`` and ``probes_sampled_16.txt``). The builds ran on commits c17a6e5 to 06d60ca, and the testbench's move to ``alter`` (commit 7530508) came during them, which changes a run by at most 2e-8 relative. The committed reports are the probe runs repeated on commit 71ae99d with the two surrogates copied under ``build/sweep``, and they print the same figures line for line as the first probe runs. The twelve are those of the seven-cell build on the earlier drift wrappers (commit 2a66dd1) and of its probe run (commit db61aaf), so the whole comparison is on the earlier wrappers.
 
 =======  ==============  ===========  ====================================
 Sampled  Runs per point  Additions    Worst at the probe dies, inv_1,
@@ -163,13 +163,13 @@ points   (three cells)                nand3_1 and a21oi_2
 16       13.99           7            0.319, 0.423, 0.356
 =======  ==============  ===========  ====================================
 
-Between 8 and 16 the count moves the cost by 7 % and the worst by no more than 0.02, because the basis grids, nine or more whole grids per family, are most of the runs and the field, not the sampled rows, sets the error at the probe dies. Eight points would have saved 2 % of the runs, and the seven cells were not rebuilt for it. The basis size m is not a setting. It is eight vectors from the domain corners, one more for each validation shift that joins and each addition, as the checks decide.
+Between 8 and 16 the count moves the cost by 7 % and the worst by no more than 0.02, because the basis grids, nine or more whole grids per family, are most of the runs and the field, not the sampled rows, sets the error at the probe dies. Eight points would have saved 2 % of the runs, and the seven cells were not rebuilt for it. The rebuilt surrogate gives the three cells the same runs per point and additions as the row of twelve, and the same worst at the probe dies but for a21oi_2 (section Probe dies). The basis size m is not a setting. It is eight vectors from the domain corners, one more for each validation shift that joins and each addition, as the checks decide.
 
 
 Step noise
 ----------
 
-Run: ``icon-drift step-noise --cells sky130_fd_sc_hd__nor2_4 --processes 3 --report models/reports/step_noise_nor2_4.txt`` and ``icon-drift step-noise --cells sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__xor2_1 --processes 5 --report models/reports/step_noise.txt`` on the surrogate of commit 1d1cd60, while the probe bench shared the machine. ``make library`` runs the bench once over every cell, and it was split here only to spread the cores. The first family of each cell is refitted on its stored shifts at half its step, and the table gives how far that moves the prediction over every point at the five probe dies.
+Run: ``icon-drift step-noise --cells sky130_fd_sc_hd__nor2_4 --processes 3 --report models/reports/step_noise_nor2_4.txt`` and ``icon-drift step-noise --cells sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__xor2_1 --processes 5 --report models/reports/step_noise.txt`` on the surrogate of commit 1d1cd60, while the probe bench shared the machine. ``make library`` runs the bench once over every cell, and it was split here only to spread the cores. The first family of each cell is refitted on its stored shifts at half its step, and the table gives how far that moves the prediction over every point at the five probe dies. The step-noise bench of the rebuild on the drift wrappers of row H3 of the design review was stopped before it finished, to free the cores, so both reports and the table below are still those of the surrogate of commit 1d1cd60 on the earlier wrappers.
 
 =========  ======================  =============  ======  ======================  ============================
 Cell       Family                  Steps          Runs    Delay and slew move,    Energy move, of 5 % or 1 fJ
@@ -251,54 +251,54 @@ drift_b     0.257                inv_1 A
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-The drift-corner study of every cell is ``icon-drift probe --corner drift_a --corner drift_b --report models/reports/study.txt --processes 6``, a step of ``make library``, run on commit 30b2e9f with the table-basis surrogate on six cores while a CI run held the other two. It took 1,212 s. It simulates every point of every delay and slew table of all seven cells at both drift corners in the characterisation testbench, each side-state group against its own state.
+The drift-corner study of every cell is ``icon-drift probe --corner drift_a --corner drift_b --report models/reports/study.txt``, a step of ``make library``, run on commit db2a251 with the rebuilt surrogate and eight workers while the ss build shared the machine. It simulates every point of every delay and slew table of all seven cells at both drift corners in the characterisation testbench, each side-state group against its own state.
 
 =========  =======================================  =======================================
 Cell       drift_a (+45, -35, +7)                   drift_b (-40, +50, -8)
 =========  =======================================  =======================================
-inv_1      0.138, A rise_transition                 0.257, A cell_fall
-nand3_1    0.147, C cell_fall                       0.129, A rise_transition
-nor2_4     0.429, B rise_transition                 0.272, B cell_fall
-a21oi_2    0.320, B1 when A1&!A2, rise_transition   0.276, B1 when !A1&!A2, cell_fall
-o22ai_1    0.192, B1 when A1&!A2&!B2, cell_fall     0.238, B2 when A1&A2&!B1, rise_transition
-mux2i_1    0.206, A0 when A1&!S, rise_transition    0.187, A0 when A1&!S, cell_fall
-xor2_1     0.178, B positive_unate fall_transition  0.191, B positive_unate fall_transition
+inv_1      0.136, A rise_transition                 0.258, A cell_fall
+nand3_1    0.147, C cell_fall                       0.130, A rise_transition
+nor2_4     0.419, B rise_transition                 0.272, B cell_fall
+a21oi_2    0.300, B1 when A1&!A2, rise_transition   0.276, B1 when !A1&!A2, cell_fall
+o22ai_1    0.190, B1 when A1&!A2&!B2, cell_fall     0.230, B2 when A1&A2&!B1, rise_transition
+mux2i_1    0.179, A1 when !A0&S, rise_transition    0.188, A0 when A1&!S, cell_fall
+xor2_1     0.173, B positive_unate cell_rise        0.182, B positive_unate fall_transition
 =========  =======================================  =======================================
 
-No point of any cell misses. The worst of inv_1 and nand3_1 at each corner equals that of the sign-off study above, which runs the same comparisons with the netlists that sign-off hands over.
+No point of any cell misses. The sign-off study above ran on the earlier drift wrappers, and there this bench on the surrogate of those wrappers (commit 30b2e9f) gave the same worst of inv_1 and nand3_1 at each corner, sign-off running the same comparisons with the netlists it hands over. On the rebuilt surrogate the worst of the two cells lies in the same arc at each corner and moves by at most 0.001.
 
 Probe dies
 ----------
 
-Run: ``icon-drift probe --report models/reports/probes.txt --processes 6`` on commit db61aaf with the table-basis surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, on six cores while a CI run held the other two. It took 2,885 s. Where several side states sensitise an arc, each state's timing group is judged against that state simulated. The table gives the worst ratio per cell and die, and the group and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench and was judged with the slowest state per point.
+Run: ``icon-drift probe --report models/reports/probes.txt`` on commit db2a251 with the rebuilt surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, with eight workers while the ss build shared the machine. Where several side states sensitise an arc, each state's timing group is judged against that state simulated. The table gives the worst ratio per cell and die, and the group and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench and the earlier drift wrappers (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench and was judged with the slowest state per point.
 
 =========  =================  =================  =================  ============  ============  =====================================  =================
 Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst group and table                  Per-point field
 =========  =================  =================  =================  ============  ============  =====================================  =================
-inv_1      0.273              0.279              0.326              0.118         0.310         A cell_fall                            0.363
-nand3_1    0.125              0.197              0.299              0.156         0.422         A cell_fall                            0.404
-nor2_4     0.289              0.265              0.396              0.393         0.409         B rise_transition                      1.099
-a21oi_2    0.285              0.294              0.354              0.338         0.350         A1 cell_fall                           1.457
-o22ai_1    0.226              0.232              0.409              0.187         0.418         B1 when A1&!A2&!B2, cell_fall          1.441
-mux2i_1    0.223              0.265              0.317              0.225         0.330         A1 when A0&S, cell_fall                0.451
-xor2_1     0.090              0.261              0.363              0.183         0.451         B positive_unate cell_rise             1.270
+inv_1      0.274              0.279              0.326              0.117         0.310         A cell_fall                            0.363
+nand3_1    0.126              0.195              0.302              0.154         0.422         A cell_fall                            0.404
+nor2_4     0.291              0.266              0.395              0.396         0.402         B rise_transition                      1.099
+a21oi_2    0.284              0.285              0.357              0.307         0.360         B1 when A1&!A2, cell_fall              1.457
+o22ai_1    0.228              0.232              0.409              0.190         0.415         B1 when A1&!A2&!B2, cell_fall          1.441
+mux2i_1    0.217              0.263              0.324              0.188         0.331         A1 when A0&S, cell_fall                0.451
+xor2_1     0.162              0.263              0.364              0.155         0.440         B positive_unate cell_rise             1.270
 =========  =================  =================  =================  ============  ============  =====================================  =================
 
-Every cell stays within 0.451 of the bound at every die, against the 0.6 that the table basis was to meet. The run before the conditional groups (commit 1d1cd60, the same surrogate) judged the slowest state per point and missed at one point, a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, the surrogate put them 0.014 ps apart in the other order, and the Liberty took 69.31 ps of transition where the slowest simulated state gives 73.48 ps (design review Z1). With a group per state, a21oi_2's worst at that die is 0.294, and the point itself is a test of ``tests/test_probe.py``, within 0.061 of the bound in each of the three groups. Judged on its own, a faster state is no longer hidden behind the slowest, so o22ai_1 and mux2i_1 show more at the first die than the merged tables did (0.097 and 0.091 then).
+Every cell stays within 0.440 of the bound at every die, against the 0.6 that the table basis was to meet. The surrogate of the earlier drift wrappers, judged against ngspice on the new ones, gave 0.557 over inv_1 and nand3_1 at these dies (row H3 of the design review), and the rebuild brings each of the two cells back to its worst on the earlier wrappers. The run before the conditional groups (commit 1d1cd60, on the surrogate of the earlier wrappers) judged the slowest state per point and missed at one point, a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, the surrogate put them 0.014 ps apart in the other order, and the Liberty took 69.31 ps of transition where the slowest simulated state gives 73.48 ps (design review Z1). With a group per state, a21oi_2's worst at that die is the one in the table above, and the point itself is a test of ``tests/test_probe.py``, which holds each of the three groups within 0.6 of the bound. Judged on its own, a faster state is no longer hidden behind the slowest, so on the earlier wrappers o22ai_1 and mux2i_1 showed 0.226 and 0.223 at the first die (commit db61aaf) where the merged tables had shown 0.097 and 0.091.
 
 Multiple-input switching
 ------------------------
 
-The change to Gear integration moved the MIS runs. ``icon-drift mis-playback --corner tt --folder models/samples`` on commit fe47446, on the sidecar that the trapezoidal runs of commit d3dd193 had written, gave a worst of 0.0369 of the bound at tt (a21oi_2 A2 and B1 rising with A1 high, skew -300 ps), more than a fiftieth of it. The MIS surrogate was therefore retrained by ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 --processes 3 -o build/parts/mis.npz`` on commit fe47446 and copied to ``models/mis.npz``. It took 35,190 runs and 2,186.5 s while the probe benches shared the machine. No sweep needed an addition, and the worst final check is 0.110 of the bound. The table basis left this surrogate as it was, since keeping it costs no run and its runs do not depend on the table surrogate.
+The change to Gear integration moved the MIS runs. ``icon-drift mis-playback --corner tt --folder models/samples`` on commit fe47446, on the sidecar that the trapezoidal runs of commit d3dd193 had written, gave a worst of 0.0369 of the bound at tt (a21oi_2 A2 and B1 rising with A1 high, skew -300 ps), more than a fiftieth of it, and the MIS surrogate was retrained on that commit. The table basis left it as it was, since its runs do not depend on the table surrogate. The drift wrappers of row H3 of the design review move those runs, so it was retrained once more by ``icon-drift mis-train --cells sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 -o models/mis.npz`` on commit db2a251 with eight workers while the ss build shared the machine. It took 35,190 runs and 282.0 s. No sweep needed an addition, and the worst final check is 0.113 of the bound, o22ai_1 A1 and B1 falling with A2 and B2 low.
 
-Run: ``icon-drift mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples --report models/samples/mis_playback.txt --processes 3`` on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o models/samples`` wrote from the retrained surrogate. Every one of the 782 entries at each corner is simulated.
+Run: ``icon-drift mis-playback --corner tt --corner drift_a --corner drift_b --folder models/samples --report models/samples/mis_playback.txt`` on commit db2a251 with eight workers, on the sidecars that ``icon-drift mis --surrogate models/mis.npz -o models/samples`` wrote from the surrogate retrained on the new wrappers. Every one of the 782 entries at each corner is simulated.
 
 =========  ==============  ==============  ============================================
 Cell       drift_a         drift_b         Worst sweep
 =========  ==============  ==============  ============================================
-nand3_1    0.017           0.033           A and C falling with B high
-nor2_4     0.017           0.024           A and B falling
-a21oi_2    0.019           0.022           A1 and A2 falling with B1 low
+nand3_1    0.013           0.032           A and C falling with B high
+nor2_4     0.015           0.023           A and B falling
+a21oi_2    0.031           0.022           A1 and B1 rising with A2 high
 o22ai_1    0.054           0.079           A1 and B1 falling with A2 and B2 low
 =========  ==============  ==============  ============================================
 
@@ -329,7 +329,7 @@ OpenSTA is slower than the transistor-level run on every path. Much of it is the
 Ring oscillators
 ----------------
 
-Run: ``make rings`` (``icon-drift rings-report --report models/reports/rings.txt``) on commit 316728f, with ``taskset -c 0-5`` while a CI run held the other two cores. It took 1,775 s of wall time and 2,955 s of ngspice CPU by the report's own count. The same command on commit 4f1fcff, which lacked only the device thresholds, gave the same figures. Every figure in this section up to Bench runs comes from that report, which lists the iterations and samples behind them, except where a paragraph names another run. The experiment and its methods are described in ``rings.rst``.
+Run: ``make rings`` (``icon-drift rings-report --report models/reports/rings.txt``) on commit 316728f, with ``taskset -c 0-5`` while a CI run held the other two cores. It took 1,775 s of wall time and 2,955 s of ngspice CPU by the report's own count. The same command on commit 4f1fcff, which lacked only the device thresholds, gave the same figures. Every figure in this section up to Bench runs comes from that report, which lists the iterations and samples behind them, except where a paragraph names another run. The report was not rerun on the drift wrappers of row H3 of the design review, so its figures are those of the earlier wrappers, and the ring rows of sign-off are simulated afresh by CI in any case. The experiment and its methods are described in ``rings.rst``.
 
 Corner offsets
 ~~~~~~~~~~~~~~
@@ -491,19 +491,19 @@ o22ai_1    13 by 18     15 by 21     14,412  3       0.47 of the bound, B1 fall_
 
 The ss grids hold 1.35 to 1.93 times the points of the tt grids, 45,443 runs in all, and a build at ss grows with them, since its budget counts runs per point. At ff, ``icon-drift refine-grid --base ff`` refined inv_1 (17 by 19), nand3_1 (14 by 17), nor2_4 (18 by 20) and a21oi_2 (17 by 21) in three rounds each, 13,581 runs, and was stopped before o22ai_1, mux2i_1 and xor2_1.
 
-Run: ``signoff sim signoff/icon_drift_ssff.toml kit`` with the code of commit 2cf410f and the configuration of commit d7ec0a4, with the drift netlists of the four corners written beforehand, since no ss or ff Liberty exists yet. The kit check sets its own shifts with ``alterparam`` on the corner's section, temperature and supply, so ss_drift repeats ss and ff_drift repeats ff.
+Run: ``signoff sim signoff/icon_drift.toml kit`` and ``signoff sim signoff/icon_drift_ssff.toml kit`` on commit e257237, with the drift netlists of the seven corners written beforehand. The kit check sets its own shifts with ``alterparam`` on the corner's section, temperature and supply, so drift_a and drift_b repeat tt, ss_drift repeats ss and ff_drift repeats ff.
 
 ==========  =============  =====================================================
 Corner      kit_delvto     kit_xl (limit 0.5 %)
 ==========  =============  =====================================================
-tt          9.6e-10 mV     0.170 %, pMOS at dL -12 nm
-ss          3.2e-8 mV      0.701 %, pMOS at dL -12 nm, a miss
+tt          9.6e-10 mV     6.3e-13 %
+ss          3.2e-8 mV      1.2e-12 %
 ff          no value       no value, the operating point fails
 ==========  =============  =====================================================
 
-At ss delvto moves the operating-point threshold of both devices exactly, as at tt, and the constant-current threshold moves by 1.015 and 0.905 of the requested shift for nMOS and pMOS, against 1.011 and 0.913 at tt. The length shift does not hold as well. At dL of -12 nm the pMOS drawn at 0.165 µm with xl carries 0.70 % more current than the kit's pMOS drawn at 0.153 µm, and at +12 nm 0.64 % less, where tt gives 0.17 %. The check drives both devices at 1.8 V at every corner, not at the corner's supply.
+Before the drift wrappers took the kit's length terms at the shifted length (design review H3), the same check gave kit_xl of 0.170 % at tt and 0.701 % at ss, a miss, both at the pMOS at dL of -12 nm. At ss delvto moves the operating-point threshold of both devices exactly, as at tt, and the constant-current threshold moves by 1.015 and 0.905 of the requested shift for nMOS and pMOS, against 1.011 and 0.913 at tt. The corner shift bench gives 4.2e-10 mV at worst over tt, drift_a and drift_b and 1.2e-8 mV over ss, ss_drift, ff and ff_drift (``signoff sim ... shift`` on the same commit).
 
-At ff and -40 C the check stops at its first operating point with BSIM4's "Vsat at current temperature = -435.937 is not positive". One-off ngspice runs of a single drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm, the size of the seven cells' pull-up devices) on the ff section at -40 C fail at dL of -12 nm and run at -11.8 nm and above, and the same device at -12 nm runs on the tt and ss sections at 25 C and at -40 C. The ff base therefore cannot simulate the dL = -12 nm face of the domain, which holds four of the eight basis shifts.
+At ff and -40 C the check stops at its first operating point with BSIM4's "Vsat at current temperature = -435.937 is not positive". One-off ngspice runs of a single drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm, the size of the seven cells' pull-up devices) on the ff section at -40 C fail at dL of -12 nm and run at -11.8 nm and above, and the same device at -12 nm runs on the tt and ss sections at 25 C and at -40 C. The ff section itself moves the effective length by -11.0 nm against tt (``icon-drift section-study``), so a die at ff and dL of -12 nm has gates 23 nm shorter than the tt die, below the kit's shortest bin. The ff base therefore cannot simulate the dL = -12 nm face of the domain, which holds four of the eight basis shifts, and its domain goes back to the specification's owner (design review G1 and H1).
 
 Sign-off
 --------
