@@ -508,7 +508,7 @@ At ff and -40 C the check stops at its first operating point with BSIM4's "Vsat 
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 06d60ca, which judged the corner libraries of all seven cells written from the table-basis surrogate, with a timing group per side state, and the CI sample rebuilt in the same run. It ended SIGNOFF PASS. signoff/pending holds four rows of the project's own, none of them a sign-off check.
+Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 19a2aff, which judged the corner libraries of all seven cells written from the surrogate rebuilt on the shifted-length wrappers, with a timing group per side state, and the CI sample rebuilt in the same run. It ended SIGNOFF PASS. signoff/pending holds four rows of the project's own, none of them a sign-off check.
 
 ==========================  =========================================================
 Check                       Result
@@ -524,14 +524,14 @@ reference                   median error against the kit's tt tables 10.61 % ove
 rebuilt                     3 of 3, the CI sample rebuilt on the committed basis
                             equals the committed kit-point Liberty
 kit_delvto                  1e-9 mV
-kit_xl                      0.170 %
+kit_xl                      6.3e-13 %
 corner_shift                4e-10 mV worst, at drift_a
-unseen_tables               0.257 worst, at drift_b
-mis_playback                0.033 worst, at drift_b
-timed_paths                 7.14 % worst, at drift_a
-ring_dvthp                  5.6e-3 mV worst, at drift_b (limit 3 mV)
-ring_dvthn                  5.4e-4 mV worst, at drift_b (limit 3 mV)
-ring_dl                     7.5e-4 nm worst, at drift_b (limit 1 nm)
+unseen_tables               0.258 worst, at drift_b
+mis_playback                0.032 worst, at drift_b
+timed_paths                 7.13 % worst, at drift_a
+ring_dvthp                  4.9e-3 mV worst, at drift_b (limit 3 mV)
+ring_dvthn                  4.5e-4 mV worst, at drift_b (limit 3 mV)
+ring_dl                     6.5e-4 nm worst, at drift_b (limit 1 nm)
 fault swap_kp_kn            caught by unseen_tables at 62.6 times the bound (drift_b)
 fault swap_kp_kn_rings      caught by ring_dvthp, 45 mV at drift_a
 fault                       caught by ring_dl, 7.99 nm at drift_b
@@ -542,7 +542,7 @@ fault nand3_skew_sign       caught by mis_playback at 4.46 to 5.14 times the bou
 
 The swap fault, planted in the Gauss path sum, fails unseen_tables on a value with the fields of the table basis as it did with the per-point fields.
 
-The ring rows print the same errors as the bench runs in section Ring oscillators. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
+The ring rows simulate on the shifted-length wrappers, whereas section Ring oscillators reports the runs on the earlier ones. A Liberty of all seven cells for a new die from the committed surrogate took 0.63 s and 0.83 s in two runs on one core each (``make benchmark CORE=5`` and ``CORE=4`` on commit da6e984, while a CI run held cores 6 and 7), against the budget of 10 s.
 
 Continuous integration
 ----------------------
