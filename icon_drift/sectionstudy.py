@@ -210,21 +210,21 @@ def offset_lines(section, detail):
 
 
 def group_lines(groups):
-    lines = [f"  {'cell':<10}{'timing group':<34}{'points':>7}{'worst %':>9}{'median %':>10}{'worst ratio':>12}"
+    lines = [f"  {'cell':<10}{'timing group':<34}{'points':>7}{'worst %':>11}{'median %':>10}{'worst ratio':>12}"
              f"{'runs':>7}   worst ratio at"]
     for group in groups:
         found = group.figures
         lines.append(f"  {group.cell.replace(kit.CELL_PREFIX, ''):<10}{group.key:<34}{found.points:7d}"
-                     f"{found.worst_pct:9.2f}{found.median_pct:10.2f}{found.worst_ratio:12.3f}{group.runs:7d}   "
+                     f"{found.worst_pct:11.4g}{found.median_pct:10.2f}{found.worst_ratio:12.3f}{group.runs:7d}   "
                      f"{group.worst_at}")
     return lines
 
 
 def table_lines(by_table):
-    lines = [f"  {'table':<18}{'points':>7}{'worst %':>9}{'median %':>10}{'worst ratio':>12}{'past the bound':>16}"]
+    lines = [f"  {'table':<18}{'points':>7}{'worst %':>11}{'median %':>10}{'worst ratio':>12}{'past the bound':>16}"]
     for name in TABLES:
         found = figures(*by_table[name])
-        lines.append(f"  {name:<18}{found.points:7d}{found.worst_pct:9.2f}{found.median_pct:10.2f}"
+        lines.append(f"  {name:<18}{found.points:7d}{found.worst_pct:11.4g}{found.median_pct:10.2f}"
                      f"{found.worst_ratio:12.3f}{found.over:16d}")
     return lines
 

@@ -46,7 +46,7 @@ def test_group_figures_by_hand():
     assert found.median_pct == pytest.approx(3.0)
     assert found.worst_ratio == pytest.approx(1.2)
     line = sectionstudy.group_lines([Group("sky130_fd_sc_hd__inv_1", "A/negative_unate", found, 40, "cell_fall")])[1]
-    assert line.split()[:7] == ["inv_1", "A/negative_unate", "8", "6.00", "3.00", "1.200", "40"]
+    assert line.split()[:7] == ["inv_1", "A/negative_unate", "8", "6", "3.00", "1.200", "40"]
 
 
 @pytest.mark.parametrize("table, simulated", [([np.array([np.nan])], [np.array([1e-10])]),
@@ -141,3 +141,9 @@ def test_the_ss_and_ff_offsets_mirror_each_other(tmp_path):
     ss, ff = (np.array(values) for values in json.loads(done.stdout.splitlines()[-1]))
     assert ss == pytest.approx([60.745, 44.929, 11.0], abs=1e-3)
     assert ff == pytest.approx(-ss, abs=1e-3)
+
+
+def test_a_huge_percentage_keeps_its_column():
+    found = sectionstudy.Figures(832, 116557.76e2, 2.88, 4.464, 3)
+    line = sectionstudy.group_lines([Group("sky130_fd_sc_hd__mux2i_1", "A0/negative_unate/A1&!S", found, 224, "x")])[1]
+    assert line.split()[:7] == ["mux2i_1", "A0/negative_unate/A1&!S", "832", "1.166e+07", "2.88", "4.464", "224"]
