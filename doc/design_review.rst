@@ -687,7 +687,7 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
 Base corners
 ------------
 
-Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G2 and G3 are answered. G1 waits on the specification's owner, and the ff build waits on G1.
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G2 and G3 are answered and G4 is open. G1 waits on the specification's owner, and the ff build waits on G1.
 
 .. list-table::
    :header-rows: 1
@@ -713,11 +713,17 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
      - The kit's ss grid reaches 5 ns, where a delay at a small load passes through zero, and inv_1 and nor2_4 still missed half the bound at a midpoint after three rounds of refinement (inv_1 0.767 of the bound at 5 ns and 1.9 fF).
      - Refinement allows five rounds. Both ended in their fourth, and every tt grid still ends within three.
      - The grid files of ``models/grids/ss`` with their rounds.
+   * - G4
+     - medium
+     - timed_paths at ss reaches 9.86 % against the limit of 10 %, on path b[1] falling to y[2] rising, where OpenSTA gives 1,186.0 ps and ngspice 1,079.6 ps. Its first stage, inv_1 rising into 11.27 fF at a 100 ps input, takes 179.1 ps in OpenSTA and 145.7 ps in ngspice, and its last, mux2i_1 A1 rising into 5 fF, 214.6 ps against 173.1 ps, while the arcs check passes those tables at the points it samples. At tt the same design gives 7.13 % and at ss_drift 4.45 %.
+     - Not built. The stage gap is to be traced between the table and the stage as the path drives and loads it (input waveform, pin capacitance of the fanout at 100 C and 1.6 V) before the margin is trusted.
+     - ``signoff sim signoff/icon_drift_ssff.toml paths --corner ss`` and the ss results in ``results.rst``, section Base corners.
+
 
 Review of the base corners
 --------------------------
 
-One fresh reviewer read the plan's section Base corners with the sections it rests on, both locked limits files and ``signoff help``, and ran ngspice trials of its own with drift wrappers it wrote, on the kit's tt, ss and ff sections. Its report arrived after the project's CI run on commit e4fa176. H2 and H3 are built since. At ss plus (+65, +65, +12) every cell still switches, inv_1 rising slowest at 7.95 ns of delay, and the step test converged within 1/128 of the time scale, so no family needed all six halvings.
+One fresh reviewer read the plan's section Base corners with the sections it rests on, both locked limits files and ``signoff help``, and ran ngspice trials of its own with drift wrappers it wrote, on the kit's tt, ss and ff sections. Its report arrived after the project's CI run on commit e4fa176. H2, H3 and H5 are built since, and H7 and H9 are measured at ss. At ss plus (+65, +65, +12) every cell still switches, inv_1 rising slowest at 7.95 ns of delay, and the step test converged within 1/128 of the time scale, so no family needed all six halvings.
 
 .. list-table::
    :header-rows: 1
@@ -746,13 +752,13 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H4
      - high
      - The plan gives no run count for CI with two configurations. By the reviewer's count the two CI samples take about 12.5 minutes on two cores, 21 with every addition, and unseen_tables over every refined point adds about 7 minutes a corner, buying nothing at the reference dies of ss and ff.
-     - Not built. Count runs and seconds per stage of both configurations in CI.
+     - Not built. Count runs and seconds per stage of both configurations in CI. The ssff configuration is not in CI while the ff base is unbuilt, so there is no two-configuration figure yet.
      - Not built. A CI timing line per configuration in ``results.rst``.
    * - H5
      - medium
      - The plan does not say which committed sample the rebuilt CI sample of each base is compared with.
-     - ``signoff/icon_drift_ssff.toml`` names ``models/samples/kit_points_ssff`` against ``build/sample_ssff/lib``. The samples are not built.
-     - Not built. The rebuilt check of the ssff configuration.
+     - ``signoff/icon_drift_ssff.toml`` names ``models/samples/kit_points_ssff`` against ``build/sample_ssff/lib``, which ``make sample-ssff`` retrains from scratch. The ss sample is built, the ff sample is not.
+     - The rebuilt check of the ssff configuration, 2 of 2 at ss outside CI.
    * - H6
      - medium
      - Leakage at ff and -40 C is mostly ngspice's gmin of 1e-12 S. inv_1 with A low reads 3.83 pW against 25.6 fW with gmin 1e-18 and 17.3 fW in the kit, and nand3_1's four lowest states read alike, so the state order is lost. At tt the same state reads 3.46 pW against 0.196 pW in the kit.
@@ -761,8 +767,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H7
      - medium
      - On plain netlists the reference median is 20.8 % at ss and 13.7 % at ff (9.2 % at tt). Each cell's ss cell_fall median lies between 25.1 % and 31.1 %, and o22ai_1 at ff is 22.4 %.
-     - Not built. The build reports the median as sign-off computes it, per cell and table type, signed.
-     - Not built. The reference table of each base against sign-off's ``reference.CORNER.csv``.
+     - Measured at ss on the ss surrogate's Liberty, 20.40 % over 47,420 entries, xor2_1 furthest at 21.7 %, within the 25 % with the margin the plan foresaw. The per-cell and per-type report of the build is not built.
+     - ``signoff run signoff/icon_drift_ssff.toml`` outside CI, ``results.rst``, section Base corners.
    * - H8
      - low
      - At |Vds| = 50 mV the threshold follows delvto within 0.07 mV on all three sections, at |Vds| = VDD it falls short by up to 0.90 mV.
@@ -771,8 +777,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H9
      - low
      - Grids and budget per base are not specified. The ss grid needs more refinement than tt's, and a family costs 9 + 600/N runs per point, over 20 below 55 points.
-     - Each base's grid starts from the index grid of its own kit Liberty (G3).
-     - The grid files of ``models/grids/ss`` and ``models/grids/ff``. Runs per point at ss and ff are not measured.
+     - Each base's grid starts from the index grid of its own kit Liberty (G3). The ss build took 11.91 runs per point over the library and at most 12.44 in a cell, within the table basis's budget of 16 and 20.
+     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss build in ``results.rst``. Runs per point at ff are not measured.
    * - H10
      - low
      - The engine session, the zero-shift equality test and check-kit are described for tt at 25 C only.

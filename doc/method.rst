@@ -177,7 +177,9 @@ A base corner is a process section of the kit's models at the operating conditio
 
 A run's window ends six time constants of a settling resistance after the input ramp, and the resistance lies above the slowest output of the base's slowest die. It is 72 kΩ at tt and 108 kΩ at ss, where o22ai_1 at (+65, +65, +12) needs 86.8 kΩ (design review H2). A window too short fails the run as unsettled, never as a measurement.
 
-``signoff/icon_drift_ssff.toml`` includes the locked ``signoff/icon_drift_ssff.limits.toml`` and names the corners ss, ss_drift, ff and ff_drift, the benches behind kit_delvto, kit_xl, corner_shift, unseen_tables and timed_paths, and a rebuilt CI sample at each base. What of this is built and run is in ``results.rst``, section Base corners.
+``signoff/icon_drift_ssff.toml`` includes the locked ``signoff/icon_drift_ssff.limits.toml`` and gives the Liberty of the corners ss and ss_drift, the benches behind kit_delvto, kit_xl, corner_shift, unseen_tables and timed_paths, and the rebuilt CI sample. The ff and ff_drift corners are left out with no Liberty until the ff base has a domain its models can simulate (design review G1). What of this is built and run is in ``results.rst``, section Base corners.
+
+``icon-drift section-study`` writes the tt surrogate's Liberty at the offsets that the kit's ss and ff sections put on the hd-size devices, read as the ring report reads them, and compares every delay and slew point with ngspice on that section at 25 C and 1.8 V. It then simulates the rings as a chip on the section and recovers its shift with the tt model. It tells how far "tt plus a shift" stands from a kit corner and gates nothing.
 
 Multiple-input switching
 ------------------------

@@ -473,7 +473,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Base corners
 ------------
 
-The ss and ff base corners are built in part. The code of the bases, the sign-off configuration ``signoff/icon_drift_ssff.toml``, the refined grids of all seven cells at ss and of four at ff are committed. The ss and ff surrogates, their Liberty samples, the CI samples at the two bases, the run of the configuration in CI and the study of "tt plus a shift" are not built, and the row ``phase2:ss_ff_shifts`` of ``signoff/pending`` stays with the reason.
+The ss base corner is built and the ff base corner is not. The ss surrogate of all seven cells, its Liberty samples and its CI sample are committed, and the ss corners of ``signoff/icon_drift_ssff.toml`` were judged by the sign-off command outside CI. The ff base cannot simulate part of the shift domain, its configuration entries are left out, and the configuration is not run by CI, since its rows at ff and ff_drift cannot pass. The row ``phase2:ss_ff_shifts`` of ``signoff/pending`` stays with the reason.
 
 Run: ``icon-drift refine-grid --base ss``, its command in each grid file of ``models/grids/ss``, on commit 2cf410f on eight cores shared with a review's trials. The grids start from the kit's ss_100C_1v60 index grid, 7 by 7 up to 5 ns and 0.219 pF.
 
@@ -489,7 +489,7 @@ xor2_1     11 by 13     13 by 19     3,776   3       0.41 of the bound, B positi
 o22ai_1    13 by 18     15 by 21     14,412  3       0.47 of the bound, B1 fall_transition
 =========  ===========  ===========  ======  ======  ============================================
 
-The ss grids hold 1.35 to 1.93 times the points of the tt grids, 45,443 runs in all, and a build at ss grows with them, since its budget counts runs per point. At ff, ``icon-drift refine-grid --base ff`` refined inv_1 (17 by 19), nand3_1 (14 by 17), nor2_4 (18 by 20) and a21oi_2 (17 by 21) in three rounds each, 13,581 runs, and was stopped before o22ai_1, mux2i_1 and xor2_1.
+The ss grids hold 1.35 to 1.93 times the points of the tt grids, 45,443 runs in all, and a build at ss grows with them, since its budget counts runs per point. At ff, ``icon-drift refine-grid --base ff`` refined inv_1 (17 by 19), nand3_1 (14 by 17), nor2_4 (18 by 20) and a21oi_2 (17 by 21) in three rounds each, 13,581 runs, on commit 2cf410f, and o22ai_1 (15 by 21), mux2i_1 (13 by 20) and xor2_1 (13 by 19) in three rounds each, 24,146 runs, on commit db2a251, all seven at the ff reference die, which the domain question of G1 does not touch.
 
 Run: ``signoff sim signoff/icon_drift.toml kit`` and ``signoff sim signoff/icon_drift_ssff.toml kit`` on commit e257237, with the drift netlists of the seven corners written beforehand. The kit check sets its own shifts with ``alterparam`` on the corner's section, temperature and supply, so drift_a and drift_b repeat tt, ss_drift repeats ss and ff_drift repeats ff.
 
@@ -504,6 +504,68 @@ ff          no value       no value, the operating point fails
 Before the drift wrappers took the kit's length terms at the shifted length (design review H3), the same check gave kit_xl of 0.170 % at tt and 0.701 % at ss, a miss, both at the pMOS at dL of -12 nm. At ss delvto moves the operating-point threshold of both devices exactly, as at tt, and the constant-current threshold moves by 1.015 and 0.905 of the requested shift for nMOS and pMOS, against 1.011 and 0.913 at tt. The corner shift bench gives 4.2e-10 mV at worst over tt, drift_a and drift_b and 1.2e-8 mV over ss, ss_drift, ff and ff_drift (``signoff sim ... shift`` on the same commit).
 
 At ff and -40 C the check stops at its first operating point with BSIM4's "Vsat at current temperature = -435.937 is not positive". One-off ngspice runs of a single drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm, the size of the seven cells' pull-up devices) on the ff section at -40 C fail at dL of -12 nm and run at -11.8 nm and above, and the same device at -12 nm runs on the tt and ss sections at 25 C and at -40 C. The ff section itself moves the effective length by -11.0 nm against tt (``icon-drift section-study``), so a die at ff and dL of -12 nm has gates 23 nm shorter than the tt die, below the kit's shortest bin. The ff base therefore cannot simulate the dL = -12 nm face of the domain, which holds four of the eight basis shifts, and its domain goes back to the specification's owner (design review G1 and H1).
+
+The ss build
+^^^^^^^^^^^^
+
+Run: ``icon-drift library --base ss --cells CELL -o build/ss_parts/CELL.npz`` for each cell in turn on commit db2a251, with eight workers at nice 10 while the tt rebuild, a CI run and the section study took the machine first, then ``icon-drift merge`` of the seven parts into ``models/surrogate_ss.npz``, which keeps each part's command and run count. ``make library-ss`` runs the same steps. The seconds are each family's own and depend on what else ran.
+
+=======  ========  ========  =======  ==============  =========  =================================  =======
+Cell     Families  ss grid   Runs     Runs per point  Additions  Worst final check, of the bound    Seconds
+=======  ========  ========  =======  ==============  =========  =================================  =======
+inv_1    1         21 by 25  5,826    11.10           0          0.453, A cell_fall                 46
+nand3_1  3         16 by 20  11,940   12.44           1          0.258, C cell_fall                 117
+nor2_4   2         19 by 29  12,172   11.05           0          0.480, A cell_fall                 1,487
+a21oi_2  5         20 by 27  33,092   12.26           2          0.480, B1 state 0 cell_fall        1,860
+o22ai_1  12        15 by 21  44,839   11.86           1          0.474, B2 state 2 cell_fall        1,035
+mux2i_1  6         15 by 20  21,240   11.80           0          0.422, A1 state 0 cell_fall        2,428
+xor2_1   4         13 by 19  12,064   12.21           0          0.391, B negative_unate cell_fall  3,446
+Library  33                  141,173  11.91           4          0.480                              10,418
+=======  ========  ========  =======  ==============  =========  =================================  =======
+
+The ss library took 11.91 runs per table point and side state against the budget of 16, and no cell more than 12.44 against 20, with 143,223 runs in all when the step tests and leakage are counted. Each cell was built alone, so its own ledger was also the library's, which can only have held the allowances lower. The first validation shift of each family gave 0.067 to 0.302 of the bound, and four families took a second or third, a21oi_2 B1 in each of its three states and nand3_1 A, each ending below 0.14. Four additions came from checks that missed half the bound in cell_fall, by 0.500 to 0.690, and every final check meets half the bound, so no cell is left out.
+
+The committed samples are ``models/samples/ss.lib`` and ``ss_drift.lib`` from the ss surrogate (``icon-drift corners --base ss -o models/samples``), and ``models/samples/kit_points_ssff/`` from the CI sample, inv_1 and nand3_1 retrained at the kit's ss index points on the committed basis (``make sample-ssff``, 3,364 runs).
+
+Run: ``signoff run signoff/icon_drift_ssff.toml`` on commit ddfb532 with the corner libraries of the ss surrogate and the rebuilt CI sample, outside CI. It ended SIGNOFF FAIL, because the ff and ff_drift corners have no Liberty and the kit bench stops at ff, and its ss figures are these. With the ff corners left out of the configuration, ``signoff run signoff/icon_drift_ssff.toml --only liberty,logic`` then passed 50 of 50 Liberty items, OpenSTA reading both ss libraries with no warning and Yosys reading them, and 14 of 14 logic items.
+
+==============  ==================================================================
+Check           Result at ss and ss_drift
+==============  ==================================================================
+arcs            every item at ss and ss_drift passes, 628 of the 642, the other
+                14 being ff and ff_drift with no Liberty
+reference       median error against the kit's ss_100C_1v60 tables 20.40 % over
+                47,420 entries, xor2_1 furthest at 21.7 % (limit 25 %, plain
+                netlists)
+rebuilt         2 of 2, the CI sample rebuilt on the committed basis equals the
+                committed kit-point Liberty
+kit_delvto      3.2e-8 mV
+kit_xl          1.2e-12 %
+corner_shift    1.2e-8 mV at ss_drift
+unseen_tables   0.506 at ss_drift, the held-out shift, and 1.2e-4 at ss, where the
+                reference die is compared with itself
+timed_paths     9.86 % at ss and 4.45 % at ss_drift (limit 10 %)
+==============  ==================================================================
+
+At ss the worst path is b[1] falling to y[2] rising, 1,186.0 ps in OpenSTA against 1,079.6 ps in ngspice. Its first stage, inv_1 rising into 11.27 fF at a 100 ps input, takes 179.1 ps in OpenSTA and 145.7 ps in ngspice, and its last, mux2i_1 A1 rising into 5 fF, 214.6 ps against 173.1 ps (``signoff sim signoff/icon_drift_ssff.toml paths --corner ss`` on the same commit). The arcs check finds the inv_1 and mux2i_1 tables within 5 % or 2 ps of its own runs at the points it samples, so the gap lies between a table and the stage as the path drives and loads it. It is design review row G4.
+
+"tt plus a shift" against the kit's sections
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Run: ``icon-drift section-study`` (``make section-study``) on commit ddfb532 with the tt surrogate rebuilt on the shifted-length wrappers, written to ``models/reports/section_study.txt``. Nothing gates it. The kit's ss and ff sections move the hd-size devices against tt by (+60.745 mV, +44.929 mV, +11.0 nm) and by exactly the opposite, read as delvto and effective-length moves as the ring report reads them. The tt surrogate's Liberty at those offsets is compared with ngspice on the kit's own section at 25 C and 1.8 V, every delay and slew point of every timing group of the seven cells, 7,540 points per table type and section.
+
+=================  ======================  ======================  ======================  ======================
+Table              ss, median error        ss, worst ratio         ff, median error        ff, worst ratio
+=================  ======================  ======================  ======================  ======================
+cell_rise          2.23 %                  0.977                   1.93 %                  3.103
+cell_fall          4.65 %                  4.975                   5.67 %                  5.535
+rise_transition    3.58 %                  1.005                   2.23 %                  0.869
+fall_transition    4.33 %                  1.597                   4.21 %                  1.711
+=================  ======================  ======================  ======================  ======================
+
+The ratio is the error over 5 % or 2 ps, whichever is larger, so a ratio past 1 is a point that the project's own bound would reject. At ss, 3,005 cell_fall points and 2,447 fall_transition points miss it, and at ff 4,367 and 2,030, with 49 cell_rise points. The worst point of 59 of the 66 timing groups lies at the slowest input, 1.5 ns, and a small load, where a falling delay is a few tens of picoseconds. At those worst points the tt Liberty at the ss offsets is 6.5 to 11.3 ps fast, and at the ff offsets 5.0 to 11.1 ps slow. The per-group figures are in the report.
+
+The rings, simulated as a chip on each section at 25 C and 1.8 V and recovered with the tt model, give (+57.94, +48.20, +12.00) at ss, the length held at the domain's edge, and (-53.89, -50.56, -11.96) at ff. Against the offsets these are 2.8, 3.3 and 1.0 off at ss and 6.9, 5.6 and 1.0 off at ff, in mV, mV and nm. Three shifts thus give the kit's corners within 5.7 % in median, but every cell's falling delay misses the bound at slow inputs and small loads. "tt plus a shift" does not stand for the kit's ss or ff corner within the project's bound, which is why each base corner carries its own surrogate.
 
 Sign-off
 --------

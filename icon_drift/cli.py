@@ -82,7 +82,9 @@ def _base_store(chosen, path):
     found = library.base_of(store)
     if found != chosen:
         raise UsageError(f"{path} was built at base {found.name}, not {chosen.name}")
-    return store, path
+    # a file of the project is named from its root, so that a written Liberty names no machine's folders
+    shown = path.resolve()
+    return store, shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else path
 
 
 def liberty(args, argv):

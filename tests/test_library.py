@@ -233,3 +233,26 @@ def test_corner_libraries_of_a_cell_the_surrogate_lacks_fail(tmp_path, capsys):
     assert cli.main(["corners", "--cells", "nokit_1", "-o", str(tmp_path)]) == 2
     assert "holds no cell sky130_fd_sc_hd__nokit_1" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def test_the_committed_ss_surrogate_writes_an_ss_die(tmp_path, no_simulation):
+    target = tmp_path / "ss_drift.lib"
+    assert cli.main(["liberty", "--base", "ss", "-o", str(target)]) == 0
+    header = LibertyFile(target).header()
+    assert header.name == "icon_drift_ss_100C_1v60_p040_nm025_l007d5"
+    assert sum(line.lstrip().startswith("cell (") for line in target.read_text().splitlines()) == 7
+
+
+def test_the_ff_base_has_no_surrogate_yet(tmp_path, capsys):
+    target = tmp_path / "ff_drift.lib"
+    assert cli.main(["liberty", "--base", "ff", "-o", str(target)]) == 2
+    assert "base ff has no surrogate" in capsys.readouterr().err
+    assert not target.exists()
+
+
+def test_a_liberty_from_the_committed_surrogate_names_it_from_the_project_root(tmp_path, no_simulation):
+    target = tmp_path / "ss_drift.lib"
+    assert cli.main(["liberty", "--base", "ss", "-o", str(target)]) == 0
+    comment = target.read_text().split("*/", 1)[0]
+    assert "from models/surrogate_ss.npz" in comment
+    assert str(cli.ROOT) not in comment

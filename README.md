@@ -15,7 +15,7 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner. Neither base has a surrogate yet (`doc/results.rst`, section Base corners), and such a request is refused. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts missed the bound.
+`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner. The ss base has its surrogate, `models/surrogate_ss.npz`. The ff base has none yet (`doc/results.rst`, section Base corners), and a request for it is refused. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold and 12 nm on the length, and a request outside it is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts missed the bound.
 
 | Other target | What it does |
 |---|---|
@@ -30,6 +30,9 @@ A Liberty for any other die in the domain comes from the same surrogate:
 | `make probes` | compares the surrogate with ngspice over every table point of the CI sample's cells at five probe dies |
 | `make signoff` | the corner libraries and the CI sample, then `signoff run signoff/icon_drift.toml` |
 | `make benchmark` | times a Liberty written from the committed surrogate on one core |
+| `make library-ss` | builds the ss base cell by cell, merges the parts into `models/surrogate_ss.npz`, writes its Liberty samples and CI sample and judges its probe dies |
+| `make signoff-ssff` | the ss corner libraries and CI sample, then `signoff run signoff/icon_drift_ssff.toml`, which fails while the ff base is not built |
+| `make section-study` | how far the tt surrogate at the kit's ss and ff offsets stands from those sections, and the shift the rings recover from each, written to `models/reports/section_study.txt` |
 
 `icon-drift merge` joins surrogates trained on different cells with the same design into one file.
 
