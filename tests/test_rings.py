@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import subprocess
@@ -15,6 +14,7 @@ from icon_drift.rings import Family, Ring, RingError, Run
 from icon_drift.spice import SpiceError
 
 from misses import listed_miss
+from sessions import ring_session_json
 
 ROOT = Path(__file__).resolve().parent.parent
 SURROGATE = ROOT / "models" / "surrogate.npz"
@@ -625,15 +625,7 @@ def test_a_ring_sigma_from_garbled_inputs_fails(slopes, sigmas):
 
 
 def test_device_thresholds_repeat_with_their_seed_and_differ_between_seeds(tmp_path):
-    # a process holds one libngspice session, and the test process may hold one already
-    script = ("import json, sys\n"
-              "from icon_drift import rings\n"
-              "from icon_drift.spice import Session\n"
-              "found = rings.device_thresholds(Session(sys.argv[1]), [1, 2, 1])\n"
-              "print(json.dumps(found.tolist()))\n")
-    done = subprocess.run([sys.executable, "-c", script, str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr[-2000:]
-    found = np.array(json.loads(done.stdout.splitlines()[-1]))
+    found = np.array(ring_session_json("rings.device_thresholds(session, [1, 2, 1]).tolist()", tmp_path))
     assert found.shape == (3, 2) and np.all(np.isfinite(found))
     assert found[0] == pytest.approx(found[2], abs=1e-9)
     assert np.all(np.abs(found[0] - found[1]) > 1e-3)

@@ -1,8 +1,3 @@
-import json
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -10,8 +5,8 @@ from icon_drift import rings, sectionstudy, units
 from icon_drift.rings import Ring, RingError, Run
 from icon_drift.sectionstudy import ChipsOnSections, Group, SectionError
 from icon_drift.surrogate import Store, SurrogateError
+from sessions import ring_session_json
 
-ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 
 
@@ -130,15 +125,9 @@ def test_chip_runs_go_to_their_section_without_the_marker():
 
 
 def test_the_ss_and_ff_offsets_mirror_each_other(tmp_path):
-    # a process holds one libngspice session, and the test process may hold one already
-    script = ("import json, sys\n"
-              "from icon_drift import rings\n"
-              "from icon_drift.spice import Session\n"
-              "session = Session(sys.argv[1])\n"
-              "print(json.dumps([rings.corner_offsets(session)[0].tolist(), rings.corner_offsets(session, 'ff')[0].tolist()]))\n")
-    done = subprocess.run([sys.executable, "-c", script, str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stderr[-2000:]
-    ss, ff = (np.array(values) for values in json.loads(done.stdout.splitlines()[-1]))
+    found = ring_session_json("[rings.corner_offsets(session)[0].tolist(), "
+                              "rings.corner_offsets(session, 'ff')[0].tolist()]", tmp_path)
+    ss, ff = (np.array(values) for values in found)
     assert ss == pytest.approx([60.745, 44.929, 11.0], abs=1e-3)
     assert ff == pytest.approx(-ss, abs=1e-3)
 
