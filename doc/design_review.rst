@@ -687,7 +687,7 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
 Base corners
 ------------
 
-Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G2 and G3 are answered and G4 is open. G1 waits on the specification's owner, and the ff build waits on G1.
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G2 and G3 are answered, and G4 and G5 are open. G1 waits on the specification's owner, and the ff build waits on G1.
 
 .. list-table::
    :header-rows: 1
@@ -718,6 +718,11 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
      - timed_paths at ss reaches 9.86 % against the limit of 10 %, on path b[1] falling to y[2] rising, where OpenSTA gives 1,186.0 ps and ngspice 1,079.6 ps. Its first stage, inv_1 rising into 11.27 fF at a 100 ps input, takes 179.1 ps in OpenSTA and 145.7 ps in ngspice, and its last, mux2i_1 A1 rising into 5 fF, 214.6 ps against 173.1 ps, while the arcs check passes those tables at the points it samples. At tt the same design gives 7.13 % and at ss_drift 4.45 %.
      - Not built. The stage gap is to be traced between the table and the stage as the path drives and loads it (input waveform, pin capacitance of the fanout at 100 C and 1.6 V) before the margin is trusted.
      - ``signoff sim signoff/icon_drift_ssff.toml paths --corner ss`` and the ss results in ``results.rst``, section Base corners.
+   * - G5
+     - high
+     - The ss surrogate misses at the probe die (+65, -65, -10.5) counted from ss, in cell_fall of six cells and 13 timing groups, nor2_4 A worst at 1.286 of the bound and inv_1 A at 1.110. The build's checks and validation shifts ended at 0.480 and 0.302, and none lies near that die, 1.5 nm from the basis shift (+65, -65, -12). The tt surrogate gives 0.409 there.
+     - Not built. Proposed: find where the ss field bends in dL near the negative face (at ss the section lengthens the gate by 11 nm, so dL of -12 nm brings it back near the drawn length and the edge of the kit's length bin), then add check shifts on that face of the domain to the checks of every base, so that a build sees such a die before its probe dies do, and rebuild ss. Until then the cells are not left out of an ss Liberty written for such a die.
+     - The listed miss in ``tests/test_probe.py`` (``make misses``) and ``models/reports/probes_ss.txt``.
 
 
 Review of the base corners

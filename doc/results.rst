@@ -473,7 +473,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Base corners
 ------------
 
-The ss base corner is built and the ff base corner is not. The ss surrogate of all seven cells, its Liberty samples and its CI sample are committed, and the ss corners of ``signoff/icon_drift_ssff.toml`` were judged by the sign-off command outside CI. The ff base cannot simulate part of the shift domain, its configuration entries are left out, and the configuration is not run by CI, since its rows at ff and ff_drift cannot pass. The row ``phase2:ss_ff_shifts`` of ``signoff/pending`` stays with the reason.
+The ss base corner is built but not finished, and the ff base corner is not built. The ss surrogate of all seven cells, its Liberty samples and its CI sample are committed, and the ss corners of ``signoff/icon_drift_ssff.toml`` were judged by the sign-off command outside CI, where they pass, but the ss surrogate misses at one of its probe dies. The ff base cannot simulate part of the shift domain, its configuration entries are left out, and the configuration is not run by CI, since its rows at ff and ff_drift cannot pass. The row ``phase2:ss_ff_shifts`` of ``signoff/pending`` stays with the reason.
 
 Run: ``icon-drift refine-grid --base ss``, its command in each grid file of ``models/grids/ss``, on commit 2cf410f on eight cores shared with a review's trials. The grids start from the kit's ss_100C_1v60 index grid, 7 by 7 up to 5 ns and 0.219 pF.
 
@@ -548,6 +548,22 @@ timed_paths     9.86 % at ss and 4.45 % at ss_drift (limit 10 %)
 ==============  ==================================================================
 
 At ss the worst path is b[1] falling to y[2] rising, 1,186.0 ps in OpenSTA against 1,079.6 ps in ngspice. Its first stage, inv_1 rising into 11.27 fF at a 100 ps input, takes 179.1 ps in OpenSTA and 145.7 ps in ngspice, and its last, mux2i_1 A1 rising into 5 fF, 214.6 ps against 173.1 ps (``signoff sim signoff/icon_drift_ssff.toml paths --corner ss`` on the same commit). The arcs check finds the inv_1 and mux2i_1 tables within 5 % or 2 ps of its own runs at the points it samples, so the gap lies between a table and the stage as the path drives and loads it. It is design review row G4.
+
+Run: ``icon-drift probe --base ss --report models/reports/probes_ss.txt`` on commit ddfb532 with the ss surrogate, every point of every delay and slew table of all seven cells at the five probe dies counted from the ss base, with eight workers while the ss sign-off run shared the machine. It exited with status 1, since the die (+65, -65, -10.5) misses.
+
+=========  =================  =================  =================  ============  ============  =====================================
+Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst group and table
+=========  =================  =================  =================  ============  ============  =====================================
+inv_1      0.325              0.185              1.110              0.180         0.264         A cell_fall
+nand3_1    0.131              0.188              0.673              0.169         0.671         A cell_fall
+nor2_4     0.405              0.251              1.286              0.251         0.465         A cell_fall
+a21oi_2    0.363              0.145              1.144              0.234         0.465         B1 when A1&!A2, cell_fall
+o22ai_1    0.187              0.187              1.121              0.213         0.424         B1 when A1&A2&!B2, cell_fall
+mux2i_1    0.197              0.287              1.044              0.167         0.178         A0 when !A1&!S, cell_fall
+xor2_1     0.097              0.167              0.984              0.193         0.165         B negative_unate cell_fall
+=========  =================  =================  =================  ============  ============  =====================================
+
+At (+65, -65, -10.5), the fast pull-down with the slow pull-up, 13 timing groups of six cells miss in cell_fall, where the tt surrogate stays within 0.409 at the same die. The die lies 1.5 nm from the basis shift (+65, -65, -12), and no check or validation shift of the ss build came near it. The ss surrogate therefore misses the unseen-point figure of its base, the base is not finished, and the case inv_1 A at that die is a listed miss (``tests/test_probe.py``, ``make misses``) under the row ``phase2:ss_ff_shifts`` and design review row G5. A Liberty written by ``icon-drift liberty --base ss`` for a die in that region carries the error, and the cells are not yet left out there.
 
 "tt plus a shift" against the kit's sections
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -6,6 +6,7 @@ from icon_drift.cli import SURROGATE
 from icon_drift.probe import ProbeError
 from icon_drift.train import from_file
 
+from misses import listed_miss
 from test_shift_sets import held_out, too_close
 
 
@@ -174,3 +175,19 @@ def test_an_unknown_base_fails(capsys):
 def test_the_corners_of_a_base_are_its_own(monkeypatch, capsys):
     assert probe.main(["--corner", "ss_drift"]) == 1
     assert "no corner ss_drift of base tt" in capsys.readouterr().err
+
+
+SS_MISS_DIE = (65.0, -65.0, -10.5)
+
+
+@listed_miss("inv_1 A cell_fall at ss plus (+65, -65, -10.5) is 1.110 of the bound, one of 13 timing groups of six "
+             "cells that miss at that probe die of the ss base, nor2_4 A worst at 1.286 (models/reports/probes_ss.txt)")
+def test_the_ss_surrogate_meets_the_bound_at_its_probe_die_where_inv_1_misses(tmp_path):
+    from icon_drift import bases, characterize, units
+    base = bases.BASES["ss"]
+    store = surrogate.Store.load(base.surrogate)
+    cell = "sky130_fd_sc_hd__inv_1"
+    with characterize.Engine([cell], tmp_path, 4, **base.engine_options()) as engine:
+        worst, judged = probe.judge(engine, store, units.from_reported(SS_MISS_DIE), print, [cell])
+    assert judged > 0
+    assert worst <= 1.0, worst
