@@ -107,7 +107,7 @@ library-ss: $(BIN)/icon-drift
 	done
 	$(ICON) merge $(foreach cell,$(LIBRARY_CELLS),$(SS_PARTS)/$(cell).npz) -o models/surrogate_ss.npz
 	$(ICON) corners --base ss -o models/samples
-	$(ICON) train --base ss --cells $(CELLS) --fit-set models/surrogate_ss.npz --grid kit -o $(SS_SAMPLE)/surrogate_ss.npz
+	$(MAKE) sample-ssff
 	$(ICON) corners --base ss --surrogate $(SS_SAMPLE)/surrogate_ss.npz -o models/samples/kit_points_ssff
 	$(ICON) probe --base ss --report models/reports/probes_ss.txt
 

@@ -92,8 +92,8 @@ def test_the_ss_window_settles_the_slowest_die(tmp_path, slow_ss_point, settle_o
     # design review H2: the tt window stops before the o22ai_1 output reaches its rail at ss
     base = bases.BASES["ss"]
     runs = [("point", slow_ss_point, units.from_reported((65.0, 65.0, 12.0)))]
-    with Engine([slow_ss_point.cell], tmp_path, 1, base.models(), temperature=base.temperature,
-                supply=base.supply, settle_ohms=settle_ohms or base.settle_ohms) as engine:
+    options = {**base.engine_options(), "settle_ohms": settle_ohms or base.settle_ohms}
+    with Engine([slow_ss_point.cell], tmp_path, 1, **options) as engine:
         results, error = engine.pulses("negative_unate", runs, 1 / 16)
     if settles:
         assert error is None, error

@@ -138,8 +138,10 @@ def test_foreign_device():
 @pytest.mark.parametrize("device", [kit.NFET, kit.PFET])
 def test_delvto_takes_the_shifted_length(model_text, device):
     # design review H3
+    # a bare l, not part of a name, a number or a call
+    length = re.compile(r"(?<![\w.])l(?![\w.(])")
     kit_line = next(line for line in live(kit_block(model_text, device)) if "delvto" in line)
     line = next(line for line in live(devices.wrapper_text(model_text, device).splitlines()) if "delvto" in line)
-    assert kit_line.count("/l") + kit_line.count("*l)") + kit_line.count("(l*") > 0
-    assert not re.search(r"(?<![\w.])l(?![\w.(+])", line.replace(devices.SHIFTED_LENGTH, ""))
-    assert line.count(devices.SHIFTED_LENGTH) == len(re.findall(r"(?<![\w.])l(?![\w.(])", kit_line))
+    assert len(length.findall(kit_line)) > 0
+    assert not length.search(line.replace(devices.SHIFTED_LENGTH, ""))
+    assert line.count(devices.SHIFTED_LENGTH) == len(length.findall(kit_line))
