@@ -351,10 +351,25 @@ class BasisFamily:
                 groups.append((which, shapes, solver.fit(np.zeros(shapes.shape[1]), np.array(amounts))))
             return groups, sampled, solver
 
+        def fidelity():
+            """The field at every shift whose whole grid was simulated, over every point."""
+            _, vectors, fields = groups[0]
+            found = {}
+            for shift in basis_shifts + whole:
+                ratios = layout.ratios(vectors @ field.predict(fields, shift), layout.changes(self.grid(shift)))
+                worst_row = int(np.argmax(ratios))
+                found[design.key_of(shift)] = (float(ratios[worst_row]), layout.describe(worst_row))
+            return found
+
+        def listed(judged):
+            return [{"shift": list(label), "ratio": value[0], "table": value[1][0], "index": list(value[1][1])}
+                    for label, value in sorted(judged.items())]
+
         groups, sampled, solver = solve()
+        grids = fidelity()
 
         if checks:
-            current = [np.asarray(check, float) for check in design.FIRST_CHECKS]
+            current = [np.asarray(check, float) for check in design.TABLE_CHECKS]
             taken = list(current)
             while True:
                 watched = sorted(set(sampled) | set(self.kit_points))
@@ -367,29 +382,47 @@ class BasisFamily:
                     ratios = layout.ratios_at(rows, predicted, values)
                     worst_row = int(np.argmax(ratios))
                     judged[design.key_of(check)] = (float(ratios[worst_row]), layout.describe(rows[worst_row]))
-                worst = design.worst_check({label: value[0] for label, value in judged.items()})
-                if judged[worst][0] <= design.TRIGGER or len(record["additions"]) >= design.ADDITIONS:
+                if not record["additions"]:
+                    record["first_checks"], record["first_grids"] = listed(judged), listed(grids)
+                # a validation grid that misses is a missed check whose runs are all there; a basis
+                # shift is in the fit already, so its miss only stands in the record
+                basis_keys = {design.key_of(shift) for shift in basis_shifts}
+                open_grids = {label: value for label, value in grids.items() if label not in basis_keys}
+                candidates = {**{label: value[0] for label, value in judged.items()},
+                              **{label: value[0] for label, value in open_grids.items()}}
+                worst = design.worst_check(candidates)
+                if candidates[worst] <= design.TRIGGER or len(record["additions"]) >= design.ADDITIONS:
                     break
-                # the whole grid, a new check on the watched points and the sampled points chosen
-                # again at every other fit shift, counted at most
-                cost = len(self.points) + len(watched) + self.count + self.count * len(others())
-                if not self.affordable(cost):
-                    record["stopped"] = "budget before an addition"
-                    break
+                missed = open_grids.get(worst) or judged[worst]
                 joining = np.array(worst, float)
-                record["additions"].append({"shift": joining, "ratio": judged[worst][0], "table": judged[worst][1][0]})
-                self.simulate([joining], everything, fraction)
+                if worst in open_grids:
+                    # the sampled points chosen again at every other fit shift, counted at most
+                    if not self.affordable(self.count * len(others())):
+                        record["stopped"] = "budget before an addition"
+                        break
+                    whole = [shift for shift in whole if design.key_of(shift) != worst]
+                else:
+                    # the whole grid, a new check on the watched points and the sampled points chosen
+                    # again at every other fit shift, counted at most
+                    cost = len(self.points) + len(watched) + self.count + self.count * len(others())
+                    if not self.affordable(cost):
+                        record["stopped"] = "budget before an addition"
+                        break
+                    self.simulate([joining], everything, fraction)
+                    fit_shifts.append(joining)
+                    current = [check for check in current if design.key_of(check) != worst]
+                    replacement = design.replacement([zero] + fit_shifts, taken + fit_shifts)
+                    current.append(replacement)
+                    taken.append(replacement)
+                record["additions"].append({"shift": joining, "ratio": missed[0], "table": missed[1][0],
+                                            "whole": worst in open_grids})
                 basis_shifts.append(joining)
-                fit_shifts.append(joining)
-                current = [check for check in current if design.key_of(check) != worst]
-                replacement = design.replacement([zero] + fit_shifts, taken + fit_shifts)
-                current.append(replacement)
-                taken.append(replacement)
                 groups, sampled, solver = solve()
-            record["checks"] = [{"shift": list(label), "ratio": value[0], "table": value[1][0],
-                                 "index": list(value[1][1])} for label, value in sorted(judged.items())]
+                grids = fidelity()
+            record["checks"] = listed(judged)
         record.update(fit_shifts=fit_shifts, basis_shifts=basis_shifts, whole=whole, sampled=sampled,
-                      size=[int(shapes.shape[1]) for _, shapes, _ in groups], condition=solver.condition)
+                      grids=listed(grids), size=[int(shapes.shape[1]) for _, shapes, _ in groups],
+                      condition=solver.condition)
         return groups, record
 
     def run(self, fit_shifts, basis_shifts, fraction, checks, grow=True, whole=()):

@@ -17,15 +17,24 @@ LENGTH_LEVELS = (-12.0, -6.0, 0.0, 6.0, 12.0)
 OFFSET_THRESHOLDS = (-48.75, -16.25, 16.25, 48.75)
 OFFSET_LENGTHS = (-9.0, -3.0, 3.0, 9.0)
 
+# halfway between the outer offset level and each length face, where the ss field bent
+# between basis corners that pin it at the face and checks at 9 nm that never saw it
+FACE_LENGTHS = (-10.5, 10.5)
+
 CANDIDATES = np.array([point for point in itertools.product(THRESHOLD_LEVELS, THRESHOLD_LEVELS, LENGTH_LEVELS)
                        if any(point)])
-OFFSETS = np.array(list(itertools.product(OFFSET_THRESHOLDS, OFFSET_THRESHOLDS, OFFSET_LENGTHS)))
+FACES = np.array(list(itertools.product(OFFSET_THRESHOLDS[::3], OFFSET_THRESHOLDS[::3], FACE_LENGTHS)))
+OFFSETS = np.concatenate([np.array(list(itertools.product(OFFSET_THRESHOLDS, OFFSET_THRESHOLDS, OFFSET_LENGTHS))),
+                          FACES])
 
 # the outer octant points, and the threshold corners at -3 nm where the pMOS current turns over
 FIRST_CHECKS = np.array([point for point in OFFSETS
                          if abs(point[0]) == 48.75 and abs(point[1]) == 48.75 and abs(point[2]) == 9.0]
                         + [point for point in OFFSETS
                            if abs(point[0]) == 48.75 and abs(point[1]) == 48.75 and point[2] == -3.0])
+
+# the table basis adds the face level; the MIS sweeps keep the twelve within their 48 runs a point
+TABLE_CHECKS = np.concatenate([FIRST_CHECKS, FACES])
 
 ADDITIONS = 5
 TRIGGER = 0.5

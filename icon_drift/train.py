@@ -315,13 +315,17 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                 "fraction": record["fraction"],
                 "condition": round(record["condition"], 4),
                 "additions": [{"shift": list(map(float, a["shift"])), "ratio": round(a["ratio"], 4),
-                               "table": a["table"]} for a in record["additions"]],
+                               "table": a["table"], "whole": bool(a.get("whole"))} for a in record["additions"]],
                 "checks": [{**c, "ratio": round(c["ratio"], 4)} for c in record["checks"]],
+                "grids": [{**c, "ratio": round(c["ratio"], 4)} for c in record["grids"]],
+                "first_checks": [{**c, "ratio": round(c["ratio"], 4)} for c in record.get("first_checks", [])],
+                "first_grids": [{**c, "ratio": round(c["ratio"], 4)} for c in record.get("first_grids", [])],
                 "runs_per_point": round(family.counts["runs"] / len(points), 3),
                 "allowance_per_point": round(allowance / len(points), 3),
             }
             ledger.book(name, family.counts["runs"], len(points))
-            for check in record["checks"]:
+            # a replay's whole grids stand in its record only, as its checks are not run
+            for check in record["checks"] + (record["grids"] if fresh else []):
                 if check["ratio"] > 1.0:
                     cell_meta["misses"].append({"family": label, **check})
             counts = dict(family.counts)
@@ -329,11 +333,13 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             counts["seconds"] = round(time.time() - started, 1)
             store.meta["runs"][label] = counts
             worst = max((c["ratio"] for c in record["checks"]), default=None)
+            own = max(c["ratio"] for c in record["grids"])
             validation = ", ".join(f"{entry['ratio']:.3f}" for entry in record["validation"]) or "none"
             log(f"{label}: {counts}, {len(record['basis_shifts'])} basis shifts, bases of {record['size']}, "
                 f"validation {validation}, "
                 f"{len(record['additions'])} additions, {family.counts['runs'] / len(points):.2f} runs a point"
-                + (f", worst check {worst:.3f} of the bound" if worst is not None else ""))
+                + (f", worst check {worst:.3f} of the bound" if worst is not None else "")
+                + f", worst whole grid {own:.3f}")
 
     states = arcs_module.leakage_states(kit_cell)
     cell_meta["leakage_whens"] = [when for when, _ in states]

@@ -225,8 +225,8 @@ def test_a_family_on_an_exact_basis_meets_every_check_with_no_addition():
     energy = np.array([engine.truth(n, shift)["fall_power"] for n in range(30)]).reshape(engine.shape)
     assert field.predict(spread["fall_power"], shift) == pytest.approx(energy, rel=1e-6)
     # 30 points at the reference die, eight corners and one validation shift, 8 sampled at 21 fit shifts,
-    # 12 checks on 10 or 11 points
-    assert family.counts["runs"] <= 30 * 10 + 8 * 21 + 12 * 11
+    # 20 checks on 10 or 11 points
+    assert family.counts["runs"] <= 30 * 10 + 8 * 21 + 20 * 11
 
 
 @pytest.mark.parametrize("share, joins", [(0.51, True), (0.49, False)])
@@ -303,11 +303,11 @@ def test_an_addition_that_would_pass_the_allowance_is_not_made():
     check = design.key_of(design.FIRST_CHECKS[0])
     engine = Response(bump=(check, 0, 0.3))
     family = response_family(engine)
-    family.allowance = 22 * 30
+    family.allowance = 24 * 30
     _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
     assert record["additions"] == []
     assert record["stopped"] == "budget before an addition"
-    assert family.counts["runs"] <= 22 * 30
+    assert family.counts["runs"] <= 24 * 30
     rich = response_family(Response(bump=(check, 0, 0.3)))
     _, record = rich.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
     assert [design.key_of(a["shift"]) for a in record["additions"]][:1] == [check]
@@ -398,3 +398,69 @@ def test_a_family_may_spend_its_allowance_to_the_last_run(extra, room):
     family.allowance = 1000
     family.counts["runs"] = 900
     assert family.affordable(extra) is room
+
+
+class Spiked(Response):
+    """The response with a change along the first table shape at one shift, every point alike,
+    which the basis spans but which the 21 terms cannot follow at that shift alone."""
+
+    def __init__(self, spike, size):
+        super().__init__()
+        self.spike = spike
+        self.size = size
+
+    def truth(self, number, shift):
+        found = super().truth(number, shift)
+        if design.key_of(shift) == self.spike:
+            i, _ = np.unravel_index(number, self.shape)
+            for name in TABLES:
+                found[name] *= 1 + self.size * (1 + i / (self.shape[0] - 1))
+        return found
+
+
+def spiked_record(size, checks=True):
+    engine = Spiked(first_validation(), size)
+    return response_family(engine).attempt(list(design.read()), list(basis.CORNERS), 1 / 32, checks)[1]
+
+
+def grid_ratio(record, shift, which="first_grids"):
+    return next(entry["ratio"] for entry in record[which] if tuple(entry["shift"]) == shift)
+
+
+def spike_for(share):
+    """The spike that puts the field's worst ratio at the validation grid at `share` of the bound."""
+    shift, size = first_validation(), 0.02
+    for _ in range(4):
+        size *= share / grid_ratio(spiked_record(size, checks=False), shift, "grids")
+    return size
+
+
+@pytest.mark.parametrize("share, joins", [(0.51, True), (0.49, False)])
+def test_a_validation_grid_whose_field_misses_half_the_bound_joins_the_basis(share, joins):
+    shift = first_validation()
+    record = spiked_record(spike_for(share))
+    assert [entry["joined"] for entry in record["validation"]] == [False]
+    assert grid_ratio(record, shift) == pytest.approx(share, rel=1e-3)
+    added = [(tuple(addition["shift"]), addition["whole"]) for addition in record["additions"]]
+    assert ((shift, True) in added) is joins
+    assert (shift in {design.key_of(s) for s in record["basis_shifts"]}) is joins
+    assert (shift in {design.key_of(s) for s in record["whole"]}) is not joins
+
+
+def test_a_joined_validation_grid_is_not_simulated_again():
+    shift = first_validation()
+    family = response_family(Spiked(shift, spike_for(0.8)))
+    _, record = family.attempt(list(design.read()), list(basis.CORNERS), 1 / 32, True)
+    assert record["additions"][0]["whole"] is True
+    assert tuple(record["additions"][0]["shift"]) == shift
+    assert sum(1 for label, _ in family.found if label == shift) == 30
+
+
+def test_the_field_is_judged_at_every_whole_grid_of_the_build():
+    record = spiked_record(0.0)
+    judged = {tuple(entry["shift"]) for entry in record["grids"]}
+    assert judged == {design.key_of(s) for s in list(record["basis_shifts"]) + list(record["whole"])}
+    assert len(judged) == 9
+    assert max(entry["ratio"] for entry in record["grids"]) < 1e-6
+    assert {tuple(entry["shift"]) for entry in record["first_checks"]} == {design.key_of(s) for s in
+                                                                            design.TABLE_CHECKS}

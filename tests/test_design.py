@@ -59,7 +59,8 @@ def test_the_committed_header_matches_its_rows():
 
 def test_the_candidate_and_offset_lattices():
     assert len(design.CANDIDATES) == 5 ** 3 - 1
-    assert len(design.OFFSETS) == 4 ** 3
+    assert len(design.OFFSETS) == 4 ** 3 + 8
+    assert keys(design.FACES) <= keys(design.OFFSETS)
     assert not keys(design.CANDIDATES) & keys(design.OFFSETS)
     assert np.all(np.abs(design.OFFSETS) < field.HALF_WIDTH)
 
@@ -196,6 +197,13 @@ def test_the_twelve_first_checks():
     assert len(design.FIRST_CHECKS) == 12
     assert keys(design.FIRST_CHECKS) == keys(expected)
     assert keys(design.FIRST_CHECKS) <= keys(design.OFFSETS)
+
+
+def test_the_table_checks_add_the_face_level_at_the_threshold_corners():
+    faces = [(p, n, l) for p in (-48.75, 48.75) for n in (-48.75, 48.75) for l in (-10.5, 10.5)]
+    assert len(design.TABLE_CHECKS) == 20
+    assert keys(design.TABLE_CHECKS) == keys(design.FIRST_CHECKS) | keys(faces)
+    assert keys(design.TABLE_CHECKS) <= keys(design.OFFSETS)
 
 
 def test_the_worst_check_at_a_tie_does_not_depend_on_order():
