@@ -249,6 +249,11 @@ def step_noise(args, argv):
     return stepnoise.main(args.rest)
 
 
+def fidelity(args, argv):
+    from . import fidelity as fidelity_module
+    return fidelity_module.main(args.rest)
+
+
 def check_kit(args, argv):
     from . import kitcheck
     return kitcheck.main_check_kit(args.rest)
@@ -360,6 +365,7 @@ BENCHES = {
     "second-simulation": (second_simulation, "the bench against an independent single-edge deck, a point a cell"),
     "energy-check": (energy_check, "every energy point against runs at a quarter of the step"),
     "step-noise": (step_noise, "one family of each cell refitted at half the step, compared at the probe dies"),
+    "fidelity": (fidelity, "the field against its own build's whole grids, simulated again at each family's step"),
 }
 
 
