@@ -110,11 +110,15 @@ def write_library(store, shift, path, cells=None, source="the committed surrogat
     names = []
     for cell in cells or sorted(store.meta["cells"]):
         misses = store.meta["cells"][cell].get("misses", [])
-        if not misses:
+        probed = store.meta["cells"][cell].get("probe_misses", [])
+        if not misses and not probed:
             names.append(cell)
             continue
         for miss in misses:
             log(f"left out: {cell}, {miss['family']} {miss['table']} missed the check at {miss['shift']} "
+                f"by {miss['ratio']} of the bound")
+        for miss in probed:
+            log(f"left out: {cell}, {miss['group']} {miss['table']} missed the probe die {miss['die']} "
                 f"by {miss['ratio']} of the bound")
     if not names:
         raise PredictionError(f"every cell's model missed a check, so no Liberty is written for {shift.label()}")

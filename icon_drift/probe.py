@@ -23,10 +23,12 @@ class ProbeError(RuntimeError):
     pass
 
 
-def judge(engine, store, shift, log, cells=None, errors=None):
+def judge(engine, store, shift, log, cells=None, errors=None, misses=None):
     """Worst ratio over every written cell's delay and slew tables at one die, and the points judged.
 
-    `errors`, where given, collects the relative errors in percent per table type."""
+    `errors`, where given, collects the relative errors in percent per table type, and `misses`
+    each timing group past the bound. A cell left out for a probe die's miss is judged again, so
+    that it comes back once it passes."""
     worst = 0.0
     judged = 0
     for cell in cells or sorted(store.meta["cells"]):
@@ -49,7 +51,22 @@ def judge(engine, store, shift, log, cells=None, errors=None):
                         (100 * (tables[table] - found[table]) / np.abs(found[table])).ravel().tolist())
             log(f"{shift.label()}: {cell} {group.key} worst {peak:.3f} of the bound in {name}, "
                 f"{runs[group.key]} runs" + (", a miss" if peak > 1.0 else ""))
+            if peak > 1.0 and misses is not None:
+                misses.setdefault(cell, []).append({"die": [float(v) for v in shift.reported()],
+                                                    "group": group.key, "table": name, "ratio": round(peak, 4)})
     return worst, judged
+
+
+def record(store, cells, misses):
+    """The probe dies' misses of the judged cells into the surrogate's meta, each judged cell's list
+    replaced, so that a Liberty leaves those cells out until they pass."""
+    for cell in cells:
+        found = misses.get(cell, [])
+        if found:
+            store.meta["cells"][cell]["probe_misses"] = found
+        else:
+            store.meta["cells"][cell].pop("probe_misses", None)
+    return store
 
 
 def worst_of(results):
@@ -71,6 +88,9 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="a corner of the locked limits, in place of the dies")
     parser.add_argument("--cells", nargs="+", help="judge only these cells (default: every cell of the surrogate)")
     parser.add_argument("--report", help="write the per-arc lines and histograms to this file")
+    parser.add_argument("--record", action="store_true",
+                        help="keep each judged cell's misses at the probe dies in the surrogate file, which leaves "
+                             "those cells out of every Liberty written from it")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
     log = Transcript()
@@ -95,12 +115,18 @@ def main(argv=None):
         unknown = [cell for cell in cells if cell not in store.meta["cells"]]
         if unknown:
             raise ProbeError(f"the surrogate holds no cell {', '.join(unknown)}")
+        if args.record and (args.die or args.corner):
+            raise ProbeError("--record keeps the misses of the probe dies, so it takes no --die or --corner")
         results = {}
         errors = {}
+        misses = {}
         with Engine(cells, ROOT / "build", args.processes, **chosen.engine_options()) as engine:
             for shift in shifts:
-                results[shift.label()] = judge(engine, store, shift, log, cells, errors)
+                results[shift.label()] = judge(engine, store, shift, log, cells, errors, misses)
         worst, label = worst_of(results)
+        if args.record:
+            record(store, [cell for cell in cells if not store.meta["cells"][cell].get("misses")], misses).save(
+                surrogate)
     except (ProbeError, UsageError, SurrogateError, SpiceError, FamilyError, units.ShiftError, kit.KitError,
             library.PredictionError, OSError) as error:
         print(f"probe failed: {error}", file=sys.stderr)

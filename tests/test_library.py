@@ -256,3 +256,15 @@ def test_a_liberty_from_the_committed_surrogate_names_it_from_the_project_root(t
     comment = target.read_text().split("*/", 1)[0]
     assert "from models/surrogate_ss.npz" in comment
     assert str(cli.ROOT) not in comment
+
+
+def test_a_cell_that_missed_a_probe_die_is_left_out_and_named(tmp_path, no_simulation):
+    store = surrogate.Store.load(SURROGATE)
+    store.meta["cells"][NAND3]["probe_misses"] = [{"die": [65.0, -65.0, -10.5], "group": "A/negative_unate",
+                                                   "table": "cell_fall", "ratio": 1.2}]
+    lines = []
+    path = library.write_library(store, units.parse_shift(SHIFT), tmp_path / "die.lib", log=lines.append)
+    text = path.read_text()
+    assert f'cell ("{NAND3}")' not in text and 'cell ("sky130_fd_sc_hd__inv_1")' in text
+    assert lines == [f"left out: {NAND3}, A/negative_unate cell_fall missed the probe die [65.0, -65.0, -10.5] "
+                     "by 1.2 of the bound"]

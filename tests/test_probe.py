@@ -120,7 +120,7 @@ def test_a_cell_the_surrogate_lacks_fails(capsys):
 def test_the_report_holds_the_histograms(monkeypatch, tmp_path):
     monkeypatch.setattr(probe, "Engine", Idle)
 
-    def judged(engine, store, shift, log, cells, errors):
+    def judged(engine, store, shift, log, cells, errors, misses):
         for table in probe.TABLES:
             errors.setdefault(table, []).extend([0.5, -1.5])
         log("one arc")
@@ -191,3 +191,35 @@ def test_the_ss_surrogate_meets_the_bound_at_its_probe_die_where_inv_1_misses(tm
         worst, judged = probe.judge(engine, store, units.from_reported(SS_MISS_DIE), print, [cell])
     assert judged > 0
     assert worst <= 1.0, worst
+
+
+def test_recording_keeps_a_missing_cell_and_clears_one_that_passes():
+    store = surrogate.Store({"cells": {"a": {"probe_misses": [{"ratio": 1.3}]}, "b": {}, "c": {}}}, {})
+    miss = {"die": [65.0, -65.0, -10.5], "group": "A/negative_unate", "table": "cell_fall", "ratio": 1.0001}
+    probe.record(store, ["a", "b"], {"b": [miss]})
+    assert "probe_misses" not in store.meta["cells"]["a"]
+    assert store.meta["cells"]["b"]["probe_misses"] == [miss]
+    assert "probe_misses" not in store.meta["cells"]["c"]
+
+
+@pytest.mark.parametrize("peak, missed", [(1.0001, True), (1.0, False)])
+def test_a_group_just_past_the_bound_is_recorded(monkeypatch, tmp_path, peak, missed):
+    monkeypatch.setattr(probe, "Engine", Idle)
+    cell = "sky130_fd_sc_hd__inv_1"
+
+    def judged(engine, store, shift, log, cells, errors, misses):
+        if peak > 1.0:
+            misses.setdefault(cell, []).append({"die": list(shift.reported()), "group": "A/negative_unate",
+                                                "table": "cell_fall", "ratio": peak})
+        return peak, 808
+    monkeypatch.setattr(probe, "judge", judged)
+    copy = tmp_path / "surrogate.npz"
+    copy.write_bytes(SURROGATE.read_bytes())
+    assert probe.main(["--surrogate", str(copy), "--cells", "inv_1", "--record"]) == int(missed)
+    kept = surrogate.Store.load(copy).meta["cells"][cell].get("probe_misses", [])
+    assert len(kept) == (len(probe.PROBES) if missed else 0)
+
+
+def test_recording_takes_the_probe_dies_only(capsys):
+    assert probe.main(["--die", "dvthp=10mV,dvthn=0mV,dl=0nm", "--record"]) == 1
+    assert "takes no --die" in capsys.readouterr().err
