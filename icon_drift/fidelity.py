@@ -79,6 +79,54 @@ def judge_cell(engine, store, cell, base, only=None):
     return found
 
 
+def added_checks(engine, store, cell, base):
+    """The table checks that a family of an earlier build never ran, on its sampled points and the kit's
+    16 index points, against the committed field, as the build judges a check. (label, shift, ratio,
+    table, index, runs) per check run here."""
+    meta = store.meta["cells"][cell]
+    kit_cell = kitlib.read_cell(cell, base.liberty())
+    slews, loads = np.array(meta["index_1_ns"]) * 1e-9, np.array(meta["index_2_pf"]) * 1e-12
+    found = []
+    for arc in arcs_module.cell_arcs(kit_cell):
+        for state_index in range(len(arc.states)):
+            family, _ = train.basis_family(engine, kit_cell, arc, state_index, slews, loads, False)
+            stored = meta["families"].get(family.name)
+            if stored is None:
+                raise FidelityError(f"the surrogate holds no family {family.name}")
+            # a first check that joined the fit was replaced in the build, so it is no check any more
+            done = ({tuple(check["shift"]) for check in stored["checks"]}
+                    | {design.key_of(shift) for shift in train.from_file(stored["fit_shifts_mv_mv_um"])})
+            missing = [np.array(check) for check in design.TABLE_CHECKS if design.key_of(check) not in done]
+            watched = sorted(set(stored["sampled"]) | set(family.kit_points))
+            family.simulate(missing, watched, float(stored["fraction"]))
+            for check in missing:
+                simulated = {table: np.array([family.found[(design.key_of(check), number)][table]
+                                              for number in watched]) for table in TIMING}
+                predicted = {table: field.predict(store.arrays[train.key(cell, arc.pin, arc.sense, state_index,
+                                                                         table)], check).reshape(-1)[watched]
+                             for table in TIMING}
+                ratio, table, index = worst_point(predicted, simulated)
+                point = [int(i) for i in np.unravel_index(watched[index[0]], (len(slews), len(loads)))]
+                found.append((family.name, design.key_of(check), ratio, table, point, len(watched)))
+    return found
+
+
+def keep_checks(store, cell, found):
+    """The added checks into the family's record and run count, and a miss of the bound into the cell's."""
+    meta = store.meta["cells"][cell]
+    for label, shift, ratio, table, index, runs in found:
+        entry = {"shift": list(shift), "ratio": round(ratio, 4), "table": table, "index": index}
+        meta["families"][label]["checks"].append(entry)
+        meta["families"][label].setdefault("added_checks", []).append(entry)
+        store.meta["runs"][label]["runs"] += runs
+        points = len(meta["index_1_ns"]) * len(meta["index_2_pf"])
+        meta["families"][label]["runs_per_point"] = round(store.meta["runs"][label]["runs"] / points, 3)
+        store.meta["total_runs"] = store.meta.get("total_runs", 0) + runs
+        if ratio > 1.0:
+            meta["misses"].append({"family": label, **entry})
+    return store
+
+
 def recorded(store, cell):
     """The same figures from the build's own record, where the build judged its whole grids."""
     found = []
@@ -90,10 +138,10 @@ def recorded(store, cell):
     return found
 
 
-def summary(found, log):
+def summary(found, log, what="whole grids"):
     """A line per family, its worst shift first, and the worst over all."""
     if not found:
-        raise FidelityError("no whole grid was judged")
+        raise FidelityError(f"no {what[:-1]} was judged")
     families = {}
     for label, shift, ratio, table, index in found:
         families.setdefault(label, []).append((ratio, shift, table, index))
@@ -106,7 +154,7 @@ def summary(found, log):
             + (", past half the bound" if ratio > design.TRIGGER else ""))
     worst = max(found, key=lambda entry: (entry[2], entry[0]))
     past = sorted({label for label, entries in families.items() if entries[0][0] > design.TRIGGER})
-    log(f"whole grids: {len(found)} judged in {len(families)} families, worst {worst[2]:.4f} of the bound "
+    log(f"{what}: {len(found)} judged in {len(families)} families, worst {worst[2]:.4f} of the bound "
         f"({worst[0]} at {worst[1]} in {worst[3]}), {len(past)} families past half the bound"
         + (f": {', '.join(past)}" if past else ""))
     return worst[2], past
@@ -121,6 +169,10 @@ def main(argv=None):
                         help="dvthp=..mV,dvthn=..mV,dl=..nm, only this whole-grid shift (default: every one)")
     parser.add_argument("--recorded", action="store_true",
                         help="read the figures the build recorded in place of simulating the grids again")
+    parser.add_argument("--checks", action="store_true",
+                        help="run the table checks that the build never ran, in place of the whole grids")
+    parser.add_argument("--keep", action="store_true",
+                        help="with --checks, add those checks to the surrogate file's record and run counts")
     parser.add_argument("--report", help="write the lines to this file")
     parser.add_argument("--processes", type=int)
     args = parser.parse_args(argv)
@@ -138,8 +190,20 @@ def main(argv=None):
         only = None
         if args.shift:
             only = {design.key_of(units.check_domain(units.parse_shift(text)).reported()) for text in args.shift}
+        if args.keep and not args.checks:
+            raise FidelityError("--keep keeps added checks, so it needs --checks")
         found = []
-        if args.recorded:
+        if args.checks:
+            with Engine(cells, ROOT / "build", args.processes, **chosen.engine_options()) as engine:
+                for cell in cells:
+                    checked = added_checks(engine, store, cell, chosen)
+                    log(f"{cell}: {len(checked)} added checks, {sum(entry[5] for entry in checked)} runs")
+                    found += [entry[:5] for entry in checked]
+                    if args.keep:
+                        keep_checks(store, cell, checked)
+            if args.keep:
+                store.save(source)
+        elif args.recorded:
             for cell in cells:
                 found += [entry for entry in recorded(store, cell) if only is None or entry[1] in only]
         else:
@@ -149,7 +213,7 @@ def main(argv=None):
                     judged = judge_cell(engine, store, cell, chosen, only)
                     log(f"{cell}: {len(judged)} whole grids simulated again, {time.time() - started:.0f} s")
                     found += judged
-        worst, _ = summary(found, log)
+        worst, _ = summary(found, log, "checks" if args.checks else "whole grids")
     except (FidelityError, UsageError, SurrogateError, SpiceError, FamilyError, units.ShiftError, kit.KitError,
             library.PredictionError, KeyError, OSError) as error:
         print(f"fidelity failed: {error}", file=sys.stderr)

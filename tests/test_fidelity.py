@@ -116,3 +116,24 @@ def test_the_committed_fields_judged_again_give_the_figures_the_build_recorded()
         # points of the made-up response tie, so only the ratio is compared
         assert fidelity.worst_point(predicted, simulated)[0] == pytest.approx(entry["ratio"], rel=1e-6, abs=1e-9)
     assert max(entry["ratio"] for entry in record["grids"]) == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio, missed", [(1.0001, True), (1.0, False)])
+def test_a_kept_check_joins_the_record_and_a_miss_of_the_bound_the_cell(ratio, missed):
+    label = "c A negative_unate state 0"
+    store = surrogate.Store({"total_runs": 1000, "runs": {label: {"runs": 400}}, "cells": {"c": {
+        "index_1_ns": [0.1, 0.2], "index_2_pf": [0.001, 0.002, 0.003, 0.004], "misses": [],
+        "families": {label: {"checks": [{"shift": [48.75, 48.75, 9.0], "ratio": 0.2}], "runs_per_point": 50.0}}}}},
+        {})
+    fidelity.keep_checks(store, "c", [(label, (48.75, -48.75, -10.5), ratio, "cell_fall", [1, 3], 6)])
+    family = store.meta["cells"]["c"]["families"][label]
+    assert [check["shift"] for check in family["checks"]] == [[48.75, 48.75, 9.0], [48.75, -48.75, -10.5]]
+    assert family["added_checks"] == family["checks"][1:]
+    assert store.meta["runs"][label]["runs"] == 406 and family["runs_per_point"] == 50.75
+    assert store.meta["total_runs"] == 1006
+    assert bool(store.meta["cells"]["c"]["misses"]) is missed
+
+
+def test_keeping_checks_needs_checks(capsys):
+    assert fidelity.main(["--keep"]) == 1
+    assert "needs --checks" in capsys.readouterr().err

@@ -25,17 +25,28 @@ def test_the_corner_dies_lie_apart_from_both_lattices_and_the_held_out_shifts():
             assert not too_close(die, np.asarray(shift)), (die, shift)
 
 
-def test_no_probe_die_is_a_fit_or_check_shift_of_the_committed_surrogate():
+@pytest.mark.parametrize("base", ["tt", "ss"])
+def test_no_probe_die_is_a_fit_basis_or_check_shift_of_a_committed_surrogate(base):
     # (0, -65, +6) is a point of the candidate lattice, which the committed design left out
-    meta = surrogate.Store.load(SURROGATE).meta
+    from icon_drift import bases
+    meta = surrogate.Store.load(bases.BASES[base].surrogate).meta
     seen = []
     for cell in meta["cells"].values():
         for family in cell["families"].values():
-            seen += list(from_file(family["fit_shifts_mv_mv_um"])) + [check["shift"] for check in family["checks"]]
+            for name in ("fit_shifts_mv_mv_um", "basis_shifts_mv_mv_um", "whole_shifts_mv_mv_um"):
+                seen += list(from_file(family[name]))
+            seen += [check["shift"] for check in family["checks"] + family.get("first_checks", [])]
     assert seen
     for die in probe.PROBES:
         for shift in seen:
             assert not too_close(die, np.asarray(shift)), (die, shift)
+
+
+def test_the_face_level_lies_apart_from_every_probe_die():
+    for die in probe.PROBES:
+        for point in design.FACES:
+            assert not too_close(die, point), (die, point)
+        assert min(np.max(np.abs(np.asarray(die)[:2] - point[:2])) for point in design.FACES) >= 16.25
 
 
 def test_three_probe_dies_lie_at_domain_corners_of_the_thresholds():
