@@ -42,6 +42,15 @@ class Base:
         return ROOT / "signoff" / ("icon_drift.limits.toml" if self.default else "icon_drift_ssff.limits.toml")
 
     @property
+    def design(self):
+        """The fit design, which a base whose domain is cut chooses on its own lattice."""
+        return ROOT / "models" / ("design.txt" if self.floor == -12.0 else f"design_{self.name}.txt")
+
+    def lattice(self):
+        from .design import Lattice
+        return Lattice(self.floor)
+
+    @property
     def library_prefix(self):
         return f"icon_drift_{self.conditions}"
 

@@ -241,8 +241,10 @@ class BasisFamily:
     reference die, the basis shifts and the validation shifts, the sampled points at the other
     fit shifts, and the checks on the sampled points and 16 of the kit's index points."""
 
-    def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=(), allowance=None):
+    def __init__(self, engine, name, sense, points, shape, count, kit_points=(), first=(), allowance=None,
+                 lattice=None):
         self.engine = engine
+        self.lattice = lattice or design.Lattice()
         self.name = name
         self.sense = sense
         self.points = list(points)
@@ -369,7 +371,7 @@ class BasisFamily:
         grids = fidelity()
 
         if checks:
-            current = [np.asarray(check, float) for check in design.TABLE_CHECKS]
+            current = [np.asarray(check, float) for check in self.lattice.table_checks]
             taken = list(current)
             while True:
                 watched = sorted(set(sampled) | set(self.kit_points))
@@ -411,7 +413,7 @@ class BasisFamily:
                     self.simulate([joining], everything, fraction)
                     fit_shifts.append(joining)
                     current = [check for check in current if design.key_of(check) != worst]
-                    replacement = design.replacement([zero] + fit_shifts, taken + fit_shifts)
+                    replacement = design.replacement([zero] + fit_shifts, taken + fit_shifts, self.lattice.offsets)
                     current.append(replacement)
                     taken.append(replacement)
                 record["additions"].append({"shift": joining, "ratio": missed[0], "table": missed[1][0],

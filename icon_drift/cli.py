@@ -44,8 +44,10 @@ def refine_grid(args, argv):
 
 def choose_design(args, argv):
     from . import design
-    shifts, value = design.choose()
-    path = design.write(args.output, shifts, command_line(argv), value)
+    chosen = bases.base(args.base)
+    lattice = chosen.lattice()
+    shifts, value = design.choose(lattice.candidates)
+    path = design.write(args.output or chosen.design, shifts, command_line(argv), value, lattice)
     print(f"{len(shifts)} fit shifts, log determinant {value:.4f}; written to {path}")
     return 0
 
@@ -135,7 +137,7 @@ def build_library(args, argv):
     from . import design, train as training
     cells = [kit.full_name(cell) for cell in (args.cells or LIBRARY_CELLS)]
     chosen = bases.base(args.base)
-    shifts = design.read(args.design)
+    shifts = design.read(args.design or chosen.design, chosen.floor)
     started = time.time()
     with _engine(cells, args.processes, chosen) as engine:
         store = training.train(engine, cells, shifts, command_line(argv), checks=True,
@@ -275,7 +277,9 @@ def parser():
     grid.set_defaults(run=refine_grid)
 
     chosen = commands.add_parser("design", help="choose the fit shifts by D-optimality")
-    chosen.add_argument("-o", "--output", default=str(DESIGN))
+    chosen.add_argument("--base", default="tt", help="the base corner whose domain the lattice covers "
+                                                    "(default: %(default)s)")
+    chosen.add_argument("-o", "--output", help="default: the base corner's design table")
     chosen.set_defaults(run=choose_design)
 
     fit = commands.add_parser("train",
@@ -308,7 +312,7 @@ def parser():
     whole = commands.add_parser("library", help="fit the design and run the check shifts")
     whole.add_argument("--cells", nargs="*")
     whole.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
-    whole.add_argument("--design", default=str(DESIGN))
+    whole.add_argument("--design", help="default: the base corner's design table")
     whole.add_argument("--processes", type=int)
     whole.add_argument("--sampled", type=int, help="sampled points per family in place of the build's own count")
     whole.add_argument("-o", "--output", help="default: the base corner's committed surrogate")

@@ -39,6 +39,31 @@ TABLE_CHECKS = np.concatenate([FIRST_CHECKS, FACES])
 ADDITIONS = 5
 TRIGGER = 0.5
 
+FLOOR = -12.0
+
+
+def scaled(points, floor):
+    """Points of tt's lattices with every negative dL scaled by the floor over -12 nm, so that a base
+    whose domain is cut keeps the normalised coordinates of tt and its reference die at the origin."""
+    points = np.array(points, dtype=float).reshape(-1, 3)
+    if not FLOOR <= floor < 0:
+        raise DesignError(f"a length floor of {floor:g} nm lies outside -12 to 0 nm")
+    points[:, 2] = np.where(points[:, 2] < 0, points[:, 2] * floor / FLOOR, points[:, 2])
+    return points
+
+
+class Lattice:
+    """The candidate lattice, the offset lattice and the table checks of a base's domain."""
+
+    def __init__(self, floor=FLOOR):
+        self.floor = float(floor)
+        self.candidates = scaled(CANDIDATES, floor)
+        self.offsets = scaled(OFFSETS, floor)
+        self.faces = scaled(FACES, floor)
+        self.table_checks = scaled(TABLE_CHECKS, floor)
+        self.corners = scaled([[p, n, l] for p in (-65.0, 65.0) for n in (-65.0, 65.0) for l in (FLOOR, 12.0)],
+                              floor)
+
 
 class DesignError(RuntimeError):
     pass
@@ -85,14 +110,14 @@ def choose(candidates=CANDIDATES, size=SIZE, starts=STARTS, seed=SEED):
     return candidates[best[1]], best[0]
 
 
-def check(shifts):
+def check(shifts, floor=FLOOR):
     """Refuse a design that cannot separate the field's terms or leaves the domain."""
     shifts = np.asarray(shifts, dtype=float)
     if shifts.ndim != 2 or shifts.shape[1] != 3:
         raise DesignError(f"design shifts must be rows of three numbers, got shape {shifts.shape}")
     if not np.all(np.isfinite(shifts)):
         raise DesignError("a design shift is not a finite number")
-    outside = np.any(np.abs(shifts) > field.HALF_WIDTH + 1e-9, axis=1)
+    outside = np.any(np.abs(shifts) > field.HALF_WIDTH + 1e-9, axis=1) | (shifts[:, 2] < floor - 1e-9)
     if np.any(outside):
         raise DesignError(f"design shift {shifts[np.argmax(outside)].tolist()} lies outside the domain")
     if len({tuple(row) for row in shifts.tolist()}) != len(shifts):
@@ -116,14 +141,15 @@ def noise_gain(shifts, points):
     return float(np.sqrt(np.max(np.einsum("ni,ij,nj->n", rows, inverse, rows))))
 
 
-def write(path, shifts, command, value):
-    shifts = check(shifts)
+def write(path, shifts, command, value, lattice=None):
+    lattice = lattice or Lattice()
+    shifts = check(shifts, lattice.floor)
     matrix = field.terms(field.normalise(shifts))[:, 1:]
     lines = [f"generator {command}",
              f"terms {field.TERMS}",
              f"log_determinant {value:.6f}",
              f"condition {np.linalg.cond(matrix):.4f}",
-             f"noise_gain {noise_gain(shifts, np.vstack([CANDIDATES, OFFSETS])):.4f}",
+             f"noise_gain {noise_gain(shifts, np.vstack([lattice.candidates, lattice.offsets])):.4f}",
              "columns dvthp_mv dvthn_mv dl_nm"]
     lines += [f"{row[0]:g} {row[1]:g} {row[2]:g}" for row in shifts]
     lines.append(f"end {len(shifts)}")
@@ -136,7 +162,7 @@ def write(path, shifts, command, value):
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read(path=DESIGN):
+def read(path=DESIGN, floor=FLOOR):
     """The committed fit design, every line accounted for."""
     path = Path(path)
     if not path.is_file():
@@ -170,7 +196,7 @@ def read(path=DESIGN):
         raise DesignError(f"{path} is truncated: no end line")
     if ended != len(rows):
         raise DesignError(f"{path}: the end line counts {ended} rows, the table holds {len(rows)}")
-    return check(rows)
+    return check(rows, floor)
 
 
 def distance(first, second):

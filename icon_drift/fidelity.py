@@ -96,7 +96,7 @@ def added_checks(engine, store, cell, base):
             # a first check that joined the fit was replaced in the build, so it is no check any more
             done = ({tuple(check["shift"]) for check in stored["checks"]}
                     | {design.key_of(shift) for shift in train.from_file(stored["fit_shifts_mv_mv_um"])})
-            missing = [np.array(check) for check in design.TABLE_CHECKS if design.key_of(check) not in done]
+            missing = [np.array(check) for check in base.lattice().table_checks if design.key_of(check) not in done]
             watched = sorted(set(stored["sampled"]) | set(family.kit_points))
             family.simulate(missing, watched, float(stored["fraction"]))
             for check in missing:

@@ -19,6 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 PROBES = ([65.0, 65.0, -10.5], [-65.0, 65.0, -4.5], [65.0, -65.0, -10.5], [0.0, -65.0, 6.0], [0.0, -40.0, 9.0])
 
 
+def probes(base):
+    """The probe dies of a base, tt's with every negative dL scaled to the base's floor."""
+    from .design import scaled
+    return [[float(value) for value in die] for die in scaled(PROBES, base.floor)]
+
+
 class ProbeError(RuntimeError):
     pass
 
@@ -110,7 +116,7 @@ def main(argv=None):
                                      f"{', '.join(found)}")
                 shifts.append(found[name])
         if not shifts:
-            shifts = [units.check_domain(units.from_reported(probe)) for probe in PROBES]
+            shifts = [units.check_domain(units.from_reported(probe)) for probe in probes(chosen)]
         cells = [kit.full_name(cell) for cell in args.cells] if args.cells else sorted(store.meta["cells"])
         unknown = [cell for cell in cells if cell not in store.meta["cells"]]
         if unknown:

@@ -200,7 +200,7 @@ class FitFamily:
 
 
 def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capacitance, sampled=None,
-                 allowance=None):
+                 allowance=None, lattice=None):
     """One arc and side state over the grid, and the point number of its capacitance run where it measures
     the pin's capacitance, which the sampled points then take first."""
     name = kit_cell.name
@@ -213,7 +213,8 @@ def basis_family(engine, kit_cell, arc, state_index, slews, loads, measures_capa
     family = basis.BasisFamily(engine, family_name(name, arc.pin, arc.sense, state_index), arc.sense, points,
                                (len(slews), len(loads)), sampled or SAMPLED,
                                kit_points=kit_numbers(kit_cell, slews, loads),
-                               first=[] if capacitance is None else [capacitance], allowance=allowance)
+                               first=[] if capacitance is None else [capacitance], allowance=allowance,
+                               lattice=lattice)
     return family, capacitance
 
 
@@ -221,6 +222,7 @@ def new_store(command, design_shifts, source=None, base=None):
     base = base or BASES["tt"]
     return surrogate.Store({"generator": command, "base": base.name, "vdd": base.supply,
                             "temperature": base.temperature, "terms": field.NAMES,
+                            "length_domain_nm": list(base.length_domain),
                             "design_mv_mv_um": to_file(design_shifts), "fit_source": source,
                             "cells": {}, "runs": {}}, {})
 
@@ -245,6 +247,7 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
     ledger = ledger or basis.Ledger()
     base = base or BASES["tt"]
     check_base(engine, base, committed)
+    lattice = base.lattice()
     name = kit.full_name(cell)
     kit_cell = kitlib.read_cell(name, base.liberty())
     arc_list = arcs_module.cell_arcs(kit_cell)
@@ -272,13 +275,13 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
             started = time.time()
             allowance = ledger.allowance(name, len(slews) * len(loads))
             family, capacitance = basis_family(engine, kit_cell, arc, state_index, slews, loads,
-                                               arc.pin not in charges, sampled, allowance)
+                                               arc.pin not in charges, sampled, allowance, lattice)
             points = family.points
             if committed is not None:
                 fit_shifts, basis_shifts, whole, fraction = stored_family(committed, name, label)
             else:
                 fit_shifts = list(np.asarray(design_shifts, float))
-                basis_shifts = list(basis.CORNERS)
+                basis_shifts = list(lattice.corners)
                 whole = []
                 converging = Family(label, arc.sense, [], characterize.hardest(points, units.Shift()))
                 fraction = engine.converge(converging)
@@ -359,6 +362,7 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
 
 def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print,
           sampled=None, base=None):
+    design.check(design_shifts, (base or BASES["tt"]).floor)
     store = new_store(command, design_shifts, source=None if committed is None else committed.get("generator"),
                       base=base)
     ledger = basis.Ledger()

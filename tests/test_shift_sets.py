@@ -1,38 +1,77 @@
-import tomllib
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from icon_drift import design, surrogate, train, units
+from icon_drift import bases, design, surrogate, train
 from icon_drift.cli import SURROGATE
-from icon_drift.limits import LIMITS
+from icon_drift.limits import corners
 
-# a fit or check shift may not lie within 5 mV on both thresholds and 1 nm on the length of a held-out shift
+# a fit or check shift may not lie within 5 mV on both thresholds and 1 nm on the length of a held-out
+# shift, the length taken as at tt where a base's domain is cut, as its lattices are
 SEPARATION = np.array([5.0, 5.0, 1.0])
 
 
-def held_out():
-    data = tomllib.loads(Path(LIMITS).read_text())
-    shifts = [units.from_corner(corner["params"]).reported() for corner in data["corner"]]
+def held_out(base="tt"):
+    """The corners of a base whose shift differs from its reference die."""
+    chosen = bases.BASES[base]
+    shifts = [shift.reported() for shift in corners(chosen.limits, chosen.name).values()]
     return [shift for shift in shifts if np.any(shift != 0)]
 
 
-def too_close(shift, held):
-    return bool(np.all(np.abs(np.asarray(shift, dtype=float) - held) <= SEPARATION))
+def as_at_tt(shift, floor=design.FLOOR):
+    shift = np.array(shift, dtype=float)
+    if shift[2] < 0:
+        shift[2] *= design.FLOOR / floor
+    return shift
 
 
-def test_the_held_out_shifts_are_the_two_drift_corners():
+def too_close(shift, held, floor=design.FLOOR):
+    return bool(np.all(np.abs(as_at_tt(shift, floor) - as_at_tt(held, floor)) <= SEPARATION))
+
+
+def test_the_held_out_shifts_are_the_drift_corners_of_each_base():
     assert np.allclose(held_out(), [[45.0, -35.0, 7.0], [-40.0, 50.0, -8.0]])
+    assert np.allclose(held_out("ss"), [[40.0, -25.0, 7.5]])
+    assert np.allclose(held_out("ff"), [[-22.0, 42.0, -5.0]])
 
 
-@pytest.mark.parametrize("lattice", ["CANDIDATES", "OFFSETS"])
-def test_no_lattice_point_lies_near_a_held_out_shift(lattice):
-    points = getattr(design, lattice)
+@pytest.mark.parametrize("base", list(bases.BASES))
+@pytest.mark.parametrize("lattice", ["candidates", "offsets", "corners"])
+def test_no_lattice_point_of_a_base_lies_near_its_held_out_shifts(base, lattice):
+    chosen = bases.BASES[base]
+    points = getattr(chosen.lattice(), lattice)
     assert len(points) > 0
+    assert np.all(points[:, 2] >= chosen.floor)
     for point in points:
-        for held in held_out():
-            assert not too_close(point, held), (lattice, point, held)
+        for held in held_out(base):
+            assert not too_close(point, held, chosen.floor), (lattice, point, held)
+
+
+def test_a_length_just_past_the_scaled_separation_is_apart_at_ff():
+    held = np.array([-22.0, 42.0, -5.0])
+    assert too_close(held + [0.0, 0.0, 0.499], held, -6.0)
+    assert not too_close(held + [0.0, 0.0, 0.501], held, -6.0)
+    assert too_close(held + [0.0, 0.0, 0.999], held)
+
+
+@pytest.mark.parametrize("base", list(bases.BASES))
+def test_the_reference_die_stays_at_the_origin_of_every_base(base):
+    lattice = bases.BASES[base].lattice()
+    assert np.allclose(design.field.normalise(np.zeros(3)), 0.0)
+    for name in ("candidates", "offsets", "table_checks", "corners"):
+        points = getattr(lattice, name)
+        positive = points[points[:, 2] > 0]
+        assert np.allclose(np.sort(np.unique(positive[:, 2])),
+                           np.sort(np.unique(getattr(bases.BASES["tt"].lattice(), name)[:, 2][
+                               getattr(bases.BASES["tt"].lattice(), name)[:, 2] > 0]))), name
+
+
+def test_the_ff_design_lies_on_its_own_lattice_and_domain():
+    chosen = bases.BASES["ff"]
+    shifts = design.read(chosen.design, chosen.floor)
+    assert {design.key_of(shift) for shift in shifts} <= {design.key_of(point) for point in chosen.lattice().candidates}
+    assert shifts[:, 2].min() == chosen.floor
+    with pytest.raises(design.DesignError, match="outside the domain"):
+        design.read(bases.BASES["tt"].design, chosen.floor)
 
 
 def test_the_committed_design_and_first_checks_lie_on_the_lattices():
