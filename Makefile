@@ -95,29 +95,39 @@ rings: $(BIN)/icon-drift
 section-study: $(BIN)/icon-drift
 	$(ICON) section-study --report models/reports/section_study.txt
 
-# the ss base: one build per cell, merged, then its corner libraries, CI sample and probe dies. The ff base
-# waits on the domain of design review G1.
-SS_PARTS := build/ss_parts
-SS_SAMPLE := build/sample_ssff
-.PHONY: library-ss sample-ssff corners-ssff signoff-ssff
-library-ss: $(BIN)/icon-drift
-	mkdir -p $(SS_PARTS)
+# the base corners: one build per cell, merged, then the corner libraries, the CI sample, the probe dies,
+# whose misses leave a cell out of every Liberty of its base, and the field at the build's own whole grids
+PARTS := build/parts
+SSFF_SAMPLE := build/sample_ssff
+BASES := ss ff
+.PHONY: library-ss library-ff sample-ssff corners-ssff probes-ssff signoff-ssff
+library-ss library-ff: library-%: $(BIN)/icon-drift
+	mkdir -p $(PARTS)/$*
 	for cell in $(LIBRARY_CELLS); do \
-	  $(ICON) library --base ss --cells $$cell -o $(SS_PARTS)/$$cell.npz || exit 1; \
+	  $(ICON) library --base $* --cells $$cell -o $(PARTS)/$*/$$cell.npz || exit 1; \
 	done
-	$(ICON) merge $(foreach cell,$(LIBRARY_CELLS),$(SS_PARTS)/$(cell).npz) -o models/surrogate_ss.npz
-	$(ICON) corners --base ss -o models/samples
-	$(MAKE) sample-ssff
-	$(ICON) corners --base ss --surrogate $(SS_SAMPLE)/surrogate_ss.npz -o models/samples/kit_points_ssff
-	$(ICON) probe --base ss --report models/reports/probes_ss.txt
+	$(ICON) merge $(foreach cell,$(LIBRARY_CELLS),$(PARTS)/$*/$(cell).npz) -o models/surrogate_$*.npz
+	$(ICON) fidelity --base $* --recorded --report models/reports/fidelity_$*.txt
+	-$(ICON) probe --base $* --record --report models/reports/probes_$*.txt
+	$(ICON) corners --base $* -o models/samples
+	$(MAKE) sample-$*
+	$(ICON) corners --base $* --surrogate $(SSFF_SAMPLE)/surrogate_$*.npz -o models/samples/kit_points_ssff
 
-sample-ssff: $(BIN)/icon-drift
-	rm -rf $(SS_SAMPLE)
-	$(ICON) train --base ss --cells $(CELLS) --fit-set models/surrogate_ss.npz --grid kit -o $(SS_SAMPLE)/surrogate_ss.npz
-	$(ICON) corners --base ss --surrogate $(SS_SAMPLE)/surrogate_ss.npz -o $(SS_SAMPLE)/lib
+# the CI sample of a base, retrained at the kit's index points on the committed basis shifts and steps
+.PHONY: sample-ss sample-ff
+sample-ss sample-ff: sample-%: $(BIN)/icon-drift
+	rm -rf $(SSFF_SAMPLE)/surrogate_$*.npz $(SSFF_SAMPLE)/lib/$*.lib $(SSFF_SAMPLE)/lib/$*_drift.lib
+	$(ICON) train --base $* --cells $(CELLS) --fit-set models/surrogate_$*.npz --grid kit \
+	  -o $(SSFF_SAMPLE)/surrogate_$*.npz
+	$(ICON) corners --base $* --surrogate $(SSFF_SAMPLE)/surrogate_$*.npz -o $(SSFF_SAMPLE)/lib
+
+sample-ssff: $(foreach base,$(BASES),sample-$(base))
 
 corners-ssff: $(BIN)/icon-drift
-	$(ICON) corners --base ss -o build/lib --netlists build
+	for base in $(BASES); do $(ICON) corners --base $$base -o build/lib --netlists build || exit 1; done
+
+probes-ssff: $(BIN)/icon-drift
+	for base in $(BASES); do $(ICON) probe --base $$base --cells $(CELLS) || exit 1; done
 
 signoff-ssff: corners-ssff sample-ssff
 	signoff run signoff/icon_drift_ssff.toml
