@@ -94,6 +94,8 @@ def liberty(args, argv):
     chosen = bases.base(args.base)
     corner = DEFAULT_CORNER if chosen.default else f"{chosen.name}_drift"
     shift = units.parse_shift(args.shift) if args.shift else corners(chosen.limits)[corner]
+    # refused before the surrogate is read, so that a base without one still names its domain
+    bases.check_domain(chosen, shift)
     store, source = _base_store(chosen, args.surrogate)
     output = Path(args.output or ROOT / "build" / f"icon_drift_{corner}.lib")
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -256,6 +258,11 @@ def fidelity(args, argv):
     return fidelity_module.main(args.rest)
 
 
+def reference_table(args, argv):
+    from . import reference
+    return reference.main(args.rest)
+
+
 def check_kit(args, argv):
     from . import kitcheck
     return kitcheck.main_check_kit(args.rest)
@@ -369,6 +376,8 @@ BENCHES = {
     "second-simulation": (second_simulation, "the bench against an independent single-edge deck, a point a cell"),
     "energy-check": (energy_check, "every energy point against runs at a quarter of the step"),
     "step-noise": (step_noise, "one family of each cell refitted at half the step, compared at the probe dies"),
+    "reference-table": (reference_table, "the median error against the kit's tables per cell and table type, "
+                                         "from the sign-off reference check's entries"),
     "fidelity": (fidelity, "the field against its own build's whole grids, simulated again at each family's step"),
 }
 
