@@ -9,7 +9,7 @@ CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1
 LIBRARY_CELLS := $(CELLS) sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 \
   sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1
 
-.PHONY: liberty test misses sample energy corners probes signoff library design grids benchmark clean
+.PHONY: liberty test misses sample energy corners probes signoff library design domains grids benchmark clean
 
 liberty: $(BIN)/icon-drift
 	$(ICON) liberty -o build/icon_drift_drift_a.lib
@@ -49,6 +49,9 @@ grids: $(BIN)/icon-drift
 
 design: $(BIN)/icon-drift
 	$(ICON) design -o models/design.txt
+
+domains: $(BIN)/icon-drift
+	$(ICON) check-kit --domain -o models/domains.txt
 
 library: $(BIN)/icon-drift
 	$(ICON) library --cells $(LIBRARY_CELLS) -o $(SURROGATE)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import kit
+from . import kit, units
 from .limits import ROOT, UsageError
 from .testbench import SETTLE_OHMS
 
@@ -76,3 +76,13 @@ def base(name):
         return BASES[name]
     except KeyError:
         raise UsageError(f"no base corner {name!r}; the base corners are {', '.join(BASES)}") from None
+
+
+def check_domain(base, shift):
+    """The shift, where it lies inside the base's domain, else a ShiftError that names the base and its domain."""
+    units.check_domain(shift)
+    floor, ceiling = base.length_domain
+    if not floor - 1e-9 <= shift.dl_nm <= ceiling + 1e-9:
+        raise units.ShiftError(f"dl = {shift.dl_nm:g} nm lies outside the length domain of base {base.name}, "
+                               f"{floor:g} to {ceiling:+g} nm")
+    return shift

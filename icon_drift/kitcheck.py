@@ -2,18 +2,25 @@ import argparse
 import json
 import math
 import os
+import re
+import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, units
-from .devices import DRIFT_SUFFIX
+from . import bases, kit, units
+from .devices import DRIFT_SUFFIX, DeviceError, drift_devices
+from .limits import ROOT, UsageError
 from .spice import Session, SpiceError
 
 ZERO_SHIFT_LIMIT = 1e-6
 THRESHOLD_SHIFTS_MV = (65.0, -65.0, 20.0, -20.0)
 LENGTH_SHIFTS_NM = tuple(range(-12, 13, 2))
-LENGTH_EDGE_NM = 12.0
+
+DOMAIN_CHANGE_LIMIT = 0.25
+DOMAIN_SWEEP_NM = tuple(range(-12, 13))
+DOMAINS = ROOT / "models" / "domains.txt"
+DOMAIN_FOLDER = ROOT / "build" / "domain"
 
 WIDTH_UM = {"n": 0.65, "p": 1.0}
 HD_LENGTH_UM = 0.15
@@ -168,6 +175,23 @@ def corner_parameters(environ):
     return params
 
 
+def corner_base(environ):
+    """The base corner of the run's process section, from SIGNOFF_PROCESS."""
+    name = environ.get("SIGNOFF_PROCESS", "").strip()
+    if not name:
+        raise KitCheckError("SIGNOFF_PROCESS is not set, and sign-off sets it for every bench run")
+    try:
+        return bases.base(name)
+    except UsageError as error:
+        raise KitCheckError(f"SIGNOFF_PROCESS: {error}") from None
+
+
+def length_steps(domain):
+    """The length cases of the kit check inside a base's length domain, its edges among them."""
+    floor, ceiling = domain
+    return sorted({dl for dl in LENGTH_SHIFTS_NM if floor <= dl <= ceiling} | {floor, ceiling})
+
+
 def requested_shift(environ):
     """The corner's shift from SIGNOFF_DRIFT_*, in volts and metres, checked against the domain."""
     params = corner_parameters(environ)
@@ -235,7 +259,7 @@ def _threshold_devices():
             for p in "np" for kind in ("drift", "kit")}
 
 
-def _kit_devices(supply):
+def _kit_devices(supply, edges):
     # on and inner devices at the corner's supply, where G2 of the design review measured a wider xl gap
     devices = _threshold_devices()
     for p in "np":
@@ -246,9 +270,9 @@ def _kit_devices(supply):
             devices[name] = Device(name, p, kind == "drift", HD_LENGTH_UM, supply, supply)
             name = f"inner_{p}_{kind}"
             devices[name] = Device(name, p, kind == "drift", INNER_LENGTH_UM, supply, supply)
-        for sign, label in ((-1, "short"), (1, "long")):
+        for edge, label in zip(edges, ("short", "long")):
             name = f"{label}_{p}_kit"
-            length = INNER_LENGTH_UM + sign * units.length(LENGTH_EDGE_NM, "nm", "um")
+            length = INNER_LENGTH_UM + units.length(edge, "nm", "um")
             devices[name] = Device(name, p, False, length, supply, supply)
     return devices
 
@@ -257,10 +281,11 @@ def _shift_params(dvthp_mv=0.0, dvthn_mv=0.0, dl_nm=0.0):
     return units.from_reported((dvthp_mv, dvthn_mv, dl_nm)).spice()
 
 
-def run_kit_check(setting):
-    """Every run of the kit check; returns the raw measurements and the figures."""
+def run_kit_check(setting, base):
+    """Every run of the kit check inside the base's length domain; returns the raw measurements and the figures."""
     supply = float(setting.supply)
-    devices = _kit_devices(supply)
+    edges = tuple(base.length_domain)
+    devices = _kit_devices(supply, edges)
     deck = _deck("kit check of the drift devices", setting, devices.values())
     setting.folder.mkdir(parents=True, exist_ok=True)
     (setting.folder / "kit_deck.spice").write_text("\n".join(deck) + "\n")
@@ -276,7 +301,8 @@ def run_kit_check(setting):
 
     operate(_shift_params())
     zero = currents([name for name in devices if name.startswith(("on_", "inner_"))])
-    measured = {"zero_shift": zero, "delvto": [], "constant_current": [], "length": []}
+    measured = {"zero_shift": zero, "delvto": [], "constant_current": [], "length": [], "base": base.name,
+                "length_edges_nm": list(edges)}
     zero_pairs = [(zero[f"{size}_{p}_drift"], zero[f"{size}_{p}_kit"]) for size in ("on", "inner") for p in "np"]
     check_zero_shift(zero_pairs)
 
@@ -308,12 +334,12 @@ def run_kit_check(setting):
             measured["constant_current"].append({"device": p, "requested_mv": shift_mv, "vcc_drift_v": drift,
                                                  "vcc_kit_v": reference, "move_mv": 1e3 * (drift - reference)})
 
-    for dl_nm in LENGTH_SHIFTS_NM:
+    for dl_nm in length_steps(edges):
         operate(_shift_params(0.0, 0.0, dl_nm))
         names = ["on_n_drift", "on_p_drift"]
-        if abs(dl_nm) == LENGTH_EDGE_NM:
-            label = "long" if dl_nm > 0 else "short"
-            names += [f"{kind}_{p}_{who}" for p in "np" for kind, who in (("inner", "drift"), (label, "kit"))]
+        for edge, label in zip(edges, ("short", "long")):
+            if dl_nm == edge:
+                names += [f"{kind}_{p}_{who}" for p in "np" for kind, who in (("inner", "drift"), (label, "kit"))]
         row = {"dl_nm": dl_nm}
         row.update({f"{name}_a": value for name, value in currents(names).items()})
         measured["length"].append(row)
@@ -328,11 +354,14 @@ def kit_figures(measured):
     if not pmos_sign_ok(pmos):
         raise KitCheckError("a positive dVthp did not raise the pMOS threshold magnitude: "
                             + ", ".join(f"{r:+g} mV moved {m:+.4f} mV" for r, m in pmos))
+    edges = measured.get("length_edges_nm")
+    if not isinstance(edges, list) or len(edges) != 2:
+        raise KitCheckError(f"the measurements name no two length edges: {edges!r}")
     pairs = []
     for row in measured["length"]:
-        if abs(row["dl_nm"]) == LENGTH_EDGE_NM:
-            label = "long" if row["dl_nm"] > 0 else "short"
-            pairs += [(row[f"inner_{p}_drift_a"], row[f"{label}_{p}_kit_a"]) for p in "np"]
+        for edge, label in zip(edges, ("short", "long")):
+            if row["dl_nm"] == edge:
+                pairs += [(row[f"inner_{p}_drift_a"], row[f"{label}_{p}_kit_a"]) for p in "np"]
     if len(pairs) != 4:
         raise KitCheckError(f"expected four length cases, found {len(pairs)}")
     return {"delvto_error_mv": delvto_error(cases), "xl_error_pct": xl_error(pairs)}
@@ -379,21 +408,22 @@ def kit_report(setting, measured, figures):
                      f"   {ratio:.4f}")
     for p in "np":
         lines.append(f"  mean ratio {POLARITY_NAME[p]} {sum(ratios[p]) / len(ratios[p]):.4f}")
+    floor, ceiling = measured["length_edges_nm"]
     lines += [
         "",
         f"Length in xl against drawn length, drift device drawn at {INNER_LENGTH_UM:g} um, "
-        f"|Vgs| and |Vds| {setting.supply} V",
+        f"|Vgs| and |Vds| {setting.supply} V,",
+        f"at the edges of the length domain of base {measured['base']}, {floor:g} to {ceiling:+g} nm",
         "  device  dL nm   kit L um   drift uA    kit uA      difference %",
     ]
     for row in measured["length"]:
-        if abs(row["dl_nm"]) != LENGTH_EDGE_NM:
-            continue
-        label = "long" if row["dl_nm"] > 0 else "short"
-        length = INNER_LENGTH_UM + units.length(row["dl_nm"], "nm", "um")
-        for p in "np":
-            drift, reference = row[f"inner_{p}_drift_a"], row[f"{label}_{p}_kit_a"]
-            lines.append(f"  {POLARITY_NAME[p]}    {row['dl_nm']:+5g}   {length:.3f}     {1e6 * abs(drift):9.4f}"
-                         f"  {1e6 * abs(reference):9.4f}   {100 * (abs(drift) / abs(reference) - 1):+.4f}")
+        labels = [label for edge, label in zip((floor, ceiling), ("short", "long")) if row["dl_nm"] == edge]
+        for label in labels:
+            length = INNER_LENGTH_UM + units.length(row["dl_nm"], "nm", "um")
+            for p in "np":
+                drift, reference = row[f"inner_{p}_drift_a"], row[f"{label}_{p}_kit_a"]
+                lines.append(f"  {POLARITY_NAME[p]}    {row['dl_nm']:+5g}   {length:.3f}     {1e6 * abs(drift):9.4f}"
+                             f"  {1e6 * abs(reference):9.4f}   {100 * (abs(drift) / abs(reference) - 1):+.4f}")
     lines += [
         "",
         f"Saturation current of the hd-size drift devices against dL, |Vgs| and |Vds| {setting.supply} V (no limit)",
@@ -409,6 +439,238 @@ def kit_report(setting, measured, figures):
         f"  worst xl difference {figures['xl_error_pct']:.4f} %",
     ]
     return "\n".join(lines) + "\n"
+
+
+def interval(currents_by_dl):
+    """The length domain that the rule gives, (floor, ceiling) in nm.
+
+    currents_by_dl maps every whole nanometre of the sweep to each device's current, None where
+    ngspice failed. The domain is the widest interval of those points, containing 0, over which
+    each device stays within 25 % of its current at dL = 0. A failed point lies outside."""
+    points = {}
+    for dl, currents in currents_by_dl.items():
+        number = _finite(dl, "dL of a sweep point")
+        if number != round(number):
+            raise KitCheckError(f"dL = {number:g} nm is not a whole nanometre")
+        if not isinstance(currents, dict) or not currents:
+            raise KitCheckError(f"dL = {number:g} nm holds no device currents: {currents!r}")
+        points[int(round(number))] = currents
+    missing = [dl for dl in DOMAIN_SWEEP_NM if dl not in points]
+    if missing:
+        raise KitCheckError(f"the sweep lacks dL = {', '.join(f'{dl:+d}' for dl in missing)} nm")
+    outside = sorted(set(points) - set(DOMAIN_SWEEP_NM))
+    if outside:
+        raise KitCheckError(f"the sweep holds dL = {', '.join(f'{dl:+d}' for dl in outside)} nm, outside -12 to +12 nm")
+    zero = points[0]
+    for dl, currents in points.items():
+        if set(currents) != set(zero):
+            raise KitCheckError(f"dL = {dl} nm holds the devices {sorted(currents)}, not {sorted(zero)}")
+        for device, current in currents.items():
+            if current is None and dl == 0:
+                raise KitCheckError(f"{device} failed at dL = 0, so the sweep has no current to compare with")
+            if current is not None:
+                _finite(current, f"{device} current at dL = {dl} nm")
+
+    def inside(dl):
+        return all(current is not None and relative_difference(current, zero[device]) <= DOMAIN_CHANGE_LIMIT
+                   for device, current in points[dl].items())
+
+    floor = 0
+    while floor - 1 in points and inside(floor - 1):
+        floor -= 1
+    ceiling = 0
+    while ceiling + 1 in points and inside(ceiling + 1):
+        ceiling += 1
+    return float(floor), float(ceiling)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    base: str
+    temperature: float
+    supply: float
+    currents: dict
+    failures: dict
+    interval: tuple
+
+
+def domain_setting(base, folder):
+    """Header and device files of a sweep at a base's section, temperature and supply."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* base {base.name}", *base.models(), f".temp {base.temperature!r}",
+                                  ".param drift_dvthp=0 drift_dvthn=0 drift_dl=0"]) + "\n")
+    netlist = folder / "devices.spice"
+    netlist.write_text(drift_devices())
+    return Setting(header, netlist, folder, base.name, f"{base.temperature:g}", f"{base.supply:g}")
+
+
+def domain_sweep(base, session, folder=DOMAIN_FOLDER):
+    """Saturation current in amperes of each hd-size drift device at every whole nanometre of dL
+    at a base, None where ngspice fails, with each failure's message."""
+    setting = domain_setting(base, folder / base.name)
+    currents = {dl: {} for dl in DOMAIN_SWEEP_NM}
+    failures = {}
+    for p in "np":
+        # each device in its own deck, so that a pMOS that stops BSIM4 leaves the nMOS figure
+        device = Device(f"on_{p}", p, True, HD_LENGTH_UM, base.supply, base.supply)
+        deck = _deck(f"saturation current of the drift {POLARITY_NAME[p]} against dL at base {base.name}",
+                     setting, [device])
+        (setting.folder / f"domain_{p}.spice").write_text("\n".join(deck) + "\n")
+        session.load(deck)
+        for dl in DOMAIN_SWEEP_NM:
+            try:
+                session.alter(_shift_params(0.0, 0.0, dl))
+                session.op()
+                currents[dl][p] = _finite(session.value(device.current), device.current)
+            except SpiceError as error:
+                currents[dl][p] = None
+                failures[(p, dl)] = str(error)
+
+        # dL = 0 again, outside the catch, so that a session lost partway fails rather than cuts the domain
+        session.alter(_shift_params())
+        session.op()
+        again = _finite(session.value(device.current), device.current)
+        if currents[0][p] is None or relative_difference(again, currents[0][p]) > ZERO_SHIFT_LIMIT:
+            raise KitCheckError(f"base {base.name}: the {POLARITY_NAME[p]} at dL = 0 gave {currents[0][p]!r} A "
+                                f"in the sweep and {again!r} A after it")
+    return Sweep(base.name, base.temperature, base.supply, currents, failures, interval(currents))
+
+
+def _reason(message):
+    found = re.search(r"Fatal: (.*?)(?:\s*stderr|$)", message)
+    return " ".join((found[1] if found else message).split())
+
+
+DOMAIN_COLUMNS = "  dL nm    nMOS uA  change %    pMOS uA  change %"
+
+
+def domain_report(sweeps, command):
+    lines = [
+        f"Written by {command}.",
+        "Saturation current of the hd-size drift devices against dL at each base's section, temperature and supply,",
+        f"nMOS {kit.NFET}{DRIFT_SUFFIX} W {WIDTH_UM['n']:g} um and pMOS {kit.PFET}{DRIFT_SUFFIX} "
+        f"W {WIDTH_UM['p']:g} um,",
+        f"both at L {HD_LENGTH_UM:g} um with |Vgs| and |Vds| at the supply. The length domain is the widest interval "
+        "of whole",
+        "nanometres inside -12 to +12 nm, containing 0, over which each device stays within 25 % of its current at "
+        "dL = 0.",
+        "A point where ngspice fails lies outside.",
+    ]
+    for sweep in sweeps:
+        zero = sweep.currents[0]
+        lines += ["", f"base {sweep.base}, section {sweep.base}, {sweep.temperature:g} C, {sweep.supply:g} V",
+                  DOMAIN_COLUMNS]
+        for dl in DOMAIN_SWEEP_NM:
+            columns = []
+            for p in "np":
+                current = sweep.currents[dl][p]
+                if current is None:
+                    columns += ["failed", "failed"]
+                else:
+                    columns += [f"{1e6 * abs(current):.4f}", f"{100 * (abs(current) / abs(zero[p]) - 1):+.2f}"]
+            lines.append(f"  {dl:+5d}  {columns[0]:>9}  {columns[1]:>8}  {columns[2]:>9}  {columns[3]:>8}")
+        for (p, dl), message in sorted(sweep.failures.items(), key=lambda item: (item[0][1], item[0][0])):
+            lines.append(f"  {POLARITY_NAME[p]} at {dl:+d} nm failed: {_reason(message)}")
+        floor, ceiling = sweep.interval
+        lines.append(f"  length domain {floor:g} to {ceiling:+g} nm")
+    return "\n".join(lines) + "\n"
+
+
+_BASE_LINE = re.compile(r"^base (\w+), section (\w+), (\S+) C, (\S+) V$")
+_ROW = re.compile(r"^  +([-+]\d+)  +(\S+)  +(\S+)  +(\S+)  +(\S+)$")
+_FAILURE = re.compile(r"^  (nMOS|pMOS) at ([-+]\d+) nm failed: (.+)$")
+_DOMAIN_LINE = re.compile(r"^  length domain (\S+) to (\S+) nm$")
+_POLARITY = {name: p for p, name in POLARITY_NAME.items()}
+
+
+def _sweep_row(match, where):
+    """dL and each device's (current in A, change in %) of one row, None where it failed."""
+    found = {}
+    for p, (current, change) in zip("np", (match.group(2, 3), match.group(4, 5))):
+        if (current == "failed") != (change == "failed"):
+            raise KitCheckError(f"{where}: the {POLARITY_NAME[p]} is failed in one column only")
+        found[p] = None if current == "failed" else (
+            1e-6 * _finite(current, f"{where}: {POLARITY_NAME[p]} current"),
+            _finite(change, f"{where}: {POLARITY_NAME[p]} change"))
+    return int(match[1]), found
+
+
+def _currents(rows, where):
+    """The currents of a base's rows, each printed change held to its current and the one at dL = 0."""
+    zero = rows.get(0, {})
+    currents = {}
+    for dl, row in rows.items():
+        currents[dl] = {}
+        for p, value in row.items():
+            if value is None:
+                currents[dl][p] = None
+                continue
+            amperes, percent = value
+            if zero.get(p) is None or abs(100 * (amperes / zero[p][0] - 1) - percent) > 0.01:
+                raise KitCheckError(f"{where}: the {POLARITY_NAME[p]} change {percent:+.2f} % at {dl:+d} nm "
+                                    "disagrees with its current and the one at dL = 0")
+            currents[dl][p] = amperes
+    return currents
+
+
+def read_domains(path=DOMAINS):
+    """The sweeps of a file that icon-drift check-kit --domain wrote, by base; each interval must be the rule's."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitCheckError(f"cannot read the domain sweep {path}: {error}") from None
+    if not lines or not lines[0].startswith("Written by icon-drift check-kit --domain"):
+        raise KitCheckError(f"{path} does not say that icon-drift check-kit --domain wrote it")
+    sweeps = {}
+    block = None
+    for number, line in enumerate(lines[1:], start=2):
+        where = f"{path} line {number}"
+        heading = _BASE_LINE.match(line)
+        if heading:
+            if block is not None:
+                raise KitCheckError(f"{where}: base {block['base']} has no length domain line")
+            if heading[1] in sweeps or heading[1] != heading[2]:
+                raise KitCheckError(f"{where}: base {heading[1]} is given twice or at section {heading[2]}")
+            block = {"base": heading[1], "temperature": _finite(heading[3], f"{where}: temperature"),
+                     "supply": _finite(heading[4], f"{where}: supply"), "rows": {}, "failures": {}}
+            continue
+        if block is None:
+            if sweeps and line.strip():
+                raise KitCheckError(f"{where}: cannot read {line!r} between two bases")
+            continue
+        row, failure, closing = _ROW.match(line), _FAILURE.match(line), _DOMAIN_LINE.match(line)
+        if line == DOMAIN_COLUMNS and not block["rows"]:
+            continue
+        if row and not block["failures"]:
+            dl, found = _sweep_row(row, where)
+            if dl in block["rows"]:
+                raise KitCheckError(f"{where}: dL = {dl} nm is given twice")
+            block["rows"][dl] = found
+        elif failure:
+            p, dl = _POLARITY[failure[1]], int(failure[2])
+            if dl not in block["rows"] or block["rows"][dl][p] is not None:
+                raise KitCheckError(f"{where}: the {failure[1]} at {dl:+d} nm is not marked failed")
+            block["failures"][(p, dl)] = failure[3]
+        elif closing:
+            if list(block["rows"]) != list(DOMAIN_SWEEP_NM):
+                raise KitCheckError(f"{where}: base {block['base']} does not hold dL = -12 to +12 nm in order")
+            block["currents"] = _currents(block["rows"], where)
+            given = (_finite(closing[1], f"{where}: floor"), _finite(closing[2], f"{where}: ceiling"))
+            rule = interval(block["currents"])
+            if given != rule:
+                raise KitCheckError(f"{where}: base {block['base']} gives {given[0]:g} to {given[1]:+g} nm, "
+                                    f"and the rule on its figures gives {rule[0]:g} to {rule[1]:+g} nm")
+            sweeps[block["base"]] = Sweep(block["base"], block["temperature"], block["supply"], block["currents"],
+                                          block["failures"], rule)
+            block = None
+        else:
+            raise KitCheckError(f"{where}: cannot read {line!r}")
+    if block is not None:
+        raise KitCheckError(f"{path} ends inside base {block['base']}")
+    if not sweeps:
+        raise KitCheckError(f"{path} holds no base")
+    return sweeps
 
 
 def shift_devices(dl_um):
@@ -470,13 +732,46 @@ def _report(setting, name, text):
     (setting.folder / name).write_text(text)
 
 
+def main_domain(names, output, command):
+    try:
+        session = Session(DOMAIN_FOLDER)
+        sweeps = [domain_sweep(bases.BASES[name], session) for name in names]
+        text = domain_report(sweeps, command)
+        if output:
+            Path(output).write_text(text)
+    except (KitCheckError, SpiceError, kit.KitError, DeviceError, OSError) as error:
+        print(f"check-kit failed: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    disagreeing = 0
+    for sweep in sweeps:
+        committed = tuple(bases.BASES[sweep.base].length_domain)
+        if sweep.interval != committed:
+            disagreeing += 1
+            print(f"check-kit: base {sweep.base} commits {committed[0]:g} to {committed[1]:+g} nm, and the rule "
+                  f"gives {sweep.interval[0]:g} to {sweep.interval[1]:+g} nm", file=sys.stderr)
+    return 1 if disagreeing else 0
+
+
 def main_check_kit(argv=None):
     parser = argparse.ArgumentParser(prog="icon-drift check-kit",
                                      description="Kit check of the drift devices, run as a sign-off bench.")
-    parser.parse_args(argv)
+    parser.add_argument("--domain", action="store_true",
+                        help="sweep each drift device's saturation current over dL at each base and print the length "
+                             "domain that the rule gives, in place of the bench")
+    parser.add_argument("--base", nargs="+", choices=list(bases.BASES),
+                        help="with --domain, the bases to sweep (default: every base)")
+    parser.add_argument("-o", "--output", help="with --domain, also write the sweep to this file")
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = parser.parse_args(argv)
+    if args.domain:
+        return main_domain(args.base or list(bases.BASES), args.output,
+                           "icon-drift check-kit " + " ".join(shlex.quote(arg) for arg in argv))
+    if args.base or args.output:
+        parser.error("--base and --output go with --domain")
     try:
         setting = read_environment(os.environ)
-        measured, figures = run_kit_check(setting)
+        measured, figures = run_kit_check(setting, corner_base(os.environ))
         (setting.folder / "kit_measurements.json").write_text(json.dumps(measured, indent=1) + "\n")
         _report(setting, "kit_report.txt", kit_report(setting, measured, figures))
     except (KitCheckError, SpiceError, kit.KitError, units.ShiftError, OSError) as error:

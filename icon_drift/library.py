@@ -104,8 +104,8 @@ def cell_model(store, cell, shift):
 
 def write_library(store, shift, path, cells=None, source="the committed surrogate", log=print,
                   command="icon-drift liberty"):
-    units.check_domain(shift)
     base = base_of(store)
+    bases.check_domain(base, shift)
     header = kitlib.read_header(base.liberty()).check(base)
     names = []
     for cell in cells or sorted(store.meta["cells"]):

@@ -117,6 +117,7 @@ def main(argv=None):
                 shifts.append(found[name])
         if not shifts:
             shifts = [units.check_domain(units.from_reported(probe)) for probe in probes(chosen)]
+        shifts = [bases.check_domain(chosen, shift) for shift in shifts]
         cells = [kit.full_name(cell) for cell in args.cells] if args.cells else sorted(store.meta["cells"])
         unknown = [cell for cell in cells if cell not in store.meta["cells"]]
         if unknown:

@@ -32,7 +32,7 @@ def test_the_corners_of_a_base_are_those_of_its_process():
     assert sorted(limits.corners(ssff, "ss")) == ["ss", "ss_drift"]
     assert sorted(limits.corners(ssff, "ff")) == ["ff", "ff_drift"]
     assert sorted(limits.corners(bases.BASES["tt"].limits, "tt")) == ["drift_a", "drift_b", "tt"]
-    assert limits.corners(ssff, "ff")["ff_drift"].reported().tolist() == pytest.approx([-22.0, 42.0, -7.5])
+    assert limits.corners(ssff, "ff")["ff_drift"].reported().tolist() == pytest.approx([-22.0, 42.0, -5.0])
     with pytest.raises(UsageError, match="no corner of process tt"):
         limits.corners(ssff, "tt")
 

@@ -82,20 +82,21 @@ def test_pmos_sign():
         kitcheck.pmos_sign_ok([(20.0, math.nan)])
 
 
-def _measured(pmos_sign=1.0, xl_current=100e-6):
+def _measured(pmos_sign=1.0, xl_current=100e-6, edges=(-12.0, 12.0)):
     delvto = []
     for shift in kitcheck.THRESHOLD_SHIFTS_MV:
         delvto.append({"device": "n", "requested_mv": shift, "move_mv": shift})
         delvto.append({"device": "p", "requested_mv": shift, "move_mv": pmos_sign * shift})
     length = []
-    for dl in (-12, 12):
-        label = "long" if dl > 0 else "short"
+    for dl in kitcheck.length_steps(edges):
         row = {"dl_nm": dl}
-        for p in "np":
-            row[f"inner_{p}_drift_a"] = xl_current
-            row[f"{label}_{p}_kit_a"] = 100e-6
+        for edge, label in zip(edges, ("short", "long")):
+            if dl == edge:
+                for p in "np":
+                    row[f"inner_{p}_drift_a"] = xl_current
+                    row[f"{label}_{p}_kit_a"] = 100e-6
         length.append(row)
-    return {"delvto": delvto, "length": length}
+    return {"delvto": delvto, "length": length, "length_edges_nm": list(edges)}
 
 
 def test_kit_figures_from_measurements():
@@ -114,6 +115,48 @@ def test_kit_figures_refuse_a_missing_length_case():
     measured["length"].pop()
     with pytest.raises(KitCheckError, match="length cases"):
         kitcheck.kit_figures(measured)
+
+
+def test_kit_figures_take_the_length_cases_at_the_edges_of_the_domain():
+    measured = _measured(edges=(-6.0, 12.0))
+    assert kitcheck.kit_figures(measured)["xl_error_pct"] == 0.0
+    measured["length"][0]["inner_p_drift_a"] = 100.6e-6
+    assert kitcheck.kit_figures(measured)["xl_error_pct"] == pytest.approx(0.6)
+    # a case at -12 nm is no edge of this domain, so it counts for nothing
+    measured["length_edges_nm"] = [-12.0, 12.0]
+    with pytest.raises(KitCheckError, match="length cases"):
+        kitcheck.kit_figures(measured)
+
+
+@pytest.mark.parametrize("edges", [None, [-6.0], "-6 12"])
+def test_kit_figures_refuse_missing_or_garbled_edges(edges):
+    measured = _measured()
+    measured["length_edges_nm"] = edges
+    with pytest.raises(KitCheckError, match="length edges"):
+        kitcheck.kit_figures(measured)
+
+
+@pytest.mark.parametrize("name, expected", [("tt", list(range(-12, 13, 2))), ("ss", list(range(-12, 13, 2))),
+                                            ("ff", list(range(-6, 13, 2)))])
+def test_the_length_cases_stay_inside_the_bases_domain(name, expected):
+    assert kitcheck.length_steps(kitcheck.bases.BASES[name].length_domain) == expected
+
+
+def test_an_odd_edge_joins_the_length_cases():
+    assert kitcheck.length_steps((-7.0, 11.0)) == [-7.0] + list(range(-6, 11, 2)) + [11.0]
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_the_kit_check_takes_the_base_of_the_corners_process(process):
+    assert kitcheck.corner_base({"SIGNOFF_PROCESS": process}) is kitcheck.bases.BASES[process]
+
+
+@pytest.mark.parametrize("environ, message", [({}, "SIGNOFF_PROCESS is not set"),
+                                              ({"SIGNOFF_PROCESS": " "}, "SIGNOFF_PROCESS is not set"),
+                                              ({"SIGNOFF_PROCESS": "nokit"}, "no base corner 'nokit'")])
+def test_a_corner_without_a_known_process_fails(environ, message):
+    with pytest.raises(KitCheckError, match=message):
+        kitcheck.corner_base(environ)
 
 
 def test_constant_current_gates_by_bisection():
@@ -226,15 +269,15 @@ def test_a_failed_bench_prints_no_figure(tmp_path, monkeypatch, capsys, main):
     assert "SIGNOFF_HEADER" in err
 
 
-def _bench_files(folder, shift, planted=""):
+def _bench_files(folder, shift, planted="", process="tt", temperature="25", supply="1.8"):
     dvthp, dvthn, dl = shift
     folder.mkdir(parents=True)
     header = folder / "header.spice"
     header.write_text("\n".join([
         "* test corner",
-        f'.lib "{kit.model_library()}" tt',
-        ".temp 25",
-        ".param vdd=1.8",
+        f'.lib "{kit.model_library()}" {process}',
+        f".temp {temperature}",
+        f".param vdd={supply}",
         f".param drift_dvthp={dvthp} drift_dvthn={dvthn} drift_dl={dl}",
     ]) + "\n")
     netlist = folder / "cells.spice"
@@ -246,7 +289,8 @@ def _bench_files(folder, shift, planted=""):
     ]) + "\n")
     environ = os.environ | {
         "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
-        "SIGNOFF_CORNER": folder.name, "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_CORNER": folder.name, "SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": temperature,
+        "SIGNOFF_VDD": supply,
         "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
     }
     environ |= dict(zip(("SIGNOFF_DRIFT_DVTHP", "SIGNOFF_DRIFT_DVTHN", "SIGNOFF_DRIFT_DL"), map(str, shift)))
@@ -259,11 +303,12 @@ def benches(tmp_path_factory):
     base = tmp_path_factory.mktemp("benches")
     started = {}
     # the third run plants the design review's C1 fault: a default in the netlist
-    for bench, entry, shift, planted in (("kit", "main_check_kit", (0.0, 0.0, 0.0), ""),
-                                         ("shift", "main_check_shift", (0.045, -0.035, 7e-9), ""),
-                                         ("planted", "main_check_shift", (0.045, -0.035, 7e-9),
-                                          ".param drift_dl=0\n")):
-        environ = _bench_files(base / bench, shift, planted)
+    for bench, entry, shift, planted, conditions in (
+            ("kit", "main_check_kit", (0.0, 0.0, 0.0), "", ()),
+            ("shift", "main_check_shift", (0.045, -0.035, 7e-9), "", ()),
+            ("planted", "main_check_shift", (0.045, -0.035, 7e-9), ".param drift_dl=0\n", ()),
+            ("kit_ff_drift", "main_check_kit", (-0.022, 0.042, -5e-9), "", ("ff", "-40", "1.95"))):
+        environ = _bench_files(base / bench, shift, planted, *conditions)
         command = [sys.executable, "-c", f"import sys; from icon_drift.kitcheck import {entry}; sys.exit({entry}([]))"]
         started[bench] = (subprocess.Popen(command, cwd=ROOT, env=environ, text=True,
                                            stdout=subprocess.PIPE, stderr=subprocess.PIPE), base / bench / "run")
@@ -297,6 +342,20 @@ def test_kit_bench_end_to_end(benches):
     measured = json.loads((folder / "kit_measurements.json").read_text())
     assert len(measured["delvto"]) == len(measured["constant_current"]) == 8
     assert [row["dl_nm"] for row in measured["length"]] == list(range(-12, 13, 2))
+
+
+def test_kit_bench_at_ff_runs_inside_its_domain(benches):
+    # the ff pMOS stops BSIM4 at -12 nm, where the whole bench once failed
+    code, out, err, folder = benches["kit_ff_drift"]
+    assert code == 0, err
+    figures = _figures(out)
+    assert figures["delvto_error_mv"] < DELVTO_LIMIT_MV
+    assert figures["xl_error_pct"] < XL_LIMIT_PCT
+    measured = json.loads((folder / "kit_measurements.json").read_text())
+    assert measured["length_edges_nm"] == [-6.0, 12.0]
+    assert [row["dl_nm"] for row in measured["length"]] == list(range(-6, 13, 2))
+    assert "-6 to +12 nm" in (folder / "kit_report.txt").read_text()
+    assert "l=0.159" in (folder / "kit_deck.spice").read_text()
 
 
 def test_kit_bench_hand_check_nmos_at_plus_20_mv(benches):
@@ -334,7 +393,7 @@ def test_corner_parameters_come_as_sign_off_gives_them_and_garbled_ones_fail(nam
 
 @pytest.mark.parametrize("supply", [1.6, 1.95])
 def test_kit_devices_are_driven_at_the_corners_supply(supply):
-    found = kitcheck._kit_devices(supply)
+    found = kitcheck._kit_devices(supply, (-12.0, 12.0))
     driven = [device for name, device in found.items() if name.startswith(("on_", "inner_", "short_", "long_"))]
     assert len(driven) == 12
     assert {(device.drain, device.gate) for device in driven} == {(supply, supply)}
