@@ -28,6 +28,10 @@ SCALE_OHMS = 10e3
 SCALE_SELF_LOAD = 2e-15
 SCALE_RAMP_SHARE = 1 / 20
 
+# the gmin of a leakage operating point. ngspice's 1e-12 S across every junction carries
+# gmin * VDD^2 in each reverse-biased one, 3.8 pW at ff where inv_1 with A low leaks 26 fW
+LEAKAGE_GMIN = 1e-18
+
 
 @dataclass(frozen=True)
 class Point:
@@ -343,9 +347,21 @@ class Bench:
         self.open()
         self.use(cell)
         cell_inputs, _ = self.pins[cell]
+        if sorted(assignment) != sorted(cell_inputs) or any(assignment[pin] not in (0, 1) for pin in cell_inputs):
+            raise SpiceError(f"{cell}: a leakage state sets each of {', '.join(cell_inputs)} to 0 or 1, "
+                             f"not {assignment}")
         levels = {pin: (assignment[pin], assignment[pin], 0.0) for pin in cell_inputs}
         # a static state, so the deck's own ramp and load play no part
         self._drive(cell, shift, levels, 0.1e-9, 1e-15, START, 5e-9)
-        self.session.op()
-        power = -self.session.value(f"i(v{node(cell, 'vpwr')})") * self.supply
+
+        # an option holds until the next reset, which the next run is made to take, so that
+        # every transient keeps the deck's gmin
+        try:
+            problems = self.session.command(f"option gmin={LEAKAGE_GMIN!r}")
+            if problems:
+                raise SpiceError(f"{cell}: gmin for leakage not set: " + " ".join(problems[-3:]))
+            self.session.op()
+            power = -self.session.value(f"i(v{node(cell, 'vpwr')})") * self.supply
+        finally:
+            self.applied = None
         return measure.finite(power, f"{cell} leakage")

@@ -278,9 +278,9 @@ def test_train_cell_without_a_committed_fit_set_converges_and_runs_the_checks():
     store = train.new_store("test", design.read())
     meta = train.train_cell(engine, store, "inv_1", design.read(), grid="kit", log=lambda line: None)
     assert engine.converged == [LABEL]
-    assert {design.key_of(point) for point in design.FIRST_CHECKS} <= engine.shifts()
+    assert {design.key_of(point) for point in design.TABLE_CHECKS} <= engine.shifts()
     stored = meta["families"][LABEL]
-    assert len(stored["checks"]) == 12
+    assert len(stored["checks"]) == len(design.TABLE_CHECKS) == 20
     assert stored["validation"][0]["joined"] is False
 
 
