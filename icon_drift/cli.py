@@ -151,6 +151,22 @@ def build_library(args, argv):
     return 0
 
 
+def refit_leakage(args, argv):
+    """A committed surrogate's leakage fields measured again, its tables untouched."""
+    from . import train as training
+    chosen = bases.base(args.base)
+    store, _ = _base_store(chosen, args.surrogate)
+    path = Path(args.surrogate or chosen.surrogate)
+    started = time.time()
+    with _engine(sorted(store.meta["cells"]), args.processes, chosen) as engine:
+        training.refit_leakage(engine, store, chosen, command_line(argv))
+        store.meta["total_runs"] = store.meta.get("total_runs", 0) + engine.runs
+    store.save(path)
+    print(f"{len(store.meta['cells'])} cells, {engine.runs} leakage runs, {time.time() - started:.0f} s; "
+          f"written to {path}")
+    return 0
+
+
 def _finish(store, started, output, what):
     store.meta["seconds"] = round(time.time() - started, 1)
     store.save(output)
@@ -338,6 +354,12 @@ def parser():
     sidecar.add_argument("--cells", nargs="+", help="only these cells (default: every cell of the MIS surrogate)")
     sidecar.add_argument("-o", "--output", default=str(ROOT / "build" / "lib"))
     sidecar.set_defaults(run=mis_sidecars)
+
+    leak = commands.add_parser("refit-leakage", help="measure a surrogate's leakage fields again")
+    leak.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
+    leak.add_argument("--surrogate", help="default: the base corner's committed surrogate")
+    leak.add_argument("--processes", type=int)
+    leak.set_defaults(run=refit_leakage)
 
     joined = commands.add_parser("merge", help="one surrogate from parts trained on different cells")
     joined.add_argument("parts", nargs="+")

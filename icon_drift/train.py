@@ -344,8 +344,14 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
                 + (f", worst check {worst:.3f} of the bound" if worst is not None else "")
                 + f", worst whole grid {own:.3f}")
 
+    fit_leakage(engine, store, name, kit_cell, design_shifts)
+    return cell_meta
+
+
+def fit_leakage(engine, store, name, kit_cell, design_shifts):
+    """The field of log leakage of every input state over the design shifts, from operating points."""
     states = arcs_module.leakage_states(kit_cell)
-    cell_meta["leakage_whens"] = [when for when, _ in states]
+    store.meta["cells"][name]["leakage_whens"] = [when for when, _ in states]
     leakage_shifts = [np.zeros(3)] + list(np.asarray(design_shifts, float))
     leak_runs = [((index, k), dict(assignment), units.from_reported(shift))
                  for index, (_, assignment) in enumerate(states) for k, shift in enumerate(leakage_shifts)]
@@ -356,8 +362,24 @@ def train_cell(engine, store, cell, design_shifts, checks=True, committed=None, 
         values = np.array([powers[(index, k)] for k in range(len(leakage_shifts))])
         if np.any(values <= 0):
             raise FamilyError(f"{name} leakage in state {when} is not positive: {values}")
-        arrays[key(name, "leakage", index)] = solver.fit(np.log(values[0]), np.log(values[1:]))
-    return cell_meta
+        store.arrays[key(name, "leakage", index)] = solver.fit(np.log(values[0]), np.log(values[1:]))
+    return powers
+
+
+def refit_leakage(engine, store, base, command, log=print):
+    """Every cell's leakage fields measured again on the surrogate's own design, its tables untouched."""
+    check_base(engine, base, store.meta)
+    design_shifts = from_file(store.meta["design_mv_mv_um"])
+    for name in sorted(store.meta["cells"]):
+        before = {index: float(np.exp(store.arrays[key(name, "leakage", index)][0]))
+                  for index in range(len(store.meta["cells"][name]["leakage_whens"]))}
+        fit_leakage(engine, store, name, kitlib.read_cell(name, base.liberty()), design_shifts)
+        for index, when in enumerate(store.meta["cells"][name]["leakage_whens"]):
+            after = float(np.exp(store.arrays[key(name, "leakage", index)][0]))
+            log(f"{name} leakage {when}: {before.get(index, float('nan')) * 1e15:.4g} fW before, "
+                f"{after * 1e15:.4g} fW now at the reference die")
+    store.meta["leakage_source"] = command
+    return store
 
 
 def train(engine, cells, design_shifts, command, checks=True, committed=None, grid="refined", log=print,

@@ -309,3 +309,33 @@ def test_the_surrogate_file_holds_the_length_in_micrometres():
     assert rows[0][2] == pytest.approx(0.007, rel=1e-12)
     assert np.allclose(train.from_file(rows), [[45.0, -35.0, 7.0]], rtol=1e-12, atol=0)
     assert isinstance(train.new_store("test", design.read()), surrogate.Store)
+
+
+class Leakier(CellStandIn):
+    """Twice the stand-in's leakage, as a measurement with a lower gmin might give."""
+
+    def leakage(self, cell, runs):
+        return {key: 2 * value for key, value in super().leakage(cell, runs).items()}
+
+
+def test_a_leakage_refit_moves_leakage_alone():
+    engine = CellStandIn(smooth)
+    store = train.new_store("test", design.read())
+    train.train_cell(engine, store, "inv_1", design.read(), grid="kit", log=lambda line: None)
+    tables = {name: value.copy() for name, value in store.arrays.items() if "/leakage/" not in name}
+    before = store.arrays[train.key(CELL, "leakage", 0)].copy()
+    leakier = Leakier(smooth)
+    lines = []
+    train.refit_leakage(leakier, store, train.BASES["tt"], "icon-drift refit-leakage", lines.append)
+    after = store.arrays[train.key(CELL, "leakage", 0)]
+    assert after[0] == pytest.approx(before[0] + np.log(2))
+    assert np.allclose(after[1:], before[1:])
+    assert all(np.array_equal(store.arrays[name], value) for name, value in tables.items())
+    assert len(leakier.leaks) == 1 and len(leakier.leaks[0]) == 2 * (1 + len(design.read()))
+    assert store.meta["leakage_source"] == "icon-drift refit-leakage" and "fW now" in lines[0]
+
+
+def test_a_leakage_refit_needs_an_engine_at_the_surrogates_base():
+    store = train.new_store("test", design.read(), base=train.BASES["ss"])
+    with pytest.raises(FamilyError, match="at 25 C and 1.8 V, and base ss"):
+        train.refit_leakage(CellStandIn(smooth), store, train.BASES["ss"], "test")
