@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, the tenth the review of the conditional timing groups that answer Z1, the eleventh the first runs at the ss and ff base corners, and the last the review of the base corners. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
+The project's own table of review findings. The first group comes from the design review of the first plan, the second from a later reading of the plan and the specification, and the third from the project's own runs and from a review of the departures of the first build. The fourth comes from a review of the first landing, the fifth from the review of the plan's change to one sensitivity field per table point, the sixth from the runs of the further cells, the seventh from a review of the ring experiment's departures from the plan, and the eighth from the review of the second landing. The ninth holds the review of the table basis with the earlier review's rows T1 to T5 and the probe dies' find Z1, the tenth the review of the conditional timing groups that answer Z1, the eleventh the first runs at the ss and ff base corners, the twelfth the review of the base corners, the thirteenth the review of the domain of a base and the face level with its rows D1 to D4, and the last the review of the face level and the cut domain as built. Each row names the test or run that covers it, or says that the part is not built yet. The first build's nine anchors and reach rule are retired, so rows that they answered now name what answers them in the field.
 
 Review of the first plan
 ------------------------
@@ -687,7 +687,7 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
 Base corners
 ------------
 
-Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G2 and G3 are answered, and G4 and G5 are open. G1 waits on the specification's owner, and the ff build waits on G1.
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G1, G2, G3 and G4 are answered. G5 is answered in part and stays open on E1.
 
 .. list-table::
    :header-rows: 1
@@ -701,8 +701,8 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
    * - G1
      - high
      - On the ff section at -40 C the drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm) at dL = -12 nm stops BSIM4 with a negative saturation velocity, so the kit check fails at ff and ff_drift, and four of the eight basis shifts of an ff build cannot run. It runs at -11.8 nm and above, and at -12 nm on the tt and ss sections at 25 C and -40 C.
-     - Not built. Proposed: a domain for the ff base whose dL floor lies where the kit's pMOS model holds at -40 C, stated in the plan and checked by the kit check at the floor, since the shift's domain may not be widened past what the models simulate.
-     - One-off ngspice runs in results.rst and ``signoff sim signoff/icon_drift_ssff.toml kit``.
+     - Each base's length domain follows the plan's 25 % rule on the drift devices' saturation current, -6 to +12 nm at ff, where the pMOS carries 22.85 % less at -6 nm and 30.06 % less at -7 nm, and the kit check stays inside its base's domain. At ff and ff_drift it gives kit_delvto of 1.5e-11 mV and kit_xl of 8.4e-13 %.
+     - ``models/domains.txt`` (``icon-drift check-kit --domain``), ``tests/test_domain.py``, ``tests/test_kitcheck.py`` and the kit rows of ``signoff/icon_drift_ssff.toml`` at ff and ff_drift.
    * - G2
      - high
      - At ss the pMOS shifted by xl to -12 nm carries 0.70 % more current than the kit's pMOS drawn 12 nm shorter, and at +12 nm 0.64 % less, past kit_xl's 0.5 %. At tt the figure is 0.17 %. The check drives both devices at 1.8 V at every corner, not at the ss supply of 1.6 V.
@@ -716,13 +716,13 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
    * - G4
      - medium
      - timed_paths at ss reaches 9.86 % against the limit of 10 %, on path b[1] falling to y[2] rising, where OpenSTA gives 1,186.0 ps and ngspice 1,079.6 ps. Its first stage, inv_1 rising into 11.27 fF at a 100 ps input, takes 179.1 ps in OpenSTA and 145.7 ps in ngspice, and its last, mux2i_1 A1 rising into 5 fF, 214.6 ps against 173.1 ps, while the arcs check passes those tables at the points it samples. At tt the same design gives 7.13 % and at ss_drift 4.45 %.
-     - Not built. The stage gap is to be traced between the table and the stage as the path drives and loads it (input waveform, pin capacitance of the fanout at 100 C and 1.6 V) before the margin is trusted.
-     - ``signoff sim signoff/icon_drift_ssff.toml paths --corner ss`` and the ss results in ``results.rst``, section Base corners.
+     - Traced, with no change to the project. inv_1's output drives nor2_4 B and xor2_1 B, 8.02 and 3.25 fF in the Liberty, and every vector that sensitises the path holds the nor2_4's A high, so its output never moves and its B pin draws 5.12 fF. With 11.27 fF lumped on the net the path deck gives the table's 179.1 ps, and with the fanout as it is 145.7 ps. The Liberty's 8.02 fF is right where that nor2_4's output switches (8.020 fF measured with A low), and a capacitance range does not help, since OpenSTA takes its upper end on a max path. Given the held pin at 5.12 fF, OpenSTA gives 149.3 ps for the stage and 6.17 % for the path. The last stage's gap is OpenSTA taking the slowest of mux2i_1 A1's groups (214.6 ps) where the vector holds A0 low (188.5 ps).
+     - ``signoff sim signoff/icon_drift_ssff.toml paths --corner ss`` on the first ss build, with path decks that lump the load, tie the held input low or measure each fanout pin's charge, and ``results.rst``, section Base corners.
    * - G5
      - high
      - The ss surrogate misses at the probe die (+65, -65, -10.5) counted from ss, in cell_fall of six cells and 13 timing groups, nor2_4 A worst at 1.286 of the bound and inv_1 A at 1.110. The build's checks and validation shifts ended at 0.480 and 0.302, and none lies near that die, 1.5 nm from the basis shift (+65, -65, -12). The tt surrogate gives 0.409 there.
-     - Not built. Proposed: find where the ss field bends in dL near the negative face (at ss the section lengthens the gate by 11 nm, so dL of -12 nm brings it back near the drawn length and the edge of the kit's length bin), then add check shifts on that face of the domain to the checks of every base, so that a build sees such a die before its probe dies do, and rebuild ss. Until then the cells are not left out of an ss Liberty written for such a die.
-     - The listed miss in ``tests/test_probe.py`` (``make misses``) and ``models/reports/probes_ss.txt``.
+     - The table checks gain the face level at every base (D1), ss is rebuilt with it, and a cell that misses the bound at a probe die of its base is left out of every Liberty of that base. The face checks find the bend and add shifts there, but the field does not follow it (E1), so the rebuilt ss surrogate still stands above 0.6 of the bound at (+65, -65, -10.5), within the bound.
+     - ``models/reports/probes_ss/``, the listed miss of inv_1 at that die against 0.6 in ``tests/test_probe.py`` (``make misses``) and the row ``phase2:ss_face_field`` of ``signoff/pending``.
 
 
 Review of the base corners
@@ -742,8 +742,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H1
      - high
      - On the ff section the pMOS pfet_01v8_hvt loses its current as dL goes negative. At -40 C and 1.95 V the 1.0/0.15 µm device carries 159.8 µA at dL 0, 104.9 µA at -7.5 nm, 59.2 µA at -10 nm and 16.2 µA at -11.5 nm, and stops BSIM4 at -12 nm (G1). ff_drift at -7.5 nm already sits where the pMOS has lost 34 %, against 0.8 % at tt.
-     - Not built. The required domain cannot be met at ff, so it goes back to the specification's owner. The reviewer proposes a dL floor for the ff base set from measured drive current, refused below it, and a kit check that sweeps dL at 0.15 µm at every base.
-     - Not built. A check-kit sweep at ff, and a test that an ff request below the floor is refused.
+     - The plan's Domain of a base answers it, as built for G1. ff_drift moved to -5 nm in the locked file.
+     - ``models/domains.txt``, ``tests/test_domain.py`` (the committed domains against the sweep, an ff request at -7 nm refused).
    * - H2
      - high
      - At ss plus (+65, +65, +12) the rising outputs of o22ai_1, mux2i_1 and xor2_1 are still up to 3.2 % from the rail at the stop of the 72 kΩ window, and o22ai_1 needs 71.5 kΩ even at the ss reference die. An ss build would stop at its first such basis run.
@@ -767,8 +767,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H6
      - medium
      - Leakage at ff and -40 C is mostly ngspice's gmin of 1e-12 S. inv_1 with A low reads 3.83 pW against 25.6 fW with gmin 1e-18 and 17.3 fW in the kit, and nand3_1's four lowest states read alike, so the state order is lost. At tt the same state reads 3.46 pW against 0.196 pW in the kit.
-     - Not built. A gmin for the leakage operating points, the same in the sign-off options, or the floor reported per state.
-     - Not built. A test at ff that a leakage state moves with a 20 mV threshold shift.
+     - Leakage operating points run at gmin 1e-18 S at every base and the next run resets the deck's options, so transients stay bit-identical. inv_1 A low reads 25.67 fW at ff (17.26 fW in the kit) and 221.8 fW at tt (195.8 fW). Where 1e-18 and 1e-21 differ, they differ by under 1 %. The sign-off arcs check compares leakage at its configured gmin and at 1e-15, so no sign-off option is changed. The tt surrogate's leakage is measured again on its design (``icon-drift refit-leakage``), as is the ss build's, whose pools started before the change.
+     - ``tests/test_leakage.py`` (at ff a 20 mV rise of dVthn lowers inv_1's A-low state by more than 5 %, the kit's order at zero shift and at the domain's fast corner, a transient after a leakage point unchanged, a refused gmin and a garbled state fail).
    * - H7
      - medium
      - On plain netlists the reference median is 20.8 % at ss and 13.7 % at ff (9.2 % at tt). Each cell's ss cell_fall median lies between 25.1 % and 31.1 %, and o22ai_1 at ff is 22.4 %.
@@ -789,3 +789,94 @@ One fresh reviewer read the plan's section Base corners with the sections it res
      - The engine session, the zero-shift equality test and check-kit are described for tt at 25 C only.
      - The engine takes the section, temperature and supply of the base. The equality test at ss and ff is not built.
      - ``tests/test_bases.py``.
+
+
+Review of the domain of a base, the face level and the second kit
+------------------------------------------------------------------
+
+Rows D1 to D4 come from the review of the plan's sections Domain of a base, Fidelity at the build's own shifts, Sign-off of the base corners and Second kit, kept here with what covers each. D1 is built and measured, and D2 is built. D3 waits on the second kit. D4 is measured on eight cores only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The rule that judged a build at its own whole grids could not see the ss miss. On inv_1 A cell_fall the first ss surrogate is 0.034 of the bound over the whole grid of its basis shift (+65, -65, -12) and 0.98 at (+48.75, -48.75, -10.5), where no check looked.
+     - The table checks gain the face level (±48.75, ±48.75, ±10.5), and the build judges its field over every whole grid it simulated. The rebuilt ss build's face checks found the bend (inv_1 0.994 of the bound at (-48.75, -48.75, -10.5) in its first fit) and added those shifts, but the 21-term field then missed half the bound at its own additions (inv_1 0.672), so the face level sees the bend and cannot make the field follow it (E1).
+     - The ss rebuild, its whole-grid report ``models/reports/fidelity_ss.txt`` and its probe dies, ``tests/test_basis.py`` (a validation grid just past half the bound joins, one just under does not), ``tests/test_probe.py`` (the probe dies apart from every shift of both committed builds).
+   * - D2
+     - high
+     - Mapping the ff domain (-6 to +12 nm) onto -1 to +1 would put the reference die at dL = +3 nm, where inv_1's tables at ff have moved by 0.27 to 0.37 of the bound.
+     - Normalised coordinates stay tt's at every base. A cut domain takes tt's lattices, basis corners and probe dies with every negative dL times its floor over -12 nm, and chooses its own design on its lattice (``models/design_ff.txt``).
+     - ``tests/test_shift_sets.py`` (the lattices of every base, the ff design on its own lattice and domain, the held-out shifts apart), the ff build and its probe dies.
+   * - D3
+     - high
+     - On sg13g2 a kit check of the length against a device drawn at l + dL passes by construction.
+     - The lock's length row for that kit is corner_length, run in the sign-off command's own decks.
+     - Not built. The second kit is the row ``phase2:sg13g2_stdcell`` of ``signoff/pending``.
+   * - D4
+     - medium
+     - The CI budget left out the base corners' and second kit's configurations and slew-dependent MIS.
+     - CI runs the ssff configuration whole after tt and prints each stage's minutes.
+     - The CI stage times on eight cores in ``results.rst``. The two-core run with both configurations was not made.
+
+Review of the face level and the cut domain
+-------------------------------------------
+
+One fresh reviewer read the plan, the earlier review, the two issues of the ss and ff bases and a description of the change (the face level, the judgement at whole grids, the face checks on the committed tt build, the probe record and the cut-domain lattices), without the project's code. It worked the run counts by hand and ran numpy trials of the loop of checks and additions on made-up bends near the face, and ngspice trials of an inverter it built from renamed copies of the kit's devices at tt, ss and ff. None of its fixes is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The face checks see a bend near the face but the 21-term field cannot follow it. On a made-up response flat to -7 nm and rising 24 % to -12 nm the loop with twenty checks made five additions and met every check within 0.493 of the bound while (-65, -65, -8.25) missed by 1.50. The rebuilt ss build shows the same at its own additions.
+     - Not built. More freedom in dL, for example u⁵, u⁶ and the thresholds times u⁴ and u⁵ (27 terms) with the eight face points as fit shifts at the sampled points, which brought the reviewer's four made-up cases to 0.30 to 0.52 of the bound at a noise gain of 1.57. It changes every base, so tt, ss and ff are rebuilt with it.
+     - Not built. A case in ``tests/cases`` with its figure before and after, and the rebuilt probe reports. The row ``phase2:ss_face_field`` of ``signoff/pending``.
+   * - E2
+     - high
+     - A validation grid that joins the basis has its sampled points chosen again, and a new point needs runs at every sampled-only fit shift and every check. The allowance counts the fit shifts but not the checks. With twelve points held while the basis grows the coefficients' noise gain rose from 5.3 at eight vectors to 32.5 at twelve in the reviewer's trial.
+     - Partly built. The build simulates and counts the new points at every fit shift and check, and a basis that the sampled rows cannot determine fails. The allowance check before a join does not count the checks, and the sampled count does not grow with the basis.
+     - ``tests/test_basis.py`` (a joined validation grid is not simulated again). The rest is not built.
+   * - E3
+     - medium
+     - The eight face checks cost up to 224 runs a family, about 1.8 runs a point on a small grid such as nand3_1's, and a family with four or five additions may pass the cell's 20.
+     - The run ledger already refuses an addition that could pass a cell's 20, counted at its most, and records why the family stopped. The runs per point of each family and cell are measured.
+     - The run counts of the ss and ff builds in ``results.rst``.
+   * - E4
+     - medium
+     - A cell is left out only past the whole bound, while the ss issue asks for 0.6 at the probe dies, and no probe die sits at the (-65, -65) corner on the short face.
+     - Partly built. Every cell past 0.6 at a probe die is named with its error in ``results.rst`` and the pending list, and a cell past the bound is left out. The further probe dies are not added, since a new die must stay apart from every shift of the committed builds and would change every base's probe report.
+     - The probe reports of each base.
+   * - E5
+     - medium
+     - The face checks run on the committed tt build judge only its final field. A rebuild would judge them in every round and could take another addition, so ``make library`` does not reproduce the committed tt file.
+     - Not built. Replay the committed additions with the face checks in every round and keep a family only where the sequence is unchanged. The tt build's own whole grids are judged again for inv_1 and nand3_1 only.
+     - ``models/reports/checks_tt.txt`` and ``models/reports/fidelity_tt.txt``.
+   * - E6
+     - low
+     - The MIS sweeps keep twelve checks and are played back only at the sign-off corners, none near the short face.
+     - Not built. Play back the MIS tables at the tt probe dies in ``make library``.
+     - Not built.
+   * - E7
+     - low
+     - At ff a replacement check is chosen by its distance in tt's coordinates, so the short side, where the offset points lie nearer the fit shifts, never gets one.
+     - Not built. Measure the distance with negative dL over the floor at a cut base.
+     - Not built. No ff family of this build had an addition whose replacement went to the short side, which ``models/surrogate_ff.npz`` records.
+   * - E8
+     - low
+     - The plan's wording replaces only the -12 nm level by the floor, which leaves four length levels, too few for the fourth power of dL.
+     - Every negative level is scaled, as ``method.rst`` states. The plan's text is the specification owner's to amend.
+     - ``tests/test_shift_sets.py`` (the ff design separates every term on its own lattice).

@@ -108,18 +108,25 @@ The validation shift judges the basis at every point of the grid. It is the desi
 Checks and additions
 ~~~~~~~~~~~~~~~~~~~~
 
-After the fit the build simulates the sampled points and the kit's index points at even positions (16 of 49) at twelve check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, none of them a candidate point). The first twelve are the eight outer octant points (±48.75, ±48.75, ±9) and the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over. While the worst check misses half the bound at any of its points, it becomes a basis shift. Its whole grid is simulated, the basis is rebuilt, the sampled points are chosen again and simulated at every fit shift that lacks them, and the field is fitted again. The point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
+After the fit the build simulates the sampled points and the kit's index points at even positions (16 of 49) at twenty check shifts of the offset lattice (levels ±16.25 and ±48.75 mV on each threshold and ±3 and ±9 nm on dL, and the face level ±10.5 nm at the four threshold corners, none of them a candidate point). They are the eight outer octant points (±48.75, ±48.75, ±9), the four threshold corners (±48.75, ±48.75, -3), where the pMOS current turns over, and the eight face points (±48.75, ±48.75, ±10.5). The face level lies halfway between the outer level and each length face. The basis corners pin the field at the face, and the first ss build bent between the face and the outer level, where nothing sampled it (section Fidelity at the build's own shifts below). The MIS sweeps keep the first twelve, since a point-by-point fit has a budget of its own. While the worst check misses half the bound at any of its points, it becomes a basis shift. Its whole grid is simulated, the basis is rebuilt, the sampled points are chosen again and simulated at every fit shift that lacks them, and the field is fitted again. The point of the offset lattice farthest from every fit shift that has not been a check yet takes its place. After five additions the build stops. A tie in either pick goes to the smallest shift in sorted order. A family whose final checks still miss the bound leaves its cell out of every written Liberty, and the writer names the table and its measured error.
 
 A run ledger keeps the build within its budget, at most 16 runs per table point over the library and 20 in any cell, basis, fit and check runs and additions together. Families are built one after the other, and each gets as its allowance what keeps the library's count and its cell's count within those caps once its own points are counted, so a family may spend what the families before it saved. A validation grid or an addition that could take the family past its allowance is not made, and the surrogate records why the family stopped. An addition is counted at its most for this, its whole grid, a new check at the watched points and a fresh set of sampled points at every other fit shift. The 7 by 7 grid of the CI sample costs more than 16 runs a point before any addition, which the replay never makes. The step test that converges the family's step fraction at the four grid corners of the reference die is counted apart.
 
 Every run of a family uses one step fraction, because a check that becomes a basis shift must be a run at the fit's own step. The surrogate file stores, for every family, its fit shifts with dL in micrometres, the basis shifts, the validation grids that stayed out of the basis, the sampled points, the validation and left-out figures, the additions and the checks with their worst ratio, its step fraction, the condition number of its fit and its runs per point. ``icon-drift liberty`` writes a Liberty for any shift in the domain from it without starting ngspice. One field serves the whole domain, so a cell is written at every shift unless a check of one of its families missed.
 
-Pin capacitance has no grid to share. It is fitted by the 21-term field at its one point over the fit shifts of the family that measures it, a point that every such family samples. Leakage takes the 30 design shifts at every leakage state. Both lie outside the basis.
+Fidelity at the build's own shifts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every basis shift, validation grid and addition has its whole grid simulated, so after each fit the build also judges the field over every point of each of them, its error at its own data. A validation grid whose field misses half the bound is handled as a missed check. It competes with the checks for the worst, and when chosen it joins the basis with no new runs, the sampled points being chosen again. A basis shift is in the basis and the fit already, so nothing can be added for it. Its figure stands in the family's record, and past the whole bound its cell is left out of every Liberty as a cell whose check missed. The record keeps the checks and whole grids of the first fit, before any addition, beside the final ones. ``icon-drift fidelity --recorded`` reports them per family. ``icon-drift fidelity`` simulates the whole grids of a committed build again at each family's own step, which repeats the build's runs to the bit, for a build made before the figures were recorded. ``icon-drift fidelity --checks`` runs the checks that an earlier build never ran on its sampled points and kit points against its committed field, and ``--keep`` adds them to its record and run count. A family whose added check missed half the bound would be rebuilt.
+
+The probe dies stay unseen by the build. No fit, basis or check shift of a committed surrogate lies within 5 mV on both thresholds and 1 nm of length of a probe die, which ``tests/test_probe.py`` holds, and the face level lies 16.25 mV from each of them on both thresholds. ``icon-drift probe --record`` keeps each cell's misses at the probe dies in the surrogate file, and a Liberty written from it leaves those cells out with the group, table, die and measured error, until a later probe run finds them passing. ``make library-ss`` and ``make library-ff`` run it after each build.
+
+Pin capacitance has no grid to share. It is fitted by the 21-term field at its one point over the fit shifts of the family that measures it, a point that every such family samples. Leakage takes the 30 design shifts at every leakage state. Both lie outside the basis. Each leakage operating point runs at a gmin of 1e-18 S, and the next run resets the deck's own options, so the transients keep the default. At the default of 1e-12 S ngspice's gmin carried most of a state's current, 3.83 pW of inv_1 A low at ff against 25.67 fW from the devices, and the order of the states was lost (design review H6). 1e-15 S still adds 15 % there, and 1e-18 and 1e-21 S agree within 0.1 % on all but one nand3_1 state, 0.9 %.
 
 Shift sets
 ~~~~~~~~~~
 
-Fit shifts, check shifts and the held-out shifts are kept apart. The held-out shifts are the specification's drift corners, and the tests assert that neither lies within 5 mV on both thresholds and 1 nm on the length of any point of the candidate or offset lattice, so no fit or check shift, added or replaced, can come near one. The build never simulates them.
+Fit shifts, check shifts and the held-out shifts are kept apart. The held-out shifts of a base are its corners whose shift differs from its reference die, drift_a and drift_b at tt, ss_drift at ss and ff_drift at ff, and the tests assert that none lies within 5 mV on both thresholds and 1 nm on the length of any point of its base's candidate or offset lattice or basis corners, so no fit or check shift, added or replaced, can come near one. The build never simulates them.
 
 ``icon-drift probe`` simulates every point of every delay and slew table of each written cell at five dies and fails past the bound. Three sit at threshold corners of the domain between the length levels of both lattices, (+65, +65, -10.5), (-65, +65, -4.5) and (+65, -65, -10.5). The other two, (0, -65, +6) and (0, -40, +9), are the dies at which the first build's reach rule wrote cells that no check had judged. The first is a candidate point that the committed design left out. CI runs the probe on every landing.
 
@@ -175,9 +182,13 @@ A base corner is a process section of the kit's models at the operating conditio
 
 ``refine-grid``, ``library``, ``train``, ``liberty`` and ``corners`` take ``--base`` (tt by default). The engine then loads the section's model files and runs at the base's temperature and supply with the base's settling window, the grid starts from the index grid of the kit's Liberty of that corner, which differs from tt's (ss reaches 5 ns and 0.219 pF, ff 1.5 ns and 0.195 pF), and the surrogate records its base. A build refuses an engine at other conditions, and a CI rebuild refuses a committed surrogate of another base. The Liberty takes its header, operating conditions and name stem from the kit's Liberty of the corner, such as ``icon_drift_ss_100C_1v60_p040_nm025_l007d5``, and its comment names the section, temperature and supply. ``icon-drift liberty --base ss`` writes the ss_drift die unless ``--shift`` names another. A base without its surrogate, a surrogate built at another base and an unknown base are refused with an error, and nothing is written. ``icon-drift probe --base ss`` judges the probe dies or a corner of the base with the base's surrogate and engine.
 
+A base's length domain ends where the kit's models stop describing a die. ``icon-drift check-kit --domain`` sweeps the saturation current of each drift device at the hd size (|Vgs| and |Vds| at the supply) over whole nanometres of dL at every base's section, temperature and supply, and the domain is the widest interval inside -12 to +12 nm, holding 0, over which each device stays within 25 % of its current at dL = 0. A point where ngspice stops counts as outside. The sweep is committed in ``models/domains.txt``, each base names its domain in ``icon_drift/bases.py``, and a test holds the one to the other. tt and ss keep -12 to +12 nm and ff runs from -6 to +12 nm. The threshold domain stays ±65 mV at every base. A request outside a base's domain is refused with an error that names the base and its domain, and the kit check at a corner simulates no length outside its base's domain.
+
+The normalised coordinates stay tt's at every base (dL / 12 nm), so the reference die stays at the origin, where the field and the Gauss path sum anchor it. A base whose domain is cut takes tt's lattices with every negative dL multiplied by its floor over -12 nm. At ff the candidate lattice has the length levels -6, -3, 0, +6 and +12 nm, the basis corners lie at -6 and +12 nm, the checks at -4.5, -1.5 and the face level -5.25 nm, and the probe dies at (+65, +65, -5.25), (-65, +65, -2.25) and (+65, -65, -5.25) with the two whose dL is positive unchanged. Replacing only the -12 nm level by the floor, as the plan words it, would merge it with the -6 nm level and leave four length levels, too few to separate the fourth power of dL. The ff design is chosen by D-optimality on its own lattice (``icon-drift design --base ff``, ``models/design_ff.txt``), and every surrogate file keeps the domain and the design it was built on. The separation rule between shifts takes the length at tt's scale too, so a negative dL counts 0.5 nm at ff for tt's 1 nm, since the scaled die (+65, +65, -5.25) lies 0.75 nm from the basis corner (+65, +65, -6) as (+65, +65, -10.5) lies 1.5 nm from (+65, +65, -12) at tt.
+
 A run's window ends six time constants of a settling resistance after the input ramp, and the resistance lies above the slowest output of the base's slowest die. It is 72 kΩ at tt and 108 kΩ at ss, where o22ai_1 at (+65, +65, +12) needs 86.8 kΩ (design review H2). A window too short fails the run as unsettled, never as a measurement.
 
-``signoff/icon_drift_ssff.toml`` includes the locked ``signoff/icon_drift_ssff.limits.toml`` and gives the Liberty of the corners ss and ss_drift, the benches behind kit_delvto, kit_xl, corner_shift, unseen_tables and timed_paths, and the rebuilt CI sample. The ff and ff_drift corners are left out with no Liberty until the ff base has a domain its models can simulate (design review G1). What of this is built and run is in ``results.rst``, section Base corners.
+``signoff/icon_drift_ssff.toml`` includes the locked ``signoff/icon_drift_ssff.limits.toml`` and gives the Liberty of the corners ss, ss_drift, ff and ff_drift, the benches behind kit_delvto, kit_xl, corner_shift, unseen_tables and timed_paths, and the rebuilt CI sample of both bases. CI runs it whole after the tt configuration. What of this is built and run is in ``results.rst``, section Base corners.
 
 ``icon-drift section-study`` writes the tt surrogate's Liberty at the offsets that the kit's ss and ff sections put on the hd-size devices, read as the ring report reads them, and compares every delay and slew point with ngspice on that section at 25 C and 1.8 V. It then simulates the rings as a chip on the section and recovers its shift with the tt model. It tells how far "tt plus a shift" stands from a kit corner and gates nothing.
 

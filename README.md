@@ -15,12 +15,13 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner. The ss base has its surrogate, `models/surrogate_ss.npz`. The ff base has none yet (`doc/results.rst`, section Base corners), and a request for it is refused. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold. On the length it is plus and minus 12 nm at tt and ss and -6 to +12 nm at ff, where the kit's pMOS loses more than a quarter of its current below -6 nm (`models/domains.txt`, written by `icon-drift check-kit --domain`). A request outside a base's domain is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts missed the bound.
+`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner and the base's own surrogate, `models/surrogate_ss.npz` or `models/surrogate_ff.npz`. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold. On the length it is plus and minus 12 nm at tt and ss and -6 to +12 nm at ff, where the kit's pMOS loses more than a quarter of its current below -6 nm (`models/domains.txt`, written by `icon-drift check-kit --domain`). A request outside a base's domain is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts or whole grids missed the bound or it missed the bound at a probe die of its base.
 
 | Other target | What it does |
 |---|---|
 | `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` (`icon-drift refine-grid --base ss` for a base corner) |
-| `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` |
+| `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` (`icon-drift design --base ff` for the ff domain) |
+| `make domains` | sweeps the drift devices' saturation current over dL at every base and writes each base's length domain to `models/domains.txt` |
 | `make library` | fits every cell on the table basis and the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
 | `make sample` | rebuilds the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed basis shifts, fit shifts and steps into `build/sample/` |
 | `make energy` | the project's own energy check: every energy point of the CI sample at each specification corner against ngspice at a quarter of the family's step, within 5 % or 1 fJ |
@@ -30,11 +31,12 @@ A Liberty for any other die in the domain comes from the same surrogate:
 | `make probes` | compares the surrogate with ngspice over every table point of the CI sample's cells at five probe dies |
 | `make signoff` | the corner libraries and the CI sample, then `signoff run signoff/icon_drift.toml` |
 | `make benchmark` | times a Liberty written from the committed surrogate on one core |
-| `make library-ss` | builds the ss base cell by cell, merges the parts into `models/surrogate_ss.npz`, writes its Liberty samples and CI sample and judges its probe dies |
-| `make signoff-ssff` | the ss corner libraries and CI sample, then `signoff run signoff/icon_drift_ssff.toml`, which fails while the ff base is not built |
+| `make library-ss`, `make library-ff` | builds the base cell by cell, merges the parts into `models/surrogate_ss.npz` or `models/surrogate_ff.npz`, reports the field at the build's own whole grids, judges the probe dies and keeps their misses in the surrogate, and writes its Liberty samples and CI sample |
+| `make sample-ssff`, `make probes-ssff` | the CI sample of both base corners, and their probe dies over the CI sample's cells |
+| `make signoff-ssff` | the ss and ff corner libraries and CI samples, then `signoff run signoff/icon_drift_ssff.toml` |
 | `make section-study` | how far the tt surrogate at the kit's ss and ff offsets stands from those sections, and the shift the rings recover from each, written to `models/reports/section_study.txt` |
 
-`icon-drift merge` joins surrogates trained on different cells with the same design into one file.
+`icon-drift merge` joins surrogates trained on different cells with the same design into one file. `icon-drift fidelity` judges a committed field at its build's own whole grids, and with `--checks` at check shifts its build never ran. `icon-drift refit-leakage` measures a committed surrogate's leakage again, its tables untouched. `icon-drift reference-table` gives the sign-off reference check's median error per cell and table type.
 
 ## Tools it needs
 
@@ -46,4 +48,4 @@ A Liberty for any other die in the domain comes from the same surrogate:
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/icon_drift.toml` is the project's sign-off. It simulates the written Liberty again with ngspice and runs the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
+`signoff run signoff/icon_drift.toml` and `signoff run signoff/icon_drift_ssff.toml` are the project's sign-off, the second for the ss and ff base corners. Each simulates the written Liberty again with ngspice and runs the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
