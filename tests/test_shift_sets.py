@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from icon_drift import bases, design, surrogate, train
-from icon_drift.cli import SURROGATE
 from icon_drift.limits import corners
 
 # a fit or check shift may not lie within 5 mV on both thresholds and 1 nm on the length of a held-out
@@ -103,9 +102,9 @@ def test_the_separation_rule_needs_every_axis_near():
     assert not too_close(held + [0.0, -5.5, 0.0], held)
 
 
-def committed_shift_sets():
-    """Every fit shift (mV, mV, nm) and check shift of the committed surrogate, by family."""
-    store = surrogate.Store.load(SURROGATE)
+def committed_shift_sets(base="tt"):
+    """Every fit shift (mV, mV, nm) and check shift of a base's committed surrogate, by family."""
+    store = surrogate.Store.load(bases.BASES[base].surrogate)
     found = []
     for cell, meta in store.meta["cells"].items():
         assert meta["families"], cell
@@ -117,22 +116,28 @@ def committed_shift_sets():
     return store, found
 
 
-def test_the_committed_surrogate_keeps_its_shift_sets_apart():
-    _, found = committed_shift_sets()
+@pytest.mark.parametrize("base", list(bases.BASES))
+def test_a_committed_surrogate_keeps_its_shift_sets_apart(base):
+    chosen = bases.BASES[base]
+    _, found = committed_shift_sets(base)
     for name, fits, checks in found:
         assert len(fits) >= design.SIZE, name
-        assert len(checks) == len(design.FIRST_CHECKS), name
+        assert len(checks) == len(chosen.lattice().table_checks), name
         for shift in np.concatenate([fits, checks]):
-            for held in held_out():
-                assert not too_close(shift, held), (name, shift, held)
+            assert chosen.floor <= shift[2] <= 12.0, (name, shift)
+            for held in held_out(base):
+                assert not too_close(shift, held, chosen.floor), (name, shift, held)
 
 
-def test_the_committed_surrogate_takes_its_shifts_from_the_lattices():
-    store, found = committed_shift_sets()
-    candidates = {design.key_of(point) for point in design.CANDIDATES}
-    offsets = {design.key_of(point) for point in design.OFFSETS}
+@pytest.mark.parametrize("base", list(bases.BASES))
+def test_a_committed_surrogate_takes_its_shifts_from_its_lattices(base):
+    chosen = bases.BASES[base]
+    lattice = chosen.lattice()
+    store, found = committed_shift_sets(base)
+    candidates = {design.key_of(point) for point in lattice.candidates}
+    offsets = {design.key_of(point) for point in lattice.offsets}
     committed = {design.key_of(shift) for shift in train.from_file(store.meta["design_mv_mv_um"])}
-    assert committed == {design.key_of(shift) for shift in design.read()}
+    assert committed == {design.key_of(shift) for shift in design.read(chosen.design, chosen.floor)}
     for name, fits, checks in found:
         keys = [design.key_of(shift) for shift in fits]
         assert set(keys[:design.SIZE]) == committed, name

@@ -81,14 +81,14 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.004615075;
+    cell_leakage_power : 0.001369065;
     leakage_power () {
       when : "!A";
-      value : 0.003779343;
+      value : 0.0005424687;
     }
     leakage_power () {
       when : "A";
-      value : 0.005450808;
+      value : 0.002195661;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -198,38 +198,38 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.007706879;
+    cell_leakage_power : 0.001054779;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003425682;
+      value : 7.396177e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003429532;
+      value : 8.743971e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.003491506;
+      value : 0.0001113011;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.003779292;
+      value : 0.0005425065;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.008600314;
+      value : 0.0001202891;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.008811178;
+      value : 0.0004462135;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01376514;
+      value : 0.000469499;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.01635239;
+      value : 0.006587024;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;

@@ -81,14 +81,14 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.005064869;
+    cell_leakage_power : 0.001816274;
     leakage_power () {
       when : "!A";
-      value : 0.003344907;
+      value : 9.041147e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.006784831;
+      value : 0.003542136;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -198,38 +198,38 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.007903026;
+    cell_leakage_power : 0.001397092;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003308051;
+      value : 4.24747e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003308579;
+      value : 4.258298e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.003316394;
+      value : 5.364077e-05;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.003344841;
+      value : 9.019585e-05;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.008275387;
+      value : 7.579277e-05;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.008299016;
+      value : 0.0001062207;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01301757;
+      value : 0.000139513;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.02035436;
+      value : 0.01062632;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;

@@ -81,14 +81,14 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.00471318;
+    cell_leakage_power : 0.001473184;
     leakage_power () {
       when : "!A";
-      value : 0.003461756;
+      value : 0.0002218101;
     }
     leakage_power () {
       when : "A";
-      value : 0.005964604;
+      value : 0.002724558;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -198,38 +198,38 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.007723235;
+    cell_leakage_power : 0.00114073;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003358139;
+      value : 5.585532e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003358476;
+      value : 5.870304e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.003386504;
+      value : 7.753798e-05;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.003461781;
+      value : 0.0002217226;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.008448317;
+      value : 9.187651e-05;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.008507882;
+      value : 0.000208096;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01337118;
+      value : 0.0002383843;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.0178936;
+      value : 0.008173662;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
