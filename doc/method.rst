@@ -119,6 +119,8 @@ Fidelity at the build's own shifts
 
 Every basis shift, validation grid and addition has its whole grid simulated, so after each fit the build also judges the field over every point of each of them, its error at its own data. A validation grid whose field misses half the bound is handled as a missed check. It competes with the checks for the worst, and when chosen it joins the basis with no new runs, the sampled points being chosen again. A basis shift is in the basis and the fit already, so nothing can be added for it. Its figure stands in the family's record, and past the whole bound its cell is left out of every Liberty as a cell whose check missed. The record keeps the checks and whole grids of the first fit, before any addition, beside the final ones. ``icon-drift fidelity --recorded`` reports them per family. ``icon-drift fidelity`` simulates the whole grids of a committed build again at each family's own step, which repeats the build's runs to the bit, for a build made before the figures were recorded. ``icon-drift fidelity --checks`` runs the checks that an earlier build never ran on its sampled points and kit points against its committed field, and ``--keep`` adds them to its record and run count. A family whose added check missed half the bound would be rebuilt.
 
+The first ss build fitted its own data at the basis shift next to its miss. Simulated again over the whole grid of (+65, -65, -12) at each family's step, its field is within 0.098 of the bound in every family of inv_1, nand3_1 and nor2_4 (inv_1 A 0.033, nor2_4 A 0.046), while the probe die (+65, -65, -10.5), 1.5 nm away, missed by 1.110 and 1.286 (``models/reports/fidelity_ss_first_build.txt``, on a copy of that build's surrogate). So its miss lay between shifts, where nothing sampled the field. The rebuild's face checks see it. inv_1 A's first fit misses half the bound at (-48.75, -48.75, -10.5) by 0.994 and at (+48.75, -48.75, -10.5) by 0.764, and both join the fit. The refitted field then misses half the bound at those very grids, 0.572 and 0.672, and its probe die falls only to 0.920. The 21 terms cannot follow the bend between -12 and -9 nm, and more checks or basis shifts do not change that. The field needs more freedom in dL near the faces (design review E1), which is not built.
+
 The probe dies stay unseen by the build. No fit, basis or check shift of a committed surrogate lies within 5 mV on both thresholds and 1 nm of length of a probe die, which ``tests/test_probe.py`` holds, and the face level lies 16.25 mV from each of them on both thresholds. ``icon-drift probe --record`` keeps each cell's misses at the probe dies in the surrogate file, and a Liberty written from it leaves those cells out with the group, table, die and measured error, until a later probe run finds them passing. ``make library-ss`` and ``make library-ff`` run it after each build.
 
 Pin capacitance has no grid to share. It is fitted by the 21-term field at its one point over the fit shifts of the family that measures it, a point that every such family samples. Leakage takes the 30 design shifts at every leakage state. Both lie outside the basis. Each leakage operating point runs at a gmin of 1e-18 S, and the next run resets the deck's own options, so the transients keep the default. At the default of 1e-12 S ngspice's gmin carried most of a state's current, 3.83 pW of inv_1 A low at ff against 25.67 fW from the devices, and the order of the states was lost (design review H6). 1e-15 S still adds 15 % there, and 1e-18 and 1e-21 S agree within 0.1 % on all but one nand3_1 state, 0.9 %.
