@@ -111,7 +111,10 @@ library-ss library-ff: library-%: $(BIN)/icon-drift
 	done
 	$(ICON) merge $(foreach cell,$(LIBRARY_CELLS),$(PARTS)/$*/$(cell).npz) -o models/surrogate_$*.npz
 	$(ICON) fidelity --base $* --recorded --report models/reports/fidelity_$*.txt
-	-$(ICON) probe --base $* --record --report models/reports/probes_$*.txt
+	mkdir -p models/reports/probes_$*
+	-for cell in $(LIBRARY_CELLS); do \
+	  $(ICON) probe --base $* --cells $$cell --record --report models/reports/probes_$*/$${cell#sky130_fd_sc_hd__}.txt; \
+	done
 	$(ICON) corners --base $* -o models/samples
 	$(MAKE) sample-$*
 	$(ICON) corners --base $* --surrogate $(SSFF_SAMPLE)/surrogate_$*.npz -o models/samples/kit_points_ssff

@@ -506,7 +506,7 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
    * - X9
      - low
      - The ss and ff base corners' locked specification was missing from ``signoff/``, so the lock check failed.
-     - ``signoff/icon_drift_ssff.limits.toml`` is copied unchanged from the lock. Nothing runs it yet, and the row ``phase2:ss_ff_shifts`` stays until its configuration is built.
+     - ``signoff/icon_drift_ssff.limits.toml`` is copied unchanged from the lock, as is ``icon_drift_sg13g2.limits.toml``, and CI runs ``signoff/icon_drift_ssff.toml`` whole after the tt configuration.
      - ``signoff lock``, which sign-off runs first.
    * - X10
      - high

@@ -243,11 +243,13 @@ def test_the_committed_ss_surrogate_writes_an_ss_die(tmp_path, no_simulation):
     assert sum(line.lstrip().startswith("cell (") for line in target.read_text().splitlines()) == 7
 
 
-def test_the_ff_base_has_no_surrogate_yet(tmp_path, capsys):
+def test_the_ff_base_writes_its_drift_corner_from_its_own_surrogate(tmp_path, no_simulation):
     target = tmp_path / "ff_drift.lib"
-    assert cli.main(["liberty", "--base", "ff", "-o", str(target)]) == 2
-    assert "base ff has no surrogate" in capsys.readouterr().err
-    assert not target.exists()
+    assert cli.main(["liberty", "--base", "ff", "-o", str(target)]) == 0
+    text = target.read_text()
+    assert 'library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005")' in text
+    assert "from models/surrogate_ff.npz" in text.split("*/", 1)[0]
+    assert sum(line.lstrip().startswith("cell (") for line in text.splitlines()) == 7
 
 
 def test_a_liberty_from_the_committed_surrogate_names_it_from_the_project_root(tmp_path, no_simulation):

@@ -25,7 +25,7 @@ def test_the_corner_dies_lie_apart_from_both_lattices_and_the_held_out_shifts():
             assert not too_close(die, np.asarray(shift)), (die, shift)
 
 
-@pytest.mark.parametrize("base", ["tt", "ss"])
+@pytest.mark.parametrize("base", ["tt", "ss", "ff"])
 def test_no_probe_die_is_a_fit_basis_or_check_shift_of_a_committed_surrogate(base):
     # (0, -65, +6) is a point of the candidate lattice, which the committed design left out
     from icon_drift import bases
@@ -37,9 +37,23 @@ def test_no_probe_die_is_a_fit_basis_or_check_shift_of_a_committed_surrogate(bas
                 seen += list(from_file(family[name]))
             seen += [check["shift"] for check in family["checks"] + family.get("first_checks", [])]
     assert seen
-    for die in probe.PROBES:
+    chosen = bases.BASES[base]
+    for die in probe.probes(chosen):
         for shift in seen:
-            assert not too_close(die, np.asarray(shift)), (die, shift)
+            assert not too_close(die, np.asarray(shift), chosen.floor), (die, shift)
+
+
+@pytest.mark.parametrize("base", ["tt", "ss", "ff"])
+def test_the_probe_dies_of_every_base_lie_apart_from_its_lattices(base):
+    from icon_drift import bases
+    chosen = bases.BASES[base]
+    lattice = chosen.lattice()
+    corners = [die for die in probe.probes(chosen) if abs(die[0]) == 65.0 and abs(die[1]) == 65.0]
+    assert len(corners) == 3
+    for die in corners:
+        assert chosen.floor <= die[2] < 0
+        for shift in [np.zeros(3)] + list(lattice.candidates) + list(lattice.offsets) + list(lattice.corners):
+            assert not too_close(die, shift, chosen.floor), (die, shift)
 
 
 def test_the_face_level_lies_apart_from_every_probe_die():
@@ -191,9 +205,11 @@ def test_the_corners_of_a_base_are_its_own(monkeypatch, capsys):
 SS_MISS_DIE = (65.0, -65.0, -10.5)
 
 
-@listed_miss("inv_1 A cell_fall at ss plus (+65, -65, -10.5) is 1.110 of the bound, one of 13 timing groups of six "
-             "cells that miss at that probe die of the ss base, nor2_4 A worst at 1.286 (models/reports/probes_ss.txt)")
-def test_the_ss_surrogate_meets_the_bound_at_its_probe_die_where_inv_1_misses(tmp_path):
+# the bound itself is judged at every ss probe die by make probes-ssff in CI
+@listed_miss("inv_1 A cell_fall at ss plus (+65, -65, -10.5) is 0.920 of the bound, within it but past the 0.6 "
+             "that the ss base is to meet, since the field does not follow the bend near the short face "
+             "(design review E1, models/reports/probes_ss/inv_1.txt)")
+def test_the_ss_surrogate_meets_six_tenths_of_the_bound_at_its_probe_die_where_inv_1_was_worst(tmp_path):
     from icon_drift import bases, characterize, units
     base = bases.BASES["ss"]
     store = surrogate.Store.load(base.surrogate)
@@ -201,7 +217,7 @@ def test_the_ss_surrogate_meets_the_bound_at_its_probe_die_where_inv_1_misses(tm
     with characterize.Engine([cell], tmp_path, 4, **base.engine_options()) as engine:
         worst, judged = probe.judge(engine, store, units.from_reported(SS_MISS_DIE), print, [cell])
     assert judged > 0
-    assert worst <= 1.0, worst
+    assert worst <= 0.6, worst
 
 
 def test_recording_keeps_a_missing_cell_and_clears_one_that_passes():

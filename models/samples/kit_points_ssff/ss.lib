@@ -1,6 +1,6 @@
 library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
   /*
-    Written by icon-drift corners --base ss --surrogate build/sample_ssff/surrogate_ss.npz -o models/samples/kit_points_ssff from build/sample_ssff/surrogate_ss.npz, which icon-drift train --base ss --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate_ss.npz --grid kit -o build/sample_ssff/surrogate_ss.npz --processes 4 made, fitted on the fit shifts and time steps of icon-drift merge build/ss_parts/inv_1.npz build/ss_parts/nand3_1.npz build/ss_parts/nor2_4.npz build/ss_parts/a21oi_2.npz build/ss_parts/o22ai_1.npz build/ss_parts/mux2i_1.npz build/ss_parts/xor2_1.npz -o models/surrogate_ss.npz, without check shifts. Shift dVthp +0 mV, dVthn +0 mV, dL +0 nm from the devices of the kit's ss section at 100 C and 1.6 V. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --base ss --surrogate build/sample_ssff/surrogate_ss.npz -o models/samples/kit_points_ssff from build/sample_ssff/surrogate_ss.npz, which icon-drift train --base ss --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate_ss.npz --grid kit -o build/sample_ssff/surrogate_ss.npz made, fitted on the fit shifts and time steps of icon-drift merge build/parts/ss/sky130_fd_sc_hd__inv_1.npz build/parts/ss/sky130_fd_sc_hd__nand3_1.npz build/parts/ss/sky130_fd_sc_hd__nor2_4.npz build/parts/ss/sky130_fd_sc_hd__a21oi_2.npz build/parts/ss/sky130_fd_sc_hd__o22ai_1.npz build/parts/ss/sky130_fd_sc_hd__mux2i_1.npz build/parts/ss/sky130_fd_sc_hd__xor2_1.npz -o models/surrogate_ss.npz, without check shifts. Shift dVthp +0 mV, dVthn +0 mV, dL +0 nm from the devices of the kit's ss section at 100 C and 1.6 V. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -81,14 +81,14 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.005387868;
+    cell_leakage_power : 0.002827855;
     leakage_power () {
       when : "!A";
-      value : 0.007083045;
+      value : 0.004523038;
     }
     leakage_power () {
       when : "A";
-      value : 0.003692691;
+      value : 0.001132672;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -198,38 +198,38 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.00744588;
+    cell_leakage_power : 0.002129025;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003155942;
+      value : 0.000356859;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003359368;
+      value : 0.0006288969;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.003515377;
+      value : 0.0006511236;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.007082945;
+      value : 0.004522982;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.007483747;
+      value : 0.0006377676;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.01004001;
+      value : 0.003462497;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01385188;
+      value : 0.003374223;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.01107777;
+      value : 0.003397849;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;

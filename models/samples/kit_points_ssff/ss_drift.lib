@@ -1,6 +1,6 @@
 library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
   /*
-    Written by icon-drift corners --base ss --surrogate build/sample_ssff/surrogate_ss.npz -o models/samples/kit_points_ssff from build/sample_ssff/surrogate_ss.npz, which icon-drift train --base ss --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate_ss.npz --grid kit -o build/sample_ssff/surrogate_ss.npz --processes 4 made, fitted on the fit shifts and time steps of icon-drift merge build/ss_parts/inv_1.npz build/ss_parts/nand3_1.npz build/ss_parts/nor2_4.npz build/ss_parts/a21oi_2.npz build/ss_parts/o22ai_1.npz build/ss_parts/mux2i_1.npz build/ss_parts/xor2_1.npz -o models/surrogate_ss.npz, without check shifts. Shift dVthp +40 mV, dVthn -25 mV, dL +7.5 nm from the devices of the kit's ss section at 100 C and 1.6 V. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --base ss --surrogate build/sample_ssff/surrogate_ss.npz -o models/samples/kit_points_ssff from build/sample_ssff/surrogate_ss.npz, which icon-drift train --base ss --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate_ss.npz --grid kit -o build/sample_ssff/surrogate_ss.npz made, fitted on the fit shifts and time steps of icon-drift merge build/parts/ss/sky130_fd_sc_hd__inv_1.npz build/parts/ss/sky130_fd_sc_hd__nand3_1.npz build/parts/ss/sky130_fd_sc_hd__nor2_4.npz build/parts/ss/sky130_fd_sc_hd__a21oi_2.npz build/parts/ss/sky130_fd_sc_hd__o22ai_1.npz build/parts/ss/sky130_fd_sc_hd__mux2i_1.npz build/parts/ss/sky130_fd_sc_hd__xor2_1.npz -o models/surrogate_ss.npz, without check shifts. Shift dVthp +40 mV, dVthn -25 mV, dL +7.5 nm from the devices of the kit's ss section at 100 C and 1.6 V. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -81,14 +81,14 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.006933795;
+    cell_leakage_power : 0.004368337;
     leakage_power () {
       when : "!A";
-      value : 0.01078;
+      value : 0.008229597;
     }
     leakage_power () {
       when : "A";
-      value : 0.003087585;
+      value : 0.0005070768;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -108,9 +108,9 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002062127;
-      rise_capacitance : 0.002062459;
-      fall_capacitance : 0.002061794;
+      capacitance : 0.002062083;
+      rise_capacitance : 0.002062422;
+      fall_capacitance : 0.002061743;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.02626766, 0.0400461, 0.07827163, 0.1910412, 0.5337737, 1.581362, 4.785644", \
-            "0.03455442, 0.04787261, 0.08642503, 0.1998705, 0.5430129, 1.59075, 4.7951", \
-            "0.05974131, 0.07366824, 0.1115462, 0.2253992, 0.5692161, 1.617335, 4.82183", \
-            "0.1102816, 0.1367757, 0.1860131, 0.299392, 0.6435886, 1.692322, 4.897172", \
-            "0.2082152, 0.2596374, 0.3543553, 0.5109846, 0.855287, 1.904239, 5.109432", \
-            "0.4088825, 0.5031631, 0.683623, 0.9836387, 1.454957, 2.503824, 5.708595", \
-            "0.8648972, 1.023241, 1.344672, 1.910787, 2.809876, 4.200132, 7.400979");
+          values ("0.0262654, 0.04004407, 0.07826906, 0.1910418, 0.5337847, 1.581403, 4.785781", \
+            "0.03455733, 0.04787757, 0.08643127, 0.1998778, 0.543032, 1.590795, 4.795245", \
+            "0.05976606, 0.0736886, 0.1115691, 0.2254273, 0.5692548, 1.617405, 4.821992", \
+            "0.1103349, 0.1368433, 0.186081, 0.2994674, 0.6436817, 1.692446, 4.897402", \
+            "0.2082899, 0.2597435, 0.354532, 0.5111831, 0.8555089, 1.90451, 5.109809", \
+            "0.4088741, 0.503259, 0.6838549, 0.9841199, 1.455536, 2.504471, 5.709414", \
+            "0.8644448, 1.023011, 1.344843, 1.911407, 2.811242, 4.201911, 7.402862");
         }
         cell_fall ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.01402813, 0.01948894, 0.03478979, 0.08048786, 0.2198041, 0.6458299, 1.949004", \
-            "0.02054869, 0.02653114, 0.04207832, 0.08791677, 0.2273031, 0.6533453, 1.956506", \
-            "0.03068885, 0.04170715, 0.06278425, 0.1090623, 0.2484595, 0.6745429, 1.977703", \
-            "0.04185459, 0.06224917, 0.1009587, 0.1678808, 0.3085859, 0.7343559, 2.03742", \
-            "0.04008477, 0.07894688, 0.1514487, 0.2740076, 0.4760517, 0.9041684, 2.205807", \
-            "-0.02627952, 0.04733563, 0.1852745, 0.4150465, 0.7834604, 1.380606, 2.684815", \
-            "-0.3132025, -0.1813025, 0.07460317, 0.509476, 1.198797, 2.283798, 4.035132");
+          values ("0.0140333, 0.0194961, 0.03480029, 0.08050595, 0.219844, 0.6459481, 1.949326", \
+            "0.02055191, 0.02653875, 0.04209003, 0.0879362, 0.2273464, 0.6534505, 1.956823", \
+            "0.0307042, 0.04172539, 0.062807, 0.1090875, 0.2485052, 0.6746745, 1.978024", \
+            "0.04188757, 0.06229402, 0.1010183, 0.1679485, 0.3086478, 0.7344401, 2.037779", \
+            "0.040142, 0.07901653, 0.1515665, 0.2741787, 0.4762444, 0.9043523, 2.206179", \
+            "-0.02610697, 0.04749151, 0.1854442, 0.4153718, 0.7839559, 1.38112, 2.685332", \
+            "-0.3127265, -0.1808372, 0.07502544, 0.5099395, 1.199744, 2.285214, 4.036387");
         }
         rise_transition ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.01763293, 0.03421824, 0.08492139, 0.2399839, 0.7143069, 2.165244, 6.603723", \
-            "0.01759796, 0.03421827, 0.0849217, 0.2399835, 0.7142979, 2.165271, 6.603778", \
-            "0.0240587, 0.03631892, 0.08483836, 0.2399866, 0.714305, 2.165275, 6.603785", \
-            "0.04703307, 0.06240128, 0.09741597, 0.239864, 0.7143049, 2.165233, 6.603814", \
-            "0.09491011, 0.1231799, 0.1744797, 0.2803705, 0.7140181, 2.165278, 6.603779", \
-            "0.1851981, 0.242345, 0.3421843, 0.5011444, 0.8242672, 2.16374, 6.603709", \
-            "0.3593158, 0.4632362, 0.6626065, 0.9768377, 1.450543, 2.445418, 6.598856");
+          values ("0.01763308, 0.0342236, 0.08493534, 0.2400276, 0.7144539, 2.165657, 6.605049", \
+            "0.01759478, 0.03422274, 0.08493623, 0.2400279, 0.7144462, 2.165689, 6.605192", \
+            "0.02397118, 0.03630775, 0.08484517, 0.2400319, 0.7144411, 2.165734, 6.605156", \
+            "0.04703114, 0.06239165, 0.09740043, 0.2398938, 0.7144565, 2.165653, 6.605258", \
+            "0.0948848, 0.1231803, 0.1744842, 0.280354, 0.7141024, 2.165696, 6.605106", \
+            "0.1852327, 0.242345, 0.3422041, 0.5011901, 0.8242693, 2.163915, 6.605013", \
+            "0.3590748, 0.4632165, 0.6626371, 0.9769266, 1.450671, 2.445494, 6.599085");
         }
         fall_transition ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.006839262, 0.01333138, 0.0331954, 0.0939528, 0.2798069, 0.8483732, 2.587622", \
-            "0.008803811, 0.01394362, 0.03319404, 0.09395181, 0.2798297, 0.8484187, 2.587775", \
-            "0.01689665, 0.02364109, 0.03855429, 0.09402227, 0.2798439, 0.8484473, 2.587857", \
-            "0.03471389, 0.04614092, 0.06851857, 0.1134266, 0.2801547, 0.8484587, 2.587734", \
-            "0.07384492, 0.09474395, 0.1328543, 0.2011623, 0.335839, 0.8490335, 2.58781", \
-            "0.157465, 0.1985151, 0.2694666, 0.3860399, 0.5886563, 0.9961586, 2.588449", \
-            "0.3331302, 0.4133307, 0.5557358, 0.7755104, 1.121304, 1.718439, 2.962444");
+          values ("0.006837497, 0.01332554, 0.03318887, 0.09393417, 0.2797471, 0.8481519, 2.586838", \
+            "0.008798996, 0.01394474, 0.03319049, 0.09392578, 0.2797346, 0.8482863, 2.587153", \
+            "0.01689701, 0.02363894, 0.0385432, 0.09400223, 0.2798044, 0.8482632, 2.587364", \
+            "0.03471622, 0.04614526, 0.06852052, 0.1133818, 0.2800596, 0.8482835, 2.587169", \
+            "0.07381193, 0.09473216, 0.132874, 0.2011601, 0.3356868, 0.8488339, 2.587192", \
+            "0.1573436, 0.1983833, 0.2694047, 0.3860948, 0.5886686, 0.9957035, 2.587982", \
+            "0.3327793, 0.4129745, 0.555336, 0.7753261, 1.121488, 1.718432, 2.961196");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.003903111, 0.004109668, 0.004288027, 0.004375246, 0.004406844, 0.004416571, 0.004415517", \
-            "0.003736265, 0.003894369, 0.004121025, 0.004293449, 0.004374107, 0.00440259, 0.004407967", \
-            "0.003645525, 0.003734819, 0.003906103, 0.004134435, 0.004299003, 0.004372742, 0.004395566", \
-            "0.003642592, 0.003674392, 0.003758243, 0.00392694, 0.00414723, 0.004298241, 0.004362029", \
-            "0.00380314, 0.003780758, 0.003769703, 0.003814222, 0.003958989, 0.004152921, 0.004272782", \
-            "0.004455957, 0.004341708, 0.004186304, 0.004028007, 0.003948633, 0.004014847, 0.004126621", \
-            "0.006683781, 0.006361119, 0.005882943, 0.005311868, 0.004720727, 0.004287339, 0.00412579");
+          values ("0.00390303, 0.00410962, 0.004287946, 0.004374746, 0.004406447, 0.004416142, 0.004414509", \
+            "0.003735839, 0.003894409, 0.00412089, 0.004293193, 0.004373755, 0.00440215, 0.004407295", \
+            "0.003645215, 0.003734613, 0.003905982, 0.004134216, 0.004298813, 0.004372445, 0.004394924", \
+            "0.003642428, 0.003674244, 0.003757992, 0.003926697, 0.004146685, 0.004298012, 0.004361524", \
+            "0.003802582, 0.0037804, 0.003769446, 0.003813896, 0.003958624, 0.00415266, 0.004272223", \
+            "0.004454288, 0.004340491, 0.004185649, 0.004027591, 0.003948097, 0.004014496, 0.00412594", \
+            "0.006677898, 0.006356094, 0.005879536, 0.005310296, 0.004719841, 0.004286243, 0.004124736");
         }
         fall_power ("pwr_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("-0.00132748, -0.001175878, -0.001077502, -0.001041816, -0.001030442, -0.001026146, -0.001025171", \
-            "-0.001540157, -0.00135114, -0.001165141, -0.001073277, -0.001040387, -0.001029578, -0.001026719", \
-            "-0.001723398, -0.001575322, -0.001336493, -0.001151207, -0.001068808, -0.001039327, -0.001029693", \
-            "-0.001782398, -0.001718129, -0.001552465, -0.001308533, -0.001137894, -0.001064198, -0.00103782", \
-            "-0.001631936, -0.001646339, -0.001622176, -0.001485106, -0.001267324, -0.001119559, -0.00105689", \
-            "-0.000932743, -0.001047607, -0.001214103, -0.001349468, -0.001330542, -0.001190162, -0.001087647", \
-            "0.001408507, 0.001135348, 0.0006517512, -2.799317e-06, -0.0006186609, -0.0009476689, -0.001014813");
+          values ("-0.001327464, -0.00117585, -0.001077613, -0.00104175, -0.001030312, -0.001025943, -0.001024979", \
+            "-0.001540202, -0.001351261, -0.001165142, -0.001073398, -0.001040491, -0.001029578, -0.001026462", \
+            "-0.001723458, -0.001575548, -0.001336396, -0.001151448, -0.001068632, -0.001039475, -0.001029455", \
+            "-0.001782603, -0.001718237, -0.001552552, -0.001308687, -0.001137992, -0.001064091, -0.0010378", \
+            "-0.00163275, -0.001646902, -0.001622434, -0.001485247, -0.001267543, -0.001119631, -0.001057082", \
+            "-0.0009354431, -0.001049966, -0.001215676, -0.00135016, -0.001330869, -0.001190426, -0.001087754", \
+            "0.001400371, 0.001127577, 0.0006449815, -7.196867e-06, -0.000620544, -0.0009483876, -0.001015229");
         }
       }
     }
@@ -198,38 +198,38 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.008658173;
+    cell_leakage_power : 0.003306515;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.003489299;
+      value : 0.0006683389;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.003950969;
+      value : 0.001213965;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.004121937;
+      value : 0.001235402;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.01077988;
+      value : 0.008229508;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.008108121;
+      value : 0.00119909;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.01288709;
+      value : 0.006280037;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.01666533;
+      value : 0.00610465;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.009262759;
+      value : 0.001521127;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -249,9 +249,9 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002062635;
-      rise_capacitance : 0.002063112;
-      fall_capacitance : 0.002062159;
+      capacitance : 0.002062626;
+      rise_capacitance : 0.002063096;
+      fall_capacitance : 0.002062157;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -265,9 +265,9 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002013026;
-      rise_capacitance : 0.00202912;
-      fall_capacitance : 0.001996932;
+      capacitance : 0.002013018;
+      rise_capacitance : 0.002029117;
+      fall_capacitance : 0.001996919;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.0344515, 0.0461088, 0.07558096, 0.1538432, 0.3676042, 0.9558007, 2.576324", \
-            "0.04229109, 0.05402434, 0.08413332, 0.1631214, 0.3773033, 0.9656648, 2.586235", \
-            "0.06765741, 0.07885231, 0.1088897, 0.1886375, 0.4036204, 0.992401, 2.613186", \
-            "0.1247975, 0.1443676, 0.182148, 0.2619381, 0.4776788, 1.067285, 2.688519", \
-            "0.2354614, 0.273216, 0.3455606, 0.4674292, 0.6885219, 1.27864, 2.900449", \
-            "0.456217, 0.526773, 0.6649134, 0.8988035, 1.261719, 1.877399, 3.498868", \
-            "0.934176, 1.056384, 1.304927, 1.744791, 2.440289, 3.480125, 5.190728");
+          values ("0.03444996, 0.0461059, 0.0755745, 0.1538283, 0.3675693, 0.9557096, 2.576083", \
+            "0.0422905, 0.05402268, 0.084128, 0.1631074, 0.3772696, 0.9655732, 2.585986", \
+            "0.06766207, 0.07886094, 0.1088865, 0.1886259, 0.4035869, 0.9923119, 2.612942", \
+            "0.1248067, 0.1443785, 0.1821607, 0.2619296, 0.4776496, 1.067198, 2.68828", \
+            "0.2354673, 0.2732275, 0.3455825, 0.4674607, 0.6884992, 1.278559, 2.900217", \
+            "0.4562224, 0.5267752, 0.6649216, 0.8988493, 1.261801, 1.877334, 3.498652", \
+            "0.9341865, 1.056389, 1.304924, 1.744795, 2.440395, 3.480343, 5.190552");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03568859, 0.04752415, 0.0785823, 0.1624458, 0.3925272, 1.026124, 2.771989", \
-            "0.04001773, 0.05221297, 0.08389283, 0.1682571, 0.3985691, 1.032265, 2.778172", \
-            "0.05579796, 0.06850686, 0.1003562, 0.1854103, 0.4162108, 1.050165, 2.796167", \
-            "0.08055632, 0.102066, 0.1466211, 0.2353078, 0.4666232, 1.100903, 2.847076", \
-            "0.1014141, 0.1392039, 0.2162592, 0.3574048, 0.6107727, 1.244763, 2.990591", \
-            "0.07372089, 0.1404867, 0.2764756, 0.5226011, 0.9398641, 1.654642, 3.398021", \
-            "-0.1422858, -0.02813131, 0.2073625, 0.6386258, 1.366743, 2.557551, 4.556819");
+          values ("0.03569269, 0.0475275, 0.07858277, 0.1624386, 0.3924996, 1.026041, 2.771752", \
+            "0.04002106, 0.05221617, 0.08389377, 0.168251, 0.3985422, 1.032181, 2.777936", \
+            "0.05580359, 0.06851738, 0.1003574, 0.185405, 0.4161857, 1.050085, 2.795931", \
+            "0.08056726, 0.1020788, 0.146636, 0.2353051, 0.4666009, 1.100827, 2.846843", \
+            "0.1014261, 0.13922, 0.2162854, 0.3574422, 0.610759, 1.244697, 2.990374", \
+            "0.07373781, 0.1405029, 0.2764995, 0.5226578, 0.9399624, 1.6546, 3.397826", \
+            "-0.1422316, -0.02808646, 0.2073965, 0.6386724, 1.36688, 2.557816, 4.556704");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.02629193, 0.04041729, 0.07932678, 0.186579, 0.4821557, 1.296562, 3.541146", \
-            "0.02629288, 0.04041497, 0.07932365, 0.1865872, 0.482145, 1.296587, 3.541217", \
-            "0.0296022, 0.04139499, 0.07923439, 0.1865955, 0.482135, 1.296603, 3.541129", \
-            "0.05584396, 0.0668604, 0.09257003, 0.1872197, 0.48215, 1.296557, 3.540861", \
-            "0.1123492, 0.1319367, 0.1699984, 0.2422678, 0.488024, 1.296666, 3.541004", \
-            "0.2224681, 0.262054, 0.3357716, 0.4571672, 0.6628224, 1.3205, 3.541193", \
-            "0.4316335, 0.5069508, 0.6548845, 0.8975123, 1.258662, 1.836923, 3.620839");
+          values ("0.02629105, 0.04041623, 0.07932472, 0.1865731, 0.4821401, 1.29652, 3.541035", \
+            "0.02629223, 0.04041365, 0.07932155, 0.1865819, 0.4821308, 1.29654, 3.541101", \
+            "0.02959764, 0.04139013, 0.0792252, 0.1865891, 0.4821221, 1.29655, 3.541025", \
+            "0.05585063, 0.06686641, 0.09256284, 0.1872004, 0.4821331, 1.296516, 3.540735", \
+            "0.1123567, 0.1319525, 0.1700207, 0.2422948, 0.4879697, 1.296615, 3.540879", \
+            "0.222464, 0.2620516, 0.3357982, 0.4572329, 0.6628884, 1.320361, 3.541085", \
+            "0.43166, 0.5069601, 0.6548755, 0.8975664, 1.258843, 1.837105, 3.620467");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.0323455, 0.0472865, 0.08815267, 0.2003872, 0.5093912, 1.360781, 3.706982", \
-            "0.03205692, 0.04719123, 0.08814855, 0.2003822, 0.5093908, 1.36075, 3.706984", \
-            "0.03699229, 0.04944914, 0.08789941, 0.2003918, 0.5093924, 1.360734, 3.70694", \
-            "0.05797523, 0.07391517, 0.1094064, 0.2046733, 0.5094126, 1.360831, 3.706922", \
-            "0.1079937, 0.1318688, 0.1811483, 0.2809719, 0.5313716, 1.360828, 3.706906", \
-            "0.2102706, 0.2525387, 0.3350411, 0.4834561, 0.7609516, 1.437262, 3.707121", \
-            "0.4139768, 0.4902561, 0.6397684, 0.8983785, 1.327978, 2.099963, 3.945447");
+          values ("0.0323438, 0.04728326, 0.08814521, 0.2003666, 0.5093352, 1.36063, 3.706558", \
+            "0.03205554, 0.04718845, 0.08814102, 0.2003624, 0.5093355, 1.360591, 3.706557", \
+            "0.03698946, 0.04944484, 0.08788802, 0.2003713, 0.5093363, 1.36058, 3.706515", \
+            "0.05797963, 0.07392142, 0.1094102, 0.2046436, 0.5093579, 1.360676, 3.706478", \
+            "0.1079882, 0.1318689, 0.1811577, 0.280982, 0.5312809, 1.360667, 3.706484", \
+            "0.2102419, 0.252511, 0.3350298, 0.4834788, 0.7609897, 1.43701, 3.706684", \
+            "0.4139523, 0.4902051, 0.639698, 0.8983362, 1.328036, 2.100064, 3.94476");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05715051, 0.06852875, 0.09838202, 0.1776375, 0.3924047, 0.9812324, 2.601796", \
-            "0.06560382, 0.07708665, 0.1070714, 0.1864721, 0.4013258, 0.9901879, 2.61078", \
-            "0.09100571, 0.1026219, 0.1328766, 0.2125702, 0.4276742, 1.01667, 2.637317", \
-            "0.1640566, 0.1771064, 0.2076714, 0.2872504, 0.5026342, 1.091864, 2.712637", \
-            "0.3170419, 0.3411663, 0.3947269, 0.498527, 0.7150815, 1.304241, 2.92507", \
-            "0.6175174, 0.6628229, 0.7643935, 0.9616339, 1.297782, 1.904859, 3.524693", \
-            "1.228897, 1.3104, 1.497235, 1.869762, 2.512409, 3.519623, 5.218766");
+          values ("0.05714363, 0.06852068, 0.09837314, 0.1776331, 0.3924218, 0.9813214, 2.602097", \
+            "0.06560118, 0.07708304, 0.1070678, 0.1864735, 0.40135, 0.9902803, 2.611072", \
+            "0.09102487, 0.1026351, 0.1328865, 0.2125845, 0.4277124, 1.01678, 2.637622", \
+            "0.1640366, 0.1770849, 0.207681, 0.2873006, 0.5027081, 1.092011, 2.712984", \
+            "0.3170422, 0.3411728, 0.394743, 0.4985294, 0.7152531, 1.304492, 2.925543", \
+            "0.6175119, 0.6628602, 0.7645013, 0.961791, 1.297901, 1.905377, 3.525434", \
+            "1.228862, 1.310444, 1.497427, 1.870193, 2.513018, 3.520079, 5.220245");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05207189, 0.06366616, 0.09451229, 0.1782913, 0.4084038, 1.042195, 2.78863", \
-            "0.05771275, 0.06964853, 0.1009905, 0.1851379, 0.4154322, 1.049293, 2.795743", \
-            "0.07167403, 0.08378755, 0.1155516, 0.2003313, 0.4310504, 1.065101, 2.811629", \
-            "0.09735835, 0.1124111, 0.1489312, 0.2364154, 0.4679554, 1.102515, 2.849264", \
-            "0.1309056, 0.1555055, 0.208671, 0.3197271, 0.5666565, 1.202833, 2.95053", \
-            "0.124587, 0.1739157, 0.2750629, 0.4583225, 0.7887224, 1.480882, 3.232211", \
-            "-0.0834376, 0.01656927, 0.2182931, 0.5717995, 1.140397, 2.089557, 4.01652");
+          values ("0.05203938, 0.06363759, 0.0944945, 0.1783053, 0.4085033, 1.042533, 2.789614", \
+            "0.05767874, 0.06961686, 0.1009693, 0.185148, 0.4155284, 1.049629, 2.796723", \
+            "0.07163013, 0.08375545, 0.115528, 0.2003377, 0.4311439, 1.06543, 2.812615", \
+            "0.09731638, 0.1123702, 0.1488933, 0.2364235, 0.4680469, 1.102844, 2.850248", \
+            "0.1308833, 0.1554847, 0.2086514, 0.3197196, 0.5667633, 1.203188, 2.95151", \
+            "0.1246381, 0.173983, 0.2751444, 0.4583985, 0.7888174, 1.481233, 3.233271", \
+            "-0.08331089, 0.01675191, 0.2185718, 0.5721673, 1.14075, 2.08995, 4.017511");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04646805, 0.06085829, 0.1000623, 0.2076684, 0.5038445, 1.319201, 3.56468", \
-            "0.04647226, 0.06085868, 0.1000661, 0.2076622, 0.5038298, 1.319197, 3.564706", \
-            "0.04608559, 0.06050711, 0.1000661, 0.2076696, 0.5038407, 1.319149, 3.56473", \
-            "0.06227635, 0.07336784, 0.1055712, 0.2075293, 0.5038597, 1.31919, 3.564676", \
-            "0.1200333, 0.1375615, 0.1741978, 0.2502356, 0.5075893, 1.31917, 3.564671", \
-            "0.2397865, 0.2733262, 0.3411284, 0.4604003, 0.6689983, 1.339955, 3.564705", \
-            "0.4650402, 0.5319416, 0.668593, 0.9027682, 1.26212, 1.842971, 3.640798");
+          values ("0.04646662, 0.06085774, 0.1000651, 0.2076833, 0.5038854, 1.319307, 3.564983", \
+            "0.04646712, 0.06085599, 0.1000701, 0.2076776, 0.503872, 1.319325, 3.565041", \
+            "0.0461045, 0.06052165, 0.1000775, 0.2076866, 0.5038915, 1.319289, 3.56503", \
+            "0.06223023, 0.07333572, 0.1056037, 0.2075882, 0.5039143, 1.319321, 3.565045", \
+            "0.1199871, 0.1375043, 0.1741136, 0.2502242, 0.5077208, 1.319288, 3.565053", \
+            "0.2397168, 0.2732723, 0.3410474, 0.46022, 0.6687823, 1.340322, 3.56502", \
+            "0.464659, 0.5315975, 0.6683719, 0.9025939, 1.261701, 1.842254, 3.641743");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03243458, 0.04730224, 0.08813531, 0.2003735, 0.5094069, 1.360864, 3.707063", \
-            "0.03245087, 0.04730787, 0.08813871, 0.2003761, 0.5094084, 1.360869, 3.7071", \
-            "0.03373065, 0.04790141, 0.0881889, 0.200375, 0.509401, 1.360838, 3.707162", \
-            "0.04512274, 0.05945464, 0.09714157, 0.202959, 0.5094069, 1.360867, 3.70723", \
-            "0.08048186, 0.09657486, 0.1370017, 0.2403893, 0.5232145, 1.360825, 3.707201", \
-            "0.1774617, 0.2002542, 0.2519765, 0.3653903, 0.6434397, 1.410102, 3.707353", \
-            "0.4199211, 0.4530846, 0.5320459, 0.6919931, 1.009753, 1.766399, 3.860894");
+          values ("0.03242686, 0.04729839, 0.08814226, 0.2004118, 0.5095346, 1.361234, 3.708137", \
+            "0.03244288, 0.04730322, 0.08814593, 0.2004134, 0.5095338, 1.361247, 3.708148", \
+            "0.03372889, 0.04790789, 0.08820019, 0.2004152, 0.5095286, 1.361196, 3.708199", \
+            "0.04511793, 0.05945193, 0.09715881, 0.2030172, 0.5095348, 1.361249, 3.708238", \
+            "0.08047203, 0.09656769, 0.1369998, 0.2404062, 0.5234017, 1.361196, 3.708218", \
+            "0.1773985, 0.2002131, 0.2519375, 0.3653499, 0.6434626, 1.410592, 3.708408", \
+            "0.4196387, 0.4528307, 0.5318618, 0.6918444, 1.00958, 1.76646, 3.862315");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.004585522, 0.004747041, 0.004894533, 0.004978162, 0.005013853, 0.005026414, 0.005026263", \
-            "0.004367805, 0.004546338, 0.004778112, 0.004949852, 0.005035536, 0.005069647, 0.005077756", \
-            "0.004159077, 0.004282555, 0.004520209, 0.004792264, 0.004975096, 0.005059574, 0.005088335", \
-            "0.004069454, 0.004118781, 0.004246617, 0.004503135, 0.004791655, 0.004976383, 0.005057344", \
-            "0.004174414, 0.004168828, 0.004182977, 0.004273049, 0.004507165, 0.004779233, 0.004947911", \
-            "0.00474428, 0.004671371, 0.004561563, 0.004446967, 0.004413308, 0.00455345, 0.004743067", \
-            "0.00676647, 0.006553504, 0.006200849, 0.005739451, 0.005238139, 0.004845141, 0.004708117");
+          values ("0.004585106, 0.004746888, 0.004894598, 0.004978372, 0.005014248, 0.005026702, 0.00502656", \
+            "0.004367521, 0.00454601, 0.004778031, 0.004949948, 0.005035817, 0.005070104, 0.005078024", \
+            "0.004158825, 0.004282265, 0.004519966, 0.004792139, 0.004975245, 0.005059697, 0.00508852", \
+            "0.004069328, 0.004118604, 0.004246446, 0.004502936, 0.004791573, 0.004976399, 0.005057368", \
+            "0.004174462, 0.004168809, 0.004182843, 0.004272926, 0.004507035, 0.004779279, 0.004948041", \
+            "0.004743923, 0.00467121, 0.004561447, 0.004446776, 0.004413263, 0.004553616, 0.004743378", \
+            "0.006765124, 0.006551931, 0.006199863, 0.005739251, 0.005237857, 0.00484532, 0.004709081");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.00021888, -0.0001421548, -7.353266e-05, -3.922518e-05, -2.467897e-05, -1.907067e-05, -1.683802e-05", \
-            "-0.0004236935, -0.0003045725, -0.0001678879, -7.948596e-05, -3.97449e-05, -2.477769e-05, -1.867719e-05", \
-            "-0.0006457995, -0.0005333326, -0.0003498538, -0.0001774096, -8.109729e-05, -4.059945e-05, -2.481369e-05", \
-            "-0.0007589051, -0.000702296, -0.0005706497, -0.0003618009, -0.0001795596, -8.182201e-05, -4.040701e-05", \
-            "-0.0006682895, -0.000668307, -0.000642213, -0.0005383736, -0.000345031, -0.0001707059, -7.77961e-05", \
-            "-8.590629e-05, -0.0001559973, -0.0002656205, -0.0003727164, -0.0003883178, -0.0002733428, -0.0001402026", \
-            "0.002009363, 0.00182067, 0.001474884, 0.0009785959, 0.0004473342, 7.076104e-05, -5.171948e-05");
+          values ("-0.0002188358, -0.0001420933, -7.363757e-05, -3.900799e-05, -2.464721e-05, -1.887776e-05, -1.673615e-05", \
+            "-0.0004239008, -0.0003047744, -0.0001680198, -7.941647e-05, -3.958316e-05, -2.472736e-05, -1.843655e-05", \
+            "-0.0006460453, -0.0005335415, -0.0003500566, -0.0001774515, -8.088896e-05, -4.031732e-05, -2.457144e-05", \
+            "-0.0007591794, -0.0007026176, -0.0005709937, -0.0003620695, -0.0001796373, -8.175386e-05, -4.018342e-05", \
+            "-0.0006682608, -0.000668403, -0.0006424615, -0.0005386646, -0.000345295, -0.0001708987, -7.771199e-05", \
+            "-8.647516e-05, -0.0001564325, -0.0002659337, -0.0003730338, -0.0003885602, -0.0002735078, -0.0001402483", \
+            "0.002008037, 0.001819055, 0.001473361, 0.0009776245, 0.0004467685, 7.061682e-05, -5.165635e-05");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.008282359, 0.008295789, 0.008324526, 0.008375198, 0.008447255, 0.008531378, 0.008613396", \
-            "0.008151081, 0.008178598, 0.008224712, 0.008293107, 0.00837578, 0.008465313, 0.008548991", \
-            "0.007974014, 0.008015304, 0.008093686, 0.008200815, 0.008316313, 0.008422422, 0.008513538", \
-            "0.007828924, 0.007861536, 0.007937828, 0.00807202, 0.008232098, 0.008371422, 0.008479749", \
-            "0.00782009, 0.007833154, 0.007871602, 0.007964694, 0.008125246, 0.008287036, 0.008415369", \
-            "0.008194336, 0.008177079, 0.008147965, 0.00812541, 0.008151714, 0.008248248, 0.008332144", \
-            "0.009824392, 0.009749967, 0.009588509, 0.009312706, 0.008965809, 0.008663194, 0.008487274");
+          values ("0.008282223, 0.008295657, 0.008324356, 0.00837509, 0.008447173, 0.008531156, 0.00861348", \
+            "0.008150944, 0.008178441, 0.008224583, 0.008292966, 0.008375618, 0.008465173, 0.008549119", \
+            "0.007973761, 0.008015119, 0.008093505, 0.008200655, 0.008316245, 0.008422363, 0.008513673", \
+            "0.007828704, 0.007861297, 0.007937601, 0.0080721, 0.008232041, 0.008371483, 0.008479893", \
+            "0.007819785, 0.007832903, 0.007871324, 0.007964374, 0.008125046, 0.008286866, 0.008415582", \
+            "0.008193592, 0.008176407, 0.008147415, 0.008124976, 0.008151273, 0.008247923, 0.00833182", \
+            "0.009822835, 0.009748245, 0.009586785, 0.009311154, 0.008964654, 0.008662406, 0.008486637");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.000156145, -0.0001045662, -5.798455e-05, -3.293386e-05, -2.176232e-05, -1.745389e-05, -1.61641e-05", \
-            "-0.0003201994, -0.0002302455, -0.0001303156, -6.492203e-05, -3.435009e-05, -2.277127e-05, -1.855814e-05", \
-            "-0.000519384, -0.0004238994, -0.0002771691, -0.0001431047, -6.716829e-05, -3.533087e-05, -2.291349e-05", \
-            "-0.0006689202, -0.0006046752, -0.0004787223, -0.0002992559, -0.0001492923, -6.953545e-05, -3.577221e-05", \
-            "-0.0007386564, -0.0007029679, -0.0006292269, -0.0004943634, -0.000305622, -0.0001503594, -6.944522e-05", \
-            "-0.0005958509, -0.000597669, -0.0005901026, -0.000550006, -0.0004466312, -0.00028078, -0.0001386306", \
-            "0.0006609268, 0.0005493801, 0.0003558681, 0.0001138909, -9.117575e-05, -0.0001823145, -0.0001460935");
+          values ("-0.0001561229, -0.0001044604, -5.795966e-05, -3.2899e-05, -2.180335e-05, -1.749583e-05, -1.616807e-05", \
+            "-0.0003202901, -0.000230197, -0.0001302119, -6.48977e-05, -3.435315e-05, -2.27887e-05, -1.856056e-05", \
+            "-0.0005196354, -0.0004241013, -0.0002771674, -0.0001430059, -6.707685e-05, -3.52492e-05, -2.286061e-05", \
+            "-0.000669154, -0.0006049037, -0.0004790031, -0.0002992425, -0.0001491221, -6.939038e-05, -3.582322e-05", \
+            "-0.0007389273, -0.0007032028, -0.0006294242, -0.0004945433, -0.0003056152, -0.0001502895, -6.941549e-05", \
+            "-0.0005969401, -0.0005985351, -0.0005905825, -0.0005500905, -0.0004465822, -0.0002805303, -0.0001384326", \
+            "0.0006596587, 0.0005478835, 0.0003543459, 0.0001131081, -9.076267e-05, -0.0001814405, -0.0001452536");
         }
       }
     }
