@@ -169,11 +169,13 @@ def merge(stores, names, command, replace=False):
     merged = surrogate.Store({"generator": command, "base": first.get("base", "tt"), "vdd": first["vdd"],
                               "temperature": first.get("temperature", bases.BASES["tt"].temperature), "terms": first["terms"],
                               "design_mv_mv_um": first["design_mv_mv_um"], "fit_source": None,
+                              "length_domain_nm": first.get("length_domain_nm", [-12.0, 12.0]),
                               "cells": {}, "runs": {}, "parts": []}, {})
     for store, name in zip(stores, names):
         meta = store.meta
         for field_name, missing in (("base", "tt"), ("temperature", bases.BASES["tt"].temperature), ("vdd", None),
-                                    ("terms", None), ("design_mv_mv_um", None)):
+                                    ("terms", None), ("design_mv_mv_um", None),
+                                    ("length_domain_nm", [-12.0, 12.0])):
             if meta.get(field_name, missing) != first.get(field_name, missing):
                 raise PredictionError(f"{name} differs from {names[0]} in its {field_name}")
         if meta.get("fit_source"):

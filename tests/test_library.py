@@ -174,6 +174,12 @@ def test_parts_of_a_base_merge_into_a_surrogate_of_that_base():
         library.merge([at_base(part(["c"]), "ss", 100.0, 1.6), part(["d"])], ["three", "four"], "icon-drift merge")
 
 
+def test_a_merged_file_keeps_the_domain_its_parts_were_built_on():
+    cut = [surrogate.Store({**part([cell]).meta, "length_domain_nm": [-6.0, 12.0]}, {}) for cell in ("a", "b")]
+    assert library.merge(cut, ["one", "two"], "icon-drift merge").meta["length_domain_nm"] == [-6.0, 12.0]
+    assert library.merge([part(["c"])], ["three"], "icon-drift merge").meta["length_domain_nm"] == [-12.0, 12.0]
+
+
 def test_a_merged_file_brings_its_parts():
     first = library.merge([part(["a"]), part(["b"])], ["one", "two"], "icon-drift merge one two")
     merged = library.merge([first, part(["c"])], ["merged", "three"], "icon-drift merge merged three")
@@ -191,6 +197,7 @@ def at_base(store, name, temperature, vdd):
     (part(["b"], design=[[0.0, 65.0, 0.0]]), "design_mv_mv_um"),
     (at_base(part(["b"]), "tt", 100.0, 1.8), "temperature"),
     (at_base(part(["b"]), "ss", 25.0, 1.8), "base"),
+    (surrogate.Store({**part(["b"]).meta, "length_domain_nm": [-6.0, 12.0]}, {}), "length_domain_nm"),
 ])
 def test_parts_that_do_not_fit_together_fail(second, message):
     with pytest.raises(library.PredictionError, match=message):

@@ -138,6 +138,8 @@ def test_a_committed_surrogate_takes_its_shifts_from_its_lattices(base):
     offsets = {design.key_of(point) for point in lattice.offsets}
     committed = {design.key_of(shift) for shift in train.from_file(store.meta["design_mv_mv_um"])}
     assert committed == {design.key_of(shift) for shift in design.read(chosen.design, chosen.floor)}
+    # the tt file was built before a surrogate kept its domain, which was then the whole interval
+    assert store.meta.get("length_domain_nm", [-12.0, 12.0]) == list(chosen.length_domain)
     for name, fits, checks in found:
         keys = [design.key_of(shift) for shift in fits]
         assert set(keys[:design.SIZE]) == committed, name
