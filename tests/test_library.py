@@ -242,12 +242,19 @@ def test_corner_libraries_of_a_cell_the_surrogate_lacks_fail(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-def test_the_committed_ss_surrogate_writes_an_ss_die(tmp_path, no_simulation):
+def test_the_committed_ss_surrogate_writes_an_ss_die_without_the_cells_that_missed_a_probe_die(tmp_path, capsys,
+                                                                                                no_simulation):
     target = tmp_path / "ss_drift.lib"
     assert cli.main(["liberty", "--base", "ss", "-o", str(target)]) == 0
     header = LibertyFile(target).header()
     assert header.name == "icon_drift_ss_100C_1v60_p040_nm025_l007d5"
-    assert sum(line.lstrip().startswith("cell (") for line in target.read_text().splitlines()) == 7
+    meta = surrogate.Store.load(cli.ROOT / "models" / "surrogate_ss.npz").meta
+    missed = sorted(cell for cell, value in meta["cells"].items() if value.get("probe_misses"))
+    assert "sky130_fd_sc_hd__a21oi_2" in missed
+    text = target.read_text()
+    assert sum(line.lstrip().startswith("cell (") for line in text.splitlines()) == 7 - len(missed)
+    assert not any(f'cell ("{cell}")' in text for cell in missed)
+    assert "left out: sky130_fd_sc_hd__a21oi_2" in capsys.readouterr().out
 
 
 def test_the_ff_base_writes_its_drift_corner_from_its_own_surrogate(tmp_path, no_simulation):
