@@ -747,7 +747,7 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H2
      - high
      - At ss plus (+65, +65, +12) the rising outputs of o22ai_1, mux2i_1 and xor2_1 are still up to 3.2 % from the rail at the stop of the 72 kΩ window, and o22ai_1 needs 71.5 kΩ even at the ss reference die. An ss build would stop at its first such basis run.
-     - Each base sets its own settling resistance. At ss plus (+65, +65, +12), on the fastest slew and the largest load of each cell's ss grid, every arc and side state, the slowest output needs 86.8 kΩ (o22ai_1 A1 rising into 151.1 fF), mux2i_1 86.1 and xor2_1 85.8, the other cells at most 49.2. The ss base takes 108 kΩ, a quarter above it. tt keeps 72 kΩ. ff keeps it too and is not measured, since the ff build waits on H1.
+     - Each base sets its own settling resistance. At ss plus (+65, +65, +12), on the fastest slew and the largest load of each cell's ss grid, every arc and side state, the slowest output needs 86.8 kΩ (o22ai_1 A1 rising into 151.1 fF), mux2i_1 86.1 and xor2_1 85.8, the other cells at most 49.2. The ss base takes 108 kΩ, a quarter above it. tt keeps 72 kΩ. ff keeps it too and is not measured, but no run of the ff build failed to settle.
      - ``tests/test_bases.py`` runs the o22ai_1 point at the ss window, which settles, and at the tt window, which fails to settle.
    * - H3
      - high
@@ -757,8 +757,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H4
      - high
      - The plan gives no run count for CI with two configurations. By the reviewer's count the two CI samples take about 12.5 minutes on two cores, 21 with every addition, and unseen_tables over every refined point adds about 7 minutes a corner, buying nothing at the reference dies of ss and ff.
-     - Not built. Count runs and seconds per stage of both configurations in CI. The ssff configuration is not in CI while the ff base is unbuilt, so there is no two-configuration figure yet.
-     - Not built. A CI timing line per configuration in ``results.rst``.
+     - CI prints each stage's minutes. The ssff configuration ran whole as a stage of ``.ci/run`` in a fresh clone (``results.rst``, section Continuous integration), and CI keeps it out while its arcs check at ff_drift is open. No two-core run was made.
+     - The CI stage times on eight cores in ``results.rst``.
    * - H5
      - medium
      - The plan does not say which committed sample the rebuilt CI sample of each base is compared with.
@@ -772,8 +772,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H7
      - medium
      - On plain netlists the reference median is 20.8 % at ss and 13.7 % at ff (9.2 % at tt). Each cell's ss cell_fall median lies between 25.1 % and 31.1 %, and o22ai_1 at ff is 22.4 %.
-     - Measured at ss on the ss surrogate's Liberty, 20.40 % over 47,420 entries, xor2_1 furthest at 21.7 %, within the 25 % with the margin the plan foresaw. The per-cell and per-type report of the build is not built.
-     - ``signoff run signoff/icon_drift_ssff.toml`` outside CI, ``results.rst``, section Base corners.
+     - Measured on the written Liberty, 20.40 % at ss and 11.47 % at ff, and per cell and table type by ``icon-drift reference-table`` from the sign-off reference check's own entries. At ss each cell's cell_fall lies between 25.0 and 38.3 %.
+     - ``signoff run signoff/icon_drift_ssff.toml`` in a CI run, ``results.rst``, section Base corners, ``tests/test_reference.py``.
    * - H8
      - low
      - At |Vds| = 50 mV the threshold follows delvto within 0.07 mV on all three sections, at |Vds| = VDD it falls short by up to 0.90 mV.
@@ -783,7 +783,7 @@ One fresh reviewer read the plan's section Base corners with the sections it res
      - low
      - Grids and budget per base are not specified. The ss grid needs more refinement than tt's, and a family costs 9 + 600/N runs per point, over 20 below 55 points.
      - Each base's grid starts from the index grid of its own kit Liberty (G3). The ss build took 11.91 runs per point over the library and at most 12.44 in a cell, within the table basis's budget of 16 and 20.
-     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss build in ``results.rst``. Runs per point at ff are not measured.
+     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss and ff builds in ``results.rst``, 13.88 and 12.82 runs per point over the library, at most 14.31 and 13.99 in a cell.
    * - H10
      - low
      - The engine session, the zero-shift equality test and check-kit are described for tt at 25 C only.
@@ -874,7 +874,7 @@ One fresh reviewer read the plan, the earlier review, the two issues of the ss a
      - low
      - At ff a replacement check is chosen by its distance in tt's coordinates, so the short side, where the offset points lie nearer the fit shifts, never gets one.
      - Not built. Measure the distance with negative dL over the floor at a cut base.
-     - Not built. No ff family of this build had an addition whose replacement went to the short side, which ``models/surrogate_ff.npz`` records.
+     - Not built. The ff build's three replacement checks all went to (-16.25, +16.25, +9), as ``models/surrogate_ff.npz`` records.
    * - E8
      - low
      - The plan's wording replaces only the -12 nm level by the floor, which leaves four length levels, too few for the fourth power of dL.

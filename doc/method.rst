@@ -184,7 +184,7 @@ A base corner is a process section of the kit's models at the operating conditio
 
 ``refine-grid``, ``library``, ``train``, ``liberty`` and ``corners`` take ``--base`` (tt by default). The engine then loads the section's model files and runs at the base's temperature and supply with the base's settling window, the grid starts from the index grid of the kit's Liberty of that corner, which differs from tt's (ss reaches 5 ns and 0.219 pF, ff 1.5 ns and 0.195 pF), and the surrogate records its base. A build refuses an engine at other conditions, and a CI rebuild refuses a committed surrogate of another base. The Liberty takes its header, operating conditions and name stem from the kit's Liberty of the corner, such as ``icon_drift_ss_100C_1v60_p040_nm025_l007d5``, and its comment names the section, temperature and supply. ``icon-drift liberty --base ss`` writes the ss_drift die unless ``--shift`` names another. A base without its surrogate, a surrogate built at another base and an unknown base are refused with an error, and nothing is written. ``icon-drift probe --base ss`` judges the probe dies or a corner of the base with the base's surrogate and engine.
 
-A base's length domain ends where the kit's models stop describing a die. ``icon-drift check-kit --domain`` sweeps the saturation current of each drift device at the hd size (|Vgs| and |Vds| at the supply) over whole nanometres of dL at every base's section, temperature and supply, and the domain is the widest interval inside -12 to +12 nm, holding 0, over which each device stays within 25 % of its current at dL = 0. A point where ngspice stops counts as outside. The sweep is committed in ``models/domains.txt``, each base names its domain in ``icon_drift/bases.py``, and a test holds the one to the other. tt and ss keep -12 to +12 nm and ff runs from -6 to +12 nm. The threshold domain stays ±65 mV at every base. A request outside a base's domain is refused with an error that names the base and its domain, and the kit check at a corner simulates no length outside its base's domain.
+A base's length domain ends where the kit's models stop describing a die. ``icon-drift check-kit --domain`` sweeps the saturation current of each drift device at the hd size, its gate and drain at the supply over whole nanometres of dL at every base's section, temperature and supply, and the domain is the widest interval inside -12 to +12 nm, holding 0, over which each device stays within 25 % of its current at dL = 0. A point where ngspice stops counts as outside. The sweep is committed in ``models/domains.txt``, each base names its domain in ``icon_drift/bases.py``, and a test holds the one to the other. tt and ss keep -12 to +12 nm and ff runs from -6 to +12 nm. The threshold domain stays ±65 mV at every base. A request outside a base's domain is refused with an error that names the base and its domain, and the kit check at a corner simulates no length outside its base's domain.
 
 The normalised coordinates stay tt's at every base (dL / 12 nm), so the reference die stays at the origin, where the field and the Gauss path sum anchor it. A base whose domain is cut takes tt's lattices with every negative dL multiplied by its floor over -12 nm. At ff the candidate lattice has the length levels -6, -3, 0, +6 and +12 nm, the basis corners lie at -6 and +12 nm, the checks at -4.5, -1.5 and the face level -5.25 nm, and the probe dies at (+65, +65, -5.25), (-65, +65, -2.25) and (+65, -65, -5.25) with the two whose dL is positive unchanged. Replacing only the -12 nm level by the floor, as the plan words it, would merge it with the -6 nm level and leave four length levels, too few to separate the fourth power of dL. The ff design is chosen by D-optimality on its own lattice (``icon-drift design --base ff``, ``models/design_ff.txt``), and every surrogate file keeps the domain and the design it was built on. The separation rule between shifts takes the length at tt's scale too, so a negative dL counts 0.5 nm at ff for tt's 1 nm, since the scaled die (+65, +65, -5.25) lies 0.75 nm from the basis corner (+65, +65, -6) as (+65, +65, -10.5) lies 1.5 nm from (+65, +65, -12) at tt.
 

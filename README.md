@@ -48,4 +48,4 @@ A Liberty for any other die in the domain comes from the same surrogate:
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/icon_drift.toml` and `signoff run signoff/icon_drift_ssff.toml` are the project's sign-off, the second for the ss and ff base corners. Each simulates the written Liberty again with ngspice and runs the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
+`signoff run signoff/icon_drift.toml` and `signoff run signoff/icon_drift_ssff.toml` are the project's sign-off, the second for the ss and ff base corners. Each simulates the written Liberty again with ngspice and runs the benches. CI runs the first whole, and the second stays out of CI while its arcs check at ff_drift is open (`signoff/pending`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
