@@ -829,7 +829,7 @@ Rows D1 to D4 come from the review of the plan's sections Domain of a base, Fide
 Review of the face level and the cut domain
 -------------------------------------------
 
-One fresh reviewer read the plan, the earlier review, the two issues of the ss and ff bases and a description of the change (the face level, the judgement at whole grids, the face checks on the committed tt build, the probe record and the cut-domain lattices), without the project's code. It worked the run counts by hand and ran numpy trials of the loop of checks and additions on made-up bends near the face, and ngspice trials of an inverter it built from renamed copies of the kit's devices at tt, ss and ff. None of its fixes is built.
+One fresh reviewer read the plan, the earlier review, the two issues of the ss and ff bases and a description of the change (the face level, the judgement at whole grids, the face checks on the committed tt build, the probe record and the cut-domain lattices), without the project's code. It counted the runs from the plan's rules and ran numpy trials of the loop of checks and additions on made-up bends near the face, and ngspice trials of an inverter it built from renamed copies of the kit's devices at tt, ss and ff. None of its fixes is built.
 
 .. list-table::
    :header-rows: 1

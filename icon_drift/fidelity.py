@@ -54,29 +54,37 @@ def judge_cell(engine, store, cell, base, only=None):
     """Each family of a cell at each of its whole-grid shifts, simulated again at the family's own step,
     against the committed field. (label, shift, ratio, table, index) per shift judged."""
     meta = store.meta["cells"][cell]
-    kit_cell = kitlib.read_cell(cell, base.liberty())
     slews, loads = grids.load(cell, base)
     if (np.shape(slews) != np.shape(meta["index_1_ns"]) or np.shape(loads) != np.shape(meta["index_2_pf"])
             or not np.allclose(slews * 1e9, meta["index_1_ns"], rtol=1e-9, atol=0)
             or not np.allclose(loads * 1e12, meta["index_2_pf"], rtol=1e-9, atol=0)):
         raise FidelityError(f"{cell}: the committed grid is not the surrogate's grid")
     found = []
+    for arc, state_index, family, stored in families(engine, store, cell, base):
+        shifts = whole_shifts(stored)
+        if only is not None:
+            shifts = [shift for shift in shifts if design.key_of(shift) in only]
+        family.simulate(shifts, range(len(family.points)), float(stored["fraction"]))
+        for shift in shifts:
+            simulated = family.grid(shift)
+            predicted = {table: field.predict(store.arrays[train.key(cell, arc.pin, arc.sense, state_index,
+                                                                     table)], shift) for table in TIMING}
+            found.append((family.name, design.key_of(shift), *worst_point(predicted, simulated)))
+    return found
+
+
+def families(engine, store, cell, base):
+    """(arc, state index, family on the surrogate's grid, its stored record) of every arc and side state."""
+    meta = store.meta["cells"][cell]
+    kit_cell = kitlib.read_cell(cell, base.liberty())
+    slews, loads = np.array(meta["index_1_ns"]) * 1e-9, np.array(meta["index_2_pf"]) * 1e-12
     for arc in arcs_module.cell_arcs(kit_cell):
         for state_index in range(len(arc.states)):
             family, _ = train.basis_family(engine, kit_cell, arc, state_index, slews, loads, False)
             stored = meta["families"].get(family.name)
             if stored is None:
                 raise FidelityError(f"the surrogate holds no family {family.name}")
-            shifts = whole_shifts(stored)
-            if only is not None:
-                shifts = [shift for shift in shifts if design.key_of(shift) in only]
-            family.simulate(shifts, range(len(family.points)), float(stored["fraction"]))
-            for shift in shifts:
-                simulated = family.grid(shift)
-                predicted = {table: field.predict(store.arrays[train.key(cell, arc.pin, arc.sense, state_index,
-                                                                         table)], shift) for table in TIMING}
-                found.append((family.name, design.key_of(shift), *worst_point(predicted, simulated)))
-    return found
+            yield arc, state_index, family, stored
 
 
 def added_checks(engine, store, cell, base):
@@ -84,30 +92,24 @@ def added_checks(engine, store, cell, base):
     16 index points, against the committed field, as the build judges a check. (label, shift, ratio,
     table, index, runs) per check run here."""
     meta = store.meta["cells"][cell]
-    kit_cell = kitlib.read_cell(cell, base.liberty())
-    slews, loads = np.array(meta["index_1_ns"]) * 1e-9, np.array(meta["index_2_pf"]) * 1e-12
+    shape = (len(meta["index_1_ns"]), len(meta["index_2_pf"]))
     found = []
-    for arc in arcs_module.cell_arcs(kit_cell):
-        for state_index in range(len(arc.states)):
-            family, _ = train.basis_family(engine, kit_cell, arc, state_index, slews, loads, False)
-            stored = meta["families"].get(family.name)
-            if stored is None:
-                raise FidelityError(f"the surrogate holds no family {family.name}")
-            # a first check that joined the fit was replaced in the build, so it is no check any more
-            done = ({tuple(check["shift"]) for check in stored["checks"]}
-                    | {design.key_of(shift) for shift in train.from_file(stored["fit_shifts_mv_mv_um"])})
-            missing = [np.array(check) for check in base.lattice().table_checks if design.key_of(check) not in done]
-            watched = sorted(set(stored["sampled"]) | set(family.kit_points))
-            family.simulate(missing, watched, float(stored["fraction"]))
-            for check in missing:
-                simulated = {table: np.array([family.found[(design.key_of(check), number)][table]
-                                              for number in watched]) for table in TIMING}
-                predicted = {table: field.predict(store.arrays[train.key(cell, arc.pin, arc.sense, state_index,
-                                                                         table)], check).reshape(-1)[watched]
-                             for table in TIMING}
-                ratio, table, index = worst_point(predicted, simulated)
-                point = [int(i) for i in np.unravel_index(watched[index[0]], (len(slews), len(loads)))]
-                found.append((family.name, design.key_of(check), ratio, table, point, len(watched)))
+    for arc, state_index, family, stored in families(engine, store, cell, base):
+        # a first check that joined the fit was replaced in the build, so it is no check any more
+        done = ({tuple(check["shift"]) for check in stored["checks"]}
+                | {design.key_of(shift) for shift in train.from_file(stored["fit_shifts_mv_mv_um"])})
+        missing = [np.array(check) for check in base.lattice().table_checks if design.key_of(check) not in done]
+        watched = sorted(set(stored["sampled"]) | set(family.kit_points))
+        family.simulate(missing, watched, float(stored["fraction"]))
+        for check in missing:
+            simulated = {table: np.array([family.found[(design.key_of(check), number)][table]
+                                          for number in watched]) for table in TIMING}
+            predicted = {table: field.predict(store.arrays[train.key(cell, arc.pin, arc.sense, state_index,
+                                                                     table)], check).reshape(-1)[watched]
+                         for table in TIMING}
+            ratio, table, index = worst_point(predicted, simulated)
+            point = [int(i) for i in np.unravel_index(watched[index[0]], shape)]
+            found.append((family.name, design.key_of(check), ratio, table, point, len(watched)))
     return found
 
 
