@@ -721,7 +721,7 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
    * - G5
      - high
      - The ss surrogate misses at the probe die (+65, -65, -10.5) counted from ss, in cell_fall of six cells and 13 timing groups, nor2_4 A worst at 1.286 of the bound and inv_1 A at 1.110. The build's checks and validation shifts ended at 0.480 and 0.302, and none lies near that die, 1.5 nm from the basis shift (+65, -65, -12). The tt surrogate gives 0.409 there.
-     - The table checks gain the face level at every base (D1), ss is rebuilt with it, and a cell that misses the bound at a probe die of its base is left out of every Liberty of that base. The face checks find the bend and add shifts there, but the field does not follow it (E1), so the rebuilt ss surrogate still stands above 0.6 of the bound at (+65, -65, -10.5), within the bound.
+     - The table checks gain the face level at every base (D1), ss is rebuilt with it, and a cell that misses the bound at a probe die of its base is left out of every Liberty of that base. The face checks find the bend and add shifts there, but the field does not follow it (E1). At (+65, -65, -10.5) the rebuilt ss surrogate misses the bound in a21oi_2 (1.112) and nor2_4 (1.101), both left out of every ss Liberty and listed in ``signoff/pending``, and four more cells stand between 0.6 and the bound.
      - ``models/reports/probes_ss/``, the listed miss of inv_1 at that die against 0.6 in ``tests/test_probe.py`` (``make misses``) and the row ``phase2:ss_face_field`` of ``signoff/pending``.
 
 

@@ -473,7 +473,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Base corners
 ------------
 
-Both base corners are built. The ss surrogate is rebuilt with the face level of the checks, and the ff surrogate is built on the ff domain, each of all seven cells, with their Liberty samples and CI samples, and CI runs ``signoff/icon_drift_ssff.toml`` whole after the tt configuration. The ss surrogate stays within the bound at every probe die but not within the 0.6 it is to meet, since its field does not follow the bend near the short face (design review E1), and the row ``phase2:ss_face_field`` of ``signoff/pending`` says so.
+Both base corners are built. The ss surrogate is rebuilt with the face level of the checks, and the ff surrogate is built on the ff domain, each of all seven cells, with their Liberty samples and CI samples. At ss a21oi_2 and nor2_4 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` ran whole as a stage of CI in a fresh clone and failed its arcs check at ff_drift, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
 
 Run: ``icon-drift refine-grid --base ss``, its command in each grid file of ``models/grids/ss``, on commit 2cf410f on eight cores shared with a review's trials. The grids start from the kit's ss_100C_1v60 index grid, 7 by 7 up to 5 ns and 0.219 pF.
 
@@ -608,7 +608,7 @@ Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)
 =========  =================  =================  =================  =============  =============  ===============================
 inv_1      0.296              0.215              0.920              0.184          0.512          A, cell_fall
 nand3_1    0.123              0.188              0.652              0.257          0.778          C, cell_fall
-nor2_4     @@                 @@                 @@                 @@             @@             @@
+nor2_4     0.278              0.185              1.101              0.520          0.774          B, cell_fall
 a21oi_2    0.293              0.162              1.112              0.221          0.501          B1 when A1&!A2, cell_fall
 o22ai_1    0.164              0.179              0.959              0.222          0.623          B2 when !A1&A2&!B1, cell_fall
 mux2i_1    0.184              0.166              0.951              0.170          0.299          A0 when A1&!S, cell_fall
@@ -623,7 +623,7 @@ nand3_1    0.234              0.184              0.120              0.161       
 mux2i_1    0.255              0.421              0.165              0.473          0.234          S positive_unate, cell_rise
 =========  =================  =================  =================  =============  =============  ===============================
 
-At ss a21oi_2 misses the bound at (+65, -65, -10.5) in its three B1 groups (1.112, 1.044 and 1.030 in cell_fall), so it is left out of every ss Liberty and stands in ``signoff/pending`` by name with that error. Every other ss cell stays within the bound, and inv_1, o22ai_1, mux2i_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``), so the rebuild leaves one cell past the bound where the first left six. At ff the three cells judged stay within 0.473 of the bound. The probe dies of ff a21oi_2, nor2_4, o22ai_1 and xor2_1 were not run in this session, so those four cells of the ff surrogate have no probe figure yet.
+At ss two cells miss the bound at (+65, -65, -10.5) in cell_fall, a21oi_2 in its three B1 groups (1.112, 1.044 and 1.030) and nor2_4 in both its arcs (B 1.101, A 1.004), so both are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. The other five stay within the bound, and inv_1, o22ai_1, mux2i_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``), so the rebuild leaves two cells past the bound where the first left six. At ff the three cells judged stay within 0.473 of the bound. The probe dies of ff a21oi_2, nor2_4, o22ai_1 and xor2_1 were not run in this session, so those four cells of the ff surrogate have no probe figure yet.
 
 The path gap at ss
 ~~~~~~~~~~~~~~~~~~
