@@ -386,8 +386,8 @@ class BasisFamily:
                     judged[design.key_of(check)] = (float(ratios[worst_row]), layout.describe(rows[worst_row]))
                 if not record["additions"]:
                     record["first_checks"], record["first_grids"] = listed(judged), listed(grids)
-                # a validation grid that misses is a missed check whose runs are all there; a basis
-                # shift is in the fit already, so its miss only stands in the record
+                # a validation grid that misses is a missed check whose runs are all there. A basis
+                # shift is in the fit already, so its miss only stands in the record.
                 basis_keys = {design.key_of(shift) for shift in basis_shifts}
                 open_grids = {label: value for label, value in grids.items() if label not in basis_keys}
                 candidates = {**{label: value[0] for label, value in judged.items()},
