@@ -620,13 +620,14 @@ Cell       (+65, +65, -5.25)  (-65, +65, -2.25)  (+65, -65, -5.25)  (0, -65, +6)
 =========  =================  =================  =================  =============  =============  ===============================
 inv_1      0.173              0.187              0.112              0.155          0.263          A, rise_transition
 nand3_1    0.234              0.184              0.120              0.161          0.269          A, rise_transition
+nor2_4     0.127              0.528              0.118              0.102          0.221          B, rise_transition
 a21oi_2    0.160              0.372              0.179              0.199          0.239          B1 when !A1&A2, rise_transition
 o22ai_1    0.151              0.247              0.106              0.132          0.246          A2 when !A1&B1&B2, rise_transition
 mux2i_1    0.255              0.421              0.165              0.473          0.234          S positive_unate, cell_rise
 xor2_1     0.217              0.222              0.251              0.308          0.225          A positive_unate, cell_rise
 =========  =================  =================  =================  =============  =============  ===============================
 
-At ss two cells miss the bound at (+65, -65, -10.5) in cell_fall, a21oi_2 in its three B1 groups (1.112, 1.044 and 1.030) and nor2_4 in both its arcs (B 1.101, A 1.004), so both are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. The other five stay within the bound, and inv_1, o22ai_1, mux2i_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``), so the rebuild leaves two cells past the bound where the first left six. At ff the six cells judged stay within 0.473 of the bound. The probe run of ff nor2_4 had not finished when this page was written, so that cell of the ff surrogate has no probe figure yet.
+At ss two cells miss the bound at (+65, -65, -10.5) in cell_fall, a21oi_2 in its three B1 groups (1.112, 1.044 and 1.030) and nor2_4 in both its arcs (B 1.101, A 1.004), so both are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. The other five stay within the bound, and inv_1, o22ai_1, mux2i_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``), so the rebuild leaves two cells past the bound where the first left six. At ff every cell stays within 0.6 of the bound at every die, nor2_4 worst at 0.528 at (-65, +65, -2.25) and the other six within 0.473.
 
 The path gap at ss
 ~~~~~~~~~~~~~~~~~~
