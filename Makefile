@@ -119,6 +119,11 @@ library-ss library-ff: library-%: $(BIN)/icon-drift
 	$(MAKE) sample-$*
 	$(ICON) corners --base $* --surrogate $(SSFF_SAMPLE)/surrogate_$*.npz -o models/samples/kit_points_ssff
 
+# the refined grids of a base, whose midpoints are judged at the dies of the base's committed surrogate
+.PHONY: grids-ss grids-ff
+grids-ss grids-ff: grids-%: $(BIN)/icon-drift
+	$(ICON) refine-grid --base $* $(LIBRARY_CELLS)
+
 # the CI sample of a base, retrained at the kit's index points on the committed basis shifts and steps
 .PHONY: sample-ss sample-ff
 sample-ss sample-ff: sample-%: $(BIN)/icon-drift

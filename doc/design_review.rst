@@ -700,8 +700,8 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
      - Covered by
    * - G1
      - high
-     - On the ff section at -40 C the drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm) at dL = -12 nm stops BSIM4 with a negative saturation velocity, so the kit check fails at ff and ff_drift, and four of the eight basis shifts of an ff build cannot run. It runs at -11.8 nm and above, and at -12 nm on the tt and ss sections at 25 C and -40 C.
-     - Each base's length domain follows the plan's 25 % rule on the drift devices' saturation current, -6 to +12 nm at ff, where the pMOS carries 22.85 % less at -6 nm and 30.06 % less at -7 nm, and the kit check stays inside its base's domain. At ff and ff_drift it gives kit_delvto of 1.5e-11 mV and kit_xl of 8.4e-13 %.
+     - On the ff section at -40 C and in ngspice's default mode (G6) the drift pMOS (pfet_01v8_hvt, w 1 µm, l 0.15 µm) at dL = -12 nm stops BSIM4 with a negative saturation velocity, so the kit check fails at ff and ff_drift, and four of the eight basis shifts of an ff build cannot run.
+     - Each base's length domain follows the plan's 25 % rule on the drift devices' saturation current, -7 to +12 nm at ff, where the pMOS carries 21.21 % less at -7 nm and 27.07 % less at -8 nm, and the kit check stays inside its base's domain. At ff and ff_drift it gives kit_delvto of 1.5e-11 mV and kit_xl of 8.4e-13 %.
      - ``models/domains.txt`` (``icon-drift check-kit --domain``), ``tests/test_domain.py``, ``tests/test_kitcheck.py`` and the kit rows of ``signoff/icon_drift_ssff.toml`` at ff and ff_drift.
    * - G2
      - high
@@ -723,6 +723,11 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
      - The ss surrogate misses at the probe die (+65, -65, -10.5) counted from ss, in cell_fall of six cells and 13 timing groups, nor2_4 A worst at 1.286 of the bound and inv_1 A at 1.110. The build's checks and validation shifts ended at 0.480 and 0.302, and none lies near that die, 1.5 nm from the basis shift (+65, -65, -12). The tt surrogate gives 0.409 there.
      - The table checks gain the face level at every base (D1), ss is rebuilt with it, and a cell that misses the bound at a probe die of its base is left out of every Liberty of that base. The face checks find the bend and add shifts there, but the field does not follow it (E1). At (+65, -65, -10.5) the rebuilt ss surrogate misses the bound in a21oi_2 (1.112) and nor2_4 (1.101), both left out of every ss Liberty and listed in ``signoff/pending``, and four more cells stand between 0.6 and the bound.
      - ``models/reports/probes_ss/``, the listed miss of inv_1 at that die against 0.6 in ``tests/test_probe.py`` (``make misses``) and the row ``phase2:ss_face_field`` of ``signoff/pending``.
+   * - G6
+     - high
+     - Runs lacked the kit's spinit, so at ss and ff the hd pMOS took the wrong width bin. inv_1 at ff_drift, 142.5 ps and 199.1 fF, rose in 1665.3 ps against 1534.3 ps.
+     - Every run starts with the kit's initialisation.
+     - ``tests/test_spinit.py``
 
 
 Review of the base corners
@@ -812,7 +817,7 @@ Rows D1 to D4 come from the review of the plan's sections Domain of a base, Fide
      - The ss rebuild, its whole-grid report ``models/reports/fidelity_ss.txt`` and its probe dies, ``tests/test_basis.py`` (a validation grid just past half the bound joins, one just under does not), ``tests/test_probe.py`` (the probe dies apart from every shift of both committed builds).
    * - D2
      - high
-     - Mapping the ff domain (-6 to +12 nm) onto -1 to +1 would put the reference die at dL = +3 nm, where inv_1's tables at ff have moved by 0.27 to 0.37 of the bound.
+     - Mapping the ff domain onto -1 to +1 would move the reference die off dL = 0. The first ff domain, -6 to +12 nm, put it at +3 nm, where inv_1's tables at ff had moved by 0.27 to 0.37 of the bound.
      - Normalised coordinates stay tt's at every base. A cut domain takes tt's lattices, basis corners and probe dies with every negative dL times its floor over -12 nm, and chooses its own design on its lattice (``models/design_ff.txt``).
      - ``tests/test_shift_sets.py`` (the lattices of every base, the ff design on its own lattice and domain, the held-out shifts apart), the ff build and its probe dies.
    * - D3

@@ -29,7 +29,7 @@ Drift devices and netlists
 Simulation engine
 -----------------
 
-``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each worker of a pool is a separate process with its own run folder ``build/runs/PID-worker-N``, named by the job's process id so that two jobs never share one, and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. The shift changes through ``alterparam`` and ``reset``, only when it moves, and the input sources and the load through ``alter`` on the instances, which needs no reset. A reset reads the model library again and took 34 ms in a nand3_1 deck, as long as two of its fastest transients. The source corners are those of the deck's own expressions. In a one-off comparison on commit 7530508, 15 pulses of nand3_1 and a21oi_2 at three shifts agreed with the same pulses through ``alterparam`` and ``reset`` within 2e-8 relative, and repeated in another order they were bit-identical.
+``icon_drift/spice.py`` drives libngspice through ctypes. A process holds one session. Each session sends the commands of the kit's ngspice initialisation (``libs.tech/ngspice/spinit``) before it reads a deck, and each batch run finds them in a ``.spiceinit`` of its run folder. Their compatibility mode decides how a device's width picks its model bin, and the hd pMOS, 1 um wide, lies on the edge between two bins. Each worker of a pool is a separate process with its own run folder ``build/runs/PID-worker-N``, named by the job's process id so that two jobs never share one, and runs ngspice on one thread. The deck (``decks/characterize.sp``) includes the files of the combined library's tt section directly, which loads in under a second. A pool of workers serves one cell at a time, because an idle cell's devices are still evaluated in every run. When a job needs another cell the pool is replaced by a new one, since a libngspice session that loads a second deck grows slower with every load. The shift changes through ``alterparam`` and ``reset``, only when it moves, and the input sources and the load through ``alter`` on the instances, which needs no reset. A reset reads the model library again and took 34 ms in a nand3_1 deck, as long as two of its fastest transients. The source corners are those of the deck's own expressions. In a one-off comparison on commit 7530508, 15 pulses of nand3_1 and a21oi_2 at three shifts agreed with the same pulses through ``alterparam`` and ``reset`` within 2e-8 relative, and repeated in another order they were bit-identical.
 
 A run gives both output edges of an arc at one table point and one shift, in two transients. Each starts from the DC operating point of its input vector, as the sign-off decks do: the pin rises in one and falls in the other, and its return edge lies past the stop time. The first build ran both edges in one transient, and the second edge then found the internal nodes of a series stack where the first had left them. At xor2_1 B to X rising with A high, tt, 87.8 ps and 1.157 fF, that gave 89.29 ps against 92.22 ps from the DC state, 0.63 of the bound at the reference die itself, which the build's own study on the same testbench could not see. The input is a linear ramp whose full swing takes slew / 0.6, as the kit's driver waveform says. Delay is measured at 50 % of the supply and transition between 20 % and 80 %, from crossings interpolated between time points. The output must sit within 1 % of its rail before the edge and at the stop time. Internal energy is the supply energy from the start of the input edge to the stop time, less the leakage at the stop time over that window and, on a rising output, the load's CV². Input charge over the swing gives the pin capacitance. A failed measure raises an error naming the cell, pin, side state, slew, load, input edge and shift, and no value ever stands in for it.
 
@@ -54,7 +54,7 @@ Second simulation and energy check
 Grids
 -----
 
-Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die every table point and every midpoint (arithmetic, in both axes and at the centre of each cell) is simulated. Where bilinear interpolation misses a midpoint by more than half the bound, the grid gains that whole row or column, and the test repeats on the grown grid. A round in which no midpoint misses ends the refinement. After five rounds with a miss in each, ``icon-drift refine-grid`` stops with an error and writes no grid. Otherwise it writes ``models/grids/{cell}.json``, or ``models/grids/{base}/{cell}.json`` at the ss and ff base corners, with the command that made it and every round's worst midpoint. Every tt grid ended within three rounds. At ss, whose kit grid reaches 5 ns, inv_1 still missed after three (0.767 of the bound at 5 ns and 1.9 fF) and needed five.
+Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die every table point and every midpoint (arithmetic, in both axes and at the centre of each cell) is simulated. Where bilinear interpolation misses a midpoint by more than half the bound, the grid gains that whole row or column, and the test repeats on the grown grid. The bound at a midpoint is the smaller of its own and the least bound over the 196 dies of the base's candidate and offset lattices, read from the base's committed surrogate as a timing tool reads its tables. The interpolation error at a midpoint changes little from die to die, while its bound falls to the 2 ps floor wherever a delay nears zero, and at the reference die alone a slow input's delay can be far from zero where it crosses zero at another die. ``--reference-only`` judges the reference die alone, for a base that has no surrogate yet, whose grids are then judged again once it has one. A round in which no midpoint misses ends the refinement. After five rounds with a miss in each, ``icon-drift refine-grid`` stops with an error and writes no grid. Otherwise it writes ``models/grids/{cell}.json``, or ``models/grids/{base}/{cell}.json`` at the ss and ff base corners, with the command that made it and every round's worst midpoint. Every tt grid ended within three rounds. At ss, whose kit grid reaches 5 ns, inv_1 still missed after three (0.767 of the bound at 5 ns and 1.9 fF) and needed five.
 
 Arcs
 ----
@@ -142,6 +142,8 @@ Liberty
 
 ``icon_drift/liberty.py`` writes the header values read from the kit's ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty (units, thresholds, slew derate, operating conditions, voltage map, driver waveform), each cell's area and footprint, pins with capacitance, leakage states with their ``when``, and each timing group's four tables and internal power on the refined grid. The library name carries the shift, such as ``icon_drift_tt_025C_1v80_p045_nm035_l007``. In the tests OpenSTA and Yosys each read a two-cell library that the writer makes from synthetic tables, and a Liberty written from the committed surrogate at the drift_a shift.
 
+The Liberty sets no max_capacitance, max_transition or default_max_transition. Its tables end at the last index of each refined grid, which is the kit's, and a tool extrapolates past it without a warning.
+
 Sign-off
 --------
 
@@ -184,9 +186,9 @@ A base corner is a process section of the kit's models at the operating conditio
 
 ``refine-grid``, ``library``, ``train``, ``liberty`` and ``corners`` take ``--base`` (tt by default). The engine then loads the section's model files and runs at the base's temperature and supply with the base's settling window, the grid starts from the index grid of the kit's Liberty of that corner, which differs from tt's (ss reaches 5 ns and 0.219 pF, ff 1.5 ns and 0.195 pF), and the surrogate records its base. A build refuses an engine at other conditions, and a CI rebuild refuses a committed surrogate of another base. The Liberty takes its header, operating conditions and name stem from the kit's Liberty of the corner, such as ``icon_drift_ss_100C_1v60_p040_nm025_l007d5``, and its comment names the section, temperature and supply. ``icon-drift liberty --base ss`` writes the ss_drift die unless ``--shift`` names another. A base without its surrogate, a surrogate built at another base and an unknown base are refused with an error, and nothing is written. ``icon-drift probe --base ss`` judges the probe dies or a corner of the base with the base's surrogate and engine.
 
-A base's length domain ends where the kit's models stop describing a die. ``icon-drift check-kit --domain`` sweeps the saturation current of each drift device at the hd size, its gate and drain at the supply over whole nanometres of dL at every base's section, temperature and supply, and the domain is the widest interval inside -12 to +12 nm, holding 0, over which each device stays within 25 % of its current at dL = 0. A point where ngspice stops counts as outside. The sweep is committed in ``models/domains.txt``, each base names its domain in ``icon_drift/bases.py``, and a test holds the one to the other. tt and ss keep -12 to +12 nm and ff runs from -6 to +12 nm. The threshold domain stays ±65 mV at every base. A request outside a base's domain is refused with an error that names the base and its domain, and the kit check at a corner simulates no length outside its base's domain.
+A base's length domain ends where the kit's models stop describing a die. ``icon-drift check-kit --domain`` sweeps the saturation current of each drift device at the hd size, its gate and drain at the supply over whole nanometres of dL at every base's section, temperature and supply, and the domain is the widest interval inside -12 to +12 nm, holding 0, over which each device stays within 25 % of its current at dL = 0. A point where ngspice stops counts as outside. The sweep is committed in ``models/domains.txt``, each base names its domain in ``icon_drift/bases.py``, and a test holds the one to the other. tt and ss keep -12 to +12 nm and ff runs from -7 to +12 nm. The threshold domain stays ±65 mV at every base. A request outside a base's domain is refused with an error that names the base and its domain, and the kit check at a corner simulates no length outside its base's domain.
 
-The normalised coordinates stay tt's at every base (dL / 12 nm), so the reference die stays at the origin, where the field and the Gauss path sum anchor it. A base whose domain is cut takes tt's lattices with every negative dL multiplied by its floor over -12 nm. At ff the candidate lattice has the length levels -6, -3, 0, +6 and +12 nm, the basis corners lie at -6 and +12 nm, the checks at -4.5, -1.5 and the face level -5.25 nm, and the probe dies at (+65, +65, -5.25), (-65, +65, -2.25) and (+65, -65, -5.25) with the two whose dL is positive unchanged. Replacing only the -12 nm level by the floor, as the plan words it, would merge it with the -6 nm level and leave four length levels, too few to separate the fourth power of dL. The ff design is chosen by D-optimality on its own lattice (``icon-drift design --base ff``, ``models/design_ff.txt``), and every surrogate file keeps the domain and the design it was built on. The separation rule between shifts takes the length at tt's scale too, so a negative dL counts 0.5 nm at ff for tt's 1 nm, since the scaled die (+65, +65, -5.25) lies 0.75 nm from the basis corner (+65, +65, -6) as (+65, +65, -10.5) lies 1.5 nm from (+65, +65, -12) at tt.
+The normalised coordinates stay tt's at every base (dL / 12 nm), so the reference die stays at the origin, where the field and the Gauss path sum anchor it. A base whose domain is cut takes tt's lattices with every negative dL multiplied by its floor over -12 nm. At ff the candidate lattice has the length levels -7, -3.5, 0, +6 and +12 nm, the basis corners lie at -7 and +12 nm, the checks at -5.25, -1.75 and the face level -6.125 nm, and the probe dies at (+65, +65, -6.125), (-65, +65, -2.625) and (+65, -65, -6.125) with the two whose dL is positive unchanged. Replacing only the -12 nm level by the floor, as the plan words it, would leave the levels -7 and -6 nm 1 nm apart and the negative half of the domain without a middle level. The ff design is chosen by D-optimality on its own lattice (``icon-drift design --base ff``, ``models/design_ff.txt``), and every surrogate file keeps the domain and the design it was built on. The separation rule between shifts takes the length at tt's scale too, so a negative dL counts 7/12 nm at ff for tt's 1 nm, since the scaled die (+65, +65, -6.125) lies 0.875 nm from the basis corner (+65, +65, -7) as (+65, +65, -10.5) lies 1.5 nm from (+65, +65, -12) at tt.
 
 A run's window ends six time constants of a settling resistance after the input ramp, and the resistance lies above the slowest output of the base's slowest die. It is 72 kΩ at tt and 108 kΩ at ss, where o22ai_1 at (+65, +65, +12) needs 86.8 kΩ (design review H2). A window too short fails the run as unsettled, never as a measurement.
 

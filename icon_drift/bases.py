@@ -66,8 +66,8 @@ BASES = {
     "tt": Base("tt", 25.0, 1.8, "tt_025C_1v80"),
     # the slowest ss die, (+65, +65, +12), needs 86.8 kOhm at the o22ai_1 A1 rise (design review H2)
     "ss": Base("ss", 100.0, 1.6, "ss_100C_1v60", settle_ohms=108e3),
-    # the ff pMOS at -40 C carries 22.8 % less at -6 nm and 30.0 % less at -7 nm (design review D2)
-    "ff": Base("ff", -40.0, 1.95, "ff_n40C_1v95", length_domain=(-6.0, 12.0)),
+    # the ff pMOS at -40 C carries 21.2 % less at -7 nm and 27.1 % less at -8 nm (design review D2)
+    "ff": Base("ff", -40.0, 1.95, "ff_n40C_1v95", length_domain=(-7.0, 12.0)),
 }
 
 

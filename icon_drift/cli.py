@@ -28,15 +28,26 @@ def _engine(cells, processes, base=None):
 def refine_grid(args, argv):
     from . import arcs, grids, kitlib
     chosen = bases.base(args.base)
+    store, record = None, None
+    if not args.reference_only:
+        store, source = _base_store(chosen, args.served)
+        dies = grids.served_dies(chosen)
+        record = {"surrogate": str(source), "dies": len(dies)}
     for cell in args.cells:
         name = kit.full_name(cell)
         kit_cell = kitlib.read_cell(name, chosen.liberty())
+        served = None
+        if store is not None:
+            if name not in store.meta["cells"]:
+                raise UsageError(f"the surrogate of base {chosen.name} holds no {name}, so it gives no dies to "
+                                 "judge midpoints at; build it, or pass --reference-only")
+            served = (lambda slews, loads, name=name: grids.least_bounds(store, name, dies, slews, loads))
         started = time.time()
         with _engine([name], args.processes, chosen) as engine:
             slews, loads, history = grids.refine(
                 engine, name, arcs.cell_arcs(kit_cell),
-                [s * 1e-9 for s in kit_cell.slews], [l * 1e-12 for l in kit_cell.loads])
-            path = grids.save(name, slews, loads, history, command_line(argv), engine.runs, chosen)
+                [s * 1e-9 for s in kit_cell.slews], [l * 1e-12 for l in kit_cell.loads], served=served)
+            path = grids.save(name, slews, loads, history, command_line(argv), engine.runs, chosen, record)
         print(f"{name}: {len(slews)} slews by {len(loads)} loads, {engine.runs} runs, "
               f"{time.time() - started:.0f} s; written to {path.relative_to(ROOT)}")
     return 0
@@ -297,6 +308,9 @@ def parser():
     grid.add_argument("cells", nargs="+")
     grid.add_argument("--base", default="tt", help="the base corner: tt, ss or ff (default: %(default)s)")
     grid.add_argument("--processes", type=int)
+    grid.add_argument("--served", help="the surrogate whose dies judge the midpoints (default: the base's)")
+    grid.add_argument("--reference-only", action="store_true",
+                      help="judge midpoints at the reference die alone, as for a base with no surrogate yet")
     grid.set_defaults(run=refine_grid)
 
     chosen = commands.add_parser("design", help="choose the fit shifts by D-optimality")

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterize, kit
+from . import characterize, kit, units
 from .bases import BASES
 from .characterize import Family, TIMING, bound
-from .liberty import Table, interpolate
+from .liberty import Table, interpolate, interpolate_grid
 from .testbench import Point
 from .units import Shift
 
@@ -23,10 +23,45 @@ def midpoints(values):
     return (values[:-1] + values[1:]) / 2
 
 
-def misses(slews, loads, simulated, table):
+def served_dies(base):
+    """The dies of a base's candidate and offset lattices, where its surrogate's tables are read."""
+    lattice = base.lattice()
+    return np.concatenate([lattice.candidates, lattice.offsets])
+
+
+def least_bounds(store, cell, dies, slews, loads):
+    """The least bound over the dies at every pair of slews and loads, keyed by (pin, sense, state
+    index, table), from the surrogate's tables read bilinearly as a timing tool reads them."""
+    # library reads the surrogate, whose training reads the grids
+    from . import library
+    meta = store.meta["cells"].get(cell)
+    if meta is None:
+        raise GridError(f"the surrogate holds no cell {cell}, so the dies it serves give no bound")
+    grid_slews = np.array(meta["index_1_ns"], float) * 1e-9
+    grid_loads = np.array(meta["index_2_pf"], float) * 1e-12
+    least = {}
+    for die in np.asarray(dies, float).reshape(-1, 3):
+        shift = Shift(float(die[0]), float(die[1]), units.length(die[2], "nm", "um"))
+        predicted = library.predict_cell(store, cell, shift)
+        for (arc, _, _, index), group in zip(library.groups(meta), predicted["arcs"]):
+            for table in TIMING:
+                values = interpolate_grid(Table(grid_slews, grid_loads, group.tables[table]), slews, loads)
+                name = (arc.pin, arc.sense, index, table)
+                found = bound(values)
+                least[name] = found if name not in least else np.minimum(least[name], found)
+    if not least:
+        raise GridError(f"{cell}: no die to read the surrogate at")
+    return least
+
+
+def misses(slews, loads, simulated, table, least=None):
     """Midpoints whose bilinear value misses half the bound: (axis rows, axis columns, worst).
 
-    `simulated` maps (slew, load) to the run's tables, on the grid and at every midpoint."""
+    `simulated` maps (slew, load) to the run's tables, on the grid and at every midpoint. `least`,
+    where given, maps (slew, load) to the least bound over the dies the surrogate serves, and a
+    midpoint is judged against the smaller of that and the bound of its own value, since the
+    interpolation error changes little between dies while the bound falls to its floor where
+    a delay nears zero."""
     grid = Table(slews, loads, [[simulated[(s, l)][table] for l in loads] for s in slews])
     rows, columns = set(), set()
     worst = (0.0, None)
@@ -38,7 +73,8 @@ def misses(slews, loads, simulated, table):
                 continue
             value = simulated[(slew, load)][table]
             error = abs(interpolate(grid, slew, load) - value)
-            ratio = error / bound(value)
+            limit = bound(value) if least is None else min(bound(value), least[(slew, load)])
+            ratio = error / limit
             if ratio > worst[0]:
                 worst = (ratio, (slew, load))
             if ratio > 0.5:
@@ -49,8 +85,11 @@ def misses(slews, loads, simulated, table):
     return rows, columns, worst
 
 
-def refine(engine, cell, arc_list, slews, loads, rounds=ROUNDS):
-    """Grow the kit's grid by whole rows and columns until every midpoint meets half the bound."""
+def refine(engine, cell, arc_list, slews, loads, rounds=ROUNDS, served=None):
+    """Grow the kit's grid by whole rows and columns until every midpoint meets half the bound.
+
+    The runs are at the base's reference die. `served`, where given, is a function of the test
+    slews and loads that returns least_bounds over the dies the surrogate serves."""
     slews = [float(s) for s in slews]
     loads = [float(l) for l in loads]
     reference = Shift()
@@ -62,8 +101,9 @@ def refine(engine, cell, arc_list, slews, loads, rounds=ROUNDS):
         test_loads = sorted(set(loads) | set(midpoints(loads)))
         add_rows, add_columns = set(), set()
         worst_round = (0.0, None, None)
+        least = served(test_slews, test_loads) if served is not None else None
         for arc in arc_list:
-            for state in arc.states:
+            for index, state in enumerate(arc.states):
                 name = f"{cell} {arc.pin} {arc.sense} {dict(state)}"
                 points = [Point(cell, arc.pin, state, s, l) for s in test_slews for l in test_loads]
                 if name not in fractions:
@@ -78,7 +118,15 @@ def refine(engine, cell, arc_list, slews, loads, rounds=ROUNDS):
                     cache[(name, point)] = tables
                 simulated = {(p.slew, p.load): cache[(name, p)] for p in points}
                 for table in TIMING:
-                    rows, columns, worst = misses(slews, loads, simulated, table)
+                    limits = None
+                    if least is not None:
+                        try:
+                            found = least[(arc.pin, arc.sense, index, table)]
+                        except KeyError:
+                            raise GridError(f"{name}: the surrogate has no {table} table for this arc") from None
+                        limits = {(s, l): found[i, j] for i, s in enumerate(test_slews)
+                                  for j, l in enumerate(test_loads)}
+                    rows, columns, worst = misses(slews, loads, simulated, table, limits)
                     add_rows |= rows
                     add_columns |= columns
                     if worst[0] > worst_round[0]:
@@ -108,7 +156,7 @@ def path(cell, base=None):
     return folder / f"{kit.full_name(cell)}.json"
 
 
-def save(cell, slews, loads, history, command, runs, base=None):
+def save(cell, slews, loads, history, command, runs, base=None, served=None):
     base = base or BASES["tt"]
     target = path(cell, base)
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -116,6 +164,7 @@ def save(cell, slews, loads, history, command, runs, base=None):
         "generator": command,
         "cell": kit.full_name(cell),
         "base": base.name,
+        "served": served,
         "index_1_ns": [round(s * 1e9, 9) for s in slews],
         "index_2_pf": [round(l * 1e12, 9) for l in loads],
         "rounds": history,

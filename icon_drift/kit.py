@@ -26,6 +26,26 @@ def _existing(path):
     return path
 
 
+def spinit():
+    return _existing(root() / "libs.tech/ngspice/spinit")
+
+
+def initialisation():
+    """The commands of the kit's ngspice initialisation, which every run sends before it reads a deck.
+
+    Its compatibility mode decides how a device's width picks a model bin, and at the ss and ff
+    sections the default mode binds the hd pMOS (W 1 um, on a bin edge) to the wrong bin."""
+    source = spinit()
+    commands = [line.strip() for line in source.read_text().splitlines()
+                if line.strip() and not line.lstrip().startswith("*")]
+    for command in commands:
+        if command.split()[0] not in ("set", "unset", "option"):
+            raise KitError(f"{source}: a line that is not a set, unset or option command: {command!r}")
+    if not any(command.replace(" ", "").startswith("setngbehavior=") for command in commands):
+        raise KitError(f"{source} sets no ngbehavior, the compatibility mode that the kit's models need")
+    return commands
+
+
 def model_library():
     return _existing(root() / "libs.tech/combined/sky130.lib.spice")
 

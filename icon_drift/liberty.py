@@ -394,6 +394,24 @@ def read_tables(path, cell):
     return tables
 
 
+def _cells(axis, values):
+    """Interval index and weight of each value on an axis, the outer intervals extended as in interpolate."""
+    axis = np.asarray(axis, float)
+    values = np.asarray(values, float)
+    index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+    return index, (values - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def interpolate_grid(table, slews, loads):
+    """interpolate at every pair of the given slews and loads, as an array of slews by loads."""
+    (i, u), (j, v) = _cells(table.index_1, slews), _cells(table.index_2, loads)
+    y = np.asarray(table.values, float)
+    u, v = u[:, None], v[None, :]
+    i, j = i[:, None], j[None, :]
+    return ((1 - u) * (1 - v) * y[i, j] + u * (1 - v) * y[i + 1, j]
+            + u * v * y[i + 1, j + 1] + (1 - u) * v * y[i, j + 1])
+
+
 def interpolate(table, slew, load):
     """Bilinear in both indices, extrapolated linearly from the outer intervals as OpenSTA does."""
     weights = []

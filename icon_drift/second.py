@@ -181,6 +181,8 @@ def batch(deck, path, program, place):
         raise SecondError(f"{place}: no ngspice program at {program}")
     path = Path(path)
     path.write_text(deck)
+    # ngspice reads .spiceinit from its working folder, so the run starts in the kit's compatibility mode
+    (path.parent / ".spiceinit").write_text("".join(f"{line}\n" for line in kit.initialisation()))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([found, "-b", path.name], capture_output=True, text=True, cwd=path.parent,

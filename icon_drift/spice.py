@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kit
+
 
 class SpiceError(RuntimeError):
     pass
@@ -80,7 +82,7 @@ class Session:
 
     _taken = False
 
-    def __init__(self, folder):
+    def __init__(self, folder, initialisation=None):
         if Session._taken:
             raise SpiceError("this process already holds a libngspice session")
         Session._taken = True
@@ -112,6 +114,8 @@ class Session:
             self._lib.ngSpice_Init(*self._callbacks, None)
         finally:
             os.chdir(cwd)
+        for line in initialisation if initialisation is not None else kit.initialisation():
+            self.command(line)
         self.command("set num_threads=1")
         self.loaded = False
 

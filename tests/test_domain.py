@@ -122,16 +122,16 @@ def garbled_files():
     lines = text.splitlines(keepends=True)
     row = next(line for line in lines if line.startswith("     -7"))
     fields = row.split()
-    failed = next(line for line in lines if "failed  " in line)
+    pmos = row.rsplit(None, 1)[0]
     return {
         "no first line": "".join(lines[1:]),
         "a missing row": text.replace(row, "", 1),
         "a row twice": text.replace(row, row + row, 1),
         "a current off its change": garble(text, row, row.replace(fields[1], f"{float(fields[1]) * 1.01:.4f}")),
         "a letter in a current": garble(text, row, row.replace(fields[1], fields[1] + "x")),
-        "a domain off the rule": garble(text, "length domain -6 to +12 nm", "length domain -7 to +12 nm"),
+        "a domain off the rule": garble(text, "length domain -7 to +12 nm", "length domain -6 to +12 nm"),
         "a domain not a number": garble(text, "length domain -12 to +12 nm", "length domain -12 to +twelve nm"),
-        "failed in one column": garble(text, failed, failed.replace("failed", "1.0000", 1)),
+        "failed in one column": garble(text, row, pmos + "    failed\n"),
         "cut short": text[:text.rindex("  length domain")],
         "a stray line": garble(text, "\nbase ss", "\nsomething else\nbase ss"),
         "empty": "",
@@ -169,7 +169,7 @@ class NoSession:
         pass
 
 
-@pytest.mark.parametrize("interval, code", [((-6.0, 12.0), 0), ((-7.0, 12.0), 1), ((-6.0, 11.0), 1)])
+@pytest.mark.parametrize("interval, code", [((-7.0, 12.0), 0), ((-6.0, 12.0), 1), ((-7.0, 11.0), 1)])
 def test_the_domain_command_fails_where_the_rule_and_the_committed_domain_disagree(tmp_path, monkeypatch, capsys,
                                                                                  interval, code):
     monkeypatch.setattr(kitcheck, "Session", NoSession)
@@ -180,7 +180,7 @@ def test_the_domain_command_fails_where_the_rule_and_the_committed_domain_disagr
     out, err = capsys.readouterr()
     assert out == output.read_text()
     assert out.startswith(f"Written by icon-drift check-kit --domain --base ff -o {output}.")
-    assert ("commits -6 to +12 nm" in err) == (code == 1)
+    assert ("commits -7 to +12 nm" in err) == (code == 1)
 
 
 def test_the_domain_command_fails_where_a_sweep_fails(monkeypatch, capsys):
@@ -204,13 +204,13 @@ def at(dl_nm):
     return units.from_reported((0.0, 0.0, dl_nm))
 
 
-@pytest.mark.parametrize("dl_nm", [-6.5, -7.0, -12.0, 12.5])
+@pytest.mark.parametrize("dl_nm", [-7.5, -8.0, -12.0, 12.5])
 def test_ff_refuses_a_length_outside_its_domain(dl_nm):
-    with pytest.raises(units.ShiftError, match="ff, -6 to \\+12 nm" if dl_nm < 0 else "dl"):
+    with pytest.raises(units.ShiftError, match="ff, -7 to \\+12 nm" if dl_nm < 0 else "dl"):
         bases.check_domain(bases.BASES["ff"], at(dl_nm))
 
 
-@pytest.mark.parametrize("name, dl_nm", [("ff", -6.0), ("ff", 12.0), ("tt", -12.0), ("ss", -12.0), ("tt", 12.0),
+@pytest.mark.parametrize("name, dl_nm", [("ff", -7.0), ("ff", 12.0), ("tt", -12.0), ("ss", -12.0), ("tt", 12.0),
                                          ("ss", 12.0)])
 def test_a_length_inside_the_bases_domain_is_accepted(name, dl_nm):
     assert bases.check_domain(bases.BASES[name], at(dl_nm)).dl_nm == pytest.approx(dl_nm)
@@ -228,21 +228,21 @@ def test_the_threshold_domain_holds_at_every_base():
 
 
 def test_the_liberty_command_refuses_ff_below_its_floor(capsys):
-    assert cli.main(["liberty", "--base", "ff", "--shift", "dvthp=0mV,dvthn=0mV,dl=-7nm"]) == 2
+    assert cli.main(["liberty", "--base", "ff", "--shift", "dvthp=0mV,dvthn=0mV,dl=-8nm"]) == 2
     err = capsys.readouterr().err
-    assert "ff" in err and "-6 to +12 nm" in err
+    assert "ff" in err and "-7 to +12 nm" in err
 
 
 def test_writing_a_library_refuses_a_shift_outside_the_surrogates_base(tmp_path):
-    with pytest.raises(units.ShiftError, match="ff, -6 to \\+12 nm"):
-        library.write_library(Store({"base": "ff", "cells": {}}), at(-7.0), tmp_path / "die.lib")
+    with pytest.raises(units.ShiftError, match="ff, -7 to \\+12 nm"):
+        library.write_library(Store({"base": "ff", "cells": {}}), at(-8.0), tmp_path / "die.lib")
 
 
 def test_the_probe_refuses_a_die_outside_its_bases_domain(tmp_path, capsys):
     path = tmp_path / "surrogate_ff.npz"
     Store({"base": "ff", "cells": {}}).save(path)
-    assert probe.main(["--base", "ff", "--surrogate", str(path), "--die", "dvthp=0mV,dvthn=0mV,dl=-6.5nm"]) == 1
-    assert "ff, -6 to +12 nm" in capsys.readouterr().err
+    assert probe.main(["--base", "ff", "--surrogate", str(path), "--die", "dvthp=0mV,dvthn=0mV,dl=-7.5nm"]) == 1
+    assert "ff, -7 to +12 nm" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", sorted(bases.BASES))

@@ -1,9 +1,13 @@
 import json
 
+import numpy as np
 import pytest
 
-from icon_drift import grids
+from icon_drift import bases, grids, library
 from icon_drift.grids import GridError
+from icon_drift.liberty import Table, interpolate
+from icon_drift.surrogate import Store
+from icon_drift.units import Shift
 
 SLEWS = [0.01e-9, 0.05e-9, 0.2e-9, 0.6e-9]
 LOADS = [0.5e-15, 2e-15, 8e-15]
@@ -84,6 +88,83 @@ def test_worst_in_either_order(first, second):
     assert (rows, columns) == ({2}, {0, 1})
     assert worst[0] == pytest.approx(0.9, rel=1e-6)
     assert worst[1] == (early if first > second else late)
+
+
+def everywhere(value):
+    return {point: value for point in simulated()}
+
+
+@pytest.mark.parametrize("ratio, added", [(0.505, {1}), (0.495, set())])
+def test_a_least_bound_at_another_die_governs(ratio, added):
+    # 1.5 ps off a 114 ps value is 0.26 of its own bound, and `ratio` of a 3 ps bound at another die
+    point = (SLEW_MID[1], LOADS[2])
+    values = simulated(**{SLOW: {point: 0.0}})
+    values[point][SLOW] += ratio * 3e-12
+    assert grids.misses(SLEWS, LOADS, values, SLOW)[:2] == (set(), set())
+    least = everywhere(3e-12)
+    rows, columns, worst = grids.misses(SLEWS, LOADS, values, SLOW, least)
+    assert (rows, columns) == (added, set())
+    assert worst[0] == pytest.approx(ratio, rel=1e-6)
+
+
+def test_a_wider_bound_at_another_die_loosens_nothing():
+    point = (SLEW_MID[1], LOADS[2])
+    values = simulated(**{SLOW: {point: 0.505}})
+    assert grids.misses(SLEWS, LOADS, values, SLOW, everywhere(1e-9))[:2] == ({1}, set())
+
+
+def test_a_missing_least_bound_fails():
+    least = everywhere(3e-12)
+    del least[(SLEW_MID[1], LOADS[2])]
+    with pytest.raises(KeyError):
+        grids.misses(SLEWS, LOADS, simulated(), SLOW, least)
+
+
+INV = "sky130_fd_sc_hd__inv_1"
+FAST_DIE = [-65.0, -65.0, -12.0]
+SLOW_DIE = [65.0, 65.0, 12.0]
+
+
+@pytest.fixture(scope="module")
+def tt_store():
+    return Store.load(bases.BASES["tt"].surrogate)
+
+
+def test_least_bounds_take_the_least_die_in_either_order(tt_store):
+    slews, loads = [0.03e-9, 1.1e-9, 2.4e-9], [0.0007e-12, 0.09e-12]
+    one = grids.least_bounds(tt_store, INV, [FAST_DIE], slews, loads)
+    other = grids.least_bounds(tt_store, INV, [SLOW_DIE], slews, loads)
+    both = grids.least_bounds(tt_store, INV, [FAST_DIE, SLOW_DIE], slews, loads)
+    swapped = grids.least_bounds(tt_store, INV, [SLOW_DIE, FAST_DIE], slews, loads)
+    for name in both:
+        assert both[name].shape == (3, 2)
+        assert np.array_equal(both[name], np.minimum(one[name], other[name]))
+        assert np.array_equal(both[name], swapped[name])
+    assert not np.array_equal(one[("A", "negative_unate", 0, "cell_rise")],
+                              other[("A", "negative_unate", 0, "cell_rise")])
+
+
+def test_least_bound_reads_the_surrogate_as_a_tool_does(tt_store):
+    meta = tt_store.meta["cells"][INV]
+    shift = Shift(SLOW_DIE[0], SLOW_DIE[1], SLOW_DIE[2] / 1000)
+    group = library.predict_cell(tt_store, INV, shift)["arcs"][0]
+    table = Table(np.array(meta["index_1_ns"]) * 1e-9, np.array(meta["index_2_pf"]) * 1e-12, group.tables["cell_rise"])
+    found = grids.least_bounds(tt_store, INV, [SLOW_DIE], [1.1e-9], [0.09e-12])
+    expected = max(0.05 * abs(interpolate(table, 1.1e-9, 0.09e-12)), 2e-12)
+    assert found[(group.pin, group.sense, 0, "cell_rise")][0, 0] == pytest.approx(expected, rel=1e-12)
+
+
+def test_least_bounds_of_a_cell_the_surrogate_lacks_fail(tt_store):
+    with pytest.raises(GridError, match="no cell"):
+        grids.least_bounds(tt_store, "sky130_fd_sc_hd__nokit_1", [FAST_DIE], [1e-10], [1e-15])
+
+
+def test_the_served_dies_lie_in_the_bases_domain():
+    for name, base in bases.BASES.items():
+        dies = grids.served_dies(base)
+        assert len(dies) == 196
+        assert dies[:, 2].min() == base.length_domain[0] and dies[:, 2].max() == 12.0
+        assert np.abs(dies[:, :2]).max() == 65.0
 
 
 @pytest.fixture

@@ -137,7 +137,7 @@ def test_kit_figures_refuse_missing_or_garbled_edges(edges):
 
 
 @pytest.mark.parametrize("name, expected", [("tt", list(range(-12, 13, 2))), ("ss", list(range(-12, 13, 2))),
-                                            ("ff", list(range(-6, 13, 2)))])
+                                            ("ff", [-7.0] + list(range(-6, 13, 2)))])
 def test_the_length_cases_stay_inside_the_bases_domain(name, expected):
     assert kitcheck.length_steps(kitcheck.bases.BASES[name].length_domain) == expected
 
@@ -345,17 +345,17 @@ def test_kit_bench_end_to_end(benches):
 
 
 def test_kit_bench_at_ff_runs_inside_its_domain(benches):
-    # the ff pMOS stops BSIM4 at -12 nm, where the whole bench once failed
+    # the bench simulates no length that the base's domain leaves out
     code, out, err, folder = benches["kit_ff_drift"]
     assert code == 0, err
     figures = _figures(out)
     assert figures["delvto_error_mv"] < DELVTO_LIMIT_MV
     assert figures["xl_error_pct"] < XL_LIMIT_PCT
     measured = json.loads((folder / "kit_measurements.json").read_text())
-    assert measured["length_edges_nm"] == [-6.0, 12.0]
-    assert [row["dl_nm"] for row in measured["length"]] == list(range(-6, 13, 2))
-    assert "-6 to +12 nm" in (folder / "kit_report.txt").read_text()
-    assert "l=0.159" in (folder / "kit_deck.spice").read_text()
+    assert measured["length_edges_nm"] == [-7.0, 12.0]
+    assert [row["dl_nm"] for row in measured["length"]] == [-7.0] + list(range(-6, 13, 2))
+    assert "-7 to +12 nm" in (folder / "kit_report.txt").read_text()
+    assert "l=0.158" in (folder / "kit_deck.spice").read_text()
 
 
 def test_kit_bench_hand_check_nmos_at_plus_20_mv(benches):

@@ -158,6 +158,22 @@ def test_interpolation_off_the_grid(written):
     assert interpolate(table, 0.005, 0.065) == pytest.approx(mixed, rel=1e-12)
 
 
+def test_grid_interpolation_is_the_pointwise_one(written):
+    path, _ = written
+    table = read_tables(path, "sky130_fd_sc_hd__nand3_1")["A/negative_unate"]["cell_rise"]
+    assert len({table.values[6, 4], table.values[7, 4], table.values[7, 5], table.values[6, 5]}) == 4
+    # below, on, inside, the last interval and past the end of each axis
+    slews = [0.005, 0.01, 0.3, 1.1, 1.25, 2.0]
+    loads = [0.0002, 0.0005, 0.02, 0.065, 0.079, 0.12]
+    found = liberty.interpolate_grid(table, slews, loads)
+    assert found.shape == (6, 6)
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            assert found[i, j] == pytest.approx(interpolate(table, slew, load), rel=1e-12)
+    swapped = liberty.interpolate_grid(Table(table.index_2, table.index_1, table.values.T), loads, slews)
+    assert np.allclose(swapped.T, found, rtol=1e-12, atol=0)
+
+
 def test_interpolation_matches_opensta(written, tmp_path):
     path, _ = written
     netlist = tmp_path / "top.v"
