@@ -475,26 +475,31 @@ Base corners
 
 Both base corners are built. The ss surrogate is rebuilt with the face level of the checks, and the ff surrogate is built on the ff domain, each of all seven cells, with their Liberty samples and CI samples. At ss a21oi_2 and nor2_4 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` ran whole as a stage of CI in a fresh clone and failed its arcs check at ff_drift, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
 
-Run: ``icon-drift refine-grid --base ss``, its command in each grid file of ``models/grids/ss``, on commit 2cf410f on eight cores shared with a review's trials. The grids start from the kit's ss_100C_1v60 index grid, 7 by 7 up to 5 ns and 0.219 pF.
+Run: ``icon-drift refine-grid --base ss --reference-only`` and ``icon-drift refine-grid --base ff``, one cell a command, their commands in each grid file of ``models/grids/ss`` and ``models/grids/ff``, on commit c37b06b in the kit's ngspice mode, with the builds of both bases sharing the eight cores. The grids start from the kit's index grid of each corner, 7 by 7 up to 5 ns and 0.219 pF at ss. The ff grids judge each midpoint against the least bound over the 196 dies of the ff lattices read from the ff surrogate then committed, and the ss grids at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``).
 
-=========  ===========  ===========  ======  ======  ============================================
-Cell       tt grid      ss grid      Runs    Rounds  Worst midpoint in the last round
-=========  ===========  ===========  ======  ======  ============================================
-inv_1      16 by 19     21 by 25     2,025   4       0.39 of the bound, A cell_fall
-nand3_1    12 by 14     16 by 20     3,663   3       0.39 of the bound, A rise_transition
-nor2_4     16 by 22     19 by 29     4,258   4       0.49 of the bound, B cell_fall
-a21oi_2    14 by 20     20 by 27     10,419  4       0.43 of the bound, B1 rise_transition
-mux2i_1    13 by 16     15 by 20     6,890   3       0.43 of the bound, A0 fall_transition
-xor2_1     11 by 13     13 by 19     3,776   3       0.41 of the bound, B positive_unate rise_transition
-o22ai_1    13 by 18     15 by 21     14,412  3       0.47 of the bound, B1 fall_transition
-=========  ===========  ===========  ======  ======  ============================================
+=========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
+Cell       tt grid      ss grid      Runs    Rounds  Worst midpoint in the last round       ff grid      Runs    Rounds  Worst midpoint in the last round
+=========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
+inv_1      16 by 19     21 by 25     2,025   4       0.39, A cell_fall                      21 by 22     1,783   4       0.39, A cell_fall
+nand3_1    12 by 14     16 by 20     3,663   3       0.39, A rise_transition                17 by 20     3,909   4       0.41, B cell_fall
+nor2_4     16 by 22     20 by 29     4,486   4       0.49, B cell_fall                      22 by 23     3,914   4       0.43, B rise_transition
+a21oi_2    14 by 20     20 by 27     10,415  4       0.42, B1 rise_transition               22 by 23     9,763   4       0.45, B1 rise_transition
+mux2i_1    13 by 16     15 by 20     6,890   3       0.43, A0 fall_transition               15 by 23     7,930   3       0.46, A0 rise_transition
+xor2_1     11 by 13     13 by 19     3,776   3       0.42, B positive_unate rise_transition 15 by 22     5,048   3       0.39, B cell_fall
+o22ai_1    13 by 18     15 by 21     14,408  3       0.46, B1 fall_transition               17 by 24     18,804  4       0.47, B2 cell_fall
+=========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
 
-The ss grids hold 1.35 to 1.93 times the points of the tt grids, 45,443 runs in all, and a build at ss grows with them, since its budget counts runs per point. At ff, ``icon-drift refine-grid --base ff`` refined inv_1 (17 by 19), nand3_1 (14 by 17), nor2_4 (18 by 20) and a21oi_2 (17 by 21) in three rounds each, 13,581 runs, on commit 2cf410f, and o22ai_1 (15 by 21), mux2i_1 (13 by 20) and xor2_1 (13 by 19) in three rounds each, 24,146 runs, on commit db2a251, all seven at the ff reference die.
+The worst midpoint is given as a share of the bound. At ss the kit's mode leaves every grid as the default mode had made it but nor2_4's, which gains one slew row. At ff the served dies grow the grids to 1.30 to 1.43 times the points of the first ff build's grids of the reference die, which held 238 to 360 points a cell. Judged at the served dies (``icon-drift refine-grid`` on commit c37b06b, run for these cells alone and not kept), ss inv_1's grid grows from 21 by 25 to 32 by 34 in five rounds (4,237 runs), tt's xor2_1 from 11 by 13 to 13 by 20 and tt's nand3_1 from 12 by 14 to 14 by 19, so ss and tt keep their grids of the reference die until builds on the larger grids are made.
+
+The kit's ngspice mode
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every run starts with the kit's ngspice initialisation (``method.rst``, section Simulation engine). At ff_drift inv_1 A falling at 142.5 ps into 199.1 fF gives an output rise of 1,534.3 ps in the kit's mode and 1,665.3 ps in ngspice's default mode, at 1/64 of the time scale (``tests/test_spinit.py``). At tt the two width bins that the hd pMOS lies between agree. Run again in the kit's mode on commit c37b06b, ``icon-drift probe --base tt --cells inv_1`` gives at the five tt probe dies the figures of ``models/reports/probes.txt`` to the third digit, and ``icon-drift second-simulation`` writes ``models/reports/second_simulation.txt`` unchanged, so the tt surrogate, its Liberty, the MIS sidecars and the rings stand as they were.
 
 Domain of each base
 ~~~~~~~~~~~~~~~~~~~
 
-Run: ``icon-drift check-kit --domain -o models/domains.txt`` (``make domains``) on commit 69f5377, the saturation current of the hd-size drift devices with gate and drain at the supply, at every whole nanometre of dL, on each base's section, temperature and supply. The file holds every point.
+Run: ``icon-drift check-kit --domain -o models/domains.txt`` (``make domains``) on commit c37b06b, in the kit's ngspice mode, the saturation current of the hd-size drift devices with gate and drain at the supply, at every whole nanometre of dL, on each base's section, temperature and supply. The file holds every point.
 
 =====  ======  ==================  ==================  ==================  ============
 Base   Device  At dL = 0           At -12 nm           At +12 nm           Domain
@@ -502,12 +507,12 @@ Base   Device  At dL = 0           At -12 nm           At +12 nm           Domai
 tt     nMOS    296.15 µA           +7.63 %             -3.40 %             -12 to +12 nm
 tt     pMOS    133.73 µA           -7.23 %             -4.49 %
 ss     nMOS    172.93 µA           +2.55 %             -2.16 %             -12 to +12 nm
-ss     pMOS    85.23 µA            +8.97 %             -8.59 %
-ff     nMOS    457.39 µA           +10.73 %            -6.02 %             -6 to +12 nm
-ff     pMOS    159.80 µA           stops BSIM4         +8.93 %
+ss     pMOS    84.93 µA            +9.51 %             -8.68 %
+ff     nMOS    457.39 µA           +10.73 %            -6.02 %             -7 to +12 nm
+ff     pMOS    164.04 µA           -64.28 %            +6.75 %
 =====  ======  ==================  ==================  ==================  ============
 
-At ff the pMOS carries 123.29 µA at -6 nm, 22.85 % less than at 0, and 111.77 µA at -7 nm, 30.06 % less, so the 25 % rule ends the ff domain at -6 nm. At -12 nm the operating point stops with BSIM4's "Vsat at current temperature = -435.937 is not positive", which counts as outside. The pMOS at ss moves monotonically over the whole interval and does not turn over as it does at tt.
+At ff the pMOS carries 129.24 µA at -7 nm, 21.21 % less than at 0, and 119.64 µA at -8 nm, 27.07 % less, so the 25 % rule ends the ff domain at -7 nm. The pMOS at ss moves monotonically over the whole interval and does not turn over as it does at tt. The tt section of the file is the same to the last digit as in ngspice's default mode, since the two width bins that the hd pMOS lies between give it the same current at tt.
 
 The kit check now simulates no length outside its corner's base domain. In the sign-off run of the base corners below it gives these figures, where the first ff runs stopped at their first operating point.
 
@@ -579,22 +584,22 @@ The ss library took 13.88 runs per table point and side state against the budget
 The ff build
 ~~~~~~~~~~~~
 
-Run: ``icon-drift library --base ff --cells CELL -o build/parts/ff/CELL.npz`` for each cell, started together on commit e823124 with one to three workers a cell while the ss build shared the machine, then ``icon-drift merge`` into ``models/surrogate_ff.npz``. The design is ``models/design_ff.txt`` on the cut lattice, and the basis corners lie at -6 and +12 nm.
+Run: ``icon-drift library --base ff --cells CELL --processes N -o build/parts/ff/CELL.npz`` for each cell as its grid was written, on commit c37b06b in the kit's ngspice mode with two or three workers a cell while the ss build shared the machine, then ``icon-drift merge`` into ``models/surrogate_ff.npz``. The design is ``models/design_ff.txt`` on the lattice of the -7 nm floor, and the basis corners lie at -7 and +12 nm.
 
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check                  Worst whole grid                   Seconds
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
-inv_1    1         17 by 19  3,982    12.33           0          0.385, A cell_fall                 0.275, A cell_fall                 1,144
-nand3_1  3         14 by 17  9,416    13.19           0          0.301, A rise_transition           0.330, A cell_fall                 3,359
-nor2_4   2         18 by 20  9,012    12.52           0          0.391, B cell_fall                 0.211, A cell_fall                 8,995
-a21oi_2  5         17 by 21  22,055   12.36           0          0.423, B1 state 2 cell_fall        0.268, A1 cell_fall                7,855
-o22ai_1  12        15 by 21  47,630   12.60           0          0.412, B2 state 2 cell_fall        0.282, B1 state 1 cell_fall        7,218
-mux2i_1  6         13 by 20  20,593   13.20           1          0.447, A0 state 1 cell_fall        0.532, S positive cell_rise        5,723
-xor2_1   4         13 by 19  13,823   13.99           2          0.367, B cell_fall                 0.425, B positive cell_rise        7,965
-Library  33                  126,511  12.82           3          0.447                              0.532                              42,258
+inv_1    1         21 by 22  5,392    11.67           0          0.406, A cell_fall                 0.230, A cell_fall                 167
+nand3_1  3         17 by 20  12,456   12.21           0          0.411, A cell_fall                 0.276, A cell_fall                 504
+nor2_4   2         22 by 23  11,604   11.47           0          0.400, A cell_fall                 0.178, A cell_fall                 5,562
+a21oi_2  5         22 by 23  29,240   11.56           0          0.457, B1 state 2 cell_fall        0.321, B1 state 2 cell_fall        5,877
+o22ai_1  12        17 by 24  58,224   11.89           0          0.434, B1 state 2 cell_fall        0.233, B1 state 1 cell_fall        7,030
+mux2i_1  6         15 by 23  25,272   12.21           0          0.464, A0 state 1 cell_fall        0.276, A0 state 1 cell_fall        4,159
+xor2_1   4         15 by 22  16,228   12.29           0          0.419, B cell_fall                 0.227, B cell_fall                 2,387
+Library  33                  158,416  11.90           0          0.464                              0.321                              25,687
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 
-The ff library took 12.82 runs per table point and side state, and no cell more than 13.99 (xor2_1), with 128,581 runs in all. The first validation shift of each family gave 0.063 to 0.322 of the bound, and four validation grids joined. Three first fits missed half the bound at a check, mux2i_1 S positive worst at 0.806, and each took one addition at the face level +10.5 nm, whose replacement checks all went to (-16.25, +16.25, +9) (design review E7). At its whole grids one family misses half the bound, mux2i_1 S positive at 0.532 at its face addition (+48.75, -48.75, +10.5) (``models/reports/fidelity_ff.txt``). The leakage operating points ran at gmin 1e-18 S.
+The ff library took 11.90 runs per table point and side state, and no cell more than 12.29 (xor2_1), with 160,518 runs in all when the step tests and leakage are counted. The first validation shift of each family gave 0.043 to 0.235 of the bound and none joined the basis. No first fit missed half the bound at a check, so no family made an addition, and every whole grid stays within 0.321 of the bound (``icon-drift fidelity --base ff --recorded``, ``models/reports/fidelity_ff.txt``).
 
 The committed samples are ``models/samples/ss.lib``, ``ss_drift.lib``, ``ff.lib`` and ``ff_drift.lib`` (``icon-drift corners --base ss`` and ``--base ff``), and ``models/samples/kit_points_ssff/`` from the CI samples, inv_1 and nand3_1 retrained at the kit's index points of each base on its committed basis (``make sample-ss`` and ``make sample-ff``).
 

@@ -92,14 +92,14 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.004960786;
+    cell_leakage_power : 0.004744489;
     leakage_power () {
       when : "!A";
       value : 2.566801e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.009895904;
+      value : 0.009463309;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -119,9 +119,9 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002094027;
-      rise_capacitance : 0.002094423;
-      fall_capacitance : 0.00209363;
+      capacitance : 0.002096142;
+      rise_capacitance : 0.002096558;
+      fall_capacitance : 0.002095726;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -137,46 +137,46 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         cell_rise ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.01501719, 0.02183427, 0.03995124, 0.08843015, 0.2215853, 0.5921448, 1.626394", \
-            "0.02028153, 0.02664824, 0.04438397, 0.09295127, 0.2264364, 0.597213, 1.631566", \
-            "0.0290017, 0.03803476, 0.05613645, 0.104268, 0.2378825, 0.6089713, 1.643497", \
-            "0.04314405, 0.05644131, 0.08226412, 0.1320377, 0.2650912, 0.6362996, 1.67109", \
-            "0.06852036, 0.08722813, 0.1251509, 0.1944127, 0.3297658, 0.7000869, 1.734897", \
-            "0.1194577, 0.1442127, 0.1969377, 0.2986347, 0.4788517, 0.849691, 1.882893", \
-            "0.2282485, 0.2597543, 0.3295594, 0.4715411, 0.7368582, 1.200444, 2.227879");
+          values ("0.01479796, 0.02142629, 0.03903623, 0.08615764, 0.2155844, 0.5757713, 1.581077", \
+            "0.02013179, 0.02632812, 0.0435736, 0.09078346, 0.2205332, 0.5809296, 1.586328", \
+            "0.02896512, 0.03782725, 0.05551482, 0.1023141, 0.2321942, 0.5928985, 1.598473", \
+            "0.04336049, 0.05650554, 0.08190331, 0.130507, 0.2598673, 0.6207014, 1.626532", \
+            "0.06910331, 0.08776358, 0.125339, 0.1934976, 0.3255135, 0.6855349, 1.691409", \
+            "0.120567, 0.1454547, 0.1981364, 0.2989192, 0.4761628, 0.8373912, 1.841808", \
+            "0.2301657, 0.26209, 0.3323387, 0.4741668, 0.7368641, 1.192362, 2.192044");
         }
         cell_fall ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.007733158, 0.01011153, 0.0160631, 0.03210825, 0.07655252, 0.2005013, 0.5465884", \
-            "0.009389601, 0.01316097, 0.0202409, 0.03630763, 0.08077262, 0.2047409, 0.5508189", \
-            "0.01011896, 0.01592477, 0.02692364, 0.04622386, 0.09059622, 0.2145391, 0.560622", \
-            "0.00737549, 0.01618856, 0.03308052, 0.06275948, 0.1136618, 0.237249, 0.5832413", \
-            "-0.005156388, 0.00810008, 0.03362938, 0.07908942, 0.1562306, 0.2904835, 0.6355885", \
-            "-0.04296583, -0.02315771, 0.01515626, 0.08383613, 0.2018066, 0.3992462, 0.7580861", \
-            "-0.1415523, -0.1132556, -0.05645022, 0.04652558, 0.2250172, 0.5266631, 1.029047");
+          values ("0.007732252, 0.01011282, 0.01606705, 0.03211388, 0.07655891, 0.2005072, 0.5465882", \
+            "0.009390432, 0.01316172, 0.0202428, 0.03631239, 0.08077694, 0.2047491, 0.5508241", \
+            "0.01013177, 0.01593121, 0.02692668, 0.04622724, 0.09060133, 0.2145416, 0.5606308", \
+            "0.007411357, 0.01621403, 0.03309323, 0.06276521, 0.1136664, 0.237254, 0.583243", \
+            "-0.005087267, 0.008158039, 0.0336726, 0.07911166, 0.1562402, 0.2904898, 0.635601", \
+            "-0.0428601, -0.02304921, 0.01525532, 0.0839155, 0.2018475, 0.3992625, 0.7580952", \
+            "-0.1415131, -0.1131103, -0.05625575, 0.04671915, 0.2251755, 0.5267401, 1.029076");
         }
         rise_transition ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.01005601, 0.01874815, 0.04299183, 0.1106509, 0.29957, 0.827131, 2.300346", \
-            "0.0115355, 0.01891805, 0.04299191, 0.1106511, 0.2995712, 0.8271287, 2.300363", \
-            "0.01799422, 0.02457602, 0.04443547, 0.1106507, 0.299571, 0.8271261, 2.300349", \
-            "0.0276526, 0.03766989, 0.05724058, 0.1135637, 0.2995685, 0.8271216, 2.300363", \
-            "0.04354393, 0.05847477, 0.0873937, 0.1406429, 0.3035839, 0.827124, 2.300344", \
-            "0.0738388, 0.09296896, 0.1355041, 0.2132584, 0.3580585, 0.830576, 2.300366", \
-            "0.1410155, 0.1618227, 0.2154454, 0.3302327, 0.5319714, 0.9343076, 2.300936");
+          values ("0.009814147, 0.01827118, 0.04185982, 0.1076917, 0.2915061, 0.8048088, 2.238214", \
+            "0.01129407, 0.01846575, 0.04185984, 0.1076926, 0.2915047, 0.804812, 2.238218", \
+            "0.01761697, 0.02407662, 0.04332876, 0.1076926, 0.2915058, 0.8048039, 2.238237", \
+            "0.0271859, 0.03697004, 0.05609959, 0.1106692, 0.2915064, 0.8048097, 2.238215", \
+            "0.0428967, 0.05758671, 0.08585643, 0.1377575, 0.2956708, 0.8048054, 2.238229", \
+            "0.07252858, 0.09159431, 0.1335174, 0.2095151, 0.3503196, 0.8085349, 2.238239", \
+            "0.137738, 0.1587875, 0.2122982, 0.3253819, 0.5224273, 0.912939, 2.239018");
         }
         fall_transition ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.003763764, 0.005977358, 0.0132671, 0.03414421, 0.09243538, 0.2552134, 0.7098172", \
-            "0.006169202, 0.008756225, 0.01450682, 0.03414238, 0.09243766, 0.255213, 0.7098149", \
-            "0.01041075, 0.0141984, 0.02153135, 0.037422, 0.09243175, 0.2552325, 0.7097959", \
-            "0.01786366, 0.02369638, 0.03465848, 0.05426172, 0.09889615, 0.2552266, 0.7098326", \
-            "0.03205706, 0.04048316, 0.05694417, 0.08634121, 0.1371773, 0.2656554, 0.7097833", \
-            "0.06146772, 0.07298163, 0.09640466, 0.1401909, 0.2164188, 0.3468374, 0.7233566", \
-            "0.1266074, 0.14027, 0.1723116, 0.2347121, 0.3485001, 0.543588, 0.8855676");
+          values ("0.003764355, 0.005977132, 0.01326692, 0.03414401, 0.09243424, 0.2552093, 0.7097767", \
+            "0.006169979, 0.008756194, 0.01450278, 0.03414374, 0.09243851, 0.2552147, 0.7098094", \
+            "0.01041061, 0.01419762, 0.02152964, 0.0374208, 0.09243162, 0.2552198, 0.7098231", \
+            "0.01784097, 0.02368483, 0.03465262, 0.05425765, 0.09889266, 0.2552108, 0.7098317", \
+            "0.03190273, 0.04039018, 0.05690532, 0.08632468, 0.1371693, 0.2656539, 0.7098382", \
+            "0.06081994, 0.07252719, 0.09616025, 0.140099, 0.2163827, 0.3468235, 0.7233486", \
+            "0.1243093, 0.1385594, 0.17122, 0.2341803, 0.3483103, 0.5435158, 0.8855467");
         }
       }
       internal_power () {
@@ -184,24 +184,24 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         rise_power ("pwr_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.005411271, 0.005632228, 0.005966836, 0.006258863, 0.006415328, 0.006480225, 0.006502494", \
-            "0.005325492, 0.00544634, 0.0056899, 0.006027984, 0.006294822, 0.00642883, 0.006481669", \
-            "0.005362125, 0.005400002, 0.005514597, 0.005763922, 0.006091849, 0.006329803, 0.006439615", \
-            "0.005617447, 0.005578053, 0.005557865, 0.005628165, 0.005858103, 0.006160915, 0.006362265", \
-            "0.006430738, 0.006265155, 0.006060294, 0.005871667, 0.005818737, 0.005981927, 0.006235955", \
-            "0.00872766, 0.008290814, 0.007719704, 0.007088956, 0.006495387, 0.006153, 0.006158251", \
-            "0.01466193, 0.01380004, 0.01244714, 0.01088617, 0.009253465, 0.007740081, 0.006761232");
+          values ("0.00542012, 0.00564235, 0.005975724, 0.006266752, 0.006423483, 0.006488222, 0.006510188", \
+            "0.005331345, 0.005453545, 0.00569826, 0.00603634, 0.006302568, 0.006436942, 0.006489686", \
+            "0.005361546, 0.005401852, 0.005519537, 0.005771401, 0.006100374, 0.006336783, 0.006447876", \
+            "0.005601319, 0.005565516, 0.005551069, 0.005628144, 0.005862396, 0.006167887, 0.00637006", \
+            "0.006373421, 0.006214451, 0.006020101, 0.005846288, 0.005808587, 0.005981844, 0.006239152", \
+            "0.008570562, 0.008143723, 0.007591495, 0.006988394, 0.006430769, 0.006122306, 0.006148468", \
+            "0.01428001, 0.01342438, 0.01209774, 0.01058606, 0.009022511, 0.007594173, 0.006689897");
         }
         fall_power ("pwr_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("-0.002225443, -0.00200072, -0.001782515, -0.001665167, -0.001617935, -0.001600788, -0.001594447", \
-            "-0.002480459, -0.002261655, -0.001967365, -0.001753147, -0.001653376, -0.001614222, -0.001599057", \
-            "-0.002630337, -0.0024946, -0.002218549, -0.001912244, -0.001724187, -0.001641266, -0.001609226", \
-            "-0.002532743, -0.002531234, -0.002408928, -0.002127141, -0.001849437, -0.001694625, -0.001629535", \
-            "-0.001808853, -0.00204292, -0.002237331, -0.002216164, -0.001992252, -0.001775807, -0.001661505", \
-            "0.0004930363, -8.851498e-05, -0.0009285754, -0.001617171, -0.001856708, -0.001787159, -0.001676678", \
-            "0.006470473, 0.005496013, 0.00370941, 0.001388156, -0.0003727579, -0.001186281, -0.001447201");
+          values ("-0.002234662, -0.00200778, -0.001787076, -0.001668163, -0.001620627, -0.0016034, -0.001596723", \
+            "-0.002489191, -0.002269971, -0.001973575, -0.00175753, -0.001655301, -0.001616338, -0.001601312", \
+            "-0.0026355, -0.002500757, -0.00222516, -0.001917344, -0.001727663, -0.001644169, -0.001611651", \
+            "-0.00253825, -0.002534164, -0.002412619, -0.00213192, -0.001853404, -0.001697645, -0.001632058", \
+            "-0.001838832, -0.002055733, -0.002236988, -0.002215582, -0.001994127, -0.001778163, -0.001663793", \
+            "0.0003787711, -0.0001681552, -0.000954485, -0.001607881, -0.001847098, -0.001783558, -0.001676306", \
+            "0.006143803, 0.005215943, 0.003528773, 0.001347587, -0.0003400026, -0.001157451, -0.00143293");
         }
       }
     }
@@ -209,10 +209,10 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.003751607;
+    cell_leakage_power : 0.003589432;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 2.451789e-05;
+      value : 2.454495e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
@@ -220,19 +220,19 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 2.493734e-05;
+      value : 2.496441e-05;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 2.538386e-05;
+      value : 2.565448e-05;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 6.205245e-05;
+      value : 6.207951e-05;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 6.25125e-05;
+      value : 6.252603e-05;
     }
     leakage_power () {
       when : "A&B&!C";
@@ -240,7 +240,7 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.0296876;
+      value : 0.02838983;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -260,25 +260,25 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002094221;
-      rise_capacitance : 0.002094574;
-      fall_capacitance : 0.002093868;
+      capacitance : 0.002096354;
+      rise_capacitance : 0.002096726;
+      fall_capacitance : 0.002095983;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.002046213;
-      rise_capacitance : 0.002055801;
-      fall_capacitance : 0.002036625;
+      capacitance : 0.002048364;
+      rise_capacitance : 0.002057969;
+      fall_capacitance : 0.002038759;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002041285;
-      rise_capacitance : 0.002051876;
-      fall_capacitance : 0.002030694;
+      capacitance : 0.002043419;
+      rise_capacitance : 0.002054015;
+      fall_capacitance : 0.002032822;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -294,46 +294,46 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         cell_rise ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.0191655, 0.02589812, 0.04283583, 0.08612359, 0.2009085, 0.509967, 1.344834", \
-            "0.02391051, 0.03030435, 0.04713381, 0.09077037, 0.2059241, 0.515183, 1.350124", \
-            "0.03414831, 0.04186324, 0.05834717, 0.1018718, 0.2174201, 0.5270135, 1.362142", \
-            "0.0502946, 0.0615328, 0.08435797, 0.1290532, 0.24441, 0.5543739, 1.389781", \
-            "0.07759499, 0.09381434, 0.1274413, 0.1899409, 0.3085155, 0.6179986, 1.453613", \
-            "0.128503, 0.1508563, 0.1985456, 0.2906138, 0.4533794, 0.7671242, 1.601566", \
-            "0.2302688, 0.2606067, 0.3262146, 0.4564017, 0.6965771, 1.110847, 1.9463");
+          values ("0.01883394, 0.02538159, 0.04184505, 0.083919, 0.1954913, 0.4958993, 1.307399", \
+            "0.02366471, 0.02988572, 0.04625094, 0.08866935, 0.2006006, 0.5012021, 1.312793", \
+            "0.03401914, 0.04157831, 0.05766854, 0.09998853, 0.2123092, 0.5132451, 1.324985", \
+            "0.0504467, 0.06153513, 0.08396554, 0.1276112, 0.2397695, 0.541072, 1.353101", \
+            "0.07822311, 0.094353, 0.1276356, 0.1891323, 0.3048638, 0.605751, 1.417995", \
+            "0.1298881, 0.1522843, 0.1998597, 0.2910842, 0.4512311, 0.7571287, 1.568354", \
+            "0.2329743, 0.2635594, 0.329421, 0.4593937, 0.6973114, 1.104637, 1.91833");
         }
         cell_fall ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01466325, 0.01922871, 0.03086704, 0.06129918, 0.1428381, 0.3628966, 0.9575774", \
-            "0.01797024, 0.02251687, 0.03424915, 0.06487599, 0.1465396, 0.3666517, 0.96135", \
-            "0.02214619, 0.02886783, 0.04274074, 0.0733985, 0.1552027, 0.3754016, 0.97014", \
-            "0.02449295, 0.03451332, 0.05510028, 0.09364237, 0.1754923, 0.3957029, 0.9904684", \
-            "0.01935378, 0.03407193, 0.06471961, 0.1220964, 0.2234521, 0.442967, 1.037482", \
-            "-0.006013241, 0.01511159, 0.05943838, 0.1443865, 0.2950021, 0.5546017, 1.146725", \
-            "-0.08249226, -0.05254876, 0.01071589, 0.1329771, 0.3557364, 0.7401235, 1.403777");
+          values ("0.01466391, 0.01923259, 0.03087571, 0.0613112, 0.1428501, 0.3629055, 0.957594", \
+            "0.01796932, 0.02251665, 0.03425395, 0.06488428, 0.1465517, 0.3666629, 0.9613724", \
+            "0.0221544, 0.02887203, 0.04274394, 0.07340504, 0.1552131, 0.3754169, 0.970163", \
+            "0.02453197, 0.03454032, 0.05511356, 0.09364887, 0.1755013, 0.3957109, 0.9904796", \
+            "0.01945047, 0.03415663, 0.06477888, 0.1221243, 0.2234643, 0.4429806, 1.037494", \
+            "-0.005843115, 0.01528425, 0.05960414, 0.1445068, 0.2950575, 0.554624, 1.146743", \
+            "-0.08230077, -0.05229359, 0.01103574, 0.1333185, 0.3559838, 0.740232, 1.40382");
         }
         rise_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01472302, 0.02297154, 0.04525084, 0.1054826, 0.2682482, 0.7082434, 1.897526", \
-            "0.01517757, 0.02297217, 0.0452524, 0.1054813, 0.268262, 0.7082424, 1.897535", \
-            "0.02183793, 0.02735182, 0.04625536, 0.1054827, 0.2682585, 0.7082195, 1.897526", \
-            "0.03356437, 0.04167579, 0.05857281, 0.10859, 0.2682507, 0.7082479, 1.897461", \
-            "0.05326322, 0.06538329, 0.08999358, 0.1368229, 0.2741569, 0.7082161, 1.897526", \
-            "0.088385, 0.1048825, 0.1413545, 0.209704, 0.3345822, 0.7166928, 1.897489", \
-            "0.160587, 0.1805442, 0.2283619, 0.3287559, 0.507566, 0.8404321, 1.905999");
+          values ("0.01435502, 0.02238258, 0.0440612, 0.1026622, 0.2610355, 0.689134, 1.846271", \
+            "0.01483187, 0.02238202, 0.04406263, 0.1026606, 0.2610346, 0.6891203, 1.846281", \
+            "0.02143228, 0.02675689, 0.04509208, 0.1026644, 0.2610331, 0.6891215, 1.846292", \
+            "0.03295484, 0.04087129, 0.05737558, 0.10583, 0.2610376, 0.6891426, 1.846237", \
+            "0.05241805, 0.06431368, 0.0883665, 0.1340445, 0.2670881, 0.6891271, 1.846302", \
+            "0.0868499, 0.1032247, 0.1391444, 0.2059752, 0.3275964, 0.6979362, 1.846289", \
+            "0.1569717, 0.1770728, 0.2247138, 0.3236732, 0.4984834, 0.8220808, 1.855332");
         }
         fall_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01183199, 0.01749949, 0.03262128, 0.07332031, 0.1832753, 0.4804442, 1.283589", \
-            "0.01304317, 0.01792836, 0.03255249, 0.07331965, 0.183262, 0.4804449, 1.283558", \
-            "0.01788983, 0.02372007, 0.03590076, 0.07342328, 0.1832655, 0.4804443, 1.283569", \
-            "0.02734676, 0.03457529, 0.05007776, 0.08301216, 0.1836168, 0.4804003, 1.283551", \
-            "0.04447452, 0.05492654, 0.07635354, 0.1175909, 0.2048936, 0.4806217, 1.283537", \
-            "0.07704104, 0.09128459, 0.1217087, 0.1802375, 0.2872574, 0.5224822, 1.283591", \
-            "0.1447552, 0.1631967, 0.2039598, 0.2862957, 0.4387704, 0.7133032, 1.357826");
+          values ("0.01183226, 0.01749971, 0.03262303, 0.07332332, 0.1832765, 0.480435, 1.283672", \
+            "0.01304377, 0.01792986, 0.0325497, 0.07332563, 0.1832641, 0.480441, 1.2836", \
+            "0.0178881, 0.02371997, 0.03589858, 0.07342472, 0.1832615, 0.480434, 1.283611", \
+            "0.02733134, 0.03456402, 0.05007074, 0.08301051, 0.1836154, 0.4804293, 1.283534", \
+            "0.04437383, 0.05485904, 0.07631267, 0.1175721, 0.2048878, 0.4806258, 1.28354", \
+            "0.07648332, 0.09087679, 0.1214956, 0.1801357, 0.2872151, 0.5224718, 1.283622", \
+            "0.1425802, 0.1614519, 0.2028178, 0.2857651, 0.4385393, 0.7132145, 1.357808");
         }
       }
       timing () {
@@ -343,46 +343,46 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         cell_rise ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.02780054, 0.03409736, 0.05042491, 0.09328131, 0.2078802, 0.5168875, 1.351751", \
-            "0.03216256, 0.038452, 0.05490936, 0.09804585, 0.2128925, 0.5220188, 1.356932", \
-            "0.04394367, 0.05002496, 0.06624059, 0.1094249, 0.224552, 0.5339031, 1.368933", \
-            "0.06499201, 0.0739033, 0.09369366, 0.136868, 0.2518599, 0.5614241, 1.396625", \
-            "0.09941478, 0.1124813, 0.1415835, 0.1995813, 0.3162993, 0.6253648, 1.460609", \
-            "0.1595657, 0.1779015, 0.2197923, 0.3053538, 0.4628039, 0.7748745, 1.608868", \
-            "0.2749626, 0.2999668, 0.35758, 0.4790124, 0.7112053, 1.119836, 1.954009");
+          values ("0.02721375, 0.03333667, 0.04921041, 0.09086836, 0.2022635, 0.5026185, 1.314112", \
+            "0.03167836, 0.03779726, 0.05379953, 0.09573399, 0.2073662, 0.5078434, 1.319389", \
+            "0.04360645, 0.04956084, 0.06533743, 0.1073255, 0.2192388, 0.5199289, 1.331592", \
+            "0.06493449, 0.07369923, 0.0931142, 0.1352072, 0.2470082, 0.5479218, 1.359753", \
+            "0.09989627, 0.11284, 0.1415801, 0.1985879, 0.3124308, 0.6129141, 1.424804", \
+            "0.1609497, 0.1792591, 0.2209424, 0.3056234, 0.4604683, 0.764673, 1.575445", \
+            "0.2778339, 0.3029523, 0.3606878, 0.4817979, 0.711713, 1.113448, 1.92583");
         }
         cell_fall ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.0190349, 0.02353727, 0.03505991, 0.06540853, 0.1469077, 0.3669466, 0.9616172", \
-            "0.0221696, 0.0267909, 0.03848546, 0.06901411, 0.1506149, 0.3707055, 0.9654025", \
-            "0.02684172, 0.03281543, 0.0461593, 0.07706814, 0.1589361, 0.3791394, 0.9738808", \
-            "0.03085504, 0.03973766, 0.05826938, 0.09486933, 0.1777845, 0.3984196, 0.9933004", \
-            "0.02757405, 0.04122765, 0.06957556, 0.1225368, 0.2198064, 0.4422727, 1.03795", \
-            "0.003661065, 0.02408413, 0.06673411, 0.1471564, 0.2878665, 0.5409366, 1.139587", \
-            "-0.07038935, -0.04084468, 0.02144395, 0.1403899, 0.3524505, 0.7128918, 1.368801");
+          values ("0.01903767, 0.02354349, 0.03506972, 0.06542084, 0.1469227, 0.3669666, 0.9616284", \
+            "0.02217024, 0.02679308, 0.03849161, 0.06902486, 0.1506289, 0.370723, 0.9654095", \
+            "0.02684425, 0.03281708, 0.04616237, 0.07707649, 0.1589496, 0.3791521, 0.9738971", \
+            "0.03087074, 0.03974865, 0.05827546, 0.09487443, 0.1777913, 0.3984326, 0.9933125", \
+            "0.02763637, 0.04127935, 0.06960937, 0.1225554, 0.2198159, 0.4422858, 1.037975", \
+            "0.003820754, 0.02423631, 0.06686601, 0.1472434, 0.2879054, 0.540955, 1.139605", \
+            "-0.07005675, -0.04049489, 0.02179496, 0.1407025, 0.3526512, 0.7129767, 1.368838");
         }
         rise_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.02125958, 0.0295633, 0.05194343, 0.1123033, 0.2752481, 0.7153761, 1.904791", \
-            "0.02125887, 0.02956277, 0.05194169, 0.1123076, 0.27525, 0.7154051, 1.90483", \
-            "0.02485014, 0.03177951, 0.05226702, 0.1123082, 0.2752465, 0.7154056, 1.90476", \
-            "0.03763426, 0.04523963, 0.06222785, 0.1145636, 0.2752504, 0.7153866, 1.904772", \
-            "0.059029, 0.07025223, 0.09372587, 0.1404519, 0.2803896, 0.7154076, 1.904847", \
-            "0.09382832, 0.1107115, 0.1464873, 0.2134483, 0.3386146, 0.7233153, 1.904845", \
-            "0.1574684, 0.1809666, 0.2321563, 0.3332655, 0.5110869, 0.8449946, 1.912998");
+          values ("0.02070996, 0.02878739, 0.05055892, 0.1092876, 0.2678321, 0.6960872, 1.853333", \
+            "0.02070937, 0.02878848, 0.050559, 0.1092914, 0.2678253, 0.6960932, 1.8534", \
+            "0.0243022, 0.03102107, 0.05091378, 0.1092901, 0.2678218, 0.6960952, 1.853322", \
+            "0.03689393, 0.04432089, 0.06086566, 0.1116097, 0.2678297, 0.6960656, 1.85332", \
+            "0.05807293, 0.06905427, 0.09196609, 0.1375064, 0.2731259, 0.6960702, 1.853411", \
+            "0.0924391, 0.1090669, 0.1441785, 0.2096065, 0.3314463, 0.7043365, 1.853425", \
+            "0.1546877, 0.178026, 0.2287043, 0.3281546, 0.5019035, 0.8264424, 1.862185");
         }
         fall_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.0119991, 0.01755997, 0.03262884, 0.07332287, 0.1832755, 0.4804287, 1.283589", \
-            "0.01273231, 0.01785857, 0.03265098, 0.07331798, 0.1832771, 0.4804254, 1.283528", \
-            "0.01718114, 0.02214105, 0.03481738, 0.07345729, 0.1832715, 0.4804193, 1.283677", \
-            "0.02647211, 0.03217355, 0.04575082, 0.07972539, 0.183611, 0.4804459, 1.283656", \
-            "0.04415329, 0.05186441, 0.06923405, 0.1064024, 0.197563, 0.4806536, 1.283576", \
-            "0.07775607, 0.08764447, 0.1113465, 0.1607677, 0.2600013, 0.5078734, 1.283701", \
-            "0.1436433, 0.1558844, 0.1870321, 0.255471, 0.3884195, 0.6494007, 1.330995");
+          values ("0.01199758, 0.01755996, 0.03262567, 0.07331951, 0.1832713, 0.4804451, 1.283621", \
+            "0.01273218, 0.01785839, 0.03265119, 0.0733226, 0.183278, 0.4804439, 1.283638", \
+            "0.01718078, 0.02214055, 0.03481896, 0.07345208, 0.1832654, 0.4804362, 1.283657", \
+            "0.02647046, 0.03217147, 0.04574948, 0.07972115, 0.1836146, 0.4804457, 1.283648", \
+            "0.0441132, 0.05183755, 0.06921773, 0.1064052, 0.1975575, 0.4806676, 1.28368", \
+            "0.07737741, 0.08738278, 0.111212, 0.1607034, 0.2599753, 0.50787, 1.283638", \
+            "0.1419328, 0.154522, 0.1861532, 0.2550734, 0.3882536, 0.6493385, 1.330981");
         }
       }
       timing () {
@@ -392,46 +392,46 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         cell_rise ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.03370328, 0.04005274, 0.05649585, 0.09955773, 0.2143846, 0.5235685, 1.358549", \
-            "0.03830169, 0.04470017, 0.06124672, 0.1044493, 0.219386, 0.5286233, 1.363626", \
-            "0.05007352, 0.05638684, 0.07287912, 0.1161385, 0.2312184, 0.5405554, 1.37561", \
-            "0.07487351, 0.08282424, 0.101055, 0.1439076, 0.258847, 0.5682492, 1.403363", \
-            "0.1150544, 0.1266038, 0.1531158, 0.2080245, 0.3236465, 0.6325078, 1.467507", \
-            "0.1830207, 0.1993908, 0.2377579, 0.3185483, 0.4715939, 0.7823913, 1.616033", \
-            "0.3097304, 0.3319461, 0.3847307, 0.4997226, 0.7250661, 1.128511, 1.961586");
+          values ("0.03290057, 0.03908211, 0.05507875, 0.09694766, 0.2085713, 0.5091057, 1.32073", \
+            "0.03760119, 0.0438312, 0.05992935, 0.1019361, 0.2136667, 0.5142539, 1.3259", \
+            "0.04956321, 0.05571267, 0.0717632, 0.1138323, 0.2257043, 0.52639, 1.338083", \
+            "0.07462086, 0.08243101, 0.1003041, 0.1420356, 0.2537883, 0.5545525, 1.366276", \
+            "0.1153553, 0.1267735, 0.1529218, 0.206851, 0.3195659, 0.6198393, 1.431503", \
+            "0.1843051, 0.2006107, 0.2387243, 0.3186175, 0.4690808, 0.7719735, 1.582409", \
+            "0.3125904, 0.3348601, 0.3876962, 0.5022807, 0.7253458, 1.121932, 1.933185");
         }
         cell_fall ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.0209808, 0.02549145, 0.03701461, 0.06736424, 0.148865, 0.368906, 0.9635811", \
-            "0.02368504, 0.02826785, 0.03996476, 0.07049869, 0.1521045, 0.3721918, 0.9668936", \
-            "0.02794081, 0.0332219, 0.04578221, 0.0765839, 0.1584047, 0.3785985, 0.9733367", \
-            "0.03197149, 0.03933284, 0.05518041, 0.08941252, 0.1720392, 0.3925322, 0.9873781", \
-            "0.02881231, 0.0402533, 0.06422931, 0.1099762, 0.201974, 0.42404, 1.019377", \
-            "0.003149863, 0.0210273, 0.05819589, 0.1278952, 0.2511388, 0.49452, 1.0923", \
-            "-0.07794208, -0.05085543, 0.005684112, 0.1116823, 0.2974873, 0.6164185, 1.256855");
+          values ("0.020984, 0.02549769, 0.03702406, 0.0673774, 0.1488808, 0.3689236, 0.9636009", \
+            "0.02368559, 0.02827008, 0.03997107, 0.07051073, 0.1521192, 0.37221, 0.9669068", \
+            "0.02794238, 0.03322306, 0.04578495, 0.07659103, 0.1584139, 0.3786087, 0.9733484", \
+            "0.03197968, 0.03933847, 0.05518378, 0.08941665, 0.1720473, 0.3925452, 0.9873944", \
+            "0.02884931, 0.04028425, 0.06424989, 0.1099868, 0.2019818, 0.4240444, 1.019379", \
+            "0.00325747, 0.02112884, 0.05828451, 0.1279571, 0.2511691, 0.494537, 1.092309", \
+            "-0.07767151, -0.0505826, 0.005949238, 0.1119168, 0.2976464, 0.616493, 1.256891");
         }
         rise_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.02750498, 0.03588146, 0.0583079, 0.1187086, 0.2817667, 0.722104, 1.911754", \
-            "0.02749899, 0.03588073, 0.05830769, 0.1187064, 0.2817597, 0.7221112, 1.91173", \
-            "0.02928769, 0.03690355, 0.0583046, 0.11871, 0.2817672, 0.7220894, 1.911714", \
-            "0.04152255, 0.04878838, 0.0662754, 0.1203207, 0.2817643, 0.7221156, 1.91168", \
-            "0.0642678, 0.07470457, 0.09721547, 0.1440283, 0.2862497, 0.7221102, 1.911687", \
-            "0.100774, 0.1168074, 0.1512083, 0.2168058, 0.3423268, 0.7295077, 1.91178", \
-            "0.1627453, 0.1859536, 0.2368982, 0.3372711, 0.5141452, 0.8491629, 1.919599");
+          values ("0.02679432, 0.03494093, 0.0567522, 0.1155097, 0.2741585, 0.702586, 1.860108", \
+            "0.02678758, 0.0349406, 0.05675478, 0.1155105, 0.2741623, 0.7026, 1.860122", \
+            "0.02859411, 0.0359843, 0.05677555, 0.115514, 0.2741632, 0.7025864, 1.860114", \
+            "0.04067522, 0.04778109, 0.0647599, 0.117186, 0.2741638, 0.7025814, 1.860112", \
+            "0.06316844, 0.07337482, 0.09534883, 0.1409265, 0.2787907, 0.7026035, 1.860053", \
+            "0.09932569, 0.1150761, 0.1487894, 0.2128436, 0.3349928, 0.7103505, 1.860058", \
+            "0.1602822, 0.1832463, 0.2335357, 0.3321161, 0.5048651, 0.8304461, 1.868546");
         }
         fall_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01199514, 0.01755894, 0.03262811, 0.07332131, 0.1832762, 0.480416, 1.283537", \
-            "0.01228543, 0.01766855, 0.03263361, 0.07331997, 0.1832777, 0.4804404, 1.283661", \
-            "0.01524993, 0.02020375, 0.03385671, 0.07341508, 0.1832605, 0.4804057, 1.28367", \
-            "0.0232871, 0.02822677, 0.041308, 0.07740367, 0.1836606, 0.4804339, 1.283687", \
-            "0.03999071, 0.04622164, 0.06106342, 0.09653961, 0.193043, 0.4809633, 1.28361", \
-            "0.07340823, 0.08099913, 0.1000691, 0.1424674, 0.2382839, 0.5001633, 1.283803", \
-            "0.1434237, 0.1511928, 0.1742496, 0.2295834, 0.3451541, 0.6020394, 1.319682");
+          values ("0.01199513, 0.01755981, 0.03262816, 0.07332304, 0.1832603, 0.4804452, 1.28358", \
+            "0.01228536, 0.01766846, 0.03263353, 0.0733255, 0.1832731, 0.4803957, 1.283674", \
+            "0.01525037, 0.02020373, 0.03385672, 0.0734186, 0.1832784, 0.480444, 1.283586", \
+            "0.0232882, 0.02822685, 0.04130745, 0.07740308, 0.1836585, 0.4804211, 1.283657", \
+            "0.03997111, 0.04620975, 0.06105752, 0.09653806, 0.1930368, 0.4809388, 1.283665", \
+            "0.07314584, 0.08081045, 0.09997107, 0.1424237, 0.2382676, 0.5001609, 1.283819", \
+            "0.1420081, 0.1500688, 0.1735115, 0.2292361, 0.3450189, 0.6019959, 1.319689");
         }
       }
       internal_power () {
@@ -439,24 +439,24 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         rise_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.006412949, 0.006699781, 0.007084513, 0.007372925, 0.00751605, 0.007573004, 0.007589156", \
-            "0.006183849, 0.006388758, 0.006767613, 0.007183761, 0.007448049, 0.007568592, 0.007610623", \
-            "0.006081437, 0.00617703, 0.006423723, 0.006853146, 0.007261962, 0.007494454, 0.007591204", \
-            "0.006219739, 0.006221102, 0.006283219, 0.006525625, 0.006957886, 0.007332475, 0.007524649", \
-            "0.006864027, 0.006758531, 0.006624983, 0.006554602, 0.006715516, 0.007090568, 0.007399581", \
-            "0.008789936, 0.008495797, 0.008051844, 0.007536842, 0.007120469, 0.007046286, 0.007272793", \
-            "0.01389605, 0.01329988, 0.01226947, 0.01092822, 0.009490661, 0.008265419, 0.007640924");
+          values ("0.006421072, 0.006708228, 0.007092942, 0.007381412, 0.007524852, 0.007580798, 0.007596676", \
+            "0.006188269, 0.006395221, 0.0067751, 0.007192129, 0.007456167, 0.007576456, 0.007618167", \
+            "0.006081263, 0.006178621, 0.006427654, 0.006859827, 0.007269301, 0.007502128, 0.007598618", \
+            "0.006206869, 0.006210989, 0.006277876, 0.006525638, 0.00696168, 0.007338239, 0.007531933", \
+            "0.006816843, 0.006716439, 0.006591771, 0.006533847, 0.006707201, 0.007090438, 0.00740519", \
+            "0.008657323, 0.008371036, 0.00794271, 0.007452351, 0.007066854, 0.007019971, 0.007264554", \
+            "0.01356637, 0.01297713, 0.01196783, 0.01066925, 0.00929465, 0.008142494, 0.007579147");
         }
         fall_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("-0.0008574983, -0.0006971583, -0.0005258821, -0.0004172659, -0.0003695055, -0.0003508207, -0.0003435792", \
-            "-0.001134061, -0.0009567549, -0.000709959, -0.000511654, -0.0004090062, -0.0003658981, -0.0003490772", \
-            "-0.001346631, -0.001218225, -0.0009709804, -0.0006833271, -0.0004897024, -0.0003986227, -0.0003616435", \
-            "-0.001371375, -0.001327331, -0.001189839, -0.0009175175, -0.0006348901, -0.000465014, -0.0003881514", \
-            "-0.0009773459, -0.001067358, -0.001125255, -0.001051213, -0.0008133901, -0.0005713313, -0.0004360769", \
-            "0.0006859341, 0.0002898029, -0.000229802, -0.0006261889, -0.0007555291, -0.0006393749, -0.0004837399", \
-            "0.005621665, 0.004791909, 0.003330107, 0.001633535, 0.0004309676, -0.0001761066, -0.0003403082");
+          values ("-0.0008656335, -0.0007037155, -0.0005302311, -0.0004203778, -0.0003720634, -0.0003530292, -0.0003457758", \
+            "-0.00114296, -0.0009649366, -0.0007163695, -0.0005159485, -0.0004119427, -0.0003682844, -0.0003513058", \
+            "-0.001353087, -0.001225194, -0.0009779473, -0.0006888712, -0.0004934759, -0.0004014736, -0.0003639533", \
+            "-0.001373808, -0.001330464, -0.001194571, -0.000923135, -0.0006394533, -0.000468253, -0.0003908066", \
+            "-0.0009823378, -0.001066898, -0.001123279, -0.001052019, -0.0008166166, -0.0005746104, -0.0004387746", \
+            "0.0006292158, 0.0002608625, -0.0002269885, -0.0006134557, -0.0007483303, -0.0006380505, -0.0004847406", \
+            "0.0053898, 0.004609316, 0.003242617, 0.001645841, 0.0004682961, -0.0001520017, -0.0003299649");
         }
       }
       internal_power () {
@@ -464,24 +464,24 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         rise_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.009519267, 0.009627277, 0.009774676, 0.009900347, 0.009980246, 0.01003073, 0.01005953", \
-            "0.00920496, 0.009322184, 0.009525696, 0.00974841, 0.009909766, 0.01000063, 0.01004641", \
-            "0.009000427, 0.009072462, 0.009238269, 0.009509686, 0.009772189, 0.009938088, 0.01002051", \
-            "0.009044854, 0.009055179, 0.009107918, 0.009277798, 0.009570497, 0.009827918, 0.009973645", \
-            "0.009569958, 0.009510063, 0.009417255, 0.009352081, 0.009441635, 0.009685422, 0.009897576", \
-            "0.01127919, 0.01110495, 0.01078203, 0.01033652, 0.009923588, 0.009766718, 0.009863527", \
-            "0.01593921, 0.01558993, 0.01487757, 0.01373717, 0.01235367, 0.01109739, 0.01036354");
+          values ("0.009528109, 0.00963601, 0.009783221, 0.009908662, 0.009988503, 0.01003929, 0.01006787", \
+            "0.009212684, 0.009330203, 0.009533804, 0.009756898, 0.009917645, 0.01000889, 0.01005438", \
+            "0.009003918, 0.009076803, 0.009243799, 0.009517304, 0.009780306, 0.009946415, 0.01002861", \
+            "0.009036633, 0.009049012, 0.009105419, 0.009279339, 0.009575303, 0.009835162, 0.009980613", \
+            "0.009528854, 0.009472697, 0.009387435, 0.009333661, 0.009434811, 0.00968702, 0.009904021", \
+            "0.01115268, 0.01098476, 0.01067525, 0.01025327, 0.009871111, 0.009741245, 0.009855614", \
+            "0.01560892, 0.01526694, 0.01457345, 0.01347364, 0.01215411, 0.01097371, 0.01030179");
         }
         fall_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("-0.0007409142, -0.00061002, -0.0004798252, -0.0003994471, -0.0003630892, -0.0003483334, -0.0003428416", \
-            "-0.0009985562, -0.0008385211, -0.0006323337, -0.0004754574, -0.0003945114, -0.0003608145, -0.0003471526", \
-            "-0.001227148, -0.001096152, -0.0008672697, -0.0006201639, -0.0004607165, -0.0003868771, -0.0003571104", \
-            "-0.001347256, -0.001270941, -0.00110745, -0.0008435257, -0.0005917334, -0.0004448382, -0.0003799701", \
-            "-0.001221126, -0.001228806, -0.001185276, -0.001034562, -0.0007783104, -0.0005505771, -0.0004261147", \
-            "-7.537433e-05, -0.0003414421, -0.0006673887, -0.0008557172, -0.0008323254, -0.0006553125, -0.0004879794", \
-            "0.004156507, 0.003444433, 0.002196509, 0.0008078381, -4.952904e-05, -0.0003928693, -0.000429426");
+          values ("-0.0007476769, -0.0006155494, -0.00048378, -0.0004022219, -0.000365624, -0.0003513213, -0.000345667", \
+            "-0.001006474, -0.000845782, -0.0006378428, -0.0004791631, -0.0003973914, -0.0003633131, -0.0003501724", \
+            "-0.0012347, -0.001103808, -0.0008743601, -0.0006255415, -0.0004643857, -0.0003896988, -0.0003594965", \
+            "-0.001352945, -0.001276944, -0.001113895, -0.0008497814, -0.0005964739, -0.0004481687, -0.0003825689", \
+            "-0.00122624, -0.001231503, -0.00118755, -0.001038756, -0.0007828141, -0.000554234, -0.0004281215", \
+            "-0.0001198229, -0.0003651956, -0.0006677474, -0.0008490137, -0.0008295824, -0.0006561849, -0.0004900204", \
+            "0.003944693, 0.003277405, 0.002114382, 0.0008143549, -2.160843e-05, -0.0003758951, -0.0004228378");
         }
       }
       internal_power () {
@@ -489,24 +489,24 @@ library ("icon_drift_ff_n40C_1v95_p000_n000_l000") {
         rise_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01208285, 0.01211987, 0.01217493, 0.0122378, 0.01230543, 0.01237828, 0.01244425", \
-            "0.01186525, 0.01192, 0.0120134, 0.01212614, 0.01223122, 0.01232213, 0.01239631", \
-            "0.01169729, 0.0117401, 0.01183465, 0.01198595, 0.01214633, 0.01227414, 0.01236518", \
-            "0.01171845, 0.01172745, 0.01176475, 0.01186798, 0.01204346, 0.01221586, 0.01233587", \
-            "0.01218363, 0.012141, 0.01206911, 0.01200765, 0.0120386, 0.01217006, 0.01230818", \
-            "0.01378654, 0.01365646, 0.01339737, 0.01300469, 0.01260212, 0.0123787, 0.01236297", \
-            "0.01834235, 0.01806028, 0.0174596, 0.01643402, 0.01509917, 0.01382175, 0.01299286");
+          values ("0.01209171, 0.01212833, 0.01218356, 0.01224643, 0.0123142, 0.01238629, 0.01245316", \
+            "0.01187413, 0.01192881, 0.01202216, 0.01213485, 0.01224003, 0.01233045, 0.01240489", \
+            "0.01170321, 0.0117467, 0.01184158, 0.01199366, 0.01215486, 0.01228236, 0.01237418", \
+            "0.0117136, 0.01172461, 0.01176491, 0.01187153, 0.01204999, 0.01222346, 0.01234372", \
+            "0.01214687, 0.01210736, 0.01204248, 0.01199159, 0.01203343, 0.01217169, 0.01231212", \
+            "0.01366322, 0.01353876, 0.0132923, 0.0129227, 0.01255111, 0.01235535, 0.01235439", \
+            "0.01800576, 0.01773121, 0.01714956, 0.01616436, 0.01489572, 0.01369742, 0.01293187");
         }
         fall_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("-0.0007433546, -0.0006108391, -0.0004807715, -0.0004003827, -0.0003627655, -0.0003485287, -0.0003430134", \
-            "-0.0009981262, -0.0008384896, -0.0006334751, -0.000475314, -0.00039413, -0.0003607263, -0.0003477367", \
-            "-0.001233454, -0.00109885, -0.0008670948, -0.0006204837, -0.00046069, -0.0003867007, -0.0003569456", \
-            "-0.001374537, -0.001291559, -0.001119852, -0.0008484523, -0.0005940949, -0.0004456262, -0.0003803747", \
-            "-0.001323279, -0.00130918, -0.001240396, -0.00106674, -0.000792599, -0.0005555309, -0.0004281062", \
-            "-0.0003593221, -0.0005627888, -0.0008215731, -0.0009571771, -0.000886643, -0.000678296, -0.0004973385", \
-            "0.00373749, 0.003111449, 0.001986304, 0.0006614295, -0.0001650678, -0.0004506361, -0.0004499504");
+          values ("-0.0007501662, -0.0006163766, -0.0004840484, -0.0004027614, -0.0003661184, -0.0003508589, -0.0003464802", \
+            "-0.001006059, -0.0008457193, -0.0006389998, -0.0004798213, -0.0003969158, -0.0003633431, -0.0003499447", \
+            "-0.001241164, -0.001106637, -0.0008742472, -0.000625751, -0.0004644433, -0.0003894871, -0.0003593543", \
+            "-0.001381175, -0.001298293, -0.001126974, -0.0008550265, -0.0005989462, -0.0004490692, -0.0003830593", \
+            "-0.001329922, -0.001313979, -0.001244487, -0.001071623, -0.0007977217, -0.0005596692, -0.0004309761", \
+            "-0.0004055605, -0.0005915423, -0.0008278782, -0.0009536972, -0.0008853456, -0.0006797544, -0.0004987646", \
+            "0.003518571, 0.002931629, 0.001883689, 0.0006516491, -0.0001415925, -0.0004345571, -0.000443382");
         }
       }
     }

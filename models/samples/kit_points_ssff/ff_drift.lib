@@ -92,14 +92,14 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.005658401;
+    cell_leakage_power : 0.005358453;
     leakage_power () {
       when : "!A";
-      value : 2.186147e-05;
+      value : 2.176848e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.01129494;
+      value : 0.01069514;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -119,9 +119,9 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002043918;
-      rise_capacitance : 0.002044322;
-      fall_capacitance : 0.002043513;
+      capacitance : 0.00204655;
+      rise_capacitance : 0.002046973;
+      fall_capacitance : 0.002046128;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -137,46 +137,46 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         cell_rise ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.01642875, 0.02451404, 0.04601431, 0.1036096, 0.2619709, 0.7028103, 1.933281", \
-            "0.02102957, 0.02854813, 0.04958536, 0.1072849, 0.2660032, 0.7070733, 1.937649", \
-            "0.02807077, 0.03847759, 0.05960701, 0.1167432, 0.275586, 0.7169801, 1.947738", \
-            "0.03822808, 0.05296102, 0.08231686, 0.1405804, 0.2986335, 0.7400861, 1.971091", \
-            "0.05581952, 0.07533019, 0.1167084, 0.1951502, 0.3542557, 0.7943588, 2.025219", \
-            "0.09104763, 0.1153328, 0.1696674, 0.2804771, 0.4850023, 0.9229856, 2.151289", \
-            "0.1666211, 0.1955515, 0.2635037, 0.41011, 0.7007741, 1.229642, 2.447525");
+          values ("0.01556827, 0.02296448, 0.04262891, 0.09531834, 0.2402103, 0.6435667, 1.769424", \
+            "0.02038069, 0.02726836, 0.04652461, 0.09931588, 0.2445359, 0.6481012, 1.774048", \
+            "0.02767484, 0.03747854, 0.05711306, 0.1094179, 0.2547639, 0.6586324, 1.784752", \
+            "0.03855598, 0.05268813, 0.0805118, 0.1345096, 0.2791873, 0.6831383, 1.809492", \
+            "0.05709087, 0.07634471, 0.1163158, 0.1907827, 0.337665, 0.7404943, 1.866767", \
+            "0.09357914, 0.1180954, 0.1719763, 0.2790812, 0.4730262, 0.8757149, 1.999887", \
+            "0.1711981, 0.2009599, 0.2697051, 0.4149401, 0.6951724, 1.195158, 2.311469");
         }
         cell_fall ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.007840625, 0.01021516, 0.0162538, 0.03256324, 0.07774847, 0.2037585, 0.5555967", \
-            "0.009766448, 0.01350925, 0.02056029, 0.03688401, 0.08208352, 0.2081129, 0.5599423", \
-            "0.01123466, 0.01697775, 0.02787376, 0.04709771, 0.09218613, 0.2181779, 0.5700072", \
-            "0.01053576, 0.01915244, 0.03574239, 0.06508694, 0.115942, 0.241526, 0.5932403", \
-            "0.003074637, 0.01601652, 0.04086073, 0.08538785, 0.1616443, 0.2963302, 0.6470495", \
-            "-0.02269272, -0.003381871, 0.03391961, 0.1006443, 0.2162256, 0.4115589, 0.7731166", \
-            "-0.09254702, -0.06545155, -0.01026496, 0.08984036, 0.2632185, 0.5592064, 1.056829");
+          values ("0.007835665, 0.0102198, 0.01626704, 0.03258332, 0.07777945, 0.2038195, 0.5557353", \
+            "0.009768819, 0.01351751, 0.02057567, 0.03690489, 0.0821158, 0.2081768, 0.5600832", \
+            "0.01126934, 0.01700159, 0.02789837, 0.04712591, 0.09222235, 0.2182429, 0.5701588", \
+            "0.01057189, 0.01920162, 0.03579351, 0.06514195, 0.1159885, 0.2416054, 0.593401", \
+            "0.003013332, 0.01597951, 0.04090909, 0.08549027, 0.1617688, 0.2964333, 0.6472365", \
+            "-0.02305632, -0.003699215, 0.03371542, 0.1007178, 0.2164518, 0.4118507, 0.7733653", \
+            "-0.09392012, -0.06655456, -0.01115509, 0.08931938, 0.2634358, 0.5597333, 1.057515");
         }
         rise_transition ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.01172727, 0.02199025, 0.05061435, 0.1305035, 0.3535726, 0.9764987, 2.71604", \
-            "0.01332853, 0.02209522, 0.05061447, 0.1305036, 0.3535742, 0.9764967, 2.716047", \
-            "0.02087927, 0.02843289, 0.05211079, 0.1305038, 0.3535736, 0.9764954, 2.716034", \
-            "0.03121346, 0.04305434, 0.0660221, 0.133465, 0.3535726, 0.9764958, 2.716051", \
-            "0.04840046, 0.06528075, 0.09926557, 0.1623906, 0.3574388, 0.9764972, 2.716032", \
-            "0.08366202, 0.1033661, 0.1508424, 0.2421294, 0.4149944, 0.9794846, 2.716051", \
-            "0.1653585, 0.1846625, 0.2393581, 0.3678744, 0.605211, 1.087837, 2.71622");
+          values ("0.01082641, 0.02023656, 0.04648301, 0.119734, 0.3242658, 0.8954224, 2.490398", \
+            "0.01250514, 0.02042873, 0.04648302, 0.1197346, 0.3242646, 0.895424, 2.490398", \
+            "0.01959589, 0.02671603, 0.04812507, 0.1197348, 0.3242658, 0.8954187, 2.490413", \
+            "0.0297722, 0.04075011, 0.0620699, 0.123004, 0.3242658, 0.8954248, 2.490395", \
+            "0.04665638, 0.06264629, 0.09424793, 0.1522885, 0.3287584, 0.8954205, 2.490407", \
+            "0.08021884, 0.09967786, 0.1449479, 0.2298767, 0.3876037, 0.8993217, 2.490413", \
+            "0.1569538, 0.176658, 0.2308575, 0.3532487, 0.5737905, 1.011607, 2.491043");
         }
         fall_transition ("del_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.003797401, 0.006100322, 0.01361827, 0.03509658, 0.09506784, 0.2625405, 0.7302458", \
-            "0.0062525, 0.008852301, 0.01478469, 0.03509807, 0.09507028, 0.262534, 0.7302481", \
-            "0.01052859, 0.01435033, 0.02172612, 0.03815431, 0.09506778, 0.2625414, 0.7302257", \
-            "0.01818229, 0.02390026, 0.03490294, 0.05465904, 0.1010211, 0.2625471, 0.73023", \
-            "0.03346822, 0.04140442, 0.05734598, 0.08679669, 0.1380778, 0.2719985, 0.7302071", \
-            "0.06663877, 0.07675107, 0.09857332, 0.1409492, 0.2174501, 0.3494534, 0.7421034", \
-            "0.1439446, 0.1534727, 0.1811255, 0.2392666, 0.3499348, 0.5462331, 0.8959978");
+          values ("0.003799326, 0.006097362, 0.01361276, 0.03507993, 0.0950267, 0.2624183, 0.7298818", \
+            "0.006256099, 0.008851555, 0.0147702, 0.03508131, 0.09502657, 0.2624208, 0.7299027", \
+            "0.01053455, 0.0143456, 0.02171866, 0.03812584, 0.09502213, 0.2624211, 0.7299281", \
+            "0.01813167, 0.02389753, 0.03489133, 0.05463967, 0.1009523, 0.2624212, 0.7299212", \
+            "0.03300576, 0.04114366, 0.05731363, 0.08677374, 0.13804, 0.2718114, 0.7299278", \
+            "0.0647861, 0.0754131, 0.09788483, 0.1408892, 0.2173982, 0.3492752, 0.7416568", \
+            "0.1376814, 0.1486692, 0.177924, 0.2378092, 0.3498789, 0.5460961, 0.8953254");
         }
       }
       internal_power () {
@@ -184,24 +184,24 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         rise_power ("pwr_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("0.005327345, 0.005544687, 0.005867489, 0.006141662, 0.006285239, 0.006343955, 0.006363919", \
-            "0.005262806, 0.005373537, 0.005606039, 0.005929225, 0.006176028, 0.006298343, 0.006345619", \
-            "0.005343652, 0.005365892, 0.005457775, 0.005687259, 0.005991847, 0.006208858, 0.006308572", \
-            "0.00570055, 0.005638715, 0.005579707, 0.005601991, 0.005793794, 0.006063131, 0.006240893", \
-            "0.006791609, 0.006578616, 0.006303544, 0.006014613, 0.005855257, 0.005942948, 0.006146093", \
-            "0.009788403, 0.009260726, 0.008548034, 0.007730489, 0.006891746, 0.006315179, 0.006171261", \
-            "0.01735196, 0.01638946, 0.01478457, 0.0128542, 0.0107537, 0.008658496, 0.007173575");
+          values ("0.005349522, 0.005565604, 0.005883945, 0.006154106, 0.006296354, 0.006354591, 0.006373426", \
+            "0.005276102, 0.005390681, 0.005624329, 0.005943144, 0.006187642, 0.006308853, 0.006355239", \
+            "0.005333852, 0.005363705, 0.005466412, 0.00570107, 0.006005341, 0.006219268, 0.006318644", \
+            "0.005640435, 0.005588801, 0.00554933, 0.00559542, 0.005799906, 0.006072937, 0.006250871", \
+            "0.00659331, 0.006400526, 0.00615881, 0.005923196, 0.005818645, 0.005936171, 0.006148353", \
+            "0.00925106, 0.008759486, 0.008106548, 0.007379604, 0.006673803, 0.006219184, 0.00613823", \
+            "0.01604347, 0.01510894, 0.01360086, 0.01182739, 0.009960153, 0.008183459, 0.006961742");
         }
         fall_power ("pwr_7x7_ac5e4944") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00139628, 0.00389921, 0.0108888, 0.0304076, 0.0849153, 0.237131");
-          values ("-0.002134085, -0.001926686, -0.001718303, -0.001602769, -0.001555239, -0.001537832, -0.001530908", \
-            "-0.002406413, -0.002192035, -0.001904048, -0.001692402, -0.001590767, -0.001551476, -0.001536108", \
-            "-0.002573409, -0.002435337, -0.002158787, -0.001853812, -0.001664321, -0.001578914, -0.001545696", \
-            "-0.002434287, -0.002473682, -0.002358205, -0.002073708, -0.001792863, -0.001633983, -0.001567673", \
-            "-0.001449774, -0.001815009, -0.002164925, -0.00217319, -0.001943324, -0.00172015, -0.001602331", \
-            "0.001544842, 0.0007763225, -0.0004432711, -0.001533517, -0.001826482, -0.001744358, -0.001623499", \
-            "0.009131501, 0.007958062, 0.005653432, 0.002326663, -0.0003037083, -0.001181272, -0.001416321");
+          values ("-0.002165006, -0.001945925, -0.001727062, -0.001606714, -0.001558074, -0.001540191, -0.001533459", \
+            "-0.002430259, -0.002212886, -0.001917732, -0.001698457, -0.001593694, -0.00155353, -0.001538161", \
+            "-0.002585862, -0.002451749, -0.002175256, -0.001863595, -0.001668574, -0.001582357, -0.001548906", \
+            "-0.002458464, -0.002481623, -0.002371011, -0.002087346, -0.001801055, -0.001639208, -0.001570614", \
+            "-0.001597588, -0.001895471, -0.002173732, -0.002185239, -0.001956857, -0.001728413, -0.001606135", \
+            "0.001067796, 0.0003901636, -0.0006343646, -0.001537838, -0.001840764, -0.001760455, -0.001632353", \
+            "0.007903325, 0.006819714, 0.004763491, 0.001954102, -0.0002897971, -0.001203625, -0.001438632");
         }
       }
     }
@@ -209,38 +209,38 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.00427362;
+    cell_leakage_power : 0.004048615;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 2.14051e-05;
+      value : 2.132228e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 2.136478e-05;
+      value : 2.132779e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 2.148817e-05;
+      value : 2.137744e-05;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 2.160373e-05;
+      value : 2.149966e-05;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 5.972824e-05;
+      value : 5.964071e-05;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 5.988995e-05;
+      value : 5.985618e-05;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 9.890051e-05;
+      value : 9.884261e-05;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.03388458;
+      value : 0.03208506;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -260,25 +260,25 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002044133;
-      rise_capacitance : 0.002044551;
-      fall_capacitance : 0.002043714;
+      capacitance : 0.002046759;
+      rise_capacitance : 0.002047156;
+      fall_capacitance : 0.002046361;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.001993434;
-      rise_capacitance : 0.002003314;
-      fall_capacitance : 0.001983554;
+      capacitance : 0.001996107;
+      rise_capacitance : 0.002006041;
+      fall_capacitance : 0.001986173;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.001988163;
-      rise_capacitance : 0.001998896;
-      fall_capacitance : 0.001977431;
+      capacitance : 0.001990752;
+      rise_capacitance : 0.002001441;
+      fall_capacitance : 0.001980062;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -294,46 +294,46 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         cell_rise ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.0212914, 0.02924752, 0.04930117, 0.1007169, 0.2372606, 0.6050333, 1.598571", \
-            "0.02529091, 0.03284026, 0.05275933, 0.1045467, 0.2414791, 0.6094609, 1.603078", \
-            "0.03395821, 0.04284514, 0.06218322, 0.1138002, 0.2511278, 0.6194576, 1.613256", \
-            "0.04599722, 0.05859351, 0.08465167, 0.1369723, 0.2739524, 0.6426002, 1.636661", \
-            "0.06479121, 0.08203794, 0.1189843, 0.1898438, 0.3289119, 0.6967004, 1.690816", \
-            "0.09833522, 0.1208609, 0.1705021, 0.2708938, 0.4553651, 0.8247213, 1.816831", \
-            "0.163021, 0.1920984, 0.2572309, 0.3920335, 0.6542957, 1.12515, 2.112673");
+          values ("0.02001594, 0.02729386, 0.04563248, 0.09266192, 0.2175741, 0.5540212, 1.462941", \
+            "0.02427745, 0.03119181, 0.04942154, 0.09679841, 0.2220667, 0.5587076, 1.467718", \
+            "0.03322656, 0.04160857, 0.059468, 0.1067106, 0.2323527, 0.5693188, 1.478471", \
+            "0.04606467, 0.05808112, 0.08272451, 0.1312067, 0.2565737, 0.5938483, 1.503258", \
+            "0.06618392, 0.08304586, 0.1186058, 0.1858266, 0.3144709, 0.6510553, 1.560556", \
+            "0.1016956, 0.1242166, 0.1732293, 0.2701959, 0.4452053, 0.785765, 1.693625", \
+            "0.1699359, 0.1994617, 0.2648872, 0.3982679, 0.6514134, 1.097482, 2.004925");
         }
         cell_fall ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01506193, 0.01977319, 0.03181731, 0.06334594, 0.1478267, 0.3758218, 0.991961", \
-            "0.01854263, 0.02317665, 0.03532351, 0.06704975, 0.1516571, 0.3797145, 0.9958643", \
-            "0.02348746, 0.03022914, 0.04416371, 0.07587849, 0.1606269, 0.3887737, 1.004973", \
-            "0.02780187, 0.03781021, 0.05839442, 0.09709055, 0.1816525, 0.4098042, 1.02602", \
-            "0.02778423, 0.04230721, 0.0726815, 0.1299034, 0.231605, 0.4587698, 1.074715", \
-            "0.01478754, 0.03561268, 0.07921864, 0.1631184, 0.3132137, 0.5745501, 1.187901", \
-            "-0.032435, -0.003169232, 0.05903155, 0.1791559, 0.3990786, 0.7823244, 1.454458");
+          values ("0.01506041, 0.01978553, 0.03184477, 0.0633838, 0.1478779, 0.3759022, 0.9921263", \
+            "0.01853614, 0.02318173, 0.03534334, 0.06708332, 0.1517105, 0.3797939, 0.9960394", \
+            "0.02350592, 0.03024506, 0.04419261, 0.07590991, 0.1606783, 0.3888598, 1.005147", \
+            "0.02788711, 0.03787464, 0.0584398, 0.09713645, 0.1817049, 0.4098927, 1.026197", \
+            "0.02779896, 0.04238731, 0.07280474, 0.1300009, 0.2317265, 0.4588741, 1.074907", \
+            "0.01437053, 0.03529029, 0.07916399, 0.1633402, 0.3134216, 0.5747386, 1.188131", \
+            "-0.03403815, -0.004580463, 0.05793561, 0.1788568, 0.3995444, 0.7827836, 1.454807");
         }
         rise_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01722791, 0.02696771, 0.05327917, 0.1244016, 0.3166133, 0.836181, 2.240553", \
-            "0.0176405, 0.02696817, 0.05327909, 0.1244006, 0.3166218, 0.8361771, 2.240579", \
-            "0.02517003, 0.03178937, 0.05428864, 0.1244018, 0.3166203, 0.8361712, 2.240566", \
-            "0.03829991, 0.0478963, 0.0677207, 0.1275852, 0.3166159, 0.8361815, 2.240527", \
-            "0.05965293, 0.07360635, 0.102618, 0.1579326, 0.3224661, 0.836166, 2.240555", \
-            "0.09975646, 0.1172687, 0.1583167, 0.2385496, 0.3868727, 0.8441541, 2.240551", \
-            "0.1872228, 0.2063225, 0.2556449, 0.3678208, 0.5777907, 0.9750585, 2.247811");
+          values ("0.01587391, 0.02480721, 0.0489329, 0.1141499, 0.2904043, 0.7668198, 2.054595", \
+            "0.01639276, 0.02480655, 0.04893407, 0.1141477, 0.2904022, 0.7668151, 2.054594", \
+            "0.02380767, 0.02971463, 0.05008855, 0.114151, 0.2904008, 0.7668133, 2.054601", \
+            "0.03630727, 0.04519444, 0.06356067, 0.1176456, 0.2904018, 0.7668314, 2.054572", \
+            "0.05719637, 0.07029605, 0.09723336, 0.1482545, 0.2969841, 0.7668198, 2.054606", \
+            "0.0955382, 0.1126273, 0.1516189, 0.2262726, 0.3623385, 0.776263, 2.054604", \
+            "0.1774066, 0.196758, 0.2454471, 0.3523953, 0.5477387, 0.9101311, 2.0641");
         }
         fall_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01208134, 0.01794329, 0.03360547, 0.07578553, 0.189746, 0.4977185, 1.330198", \
-            "0.01314602, 0.01827402, 0.03355439, 0.07578498, 0.1897368, 0.49774, 1.330203", \
-            "0.01811108, 0.02400888, 0.03650836, 0.0758117, 0.1897385, 0.4977451, 1.330184", \
-            "0.02768542, 0.03495715, 0.05057693, 0.08444351, 0.1899109, 0.497711, 1.330199", \
-            "0.0455687, 0.05568309, 0.07701856, 0.1186171, 0.2089294, 0.4978245, 1.330191", \
-            "0.08182249, 0.09496442, 0.1237462, 0.1815819, 0.2896521, 0.5345209, 1.330237", \
-            "0.1614544, 0.1769629, 0.2136938, 0.2910134, 0.4417627, 0.7193489, 1.3937");
+          values ("0.01207782, 0.01793905, 0.03359614, 0.0757584, 0.1896785, 0.4975404, 1.329762", \
+            "0.01314589, 0.01827237, 0.03353993, 0.07576021, 0.189667, 0.4975507, 1.329706", \
+            "0.01811172, 0.02398619, 0.03649203, 0.07578644, 0.1896665, 0.4975583, 1.32972", \
+            "0.02768285, 0.0349385, 0.05056337, 0.08440792, 0.1898321, 0.4975383, 1.329685", \
+            "0.04536239, 0.05564166, 0.07700852, 0.1185861, 0.2088389, 0.4976024, 1.329669", \
+            "0.08014956, 0.09381941, 0.1234396, 0.1815886, 0.2895874, 0.5342637, 1.329742", \
+            "0.1551253, 0.1718193, 0.2103638, 0.2902164, 0.4417871, 0.7191936, 1.393051");
         }
       }
       timing () {
@@ -343,46 +343,46 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         cell_rise ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.03116118, 0.03863294, 0.05803041, 0.1090073, 0.2454029, 0.6132085, 1.606956", \
-            "0.0346867, 0.04213848, 0.06166909, 0.1129481, 0.2496044, 0.6175439, 1.611345", \
-            "0.04485551, 0.05199164, 0.07119336, 0.1224818, 0.2594159, 0.6275772, 1.621497", \
-            "0.06191609, 0.07214507, 0.09500384, 0.1459187, 0.282566, 0.650889, 1.644955", \
-            "0.08730721, 0.1017206, 0.1343079, 0.2005461, 0.3378853, 0.7053201, 1.69927", \
-            "0.1288062, 0.1480039, 0.1927004, 0.2869534, 0.4659242, 0.8337914, 1.825595", \
-            "0.2051498, 0.2302399, 0.2888371, 0.4160982, 0.6706204, 1.135445, 2.121969");
+          values ("0.02900054, 0.03584205, 0.05359457, 0.1002386, 0.2250355, 0.5615613, 1.470785", \
+            "0.03284525, 0.03967461, 0.05755514, 0.1044787, 0.2295114, 0.5661575, 1.47543", \
+            "0.04348086, 0.05010444, 0.06770126, 0.1146487, 0.2399475, 0.5767986, 1.486183", \
+            "0.0612251, 0.07091749, 0.09247835, 0.1393877, 0.2644628, 0.6014821, 1.51101", \
+            "0.08811094, 0.1020153, 0.1331951, 0.1959069, 0.3226743, 0.6589747, 1.568431", \
+            "0.1319599, 0.1509565, 0.1947131, 0.2854505, 0.455123, 0.794048, 1.701748", \
+            "0.2120708, 0.2372841, 0.2958557, 0.4213423, 0.6667515, 1.107096, 2.013413");
         }
         cell_fall ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01944579, 0.02409977, 0.03603736, 0.06749693, 0.1519823, 0.380087, 0.9965532", \
-            "0.02288118, 0.02764298, 0.03975356, 0.07139732, 0.1559907, 0.384144, 1.000636", \
-            "0.02853646, 0.03461595, 0.04817378, 0.08017502, 0.1650391, 0.3933122, 1.009849", \
-            "0.03475916, 0.04376192, 0.06253729, 0.09982489, 0.1855694, 0.414286, 1.030974", \
-            "0.03676958, 0.05051163, 0.07909097, 0.1326232, 0.2316462, 0.4620216, 1.079513", \
-            "0.02544204, 0.04597521, 0.08870288, 0.1694698, 0.3115644, 0.5695525, 1.190108", \
-            "-0.0194574, 0.01021136, 0.0726755, 0.1916331, 0.4044146, 0.7684824, 1.439758");
+          values ("0.01945522, 0.02411808, 0.0360639, 0.06752802, 0.1520176, 0.3801241, 0.9965872", \
+            "0.02289073, 0.02765369, 0.03977257, 0.071424, 0.1560213, 0.3841821, 1.000665", \
+            "0.02854303, 0.03462233, 0.04819401, 0.08018948, 0.1650602, 0.3933338, 1.009875", \
+            "0.03479839, 0.04378426, 0.06254571, 0.09983051, 0.1855652, 0.4142879, 1.030978", \
+            "0.03683121, 0.05059467, 0.07915861, 0.1326407, 0.2316446, 0.4619801, 1.079486", \
+            "0.02517281, 0.04579315, 0.08871298, 0.1695965, 0.3115874, 0.5695087, 1.189974", \
+            "-0.02056194, 0.009240806, 0.07195708, 0.1914957, 0.4046644, 0.7685065, 1.439453");
         }
         rise_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.02442422, 0.03423548, 0.06067145, 0.1319613, 0.3244046, 0.8442337, 2.249068", \
-            "0.02442456, 0.03423534, 0.06067039, 0.1319646, 0.3244019, 0.8442606, 2.249075", \
-            "0.02844675, 0.03667106, 0.06096753, 0.1319644, 0.3244045, 0.8442517, 2.249066", \
-            "0.04266369, 0.05164067, 0.07183831, 0.1342539, 0.3244053, 0.8442422, 2.249059", \
-            "0.06545907, 0.07873156, 0.1065916, 0.1620612, 0.3294878, 0.84426, 2.249091", \
-            "0.1030696, 0.1221069, 0.163399, 0.2424403, 0.3914682, 0.8517041, 2.249099", \
-            "0.1766442, 0.2014839, 0.2570232, 0.3718171, 0.5811725, 0.9803018, 2.256103");
+          values ("0.02244771, 0.03143807, 0.05566921, 0.1210266, 0.2974709, 0.7740954, 2.062081", \
+            "0.02244783, 0.03143879, 0.05566869, 0.1210306, 0.2974625, 0.7740903, 2.062133", \
+            "0.02656558, 0.03400485, 0.05606639, 0.1210297, 0.2974607, 0.7740992, 2.062075", \
+            "0.04023155, 0.04861945, 0.06708561, 0.1236089, 0.2974677, 0.7740771, 2.06208", \
+            "0.06253718, 0.07492103, 0.1007961, 0.1517679, 0.303238, 0.774075, 2.062118", \
+            "0.09924418, 0.1174196, 0.1563117, 0.2298016, 0.3662541, 0.7829463, 2.06214", \
+            "0.1691145, 0.1935335, 0.2474428, 0.3562565, 0.5509097, 0.9145809, 2.071318");
         }
         fall_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01223209, 0.01800006, 0.03362214, 0.0758169, 0.1898154, 0.4979305, 1.330726", \
-            "0.0128458, 0.0182225, 0.03363881, 0.0758138, 0.1898173, 0.4979134, 1.330657", \
-            "0.0172006, 0.02220016, 0.03554889, 0.07588847, 0.1898139, 0.4979248, 1.330782", \
-            "0.02637763, 0.03224155, 0.0461833, 0.08154493, 0.1899777, 0.4979265, 1.330725", \
-            "0.04411605, 0.05187981, 0.06957193, 0.107578, 0.2025601, 0.4980157, 1.330702", \
-            "0.07978089, 0.08917571, 0.1122915, 0.1619925, 0.2632541, 0.522063, 1.330808", \
-            "0.1537745, 0.1642869, 0.1930712, 0.2589456, 0.3920025, 0.6584035, 1.371328");
+          values ("0.01222638, 0.01799445, 0.03360829, 0.07578389, 0.1897371, 0.4977132, 1.330167", \
+            "0.01284029, 0.01821068, 0.03362536, 0.07578425, 0.1897388, 0.4977315, 1.330151", \
+            "0.01719496, 0.02221001, 0.0355301, 0.07583889, 0.189737, 0.4977169, 1.330168", \
+            "0.02636601, 0.03222086, 0.04616165, 0.08149373, 0.189879, 0.4977222, 1.330208", \
+            "0.04405413, 0.05187101, 0.06953947, 0.1075296, 0.2024392, 0.4977802, 1.330203", \
+            "0.07866347, 0.08845715, 0.1121116, 0.1619405, 0.2631213, 0.5217459, 1.330171", \
+            "0.1490354, 0.1604458, 0.1906397, 0.2583243, 0.3918703, 0.6580956, 1.370541");
         }
       }
       timing () {
@@ -392,46 +392,46 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         cell_rise ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.03808161, 0.04559423, 0.06509408, 0.1162763, 0.2529063, 0.6208866, 1.614658", \
-            "0.04183592, 0.04939743, 0.06900787, 0.1203435, 0.2570898, 0.6251292, 1.618922", \
-            "0.05189837, 0.0593356, 0.07883814, 0.1301991, 0.2670782, 0.6352155, 1.629063", \
-            "0.07290044, 0.08210528, 0.1032881, 0.1539813, 0.2905745, 0.658712, 1.652592", \
-            "0.1039404, 0.1169007, 0.1469102, 0.2099225, 0.3462992, 0.7134998, 1.7071", \
-            "0.1524754, 0.170006, 0.2116162, 0.3012991, 0.4757085, 0.842444, 1.833791", \
-            "0.2390654, 0.2618315, 0.3163533, 0.438044, 0.6859362, 1.145248, 2.130786");
+          values ("0.03520512, 0.04210901, 0.05999436, 0.1068745, 0.2319465, 0.5687392, 1.478271", \
+            "0.03926827, 0.04621934, 0.06420769, 0.1112269, 0.2364058, 0.5732523, 1.4828", \
+            "0.04989891, 0.05673645, 0.07463903, 0.1216933, 0.246999, 0.583938, 1.493531", \
+            "0.07156032, 0.08026616, 0.1001926, 0.1467485, 0.2718263, 0.6087889, 1.518403", \
+            "0.1040564, 0.116498, 0.1451336, 0.2047263, 0.3303966, 0.6665806, 1.575999", \
+            "0.155158, 0.1723752, 0.2128863, 0.2990553, 0.464346, 0.8020542, 1.70959", \
+            "0.2455294, 0.2683071, 0.3226247, 0.4422849, 0.6811597, 1.116322, 2.021733");
         }
         cell_fall ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.0213664, 0.02602681, 0.03796606, 0.06943023, 0.1539248, 0.3820503, 0.9985729", \
-            "0.02436519, 0.02910019, 0.04121613, 0.0728687, 0.157472, 0.3856465, 1.002191", \
-            "0.02955695, 0.03497134, 0.04784297, 0.07974937, 0.1645764, 0.3928585, 1.009455", \
-            "0.03583361, 0.04333878, 0.05951446, 0.09465145, 0.1801521, 0.4087527, 1.025458", \
-            "0.03804355, 0.04963235, 0.07393367, 0.1204572, 0.2148207, 0.4447604, 1.061984", \
-            "0.0251516, 0.04320473, 0.08062723, 0.1509275, 0.2760933, 0.5257884, 1.145286", \
-            "-0.0266202, 0.0007352524, 0.05770398, 0.1642451, 0.3514322, 0.6755645, 1.333505");
+          values ("0.02138329, 0.02605323, 0.03800261, 0.06947596, 0.1539857, 0.3821434, 0.9987434", \
+            "0.02438035, 0.02911932, 0.04124617, 0.07291139, 0.15753, 0.3857379, 1.002356", \
+            "0.02957552, 0.03498869, 0.04786999, 0.07978062, 0.1646243, 0.3929409, 1.00961", \
+            "0.03587375, 0.04336697, 0.05953057, 0.09466827, 0.1801758, 0.4088113, 1.025595", \
+            "0.0381245, 0.04971742, 0.07399762, 0.1204732, 0.2148235, 0.4447647, 1.062055", \
+            "0.02499662, 0.04309651, 0.08063619, 0.1510275, 0.276098, 0.525766, 1.14526", \
+            "-0.02755782, -7.17269e-05, 0.05709761, 0.1640492, 0.3515963, 0.6755188, 1.333355");
         }
         rise_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.03125797, 0.0411471, 0.06764334, 0.1390024, 0.3315907, 0.851657, 2.256716", \
-            "0.03125514, 0.04114713, 0.06764377, 0.1390026, 0.3315889, 0.8516592, 2.256708", \
-            "0.03327258, 0.04226386, 0.06762712, 0.1390023, 0.3315937, 0.8516486, 2.25669", \
-            "0.04687567, 0.05540711, 0.07632012, 0.1406202, 0.3315915, 0.851659, 2.256681", \
-            "0.07116959, 0.08359058, 0.1103376, 0.1660909, 0.3360114, 0.851656, 2.256676", \
-            "0.1095863, 0.1280752, 0.1682988, 0.2459799, 0.3956775, 0.8586249, 2.256726", \
-            "0.1783426, 0.2037215, 0.2603074, 0.3754764, 0.5841779, 0.9850047, 2.263494");
+          values ("0.0287367, 0.03779317, 0.06206511, 0.1274614, 0.3040172, 0.7808053, 2.069004", \
+            "0.02873117, 0.03779296, 0.06206664, 0.1274636, 0.3040199, 0.7808209, 2.069018", \
+            "0.03086951, 0.03903616, 0.06209008, 0.1274653, 0.3040225, 0.7808097, 2.069002", \
+            "0.04411158, 0.05209032, 0.07101951, 0.1293419, 0.3040182, 0.7808094, 2.068994", \
+            "0.06773343, 0.0793187, 0.1041969, 0.1552359, 0.3090822, 0.7808264, 2.068954", \
+            "0.1055291, 0.1230375, 0.1607781, 0.232994, 0.3698723, 0.7891369, 2.068978", \
+            "0.1717554, 0.1964317, 0.25091, 0.359705, 0.5536951, 0.9186551, 2.077852");
         }
         fall_transition ("del_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01223214, 0.01800451, 0.03362855, 0.07582651, 0.1898406, 0.4979611, 1.330849", \
-            "0.01247371, 0.01809165, 0.03363281, 0.075826, 0.1898427, 0.4979747, 1.330862", \
-            "0.01534701, 0.02044928, 0.03472183, 0.07587653, 0.1898315, 0.4979626, 1.330896", \
-            "0.02319012, 0.02834916, 0.04194912, 0.07950958, 0.1900744, 0.4979776, 1.330914", \
-            "0.03973756, 0.04613064, 0.06143082, 0.09813553, 0.1986154, 0.4982672, 1.330877", \
-            "0.0743265, 0.08176521, 0.1007568, 0.1437879, 0.2425628, 0.5154842, 1.330945", \
-            "0.1503589, 0.1570017, 0.1786845, 0.2328124, 0.3491752, 0.6138303, 1.362259");
+          values ("0.01223285, 0.01800255, 0.03362462, 0.07581224, 0.1897897, 0.4978715, 1.330506", \
+            "0.01247102, 0.0180874, 0.03362781, 0.07581329, 0.1897985, 0.4978357, 1.330571", \
+            "0.01533998, 0.02044921, 0.03470897, 0.07585827, 0.1897987, 0.4978732, 1.33053", \
+            "0.02317551, 0.02832759, 0.04192532, 0.07947144, 0.1900193, 0.4978604, 1.330586", \
+            "0.03970102, 0.04612153, 0.06139927, 0.09807687, 0.1985187, 0.498097, 1.330566", \
+            "0.07347493, 0.08118784, 0.1005658, 0.1437412, 0.2424289, 0.5152862, 1.330531", \
+            "0.1464732, 0.1538194, 0.1765771, 0.2320868, 0.3490605, 0.6135241, 1.361712");
         }
       }
       internal_power () {
@@ -439,24 +439,24 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         rise_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.006314203, 0.006589911, 0.006952677, 0.007216941, 0.007347906, 0.007399666, 0.007416129", \
-            "0.006116384, 0.006309946, 0.006665548, 0.007049724, 0.007289596, 0.00739801, 0.007437789", \
-            "0.006054622, 0.006138575, 0.006361879, 0.006756571, 0.007125583, 0.007335584, 0.007423471", \
-            "0.006280983, 0.006262776, 0.006291965, 0.006490416, 0.006869162, 0.007197218, 0.007366911", \
-            "0.007157785, 0.007016843, 0.006822124, 0.006664757, 0.006732227, 0.007022058, 0.007273723", \
-            "0.009679205, 0.009321283, 0.008763341, 0.008076504, 0.007444971, 0.007171875, 0.007252939", \
-            "0.01621065, 0.01552835, 0.01430785, 0.01265103, 0.01077361, 0.009040973, 0.007992476");
+          values ("0.006335392, 0.006608377, 0.006966994, 0.007228739, 0.007358201, 0.007408515, 0.00742226", \
+            "0.006126908, 0.006323064, 0.006679185, 0.007061668, 0.007299772, 0.007407152, 0.007444363", \
+            "0.006047088, 0.006135388, 0.006366572, 0.006765372, 0.00713553, 0.007343728, 0.007428816", \
+            "0.006229478, 0.006220231, 0.006265271, 0.006481286, 0.00687058, 0.007203344, 0.007372562", \
+            "0.006991281, 0.006865773, 0.006699916, 0.00658639, 0.006696169, 0.007010992, 0.007273763", \
+            "0.009224761, 0.008892228, 0.008383306, 0.007778433, 0.007257591, 0.007078974, 0.007213406", \
+            "0.01508254, 0.01442804, 0.01327984, 0.01175801, 0.01009372, 0.008624326, 0.00778452");
         }
         fall_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("-0.0007739246, -0.0006279113, -0.0004620807, -0.0003538336, -0.0003059955, -0.0002877706, -0.0002798417", \
-            "-0.001062856, -0.000890129, -0.0006478567, -0.0004503947, -0.0003465757, -0.0003029364, -0.0002853192", \
-            "-0.001291634, -0.001162004, -0.0009151213, -0.0006257811, -0.0004299408, -0.0003368645, -0.0002992125", \
-            "-0.001330648, -0.001287081, -0.001146457, -0.0008696543, -0.0005815174, -0.0004069347, -0.0003270246", \
-            "-0.0008491815, -0.001007963, -0.001101146, -0.001024126, -0.0007751834, -0.0005220307, -0.0003786392", \
-            "0.001342491, 0.0007448611, -8.542902e-05, -0.0006336018, -0.0007588862, -0.0006178236, -0.0004412507", \
-            "0.007701166, 0.006599166, 0.004525217, 0.001918738, 0.0003446099, -0.0002426316, -0.000351804");
+          values ("-0.0007984666, -0.0006415606, -0.0004697783, -0.0003590738, -0.0003092797, -0.0002897465, -0.000282383", \
+            "-0.001083007, -0.0009065105, -0.00065876, -0.0004565085, -0.0003501241, -0.0003050897, -0.0002882328", \
+            "-0.001303922, -0.001174713, -0.0009261927, -0.0006343439, -0.0004346079, -0.0003396047, -0.000301166", \
+            "-0.00133432, -0.00129263, -0.001154264, -0.0008781657, -0.0005874434, -0.0004095326, -0.0003291181", \
+            "-0.0008864263, -0.001015163, -0.001100202, -0.001027596, -0.0007804889, -0.0005256812, -0.0003817213", \
+            "0.001049967, 0.0005527934, -0.0001259807, -0.0006224172, -0.000755475, -0.0006187715, -0.0004428513", \
+            "0.006736421, 0.005758678, 0.003981475, 0.001823578, 0.0003782725, -0.0002257799, -0.0003451122");
         }
       }
       internal_power () {
@@ -464,24 +464,24 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         rise_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.009250672, 0.009355089, 0.009496815, 0.009611758, 0.009686416, 0.009733721, 0.00976419", \
-            "0.008958104, 0.009070332, 0.009264622, 0.009473496, 0.009622752, 0.00970695, 0.009752894", \
-            "0.008789551, 0.00885399, 0.009006178, 0.009258172, 0.009501668, 0.009650806, 0.009730233", \
-            "0.00891709, 0.008913334, 0.008939823, 0.009074567, 0.009331459, 0.009558063, 0.009689744", \
-            "0.009666916, 0.009580018, 0.00943413, 0.009288261, 0.009293594, 0.009469259, 0.009639956", \
-            "0.01196191, 0.01174065, 0.01132021, 0.01070823, 0.01007946, 0.009729182, 0.00969924", \
-            "0.01803546, 0.01762436, 0.01676633, 0.01533134, 0.01349515, 0.01171295, 0.01055504");
+          values ("0.009265177, 0.009367865, 0.0095056, 0.009619406, 0.00969257, 0.009739655, 0.009768475", \
+            "0.008973363, 0.009085377, 0.009276946, 0.009483068, 0.009629275, 0.00971275, 0.009756375", \
+            "0.008792362, 0.00885947, 0.009015101, 0.009268046, 0.009507893, 0.009657775, 0.009733759", \
+            "0.008879604, 0.008882343, 0.008921415, 0.009070592, 0.009333062, 0.009563447, 0.009693401", \
+            "0.009516869, 0.009442892, 0.009323201, 0.009218082, 0.009261696, 0.009458636, 0.009637937", \
+            "0.01152252, 0.01132158, 0.01094632, 0.01041677, 0.009898242, 0.009640612, 0.009660017", \
+            "0.01691641, 0.01652583, 0.015724, 0.01442217, 0.01281162, 0.01130013, 0.01035167");
         }
         fall_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("-0.0006671459, -0.0005415356, -0.0004158821, -0.000334457, -0.0002977554, -0.000282588, -0.0002766805", \
-            "-0.0009286705, -0.0007720373, -0.0005675079, -0.0004115596, -0.0003297866, -0.0002954074, -0.000281774", \
-            "-0.001160011, -0.001030651, -0.0008043594, -0.0005582241, -0.0003975443, -0.0003218163, -0.0002918719", \
-            "-0.001282237, -0.001206923, -0.001046072, -0.0007851555, -0.0005318996, -0.0003811725, -0.000314754", \
-            "-0.001120342, -0.00116203, -0.00113147, -0.0009811488, -0.0007232864, -0.0004910703, -0.0003630948", \
-            "0.0004736095, 3.357451e-05, -0.0005369285, -0.0008213967, -0.0007955873, -0.000609313, -0.0004326063", \
-            "0.00608115, 0.00509229, 0.003258729, 0.001063186, -6.541951e-05, -0.000392651, -0.0004023829");
+          values ("-0.0006816733, -0.0005529443, -0.0004223292, -0.0003403079, -0.0003026088, -0.0002881966, -0.0002822049", \
+            "-0.0009411913, -0.0007829986, -0.0005772296, -0.0004180417, -0.0003353445, -0.0003005011, -0.0002869543", \
+            "-0.001170547, -0.001040826, -0.0008141405, -0.0005662114, -0.0004037982, -0.0003276577, -0.000296727", \
+            "-0.001290548, -0.001215798, -0.001054392, -0.0007922899, -0.0005380074, -0.0003872833, -0.0003202484", \
+            "-0.00113263, -0.00116227, -0.001134031, -0.0009875837, -0.0007304242, -0.0004972387, -0.0003680744", \
+            "0.0002422707, -0.0001077706, -0.0005596342, -0.0008188493, -0.0008005884, -0.0006152878, -0.0004385161", \
+            "0.005173541, 0.004317531, 0.00277775, 0.0009843568, -5.879976e-05, -0.00039781, -0.0004076561");
         }
       }
       internal_power () {
@@ -489,24 +489,24 @@ library ("icon_drift_ff_n40C_1v95_pm022_n042_lm005") {
         rise_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("0.01166901, 0.0117052, 0.01175817, 0.01181636, 0.01188132, 0.01195441, 0.012021", \
-            "0.01146094, 0.01151429, 0.01160533, 0.01171297, 0.01181132, 0.01190162, 0.01197505", \
-            "0.01131648, 0.0113552, 0.01144208, 0.01158475, 0.01173402, 0.01185747, 0.01194637", \
-            "0.01141164, 0.01140925, 0.0114256, 0.01150323, 0.01165327, 0.01180915, 0.01192123", \
-            "0.01209634, 0.0120304, 0.01190994, 0.01177281, 0.01172768, 0.01180618, 0.01191037", \
-            "0.01428618, 0.01411592, 0.013768, 0.01321246, 0.01259379, 0.01218151, 0.01205061", \
-            "0.02029555, 0.01995614, 0.01921803, 0.01790728, 0.01610989, 0.01428718, 0.01303023");
+          values ("0.01168166, 0.01171659, 0.01176834, 0.0118274, 0.01189128, 0.01196163, 0.01202652", \
+            "0.01147595, 0.01152884, 0.01161785, 0.01172351, 0.01182209, 0.01190918, 0.0119815", \
+            "0.0113248, 0.01136478, 0.01145331, 0.01159517, 0.01174486, 0.01186573, 0.01195301", \
+            "0.01138565, 0.01138846, 0.0114142, 0.01150216, 0.01165875, 0.0118165, 0.01192654", \
+            "0.0119603, 0.01190557, 0.01180937, 0.01170941, 0.01169886, 0.0117969, 0.01191112", \
+            "0.01385726, 0.01370516, 0.01339933, 0.01292468, 0.01241551, 0.01209493, 0.01201352", \
+            "0.01915628, 0.01883865, 0.01815777, 0.01697864, 0.01541225, 0.01386932, 0.01282581");
         }
         fall_power ("pwr_7x7_ffbb43ae") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00135151, 0.00365318, 0.00987465, 0.0266914, 0.0721477, 0.195017");
-          values ("-0.0006684673, -0.0005416733, -0.0004169795, -0.0003365294, -0.000298434, -0.0002844674, -0.0002797545", \
-            "-0.0009285123, -0.0007721806, -0.0005693959, -0.0004126711, -0.0003313423, -0.0002976128, -0.0002836974", \
-            "-0.001166268, -0.001033304, -0.000805322, -0.0005598024, -0.0003990862, -0.0003237655, -0.0002929714", \
-            "-0.001307777, -0.001225305, -0.001055669, -0.0007888364, -0.0005339099, -0.000383332, -0.0003165258", \
-            "-0.001220762, -0.001234391, -0.001178146, -0.001006031, -0.0007345659, -0.0004957293, -0.0003657356", \
-            "0.0002020793, -0.0001520576, -0.0006425907, -0.0008981835, -0.0008325261, -0.0006224049, -0.0004375908", \
-            "0.005725694, 0.004852655, 0.003199309, 0.001075727, -0.0001258396, -0.0004141525, -0.00040319");
+          values ("-0.0006827875, -0.0005529063, -0.0004223747, -0.0003406787, -0.000303632, -0.0002883882, -0.0002827543", \
+            "-0.0009420506, -0.0007832773, -0.0005784792, -0.000418812, -0.0003356669, -0.0003012065, -0.0002872707", \
+            "-0.001177216, -0.001044333, -0.0008147258, -0.0005672441, -0.0004041201, -0.0003279251, -0.0002968782", \
+            "-0.001316077, -0.001234679, -0.00106591, -0.0007974758, -0.000540516, -0.0003884152, -0.0003205267", \
+            "-0.00122959, -0.001234454, -0.00118167, -0.001014987, -0.0007425438, -0.0005022089, -0.0003704225", \
+            "-2.093523e-05, -0.0002990527, -0.0006776918, -0.0008971468, -0.0008433601, -0.0006333507, -0.0004448576", \
+            "0.004792489, 0.004039508, 0.002652692, 0.000934844, -0.0001262613, -0.0004343572, -0.0004193428");
         }
       }
     }
