@@ -528,7 +528,7 @@ ss_drift repeats ss and ff_drift repeats ff, since the check sets its own shifts
 Leakage operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: one-off libngspice sessions of ``icon_drift/testbench.py``'s leakage bench on commit e823124, inv_1 and nand3_1 at zero shift at every base, at ngspice's default gmin of 1e-12 S (before) and at 1e-18 S (now). The kit's values from its Liberty of each corner are given for the order of the states only. The figures are in fW.
+Run: one-off libngspice sessions of ``icon_drift/testbench.py``'s leakage bench on commit e823124, in ngspice's default mode, inv_1 and nand3_1 at zero shift at every base, at ngspice's default gmin of 1e-12 S (before) and at 1e-18 S (now). The kit's values from its Liberty of each corner are given for the order of the states only. The figures are in fW.
 
 ==========================  ==================  ==================  ==================
 State                       tt before, now      ss before, now      ff before, now
@@ -542,7 +542,7 @@ nand3_1 A&B&C               17,894, 8,174       11,078, 3,398       41,095, 29,6
 
 At ff inv_1 now keeps the kit's order, A high over A low by 386 times against the kit's 364, where gmin had made it 3.6. nand3_1's two lowest states at ff lie 0.02 fW apart, below the operating point's resolution of 0.0135 fW at 1.95 V, and two of its middle states stand in the opposite order to the kit's, a difference of the devices, not of gmin. At ss inv_1's two states stand in the opposite order to the kit's before and after, and the kit's ss values are 100 to 2,000 times these. A 20 mV rise of dVthn lowers inv_1's A-low state at ff from 25.67 to 22.79 fW, 11 %, where it moved 0.07 % at the old gmin. With A high the state is set by the off pMOS's gate-induced leakage, 5.06 pA against 0.04 fA below threshold, so dVthp moves it by parts per million.
 
-The committed tt surrogate's leakage was measured again on its own design (``icon-drift refit-leakage --surrogate build/surrogate_tt_checks.npz --processes 2`` on commit 4b8464d, 1,550 runs, its tables untouched), as was the rebuilt ss surrogate's, whose worker pools had started before the change. The ff build measured its leakage at 1e-18 S from the start. The sign-off arcs check compares each leakage state with ngspice at its configured gmin and at 1e-15 S, and with the tt leakage measured again it passed all 942 items at tt, drift_a and drift_b (section Sign-off).
+The committed tt surrogate's leakage was measured again on its own design (``icon-drift refit-leakage --surrogate build/surrogate_tt_checks.npz --processes 2`` on commit 4b8464d, 1,550 runs, its tables untouched). The ss and ff builds measured their leakage at 1e-18 S from the start. The sign-off arcs check compares each leakage state with ngspice at its configured gmin and at 1e-15 S, and with the tt leakage measured again it passed all 942 items at tt, drift_a and drift_b (section Sign-off).
 
 Fidelity at the build's own shifts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -564,22 +564,22 @@ Run: ``icon-drift fidelity --checks --keep --surrogate build/surrogate_tt_checks
 The ss build
 ~~~~~~~~~~~~
 
-Run: ``icon-drift library --base ss --cells CELL -o build/ss_parts/CELL.npz`` for each cell, started together on commit f42beae with one to four workers a cell (nor2_4 and xor2_1 started again at four workers on commit 4b8464d, whose changes since f42beae leave an ss build as it was), while the ff build, the tt face checks and the probe dies shared the eight cores, then ``icon-drift merge`` of the seven parts into ``models/surrogate_ss.npz`` and ``icon-drift refit-leakage --base ss``. ``make library-ss`` runs the same steps one cell after another. The seconds are each family's own and say more about the load than about the cell.
+Run: ``icon-drift library --base ss --cells CELL --processes N -o build/parts/ss/CELL.npz`` for each cell as its grid was written, on commit c37b06b in the kit's ngspice mode with two or three workers a cell while the ff build shared the machine, then ``icon-drift merge`` of the seven parts into ``models/surrogate_ss.npz``. ``make library-ss`` runs the same steps one cell after another. The seconds are each family's own and say more about the load than about the cell.
 
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check                  Worst whole grid                   Seconds
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
-inv_1    1         21 by 25  7,152    13.62           2          0.447, A cell_fall                 0.672, A cell_fall                 1,171
-nand3_1  3         16 by 20  13,001   13.54           2          0.483, C cell_fall                 0.806, C cell_fall                 2,906
-nor2_4   2         19 by 29  15,265   13.85           5          0.419, B cell_fall                 0.708, A cell_fall                 4,842
-a21oi_2  5         20 by 27  38,633   14.31           9          0.408, B1 state 2 cell_fall        0.689, B1 state 1 cell_fall        9,523
-o22ai_1  12        15 by 21  52,199   13.81           13         0.496, B2 state 1 cell_fall        0.626, B2 state 2 cell_fall        4,226
-mux2i_1  6         15 by 20  24,335   13.52           5          0.494, A0 cell_fall                0.615, A1 cell_fall                9,772
-xor2_1   4         13 by 19  13,911   14.08           3          0.457, B cell_fall                 0.591, B cell_fall                 4,194
-Library  33                  164,496  13.88           39         0.496                              0.806                              36,635
+inv_1    1         21 by 25  7,151    13.62           2          0.453, A cell_fall                 0.666, A cell_fall                 421
+nand3_1  3         16 by 20  12,922   13.46           2          0.488, C cell_fall                 0.805, C cell_fall                 1,005
+nor2_4   2         20 by 29  16,443   14.18           4          0.407, B cell_fall                 0.740, A cell_fall                 5,779
+a21oi_2  5         20 by 27  38,165   14.14           9          0.359, A1 cell_fall                0.687, B1 state 1 cell_fall        5,701
+o22ai_1  12        15 by 21  52,480   13.88           13         0.489, B2 cell_fall                0.620, B2 state 2 cell_fall        3,885
+mux2i_1  6         15 by 20  24,394   13.55           5          0.480, A1 cell_fall                0.610, A1 cell_fall                5,488
+xor2_1   4         13 by 19  14,071   14.24           3          0.470, B cell_fall                 0.583, B cell_fall                 4,637
+Library  33                  165,626  13.90           38         0.489                              0.805                              26,916
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 
-The ss library took 13.88 runs per table point and side state against the budget of 16, and no cell more than 14.31 (a21oi_2) against 20, with 168,158 runs in all when the step tests and leakage are counted. The first build took 11.91. Each cell was built alone, so its own ledger was also the library's. The first validation shift of each family gave 0.067 to 0.302 of the bound, and five validation grids joined the basis. In the first fit of each family 29 of the 33 missed half the bound at a check, the worst nor2_4 A at 1.069, and 38 of the 39 additions went to the face level, where the first build had no check. Every final check meets half the bound. At the whole grids the build simulated, 20 of the 33 families miss half the bound at one or more of them, nand3_1 C worst at 0.806 at the basis corner (-65, -65, -12), which its first fit had met at 0.668, and every such miss lies at a face addition at -10.5 nm (22 grids) or at a basis corner at -12 nm (two) (``icon-drift fidelity --base ss --recorded``, ``models/reports/fidelity_ss.txt``). None passes the bound, so no cell is left out.
+The ss library took 13.90 runs per table point and side state against the budget of 16, and no cell more than 14.24 (xor2_1) against 20, with 167,668 runs in all when the step tests and leakage are counted. The first validation shift of each family gave 0.069 to 0.295 of the bound, and six validation grids joined the basis. In the first fit of each family 29 of the 33 missed half the bound at a check, the worst a21oi_2 B1 state 2 at 1.063, and all 38 additions went to the face level. Every final check meets half the bound. At the whole grids the build simulated, 20 of the 33 families miss half the bound at one or more of them, nand3_1 C worst at 0.805 at the basis corner (-65, -65, -12), and every such miss lies at a face addition at -10.5 nm (22 grids) or at a basis corner at -12 nm (two) (``icon-drift fidelity --base ss --recorded``, ``models/reports/fidelity_ss.txt``). None passes the bound, so no cell is left out by its build.
 
 The ff build
 ~~~~~~~~~~~~
@@ -606,33 +606,33 @@ The committed samples are ``models/samples/ss.lib``, ``ss_drift.lib``, ``ff.lib`
 Probe dies of the base corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``icon-drift probe --base BASE --surrogate build/.../CELL.npz --record --processes 3 --report models/reports/probes_BASE/CELL.txt`` for each cell's part as its build ended, on commits 4b8464d to a6e690c, every point of every delay and slew table at the five probe dies of the base, each timing group against its own side state, while the builds and later a CI run shared the machine. At ff the dies are tt's with every negative dL halved. ``make library-ss`` and ``make library-ff`` run the same per cell on the merged surrogate. The tables give each cell's worst ratio per die.
+Run: ``icon-drift probe --base BASE --surrogate build/parts/BASE/CELL.npz --record --processes N --report models/reports/probes_BASE/CELL.txt`` for each cell's part as its build ended, on commit c37b06b in the kit's ngspice mode, every point of every delay and slew table at the five probe dies of the base, each timing group against its own side state, while the builds shared the machine. At ff the dies are tt's with every negative dL times 7/12. ``make library-ss`` and ``make library-ff`` run the same per cell on the merged surrogate. The tables give each cell's worst ratio per die.
 
 =========  =================  =================  =================  =============  =============  ===============================
 Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)   (0, -40, +9)   Worst group and table
 =========  =================  =================  =================  =============  =============  ===============================
-inv_1      0.296              0.215              0.920              0.184          0.512          A, cell_fall
-nand3_1    0.123              0.188              0.652              0.257          0.778          C, cell_fall
-nor2_4     0.278              0.185              1.101              0.520          0.774          B, cell_fall
-a21oi_2    0.293              0.162              1.112              0.221          0.501          B1 when A1&!A2, cell_fall
-o22ai_1    0.164              0.179              0.959              0.222          0.623          B2 when !A1&A2&!B1, cell_fall
-mux2i_1    0.184              0.166              0.951              0.170          0.299          A0 when A1&!S, cell_fall
-xor2_1     0.092              0.167              0.944              0.162          0.295          A positive_unate, cell_rise
+inv_1      0.300              0.228              0.916              0.184          0.500          A, cell_fall
+nand3_1    0.124              0.193              0.649              0.262          0.772          C, cell_fall
+nor2_4     0.281              0.206              1.140              0.386          0.626          A, cell_fall
+a21oi_2    0.286              0.176              1.134              0.260          0.493          B1 when A1&!A2, cell_fall
+o22ai_1    0.165              0.190              0.960              0.239          0.602          B2 when !A1&A2&!B1, cell_fall
+mux2i_1    0.187              0.213              1.077              0.165          0.307          A0 when A1&!S, cell_fall
+xor2_1     0.092              0.175              0.947              0.195          0.304          A positive_unate, cell_rise
 =========  =================  =================  =================  =============  =============  ===============================
 
-=========  =================  =================  =================  =============  =============  ===============================
-Cell       (+65, +65, -5.25)  (-65, +65, -2.25)  (+65, -65, -5.25)  (0, -65, +6)   (0, -40, +9)   Worst group and table
-=========  =================  =================  =================  =============  =============  ===============================
-inv_1      0.173              0.187              0.112              0.155          0.263          A, rise_transition
-nand3_1    0.234              0.184              0.120              0.161          0.269          A, rise_transition
-nor2_4     0.127              0.528              0.118              0.102          0.221          B, rise_transition
-a21oi_2    0.160              0.372              0.179              0.199          0.239          B1 when !A1&A2, rise_transition
-o22ai_1    0.151              0.247              0.106              0.132          0.246          A2 when !A1&B1&B2, rise_transition
-mux2i_1    0.255              0.421              0.165              0.473          0.234          S positive_unate, cell_rise
-xor2_1     0.217              0.222              0.251              0.308          0.225          A positive_unate, cell_rise
-=========  =================  =================  =================  =============  =============  ===============================
+=========  ==================  ==================  ==================  =============  =============  =================================
+Cell       (+65, +65, -6.125)  (-65, +65, -2.625)  (+65, -65, -6.125)  (0, -65, +6)   (0, -40, +9)   Worst group and table
+=========  ==================  ==================  ==================  =============  =============  =================================
+inv_1      0.179               0.198               0.090               0.085          0.147          A, rise_transition
+nand3_1    0.221               0.159               0.099               0.071          0.135          B, cell_fall
+nor2_4     0.141               0.391               0.109               0.149          0.223          B, rise_transition
+a21oi_2    0.165               0.325               0.101               0.227          0.213          B1 when A1&!A2, cell_fall
+o22ai_1    0.161               0.447               0.107               0.188          0.299          B2 when !A1&A2&!B1, rise_transition
+mux2i_1    0.228               0.437               0.091               0.099          0.204          A1 when A0&S, cell_fall
+xor2_1     0.168               0.217               0.209               0.133          0.231          B positive_unate, cell_rise
+=========  ==================  ==================  ==================  =============  =============  =================================
 
-At ss two cells miss the bound at (+65, -65, -10.5) in cell_fall, a21oi_2 in its three B1 groups (1.112, 1.044 and 1.030) and nor2_4 in both its arcs (B 1.101, A 1.004), so both are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. The other five stay within the bound, and inv_1, o22ai_1, mux2i_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``), so the rebuild leaves two cells past the bound where the first left six. At ff every cell stays within 0.6 of the bound at every die, nor2_4 worst at 0.528 at (-65, +65, -2.25) and the other six within 0.473.
+At ss three cells miss the bound at (+65, -65, -10.5) in cell_fall, nor2_4 in both its arcs (A 1.140, B 1.087), a21oi_2 in its three B1 groups (1.134, 1.038 and 1.020) and mux2i_1 in its A0 group when A1&!S (1.077), so all three are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. Without a21oi_2, nor2_4 and mux2i_1 Yosys cannot map ``synth/map.tcl`` with ``ss.lib`` or ``ss_drift.lib``, where ABC stops with "Could not match both phases of AIG node", while ``ff.lib`` and ``tt.lib`` map (``yosys -c synth/map.tcl`` on each committed sample), so the timed paths at ss and ss_drift fail. The other four stay within the bound, and inv_1, o22ai_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``). At ff every cell stays within 0.447 of the bound at every die, o22ai_1 worst at (-65, +65, -2.625).
 
 The path gap at ss
 ~~~~~~~~~~~~~~~~~~

@@ -81,14 +81,14 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.002827855;
+    cell_leakage_power : 0.00281386;
     leakage_power () {
       when : "!A";
       value : 0.004523038;
     }
     leakage_power () {
       when : "A";
-      value : 0.001132672;
+      value : 0.001104683;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -108,9 +108,9 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002004944;
-      rise_capacitance : 0.002005308;
-      fall_capacitance : 0.002004581;
+      capacitance : 0.002004946;
+      rise_capacitance : 0.00200551;
+      fall_capacitance : 0.002004383;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         cell_rise ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.02333667, 0.03525594, 0.06851131, 0.1669196, 0.4662042, 1.381064, 4.179391", \
-            "0.03149603, 0.04304033, 0.07657727, 0.1755145, 0.4751157, 1.390088, 4.188478", \
-            "0.05436374, 0.06794298, 0.1009658, 0.2002396, 0.5003669, 1.415629, 4.214128", \
-            "0.09660438, 0.1228154, 0.1714557, 0.2715226, 0.5719248, 1.487634, 4.286394", \
-            "0.1724501, 0.2229199, 0.316372, 0.470921, 0.7753216, 1.69112, 4.490026", \
-            "0.315785, 0.4064643, 0.582435, 0.8778976, 1.342265, 2.266639, 5.064949", \
-            "0.6200308, 0.7692246, 1.076587, 1.627483, 2.512551, 3.878291, 6.688812");
+          values ("0.02340462, 0.0353657, 0.06873741, 0.1674915, 0.4678255, 1.3859, 4.194074", \
+            "0.03156769, 0.04315321, 0.07680741, 0.176092, 0.476743, 1.394932, 4.20313", \
+            "0.05449345, 0.06807243, 0.1012131, 0.2008352, 0.5020177, 1.4205, 4.228817", \
+            "0.09690121, 0.1231352, 0.1718097, 0.2721744, 0.5736322, 1.492565, 4.301157", \
+            "0.1730998, 0.2236524, 0.3172184, 0.4718851, 0.7771976, 1.696209, 4.504948", \
+            "0.3171481, 0.4080599, 0.5843791, 0.8802272, 1.344981, 2.272209, 5.080355", \
+            "0.6230011, 0.77265, 1.080841, 1.632887, 2.519132, 3.885964, 6.705584");
         }
         cell_fall ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.01429718, 0.0199695, 0.03581887, 0.08306142, 0.2270323, 0.6672671, 2.013895", \
-            "0.02115189, 0.02719031, 0.04330147, 0.0907104, 0.2347637, 0.6750178, 2.021624", \
-            "0.03280544, 0.04376714, 0.06481568, 0.1124941, 0.2565761, 0.6968873, 2.043526", \
-            "0.04868668, 0.06886786, 0.1072723, 0.1739225, 0.3185969, 0.7585907, 2.10512", \
-            "0.06106433, 0.09931683, 0.1709081, 0.2923573, 0.4933517, 0.9338145, 2.278803", \
-            "0.03725116, 0.1088653, 0.2440657, 0.4706555, 0.8355915, 1.429531, 2.773172", \
-            "-0.1231118, 0.003063534, 0.2507141, 0.6762306, 1.355821, 2.430606, 4.173113");
+          values ("0.01429996, 0.01997158, 0.03581995, 0.08306218, 0.2270325, 0.6672679, 2.013895", \
+            "0.02115607, 0.02719373, 0.04330376, 0.09071145, 0.2347641, 0.6750159, 2.021623", \
+            "0.03281201, 0.04377321, 0.06482019, 0.1124964, 0.2565778, 0.6968887, 2.043522", \
+            "0.04869145, 0.06887423, 0.1072792, 0.1739265, 0.3185989, 0.7585924, 2.105119", \
+            "0.06103546, 0.09930259, 0.1709069, 0.292362, 0.4933549, 0.9338163, 2.278802", \
+            "0.03701418, 0.1087002, 0.2439836, 0.4706298, 0.8355885, 1.429532, 2.773173", \
+            "-0.1242152, 0.00217864, 0.2501478, 0.6759609, 1.35573, 2.430584, 4.173109");
         }
         rise_transition ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.01574507, 0.03045917, 0.0754396, 0.2129989, 0.6337758, 1.920909, 5.858298", \
-            "0.01574508, 0.03045884, 0.07544098, 0.2129993, 0.6337675, 1.920946, 5.858394", \
-            "0.02449285, 0.03430834, 0.0754425, 0.2130024, 0.6337733, 1.920945, 5.858394", \
-            "0.04735836, 0.06249135, 0.09360765, 0.2135848, 0.6337753, 1.920912, 5.858413", \
-            "0.09502531, 0.1234571, 0.1745012, 0.2694901, 0.6354222, 1.920947, 5.858396", \
-            "0.1844932, 0.241124, 0.3417004, 0.5005513, 0.7881758, 1.923111, 5.858303", \
-            "0.3631442, 0.4618856, 0.6577742, 0.9742104, 1.447841, 2.322265, 5.859222");
+          values ("0.01579867, 0.03056108, 0.07569173, 0.2137088, 0.6358803, 1.927301, 5.877818", \
+            "0.01579895, 0.03056091, 0.07569293, 0.2137086, 0.6358817, 1.927293, 5.877726", \
+            "0.02448608, 0.0343663, 0.07569332, 0.2137033, 0.6358813, 1.92728, 5.877746", \
+            "0.04739621, 0.06253535, 0.09372318, 0.2142569, 0.6358831, 1.927311, 5.87781", \
+            "0.09515591, 0.1235844, 0.1746327, 0.2698229, 0.6374155, 1.927304, 5.877763", \
+            "0.1848031, 0.2415057, 0.3421043, 0.5009469, 0.7892596, 1.929256, 5.877832", \
+            "0.3636111, 0.4626319, 0.6588468, 0.9754189, 1.449019, 2.325699, 5.878348");
         }
         fall_transition ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.007008367, 0.01371225, 0.03422552, 0.09696328, 0.2889047, 0.8760717, 2.672118", \
-            "0.008771687, 0.01418656, 0.03422331, 0.09696539, 0.2889235, 0.8761297, 2.672411", \
-            "0.01701901, 0.02372109, 0.03891318, 0.09696687, 0.2889331, 0.8761326, 2.67236", \
-            "0.03492742, 0.0462986, 0.06855951, 0.1142152, 0.2889464, 0.8761362, 2.672229", \
-            "0.07417844, 0.0949499, 0.1328791, 0.2009172, 0.3384592, 0.8761238, 2.672401", \
-            "0.1582421, 0.1987004, 0.2692884, 0.385471, 0.5874922, 1.00585, 2.672411", \
-            "0.338441, 0.4152513, 0.5551152, 0.7740014, 1.118887, 1.714589, 2.998215");
+          values ("0.007008442, 0.01371215, 0.03422557, 0.0969702, 0.2889053, 0.8760833, 2.672126", \
+            "0.008769687, 0.01418509, 0.03422318, 0.09696398, 0.2889157, 0.8761256, 2.67241", \
+            "0.01701288, 0.02371494, 0.03890904, 0.09696647, 0.2889329, 0.8761312, 2.672386", \
+            "0.03492309, 0.04629231, 0.06855301, 0.1142108, 0.2889458, 0.8761341, 2.672231", \
+            "0.07419499, 0.09496006, 0.1328792, 0.2009118, 0.3384564, 0.8761231, 2.672387", \
+            "0.1583277, 0.1987928, 0.2693557, 0.3854964, 0.5874948, 1.00585, 2.672411", \
+            "0.3386065, 0.4155094, 0.5554347, 0.7742333, 1.118982, 1.714611, 2.998217");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         rise_power ("pwr_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.003845393, 0.004037341, 0.004199174, 0.004276771, 0.004305242, 0.004313848, 0.004313345", \
-            "0.003687621, 0.003836109, 0.004047442, 0.004203365, 0.004275429, 0.004300693, 0.004305909", \
-            "0.00360464, 0.003686867, 0.00384739, 0.004059822, 0.004208267, 0.004274082, 0.00429527", \
-            "0.003616012, 0.003640839, 0.003713966, 0.003869412, 0.004071888, 0.004204853, 0.004261737", \
-            "0.003815404, 0.003783198, 0.003756525, 0.003781014, 0.003905585, 0.004077118, 0.004175371", \
-            "0.00460382, 0.004464336, 0.004274122, 0.004073094, 0.003947221, 0.003974195, 0.004050704", \
-            "0.007264254, 0.006885637, 0.006315187, 0.005635702, 0.00492538, 0.004372057, 0.004120654");
+          values ("0.003846081, 0.004037975, 0.004199737, 0.004277328, 0.004305766, 0.004314373, 0.004313864", \
+            "0.003687748, 0.003836845, 0.004048045, 0.004203928, 0.004275955, 0.004301197, 0.004306336", \
+            "0.00360534, 0.003687304, 0.003848602, 0.004060379, 0.004208827, 0.004274594, 0.004295767", \
+            "0.003616098, 0.003641053, 0.003714408, 0.003869973, 0.004072436, 0.004205442, 0.004262577", \
+            "0.003813992, 0.003782127, 0.003756005, 0.00378103, 0.003905962, 0.004077621, 0.004175998", \
+            "0.004597305, 0.004458741, 0.004269851, 0.004070376, 0.003946018, 0.003974017, 0.004051017", \
+            "0.007242077, 0.006865115, 0.006297916, 0.005622553, 0.004916721, 0.004367629, 0.004119132");
         }
         fall_power ("pwr_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("-0.001297423, -0.001136906, -0.001027896, -0.000987821, -0.0009745994, -0.0009692619, -0.0009685367", \
-            "-0.001518856, -0.001326422, -0.001127157, -0.001024013, -0.000985956, -0.0009735228, -0.0009699775", \
-            "-0.001696328, -0.001554593, -0.0013129, -0.001112245, -0.001018561, -0.0009845091, -0.0009730028", \
-            "-0.001740404, -0.001683932, -0.001529889, -0.00128348, -0.001097113, -0.001013308, -0.0009829834", \
-            "-0.00155177, -0.001577579, -0.001571196, -0.00145394, -0.001236629, -0.001075554, -0.001004649", \
-            "-0.0007197128, -0.0008613275, -0.001068072, -0.00125037, -0.001273433, -0.001145772, -0.001037404", \
-            "0.002044601, 0.001716569, 0.001136925, 0.0003567257, -0.0003873911, -0.0008193539, -0.0009361032");
+          values ("-0.001297092, -0.001136811, -0.001028105, -0.0009881365, -0.0009750434, -0.000969727, -0.0009690074", \
+            "-0.001518335, -0.001325904, -0.001126999, -0.001024205, -0.0009863453, -0.0009739802, -0.0009704424", \
+            "-0.001696034, -0.001554007, -0.001312297, -0.001112107, -0.001018786, -0.0009848826, -0.000973464", \
+            "-0.001740717, -0.001683928, -0.001529374, -0.001282919, -0.001097036, -0.00101358, -0.0009833811", \
+            "-0.001553587, -0.001578988, -0.001571898, -0.001453777, -0.001236271, -0.001075583, -0.001004968", \
+            "-0.0007263536, -0.0008671259, -0.001072516, -0.001253046, -0.001274324, -0.001145947, -0.001037666", \
+            "0.002023056, 0.001696698, 0.001119993, 0.0003438905, -0.000395471, -0.0008231654, -0.000937657");
         }
       }
     }
@@ -198,26 +198,26 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.002129025;
+    cell_leakage_power : 0.002118548;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.000356859;
+      value : 0.0003568923;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.0006288969;
+      value : 0.000628908;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.0006511236;
+      value : 0.0006511458;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.004522982;
+      value : 0.004522993;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.0006377676;
+      value : 0.0006377787;
     }
     leakage_power () {
       when : "A&!B&C";
@@ -225,11 +225,11 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.003374223;
+      value : 0.003374234;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.003397849;
+      value : 0.003313938;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -249,25 +249,25 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00200501;
-      rise_capacitance : 0.002005403;
-      fall_capacitance : 0.002004618;
+      capacitance : 0.002005168;
+      rise_capacitance : 0.002005596;
+      fall_capacitance : 0.00200474;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.001960008;
-      rise_capacitance : 0.001975561;
-      fall_capacitance : 0.001944454;
+      capacitance : 0.001960206;
+      rise_capacitance : 0.001975763;
+      fall_capacitance : 0.001944649;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.001954125;
-      rise_capacitance : 0.001971011;
-      fall_capacitance : 0.001937238;
+      capacitance : 0.001954325;
+      rise_capacitance : 0.001971213;
+      fall_capacitance : 0.001937438;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03030251, 0.04036215, 0.06598642, 0.1342807, 0.3209932, 0.8348369, 2.250562", \
-            "0.03813237, 0.04826789, 0.07439322, 0.1432497, 0.3302752, 0.8442574, 2.259994", \
-            "0.06227221, 0.07248267, 0.09855681, 0.1680029, 0.3556459, 0.8699375, 2.285828", \
-            "0.1109434, 0.1302825, 0.1675962, 0.238821, 0.4270189, 0.941913, 2.358143", \
-            "0.199084, 0.2362435, 0.3076363, 0.4278917, 0.6299062, 1.145079, 2.561627", \
-            "0.360563, 0.428892, 0.5638457, 0.7940946, 1.152088, 1.720365, 3.136329", \
-            "0.6814527, 0.797807, 1.036488, 1.464161, 2.147807, 3.173344, 4.760977");
+          values ("0.03039533, 0.0404897, 0.06620335, 0.1347381, 0.3221048, 0.8377496, 2.258465", \
+            "0.03822627, 0.04839878, 0.07461607, 0.1437124, 0.3313995, 0.8471784, 2.267929", \
+            "0.06240532, 0.07262821, 0.09879668, 0.1684825, 0.3567785, 0.872896, 2.293773", \
+            "0.1112542, 0.1306066, 0.1679464, 0.2393576, 0.4282185, 0.944927, 2.366118", \
+            "0.1997844, 0.2369976, 0.3084742, 0.4288324, 0.6312682, 1.148244, 2.56981", \
+            "0.3620723, 0.4305646, 0.5657737, 0.7963441, 1.154671, 1.723997, 3.144927", \
+            "0.6848007, 0.8014561, 1.040747, 1.469305, 2.153973, 3.180515, 4.770928");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03688775, 0.04924194, 0.08159759, 0.1688404, 0.4080944, 1.066908, 2.882242", \
-            "0.04126808, 0.05398409, 0.08701089, 0.1748246, 0.4143555, 1.073286, 2.888674", \
-            "0.05802439, 0.07082417, 0.1040217, 0.1925764, 0.4326712, 1.091898, 2.907398", \
-            "0.08745892, 0.1089228, 0.153519, 0.2444157, 0.4850537, 1.144679, 2.9604", \
-            "0.1223532, 0.1598482, 0.2365173, 0.3774936, 0.6350986, 1.294394, 3.109781", \
-            "0.1371323, 0.2026203, 0.3367422, 0.5809868, 0.9972719, 1.721335, 3.534036", \
-            "0.04826208, 0.1586225, 0.3878615, 0.8114493, 1.532893, 2.720198, 4.741414");
+          values ("0.03689439, 0.04924697, 0.08160041, 0.1688419, 0.4080951, 1.066908, 2.882246", \
+            "0.04127793, 0.05399307, 0.0870175, 0.174828, 0.4143572, 1.073287, 2.888672", \
+            "0.05803497, 0.07083414, 0.1040326, 0.1925842, 0.4326745, 1.091899, 2.907398", \
+            "0.08746784, 0.1089334, 0.153531, 0.2444274, 0.4850611, 1.144683, 2.960402", \
+            "0.1223316, 0.1598361, 0.2365168, 0.3775012, 0.6351083, 1.294401, 3.109785", \
+            "0.1369066, 0.2024435, 0.3366358, 0.5809423, 0.9972636, 1.721339, 3.534041", \
+            "0.04715715, 0.1576667, 0.3871572, 0.8110354, 1.532713, 2.720141, 4.7414");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.02343686, 0.03597493, 0.07051356, 0.1657099, 0.4280604, 1.15092, 3.143169", \
-            "0.02343966, 0.03597423, 0.0705104, 0.1657137, 0.4280497, 1.150927, 3.14325", \
-            "0.02882048, 0.03838029, 0.07051655, 0.1657263, 0.4280326, 1.150983, 3.14324", \
-            "0.05605941, 0.06683708, 0.08959904, 0.1684815, 0.4280541, 1.150913, 3.143025", \
-            "0.1126713, 0.1323103, 0.1701052, 0.2384068, 0.4425629, 1.151041, 3.143089", \
-            "0.2218774, 0.2613938, 0.3356191, 0.4571097, 0.6556299, 1.202148, 3.14326", \
-            "0.433614, 0.5062305, 0.6517919, 0.8953079, 1.25783, 1.820846, 3.304329");
+          values ("0.02351684, 0.03609286, 0.07074896, 0.1662635, 0.4294675, 1.154764, 3.153429", \
+            "0.02351655, 0.03609607, 0.07074306, 0.1662729, 0.4294683, 1.154763, 3.153575", \
+            "0.02884831, 0.03846497, 0.07075606, 0.1662701, 0.4294884, 1.154812, 3.153593", \
+            "0.05609851, 0.06687522, 0.08968657, 0.1689747, 0.4294655, 1.154811, 3.15345", \
+            "0.1128004, 0.1324363, 0.1702372, 0.2385785, 0.4437336, 1.154827, 3.15345", \
+            "0.2222079, 0.2617643, 0.3360062, 0.457481, 0.6561384, 1.205239, 3.153492", \
+            "0.4342369, 0.5070364, 0.6527937, 0.896486, 1.258973, 1.822139, 3.312849");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03274972, 0.04817199, 0.09038256, 0.2063482, 0.5256294, 1.405377, 3.829586", \
-            "0.03250829, 0.04809945, 0.09038013, 0.2063382, 0.5256417, 1.405321, 3.829707", \
-            "0.03687446, 0.04991024, 0.09007852, 0.206352, 0.5256401, 1.40532, 3.829701", \
-            "0.05832138, 0.07426567, 0.1096428, 0.209478, 0.5256561, 1.405406, 3.829715", \
-            "0.1084459, 0.1323603, 0.1817351, 0.2819357, 0.5431722, 1.405408, 3.829574", \
-            "0.2105969, 0.2526703, 0.3352829, 0.4842564, 0.7630841, 1.467853, 3.829765", \
-            "0.4168493, 0.4912491, 0.6389073, 0.8974622, 1.329102, 2.105202, 4.026576");
+          values ("0.03275033, 0.04817216, 0.09038073, 0.2063475, 0.5256264, 1.405374, 3.829547", \
+            "0.03250883, 0.04810096, 0.09038033, 0.2063378, 0.5256406, 1.405325, 3.829698", \
+            "0.03686709, 0.04990929, 0.09007982, 0.2063533, 0.5256423, 1.405315, 3.829696", \
+            "0.05831526, 0.07425693, 0.1096346, 0.2094664, 0.5256557, 1.405406, 3.829717", \
+            "0.1084605, 0.132369, 0.1817344, 0.2819272, 0.5431679, 1.405408, 3.82955", \
+            "0.2106938, 0.2527687, 0.3353654, 0.4842953, 0.7630902, 1.467852, 3.829766", \
+            "0.4171021, 0.4915375, 0.6392494, 0.8977662, 1.329266, 2.10525, 4.02658");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04197648, 0.05148161, 0.07679177, 0.1451091, 0.3319957, 0.846004, 2.26187", \
-            "0.04990973, 0.05963192, 0.08526198, 0.1539045, 0.3409675, 0.8550549, 2.270975", \
-            "0.07412322, 0.08386364, 0.1097605, 0.1788537, 0.3663237, 0.88063, 2.29663", \
-            "0.1343606, 0.1491681, 0.1807504, 0.250154, 0.4380187, 0.9526996, 2.368895", \
-            "0.2460482, 0.274195, 0.3339466, 0.4438658, 0.6414774, 1.156221, 2.572529", \
-            "0.4494728, 0.5022103, 0.6157734, 0.8258124, 1.169797, 1.732143, 3.147662", \
-            "0.8367109, 0.9290971, 1.133693, 1.526123, 2.182834, 3.192134, 4.773027");
+          values ("0.04211403, 0.0516511, 0.07704948, 0.1456059, 0.3331487, 0.8489542, 2.26982", \
+            "0.05005254, 0.05980696, 0.08552562, 0.1544076, 0.3421272, 0.8580287, 2.27885", \
+            "0.07428035, 0.08405567, 0.1100415, 0.1793758, 0.3675038, 0.8836186, 2.304563", \
+            "0.1346962, 0.1495125, 0.1811161, 0.2507314, 0.4392569, 0.9557328, 2.376927", \
+            "0.2468183, 0.2749923, 0.3348065, 0.4448096, 0.6428873, 1.159447, 2.580772", \
+            "0.4512013, 0.5040505, 0.6177957, 0.8280858, 1.172397, 1.735823, 3.156348", \
+            "0.8403443, 0.9331429, 1.138198, 1.531396, 2.18906, 3.199312, 4.783028");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04854239, 0.06063434, 0.0927411, 0.179852, 0.4190607, 1.077853, 2.893186", \
-            "0.05402169, 0.0664551, 0.09909317, 0.1866396, 0.4260553, 1.084943, 2.90031", \
-            "0.06989014, 0.08252167, 0.1155588, 0.2037642, 0.4436719, 1.102792, 2.91826", \
-            "0.1016796, 0.119455, 0.1596114, 0.2507364, 0.4916258, 1.151396, 2.967146", \
-            "0.1465739, 0.1784056, 0.2444622, 0.370062, 0.6261346, 1.287652, 3.104467", \
-            "0.1748002, 0.2353525, 0.3581125, 0.5782375, 0.9533676, 1.669091, 3.489534", \
-            "0.1095209, 0.2173128, 0.4387485, 0.8387734, 1.500602, 2.576052, 4.566809");
+          values ("0.04854759, 0.06063823, 0.09274276, 0.1798542, 0.4190614, 1.077853, 2.893193", \
+            "0.05402986, 0.06646259, 0.09909845, 0.1866423, 0.4260566, 1.084944, 2.90031", \
+            "0.06989898, 0.08253119, 0.1155676, 0.2037703, 0.443675, 1.102793, 2.918261", \
+            "0.1016902, 0.1194659, 0.1596224, 0.2507463, 0.4916322, 1.151399, 2.967147", \
+            "0.1465823, 0.1784147, 0.2444723, 0.3700728, 0.6261443, 1.287657, 3.10447", \
+            "0.1747024, 0.2352794, 0.358073, 0.5782257, 0.9533711, 1.669098, 3.48954", \
+            "0.1086268, 0.2165534, 0.4382172, 0.8384919, 1.500492, 2.57602, 4.566803");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03176776, 0.04438802, 0.07908437, 0.1745345, 0.4372233, 1.160523, 3.153179", \
-            "0.03177223, 0.04438678, 0.07908373, 0.1745339, 0.4372088, 1.160551, 3.153014", \
-            "0.03338273, 0.0449065, 0.07909481, 0.1745396, 0.4372132, 1.160545, 3.152933", \
-            "0.05782508, 0.06843653, 0.09306761, 0.1762463, 0.4372265, 1.160561, 3.153173", \
-            "0.1149286, 0.1336345, 0.1711069, 0.2401149, 0.4499994, 1.160539, 3.153013", \
-            "0.2283762, 0.2654409, 0.3372539, 0.4580295, 0.6572349, 1.209706, 3.153114", \
-            "0.4381203, 0.5108553, 0.6554606, 0.8970886, 1.258995, 1.822683, 3.311798");
+          values ("0.03187628, 0.04454057, 0.07934837, 0.1751057, 0.4386728, 1.16439, 3.163495", \
+            "0.03187823, 0.04453906, 0.0793515, 0.1751109, 0.4386568, 1.164391, 3.163615", \
+            "0.03345707, 0.04503351, 0.07935938, 0.1751115, 0.4386736, 1.164365, 3.163581", \
+            "0.05786518, 0.06848782, 0.09320455, 0.1767857, 0.4386704, 1.16435, 3.163449", \
+            "0.1150459, 0.1337543, 0.171225, 0.2403031, 0.4512149, 1.164357, 3.163572", \
+            "0.2287373, 0.2658261, 0.337631, 0.4584037, 0.6576496, 1.212849, 3.163679", \
+            "0.4389012, 0.5117366, 0.6565184, 0.8982426, 1.260142, 1.823979, 3.320409");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03283401, 0.04819579, 0.09038488, 0.2063407, 0.5256337, 1.405354, 3.829676", \
-            "0.03284892, 0.0482014, 0.0903859, 0.206345, 0.5256483, 1.405369, 3.829705", \
-            "0.03519774, 0.04939139, 0.09044067, 0.2063533, 0.5256501, 1.405375, 3.829644", \
-            "0.05157552, 0.06604326, 0.1023778, 0.2089522, 0.5256588, 1.405401, 3.829623", \
-            "0.09603947, 0.1148658, 0.1578607, 0.2574623, 0.5380943, 1.405429, 3.829615", \
-            "0.2004969, 0.2296778, 0.29298, 0.4199126, 0.6922738, 1.448638, 3.829668", \
-            "0.4166842, 0.4672507, 0.5772015, 0.7829477, 1.15166, 1.9038, 3.965061");
+          values ("0.03283399, 0.04819576, 0.09038439, 0.2063397, 0.5256324, 1.40534, 3.829706", \
+            "0.03284866, 0.04820153, 0.09038613, 0.206345, 0.5256485, 1.405369, 3.829703", \
+            "0.03519613, 0.04938951, 0.09044146, 0.2063537, 0.5256499, 1.405377, 3.829643", \
+            "0.05157027, 0.06603756, 0.1023733, 0.2089505, 0.5256588, 1.405401, 3.829621", \
+            "0.09603309, 0.1148591, 0.1578515, 0.2574552, 0.5380919, 1.405427, 3.829569", \
+            "0.2005203, 0.2297035, 0.2930005, 0.4199202, 0.6922763, 1.448635, 3.829676", \
+            "0.4169494, 0.4675397, 0.5774672, 0.7831395, 1.151751, 1.903823, 3.965063");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04835259, 0.05837789, 0.08456556, 0.1539158, 0.3416861, 0.8563558, 2.272684", \
-            "0.05662942, 0.06673844, 0.09303357, 0.1624985, 0.3503338, 0.8650316, 2.281382", \
-            "0.08126949, 0.0914568, 0.1179626, 0.1876593, 0.3756856, 0.890491, 2.306867", \
-            "0.147891, 0.161009, 0.1898598, 0.2595077, 0.447718, 0.9626733, 2.379153", \
-            "0.2757302, 0.3000411, 0.3536821, 0.4568746, 0.651793, 1.166558, 2.582965", \
-            "0.5100622, 0.5554132, 0.6567157, 0.8527641, 1.185625, 1.74319, 3.158414", \
-            "0.9497042, 1.029969, 1.213739, 1.580458, 2.214939, 3.209774, 4.784522");
+          values ("0.04852387, 0.05858273, 0.08485807, 0.1544485, 0.3428749, 0.8593589, 2.280668", \
+            "0.05680749, 0.06694862, 0.09333218, 0.1630369, 0.3515284, 0.8680417, 2.289338", \
+            "0.08146348, 0.09168531, 0.1182807, 0.1882178, 0.3769021, 0.8935099, 2.314881", \
+            "0.1482385, 0.1613553, 0.1902286, 0.2601246, 0.4489912, 0.9657573, 2.387208", \
+            "0.2765386, 0.3008873, 0.3545705, 0.4578323, 0.6532353, 1.169823, 2.591165", \
+            "0.5119587, 0.5573338, 0.6588, 0.8550882, 1.188239, 1.746913, 3.167128", \
+            "0.9536689, 1.034299, 1.218409, 1.585832, 2.221232, 3.217016, 4.794545");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05319653, 0.06528819, 0.09739819, 0.1845129, 0.4237197, 1.082522, 2.897863", \
-            "0.05904855, 0.07148238, 0.1041355, 0.1916757, 0.4310994, 1.089988, 2.905365", \
-            "0.07422776, 0.08670961, 0.1197406, 0.207963, 0.4478763, 1.106991, 2.922455", \
-            "0.1045599, 0.1198746, 0.1571977, 0.247417, 0.4881911, 1.147867, 2.963592", \
-            "0.1521495, 0.1768524, 0.2303994, 0.3433101, 0.5967583, 1.258065, 3.074731", \
-            "0.1871167, 0.236523, 0.3377184, 0.521285, 0.8556915, 1.564707, 3.38443", \
-            "0.1043314, 0.2030552, 0.4025712, 0.753511, 1.320729, 2.278803, 4.25069");
+          values ("0.05320167, 0.06529211, 0.0974006, 0.1845138, 0.4237204, 1.082523, 2.897863", \
+            "0.05905682, 0.07148991, 0.1041409, 0.1916786, 0.4311008, 1.089989, 2.905365", \
+            "0.07423608, 0.08671916, 0.1197496, 0.2079687, 0.447877, 1.106991, 2.922456", \
+            "0.1045688, 0.1198841, 0.1572083, 0.2474271, 0.4881975, 1.14787, 2.963593", \
+            "0.152159, 0.1768623, 0.2304094, 0.3433211, 0.5967678, 1.258072, 3.074734", \
+            "0.1870828, 0.2364957, 0.3377035, 0.5212826, 0.8556967, 1.564715, 3.384435", \
+            "0.1036813, 0.202514, 0.4021992, 0.7533159, 1.320652, 2.278779, 4.250685");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04005749, 0.05274336, 0.08740492, 0.1827788, 0.4455448, 1.169178, 3.162182", \
-            "0.04004346, 0.05273728, 0.08740933, 0.1827668, 0.4455255, 1.169182, 3.162149", \
-            "0.03999489, 0.05241743, 0.08737744, 0.1827844, 0.4455504, 1.169111, 3.162198", \
-            "0.06098491, 0.07108036, 0.09757712, 0.1837118, 0.4455643, 1.169173, 3.162121", \
-            "0.1181256, 0.1358888, 0.1725466, 0.2420765, 0.4568298, 1.169124, 3.162228", \
-            "0.2349614, 0.2694105, 0.3385171, 0.4583617, 0.6582445, 1.216357, 3.16218", \
-            "0.4523431, 0.5204372, 0.6594845, 0.8973825, 1.258882, 1.823706, 3.319134");
+          values ("0.04019124, 0.05291257, 0.08769492, 0.1833829, 0.4470367, 1.17302, 3.172525", \
+            "0.04017647, 0.05290787, 0.08769251, 0.1833858, 0.4470288, 1.173033, 3.172671", \
+            "0.04010796, 0.05258399, 0.08766874, 0.1833914, 0.4470077, 1.172995, 3.172425", \
+            "0.06102037, 0.07111951, 0.09775022, 0.1842863, 0.4470166, 1.173064, 3.172452", \
+            "0.118224, 0.1359823, 0.1726868, 0.2422988, 0.4581039, 1.173043, 3.172541", \
+            "0.2352933, 0.2697662, 0.3388861, 0.4587341, 0.6586791, 1.219558, 3.172621", \
+            "0.4531184, 0.5213898, 0.6605053, 0.8985053, 1.259986, 1.825059, 3.327524");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03283465, 0.04819675, 0.090385, 0.2063441, 0.525647, 1.405388, 3.829619", \
-            "0.03284803, 0.04820082, 0.09038594, 0.2063485, 0.5256436, 1.405389, 3.829661", \
-            "0.03384843, 0.0485847, 0.09040484, 0.2063527, 0.5256448, 1.405356, 3.829713", \
-            "0.04463841, 0.05944553, 0.09821352, 0.2082529, 0.5256508, 1.405408, 3.829698", \
-            "0.07871159, 0.09527359, 0.1367942, 0.2431437, 0.5368524, 1.405373, 3.829678", \
-            "0.1738078, 0.1971673, 0.249774, 0.3650569, 0.6504091, 1.44629, 3.829609", \
-            "0.4113784, 0.4454303, 0.5259947, 0.6877852, 1.009196, 1.784711, 3.958587");
+          values ("0.03283476, 0.04819697, 0.09038389, 0.2063499, 0.525647, 1.405384, 3.829597", \
+            "0.03284838, 0.04820099, 0.09038557, 0.2063489, 0.5256436, 1.40539, 3.829663", \
+            "0.0338468, 0.04858442, 0.09040492, 0.2063532, 0.5256363, 1.405344, 3.829713", \
+            "0.04463094, 0.05944108, 0.09821102, 0.2082518, 0.5256519, 1.405409, 3.829692", \
+            "0.07870648, 0.09527, 0.1367883, 0.2431396, 0.5368535, 1.405372, 3.829677", \
+            "0.1738017, 0.1971675, 0.2497763, 0.3650562, 0.6503997, 1.446288, 3.829606", \
+            "0.411497, 0.4455832, 0.5261383, 0.6879019, 1.009253, 1.784723, 3.95861");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.004508731, 0.004654583, 0.004786705, 0.004861817, 0.004893057, 0.004903518, 0.004901791", \
-            "0.004307859, 0.00447313, 0.004683699, 0.004838624, 0.004914283, 0.004944106, 0.00494967", \
-            "0.004113456, 0.004229108, 0.004449992, 0.004698426, 0.004862135, 0.004936454, 0.004960558", \
-            "0.004038848, 0.004082334, 0.004199562, 0.004436749, 0.004697817, 0.004860893, 0.004930384", \
-            "0.004178885, 0.004166169, 0.004167637, 0.004240062, 0.004448026, 0.004687172, 0.004827703", \
-            "0.004867096, 0.004777725, 0.004641397, 0.004491692, 0.004418611, 0.00451286, 0.004654631", \
-            "0.007273581, 0.007024864, 0.006607004, 0.006056446, 0.005453223, 0.004958651, 0.004720337");
+          values ("0.00450938, 0.004655205, 0.00478752, 0.004862405, 0.004893657, 0.004904066, 0.004902361", \
+            "0.004308318, 0.00447375, 0.0046844, 0.00483921, 0.004914402, 0.004944669, 0.004950213", \
+            "0.004113904, 0.004229654, 0.004450724, 0.004698968, 0.004862482, 0.004936983, 0.004961145", \
+            "0.004038955, 0.004082554, 0.004199858, 0.004437523, 0.004698371, 0.004861451, 0.004931052", \
+            "0.004177762, 0.004165255, 0.004167122, 0.004239965, 0.004448326, 0.004687625, 0.004828323", \
+            "0.004861622, 0.004772838, 0.004637446, 0.00448896, 0.004417116, 0.004512965, 0.004654853", \
+            "0.007254238, 0.007006624, 0.006590974, 0.006043659, 0.005444138, 0.004953165, 0.004717842");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.0001824735, -0.0001008641, -2.495834e-05, 1.449543e-05, 3.071287e-05, 3.72323e-05, 3.978044e-05", \
-            "-0.0004003789, -0.0002774672, -0.0001310893, -3.184945e-05, 1.358852e-05, 3.056537e-05, 3.798296e-05", \
-            "-0.000622835, -0.0005133865, -0.0003274597, -0.0001425543, -3.422082e-05, 1.272425e-05, 3.095067e-05", \
-            "-0.0007226328, -0.0006714706, -0.0005483912, -0.0003402768, -0.000144977, -3.487236e-05, 1.273659e-05", \
-            "-0.0006020762, -0.0006088146, -0.0005944595, -0.0005065842, -0.0003194914, -0.0001341338, -3.032206e-05", \
-            "8.616829e-05, -3.09504e-07, -0.0001362468, -0.0002768342, -0.0003280816, -0.0002336666, -9.748334e-05", \
-            "0.0025435, 0.002316082, 0.001901584, 0.001312367, 0.0006815308, 0.000213255, 2.968806e-05");
+          values ("-0.0001822876, -0.0001008566, -2.5166e-05, 1.407972e-05, 3.023916e-05, 3.674886e-05, 3.928293e-05", \
+            "-0.000399839, -0.0002770362, -0.0001309104, -3.201641e-05, 1.322415e-05, 3.012196e-05, 3.75137e-05", \
+            "-0.0006223857, -0.0005128229, -0.0003268445, -0.0001423141, -3.434903e-05, 1.236272e-05, 3.05023e-05", \
+            "-0.0007226545, -0.0006713289, -0.0005478656, -0.0003395669, -0.0001447214, -3.501661e-05, 1.238013e-05", \
+            "-0.0006034018, -0.0006098824, -0.000595062, -0.0005064915, -0.0003190275, -0.0001339458, -3.049879e-05", \
+            "8.094613e-05, -5.037251e-06, -0.0001401265, -0.0002794748, -0.0003292331, -0.0002338024, -9.755753e-05", \
+            "0.002525679, 0.002299371, 0.001886833, 0.001300435, 0.000673087, 0.0002085558, 2.776125e-05");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.006450196, 0.006477031, 0.0065106, 0.00654456, 0.006579108, 0.006615553, 0.006644379", \
-            "0.006275558, 0.006335914, 0.006419086, 0.006498293, 0.006557639, 0.006605167, 0.00663802", \
-            "0.006039192, 0.00610892, 0.006235425, 0.006385567, 0.006503497, 0.006580493, 0.006626102", \
-            "0.00589509, 0.005931841, 0.00602207, 0.006192886, 0.006383764, 0.006518683, 0.006594445", \
-            "0.005953798, 0.005955579, 0.005973856, 0.006046924, 0.006213044, 0.006395115, 0.006511994", \
-            "0.006497082, 0.006454427, 0.00637716, 0.006282786, 0.006238034, 0.006305596, 0.006394622", \
-            "0.00854146, 0.008421599, 0.00817474, 0.007770373, 0.007261983, 0.00681127, 0.00654791");
+          values ("0.006450756, 0.00647757, 0.006511115, 0.006545054, 0.006579585, 0.006616019, 0.006645359", \
+            "0.00627617, 0.006336491, 0.006419631, 0.006498807, 0.006558102, 0.006605617, 0.00663807", \
+            "0.006040345, 0.006109329, 0.006236178, 0.006386019, 0.006504013, 0.00658096, 0.00662659", \
+            "0.005895401, 0.005932201, 0.006022589, 0.006193228, 0.006384317, 0.006519137, 0.006594949", \
+            "0.005953027, 0.005954948, 0.005973486, 0.006046847, 0.00621326, 0.00639542, 0.006512366", \
+            "0.006492443, 0.006450113, 0.006373504, 0.006280163, 0.006236535, 0.006305152, 0.006394731", \
+            "0.008524614, 0.008405273, 0.008159698, 0.007757787, 0.007252867, 0.006805805, 0.006545434");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.0001153772, -5.86015e-05, -7.748517e-06, 2.170837e-05, 3.39602e-05, 3.86779e-05, 4.028815e-05", \
-            "-0.0002908456, -0.0001967163, -8.812404e-05, -1.445501e-05, 2.003079e-05, 3.359817e-05, 3.856097e-05", \
-            "-0.0004906325, -0.0003971907, -0.0002470347, -0.0001022008, -1.805967e-05, 1.882858e-05, 3.329873e-05", \
-            "-0.000631091, -0.0005707542, -0.000450496, -0.0002705716, -0.0001096906, -2.032593e-05, 1.810044e-05", \
-            "-0.0006660702, -0.0006382491, -0.0005763846, -0.0004554209, -0.0002728973, -0.0001089151, -1.904934e-05", \
-            "-0.0003472963, -0.0003796668, -0.0004178248, -0.0004285438, -0.0003710731, -0.0002314126, -9.12186e-05", \
-            "0.001524209, 0.001339536, 0.001012851, 0.0005910486, 0.0002104406, -1.586853e-05, -5.822062e-05");
+          values ("-0.0001153603, -5.870047e-05, -7.980534e-06, 2.136376e-05, 3.346917e-05, 3.819532e-05, 3.979799e-05", \
+            "-0.0002905093, -0.0001964587, -8.809764e-05, -1.468585e-05, 1.96525e-05, 3.315469e-05, 3.809165e-05", \
+            "-0.0004903021, -0.0003967629, -0.0002466877, -0.0001020844, -1.82665e-05, 1.845849e-05, 3.28563e-05", \
+            "-0.0006310113, -0.0005705351, -0.0004500565, -0.0002700834, -0.0001095604, -2.053536e-05, 1.772564e-05", \
+            "-0.0006664758, -0.0006385158, -0.0005764204, -0.000455101, -0.0002724445, -0.0001088, -1.926994e-05", \
+            "-0.0003503554, -0.0003823124, -0.0004198162, -0.0004297416, -0.0003714413, -0.0002312959, -9.123173e-05", \
+            "0.001509631, 0.001325998, 0.001001314, 0.0005823772, 0.0002048391, -1.877608e-05, -5.935048e-05");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_ss_100C_1v60_p000_n000_l000") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.007978911, 0.00799204, 0.008019836, 0.008069191, 0.008139003, 0.008219681, 0.008298277", \
-            "0.007856749, 0.007883191, 0.007927417, 0.007993063, 0.008072284, 0.008158156, 0.008238661", \
-            "0.00769144, 0.007731189, 0.007806365, 0.007908047, 0.008017569, 0.008118346, 0.00820476", \
-            "0.007562808, 0.007593245, 0.007664594, 0.007792524, 0.007940843, 0.008070126, 0.008171746", \
-            "0.007588725, 0.00759801, 0.007627895, 0.007707938, 0.007851527, 0.007995491, 0.008106636", \
-            "0.008067998, 0.008043059, 0.007996895, 0.007944533, 0.007933963, 0.007991149, 0.008041449", \
-            "0.01003369, 0.009942826, 0.009746016, 0.009404253, 0.008960793, 0.00855537, 0.008282144");
+          values ("0.007979394, 0.007992499, 0.008020261, 0.008069582, 0.008139374, 0.008220048, 0.008298661", \
+            "0.007857345, 0.0078837, 0.007927848, 0.007993482, 0.008072678, 0.008158537, 0.008238822", \
+            "0.007692392, 0.007732431, 0.007807048, 0.007908495, 0.00801794, 0.008118744, 0.008205165", \
+            "0.007563372, 0.007593614, 0.007664999, 0.007792874, 0.00794123, 0.008070511, 0.008172075", \
+            "0.007588251, 0.007597402, 0.007627714, 0.007707826, 0.007851666, 0.007995783, 0.008107025", \
+            "0.008063852, 0.008038834, 0.007993268, 0.007941883, 0.007932402, 0.007990586, 0.008041446", \
+            "0.01001712, 0.009926875, 0.009731065, 0.009391767, 0.008951554, 0.008549702, 0.008279569");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.000115782, -5.915925e-05, -7.198168e-06, 2.113583e-05, 3.37597e-05, 3.904072e-05, 4.073626e-05", \
-            "-0.0002907126, -0.000196865, -8.85197e-05, -1.532742e-05, 1.945629e-05, 3.309643e-05, 3.804093e-05", \
-            "-0.0004912868, -0.0003977768, -0.0002477316, -0.0001032468, -1.788132e-05, 1.869156e-05, 3.296967e-05", \
-            "-0.0006347339, -0.0005735083, -0.0004528156, -0.0002711803, -0.0001098572, -2.037856e-05, 1.774762e-05", \
-            "-0.0006939789, -0.0006611758, -0.0005926703, -0.0004653089, -0.0002772387, -0.0001109976, -2.072865e-05", \
-            "-0.0004970689, -0.0005075422, -0.0005137585, -0.0004899676, -0.0004032836, -0.0002447571, -9.622062e-05", \
-            "0.001051474, 0.0009065515, 0.0006551207, 0.0003387139, 6.28454e-05, -8.475312e-05, -8.231492e-05");
+          values ("-0.0001157761, -5.929284e-05, -7.877878e-06, 2.05728e-05, 3.330521e-05, 3.85649e-05, 4.02513e-05", \
+            "-0.0002903036, -0.0001965975, -8.838244e-05, -1.555676e-05, 1.907567e-05, 3.26517e-05, 3.75718e-05", \
+            "-0.0004908765, -0.0003974399, -0.0002473249, -0.0001029793, -1.796904e-05, 1.829542e-05, 3.252548e-05", \
+            "-0.0006346999, -0.0005733642, -0.0004523513, -0.0002706901, -0.0001097268, -2.057886e-05, 1.738635e-05", \
+            "-0.0006942515, -0.0006613937, -0.0005926055, -0.0004649231, -0.0002767511, -0.0001108614, -2.093167e-05", \
+            "-0.0004991993, -0.0005093948, -0.0005151499, -0.0004907655, -0.0004034172, -0.0002445462, -9.619887e-05", \
+            "0.001038065, 0.0008942751, 0.0006448827, 0.0003311886, 5.803445e-05, -8.72611e-05, -8.330222e-05");
         }
       }
     }

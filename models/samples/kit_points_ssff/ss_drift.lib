@@ -81,14 +81,14 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.004368337;
+    cell_leakage_power : 0.004353702;
     leakage_power () {
       when : "!A";
-      value : 0.008229597;
+      value : 0.008229655;
     }
     leakage_power () {
       when : "A";
-      value : 0.0005070768;
+      value : 0.0004777497;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -108,9 +108,9 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002062083;
-      rise_capacitance : 0.002062422;
-      fall_capacitance : 0.002061743;
+      capacitance : 0.002062537;
+      rise_capacitance : 0.002062883;
+      fall_capacitance : 0.002062191;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -126,46 +126,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.0262654, 0.04004407, 0.07826906, 0.1910418, 0.5337847, 1.581403, 4.785781", \
-            "0.03455733, 0.04787757, 0.08643127, 0.1998778, 0.543032, 1.590795, 4.795245", \
-            "0.05976606, 0.0736886, 0.1115691, 0.2254273, 0.5692548, 1.617405, 4.821992", \
-            "0.1103349, 0.1368433, 0.186081, 0.2994674, 0.6436817, 1.692446, 4.897402", \
-            "0.2082899, 0.2597435, 0.354532, 0.5111831, 0.8555089, 1.90451, 5.109809", \
-            "0.4088741, 0.503259, 0.6838549, 0.9841199, 1.455536, 2.504471, 5.709414", \
-            "0.8644448, 1.023011, 1.344843, 1.911407, 2.811242, 4.201911, 7.402862");
+          values ("0.02637441, 0.04022742, 0.07865976, 0.192043, 0.536641, 1.589921, 4.811654", \
+            "0.03466054, 0.04805284, 0.0868142, 0.2008752, 0.5458852, 1.599319, 4.821093", \
+            "0.05989877, 0.07385363, 0.111943, 0.2264166, 0.5721065, 1.625929, 4.847849", \
+            "0.1105721, 0.1371302, 0.1864676, 0.3004463, 0.6465186, 1.700968, 4.923264", \
+            "0.2086876, 0.2602608, 0.3552509, 0.512215, 0.8583346, 1.913008, 5.135637", \
+            "0.4095276, 0.5041305, 0.6851618, 0.9860758, 1.458485, 2.512939, 5.735197", \
+            "0.865683, 1.024538, 1.347069, 1.915014, 2.816814, 4.21056, 7.428606");
         }
         cell_fall ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.0140333, 0.0194961, 0.03480029, 0.08050595, 0.219844, 0.6459481, 1.949326", \
-            "0.02055191, 0.02653875, 0.04209003, 0.0879362, 0.2273464, 0.6534505, 1.956823", \
-            "0.0307042, 0.04172539, 0.062807, 0.1090875, 0.2485052, 0.6746745, 1.978024", \
-            "0.04188757, 0.06229402, 0.1010183, 0.1679485, 0.3086478, 0.7344401, 2.037779", \
-            "0.040142, 0.07901653, 0.1515665, 0.2741787, 0.4762444, 0.9043523, 2.206179", \
-            "-0.02610697, 0.04749151, 0.1854442, 0.4153718, 0.7839559, 1.38112, 2.685332", \
-            "-0.3127265, -0.1808372, 0.07502544, 0.5099395, 1.199744, 2.285214, 4.036387");
+          values ("0.01403769, 0.01949941, 0.03480198, 0.08050675, 0.2198471, 0.6459443, 1.949329", \
+            "0.0205583, 0.0265436, 0.04209322, 0.08793772, 0.2273486, 0.6534467, 1.956827", \
+            "0.0307142, 0.04173327, 0.06281051, 0.1090899, 0.248506, 0.6746749, 1.978045", \
+            "0.04189862, 0.06230323, 0.1010228, 0.1679452, 0.3086488, 0.7344459, 2.037775", \
+            "0.04013873, 0.0790167, 0.151565, 0.2741684, 0.4762225, 0.9043469, 2.206183", \
+            "-0.026231, 0.04740682, 0.1854, 0.4153348, 0.783899, 1.381053, 2.685314", \
+            "-0.313371, -0.1813544, 0.07469994, 0.5097671, 1.1996, 2.285025, 4.036227");
         }
         rise_transition ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.01763308, 0.0342236, 0.08493534, 0.2400276, 0.7144539, 2.165657, 6.605049", \
-            "0.01759478, 0.03422274, 0.08493623, 0.2400279, 0.7144462, 2.165689, 6.605192", \
-            "0.02397118, 0.03630775, 0.08484517, 0.2400319, 0.7144411, 2.165734, 6.605156", \
-            "0.04703114, 0.06239165, 0.09740043, 0.2398938, 0.7144565, 2.165653, 6.605258", \
-            "0.0948848, 0.1231803, 0.1744842, 0.280354, 0.7141024, 2.165696, 6.605106", \
-            "0.1852327, 0.242345, 0.3422041, 0.5011901, 0.8242693, 2.163915, 6.605013", \
-            "0.3590748, 0.4632165, 0.6626371, 0.9769266, 1.450671, 2.445494, 6.599085");
+          values ("0.0177329, 0.03440992, 0.08539503, 0.2413262, 0.7183095, 2.177348, 6.640743", \
+            "0.01769447, 0.0344097, 0.08539701, 0.2413281, 0.7183082, 2.177363, 6.6407", \
+            "0.02402191, 0.03646374, 0.08531155, 0.2413256, 0.7183023, 2.177362, 6.640711", \
+            "0.04715644, 0.06255112, 0.09775235, 0.2411809, 0.7183179, 2.177366, 6.640808", \
+            "0.09518742, 0.1235292, 0.1749146, 0.2813533, 0.717929, 2.177362, 6.64068", \
+            "0.1858217, 0.2431079, 0.3431828, 0.5024181, 0.8272814, 2.175589, 6.640729", \
+            "0.3602439, 0.4646444, 0.6646626, 0.9797319, 1.454235, 2.454719, 6.634877");
         }
         fall_transition ("del_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.006837497, 0.01332554, 0.03318887, 0.09393417, 0.2797471, 0.8481519, 2.586838", \
-            "0.008798996, 0.01394474, 0.03319049, 0.09392578, 0.2797346, 0.8482863, 2.587153", \
-            "0.01689701, 0.02363894, 0.0385432, 0.09400223, 0.2798044, 0.8482632, 2.587364", \
-            "0.03471622, 0.04614526, 0.06852052, 0.1133818, 0.2800596, 0.8482835, 2.587169", \
-            "0.07381193, 0.09473216, 0.132874, 0.2011601, 0.3356868, 0.8488339, 2.587192", \
-            "0.1573436, 0.1983833, 0.2694047, 0.3860948, 0.5886686, 0.9957035, 2.587982", \
-            "0.3327793, 0.4129745, 0.555336, 0.7753261, 1.121488, 1.718432, 2.961196");
+          values ("0.00683759, 0.01332521, 0.03319075, 0.0939409, 0.2797679, 0.84828, 2.587038", \
+            "0.00879556, 0.01394115, 0.03318913, 0.09393578, 0.2797609, 0.8482955, 2.587313", \
+            "0.01688981, 0.02363213, 0.03854338, 0.09401119, 0.2798142, 0.8482693, 2.587465", \
+            "0.03470503, 0.04613219, 0.06850892, 0.1133856, 0.2800837, 0.8483147, 2.587328", \
+            "0.07382031, 0.09473131, 0.1328612, 0.2011482, 0.335716, 0.8488958, 2.587326", \
+            "0.157464, 0.1984855, 0.2694556, 0.3860955, 0.5886602, 0.9958028, 2.588144", \
+            "0.333274, 0.4134393, 0.5557202, 0.7755309, 1.121524, 1.718442, 2.961484");
         }
       }
       internal_power () {
@@ -173,24 +173,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("0.00390303, 0.00410962, 0.004287946, 0.004374746, 0.004406447, 0.004416142, 0.004414509", \
-            "0.003735839, 0.003894409, 0.00412089, 0.004293193, 0.004373755, 0.00440215, 0.004407295", \
-            "0.003645215, 0.003734613, 0.003905982, 0.004134216, 0.004298813, 0.004372445, 0.004394924", \
-            "0.003642428, 0.003674244, 0.003757992, 0.003926697, 0.004146685, 0.004298012, 0.004361524", \
-            "0.003802582, 0.0037804, 0.003769446, 0.003813896, 0.003958624, 0.00415266, 0.004272223", \
-            "0.004454288, 0.004340491, 0.004185649, 0.004027591, 0.003948097, 0.004014496, 0.00412594", \
-            "0.006677898, 0.006356094, 0.005879536, 0.005310296, 0.004719841, 0.004286243, 0.004124736");
+          values ("0.003904557, 0.004111166, 0.004289509, 0.004376276, 0.004408043, 0.004417651, 0.004415663", \
+            "0.003737442, 0.003895866, 0.004122367, 0.004294608, 0.004375265, 0.004403587, 0.004408484", \
+            "0.003646791, 0.003736057, 0.003907654, 0.004135802, 0.004300355, 0.004373948, 0.004396178", \
+            "0.003644097, 0.003675871, 0.003759482, 0.003928132, 0.004147785, 0.004299541, 0.004362877", \
+            "0.003804425, 0.003782232, 0.003771235, 0.003815421, 0.003959986, 0.004154039, 0.004273786", \
+            "0.004456658, 0.004342941, 0.004188125, 0.004029784, 0.003949685, 0.00401583, 0.004126946", \
+            "0.006681437, 0.006359822, 0.005883595, 0.005314485, 0.00472312, 0.004288002, 0.004126149");
         }
         fall_power ("pwr_7x7_e95bc117") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708");
-          values ("-0.001327464, -0.00117585, -0.001077613, -0.00104175, -0.001030312, -0.001025943, -0.001024979", \
-            "-0.001540202, -0.001351261, -0.001165142, -0.001073398, -0.001040491, -0.001029578, -0.001026462", \
-            "-0.001723458, -0.001575548, -0.001336396, -0.001151448, -0.001068632, -0.001039475, -0.001029455", \
-            "-0.001782603, -0.001718237, -0.001552552, -0.001308687, -0.001137992, -0.001064091, -0.0010378", \
-            "-0.00163275, -0.001646902, -0.001622434, -0.001485247, -0.001267543, -0.001119631, -0.001057082", \
-            "-0.0009354431, -0.001049966, -0.001215676, -0.00135016, -0.001330869, -0.001190426, -0.001087754", \
-            "0.001400371, 0.001127577, 0.0006449815, -7.196867e-06, -0.000620544, -0.0009483876, -0.001015229");
+          values ("-0.001327116, -0.00117582, -0.001078135, -0.001042555, -0.001031197, -0.001026824, -0.001025833", \
+            "-0.001539871, -0.001350703, -0.001165026, -0.001073117, -0.001041396, -0.001030427, -0.001027342", \
+            "-0.001723455, -0.001575121, -0.001335581, -0.001151652, -0.0010692, -0.001040419, -0.001030237", \
+            "-0.001783222, -0.001718443, -0.00155201, -0.001307959, -0.001137963, -0.001064559, -0.00103856", \
+            "-0.001634203, -0.001648155, -0.001623084, -0.001484917, -0.001266968, -0.001119709, -0.001057738", \
+            "-0.0009379625, -0.001052784, -0.001218456, -0.00135203, -0.001331247, -0.001190226, -0.001088032", \
+            "0.001396594, 0.00112264, 0.0006384667, -1.425563e-05, -0.0006258474, -0.0009507681, -0.001016075");
         }
       }
     }
@@ -198,38 +198,38 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.003306515;
+    cell_leakage_power : 0.00329554;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 0.0006683389;
+      value : 0.0006684043;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 0.001213965;
+      value : 0.001213983;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.001235402;
+      value : 0.001235458;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.008229508;
+      value : 0.00822954;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.00119909;
+      value : 0.001199106;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.006280037;
+      value : 0.006279992;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.00610465;
+      value : 0.006104642;
     }
     leakage_power () {
       when : "A&B&C";
-      value : 0.001521127;
+      value : 0.001433193;
     }
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -249,25 +249,25 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002062626;
-      rise_capacitance : 0.002063096;
-      fall_capacitance : 0.002062157;
+      capacitance : 0.00206307;
+      rise_capacitance : 0.00206335;
+      fall_capacitance : 0.002062791;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.002018562;
-      rise_capacitance : 0.002033297;
-      fall_capacitance : 0.002003827;
+      capacitance : 0.0020192;
+      rise_capacitance : 0.002033917;
+      fall_capacitance : 0.002004483;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002013018;
-      rise_capacitance : 0.002029117;
-      fall_capacitance : 0.001996919;
+      capacitance : 0.002013639;
+      rise_capacitance : 0.002029739;
+      fall_capacitance : 0.001997538;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -283,46 +283,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03444996, 0.0461059, 0.0755745, 0.1538283, 0.3675693, 0.9557096, 2.576083", \
-            "0.0422905, 0.05402268, 0.084128, 0.1631074, 0.3772696, 0.9655732, 2.585986", \
-            "0.06766207, 0.07886094, 0.1088865, 0.1886259, 0.4035869, 0.9923119, 2.612942", \
-            "0.1248067, 0.1443785, 0.1821607, 0.2619296, 0.4776496, 1.067198, 2.68828", \
-            "0.2354673, 0.2732275, 0.3455825, 0.4674607, 0.6884992, 1.278559, 2.900217", \
-            "0.4562224, 0.5267752, 0.6649216, 0.8988493, 1.261801, 1.877334, 3.498652", \
-            "0.9341865, 1.056389, 1.304924, 1.744795, 2.440395, 3.480343, 5.190552");
+          values ("0.03460449, 0.04632391, 0.07595412, 0.1546365, 0.3695462, 0.9608843, 2.590123", \
+            "0.04243573, 0.0542335, 0.08450294, 0.1639135, 0.3792468, 0.9707572, 2.600057", \
+            "0.06781136, 0.07905883, 0.1092507, 0.1894226, 0.4055491, 0.9975087, 2.626967", \
+            "0.125078, 0.1446859, 0.1825413, 0.2627117, 0.479607, 1.072383, 2.702272", \
+            "0.2359352, 0.2737809, 0.3462939, 0.46842, 0.6904401, 1.283704, 2.914248", \
+            "0.4569906, 0.5277177, 0.6661934, 0.9006563, 1.264355, 1.882448, 3.512591", \
+            "0.9355708, 1.05801, 1.307086, 1.748, 2.445225, 3.487362, 5.204456");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03569269, 0.0475275, 0.07858277, 0.1624386, 0.3924996, 1.026041, 2.771752", \
-            "0.04002106, 0.05221617, 0.08389377, 0.168251, 0.3985422, 1.032181, 2.777936", \
-            "0.05580359, 0.06851738, 0.1003574, 0.185405, 0.4161857, 1.050085, 2.795931", \
-            "0.08056726, 0.1020788, 0.146636, 0.2353051, 0.4666009, 1.100827, 2.846843", \
-            "0.1014261, 0.13922, 0.2162854, 0.3574422, 0.610759, 1.244697, 2.990374", \
-            "0.07373781, 0.1405029, 0.2764995, 0.5226578, 0.9399624, 1.6546, 3.397826", \
-            "-0.1422316, -0.02808646, 0.2073965, 0.6386724, 1.36688, 2.557816, 4.556704");
+          values ("0.03570458, 0.04753654, 0.07858778, 0.1624368, 0.3924849, 1.025984, 2.771609", \
+            "0.04003781, 0.05223087, 0.08390311, 0.1682516, 0.3985264, 1.032131, 2.777788", \
+            "0.05582676, 0.06853339, 0.1003723, 0.1854108, 0.4161759, 1.050035, 2.795789", \
+            "0.08059282, 0.1021064, 0.1466652, 0.2353178, 0.4665917, 1.100779, 2.846682", \
+            "0.1014336, 0.1392334, 0.2163087, 0.3574763, 0.6107544, 1.244653, 2.990241", \
+            "0.07362259, 0.140414, 0.2764518, 0.5226556, 0.9400029, 1.654551, 3.39768", \
+            "-0.1428606, -0.02863432, 0.2069838, 0.6384231, 1.366796, 2.557868, 4.556531");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.02629105, 0.04041623, 0.07932472, 0.1865731, 0.4821401, 1.29652, 3.541035", \
-            "0.02629223, 0.04041365, 0.07932155, 0.1865819, 0.4821308, 1.29654, 3.541101", \
-            "0.02959764, 0.04139013, 0.0792252, 0.1865891, 0.4821221, 1.29655, 3.541025", \
-            "0.05585063, 0.06686641, 0.09256284, 0.1872004, 0.4821331, 1.296516, 3.540735", \
-            "0.1123567, 0.1319525, 0.1700207, 0.2422948, 0.4879697, 1.296615, 3.540879", \
-            "0.222464, 0.2620516, 0.3357982, 0.4572329, 0.6628884, 1.320361, 3.541085", \
-            "0.43166, 0.5069601, 0.6548755, 0.8975664, 1.258843, 1.837105, 3.620467");
+          values ("0.02643843, 0.04063651, 0.0797609, 0.1875991, 0.4847538, 1.303639, 3.560093", \
+            "0.02643616, 0.0406385, 0.07975892, 0.1876093, 0.4847509, 1.303624, 3.560241", \
+            "0.02970327, 0.04158551, 0.07966803, 0.1875989, 0.4847557, 1.303639, 3.560317", \
+            "0.05599616, 0.06703261, 0.09288027, 0.1881881, 0.4847634, 1.303643, 3.560156", \
+            "0.1126894, 0.1323172, 0.170455, 0.242995, 0.490445, 1.303677, 3.560203", \
+            "0.2231455, 0.2628484, 0.3367651, 0.4584248, 0.6647085, 1.326878, 3.560054", \
+            "0.433004, 0.5085505, 0.6568672, 0.900216, 1.262199, 1.841995, 3.638575");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.0323438, 0.04728326, 0.08814521, 0.2003666, 0.5093352, 1.36063, 3.706558", \
-            "0.03205554, 0.04718845, 0.08814102, 0.2003624, 0.5093355, 1.360591, 3.706557", \
-            "0.03698946, 0.04944484, 0.08788802, 0.2003713, 0.5093363, 1.36058, 3.706515", \
-            "0.05797963, 0.07392142, 0.1094102, 0.2046436, 0.5093579, 1.360676, 3.706478", \
-            "0.1079882, 0.1318689, 0.1811577, 0.280982, 0.5312809, 1.360667, 3.706484", \
-            "0.2102419, 0.252511, 0.3350298, 0.4834788, 0.7609897, 1.43701, 3.706684", \
-            "0.4139523, 0.4902051, 0.639698, 0.8983362, 1.328036, 2.100064, 3.94476");
+          values ("0.03234582, 0.04728455, 0.08814347, 0.2003609, 0.5093172, 1.360609, 3.706395", \
+            "0.03205856, 0.04719008, 0.088141, 0.2003565, 0.5093262, 1.360553, 3.706437", \
+            "0.03697568, 0.04943639, 0.08788219, 0.2003678, 0.5093313, 1.360515, 3.706479", \
+            "0.05796246, 0.07390516, 0.1093867, 0.204618, 0.5093383, 1.360635, 3.70646", \
+            "0.107992, 0.1318659, 0.1811467, 0.2809723, 0.5312309, 1.360622, 3.706239", \
+            "0.210363, 0.2526157, 0.3351011, 0.4835053, 0.7609987, 1.436888, 3.706556", \
+            "0.4145007, 0.4907068, 0.6401313, 0.8986475, 1.32819, 2.100138, 3.944442");
         }
       }
       timing () {
@@ -332,46 +332,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04889594, 0.0597531, 0.08869412, 0.1668448, 0.3806917, 0.9689274, 2.589361", \
-            "0.05688759, 0.0680161, 0.09736876, 0.1759378, 0.3900133, 0.9783516, 2.59884", \
-            "0.08178519, 0.09291926, 0.122604, 0.2017475, 0.416365, 1.004982, 2.625605", \
-            "0.1497427, 0.1645334, 0.1968217, 0.2757584, 0.4909242, 1.08008, 2.700939", \
-            "0.2856788, 0.3138, 0.3737447, 0.4845851, 0.7026894, 1.29211, 2.913307", \
-            "0.552642, 0.6059878, 0.7208497, 0.9330601, 1.280939, 1.892146, 3.512813", \
-            "1.104806, 1.199971, 1.410488, 1.811989, 2.478925, 3.501249, 5.206892");
+          values ("0.04913221, 0.06004704, 0.08914264, 0.1677128, 0.382711, 0.9741149, 2.603293", \
+            "0.05711946, 0.06830522, 0.09781402, 0.176804, 0.3920357, 0.9835396, 2.61269", \
+            "0.0820071, 0.09320102, 0.1230417, 0.2026087, 0.4183819, 1.010176, 2.639486", \
+            "0.1500671, 0.1648859, 0.1972624, 0.2766148, 0.4929373, 1.08525, 2.714864", \
+            "0.2862728, 0.3144514, 0.3745228, 0.4855778, 0.7047054, 1.297301, 2.92724", \
+            "0.5536653, 0.607155, 0.7222898, 0.9349632, 1.283557, 1.897338, 3.526747", \
+            "1.106455, 1.201955, 1.412948, 1.815446, 2.483943, 3.508351, 5.220873");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04735389, 0.05895042, 0.08979626, 0.173577, 0.403707, 1.037528, 2.784054", \
-            "0.05266779, 0.06460231, 0.09593337, 0.1800931, 0.4104001, 1.044295, 2.790855", \
-            "0.06724228, 0.07967301, 0.111464, 0.1962371, 0.4269723, 1.061069, 2.807715", \
-            "0.09432159, 0.1119749, 0.1515839, 0.2402614, 0.4719428, 1.106643, 2.853533", \
-            "0.1249722, 0.1567418, 0.2226309, 0.3473557, 0.5977652, 1.234218, 2.982156", \
-            "0.1107913, 0.171638, 0.2948557, 0.5152212, 0.8889252, 1.590756, 3.342507", \
-            "-0.0838295, 0.02621257, 0.2515376, 0.6560295, 1.320754, 2.393844, 4.34887");
+          values ("0.04736619, 0.05896083, 0.08980426, 0.1735856, 0.4037129, 1.037534, 2.784051", \
+            "0.05268324, 0.06461709, 0.09594518, 0.1801019, 0.4104055, 1.044301, 2.790857", \
+            "0.06725848, 0.07969084, 0.1114817, 0.1962501, 0.4269821, 1.061077, 2.807718", \
+            "0.09433868, 0.1119937, 0.1516048, 0.2402805, 0.4719579, 1.106653, 2.853536", \
+            "0.1249924, 0.156762, 0.2226504, 0.3473773, 0.5977868, 1.234235, 2.982166", \
+            "0.1107666, 0.171623, 0.2948515, 0.5152273, 0.8889421, 1.590782, 3.342526", \
+            "-0.08433029, 0.02578763, 0.2512334, 0.6558645, 1.320688, 2.393836, 4.348902");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.0365782, 0.05083361, 0.08997694, 0.1975649, 0.4935841, 1.308634, 3.553971", \
-            "0.0365828, 0.05083479, 0.08997692, 0.1975652, 0.4935746, 1.308612, 3.553748", \
-            "0.0370123, 0.05084725, 0.08995489, 0.1975661, 0.493584, 1.308633, 3.553699", \
-            "0.0585179, 0.06919383, 0.09869845, 0.1978052, 0.4935899, 1.308654, 3.553914", \
-            "0.1158635, 0.134327, 0.1718131, 0.2462569, 0.4984255, 1.308601, 3.553832", \
-            "0.2319869, 0.2682389, 0.3387606, 0.4588863, 0.6660744, 1.331296, 3.553862", \
-            "0.4465027, 0.5191051, 0.6628588, 0.9013702, 1.260511, 1.839599, 3.632526");
+          values ("0.03678047, 0.05111458, 0.09046784, 0.1986298, 0.4962581, 1.315653, 3.572877", \
+            "0.036781, 0.05111616, 0.09046752, 0.1986369, 0.4962424, 1.315673, 3.573018", \
+            "0.03719512, 0.05112191, 0.09044391, 0.1986271, 0.4962555, 1.315602, 3.573081", \
+            "0.05866626, 0.0693721, 0.09908619, 0.1988613, 0.4962415, 1.31562, 3.572896", \
+            "0.1161884, 0.134678, 0.1722309, 0.2469864, 0.5009097, 1.315684, 3.57298", \
+            "0.2327193, 0.2690651, 0.3397154, 0.4600208, 0.667818, 1.337797, 3.573098", \
+            "0.4478933, 0.5207053, 0.6649177, 0.9039999, 1.263754, 1.844293, 3.650034");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03241133, 0.04727679, 0.08810307, 0.2003187, 0.5092879, 1.360568, 3.706439", \
-            "0.03243229, 0.04728413, 0.08810522, 0.2003197, 0.509291, 1.360578, 3.706521", \
-            "0.03527052, 0.04888532, 0.08825099, 0.2003247, 0.5093048, 1.360553, 3.706285", \
-            "0.05216824, 0.06631947, 0.1018816, 0.2038957, 0.5093143, 1.360595, 3.706301", \
-            "0.09735719, 0.115866, 0.1582961, 0.2559887, 0.5251127, 1.360617, 3.706441", \
-            "0.2034006, 0.2321331, 0.2947122, 0.4205433, 0.6886042, 1.414281, 3.706435", \
-            "0.4241097, 0.4742483, 0.5831331, 0.7870995, 1.153008, 1.894281, 3.872726");
+          values ("0.03241015, 0.04727523, 0.08810075, 0.2003162, 0.509278, 1.360534, 3.706352", \
+            "0.03243088, 0.04728264, 0.08810408, 0.2003146, 0.509288, 1.360567, 3.706428", \
+            "0.03526527, 0.04888134, 0.08825126, 0.2003176, 0.5092956, 1.36053, 3.70623", \
+            "0.05215881, 0.06631012, 0.1018744, 0.2038905, 0.5093062, 1.360566, 3.706228", \
+            "0.09734268, 0.1158502, 0.1582789, 0.2559749, 0.5251013, 1.360598, 3.706341", \
+            "0.2034188, 0.2321437, 0.2947132, 0.4205345, 0.6885934, 1.414265, 3.706379", \
+            "0.4245119, 0.4746105, 0.5833954, 0.7872515, 1.153063, 1.894282, 3.87269");
         }
       }
       timing () {
@@ -381,46 +381,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05714363, 0.06852068, 0.09837314, 0.1776331, 0.3924218, 0.9813214, 2.602097", \
-            "0.06560118, 0.07708304, 0.1070678, 0.1864735, 0.40135, 0.9902803, 2.611072", \
-            "0.09102487, 0.1026351, 0.1328865, 0.2125845, 0.4277124, 1.01678, 2.637622", \
-            "0.1640366, 0.1770849, 0.207681, 0.2873006, 0.5027081, 1.092011, 2.712984", \
-            "0.3170422, 0.3411728, 0.394743, 0.4985294, 0.7152531, 1.304492, 2.925543", \
-            "0.6175119, 0.6628602, 0.7645013, 0.961791, 1.297901, 1.905377, 3.525434", \
-            "1.228862, 1.310444, 1.497427, 1.870193, 2.513018, 3.520079, 5.220245");
+          values ("0.05744792, 0.06888369, 0.09889032, 0.178572, 0.3945149, 0.9865918, 2.616114", \
+            "0.06590179, 0.07744032, 0.107581, 0.1874086, 0.4034389, 0.9955463, 2.625048", \
+            "0.09131804, 0.1029872, 0.1333941, 0.2135149, 0.4297987, 1.022037, 2.651622", \
+            "0.1643884, 0.1774506, 0.2081753, 0.2882255, 0.5047869, 1.097272, 2.726985", \
+            "0.3176919, 0.3418794, 0.3955476, 0.4995302, 0.7173257, 1.309751, 2.939511", \
+            "0.6187106, 0.6641172, 0.7659889, 0.9636981, 1.300481, 1.910615, 3.539417", \
+            "1.230779, 1.312661, 1.50001, 1.873644, 2.517935, 3.527066, 5.234196");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05203938, 0.06363759, 0.0944945, 0.1783053, 0.4085033, 1.042533, 2.789614", \
-            "0.05767874, 0.06961686, 0.1009693, 0.185148, 0.4155284, 1.049629, 2.796723", \
-            "0.07163013, 0.08375545, 0.115528, 0.2003377, 0.4311439, 1.06543, 2.812615", \
-            "0.09731638, 0.1123702, 0.1488933, 0.2364235, 0.4680469, 1.102844, 2.850248", \
-            "0.1308833, 0.1554847, 0.2086514, 0.3197196, 0.5667633, 1.203188, 2.95151", \
-            "0.1246381, 0.173983, 0.2751444, 0.4583985, 0.7888174, 1.481233, 3.233271", \
-            "-0.08331089, 0.01675191, 0.2185718, 0.5721673, 1.14075, 2.08995, 4.017511");
+          values ("0.05205408, 0.06365066, 0.09450566, 0.1783142, 0.4085113, 1.042535, 2.789601", \
+            "0.05769672, 0.06963417, 0.1009841, 0.1851595, 0.4155369, 1.049632, 2.796713", \
+            "0.07164896, 0.08377529, 0.1155479, 0.2003549, 0.4311541, 1.065435, 2.812605", \
+            "0.09733746, 0.1123933, 0.1489189, 0.2364495, 0.4680664, 1.102856, 2.850244", \
+            "0.1309064, 0.1555086, 0.2086803, 0.3197539, 0.5667966, 1.203212, 2.95152", \
+            "0.124642, 0.1739871, 0.2751523, 0.4584205, 0.7888626, 1.481288, 3.233305", \
+            "-0.08361671, 0.016481, 0.2183684, 0.5720453, 1.140716, 2.090009, 4.017612");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04646662, 0.06085774, 0.1000651, 0.2076833, 0.5038854, 1.319307, 3.564983", \
-            "0.04646712, 0.06085599, 0.1000701, 0.2076776, 0.503872, 1.319325, 3.565041", \
-            "0.0461045, 0.06052165, 0.1000775, 0.2076866, 0.5038915, 1.319289, 3.56503", \
-            "0.06223023, 0.07333572, 0.1056037, 0.2075882, 0.5039143, 1.319321, 3.565045", \
-            "0.1199871, 0.1375043, 0.1741136, 0.2502242, 0.5077208, 1.319288, 3.565053", \
-            "0.2397168, 0.2732723, 0.3410474, 0.46022, 0.6687823, 1.340322, 3.56502", \
-            "0.464659, 0.5315975, 0.6683719, 0.9025939, 1.261701, 1.842254, 3.641743");
+          values ("0.04672046, 0.06118389, 0.1006059, 0.2088066, 0.50661, 1.326433, 3.584173", \
+            "0.04671923, 0.06118494, 0.1006038, 0.208806, 0.5066041, 1.326428, 3.58428", \
+            "0.04635536, 0.06085499, 0.1006186, 0.2088154, 0.5065994, 1.326409, 3.584086", \
+            "0.06237708, 0.07355288, 0.1060656, 0.2087065, 0.5066097, 1.326471, 3.58412", \
+            "0.1202956, 0.1378333, 0.1745415, 0.2510526, 0.5103211, 1.32645, 3.584181", \
+            "0.2404303, 0.274066, 0.3419802, 0.4613578, 0.6705985, 1.347044, 3.584277", \
+            "0.4661219, 0.5333088, 0.6703824, 0.9051453, 1.264884, 1.847167, 3.659542");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03242686, 0.04729839, 0.08814226, 0.2004118, 0.5095346, 1.361234, 3.708137", \
-            "0.03244288, 0.04730322, 0.08814593, 0.2004134, 0.5095338, 1.361247, 3.708148", \
-            "0.03372889, 0.04790789, 0.08820019, 0.2004152, 0.5095286, 1.361196, 3.708199", \
-            "0.04511793, 0.05945193, 0.09715881, 0.2030172, 0.5095348, 1.361249, 3.708238", \
-            "0.08047203, 0.09656769, 0.1369998, 0.2404062, 0.5234017, 1.361196, 3.708218", \
-            "0.1773985, 0.2002131, 0.2519375, 0.3653499, 0.6434626, 1.410592, 3.708408", \
-            "0.4196387, 0.4528307, 0.5318618, 0.6918444, 1.00958, 1.76646, 3.862315");
+          values ("0.03242458, 0.04729601, 0.0881399, 0.2004053, 0.5095147, 1.361179, 3.707936", \
+            "0.03244082, 0.04730066, 0.08814148, 0.2004055, 0.5095142, 1.361194, 3.708019", \
+            "0.03372536, 0.04790629, 0.08819539, 0.2004127, 0.5095055, 1.361133, 3.708057", \
+            "0.04510547, 0.0594428, 0.09715213, 0.2030123, 0.5095161, 1.361191, 3.70809", \
+            "0.08046001, 0.09655735, 0.1369888, 0.240389, 0.5233747, 1.361137, 3.708088", \
+            "0.1774039, 0.2002128, 0.2519332, 0.3653473, 0.6434432, 1.410532, 3.708262", \
+            "0.4199179, 0.4530815, 0.5320387, 0.6919593, 1.009651, 1.766458, 3.862177");
         }
       }
       internal_power () {
@@ -428,24 +428,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.004585106, 0.004746888, 0.004894598, 0.004978372, 0.005014248, 0.005026702, 0.00502656", \
-            "0.004367521, 0.00454601, 0.004778031, 0.004949948, 0.005035817, 0.005070104, 0.005078024", \
-            "0.004158825, 0.004282265, 0.004519966, 0.004792139, 0.004975245, 0.005059697, 0.00508852", \
-            "0.004069328, 0.004118604, 0.004246446, 0.004502936, 0.004791573, 0.004976399, 0.005057368", \
-            "0.004174462, 0.004168809, 0.004182843, 0.004272926, 0.004507035, 0.004779279, 0.004948041", \
-            "0.004743923, 0.00467121, 0.004561447, 0.004446776, 0.004413263, 0.004553616, 0.004743378", \
-            "0.006765124, 0.006551931, 0.006199863, 0.005739251, 0.005237857, 0.00484532, 0.004709081");
+          values ("0.004586957, 0.004748747, 0.004896517, 0.004980262, 0.005015989, 0.005028497, 0.005028244", \
+            "0.004369001, 0.004547827, 0.00477962, 0.004951557, 0.005037267, 0.005071803, 0.005079576", \
+            "0.004160507, 0.00428398, 0.004521646, 0.004793647, 0.004976745, 0.005061434, 0.005090149", \
+            "0.004070932, 0.004120304, 0.004248244, 0.004504831, 0.004793184, 0.004978529, 0.005059331", \
+            "0.004176377, 0.004170649, 0.004184693, 0.004274858, 0.004508866, 0.004780836, 0.00494943", \
+            "0.004746562, 0.004673742, 0.004563774, 0.004448898, 0.004415396, 0.004555536, 0.0047449", \
+            "0.006768798, 0.006555997, 0.006204068, 0.005742761, 0.005240788, 0.004847944, 0.004711229");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.0002188358, -0.0001420933, -7.363757e-05, -3.900799e-05, -2.464721e-05, -1.887776e-05, -1.673615e-05", \
-            "-0.0004239008, -0.0003047744, -0.0001680198, -7.941647e-05, -3.958316e-05, -2.472736e-05, -1.843655e-05", \
-            "-0.0006460453, -0.0005335415, -0.0003500566, -0.0001774515, -8.088896e-05, -4.031732e-05, -2.457144e-05", \
-            "-0.0007591794, -0.0007026176, -0.0005709937, -0.0003620695, -0.0001796373, -8.175386e-05, -4.018342e-05", \
-            "-0.0006682608, -0.000668403, -0.0006424615, -0.0005386646, -0.000345295, -0.0001708987, -7.771199e-05", \
-            "-8.647516e-05, -0.0001564325, -0.0002659337, -0.0003730338, -0.0003885602, -0.0002735078, -0.0001402483", \
-            "0.002008037, 0.001819055, 0.001473361, 0.0009776245, 0.0004467685, 7.061682e-05, -5.165635e-05");
+          values ("-0.0002189359, -0.0001423909, -7.431793e-05, -4.024532e-05, -2.565262e-05, -2.006178e-05, -1.802273e-05", \
+            "-0.0004235791, -0.000304325, -0.0001681741, -8.026231e-05, -4.075548e-05, -2.593905e-05, -1.969927e-05", \
+            "-0.0006455445, -0.0005328566, -0.0003494301, -0.0001774498, -8.154825e-05, -4.169054e-05, -2.581423e-05", \
+            "-0.0007595357, -0.000702621, -0.0005702725, -0.0003612861, -0.0001796754, -8.242217e-05, -4.146413e-05", \
+            "-0.0006697353, -0.0006697139, -0.0006432317, -0.0005384096, -0.0003445585, -0.0001708628, -7.849439e-05", \
+            "-8.902223e-05, -0.0001593308, -0.0002691449, -0.0003757134, -0.000389613, -0.0002734279, -0.0001404709", \
+            "0.002003848, 0.00181416, 0.00146692, 0.0009693149, 0.0004387377, 6.5799e-05, -5.347454e-05");
         }
       }
       internal_power () {
@@ -453,24 +453,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.006657983, 0.006686865, 0.006723964, 0.006760555, 0.006796726, 0.006834558, 0.006865489", \
-            "0.006468108, 0.006532617, 0.006622525, 0.006708702, 0.006773076, 0.00682308, 0.006858622", \
-            "0.006213572, 0.006286684, 0.006420911, 0.00658244, 0.00671273, 0.006795334, 0.006845466", \
-            "0.006050713, 0.006090663, 0.00618752, 0.006370791, 0.006578514, 0.006728672, 0.006813124", \
-            "0.006073789, 0.006080527, 0.0061084, 0.006195594, 0.006381891, 0.006588899, 0.006727363", \
-            "0.006507808, 0.006475045, 0.006417628, 0.006354912, 0.006346693, 0.006455481, 0.006584727", \
-            "0.008212295, 0.008110591, 0.007903287, 0.0075695, 0.007159156, 0.006809485, 0.006645285");
+          values ("0.006659892, 0.006688689, 0.006725677, 0.006762141, 0.006798378, 0.006835921, 0.006866968", \
+            "0.006469845, 0.006534352, 0.00662432, 0.006710397, 0.006774931, 0.006824581, 0.00685964", \
+            "0.006215307, 0.006288219, 0.006422657, 0.006584055, 0.006714393, 0.006797062, 0.006846674", \
+            "0.006052337, 0.006092239, 0.006189031, 0.006372293, 0.006580389, 0.006730241, 0.0068144", \
+            "0.006075977, 0.006082619, 0.006110365, 0.00619735, 0.006383562, 0.006590537, 0.006728614", \
+            "0.00651098, 0.006478247, 0.006420772, 0.00635775, 0.006349012, 0.006457607, 0.006586498", \
+            "0.008216709, 0.008115264, 0.00790853, 0.007575266, 0.007164431, 0.006813533, 0.006648539");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.0001561993, -0.0001040196, -5.860921e-05, -3.316084e-05, -2.241798e-05, -1.836934e-05, -1.679256e-05", \
-            "-0.0003201385, -0.000229825, -0.0001300177, -6.496233e-05, -3.448065e-05, -2.301023e-05, -1.862922e-05", \
-            "-0.0005190073, -0.0004234022, -0.0002763088, -0.000142688, -6.754984e-05, -3.552127e-05, -2.298757e-05", \
-            "-0.0006663971, -0.0006028043, -0.0004773641, -0.0002985789, -0.0001488678, -6.917296e-05, -3.613123e-05", \
-            "-0.0007151324, -0.0006835255, -0.0006153819, -0.0004859821, -0.0003021007, -0.000148719, -6.873224e-05", \
-            "-0.0004660293, -0.0004861276, -0.0005054477, -0.0004949108, -0.0004173187, -0.0002678097, -0.0001344228", \
-            "0.001098307, 0.0009493827, 0.0006861857, 0.0003477534, 4.709499e-05, -0.0001162456, -0.0001216644");
+          values ("-0.0001565851, -0.000104499, -5.929228e-05, -3.393797e-05, -2.332528e-05, -1.928711e-05, -1.782435e-05", \
+            "-0.0003201798, -0.0002299443, -0.0001303755, -6.553899e-05, -3.51734e-05, -2.39054e-05, -1.949534e-05", \
+            "-0.0005189654, -0.0004233971, -0.0002762474, -0.0001428589, -6.813743e-05, -3.632366e-05, -2.383583e-05", \
+            "-0.0006667726, -0.0006028795, -0.0004770867, -0.0002983399, -0.0001491671, -6.9834e-05, -3.699673e-05", \
+            "-0.0007158142, -0.0006841384, -0.0006157843, -0.0004858625, -0.0003018416, -0.0001488713, -6.9355e-05", \
+            "-0.0004674957, -0.0004876516, -0.0005071129, -0.0004964261, -0.0004180714, -0.0002679886, -0.0001348448", \
+            "0.001095422, 0.0009459439, 0.0006817504, 0.0003422168, 4.152022e-05, -0.0001200187, -0.0001235529");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.008282223, 0.008295657, 0.008324356, 0.00837509, 0.008447173, 0.008531156, 0.00861348", \
-            "0.008150944, 0.008178441, 0.008224583, 0.008292966, 0.008375618, 0.008465173, 0.008549119", \
-            "0.007973761, 0.008015119, 0.008093505, 0.008200655, 0.008316245, 0.008422363, 0.008513673", \
-            "0.007828704, 0.007861297, 0.007937601, 0.0080721, 0.008232041, 0.008371483, 0.008479893", \
-            "0.007819785, 0.007832903, 0.007871324, 0.007964374, 0.008125046, 0.008286866, 0.008415582", \
-            "0.008193592, 0.008176407, 0.008147415, 0.008124976, 0.008151273, 0.008247923, 0.00833182", \
-            "0.009822835, 0.009748245, 0.009586785, 0.009311154, 0.008964654, 0.008662406, 0.008486637");
+          values ("0.008283832, 0.008297366, 0.008325873, 0.008376548, 0.008448537, 0.00853233, 0.00861452", \
+            "0.008152478, 0.008179987, 0.008226065, 0.008294408, 0.008376957, 0.00846641, 0.008550239", \
+            "0.007975492, 0.008017012, 0.008095111, 0.008202105, 0.008317629, 0.008423691, 0.008514606", \
+            "0.00783045, 0.007862974, 0.007939087, 0.008073742, 0.008233485, 0.008372787, 0.00848115", \
+            "0.007821853, 0.007834942, 0.007873193, 0.00796594, 0.008126562, 0.008288199, 0.008416705", \
+            "0.008196501, 0.008179137, 0.008149988, 0.00812725, 0.008153112, 0.008249534, 0.00833271", \
+            "0.009827602, 0.009753013, 0.00959133, 0.009315514, 0.008968299, 0.008665027, 0.008488739");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.0001561229, -0.0001044604, -5.795966e-05, -3.2899e-05, -2.180335e-05, -1.749583e-05, -1.616807e-05", \
-            "-0.0003202901, -0.000230197, -0.0001302119, -6.48977e-05, -3.435315e-05, -2.27887e-05, -1.856056e-05", \
-            "-0.0005196354, -0.0004241013, -0.0002771674, -0.0001430059, -6.707685e-05, -3.52492e-05, -2.286061e-05", \
-            "-0.000669154, -0.0006049037, -0.0004790031, -0.0002992425, -0.0001491221, -6.939038e-05, -3.582322e-05", \
-            "-0.0007389273, -0.0007032028, -0.0006294242, -0.0004945433, -0.0003056152, -0.0001502895, -6.941549e-05", \
-            "-0.0005969401, -0.0005985351, -0.0005905825, -0.0005500905, -0.0004465822, -0.0002805303, -0.0001384326", \
-            "0.0006596587, 0.0005478835, 0.0003543459, 0.0001131081, -9.076267e-05, -0.0001814405, -0.0001452536");
+          values ("-0.0001564568, -0.0001049427, -5.877981e-05, -3.383145e-05, -2.281131e-05, -1.834449e-05, -1.708e-05", \
+            "-0.0003203352, -0.0002303018, -0.0001304541, -6.555445e-05, -3.51517e-05, -2.366647e-05, -1.947452e-05", \
+            "-0.0005197195, -0.0004241884, -0.0002770329, -0.0001427348, -6.757957e-05, -3.60914e-05, -2.367499e-05", \
+            "-0.0006697634, -0.0006052175, -0.0004789456, -0.0002989941, -0.00014924, -6.996094e-05, -3.661371e-05", \
+            "-0.0007397074, -0.0007038815, -0.0006297962, -0.0004944871, -0.0003053624, -0.0001504602, -7.003207e-05", \
+            "-0.0005978769, -0.000599529, -0.0005916123, -0.0005509459, -0.0004468757, -0.000280458, -0.0001386994", \
+            "0.0006576213, 0.0005454064, 0.000351309, 0.0001096483, -9.401248e-05, -0.0001835405, -0.0001461836");
         }
       }
     }
