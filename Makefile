@@ -45,7 +45,7 @@ signoff: corners sample
 	signoff run signoff/icon_drift.toml
 
 grids: $(BIN)/icon-drift
-	$(ICON) refine-grid $(LIBRARY_CELLS)
+	$(ICON) refine-grid --reference-only $(LIBRARY_CELLS)
 
 design: $(BIN)/icon-drift
 	$(ICON) design -o models/design.txt
@@ -119,10 +119,14 @@ library-ss library-ff: library-%: $(BIN)/icon-drift
 	$(MAKE) sample-$*
 	$(ICON) corners --base $* --surrogate $(SSFF_SAMPLE)/surrogate_$*.npz -o models/samples/kit_points_ssff
 
-# the refined grids of a base, whose midpoints are judged at the dies of the base's committed surrogate
+# the refined grids of a base, ff's judged at the dies of its committed surrogate and ss's, like tt's,
+# at the reference die alone (signoff/pending)
 .PHONY: grids-ss grids-ff
-grids-ss grids-ff: grids-%: $(BIN)/icon-drift
-	$(ICON) refine-grid --base $* $(LIBRARY_CELLS)
+grids-ss: $(BIN)/icon-drift
+	$(ICON) refine-grid --base ss --reference-only $(LIBRARY_CELLS)
+
+grids-ff: $(BIN)/icon-drift
+	$(ICON) refine-grid --base ff $(LIBRARY_CELLS)
 
 # the CI sample of a base, retrained at the kit's index points on the committed basis shifts and steps
 .PHONY: sample-ss sample-ff

@@ -687,7 +687,7 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
 Base corners
 ------------
 
-Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G1, G2, G3 and G4 are answered. G5 is answered in part and stays open on E1.
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G1, G2, G3, G4 and G6 are answered. G5 is answered in part and stays open on E1, and G7 is answered at ff only.
 
 .. list-table::
    :header-rows: 1
@@ -721,13 +721,18 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
    * - G5
      - high
      - The ss surrogate misses at the probe die (+65, -65, -10.5) counted from ss, in cell_fall of six cells and 13 timing groups, nor2_4 A worst at 1.286 of the bound and inv_1 A at 1.110. The build's checks and validation shifts ended at 0.480 and 0.302, and none lies near that die, 1.5 nm from the basis shift (+65, -65, -12). The tt surrogate gives 0.409 there.
-     - The table checks gain the face level at every base (D1), ss is rebuilt with it, and a cell that misses the bound at a probe die of its base is left out of every Liberty of that base. The face checks find the bend and add shifts there, but the field does not follow it (E1). At (+65, -65, -10.5) the rebuilt ss surrogate misses the bound in a21oi_2 (1.112) and nor2_4 (1.101), both left out of every ss Liberty and listed in ``signoff/pending``, and four more cells stand between 0.6 and the bound.
+     - The table checks gain the face level at every base (D1), ss is rebuilt with it, and a cell that misses the bound at a probe die of its base is left out of every Liberty of that base. The face checks find the bend and add shifts there, but the field does not follow it (E1). At (+65, -65, -10.5) the ss surrogate rebuilt in the kit's ngspice mode misses the bound in nor2_4 (1.140), a21oi_2 (1.134) and mux2i_1 (1.077), all three left out of every ss Liberty and listed in ``signoff/pending``, and three more cells stand between 0.6 and the bound.
      - ``models/reports/probes_ss/``, the listed miss of inv_1 at that die against 0.6 in ``tests/test_probe.py`` (``make misses``) and the row ``phase2:ss_face_field`` of ``signoff/pending``.
    * - G6
      - high
      - Runs lacked the kit's spinit, so at ss and ff the hd pMOS took the wrong width bin. inv_1 at ff_drift, 142.5 ps and 199.1 fF, rose in 1665.3 ps against 1534.3 ps.
      - Every run starts with the kit's initialisation.
      - ``tests/test_spinit.py``
+   * - G7
+     - medium
+     - Grids were refined at the reference die alone. At ss_drift xor2_1 B cell_fall midway in the last slew interval missed the 2 ps floor.
+     - Midpoints meet half the least bound over the served dies. ss and tt wait.
+     - ``tests/test_between_points.py``
 
 
 Review of the base corners
@@ -879,9 +884,9 @@ One fresh reviewer read the plan, the earlier review, the two issues of the ss a
      - low
      - At ff a replacement check is chosen by its distance in tt's coordinates, so the short side, where the offset points lie nearer the fit shifts, never gets one.
      - Not built. Measure the distance with negative dL over the floor at a cut base.
-     - Not built. The ff build's three replacement checks all went to (-16.25, +16.25, +9), as ``models/surrogate_ff.npz`` records.
+     - Not built. The first ff build's three replacement checks all went to (-16.25, +16.25, +9). The ff build on the -7 nm floor made no addition, so it chose none.
    * - E8
      - low
-     - The plan's wording replaces only the -12 nm level by the floor, which leaves four length levels, too few for the fourth power of dL.
+     - The plan's wording replaces only the -12 nm level by the floor. At the first ff floor of -6 nm that left four length levels, too few for the fourth power of dL, and at -7 nm it leaves two levels 1 nm apart.
      - Every negative level is scaled, as ``method.rst`` states. The plan's text is the specification owner's to amend.
      - ``tests/test_shift_sets.py`` (the ff design separates every term on its own lattice).

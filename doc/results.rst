@@ -473,7 +473,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Base corners
 ------------
 
-Both base corners are built. The ss surrogate is rebuilt with the face level of the checks, and the ff surrogate is built on the ff domain, each of all seven cells, with their Liberty samples and CI samples. At ss a21oi_2 and nor2_4 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` ran whole as a stage of CI in a fresh clone and failed its arcs check at ff_drift, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
+Both base corners are built in the kit's ngspice mode, each of all seven cells, with their Liberty samples and CI samples, ss on the whole length domain and ff on -7 to +12 nm. At ss a21oi_2, nor2_4 and mux2i_1 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` passes its arcs at all four corners and fails its timed paths at ss and ss_drift, where Yosys cannot map without those cells, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
 
 Run: ``icon-drift refine-grid --base ss --reference-only`` and ``icon-drift refine-grid --base ff``, one cell a command, their commands in each grid file of ``models/grids/ss`` and ``models/grids/ff``, on commit c37b06b in the kit's ngspice mode, with the builds of both bases sharing the eight cores. The grids start from the kit's index grid of each corner, 7 by 7 up to 5 ns and 0.219 pF at ss. The ff grids judge each midpoint against the least bound over the 196 dies of the ff lattices read from the ff surrogate then committed, and the ss grids at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``).
 
@@ -514,16 +514,7 @@ ff     pMOS    164.04 µA           -64.28 %            +6.75 %
 
 At ff the pMOS carries 129.24 µA at -7 nm, 21.21 % less than at 0, and 119.64 µA at -8 nm, 27.07 % less, so the 25 % rule ends the ff domain at -7 nm. The pMOS at ss moves monotonically over the whole interval and does not turn over as it does at tt. The tt section of the file is the same to the last digit as in ngspice's default mode, since the two width bins that the hd pMOS lies between give it the same current at tt.
 
-The kit check now simulates no length outside its corner's base domain. In the sign-off run of the base corners below it gives these figures, where the first ff runs stopped at their first operating point.
-
-==========  =============  ===========
-Corner      kit_delvto     kit_xl
-==========  =============  ===========
-ss          3.2e-8 mV      1.2e-12 %
-ff          1.5e-11 mV     8.4e-13 %
-==========  =============  ===========
-
-ss_drift repeats ss and ff_drift repeats ff, since the check sets its own shifts. tt's figures are in section Sign-off.
+The kit check simulates no length outside its corner's base domain, and its figures at the base corners are those of the sign-off run below, where ss_drift repeats ss and ff_drift repeats ff, since the check sets its own shifts. tt's figures are in section Sign-off.
 
 Leakage operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -654,7 +645,7 @@ Every vector that sensitises the path holds the nor2_4's A high, since the path 
 Sign-off of the base corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``signoff run signoff/icon_drift_ssff.toml``, as a stage of ``.ci/run`` in a fresh clone of commit 7d4392d beside the shared folder, with the corner libraries and CI samples of both bases built in the same run, while probe benches shared the machine at a lower priority. It ended SIGNOFF FAIL on the arcs check at ff_drift, and CI therefore does not run this configuration yet (row ``phase2:ssff_in_ci`` of ``signoff/pending``).
+Run: ``signoff run signoff/icon_drift_ssff.toml`` on commit 0fc6707, after ``make corners-ssff`` and with the CI samples of both bases from ``make sample-ss`` and ``make sample-ff``, outside CI. It ended SIGNOFF FAIL on timed_paths at ss and ss_drift, where Yosys cannot map with a Liberty that lacks a21oi_2, nor2_4 and mux2i_1, and CI therefore does not run this configuration (row ``phase2:ssff_in_ci`` of ``signoff/pending``).
 
 ==============  ======================================================================
 Check           Result
@@ -662,71 +653,46 @@ Check           Result
 lock            2 of 2
 rebuilt         4 of 4, the CI samples of both bases equal the committed kit-point
                 Liberty
-liberty         100 of 100 items at the four corners, OpenSTA with no warning and Yosys
-logic           28 of 28
-reference       20.40 % at ss over 47,420 entries and 11.47 % at ff over 39,480
+liberty         82 of 88 items, OpenSTA with no warning and Yosys. The six open items
+                are a21oi_2, nor2_4 and mux2i_1 absent at ss and ss_drift, each a row
+                of ``signoff/pending``
+logic           22 of 22
+reference       20.17 % at ss over 25,012 entries and 11.21 % at ff over 53,240
                 (limit 25 %, plain netlists)
-arcs            1,212 of 1,256 items. Every item at ss, ss_drift and ff passes, and 44
-                of the 314 at ff_drift fail, every one a rising output, by +5.1 to
-                +9.3 %, the Liberty slower than the command's figure
+arcs            1,004 of 1,004 items at the four corners
 kit_delvto      3.2e-8 mV at ss and ss_drift, 1.5e-11 mV at ff and ff_drift
-kit_xl          1.2e-12 % at ss and ss_drift, 8.4e-13 % at ff and ff_drift
+kit_xl          1.2e-12 % at ss and ss_drift, 9.9e-13 % at ff and ff_drift
 corner_shift    1.2e-8 mV at ss_drift, 1.5e-12 mV at ff_drift
-unseen_tables   0.587 at ss_drift and 0.118 at ff_drift, the held-out shifts, and
-                1.2e-4 and 1.0e-4 at ss and ff, where the reference die is compared
+unseen_tables   0.582 at ss_drift and 0.218 at ff_drift, the held-out shifts, and
+                9.0e-5 and 7.1e-5 at ss and ff, where the reference die is compared
                 with itself
-timed_paths     9.86 % at ss, 4.47 % at ss_drift, 7.32 % at ff and 7.41 % at ff_drift
-                (limit 10 %)
+timed_paths     7.42 % at ff and 6.53 % at ff_drift (limit 10 %). At ss and ss_drift
+                Yosys stops, ABC reporting "Could not match both phases of AIG node",
+                and the check gives no value
 ==============  ======================================================================
 
-At ff_drift the worst item, nand3_1 B rising into 26.69 fF at a 10 ps input, reads 245.4 ps in the Liberty against 224.9 ps in the command's report. At inv_1's worst point, A falling at 142.5 ps into 199.1 fF, the command reports 1,541 ps against the Liberty's 1,670 ps. The project's engine gives 1,665.4 ps there, its single-edge deck 1,665.3 ps, and the command's own deck for that item, run again outside the command with the same ngspice, options and step, 1,671.6 ps (1,665.1 ps at a 10 ps step). The study bench, which simulates every point of inv_1 and nand3_1 at ff_drift with the command's header and netlist, finds the Liberty within 0.118 of the bound. Where the command's figure parts from its deck's run is not found, and the bound is not changed.
-
-The median against the kit's tables per cell and table type is ``icon-drift reference-table --corner ss --corner ff`` on that run's entries. The overall figure equals the command's own at both corners.
+The arcs check passes at ff_drift too, where it failed 44 rising-output items of the default mode's ff build by +5.1 to +9.3 % (``tests/test_spinit.py`` holds its worst point, inv_1). The median against the kit's tables per cell and table type is ``icon-drift reference-table --configuration icon_drift_ssff --corner ss --corner ff`` on that run's entries. The overall figure equals the command's own at both corners.
 
 ==========  =========  =========  =========  =========  ======
 Cell at ss  cell_rise  cell_fall  rise_tr.   fall_tr.      All
 ==========  =========  =========  =========  =========  ======
-a21oi_2         19.08      28.64      20.07      16.92   20.36
-inv_1           17.61      31.33      13.04      17.38   18.45
-mux2i_1         14.51      33.33      12.93      27.46   20.96
-nand3_1          8.01      32.49      13.94      23.22   20.45
-nor2_4          18.12      32.69      21.23      17.04   20.53
-o22ai_1         10.06      38.31      11.93      24.22   20.10
-xor2_1          18.10      25.03      14.87      24.20   21.67
+inv_1           17.97      31.32      12.96      17.34   18.69
+nand3_1          8.02      32.49      13.83      23.22   20.33
+o22ai_1          9.71      38.32      11.75      24.22   19.96
+xor2_1          17.79      25.00      14.52      24.13   21.52
 ==========  =========  =========  =========  =========  ======
 
 ==========  =========  =========  =========  =========  ======
 Cell at ff  cell_rise  cell_fall  rise_tr.   fall_tr.      All
 ==========  =========  =========  =========  =========  ======
-a21oi_2          9.36      26.08       8.64       5.41    9.51
-inv_1           24.23       9.83      24.27       4.01   14.32
-mux2i_1         11.06      11.48      10.04      10.76   10.80
-nand3_1         10.22      19.76      12.03       8.70   12.20
-nor2_4           6.01      23.07       3.48      10.83    7.94
-o22ai_1          8.48      31.21      18.85       7.76   12.94
-xor2_1          13.04       9.64      14.33      11.43   11.79
+a21oi_2          8.97      34.14       7.48       5.03    9.31
+inv_1           24.56      11.89      22.12       3.44   14.64
+mux2i_1         11.31      11.86      10.41       9.49   10.59
+nand3_1          9.55      20.17      11.24       8.36   11.61
+nor2_4           4.29      30.76       2.52       8.81    7.17
+o22ai_1          8.60      27.88      18.00       8.26   12.85
+xor2_1          12.51       9.72      13.75       9.95   11.43
 ==========  =========  =========  =========  =========  ======
-
-cell_fall is furthest from the kit's tables at ss, 25.0 to 38.3 % per cell, as the review's plain-netlist trial found, and at ff o22ai_1 and a21oi_2 cell_fall and inv_1's rising tables stand furthest. The ss timed path is the first build's, 9.86 %, since the face level moved no table of the ss reference die, and its cause is the held fanout pin of design review G4.
-
-"tt plus a shift" against the kit's sections
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Run: ``icon-drift section-study`` (``make section-study``) on commit ddfb532 with the tt surrogate rebuilt on the shifted-length wrappers, written to ``models/reports/section_study.txt``. Nothing gates it. The kit's ss and ff sections move the hd-size devices against tt by (+60.745 mV, +44.929 mV, +11.0 nm) and by exactly the opposite, read as delvto and effective-length moves as the ring report reads them. The tt surrogate's Liberty at those offsets is compared with ngspice on the kit's own section at 25 C and 1.8 V, every delay and slew point of every timing group of the seven cells, 7,540 points per table type and section.
-
-=================  ======================  ======================  ======================  ======================
-Table              ss, median error        ss, worst ratio         ff, median error        ff, worst ratio
-=================  ======================  ======================  ======================  ======================
-cell_rise          2.23 %                  0.977                   1.93 %                  3.103
-cell_fall          4.65 %                  4.975                   5.67 %                  5.535
-rise_transition    3.58 %                  1.005                   2.23 %                  0.869
-fall_transition    4.33 %                  1.597                   4.21 %                  1.711
-=================  ======================  ======================  ======================  ======================
-
-The ratio is the error over 5 % or 2 ps, whichever is larger, so a ratio past 1 is a point that the project's own bound would reject. At ss, 3,005 cell_fall points and 2,447 fall_transition points miss it, and at ff 4,367 and 2,030, with 49 cell_rise points. The worst point of 59 of the 66 timing groups lies at the slowest input, 1.5 ns, and a small load, where a falling delay is a few tens of picoseconds. At those worst points the tt Liberty at the ss offsets is 6.5 to 11.3 ps fast, and at the ff offsets 5.0 to 11.1 ps slow. The per-group figures are in the report.
-
-The rings, simulated as a chip on each section at 25 C and 1.8 V and recovered with the tt model, give (+57.94, +48.20, +12.00) at ss, the length held at the domain's edge, and (-53.89, -50.56, -11.96) at ff. Against the offsets these are 2.8, 3.3 and 1.0 off at ss and 6.9, 5.6 and 1.0 off at ff, in mV, mV and nm. Three shifts thus give the kit's corners within 5.7 % in median, but every cell's falling delay misses the bound at slow inputs and small loads. "tt plus a shift" does not stand for the kit's ss or ff corner within the project's bound, which is why each base corner carries its own surrogate.
-
 Sign-off
 --------
 

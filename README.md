@@ -15,11 +15,11 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner and the base's own surrogate, `models/surrogate_ss.npz` or `models/surrogate_ff.npz`. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold. On the length it is plus and minus 12 nm at tt and ss and -7 to +12 nm at ff, where the kit's pMOS loses more than a quarter of its current below -7 nm (`models/domains.txt`, written by `icon-drift check-kit --domain`). A request outside a base's domain is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts or whole grids missed the bound or it missed the bound at a probe die of its base.
+`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner and the base's own surrogate, `models/surrogate_ss.npz` or `models/surrogate_ff.npz`. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold. On the length it is plus and minus 12 nm at tt and ss and -7 to +12 nm at ff, where the kit's pMOS loses more than a quarter of its current below -7 nm (`models/domains.txt`, written by `icon-drift check-kit --domain`). A request outside a base's domain is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts or whole grids missed the bound or it missed the bound at a probe die of its base. At ss a21oi_2, nor2_4 and mux2i_1 are left out this way, and without them the ss Liberty cannot be mapped by Yosys, so the timed paths at ss and ss_drift fail.
 
 | Other target | What it does |
 |---|---|
-| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/` (`icon-drift refine-grid --base ss` for a base corner) |
+| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/`, and `make grids-ss` and `make grids-ff` those of a base corner, ff's judged at the dies its surrogate serves |
 | `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` (`icon-drift design --base ff` for the ff domain) |
 | `make domains` | sweeps the drift devices' saturation current over dL at every base and writes each base's length domain to `models/domains.txt` |
 | `make library` | fits every cell on the table basis and the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
@@ -44,8 +44,8 @@ A Liberty for any other die in the domain comes from the same surrogate:
 |---|---|
 | Python 3.11 with NumPy | the package `icon_drift` |
 | ngspice 45 and libngspice | every simulation, through ctypes |
-| the sky130A kit under `$PDK_ROOT` | device models, cell netlists, the tt Liberty's header, grids and functions |
+| the sky130A kit under `$PDK_ROOT` | device models and their ngspice initialisation, cell netlists, the tt Liberty's header, grids and functions |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/icon_drift.toml` and `signoff run signoff/icon_drift_ssff.toml` are the project's sign-off, the second for the ss and ff base corners. Each simulates the written Liberty again with ngspice and runs the benches. CI runs the first whole, and the second stays out of CI while its arcs check at ff_drift is open (`signoff/pending`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
+`signoff run signoff/icon_drift.toml` and `signoff run signoff/icon_drift_ssff.toml` are the project's sign-off, the second for the ss and ff base corners. Each simulates the written Liberty again with ngspice and runs the benches. CI runs the first whole, and the second stays out of CI while its timed paths at ss and ss_drift fail (`signoff/pending`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names what is not yet built and why.
