@@ -403,7 +403,7 @@ def _cells(axis, values):
 
 
 def interpolate_grid(table, slews, loads):
-    """interpolate at every pair of the given slews and loads, as an array of slews by loads."""
+    """The values of interpolate at every pair of the given slews and loads, as an array of slews by loads."""
     (i, u), (j, v) = _cells(table.index_1, slews), _cells(table.index_2, loads)
     y = np.asarray(table.values, float)
     u, v = u[:, None], v[None, :]

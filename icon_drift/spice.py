@@ -82,7 +82,7 @@ class Session:
 
     _taken = False
 
-    def __init__(self, folder, initialisation=None):
+    def __init__(self, folder):
         if Session._taken:
             raise SpiceError("this process already holds a libngspice session")
         Session._taken = True
@@ -114,7 +114,7 @@ class Session:
             self._lib.ngSpice_Init(*self._callbacks, None)
         finally:
             os.chdir(cwd)
-        for line in initialisation if initialisation is not None else kit.initialisation():
+        for line in kit.initialisation():
             self.command(line)
         self.command("set num_threads=1")
         self.loaded = False

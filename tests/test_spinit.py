@@ -5,20 +5,21 @@ import pytest
 
 from icon_drift import kit, second
 from icon_drift.bases import BASES
+from icon_drift.limits import corners
 from icon_drift.testbench import Bench, Point
-from icon_drift.units import Shift
 
 INV = "sky130_fd_sc_hd__inv_1"
 
-# the ff_drift die and inv_1's worst rising point of its Liberty, where the kit's mode gives
-# 1534.3 ps and ngspice's default mode 1665.3 ps
-FF_DRIFT = Shift(-22.0, 42.0, -0.005)
+# inv_1's worst rising point of the ff_drift Liberty, where the kit's mode gives 1534.3 ps and
+# ngspice's default mode 1665.3 ps
 POINT = Point(INV, "A", (), 142.5e-12, 199.1e-15)
 
 
 def _ff_pulse(folder):
     bench = Bench([INV], folder, **BASES["ff"].engine_options())
-    return bench.pulse(POINT, FF_DRIFT, 1 / 64, "negative_unate")
+    ff_drift = corners(BASES["ff"].limits)["ff_drift"]
+    assert ff_drift.reported().tolist() == [-22.0, 42.0, -5.0]
+    return bench.pulse(POINT, ff_drift, 1 / 64, "negative_unate")
 
 
 def test_engine_runs_in_the_kits_mode(tmp_path):
