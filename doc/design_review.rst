@@ -767,7 +767,7 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H4
      - high
      - The plan gives no run count for CI with two configurations. By the reviewer's count the two CI samples take about 12.5 minutes on two cores, 21 with every addition, and unseen_tables over every refined point adds about 7 minutes a corner, buying nothing at the reference dies of ss and ff.
-     - CI prints each stage's minutes. The ssff configuration ran whole as a stage of ``.ci/run`` in a fresh clone (``results.rst``, section Continuous integration), and CI keeps it out while its arcs check at ff_drift is open. No two-core run was made.
+     - CI prints each stage's minutes. The ssff configuration ran whole as a stage of ``.ci/run`` in a fresh clone (``results.rst``, section Continuous integration), and CI keeps it out while its timed paths at ss and ss_drift fail. No two-core run was made.
      - The CI stage times on eight cores in ``results.rst``.
    * - H5
      - medium
@@ -793,7 +793,7 @@ One fresh reviewer read the plan's section Base corners with the sections it res
      - low
      - Grids and budget per base are not specified. The ss grid needs more refinement than tt's, and a family costs 9 + 600/N runs per point, over 20 below 55 points.
      - Each base's grid starts from the index grid of its own kit Liberty (G3). The ss build took 11.91 runs per point over the library and at most 12.44 in a cell, within the table basis's budget of 16 and 20.
-     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss and ff builds in ``results.rst``, 13.88 and 12.82 runs per point over the library, at most 14.31 and 13.99 in a cell.
+     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss and ff builds in ``results.rst``, 13.90 and 11.90 runs per point over the library, at most 14.24 and 12.29 in a cell.
    * - H10
      - low
      - The engine session, the zero-shift equality test and check-kit are described for tt at 25 C only.

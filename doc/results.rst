@@ -494,7 +494,7 @@ The worst midpoint is given as a share of the bound. At ss the kit's mode leaves
 The kit's ngspice mode
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every run starts with the kit's ngspice initialisation (``method.rst``, section Simulation engine). At ff_drift inv_1 A falling at 142.5 ps into 199.1 fF gives an output rise of 1,534.3 ps in the kit's mode and 1,665.3 ps in ngspice's default mode, at 1/64 of the time scale (``tests/test_spinit.py``). At tt the two width bins that the hd pMOS lies between agree. Run again in the kit's mode on commit c37b06b, ``icon-drift probe --base tt --cells inv_1`` gives at the five tt probe dies the figures of ``models/reports/probes.txt`` to the third digit, and ``icon-drift second-simulation`` writes ``models/reports/second_simulation.txt`` unchanged, so the tt surrogate, its Liberty, the MIS sidecars and the rings stand as they were.
+Every run starts with the kit's ngspice initialisation (``method.rst``, section Simulation engine). At ff_drift, with inv_1's A falling at 142.5 ps into 199.1 fF, the rising output's delay is 1,534.3 ps in the kit's mode and 1,665.3 ps in ngspice's default mode, at 1/64 of the time scale (``tests/test_spinit.py``). At tt the two width bins that the hd pMOS lies between agree. Run again in the kit's mode on commit c37b06b, ``icon-drift probe --base tt --cells inv_1`` gives at the five tt probe dies the figures of ``models/reports/probes.txt`` to the third digit, and ``icon-drift second-simulation`` writes ``models/reports/second_simulation.txt`` unchanged, so the tt surrogate, its Liberty, the MIS sidecars and the rings stand as they were.
 
 Domain of each base
 ~~~~~~~~~~~~~~~~~~~
