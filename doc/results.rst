@@ -735,26 +735,27 @@ The ring rows simulate on the shifted-length wrappers, whereas section Ring osci
 Continuous integration
 ----------------------
 
-Run: ``HOME=$(mktemp -d) bash .ci/run`` with CI set, in a fresh clone of commit bc275c9 beside the shared folder, on eight cores while probe benches of the base corners shared the machine at a lower priority. It ended with SIGNOFF PASS and exit status 0 in 20.7 minutes.
+Run: ``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone of commit 21dcb7d beside the shared folder, on eight cores with nothing else running. It ended with SIGNOFF PASS and exit status 0 in 13.7 minutes.
 
 ===========  =========  =====================================================
 Stage        Minutes    What it does
 ===========  =========  =====================================================
 install      0.5        Debian packages where missing, the virtual environment
-tests        1.6        ``make test``, 993 tests
-misses       2.1        ``make misses``, the ring twin and inv_1 at the ss
-                        probe die against 0.6 as strict expected failures
-sample       0.8        the tt CI sample rebuilt at the kit's index points
-energy       0.4        ``make energy``
+tests        1.2        ``make test``, 1,008 tests
+misses       1.5        ``make misses``, the ring twin, inv_1 at the ss probe
+                        die against 0.6 and xor2_1 at ss_drift between grid
+                        points as strict expected failures
+sample       0.4        the tt CI sample rebuilt at the kit's index points
+energy       0.2        ``make energy``
 corners      0.0        the tt corner libraries and MIS sidecars
-probes       1.0        ``make probes``, the tt probe dies
-signoff      10.9       ``signoff run signoff/icon_drift.toml``
-ssff-probes  3.3        ``make probes-ssff``, the probe dies of ss and ff over
-                        inv_1 and nand3_1, worst 0.920 at ss and 0.269 at ff
-Total        20.7       against the plan's 60 minutes on eight cores
+probes       0.6        ``make probes``, the tt probe dies
+signoff      7.3        ``signoff run signoff/icon_drift.toml``
+ssff-probes  2.0        ``make probes-ssff``, the probe dies of ss and ff over
+                        inv_1 and nand3_1, worst 0.916 at ss and 0.221 at ff
+Total        13.7       against the plan's 60 minutes on eight cores
 ===========  =========  =====================================================
 
-The run before it, on commit 7d4392d, also ran the ss and ff CI samples (2.2 minutes) and ``signoff run signoff/icon_drift_ssff.toml`` whole (2.9 minutes), and took 24.5 minutes in all. It failed on that configuration's arcs check at ff_drift (section Base corners), and CI has left both stages out since. No run on two cores was made this time, so the plan's 100 minutes on two cores is not measured with the base corners.
+The ssff configuration is not a stage, since its timed paths fail at ss and ss_drift (section Base corners). Run outside CI on commit 0fc6707, its checks took 188 s together, with the corner libraries and CI samples made beforehand. No run on two cores was made this time, so the plan's 100 minutes on two cores is not measured with the base corners.
 
 The run below, on two cores, is the earlier one of the tt configuration alone.
 
