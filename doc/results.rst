@@ -489,7 +489,21 @@ xor2_1     11 by 13     13 by 19     3,776   3       0.42, B positive_unate rise
 o22ai_1    13 by 18     15 by 21     14,408  3       0.46, B1 fall_transition               17 by 24     18,804  4       0.47, B2 cell_fall
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
 
-The worst midpoint is given as a share of the bound. At ss the kit's mode leaves every grid as the default mode had made it but nor2_4's, which gains one slew row. At ff the served dies grow the grids to 1.30 to 1.43 times the points of the first ff build's grids of the reference die, which held 238 to 360 points a cell. Judged at the served dies (``icon-drift refine-grid`` on commit c37b06b, run for these cells alone and not kept), ss inv_1's grid grows from 21 by 25 to 32 by 34 in five rounds (4,237 runs), tt's xor2_1 from 11 by 13 to 13 by 20 and tt's nand3_1 from 12 by 14 to 14 by 19, so ss and tt keep their grids of the reference die until builds on the larger grids are made.
+The worst midpoint is given as a share of the bound. At ss the kit's mode leaves every grid as the default mode had made it but nor2_4's, which gains one slew row. At ff the served dies grow the grids to 1.30 to 1.43 times the points of the first ff build's grids of the reference die, which held 238 to 360 points a cell. Judged at the served dies the ss and tt grids grow as the table gives, from ``icon-drift refine-grid --base BASE CELL`` in copies of the work tree on commits c37b06b and fa8a9b8, whose grid files were not kept. ss mux2i_1, nor2_4 and xor2_1 were stopped before they ended. The ss and tt grids of the reference die stay committed until builds on the larger grids are made.
+
+=========  =============================  =============================
+Cell       tt, reference die to served    ss, reference die to served
+=========  =============================  =============================
+inv_1      16 by 19 to 17 by 21           21 by 25 to 32 by 34
+nand3_1    12 by 14 to 14 by 19           16 by 20 to 21 by 31
+nor2_4     16 by 22 to 18 by 23           not ended
+a21oi_2    14 by 20 to 17 by 24           20 by 27 to 26 by 38
+o22ai_1    13 by 18 to 15 by 21           15 by 21 to 22 by 33
+mux2i_1    13 by 16 to 14 by 21           not ended
+xor2_1     11 by 13 to 13 by 20           not ended
+=========  =============================  =============================
+
+The tt grids hold 1.37 times their points in all, and the four ss grids that ended 1.83 to 2.30 times theirs, so a build on them costs that much more at the same runs per point.
 
 The kit's ngspice mode
 ~~~~~~~~~~~~~~~~~~~~~~
