@@ -395,7 +395,7 @@ def read_tables(path, cell):
 
 
 def _cells(axis, values):
-    """Interval index and weight of each value on an axis, the outer intervals extended as in interpolate."""
+    """Interval index and weight of each value on an axis, the outer intervals extended as OpenSTA extends them."""
     axis = np.asarray(axis, float)
     values = np.asarray(values, float)
     index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
@@ -403,7 +403,7 @@ def _cells(axis, values):
 
 
 def interpolate_grid(table, slews, loads):
-    """The values of interpolate at every pair of the given slews and loads, as an array of slews by loads."""
+    """The bilinear value at every pair of the given slews and loads, as an array of slews by loads."""
     (i, u), (j, v) = _cells(table.index_1, slews), _cells(table.index_2, loads)
     y = np.asarray(table.values, float)
     u, v = u[:, None], v[None, :]
@@ -414,21 +414,4 @@ def interpolate_grid(table, slews, loads):
 
 def interpolate(table, slew, load):
     """Bilinear in both indices, extrapolated linearly from the outer intervals as OpenSTA does."""
-    weights = []
-    for axis, x in ((table.index_1, slew), (table.index_2, load)):
-        last = len(axis) - 1
-        if x <= axis[0]:
-            i = 0
-        elif x >= axis[last]:
-            i = last - 1
-        else:
-            i = int(np.searchsorted(axis, x, side="right")) - 1
-        weights.append((i, (x - axis[i]) / (axis[i + 1] - axis[i])))
-    (i, u), (j, v) = weights
-    y = table.values
-    return float(
-        (1 - u) * (1 - v) * y[i, j]
-        + u * (1 - v) * y[i + 1, j]
-        + u * v * y[i + 1, j + 1]
-        + (1 - u) * v * y[i, j + 1]
-    )
+    return float(interpolate_grid(table, [slew], [load])[0, 0])
