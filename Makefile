@@ -119,11 +119,10 @@ library-ss library-ff: library-%: $(BIN)/icon-drift
 	$(MAKE) sample-$*
 	$(ICON) corners --base $* --surrogate $(SSFF_SAMPLE)/surrogate_$*.npz -o models/samples/kit_points_ssff
 
-# the refined grids of a base, ff's judged at the dies of its committed surrogate and ss's, like tt's,
-# at the reference die alone (signoff/pending)
+# the refined grids of a base, judged at the dies of its committed surrogate
 .PHONY: grids-ss grids-ff
 grids-ss: $(BIN)/icon-drift
-	$(ICON) refine-grid --base ss --reference-only $(LIBRARY_CELLS)
+	$(ICON) refine-grid --base ss $(LIBRARY_CELLS)
 
 grids-ff: $(BIN)/icon-drift
 	$(ICON) refine-grid --base ff $(LIBRARY_CELLS)

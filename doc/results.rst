@@ -475,35 +475,33 @@ Base corners
 
 Both base corners are built in the kit's ngspice mode, each of all seven cells, with their Liberty samples and CI samples, ss on the whole length domain and ff on -7 to +12 nm. At ss a21oi_2, nor2_4 and mux2i_1 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` passes its arcs at all four corners and fails its timed paths at ss and ss_drift, where Yosys cannot map without those cells, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
 
-Run: ``icon-drift refine-grid --base ss --reference-only`` and ``icon-drift refine-grid --base ff``, one cell a command, their commands in each grid file of ``models/grids/ss`` and ``models/grids/ff``, on commit c37b06b in the kit's ngspice mode, with the builds of both bases sharing the eight cores. The grids start from the kit's index grid of each corner, 7 by 7 up to 5 ns and 0.219 pF at ss. The ff grids judge each midpoint against the least bound over the 196 dies of the ff lattices read from the ff surrogate then committed, and the ss grids at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``).
+Run: ``icon-drift refine-grid --base ff`` and for nor2_4 ``icon-drift refine-grid --base ss --reference-only``, one cell a command, on commit c37b06b in the kit's ngspice mode with the builds of both bases sharing the eight cores, and ``icon-drift refine-grid --base ss`` for the other six on commit cb86027, the commands in each grid file of ``models/grids/ss`` and ``models/grids/ff``. The grids start from the kit's index grid of each corner, 7 by 7 up to 5 ns and 0.219 pF at ss. Each midpoint is judged against the least bound over the 196 dies of the base's lattices, read from the base's surrogate then committed, which for ss was the build on the grids of the reference die.
 
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
 Cell       tt grid      ss grid      Runs    Rounds  Worst midpoint in the last round       ff grid      Runs    Rounds  Worst midpoint in the last round
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
-inv_1      16 by 19     21 by 25     2,025   4       0.39, A cell_fall                      21 by 22     1,783   4       0.39, A cell_fall
-nand3_1    12 by 14     16 by 20     3,663   3       0.39, A rise_transition                17 by 20     3,909   4       0.41, B cell_fall
+inv_1      16 by 19     32 by 34     4,237   5       0.42, A cell_fall                      21 by 22     1,783   4       0.39, A cell_fall
+nand3_1    12 by 14     21 by 31     7,539   4       0.45, A cell_fall                      17 by 20     3,909   4       0.41, B cell_fall
 nor2_4     16 by 22     20 by 29     4,486   4       0.49, B cell_fall                      22 by 23     3,914   4       0.43, B rise_transition
-a21oi_2    14 by 20     20 by 27     10,415  4       0.42, B1 rise_transition               22 by 23     9,763   4       0.45, B1 rise_transition
-mux2i_1    13 by 16     15 by 20     6,890   3       0.43, A0 fall_transition               15 by 23     7,930   3       0.46, A0 rise_transition
-xor2_1     11 by 13     13 by 19     3,776   3       0.42, B positive_unate rise_transition 15 by 22     5,048   3       0.39, B cell_fall
-o22ai_1    13 by 18     15 by 21     14,408  3       0.46, B1 fall_transition               17 by 24     18,804  4       0.47, B2 cell_fall
+a21oi_2    14 by 20     26 by 38     19,205  5       0.44, B1 rise_transition               22 by 23     9,763   4       0.45, B1 rise_transition
+mux2i_1    13 by 16     21 by 33     16,094  4       0.46, A0 fall_transition               15 by 23     7,930   3       0.46, A0 rise_transition
+xor2_1     11 by 13     20 by 31     9,592   4       0.48, B cell_fall                      15 by 22     5,048   3       0.39, B cell_fall
+o22ai_1    13 by 18     22 by 33     33,680  4       0.41, B2 cell_fall                     17 by 24     18,804  4       0.47, B2 cell_fall
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
 
-The worst midpoint is given as a share of the bound. At ss the kit's mode leaves every grid as the default mode had made it but nor2_4's, which gains one slew row. At ff the served dies grow the grids to 1.30 to 1.43 times the points of the first ff build's grids of the reference die, which held 238 to 360 points a cell. Judged at the served dies the ss and tt grids grow as the table gives, from ``icon-drift refine-grid --base BASE CELL`` in copies of the work tree on commits c37b06b and fa8a9b8, whose grid files were not kept. ss mux2i_1, nor2_4 and xor2_1 were stopped before they ended. The ss and tt grids of the reference die stay committed until builds on the larger grids are made.
+The worst midpoint is given as a share of the bound. The served dies grow each grid well past the one its reference die alone gives, since the slow inputs and light loads of the ss grid hold delays that pass through zero at some die. Six ss grids hold 4,766 points in all, 2.12 times those refined at the ss reference die alone, and the ff grids 1.30 to 1.43 times the 238 to 360 points a cell of the first ff build's. nor2_4 keeps its ss grid of the reference die. Built on its grid judged at the served dies, 31 by 39, it missed (+65, -65, -10.5) in B cell_fall by 1.243 of the bound against 1.087, more than a tenth worse, so that build is left out. The tt grids are still refined at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``). Judged at the tt dies by ``icon-drift refine-grid CELL`` in copies of the work tree on commits c37b06b and fa8a9b8, whose grid files were not kept, they would grow as the table gives, 1.37 times in all.
 
-=========  =============================  =============================
-Cell       tt, reference die to served    ss, reference die to served
-=========  =============================  =============================
-inv_1      16 by 19 to 17 by 21           21 by 25 to 32 by 34
-nand3_1    12 by 14 to 14 by 19           16 by 20 to 21 by 31
-nor2_4     16 by 22 to 18 by 23           not ended
-a21oi_2    14 by 20 to 17 by 24           20 by 27 to 26 by 38
-o22ai_1    13 by 18 to 15 by 21           15 by 21 to 22 by 33
-mux2i_1    13 by 16 to 14 by 21           not ended
-xor2_1     11 by 13 to 13 by 20           not ended
-=========  =============================  =============================
-
-The tt grids hold 1.37 times their points in all, and the four ss grids that ended 1.83 to 2.30 times theirs, so a build on them costs that much more at the same runs per point.
+=========  ================
+Cell       tt, at its dies
+=========  ================
+inv_1      17 by 21
+nand3_1    14 by 19
+nor2_4     18 by 23
+a21oi_2    17 by 24
+o22ai_1    15 by 21
+mux2i_1    14 by 21
+xor2_1     13 by 20
+=========  ================
 
 The kit's ngspice mode
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -569,22 +567,22 @@ Run: ``icon-drift fidelity --checks --keep --surrogate build/surrogate_tt_checks
 The ss build
 ~~~~~~~~~~~~
 
-Run: ``icon-drift library --base ss --cells CELL --processes N -o build/parts/ss/CELL.npz`` for each cell as its grid was written, on commit c37b06b in the kit's ngspice mode with two or three workers a cell while the ff build shared the machine, then ``icon-drift merge`` of the seven parts into ``models/surrogate_ss.npz``. ``make library-ss`` runs the same steps one cell after another. The seconds are each family's own and say more about the load than about the cell.
+Run: ``icon-drift library --base ss --cells CELL --processes N -o build/parts/ss/CELL.npz`` for each cell as its grid was written, on commit cb86027 in the kit's ngspice mode with two to five workers a cell, then ``icon-drift merge`` of the seven parts into ``models/surrogate_ss.npz``. nor2_4's part is its build on the grid of the reference die, from commit c37b06b, as the grids above say. ``make library-ss`` runs the same steps one cell after another. The seconds are each family's own and say more about the load than about the cell.
 
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check                  Worst whole grid                   Seconds
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
-inv_1    1         21 by 25  7,151    13.62           2          0.453, A cell_fall                 0.666, A cell_fall                 421
-nand3_1  3         16 by 20  12,922   13.46           2          0.488, C cell_fall                 0.805, C cell_fall                 1,005
+inv_1    1         32 by 34  13,968   12.84           2          0.456, A cell_fall                 0.674, A cell_fall                 463
+nand3_1  3         21 by 31  26,155   13.39           4          0.409, B cell_fall                 0.810, C cell_fall                 1,092
 nor2_4   2         20 by 29  16,443   14.18           4          0.407, B cell_fall                 0.740, A cell_fall                 5,779
-a21oi_2  5         20 by 27  38,165   14.14           9          0.359, A1 cell_fall                0.687, B1 state 1 cell_fall        5,701
-o22ai_1  12        15 by 21  52,480   13.88           13         0.489, B2 cell_fall                0.620, B2 state 2 cell_fall        3,885
-mux2i_1  6         15 by 20  24,394   13.55           5          0.480, A1 cell_fall                0.610, A1 cell_fall                5,488
-xor2_1   4         13 by 19  14,071   14.24           3          0.470, B cell_fall                 0.583, B cell_fall                 4,637
-Library  33                  165,626  13.90           38         0.489                              0.805                              26,916
+a21oi_2  5         26 by 38  64,773   13.11           8          0.484, A1 cell_fall                0.685, B1 state 1 cell_fall        6,551
+o22ai_1  12        22 by 33  108,034  12.40           13         0.487, B2 cell_fall                0.629, B2 state 2 cell_fall        4,268
+mux2i_1  6         21 by 33  51,499   12.39           5          0.476, A0 cell_fall                0.603, A1 cell_fall                6,955
+xor2_1   4         20 by 31  29,990   12.09           3          0.472, B cell_fall                 0.588, B cell_fall                 6,396
+Library  33                  310,862  12.69           39         0.487                              0.810                              31,504
 =======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 
-The ss library took 13.90 runs per table point and side state against the budget of 16, and no cell more than 14.24 (xor2_1) against 20, with 167,668 runs in all when the step tests and leakage are counted. The first validation shift of each family gave 0.069 to 0.295 of the bound, and six validation grids joined the basis. In the first fit of each family 29 of the 33 missed half the bound at a check, the worst a21oi_2 B1 state 2 at 1.063, and all 38 additions went to the face level. Every final check meets half the bound. At the whole grids the build simulated, 20 of the 33 families miss half the bound at one or more of them, nand3_1 C worst at 0.805 at the basis corner (-65, -65, -12), and every such miss lies at a face addition at -10.5 nm (22 grids) or at a basis corner at -12 nm (two) (``icon-drift fidelity --base ss --recorded``, ``models/reports/fidelity_ss.txt``). None passes the bound, so no cell is left out by its build.
+The ss library took 12.69 runs per table point and side state against the budget of 16, and no cell more than 14.18 (nor2_4) against 20, with 312,904 runs in all when the step tests and leakage are counted. The first validation shift of each family gave 0.073 to 0.294 of the bound, and nine validation grids joined the basis. In the first fit of each family 29 of the 33 missed half the bound at a check, the worst a21oi_2 B1 state 2 at 1.070, and 37 of the 39 additions went to the face level, the other two to nand3_1 C at -3 and +9 nm. Every final check meets half the bound. At the whole grids the build simulated, 20 of the 33 families miss half the bound at one or more of them, nand3_1 C worst at 0.810 at the basis corner (-65, -65, -12). Of those 25 grids 21 lie at a face addition at -10.5 nm, three at a basis corner at -12 nm and one at nand3_1 C's addition at +9 nm (``icon-drift fidelity --base ss --recorded``, ``models/reports/fidelity_ss.txt``). None passes the bound, so no cell is left out by its build.
 
 The ff build
 ~~~~~~~~~~~~
@@ -611,18 +609,18 @@ The committed samples are ``models/samples/ss.lib``, ``ss_drift.lib``, ``ff.lib`
 Probe dies of the base corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``icon-drift probe --base BASE --surrogate build/parts/BASE/CELL.npz --record --processes N --report models/reports/probes_BASE/CELL.txt`` for each cell's part as its build ended, on commit c37b06b in the kit's ngspice mode, every point of every delay and slew table at the five probe dies of the base, each timing group against its own side state, while the builds shared the machine. At ff the dies are tt's with every negative dL times 7/12. ``make library-ss`` and ``make library-ff`` run the same per cell on the merged surrogate. The tables give each cell's worst ratio per die.
+Run: ``icon-drift probe --base BASE --surrogate build/parts/BASE/CELL.npz --record --processes N --report models/reports/probes_BASE/CELL.txt`` for each cell's part as its build ended, in the kit's ngspice mode on commit c37b06b for ff and ss nor2_4 and on commit cb86027 for the other ss cells, every point of every delay and slew table at the five probe dies of the base, each timing group against its own side state, while the builds shared the machine. At ff the dies are tt's with every negative dL times 7/12. ``make library-ss`` and ``make library-ff`` run the same per cell on the merged surrogate. The tables give each cell's worst ratio per die.
 
 =========  =================  =================  =================  =============  =============  ===============================
 Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)   (0, -40, +9)   Worst group and table
 =========  =================  =================  =================  =============  =============  ===============================
-inv_1      0.300              0.228              0.916              0.184          0.500          A, cell_fall
-nand3_1    0.124              0.193              0.649              0.262          0.772          C, cell_fall
+inv_1      0.301              0.241              0.962              0.182          0.486          A, cell_fall
+nand3_1    0.124              0.192              0.673              0.217          0.415          A, cell_fall
 nor2_4     0.281              0.206              1.140              0.386          0.626          A, cell_fall
-a21oi_2    0.286              0.176              1.134              0.260          0.493          B1 when A1&!A2, cell_fall
-o22ai_1    0.165              0.190              0.960              0.239          0.602          B2 when !A1&A2&!B1, cell_fall
-mux2i_1    0.187              0.213              1.077              0.165          0.307          A0 when A1&!S, cell_fall
-xor2_1     0.092              0.175              0.947              0.195          0.304          A positive_unate, cell_rise
+a21oi_2    0.286              0.172              1.182              0.275          0.399          B1 when A1&!A2, cell_fall
+o22ai_1    0.167              0.196              0.993              0.252          0.620          B2 when !A1&A2&!B1, cell_fall
+mux2i_1    0.186              0.161              1.101              0.234          0.349          A0 when A1&!S, cell_fall
+xor2_1     0.094              0.184              0.942              0.160          0.321          A positive_unate, cell_rise
 =========  =================  =================  =================  =============  =============  ===============================
 
 =========  ==================  ==================  ==================  =============  =============  =================================
@@ -637,7 +635,7 @@ mux2i_1    0.228               0.437               0.091               0.099    
 xor2_1     0.168               0.217               0.209               0.133          0.231          B positive_unate, cell_rise
 =========  ==================  ==================  ==================  =============  =============  =================================
 
-At ss three cells miss the bound at (+65, -65, -10.5) in cell_fall, nor2_4 in both its arcs (A 1.140, B 1.087), a21oi_2 in its three B1 groups (1.134, 1.038 and 1.020) and mux2i_1 in its A0 group when A1&!S (1.077), so all three are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. Without a21oi_2, nor2_4 and mux2i_1 Yosys cannot map ``synth/map.tcl`` with ``ss.lib`` or ``ss_drift.lib``, where ABC stops with "Could not match both phases of AIG node", while ``ff.lib`` and ``tt.lib`` map (``yosys -c synth/map.tcl`` on each committed sample), so the timed paths at ss and ss_drift fail. The other four stay within the bound, and inv_1, o22ai_1 and xor2_1 stand past 0.6 at the same die and nand3_1 at (0, -40, +9), against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``). At ff every cell stays within 0.447 of the bound at every die, o22ai_1 worst at (-65, +65, -2.625).
+At ss three cells miss the bound at (+65, -65, -10.5) in cell_fall, nor2_4 in both its arcs (A 1.140, B 1.087), a21oi_2 in A1 (1.051) and its three B1 groups (1.182, 1.054 and 1.018) and mux2i_1 in its A0 group when A1&!S (1.101), so all three are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. Without a21oi_2, nor2_4 and mux2i_1 Yosys cannot map ``synth/map.tcl`` with ``ss.lib`` or ``ss_drift.lib``, where ABC stops with "Could not match both phases of AIG node", while ``ff.lib`` and ``tt.lib`` map (``yosys -c synth/map.tcl`` on each committed sample), so the timed paths at ss and ss_drift fail. The other four stay within the bound, and inv_1, nand3_1, o22ai_1 and xor2_1 stand past 0.6 at the same die, against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``). At ff every cell stays within 0.447 of the bound at every die, o22ai_1 worst at (-65, +65, -2.625).
 
 The path gap at ss
 ~~~~~~~~~~~~~~~~~~
@@ -765,7 +763,7 @@ corners      0.0        the tt corner libraries and MIS sidecars
 probes       0.6        ``make probes``, the tt probe dies
 signoff      7.3        ``signoff run signoff/icon_drift.toml``
 ssff-probes  2.0        ``make probes-ssff``, the probe dies of ss and ff over
-                        inv_1 and nand3_1, worst 0.916 at ss and 0.221 at ff
+                        inv_1 and nand3_1, worst 0.916 at ss and 0.221 at ff on commit 21dcb7d
 Total        13.7       against the plan's 60 minutes on eight cores
 ===========  =========  =====================================================
 

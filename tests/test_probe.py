@@ -206,7 +206,7 @@ SS_MISS_DIE = (65.0, -65.0, -10.5)
 
 
 # the bound itself is judged at every ss probe die by make probes-ssff in CI
-@listed_miss("inv_1 A cell_fall at ss plus (+65, -65, -10.5) is 0.916 of the bound, within it but past the 0.6 "
+@listed_miss("inv_1 A cell_fall at ss plus (+65, -65, -10.5) is 0.962 of the bound, within it but past the 0.6 "
              "that the ss base is to meet, since the field does not follow the bend near the short face "
              "(design review E1, models/reports/probes_ss/inv_1.txt)")
 def test_the_ss_surrogate_meets_six_tenths_of_the_bound_at_its_probe_die_where_inv_1_was_worst(tmp_path):

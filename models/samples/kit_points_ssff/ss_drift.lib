@@ -265,9 +265,9 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.002013639;
-      rise_capacitance : 0.002029739;
-      fall_capacitance : 0.001997538;
+      capacitance : 0.002013685;
+      rise_capacitance : 0.002029738;
+      fall_capacitance : 0.001997632;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -381,46 +381,46 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         cell_rise ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05744792, 0.06888369, 0.09889032, 0.178572, 0.3945149, 0.9865918, 2.616114", \
-            "0.06590179, 0.07744032, 0.107581, 0.1874086, 0.4034389, 0.9955463, 2.625048", \
-            "0.09131804, 0.1029872, 0.1333941, 0.2135149, 0.4297987, 1.022037, 2.651622", \
-            "0.1643884, 0.1774506, 0.2081753, 0.2882255, 0.5047869, 1.097272, 2.726985", \
-            "0.3176919, 0.3418794, 0.3955476, 0.4995302, 0.7173257, 1.309751, 2.939511", \
-            "0.6187106, 0.6641172, 0.7659889, 0.9636981, 1.300481, 1.910615, 3.539417", \
-            "1.230779, 1.312661, 1.50001, 1.873644, 2.517935, 3.527066, 5.234196");
+          values ("0.05751708, 0.06896753, 0.09901063, 0.1787659, 0.3948763, 0.9873664, 2.618013", \
+            "0.06596038, 0.07751454, 0.1076864, 0.1875858, 0.4037784, 0.9963086, 2.626947", \
+            "0.09134018, 0.103024, 0.1334645, 0.2136547, 0.4300988, 1.02275, 2.653473", \
+            "0.1644796, 0.17756, 0.2079452, 0.2882647, 0.5049839, 1.097886, 2.728711", \
+            "0.3177705, 0.3419472, 0.3956209, 0.4996983, 0.7172363, 1.310053, 2.940972", \
+            "0.6186952, 0.6640243, 0.7658346, 0.9635332, 1.300615, 1.91012, 3.540044", \
+            "1.230353, 1.311929, 1.499075, 1.872513, 2.516946, 3.527005, 5.232534");
         }
         cell_fall ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.05205408, 0.06365066, 0.09450566, 0.1783142, 0.4085113, 1.042535, 2.789601", \
-            "0.05769672, 0.06963417, 0.1009841, 0.1851595, 0.4155369, 1.049632, 2.796713", \
-            "0.07164896, 0.08377529, 0.1155479, 0.2003549, 0.4311541, 1.065435, 2.812605", \
-            "0.09733746, 0.1123933, 0.1489189, 0.2364495, 0.4680664, 1.102856, 2.850244", \
-            "0.1309064, 0.1555086, 0.2086803, 0.3197539, 0.5667966, 1.203212, 2.95152", \
-            "0.124642, 0.1739871, 0.2751523, 0.4584205, 0.7888626, 1.481288, 3.233305", \
-            "-0.08361671, 0.016481, 0.2183684, 0.5720453, 1.140716, 2.090009, 4.017612");
+          values ("0.05209567, 0.0636794, 0.09450844, 0.1782397, 0.4082341, 1.041705, 2.787274", \
+            "0.05774732, 0.06967558, 0.1009921, 0.1850964, 0.4152793, 1.048815, 2.794418", \
+            "0.07170378, 0.08381785, 0.115567, 0.2002973, 0.4308948, 1.064619, 2.81024", \
+            "0.09739413, 0.112448, 0.1489679, 0.2363821, 0.4677969, 1.102032, 2.8479", \
+            "0.1309383, 0.1555363, 0.2086766, 0.3197188, 0.5664336, 1.20229, 2.9491", \
+            "0.12458, 0.1738796, 0.2750218, 0.4582651, 0.7885807, 1.480373, 3.230665", \
+            "-0.08414623, 0.01589484, 0.2176736, 0.5713289, 1.140059, 2.089018, 4.015489");
         }
         rise_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.04672046, 0.06118389, 0.1006059, 0.2088066, 0.50661, 1.326433, 3.584173", \
-            "0.04671923, 0.06118494, 0.1006038, 0.208806, 0.5066041, 1.326428, 3.58428", \
-            "0.04635536, 0.06085499, 0.1006186, 0.2088154, 0.5065994, 1.326409, 3.584086", \
-            "0.06237708, 0.07355288, 0.1060656, 0.2087065, 0.5066097, 1.326471, 3.58412", \
-            "0.1202956, 0.1378333, 0.1745415, 0.2510526, 0.5103211, 1.32645, 3.584181", \
-            "0.2404303, 0.274066, 0.3419802, 0.4613578, 0.6705985, 1.347044, 3.584277", \
-            "0.4661219, 0.5333088, 0.6703824, 0.9051453, 1.264884, 1.847167, 3.659542");
+          values ("0.0466815, 0.06114927, 0.1005728, 0.2087645, 0.5065749, 1.326414, 3.584005", \
+            "0.04668503, 0.06114875, 0.100576, 0.2087664, 0.5065657, 1.326418, 3.584189", \
+            "0.04625899, 0.06089012, 0.1005801, 0.2087637, 0.5065783, 1.326312, 3.584073", \
+            "0.06249025, 0.07324448, 0.1059239, 0.2085898, 0.5065732, 1.326355, 3.584228", \
+            "0.1203589, 0.1379309, 0.1746987, 0.2507341, 0.5099789, 1.326392, 3.584306", \
+            "0.2406501, 0.2742921, 0.3422065, 0.4617405, 0.6697762, 1.346117, 3.58399", \
+            "0.4667621, 0.5339365, 0.6710666, 0.905897, 1.266021, 1.84695, 3.656945");
         }
         fall_transition ("del_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.03242458, 0.04729601, 0.0881399, 0.2004053, 0.5095147, 1.361179, 3.707936", \
-            "0.03244082, 0.04730066, 0.08814148, 0.2004055, 0.5095142, 1.361194, 3.708019", \
-            "0.03372536, 0.04790629, 0.08819539, 0.2004127, 0.5095055, 1.361133, 3.708057", \
-            "0.04510547, 0.0594428, 0.09715213, 0.2030123, 0.5095161, 1.361191, 3.70809", \
-            "0.08046001, 0.09655735, 0.1369888, 0.240389, 0.5233747, 1.361137, 3.708088", \
-            "0.1774039, 0.2002128, 0.2519332, 0.3653473, 0.6434432, 1.410532, 3.708262", \
-            "0.4199179, 0.4530815, 0.5320387, 0.6919593, 1.009651, 1.766458, 3.862177");
+          values ("0.03244668, 0.0473097, 0.08814021, 0.2003534, 0.5093144, 1.360574, 3.706276", \
+            "0.03246329, 0.04731871, 0.08813856, 0.2003509, 0.5093071, 1.360516, 3.706449", \
+            "0.03372419, 0.04788393, 0.08819268, 0.2003626, 0.5093305, 1.360601, 3.706254", \
+            "0.04511329, 0.05945181, 0.09705418, 0.2028961, 0.5093199, 1.360615, 3.706538", \
+            "0.08046459, 0.09654243, 0.1369499, 0.2403811, 0.523007, 1.360529, 3.706329", \
+            "0.1773885, 0.2001942, 0.2519723, 0.3653581, 0.6434253, 1.40961, 3.706568", \
+            "0.4201639, 0.4531031, 0.5319978, 0.6921369, 1.009997, 1.766311, 3.859868");
         }
       }
       internal_power () {
@@ -478,24 +478,24 @@ library ("icon_drift_ss_100C_1v60_p040_nm025_l007d5") {
         rise_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("0.008283832, 0.008297366, 0.008325873, 0.008376548, 0.008448537, 0.00853233, 0.00861452", \
-            "0.008152478, 0.008179987, 0.008226065, 0.008294408, 0.008376957, 0.00846641, 0.008550239", \
-            "0.007975492, 0.008017012, 0.008095111, 0.008202105, 0.008317629, 0.008423691, 0.008514606", \
-            "0.00783045, 0.007862974, 0.007939087, 0.008073742, 0.008233485, 0.008372787, 0.00848115", \
-            "0.007821853, 0.007834942, 0.007873193, 0.00796594, 0.008126562, 0.008288199, 0.008416705", \
-            "0.008196501, 0.008179137, 0.008149988, 0.00812725, 0.008153112, 0.008249534, 0.00833271", \
-            "0.009827602, 0.009753013, 0.00959133, 0.009315514, 0.008968299, 0.008665027, 0.008488739");
+          values ("0.008283741, 0.008297799, 0.008326591, 0.008376826, 0.008448679, 0.008533398, 0.008614237", \
+            "0.008153236, 0.008180526, 0.008226301, 0.008295024, 0.008377497, 0.008466891, 0.00854998", \
+            "0.007976443, 0.008017177, 0.008095671, 0.008202609, 0.008317845, 0.008424152, 0.008514252", \
+            "0.007830797, 0.007863359, 0.007939611, 0.00807393, 0.008233822, 0.008372665, 0.008481508", \
+            "0.007822139, 0.007835272, 0.007873452, 0.007966221, 0.008127126, 0.00828844, 0.008417095", \
+            "0.008197327, 0.008179802, 0.008150387, 0.008127468, 0.008153261, 0.0082496, 0.008334219", \
+            "0.00983094, 0.009756227, 0.009594042, 0.009317089, 0.008968449, 0.008664721, 0.008489741");
         }
         fall_power ("pwr_7x7_c96bfb54") {
           index_1 ("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5");
           index_2 ("0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974");
-          values ("-0.0001564568, -0.0001049427, -5.877981e-05, -3.383145e-05, -2.281131e-05, -1.834449e-05, -1.708e-05", \
-            "-0.0003203352, -0.0002303018, -0.0001304541, -6.555445e-05, -3.51517e-05, -2.366647e-05, -1.947452e-05", \
-            "-0.0005197195, -0.0004241884, -0.0002770329, -0.0001427348, -6.757957e-05, -3.60914e-05, -2.367499e-05", \
-            "-0.0006697634, -0.0006052175, -0.0004789456, -0.0002989941, -0.00014924, -6.996094e-05, -3.661371e-05", \
-            "-0.0007397074, -0.0007038815, -0.0006297962, -0.0004944871, -0.0003053624, -0.0001504602, -7.003207e-05", \
-            "-0.0005978769, -0.000599529, -0.0005916123, -0.0005509459, -0.0004468757, -0.000280458, -0.0001386994", \
-            "0.0006576213, 0.0005454064, 0.000351309, 0.0001096483, -9.401248e-05, -0.0001835405, -0.0001461836");
+          values ("-0.0001568802, -0.0001053364, -5.864162e-05, -3.398369e-05, -2.278871e-05, -1.773762e-05, -1.68849e-05", \
+            "-0.0003199406, -0.0002305697, -0.0001306364, -6.529195e-05, -3.519876e-05, -2.360533e-05, -1.936593e-05", \
+            "-0.0005192613, -0.0004237744, -0.000277242, -0.0001429765, -6.755916e-05, -3.667341e-05, -2.375575e-05", \
+            "-0.0006696137, -0.0006051357, -0.0004785628, -0.0002993352, -0.0001494738, -7.024959e-05, -3.627412e-05", \
+            "-0.0007389433, -0.0007033618, -0.0006296061, -0.0004943467, -0.0003056321, -0.0001501539, -6.969018e-05", \
+            "-0.000595343, -0.0005972569, -0.000590067, -0.0005506644, -0.0004472061, -0.0002814254, -0.000138889", \
+            "0.000657716, 0.0005458695, 0.0003529331, 0.0001118489, -9.400802e-05, -0.0001853676, -0.0001484764");
         }
       }
     }

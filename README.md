@@ -19,7 +19,7 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
 | Other target | What it does |
 |---|---|
-| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/`, and `make grids-ss` and `make grids-ff` those of a base corner, ff's judged at the dies its surrogate serves |
+| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/`, and `make grids-ss` and `make grids-ff` those of a base corner, judged at the dies its surrogate serves |
 | `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` (`icon-drift design --base ff` for the ff domain) |
 | `make domains` | sweeps the drift devices' saturation current over dL at every base and writes each base's length domain to `models/domains.txt` |
 | `make library` | fits every cell on the table basis and the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
