@@ -45,7 +45,7 @@ signoff: corners sample
 	signoff run signoff/icon_drift.toml
 
 grids: $(BIN)/icon-drift
-	$(ICON) refine-grid --reference-only $(LIBRARY_CELLS)
+	$(ICON) refine-grid $(LIBRARY_CELLS)
 
 design: $(BIN)/icon-drift
 	$(ICON) design -o models/design.txt
@@ -55,12 +55,16 @@ domains: $(BIN)/icon-drift
 
 library: $(BIN)/icon-drift
 	$(ICON) library --cells $(LIBRARY_CELLS) -o $(SURROGATE)
+	mkdir -p models/reports/probes_tt
+	-for cell in $(LIBRARY_CELLS); do \
+	  $(ICON) probe --cells $$cell --record --report models/reports/probes_tt/$${cell#sky130_fd_sc_hd__}.txt; \
+	done
+	$(ICON) fidelity --recorded --report models/reports/fidelity_tt.txt
 	$(ICON) second-simulation --report models/reports/second_simulation.txt
 	$(ICON) corners --surrogate $(SURROGATE) -o models/samples
 	$(ICON) train --cells $(CELLS) --fit-set $(SURROGATE) --grid kit -o $(SAMPLE)/surrogate.npz
 	$(ICON) corners --surrogate $(SAMPLE)/surrogate.npz -o models/samples/kit_points
 	$(ICON) probe --corner drift_a --corner drift_b --report models/reports/study.txt
-	$(ICON) probe --report models/reports/probes.txt
 	$(ICON) step-noise --report models/reports/step_noise.txt
 
 clean:

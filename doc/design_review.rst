@@ -492,7 +492,7 @@ Rows X come from the review of the landing on commit d3dd193. A clean clone ran 
      - medium
      - nor2_4, a21oi_2, o22ai_1 and xor2_1 were judged only at the two drift corners, and the probe report covered inv_1, nand3_1 and mux2i_1.
      - ``icon-drift probe`` over every cell at the five probe dies, on the repaired bench.
-     - ``models/reports/probes.txt``, which covers every cell in one run since the table basis, Results, section Probe dies.
+     - ``models/reports/probes_tt/``, a report per cell over every cell, Results, section Probe dies.
    * - X7
      - low
      - ``mis.py``, ``probe.py`` and ``rings.py`` imported ``corners`` and ``UsageError`` from ``cli.py``, which imports them back.
@@ -612,7 +612,7 @@ Rows T come from the review of the plan's change to a basis of table shapes, and
      - high
      - Found by the probe dies on the seven-cell build. a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, is 1.133 of the bound. Side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice and by 0.014 ps in the other order in the surrogate, and the Liberty takes the transition of the state it finds slowest, 4.2 ps away from the other's. Each side state alone is within 0.294 of the bound at that die.
      - A timing group per side state with its ``when`` and ``sdf_cond``, each judged against its own state. The kit's Liberty writes no conditional timing group, only conditional leakage and internal power. Rows C1 to C10 hold the review of the change.
-     - ``tests/test_probe.py`` (the three groups at that point within 0.061 of the bound) and ``models/reports/probes.txt``.
+     - ``tests/test_probe.py`` (the three groups at that point within 0.6 of the bound) and ``models/reports/probes_tt/a21oi_2.txt``.
    * - Z2
      - medium
      - CI on two cores (``taskset -c 6,7`` on commit 30b2e9f, the other six cores busy) took 48.0 minutes, above the 45 that the table-basis issue allows. Every run of the testbench set its slew, load and levels by ``alterparam`` and ``reset``, and the reset, which reads the model library again, took 70 % of a small nand3_1 pulse.
@@ -682,12 +682,12 @@ One fresh reviewer read the plan, ``signoff help`` and the change of Z1, and ran
      - low
      - The plan's text and the study's report name an arc without its state.
      - The method page gives the groups, and the study, the probe dies and their reports name a group by its ``when``.
-     - ``models/reports/probes.txt`` and ``models/reports/study.txt``.
+     - ``models/reports/probes_tt/`` and ``models/reports/study.txt``.
 
 Base corners
 ------------
 
-Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G1, G2, G3, G4 and G6 are answered. G5 is answered in part and stays open on E1, and G7 is answered at ss and ff.
+Rows G come from the first runs at the ss and ff base corners, the grids and the kit check of ``results.rst``, section Base corners. G1, G2, G3, G4 and G6 are answered. G5 is answered in part and stays open on E1, and G7 is answered but for the ss grid of nor2_4.
 
 .. list-table::
    :header-rows: 1
@@ -731,8 +731,8 @@ Rows G come from the first runs at the ss and ff base corners, the grids and the
    * - G7
      - medium
      - Grids were refined at the reference die alone. At ss_drift xor2_1 B cell_fall midway in the last slew interval missed the 2 ps floor.
-     - Midpoints meet half the least bound over the served dies. The ff grids and six ss grids are refined so. tt waits for its rebuild, and ss nor2_4's build on such a grid worsened its probe miss.
-     - ``tests/test_between_points.py``
+     - Midpoints meet half the least bound over the served dies. Every grid is refined so but ss nor2_4's, whose build on such a grid worsened its probe miss.
+     - ``tests/test_between_points.py``, at ss_drift and at a tt die where xor2_1's falling delay bends across a slow input.
 
 
 Review of the base corners
@@ -792,8 +792,8 @@ One fresh reviewer read the plan's section Base corners with the sections it res
    * - H9
      - low
      - Grids and budget per base are not specified. The ss grid needs more refinement than tt's, and a family costs 9 + 600/N runs per point, over 20 below 55 points.
-     - Each base's grid starts from the index grid of its own kit Liberty (G3). The ss build took 11.91 runs per point over the library and at most 12.44 in a cell, within the table basis's budget of 16 and 20.
-     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss and ff builds in ``results.rst``, 13.90 and 11.90 runs per point over the library, at most 14.24 and 12.29 in a cell.
+     - Each base's grid starts from the index grid of its own kit Liberty (G3), and every base keeps the table basis's budget of 16 runs per point over the library and 20 in a cell.
+     - The grid files of ``models/grids/ss`` and ``models/grids/ff``, and the ss and ff builds in ``results.rst``, 12.69 and 11.90 runs per point over the library, at most 14.18 and 12.29 in a cell.
    * - H10
      - low
      - The engine session, the zero-shift equality test and check-kit are described for tt at 25 C only.
@@ -839,7 +839,7 @@ Rows D1 to D4 come from the review of the plan's sections Domain of a base, Fide
 Review of the face level and the cut domain
 -------------------------------------------
 
-One fresh reviewer read the plan, the earlier review, the two issues of the ss and ff bases and a description of the change (the face level, the judgement at whole grids, the face checks on the committed tt build, the probe record and the cut-domain lattices), without the project's code. It counted the runs from the plan's rules and ran numpy trials of the loop of checks and additions on made-up bends near the face, and ngspice trials of an inverter it built from renamed copies of the kit's devices at tt, ss and ff. None of its fixes is built.
+One fresh reviewer read the plan, the earlier review, the two issues of the ss and ff bases and a description of the change (the face level, the judgement at whole grids, the face checks on the committed tt build, the probe record and the cut-domain lattices), without the project's code. It counted the runs from the plan's rules and ran numpy trials of the loop of checks and additions on made-up bends near the face, and ngspice trials of an inverter it built from renamed copies of the kit's devices at tt, ss and ff. E5 is answered by the tt rebuild, E3 and E8 as their rows say, E2 and E4 are built in part, and E1, E6 and E7 are not built.
 
 .. list-table::
    :header-rows: 1
@@ -873,8 +873,8 @@ One fresh reviewer read the plan, the earlier review, the two issues of the ss a
    * - E5
      - medium
      - The face checks run on the committed tt build judge only its final field. A rebuild would judge them in every round and could take another addition, so ``make library`` does not reproduce the committed tt file.
-     - Not built. Replay the committed additions with the face checks in every round and keep a family only where the sequence is unchanged. The tt build's own whole grids are judged again for inv_1 and nand3_1 only.
-     - ``models/reports/checks_tt.txt`` and ``models/reports/fidelity_tt.txt``.
+     - The tt surrogate is rebuilt on the grids of its served dies with the face checks in every round and its whole grids recorded, as at ss and ff.
+     - ``models/reports/fidelity_tt.txt``.
    * - E6
      - low
      - The MIS sweeps keep twelve checks and are played back only at the sign-off corners, none near the short face.

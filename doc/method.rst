@@ -54,7 +54,7 @@ Second simulation and energy check
 Grids
 -----
 
-Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die every table point and every midpoint (arithmetic, in both axes and at the centre of each cell) is simulated. Where bilinear interpolation misses a midpoint by more than half the bound, the grid gains that whole row or column, and the test repeats on the grown grid. The bound at a midpoint is the smaller of its own and the least bound over the 196 dies of the base's candidate and offset lattices, read from the base's committed surrogate as a timing tool reads its tables. The interpolation error at a midpoint changes little from die to die, while its bound falls to the 2 ps floor wherever a delay nears zero, and at the reference die alone a slow input's delay can be far from zero where it crosses zero at another die. ``--reference-only`` judges the reference die alone, as a base without a surrogate must. The committed ff grids and the ss grids but nor2_4's are judged at the served dies, and the tt grids and ss nor2_4's at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``). A round in which no midpoint misses ends the refinement. After five rounds with a miss in each, ``icon-drift refine-grid`` stops with an error and writes no grid. Otherwise it writes ``models/grids/{cell}.json``, or ``models/grids/{base}/{cell}.json`` at the ss and ff base corners, with the command that made it and every round's worst midpoint. Every tt grid ended within three rounds. At ss, whose kit grid reaches 5 ns, inv_1 and a21oi_2 took all five, the fifth without a miss.
+Each cell's grid starts from the kit's 7 by 7 index grid. At the reference die every table point and every midpoint (arithmetic, in both axes and at the centre of each cell) is simulated. Where bilinear interpolation misses a midpoint by more than half the bound, the grid gains that whole row or column, and the test repeats on the grown grid. The bound at a midpoint is the smaller of its own and the least bound over the 196 dies of the base's candidate and offset lattices, read from the base's committed surrogate as a timing tool reads its tables. The interpolation error at a midpoint changes little from die to die, while its bound falls to the 2 ps floor wherever a delay nears zero, and at the reference die alone a slow input's delay can be far from zero where it crosses zero at another die. ``--reference-only`` judges the reference die alone, as a base without a surrogate must. Every committed grid is judged at the served dies but the ss grid of nor2_4, which is judged at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``). A round in which no midpoint misses ends the refinement. After five rounds with a miss in each, ``icon-drift refine-grid`` stops with an error and writes no grid. Otherwise it writes ``models/grids/{cell}.json``, or ``models/grids/{base}/{cell}.json`` at the ss and ff base corners, with the command that made it and every round's worst midpoint. Every tt grid but a21oi_2's ended within three rounds, and a21oi_2's within four. At ss, whose kit grid reaches 5 ns, inv_1 and a21oi_2 took all five, the fifth without a miss.
 
 Arcs
 ----

@@ -110,47 +110,49 @@ With the trapezoidal rule the rising edge's energy rings between -1046 and +1570
 Refined grids
 -------------
 
-Run: ``icon-drift refine-grid`` for each cell, recorded with its command in ``models/grids/``. The worst midpoint is that of the last round, in which no midpoint missed half the bound.
+Run: ``icon-drift refine-grid CELL --processes 2`` for each cell on commit a870f94, seven commands side by side on the eight cores, recorded with its command in ``models/grids/``. Each midpoint is judged against the least bound over the 196 tt dies, read from the surrogate built on the grids of the reference die. The worst midpoint is that of the last round, in which no midpoint missed half the bound.
 
-===========  ==========  ===========  ======  =====================================  ====================
-Cell         Kit grid    Refined      Runs    Worst midpoint after refinement        On the kit's grid
-===========  ==========  ===========  ======  =====================================  ====================
-inv_1        7 by 7      16 by 19     1159    0.33 of the bound, A cell_fall         3.29, A cell_fall
-nand3_1      7 by 7      12 by 14     1899    0.40 of the bound, A cell_fall         1.68, A cell_fall
-nor2_4       7 by 7      16 by 22     2710    0.39 of the bound, B rise_transition   3.02, B cell_fall
-a21oi_2      7 by 7      14 by 20     5357    0.48 of the bound, B1 rise_transition  2.67, B1 cell_fall
-mux2i_1      7 by 7      13 by 16     4738    0.39 of the bound, A0 fall_transition  1.82, A1 cell_fall
-xor2_1       7 by 7      11 by 13     2172    0.41 of the bound, B cell_fall         1.32, B cell_fall
-o22ai_1      7 by 7      13 by 18     10644   0.45 of the bound, B2 rise_transition  2.21, B2 cell_fall
-===========  ==========  ===========  ======  =====================================  ====================
+===========  ==========  ===========  ======  ======  =====================================  ====================
+Cell         Kit grid    Refined      Runs    Rounds  Worst midpoint after refinement        On the kit's grid
+===========  ==========  ===========  ======  ======  =====================================  ====================
+inv_1        7 by 7      17 by 21     1,369   3       0.495 of the bound, A cell_fall        5.07, A cell_fall
+nand3_1      7 by 7      14 by 19     3,033   3       0.397 of the bound, A fall_transition  3.54, C cell_fall
+nor2_4       7 by 7      18 by 23     3,198   3       0.468 of the bound, B cell_fall        5.40, B cell_fall
+a21oi_2      7 by 7      17 by 24     7,835   4       0.479 of the bound, B1 rise_transition 4.05, B1 cell_fall
+mux2i_1      7 by 7      14 by 21     6,742   3       0.387 of the bound, A1 fall_transition 3.18, A0 cell_fall
+xor2_1       7 by 7      13 by 20     3,952   3       0.476 of the bound, B cell_fall        3.05, A cell_fall
+o22ai_1      7 by 7      15 by 21     14,444  3       0.473 of the bound, B2 rise_transition 4.18, B2 cell_fall
+===========  ==========  ===========  ======  ======  =====================================  ====================
+
+The seven grids hold 2,314 points, 1.37 times the 1,689 that the reference die alone gave. ``tests/test_between_points.py`` holds xor2_1's falling output at (+65, -65, +9) where the delay bends across a slow input, at 0.8631 ns and 1.538 fF, now a grid point, and at the centre of the grid cell that misses most there, 0.486 of the bound for B and 0.379 for A on the rebuilt surrogate with ngspice at a sixteenth of the time step.
 
 On the kit's grid the worst midpoint of every cell misses the bound at a slow input and a small load, where the delay passes through zero.
 
 Table basis
 -----------
 
-Run: ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz``, the first step of ``make library``, on commit db2a251 with eight workers on the 8-core machine while an ss build shared it at nice 10 and took about a sixth of the CPU. All seven cells were built in this one run, on the repaired bench and the drift wrappers that take the kit's delvto at the shifted length (row H3 of the design review), in 3,740.4 s. The command and every count below are stored in ``models/surrogate.npz``.
+Run: ``icon-drift library --cells CELL --processes N -o build/parts/tt/CELL.npz`` for each cell as its grid was written, on commit a870f94 in the kit's ngspice mode with two to four workers a cell while the other builds and the probe dies shared the eight cores, then ``icon-drift merge`` of the seven parts into ``models/surrogate.npz``. ``make library`` builds the seven cells in one command, which gives each family the same runs as long as no allowance stops one, and none did. Every family judges its checks, the face checks among them, after each fit and records its whole grids, as at ss and ff. The command of each part and every count below are stored in ``models/surrogate.npz``.
 
-A run is one table point at one shift with both output edges, two transients. The seconds are each family's own, and their sum falls short of the build's by the leakage runs. The runs per point count every basis, validation, fit and check run and every addition, over the table points of every family of the cell.
+A run is one table point at one shift with both output edges, two transients. The seconds are each family's own and say more about the load than about the cell. The runs per point count every basis, validation, fit and check run and every addition, over the table points of every family of the cell.
 
-=======  ========  ========  =======  ==============  =========  =================================  =======
-Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check, of the bound    Seconds
-=======  ========  ========  =======  ==============  =========  =================================  =======
-inv_1    1         16 by 19  3,981    13.10           1          0.425, A cell_fall                 29
-nand3_1  3         12 by 14  6,684    13.26           0          0.477, A cell_fall                 68
-nor2_4   2         16 by 22  9,440    13.41           2          0.493, B cell_fall                 1,277
-a21oi_2  5         14 by 20  18,857   13.47           5          0.496, B1 state 0 cell_fall        888
-o22ai_1  12        13 by 18  36,351   12.95           5          0.490, B1 state 1 cell_fall        770
-mux2i_1  6         13 by 16  16,811   13.47           4          0.404, A1 state 1 cell_fall        517
-xor2_1   4         11 by 13  8,075    14.12           1          0.488, B positive_unate cell_rise  175
-Library  33                  100,199  13.29           18         0.496                              3,725
-=======  ========  ========  =======  ==============  =========  =================================  =======
+=======  ========  ========  =======  ==============  =========  =================================  =================================  =======
+Cell     Families  Grid      Runs     Runs per point  Additions  Worst final check                  Worst whole grid                   Seconds
+=======  ========  ========  =======  ==============  =========  =================================  =================================  =======
+inv_1    1         17 by 21  4,780    13.39           1          0.425, A cell_fall                 0.322, A cell_fall                 326
+nand3_1  3         14 by 19  10,196   12.78           0          0.481, A cell_fall                 0.209, B cell_fall                 811
+nor2_4   2         18 by 23  11,330   13.68           2          0.492, B cell_fall                 0.323, A cell_fall                 5,136
+a21oi_2  5         17 by 24  27,135   13.30           5          0.496, B1 state 0 cell_fall        0.321, B1 state 2 cell_fall        4,323
+o22ai_1  12        15 by 21  49,081   12.98           5          0.488, B1 state 1 cell_fall        0.311, B1 state 2 cell_fall        4,236
+mux2i_1  6         14 by 21  23,650   13.41           4          0.405, A1 state 1 cell_fall        0.301, A0 state 0 cell_fall        3,872
+xor2_1   4         13 by 20  13,869   13.34           1          0.493, B positive_unate cell_rise  0.296, B cell_fall                 1,870
+Library  33                  140,041  13.20           18         0.496                              0.323                              20,575
+=======  ========  ========  =======  ==============  =========  =================================  =================================  =======
 
-The library took 13.29 runs per table point and side state against the budget of 16, and xor2_1, the smallest grid, 14.12 against 20 in any cell. The most any family spent is 15.44, a21oi_2 B1 state 1, with one validation shift joined and two additions, within the allowance of 40.15 per point that the ledger gave it from the runs the library and the cell had to spare. No family was stopped by its allowance. The 100,199 runs are 200,398 transients. The step tests took 508 runs more and leakage 1,550 operating points, counted apart. The per-point field spent 43 or 44 runs per table point, so the table basis takes 3.3 times fewer runs. A direct characterisation of every family at one die takes 7,540 runs, so the build cost 13.3 such dies.
+The library took 13.20 runs per table point and side state against the budget of 16, and no cell more than 13.68 (nor2_4) against 20 in any cell. The most any family spent is 15.25, a21oi_2 B1 state 1, with one validation shift joined and two additions, within the allowance of 26.08 per point that the ledger gave it. The 140,041 runs are 280,082 transients. The step tests took 508 runs more and leakage 1,550 operating points, counted apart, 142,099 in all. The per-point field spent 43 or 44 runs per table point, so the table basis takes 3.3 times fewer runs. A direct characterisation of every family at one die takes 10,607 runs, so the build cost 13.2 such dies.
 
-The first validation shift of each family, predicted over its whole grid from its twelve sampled points on the basis of the eight corners, gave 0.067 to 0.381 of the bound. Two missed a quarter of it and joined the basis, nor2_4 B at 0.359 and a21oi_2 B1 state 1 at 0.381, and the next validation shift of each gave 0.069 and 0.062. Every other family's basis held at its first, the worst at 0.236 (a21oi_2 B1 state 2). Leaving each corner out in turn, as the plan first had it, gave 0.415 to 1.267 for the worst corner of every family, above a quarter of the bound in all 33, which is row Y1 of the design review measured on the build.
+The first validation shift of each family, predicted over its whole grid from its twelve sampled points on the basis of the eight corners, gave 0.066 to 0.382 of the bound. Two missed a quarter of it and joined the basis, nor2_4 B at 0.359 and a21oi_2 B1 state 1 at 0.382. Leaving each corner out in turn, as the plan first had it, gave 0.415 to 1.267 for the worst corner of every family, above a quarter of the bound in all 33, which is row Y1 of the design review measured on the build.
 
-Eighteen additions came from a check that missed half the bound, all of them in cell_fall, by 0.5085 to 0.5911, and a21oi_2 B1 state 1 made two. Every final check meets half the bound, so no cell is left out. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
+In the first fit 17 of the 33 families missed half the bound at a check, the worst mux2i_1 A0 state 1 at 0.602. The 18 additions all went to cell_fall at the check (-48.75, -48.75, +9) but one, a21oi_2 B1 state 1's second at (+48.75, +48.75, +9), and none to the face level. Every final check meets half the bound, and every whole grid the build simulated, 317 of them, stays within 0.323 of it (nor2_4 A at its addition, ``icon-drift fidelity --recorded``, ``models/reports/fidelity_tt.txt``), so no cell is left out by its build. The basis holds eight vectors where nothing was added, and one more for each validation shift that joined and each addition, eleven at most (a21oi_2 B1 state 1).
 
 Twelve sampled points per family were taken from the review's trials, in which going from 8 to 16 sampled points moved the worst of nand3_1 A at its probe dies only from 0.284 to 0.300, while each sampled point costs 21 runs at the design shifts and 12 at the checks. The count was then measured on inv_1, nand3_1 and a21oi_2, nine families, rebuilt at 8 and at 16 sampled points by ``icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__a21oi_2 --sampled N --processes 6`` and judged by ``icon-drift probe`` over every point at the five probe dies (``models/reports/probes_sampled_8.txt`` and ``probes_sampled_16.txt``). The builds ran on commits c17a6e5 to 06d60ca, and the testbench's move to ``alter`` (commit 7530508) came during them, which changes a run by at most 2e-8 relative. The committed reports are the probe runs repeated on commit 71ae99d with the two surrogates copied under ``build/sweep``, and they print the same figures line for line as the first probe runs. The twelve are those of the seven-cell build on the earlier drift wrappers (commit 2a66dd1) and of its probe run (commit db61aaf), so the whole comparison is on the earlier wrappers.
 
@@ -163,7 +165,7 @@ points   (three cells)                nand3_1 and a21oi_2
 16       13.99           7            0.319, 0.423, 0.356
 =======  ==============  ===========  ====================================
 
-Between 8 and 16 the count moves the cost by 7 % and the worst by no more than 0.02, because the basis grids, nine or more whole grids per family, are most of the runs and the field, not the sampled rows, sets the error at the probe dies. Eight points would have saved 2 % of the runs, and the seven cells were not rebuilt for it. The rebuilt surrogate gives the three cells the same runs per point and additions as the row of twelve, and the same worst at the probe dies but for a21oi_2 (section Probe dies). The basis size m is not a setting. It is eight vectors from the domain corners, one more for each validation shift that joins and each addition, as the checks decide.
+Between 8 and 16 the count moves the cost by 7 % and the worst by no more than 0.02, because the basis grids, nine or more whole grids per family, are most of the runs and the field, not the sampled rows, sets the error at the probe dies. Eight points would have saved 2 % of the runs, and the seven cells were not rebuilt for it. The comparison was made on the grids of the reference die. The basis size m is not a setting. It is eight vectors from the domain corners, one more for each validation shift that joins and each addition, as the checks decide.
 
 
 Step noise
@@ -239,52 +241,52 @@ After nine anchors the worst check was 0.978 at (-32.5, 0, +6), inv_1 A cell_fal
 Accuracy study
 --------------
 
-Run: ``signoff run signoff/icon_drift.toml``, bench ``study``, in the CI run on commit 65dbc31 (section Continuous integration), every point of every delay and slew table of both cells at each corner, 808 points per table type, judged on the Liberty written from the committed surrogate.
+Run: bench ``study`` of ``make signoff`` on commit a870f94 with the rebuilt tt surrogate and its grids in the work tree, every point of every delay and slew table of both cells at each corner, 1,155 points per table type, judged on the Liberty written from the rebuilt surrogate.
 
 ==========  ===================  ===========================================
 Corner      Worst, of the bound  Worst arc
 ==========  ===================  ===========================================
 tt          0.00006              at the reference die itself
-drift_a     0.147                nand3_1 C
+drift_a     0.150                nand3_1 C
 drift_b     0.257                inv_1 A
 ==========  ===================  ===========================================
 
 No table point misses at any corner. The text histograms and the PNG of each are in each corner's run folder (``build/signoff/icon_drift/spec/study/CORNER/``).
 
-The drift-corner study of every cell is ``icon-drift probe --corner drift_a --corner drift_b --report models/reports/study.txt``, a step of ``make library``, run on commit db2a251 with the rebuilt surrogate and eight workers while the ss build shared the machine. It simulates every point of every delay and slew table of all seven cells at both drift corners in the characterisation testbench, each side-state group against its own state.
+The drift-corner study of every cell is ``icon-drift probe --corner drift_a --corner drift_b --report models/reports/study.txt``, a step of ``make library``, run on commit a870f94 with the rebuilt surrogate in the work tree and three workers while other runs shared the machine. It simulates every point of every delay and slew table of all seven cells at both drift corners in the characterisation testbench, each side-state group against its own state.
 
 =========  =======================================  =======================================
 Cell       drift_a (+45, -35, +7)                   drift_b (-40, +50, -8)
 =========  =======================================  =======================================
-inv_1      0.136, A rise_transition                 0.258, A cell_fall
-nand3_1    0.147, C cell_fall                       0.130, A rise_transition
+inv_1      0.136, A rise_transition                 0.257, A cell_fall
+nand3_1    0.150, C cell_fall                       0.120, A rise_transition
 nor2_4     0.419, B rise_transition                 0.272, B cell_fall
-a21oi_2    0.300, B1 when A1&!A2, rise_transition   0.276, B1 when !A1&!A2, cell_fall
-o22ai_1    0.190, B1 when A1&!A2&!B2, cell_fall     0.230, B2 when A1&A2&!B1, rise_transition
-mux2i_1    0.179, A1 when !A0&S, rise_transition    0.188, A0 when A1&!S, cell_fall
-xor2_1     0.173, B positive_unate cell_rise        0.182, B positive_unate fall_transition
+a21oi_2    0.311, B1 when A1&!A2, rise_transition   0.275, B1 when !A1&!A2, cell_fall
+o22ai_1    0.188, B1 when A1&!A2&!B2, cell_fall     0.229, B2 when A1&A2&!B1, rise_transition
+mux2i_1    0.173, A0 when !A1&!S, rise_transition   0.189, A0 when A1&!S, cell_fall
+xor2_1     0.176, B positive_unate fall_transition  0.180, B positive_unate fall_transition
 =========  =======================================  =======================================
 
-No point of any cell misses. The sign-off study above ran on the earlier drift wrappers, and there this bench on the surrogate of those wrappers (commit 30b2e9f) gave the same worst of inv_1 and nand3_1 at each corner, sign-off running the same comparisons with the netlists it hands over. On the rebuilt surrogate the worst of the two cells lies in the same arc at each corner and moves by at most 0.001.
+No point of any cell misses. The worst of inv_1 and nand3_1 at each corner is the sign-off study's above, sign-off running the same comparisons with the netlists it hands over.
 
 Probe dies
 ----------
 
-Run: ``icon-drift probe --report models/reports/probes.txt`` on commit db2a251 with the rebuilt surrogate, every point of every delay and slew table of all seven cells at the five probe dies, each edge from its DC state with Gear integration, with eight workers while the ss build shared the machine. Where several side states sensitise an arc, each state's timing group is judged against that state simulated. The table gives the worst ratio per cell and die, and the group and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench and the earlier drift wrappers (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench and was judged with the slowest state per point.
+Run: ``icon-drift probe --surrogate build/parts/tt/CELL.npz --record --processes N --report models/reports/probes_tt/CELL.txt`` for each cell's part as its build ended, on commit a870f94 in the kit's ngspice mode while the builds shared the machine, every point of every delay and slew table of each cell at the five probe dies, each edge from its DC state with Gear integration. Where several side states sensitise an arc, each state's timing group is judged against that state simulated. ``make library`` runs the same per cell on the merged surrogate. The table gives the worst ratio per cell and die, and the group and table where the cell's worst lies. The last column is the per-point field's worst at the same dies on the repaired bench and the earlier drift wrappers (commit fe47446), which for nor2_4, a21oi_2, o22ai_1, mux2i_1 and xor2_1 had been fitted on the two-edge bench and was judged with the slowest state per point.
 
 =========  =================  =================  =================  ============  ============  =====================================  =================
 Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)  (0, -40, +9)  Worst group and table                  Per-point field
 =========  =================  =================  =================  ============  ============  =====================================  =================
-inv_1      0.274              0.279              0.326              0.117         0.310         A cell_fall                            0.363
-nand3_1    0.126              0.195              0.302              0.154         0.422         A cell_fall                            0.404
-nor2_4     0.291              0.266              0.395              0.396         0.402         B rise_transition                      1.099
-a21oi_2    0.284              0.285              0.357              0.307         0.360         B1 when A1&!A2, cell_fall              1.457
-o22ai_1    0.228              0.232              0.409              0.190         0.415         B1 when A1&!A2&!B2, cell_fall          1.441
-mux2i_1    0.217              0.263              0.324              0.188         0.331         A1 when A0&S, cell_fall                0.451
-xor2_1     0.162              0.263              0.364              0.155         0.440         B positive_unate cell_rise             1.270
+inv_1      0.274              0.278              0.327              0.117         0.310         A cell_fall                            0.363
+nand3_1    0.125              0.197              0.295              0.154         0.420         A cell_fall                            0.404
+nor2_4     0.291              0.266              0.394              0.396         0.402         B rise_transition                      1.099
+a21oi_2    0.285              0.312              0.354              0.325         0.344         A1 cell_fall                           1.457
+o22ai_1    0.227              0.231              0.409              0.185         0.413         B1 when A1&!A2&!B2, cell_fall          1.441
+mux2i_1    0.217              0.263              0.327              0.175         0.331         A1 when A0&S, cell_fall                0.451
+xor2_1     0.156              0.259              0.382              0.147         0.447         B positive_unate cell_rise             1.270
 =========  =================  =================  =================  ============  ============  =====================================  =================
 
-Every cell stays within 0.440 of the bound at every die, against the 0.6 that the table basis was to meet. The surrogate of the earlier drift wrappers, judged against ngspice on the new ones, gave 0.557 over inv_1 and nand3_1 at these dies (row H3 of the design review), and the rebuild brings each of the two cells back to its worst on the earlier wrappers. The run before the conditional groups (commit 1d1cd60, on the surrogate of the earlier wrappers) judged the slowest state per point and missed at one point, a21oi_2 B1 fall_transition at (-65, +65, -4.5), 0.0878 ns and 27.85 fF, 1.133 of the bound. There the side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, the surrogate put them 0.014 ps apart in the other order, and the Liberty took 69.31 ps of transition where the slowest simulated state gives 73.48 ps (design review Z1). With a group per state, a21oi_2's worst at that die is the one in the table above, and the point itself is a test of ``tests/test_probe.py``, which holds each of the three groups within 0.6 of the bound. Judged on its own, a faster state is no longer hidden behind the slowest, so on the earlier wrappers o22ai_1 and mux2i_1 showed 0.226 and 0.223 at the first die (commit db61aaf) where the merged tables had shown 0.097 and 0.091.
+Every cell stays within 0.447 of the bound at every die, against the 0.6 that the table basis was to meet, so no cell is left out. At (-65, +65, -4.5), 0.0878 ns and 27.85 fF, a21oi_2 B1's side states A1 A2 = 01 and 10 differ in fall delay by 0.10 ps in ngspice, and a table that held the slowest state of the three took the other state's transition, 1.133 of the bound on the surrogate of commit 1d1cd60 (design review Z1). Each state has its own timing group, and ``tests/test_probe.py`` holds each of the three groups at that point within 0.6 of the bound.
 
 Multiple-input switching
 ------------------------
@@ -307,21 +309,21 @@ At tt the sidecar holds the reference runs themselves and the playback gives 0.0
 Second simulation and energy
 ----------------------------
 
-Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on the table-basis surrogate of commit 1d1cd60, at each family's recorded step. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
+Run: ``icon-drift second-simulation --report models/reports/second_simulation.txt`` on commit a870f94 with the rebuilt surrogate in the work tree, at each family's recorded step. At one point of every cell the bench's delay and transition of both edges agree with the independent single-edge deck to every digit that ngspice prints, 0.0000 % against the limit of 0.1 %.
 
-Run: ``make energy`` in the CI run on commit 65dbc31, every energy point of the CI sample rebuilt on the table basis at tt, drift_a and drift_b against ngspice at a quarter of each family's step. The worst is 0.066 of the project's energy bound, nand3_1 C rise_power at 1.5 ns and 146.5 fF at tt (10.375 fJ against 10.441 fJ).
+Run: ``make energy`` on commit a870f94 with the rebuilt surrogate in the work tree, every energy point of the CI sample rebuilt on the table basis at tt, drift_a and drift_b against ngspice at a quarter of each family's step. The worst is 0.066 of the project's energy bound, nand3_1 C rise_power at 1.5 ns and 146.5 fF at tt (10.375 fJ against 10.441 fJ).
 
 Timed paths
 -----------
 
-Run: the ``paths`` bench of ``signoff run signoff/icon_drift.toml`` in the CI run on commit 65dbc31, on the Liberty of all seven cells written from the table-basis surrogate by ``make corners``. Each corner maps ``synth/sum_select.v`` with its own Liberty, into 45 cells of all seven kinds.
+Run: the ``paths`` bench of ``make signoff`` on commit a870f94 with the rebuilt tt surrogate and its grids in the work tree, on the Liberty of all seven cells written from the rebuilt surrogate by ``make corners``. Each corner maps ``synth/sum_select.v`` with its own Liberty, into 45 cells of all seven kinds.
 
 =======  =========================================
 Corner   Worst path error, OpenSTA against ngspice
 =======  =========================================
-tt       6.51 %
-drift_a  7.14 %
-drift_b  4.86 %
+tt       6.50 %
+drift_a  7.26 %
+drift_b  4.87 %
 =======  =========================================
 
 OpenSTA is slower than the transistor-level run on every path. Much of it is the input capacitance of a fanout gate whose output is held by its other input. The pin capacitance is taken while the cell's output switches, so it carries the Miller charge of the gate to drain overlap, which a gate whose output stays put does not draw. In a one-off ngspice deck at drift_b on the drift netlists of the sign-off run, which the project does not keep, an inv_1 driving a nor2_4 B input, whose A input held its output low, and an xor2_1 B input was 106.3 ps slow to rise against 131.5 ps with the 11.2 fF that the Liberty gives the two pins, and 130.6 ps with the nor2_4 output free to switch.
@@ -480,33 +482,21 @@ Run: ``icon-drift refine-grid --base ff`` and for nor2_4 ``icon-drift refine-gri
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
 Cell       tt grid      ss grid      Runs    Rounds  Worst midpoint in the last round       ff grid      Runs    Rounds  Worst midpoint in the last round
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
-inv_1      16 by 19     32 by 34     4,237   5       0.42, A cell_fall                      21 by 22     1,783   4       0.39, A cell_fall
-nand3_1    12 by 14     21 by 31     7,539   4       0.45, A cell_fall                      17 by 20     3,909   4       0.41, B cell_fall
-nor2_4     16 by 22     20 by 29     4,486   4       0.49, B cell_fall                      22 by 23     3,914   4       0.43, B rise_transition
-a21oi_2    14 by 20     26 by 38     19,205  5       0.44, B1 rise_transition               22 by 23     9,763   4       0.45, B1 rise_transition
-mux2i_1    13 by 16     21 by 33     16,094  4       0.46, A0 fall_transition               15 by 23     7,930   3       0.46, A0 rise_transition
-xor2_1     11 by 13     20 by 31     9,592   4       0.48, B cell_fall                      15 by 22     5,048   3       0.39, B cell_fall
-o22ai_1    13 by 18     22 by 33     33,680  4       0.41, B2 cell_fall                     17 by 24     18,804  4       0.47, B2 cell_fall
+inv_1      17 by 21     32 by 34     4,237   5       0.42, A cell_fall                      21 by 22     1,783   4       0.39, A cell_fall
+nand3_1    14 by 19     21 by 31     7,539   4       0.45, A cell_fall                      17 by 20     3,909   4       0.41, B cell_fall
+nor2_4     18 by 23     20 by 29     4,486   4       0.49, B cell_fall                      22 by 23     3,914   4       0.43, B rise_transition
+a21oi_2    17 by 24     26 by 38     19,205  5       0.44, B1 rise_transition               22 by 23     9,763   4       0.45, B1 rise_transition
+mux2i_1    14 by 21     21 by 33     16,094  4       0.46, A0 fall_transition               15 by 23     7,930   3       0.46, A0 rise_transition
+xor2_1     13 by 20     20 by 31     9,592   4       0.48, B cell_fall                      15 by 22     5,048   3       0.39, B cell_fall
+o22ai_1    15 by 21     22 by 33     33,680  4       0.41, B2 cell_fall                     17 by 24     18,804  4       0.47, B2 cell_fall
 =========  ===========  ===========  ======  ======  =====================================  ===========  ======  ======  =====================================
 
-The worst midpoint is given as a share of the bound. The served dies grow each grid well past the one its reference die alone gives, since the slow inputs and light loads of the ss grid hold delays that pass through zero at some die. Six ss grids hold 4,766 points in all, 2.12 times those refined at the ss reference die alone, and the ff grids 1.30 to 1.43 times the 238 to 360 points a cell of the first ff build's. nor2_4 keeps its ss grid of the reference die. Built on its grid judged at the served dies, 31 by 39, it missed (+65, -65, -10.5) in B cell_fall by 1.243 of the bound against 1.087, more than a tenth worse, so that build is left out. The tt grids are still refined at the reference die alone (row ``phase2:grids_at_served_dies`` of ``signoff/pending``). Judged at the tt dies by ``icon-drift refine-grid CELL`` in copies of the work tree on commits c37b06b and fa8a9b8, whose grid files were not kept, they would grow as the table gives, 1.37 times in all.
-
-=========  ================
-Cell       tt, at its dies
-=========  ================
-inv_1      17 by 21
-nand3_1    14 by 19
-nor2_4     18 by 23
-a21oi_2    17 by 24
-o22ai_1    15 by 21
-mux2i_1    14 by 21
-xor2_1     13 by 20
-=========  ================
+The worst midpoint is given as a share of the bound. The served dies grow each grid well past the one its reference die alone gives, since the slow inputs and light loads of the ss grid hold delays that pass through zero at some die. Six ss grids hold 4,766 points in all, 2.12 times those refined at the ss reference die alone, and the ff grids 1.30 to 1.43 times the 238 to 360 points a cell of the first ff build's. nor2_4 keeps its ss grid of the reference die. Built on its grid judged at the served dies, 31 by 39, it missed (+65, -65, -10.5) in B cell_fall by 1.243 of the bound against 1.087, more than a tenth worse, so that build is left out. The tt grids are those of section Refined grids.
 
 The kit's ngspice mode
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every run starts with the kit's ngspice initialisation (``method.rst``, section Simulation engine). At ff_drift, with inv_1's A falling at 142.5 ps into 199.1 fF, the rising output's delay is 1,534.3 ps in the kit's mode and 1,665.3 ps in ngspice's default mode, at 1/64 of the time scale (``tests/test_spinit.py``). At tt the two width bins that the hd pMOS lies between agree. Run again in the kit's mode on commit c37b06b, ``icon-drift probe --base tt --cells inv_1`` gives at the five tt probe dies the figures of ``models/reports/probes.txt`` to the third digit, and ``icon-drift second-simulation`` writes ``models/reports/second_simulation.txt`` unchanged, so the tt surrogate, its Liberty, the MIS sidecars and the rings stand as they were.
+Every run starts with the kit's ngspice initialisation (``method.rst``, section Simulation engine). At ff_drift, with inv_1's A falling at 142.5 ps into 199.1 fF, the rising output's delay is 1,534.3 ps in the kit's mode and 1,665.3 ps in ngspice's default mode, at 1/64 of the time scale (``tests/test_spinit.py``). At tt the two width bins that the hd pMOS lies between agree. On commit c37b06b the earlier tt surrogate's inv_1 at the five tt probe dies and the second simulation of every cell gave the same figures in both modes to the third digit, so the MIS sidecars and the rings, run in ngspice's default mode, stand as they were. The tt surrogate itself is now built in the kit's mode.
 
 Domain of each base
 ~~~~~~~~~~~~~~~~~~~
@@ -562,7 +552,7 @@ nor2_4 A, B          0.046, 0.056                        1.286
 
 The first build fitted its own data there, so its miss lay between the basis shift and the outer check level (``method.rst``, section Fidelity at the build's own shifts).
 
-Run: ``icon-drift fidelity --checks --keep --surrogate build/surrogate_tt_checks.npz --processes 2 --report models/reports/checks_tt.txt`` on commit 8a1849a with a copy of the committed tt surrogate, which then became ``models/surrogate.npz``. The eight face checks of every tt family, on its sampled points and the 16 kit points, 6,512 runs, gave at most 0.482 of the bound (a21oi_2 B1 state 0 cell_fall at (+48.75, +48.75, +10.5)), so no tt family is rebuilt and each keeps them in its record. The tt build's own whole grids were simulated again for inv_1 and nand3_1 only (``icon-drift fidelity --cells inv_1 nand3_1`` on commit bcd7263, ``models/reports/fidelity_tt.txt``, 37 grids), worst 0.321 of the bound (inv_1 A cell_fall at its addition (-48.75, -48.75, +9)). The whole grids of the other five tt cells, about 64,000 runs, were not simulated again.
+The tt build judges the same face checks after every fit of every family. In the first fits eleven of them missed half the bound in five families, at most 0.562 (mux2i_1 A0 state 1 at (+48.75, -48.75, +10.5)), a worse check elsewhere took each addition, and after the additions every face check stays within 0.483 (a21oi_2 B1 state 0 at (+48.75, +48.75, +10.5)). Its whole grids, as recorded (``icon-drift fidelity --recorded``, ``models/reports/fidelity_tt.txt``), are in section Table basis.
 
 The ss build
 ~~~~~~~~~~~~
@@ -708,7 +698,7 @@ xor2_1          12.51       9.72      13.75       9.95   11.43
 Sign-off
 --------
 
-Run: ``signoff run signoff/icon_drift.toml``, the last stage of the CI run below on commit 19a2aff, which judged the corner libraries of all seven cells written from the surrogate rebuilt on the shifted-length wrappers, with a timing group per side state, and the CI sample rebuilt in the same run. It ended SIGNOFF PASS. signoff/pending holds four rows of the project's own, none of them a sign-off check.
+Run: ``make signoff`` on commit a870f94 with the rebuilt tt surrogate and its grids in the work tree, which judged the corner libraries of all seven cells written from that surrogate and the CI sample rebuilt in the same run. It ended SIGNOFF PASS, and the CI run below repeats it on the commit. No row of ``signoff/pending`` is a check of this configuration.
 
 ==========================  =========================================================
 Check                       Result
@@ -718,17 +708,18 @@ liberty                     75 of 75 items pass at tt, drift_a and drift_b
 logic                       21 of 21, seven cells at three corners
 arcs                        942 of 942 items pass, delay and slew at a grid point and
                             between points, capacitance, leakage and energy
-reference                   median error against the kit's tt tables 10.61 % over
-                            30,160 entries, nor2_4 furthest at 12.7 % (limit 25 %,
-                            plain netlists)
+reference                   median error against the kit's tt tables 10.23 % over
+                            42,428 entries, nor2_4 furthest at 12.4 % (limit 25 %,
+                            plain netlists, ``icon-drift reference-table
+                            --configuration icon_drift --corner tt``)
 rebuilt                     3 of 3, the CI sample rebuilt on the committed basis
                             equals the committed kit-point Liberty
 kit_delvto                  1e-9 mV
 kit_xl                      6.3e-13 %
-corner_shift                4e-10 mV worst, at drift_a
-unseen_tables               0.258 worst, at drift_b
+corner_shift                4.2e-10 mV worst, at drift_a
+unseen_tables               0.257 worst, at drift_b
 mis_playback                0.032 worst, at drift_b
-timed_paths                 7.13 % worst, at drift_a
+timed_paths                 7.26 % worst, at drift_a
 ring_dvthp                  4.9e-3 mV worst, at drift_b (limit 3 mV)
 ring_dvthn                  4.5e-4 mV worst, at drift_b (limit 3 mV)
 ring_dl                     6.5e-4 nm worst, at drift_b (limit 1 nm)

@@ -89,9 +89,9 @@ def test_a_build_without_its_record_is_judged_with_runs():
         fidelity.recorded(store, "c")
 
 
-def test_the_committed_tt_build_kept_no_record_of_its_whole_grids(capsys):
-    assert fidelity.main(["--recorded", "--cells", "inv_1"]) == 1
-    assert "with runs instead" in capsys.readouterr().err
+def test_the_committed_tt_build_recorded_its_whole_grids_within_half_the_bound(capsys):
+    assert fidelity.main(["--recorded", "--cells", "inv_1"]) == 0
+    assert "0 families past half the bound" in capsys.readouterr().out
 
 
 def test_a_surrogate_of_another_base_or_a_missing_cell_fails(capsys):

@@ -174,7 +174,9 @@ def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
     arc = next(arc for arc in arcs.cell_arcs(kitlib.read_cell(cell)) if arc.pin == "B1")
 
     # the grid's corners set each family's step as in the probe bench, and index 1 is the point
-    rows, columns = [0, 3, -1], [0, 15, -1]
+    row = int(np.argmin(np.abs(predicted["slews"] - 0.0878)))
+    column = int(np.argmin(np.abs(predicted["loads"] - 0.02785)))
+    rows, columns = [0, row, -1], [0, column, -1]
     slews, loads = predicted["slews"][rows] * 1e-9, predicted["loads"][columns] * 1e-12
     worst = {}
     with characterize.Engine([cell], tmp_path, 4) as engine:
@@ -182,7 +184,7 @@ def test_a21oi_2_b1_where_two_side_states_tie_in_delay(tmp_path):
             family = characterize.comparison(cell, arc.pin, arc.sense, arc.states[index], index, shift, slews, loads)
             results = engine.family(family)
             point = next(run[0] for run in family.runs if run[0].slew == slews[1] and run[0].load == loads[1])
-            worst[key] = max(float(study.ratio(groups[key].tables[name][3, 15], results[point][name]))
+            worst[key] = max(float(study.ratio(groups[key].tables[name][row, column], results[point][name]))
                              for name in study.TABLES)
     assert len(worst) == 3 and max(worst.values()) <= 0.6
 

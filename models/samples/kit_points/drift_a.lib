@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   /*
-    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit --processes 2 -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift merge build/parts/tt/sky130_fd_sc_hd__inv_1.npz build/parts/tt/sky130_fd_sc_hd__nand3_1.npz build/parts/tt/sky130_fd_sc_hd__a21oi_2.npz build/parts/tt/sky130_fd_sc_hd__o22ai_1.npz build/parts/tt/sky130_fd_sc_hd__mux2i_1.npz build/parts/tt/sky130_fd_sc_hd__xor2_1.npz -o models/surrogate.npz, without check shifts. Shift dVthp +45 mV, dVthn -35 mV, dL +7 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -81,10 +81,10 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
     cell_footprint : "sky130_fd_sc_hd__inv";
-    cell_leakage_power : 0.001369065;
+    cell_leakage_power : 0.001369054;
     leakage_power () {
       when : "!A";
-      value : 0.0005424687;
+      value : 0.0005424468;
     }
     leakage_power () {
       when : "A";
@@ -198,34 +198,34 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.001054779;
+    cell_leakage_power : 0.001054778;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 7.396177e-05;
+      value : 7.39707e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 8.743971e-05;
+      value : 8.743587e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 0.0001113011;
+      value : 0.0001113238;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 0.0005425065;
+      value : 0.0005424964;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 0.0001202891;
+      value : 0.0001202684;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.0004462135;
+      value : 0.0004462146;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.000469499;
+      value : 0.0004694929;
     }
     leakage_power () {
       when : "A&B&C";
@@ -369,7 +369,7 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
             "0.01887684, 0.02661411, 0.04666588, 0.09830032, 0.2312919, 0.5739505, 1.457009", \
             "0.0220052, 0.02872839, 0.04740416, 0.09830466, 0.2312894, 0.5739499, 1.457037", \
             "0.03100245, 0.03832708, 0.05587518, 0.1015499, 0.2312845, 0.5739757, 1.456889", \
-            "0.05032014, 0.05935861, 0.07943835, 0.1241086, 0.2395253, 0.5739896, 1.45693", \
+            "0.05032014, 0.05935861, 0.07943835, 0.1241086, 0.2395253, 0.5739897, 1.45693", \
             "0.08727195, 0.09992265, 0.1268999, 0.180777, 0.293896, 0.5911024, 1.457025", \
             "0.1547205, 0.17293, 0.2123781, 0.2881896, 0.4279187, 0.7146095, 1.488978");
         }
@@ -393,7 +393,7 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.03124933, 0.03744185, 0.05269211, 0.0911417, 0.1896467, 0.4432015, 1.096544", \
-            "0.03444201, 0.04076925, 0.05626608, 0.09493741, 0.1935634, 0.4471884, 1.10055", \
+            "0.03444201, 0.04076926, 0.05626611, 0.09493741, 0.1935634, 0.4471884, 1.10055", \
             "0.04051155, 0.04720983, 0.06294962, 0.1019255, 0.2007858, 0.4545292, 1.107921", \
             "0.04880522, 0.05685162, 0.07501057, 0.1158934, 0.2151716, 0.4691662, 1.122699", \
             "0.05499766, 0.06697582, 0.0917307, 0.1411646, 0.246821, 0.5015907, 1.155432", \
@@ -414,8 +414,8 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01877402, 0.02657244, 0.04664672, 0.09828689, 0.2312369, 0.5738471, 1.456851", \
-            "0.01881399, 0.02658759, 0.04664789, 0.09828056, 0.2312716, 0.5737994, 1.4567", \
+          values ("0.01877402, 0.02657244, 0.04664673, 0.09828689, 0.2312369, 0.5738471, 1.456851", \
+            "0.01881399, 0.02658759, 0.0466481, 0.09828057, 0.2312716, 0.5737994, 1.4567", \
             "0.02044771, 0.02765068, 0.04697017, 0.09829685, 0.2312521, 0.5738024, 1.456745", \
             "0.0268279, 0.03400212, 0.0523616, 0.1004866, 0.2312775, 0.5738422, 1.456709", \
             "0.04306605, 0.05075338, 0.06943304, 0.1157899, 0.2377272, 0.5739506, 1.456777", \
@@ -454,7 +454,7 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.008448673, 0.008512204, 0.008593456, 0.008661808, 0.008711831, 0.008750854, 0.008774565", \
-            "0.008184958, 0.008276213, 0.008416807, 0.008559992, 0.00866258, 0.008728739, 0.008761949", \
+            "0.008184958, 0.008276212, 0.008416807, 0.008559992, 0.00866258, 0.008728739, 0.008761949", \
             "0.007920425, 0.008002276, 0.00815993, 0.008374449, 0.008559994, 0.008680027, 0.008740105", \
             "0.007768455, 0.007813202, 0.007919643, 0.008125343, 0.008383867, 0.008585736, 0.008696071", \
             "0.007792447, 0.007801734, 0.007836577, 0.007939326, 0.008157456, 0.008422421, 0.008606043", \
@@ -464,13 +464,13 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004560333, -0.0003703606, -0.0002877249, -0.0002372031, -0.0002137587, -0.0002029219, -0.0001988532", \
+          values ("-0.0004560333, -0.0003703606, -0.0002877249, -0.0002372031, -0.0002137591, -0.0002029219, -0.0001988532", \
             "-0.0006510658, -0.000532533, -0.000391582, -0.0002879351, -0.0002349499, -0.000211749, -0.0002025555", \
-            "-0.0008615358, -0.0007451254, -0.0005655087, -0.000391326, -0.0002827271, -0.0002318295, -0.0002101484", \
-            "-0.001017141, -0.0009349052, -0.0007798303, -0.000564447, -0.000379158, -0.0002752395, -0.0002282452", \
-            "-0.001078201, -0.001033935, -0.0009391522, -0.0007666626, -0.0005406545, -0.0003622403, -0.0002656449", \
-            "-0.0009261728, -0.00093118, -0.0009180676, -0.0008534473, -0.0007002447, -0.0004930543, -0.0003357809", \
-            "-3.492718e-05, -0.0001482212, -0.0003182307, -0.0004909193, -0.0005815873, -0.0005340141, -0.0004004585");
+            "-0.0008615358, -0.0007451254, -0.0005655087, -0.000391326, -0.000282727, -0.0002318294, -0.0002101483", \
+            "-0.001017141, -0.0009349052, -0.0007798303, -0.000564447, -0.000379158, -0.0002752395, -0.0002282451", \
+            "-0.0010782, -0.001033935, -0.0009391522, -0.0007666626, -0.0005406545, -0.0003622403, -0.0002656449", \
+            "-0.0009261728, -0.0009311801, -0.0009180676, -0.0008534473, -0.0007002447, -0.0004930543, -0.0003357809", \
+            "-3.492718e-05, -0.0001482212, -0.0003182307, -0.0004909192, -0.0005815873, -0.0005340141, -0.0004004585");
         }
       }
       internal_power () {
@@ -489,13 +489,13 @@ library ("icon_drift_tt_025C_1v80_p045_nm035_l007") {
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0004552778, -0.000371412, -0.0002887573, -0.0002368152, -0.0002132, -0.0002035575, -0.0001987258", \
-            "-0.000651247, -0.0005330102, -0.0003922899, -0.000289189, -0.000235942, -0.000212449, -0.0002031365", \
-            "-0.0008616995, -0.0007449456, -0.0005663243, -0.0003916139, -0.0002840378, -0.000231741, -0.0002106738", \
-            "-0.001020467, -0.0009366993, -0.0007802364, -0.0005652692, -0.0003801417, -0.0002758842, -0.0002284401", \
+          values ("-0.0004552778, -0.000371412, -0.0002887573, -0.0002368151, -0.0002132, -0.0002035575, -0.0001987257", \
+            "-0.000651247, -0.0005330102, -0.0003922843, -0.000289189, -0.0002359419, -0.000212449, -0.0002031365", \
+            "-0.0008616995, -0.0007449455, -0.0005663243, -0.0003916139, -0.0002840377, -0.000231741, -0.0002106737", \
+            "-0.001020467, -0.0009366993, -0.0007802363, -0.0005652692, -0.0003801417, -0.0002758841, -0.0002284401", \
             "-0.001104898, -0.001054636, -0.0009535692, -0.0007750523, -0.0005441962, -0.0003637491, -0.0002669688", \
-            "-0.001032169, -0.001020676, -0.0009846635, -0.0008956162, -0.000722881, -0.0005034732, -0.0003400849", \
-            "-0.0003549829, -0.0004289251, -0.0005381299, -0.0006392655, -0.0006662399, -0.0005741512, -0.0004166268");
+            "-0.001032169, -0.001020676, -0.0009846635, -0.0008956163, -0.000722881, -0.0005034731, -0.0003400849", \
+            "-0.0003549829, -0.000428925, -0.0005381299, -0.0006392656, -0.00066624, -0.0005741513, -0.0004166268");
         }
       }
     }

@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   /*
-    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit --processes 2 -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift merge build/parts/tt/sky130_fd_sc_hd__inv_1.npz build/parts/tt/sky130_fd_sc_hd__nand3_1.npz build/parts/tt/sky130_fd_sc_hd__a21oi_2.npz build/parts/tt/sky130_fd_sc_hd__o22ai_1.npz build/parts/tt/sky130_fd_sc_hd__mux2i_1.npz build/parts/tt/sky130_fd_sc_hd__xor2_1.npz -o models/surrogate.npz, without check shifts. Shift dVthp -40 mV, dVthn +50 mV, dL -8 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -84,7 +84,7 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
     cell_leakage_power : 0.001816274;
     leakage_power () {
       when : "!A";
-      value : 9.041147e-05;
+      value : 9.041294e-05;
     }
     leakage_power () {
       when : "A";
@@ -198,34 +198,34 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.001397092;
+    cell_leakage_power : 0.001397095;
     leakage_power () {
       when : "!A&!B&!C";
-      value : 4.24747e-05;
+      value : 4.249155e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 4.258298e-05;
+      value : 4.258489e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 5.364077e-05;
+      value : 5.364094e-05;
     }
     leakage_power () {
       when : "!A&B&C";
-      value : 9.019585e-05;
+      value : 9.019579e-05;
     }
     leakage_power () {
       when : "A&!B&!C";
-      value : 7.579277e-05;
+      value : 7.578127e-05;
     }
     leakage_power () {
       when : "A&!B&C";
-      value : 0.0001062207;
+      value : 0.0001062249;
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.000139513;
+      value : 0.0001395185;
     }
     leakage_power () {
       when : "A&B&C";
@@ -333,7 +333,7 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.02895895, 0.03503283, 0.0500868, 0.087902, 0.1843809, 0.4323352, 1.070901", \
-            "0.03371013, 0.03985823, 0.05508419, 0.0931167, 0.189751, 0.4377777, 1.076411", \
+            "0.03371013, 0.03985823, 0.05508419, 0.09311669, 0.189751, 0.4377777, 1.076411", \
             "0.04583398, 0.05188979, 0.06711139, 0.105319, 0.2021782, 0.4503608, 1.089067", \
             "0.06852218, 0.07742052, 0.09584395, 0.1341227, 0.2310717, 0.4794235, 1.118251", \
             "0.1021964, 0.1161514, 0.1451538, 0.1992018, 0.298549, 0.5467524, 1.185594", \
@@ -365,12 +365,12 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         fall_transition ("del_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("0.01976508, 0.02834684, 0.05042836, 0.1072104, 0.2534526, 0.630201, 1.601138", \
+          values ("0.01976508, 0.02834684, 0.05042836, 0.1072104, 0.2534527, 0.630201, 1.601137", \
             "0.01980096, 0.02835995, 0.05042918, 0.10721, 0.2534355, 0.6302811, 1.601328", \
-            "0.02202057, 0.02972177, 0.05064174, 0.1072085, 0.2534337, 0.6302293, 1.601229", \
+            "0.02202057, 0.02972177, 0.05064173, 0.1072085, 0.2534337, 0.6302293, 1.601229", \
             "0.03074026, 0.03860385, 0.05724832, 0.1089809, 0.2534507, 0.6302648, 1.601215", \
             "0.04950443, 0.05905826, 0.08023189, 0.1279126, 0.2580823, 0.6302601, 1.601295", \
-            "0.08593001, 0.09910746, 0.12714, 0.1832879, 0.303763, 0.6395033, 1.601283", \
+            "0.08593001, 0.09910746, 0.12714, 0.1832879, 0.303763, 0.6395032, 1.601283", \
             "0.1551588, 0.1732242, 0.2129934, 0.2904609, 0.4350523, 0.7410518, 1.616881");
         }
       }
@@ -393,8 +393,8 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.03310108, 0.03999772, 0.05695769, 0.09962059, 0.2088183, 0.4898462, 1.213947", \
-            "0.03687107, 0.04389623, 0.06113391, 0.1040758, 0.2134368, 0.4945516, 1.218692", \
-            "0.04501527, 0.05213914, 0.06947766, 0.1127502, 0.222408, 0.5036817, 1.227869", \
+            "0.03687107, 0.04389623, 0.06113394, 0.1040758, 0.2134368, 0.4945516, 1.218692", \
+            "0.04501527, 0.05213914, 0.06947766, 0.1127503, 0.222408, 0.5036817, 1.227869", \
             "0.0587946, 0.06729118, 0.08669513, 0.1309675, 0.2410692, 0.522654, 1.247018", \
             "0.07852213, 0.0908863, 0.1165408, 0.1688289, 0.2828804, 0.5652265, 1.28994", \
             "0.09780198, 0.1180461, 0.1586707, 0.2327895, 0.370067, 0.662073, 1.38821", \
@@ -415,9 +415,9 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.01977346, 0.02835616, 0.05042886, 0.107215, 0.2534424, 0.6302114, 1.601251", \
-            "0.01979415, 0.02835824, 0.05042864, 0.1072101, 0.2534617, 0.6301949, 1.601322", \
+            "0.01979415, 0.02835824, 0.05042882, 0.1072101, 0.2534618, 0.6301949, 1.601322", \
             "0.02090049, 0.02900005, 0.05049541, 0.107225, 0.253471, 0.6302102, 1.601295", \
-            "0.02674383, 0.03468626, 0.0546898, 0.1084585, 0.2534516, 0.6302621, 1.601296", \
+            "0.02674383, 0.03468626, 0.05468981, 0.1084585, 0.2534516, 0.6302621, 1.601296", \
             "0.04190144, 0.05032165, 0.0706897, 0.1213673, 0.2573787, 0.6302131, 1.601331", \
             "0.07509784, 0.08583689, 0.1097104, 0.1621394, 0.2898206, 0.6389969, 1.601171", \
             "0.1444833, 0.1581141, 0.1895169, 0.2541341, 0.3881696, 0.7132005, 1.617971");
@@ -456,21 +456,21 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
           values ("0.007860169, 0.007911949, 0.007976256, 0.008029751, 0.008069706, 0.008099455, 0.008119103", \
             "0.007646014, 0.007723864, 0.007838928, 0.007952403, 0.008033048, 0.008082366, 0.008109504", \
             "0.00742648, 0.00749871, 0.007634948, 0.007811269, 0.007956906, 0.008045834, 0.008093921", \
-            "0.007319034, 0.007355476, 0.007444429, 0.007617847, 0.007826265, 0.007978873, 0.008062548", \
-            "0.007422844, 0.007418945, 0.007430592, 0.007497653, 0.007666851, 0.007868768, 0.008001895", \
+            "0.007319034, 0.007355476, 0.007444429, 0.007617847, 0.007826264, 0.007978873, 0.008062548", \
+            "0.007422844, 0.007418945, 0.007430592, 0.007497652, 0.007666851, 0.007868768, 0.008001895", \
             "0.007976143, 0.007919714, 0.007825718, 0.007722421, 0.007683957, 0.007779346, 0.007924696", \
-            "0.009660406, 0.009518665, 0.009251011, 0.008855001, 0.008419754, 0.00808679, 0.007973277");
+            "0.009660407, 0.009518666, 0.009251011, 0.008855001, 0.008419754, 0.00808679, 0.007973277");
         }
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003435078, -0.0002509973, -0.0001562713, -9.579248e-05, -6.674482e-05, -5.404964e-05, -4.905563e-05", \
-            "-0.0005521544, -0.0004308308, -0.0002778871, -0.0001575295, -9.332208e-05, -6.524075e-05, -5.420291e-05", \
-            "-0.0007617668, -0.000650661, -0.0004691447, -0.0002784819, -0.0001525277, -8.991272e-05, -6.345701e-05", \
-            "-0.0009054217, -0.0008300693, -0.0006856646, -0.0004697989, -0.0002658896, -0.0001436539, -8.544355e-05", \
-            "-0.0009550669, -0.0009162871, -0.0008315824, -0.0006728465, -0.00044554, -0.0002460972, -0.0001323951", \
-            "-0.000739767, -0.0007711471, -0.000784833, -0.0007402166, -0.0006048978, -0.0003951343, -0.0002172657", \
-            "0.000512714, 0.0002885687, -3.121482e-05, -0.0003164779, -0.0004564959, -0.000434705, -0.0002979724");
+          values ("-0.0003435078, -0.0002509973, -0.0001562713, -9.579243e-05, -6.674446e-05, -5.404957e-05, -4.905556e-05", \
+            "-0.0005521544, -0.0004308308, -0.000277887, -0.0001575295, -9.332202e-05, -6.524069e-05, -5.420285e-05", \
+            "-0.0007617668, -0.0006506611, -0.0004691447, -0.0002784819, -0.0001525277, -8.991267e-05, -6.345694e-05", \
+            "-0.0009054217, -0.0008300693, -0.0006856646, -0.0004697989, -0.0002658896, -0.0001436538, -8.544349e-05", \
+            "-0.0009550669, -0.0009162871, -0.0008315824, -0.0006728465, -0.00044554, -0.0002460971, -0.0001323951", \
+            "-0.0007397671, -0.0007711472, -0.000784833, -0.0007402166, -0.0006048978, -0.0003951343, -0.0002172657", \
+            "0.000512714, 0.0002885687, -3.121481e-05, -0.0003164779, -0.0004564959, -0.0004347051, -0.0002979724");
         }
       }
       internal_power () {
@@ -489,13 +489,13 @@ library ("icon_drift_tt_025C_1v80_pm040_n050_lm008") {
         fall_power ("pwr_7x7_1bf23db5") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
-          values ("-0.0003440895, -0.0002517944, -0.0001572268, -9.547116e-05, -6.686213e-05, -5.437043e-05, -4.859827e-05", \
-            "-0.0005544845, -0.0004321992, -0.0002787596, -0.0001593363, -9.439189e-05, -6.580975e-05, -5.40056e-05", \
-            "-0.0007628499, -0.0006508149, -0.000471092, -0.0002791588, -0.0001524042, -8.973843e-05, -6.299076e-05", \
-            "-0.0009103613, -0.0008340975, -0.0006878685, -0.0004715078, -0.0002664175, -0.0001435492, -8.577076e-05", \
-            "-0.0009852164, -0.0009400965, -0.0008477544, -0.0006829361, -0.0004501368, -0.0002481145, -0.0001328587", \
-            "-0.0008619348, -0.0008707542, -0.0008566834, -0.0007858006, -0.0006291267, -0.0004061839, -0.0002216334", \
-            "0.0001752309, 4.050395e-06, -0.0002444554, -0.0004612397, -0.0005421379, -0.0004762355, -0.0003153869");
+          values ("-0.0003440895, -0.0002517943, -0.0001572268, -9.547113e-05, -6.68621e-05, -5.437041e-05, -4.859824e-05", \
+            "-0.0005544845, -0.0004321992, -0.0002787524, -0.0001593363, -9.439187e-05, -6.580973e-05, -5.400558e-05", \
+            "-0.0007628499, -0.0006508149, -0.0004710919, -0.0002791587, -0.0001524041, -8.97384e-05, -6.29908e-05", \
+            "-0.0009103614, -0.0008340975, -0.0006878684, -0.0004715078, -0.0002664175, -0.0001435491, -8.577071e-05", \
+            "-0.0009852164, -0.0009400965, -0.0008477544, -0.0006829362, -0.0004501368, -0.0002481144, -0.0001328587", \
+            "-0.0008619348, -0.0008707543, -0.0008566835, -0.0007858007, -0.0006291268, -0.0004061839, -0.0002216334", \
+            "0.0001752309, 4.050404e-06, -0.0002444554, -0.0004612397, -0.0005421379, -0.0004762355, -0.0003153869");
         }
       }
     }

@@ -1,6 +1,6 @@
 library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
   /*
-    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift library --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__o22ai_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 -o models/surrogate.npz, without check shifts. Shift dVthp +0 mV, dVthn +0 mV, dL +0 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
+    Written by icon-drift corners --surrogate build/sample/surrogate.npz -o models/samples/kit_points from build/sample/surrogate.npz, which icon-drift train --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 --fit-set models/surrogate.npz --grid kit --processes 2 -o build/sample/surrogate.npz made, fitted on the fit shifts and time steps of icon-drift merge build/parts/tt/sky130_fd_sc_hd__inv_1.npz build/parts/tt/sky130_fd_sc_hd__nand3_1.npz build/parts/tt/sky130_fd_sc_hd__a21oi_2.npz build/parts/tt/sky130_fd_sc_hd__o22ai_1.npz build/parts/tt/sky130_fd_sc_hd__mux2i_1.npz build/parts/tt/sky130_fd_sc_hd__xor2_1.npz -o models/surrogate.npz, without check shifts. Shift dVthp +0 mV, dVthn +0 mV, dL +0 nm. Predicted by the per-point sensitivity field, not simulated at this shift.
   */
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -198,18 +198,18 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048;
     cell_footprint : "sky130_fd_sc_hd__nand3";
-    cell_leakage_power : 0.00114073;
+    cell_leakage_power : 0.001140727;
     leakage_power () {
       when : "!A&!B&!C";
       value : 5.585532e-05;
     }
     leakage_power () {
       when : "!A&!B&C";
-      value : 5.870304e-05;
+      value : 5.869055e-05;
     }
     leakage_power () {
       when : "!A&B&!C";
-      value : 7.753798e-05;
+      value : 7.755047e-05;
     }
     leakage_power () {
       when : "!A&B&C";
@@ -225,7 +225,7 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
     }
     leakage_power () {
       when : "A&B&!C";
-      value : 0.0002383843;
+      value : 0.0002383593;
     }
     leakage_power () {
       when : "A&B&C";
@@ -368,7 +368,7 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
           values ("0.01904244, 0.02712358, 0.04791683, 0.1013846, 0.2390979, 0.5938256, 1.50803", \
             "0.01910862, 0.02714632, 0.04791944, 0.1013832, 0.2390802, 0.5939146, 1.50831", \
             "0.0218289, 0.02892848, 0.04840442, 0.101379, 0.2390869, 0.593886, 1.508287", \
-            "0.0307124, 0.03821489, 0.05607489, 0.1039611, 0.2390934, 0.593927, 1.508126", \
+            "0.03071241, 0.03821489, 0.05607489, 0.1039611, 0.2390934, 0.593927, 1.508126", \
             "0.04971793, 0.05894456, 0.07939097, 0.1250769, 0.2456854, 0.5939371, 1.508276", \
             "0.08608528, 0.0989646, 0.1263732, 0.1810315, 0.296523, 0.6074776, 1.50828", \
             "0.1532512, 0.1714528, 0.2110935, 0.2876263, 0.4290129, 0.7218643, 1.53273");
@@ -393,7 +393,7 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.03187295, 0.03833227, 0.0542238, 0.09424066, 0.1967101, 0.4604462, 1.140002", \
-            "0.03531473, 0.04190362, 0.05805581, 0.09832107, 0.2009297, 0.464746, 1.14434", \
+            "0.03531473, 0.04190362, 0.05805586, 0.09832107, 0.2009297, 0.464746, 1.14434", \
             "0.04229582, 0.04913935, 0.0654515, 0.1060293, 0.2089035, 0.4728557, 1.152474", \
             "0.05296579, 0.06115397, 0.07974339, 0.1218187, 0.225114, 0.489344, 1.169122", \
             "0.06505074, 0.07715178, 0.102175, 0.1525534, 0.2611501, 0.5261222, 1.206227", \
@@ -415,7 +415,7 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("0.01904892, 0.02712705, 0.04791255, 0.1013813, 0.2390708, 0.5938703, 1.508271", \
-            "0.01907987, 0.02713614, 0.04791436, 0.1013792, 0.2391032, 0.5938107, 1.508209", \
+            "0.01907987, 0.02713614, 0.04791471, 0.1013792, 0.2391032, 0.5938107, 1.508209", \
             "0.02047195, 0.02801353, 0.04809851, 0.1013998, 0.2391041, 0.5938377, 1.508227", \
             "0.02659355, 0.0340492, 0.05299355, 0.1031611, 0.2390932, 0.5938969, 1.508227", \
             "0.0423236, 0.05027831, 0.06953825, 0.1174385, 0.244415, 0.5938866, 1.508314", \
@@ -470,7 +470,7 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
             "-0.0009734747, -0.0008947673, -0.0007447165, -0.0005276141, -0.0003309254, -0.0002166808, -0.0001635222", \
             "-0.001024873, -0.0009837238, -0.0008947677, -0.0007297673, -0.0005023682, -0.0003119806, -0.0002057483", \
             "-0.0008352289, -0.0008502766, -0.0008493882, -0.0007975896, -0.0006570789, -0.0004500278, -0.0002829094", \
-            "0.0002238863, 7.088295e-05, -0.0001528766, -0.0003723728, -0.0004964865, -0.0004745463, -0.0003476183");
+            "0.0002238863, 7.088296e-05, -0.0001528766, -0.0003723728, -0.0004964865, -0.0004745463, -0.0003476183");
         }
       }
       internal_power () {
@@ -490,12 +490,12 @@ library ("icon_drift_tt_025C_1v80_p000_n000_l000") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494");
           values ("-0.0004091699, -0.0003202264, -0.0002303572, -0.0001726687, -0.0001462859, -0.0001353168, -0.0001298659", \
-            "-0.000614304, -0.0004929209, -0.0003441457, -0.0002316159, -0.0001717344, -0.0001455475, -0.0001348517", \
+            "-0.000614304, -0.0004929209, -0.0003441384, -0.0002316159, -0.0001717344, -0.0001455475, -0.0001348517", \
             "-0.0008253618, -0.0007102036, -0.000529422, -0.0003438045, -0.0002256127, -0.0001671963, -0.0001429576", \
             "-0.0009784782, -0.0008983611, -0.0007464405, -0.000528871, -0.0003315065, -0.0002167022, -0.000163476", \
             "-0.00105517, -0.001007901, -0.0009117903, -0.0007402043, -0.0005067185, -0.0003134444, -0.0002067682", \
             "-0.0009508287, -0.0009474535, -0.0009219896, -0.0008445629, -0.0006824983, -0.0004617472, -0.0002872246", \
-            "-0.0001121036, -0.0002195835, -0.0003775799, -0.0005258205, -0.0005868398, -0.0005182631, -0.0003656804");
+            "-0.0001121036, -0.0002195836, -0.0003775799, -0.0005258205, -0.0005868398, -0.0005182631, -0.0003656804");
         }
       }
     }

@@ -19,10 +19,10 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
 | Other target | What it does |
 |---|---|
-| `make grids` | measures the refined index grids at the reference die and commits them to `models/grids/`, and `make grids-ss` and `make grids-ff` those of a base corner, judged at the dies its surrogate serves |
+| `make grids` | measures the refined tt index grids, judged at the dies the tt surrogate serves, into `models/grids/`, and `make grids-ss` and `make grids-ff` those of the other base corners |
 | `make design` | chooses the 30 fit shifts by D-optimality and writes `models/design.txt` (`icon-drift design --base ff` for the ff domain) |
 | `make domains` | sweeps the drift devices' saturation current over dL at every base and writes each base's length domain to `models/domains.txt` |
-| `make library` | fits every cell on the table basis and the design with its check shifts, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
+| `make library` | fits every cell on the table basis and the design with its check shifts, judges the probe dies and keeps their misses in the surrogate, compares the bench with an independent single-edge deck at one point of every cell, writes the committed surrogate, the Liberty samples in `models/samples/` and the accuracy and step-noise reports in `models/reports/` |
 | `make sample` | rebuilds the CI sample, inv_1 and nand3_1 at the kit's index points, on the committed basis shifts, fit shifts and steps into `build/sample/` |
 | `make energy` | the project's own energy check: every energy point of the CI sample at each specification corner against ngspice at a quarter of the family's step, within 5 % or 1 fJ |
 | `make misses` | the listed misses of `signoff/pending`, each a strict expected failure that runs minutes of ngspice |
