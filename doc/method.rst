@@ -38,7 +38,7 @@ Runs use Gear integration with the truncation and charge tolerances of the sign-
 Time step
 ~~~~~~~~~
 
-A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved, at most six times, until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger) and every internal energy by less than half of the project's energy bound (5 % or 1 fJ, whichever is larger). Energy gets half its bound and not a fiftieth, because Gear's own wander at nor2_4 A into 251.8 fF is 0.04 to 0.34 fJ a halving from 1/32 to 1/1024 of the time scale, about 1e-4 of the load's CV². A failed run reruns its whole family once at half the fraction.
+A family is every run that enters one fit or one comparison, which here is one arc and side state at its fit and check shifts, or at one probe die or specification corner. The maximum time step of a run is the family's fraction times the point's time scale, which is 10 kΩ times the load plus 2 fF, plus a twentieth of the input ramp. The fraction starts at 1/16 and is halved, at most six times, until halving it once more moves every delay and transition at the four corners of the family's grid by less than a fiftieth of the bound (5 % or 2 ps, whichever is larger) and every internal energy by less than half of the project's energy bound (5 % or 1 fJ, whichever is larger). Energy gets half its bound and not a fiftieth, because Gear's own wander at nor2_4 A into 251.8 fF is 0.04 to 0.34 fJ a halving from 1/32 to 1/1024 of the time scale, about 1e-4 of the load's CV². A comparison, the ngspice side of a probe, study or accuracy check, then runs the point nearest zero of every delay and transition table in each slew row at half the fraction, and halves the whole family again until those points move by less than a fiftieth as well. At a slow input a delay can pass through zero inside the grid, where the bound sits at its 2 ps floor while the step is a share of the ramp, and mux2i_1 A0 at ss plus (+65, -65, -10.5), 5 ns and 3.29 fF, was 0.36 ps off at the 1/32 its corners chose. A failed run reruns its whole family once at half the fraction.
 
 The plan gave each family one maximum step in seconds. A step small enough for the 2 ps floor at the smallest slew and load, about 1 ps, gives a run at the largest load 44 to 48 times the time points of a step that is a share of its own time scale, with delays that agree to half a picosecond (Results, section Time step). A step that is a fixed share of each point's time scale keeps the same relative resolution over the grid and is still one property of the family, the same for every shift, so it cannot corrupt a difference between shifts.
 

@@ -475,7 +475,7 @@ The CPU is that of the ngspice runs, from the bench's own report. Both faults gi
 Base corners
 ------------
 
-Both base corners are built in the kit's ngspice mode, each of all seven cells, with their Liberty samples and CI samples, ss on the whole length domain and ff on -7 to +12 nm. At ss a21oi_2, nor2_4 and mux2i_1 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` passes its arcs at all four corners and fails its timed paths at ss and ss_drift, where Yosys cannot map without those cells, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
+Both base corners are built in the kit's ngspice mode, each of all seven cells, with their Liberty samples and CI samples, ss on the whole length domain and ff on -7 to +12 nm. At ss a21oi_2 and nor2_4 miss the bound at a probe die and are left out of every ss Liberty, and the other cells stand within the bound but not all within the 0.6 the base is to meet, since the field does not follow the bend near the short face (design review E1, row ``phase2:ss_face_field`` of ``signoff/pending``). ``signoff/icon_drift_ssff.toml`` passes its arcs at all four corners and fails its timed paths at ss and ss_drift, where Yosys cannot map without those cells, so CI runs the probe dies of both bases and keeps that configuration out (row ``phase2:ssff_in_ci``).
 
 Run: ``icon-drift refine-grid --base ff`` and for nor2_4 ``icon-drift refine-grid --base ss --reference-only``, one cell a command, on commit c37b06b in the kit's ngspice mode with the builds of both bases sharing the eight cores, and ``icon-drift refine-grid --base ss`` for the other six on commit cb86027, the commands in each grid file of ``models/grids/ss`` and ``models/grids/ff``. The grids start from the kit's index grid of each corner, 7 by 7 up to 5 ns and 0.219 pF at ss. Each midpoint is judged against the least bound over the 196 dies of the base's lattices, read from the base's surrogate then committed, which for ss was the build on the grids of the reference die.
 
@@ -599,7 +599,7 @@ The committed samples are ``models/samples/ss.lib``, ``ss_drift.lib``, ``ff.lib`
 Probe dies of the base corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``icon-drift probe --base BASE --surrogate build/parts/BASE/CELL.npz --record --processes N --report models/reports/probes_BASE/CELL.txt`` for each cell's part as its build ended, in the kit's ngspice mode on commit c37b06b for ff and ss nor2_4 and on commit cb86027 for the other ss cells, every point of every delay and slew table at the five probe dies of the base, each timing group against its own side state, while the builds shared the machine. At ff the dies are tt's with every negative dL times 7/12. ``make library-ss`` and ``make library-ff`` run the same per cell on the merged surrogate. The tables give each cell's worst ratio per die.
+Run: ``icon-drift probe --base BASE --surrogate build/parts/BASE/CELL.npz --record --processes N --report models/reports/probes_BASE/CELL.txt`` for each cell's part as its build ended, in the kit's ngspice mode on commit c37b06b for ff and ss nor2_4 and on commit cb86027 for the other ss cells, every point of every delay and slew table at the five probe dies of the base, each timing group against its own side state, while the builds shared the machine. At ff the dies are tt's with every negative dL times 7/12. ``make library-ss`` and ``make library-ff`` run the same per cell on the merged surrogate. ss mux2i_1 was judged again by ``icon-drift probe --base ss --cells sky130_fd_sc_hd__mux2i_1 --record --processes 3`` on the merged surrogate, on commit f2de262 with the comparison step that settles at the points nearest zero (``method.rst``, section Time step), and its row is that run's. The other rows here and in section Probe dies were judged with the step of the grid's corners alone and are not run again. The tables give each cell's worst ratio per die.
 
 =========  =================  =================  =================  =============  =============  ===============================
 Cell       (+65, +65, -10.5)  (-65, +65, -4.5)   (+65, -65, -10.5)  (0, -65, +6)   (0, -40, +9)   Worst group and table
@@ -609,7 +609,7 @@ nand3_1    0.124              0.192              0.673              0.217       
 nor2_4     0.281              0.206              1.140              0.386          0.626          A, cell_fall
 a21oi_2    0.286              0.172              1.182              0.275          0.399          B1 when A1&!A2, cell_fall
 o22ai_1    0.167              0.196              0.993              0.252          0.620          B2 when !A1&A2&!B1, cell_fall
-mux2i_1    0.186              0.161              1.101              0.234          0.349          A0 when A1&!S, cell_fall
+mux2i_1    0.178              0.161              0.930              0.235          0.386          A0 when A1&!S, cell_fall
 xor2_1     0.094              0.184              0.942              0.160          0.321          A positive_unate, cell_rise
 =========  =================  =================  =================  =============  =============  ===============================
 
@@ -625,7 +625,7 @@ mux2i_1    0.228               0.437               0.091               0.099    
 xor2_1     0.168               0.217               0.209               0.133          0.231          B positive_unate, cell_rise
 =========  ==================  ==================  ==================  =============  =============  =================================
 
-At ss three cells miss the bound at (+65, -65, -10.5) in cell_fall, nor2_4 in both its arcs (A 1.140, B 1.087), a21oi_2 in A1 (1.051) and its three B1 groups (1.182, 1.054 and 1.018) and mux2i_1 in its A0 group when A1&!S (1.101), so all three are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. Without a21oi_2, nor2_4 and mux2i_1 Yosys cannot map ``synth/map.tcl`` with ``ss.lib`` or ``ss_drift.lib``, where ABC stops with "Could not match both phases of AIG node", while ``ff.lib`` and ``tt.lib`` map (``yosys -c synth/map.tcl`` on each committed sample), so the timed paths at ss and ss_drift fail. The other four stay within the bound, and inv_1, nand3_1, o22ai_1 and xor2_1 stand past 0.6 at the same die, against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``). At ff every cell stays within 0.447 of the bound at every die, o22ai_1 worst at (-65, +65, -2.625).
+At ss two cells miss the bound at (+65, -65, -10.5) in cell_fall, nor2_4 in both its arcs (A 1.140, B 1.087) and a21oi_2 in A1 (1.051) and its three B1 groups (1.182, 1.054 and 1.018), so both are left out of every ss Liberty and stand in ``signoff/pending`` by name with those errors. Without a21oi_2 and nor2_4 Yosys cannot map ``synth/map.tcl`` with ``ss.lib`` or ``ss_drift.lib``, where ABC stops with "Could not match both phases of AIG node", while ``ff.lib`` and ``tt.lib`` map (``yosys -c synth/map.tcl`` on each committed sample), so the timed paths at ss and ss_drift fail. The other five stay within the bound, and inv_1, nand3_1, o22ai_1, mux2i_1 and xor2_1 stand past 0.6 at the same die, against the 0.6 the base is to meet (row ``phase2:ss_face_field``). The first ss build missed the bound at (+65, -65, -10.5) in 13 timing groups of six cells, nor2_4 A worst at 1.286 (``models/reports/probes_ss_first_build.txt``). At ff every cell stays within 0.447 of the bound at every die, o22ai_1 worst at (-65, +65, -2.625).
 
 The path gap at ss
 ~~~~~~~~~~~~~~~~~~
@@ -647,7 +647,7 @@ Every vector that sensitises the path holds the nor2_4's A high, since the path 
 Sign-off of the base corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``signoff run signoff/icon_drift_ssff.toml`` on commit 0fc6707, after ``make corners-ssff`` and with the CI samples of both bases from ``make sample-ss`` and ``make sample-ff``, outside CI. It ended SIGNOFF FAIL on timed_paths at ss and ss_drift, where Yosys cannot map with a Liberty that lacks a21oi_2, nor2_4 and mux2i_1, and CI therefore does not run this configuration (row ``phase2:ssff_in_ci`` of ``signoff/pending``).
+Run: ``make signoff-ssff``, which writes the corner libraries and the CI samples of both bases before ``signoff run signoff/icon_drift_ssff.toml``, on commit f2de262 with mux2i_1 judged again at the ss probe dies in the work tree, outside CI. It ended SIGNOFF FAIL on timed_paths at ss and ss_drift, where Yosys cannot map with a Liberty that lacks a21oi_2 and nor2_4, and CI therefore does not run this configuration (row ``phase2:ssff_in_ci`` of ``signoff/pending``).
 
 ==============  ======================================================================
 Check           Result
@@ -655,17 +655,17 @@ Check           Result
 lock            2 of 2
 rebuilt         4 of 4, the CI samples of both bases equal the committed kit-point
                 Liberty
-liberty         82 of 88 items, OpenSTA with no warning and Yosys. The six open items
-                are a21oi_2, nor2_4 and mux2i_1 absent at ss and ss_drift, each a row
-                of ``signoff/pending``
-logic           22 of 22
-reference       20.17 % at ss over 25,012 entries and 11.21 % at ff over 53,240
+liberty         88 of 92 items, OpenSTA with no warning and Yosys. The four open items
+                are a21oi_2 and nor2_4 absent at ss and ss_drift, each a row of
+                ``signoff/pending``
+logic           24 of 24
+reference       19.78 % at ss over 73,564 entries and 11.21 % at ff over 53,240
                 (limit 25 %, plain netlists)
-arcs            1,004 of 1,004 items at the four corners
+arcs            1,116 of 1,116 items at the four corners
 kit_delvto      3.2e-8 mV at ss and ss_drift, 1.5e-11 mV at ff and ff_drift
 kit_xl          1.2e-12 % at ss and ss_drift, 9.9e-13 % at ff and ff_drift
 corner_shift    1.2e-8 mV at ss_drift, 1.5e-12 mV at ff_drift
-unseen_tables   0.582 at ss_drift and 0.218 at ff_drift, the held-out shifts, and
+unseen_tables   0.353 at ss_drift and 0.218 at ff_drift, the held-out shifts, and
                 9.0e-5 and 7.1e-5 at ss and ff, where the reference die is compared
                 with itself
 timed_paths     7.42 % at ff and 6.53 % at ff_drift (limit 10 %). At ss and ss_drift
@@ -678,10 +678,11 @@ The arcs check passes at ff_drift too, where it failed 44 rising-output items of
 ==========  =========  =========  =========  =========  ======
 Cell at ss  cell_rise  cell_fall  rise_tr.   fall_tr.      All
 ==========  =========  =========  =========  =========  ======
-inv_1           17.97      31.32      12.96      17.34   18.69
-nand3_1          8.02      32.49      13.83      23.22   20.33
-o22ai_1          9.71      38.32      11.75      24.22   19.96
-xor2_1          17.79      25.00      14.52      24.13   21.52
+inv_1           20.86      37.18       9.15      13.97   18.14
+nand3_1          8.03      37.33      15.13      21.74   19.23
+o22ai_1          9.27      41.13      12.21      21.16   19.29
+mux2i_1         13.63      35.62      12.42      19.56   19.22
+xor2_1          21.06      26.33      18.30      25.24   23.47
 ==========  =========  =========  =========  =========  ======
 
 ==========  =========  =========  =========  =========  ======

@@ -223,14 +223,35 @@ class Engine:
                           f"(last move {moved:.2f} of what a halving may move)")
 
     def family(self, family):
-        """Run a family at its converged step. A failure reruns it once at half the step."""
+        """Run a family at its converged step, and halve the step while halving it moves the tightest points.
+
+        The step test runs at the grid's corners. At a slow input the delay can pass through zero
+        inside the grid, where the bound is at its 2 ps floor while the step is a share of the slow
+        ramp, so the whole family is halved again until its tightest points hold the step test too."""
         family.fraction = self.converge(family)
+        results = self._run(family)
+        for _ in range(HALVINGS):
+            chosen = tightest(family.runs, results)
+            finer, error = self.pulses(family.sense, chosen, family.fraction / 2)
+            family.counts["tightest"] = family.counts.get("tightest", 0) + len(chosen)
+            if error:
+                raise FamilyError(f"{family.name}: step test at the tightest points failed: {error}")
+            moved = step_moves(results, finer, [key for key, _, _ in chosen])
+            if moved < 1:
+                return results
+            family.fraction /= 2
+            results = self._run(family)
+        raise FamilyError(f"{family.name}: the step did not converge at the tightest points after {HALVINGS} "
+                          f"halvings (last move {moved:.2f} of what a halving may move)")
+
+    def _run(self, family):
+        """Every run of a family at its step. A failure reruns it once at half the step."""
         results, error = self.pulses(family.sense, family.runs, family.fraction)
-        family.counts["runs"] = len(family.runs)
+        family.counts["runs"] = family.counts.get("runs", 0) + len(family.runs)
         if error is None:
             return results
         family.fraction /= 2
-        family.counts["retry"] = len(family.runs)
+        family.counts["retry"] = family.counts.get("retry", 0) + len(family.runs)
         results, second = self.pulses(family.sense, family.runs, family.fraction)
         if second is not None:
             raise FamilyError(f"{family.name}: failed at the step and again at half of it: {second}")
@@ -245,6 +266,21 @@ class Engine:
             results.update(payload)
         self.runs += len(runs)
         return results
+
+
+def tightest(runs, results):
+    """For every delay and transition table and every input slew, the run whose value is nearest zero."""
+    chosen = {}
+    for table in TIMING:
+        rows = {}
+        for run in runs:
+            key, point = run[0], run[1]
+            value = abs(results[key][table])
+            if point.slew not in rows or value < rows[point.slew][0]:
+                rows[point.slew] = (value, run)
+        for _, run in rows.values():
+            chosen[run[0]] = run
+    return list(chosen.values())
 
 
 def hardest(points, shift):

@@ -3,6 +3,7 @@ import pytest
 from icon_drift import characterize
 from icon_drift.characterize import Engine, Family, FamilyError, bound
 from icon_drift.spice import SpiceError
+from icon_drift.testbench import Point
 
 
 class Recorder(Engine):
@@ -25,8 +26,8 @@ class Recorder(Engine):
 
 
 def family(runs=4):
-    return Family("nand3_1 A", "negative_unate", [(k, None, None) for k in range(runs)],
-                  [(("corner", 0), None, None)])
+    return Family("nand3_1 A", "negative_unate", [(k, Point("c", "A", (), 1e-9, k * 1e-15), None) for k in range(runs)],
+                  [(("corner", 0), Point("c", "A", (), 1e-9, 0.0), None)])
 
 
 def test_bound_is_five_percent_or_two_ps():
@@ -134,7 +135,7 @@ def test_a_failed_run_reruns_the_whole_family_at_half_the_step():
     assert set(results) == {0, 1, 2, 3}
     assert chosen.fraction == pytest.approx(converged / 2)
     assert chosen.counts["retry"] == 4
-    assert engine.calls[-1] == (converged / 2, 4)
+    assert engine.calls[-2] == (converged / 2, 4)
 
 
 def test_a_family_that_fails_twice_raises():
@@ -147,8 +148,72 @@ def test_a_family_that_fails_twice_raises():
         Recorder(answer).family(family())
 
 
+def grid_family(slews=(1e-9, 5e-9), loads=(1e-15, 2e-15, 3e-15)):
+    points = [Point("c", "A", (), s, l) for s in slews for l in loads]
+    return Family("mux2i_1 A0", "negative_unate", [(p, p, None) for p in points], [(("corner", 0), points[0], None)])
+
+
+def test_tightest_takes_the_value_nearest_zero_of_each_slew_in_either_order():
+    chosen = grid_family()
+    values = {1e-15: -4e-12, 2e-15: 3e-12, 3e-15: 9e-12}
+    results = {p: {name: values[p.load] * (1 if p.slew < 2e-9 else -1) for name in characterize.TABLES}
+               for _, p, _ in chosen.runs}
+    picked = {(run[1].slew, run[1].load) for run in characterize.tightest(chosen.runs, results)}
+    assert picked == {(1e-9, 2e-15), (5e-9, 2e-15)}
+    assert {(run[1].slew, run[1].load) for run in characterize.tightest(chosen.runs[::-1], results)} == picked
+    values[1e-15], values[2e-15] = 3e-12, -4e-12
+    results = {p: {name: values[p.load] for name in characterize.TABLES} for _, p, _ in chosen.runs}
+    assert {run[1].load for run in characterize.tightest(chosen.runs, results)} == {1e-15}
+
+
+def test_tightest_fails_on_a_missing_result():
+    chosen = grid_family()
+    with pytest.raises(KeyError):
+        characterize.tightest(chosen.runs, {})
+
+
+def crossing(move_at_coarse):
+    """Corners that converge at once, at 1/16, and an inner point near zero that moves by the given
+    share of a fiftieth of 2 ps when the step halves from 1/16."""
+    def answer(key, fraction):
+        if isinstance(key, tuple) or key.load != 2e-15 or key.slew != 5e-9:
+            return 50e-12
+        return -4e-12 + (move_at_coarse * 40e-15 if fraction >= 1 / 16 else 0.0)
+    return answer
+
+
+def test_a_family_halves_while_its_tightest_point_moves_just_past_a_fiftieth():
+    chosen = grid_family()
+    results = Recorder(crossing(1.02)).family(chosen)
+    assert chosen.fraction == pytest.approx(1 / 32)
+    assert results[chosen.runs[4][0]]["cell_fall"] == pytest.approx(-4e-12)
+
+
+def test_a_family_keeps_its_step_when_its_tightest_point_moves_just_under_a_fiftieth():
+    chosen = grid_family()
+    results = Recorder(crossing(0.98)).family(chosen)
+    assert chosen.fraction == pytest.approx(1 / 16)
+    assert results[chosen.runs[4][0]]["cell_fall"] == pytest.approx(-4e-12 + 0.98 * 40e-15)
+    assert chosen.counts["runs"] == 6 and chosen.counts["tightest"] == 2
+
+
+def test_a_family_whose_tightest_points_never_settle_raises():
+    def answer(key, fraction):
+        return 50e-12 if isinstance(key, tuple) else 1e-12 + fraction * 1e-9
+
+    with pytest.raises(FamilyError, match="tightest points"):
+        Recorder(answer).family(grid_family())
+
+
+def test_a_failed_step_test_at_the_tightest_points_raises():
+    def answer(key, fraction):
+        return None if not isinstance(key, tuple) and fraction < 1 / 16 else 50e-12
+
+    with pytest.raises(FamilyError, match="tightest points failed"):
+        Recorder(answer).family(grid_family())
+
+
 def test_hardest_picks_the_four_grid_corners_in_any_order():
-    from icon_drift.testbench import Point
     points = [Point("c", "A", (), s, l) for s in (3e-9, 1e-9, 2e-9) for l in (5e-15, 1e-15, 9e-15)]
     corners = {(run[1].slew, run[1].load) for run in characterize.hardest(points, None)}
     assert corners == {(1e-9, 1e-15), (1e-9, 9e-15), (3e-9, 1e-15), (3e-9, 9e-15)}

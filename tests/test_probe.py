@@ -252,3 +252,57 @@ def test_a_group_just_past_the_bound_is_recorded(monkeypatch, tmp_path, peak, mi
 def test_recording_takes_the_probe_dies_only(capsys):
     assert probe.main(["--die", "dvthp=10mV,dvthn=0mV,dl=0nm", "--record"]) == 1
     assert "takes no --die" in capsys.readouterr().err
+
+
+MUX2I = "sky130_fd_sc_hd__mux2i_1"
+MUX2I_GROUP = "A0/negative_unate/A1&!S"
+MUX2I_STATE = (("A1", 1), ("S", 0))
+# at 5 ns and 3.29 fF the falling delay of mux2i_1 A0 passes near zero at the ss probe die
+MUX2I_SLEW, MUX2I_LOAD = 5.0e-9, 3.2918e-15
+
+
+def _ss_mux2i_fall(folder, shift, fraction):
+    from icon_drift import bases, testbench
+    bench = testbench.Bench([MUX2I], folder, **bases.BASES["ss"].engine_options())
+    point = testbench.Point(MUX2I, "A0", MUX2I_STATE, MUX2I_SLEW, MUX2I_LOAD)
+    return bench.pulse(point, shift, fraction, "negative_unate")["fall"]["delay"]
+
+
+def _spawned(function, *arguments):
+    import multiprocessing
+    import os
+    os.environ["OMP_NUM_THREADS"] = "1"
+    with multiprocessing.get_context("spawn").Pool(1) as pool:
+        return pool.apply(function, arguments)
+
+
+def test_the_ss_liberty_holds_mux2i_1_within_the_bound_where_its_fall_crosses_zero(tmp_path):
+    from icon_drift import bases, library, units
+    from icon_drift.characterize import bound
+    base = bases.BASES["ss"]
+    store = surrogate.Store.load(base.surrogate)
+    shift = units.from_reported(SS_MISS_DIE)
+    assert not store.meta["cells"][MUX2I].get("probe_misses"), store.meta["cells"][MUX2I].get("probe_misses")
+    predicted = library.predict_cell(store, MUX2I, shift)
+    row = int(np.argmin(np.abs(predicted["slews"] * 1e-9 - MUX2I_SLEW)))
+    column = int(np.argmin(np.abs(predicted["loads"] * 1e-12 - MUX2I_LOAD)))
+    table = next(group for group in predicted["arcs"] if group.key == MUX2I_GROUP).tables["cell_fall"]
+    simulated = _spawned(_ss_mux2i_fall, str(tmp_path), shift, 1 / 256)
+    assert abs(table[row, column] - simulated) <= bound(simulated), (table[row, column] * 1e12, simulated * 1e12)
+
+
+def test_a_comparison_settles_its_step_where_the_fall_crosses_zero_inside_the_grid(tmp_path):
+    """The grid's corners converge at a step whose error at the inner point is about a fifth of the
+    2 ps bound, so the comparison must halve again until that point holds the step test too."""
+    from icon_drift import bases, characterize, units
+    from icon_drift.characterize import bound
+    base = bases.BASES["ss"]
+    shift = units.from_reported(SS_MISS_DIE)
+    slews, loads = [0.01e-9, MUX2I_SLEW], [0.5e-15, MUX2I_LOAD, 142.68e-15]
+    family = characterize.comparison(MUX2I, "A0", "negative_unate", MUX2I_STATE, 1, shift, slews, loads)
+    with characterize.Engine([MUX2I], tmp_path, 2, **base.engine_options()) as engine:
+        results = engine.family(family)
+    point = next(run[0] for run in family.runs if run[0].slew == MUX2I_SLEW and run[0].load == MUX2I_LOAD)
+    fine = _spawned(_ss_mux2i_fall, str(tmp_path / "fine"), shift, 1 / 512)
+    assert abs(results[point]["cell_fall"] - fine) <= bound(fine) / 10, (results[point]["cell_fall"] * 1e12,
+                                                                         fine * 1e12, family.fraction)

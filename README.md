@@ -15,7 +15,7 @@ A Liberty for any other die in the domain comes from the same surrogate:
 
     .venv/bin/icon-drift liberty --shift dvthp=45mV,dvthn=-35mV,dl=7nm -o die.lib
 
-`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner and the base's own surrogate, `models/surrogate_ss.npz` or `models/surrogate_ff.npz`. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold. On the length it is plus and minus 12 nm at tt and ss and -7 to +12 nm at ff, where the kit's pMOS loses more than a quarter of its current below -7 nm (`models/domains.txt`, written by `icon-drift check-kit --domain`). A request outside a base's domain is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts or whole grids missed the bound or it missed the bound at a probe die of its base. At ss a21oi_2, nor2_4 and mux2i_1 are left out this way, and without them the ss Liberty cannot be mapped by Yosys, so the timed paths at ss and ss_drift fail.
+`--base ss` or `--base ff` asks for a die counted from the kit's ss section at 100 C and 1.60 V or its ff section at -40 C and 1.95 V, with the header of the kit's Liberty of that corner and the base's own surrogate, `models/surrogate_ss.npz` or `models/surrogate_ff.npz`. Each term needs its unit (mV or V for a threshold, nm or um for the length). The domain is plus and minus 65 mV on each threshold. On the length it is plus and minus 12 nm at tt and ss and -7 to +12 nm at ff, where the kit's pMOS loses more than a quarter of its current below -7 nm (`models/domains.txt`, written by `icon-drift check-kit --domain`). A request outside a base's domain is refused. A cell is left out of the file, with a message naming the table and its measured error, where one of its check shifts or whole grids missed the bound or it missed the bound at a probe die of its base. At ss a21oi_2 and nor2_4 are left out this way, and without them the ss Liberty cannot be mapped by Yosys, so the timed paths at ss and ss_drift fail.
 
 | Other target | What it does |
 |---|---|
